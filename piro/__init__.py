@@ -1,0 +1,1 @@
+"""Fitting, lane and measurement code of the libpiro receiver."""

@@ -1,0 +1,139 @@
+"""Bit comparison, eye and energy measurements of a lane run."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """An input that can't give a figure: missing, garbled or too short."""
+
+
+def decide(levels, vdd):
+    """Logic levels to bits: 1 above 70% of vdd, 0 below 30%, None between."""
+    if vdd <= 0:
+        raise MeasureError("vdd must be positive")
+    bits = []
+    for level in np.asarray(levels, dtype=float):
+        if not np.isfinite(level):
+            raise MeasureError("a sampled level is not finite")
+        bits.append(1 if level > 0.7 * vdd else 0 if level < 0.3 * vdd else None)
+    return bits
+
+
+def compare(sent, received, first, count):
+    """Errors of received against sent[first:first + count] at the best latency.
+
+    Every latency at which the whole window is covered is tried, and the one with
+    the fewest errors wins (the earliest on a tie). An undecided bit is an error.
+    Returns (errors, checked, latency in bits).
+    """
+    if count <= 0 or first < 0 or first + count > len(sent):
+        raise MeasureError("the compared window lies outside the sent bits")
+    if any(bit not in (0, 1) for bit in sent):
+        raise MeasureError("sent bits must be 0 or 1")
+    if any(bit not in (0, 1, None) for bit in received):
+        raise MeasureError("received bits must be 0, 1 or None")
+    window = sent[first:first + count]
+    best = None
+    for latency in range(len(received) - first - count + 1):
+        part = received[first + latency:first + latency + count]
+        errors = sum(bit != want for bit, want in zip(part, window))
+        if best is None or errors < best[0]:
+            best = (errors, latency)
+    if best is None:
+        raise MeasureError(f"{len(received)} received bits can't cover {first + count} sent ones")
+    return best[0], count, best[1]
+
+
+def eye_height(samples, bits):
+    """Smallest sample of the ones minus the largest of the zeros (V)."""
+    samples, bits = np.asarray(samples, dtype=float), list(bits)
+    if len(samples) != len(bits) or not len(bits):
+        raise MeasureError("eye height needs one sample for every bit")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("a sample is not finite")
+    ones = [value for value, bit in zip(samples, bits) if bit == 1]
+    zeros = [value for value, bit in zip(samples, bits) if bit == 0]
+    if not ones or not zeros or len(ones) + len(zeros) != len(bits):
+        raise MeasureError("eye height needs ones and zeros, and bits of 0 or 1 only")
+    return min(ones) - max(zeros)
+
+
+def eye_scan(waves_at, starts, bits, ui, step):
+    """(offsets, open) over offsets from -ui to 2 ui after each bit's start.
+
+    waves_at(times) returns the differential signal; open[i] says that every bit,
+    sampled at its start plus offsets[i], lies on its own side of zero.
+    """
+    starts, bits = np.asarray(starts, dtype=float), np.asarray(bits)
+    if len(starts) != len(bits) or not len(bits) or step <= 0 or ui <= 0:
+        raise MeasureError("an eye scan needs a start for every bit and a positive step")
+    offsets = np.arange(-ui, 2 * ui, step)
+    signs = np.where(bits == 1, 1.0, -1.0)
+    opened = np.array([np.all(signs * waves_at(starts + offset) > 0) for offset in offsets])
+    return offsets, opened
+
+
+def eye_width(offsets, opened, ui):
+    """The longest run of open offsets, in UI, and the offset at its middle."""
+    opened = np.asarray(opened, dtype=bool)
+    if len(offsets) != len(opened) or len(offsets) < 2:
+        raise MeasureError("an eye width needs a scan")
+    step = offsets[1] - offsets[0]
+    best, run, end = 0, 0, None
+    for index, flag in enumerate(opened):
+        run = run + 1 if flag else 0
+        if run > best:
+            best, end = run, index
+    if not best:
+        return 0.0, None
+    middle = offsets[end] - (best - 1) * step / 2
+    return min(best * step / ui, 1.0), middle
+
+
+def energy_per_bit(time, supply_current, vdd, start, stop, bit_rate):
+    """Energy per bit in J from a supply source's current over [start, stop].
+
+    ngspice gives a source that delivers power a negative current, so the power
+    is -vdd times the mean current; a source that absorbs power is an error.
+    """
+    time, current = np.asarray(time, dtype=float), np.asarray(supply_current, dtype=float)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("the energy window lies outside the run")
+    if bit_rate <= 0 or vdd <= 0:
+        raise MeasureError("bit rate and vdd must be positive")
+    grid = np.linspace(start, stop, 20001)
+    power = -vdd * np.trapezoid(np.interp(grid, time, current), grid) / (stop - start)
+    if power <= 0:
+        raise MeasureError(f"the supply delivers no power ({power:.3g} W): is its current's sign right?")
+    return power / bit_rate
+
+
+def mean_over(time, values, start, stop):
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("the window lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    return np.trapezoid(np.interp(grid, time, values), grid) / (stop - start)
+
+
+def delay_by_correlation(time, signal, starts, bits, ui, longest, step):
+    """The delay in [0, longest] that best lines the signal up with the sent NRZ pattern."""
+    starts, bits = np.asarray(starts, dtype=float), np.asarray(bits)
+    if len(starts) != len(bits) or not len(bits):
+        raise MeasureError("a correlation needs a start for every bit")
+    signs = np.where(bits == 1, 1.0, -1.0)
+    middles = starts + ui / 2
+    delays = np.arange(0.0, longest, step)
+    if middles[-1] + delays[-1] > time[-1]:
+        raise MeasureError("the run ends before the latest delay tried")
+    scores = np.array([np.sum(signs * np.interp(middles + delay, time, signal)) for delay in delays])
+
+    # a flat top (sharp edges) is taken at its middle
+    best = int(np.argmax(scores))
+    top = scores >= scores[best] - 1e-9 * abs(scores[best])
+    low, high = best, best
+    while low > 0 and top[low - 1]:
+        low -= 1
+    while high < len(delays) - 1 and top[high + 1]:
+        high += 1
+    return (delays[low] + delays[high]) / 2

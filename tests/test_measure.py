@@ -1,0 +1,158 @@
+import numpy as np
+import pytest
+
+from piro import measure, prbs
+
+UI = 400e-12
+
+
+def nrz(bits, delay, high, low, edge=40e-12, step=1e-12):
+    """A differential signal: high for ones, low for zeros, linear edges centred on each boundary."""
+    time = np.arange(0, (len(bits) + 6) * UI, step)
+    levels = np.where(np.array(bits) == 1, high, low)
+    index = np.clip(((time - delay) // UI).astype(int), 0, len(bits) - 1)
+    signal = levels[index]
+    for boundary in range(1, len(bits)):
+        centre = delay + boundary * UI
+        near = np.abs(time - centre) < edge / 2
+        before, after = levels[boundary - 1], levels[boundary]
+        signal = np.where(near, before + (after - before) * (time - centre + edge / 2) / edge, signal)
+    return time, signal
+
+
+class TestCompare:
+    def test_clean_stream_at_its_latency(self):
+        sent = prbs.lane_pattern()
+        received = [1, 0, 1] * 4 + sent
+        assert measure.compare(sent, received, 16, 127) == (0, 127, 12)
+
+    def test_counts_each_flipped_bit(self):
+        sent = prbs.lane_pattern()
+        received = [0] * 5 + sent
+        for index in (20, 50, 100):
+            received[5 + index] ^= 1
+        assert measure.compare(sent, received, 16, 127)[0] == 3
+
+    def test_inverted_stream_fails_every_bit(self):
+        sent = prbs.lane_pattern()
+        received = [1 - bit for bit in sent]
+        errors, _, _ = measure.compare(sent, received, 16, 127)
+        assert errors > 40
+
+    def test_undecided_bit_is_an_error(self):
+        sent = prbs.lane_pattern()
+        received = list(sent)
+        received[30] = None
+        assert measure.compare(sent, received, 16, 127)[0] == 1
+
+    def test_too_few_bits_fail(self):
+        with pytest.raises(measure.MeasureError):
+            measure.compare(prbs.lane_pattern(), [0, 1] * 20, 16, 127)
+
+    def test_garbled_bits_fail(self):
+        sent = prbs.lane_pattern()
+        with pytest.raises(measure.MeasureError):
+            measure.compare(sent, [2] + sent, 16, 127)
+
+
+class TestDecide:
+    def test_levels(self):
+        assert measure.decide([1.8, 0.0, 0.9, 1.3, 0.5], 1.8) == [1, 0, None, 1, 0]
+
+    def test_garbled_level_fails(self):
+        with pytest.raises(measure.MeasureError):
+            measure.decide([float("nan")], 1.8)
+
+
+class TestEyeHeight:
+    def test_known_opening(self):
+        assert measure.eye_height([0.10, -0.06, 0.12, -0.07], [1, 0, 1, 0]) == pytest.approx(0.16)
+
+    def test_worst_one_first_and_last(self):
+        bits = [1, 1, 0, 0]
+        assert measure.eye_height([0.05, 0.2, -0.1, -0.1], bits) == pytest.approx(0.15)
+        assert measure.eye_height([0.2, 0.05, -0.1, -0.1], bits) == pytest.approx(0.15)
+
+    def test_worst_zero_first_and_last(self):
+        bits = [1, 1, 0, 0]
+        assert measure.eye_height([0.2, 0.2, -0.02, -0.1], bits) == pytest.approx(0.22)
+        assert measure.eye_height([0.2, 0.2, -0.1, -0.02], bits) == pytest.approx(0.22)
+
+    def test_swapped_sign_gives_a_closed_eye(self):
+        assert measure.eye_height([-0.1, 0.1], [1, 0]) == pytest.approx(-0.2)
+
+    def test_missing_samples_fail(self):
+        with pytest.raises(measure.MeasureError):
+            measure.eye_height([0.1], [1, 0])
+        with pytest.raises(measure.MeasureError):
+            measure.eye_height([0.1, 0.2], [1, 1])
+
+
+class TestEyeWidth:
+    def scan(self, bits, delay, edge):
+        # unequal levels move each zero crossing off the boundary by a known share of the edge
+        time, signal = nrz(bits, delay, 0.1, -0.3, edge)
+        starts = delay + UI * np.arange(len(bits))
+        part = slice(2, len(bits) - 2)
+        return measure.eye_scan(lambda times: np.interp(times, time, signal), starts[part], np.array(bits)[part], UI, 1e-12)
+
+    def test_edge_time_sets_the_width(self):
+        bits = prbs.prbs7_period()[:40]
+        offsets, opened = self.scan(bits, 300e-12, 200e-12)
+        width, centre = measure.eye_width(offsets, opened, UI)
+        assert width == pytest.approx(0.75, abs=0.01)
+        assert centre == pytest.approx(UI / 2, abs=2e-12)
+
+    def test_sharper_edges_open_the_eye(self):
+        bits = prbs.prbs7_period()[:40]
+        offsets, opened = self.scan(bits, 300e-12, 40e-12)
+        width, centre = measure.eye_width(offsets, opened, UI)
+        assert width == pytest.approx(0.95, abs=0.01)
+        assert centre == pytest.approx(UI / 2, abs=2e-12)
+
+    def test_shut_eye(self):
+        width, centre = measure.eye_width(np.arange(0, 10), np.zeros(10, dtype=bool), 4)
+        assert (width, centre) == (0.0, None)
+
+    def test_scan_needs_starts(self):
+        with pytest.raises(measure.MeasureError):
+            measure.eye_scan(lambda times: times, [0.0], [1, 0], UI, 1e-12)
+
+
+class TestEnergy:
+    def test_constant_current(self):
+        time = np.linspace(0, 100e-9, 1001)
+        current = np.full_like(time, -25e-3)
+        energy = measure.energy_per_bit(time, current, 1.8, 10e-9, 90e-9, 2.5e9)
+        assert energy == pytest.approx(18e-12)
+
+    def test_half_window_of_a_step(self):
+        time = np.linspace(0, 100e-9, 10001)
+        current = np.where(time < 50e-9, -10e-3, -30e-3)
+        assert measure.energy_per_bit(time, current, 1.0, 0, 100e-9, 1e9) == pytest.approx(20e-12, rel=1e-3)
+
+    def test_wrong_sign_fails(self):
+        time = np.linspace(0, 100e-9, 101)
+        with pytest.raises(measure.MeasureError):
+            measure.energy_per_bit(time, np.full_like(time, 25e-3), 1.8, 0, 50e-9, 2.5e9)
+
+    def test_window_outside_the_run_fails(self):
+        time = np.linspace(0, 100e-9, 101)
+        with pytest.raises(measure.MeasureError):
+            measure.energy_per_bit(time, -np.ones_like(time), 1.8, 50e-9, 150e-9, 2.5e9)
+
+
+class TestDelay:
+    def test_finds_the_delay(self):
+        bits = prbs.prbs7_period()[:60]
+        time, signal = nrz(bits, 730e-12, 0.1, -0.1)
+        starts = UI * np.arange(len(bits))
+        found = measure.delay_by_correlation(time, signal, starts, bits, UI, 1.2e-9, 1e-12)
+        assert found == pytest.approx(730e-12, abs=25e-12)
+
+    def test_inverted_signal_is_not_taken_for_a_delay(self):
+        bits = prbs.prbs7_period()[:60]
+        time, signal = nrz(bits, 730e-12, 0.1, -0.1)
+        starts = UI * np.arange(len(bits))
+        found = measure.delay_by_correlation(time, -signal, starts, bits, UI, 1.2e-9, 1e-12)
+        assert abs(found - 730e-12) > 100e-12
