@@ -13,5 +13,7 @@ from piro import fit, lane  # noqa: E402
 
 replaced = os.environ.get("PIRO_STANDINS", "frontend samplers clocking deserializer").split()
 kept = [level for level in lane.LEVELS if Path(level).stem not in replaced]
-lane.LEVELS = [str(Path(__file__).with_name("standins.sp"))] + kept
+folder = Path(__file__).with_name("standins")
+leaves = sorted(str(path) for path in Path(lane.ROOT, "blocks").glob("*.sp")) if kept[:-1] else []
+lane.LEVELS = [str(folder / f"{name}.sp") for name in ["models", *replaced]] + leaves + kept
 sys.exit(fit.main(["lane"]))

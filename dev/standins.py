@@ -1,4 +1,4 @@
-"""Writes standins.sp: behavioural stand-ins of the lane's four levels, for the development deck only."""
+"""Writes standins/*.sp: behavioural stand-ins of the lane's four levels, for the development deck only."""
 
 from pathlib import Path
 
@@ -102,6 +102,9 @@ def deserializer():
 
 
 if __name__ == "__main__":
-    text = "* Behavioural stand-ins of the lane's levels, development deck only; written by dev/standins.py\n"
-    text += DIGITAL + frontend() + samplers() + clocking() + deserializer()
-    Path(__file__).with_name("standins.sp").write_text(text)
+    folder = Path(__file__).with_name("standins")
+    folder.mkdir(exist_ok=True)
+    head = "* Behavioural stand-in, development deck only; written by dev/standins.py\n"
+    for name, text in (("models", DIGITAL), ("frontend", frontend()), ("samplers", samplers()),
+                       ("clocking", clocking()), ("deserializer", deserializer())):
+        (folder / f"{name}.sp").write_text(head + text)

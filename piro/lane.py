@@ -14,12 +14,14 @@ import numpy as np
 from . import measure, picode, prbs, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["top/frontend.sp", "top/samplers.sp", "top/clocking.sp", "top/deserializer.sp", "top/lane.sp"]
+TOPS = ("frontend", "samplers", "clocking", "deserializer", "lane")
+LEVELS = [f"top/{name}.sp" for name in TOPS]
 
 # register reset values
-RESET = {"ctle": 10, "vga": 4, "fast": 0}
+RESET = {"ctle": 8, "vga": 0, "fast": 1}
 
 LEAD_IN = 16
+FIT_BITS = 48
 PERIOD = 127
 TAIL = 8
 EDGE_PS = 40.0
@@ -33,10 +35,9 @@ PROBES = ["in_p", "in_n", "clk_d0", "clk_d1", "clk_d2", "clk_d3", "word_clk"] + 
 
 
 class Lane:
-    def __init__(self, settings, minutes=20):
+    def __init__(self, settings):
         self.settings = settings
         self.folder = Path(settings["dir"])
-        self.minutes = minutes
         self.vdd = settings["vdd"]
         self.ui = 1.0 / settings["bit_rate"]
         self.period = 4 * self.ui
@@ -48,19 +49,25 @@ class Lane:
         return self.first_bit + self.ui * np.arange(len(self.bits))
 
     # stimulus
-    def photocurrent(self, steady):
+    def photocurrent(self, bits):
+        """The first bits of the pattern after one bit at the average; none gives a steady average."""
         average, swing = self.settings["iph_avg"], self.settings["iph_pp"] / 2
-        if steady:
+        if not bits:
             return f"iph pd_k pd_a DC {average:.6g}"
         half = EDGE_PS * 1e-12 / 2
         points, level = [(0.0, average)], average
-        for start, bit in zip(self.starts(), self.bits):
+        for start, bit in zip(self.starts()[:bits], self.bits[:bits]):
             target = average + swing if bit else average - swing
             if target != level:
                 points += [(start - half, level), (start + half, target)]
                 level = target
         text = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
         return f"iph pd_k pd_a DC {average:.6g} PWL({text})"
+
+    def photodiode(self, bits):
+        return ["* photodiode, bond wire", "vpd pd_k 0 {vdd}", f"cpd pd_a pd_k {self.settings['c_pd']:.6g}",
+                self.photocurrent(bits), f"lbond pd_a bond {self.settings['l_bond']:.6g}",
+                f"rbond bond pad {BOND_OHMS:g}", ""]
 
     def clocks(self, running):
         lines = []
@@ -79,58 +86,77 @@ class Lane:
         """When ck0's source crosses half of vdd on its first rising edge."""
         return self.clock_start + CLOCK_EDGE_PS * 1e-12 / 2
 
-    def controls(self, data_code):
-        """The lane's control ports in order, tied high or low."""
+    def equaliser_codes(self):
         level = {0: "0", 1: "hi"}
-        ports = []
-        ports += [level[bit] for bit in picode.bits(RESET["ctle"], 4)]
+        ports = [level[bit] for bit in picode.bits(RESET["ctle"], 4)]
         ports += [level[1 - bit] for bit in picode.bits(RESET["ctle"], 4)]
         ports += [level[bit] for bit in picode.bits(RESET["vga"], 3)]
         ports += [level[1 - bit] for bit in picode.bits(RESET["vga"], 3)]
+        return ports
+
+    def interpolator_codes(self, data_code):
+        level = {0: "0", 1: "hi"}
+        ports = []
         for code in (data_code, (data_code - 16) % STEPS_PER_PERIOD):
             even, odd, weight = picode.decode(code)
             ports += [level[bit] for bit in picode.bits(even, 4) + picode.bits(odd, 4) + picode.bits(weight, 16)]
-        ports += ["0"] * 48
         return ports
 
-    def deck(self, name, data_code, steady, running, stop):
+    def body(self, kind, data_code):
+        """The circuit under test: the whole lane, or the levels that one fit needs."""
         ck = " ".join(f"ck{phase}" for phase in range(8))
-        outputs = " ".join([f"data{bit}" for bit in reversed(range(16))] + [f"edge{bit}" for bit in reversed(range(16))])
-        probes = " ".join(f"xlane.{probe}" if probe.startswith("clk_") else probe for probe in PROBES)
+        clocks = "clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2 clk_e3"
+        equaliser = " ".join(self.equaliser_codes())
+        interpolators = " ".join(self.interpolator_codes(data_code))
+        trims = " ".join(["0"] * 48)
+        queues = "q_d0 q_d1 q_d2 q_d3 q_e0 q_e1 q_e2 q_e3"
+        fast = "hi" if RESET["fast"] else "0"
+        if kind == "lane":
+            outputs = " ".join([f"data{bit}" for bit in reversed(range(16))] + [f"edge{bit}" for bit in reversed(range(16))])
+            return [f"xlane vdd 0 pad iref_in {ck} rst {fast} 0 {equaliser} {interpolators} {trims} {outputs} "
+                    "word_clk limit in_p in_n lane"]
+        if kind == "data":
+            # slicers as the front end's load, their clocks held in precharge
+            return [f"xfrontend pad in_p in_n {equaliser} {fast} limit vcm iref_in vdd 0 frontend",
+                    f"xsamplers in_p in_n {' '.join(['0'] * 8)} 0 vcm {queues} {trims} vdd 0 samplers"]
+        # slicers as the clock buffers' load, deciding on a steady input
+        return [f"xclocking {ck} {interpolators} {clocks} clk_rt clk_rt_b vdd 0 clocking",
+                "vin_p in_p 0 {0.5 * vdd + 0.05}", "vin_n in_n 0 {0.5 * vdd}",
+                f"xsamplers in_p in_n {clocks} 0 in_n {queues} {trims} vdd 0 samplers"]
+
+    def deck(self, name, kind, data_code, bits, stop):
+        wanted = {"lane": TOPS, "data": ("frontend", "samplers"), "clock": ("clocking", "samplers")}[kind]
+        levels = [level for level in LEVELS if Path(level).stem in wanted or Path(level).stem not in TOPS]
+        probes = {"lane": PROBES, "data": ["in_p", "in_n"], "clock": ["clk_d0"]}[kind]
+        nodes = [f"xlane.{probe}" if kind == "lane" and probe.startswith("clk_") else probe for probe in probes]
         lines = [
             f"* libpiro lane, {name}, corner {self.settings['corner']}",
             f'.include "{self.settings["header"]}"',
             f'.include "{self.settings["netlist"]}"',
-            *[f'.include "{ROOT / level}"' for level in LEVELS],
+            *[f'.include "{ROOT / level}"' for level in levels],
             "",
             "* supplies",
             "vdd_ip vdd 0 {vdd}",
             "vhi hi 0 {vdd}",
             f"iref vdd iref_in {IREF_AMPS:g}",
             "",
-            "* photodiode, bond wire",
-            "vpd pd_k 0 {vdd}",
-            f"cpd pd_a pd_k {self.settings['c_pd']:.6g}",
-            self.photocurrent(steady),
-            f"lbond pd_a bond {self.settings['l_bond']:.6g}",
-            f"rbond bond pad {BOND_OHMS:g}",
-            "",
+            *(self.photodiode(bits) if kind != "clock" else []),
             "* clock phases",
-            *self.clocks(running),
+            *self.clocks(kind != "data"),
             "",
             "* reset release",
             f"vrst rst 0 PWL(0 {{vdd}} {RESET_RELEASE_NS}n {{vdd}} {RESET_RELEASE_NS + 0.05}n 0)",
             "",
-            f"xlane pad iref_in {ck} rst {'hi' if RESET['fast'] else '0'} 0 {' '.join(self.controls(data_code))} "
-            f"{outputs} word_clk limit in_p in_n vdd 0 lane",
+            *self.body(kind, data_code),
             "",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"tran 1p {stop:.6e} 0 5p",
-            *[f"let {probe.replace('xlane.', '')} = v({probe})" for probe in probes.split()],
+            f"save {' '.join(f'v({node})' for node in nodes)} i(vdd_ip)",
+            f"tran 50p {stop:.6e}",
+            *[f"let {probe} = v({node})" for probe, node in zip(probes, nodes)],
             "let supply = i(vdd_ip)",
-            f"wrdata {name}.dat {' '.join(probe.replace('xlane.', '') for probe in probes.split())} supply",
+            f"wrdata {name}.dat {' '.join(probes)} supply",
             ".endc",
             ".end",
         ]
@@ -138,20 +164,21 @@ class Lane:
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def simulate(self, name, data_code, steady, running, stop):
-        spice.run(self.deck(name, data_code, steady, running, stop), self.minutes)
+    def simulate(self, name, kind, data_code, bits, stop):
+        spice.run(self.deck(name, kind, data_code, bits, stop))
         return waves.read(self.folder / f"{name}.dat")
 
     # fits
     def data_path(self):
         """Delay from a bit's start at the photodiode to the slicer input, and the eye centre after it."""
-        stop = self.starts()[-1] + 4 * self.ui
-        run = self.simulate("fit_data", 0, steady=False, running=False, stop=stop)
+        stop = self.starts()[FIT_BITS - 1] + 4 * self.ui
+        run = self.simulate("fit_data", "data", 0, FIT_BITS, stop)
         diff = run["in_p"] - run["in_n"]
-        delay = measure.delay_by_correlation(run.time, diff, self.starts(), self.bits, self.ui, 3 * self.ui, 1e-12)
-        compared = slice(LEAD_IN, LEAD_IN + PERIOD)
+        starts, bits = self.starts()[:FIT_BITS], self.bits[:FIT_BITS]
+        delay = measure.delay_by_correlation(run.time, diff, starts, bits, self.ui, 3 * self.ui, 1e-12)
+        compared = slice(LEAD_IN, FIT_BITS)
         offsets, opened = measure.eye_scan(lambda times: np.interp(times, run.time, diff),
-                                           self.starts()[compared] + delay, np.array(self.bits)[compared], self.ui, 1e-12)
+                                           starts[compared] + delay, np.array(bits)[compared], self.ui, 1e-12)
         width, centre = measure.eye_width(offsets, opened, self.ui)
         if centre is None:
             raise measure.MeasureError("the front end's eye is shut before the slicers, so no sampling phase can be placed")
@@ -159,12 +186,12 @@ class Lane:
 
     def clock_path(self, data_code):
         """Delay from ck0's source edge to clk_d0 at its slicer, modulo one clock period."""
-        stop = self.clock_start + 4 * self.period
-        run = self.simulate(f"fit_clock_{data_code}", data_code, steady=True, running=True, stop=stop)
+        stop = self.clock_start + 3 * self.period
+        run = self.simulate(f"fit_clock_{data_code}", "clock", data_code, 0, stop)
         edges = waves.crossings(run.time, run["clk_d0"], self.vdd / 2)
-        late = edges[edges > self.clock_start + 2 * self.period]
+        late = edges[edges > self.clock_start + 1.5 * self.period]
         if not late.size:
-            raise measure.MeasureError("clk_d0 never rises after two clock periods")
+            raise measure.MeasureError("clk_d0 never rises after the first clock periods")
         return (late[0] - self.clock_time()) % self.period
 
     def place(self, target):
@@ -173,11 +200,13 @@ class Lane:
         base = self.clock_path(0)
         code = int(round(((target - base) % self.ui) / step)) % STEPS_PER_PERIOD
         history = [(0, base)]
-        for _ in range(3):
+
+        # one refinement, where the interpolator's own nonlinearity moves the edge by two steps or more
+        for _ in range(2):
             delay = self.clock_path(code)
             history.append((code, delay))
             error = (target - delay + self.ui / 2) % self.ui - self.ui / 2
-            if abs(error) < step / 2:
+            if abs(error) < 2 * step:
                 break
             code = (code + int(round(error / step))) % STEPS_PER_PERIOD
         return code, history
@@ -187,8 +216,8 @@ class Lane:
         data_delay, centre, front_width = self.data_path()
         target = self.first_bit + data_delay + centre - self.clock_time()
         code, history = self.place(target)
-        stop = self.starts()[-1] + self.ui + 5 * 4 * self.period
-        lane = self.simulate("lane", code, steady=False, running=True, stop=stop)
+        stop = self.starts()[LEAD_IN + PERIOD] + data_delay + 3 * 4 * self.period
+        lane = self.simulate("lane", "lane", code, len(self.bits), stop)
         return self.figures(lane, data_delay, centre, front_width, code, history)
 
     def figures(self, lane, data_delay, centre, front_width, code, history):
@@ -239,13 +268,13 @@ class Lane:
         return result
 
 
-def main(minutes=20):
+def main():
     settings = spice.corner()
     print(f"lane at {settings['corner']}: {settings['bit_rate'] / 1e9:g} Gb/s, {settings['iph_pp'] * 1e6:g} uA pp "
           f"around {settings['iph_avg'] * 1e6:g} uA, schematic netlists")
     print(f"codes are the registers' reset values (CTLE {RESET['ctle']}, VGA {RESET['vga']}); the interpolator code "
           "is placed from the data path and clock path delays fitted at this corner, as no model trains it yet")
-    result = Lane(settings, minutes).run()
+    result = Lane(settings).run()
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -1,4 +1,7 @@
-"""Waveforms written by ngspice's wrdata with wr_vecnames and wr_singlescale set."""
+"""Waveforms written by ngspice's wrdata with wr_vecnames and wr_singlescale set.
+
+The scale (time, or frequency for an ac run) is kept as time.
+"""
 
 import math
 from pathlib import Path
@@ -44,8 +47,8 @@ def read(path):
     if len(lines) < 3:
         raise WaveError(f"{path} holds no waveform")
     names = [name.lower() for name in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise WaveError(f"{path} does not start with a header of distinct names beginning with time")
+    if names[0] not in ("time", "frequency") or len(set(names)) != len(names):
+        raise WaveError(f"{path} does not start with a header of distinct names beginning with time or frequency")
     rows = []
     for number, words in enumerate(lines[1:], 2):
         if len(words) != len(names):

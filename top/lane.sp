@@ -1,5 +1,7 @@
 * receiver lane, one slice
-.subckt lane pad iref ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 rst fast cal
+* vdd and vss lead the port list: ngspice reads a port this far down the list as the global
+* parameter of the same name, which left the front end unpowered inside the lane.
+.subckt lane vdd vss pad iref ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 rst fast cal
 + ctle3 ctle2 ctle1 ctle0 ctle_b3 ctle_b2 ctle_b1 ctle_b0 vga2 vga1 vga0 vga_b2 vga_b1 vga_b0
 + dsel_even3 dsel_even2 dsel_even1 dsel_even0 dsel_odd3 dsel_odd2 dsel_odd1 dsel_odd0 dweight15
 + dweight14 dweight13 dweight12 dweight11 dweight10 dweight9 dweight8 dweight7 dweight6 dweight5
@@ -15,7 +17,7 @@
 + data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1
 + data0 edge15 edge14 edge13 edge12 edge11 edge10 edge9 edge8 edge7 edge6 edge5 edge4 edge3 edge2
 + edge1 edge0
-+ word_clk limit in_p in_n vdd vss
++ word_clk limit in_p in_n
 
 xfrontend pad in_p in_n ctle3 ctle2 ctle1 ctle0 ctle_b3 ctle_b2 ctle_b1 ctle_b0 vga2 vga1 vga0 vga_b2 vga_b1 vga_b0 fast limit vcm iref vdd vss frontend
 

@@ -1,0 +1,56 @@
+# libpiro: one receiver lane on SKY130
+CONFIG := signoff/piro.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+# review checks of the plan, each at its corners
+REVIEW := review_r2_order:ss_cold review_r2_order:ff_hot \
+          review_r3_polarity:tt review_r3_polarity:ss_cold \
+          review_r5_cal:tt review_r5_cal:ss_cold \
+          review_r7_walk:tt review_r7_walk:ss_cold \
+          review_r8_dcoc_corner:tt review_r8_dcoc_corner:ss_cold \
+          review_r10_ctle_zero:tt review_r10_ctle_zero:ss_cold \
+          review_r11_bandwidth:ss_cold
+
+.PHONY: all deps build test lane lane-dev review signoff plots clean
+
+all: build
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+build:
+	$(PYTHON) -m compileall -q piro dev
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# whole lane on transistors at one corner, with its figures
+lane: deps
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the development deck, with behavioural stand-ins for the levels named in PIRO_STANDINS
+lane-dev:
+	$(PYTHON) dev/standins.py
+	signoff sim dev/lane_dev.toml lane_dev --corner $(CORNER)
+
+bench-%:
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+review:
+	@for item in $(REVIEW); do \
+	    echo "== $${item%%:*} at $${item##*:}"; \
+	    signoff sim $(CONFIG) $${item%%:*} --corner $${item##*:} || exit 1; \
+	done
+
+signoff:
+	signoff run $(CONFIG)
+
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) channel_loss --corner tt
+	signoff sim $(CONFIG) lane --corner tt
+	$(PYTHON) -m piro.plots
+
+clean:
+	rm -rf build

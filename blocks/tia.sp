@@ -1,0 +1,22 @@
+* tia: shunt-feedback inverter TIA, matched dummy and DCOC sink
+.subckt tia in out ref dcoc_gate vdd vss
+
+* signal TIA
+XMP1 out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 ; chain unit x24, Wp/Wn = 2
+XMN1 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96 ; chain unit x24, 1.6 mA at tt for the 0.25 uA noise share
+XRF1 in out vss sky130_fd_pr__res_high_po_0p69 l=10.8 ; about 6 kohm, 74 dBohm and 0.1 uA of noise
+
+* DCOC sink
+XMS1 in dcoc_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long and narrow, gm 0.45 mS at 120 uA keeps its noise near 0.15 uA
+
+* dummy TIA
+XMP2 ref dummy_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 ; copy of XMP1
+XMN2 ref dummy_in vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96 ; copy of XMN1
+XRF2 dummy_in ref vss sky130_fd_pr__res_high_po_0p69 l=10.8 ; copy of XRF1
+XMS2 dummy_in vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sink copy held off, matches the input load
+
+* wire loads
+cw_out out vss 15f ; wire to the CTLE, about 80 um
+cw_ref ref vss 15f ; wire to the CTLE, about 80 um
+cw_in in vss 10f ; wire to the pad, about 50 um
+.ends tia

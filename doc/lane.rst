@@ -1,0 +1,56 @@
+Lane bench
+==========
+
+The lane bench runs the whole receiver on transistors at one corner and checks that one PRBS7
+period comes out of the deserializer as it was sent. It is the fitting script's lane mode,
+``python3 -m piro.fit lane``, which signoff runs as the command bench ``lane`` with every leaf
+block in its ``cell`` list. The script reads the corner from signoff's environment, builds its
+decks around ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in the corner's own folder, and fails
+when a parameter is missing or a simulation fails.
+
+Stimulus
+--------
+
+The photodiode is a current source with ``c_pd`` across it, its cathode on the supply and its
+anode on the bond wire (``l_bond`` with 0.5 ohm in series) into ``rx_pad``. The current holds
+``iph_avg`` at t = 0, so the operating point and the DCOC capacitor start at the average. One
+bit later it sends 16 lead-in bits (the end of the PRBS7 period), one whole period of 127 bits
+and 8 more bits, swinging ``iph_pp`` around ``iph_avg`` with 40 ps edges. Eight clock phases at
+a quarter of ``bit_rate`` come from pulse sources with 50 ps edges behind 50 ohm each, phase k
+delayed by k/8 of the clock period. The 20 uA reference current is drawn from the lane's own
+supply, and every block hangs on the one source ``vdd_ip``, so the energy per bit counts all of
+the IP. The reset of the divider is released at 2.3 ns.
+
+Codes
+-----
+
+No model trains the lane yet, so the bench uses the registers' reset values: CTLE code 8, VGA
+code 0, the DCOC loop in its fast setting, all slicer trims at zero and cal low. The
+interpolator code is placed from two fits at the same corner.
+
+1. The data-path fit runs the front end with the eight slicers as its load (their clocks held
+   low) on the first 48 bits. The delay that best lines up in_p - in_n with the sent bits, and
+   the centre of the widest error-free span after it, give the instant at which a data slicer
+   should sample.
+2. The clock-path fit runs the clocking level with the slicers as its load and measures the
+   delay from ck0's source edge to clk_d0 at its slicer, first at code 0 and then at the code
+   predicted from it. One more run corrects the code where the interpolator's nonlinearity
+   leaves it two steps or more away.
+
+The data code is the result and the edge code is 16 steps (half a UI) less.
+
+Measurements
+------------
+
+The 32 outputs are sampled at each rising edge of ``word_clk``, where the logic captures them,
+and a level between 30% and 70% of vdd counts as an error. The received stream is compared
+with the 127 bits of the period at every latency, and the latency with the fewest errors is
+taken. Eye height is the smallest in_p - in_n of the ones minus the largest of the zeros, taken
+at the rising edges of clk_d0 to clk_d3 at the slicers' clock pins. Eye width is the longest
+span of sampling offsets, scanned in 1 ps steps, at which every bit of the period lies on its
+own side of zero. The energy per bit is the mean power of ``vdd_ip`` over the period divided by
+the bit rate. The bench also prints the mean of in_p - in_n over the period (R4) and the mean
+sampling instant of the data slicers minus the transistor eye centre (R1).
+
+The measurement code lives in ``piro/measure.py`` and is tested by ``make test`` on signals with
+known answers.

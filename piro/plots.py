@@ -1,0 +1,82 @@
+"""Plots for the datasheet, from the runs of `make plots`: python3 -m piro.plots."""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import waves
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build/signoff"
+OUT = ROOT / "doc/plots"
+
+
+def figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def channel_loss(plt):
+    run = RUNS / "piro.sim.channel_loss/spec/channel_loss/tt"
+    data = waves.read(run / "channel.dat")
+    frequency, loss = data.time, data["loss_db"]
+    at_nyquist = np.interp(1.25e9, frequency, loss)
+    fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axis.semilogx(frequency / 1e9, loss, color="tab:blue")
+    axis.axhline(-12, color="grey", linestyle="--", linewidth=0.8)
+    axis.axvline(1.25, color="grey", linestyle=":", linewidth=0.8)
+    axis.plot([1.25], [at_nyquist], "o", color="tab:red")
+    axis.annotate(f"{at_nyquist:.1f} dB at 1.25 GHz", (1.25, at_nyquist), textcoords="offset points", xytext=(-110, -18))
+    axis.text(0.012, -11.6, "-12 dB design point", color="grey", fontsize=8)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("loss (dB)")
+    axis.set_ylim(-24, 3)
+    axis.set_title("Photodiode, bond wire, pad and TIA input pole, tt (schematic)", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    fig.text(0.01, 0.01, "piro/plots.py from signoff sim channel_loss --corner tt", fontsize=6, color="grey")
+    fig.tight_layout()
+    fig.savefig(OUT / "channel_loss.png")
+
+
+def eye(plt):
+    run = RUNS / "piro.sim.lane/spec/lane/tt"
+    data = waves.read(run / "lane.dat")
+    summary = json.loads((run / "lane.json").read_text())
+    figures = summary["figures"]
+    ui = 1 / 2.5e9
+    diff = (data["in_p"] - data["in_n"]) * 1e3
+    start = 1 * ui + 16 * ui + figures["data_delay_ns"] * 1e-9
+    stop = start + 127 * ui
+    fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for index in range(127):
+        left = start + index * ui - ui / 2
+        mask = (data.time >= left) & (data.time <= left + 2 * ui) & (data.time <= stop + ui / 2)
+        axis.plot((data.time[mask] - left) / ui - 0.5, diff[mask], color="tab:blue", linewidth=0.4, alpha=0.5)
+    offsets = (np.array(summary["offsets_ps"]) * 1e-12) / ui
+    axis.plot(offsets, summary["samples_mv"], ".", color="tab:red", markersize=2, label="data slicer instants")
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_xlim(-0.5, 1.5)
+    axis.set_xlabel("time (UI)")
+    axis.set_ylabel("in_p - in_n (mV)")
+    axis.set_title(f"Slicer input, PRBS7, tt (schematic): {figures['eye_height_mv']:.0f} mV, "
+                   f"{figures['eye_width_ui']:.2f} UI, 127 bits", fontsize=9)
+    axis.legend(fontsize=7, loc="lower right")
+    fig.text(0.01, 0.01, "piro/plots.py from signoff sim lane --corner tt", fontsize=6, color="grey")
+    fig.tight_layout()
+    fig.savefig(OUT / "eye_tt.png")
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    plt = figure()
+    channel_loss(plt)
+    eye(plt)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
