@@ -79,7 +79,7 @@ def deserializer():
               "aword [ddiv4] [word_clk] sa_dac"]
     # edge of clk_rt that retimes each stream, and the extra stage that lines it up
     retime = {"d0": ("drt_b", 1), "d1": ("drt", 0), "d2": ("drt", 0), "d3": ("drt_b", 0),
-              "e0": ("drt_b", 1), "e1": ("drt_b", 1), "e2": ("drt", 0), "e3": ("drt", 0)}
+              "e0": ("drt_b", 1), "e1": ("drt", 0), "e2": ("drt", 0), "e3": ("drt_b", 0)}
     for kind, outputs in (("d", "data"), ("e", "edge")):
         for index in range(4):
             source = f"q_{kind}{index}"

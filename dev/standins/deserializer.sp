@@ -79,9 +79,8 @@ aout2_q_e0 [o8_e] [edge8] sa_dac
 ald3_q_e0 s0_q_e0 ddiv4_b NULL NULL o12_e NULL sa_dff
 aout3_q_e0 [o12_e] [edge12] sa_dac
 ain_q_e1 [q_e1] [dq_e1] sa_adc
-art_q_e1 dq_e1 drt_b NULL NULL rq_e1 NULL sa_dff
-aex_q_e1 rq_e1 drt NULL NULL xq_e1 NULL sa_dff
-ash0_q_e1 xq_e1 drt NULL NULL s0_q_e1 NULL sa_dff
+art_q_e1 dq_e1 drt NULL NULL rq_e1 NULL sa_dff
+ash0_q_e1 rq_e1 drt NULL NULL s0_q_e1 NULL sa_dff
 ash1_q_e1 s0_q_e1 drt NULL NULL s1_q_e1 NULL sa_dff
 ash2_q_e1 s1_q_e1 drt NULL NULL s2_q_e1 NULL sa_dff
 ash3_q_e1 s2_q_e1 drt NULL NULL s3_q_e1 NULL sa_dff
@@ -108,7 +107,7 @@ aout2_q_e2 [o10_e] [edge10] sa_dac
 ald3_q_e2 s0_q_e2 ddiv4_b NULL NULL o14_e NULL sa_dff
 aout3_q_e2 [o14_e] [edge14] sa_dac
 ain_q_e3 [q_e3] [dq_e3] sa_adc
-art_q_e3 dq_e3 drt NULL NULL rq_e3 NULL sa_dff
+art_q_e3 dq_e3 drt_b NULL NULL rq_e3 NULL sa_dff
 ash0_q_e3 rq_e3 drt NULL NULL s0_q_e3 NULL sa_dff
 ash1_q_e3 s0_q_e3 drt NULL NULL s1_q_e3 NULL sa_dff
 ash2_q_e3 s1_q_e3 drt NULL NULL s2_q_e3 NULL sa_dff

@@ -1,0 +1,62 @@
+Review checks of the blocks
+===========================
+
+Each finding of the design review that the blocks can show has its own short deck, run with
+``signoff sim signoff/piro.toml BENCH --corner CORNER`` (``make review`` runs them all). Every
+figure below comes from the schematic netlists of this revision. The findings on the logic and
+the model are checked when those parts are built (see the design review table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 12 58
+
+   * - Finding
+     - Bench
+     - Corners
+     - Result
+   * - R2
+     - ``review_r2_order``
+     - ss_cold, ff_hot
+     - Real slicers, retimers, divider and demultiplexers, with a different random pattern on
+       every stream. 8 runs per corner, each pairing one of the 8 reset release instants with a
+       data-to-edge spacing of 0, 0.25, 0.5, 0.75 or 1 UI: 0 misordered words, and the word is
+       loaded 5 clock periods after d0 samples its data0 in every run. The full sweep of 40
+       combinations per corner was not run (about 2.3 CPU hours per corner).
+   * - R3
+     - ``review_r3_polarity``
+     - tt, ss_cold
+     - A +10 uA step of the average photocurrent, DCOC loop fast: in_p - in_n steps by +40.1 mV
+       (tt) and +48.5 mV (ss_cold), so a one is positive. The loop brings it back to 0.12 mV and
+       0.10 mV, within 1 mV after 1.39 us and 1.15 us.
+   * - R5
+     - ``review_r5_cal``
+     - tt, ss_cold
+     - See the slicer's own document for the calibration through the cal switches with live PRBS
+       beyond them.
+   * - R7
+     - ``review_r7_walk``
+     - tt, ss_cold
+     - Interpolator 0 and the divider, the code walked from 14 to 34 one step per divided-by-4
+       cycle through both select changes: clk_rt 80, div2 40 and div4 20 edges, exactly as
+       expected. The narrowest out_p pulses are 739 ps high and 847 ps low (tt), 810 ps and 780 ps
+       (ss_cold).
+   * - R8
+     - ``review_r8_dcoc_corner``
+     - tt, ss_cold
+     - High-pass corner at 120 uA average. Tracking: 0.38 to 11.3 kHz (tt) and 0.57 to 21.6 kHz
+       (ss_cold), highest at CTLE code 0 with VGA code 7, so under the 30 kHz limit. Fast: 0.19 to
+       4.85 MHz (tt) and 0.20 to 6.35 MHz (ss_cold), 0.89 MHz at tt with CTLE code 0 and VGA code 0.
+   * - R10
+     - ``review_r10_ctle_zero``
+     - tt, ss_cold
+     - The TIA input pole with photodiode, bond wire and pad fits to 623 MHz (tt) and 569 MHz
+       (ss_cold). The CTLE zero over that pole runs from 1.18 (code 0) to 0.72 (code 15) at tt,
+       within 20% for codes 0 to 13, and from 0.94 to 0.47 at ss_cold, within 20% for codes 0 to
+       7. The goal is missed at the top codes, where the zero falls faster than the pole.
+   * - R11
+     - ``review_r11_bandwidth``
+     - ss_cold
+     - Each block into its real next stage, eight slicers at the end: the CTLE keeps 4.49 to
+       6.35 GHz over its codes and the three VGA stages 5.8 to 6.4, 4.95 to 5.03 and 6.2 to
+       6.4 GHz, all above 4 GHz. The whole front end at the highest VGA gain reaches 1.22 GHz at
+       CTLE code 0, 1.60 GHz from code 8 and 2.52 GHz at code 15.
