@@ -3,6 +3,8 @@
 .include ../blocks/tia.sp
 .include ../blocks/dcoc_amp.sp
 .include ../blocks/bias.sp
+.include ../blocks/ctle.sp
+.include ../blocks/vga_stage.sp
 .option sparse
 
 vsup vdd 0 {vdd}
@@ -18,9 +20,12 @@ rbond bond pad 0.5
 xpad pad core vdd 0 rx_pad
 xtia core out ref gate vdd 0 tia
 
-* one CTLE input per half, as two unit-sized MIM loads of about 30 fF
-xload_out out 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=3
-xload_ref ref 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=3
+* each half loaded by its CTLE at the reset code 8 and the first VGA stage at code 0
+vhi hi 0 {vdd}
+xctle_s out ctle_s hi 0 0 0 0 hi hi hi vdd 0 ctle
+xctle_r ref ctle_r hi 0 0 0 0 hi hi hi vdd 0 ctle
+xvga_s ctle_s vga_s 0 0 0 hi hi hi vdd 0 vga_stage
+xvga_r ctle_r vga_r 0 0 0 hi hi hi vdd 0 vga_stage
 
 * DCOC loop around the TIA, so the sink carries the average photocurrent
 xbias iref ibias vdd 0 bias

@@ -52,35 +52,45 @@ set half = "$&vhalf"
 echo "vcm_v = $vcm"
 alterparam vcmv = $vcm
 
-* threshold by bisection over +-100 mV: q after the second edge decides.
-* The first edge sees vpre, so two runs at code 0 with vpre of either sign
-* give the hysteresis.
-set prev = -1000
+* Codes are written as the register value, 32 x trim5 + magnitude, and run
+* from -31 up to +31 (every fourth code, the codes next to zero and the ends),
+* then the three memory runs at -31, +0 and +31, whose first edge sees -50 mV
+* instead of +50 mV.
+* Each threshold is a bisection over +-160 mV on the second decision.
+set order = ( 63 60 56 52 48 44 40 36 33 32 0 1 4 8 12 16 20 24 28 31 63 0 31 )
+set names = ( m31_mv m28_mv m24_mv m20_mv m16_mv m12_mv m8_mv m4_mv m1_mv m0_mv p0_mv p1_mv p4_mv p8_mv p12_mv p16_mv p20_mv p24_mv p28_mv p31_mv m31_after_zero_mv p0_after_zero_mv p31_after_zero_mv )
+set count = 0
 set monotonic = 1
-foreach code 0 0 -31 -16 -8 -4 -1 1 4 8 15 16 31
-  let mag = abs($code)
+set prev = -1000
+set step_min = 1000
+set step_max = -1000
+set prev_code = 0
+foreach reg $order
+  let count = $count + 1
+  set count = "$&count"
+  set name = $names[$count]
+  let neg = floor($reg/32)
+  let mag = $reg - 32*neg
   let b4 = floor(mag/16)
   let b3 = floor(mag/8) - 2*floor(mag/16)
   let b2 = floor(mag/4) - 2*floor(mag/8)
   let b1 = floor(mag/2) - 2*floor(mag/4)
   let b0 = mag - 2*floor(mag/2)
-  let sgn = 0
-  if $code < 0
-    let sgn = 1
-  end
-  alterparam t5 = $&sgn
+  let code = mag*(1 - 2*neg)
+  set codev = "$&code"
+  alterparam t5 = $&neg
   alterparam t4 = $&b4
   alterparam t3 = $&b3
   alterparam t2 = $&b2
   alterparam t1 = $&b1
   alterparam t0 = $&b0
-  if $prev = -1000
+  if $count > 20
     alterparam vpre = -0.05
   else
     alterparam vpre = 0.05
   end
-  set lo = -0.1
-  set hi = 0.1
+  set lo = -0.16
+  set hi = 0.16
   repeat 11
     let mid = ($lo + $hi)/2
     set midv = "$&mid"
@@ -95,42 +105,49 @@ foreach code 0 0 -31 -16 -8 -4 -1 1 4 8 15 16 31
     end
   end
   let th = ($lo + $hi)/2*1000
-  if $prev = -1000
-    set th_after_zero = "$&th"
-    set prev = -999
-  else
-    if $prev > -999
-      if th < $prev
+  set th_$name = "$&th"
+  echo "threshold_$name = $&th"
+
+  * steps between neighbouring codes of the sweep, per code
+  if $count < 21
+    if $count > 1
+      let dcode = ($codev) - ($prev_code)
+      if dcode = 0
+        let dcode = 1
+      end
+      let step = (th - ($prev))/dcode
+      if step < 0
         set monotonic = 0
+      end
+      if step < $step_min
+        set step_min = "$&step"
+      end
+      if step > $step_max
+        set step_max = "$&step"
       end
     end
     set prev = "$&th"
-    set th_$code = "$&th"
+    set prev_code = $codev
   end
 end
 
 * figures
-let offset = $th_0
-let hysteresis = $th_after_zero - $th_0
-let step = ($th_8 - $th_-8)/16
-let range_pos = $th_31 - $th_0
-let range_neg = $th_-31 - $th_0
+let offset = ($th_p0_mv + $th_m0_mv)/2
+let hyst0 = $th_p0_after_zero_mv - $th_p0_mv
+let hystp = $th_p31_after_zero_mv - $th_p31_mv
+let hystn = $th_m31_after_zero_mv - $th_m31_mv
+let step = ($th_p31_mv - $th_m31_mv)/63
+let range_pos = $th_p31_mv - offset
+let range_neg = $th_m31_mv - offset
 echo "offset_mv = $&offset"
-echo "hysteresis_mv = $&hysteresis"
+echo "hysteresis_p0_mv = $&hyst0"
+echo "hysteresis_p31_mv = $&hystp"
+echo "hysteresis_m31_mv = $&hystn"
 echo "trim_step_mv = $&step"
+echo "trim_step_min_mv = $step_min"
+echo "trim_step_max_mv = $step_max"
 echo "trim_range_pos_mv = $&range_pos"
 echo "trim_range_neg_mv = $&range_neg"
 echo "trim_monotonic = $monotonic"
-echo "threshold_m31_mv = $th_-31"
-echo "threshold_m16_mv = $th_-16"
-echo "threshold_m8_mv = $th_-8"
-echo "threshold_m4_mv = $th_-4"
-echo "threshold_m1_mv = $th_-1"
-echo "threshold_p1_mv = $th_1"
-echo "threshold_p4_mv = $th_4"
-echo "threshold_p8_mv = $th_8"
-echo "threshold_p15_mv = $th_15"
-echo "threshold_p16_mv = $th_16"
-echo "threshold_p31_mv = $th_31"
 .endc
 .end

@@ -6,7 +6,7 @@ XMcalbn cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 XMcalbp cal_b cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x n for a centred trip point
 XMsgnbn trim5_b trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static control
 XMsgnbp trim5_b trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x n for a centred trip point
-XMclkbn clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives only the two x precharge gates
+XMclkbn clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives the x precharge and equalizer gates
 XMclkbp clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x n for a centred trip point
 
 * series switches, open while cal is high
@@ -16,10 +16,10 @@ XMsernn in_n cal_b gn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.24
 XMsernp in_n cal gn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches the nfet, keeps the switch resistance low
 
 * shunt switches to vcm while cal is high
-XMshpn gp cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only the pair gate
-XMshpp gp cal_b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only the pair gate
-XMshnn gn cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only the pair gate
-XMshnp gn cal_b vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only the pair gate
+XMshpn gp cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 1.68 um, holds gp at vcm against kickback like the live input does
+XMshpp gp cal_b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet
+XMshnn gn cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 1.68 um, holds gn at vcm against kickback like the live input does
+XMshnp gn cal_b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet
 
 * StrongARM core
 XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; wide, keeps the tail drop small at full current
@@ -31,49 +31,129 @@ XMlpp dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XMlpn dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, restores the losing side with little load
 
 * precharge while clk is low
-* xp and xn are precharged by nfets to about vdd - Vt, not to vdd. The pair
-* then has less charge to remove at the slow corner, and both nodes still
-* start every decision from the same level, so the latch keeps no memory.
+* xp and xn are precharged by nfets to about vdd - Vt, not to vdd. The pair then
+* has less charge to remove at the slow corner. The nfets leave xp and xn short of
+* their final level, so an equalizer ties them together and neither keeps a trace
+* of the last decision.
 XMpdp dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light load on dp
 XMpdn dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light load on dn
+XMeqx xp clk_b xn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um, a 0.42 um one left 2.1 mV of memory at ss_cold
 XMpxp vdd clk_b xp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, sets xp to vdd - Vt
 XMpxn vdd clk_b xn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, sets xn to vdd - Vt
 
-* trim bank on the p side, active for negative codes
-* Every device has its gate on vcm, so its current follows the pair over
-* corners. Bits 2 to 4 scale by width, bits 0 and 1 by stacking.
-XMtp4 xp vcm tp4 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 16 steps
-XMtp3 xp vcm tp3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 8 steps
-XMtp2 xp vcm tp2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 4 steps
-XMtp1a xp vcm tp1m vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 steps, stack of 2
-XMtp1b tp1m vcm tp1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 steps, stack of 2
-XMtp0a xp vcm tp0m1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1 step, stack of 4
-XMtp0b tp0m1 vcm tp0m2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1 step, stack of 4
-XMtp0c tp0m2 vcm tp0m3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1 step, stack of 4
-XMtp0d tp0m3 vcm tp0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1 step, stack of 4
-XMsp4 tp4 trim4 sp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x, small drop at the largest bit
-XMsp3 tp3 trim3 sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum bit switch
-XMsp2 tp2 trim2 sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum bit switch
-XMsp1 tp1 trim1 sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum bit switch
-XMsp0 tp0 trim0 sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum bit switch
-XMsgnp sp trim5 tail vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; sign switch, carries the whole bank
+* trim bits xor sign
+* Negative codes are applied in ones' complement, so lvl<k> = trim<k> xor trim5.
+* With the sign on the sixth ladder leg this gives 64 evenly spaced levels, and
+* codes +0 and -0 sit half a step either side of the untrimmed threshold.
+XMtib4n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static control
+XMtib4p trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x n for a centred trip point
+XMxa4n trim4 trim5_b lvl4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxa4p trim4 trim5 lvl4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxb4n trim4_b trim5 lvl4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxb4p trim4_b trim5_b lvl4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMtib3n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static control
+XMtib3p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x n for a centred trip point
+XMxa3n trim3 trim5_b lvl3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxa3p trim3 trim5 lvl3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxb3n trim3_b trim5 lvl3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxb3p trim3_b trim5_b lvl3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMtib2n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static control
+XMtib2p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x n for a centred trip point
+XMxa2n trim2 trim5_b lvl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxa2p trim2 trim5 lvl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxb2n trim2_b trim5 lvl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxb2p trim2_b trim5_b lvl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMtib1n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static control
+XMtib1p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x n for a centred trip point
+XMxa1n trim1 trim5_b lvl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxa1p trim1 trim5 lvl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxb1n trim1_b trim5 lvl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxb1p trim1_b trim5_b lvl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMtib0n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static control
+XMtib0p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x n for a centred trip point
+XMxa0n trim0 trim5_b lvl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxa0p trim0 trim5 lvl0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxb0n trim0_b trim5 lvl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
+XMxb0p trim0_b trim5_b lvl0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives only a gate
 
-* trim bank on the n side, active for positive codes
-XMtn4 xn vcm tn4 vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 16 steps
-XMtn3 xn vcm tn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 8 steps
-XMtn2 xn vcm tn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 4 steps
-XMtn1a xn vcm tn1m vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 steps, stack of 2
-XMtn1b tn1m vcm tn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 steps, stack of 2
-XMtn0a xn vcm tn0m1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1 step, stack of 4
-XMtn0b tn0m1 vcm tn0m2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1 step, stack of 4
-XMtn0c tn0m2 vcm tn0m3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1 step, stack of 4
-XMtn0d tn0m3 vcm tn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1 step, stack of 4
-XMsn4 tn4 trim4 sn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x, small drop at the largest bit
-XMsn3 tn3 trim3 sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum bit switch
-XMsn2 tn2 trim2 sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum bit switch
-XMsn1 tn1 trim1 sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum bit switch
-XMsn0 tn0 trim0 sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum bit switch
-XMsgnn sn trim5_b tail vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; sign switch, carries the whole bank
+* ladder leg drivers
+XMdp4n legp4 lvl4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdp4p legp4 lvl4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+XMdn4n legn4 legp4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdn4p legn4 legp4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+XMdp3n legp3 lvl3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdp3p legp3 lvl3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+XMdn3n legn3 legp3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdn3p legn3 legp3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+XMdp2n legp2 lvl2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdp2p legp2 lvl2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+XMdn2n legn2 legp2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdn2p legn2 legp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+XMdp1n legp1 lvl1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdp1p legp1 lvl1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+XMdn1n legn1 legp1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdn1p legn1 legp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+XMdp0n legp0 lvl0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdp0p legp0 lvl0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+XMdn0n legn0 legp0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdn0p legn0 legp0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+XMdp5n legp5 trim5_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdp5p legp5 trim5_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+XMdn5n legn5 legp5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; about 1.5 kohm, small against the 100 kohm leg
+XMdn5p legn5 legp5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet on-resistance
+
+* R-2R ladder for the p-side trim gate
+XRtp0a rp0 tp0m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R termination
+XRtp0b tp0m vss vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R termination
+XRlp0a rp0 lp0m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRlp0b lp0m legp0 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRsp0 rp0 rp1 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, series R
+XRlp1a rp1 lp1m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRlp1b lp1m legp1 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRsp1 rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, series R
+XRlp2a rp2 lp2m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRlp2b lp2m legp2 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRsp2 rp2 rp3 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, series R
+XRlp3a rp3 lp3m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRlp3b lp3m legp3 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRsp3 rp3 rp4 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, series R
+XRlp4a rp4 lp4m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRlp4b lp4m legp4 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRsp4 rp4 rp5 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, series R
+XRlp5a rp5 lp5m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRlp5b lp5m legp5 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+
+* R-2R ladder for the n-side trim gate
+XRtn0a rn0 tn0m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R termination
+XRtn0b tn0m vss vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R termination
+XRln0a rn0 ln0m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRln0b ln0m legn0 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRsn0 rn0 rn1 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, series R
+XRln1a rn1 ln1m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRln1b ln1m legn1 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRsn1 rn1 rn2 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, series R
+XRln2a rn2 ln2m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRln2b ln2m legn2 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRsn2 rn2 rn3 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, series R
+XRln3a rn3 ln3m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRln3b ln3m legn3 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRsn3 rn3 rn4 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, series R
+XRln4a rn4 ln4m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRln4b ln4m legn4 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRsn4 rn4 rn5 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, series R
+XRln5a rn5 ln5m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+XRln5b ln5m legn5 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
+
+* trim pair
+* The bridge divides the ladders' difference down to about +-0.12 V on the trim
+* gates without moving their common mode (63/128 of vdd). The trim pair sits
+* on the same clocked tail and x nodes as the input pair, so it resets with the
+* latch and adds no node of its own that could hold the last decision.
+XRbr rp5 rn5 vss sky130_fd_pr__res_high_po_0p35 l=6.5 ; about 7 kohm, sets about 1.8 mV a step at tt
+XMtrp xp rp5 tail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; quarter of the input pair, keeps the gate swing small and linear
+XMtrn xn rn5 tail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; matches XMtrp
+XCtp rp5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF, holds the gate against kickback from xp
+XCtn rn5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF, holds the gate against kickback from xn
 
 * buffers, so dp and dn see the same load in either latch state
 XMbsn s dp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak n, high trip point

@@ -44,7 +44,7 @@ the check needs does not exist, and the finding is listed in ``signoff/pending``
      - high
      - The operating point was taken with the PRBS source at its first bit, 50 uA from the average, and
        the DCOC capacitor could not recover within the run.
-     - The photocurrent holds iph_avg at t = 0 and the lead-in starts one bit later.
+     - The photocurrent holds iph_avg at t = 0, and its 16 lead-in bits start one bit later.
      - The lane bench prints ``mean_diff_mv``, the mean of in_p - in_n over the compared period.
    * - R5
      - medium

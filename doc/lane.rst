@@ -54,3 +54,34 @@ sampling instant of the data slicers minus the transistor eye centre (R1).
 
 The measurement code lives in ``piro/measure.py`` and is tested by ``make test`` on signals with
 known answers.
+
+Bring-up
+--------
+
+The lane was first closed with behavioural stand-ins for its four levels (``dev/standins.py``,
+run by ``make lane-dev`` with the levels to replace named in ``PIRO_STANDINS``), and the stand-ins
+were then replaced by the transistor levels. Every run below is at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Levels on transistors
+     - Result
+   * - none (all four stand-ins)
+     - 0 errors in 127 bits.
+   * - front end
+     - First run: in_p and in_n stuck together at 0.18 V, because the front end was unpowered
+       inside the lane (see the note on the lane's supply port). After the fix: 0 errors in 127
+       bits, with CTLE code 10 and VGA code 4.
+   * - front end and clocking
+     - Not completed: the run passed the development deck's 10-minute limit.
+   * - deserializer alone
+     - Not completed: the lane run passed the 20-minute limit that the script then had.
+   * - all fourteen leaves (the ``lane`` bench)
+     - 0 errors in 127 bits, eye 408 mV and 0.93 UI, 19.1 pJ/bit, sampling 1.3 ps before the eye
+       centre, 45 minutes of CPU for the lane run itself.
+
+The two swaps that did not complete were not repeated, because the whole lane on transistors
+then ran and passed. The full lane is far slower than planned (see the note on the lane's
+simulation time).

@@ -42,14 +42,13 @@ def channel_loss(plt):
     fig.savefig(OUT / "channel_loss.png")
 
 
-def eye(plt):
-    run = RUNS / "piro.sim.lane/spec/lane/tt"
+def eye(plt, run):
     data = waves.read(run / "lane.dat")
     summary = json.loads((run / "lane.json").read_text())
     figures = summary["figures"]
     ui = 1 / 2.5e9
     diff = (data["in_p"] - data["in_n"]) * 1e3
-    start = 1 * ui + 16 * ui + figures["data_delay_ns"] * 1e-9
+    start = 17 * ui + figures["data_delay_ns"] * 1e-9
     stop = start + 127 * ui
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for index in range(127):
@@ -65,18 +64,19 @@ def eye(plt):
     axis.set_title(f"Slicer input, PRBS7, tt (schematic): {figures['eye_height_mv']:.0f} mV, "
                    f"{figures['eye_width_ui']:.2f} UI, 127 bits", fontsize=9)
     axis.legend(fontsize=7, loc="lower right")
-    fig.text(0.01, 0.01, "piro/plots.py from signoff sim lane --corner tt", fontsize=6, color="grey")
+    fig.text(0.01, 0.01, "piro/plots.py from the lane bench at tt", fontsize=6, color="grey")
     fig.tight_layout()
     fig.savefig(OUT / "eye_tt.png")
 
 
-def main():
+def main(arguments):
+    """Optional argument: the lane bench's run folder at tt, by default that of `make plots`."""
     OUT.mkdir(parents=True, exist_ok=True)
     plt = figure()
     channel_loss(plt)
-    eye(plt)
+    eye(plt, Path(arguments[0]) if arguments else RUNS / "piro.sim.lane/spec/lane/tt")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -32,6 +32,13 @@ against about 460 ps for a 10 mV decision).
 Trim devices on dp and dn gave the widest and most even trim, but dp and dn then
 carry enough extra junction and channel charge that the 0.42 um precharge pfets do
 not restore them to the same state, and a wider precharge pfet (1 um) only halved the
-memory (4.4 mV at tt) while slowing the decision. The trim was put back on xp and xn,
-where it does not disturb the precharge. Its step is then uneven and its range short
-(see the slicer's block document), which is the open item of this block.
+memory (4.4 mV at tt) while slowing the decision. The trim now acts through a small
+second pair on the clocked tail with static gates, which adds no node of its own
+(see the slicer's block document and the note "Slicer offset trims that did not
+work").
+
+The nfet precharge of xp and xn still left 4.4 mV of memory at ss_cold with the old
+trim bank in place. The nfets approach vdd - Vt slowly, so we think each x node kept
+part of its level from the last decision. A low-Vt nfet between xp and xn, gated by
+the inverted clock, now makes them equal during the reset phase. At 0.42 um it left
+2.1 mV at ss_cold with the new trim pair, and at 1 um, the size kept, 0.6 mV.
