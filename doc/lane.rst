@@ -78,9 +78,12 @@ were then replaced by the transistor levels. Every run below is at tt.
      - Not completed: the run passed the development deck's 10-minute limit.
    * - deserializer alone
      - Not completed: the lane run passed the 20-minute limit that the script then had.
-   * - all fourteen leaves (the ``lane`` bench)
+   * - all fourteen leaves (the ``lane`` bench), slicer before its present trim
      - 0 errors in 127 bits, eye 408 mV and 0.93 UI, 19.1 pJ/bit, sampling 1.3 ps before the eye
        centre, 45 minutes of CPU for the lane run itself.
+   * - all fourteen leaves, present slicer (CI's ``signoff run``)
+     - 0 errors in 127 bits at every corner, and at 50 uA and at 3.2 Gb/s at tt. The figures of
+       each corner are in the README.
 
 The two swaps that did not complete were not repeated, because the whole lane on transistors
 then ran and passed. The full lane is far slower than planned (see the note on the lane's

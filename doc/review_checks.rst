@@ -3,7 +3,8 @@ Review checks of the blocks
 
 Each finding of the design review that the blocks can show has its own short deck, run with
 ``signoff sim signoff/piro.toml BENCH --corner CORNER`` (``make review`` runs them all). Every
-figure below comes from the schematic netlists of this revision. The findings on the logic and
+figure below comes from the schematic netlists of this revision, except where a row says
+otherwise. The findings on the logic and
 the model are checked when those parts are built (see the design review table).
 
 .. list-table::
@@ -17,8 +18,8 @@ the model are checked when those parts are built (see the design review table).
    * - R2
      - ``review_r2_order``
      - ss_cold, ff_hot
-     - Real slicers, retimers, divider and demultiplexers, with a different random pattern on
-       every stream. 8 runs per corner, each pairing one of the 8 reset release instants with a
+     - Slicers (the version before the present offset trim), retimers, divider and
+       demultiplexers, with a different random pattern on every stream. 8 runs per corner, each pairing one of the 8 reset release instants with a
        data-to-edge spacing of 0, 0.25, 0.5, 0.75 or 1 UI: 0 misordered words, and the word is
        loaded 5 clock periods after d0 samples its data0 in every run. The full sweep of 40
        combinations per corner was not run (about 2.3 CPU hours per corner).
@@ -31,8 +32,11 @@ the model are checked when those parts are built (see the design review table).
    * - R5
      - ``review_r5_cal``
      - tt, ss_cold
-     - See the slicer's own document for the calibration through the cal switches with live PRBS
-       beyond them.
+     - A trim search with cal asserted, live PRBS of about +-150 mV at 2.5 Gb/s on the far side
+       of the series switches, against the same search with the data held still: both land on
+       code -0 at tt and at ss_cold, so the live data moves the result by 0 mV. The threshold at
+       that code is -0.54 mV (tt) and -0.44 mV (ss_cold), and the kickback left on the latch
+       inputs during cal is 0.05 mV at ss_cold.
    * - R7
      - ``review_r7_walk``
      - tt, ss_cold
@@ -56,7 +60,8 @@ the model are checked when those parts are built (see the design review table).
    * - R11
      - ``review_r11_bandwidth``
      - ss_cold
-     - Each block into its real next stage, eight slicers at the end: the CTLE keeps 4.49 to
+     - Each block into its real next stage, eight slicers (the version before the present offset
+       trim) at the end: the CTLE keeps 4.49 to
        6.35 GHz over its codes and the three VGA stages 5.8 to 6.4, 4.95 to 5.03 and 6.2 to
        6.4 GHz, all above 4 GHz. The whole front end at the highest VGA gain reaches 1.22 GHz at
        CTLE code 0, 1.60 GHz from code 8 and 2.52 GHz at code 15.

@@ -22,7 +22,35 @@ The design is described in `doc/` (the blocks in `doc/blocks/`, the review of th
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no block is drawn yet) and was made by
+CI's `signoff run signoff/piro.toml` on this revision, except where the source column says
+otherwise. The lane figures come from one PRBS7 period, 127 bits compared at each corner, with
+the registers' reset codes (CTLE 8, VGA 0) and the interpolator code placed from the fitted
+delays. A run of 127 bits shows that the lane works; it proves no low error rate.
+
+| Corner | Bit errors | Bits | Eye height | Eye width | Energy | Mean in_p - in_n |
+|---|---|---|---|---|---|---|
+| tt | 0 | 127 | 407 mV | 0.93 UI | 19.2 pJ/bit | -1.6 mV |
+| ss_hot | 0 | 127 | 495 mV | 0.83 UI | 13.7 pJ/bit | 4.8 mV |
+| ss_cold | 0 | 127 | 453 mV | 0.78 UI | 10.8 pJ/bit | 5.7 mV |
+| ff_cold | 0 | 127 | 284 mV | 0.98 UI | 28.5 pJ/bit | 1.2 mV |
+| ff_hot | 0 | 127 | 238 mV | 0.98 UI | 30.7 pJ/bit | 1.6 mV |
+| tt, 50 uA pp (stretch) | 0 | 127 | 214 mV | 0.93 UI | 18.8 pJ/bit | 1.7 mV |
+| tt, 3.2 Gb/s (stretch) | 0 | 127 | 388 mV | 0.90 UI | 15.6 pJ/bit | 0.0 mV |
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Slicer residual offset after trim, worst of 30 mismatch samples | 15.6 mV at ss_cold, 10.1 mV at tt | 10 mV | CI, bench `slicer`, schematic (missed) |
+| Midband transimpedance and bandwidth, reset codes | 73.0 dBohm and 2.25 GHz (tt), 75.4 dBohm and 1.98 GHz (ss_cold) | 63 dBohm, 1.6 GHz at trained codes | `signoff sim ... frontend_ac`, schematic; the row itself waits for training |
+| Input-referred noise to 2.5 GHz | 0.49 uA at ss_hot | 1.5 uA | `signoff sim ... frontend_noise --corner ss_hot`, schematic; the row waits for the noise mode |
+| Front end power | 37.1 mW (tt) | | `signoff sim ... frontend_ac`, schematic |
+| Data slicers' sampling instant minus the transistor eye centre | -16.9 ps (ss_cold) to +11.3 ps (tt) | | CI, bench `lane`, schematic |
+
+Rows that are not met or not built yet are listed in `signoff/pending`, with their reasons.
+CI took 3,890 s (65 minutes) on 8 cores, almost all of it in the seven lane runs, which run side
+by side, against the 30-minute aim of the plan.
+
+![Channel loss](doc/plots/channel_loss.png) ![Eye at tt](doc/plots/eye_tt.png)
 
 ## Tools
 
@@ -53,7 +81,7 @@ CI (`.ci/run`) installs what it uses, builds, runs `signoff run` on each configu
 | `blocks/` | one hand-written SPICE subcircuit for each leaf block |
 | `top/` | the levels above the leaves (front end, samplers, clocking, deserializer, lane), wiring only |
 | `benches/` | ngspice decks of the blocks and the review checks |
-| `piro/` | the fitting script (`python3 -m piro.fit lane`) and its measurement code |
+| `piro/` | the fitting script (`python3 -m piro.fit lane`), its measurement code and the plots |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `dev/` | the development deck's behavioural stand-ins, never used by sign-off |
 | `tests/` | tests of the measurement code |

@@ -19,5 +19,7 @@ stops three words after the last compared bit. What was measured and not adopted
 tolerance of 2e-3 with trtol 12 cut a clock-path fit from 63 s to 40 s, and KLU in place of
 Sparse 1.3 did not finish the same fit in 10 minutes.
 
-Still open: the lane bench's minutes are set to 100, and CI takes far longer than its
-30-minute aim. Fewer transistors in the interpolator and the demultiplexer are the next step.
+Still open: with the present slicer (135 transistors with its trim ladders) the lane runs took 45
+to 63 minutes side by side in CI, ff_cold the longest, and CI took 65 minutes against its
+30-minute aim. The lane bench's minutes are set to 100. Fewer transistors in the interpolator and
+the demultiplexer are the next step.
