@@ -22,6 +22,9 @@ deps:
 build:
 	$(PYTHON) -m compileall -q piro dev
 
+# logic, model and fits add their own targets here
+-include mk/*.mk
+
 test: deps
 	$(PYTHON) -m pytest -q tests
 
