@@ -1,0 +1,191 @@
+// Slicer offset trims. Each trim is kept as a level u = 0..63 with threshold
+// value u - 31.5 steps, so the sign-magnitude code is t = {~u[5], u[4:0] ^ {5{~u[5]}}}
+// and the ladder lines are simply u[4:0].
+// Foreground: with cal asserted each slicer sees zero input, so its majority output says
+// whether its threshold is below zero. All eight trims are found together by a binary
+// search on u, one bit a step, with 256 samples a slicer a step.
+// Background: an edge slicer whose threshold is too high reads 0 at a rising transition
+// (an early vote) and 0 at a falling one (a late vote). We count +1 for a late vote on a
+// rising transition and -1 for a late vote on a falling one, so a positive count means
+// the threshold is too low. Every 2^gain of net count moves that trim one level.
+module offset_cal (
+  input  logic            clk,
+  input  logic            rst_n,
+  input  logic            start,
+  input  logic [15:0]     half_data,
+  input  logic [15:0]     half_edge,
+  input  logic            half_prev,
+  input  logic            half_valid,
+  input  logic            background,
+  input  logic [3:0]      gain,
+  input  logic [7:0]      trim_write,
+  input  logic [7:0][5:0] trim_value,
+  output logic [7:0][5:0] level,
+  output logic            busy,
+  output logic            done,
+  output logic            saturated
+);
+
+  localparam int SETTLE_CYCLES = 16;
+  localparam int FIRST_SETTLE_CYCLES = 64;
+  localparam int COUNT_CYCLES = 64;
+  localparam logic [8:0] MAJORITY = 9'd128;
+
+  localparam logic [1:0] IDLE = 2'd0;
+  localparam logic [1:0] SETTLE = 2'd1;
+  localparam logic [1:0] COUNT = 2'd2;
+
+  logic [1:0]      phase;
+  logic [2:0]      bit_index;
+  logic [6:0]      cycles;
+  logic [7:0][5:0] result;
+  logic [7:0][8:0] ones;
+  logic [7:0][2:0] samples;
+  logic [7:0][2:0] rise_late;
+  logic [7:0][2:0] fall_late;
+  logic [3:0][16:0] score;
+  logic [3:0][16:0] score_next;
+  logic [16:0]     limit;
+  logic [3:0]      step_up;
+  logic [3:0]      step_down;
+  logic [7:0][5:0] written;
+  logic [7:0]      keep;
+  logic [7:0][5:0] kept;
+
+  // ones of each slicer in this half (four samples each)
+  always_comb begin
+    for (int k = 0; k < 4; k++) begin
+      samples[k]     = 3'(half_data[k]) + 3'(half_data[k + 4]) + 3'(half_data[k + 8]) + 3'(half_data[k + 12]);
+      samples[k + 4] = 3'(half_edge[k]) + 3'(half_edge[k + 4]) + 3'(half_edge[k + 8]) + 3'(half_edge[k + 12]);
+    end
+  end
+
+  // late votes of each edge slicer on rising and falling transitions
+  always_comb begin
+    logic a;
+    logic b;
+    for (int k = 0; k < 8; k++) begin
+      rise_late[k] = '0;
+      fall_late[k] = '0;
+    end
+    for (int i = 0; i < 16; i++) begin
+      a = (i == 0) ? half_prev : half_data[(i + 15) % 16];
+      b = half_data[i];
+      if (!a && b && half_edge[i])  rise_late[i % 4] = rise_late[i % 4] + 3'd1;
+      if (a && !b && !half_edge[i]) fall_late[i % 4] = fall_late[i % 4] + 3'd1;
+    end
+    for (int k = 0; k < 4; k++)
+      score_next[k] = score[k] + 17'(rise_late[k]) - 17'(fall_late[k]);
+  end
+
+  assign limit = 17'd1 << gain;
+
+  for (genvar k = 0; k < 4; k++) begin : edge_steps
+    assign step_up[k] = !score_next[k][16] && score_next[k] >= limit;
+    assign step_down[k] = score_next[k][16] && 17'd0 - score_next[k] >= limit;
+  end
+
+  // written sign-magnitude code to level
+  for (genvar k = 0; k < 8; k++) begin : written_levels
+    assign written[k] = {~trim_value[k][5], trim_value[k][4:0] ^ {5{trim_value[k][5]}}};
+  end
+
+  // a slicer reading mostly ones has its threshold below zero, so the trial bit stays
+  always_comb begin
+    for (int k = 0; k < 8; k++) begin
+      keep[k] = (ones[k] + 9'(samples[k])) > MAJORITY;
+      kept[k] = keep[k] ? level[k] : result[k];
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase     <= IDLE;
+      bit_index <= '0;
+      cycles    <= '0;
+      result    <= '0;
+      ones      <= '0;
+      score     <= '0;
+      busy      <= 1'b0;
+      done      <= 1'b0;
+      saturated <= 1'b0;
+      for (int k = 0; k < 8; k++) level[k] <= 6'd32;
+    end else begin
+      done      <= 1'b0;
+      saturated <= 1'b0;
+
+      // foreground search
+      case (phase)
+        IDLE: begin
+          if (start) begin
+            phase     <= SETTLE;
+            bit_index <= 3'd5;
+            cycles    <= 7'(FIRST_SETTLE_CYCLES - 1);
+            busy      <= 1'b1;
+            for (int k = 0; k < 8; k++) begin
+              result[k] <= '0;
+              level[k]  <= 6'd32;
+            end
+          end
+        end
+        SETTLE: begin
+          if (cycles == 7'd0) begin
+            phase  <= COUNT;
+            cycles <= 7'(COUNT_CYCLES - 1);
+            ones   <= '0;
+          end else begin
+            cycles <= cycles - 7'd1;
+          end
+        end
+        COUNT: begin
+          if (half_valid) begin
+            for (int k = 0; k < 8; k++) ones[k] <= ones[k] + 9'(samples[k]);
+            if (cycles == 7'd0) begin
+              for (int k = 0; k < 8; k++) result[k] <= kept[k];
+              if (bit_index == 3'd0) begin
+                phase <= IDLE;
+                busy  <= 1'b0;
+                done  <= 1'b1;
+                level <= kept;
+                for (int k = 0; k < 8; k++)
+                  if ((keep[k] && level[k] == 6'd63) || (!keep[k] && result[k] == 6'd0)) saturated <= 1'b1;
+              end else begin
+                phase     <= SETTLE;
+                bit_index <= bit_index - 3'd1;
+                cycles    <= 7'(SETTLE_CYCLES - 1);
+                for (int k = 0; k < 8; k++) level[k] <= kept[k] | (6'd1 << (bit_index - 3'd1));
+              end
+            end else begin
+              cycles <= cycles - 7'd1;
+            end
+          end
+        end
+        default: phase <= IDLE;
+      endcase
+
+      // background re-trim of the edge slicers
+      if (phase == IDLE && background && half_valid) begin
+        for (int k = 0; k < 4; k++) begin
+          if (step_up[k]) begin
+            score[k] <= '0;
+            if (level[k + 4] == 6'd63) saturated <= 1'b1;
+            else level[k + 4] <= level[k + 4] + 6'd1;
+          end else if (step_down[k]) begin
+            score[k] <= '0;
+            if (level[k + 4] == 6'd0) saturated <= 1'b1;
+            else level[k + 4] <= level[k + 4] - 6'd1;
+          end else begin
+            score[k] <= score_next[k];
+          end
+        end
+      end else if (!background) begin
+        score <= '0;
+      end
+
+      // register writes override
+      for (int k = 0; k < 8; k++)
+        if (trim_write[k]) level[k] <= written[k];
+    end
+  end
+
+endmodule

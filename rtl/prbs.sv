@@ -1,0 +1,121 @@
+// PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1) checker with its generator.
+// Out of sync, every word is predicted from the 31 bits received before it, and the
+// generator is loaded with the received history. After four clean words in a row the
+// checker is synced and compares against the free-running generator, so a line error
+// is counted once. Two words in a row with more than eight errors drop the sync.
+// The generator starts from all ones, as the benches' sources do.
+module prbs (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [31:0] word,
+  input  logic        word_strobe,
+  input  logic        prbs31,
+  input  logic        active,
+  input  logic        clear,
+  output logic        synced,
+  output logic [31:0] errors,
+  output logic [31:0] bits
+);
+
+  localparam int SYNC_WORDS = 4;
+  localparam int LOSS_WORDS = 2;
+  localparam logic [5:0] LOSS_ERRORS = 6'd8;
+
+  // state bit 0 is the newest bit, as in the Fibonacci register of the reference
+  logic [30:0] generator;
+  logic [30:0] history;
+  logic [30:0] history_next;
+  logic [30:0] source;
+  logic [31:0] expected;
+  logic [30:0] advanced;
+  logic [31:0] mismatch;
+  logic        mismatch_valid;
+  logic        history_valid;
+  logic [5:0]  mismatch_count;
+  logic [2:0]  clean_words;
+  logic [1:0]  bad_words;
+
+  always_comb begin
+    for (int j = 0; j < 31; j++) history_next[j] = word[31 - j];
+  end
+
+  assign source = synced ? generator : history;
+
+  // 32 steps of the register, word[0] first
+  always_comb begin
+    logic [30:0] state;
+    logic        next;
+    state = source;
+    for (int i = 0; i < 32; i++) begin
+      if (prbs31) next = state[30] ^ state[27];
+      else        next = state[6] ^ state[5];
+      expected[i] = next;
+      state = {state[29:0], next};
+    end
+    advanced = state;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      generator      <= '1;
+      history        <= '0;
+      history_valid  <= 1'b0;
+      mismatch       <= '0;
+      mismatch_valid <= 1'b0;
+    end else begin
+      mismatch_valid <= 1'b0;
+      if (word_strobe) begin
+        history        <= history_next;
+        history_valid  <= 1'b1;
+        generator      <= synced ? advanced : history_next;
+        mismatch       <= expected ^ word;
+        mismatch_valid <= history_valid;
+      end
+    end
+  end
+
+  // errors of one word
+  always_comb begin
+    mismatch_count = '0;
+    for (int i = 0; i < 32; i++) mismatch_count = mismatch_count + 6'(mismatch[i]);
+  end
+
+  // sync and counters
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      synced      <= 1'b0;
+      clean_words <= '0;
+      bad_words   <= '0;
+      errors      <= '0;
+      bits        <= '0;
+    end else begin
+      if (!active) begin
+        synced      <= 1'b0;
+        clean_words <= '0;
+        bad_words   <= '0;
+      end else if (mismatch_valid) begin
+        if (!synced) begin
+          if (mismatch_count != 6'd0) clean_words <= '0;
+          else if (clean_words == 3'(SYNC_WORDS - 1)) synced <= 1'b1;
+          else clean_words <= clean_words + 3'd1;
+        end else begin
+          clean_words <= '0;
+          if (mismatch_count <= LOSS_ERRORS) bad_words <= '0;
+          else if (bad_words == 2'(LOSS_WORDS - 1)) begin
+            synced    <= 1'b0;
+            bad_words <= '0;
+          end else bad_words <= bad_words + 2'd1;
+        end
+      end
+
+      if (clear) begin
+        errors <= '0;
+        bits   <= '0;
+      end else if (active && mismatch_valid) begin
+        errors <= (errors > 32'hffffffff - 32'(mismatch_count)) ? 32'hffffffff : errors + 32'(mismatch_count);
+        bits   <= (bits > 32'hffffffff - 32'd32) ? 32'hffffffff : bits + 32'd32;
+      end
+    end
+  end
+
+endmodule
