@@ -93,8 +93,59 @@ vew12 eweight12 0 {vdd*(12<eunits)}
 vew13 eweight13 0 {vdd*(13<eunits)}
 vew14 eweight14 0 {vdd*(14<eunits)}
 vew15 eweight15 0 {vdd*(15<eunits)}
+vdse0b dsel_even_b0 0 {vdd*(1-(dselev==0))}
+vdso0b dsel_odd_b0 0 {vdd*(1-(dselod==0))}
+vdse1b dsel_even_b1 0 {vdd*(1-(dselev==1))}
+vdso1b dsel_odd_b1 0 {vdd*(1-(dselod==1))}
+vdse2b dsel_even_b2 0 {vdd*(1-(dselev==2))}
+vdso2b dsel_odd_b2 0 {vdd*(1-(dselod==2))}
+vdse3b dsel_even_b3 0 {vdd*(1-(dselev==3))}
+vdso3b dsel_odd_b3 0 {vdd*(1-(dselod==3))}
+vdw0b dweight_b0 0 {vdd*(1-(0<dunits))}
+vdw1b dweight_b1 0 {vdd*(1-(1<dunits))}
+vdw2b dweight_b2 0 {vdd*(1-(2<dunits))}
+vdw3b dweight_b3 0 {vdd*(1-(3<dunits))}
+vdw4b dweight_b4 0 {vdd*(1-(4<dunits))}
+vdw5b dweight_b5 0 {vdd*(1-(5<dunits))}
+vdw6b dweight_b6 0 {vdd*(1-(6<dunits))}
+vdw7b dweight_b7 0 {vdd*(1-(7<dunits))}
+vdw8b dweight_b8 0 {vdd*(1-(8<dunits))}
+vdw9b dweight_b9 0 {vdd*(1-(9<dunits))}
+vdw10b dweight_b10 0 {vdd*(1-(10<dunits))}
+vdw11b dweight_b11 0 {vdd*(1-(11<dunits))}
+vdw12b dweight_b12 0 {vdd*(1-(12<dunits))}
+vdw13b dweight_b13 0 {vdd*(1-(13<dunits))}
+vdw14b dweight_b14 0 {vdd*(1-(14<dunits))}
+vdw15b dweight_b15 0 {vdd*(1-(15<dunits))}
+vese0b esel_even_b0 0 {vdd*(1-(eselev==0))}
+veso0b esel_odd_b0 0 {vdd*(1-(eselod==0))}
+vese1b esel_even_b1 0 {vdd*(1-(eselev==1))}
+veso1b esel_odd_b1 0 {vdd*(1-(eselod==1))}
+vese2b esel_even_b2 0 {vdd*(1-(eselev==2))}
+veso2b esel_odd_b2 0 {vdd*(1-(eselod==2))}
+vese3b esel_even_b3 0 {vdd*(1-(eselev==3))}
+veso3b esel_odd_b3 0 {vdd*(1-(eselod==3))}
+vew0b eweight_b0 0 {vdd*(1-(0<eunits))}
+vew1b eweight_b1 0 {vdd*(1-(1<eunits))}
+vew2b eweight_b2 0 {vdd*(1-(2<eunits))}
+vew3b eweight_b3 0 {vdd*(1-(3<eunits))}
+vew4b eweight_b4 0 {vdd*(1-(4<eunits))}
+vew5b eweight_b5 0 {vdd*(1-(5<eunits))}
+vew6b eweight_b6 0 {vdd*(1-(6<eunits))}
+vew7b eweight_b7 0 {vdd*(1-(7<eunits))}
+vew8b eweight_b8 0 {vdd*(1-(8<eunits))}
+vew9b eweight_b9 0 {vdd*(1-(9<eunits))}
+vew10b eweight_b10 0 {vdd*(1-(10<eunits))}
+vew11b eweight_b11 0 {vdd*(1-(11<eunits))}
+vew12b eweight_b12 0 {vdd*(1-(12<eunits))}
+vew13b eweight_b13 0 {vdd*(1-(13<eunits))}
+vew14b eweight_b14 0 {vdd*(1-(14<eunits))}
+vew15b eweight_b15 0 {vdd*(1-(15<eunits))}
 
-xclocking ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 dsel_even3 dsel_even2 dsel_even1 dsel_even0 dsel_odd3 dsel_odd2 dsel_odd1 dsel_odd0 dweight15 dweight14 dweight13 dweight12 dweight11 dweight10 dweight9 dweight8 dweight7 dweight6 dweight5 dweight4 dweight3 dweight2 dweight1 dweight0 esel_even3 esel_even2 esel_even1 esel_even0 esel_odd3 esel_odd2 esel_odd1 esel_odd0 eweight15 eweight14 eweight13 eweight12 eweight11 eweight10 eweight9 eweight8 eweight7 eweight6 eweight5 eweight4 eweight3 eweight2 eweight1 eweight0 clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2 clk_e3 clk_rt clk_rt_b vdd_clk 0 clocking
+xclocking ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
++ dsel_even3 dsel_even2 dsel_even1 dsel_even0 dsel_even_b3 dsel_even_b2 dsel_even_b1 dsel_even_b0 dsel_odd3 dsel_odd2 dsel_odd1 dsel_odd0 dsel_odd_b3 dsel_odd_b2 dsel_odd_b1 dsel_odd_b0 dweight15 dweight14 dweight13 dweight12 dweight11 dweight10 dweight9 dweight8 dweight7 dweight6 dweight5 dweight4 dweight3 dweight2 dweight1 dweight0 dweight_b15 dweight_b14 dweight_b13 dweight_b12 dweight_b11 dweight_b10 dweight_b9 dweight_b8 dweight_b7 dweight_b6 dweight_b5 dweight_b4 dweight_b3 dweight_b2 dweight_b1 dweight_b0
++ esel_even3 esel_even2 esel_even1 esel_even0 esel_even_b3 esel_even_b2 esel_even_b1 esel_even_b0 esel_odd3 esel_odd2 esel_odd1 esel_odd0 esel_odd_b3 esel_odd_b2 esel_odd_b1 esel_odd_b0 eweight15 eweight14 eweight13 eweight12 eweight11 eweight10 eweight9 eweight8 eweight7 eweight6 eweight5 eweight4 eweight3 eweight2 eweight1 eweight0 eweight_b15 eweight_b14 eweight_b13 eweight_b12 eweight_b11 eweight_b10 eweight_b9 eweight_b8 eweight_b7 eweight_b6 eweight_b5 eweight_b4 eweight_b3 eweight_b2 eweight_b1 eweight_b0
++ clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2 clk_e3 clk_rt clk_rt_b vdd_clk 0 clocking
 
 * Slicer clock inputs, 15 fF each (checked against a slicer in clk_buf_drive),
 * and the retimer, demultiplexer and divider tree on clk_rt and clk_rt_b.

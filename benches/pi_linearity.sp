@@ -62,7 +62,7 @@ xcl5 ph5 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcl6 ph6 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcl7 ph7 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
-* selects and weights, static logic levels
+* selects, weights and their complements, static logic levels
 vse0 se0 0 {vdd*(selev==0)}
 vso0 so0 0 {vdd*(selod==0)}
 vse1 se1 0 {vdd*(selev==1)}
@@ -87,8 +87,34 @@ vw12 w12 0 {vdd*(12<units)}
 vw13 w13 0 {vdd*(13<units)}
 vw14 w14 0 {vdd*(14<units)}
 vw15 w15 0 {vdd*(15<units)}
+vse0b se0b 0 {vdd*(1-(selev==0))}
+vso0b so0b 0 {vdd*(1-(selod==0))}
+vse1b se1b 0 {vdd*(1-(selev==1))}
+vso1b so1b 0 {vdd*(1-(selod==1))}
+vse2b se2b 0 {vdd*(1-(selev==2))}
+vso2b so2b 0 {vdd*(1-(selod==2))}
+vse3b se3b 0 {vdd*(1-(selev==3))}
+vso3b so3b 0 {vdd*(1-(selod==3))}
+vw0b w0b 0 {vdd*(1-(0<units))}
+vw1b w1b 0 {vdd*(1-(1<units))}
+vw2b w2b 0 {vdd*(1-(2<units))}
+vw3b w3b 0 {vdd*(1-(3<units))}
+vw4b w4b 0 {vdd*(1-(4<units))}
+vw5b w5b 0 {vdd*(1-(5<units))}
+vw6b w6b 0 {vdd*(1-(6<units))}
+vw7b w7b 0 {vdd*(1-(7<units))}
+vw8b w8b 0 {vdd*(1-(8<units))}
+vw9b w9b 0 {vdd*(1-(9<units))}
+vw10b w10b 0 {vdd*(1-(10<units))}
+vw11b w11b 0 {vdd*(1-(11<units))}
+vw12b w12b 0 {vdd*(1-(12<units))}
+vw13b w13b 0 {vdd*(1-(13<units))}
+vw14b w14b 0 {vdd*(1-(14<units))}
+vw15b w15b 0 {vdd*(1-(15<units))}
 
-xpi ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 se3 se2 se1 se0 so3 so2 so1 so0 w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 outp outn vdd_pi 0 pi
+xpi ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 se3 se2 se1 se0 se3b se2b se1b se0b so3 so2 so1 so0 so3b so2b so1b so0b
++ w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
++ w15b w14b w13b w12b w11b w10b w9b w8b w7b w6b w5b w4b w3b w2b w1b w0b outp outn vdd_pi 0 pi
 
 * clock buffers into a slicer clock input, about 15 fF
 xbufp outp clkp vdd_buf 0 clk_buf

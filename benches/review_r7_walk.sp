@@ -39,7 +39,10 @@ xrx4 ck4 ph4 vdd 0 clk_rx
 xrx5 ck5 ph5 vdd 0 clk_rx
 xrx6 ck6 ph6 vdd 0 clk_rx
 xrx7 ck7 ph7 vdd 0 clk_rx
-xpi0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 sel_even3 sel_even2 sel_even1 sel_even0 sel_odd3 sel_odd2 sel_odd1 sel_odd0 weight15 weight14 weight13 weight12 weight11 weight10 weight9 weight8 weight7 weight6 weight5 weight4 weight3 weight2 weight1 weight0 out_p out_n vdd 0 pi
+xpi0 ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 sel_even3 sel_even2 sel_even1 sel_even0 sel_even_b3 sel_even_b2 sel_even_b1 sel_even_b0
++ sel_odd3 sel_odd2 sel_odd1 sel_odd0 sel_odd_b3 sel_odd_b2 sel_odd_b1 sel_odd_b0
++ weight15 weight14 weight13 weight12 weight11 weight10 weight9 weight8 weight7 weight6 weight5 weight4 weight3 weight2 weight1 weight0
++ weight_b15 weight_b14 weight_b13 weight_b12 weight_b11 weight_b10 weight_b9 weight_b8 weight_b7 weight_b6 weight_b5 weight_b4 weight_b3 weight_b2 weight_b1 weight_b0 out_p out_n vdd 0 pi
 
 * The other three interpolators on each phase are stood in for by 24 fF of MIM.
 xcl0 ph0 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
@@ -68,57 +71,106 @@ vrst rst_src 0 pwl(0 {vdd} {6.3*period} {vdd} {6.3*period+50p} 0)
 rrst rst_src rst 50
 
 * Code walk 14 to 34, one step every four cycles, through the select
-* changes at 16 (even) and 32 (odd). Every line is driven as a logic output
-* (1 kohm, 50 ps edges). The steps land 350 ps after a ck0 edge, while the
-* shared phase nodes are switching, which is the worst instant for a runt.
+* changes at 16 (even) and 32 (odd). Every line and its complement is driven
+* as a logic output (1 kohm, 50 ps edges). The steps land 350 ps after a ck0
+* edge, while the shared phase nodes are switching, which is the worst
+* instant for a runt.
 v_sel_even0 sel_even0_src 0 pwl(0 {vdd} {20*period+100p+skew} {vdd} {20*period+100p+skew+50p} 0)
 r_sel_even0 sel_even0_src sel_even0 1k
+v_sel_even_b0 sel_even_b0_src 0 pwl(0 0 {20*period+100p+skew} 0 {20*period+100p+skew+50p} {vdd})
+r_sel_even_b0 sel_even_b0_src sel_even_b0 1k
 v_sel_even1 sel_even1_src 0 pwl(0 0 {20*period+100p+skew} 0 {20*period+100p+skew+50p} {vdd})
 r_sel_even1 sel_even1_src sel_even1 1k
+v_sel_even_b1 sel_even_b1_src 0 pwl(0 {vdd} {20*period+100p+skew} {vdd} {20*period+100p+skew+50p} 0)
+r_sel_even_b1 sel_even_b1_src sel_even_b1 1k
 v_sel_even2 sel_even2_src 0 0
 r_sel_even2 sel_even2_src sel_even2 1k
+v_sel_even_b2 sel_even_b2_src 0 {vdd}
+r_sel_even_b2 sel_even_b2_src sel_even_b2 1k
 v_sel_even3 sel_even3_src 0 0
 r_sel_even3 sel_even3_src sel_even3 1k
+v_sel_even_b3 sel_even_b3_src 0 {vdd}
+r_sel_even_b3 sel_even_b3_src sel_even_b3 1k
 v_sel_odd0 sel_odd0_src 0 pwl(0 {vdd} {84*period+100p+skew} {vdd} {84*period+100p+skew+50p} 0)
 r_sel_odd0 sel_odd0_src sel_odd0 1k
+v_sel_odd_b0 sel_odd_b0_src 0 pwl(0 0 {84*period+100p+skew} 0 {84*period+100p+skew+50p} {vdd})
+r_sel_odd_b0 sel_odd_b0_src sel_odd_b0 1k
 v_sel_odd1 sel_odd1_src 0 pwl(0 0 {84*period+100p+skew} 0 {84*period+100p+skew+50p} {vdd})
 r_sel_odd1 sel_odd1_src sel_odd1 1k
+v_sel_odd_b1 sel_odd_b1_src 0 pwl(0 {vdd} {84*period+100p+skew} {vdd} {84*period+100p+skew+50p} 0)
+r_sel_odd_b1 sel_odd_b1_src sel_odd_b1 1k
 v_sel_odd2 sel_odd2_src 0 0
 r_sel_odd2 sel_odd2_src sel_odd2 1k
+v_sel_odd_b2 sel_odd_b2_src 0 {vdd}
+r_sel_odd_b2 sel_odd_b2_src sel_odd_b2 1k
 v_sel_odd3 sel_odd3_src 0 0
 r_sel_odd3 sel_odd3_src sel_odd3 1k
+v_sel_odd_b3 sel_odd_b3_src 0 {vdd}
+r_sel_odd_b3 sel_odd_b3_src sel_odd_b3 1k
 v_weight0 weight0_src 0 pwl(0 {vdd} {84*period+100p+skew} {vdd} {84*period+100p+skew+50p} 0 {88*period+100p+skew} 0 {88*period+100p+skew+50p} {vdd})
 r_weight0 weight0_src weight0 1k
+v_weight_b0 weight_b0_src 0 pwl(0 0 {84*period+100p+skew} 0 {84*period+100p+skew+50p} {vdd} {88*period+100p+skew} {vdd} {88*period+100p+skew+50p} 0)
+r_weight_b0 weight_b0_src weight_b0 1k
 v_weight1 weight1_src 0 pwl(0 {vdd} {80*period+100p+skew} {vdd} {80*period+100p+skew+50p} 0 {92*period+100p+skew} 0 {92*period+100p+skew+50p} {vdd})
 r_weight1 weight1_src weight1 1k
+v_weight_b1 weight_b1_src 0 pwl(0 0 {80*period+100p+skew} 0 {80*period+100p+skew+50p} {vdd} {92*period+100p+skew} {vdd} {92*period+100p+skew+50p} 0)
+r_weight_b1 weight_b1_src weight_b1 1k
 v_weight2 weight2_src 0 pwl(0 {vdd} {76*period+100p+skew} {vdd} {76*period+100p+skew+50p} 0)
 r_weight2 weight2_src weight2 1k
+v_weight_b2 weight_b2_src 0 pwl(0 0 {76*period+100p+skew} 0 {76*period+100p+skew+50p} {vdd})
+r_weight_b2 weight_b2_src weight_b2 1k
 v_weight3 weight3_src 0 pwl(0 {vdd} {72*period+100p+skew} {vdd} {72*period+100p+skew+50p} 0)
 r_weight3 weight3_src weight3 1k
+v_weight_b3 weight_b3_src 0 pwl(0 0 {72*period+100p+skew} 0 {72*period+100p+skew+50p} {vdd})
+r_weight_b3 weight_b3_src weight_b3 1k
 v_weight4 weight4_src 0 pwl(0 {vdd} {68*period+100p+skew} {vdd} {68*period+100p+skew+50p} 0)
 r_weight4 weight4_src weight4 1k
+v_weight_b4 weight_b4_src 0 pwl(0 0 {68*period+100p+skew} 0 {68*period+100p+skew+50p} {vdd})
+r_weight_b4 weight_b4_src weight_b4 1k
 v_weight5 weight5_src 0 pwl(0 {vdd} {64*period+100p+skew} {vdd} {64*period+100p+skew+50p} 0)
 r_weight5 weight5_src weight5 1k
+v_weight_b5 weight_b5_src 0 pwl(0 0 {64*period+100p+skew} 0 {64*period+100p+skew+50p} {vdd})
+r_weight_b5 weight_b5_src weight_b5 1k
 v_weight6 weight6_src 0 pwl(0 {vdd} {60*period+100p+skew} {vdd} {60*period+100p+skew+50p} 0)
 r_weight6 weight6_src weight6 1k
+v_weight_b6 weight_b6_src 0 pwl(0 0 {60*period+100p+skew} 0 {60*period+100p+skew+50p} {vdd})
+r_weight_b6 weight_b6_src weight_b6 1k
 v_weight7 weight7_src 0 pwl(0 {vdd} {56*period+100p+skew} {vdd} {56*period+100p+skew+50p} 0)
 r_weight7 weight7_src weight7 1k
+v_weight_b7 weight_b7_src 0 pwl(0 0 {56*period+100p+skew} 0 {56*period+100p+skew+50p} {vdd})
+r_weight_b7 weight_b7_src weight_b7 1k
 v_weight8 weight8_src 0 pwl(0 {vdd} {52*period+100p+skew} {vdd} {52*period+100p+skew+50p} 0)
 r_weight8 weight8_src weight8 1k
+v_weight_b8 weight_b8_src 0 pwl(0 0 {52*period+100p+skew} 0 {52*period+100p+skew+50p} {vdd})
+r_weight_b8 weight_b8_src weight_b8 1k
 v_weight9 weight9_src 0 pwl(0 {vdd} {48*period+100p+skew} {vdd} {48*period+100p+skew+50p} 0)
 r_weight9 weight9_src weight9 1k
+v_weight_b9 weight_b9_src 0 pwl(0 0 {48*period+100p+skew} 0 {48*period+100p+skew+50p} {vdd})
+r_weight_b9 weight_b9_src weight_b9 1k
 v_weight10 weight10_src 0 pwl(0 {vdd} {44*period+100p+skew} {vdd} {44*period+100p+skew+50p} 0)
 r_weight10 weight10_src weight10 1k
+v_weight_b10 weight_b10_src 0 pwl(0 0 {44*period+100p+skew} 0 {44*period+100p+skew+50p} {vdd})
+r_weight_b10 weight_b10_src weight_b10 1k
 v_weight11 weight11_src 0 pwl(0 {vdd} {40*period+100p+skew} {vdd} {40*period+100p+skew+50p} 0)
 r_weight11 weight11_src weight11 1k
+v_weight_b11 weight_b11_src 0 pwl(0 0 {40*period+100p+skew} 0 {40*period+100p+skew+50p} {vdd})
+r_weight_b11 weight_b11_src weight_b11 1k
 v_weight12 weight12_src 0 pwl(0 {vdd} {36*period+100p+skew} {vdd} {36*period+100p+skew+50p} 0)
 r_weight12 weight12_src weight12 1k
+v_weight_b12 weight_b12_src 0 pwl(0 0 {36*period+100p+skew} 0 {36*period+100p+skew+50p} {vdd})
+r_weight_b12 weight_b12_src weight_b12 1k
 v_weight13 weight13_src 0 pwl(0 {vdd} {32*period+100p+skew} {vdd} {32*period+100p+skew+50p} 0)
 r_weight13 weight13_src weight13 1k
+v_weight_b13 weight_b13_src 0 pwl(0 0 {32*period+100p+skew} 0 {32*period+100p+skew+50p} {vdd})
+r_weight_b13 weight_b13_src weight_b13 1k
 v_weight14 weight14_src 0 pwl(0 0 {16*period+100p+skew} 0 {16*period+100p+skew+50p} {vdd} {28*period+100p+skew} {vdd} {28*period+100p+skew+50p} 0)
 r_weight14 weight14_src weight14 1k
+v_weight_b14 weight_b14_src 0 pwl(0 {vdd} {16*period+100p+skew} {vdd} {16*period+100p+skew+50p} 0 {28*period+100p+skew} 0 {28*period+100p+skew+50p} {vdd})
+r_weight_b14 weight_b14_src weight_b14 1k
 v_weight15 weight15_src 0 pwl(0 0 {20*period+100p+skew} 0 {20*period+100p+skew+50p} {vdd} {24*period+100p+skew} {vdd} {24*period+100p+skew+50p} 0)
 r_weight15 weight15_src weight15 1k
+v_weight_b15 weight_b15_src 0 pwl(0 {vdd} {20*period+100p+skew} {vdd} {20*period+100p+skew+50p} 0 {24*period+100p+skew} 0 {24*period+100p+skew+50p} {vdd})
+r_weight_b15 weight_b15_src weight_b15 1k
 
 .save v(src0) v(vdd) v(per) v(out_p) v(clk_rt) v(div2) v(div4) v(rst)
 

@@ -28,14 +28,22 @@ Vt3 t3_src 0 0
 Vt2 t2_src 0 0
 Vt1 t1_src 0 0
 Vt0 t0_src 0 0
-Rt5 t5_src trim5 1k
-Rt4 t4_src trim4 1k
-Rt3 t3_src trim3 1k
-Rt2 t2_src trim2 1k
-Rt1 t1_src trim1 1k
-Rt0 t0_src trim0 1k
 
-Xdut in_p in_n clk cal vcm q q_b trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 slicer
+* the logic's decode: sign complement and magnitude xor sign
+Bt5 sign_src 0 V = v(vdd) - v(t5_src)
+Bt4 lvl4_src 0 V = v(t4_src) + v(t5_src) - 2*v(t4_src)*v(t5_src)/v(vdd)
+Bt3 lvl3_src 0 V = v(t3_src) + v(t5_src) - 2*v(t3_src)*v(t5_src)/v(vdd)
+Bt2 lvl2_src 0 V = v(t2_src) + v(t5_src) - 2*v(t2_src)*v(t5_src)/v(vdd)
+Bt1 lvl1_src 0 V = v(t1_src) + v(t5_src) - 2*v(t1_src)*v(t5_src)/v(vdd)
+Bt0 lvl0_src 0 V = v(t0_src) + v(t5_src) - 2*v(t0_src)*v(t5_src)/v(vdd)
+Rt5 sign_src sign_b 1k
+Rt4 lvl4_src lvl4 1k
+Rt3 lvl3_src lvl3 1k
+Rt2 lvl2_src lvl2 1k
+Rt1 lvl1_src lvl1 1k
+Rt0 lvl0_src lvl0 1k
+
+Xdut in_p in_n clk cal vcm q q_b sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd 0 slicer
 
 * retimer input as load
 XMln qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

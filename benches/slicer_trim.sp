@@ -22,22 +22,22 @@ Vinn inn_src 0 pwl(0 {vcmv-vpre/2} 1.2n {vcmv-vpre/2} 1.24n {vcmv-vin/2})
 Rinp inp_src in_p 300
 Rinn inn_src in_n 300
 
-* trim code
-Vt5 t5_src 0 {t5*vdd}
-Vt4 t4_src 0 {t4*vdd}
-Vt3 t3_src 0 {t3*vdd}
-Vt2 t2_src 0 {t2*vdd}
-Vt1 t1_src 0 {t1*vdd}
-Vt0 t0_src 0 {t0*vdd}
-Rt5 t5_src trim5 1k
-Rt4 t4_src trim4 1k
-Rt3 t3_src trim3 1k
-Rt2 t2_src trim2 1k
-Rt1 t1_src trim1 1k
-Rt0 t0_src trim0 1k
+* trim code as the logic drives it, sign complement and magnitude xor sign
+Vt5 t5_src 0 {(1-t5)*vdd}
+Vt4 t4_src 0 {(t4+t5-2*t4*t5)*vdd}
+Vt3 t3_src 0 {(t3+t5-2*t3*t5)*vdd}
+Vt2 t2_src 0 {(t2+t5-2*t2*t5)*vdd}
+Vt1 t1_src 0 {(t1+t5-2*t1*t5)*vdd}
+Vt0 t0_src 0 {(t0+t5-2*t0*t5)*vdd}
+Rt5 t5_src sign_b 1k
+Rt4 t4_src lvl4 1k
+Rt3 t3_src lvl3 1k
+Rt2 t2_src lvl2 1k
+Rt1 t1_src lvl1 1k
+Rt0 t0_src lvl0 1k
 
 * device under test
-Xdut in_p in_n clk 0 vcm q q_b trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 slicer
+Xdut in_p in_n clk 0 vcm q q_b sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd 0 slicer
 
 * retimer input as load
 XMln qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -36,7 +36,8 @@ riref iref vss 10k
 def samplers():
     clocks = [f"clk_{kind}{index}" for kind in "de" for index in range(4)]
     outputs = [f"q_{kind}{index}" for kind in "de" for index in range(4)]
-    trims = " ".join(f"trim_{kind}{index}_{bit}" for kind in "de" for index in range(4) for bit in reversed(range(6)))
+    trims = " ".join(f"sign_b_{kind}{index} " + " ".join(f"lvl_{kind}{index}_{bit}" for bit in reversed(range(5)))
+                     for kind in "de" for index in range(4))
     lines = [f".subckt samplers in_p in_n {' '.join(clocks)} cal vcm {' '.join(outputs)} {trims} vdd vss"]
     lines.append(f"bdecide sign vss V = {VDD} * (v(in_p) > v(in_n))")
     lines.append("adecide [sign] [dsign] sa_adc")
@@ -50,8 +51,9 @@ def samplers():
 
 def clocking():
     ports = " ".join(f"ck{index}" for index in range(8))
-    data = f"{bus('dsel_even', 4)} {bus('dsel_odd', 4)} {bus('dweight', 16)}"
-    edge = f"{bus('esel_even', 4)} {bus('esel_odd', 4)} {bus('eweight', 16)}"
+    data, edge = ([f"{bus(prefix + line, width)} {bus(prefix + line + '_b', width)}"
+                   for line, width in (("sel_even", 4), ("sel_odd", 4), ("weight", 16))] for prefix in "de")
+    data, edge = " ".join(data), " ".join(edge)
     lines = [f".subckt clocking {ports} {data} {edge} clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2 clk_e3 clk_rt clk_rt_b vdd vss"]
     for index in range(8):
         lines += [f"rslow{index} ck{index} slow{index} 2k", f"cslow{index} slow{index} vss 0.1p"]

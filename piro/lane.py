@@ -1,12 +1,15 @@
 """Lane mode: the whole receiver on transistors carries one PRBS7 period.
 
 The codes are the registers' reset values, since no model trains them yet. The
-interpolator code is placed from two short fits at the same corner: the data path
-delay of the front end (photodiode to slicer input) and the clock path delay (bench
-clock edge to a data slicer's clock pin). The whole lane then runs once.
+data path delay of the front end (photodiode to slicer input) is fitted at the same
+corner. The interpolator code is given in PIRO_DATA_CODE or else placed from fits of
+the clock path delay (bench clock edge to a data slicer's clock pin). The whole lane
+then runs once.
 """
 
 import json
+import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +36,32 @@ RESET_RELEASE_NS = 2.3
 STEPS_PER_PERIOD = picode.STEPS
 PROBES = ["in_p", "in_n", "clk_d0", "clk_d1", "clk_d2", "clk_d3", "word_clk"] + [f"data{bit}" for bit in range(16)]
 
+# The word that holds the last compared bit reaches word_clk's rising edge at most eight
+# clock periods after that bit is sampled: two to retime it (stream 0 takes one more edge),
+# four until the demultiplexer loads its word and two more to the rising edge. Half a
+# period covers the buffer and divider delays at the slow corners.
+CAPTURE_PERIODS = 8.5
+
+STATISTICS = {"points": r"Transient timepoints\s*=\s*(\S+)", "iterations": r"Transient iterations\s*=\s*(\S+)",
+              "seconds": r"Transient analysis time\s*=\s*(\S+)", "load": r"Transient load time\s*=\s*(\S+)",
+              "factor": r"Transient factor time\s*=\s*(\S+)", "equations": r"Circuit Equations\s*=\s*(\S+)"}
+
+
+def step(text):
+    print(text, flush=True)
+
+
+def statistics(log):
+    """Time points, Newton iterations and CPU seconds of a run, from ngspice's rusage lines."""
+    text = Path(log).read_text()
+    found = {}
+    for name, pattern in STATISTICS.items():
+        match = re.search(pattern, text)
+        if match is None:
+            raise spice.SpiceError(f"{log} lacks ngspice's rusage figure for {name}")
+        found[name] = float(match.group(1))
+    return found
+
 
 class Lane:
     def __init__(self, settings):
@@ -44,6 +73,7 @@ class Lane:
         self.bits = prbs.lane_pattern(LEAD_IN) + prbs.prbs7_period()[:TAIL]
         self.first_bit = self.ui
         self.clock_start = 0.5e-9
+        self.runs = {}
 
     def starts(self):
         return self.first_bit + self.ui * np.arange(len(self.bits))
@@ -94,13 +124,25 @@ class Lane:
         ports += [level[1 - bit] for bit in picode.bits(RESET["vga"], 3)]
         return ports
 
-    def interpolator_codes(self, data_code):
+    @staticmethod
+    def interpolator_codes(data_code):
+        """Selects and weights of the data and edge codes, each line followed by its complement."""
         level = {0: "0", 1: "hi"}
         ports = []
         for code in (data_code, (data_code - 16) % STEPS_PER_PERIOD):
             even, odd, weight = picode.decode(code)
-            ports += [level[bit] for bit in picode.bits(even, 4) + picode.bits(odd, 4) + picode.bits(weight, 16)]
+            for value, width in ((even, 4), (odd, 4), (weight, 16)):
+                lines = picode.bits(value, width)
+                ports += [level[bit] for bit in lines] + [level[1 - bit] for bit in lines]
         return ports
+
+    @staticmethod
+    def trim_lines(code):
+        """sign_b and lvl4..lvl0 of a 6-bit sign-magnitude trim code, as the logic drives them."""
+        if not 0 <= code < 64:
+            raise ValueError(f"trim code {code} is outside 0..63")
+        sign, magnitude = code >> 5, code & 31
+        return ["0" if sign else "hi"] + ["hi" if bit else "0" for bit in picode.bits(magnitude ^ (31 * sign), 5)]
 
     def body(self, kind, data_code):
         """The circuit under test: the whole lane, or the levels that one fit needs."""
@@ -108,7 +150,7 @@ class Lane:
         clocks = "clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2 clk_e3"
         equaliser = " ".join(self.equaliser_codes())
         interpolators = " ".join(self.interpolator_codes(data_code))
-        trims = " ".join(["0"] * 48)
+        trims = " ".join(line for _ in range(8) for line in self.trim_lines(0))
         queues = "q_d0 q_d1 q_d2 q_d3 q_e0 q_e1 q_e2 q_e3"
         fast = "hi" if RESET["fast"] else "0"
         if kind == "lane":
@@ -154,6 +196,7 @@ class Lane:
             "set wr_vecnames",
             f"save {' '.join(f'v({node})' for node in nodes)} i(vdd_ip)",
             f"tran 50p {stop:.6e}",
+            "rusage all",
             *[f"let {probe} = v({node})" for probe, node in zip(probes, nodes)],
             "let supply = i(vdd_ip)",
             f"wrdata {name}.dat {' '.join(probes)} supply",
@@ -165,7 +208,14 @@ class Lane:
         return path
 
     def simulate(self, name, kind, data_code, bits, stop):
-        spice.run(self.deck(name, kind, data_code, bits, stop))
+        step(f"{name}: {kind} deck, {stop * 1e9:.1f} ns")
+        log = spice.run(self.deck(name, kind, data_code, bits, stop))
+        figures = statistics(log)
+        figures["ns"] = stop * 1e9
+        self.runs[name] = figures
+        step(f"{name}: {figures['seconds']:.0f} s of CPU, {figures['points'] / figures['ns']:.0f} points a ns, "
+             f"{figures['iterations'] / figures['points']:.2f} iterations a point, "
+             f"{figures['seconds'] / figures['ns']:.2f} s a ns")
         return waves.read(self.folder / f"{name}.dat")
 
     # fits
@@ -211,12 +261,22 @@ class Lane:
             code = (code + int(round(error / step))) % STEPS_PER_PERIOD
         return code, history
 
+    def data_code(self, data_delay, centre, given=None):
+        """The data code: the given one, or else the one whose clk_d0 edge the clock fits put on the eye centre."""
+        if given is not None:
+            if not 0 <= given < STEPS_PER_PERIOD:
+                raise measure.MeasureError(f"data code {given} is outside 0..{STEPS_PER_PERIOD - 1}")
+            return given, []
+        return self.place(self.first_bit + data_delay + centre - self.clock_time())
+
     # whole lane
-    def run(self):
+    def run(self, given=None):
         data_delay, centre, front_width = self.data_path()
-        target = self.first_bit + data_delay + centre - self.clock_time()
-        code, history = self.place(target)
-        stop = self.starts()[LEAD_IN + PERIOD] + data_delay + 3 * 4 * self.period
+        code, history = self.data_code(data_delay, centre, given)
+        step(f"data code {code}, edge code {(code - 16) % STEPS_PER_PERIOD}"
+             + (" as given" if given is not None else " from the clock fits"))
+        last_sample = self.starts()[LEAD_IN + PERIOD - 1] + data_delay + centre
+        stop = last_sample + CAPTURE_PERIODS * self.period
         lane = self.simulate("lane", "lane", code, len(self.bits), stop)
         return self.figures(lane, data_delay, centre, front_width, code, history)
 
@@ -262,19 +322,32 @@ class Lane:
             "samples": len(samples),
         }
         (self.folder / "lane.json").write_text(json.dumps({
-            "corner": self.settings["corner"], "figures": result, "clock_fits": history,
+            "corner": self.settings["corner"], "figures": result, "clock_fits": history, "runs": self.runs,
             "samples_mv": [value * 1e3 for value in samples], "sent": sent,
             "offsets_ps": [value * 1e12 for value in offsets]}, indent=1))
         return result
 
 
+def given_code():
+    """PIRO_DATA_CODE, when set: the data code to run at in place of the clock fits."""
+    text = os.environ.get("PIRO_DATA_CODE", "").strip()
+    if not text:
+        return None
+    try:
+        return int(text)
+    except ValueError:
+        raise measure.MeasureError(f"PIRO_DATA_CODE = {text!r} is not an integer") from None
+
+
 def main():
     settings = spice.corner()
-    print(f"lane at {settings['corner']}: {settings['bit_rate'] / 1e9:g} Gb/s, {settings['iph_pp'] * 1e6:g} uA pp "
-          f"around {settings['iph_avg'] * 1e6:g} uA, schematic netlists")
-    print(f"codes are the registers' reset values (CTLE {RESET['ctle']}, VGA {RESET['vga']}); the interpolator code "
-          "is placed from the data path and clock path delays fitted at this corner, as no model trains it yet")
-    result = Lane(settings).run()
+    given = given_code()
+    step(f"lane at {settings['corner']}: {settings['bit_rate'] / 1e9:g} Gb/s, {settings['iph_pp'] * 1e6:g} uA pp "
+         f"around {settings['iph_avg'] * 1e6:g} uA, schematic netlists")
+    step(f"codes are the registers' reset values (CTLE {RESET['ctle']}, VGA {RESET['vga']}); the interpolator code "
+         + ("is given" if given is not None else "is placed from the data path and clock path delays fitted at this "
+            "corner, as no model trains it yet"))
+    result = Lane(settings).run(given)
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -57,6 +57,8 @@ The logic drives the interpolator with the following code mapping. For a code c 
      - (s-1)/2
      - 16 - f
 
+The logic drives every select and weight line together with its complement, and the interpolator has no decoding or inverters of its own. The file writes the repeated parts once, as ``pi_leg`` (one multiplexer input), ``pi_unit`` (one interpolator unit) and ``pi_core`` (four even and four odd legs, sixteen units and the output inverters), and ``pi`` holds the two cores.
+
 ``weight`` is the thermometer code of n (the lowest n units, ``weight = 2^n - 1``). For example code 37 is segment 2 with f = 5, so ``sel_even[1]`` selects ph2, ``sel_odd[1]`` selects ph3, and ``weight = 0x001F`` puts five units on ph3. Code 21 is segment 1 with f = 5, so ph1 and ph2 are selected and 11 units sit on ph1 (``weight = 0x07FF``). ``out_p`` rises about c x T/128 after code 0's edge. The logic walks every change one step at a time, so a select only changes in the step where its side carries no unit, and the walk bench below checks that no clock edge is lost or gained.
 
 Clock buffer
@@ -94,12 +96,21 @@ Ports
    * - sel_even3 ... sel_even0
      - in
      - one-hot select of ph_(2i), CMOS level
+   * - sel_even_b3 ... sel_even_b0
+     - in
+     - complement of sel_even
    * - sel_odd3 ... sel_odd0
      - in
      - one-hot select of ph_(2i+1), CMOS level
+   * - sel_odd_b3 ... sel_odd_b0
+     - in
+     - complement of sel_odd
    * - weight15 ... weight0
      - in
      - thermometer weight, 1 puts unit j on the odd phase
+   * - weight_b15 ... weight_b0
+     - in
+     - complement of weight
    * - out_p
      - out
      - interpolated clock
@@ -129,12 +140,12 @@ Ports
    * - ck0 ... ck7
      - in
      - bench phases at bit_rate/4
-   * - dsel_even3..0, dsel_odd3..0, dweight15..0
+   * - dsel_even3..0, dsel_even_b3..0, dsel_odd3..0, dsel_odd_b3..0, dweight15..0, dweight_b15..0
      - in
-     - data code, for interpolators 0 and 1
-   * - esel_even3..0, esel_odd3..0, eweight15..0
+     - data code and its complements, for interpolators 0 and 1
+   * - esel_even3..0, esel_even_b3..0, esel_odd3..0, esel_odd_b3..0, eweight15..0, eweight_b15..0
      - in
-     - edge code, for interpolators 2 and 3
+     - edge code and its complements, for interpolators 2 and 3
    * - clk_d0 ... clk_d3
      - out
      - data slicer clocks
@@ -256,12 +267,12 @@ The buffer input is driven by a ``clk_rx``, whose output stage is close to the i
      - 7.3
      - 6.4
 
-The slicer inputs are 15 fF of MIM each and ``clk_rt`` and ``clk_rt_b`` 150 fF each. The 7.3 mW at tt is the whole level (8 receivers, 4 interpolators, 16 buffers), against the 32 mW that the budget gives the receivers, interpolators and buffers together.
+The slicer inputs are 15 fF of MIM each and ``clk_rt`` and ``clk_rt_b`` 150 fF each. The half-UI error of 0.4 ps at tt is from the interpolator that still had its own complement inverters. With the complements driven by the bench's sources, as the logic now drives them, the same run gives 0.006 ps, and the delay, skew and power stay within 0.01 ps and 0.003 mW of the table. We think the minimum-size inverters let the select gates' coupling move the complement lines a little. The 7.3 mW at tt is the whole level (8 receivers, 4 interpolators, 16 buffers), against the 32 mW that the budget gives the receivers, interpolators and buffers together.
 
 Interpolator walk (review R7)
 -----------------------------
 
-``review_r7_walk`` runs interpolator 0, its buffers and the divider (``clkdiv``, with its real clock input on ``clk_rt``) while the code walks from 14 to 34, one step every four clock cycles. The walk crosses the even-select change at code 16 and the odd-select change at code 32. The bench drives every select and weight as a logic output (1 kohm, 50 ps edges), and each step lands 350 ps after a ck0 edge, while the slow nodes are switching. The divider's reset is released after six cycles. Edges are counted over a window of exactly 80 clock cycles that starts half a cycle before a div4 edge.
+``review_r7_walk`` runs interpolator 0, its buffers and the divider (``clkdiv``, with its real clock input on ``clk_rt``) while the code walks from 14 to 34, one step every four clock cycles. The walk crosses the even-select change at code 16 and the odd-select change at code 32. The bench drives every select and weight and its complement as a logic output (1 kohm, 50 ps edges), and each step lands 350 ps after a ck0 edge, while the slow nodes are switching. The divider's reset is released after six cycles. Edges are counted over a window of exactly 80 clock cycles that starts half a cycle before a div4 edge.
 
 .. list-table:: walk (signoff sim signoff/piro.toml review_r7_walk --corner CORNER)
    :header-rows: 1

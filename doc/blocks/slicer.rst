@@ -32,16 +32,16 @@ on the same clocked tail. It acts like a scaled copy of the input, so it
 resets with the latch every cycle and brings no node of its own that could keep
 charge from the last decision. Its gates (``rp5``, ``rn5``) are held static by two
 6-bit R-2R ladders of 50 kohm res_high_po units, one for each side, driven by
-inverters from the trim bits. A bridge resistor of about 7 kohm between the two
+inverters from the trim lines. A bridge resistor of about 7 kohm between the two
 ladder outputs divides their difference down to about +-0.12 V at full code while
 the common mode stays at 63/128 of vdd, near the input common mode. A 35 fF MIM
 capacitor on each gate holds it against kickback from the x nodes.
 
 The code is 6-bit sign-magnitude. ``trim5`` high means a negative code, and a
-positive code moves the threshold up (``q`` needs a larger ``in_p - in_n``). Inside
-the slicer each magnitude bit is XORed with ``trim5`` by transmission gates, which
-turns the code into ones' complement, and the sign drives the sixth (top) leg of
-each ladder. The two ladders get complementary bits, so the gate difference is
+positive code moves the threshold up (``q`` needs a larger ``in_p - in_n``). The
+logic XORs each magnitude bit with ``trim5``, which turns the code into ones'
+complement, and drives the result on ``lvl4`` .. ``lvl0``. The sign comes in
+inverted on ``sign_b`` and drives the sixth (top) leg of each ladder. The two ladders get complementary bits, so the gate difference is
 proportional to 2t + 1 for t = +0 .. +31 and to 2t - 1 for t = -0 .. -31. The 64
 codes therefore give 64 evenly spaced thresholds, and +0 and -0 sit half a step
 above and below the threshold the pair has on its own. For example, at tt the
@@ -77,8 +77,8 @@ clk               in         full-swing clock, decides on the rising edge
 cal               in         high: input disconnected, latch inputs tied to vcm
 vcm               in         common-mode reference used during calibration
 q, q_b            out        decision, q = 1 when in_p > in_n at the rising edge
-trim5             in         trim sign, 1 moves the threshold down
-trim4 .. trim0    in         trim magnitude, 0 to 31
+sign_b            in         inverted trim sign (trim5), 0 moves the threshold down
+lvl4 .. lvl0      in         trim magnitude XOR trim5 (trim4 .. trim0 XOR trim5)
 vdd, vss          supply     1.8 V nominal
 ================  =========  ======================================================
 

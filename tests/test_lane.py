@@ -1,0 +1,56 @@
+import pytest
+
+from piro import lane, measure, picode, spice
+
+RUSAGE = """Circuit Equations = 1200
+Transient iterations = 9000
+Transient timepoints = 2000
+Transient analysis time = 120.5
+Transient load time = 80.25
+Transient factor time = 20.0
+"""
+
+
+def test_trim_lines_of_plus_zero_minus_zero_and_minus_three():
+    assert lane.Lane.trim_lines(0) == ["hi", "0", "0", "0", "0", "0"]
+    assert lane.Lane.trim_lines(32) == ["0", "hi", "hi", "hi", "hi", "hi"]
+    assert lane.Lane.trim_lines(32 + 3) == ["0", "hi", "hi", "hi", "0", "0"]
+    with pytest.raises(ValueError):
+        lane.Lane.trim_lines(64)
+
+
+def test_interpolator_lines_come_with_their_complements():
+    lines = lane.Lane.interpolator_codes(37)
+    assert len(lines) == 2 * 2 * 24
+    even, odd, weight = picode.decode(37)
+    data = lines[:48]
+    assert data[:4] == ["hi" if bit else "0" for bit in picode.bits(even, 4)]
+    assert data[4:8] == ["0" if bit else "hi" for bit in picode.bits(even, 4)]
+    assert data[16:32] == ["hi" if bit else "0" for bit in picode.bits(weight, 16)]
+    assert data[32:48] == ["0" if bit else "hi" for bit in picode.bits(weight, 16)]
+    edge_even, _, _ = picode.decode(21)
+    assert lines[48:52] == ["hi" if bit else "0" for bit in picode.bits(edge_even, 4)]
+
+
+def test_statistics_read_from_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 2000\n" + RUSAGE)
+    figures = lane.statistics(log)
+    assert figures["points"] == 2000 and figures["iterations"] == 9000 and figures["seconds"] == 120.5
+
+
+def test_statistics_missing_from_the_log_fail(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(RUSAGE.replace("Transient timepoints = 2000\n", ""))
+    with pytest.raises(spice.SpiceError):
+        lane.statistics(log)
+
+
+def test_given_code(monkeypatch):
+    monkeypatch.delenv("PIRO_DATA_CODE", raising=False)
+    assert lane.given_code() is None
+    monkeypatch.setenv("PIRO_DATA_CODE", "42")
+    assert lane.given_code() == 42
+    monkeypatch.setenv("PIRO_DATA_CODE", "forty")
+    with pytest.raises(measure.MeasureError):
+        lane.given_code()
