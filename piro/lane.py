@@ -236,7 +236,8 @@ class Lane:
 
     def clock_path(self, data_code):
         """Delay from ck0's source edge to clk_d0 at its slicer, modulo one clock period."""
-        stop = self.clock_start + 3 * self.period
+        # the first edge after 1.5 periods falls within the next period, whatever the code
+        stop = self.clock_start + 2.5 * self.period + 0.1e-9
         run = self.simulate(f"fit_clock_{data_code}", "clock", data_code, 0, stop)
         edges = waves.crossings(run.time, run["clk_d0"], self.vdd / 2)
         late = edges[edges > self.clock_start + 1.5 * self.period]
