@@ -1,0 +1,187 @@
+/* CTLE and VGA training on the lane by a phase-margin scan */
+#include "train.h"
+
+#include "bus.h"
+#include "regs.h"
+
+#define PROBE_BITS 1024u
+#define BISECTION_STEPS 4
+#define SETTLE_US 1.0
+#define RELOCK_US 0.5
+#define POLL_LIMIT 200
+
+static uint32_t cdr_base;
+
+static void set_offset(int offset, int probe)
+{
+    bus_write(REG_CDR, cdr_base | CDR_OFFSET(offset) | (probe ? CDR_PROBE : 0));
+}
+
+/* the data code reaches edge code + offset one step a cycle */
+static int wait_walk(int offset)
+{
+    for (int poll = 0; poll < POLL_LIMIT; poll++) {
+        uint32_t phase = bus_read(REG_PHASE);
+        if (((PHASE_DATA(phase) - PHASE_EDGE(phase)) & 0x7Fu) == (uint32_t)(offset & 0x7F))
+            return 1;
+    }
+    return 0;
+}
+
+/* one probe: 1 if PROBE_BITS bits pass without an error at centre + step */
+static int probe(int step)
+{
+    int offset = TRAIN_CENTRE + step;
+    int clean = 0;
+
+    set_offset(offset, 1);
+    if (wait_walk(offset)) {
+        int cleared = 0;
+        bus_write(REG_CHECK_CTRL, CHECK_RUN | CHECK_CLEAR);
+        for (int poll = 0; poll < POLL_LIMIT; poll++) {
+            uint32_t bits = bus_read(REG_BITS);
+
+            /* the count reads back through a crossing, so wait to see it restart */
+            if (bits < PROBE_BITS)
+                cleared = 1;
+            else if (cleared) {
+                clean = bus_read(REG_ERRORS) == 0;
+                break;
+            }
+        }
+    }
+
+    set_offset(TRAIN_CENTRE, 0);
+    wait_walk(TRAIN_CENTRE);
+    wait_us(RELOCK_US);
+    return clean;
+}
+
+/* last clean step in one direction, by bisection between the centre and the reach */
+static int margin(int direction)
+{
+    int clean = 0, failing = TRAIN_REACH;
+
+    for (int step = 0; step < BISECTION_STEPS; step++) {
+        int middle = (clean + failing) / 2;
+        if (probe(direction * middle))
+            clean = middle;
+        else
+            failing = middle;
+    }
+    return clean;
+}
+
+static void measure(struct train_result *result, int ctle, int vga, FILE *trace)
+{
+    struct train_point *point;
+
+    for (int i = 0; i < result->points; i++)
+        if (result->trace[i].ctle == ctle && result->trace[i].vga == vga)
+            return;
+    if (ctle < 0 || ctle > 15 || vga < 0 || vga > 7 || result->points >= TRAIN_MAX_CODES)
+        return;
+
+    bus_write(REG_CODES, CODES_VALUE(ctle, vga));
+    wait_us(SETTLE_US);
+
+    point = &result->trace[result->points++];
+    point->ctle = ctle;
+    point->vga = vga;
+    if (probe(0)) {
+        point->early = margin(-1);
+        point->late = margin(+1);
+    } else {
+        point->early = -1;
+        point->late = -1;
+    }
+    if (trace)
+        fprintf(trace, "%d %d %d %d %d\n", ctle, vga, point->early, point->late, train_score(point));
+}
+
+/* Score is the smaller margin from the operating offset, so a wide span that sits off centre
+   loses to a narrower one around it. Ties go to the wider span, then to the earlier code. */
+int train_score(const struct train_point *point)
+{
+    if (point->early < 0)
+        return -1;
+    return point->early < point->late ? point->early : point->late;
+}
+
+static const struct train_point *best(const struct train_result *result)
+{
+    const struct train_point *winner = 0;
+
+    for (int i = 0; i < result->points; i++) {
+        const struct train_point *point = &result->trace[i];
+        if (train_score(point) < 0)
+            continue;
+        if (!winner || train_score(point) > train_score(winner)
+            || (train_score(point) == train_score(winner)
+                && point->early + point->late > winner->early + winner->late))
+            winner = point;
+    }
+    return winner;
+}
+
+int train_wait_request(int poll_limit)
+{
+    for (int poll = 0; poll < poll_limit; poll++) {
+        uint32_t status = bus_read(REG_STATUS);
+        if (status & STATUS_TRAIN_REQUEST)
+            return 1;
+        if (STATUS_STATE(status) == STATE_FAILED)
+            return 0;
+        wait_us(1.0);
+    }
+    return 0;
+}
+
+int train_lane(struct train_result *result, FILE *trace)
+{
+    const struct train_point *winner;
+    uint32_t codes = bus_read(REG_CODES);
+    int vga = (int)CODES_VGA(codes);
+    int ctle;
+
+    result->points = 0;
+    cdr_base = bus_read(REG_CDR) & (CDR_KP_LOG2(7) | CDR_KI_LOG2(15));
+    if (trace)
+        fprintf(trace, "# ctle vga early late score\n");
+
+    /* every second CTLE code, then the neighbours of the best */
+    for (ctle = 0; ctle < 16; ctle += 2)
+        measure(result, ctle, vga, trace);
+    winner = best(result);
+    ctle = winner ? winner->ctle : (int)CODES_CTLE(codes);
+    measure(result, ctle - 1, vga, trace);
+    measure(result, ctle + 1, vga, trace);
+    winner = best(result);
+    ctle = winner ? winner->ctle : ctle;
+
+    /* the VGA codes the same way */
+    for (int code = 0; code < 8; code += 2)
+        measure(result, ctle, code, trace);
+    winner = best(result);
+    vga = winner ? winner->vga : vga;
+    measure(result, ctle, vga - 1, trace);
+    measure(result, ctle, vga + 1, trace);
+    winner = best(result);
+
+    set_offset(TRAIN_CENTRE, 0);
+    if (!winner) {
+        result->status = TRAIN_NO_SPAN;
+        result->ctle = -1;
+        result->vga = -1;
+        bus_write(REG_CONTROL, CONTROL_TRAIN_FAIL);
+        return TRAIN_NO_SPAN;
+    }
+
+    result->status = TRAIN_OK;
+    result->ctle = winner->ctle;
+    result->vga = winner->vga;
+    bus_write(REG_CODES, CODES_VALUE(winner->ctle, winner->vga));
+    wait_us(SETTLE_US);
+    bus_write(REG_CONTROL, CONTROL_TRAIN_DONE);
+    return TRAIN_OK;
+}

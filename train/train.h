@@ -1,0 +1,44 @@
+/* CTLE and VGA training by a phase-margin scan */
+#ifndef PIRO_TRAIN_H
+#define PIRO_TRAIN_H
+
+#include <stdio.h>
+
+#ifdef __cplusplus
+extern "C" {
+#endif
+
+#define TRAIN_MAX_CODES 16
+#define TRAIN_CENTRE 16
+#define TRAIN_REACH 16
+
+struct train_point {
+    int ctle;
+    int vga;
+    int early;   /* error-free steps before the operating offset, -1 if it fails there */
+    int late;    /* error-free steps after it */
+};
+
+struct train_result {
+    int status;  /* TRAIN_OK, TRAIN_NO_SPAN, TRAIN_NO_REQUEST */
+    int ctle;
+    int vga;
+    int points;
+    struct train_point trace[TRAIN_MAX_CODES];
+};
+
+enum { TRAIN_OK = 0, TRAIN_NO_SPAN = 1, TRAIN_NO_REQUEST = 2 };
+
+/* polls for train_request; poll_limit polls of 1 us each */
+int train_wait_request(int poll_limit);
+
+/* scans the codes and writes train_done or train_fail */
+int train_lane(struct train_result *result, FILE *trace);
+
+int train_score(const struct train_point *point);
+
+#ifdef __cplusplus
+}
+#endif
+
+#endif

@@ -1,0 +1,173 @@
+// Train, soak and lane modes of the simulator
+#include "modes.h"
+
+#include <cstdio>
+#include <map>
+#include <string>
+
+#include "bus.h"
+#include "cases.h"
+#include "harness.h"
+#include "regs.h"
+#include "train.h"
+
+using harness::print;
+
+namespace {
+
+constexpr double SOAK_BITS = 1e7;
+constexpr int SOAK_STEPS = 1000;
+constexpr double LANE_SETTLE_US = 20.0;
+constexpr int LANE_SAMPLES = 100;
+
+void print_codes()
+{
+    uint32_t codes = bus_read(REG_CODES);
+    uint32_t phase = bus_read(REG_PHASE);
+    print("ctle_code", CODES_CTLE(codes));
+    print("vga_code", CODES_VGA(codes));
+    print("data_code", PHASE_DATA(phase));
+    print("edge_code", PHASE_EDGE(phase));
+    print("data_offset", CDR_OFFSET_OF(bus_read(REG_CDR)));
+    for (int slicer = 0; slicer < 8; slicer++)
+        print("trim" + std::to_string(slicer), bus_read(REG_TRIM(slicer)) & 0x3F);
+}
+
+int train_mode()
+{
+    train_result result{};
+    bool ok = bring_up(result, harness::plusarg("trace", "train_trace.txt"));
+    uint32_t status = bus_read(REG_STATUS);
+    print("train_time_us", bus_read(REG_TIMERS) / CLK_HZ * 1e6);
+    print("trained", (status & STATUS_TRAINED) ? 1 : 0);
+    print("lock", (status & STATUS_LOCK) ? 1 : 0);
+    print("err_flags", STATUS_FLAGS(status));
+    print_codes();
+    print("select_faults", harness::bench("select_faults"));
+    if (!ok) std::fprintf(stderr, "note: training did not end trained\n");
+    return 0;
+}
+
+// PRBS31 from the all-ones seed while temperature and supply sweep along the run
+int soak_mode()
+{
+    train_result result{};
+    if (!bring_up(result, harness::plusarg("trace", ""))) harness::fail("the lane did not train before the soak");
+
+    uint32_t retrains_before = bus_read(REG_RETRAINS);
+    double ui_us = 1e6 / harness::plusarg_real("bit_rate", 2.5e9);
+    double step_us = SOAK_BITS / SOAK_STEPS * ui_us;
+    double noise = 0, slicer_noise = 0, jitter = 0;
+
+    harness::in_model();
+    model_set_pattern(31);
+    bus_write(REG_CONTROL, CONTROL_PRBS31);
+    wait_us(2.0);
+    bus_write(REG_CHECK_CTRL, CHECK_RUN | CHECK_CLEAR);
+
+    for (int step = 0; step <= SOAK_STEPS; step++) {
+        harness::in_model();
+        model_set_sweep((double)step / SOAK_STEPS);
+        noise = std::max(noise, harness::model("noise_mv_rms"));
+        slicer_noise = std::max(slicer_noise, harness::model("slicer_noise_mv_rms"));
+        jitter = std::max(jitter, harness::model("jitter_ps_rms"));
+        if (step == SOAK_STEPS) break;
+        wait_us(step_us);
+        if (bus_read(REG_STATUS) & STATUS_TRAIN_REQUEST) train_lane(&result, nullptr);
+    }
+    for (int poll = 0; poll < 100 && bus_read(REG_BITS) < SOAK_BITS; poll++) wait_us(0.1);
+
+    print("soak_errors", bus_read(REG_ERRORS));
+    print("soak_retrains", bus_read(REG_RETRAINS) - retrains_before);
+    print("soak_bits", bus_read(REG_BITS));
+    print("noise_mv_rms", noise);
+    print("slicer_noise_mv_rms", slicer_noise);
+    print("jitter_ps_rms", jitter);
+    print("trained", (bus_read(REG_STATUS) & STATUS_TRAINED) ? 1 : 0);
+    print("select_faults", harness::bench("select_faults"));
+    return 0;
+}
+
+// Training, then a segment at 0 ppm from the lane bench's data phase, then the lane's eye
+int lane_mode()
+{
+    train_result result{};
+    if (!bring_up(result, harness::plusarg("trace", ""))) harness::fail("the lane did not train");
+
+    double start_ps = harness::plusarg_real("data_start_ps", -125.0);
+    harness::in_model();
+    model_align(start_ps);
+    wait_us(LANE_SETTLE_US);
+
+    // the most frequent data code over the second half of the segment
+    std::map<int, int> seen;
+    for (int sample = 0; sample < LANE_SAMPLES; sample++) {
+        wait_us(LANE_SETTLE_US / 2 / LANE_SAMPLES);
+        seen[(int)PHASE_DATA(bus_read(REG_PHASE))]++;
+    }
+    int data_code = seen.begin()->first;
+    for (auto& [code, count] : seen)
+        if (count > seen[data_code]) data_code = code;
+
+    uint32_t codes = bus_read(REG_CODES);
+    print_codes();
+    print("settled_data_code", data_code);
+    print("settled_code_span", seen.rbegin()->first - seen.begin()->first);
+
+    double eye_mv = 0, sampling_ps = 0;
+    harness::in_model();
+    if (model_eye(start_ps, CODES_CTLE(codes), CODES_VGA(codes), data_code, &eye_mv, &sampling_ps) == 0)
+        harness::fail("no data-slicer instant fell on the lane's compared bits");
+    print("model_eye_height_mv", eye_mv);
+    print("model_sampling_ps", sampling_ps);
+    print("select_faults", harness::bench("select_faults"));
+    return 0;
+}
+
+}  // namespace
+
+// Reset, bring-up and training; true when the lane ends trained
+bool bring_up(train_result& result, const std::string& trace_path)
+{
+    FILE* trace = nullptr;
+    if (!trace_path.empty() && !(trace = std::fopen(trace_path.c_str(), "w")))
+        harness::fail("cannot write " + trace_path);
+
+    harness::reset();
+    wait_us(0.2);
+    if (bus_read(REG_ID) != ID_VALUE) harness::fail("ID register does not read back");
+    bool requested = train_wait_request(1000);
+    if (requested) train_lane(&result, trace);
+    if (trace) std::fclose(trace);
+    if (!requested) return false;
+
+    for (int poll = 0; poll < 200; poll++) {
+        uint32_t status = bus_read(REG_STATUS);
+        if (status & STATUS_TRAINED) return true;
+        if (STATUS_STATE(status) == STATE_FAILED) return false;
+        wait_us(1.0);
+    }
+    return false;
+}
+
+namespace modes {
+
+uint64_t cycle_limit(const std::string& mode)
+{
+    constexpr uint64_t PER_US = 157;
+    if (mode == "train") return 3000 * PER_US;
+    if (mode == "soak") return 6000 * PER_US;
+    if (mode == "lane") return 3000 * PER_US;
+    if (mode == "cases" || mode.rfind("case:", 0) == 0) return cases::cycle_limit(mode);
+    return 0;
+}
+
+int run(const std::string& mode)
+{
+    if (mode == "train") return train_mode();
+    if (mode == "soak") return soak_mode();
+    if (mode == "lane") return lane_mode();
+    return cases::run(mode);
+}
+
+}  // namespace modes

@@ -1,0 +1,229 @@
+// Logic and lane model with an APB master and monitors for the C side
+module piro_bench (
+  input logic ck,
+  input logic pclk,
+  input logic rst_n
+);
+
+  // Lane to logic
+
+  logic clk, limit;
+  logic [15:0] data, edge_bits;
+
+  // Logic to lane
+
+  logic ana_rst, fast, cal;
+  logic [3:0] ctle, ctle_b;
+  logic [2:0] vga, vga_b;
+  logic [3:0] dsel_even, dsel_even_b, dsel_odd, dsel_odd_b;
+  logic [15:0] dweight, dweight_b;
+  logic [3:0] esel_even, esel_even_b, esel_odd, esel_odd_b;
+  logic [15:0] eweight, eweight_b;
+  logic [7:0][4:0] trim_lvl;
+  logic [7:0] trim_sign, trim_sign_b;
+  logic [6:0] edge_code, data_code;
+
+  // Outputs
+
+  logic [31:0] rx_word;
+  logic word_clk, word_valid, lock, trained;
+  logic [4:0] err_flags;
+
+  // APB
+
+  logic psel, penable, pwrite, pready;
+  logic [7:0] paddr;
+  logic [31:0] pwdata, prdata;
+
+  piro_logic logic_top (
+    .rst_n, .clk, .data, .edge_bits, .limit,
+    .pclk, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+    .rx_word, .word_clk, .word_valid, .lock, .trained, .err_flags,
+    .ana_rst, .fast, .cal, .ctle, .ctle_b, .vga, .vga_b,
+    .dsel_even, .dsel_even_b, .dsel_odd, .dsel_odd_b, .dweight, .dweight_b,
+    .esel_even, .esel_even_b, .esel_odd, .esel_odd_b, .eweight, .eweight_b,
+    .trim_lvl, .trim_sign, .trim_sign_b,
+    .edge_code_o(edge_code), .data_code_o(data_code)
+  );
+
+  piro_lane_model lane (
+    .ck, .ana_rst, .fast, .cal, .ctle, .ctle_b, .vga, .vga_b,
+    .dsel_even, .dsel_even_b, .dsel_odd, .dsel_odd_b, .dweight, .dweight_b,
+    .esel_even, .esel_even_b, .esel_odd, .esel_odd_b, .eweight, .eweight_b,
+    .trim_lvl, .trim_sign, .trim_sign_b,
+    .clk, .data, .edge_bits, .limit
+  );
+
+  // APB master: one transfer at a time, started from C
+
+  typedef enum logic [1:0] {IDLE, SETUP, ACCESS} bus_state_t;
+  bus_state_t bus_state;
+  int bus_requests, bus_served;
+  logic bus_write_flag;
+  logic [7:0] bus_address;
+  logic [31:0] bus_data, bus_read_data;
+
+  always_ff @(posedge pclk) begin
+    case (bus_state)
+      IDLE: if (bus_requests != bus_served) begin
+        psel <= 1;
+        penable <= 0;
+        pwrite <= bus_write_flag;
+        paddr <= bus_address;
+        pwdata <= bus_data;
+        bus_state <= SETUP;
+      end
+      SETUP: begin
+        penable <= 1;
+        bus_state <= ACCESS;
+      end
+      ACCESS: if (pready) begin
+        psel <= 0;
+        penable <= 0;
+        bus_read_data <= prdata;
+        bus_served <= bus_requests;
+        bus_state <= IDLE;
+      end
+      default: bus_state <= IDLE;
+    endcase
+  end
+
+  initial begin
+    bus_state = IDLE;
+    bus_requests = 0;
+    bus_served = 0;
+    psel = 0;
+    penable = 0;
+    pwrite = 0;
+    paddr = '0;
+    pwdata = '0;
+  end
+
+  export "DPI-C" function bench_bus_start;
+  export "DPI-C" function bench_bus_busy;
+  export "DPI-C" function bench_bus_data;
+
+  function automatic void bench_bus_start(int write, int address, int value);
+    bus_write_flag = write != 0;
+    bus_address = address[7:0];
+    bus_data = value;
+    bus_requests++;
+  endfunction
+
+  function automatic int bench_bus_busy();
+    return bus_requests != bus_served ? 1 : 0;
+  endfunction
+
+  function automatic int bench_bus_data();
+    return bus_read_data;
+  endfunction
+
+  // Monitor: a select changes only while its weight is zero
+
+  logic [3:0] last_dsel_even, last_dsel_odd, last_esel_even, last_esel_odd;
+  logic [15:0] last_dweight, last_eweight;
+  logic monitor_primed;
+  int select_faults;
+  int select_changes;
+
+  function automatic int select_fault(logic [3:0] even_before, logic [3:0] even_after, logic [3:0] odd_before,
+                                      logic [3:0] odd_after, logic [15:0] weight_before, logic [15:0] weight_after);
+    int faults = 0;
+    if (even_before != even_after && weight_before != 16'hFFFF && weight_after != 16'hFFFF) faults++;
+    if (odd_before != odd_after && weight_before != 16'h0000 && weight_after != 16'h0000) faults++;
+    return faults;
+  endfunction
+
+  always_ff @(negedge clk) begin
+    if (monitor_primed) begin
+      select_faults <= select_faults
+                     + select_fault(last_dsel_even, dsel_even, last_dsel_odd, dsel_odd, last_dweight, dweight)
+                     + select_fault(last_esel_even, esel_even, last_esel_odd, esel_odd, last_eweight, eweight);
+      select_changes <= select_changes + int'(last_dsel_even != dsel_even) + int'(last_dsel_odd != dsel_odd)
+                      + int'(last_esel_even != esel_even) + int'(last_esel_odd != esel_odd);
+    end
+    monitor_primed <= 1;
+    last_dsel_even <= dsel_even;
+    last_dsel_odd <= dsel_odd;
+    last_dweight <= dweight;
+    last_esel_even <= esel_even;
+    last_esel_odd <= esel_odd;
+    last_eweight <= eweight;
+  end
+
+  // Monitor: edge code span over a window, unwrapped
+
+  int code_low, code_high, code_now, code_samples;
+  int window_requests, window_served;
+  logic [6:0] last_edge_code;
+  logic code_primed;
+
+  always_ff @(posedge clk) begin
+    if (code_primed) code_now <= code_now + ((int'(edge_code) - int'(last_edge_code) + 64) & 127) - 64;
+    else code_now <= int'(edge_code);
+    code_primed <= 1;
+    last_edge_code <= edge_code;
+  end
+
+  always_ff @(negedge clk) begin
+    bit restart = code_samples == 0 || window_requests != window_served;
+    if (restart || code_now < code_low) code_low <= code_now;
+    if (restart || code_now > code_high) code_high <= code_now;
+    code_samples <= restart ? 1 : code_samples + 1;
+    window_served <= window_requests;
+  end
+
+  // Monitor: the first word after reset
+
+  int words_after_reset;
+  logic first_word_valid;
+
+  always_ff @(negedge word_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      words_after_reset <= 0;
+      first_word_valid <= 0;
+    end else begin
+      if (words_after_reset == 0) first_word_valid <= word_valid;
+      words_after_reset <= words_after_reset + 1;
+    end
+  end
+
+  initial begin
+    monitor_primed = 0;
+    select_faults = 0;
+    select_changes = 0;
+    code_primed = 0;
+    code_samples = 0;
+    code_now = 0;
+    words_after_reset = 0;
+    first_word_valid = 0;
+  end
+
+  export "DPI-C" function bench_figure;
+  export "DPI-C" function bench_code_window;
+
+  function automatic void bench_code_window();
+    window_requests++;
+  endfunction
+
+  // monitor figures and outputs for the C side; -1 for an unknown name
+  function automatic int bench_figure(string name);
+    case (name)
+      "select_faults": return select_faults;
+      "select_changes": return select_changes;
+      "code_span": return code_high - code_low;
+      "code_samples": return code_samples;
+      "words_after_reset": return words_after_reset;
+      "first_word_valid": return int'(first_word_valid);
+      "lock": return int'(lock);
+      "trained": return int'(trained);
+      "err_flags": return int'(err_flags);
+      "edge_code": return int'(edge_code);
+      "data_code": return int'(data_code);
+      "limit": return int'(limit);
+      "word_valid": return int'(word_valid);
+      default: return -1;
+    endcase
+  endfunction
+
+endmodule
