@@ -2,7 +2,9 @@
 // and 12 fraction bits. Each word's vote adds Kp steps and updates the integral by
 // 2^-ki_log2 steps, and the integral is added to the phase every word. During a margin
 // probe the votes are ignored and only the integral turns the phase, so corrupted data
-// samples can't drag the edge phase. freeze holds phase and integral.
+// samples can't drag the edge phase. The integral itself swings with the loop's limit
+// cycle, so the probe uses its running mean over about 256 words instead.
+// freeze holds phase and integral.
 // Lock is judged from the vote balance over a window of 256 words.
 module cdr_filter (
   input  logic               clk,
@@ -28,40 +30,55 @@ module cdr_filter (
   localparam int MIN_VOTES = 128;
 
   logic        [18:0] phase;
-  logic        [18:0] proportional;
-  logic signed [16:0] integral_sum;
+  logic signed [15:0] integral_up;
+  logic signed [15:0] integral_down;
   logic signed [15:0] integral_next;
+  logic        [18:0] phase_up;
+  logic        [18:0] phase_down;
+  logic        [18:0] phase_hold;
+  logic        [18:0] kp_step;
   logic signed [15:0] integral_step;
   logic        [2:0]  kp_shift;
   logic        [3:0]  ki_shift;
+  logic signed [23:0] integral_mean;
+  logic signed [15:0] probe_step;
 
   // gains, Kp up to 64 steps and Ki down to one fraction LSB
   assign kp_shift = (kp_log2 > 3'd6) ? 3'd6 : kp_log2;
   assign ki_shift = (ki_log2 > 4'd12) ? 4'd0 : 4'(FRACTION) - ki_log2;
   assign integral_step = 16'sd1 <<< ki_shift;
-  always_comb begin
-    if (vote > 0)      proportional = 19'd1 << (5'(kp_shift) + 5'(FRACTION));
-    else if (vote < 0) proportional = -(19'd1 << (5'(kp_shift) + 5'(FRACTION)));
-    else               proportional = '0;
-  end
 
-  always_comb begin
-    if (probe) integral_sum = 17'(integral);
-    else       integral_sum = 17'(integral) + 17'(vote) * 17'(integral_step);
-    if (integral_sum > 17'sd32767)       integral_next = 16'sh7fff;
-    else if (integral_sum < -17'sd32768) integral_next = 16'sh8000;
-    else                                 integral_next = integral_sum[15:0];
-  end
+  function automatic logic signed [15:0] saturate(input logic signed [16:0] value);
+    if (value > 17'sd32767)       return 16'sh7fff;
+    else if (value < -17'sd32768) return 16'sh8000;
+    else                          return value[15:0];
+  endfunction
+
+  // the three outcomes are computed while the vote is still being counted
+  assign kp_step = 19'd1 << (5'(kp_shift) + 5'(FRACTION));
+  assign integral_up = saturate(17'(integral) + 17'(integral_step));
+  assign integral_down = saturate(17'(integral) - 17'(integral_step));
+  assign phase_up = phase + kp_step + 19'(integral_up);
+  assign phase_down = phase - kp_step + 19'(integral_down);
+  assign phase_hold = phase + 19'(integral);
+  assign integral_next = (vote > 0) ? integral_up : (vote < 0) ? integral_down : integral;
+
+  assign probe_step = integral_mean[23:8];
 
   // loop update, once a word
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase    <= '0;
-      integral <= '0;
+      phase         <= '0;
+      integral      <= '0;
+      integral_mean <= '0;
     end else if (enable && vote_strobe && !freeze) begin
-      integral <= integral_next;
-      if (probe) phase <= phase + 19'(integral_next);
-      else       phase <= phase + proportional + 19'(integral_next);
+      if (probe) begin
+        phase <= phase + 19'(probe_step);
+      end else begin
+        integral      <= integral_next;
+        integral_mean <= integral_mean + 24'(integral_next) - (integral_mean >>> 8);
+        phase         <= (vote > 0) ? phase_up : (vote < 0) ? phase_down : phase_hold;
+      end
     end
   end
 

@@ -1,7 +1,8 @@
 // Bang-bang phase detector. Each data pair (a, b) with a transition votes through the
 // edge sample between them: e == b means the edge slicer already saw the new bit, so we
 // sample late and vote -1, e == a votes +1. The low half's sum is registered as it passes,
-// so the word's majority is out one cycle after its high half is registered.
+// and the word's majority is combinational on the high half, so the loop filter can take
+// it in the same cycle (the loop latency is counted from here).
 module cdr_vote (
   input  logic              clk,
   input  logic              rst_n,
@@ -34,20 +35,16 @@ module cdr_vote (
   assign word_sum = 7'(low_sum) + 7'(half_sum);
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      low_sum     <= '0;
-      vote        <= '0;
-      vote_strobe <= 1'b0;
-    end else begin
-      vote_strobe <= 1'b0;
-      if (half_valid && !half_high) low_sum <= half_sum;
-      if (half_valid && half_high) begin
-        vote_strobe <= 1'b1;
-        if (word_sum > 0)      vote <= 2'sd1;
-        else if (word_sum < 0) vote <= -2'sd1;
-        else                   vote <= 2'sd0;
-      end
-    end
+    if (!rst_n)                        low_sum <= '0;
+    else if (half_valid && !half_high) low_sum <= half_sum;
+  end
+
+  assign vote_strobe = half_valid && half_high;
+
+  always_comb begin
+    if (word_sum > 0)      vote = 2'sd1;
+    else if (word_sum < 0) vote = -2'sd1;
+    else                   vote = 2'sd0;
   end
 
 endmodule
