@@ -1,0 +1,533 @@
+Logic
+=====
+
+The logic recovers the clock, trims the slicers, brings the lane up and hands out the
+recovered word. It is synthesisable SystemVerilog for sky130_fd_sc_hd in ``rtl/``, one module
+a file, with ``piro_logic`` at the top. Almost all of it runs on the recovered clock ``clk``
+(156.25 MHz, the deserializer's ``word_clk``). Only the APB register block runs on ``pclk``
+(50 MHz). Two crossings connect the domains, one carrying every control field from the
+registers to ``clk`` and one carrying status and counters back.
+
+Every flip-flop has an asynchronous reset. ``rst_n`` is synchronised separately in each
+domain, so it asserts at once and releases on the second edge of each clock. Nothing is a
+latch, and every always block has exactly one clock.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62
+
+   * - Module
+     - Function
+   * - ``piro_logic``
+     - Top: resets, crossings, the analog code registers and the trim lines
+   * - ``deser``
+     - Registers 16 data and 16 edge bits every ``clk`` cycle and pairs them into the 32-bit
+       word at 78.125 MHz, with ``word_clk`` as a register toggle
+   * - ``cdr_vote``
+     - Bang-bang phase detector on the 32 data/edge pairs of a word, with a majority vote
+   * - ``cdr_filter``
+     - Second-order loop filter, edge and data code targets, lock detector
+   * - ``pi_decode``
+     - Walks a code one step a cycle towards its target and registers the selects and
+       weights of piro/picode.py with their complements (one instance each for the edge
+       and the data interpolators)
+   * - ``offset_cal``
+     - Foreground binary search of all eight trims, background re-trim of the edge slicers
+   * - ``sequencer``
+     - Bring-up states, time-outs, error flags, retrain count and bring-up time
+   * - ``prbs``
+     - PRBS7 and PRBS31 checker with its generator, saturating error and bit counters
+   * - ``regs``
+     - APB register block
+   * - ``bundle_sync``
+     - Request and acknowledge crossing of a bundle of bits
+   * - ``reset_sync``, ``bit_sync``
+     - Reset synchroniser and two-flop level synchroniser
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 60
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``clk``
+     - in
+     - 1
+     - recovered clock, 156.25 MHz, from the deserializer's divider
+   * - ``data``, ``edge_bits``
+     - in
+     - 16 each
+     - deserializer bits, index 0 the earliest; ``edge_bits[4m+k]`` is edge slicer k's sample
+       just ahead of ``data[4m+k]``
+   * - ``limit``
+     - in
+     - 1
+     - DCOC limit comparator, asynchronous
+   * - ``pclk``, ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
+     - in
+     -
+     - APB
+   * - ``prdata``, ``pready``
+     - out
+     - 32, 1
+     - APB read data, and ready (always high)
+   * - ``rx_word``
+     - out
+     - 32
+     - recovered word, bit 0 the earliest, changes as ``word_clk`` falls
+   * - ``word_clk``, ``word_valid``
+     - out
+     - 1 each
+     - ``clk`` divided by 2 from a register, and high once the first whole word is out
+   * - ``lock``, ``trained``
+     - out
+     - 1 each
+     - CDR lock detector, and training finished with success
+   * - ``err_flags``
+     - out
+     - 5
+     - sticky error flags (see below)
+   * - ``ana_rst``
+     - out
+     - 1
+     - reset of the analog divider, high during reset and soft reset
+   * - ``fast``, ``cal``
+     - out
+     - 1 each
+     - DCOC fast setting, slicer calibration
+   * - ``ctle``, ``ctle_b``
+     - out
+     - 4 each
+     - CTLE code and complement
+   * - ``vga``, ``vga_b``
+     - out
+     - 3 each
+     - VGA code and complement
+   * - ``dsel_even``, ``dsel_odd`` and their ``_b``
+     - out
+     - 4 each
+     - data interpolators' one-hot selects and complements
+   * - ``dweight``, ``dweight_b``
+     - out
+     - 16 each
+     - data interpolators' thermometer weight and complement
+   * - ``esel_even``, ``esel_odd``, ``eweight`` and their ``_b``
+     - out
+     - 4, 4, 16
+     - the same for the edge interpolators
+   * - ``trim_lvl``
+     - out
+     - 8 x 5
+     - per slicer ``t[4:0] ^ {5{t[5]}}``, packed ``[7:0][4:0]``
+   * - ``trim_sign``, ``trim_sign_b``
+     - out
+     - 8 each
+     - per slicer ``t[5]`` and its complement
+   * - ``edge_code_o``, ``data_code_o``
+     - out
+     - 7 each
+     - interpolator codes after the walk
+
+Slicer index order is d0 to d3, then e0 to e3, everywhere.
+
+Registers
+---------
+
+All registers are 32 bits wide at word-aligned byte addresses. A read returns 0 from an
+unmapped address. Writes to read-only registers are ignored. Fields marked W1 act when a one
+is written and read back as zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 68
+
+   * - Addr
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - ID
+     - RO
+     - 0x5049524F
+   * - 0x04
+     - CONTROL
+     - RW
+     - [0] train_done (W1), [1] train_fail (W1), [2] retrain (W1), [3] force_track (DCOC held
+       in its tracking setting), [4] prbs31 (checker polynomial, 0 = PRBS7), [5] soft_reset (W1)
+   * - 0x08
+     - STATUS
+     - RO
+     - [3:0] sequencer state, [4] lock, [5] trained, [6] train_request, [11:7] err_flags,
+       [12] cal_busy, [13] checker_synced, [14] fast
+   * - 0x0C
+     - FLAGS_CLEAR
+     - W1C
+     - [4:0] clear the matching err_flags
+   * - 0x10
+     - CODES
+     - RW
+     - [3:0] ctle (reset 8), [6:4] vga (reset 0)
+   * - 0x14
+     - CDR
+     - RW
+     - [2:0] kp_log2 (reset 0), [6:3] ki_log2 (reset 6), [13:7] data_offset (reset 16),
+       [14] probe, [15] freeze
+   * - 0x18
+     - PHASE
+     - RO
+     - [6:0] edge code, [13:7] data code, [31:16] integral (signed, 2^-12 steps a word)
+   * - 0x1C
+     - CHECK_CTRL
+     - RW
+     - [0] clear (W1, clears the error and bit counters), [1] run
+   * - 0x20
+     - ERRORS
+     - RO
+     - saturating error count
+   * - 0x24
+     - BITS
+     - RO
+     - saturating count of bits checked since clear
+   * - 0x28
+     - TIMEOUT_SCALE
+     - RW
+     - [15:0] time-out unit in ``clk`` cycles (reset 156, about 1 us)
+   * - 0x2C
+     - TIMEOUT_A
+     - RW
+     - [7:0] bias wait (reset 2), [15:8] DCOC settle (reset 20), [23:16] offset calibration
+       (reset 40), [31:24] CDR lock (reset 40)
+   * - 0x30
+     - TIMEOUT_B
+     - RW
+     - [7:0] checker sync (reset 10), [31:8] training (reset 350)
+   * - 0x34
+     - CAL_CTRL
+     - RW
+     - [0] background trim enable (reset 1), [7:4] background gain, log2 of the net votes a
+       trim step (reset 8)
+   * - 0x40 to 0x5C
+     - TRIM0 to TRIM7
+     - RW
+     - [5:0] trim code of slicer 0 to 7 in sign-magnitude; a read returns the code in use, and
+       a write replaces it until calibration moves it again
+   * - 0x60
+     - RETRAINS
+     - RO
+     - retrains since reset
+   * - 0x64
+     - TIMERS
+     - RO
+     - ``clk`` cycles from the release of reset to the first time trained was set, 0 until then
+
+Gains outside the useful range are clamped: kp_log2 above 6 acts as 6 (64 steps), and
+ki_log2 above 12 acts as 12 (one LSB of the integral).
+
+Crossings
+~~~~~~~~~
+
+Each crossing holds its bundle stable in the source domain, toggles a request, and lets the
+destination load the whole bundle once the request has passed two flip-flops. The
+acknowledge comes back the same way, and the source then captures its input again, so both
+bundles are resent continuously. A round trip takes about three cycles of each clock, roughly
+80 ns. A written field therefore reaches the ``clk`` domain within about 110 ns, and a status
+read shows the state of at most about 150 ns ago. Software should let 0.25 us pass between a
+write and a read that depends on it. The W1 fields stay pending in ``regs`` until the crossing
+has taken them, and they act for exactly one ``clk`` cycle when the bundle is loaded. Two
+registers read one after the other can come from different snapshots.
+
+Until the first control bundle has arrived, the ``clk`` domain uses the registers' reset
+values, and the sequencer waits in RESET.
+
+Resets
+~~~~~~
+
+``soft_reset`` holds an internal core reset for 16 ``pclk`` cycles. The core reset clears the
+whole ``clk`` domain and the ``pclk`` side of both crossings, and it drives ``ana_rst``, which
+is released two ``pclk`` edges after the core reset so the divider restarts only after the
+crossings have. The register values themselves are kept, and they are resent as soon as the
+crossing runs again. While ``ana_rst`` is high the divider holds ``clk`` low, so the ``clk``
+domain's reset releases on the second edge after the divider starts.
+
+16:32 stage
+-----------
+
+``deser`` registers the 16 data and 16 edge bits on every rising edge of ``clk`` as a half
+word. The lane's first ``word_clk`` edge after a release carries no word, so the first half
+registered after reset is dropped and pairing starts with the next one. Two halves make a
+word, the earlier one in bits 15 to 0 of ``rx_word``. ``word_clk`` is a register that rises
+with the first half and falls with the second, when ``rx_word`` is loaded, so a receiver
+samples ``rx_word`` on the rising edge of ``word_clk``.
+
+CDR
+---
+
+The phase detector looks at each data pair ``(a, b)`` of the word, where ``a`` is the
+previous data bit (the previous word's bit 31 for bit 0) and ``b`` the current one, with the
+edge sample ``e`` between them. A pair with a transition votes -1 (sample earlier) when
+``e == b`` and +1 (sample later) when ``e == a``. The sign of the sum over the word is the
+word's vote, and a tie votes 0.
+
+The loop filter keeps the phase as 7 integer bits of interpolator steps and 12 fraction bits.
+Once a word it adds the vote times Kp = 2^kp_log2 steps, and the integral, which itself
+moves by the vote times 2^-ki_log2 steps a word. The edge code target is the integer part of
+the phase, and the data code target is that plus data_offset, modulo 128. With the reset
+gains (Kp = 1 step, Ki = 2^-6 steps a word a vote) the integral follows a frequency offset
+of 100 ppm, 0.1 steps a word, after a few tens of words.
+
+To save a cycle, the filter computes the three possible next phases while the vote is still
+being counted and picks one with the vote.
+
+Loop latency
+~~~~~~~~~~~~
+
+The logic registers the second half of a word on the clk edge that follows the
+deserializer's load. The filter takes that word's vote at the next edge, and the interpolator
+code changes at the edge after that, two ``clk`` cycles (one word period) after the word is
+in. With the deserializer's delay, the code therefore changes 1.4 words after the last bit of
+the voting word was sampled. The next word and the first 12 bits of the one after it are
+sampled with the old code. We count the loop latency as 2 words, so the peak-to-peak edge code
+in lock must be no larger than (2 x 2 + 1) x Kp = 5 Kp steps. When Kp is above 1 the walk adds
+Kp - 1 cycles before the last step of a vote lands.
+
+In the closed-loop smoke test (a simple bit-level lane with 100 ppm, see Checks below) the
+edge code swings 5.7 steps peak to peak against the drifting bit boundaries without noise, and
+8.0 steps with 1.5 steps rms of jitter and 3 mV of noise, at Kp = 1. The bench samples one
+cycle later than the lane would, and the noisy figure includes the random walk of the votes.
+
+Probe and freeze
+~~~~~~~~~~~~~~~~
+
+While ``probe`` is set, the votes are ignored and the phase moves each word by the running
+mean of the integral alone, so the corrupted data samples of a margin scan can't drag the edge
+phase. The mean is taken over about 256 words (an exponential average), because the integral
+itself swings by a few LSBs with the loop's limit cycle, and over a 1 us probe that swing
+alone would move the edge code by several steps. ``freeze`` holds the phase and the integral.
+
+Lock detector
+~~~~~~~~~~~~~
+
+The detector sums the votes over windows of 256 words (3.3 us). At the end of a window, lock
+is set when the sum is within ±32 and at least 128 of the words voted, and it is cleared when
+the sum is beyond ±96 or fewer than 128 words voted. A loop still pulling in, or an integral
+that hasn't caught the frequency offset yet, votes mostly one way, so it can't look locked.
+The window pauses during a probe or freeze and lock keeps its value. Lock is low whenever the
+CDR is not enabled.
+
+Interpolator walk
+-----------------
+
+Every change of a code, from the loop filter or from a data_offset write, is walked one step
+per ``clk`` cycle along the shorter way round the 128-step circle (a tie at 64 steps goes
+up). The selects and weights are registered from the next code with exactly the decode of
+piro/picode.py, so a step changes at most one unit of the weight. ``sel_even`` changes only
+between codes 16s+15 and 16s+16 with s even, where the weight reaches all ones, and
+``sel_odd`` only where the weight reaches zero. ``pi_decode`` carries immediate assertions of
+this rule (outside synthesis): the code moves by at most one step, ``sel_even`` changes only
+next to an all-ones weight and ``sel_odd`` only next to a zero weight.
+
+Offset calibration
+------------------
+
+A trim code t is kept as a level u from 0 to 63, whose threshold value is u - 31.5 steps.
+The ladder lines ``trim_lvl`` are then simply u[4:0] and ``trim_sign`` is the inverse of u[5].
+
+Foreground
+~~~~~~~~~~
+
+With ``cal`` high each slicer's inputs are tied together, so a slicer outputs one when its
+threshold is below zero. All eight levels are searched in parallel, one bit a step from the
+top: the trial level has the step's bit set, and the bit stays when the slicer gave more than
+128 ones out of 256 samples (64 ``clk`` cycles of 4 samples each). Each step waits 16 cycles
+for the trim to settle (64 before the first), so the search takes about 480 cycles, 3.1 us.
+The result is the highest level whose threshold is below zero, so the residual lies within
+one trim step below zero. A slicer whose level ends at 0 or 63 raises err_flags[0].
+
+Background
+~~~~~~~~~~
+
+Once the checker is syncing and the CDR is locked, the edge slicers are re-trimmed from live
+data. Consider an edge slicer whose threshold is too high. At a rising transition the input
+is still below its threshold at the edge instant, so it reads 0, which equals the old bit:
+an early vote. At a falling transition it also reads 0, which now equals the new bit: a late
+vote. A threshold that is too low does the opposite. A timing error, by contrast, makes both
+kinds of transition vote the same way. So for each edge slicer we count +1 for a late vote on
+a rising transition and -1 for a late vote on a falling one. A positive count means the
+threshold is too low, and when the count reaches +2^gain the level goes up one step (the trim
+step is positive, so a larger code raises the threshold). At -2^gain it goes down one step.
+The count restarts after every step. Background trimming runs in states CHECK_SYNC to TRACK
+while lock is high, CAL_CTRL[0] is set and neither probe nor freeze is set. A level that would
+leave 0 to 63 stays put and raises err_flags[0]. The data slicers are trimmed in the
+foreground only.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 38 20 21
+
+   * - State
+     - Name
+     - Action, and the way out
+     - Time allowed (reset)
+     - On time-out
+   * - 0
+     - RESET
+     - waits for the first control bundle
+     - none
+     -
+   * - 1
+     - BIAS
+     - waits for the bias
+     - TIMEOUT_A[7:0] (2 us)
+     - goes on
+   * - 2
+     - DCOC_SETTLE
+     - ``fast`` high, waits for the DCOC loop to settle
+     - TIMEOUT_A[15:8] (20 us)
+     - goes on, flag 4 if ``limit`` is high
+   * - 3
+     - OFFSET_CAL
+     - ``cal`` high, foreground search, leaves when it is done
+     - TIMEOUT_A[23:16] (40 us)
+     - flag 0, goes on
+   * - 4
+     - CDR_ACQUIRE
+     - CDR enabled, leaves on lock
+     - TIMEOUT_A[31:24] (40 us)
+     - flag 1, FAILED
+   * - 5
+     - CHECK_SYNC
+     - checker running, leaves when it is synced
+     - TIMEOUT_B[7:0] (10 us)
+     - flag 2, FAILED
+   * - 6
+     - TRAIN
+     - train_request high, waits for train_done or train_fail
+     - TIMEOUT_B[31:8] (350 us)
+     - flag 3, goes on untrained
+   * - 7
+     - DCOC_TRACK
+     - ``fast`` low, short settling
+     - TIMEOUT_A[7:0] (2 us)
+     - goes on, flag 4 if ``limit`` is high
+   * - 8
+     - TRACK
+     - trained high if training passed; retrain goes back to TRAIN
+     - none
+     -
+   * - 9
+     - FAILED
+     - stays until reset or soft reset
+     - none
+     -
+
+Time-outs count units of TIMEOUT_SCALE ``clk`` cycles. The DCOC settle time must cover the
+slowest code, whose fast corner can be as low as 0.19 MHz: that is a time constant of 0.84 us,
+so the 20 us default is about 24 time constants. DCOC_TRACK waits only the bias time, because
+the integrating capacitor keeps its charge when the loop switches to its tracking setting.
+``fast`` is high in states 2 to 6 unless force_track is set, so a retrain also trains with
+the fast setting.
+
+train_fail, or the training time-out, sets err_flags[3], and the sequencer goes on through
+DCOC_TRACK to TRACK with trained low. A retrain from TRACK clears trained, counts one in
+RETRAINS and returns to TRAIN. Besides the time-outs, err_flags[0] is set whenever
+calibration saturates a trim, and err_flags[4] whenever ``limit`` is high in states 3 to 6 or
+in TRACK.
+
+.. list-table:: error flags
+   :header-rows: 1
+   :widths: 8 72
+
+   * - Bit
+     - Meaning
+   * - 0
+     - offset calibration out of range or timed out
+   * - 1
+     - CDR lock time-out
+   * - 2
+     - checker sync failed
+   * - 3
+     - training failed or timed out
+   * - 4
+     - DCOC at its limit
+
+The flags are sticky until cleared through FLAGS_CLEAR.
+
+PRBS checker
+------------
+
+The checker takes PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) as piro/prbs.py defines
+them, with bit 0 of the register the newest bit. Out of sync it predicts every word from the
+31 bits received before it and loads its generator with the received history. After four
+clean words in a row it is synced and compares each word with the free-running generator, so
+a line error counts once, not three times. Two words in a row with more than eight errors
+drop the sync. The generator starts from all ones. The checker runs while CHECK_CTRL[1] is set
+and in state CHECK_SYNC, and it counts errors and bits, both saturating at 2^32 - 1, whenever
+it runs, in sync or not.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Target
+     - What it does
+   * - ``make rtl``
+     - ``verilator --lint-only -Wall`` on ``rtl/`` (one waiver, for the status crossing's
+       unused strobes), then Yosys with ``read_slang``, ``synth``, ``dfflibmap`` and ``abc``
+       on sky130_fd_sc_hd at tt, writing ``build/rtl/piro_logic.v``. It fails on a Yosys
+       warning, a latch, a multiply driven net, a loop or an unmapped cell, and prints the
+       cell count and area.
+   * - ``make reset-test``
+     - Icarus run of ``verif/reset_test.sv``: four fixed-seed patterns of data and edge bits,
+       ``limit`` at 0 and 1, APB idle or reading every register, both clocks running. It
+       prints ``unknown_outputs = N``, the number of output bits that were X or Z during
+       reset or in the 400 ``clk`` cycles after release.
+   * - ``make rtl-check``
+     - ``verif/pi_decode_check.sv`` compares the decode of every code with piro/picode.py and
+       checks the walk rule and the shorter way over 2,000 random targets.
+       ``verif/logic_smoke.sv`` closes the loops around ``piro_logic`` with a simple
+       bit-level lane (PRBS7 at 100 ppm, linear 8-step transitions of ±60 mV, random slicer
+       offsets, 2 mV trim steps) and checks bring-up to TRACK, the trims, error-free data,
+       the probe, the background trim after a 6 mV step on one edge slicer, retrain,
+       training failure, flags, trim writes and soft reset. It runs once with noise and once
+       without. The target prints ``failures = N``.
+
+Results at the time of writing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Result
+   * - synthesis
+     - 8,880 cells, 93,300 um2 at tt, no latch
+   * - lint
+     - clean
+   * - reset test
+     - ``unknown_outputs = 0``
+   * - decode and walk check
+     - 0 failures
+   * - smoke test
+     - 0 failures; foreground residuals within one trim step; probe of 14 steps for 1 us
+       moved the edge code by 1.7 steps (noise) and 1.3 steps (no noise)
+
+The flow's timing of the vote-to-phase path (a 16-pair count, a 7-bit add and a choice of
+three precomputed 19-bit sums in one 6.4 ns cycle) has not been run yet.
