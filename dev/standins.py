@@ -54,7 +54,7 @@ def clocking():
     data, edge = ([f"{bus(prefix + line, width)} {bus(prefix + line + '_b', width)}"
                    for line, width in (("sel_even", 4), ("sel_odd", 4), ("weight", 16))] for prefix in "de")
     data, edge = " ".join(data), " ".join(edge)
-    lines = [f".subckt clocking {ports} {data} {edge} clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2 clk_e3 clk_rt clk_rt_b vdd vss"]
+    lines = [f".subckt clocking vdd vss {ports} {data} {edge} clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2 clk_e3 clk_rt clk_rt_b"]
     for index in range(8):
         lines += [f"rslow{index} ck{index} slow{index} 2k", f"cslow{index} slow{index} vss 0.1p"]
     for name, prefix, rotate, outputs in (("pi0", "d", 0, ("clk_d0", "clk_d2")), ("pi1", "d", 2, ("clk_d1", "clk_d3")),

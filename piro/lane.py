@@ -162,7 +162,7 @@ class Lane:
             return [f"xfrontend pad in_p in_n {equaliser} {fast} limit vcm iref_in vdd 0 frontend",
                     f"xsamplers in_p in_n {' '.join(['0'] * 8)} 0 vcm {queues} {trims} vdd 0 samplers"]
         # slicers as the clock buffers' load, deciding on a steady input
-        return [f"xclocking {ck} {interpolators} {clocks} clk_rt clk_rt_b vdd 0 clocking",
+        return [f"xclocking vdd 0 {ck} {interpolators} {clocks} clk_rt clk_rt_b clocking",
                 "vin_p in_p 0 {0.5 * vdd + 0.05}", "vin_n in_n 0 {0.5 * vdd}",
                 f"xsamplers in_p in_n {clocks} 0 in_n {queues} {trims} vdd 0 samplers"]
 

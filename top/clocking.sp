@@ -1,6 +1,6 @@
 * clocking: receivers, four interpolators and clock buffers
 
-.subckt clocking ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 dsel_even3 dsel_even2 dsel_even1 dsel_even0
+.subckt clocking vdd vss ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 dsel_even3 dsel_even2 dsel_even1 dsel_even0
 + dsel_even_b3 dsel_even_b2 dsel_even_b1 dsel_even_b0 dsel_odd3 dsel_odd2 dsel_odd1 dsel_odd0
 + dsel_odd_b3 dsel_odd_b2 dsel_odd_b1 dsel_odd_b0 dweight15 dweight14 dweight13 dweight12 dweight11
 + dweight10 dweight9 dweight8 dweight7 dweight6 dweight5 dweight4 dweight3 dweight2 dweight1
@@ -12,7 +12,7 @@
 + eweight4 eweight3 eweight2 eweight1 eweight0 eweight_b15 eweight_b14 eweight_b13 eweight_b12
 + eweight_b11 eweight_b10 eweight_b9 eweight_b8 eweight_b7 eweight_b6 eweight_b5 eweight_b4
 + eweight_b3 eweight_b2 eweight_b1 eweight_b0 clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2
-+ clk_e3 clk_rt clk_rt_b vdd vss
++ clk_e3 clk_rt clk_rt_b
 
 * clock receivers
 xrx0 ck0 ph0 vdd vss clk_rx

@@ -24,7 +24,7 @@
 
 xfrontend pad in_p in_n ctle3 ctle2 ctle1 ctle0 ctle_b3 ctle_b2 ctle_b1 ctle_b0 vga2 vga1 vga0 vga_b2 vga_b1 vga_b0 fast limit vcm iref vdd vss frontend
 
-xclocking ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 dsel_even3 dsel_even2 dsel_even1 dsel_even0 dsel_even_b3
+xclocking vdd vss ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 dsel_even3 dsel_even2 dsel_even1 dsel_even0 dsel_even_b3
 + dsel_even_b2 dsel_even_b1 dsel_even_b0 dsel_odd3 dsel_odd2 dsel_odd1 dsel_odd0 dsel_odd_b3
 + dsel_odd_b2 dsel_odd_b1 dsel_odd_b0 dweight15 dweight14 dweight13 dweight12 dweight11 dweight10
 + dweight9 dweight8 dweight7 dweight6 dweight5 dweight4 dweight3 dweight2 dweight1 dweight0
@@ -36,7 +36,7 @@ xclocking ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 dsel_even3 dsel_even2 dsel_even1 dsel_
 + eweight3 eweight2 eweight1 eweight0 eweight_b15 eweight_b14 eweight_b13 eweight_b12 eweight_b11
 + eweight_b10 eweight_b9 eweight_b8 eweight_b7 eweight_b6 eweight_b5 eweight_b4 eweight_b3
 + eweight_b2 eweight_b1 eweight_b0 clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2 clk_e3 clk_rt
-+ clk_rt_b vdd vss clocking
++ clk_rt_b clocking
 
 xsamplers in_p in_n clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2 clk_e3 cal vcm q_d0 q_d1 q_d2
 + q_d3 q_e0 q_e1 q_e2 q_e3 sign_b_d0 lvl_d0_4 lvl_d0_3 lvl_d0_2 lvl_d0_1 lvl_d0_0 sign_b_d1 lvl_d1_4

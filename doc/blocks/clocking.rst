@@ -156,7 +156,7 @@ Ports
      - out
      - retimer, demultiplexer and divider clocks
 
-``vdd`` and ``vss`` come last on every block.
+``vdd`` and ``vss`` come last on every block except the clocking level, which lists them first (see the note on the clocking level's supply port).
 
 Figures
 -------
