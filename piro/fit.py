@@ -2,10 +2,12 @@
 
 import sys
 
-from . import lane, measure, spice, waves
+from . import fits, lane, measure, model_mode, params, polezero, spice, waves
 
-MODES = {"lane": lane.main}
-LATER = ("model", "afe", "noise")
+MODES = {"lane": lane.main, "model": model_mode.main}
+LATER = ("afe", "noise")
+FAILURES = (spice.SpiceError, measure.MeasureError, waves.WaveError, fits.FitError, polezero.FitError,
+            params.ParamsError, model_mode.ModelError)
 
 
 def main(arguments):
@@ -17,8 +19,8 @@ def main(arguments):
         return 2
     try:
         return MODES[arguments[0]]()
-    except (spice.SpiceError, measure.MeasureError, waves.WaveError) as failure:
-        print(f"lane failed: {failure}", file=sys.stderr)
+    except FAILURES as failure:
+        print(f"{arguments[0]} failed: {failure}", file=sys.stderr)
         return 1
 
 

@@ -1,0 +1,711 @@
+"""Model parameters fitted from the block netlists at one temperature and supply of a corner."""
+
+import json
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import params, picode, polezero, spice, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = {name: ROOT / "top" / f"{name}.sp" for name in ("frontend", "samplers", "clocking")}
+
+BOND_OHMS = 0.5
+IREF_AMPS = 20e-6
+RESET_CTLE, RESET_VGA = 8, 0
+
+# Sections are fitted to 4 GHz and judged to 2.5 GHz (twice the Nyquist frequency), in dB and degrees.
+FIT_BAND = (1e7, 4e9)
+CHECK_BAND = (1e7, 2.5e9)
+# The VGA stage enters the cascade three times, so it is held to a third of the others' error.
+FRONT_ORDERS = [(1, 3), (2, 4), (2, 5)]
+CTLE_ORDERS = [(1, 2), (2, 3), (2, 4)]
+VGA_ORDERS = [(1, 2), (1, 3), (2, 3)]
+SECTION_TOLERANCE = {"front": (0.15, 1.5), "ctle": (0.15, 1.5), "vga": (0.05, 0.5)}
+CASCADE_TOLERANCE = (0.5, 5.0)
+
+
+class FitError(RuntimeError):
+    """A fit whose simulation or result can't be trusted."""
+
+
+def read_complex(path):
+    """(frequency, {name: complex values}) from wrdata of complex vectors, each written as a real and an imaginary column."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 10:
+        raise FitError(f"{path} holds too few points")
+    names = lines[0]
+    if len(names) < 3 or len(names) % 2 == 0 or any(names[k] != names[k + 1] for k in range(1, len(names), 2)):
+        raise FitError(f"{path} does not hold a scale and pairs of real and imaginary columns")
+    try:
+        table = np.array([[float(word) for word in words] for words in lines[1:]])
+    except ValueError:
+        raise FitError(f"{path} holds something that is not a number") from None
+    if table.ndim != 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise FitError(f"{path} has ragged or non-finite rows")
+    columns = {names[k].lower(): table[:, k] + 1j * table[:, k + 1] for k in range(1, len(names), 2)}
+    return table[:, 0], columns
+
+
+def read_table(path):
+    """(scale, {name: values}) from wrdata of real vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3 or len(set(lines[0])) != len(lines[0]):
+        raise FitError(f"{path} holds no table with distinct names")
+    try:
+        table = np.array([[float(word) for word in words] for words in lines[1:]])
+    except ValueError:
+        raise FitError(f"{path} holds something that is not a number") from None
+    if table.ndim != 2 or table.shape[1] != len(lines[0]) or not np.all(np.isfinite(table)):
+        raise FitError(f"{path} has ragged or non-finite rows")
+    return table[:, 0], {name.lower(): table[:, k] for k, name in enumerate(lines[0]) if k}
+
+
+def echoed(log, prefix):
+    """{name: value} of the lines 'prefix_name = value' that a deck echoed."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^{prefix}_(\w+)\s*=\s*(\S+)\s*$", log):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise FitError(f"{prefix}_{name} = {value} is not a number") from None
+        if not np.isfinite(found[name]):
+            raise FitError(f"{prefix}_{name} is not finite")
+    return found
+
+
+class Point:
+    """Decks for one (temperature, supply) point of the corner in settings, run in folder."""
+
+    def __init__(self, settings, folder, temp, vdd):
+        self.settings = settings
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.temp = float(temp)
+        self.vdd = float(vdd)
+        self.ui = 1.0 / settings["bit_rate"]
+        self.period = 4 * self.ui
+        self.seconds = {}
+
+    def deck(self, name, levels, lines):
+        """Header and netlist of the corner, then this point's temperature; supplies are written as numbers."""
+        text = [
+            f"* libpiro fit, {name}, corner {self.settings['corner']} at {self.temp:g} C and {self.vdd:g} V",
+            f'.include "{self.settings["header"]}"',
+            f'.include "{self.settings["netlist"]}"',
+            *[f'.include "{LEVELS[level]}"' for level in levels],
+            f".temp {self.temp:g}",
+            ".option sparse",
+            "",
+            *lines,
+            ".end",
+        ]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(text) + "\n")
+        return path
+
+    def run(self, name, levels, lines):
+        deck = self.deck(name, levels, lines)
+        log = deck.with_suffix(".log")
+
+        # wait4 gives this run's own CPU time, also while another deck runs beside it
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.seconds[name] = usage.ru_utime + usage.ru_stime
+        output = log.read_text()
+        if process.returncode:
+            raise spice.SpiceError(f"ngspice exited with {process.returncode} on {deck}; see {log}")
+        bad = spice.FAILURE.search(output)
+        if bad:
+            raise spice.SpiceError(f"{deck.name}: '{bad.group(0).strip()}'; see {log}")
+        text = output
+        if f"Doing analysis at TEMP = {self.temp:f}" not in text:
+            raise FitError(f"{name} did not run at {self.temp:g} C; see {log}")
+        return text
+
+    def level(self, bit):
+        return f"{self.vdd * bit:g}"
+
+    # code sources
+    def code_sources(self):
+        names = [f"c{k}" for k in (3, 2, 1, 0)] + [f"cb{k}" for k in (3, 2, 1, 0)]
+        names += [f"v{k}" for k in (2, 1, 0)] + [f"vb{k}" for k in (2, 1, 0)]
+        return [f"v{name} {name} 0 0" for name in names]
+
+    def set_codes(self, ctle, vga):
+        lines = []
+        for name, bit in zip((3, 2, 1, 0), picode.bits(ctle, 4)):
+            lines += [f"alter vc{name} dc = {self.level(bit)}", f"alter vcb{name} dc = {self.level(1 - bit)}"]
+        for name, bit in zip((2, 1, 0), picode.bits(vga, 3)):
+            lines += [f"alter vv{name} dc = {self.level(bit)}", f"alter vvb{name} dc = {self.level(1 - bit)}"]
+        return lines
+
+    def photodiode(self):
+        return [f"iph vdd anode dc {self.settings['iph_avg']:.6g} ac 1",
+                f"cpd anode vdd {self.settings['c_pd']:.6g}",
+                f"lbond anode bond {self.settings['l_bond']:.6g}",
+                f"rbond bond pad {BOND_OHMS:g}"]
+
+    @staticmethod
+    def slicer_inputs():
+        """Eight slicer inputs, stood in for by 100 fF of MIM a side as in the front-end benches.
+
+        The samplers level itself (1,080 transistors) made every operating point
+        and ac run six times slower than the whole front end.
+        """
+        return ["xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
+                "xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7"]
+
+    # front end
+    def frontend(self):
+        """Every CTLE code, then every VGA code, each an ac run; DCOC corners, noise and the sink's range."""
+        nodes = "v(xfe.tia_out) v(xfe.tia_ref) v(xfe.ctle_s) v(xfe.ctle_r) v(out_p) v(out_n)"
+        control = [".control", "set wr_singlescale", "set wr_vecnames", f"alter vfast dc = 0"]
+        runs = [(code, RESET_VGA) for code in range(params.CTLE_CODES)]
+        runs += [(RESET_CTLE, code) for code in range(params.VGA_CODES) if code != RESET_VGA]
+        for ctle, vga in runs:
+            control += self.set_codes(ctle, vga)
+            control += ["ac dec 30 1e7 1e10", f"wrdata ac_c{ctle}_v{vga}.dat {nodes}", "destroy all"]
+
+        # DCOC high-pass in both settings at the reset codes and the two ends of the gain
+        for ctle, vga in DCOC_CODES:
+            control += self.set_codes(ctle, vga)
+            for setting, level in (("fast", 1), ("track", 0)):
+                control += [f"alter vfast dc = {self.level(level)}", "ac dec 20 10 1e8",
+                            f"wrdata dcoc_{setting}_c{ctle}_v{vga}.dat v(out_p) v(out_n)", "destroy all"]
+
+        # noise at the slicer inputs, reset codes, tracking setting
+        control += self.set_codes(RESET_CTLE, RESET_VGA)
+        control += ["alter vfast dc = 0", "noise v(out_p, out_n) iph dec 40 1e5 2.5e9", "setplot noise2",
+                    "let output_noise = onoise_total", "echo \"fit_noise_v = $&output_noise\"", "destroy all"]
+
+        control.append(".endc")
+        lines = [
+            "* supplies", f"vsup vdd 0 {self.vdd:g}", f"iref vdd iref {IREF_AMPS:g}", "vfast fast 0 0", "",
+            "* photodiode and bond wire", *self.photodiode(), "",
+            "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend",
+            *self.slicer_inputs(), "",
+            "* codes", *self.code_sources(), "",
+            *control,
+        ]
+        log = self.run("frontend", ("frontend",), lines)
+        return runs, echoed(log, "fit")
+
+    def sink_range(self):
+        """Average photocurrents at which the DCOC limit flag rises, by bisection at each end (fast setting).
+
+        The slicers are left out: they carry no DC current, and every operating
+        point of this loop needs gmin stepping, which they would make slower.
+        """
+        control = [".control", *self.set_codes(RESET_CTLE, RESET_VGA), f"alter vfast dc = {self.level(1)}"]
+        for end, low, high in (("low", 0.0, SINK_MIDDLE_UA), ("high", SINK_MIDDLE_UA, SINK_TOP_UA)):
+            control += [f"set lo = {low * 1e-6:g}", f"set hi = {high * 1e-6:g}",
+                        "alter iph dc = $lo", "op", "let flag = v(limit)", f'echo "sink_{end}_start = $&flag"',
+                        "alter iph dc = $hi", "op", "let flag = v(limit)", f'echo "sink_{end}_stop = $&flag"',
+                        f"repeat {SINK_STEPS}", "let mid = ($lo + $hi)/2", 'set middle = "$&mid"',
+                        "alter iph dc = $middle", "op", "let flag = v(limit)", f"if flag > {self.vdd / 2:g}",
+                        "set lo = $middle" if end == "low" else "set hi = $middle", "else",
+                        "set hi = $middle" if end == "low" else "set lo = $middle", "end", "end",
+                        "let found = ($lo + $hi)/2*1e6", f'echo "sink_{end}_ua = $&found"']
+        control.append(".endc")
+        lines = [
+            "* supplies", f"vsup vdd 0 {self.vdd:g}", f"iref vdd iref {IREF_AMPS:g}", "vfast fast 0 0", "",
+            "* photodiode and bond wire", *self.photodiode(), "",
+            "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend", "",
+            "* codes", *self.code_sources(), "",
+            *control,
+        ]
+        found = echoed(self.run("sink", ("frontend",), lines), "sink")
+        half = self.vdd / 2
+        for key in ("low_start", "low_stop", "high_start", "high_stop", "low_ua", "high_ua"):
+            if key not in found:
+                raise FitError(f"the sink range deck printed no sink_{key}")
+        if found["low_stop"] > half or found["high_start"] > half:
+            raise FitError(f"the DCOC limit flag is raised at {SINK_MIDDLE_UA} uA, inside the sink's range")
+        low = found["low_ua"] if found["low_start"] > half else 0.0
+        if found["high_stop"] < half:
+            raise FitError(f"the DCOC limit flag stays low up to {SINK_TOP_UA} uA, the top of the search")
+        return low, found["high_ua"]
+
+    def compression(self):
+        """Output difference of the VGA chain against a DC input on its signal half, at every VGA code."""
+        pairs = []
+        for stage in (1, 2, 3):
+            last = stage == 3
+            into_s, into_r = (f"s{stage - 1}", f"r{stage - 1}")
+            out_s, out_r = ("out_n", "out_p") if last else (f"s{stage}", f"r{stage}")
+            pairs += [f"xs{stage} {into_s} {out_s} v2 v1 v0 vb2 vb1 vb0 vdd 0 vga_stage",
+                      f"xr{stage} {into_r} {out_r} v2 v1 v0 vb2 vb1 vb0 vdd 0 vga_stage",
+                      f"xm{stage} {out_r} {out_s} {'vcm' if last else f'cm{stage}'} vdd 0 cmfb"]
+        control = [".control", "set wr_singlescale", "set wr_vecnames"]
+        for code in range(params.VGA_CODES):
+            control += self.set_codes(RESET_CTLE, code)[8:]
+            control += [f"dc vsig {-COMPRESSION_SWEEP_V:g} {COMPRESSION_SWEEP_V:g} {COMPRESSION_STEP_V:g}",
+                        f"wrdata compression_v{code}.dat v(out_n) v(out_p)", "destroy all"]
+        control.append(".endc")
+        lines = [
+            "* supplies", f"vsup vdd 0 {self.vdd:g}", "",
+            "* the chain's trip point from a self-biased unit, as the CTLE output sits",
+            "xtripn trip trip 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xtripp trip trip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "vsig sig trip dc 0", "rs sig s0 300", "rr trip r0 300", "",
+            *pairs, "",
+            "* codes", *self.code_sources()[8:], "",
+            *control,
+        ]
+        self.run("compression", (), lines)
+        return {code: read_table(self.folder / f"compression_v{code}.dat") for code in range(params.VGA_CODES)}
+
+
+    # clock path
+    def clock_lines(self, steps, hold):
+        """Receivers, one interpolator with its buffers and loads, and its select and weight lines.
+
+        steps is a list of (code, start time); hold is the code before the first.
+        Every line is driven as a logic output (1 kohm, 50 ps edges), and its
+        complement likewise, since the logic drives both.
+        """
+        lines = ["* supplies", f"vsup vdd 0 {self.vdd:g}", "", "* bench phases through 50 ohm"]
+        for phase in range(8):
+            delay = CLOCK_START + phase * self.period / 8
+            lines += [f"vck{phase} cks{phase} 0 PULSE(0 {self.vdd:g} {delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+                      f"{self.period / 2 - CLOCK_EDGE:.6e} {self.period:.6e})",
+                      f"rck{phase} cks{phase} ck{phase} {CLOCK_OHMS:g}",
+                      f"xrx{phase} ck{phase} ph{phase} vdd 0 clk_rx",
+                      f"xother{phase} ph{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5"]
+        lines += ["* the other three interpolators on each phase are stood in for by 24 fF of MIM (xother)", ""]
+
+        names = [f"sel_even{k}" for k in (3, 2, 1, 0)] + [f"sel_even_b{k}" for k in (3, 2, 1, 0)]
+        names += [f"sel_odd{k}" for k in (3, 2, 1, 0)] + [f"sel_odd_b{k}" for k in (3, 2, 1, 0)]
+        names += [f"weight{k}" for k in range(15, -1, -1)] + [f"weight_b{k}" for k in range(15, -1, -1)]
+        levels = {name: [] for name in names}
+        for code, start in [(hold, 0.0)] + list(steps):
+            even, odd, weight = picode.decode(code)
+            for k in range(4):
+                levels[f"sel_even{k}"].append((start, even >> k & 1))
+                levels[f"sel_even_b{k}"].append((start, 1 - (even >> k & 1)))
+                levels[f"sel_odd{k}"].append((start, odd >> k & 1))
+                levels[f"sel_odd_b{k}"].append((start, 1 - (odd >> k & 1)))
+            for k in range(16):
+                levels[f"weight{k}"].append((start, weight >> k & 1))
+                levels[f"weight_b{k}"].append((start, 1 - (weight >> k & 1)))
+        lines.append("* selects and weights")
+        for name in names:
+            points, level = [f"0 {self.vdd * levels[name][0][1]:g}"], levels[name][0][1]
+            for start, bit in levels[name][1:]:
+                if bit != level:
+                    points += [f"{start:.6e} {self.vdd * level:g}", f"{start + LINE_EDGE:.6e} {self.vdd * bit:g}"]
+                    level = bit
+            lines += [f"v_{name} {name}_src 0 PWL({' '.join(points)})", f"r_{name} {name}_src {name} 1k"]
+        lines += [
+            "", "xpi ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 " + " ".join(names) + " out_p out_n vdd 0 pi", "",
+            "* slicer and retimer clock buffers as interpolator 0 drives them",
+            "xbuf_d0 out_p clk_d0 vdd 0 clk_buf", "xbuf_d2 out_n clk_d2 vdd 0 clk_buf",
+            "xbuf_rt out_p clk_rt vdd 0 clk_buf", "xbuf_rt_b out_n clk_rt_b vdd 0 clk_buf",
+            "* a slicer's clock input (about 15 fF), and the retimer and demultiplexer tree (130 and 150 fF)",
+            "xslicer_d0 clk_d0 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7",
+            "xslicer_d2 clk_d2 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7",
+            "xtree clk_rt 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8", "xtree_b clk_rt_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6",
+        ]
+        return lines
+
+    def clock_run(self, name, steps, hold, stop):
+        probes = ["cks0", "clk_d0", "clk_d2"] + [f"ph{k}" for k in range(8)]
+        lines = self.clock_lines(steps, hold) + [
+            "", ".control", "set wr_singlescale", "set wr_vecnames",
+            f"save {' '.join(f'v({probe})' for probe in probes)}",
+            f"tran {CLOCK_STEP:g} {stop:.6e}",
+            f"wrdata {name}.dat {' '.join(f'v({probe})' for probe in probes)}", ".endc"]
+        self.run(name, (), lines)
+        return waves.read(self.folder / f"{name}.dat")
+
+    def rising(self, run, probe, after):
+        edges = waves.crossings(run.time, run[f"v({probe})"], self.vdd / 2)
+        edges = edges[edges > after]
+        if not edges.size:
+            raise FitError(f"{probe} does not rise after {after * 1e9:.3f} ns")
+        return float(edges[0])
+
+    def clock_walk(self, codes=tuple(range(picode.UNITS + 1))):
+        """The clk_d0 instant at each code of one segment, walked one code per clock period.
+
+        A short run at code 0 first places the output's edges, so that every code
+        change lands a quarter period after an edge, clear of the interpolator's
+        mixing. Returns (instants relative to code 0, settings of the run).
+        """
+        source = CLOCK_START + CLOCK_EDGE / 2
+        first = self.clock_run("clock_start", [], 0, CLOCK_START + 2.5 * self.period)
+        edge = self.rising(first, "clk_d0", CLOCK_START + self.period) - self.period
+        lead = edge + self.period / 4
+        steps = [(code, lead + (index + 1) * self.period) for index, code in enumerate(codes)]
+        run = self.clock_run("clock_walk", steps, 0, steps[-1][1] + self.period)
+        instants = np.array([self.rising(run, "clk_d0", start) - (start - lead) for _, start in steps])
+        reference = self.rising(run, "clk_d0", lead)
+        d2 = self.rising(run, "clk_d2", reference)
+        phases = np.array([self.rising(run, f"ph{k}", lead) for k in range(8)])
+        phases = phases - phases[0]
+        phases = (phases + self.period / 16) % self.period - self.period / 16
+        return {"codes": list(codes), "instants": instants - reference, "clock_delay": (reference - source) % self.period,
+                "d2": d2 - reference, "phases": phases}
+
+
+    # slicer
+    def slicer(self):
+        """Thresholds of one slicer at trim values +0.5, -0.5, +31.5 and -31.5 steps, by bisection.
+
+        Each trial runs two clock cycles and reads the second decision, since the
+        first one after the operating point does not see the latch's steady state.
+        """
+        trims = {"p0": (1, 0b00000), "m0": (0, 0b11111), "p31": (1, 0b11111), "m31": (0, 0b00000)}
+        ranges = {"p0": (-0.032, 0.032), "m0": (-0.032, 0.032), "p31": (0.0, 0.128), "m31": (-0.128, 0.0)}
+        control = [".control", "op", "let centre = v(trip)", 'set cm = "$&centre"']
+        for name, (sign_b, level) in trims.items():
+            control.append(f"alter vsign_b dc = {self.level(sign_b)}")
+            control += [f"alter vlvl{k} dc = {self.level(level >> k & 1)}" for k in range(5)]
+            control += [f"set lo = {ranges[name][0]:g}", f"set hi = {ranges[name][1]:g}", f"repeat {SLICER_STEPS}",
+                        "let mid = ($lo + $hi)/2", 'set middle = "$&mid"',
+                        "let high = $cm + mid/2", "let low = $cm - mid/2",
+                        "alter vinp dc = high", "alter vinn dc = low",
+                        "tran 10p 2.55n", "meas tran decided find v(q) at=2.54n",
+                        f"if decided > {self.vdd / 2:g}", "set hi = $middle", "else", "set lo = $middle", "end", "end",
+                        "let threshold = ($lo + $hi)/2*1e3", f'echo "slicer_{name}_mv = $&threshold"']
+        control.append(".endc")
+        lines = [
+            "* supplies", f"vsup vdd 0 {self.vdd:g}", "",
+            "* the chain's trip point from a self-biased unit, as the VGA outputs sit",
+            "xtripn trip trip 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xtripp trip trip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "rcm trip vcm 200", "",
+            "* clock through 50 ohm, inputs through 300 ohm as from the VGA",
+            f"vclk clk_src 0 PULSE(0 {self.vdd:g} 0.2n 40p 40p 0.76n 1.6n)", "rclk clk_src clk 50",
+            "vinp inp_src 0 0.8", "vinn inn_src 0 0.8", "rinp inp_src in_p 300", "rinn inn_src in_n 300", "",
+            "* trim lines as the logic drives them",
+            "vsign_b sign_b_src 0 0", "rsign_b sign_b_src sign_b 1k",
+            *[line for k in range(5) for line in (f"vlvl{k} lvl{k}_src 0 0", f"rlvl{k} lvl{k}_src lvl{k} 1k")], "",
+            "xdut in_p in_n clk 0 vcm q q_b sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd 0 slicer", "",
+            "* retimer input as load",
+            "xloadn qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+            "xloadp qload q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26", "",
+            *control,
+        ]
+        found = echoed(self.run("slicer", (), lines), "slicer")
+        missing = [name for name in trims if f"{name}_mv" not in found]
+        if missing:
+            raise FitError(f"the slicer deck printed no threshold for {', '.join(missing)}")
+        for name, (low, high) in ranges.items():
+            if not low * 1e3 + 1 < found[f"{name}_mv"] < high * 1e3 - 1:
+                raise FitError(f"the slicer threshold at trim {name} ({found[name + '_mv']:.2f} mV) reached the end "
+                               "of its search")
+        offset = (found["p0_mv"] + found["m0_mv"]) / 2
+        step = (found["p31_mv"] - found["m31_mv"]) / 63
+        return offset, step, found
+
+
+SLICER_STEPS = 9
+CLOCK_START, CLOCK_EDGE, CLOCK_OHMS, LINE_EDGE = 0.5e-9, 50e-12, 50.0, 50e-12
+
+# A 20 ps step cap moved the segment's instants by at most 1 ps against 5 ps, in half the time.
+CLOCK_STEP = 20e-12
+DCOC_CODES = [(RESET_CTLE, RESET_VGA), (0, 7), (15, 0)]
+SINK_MIDDLE_UA, SINK_TOP_UA, SINK_STEPS = 70, 400, 7
+COMPRESSION_SWEEP_V, COMPRESSION_STEP_V = 0.6, 0.02
+
+
+
+
+def _inverting(frequency, response, what):
+    """The response with its inverting sign taken out; a section that doesn't invert breaks the lane's polarity."""
+    if response[0].real >= 0:
+        raise FitError(f"{what} does not invert at {frequency[0]:.3g} Hz ({response[0]:.4g}), against the chain's polarity")
+    return -response
+
+
+def section_data(folder, ctle, vga):
+    """(frequency, TIA, CTLE, one VGA stage, whole) responses of one ac run, inverting signs taken out."""
+    frequency, nodes = read_complex(Path(folder) / f"ac_c{ctle}_v{vga}.dat")
+    tia = nodes["v(xfe.tia_out)"] - nodes["v(xfe.tia_ref)"]
+    equalised = nodes["v(xfe.ctle_s)"] - nodes["v(xfe.ctle_r)"]
+    chain = nodes["v(out_n)"] - nodes["v(out_p)"]
+    front = _inverting(frequency, tia, "the TIA")
+    ctle_response = _inverting(frequency, equalised / tia, f"the CTLE at code {ctle}")
+    chain_response = _inverting(frequency, chain / equalised, f"the VGA chain at code {vga}")
+
+    # one stage of three: the cube root of the chain, phase unwrapped first
+    stage = np.exp(polezero.log_measured(frequency, chain_response) / 3)
+    whole = nodes["v(out_p)"] - nodes["v(out_n)"]
+    if whole[0].real <= 0:
+        raise FitError(f"more light gives a negative out_p - out_n at codes {ctle}/{vga}")
+    return frequency, front, ctle_response, stage, whole
+
+
+def fit_sections(folder, runs):
+    """Front end, CTLE and VGA sections, the pure delay, and the cascade's worst error against every ac run.
+
+    Each block's order is chosen at its reset code, and the other codes start from
+    their neighbour's fit, so the poles and zeros move smoothly with the code.
+    """
+    data = {run: section_data(folder, *run) for run in runs}
+    frequency = data[(RESET_CTLE, RESET_VGA)][0]
+    front, front_error = polezero.best_order(frequency, data[(RESET_CTLE, RESET_VGA)][1], FRONT_ORDERS, FIT_BAND,
+                                             CHECK_BAND, SECTION_TOLERANCE["front"])
+    misses = {"front": front_error}
+
+    # The TIA's response moves with the CTLE's input load, and the CTLE's with the
+    # VGA's, so each code's section carries the change it causes upstream against
+    # the reset codes. The cascade of the measured sections then equals each run.
+    _, reset_front, reset_ctle, _, _ = data[(RESET_CTLE, RESET_VGA)]
+
+    def ctle_target(code):
+        _, tia, equaliser, _, _ = data[(code, RESET_VGA)]
+        return equaliser * tia / reset_front
+
+    def vga_target(code):
+        _, tia, equaliser, stage, _ = data[(RESET_CTLE, code)]
+        upstream = polezero.log_measured(frequency, tia * equaliser / (reset_front * reset_ctle))
+        return stage * np.exp(upstream / 3)
+
+    blocks = {}
+    for block, count, reset, orders, target in (("ctle", params.CTLE_CODES, RESET_CTLE, CTLE_ORDERS, ctle_target),
+                                                ("vga", params.VGA_CODES, RESET_VGA, VGA_ORDERS, vga_target)):
+        found = {}
+        found[reset], misses[f"{block}{reset}"] = polezero.best_order(frequency, target(reset), orders,
+                                                                      FIT_BAND, CHECK_BAND, SECTION_TOLERANCE[block])
+        for sequence in (range(reset + 1, count), range(reset - 1, -1, -1)):
+            start = found[reset]
+            for code in sequence:
+                found[code], misses[f"{block}{code}"] = polezero.refit(frequency, target(code), start, FIT_BAND,
+                                                                       CHECK_BAND, SECTION_TOLERANCE[block])
+                start = found[code]
+        blocks[block] = found
+    ctle, vga = blocks["ctle"], blocks["vga"]
+
+    # one pure delay for the whole path, from the excess phase of every run
+    models, slopes = {}, []
+    inside = (frequency >= CHECK_BAND[0]) & (frequency <= CHECK_BAND[1])
+    omega = 2 * np.pi * frequency[inside]
+    for (ctle_code, vga_code), (_, _, _, _, whole) in data.items():
+        stage = vga[vga_code]
+        models[(ctle_code, vga_code)] = model = polezero.Section(
+            front.gain * ctle[ctle_code].gain * stage.gain ** 3, front.zeros + ctle[ctle_code].zeros + stage.zeros * 3,
+            front.poles + ctle[ctle_code].poles + stage.poles * 3)
+        excess = (polezero.log_measured(frequency, whole) - model.log_response(frequency)).imag[inside]
+        slopes.append(-np.sum(omega * (excess - excess[0])) / np.sum(omega * omega))
+    delay = float(np.median(slopes))
+
+    misses_by_run = {}
+    for run, model in models.items():
+        model.delay = delay
+        misses_by_run[run] = polezero.error(model, frequency, data[run][4], CHECK_BAND)
+    worst = worst_miss(misses_by_run, CASCADE_TOLERANCE)
+    if worst[0] > CASCADE_TOLERANCE[0] or worst[1] > CASCADE_TOLERANCE[1]:
+        raise FitError(f"the fitted cascade misses the simulated one by {worst[0]:.2f} dB and {worst[1]:.1f} degrees "
+                       f"at codes {worst[2]} (allowed {CASCADE_TOLERANCE[0]} dB and {CASCADE_TOLERANCE[1]} degrees "
+                       f"to {CHECK_BAND[1] / 1e9:g} GHz)")
+    return {"front": front, "ctle": ctle, "vga": vga, "delay": delay, "misses": misses, "cascade": worst}
+
+
+def worst_miss(misses, tolerance):
+    """(dB, degrees, key) of the entry of {key: (dB, degrees)} furthest beyond tolerance, each error scaled by its own."""
+    if not misses:
+        raise FitError("no misses to compare")
+    key = max(misses, key=lambda name: max(misses[name][0] / tolerance[0], misses[name][1] / tolerance[1]))
+    return (*misses[key], key)
+
+
+def compression_volts(sweep, difference, reach=None):
+    """V of difference = V tanh(G (x - x0) / V), with G and x0 from the small-signal middle of the sweep.
+
+    Only points whose linear output stays within reach (V) are fitted, if given.
+    Returns (V, rms misfit as a share of V).
+    """
+    sweep, difference = np.asarray(sweep, dtype=float), np.asarray(difference, dtype=float)
+    if sweep.size < 11 or sweep.shape != difference.shape or np.any(np.diff(sweep) <= 0):
+        raise FitError("a DC transfer needs at least eleven rising points")
+    if np.any(np.diff(difference) < 0):
+        raise FitError("the DC transfer does not rise monotonically")
+    if not difference[0] < 0 < difference[-1]:
+        raise FitError("the DC transfer does not cross zero inside the sweep")
+    centre = float(np.interp(0.0, difference, sweep))
+    step = sweep[1] - sweep[0]
+    gain = float(np.interp(centre + step, sweep, difference) - np.interp(centre - step, sweep, difference)) / (2 * step)
+    if gain <= 0:
+        raise FitError("the DC transfer has no gain at its centre")
+    linear = gain * (sweep - centre)
+    if min(difference[0] / linear[0], difference[-1] / linear[-1]) > 0.8:
+        raise FitError("the sweep does not reach far enough into compression to fit its limit")
+    if reach is not None:
+        inside = np.abs(linear) <= reach
+        linear, difference = linear[inside], difference[inside]
+    if linear.size < 5:
+        raise FitError("too few points of the DC transfer lie within reach")
+
+    def misfit(volts):
+        return float(np.sqrt(np.mean((volts * np.tanh(linear / volts) - difference) ** 2)))
+
+    # golden-section search on log V between a tenth and ten times the largest output
+    largest = np.max(np.abs(difference))
+    low, high = np.log(0.1 * largest), np.log(10 * largest)
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if misfit(np.exp(first)) < misfit(np.exp(second)):
+            high = second
+        else:
+            low = first
+    volts = float(np.exp((low + high) / 2))
+    return volts, misfit(volts) / volts
+
+
+def high_pass_corner(frequency, response, midband):
+    """The lowest frequency at which |response| rises through midband / sqrt(2), by log interpolation."""
+    frequency, magnitude = np.asarray(frequency, dtype=float), np.abs(np.asarray(response))
+    level = midband / np.sqrt(2)
+    above = magnitude >= level
+    if above[0]:
+        raise FitError(f"the response is already within 3 dB of {midband:.4g} at {frequency[0]:.3g} Hz")
+    if not above.any():
+        raise FitError(f"the response never comes within 3 dB of {midband:.4g}")
+    index = int(np.argmax(above))
+    low, high = np.log(frequency[index - 1]), np.log(frequency[index])
+    share = (np.log(level) - np.log(magnitude[index - 1])) / (np.log(magnitude[index]) - np.log(magnitude[index - 1]))
+    return float(np.exp(low + share * (high - low)))
+
+
+def pi_table(walk, period):
+    """128 instants from one walked segment, the other seven placed by the eight input phases' delays.
+
+    Within a segment the later phase's share of units is the fraction f, in even
+    and odd segments alike, so every segment takes the walked segment's shape. The
+    odd inputs pass the other multiplexer, whose extra delay is the walked code 16
+    against phase 1.
+    """
+    instants, phases = np.asarray(walk["instants"], dtype=float), np.asarray(walk["phases"], dtype=float)
+    if list(walk["codes"]) != list(range(picode.UNITS + 1)) or phases.size != 8:
+        raise FitError("the table needs codes 0 to 16 of the walk and all eight phases")
+    span = instants[-1] - instants[0]
+    if not 0.5 * period / 8 < span < 1.5 * period / 8:
+        raise FitError(f"the walked segment spans {span * 1e12:.1f} ps, not about {period / 8 * 1e12:.0f} ps")
+    shape = (instants - instants[0]) / span
+    if np.any(np.diff(shape) <= 0):
+        raise FitError("the walked segment does not rise at every step")
+    odd_extra = instants[-1] - instants[0] - phases[1]
+    placed = [phases[k] + (odd_extra if k % 2 else 0.0) for k in range(8)] + [period]
+    table = [placed[k] + shape[f] * (placed[k + 1] - placed[k]) for k in range(8) for f in range(picode.UNITS)]
+    return np.array(table) - table[0]
+
+
+def slicer_skews(walk, table, ui):
+    """d0..d3, e0..e3: d2 from the walked interpolator's other output, d1 and d3 from the table two phases on.
+
+    The edge interpolators and interpolator 1 are copies of interpolator 0 with
+    matched loads, so e_k repeats d_k at the same code.
+    """
+    d2 = walk["d2"] - 2 * ui
+    d1 = table[2 * picode.UNITS] - ui
+    data = [0.0, d1, d2, d1 + d2]
+    return data + data
+
+
+def fit_point(settings, folder, temp, vdd):
+    """Fit every model parameter at one temperature and supply of settings' corner; returns the parameter file."""
+    point = Point(settings, folder, temp, vdd)
+    started = time.process_time()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(getattr(point, name)) for name in ("frontend", "clock_walk", "sink_range",
+                                                                     "compression", "slicer")}
+        results = {name: job.result() for name, job in jobs.items()}
+    runs, echoes = results["frontend"]
+    sections = fit_sections(point.folder, runs)
+    front, ctle, vga = sections["front"], sections["ctle"], sections["vga"]
+
+    # DCOC corner per ohm of DC transimpedance
+    constants = {}
+    for setting in ("fast", "track"):
+        for ctle_code, vga_code in DCOC_CODES:
+            frequency, nodes = read_complex(point.folder / f"dcoc_{setting}_c{ctle_code}_v{vga_code}.dat")
+            ohms = front.gain * ctle[ctle_code].gain * vga[vga_code].gain ** 3
+            corner = high_pass_corner(frequency, nodes["v(out_p)"] - nodes["v(out_n)"], ohms)
+            constants[(setting, ctle_code, vga_code)] = (corner / ohms, corner, ohms)
+
+    # the loop's corner follows the transimpedance; K is taken at the highest-gain codes, where tracking matters
+    highest = max(DCOC_CODES, key=lambda codes: constants[("track", *codes)][2])
+
+    volts = {code: compression_volts(sweep, columns["v(out_p)"] - columns["v(out_n)"], COMPRESSION_REACH_V)
+             for code, (sweep, columns) in results["compression"].items()}
+    walk = results["clock_walk"]
+    table = pi_table(walk, point.period)
+    skews = slicer_skews(walk, table, point.ui)
+    offset, step, thresholds = results["slicer"]
+    low, high = results["sink_range"]
+    if "noise_v" not in echoes:
+        raise FitError("the front-end deck printed no output noise")
+
+    values = {
+        "corner": settings["corner"], "temp_c": point.temp, "vdd_v": point.vdd, "bit_rate": settings["bit_rate"],
+        "front_gain_ohm": front.gain, "front_zeros_hz": front.zeros, "front_poles_hz": front.poles,
+        "ctle": {code: vars(section) for code, section in ctle.items()},
+        "vga": {code: vars(section) for code, section in vga.items()},
+        "data_delay_ps": sections["delay"] * 1e12,
+        "compression_v": min(value for value, _ in volts.values()),
+        "dcoc_hz_per_ohm": {setting: constants[(setting, *highest)][0] for setting in ("fast", "track")},
+        "dcoc_range_ua": [low, high],
+        "clock_delay_ps": walk["clock_delay"] * 1e12,
+        "pi_table_ps": list(table * 1e12),
+        "slicer_skew_ps": [value * 1e12 for value in skews],
+        "slicer_offset_mv": [offset] * params.SLICERS,
+        "trim_step_mv": step,
+        "noise_mv_rms": echoes["noise_v"] * 1e3,
+        "slicer_noise_mv_rms": SLICER_NOISE_MV,
+        "jitter_ps_rms": JITTER_PS,
+    }
+    cpu = sum(point.seconds.values()) + time.process_time() - started
+    worst = sections["cascade"]
+    notes = [
+        f"fitted by python3 -m piro.fit from the schematic netlists at corner {settings['corner']} "
+        f"({settings.get('process', '')}), {point.temp:g} C, {point.vdd:g} V; generated, do not edit",
+        "gains are magnitudes: TIA, CTLE and each VGA stage invert, and more light gives a positive in_p - in_n",
+        f"cascade against the simulated front end: worst {worst[0]:.2f} dB and {worst[1]:.1f} degrees to "
+        f"{CHECK_BAND[1] / 1e9:g} GHz, at CTLE/VGA codes {worst[2][0]}/{worst[2][1]}",
+        "dcoc: corners (kHz) " + ", ".join(f"{setting} {c}/{v} {constants[(setting, c, v)][1] / 1e3:.3g}"
+                                           for setting in ("fast", "track") for c, v in DCOC_CODES)
+        + f"; K taken at codes {highest[0]}/{highest[1]} with {settings['iph_avg'] * 1e6:g} uA average",
+        "dcoc_range_ua: average photocurrents at which the limit flag rises (fast setting)",
+        "compression_v: smallest of the VGA codes, " + " ".join(f"{code}:{value:.3g}" for code, (value, _) in volts.items()),
+        "slicer offsets: one slicer on the nominal netlist (no mismatch), the same for all eight; "
+        f"thresholds at trim values +0.5/-0.5/+31.5/-31.5 steps: "
+        + " ".join(f"{thresholds[name + '_mv']:.3f}" for name in ("p0", "m0", "p31", "m31")) + " mV",
+        f"noise_mv_rms: .noise of the front end at codes {RESET_CTLE}/{RESET_VGA}, tracking setting, 100 kHz to 2.5 GHz",
+        f"slicer_noise_mv_rms and jitter_ps_rms are not simulated: {SLICER_NOISE_REASON}; {JITTER_REASON}",
+        f"CPU seconds: {cpu:.0f} (" + ", ".join(f"{name} {seconds:.0f}" for name, seconds in point.seconds.items()) + ")",
+    ]
+    name = f"{settings['corner']}_{point.temp:g}c_{point.vdd:g}v".replace("-", "m")
+    path = params.write(point.folder / f"{name}.params", values, notes)
+    (point.folder / f"{name}.json").write_text(json.dumps({
+        "cpu_seconds": cpu, "deck_seconds": point.seconds, "section_misses": sections["misses"],
+        "cascade_worst": worst, "dcoc": {f"{k[0]}_c{k[1]}_v{k[2]}": v for k, v in constants.items()},
+        "compression": volts, "walk_ps": list(walk["instants"] * 1e12), "phases_ps": list(walk["phases"] * 1e12),
+        "slicer_thresholds_mv": thresholds}, indent=1))
+    return path
+
+
+COMPRESSION_REACH_V = 0.6
+SLICER_NOISE_MV = 1.0
+SLICER_NOISE_REASON = ("the slicer's own noise is an assumed 1 mV rms, as ngspice's devices are silent in transient "
+                       "and a .noise of the latch has no decision to refer to")
+JITTER_PS = 7 ** 0.5
+JITTER_REASON = ("the jitter is the budget's clock jitter, seven stages of 1 ps rms, added in quadrature "
+                 "(2.65 ps rms)")

@@ -1,0 +1,215 @@
+import numpy as np
+import pytest
+
+from piro import fits, model_mode, params, polezero
+
+FREQUENCY = np.geomspace(1e7, 1e10, 91)
+PERIOD = 1.6e-9
+
+
+class TestPoleZero:
+    def test_recovers_a_known_section(self):
+        true = polezero.Section(0.57, [6e8], [3.2e9, 8e9])
+        found = polezero.fit(FREQUENCY, true.response(FREQUENCY), 1, 2, (1e7, 4e9))
+        assert found.gain == pytest.approx(0.57, rel=1e-3)
+        assert found.zeros[0] == pytest.approx(6e8, rel=1e-2)
+        assert found.poles == pytest.approx([3.2e9, 8e9], rel=2e-2)
+
+    def test_error_sees_a_factor_of_two(self):
+        true = polezero.Section(1.0, [], [1e9])
+        decibels, degrees = polezero.error(polezero.Section(2.0, [], [1e9]), FREQUENCY, true.response(FREQUENCY),
+                                           (1e7, 2.5e9))
+        assert decibels == pytest.approx(6.02, abs=0.01)
+        assert degrees < 1e-6
+
+    def test_delay_shows_as_phase(self):
+        true = polezero.Section(1.0, [], [1e9], delay=10e-12)
+        _, degrees = polezero.error(polezero.Section(1.0, [], [1e9]), FREQUENCY, true.response(FREQUENCY), (1e7, 1e9))
+        assert degrees == pytest.approx(360 * 1e9 * 10e-12, rel=1e-3)
+
+    def test_rejects_a_garbled_response(self):
+        response = polezero.Section(1.0, [], [1e9]).response(FREQUENCY)
+        response[10] = np.nan
+        with pytest.raises(polezero.FitError):
+            polezero.fit(FREQUENCY, response, 0, 1, (1e7, 4e9))
+
+    def test_rejects_an_inverted_response(self):
+        response = -polezero.Section(1.0, [], [1e9]).response(FREQUENCY)
+        with pytest.raises(polezero.FitError):
+            polezero.fit(FREQUENCY, response, 0, 1, (1e7, 4e9))
+
+
+class TestWorst:
+    def test_picks_the_worst_in_either_order(self):
+        tolerance = (0.5, 5.0)
+        small, large = (0.1, 1.0), (0.2, 4.0)
+        assert fits.worst_miss({"a": small, "b": large}, tolerance)[2] == "b"
+        assert fits.worst_miss({"b": large, "a": small}, tolerance)[2] == "b"
+
+    def test_scales_each_error_by_its_own_tolerance(self):
+        assert fits.worst_miss({"db": (0.4, 0.0), "deg": (0.0, 3.0)}, (0.5, 5.0))[2] == "db"
+
+
+class TestCompression:
+    def test_recovers_a_known_limit(self):
+        sweep = np.linspace(-0.6, 0.6, 61)
+        difference = 0.35 * np.tanh(1.5 * (sweep - 0.01) / 0.35)
+        volts, misfit = fits.compression_volts(sweep, difference)
+        assert volts == pytest.approx(0.35, rel=0.01)
+        assert misfit < 0.01
+
+    def test_sweep_short_of_compression_fails(self):
+        sweep = np.linspace(-0.01, 0.01, 21)
+        with pytest.raises(fits.FitError):
+            fits.compression_volts(sweep, 0.35 * np.tanh(1.5 * sweep / 0.35))
+
+    def test_falling_transfer_fails(self):
+        sweep = np.linspace(-0.6, 0.6, 61)
+        with pytest.raises(fits.FitError):
+            fits.compression_volts(sweep, -0.35 * np.tanh(1.5 * sweep / 0.35))
+
+
+class TestHighPass:
+    def test_finds_a_first_order_corner(self):
+        frequency = np.geomspace(10, 1e8, 141)
+        response = 5000 * (1j * frequency / 2e4) / (1 + 1j * frequency / 2e4)
+        assert fits.high_pass_corner(frequency, response, 5000) == pytest.approx(2e4, rel=0.01)
+
+    def test_corner_below_the_sweep_fails(self):
+        frequency = np.geomspace(1e4, 1e8, 81)
+        response = 5000 * (1j * frequency / 100) / (1 + 1j * frequency / 100)
+        with pytest.raises(fits.FitError):
+            fits.high_pass_corner(frequency, response, 5000)
+
+
+def walk(shape, phases, odd_extra=0.0):
+    instants = np.array(list(shape) + [phases[1] + odd_extra])
+    return {"codes": list(range(17)), "instants": instants, "phases": np.array(phases), "d2": 0.8e-9 + 1e-12}
+
+
+class TestPiTable:
+    def test_ideal_segment_and_phases_give_equal_steps(self):
+        phases = [k * PERIOD / 8 for k in range(8)]
+        table = fits.pi_table(walk(np.arange(16) * PERIOD / 128, phases), PERIOD)
+        assert table == pytest.approx(np.arange(128) * PERIOD / 128, abs=1e-16)
+
+    def test_late_odd_multiplexer_moves_odd_segments(self):
+        phases = [k * PERIOD / 8 for k in range(8)]
+        table = fits.pi_table(walk(np.arange(16) * PERIOD / 128, phases, odd_extra=5e-12), PERIOD)
+        assert table[16] == pytest.approx(PERIOD / 8 + 5e-12)
+        assert table[32] == pytest.approx(2 * PERIOD / 8)
+        assert table[24] == pytest.approx(205e-12 + 100 / 205 * 195e-12)
+
+    def test_segment_that_steps_back_fails(self):
+        shape = np.arange(16) * PERIOD / 128
+        shape[5] = shape[3]
+        with pytest.raises(fits.FitError):
+            fits.pi_table(walk(shape, [k * PERIOD / 8 for k in range(8)]), PERIOD)
+
+    def test_skews_of_the_other_slicers(self):
+        phases = [k * PERIOD / 8 for k in range(8)]
+        phases[2] += 3e-12
+        data = walk(np.arange(16) * PERIOD / 128, phases)
+        table = fits.pi_table(data, PERIOD)
+        skews = fits.slicer_skews(data, table, PERIOD / 4)
+        assert skews[0] == 0
+        assert skews[1] == pytest.approx(3e-12)
+        assert skews[2] == pytest.approx(1e-12)
+        assert skews[3] == pytest.approx(4e-12)
+        assert skews[4:] == skews[:4]
+
+
+class TestReaders:
+    def test_complex_columns(self, tmp_path):
+        path = tmp_path / "ac.dat"
+        path.write_text(" frequency v(a) v(a)\n" + "".join(f" {f:e} {f:e} -1.0\n" for f in FREQUENCY[:12]))
+        frequency, columns = fits.read_complex(path)
+        assert columns["v(a)"][3] == pytest.approx(FREQUENCY[3] - 1j)
+
+    def test_garbled_file_fails(self, tmp_path):
+        path = tmp_path / "ac.dat"
+        path.write_text(" frequency v(a) v(a)\n" + " 1e7 2 x\n" * 12)
+        with pytest.raises(fits.FitError):
+            fits.read_complex(path)
+
+    def test_missing_file_fails(self, tmp_path):
+        with pytest.raises(fits.FitError):
+            fits.read_complex(tmp_path / "none.dat")
+
+    def test_front_end_that_does_not_invert_fails(self, tmp_path):
+        names = ["v(xfe.tia_out)", "v(xfe.tia_ref)", "v(xfe.ctle_s)", "v(xfe.ctle_r)", "v(out_p)", "v(out_n)"]
+        header = " frequency " + " ".join(f"{name} {name}" for name in names)
+        row = {"v(xfe.tia_out)": 5000, "v(xfe.tia_ref)": 0, "v(xfe.ctle_s)": -2800, "v(xfe.ctle_r)": 0,
+               "v(out_p)": 2000, "v(out_n)": -2000}
+        lines = [header] + [f" {f:e} " + " ".join(f"{row[name]} 0" for name in names) for f in FREQUENCY[:12]]
+        (tmp_path / "ac_c8_v0.dat").write_text("\n".join(lines) + "\n")
+        with pytest.raises(fits.FitError, match="TIA does not invert"):
+            fits.section_data(tmp_path, 8, 0)
+
+
+def typical():
+    return params.read("tests/cases/model_typical.params")
+
+
+class TestParams:
+    def test_reads_the_typical_set(self):
+        values = typical()
+        assert values["ctle"][15]["poles"] == [5.12e9, 7e9]
+        assert values["dcoc_hz_per_ohm"]["track"] == 1.0
+        assert len(values["pi_table_ps"]) == 128
+
+    def test_writes_what_it_reads(self, tmp_path):
+        values = typical()
+        again = params.read(params.write(tmp_path / "again.params", values, ["a note"]))
+        assert again["vga"][7] == values["vga"][7]
+        assert again["slicer_offset_mv"] == values["slicer_offset_mv"]
+
+    def test_missing_key_fails(self):
+        text = open("tests/cases/model_typical.params").read().replace("trim_step_mv 2.0\n", "")
+        with pytest.raises(params.ParamsError, match="trim_step_mv"):
+            params.parse(text)
+
+    def test_unknown_key_fails(self):
+        text = open("tests/cases/model_typical.params").read() + "gain_db 3\n"
+        with pytest.raises(params.ParamsError, match="unknown key"):
+            params.parse(text)
+
+    def test_short_table_fails(self):
+        text = open("tests/cases/model_typical.params").read().replace("slicer_skew_ps 8 1.5", "slicer_skew_ps 7 1.5")
+        with pytest.raises(params.ParamsError):
+            params.parse(text)
+
+    def test_negative_gain_fails(self):
+        text = open("tests/cases/model_typical.params").read().replace("vga 3 1.4289", "vga 3 -1.4289")
+        with pytest.raises(params.ParamsError):
+            params.parse(text)
+
+
+class TestModelOutput:
+    def test_reads_the_figures(self):
+        text = open("tests/cases/model_soak_output.txt").read()
+        found = model_mode.figures(text, model_mode.TRAIN_FIGURES + model_mode.SOAK_FIGURES)
+        assert found["train_time_us"] == 282.56
+        assert found["soak_bits"] == 1e7
+        assert found["jitter_ps_rms"] == 2.646
+
+    def test_missing_figure_fails(self):
+        text = open("tests/cases/model_soak_output.txt").read().replace("soak_errors = 0\n", "")
+        with pytest.raises(model_mode.ModelError, match="soak_errors"):
+            model_mode.figures(text, model_mode.SOAK_FIGURES)
+
+    def test_garbled_figure_fails(self):
+        text = open("tests/cases/model_soak_output.txt").read().replace("soak_errors = 0", "soak_errors = none")
+        with pytest.raises(model_mode.ModelError):
+            model_mode.figures(text, model_mode.SOAK_FIGURES)
+
+    def test_repeated_figure_fails(self):
+        text = open("tests/cases/model_soak_output.txt").read() + "soak_errors = 3\n"
+        with pytest.raises(model_mode.ModelError, match="twice"):
+            model_mode.figures(text, model_mode.SOAK_FIGURES)
+
+    def test_points_start_at_the_corner(self):
+        settings = {"temp": 27.0, "vdd": 1.8}
+        assert model_mode.points(settings) == [(27.0, 1.8), (-40.0, 1.71), (-40.0, 1.89), (105.0, 1.71), (105.0, 1.89)]
+        settings = {"temp": -40.0, "vdd": 1.71}
+        assert len(model_mode.points(settings)) == 4
