@@ -13,7 +13,7 @@ model: $(MODEL_SIM)
 $(MODEL_SIM): $(MODEL_SV) $(MODEL_RTL) verif/bench/piro_bench.sv $(MODEL_CPP) $(wildcard verif/bench/*.h train/*.h) mk/model.mk
 	@test -n "$(MODEL_RTL)" || { echo "error: no logic sources in rtl/"; exit 1; }
 	mkdir -p $(MODEL_DIR)/obj
-	verilator --cc --exe --build -j 2 -O3 -Wno-fatal -Wno-lint -Wno-style --x-assign fast --x-initial fast \
+	verilator --cc --exe --build -j 2 -O3 -Wno-fatal -Wno-lint -Wno-style --x-assign 0 --x-initial 0 \
 	    --top-module piro_bench --Mdir $(MODEL_DIR)/obj -o ../piro_sim \
 	    -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/train -I$(CURDIR)/verif/bench" \
 	    $(MODEL_SV) $(MODEL_RTL) verif/bench/piro_bench.sv $(addprefix $(CURDIR)/,$(MODEL_CPP))

@@ -1,5 +1,506 @@
+// Logic bench cases: the logic and training code with their loops closed around the lane model
 #include "cases.h"
-namespace cases {
-uint64_t cycle_limit(const std::string& mode) { return 0; }
-int run(const std::string& mode) { return 1; }
+
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "bus.h"
+#include "harness.h"
+#include "regs.h"
+
+namespace {
+
+constexpr double STEP_PS = 12.5;
+
+// The CDR acts on a word 2 words after its first bit is sampled: the half register, the vote's
+// low half waiting for the high half, the loop filter register and the walker's register,
+// 4 clk cycles of 6.4 ns in all.
+constexpr int LATENCY_WORDS = 2;
+
+struct Outcome {
+    bool pass = true;
+    std::string detail;
+
+    void require(bool condition, const std::string& what)
+    {
+        if (!condition) {
+            if (pass) detail.clear();
+            detail += (detail.empty() ? "" : ", ") + what;
+            pass = false;
+        }
+    }
+
+    void note(const std::string& what)
+    {
+        if (pass) detail += (detail.empty() ? "" : ", ") + what;
+    }
+};
+
+std::string format(const char* pattern, double value)
+{
+    char text[96];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
 }
+
+void model_defaults()
+{
+    harness::in_model();
+    model_set_ppm(harness::plusarg_real("ppm", 100.0));
+    model_set_pattern(7);
+    model_set_sweep(0.0);
+    model_set_current(1e6 * harness::plusarg_real("iph_pp", 100e-6), 1e6 * harness::plusarg_real("iph_avg", 70e-6));
+    model_set_noise(-1.0, -1.0);
+    for (int slicer = 0; slicer < 8; slicer++) model_shift_offset(slicer, 0.0);
+    for (int code = 0; code < 16; code++) model_set_ctle_skew(code, 0.0);
+}
+
+uint32_t status()
+{
+    return bus_read(REG_STATUS);
+}
+
+uint32_t state()
+{
+    return STATUS_STATE(status());
+}
+
+// polls once a microsecond until the sequencer reaches one of two states
+uint32_t wait_state(uint32_t first, uint32_t second, int polls)
+{
+    uint32_t now = state();
+    for (int poll = 0; poll < polls && now != first && now != second; poll++) {
+        wait_us(1.0);
+        now = state();
+    }
+    return now;
+}
+
+// reset and bring-up up to the training request
+bool reach_training(int polls = 1000)
+{
+    harness::reset();
+    wait_us(0.2);
+    return train_wait_request(polls);
+}
+
+// Cases
+
+Outcome bring_up_case()
+{
+    Outcome out;
+    train_result result{};
+    bool trained = bring_up(result, "");
+    uint32_t now = status();
+    double time_us = bus_read(REG_TIMERS) / CLK_HZ * 1e6;
+    out.require(trained, "not trained");
+    out.require(now & STATUS_LOCK, "not locked");
+    out.require(STATUS_FLAGS(now) == 0, "error flags set");
+    out.require(STATUS_STATE(now) == STATE_TRACK, "not tracking");
+    out.require(time_us > 0 && time_us <= 400, format("train time %.1f us", time_us));
+    out.note(format("trained in %.1f us", time_us));
+    return out;
+}
+
+Outcome offset_beyond_trim()
+{
+    Outcome out;
+    harness::in_model();
+    model_shift_offset(2, 80.0);
+    train_result result{};
+    bring_up(result, "");
+    uint32_t now = wait_state(STATE_TRACK, STATE_FAILED, 500);
+    uint32_t trim = bus_read(REG_TRIM(2)) & 0x3F;
+    out.require(STATUS_FLAGS(status()) & FLAG_OFFSET_RANGE, "offset flag not set");
+    out.require(trim == 0x3F, "trim of d2 not at -31");
+    out.require(now == STATE_TRACK || now == STATE_FAILED, "sequencer stuck in state " + std::to_string(now));
+    out.note("ends in state " + std::to_string(now));
+    return out;
+}
+
+Outcome no_span()
+{
+    Outcome out;
+    out.require(reach_training(), "no training request");
+    if (!out.pass) return out;
+    harness::in_model();
+    model_set_noise(100.0, -1.0);
+    train_result result{};
+    int outcome = train_lane(&result, nullptr);
+    uint32_t now = wait_state(STATE_TRACK, STATE_FAILED, 100);
+    uint32_t flags = STATUS_FLAGS(status());
+    out.require(outcome == TRAIN_NO_SPAN, "training found a span");
+    out.require(flags & FLAG_TRAIN_FAILED, "training-failed flag not set");
+    out.require(!(status() & STATUS_TRAINED), "trained is set");
+    out.require(now == STATE_TRACK, "sequencer in state " + std::to_string(now));
+    return out;
+}
+
+Outcome edge_retrim()
+{
+    Outcome out;
+    train_result result{};
+    out.require(bring_up(result, ""), "not trained");
+    if (!out.pass) return out;
+
+    const int slicer = 5;
+    const double shift_mv = 12.0;
+    uint32_t before = bus_read(REG_TRIM(slicer)) & 0x3F;
+    model_shift_offset(slicer, shift_mv);
+    harness::in_model();
+    double start_mv = model_threshold(slicer);
+
+    double threshold_mv = start_mv;
+    int polls = 0;
+    for (; polls < 40 && std::fabs(threshold_mv) > 3.0; polls++) {
+        wait_us(10.0);
+        harness::in_model();
+        threshold_mv = model_threshold(slicer);
+    }
+    uint32_t after = bus_read(REG_TRIM(slicer)) & 0x3F;
+    out.require(std::fabs(threshold_mv) <= 3.0, format("e1 threshold still %.1f mV", threshold_mv));
+    out.require(after != before, "trim of e1 unchanged");
+    out.require(status() & STATUS_LOCK, "lock lost");
+    out.note(format("threshold %.1f mV", start_mv) + format(" to %.1f mV", threshold_mv)
+             + " in " + std::to_string(10 * polls) + " us");
+    return out;
+}
+
+// drift-free edge code: the model's unwrapped code minus a straight line through the locked samples
+struct Trend {
+    double slope = 0, offset = 0;
+
+    void fit(const std::vector<double>& times, const std::vector<double>& codes)
+    {
+        double n = (double)times.size(), st = 0, sc = 0, stt = 0, stc = 0;
+        for (size_t i = 0; i < times.size(); i++) {
+            st += times[i];
+            sc += codes[i];
+            stt += times[i] * times[i];
+            stc += times[i] * codes[i];
+        }
+        slope = (n * stc - st * sc) / (n * stt - st * st);
+        offset = (sc - slope * st) / n;
+    }
+
+    double at(double time) const
+    {
+        return offset + slope * time;
+    }
+};
+
+double edge_now()
+{
+    return harness::model("edge_unwrapped");
+}
+
+double time_us()
+{
+    return harness::now_ps() * 1e-6;
+}
+
+Outcome probe_tracking()
+{
+    Outcome out;
+    train_result result{};
+    out.require(bring_up(result, ""), "not trained");
+    if (!out.pass) return out;
+
+    // a 0.6 UI eye from clock jitter at 100 ppm
+    harness::in_model();
+    model_set_noise(-1.0, 20.0);
+    wait_us(5.0);
+    uint32_t cdr = bus_read(REG_CDR) & (CDR_KP_LOG2(7) | CDR_KI_LOG2(15));
+
+    double worst = 0;
+    uint32_t errors = 0;
+    bool locked = true;
+    const int steps[] = {14, -14, 14, -14};
+    for (int step : steps) {
+        std::vector<double> times, codes, probe_times, probe_codes;
+        for (int sample = 0; sample < 40; sample++) {
+            wait_us(0.05);
+            times.push_back(time_us());
+            codes.push_back(edge_now());
+        }
+
+        bus_write(REG_CDR, cdr | CDR_OFFSET(TRAIN_CENTRE + step) | CDR_PROBE);
+        for (int sample = 0; sample < 20; sample++) {
+            wait_us(0.05);
+            if (sample >= 15) {
+                probe_times.push_back(time_us());
+                probe_codes.push_back(edge_now());
+            }
+        }
+        bus_write(REG_CDR, cdr | CDR_OFFSET(TRAIN_CENTRE));
+
+        // the locked code before and after the probe sets the line the probe is held to
+        wait_us(0.5);
+        for (int sample = 0; sample < 40; sample++) {
+            wait_us(0.05);
+            times.push_back(time_us());
+            codes.push_back(edge_now());
+        }
+        Trend trend;
+        trend.fit(times, codes);
+        double sum = 0;
+        for (size_t i = 0; i < probe_times.size(); i++) sum += probe_codes[i] - trend.at(probe_times[i]);
+        worst = std::max(worst, std::fabs(sum / probe_times.size()));
+
+        // between probes the checker must stay clean
+        bus_write(REG_CHECK_CTRL, CHECK_RUN | CHECK_CLEAR);
+        wait_us(5.0);
+        errors += bus_read(REG_ERRORS);
+        locked = locked && (status() & STATUS_LOCK);
+    }
+    out.require(worst <= 2.0, format("edge code moved %.1f steps in a probe", worst));
+    out.require(errors == 0, std::to_string(errors) + " errors outside the probes");
+    out.require(locked, "lock lost");
+    out.note(format("largest edge code move %.1f steps", worst));
+    return out;
+}
+
+Outcome select_walk()
+{
+    Outcome out;
+    train_result result{};
+    out.require(bring_up(result, ""), "not trained");
+    if (!out.pass) return out;
+
+    // negative ppm turns the code upwards through the wrap from 127 to 0
+    harness::in_model();
+    model_set_ppm(-100.0);
+    int changes = harness::bench("select_changes");
+    int faults = harness::bench("select_faults");
+    uint32_t cdr = (bus_read(REG_CDR) & CDR_KI_LOG2(15)) | CDR_KP_LOG2(2);
+    uint32_t random = 12345;
+    bool wrapped = false;
+    double turn = std::floor(edge_now() / 128);
+    for (int write = 0; write < 60; write++) {
+        random = random * 1103515245u + 12345u;
+        int offset = TRAIN_CENTRE + (int)((random >> 16) % 33) - 16;
+        bus_write(REG_CDR, cdr | CDR_OFFSET(offset));
+        wait_us(0.5);
+        if (std::floor(edge_now() / 128) > turn) wrapped = true;
+    }
+    bus_write(REG_CDR, (cdr & ~CDR_KP_LOG2(7)) | CDR_OFFSET(TRAIN_CENTRE));
+    wait_us(2.0);
+    out.require(harness::bench("select_faults") == faults, "a select changed at a non-zero weight");
+    out.require(harness::bench("select_changes") > changes, "no select changed");
+    out.require(wrapped, "the edge code did not wrap from 127 to 0");
+    out.note(std::to_string(harness::bench("select_changes") - changes) + " select changes");
+    return out;
+}
+
+Outcome asymmetric_spans()
+{
+    Outcome out;
+
+    // data slicers 6 steps late at two codes, with jitter so that the spans fall inside the reach
+    harness::in_model();
+    model_set_noise(-1.0, 15.0);
+    model_set_ctle_skew(4, 6 * STEP_PS);
+    model_set_ctle_skew(6, 6 * STEP_PS);
+    train_result result{};
+    out.require(bring_up(result, ""), "not trained");
+    if (!out.pass) return out;
+
+    const train_point* winner = nullptr;
+    bool asymmetric = false, wider_lost = false;
+    for (int i = 0; i < result.points; i++) {
+        const train_point& point = result.trace[i];
+        if (point.early >= 0 && std::abs(point.early - point.late) >= 4) asymmetric = true;
+        if (point.ctle == result.ctle && point.vga == result.vga) winner = &point;
+    }
+    out.require(winner != nullptr, "trained codes not in the trace");
+    if (!out.pass) return out;
+    for (int i = 0; i < result.points; i++) {
+        const train_point& point = result.trace[i];
+        out.require(train_score(&point) <= train_score(winner),
+                    "code " + std::to_string(point.ctle) + "/" + std::to_string(point.vga) + " had a larger margin");
+        if (point.early + point.late > winner->early + winner->late && train_score(&point) < train_score(winner))
+            wider_lost = true;
+    }
+    out.require(asymmetric, "no code had asymmetric spans");
+    out.note(std::string("trained ") + std::to_string(result.ctle) + "/" + std::to_string(result.vga)
+             + " at margins " + std::to_string(winner->early) + "/" + std::to_string(winner->late)
+             + (wider_lost ? ", a wider off-centre span lost" : ""));
+    return out;
+}
+
+Outcome first_word()
+{
+    Outcome out;
+    harness::reset();
+    wait_us(2.0);
+    int half = harness::bench("first_word_half");
+    out.require(half != 0, "no valid word after reset");
+    out.require(half != 100, "first word matches no pair of halves");
+    out.require(half != 1, "first word holds the first half after reset");
+    out.note("first word starts at half " + std::to_string(half - 1));
+    return out;
+}
+
+Outcome dither()
+{
+    Outcome out;
+    train_result result{};
+    out.require(bring_up(result, ""), "not trained");
+    if (!out.pass) return out;
+
+    // the limit cycle alone: no frequency offset, no front-end noise, no jitter
+    harness::in_model();
+    model_set_ppm(0.0);
+    model_set_noise(0.0, 0.0);
+    wait_us(10.0);
+    int kp = 1 << CDR_KP_LOG2(bus_read(REG_CDR));
+    harness::in_bench();
+    bench_code_window();
+    wait_us(20.0);
+    int span = harness::bench("code_span");
+    int bound = (2 * LATENCY_WORDS + 1) * kp;
+    out.require(span <= bound, "edge code span " + std::to_string(span) + " above " + std::to_string(bound));
+    out.note("edge code span " + std::to_string(span) + " of " + std::to_string(bound) + " steps");
+    return out;
+}
+
+// time-outs, each raised by its own stalled step
+
+Outcome timeout_cal()
+{
+    Outcome out;
+    harness::reset();
+    wait_us(0.2);
+    uint32_t timeouts = bus_read(REG_TIMEOUT_A);
+    bus_write(REG_TIMEOUT_A, timeouts & ~0x00FF0000u);
+    bus_write(REG_CONTROL, CONTROL_SOFT_RESET);
+    wait_us(1.0);
+    uint32_t now = wait_state(STATE_TRAIN, STATE_FAILED, 500);
+    out.require(STATUS_FLAGS(status()) & FLAG_OFFSET_RANGE, "offset flag not set");
+    out.require(now == STATE_TRAIN || now == STATE_FAILED, "sequencer stuck in state " + std::to_string(now));
+    return out;
+}
+
+Outcome timeout_lock()
+{
+    Outcome out;
+    // data slicers pushed past the signal once calibrated, so no data transition reaches the votes
+    harness::reset();
+    wait_us(0.2);
+    wait_state(STATE_CDR_ACQUIRE, STATE_FAILED, 200);
+    harness::in_model();
+    for (int slicer = 0; slicer < 4; slicer++) model_shift_offset(slicer, 1000.0);
+    uint32_t now = wait_state(STATE_FAILED, STATE_TRAIN, 500);
+    uint32_t flags = STATUS_FLAGS(status());
+    out.require(flags & FLAG_LOCK_TIMEOUT, "lock flag not set");
+    out.require(now == STATE_FAILED, "sequencer in state " + std::to_string(now));
+    out.require(!(status() & STATUS_TRAINED), "trained is set");
+    return out;
+}
+
+Outcome timeout_sync()
+{
+    Outcome out;
+    harness::in_model();
+    model_set_pattern(31);
+    harness::reset();
+    uint32_t now = wait_state(STATE_FAILED, STATE_TRAIN, 500);
+    uint32_t flags = STATUS_FLAGS(status());
+    out.require(flags & FLAG_SYNC_FAILED, "sync flag not set");
+    out.require(!(flags & FLAG_LOCK_TIMEOUT), "lock flag set");
+    out.require(now == STATE_FAILED, "sequencer in state " + std::to_string(now));
+    return out;
+}
+
+Outcome timeout_train()
+{
+    Outcome out;
+    out.require(reach_training(), "no training request");
+    if (!out.pass) return out;
+    uint32_t now = wait_state(STATE_TRACK, STATE_FAILED, 600);
+    uint32_t flags = STATUS_FLAGS(status());
+    out.require(flags & FLAG_TRAIN_FAILED, "training flag not set");
+    out.require(!(status() & STATUS_TRAINED), "trained is set");
+    out.require(now == STATE_TRACK, "sequencer in state " + std::to_string(now));
+    return out;
+}
+
+Outcome dcoc_limit()
+{
+    Outcome out;
+    harness::in_model();
+    model_set_current(1e6 * harness::plusarg_real("iph_pp", 100e-6), 250.0);
+    harness::reset();
+    wait_us(50.0);
+    uint32_t flags = STATUS_FLAGS(status());
+    out.require(flags & FLAG_DCOC_LIMIT, "DCOC flag not set");
+    out.require(harness::bench("limit") == 1, "limit not raised");
+    return out;
+}
+
+struct Case {
+    const char* name;
+    Outcome (*run)();
+    int limit_us;
+};
+
+const Case CASES[] = {
+    {"bring_up", bring_up_case, 1500},
+    {"offset_beyond_trim", offset_beyond_trim, 2000},
+    {"no_span", no_span, 1500},
+    {"edge_retrim", edge_retrim, 2000},
+    {"probe_tracking", probe_tracking, 1500},
+    {"select_walk", select_walk, 1500},
+    {"asymmetric_spans", asymmetric_spans, 1500},
+    {"first_word", first_word, 100},
+    {"dither", dither, 1500},
+    {"timeout_cal", timeout_cal, 1000},
+    {"timeout_lock", timeout_lock, 1000},
+    {"timeout_sync", timeout_sync, 1000},
+    {"timeout_train", timeout_train, 1500},
+    {"dcoc_limit", dcoc_limit, 200},
+};
+
+}  // namespace
+
+namespace cases {
+
+// case:NAME or case:NAME,NAME,...
+bool selected(const std::string& mode, const std::string& name)
+{
+    std::string list = "," + mode.substr(mode.find(':') + 1) + ",";
+    return mode.rfind("case:", 0) == 0 && list.find("," + name + ",") != std::string::npos;
+}
+
+uint64_t cycle_limit(const std::string& mode)
+{
+    uint64_t total = 0;
+    for (const Case& item : CASES)
+        if (mode == "cases" || selected(mode, item.name)) total += (uint64_t)item.limit_us * 157;
+    return total;
+}
+
+int run(const std::string& mode)
+{
+    int failures = 0, count = 0;
+    for (const Case& item : CASES) {
+        if (mode != "cases" && !selected(mode, item.name)) continue;
+        model_defaults();
+        int faults = harness::bench("select_faults");
+        Outcome out = item.run();
+        out.require(harness::bench("select_faults") == faults, "a select changed at a non-zero weight");
+        std::printf("%-20s %s%s%s\n", item.name, out.pass ? "pass" : "FAIL", out.detail.empty() ? "" : ": ",
+                    out.detail.c_str());
+        std::fflush(stdout);
+        failures += out.pass ? 0 : 1;
+        count++;
+    }
+    if (count == 0) harness::fail("no case named " + mode);
+    harness::print("cases", count);
+    harness::print("failures", failures);
+    return 0;
+}
+
+}  // namespace cases

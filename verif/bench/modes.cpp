@@ -36,7 +36,7 @@ void print_codes()
 int train_mode()
 {
     train_result result{};
-    bool ok = bring_up(result, harness::plusarg("trace", "train_trace.txt"));
+    bool ok = bring_up(result, harness::plusarg("trace", ""));
     uint32_t status = bus_read(REG_STATUS);
     print("train_time_us", bus_read(REG_TIMERS) / CLK_HZ * 1e6);
     print("trained", (status & STATUS_TRAINED) ? 1 : 0);

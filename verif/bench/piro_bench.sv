@@ -134,21 +134,26 @@ module piro_bench (
     return faults;
   endfunction
 
-  always_ff @(negedge clk) begin
-    if (monitor_primed) begin
-      select_faults <= select_faults
-                     + select_fault(last_dsel_even, dsel_even, last_dsel_odd, dsel_odd, last_dweight, dweight)
-                     + select_fault(last_esel_even, esel_even, last_esel_odd, esel_odd, last_eweight, eweight);
-      select_changes <= select_changes + int'(last_dsel_even != dsel_even) + int'(last_dsel_odd != dsel_odd)
-                      + int'(last_esel_even != esel_even) + int'(last_esel_odd != esel_odd);
+  // the walk starts over from reset, while the divider is held
+  always_ff @(negedge clk or posedge ana_rst) begin
+    if (ana_rst) begin
+      monitor_primed <= 0;
+    end else begin
+      if (monitor_primed) begin
+        select_faults <= select_faults
+                       + select_fault(last_dsel_even, dsel_even, last_dsel_odd, dsel_odd, last_dweight, dweight)
+                       + select_fault(last_esel_even, esel_even, last_esel_odd, esel_odd, last_eweight, eweight);
+        select_changes <= select_changes + int'(last_dsel_even != dsel_even) + int'(last_dsel_odd != dsel_odd)
+                        + int'(last_esel_even != esel_even) + int'(last_esel_odd != esel_odd);
+      end
+      monitor_primed <= 1;
+      last_dsel_even <= dsel_even;
+      last_dsel_odd <= dsel_odd;
+      last_dweight <= dweight;
+      last_esel_even <= esel_even;
+      last_esel_odd <= esel_odd;
+      last_eweight <= eweight;
     end
-    monitor_primed <= 1;
-    last_dsel_even <= dsel_even;
-    last_dsel_odd <= dsel_odd;
-    last_dweight <= dweight;
-    last_esel_even <= esel_even;
-    last_esel_odd <= esel_odd;
-    last_eweight <= eweight;
   end
 
   // Monitor: edge code span over a window, unwrapped
@@ -166,25 +171,34 @@ module piro_bench (
   end
 
   always_ff @(negedge clk) begin
-    bit restart = code_samples == 0 || window_requests != window_served;
+    bit restart;
+    restart = code_samples == 0 || window_requests != window_served;
     if (restart || code_now < code_low) code_low <= code_now;
     if (restart || code_now > code_high) code_high <= code_now;
     code_samples <= restart ? 1 : code_samples + 1;
     window_served <= window_requests;
   end
 
-  // Monitor: the first word after reset
+  // Monitor: the first word after reset holds no half from the first cycle
 
-  int words_after_reset;
-  logic first_word_valid;
+  logic [15:0] halves[8];
+  int half_count;
+  int first_word_half;
+  logic word_seen;
 
-  always_ff @(negedge word_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      words_after_reset <= 0;
-      first_word_valid <= 0;
+  always_ff @(posedge clk) begin
+    if (!logic_top.crst_n) begin
+      half_count <= 0;
+      word_seen <= 0;
     end else begin
-      if (words_after_reset == 0) first_word_valid <= word_valid;
-      words_after_reset <= words_after_reset + 1;
+      if (half_count < 8) halves[half_count] <= data;
+      half_count <= half_count + 1;
+      if (word_valid && !word_seen) begin
+        word_seen <= 1;
+        first_word_half <= -1;
+        for (int i = 0; i < 7; i++)
+          if (rx_word == {halves[i + 1], halves[i]}) first_word_half <= i;
+      end
     end
   end
 
@@ -195,8 +209,9 @@ module piro_bench (
     code_primed = 0;
     code_samples = 0;
     code_now = 0;
-    words_after_reset = 0;
-    first_word_valid = 0;
+    half_count = 0;
+    word_seen = 0;
+    first_word_half = -2;
   end
 
   export "DPI-C" function bench_figure;
@@ -213,8 +228,7 @@ module piro_bench (
       "select_changes": return select_changes;
       "code_span": return code_high - code_low;
       "code_samples": return code_samples;
-      "words_after_reset": return words_after_reset;
-      "first_word_valid": return int'(first_word_valid);
+      "first_word_half": return !word_seen ? 0 : first_word_half < 0 ? 100 : first_word_half + 1;
       "lock": return int'(lock);
       "trained": return int'(trained);
       "err_flags": return int'(err_flags);
