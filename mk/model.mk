@@ -18,5 +18,11 @@ $(MODEL_SIM): $(MODEL_SV) $(MODEL_RTL) verif/bench/piro_bench.sv $(MODEL_CPP) $(
 	    -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/train -I$(CURDIR)/verif/bench" \
 	    $(MODEL_SV) $(MODEL_RTL) verif/bench/piro_bench.sv $(addprefix $(CURDIR)/,$(MODEL_CPP))
 
-logic-bench: $(MODEL_SIM)
-	$(MODEL_SIM) +params=$(MODEL_CASE_PARAMS) +mode=cases +seed=1
+# The logic bench prints one line a case and failures = N, then the reset test prints
+# unknown_outputs = N. The build log is kept aside so that only figures carry " = ".
+logic-bench:
+	@mkdir -p $(MODEL_DIR)
+	@$(MAKE) -s --no-print-directory model > $(MODEL_DIR)/build.log 2>&1 \
+	    || { tail -n 30 $(MODEL_DIR)/build.log >&2; echo "error: the model did not build" >&2; exit 1; }
+	@$(MODEL_SIM) +params=$(MODEL_CASE_PARAMS) +mode=cases +seed=1
+	@$(MAKE) -s --no-print-directory reset-test
