@@ -165,6 +165,10 @@ int main(int argc, char** argv)
     context->commandArgs(argc, argv);
     top = std::make_unique<Vpiro_bench>(context.get(), "TOP");
 
+    // numbers the model also reads through $value$plusargs, which takes a bad one silently
+    for (const char* name : {"seed", "ppm", "iph_pp", "iph_avg", "bit_rate", "data_start_ps"})
+        harness::plusarg_real(name, 0.0);
+
     std::string mode = harness::plusarg("mode", "");
     if (mode.empty()) harness::fail("no +mode=train|soak|lane|case:NAME|cases");
     limit_ps = modes::cycle_limit(mode) * 2 * CK_HALF_PS;

@@ -1,0 +1,310 @@
+Lane model
+==========
+
+The lane model (``model/piro_lane_model.sv``) stands in for the analog lane when the logic, the
+training code and the long runs are simulated. It has the lane's ports toward ``piro_logic``: it
+reads the codes, interpolator lines, trim lines, ``cal``, ``fast`` and ``ana_rst``, and it drives
+``clk``, ``data``, ``edge_bits`` and ``limit``. It works at bit level. Each word it takes the 16 data
+and 16 edge samples of four interpolator cycles, and for each one it evaluates the signal at the
+slicer input at that slicer's own instant. Everything is in real numbers under Verilator, and the
+parameters come from the fitted parameter files at run time.
+
+Sections and pulse response
+---------------------------
+
+The path from photodiode current to the slicer input is a cascade of real pole and zero sections:
+the front end (photodiode, pad and TIA), one half of the CTLE at its code, and three identical VGA
+stages at their code. With gains :math:`G`, zeros :math:`z_i` and poles :math:`p_i` in hertz,
+
+.. math::
+
+   H(s) = G_f\,G_c(c)\,G_v(v)^3 \;
+          \frac{\prod_i (1 + s/2\pi z_i)}{\prod_i (1 + s/2\pi p_i)}
+
+where the products run over the roots of all five sections. The DC transimpedance is
+:math:`R_{dc} = G_f\,G_c(c)\,G_v(v)^3`.
+
+Whenever a code, the sweep position or the bit period changes, the model recomputes the pulse
+response :math:`h(t)`, the output for a current pulse of 1 A lasting one bit. It steps the cascade
+in discrete time at :math:`\Delta t = T/64`. Each pole becomes one first-order bilinear section,
+and the zeros are paired with the poles in order, so a cascade needs at least as many poles as zeros.
+Every corner frequency is prewarped, :math:`\omega' = (2/\Delta t)\tan(\omega\Delta t/2)`, so each
+section keeps its corner exactly. The response is computed over 96 bits and cut after the last bit
+where :math:`|h|` still exceeds :math:`10^{-4}` of its peak.
+
+Signal and DCOC baseline
+------------------------
+
+Bit :math:`n` starts at the photodiode at :math:`t_n` and carries :math:`a_n = \pm 1` around the
+average photocurrent. The linear signal at the slicer input is
+
+.. math::
+
+   v_{lin}(t) = \frac{i_{pp}}{2}\sum_{j=0}^{N-1} a_{n-j}\,h(t - D - t_{n-j})
+                + R_{dc}\,(i_{avg} - i_s)
+
+with :math:`D` = ``data_delay_ps``, :math:`N` the window in bits, and :math:`h` interpolated
+linearly between its points. The second term is the DCOC baseline. The sink current :math:`i_s`
+follows the photocurrent through a first-order high-pass whose corner scales with the DC
+transimpedance of the current codes, and it is updated once a bit:
+
+.. math::
+
+   f_c = K\,R_{dc}, \qquad
+   i_s \leftarrow i_s + 2\pi f_c T\,(i_{avg} + a_n i_{pp}/2 - i_s)
+
+where :math:`K` is ``dcoc_hz_per_ohm fast`` while ``fast`` is high and ``track`` otherwise. The sink
+saturates at either end of ``dcoc_range_ua``, and ``limit`` is high while it sits there. A sink
+that can't reach the average current leaves the whole remainder as an offset at the slicers. The
+sink starts at ``iph_avg``, as the lane's DCOC capacitor starts from its operating point.
+
+Compression, thresholds and noise
+---------------------------------
+
+The VGA output is limited as :math:`v = V_c\tanh(v_{lin}/V_c)` with :math:`V_c` =
+``compression_v``. Slicer :math:`k` (0 to 3 data, 4 to 7 edge) outputs a one when
+
+.. math::
+
+   v + n_f + n_s > \theta_k, \qquad \theta_k = o_k + S\,\mathrm{value}(t_k)
+
+where :math:`o_k` is ``slicer_offset_mv``, :math:`S` is ``trim_step_mv``, and
+:math:`\mathrm{value}(t) = \pm(t_{4:0} + 0.5)` with the sign from :math:`t_5`. The trim code is read
+back from the lines as :math:`t_{4:0} = \mathrm{lvl} \oplus t_5`. :math:`n_f` and :math:`n_s` are
+independent Gaussian numbers of rms ``noise_mv_rms`` (front end) and ``slicer_noise_mv_rms`` (the
+slicer's own), drawn fresh for every sample. While ``cal`` is high the slicer inputs sit at vcm,
+so :math:`v` and :math:`n_f` drop out and only the slicer's own noise remains.
+
+Timing and jitter
+-----------------
+
+The bench's ck0 crosses 50% at :math:`t = 0` and every :math:`T_{ck} = 4/f_{bit}` after. The model
+reads the data and edge codes back from the select and weight lines (the inverse of the
+interpolator decode) and unwraps them, so a code :math:`u` that has turned past 127 keeps counting.
+Data slicer :math:`k` in interpolator cycle :math:`m` samples at
+
+.. math::
+
+   t = (m + \lfloor u/128 \rfloor)\,T_{ck} + C + \tau(u \bmod 128) + k\,T_{ck}/4 + s_k + j
+
+with :math:`C` = ``clock_delay_ps``, :math:`\tau` = ``pi_table_ps``, :math:`s_k` =
+``slicer_skew_ps`` and :math:`j` a Gaussian number of rms ``jitter_ps_rms``. Edge slicer :math:`k`
+uses the same formula at the edge code with :math:`s_{4+k}`. The data runs at ``+ppm`` against four
+times the clock rate, so bit :math:`n` starts at :math:`t_n = t_a + (n - n_a)T` with
+:math:`T = 1/(f_{bit}(1 + \mathrm{ppm}\cdot 10^{-6}))`. A change of rate re-anchors
+:math:`(n_a, t_a)` at the next bit, so no bit is lost or repeated.
+
+``clk`` is the bench's 156.25 MHz tick, held low while ``ana_rst`` is high as the divider is. The
+model computes a word on the falling edge of ``clk`` and the logic takes it on the rising edge, as
+the deserializer launches its outputs. The word's codes are those on the lines at that edge, and
+the four interpolator cycles of a word share them.
+
+Drift
+-----
+
+With several parameter files (one per temperature and supply point) each file gets a position
+along the soak's sweep, which runs from -40 °C and 1.71 V to 105 °C and 1.89 V:
+
+.. math::
+
+   s_f = \tfrac12\left(\frac{T_f + 40}{145} + \frac{V_f - 1.71}{0.18}\right)
+
+At sweep position :math:`s` every parameter (gains, roots, delays, table, skews, offsets, trim
+step, noise, jitter, DCOC constants) is interpolated linearly between the two files that bracket
+:math:`s`, and held at the end files beyond them. Files at one position are averaged. The files
+must agree in the number of roots of every section. The soak moves :math:`s` from 0 to 1 in 1,000
+steps over its bits and recomputes the pulse response at each step. Training runs at :math:`s = 0`,
+so the codes found cold and at low supply must hold at the hot, high-supply end.
+
+Worked example
+--------------
+
+Take the hand-written typical set (``tests/cases/model_typical.params``) at CTLE code 8 and VGA
+code 4. The CTLE half has a gain of 0.3299 and a VGA stage 1.4962, so
+:math:`R_{dc} = 5000 \times 0.3299 \times 1.4962^3 = 5525\ \Omega` (74.8 dBΩ). The DCOC corner is
+:math:`180 \times 5525 = 995` kHz in the fast setting and 5.5 kHz in tracking, and the sink moves
+:math:`2\pi \times 995\ \mathrm{kHz} \times 400\ \mathrm{ps} = 0.25\%` of its error a bit while
+fast. Slicer d0 has an offset of 12.4 mV. Calibration leaves it at trim code 6'b100110 (-6), whose
+value is -6.5, so :math:`\theta_0 = 12.4 - 2 \times 6.5 = -0.6` mV. At data code 40 in
+interpolator cycle 1000, data slicer d2 samples at
+:math:`1000 \times 1600 + 2300 + 500.0 + 800 + 0.5 = 1{,}603{,}600.5` ps before jitter, where 500.0
+ps is the table's entry at code 40.
+
+Modes
+-----
+
+``make model`` builds ``build/model/piro_sim`` with Verilator from the model, ``rtl/`` and the
+bench in ``verif/bench/``. Every run takes ``+params=FILE[,FILE...]`` and ``+mode``, and may take
+``+seed`` (1 by default), ``+ppm`` (100), ``+iph_pp`` (100e-6), ``+iph_avg`` (70e-6) and
+``+bit_rate`` (from the file). Figures are printed as ``name = value``. A run stops with an error
+when its cycle count runs out, and a missing file, an unknown or missing key, or a bad field is an
+error, never a default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Mode
+     - What it does
+     - Figures
+   * - ``train``
+     - Reset, bring-up and training with the C code; ``+trace=FILE`` writes the training trace.
+     - ``train_time_us`` (reset release to trained), ``trained``, ``lock``, ``err_flags``,
+       ``ctle_code``, ``vga_code``, ``data_code``, ``edge_code``, ``data_offset``, ``trim0`` to ``trim7``
+   * - ``soak``
+     - Training, then PRBS31 from the all-ones seed for 1e7 bits while the sweep runs. A training
+       request during the sweep is answered and counted as a retrain.
+     - ``soak_errors``, ``soak_retrains``, ``soak_bits``, ``noise_mv_rms``, ``slicer_noise_mv_rms``,
+       ``jitter_ps_rms`` (the largest along the sweep)
+   * - ``lane``
+     - Training at ``+ppm``, then 20 us at exactly 0 ppm with the bits starting at
+       ``+data_start_ps`` plus whole bits from ck0's edge. The data code is the most frequent over
+       the second half. The lane's 16 lead-in bits and one PRBS7 period are then played at the
+       settled codes without noise or jitter, with the DCOC fast and starting at ``iph_avg``.
+     - the codes and trims, ``settled_data_code``, ``settled_code_span``, ``model_eye_height_mv``,
+       ``model_sampling_ps``
+   * - ``case:NAME[,NAME]``, ``cases``
+     - The logic bench cases below.
+     - one line a case, ``cases``, ``failures``
+
+In lane mode the eye height follows the definition of the benches: the smallest signal over the
+bits sent as ones minus the largest over the zeros, at the four data slicers' instants. A sample
+belongs to the bit whose pulse peak lies nearest to it. ``model_sampling_ps`` is the mean of each
+such instant minus its bit's start at the photodiode.
+
+Training
+--------
+
+The training code (``train/train.c``) is plain C that reads like a register sequence. It runs on
+the host side of the Verilator bench, and ``bus_write``, ``bus_read`` and ``wait_us`` each advance
+the simulation. It waits for ``train_request``, scans CTLE codes 0, 2, ... 14 at the current VGA
+code, then the two neighbours of the best, then VGA codes 0, 2, 4, 6 at that CTLE code and the two
+neighbours of the best, 16 codes in all (one of them measured twice is skipped).
+
+At each code the checker is first run at the operating offset of 16 steps. If it fails there the
+code scores -1. Otherwise the margin on each side is found by a four-step bisection between 0 and
+16 steps: each probe sets the data offset with the probe bit, waits for the walk, clears the
+checker, waits for 1,024 bits and counts an error or not, then returns to the centre and lets the
+CDR relock for 0.5 us. A code scores the smaller of its two margins, and ties go to the wider span.
+We keep the operating offset at 16 steps rather than move it to the middle of the winning span,
+because the bisection only measures margins from the operating offset and the lane takes the same
+offset. A wide span lying off centre therefore loses to a narrower one around the operating offset.
+When no code passes at its centre, training writes ``train_fail``, otherwise it writes the best
+codes and ``train_done``. The trace file holds one line a code: CTLE, VGA, early and late margin,
+score.
+
+Logic bench
+-----------
+
+``make logic-bench`` builds the simulator if needed, runs every case with the hand-written typical
+parameter set and seed 1, then runs the reset test, and prints ``failures`` and
+``unknown_outputs``. Every case also fails if an interpolator select changed while its weight was
+not zero: the even select may change only where the weight is all ones before or after the edge,
+and the odd select only where it is all zeros (the walker moves the last unit and the select on
+one clock edge). Changes while ``ana_rst`` is high are not counted, since the divider is held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Case
+     - Stimulus
+     - Passes when
+   * - ``bring_up``
+     - reset, bring-up, training
+     - trained, locked, no flag, tracking, within 400 us
+   * - ``offset_beyond_trim``
+     - d2 offset 80 mV above its fitted value, beyond the 63 mV trim range
+     - offset flag set, d2 trim at -31, sequencer ends in TRACK or FAILED
+   * - ``no_span``
+     - front-end noise raised to 100 mV rms at the training request
+     - training finds no span, training flag set, trained low
+   * - ``edge_retrim``
+     - e1 offset raised by 12 mV after training
+     - background loop brings e1's threshold within 3 mV
+   * - ``probe_tracking``
+     - 20 ps rms jitter (an eye near 0.6 UI) at 100 ppm, four 1 us probes 14 steps out
+     - edge code within 2 steps of its locked line at the end of each probe, no error between
+       probes, lock held
+   * - ``select_walk``
+     - -100 ppm, Kp = 4, 60 random data offsets within 16 steps of the centre
+     - selects change, the edge code wraps from 127 to 0, no select fault
+   * - ``asymmetric_spans``
+     - 15 ps rms jitter, data slicers 6 steps late at CTLE codes 4 and 6
+     - trained code has the best score in the trace, some code had spans 4 steps apart or more
+   * - ``first_word``
+     - reset
+     - the first valid word holds neither the first half-word after reset nor anything but two halves
+   * - ``dither``
+     - 0 ppm, no front-end noise or jitter, 20 us window
+     - edge code span at most (2 x 2 + 1) x Kp steps, with a loop latency of 2 words
+   * - ``timeout_cal``
+     - offset calibration time-out set to zero, then a soft reset
+     - offset flag set, bring-up goes on
+   * - ``timeout_lock``
+     - data slicers pushed 1 V high once calibrated, so no data transition reaches the votes
+     - lock flag set, FAILED
+   * - ``timeout_sync``
+     - PRBS31 data with the checker on PRBS7
+     - sync flag set without the lock flag, FAILED
+   * - ``timeout_train``
+     - the training request is never answered
+     - training flag set, trained low, tracking
+   * - ``dcoc_limit``
+     - average photocurrent of 250 uA, beyond the 200 uA sink
+     - DCOC flag and ``limit`` high
+
+The loop latency of ``dither`` is counted from the RTL: the half-word register, the vote's low half
+waiting for the high half, the loop filter register and the walker's register, four 6.4 ns cycles.
+
+Results with the hand-written set
+---------------------------------
+
+These figures come from the model with the hand-written sets, not from a fit, at seed 1,
+100 uA peak-to-peak around 70 uA and +100 ppm. The typical set assumes 3 mV rms front-end noise,
+1 mV rms slicer noise and 2 ps rms jitter. It is one file, so its soak sweeps time but no parameter.
+The cold and hot pair (``model_cold.params`` at -40 °C and 1.71 V, ``model_hot.params`` at 105 °C
+and 1.89 V) drifts every parameter along the sweep, with front-end noise rising from 2.6 to 3.6 mV
+rms and jitter from 1.8 to 2.4 ps rms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 30 25
+
+   * - Run
+     - Figure
+     - Value
+   * - ``+mode=train``, typical
+     - ``train_time_us``
+     - 281.6
+   * - ``+mode=soak``, typical
+     - ``soak_errors`` in ``soak_bits``
+     - 0 in 10,150,144
+   * - ``+mode=soak``, cold and hot
+     - ``soak_errors`` in ``soak_bits``
+     - 0 in 10,150,176
+   * - ``+mode=soak``, both sets
+     - ``soak_retrains``
+     - 0
+   * - ``+mode=lane +data_start_ps=-125``, typical
+     - ``model_eye_height_mv`` at codes 14/0, data code 14
+     - 131.5
+   * - ``make logic-bench``
+     - ``failures`` of 14 cases
+     - 2 (``probe_tracking``, ``dither``)
+
+With this set every code has an error-free span close to the bisection's reach of 15 steps on each
+side, so training separates the codes by a step or two at most. No errors in 1e7 bits is an
+estimate at the stated noise and jitter, and says nothing of error rates below about 1e-7.
+
+The two failing cases are misses of the logic against the model and stay in the bench. In
+``probe_tracking`` the edge code ends a 1 us probe up to 2.8 steps from its locked line, because
+the probe turns the phase by the running mean of the integral, which at 100 ppm is off by a few
+hundredths of a step a word. The same measurement with the probe bit left clear gives 0.4 to 0.8
+steps. In ``dither`` the edge code spans 6 to 11 steps over 20 us against the 5 that the
+limit-cycle formula gives. Sampled every 0.1 us it stays within 5 steps most of the time and steps
+one or two further now and then, which the data-dependent crossing jitter of the pulse response
+and the integral path add to the limit cycle.
+
+A run takes about 2 CPU seconds in ``train`` and ``lane`` mode, 40 CPU seconds in ``soak`` mode
+and 20 CPU seconds for the 14 cases. Building the simulator takes about 85 CPU seconds.
