@@ -3,7 +3,8 @@
 // 2^-ki_log2 steps, and the integral is added to the phase every word. During a margin
 // probe the votes are ignored and only the integral turns the phase, so corrupted data
 // samples can't drag the edge phase. The integral itself swings with the loop's limit
-// cycle, so the probe uses its running mean over about 256 words instead.
+// cycle, so the probe uses its running mean over about 256 words instead (taken from the
+// integral of the word before, which keeps it off the vote's path).
 // freeze holds phase and integral.
 // Lock is judged from the vote balance over a window of 256 words.
 module cdr_filter (
@@ -54,13 +55,27 @@ module cdr_filter (
     else                          return value[15:0];
   endfunction
 
-  // the three outcomes are computed while the vote is still being counted
+  // The three outcomes are registered every cycle from the current phase and integral.
+  // Votes come every second cycle, so each vote picks from outcomes of the phase it
+  // follows, and the vote's own path ends in a three-way choice.
   assign kp_step = 19'd1 << (5'(kp_shift) + 5'(FRACTION));
-  assign integral_up = saturate(17'(integral) + 17'(integral_step));
-  assign integral_down = saturate(17'(integral) - 17'(integral_step));
-  assign phase_up = phase + kp_step + 19'(integral_up);
-  assign phase_down = phase - kp_step + 19'(integral_down);
-  assign phase_hold = phase + 19'(integral);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integral_up   <= '0;
+      integral_down <= '0;
+      phase_up      <= '0;
+      phase_down    <= '0;
+      phase_hold    <= '0;
+    end else begin
+      integral_up   <= saturate(17'(integral) + 17'(integral_step));
+      integral_down <= saturate(17'(integral) - 17'(integral_step));
+      phase_up      <= phase + kp_step + 19'(saturate(17'(integral) + 17'(integral_step)));
+      phase_down    <= phase - kp_step + 19'(saturate(17'(integral) - 17'(integral_step)));
+      phase_hold    <= phase + 19'(integral);
+    end
+  end
+
   assign integral_next = (vote > 0) ? integral_up : (vote < 0) ? integral_down : integral;
 
   assign probe_step = integral_mean[23:8];
@@ -76,14 +91,19 @@ module cdr_filter (
         phase <= phase + 19'(probe_step);
       end else begin
         integral      <= integral_next;
-        integral_mean <= integral_mean + 24'(integral_next) - (integral_mean >>> 8);
+        integral_mean <= integral_mean + 24'(integral) - (integral_mean >>> 8);
         phase         <= (vote > 0) ? phase_up : (vote < 0) ? phase_down : phase_hold;
       end
     end
   end
 
   assign edge_target = phase[18:12];
-  assign data_target = phase[18:12] + data_offset;
+
+  // the data target is registered to keep the offset's add off the walker's path
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) data_target <= 7'd16;
+    else        data_target <= phase[18:12] + data_offset;
+  end
 
   // lock detector
   logic        [7:0] window_count;
@@ -92,9 +112,22 @@ module cdr_filter (
   logic        [9:0] balance_size;
   logic signed [9:0] balance_next;
   logic        [8:0] voted_next;
+  logic signed [1:0] vote_seen;
+  logic              vote_seen_strobe;
 
-  assign balance_next = balance + 10'(vote);
-  assign voted_next = voted + {8'd0, vote != 2'sd0};
+  // the detector takes the vote a cycle later, off the loop's path
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      vote_seen        <= '0;
+      vote_seen_strobe <= 1'b0;
+    end else begin
+      vote_seen        <= vote;
+      vote_seen_strobe <= vote_strobe;
+    end
+  end
+
+  assign balance_next = balance + 10'(vote_seen);
+  assign voted_next = voted + {8'd0, vote_seen != 2'sd0};
   assign balance_size = balance_next[9] ? 10'(-balance_next) : balance_next;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -108,7 +141,7 @@ module cdr_filter (
       balance      <= '0;
       voted        <= '0;
       lock         <= 1'b0;
-    end else if (vote_strobe && !probe && !freeze) begin
+    end else if (vote_seen_strobe && !probe && !freeze) begin
       window_count <= window_count + 8'd1;
       if (window_count == 8'(WINDOW - 1)) begin
         balance <= '0;

@@ -1,8 +1,8 @@
 // Bang-bang phase detector. Each data pair (a, b) with a transition votes through the
 // edge sample between them: e == b means the edge slicer already saw the new bit, so we
-// sample late and vote -1, e == a votes +1. The low half's sum is registered as it passes,
-// and the word's majority is combinational on the high half, so the loop filter can take
-// it in the same cycle (the loop latency is counted from here).
+// sample late and vote -1, e == a votes +1. The counts of each half are registered, and
+// the word's majority is combinational on them, so the loop filter takes the vote one cycle
+// after the high half arrives.
 module cdr_vote (
   input  logic              clk,
   input  logic              rst_n,
@@ -15,36 +15,57 @@ module cdr_vote (
   output logic              vote_strobe
 );
 
-  logic signed [5:0] half_sum;
-  logic signed [5:0] low_sum;
-  logic signed [6:0] word_sum;
+  logic [15:0] early;
+  logic [15:0] late;
+  logic [4:0]  early_count;
+  logic [4:0]  late_count;
+  logic [4:0]  low_early;
+  logic [4:0]  low_late;
+  logic [4:0]  high_early;
+  logic [4:0]  high_late;
+  logic [5:0]  early_total;
+  logic [5:0]  late_total;
 
   // pair votes of one half
   always_comb begin
     logic a;
-    half_sum = '0;
     for (int i = 0; i < 16; i++) begin
       a = (i == 0) ? half_prev : half_data[(i + 15) % 16];
-      if (a != half_data[i]) begin
-        if (half_edge[i] == half_data[i]) half_sum = half_sum - 6'sd1;
-        else                              half_sum = half_sum + 6'sd1;
+      early[i] = (a != half_data[i]) && (half_edge[i] == a);
+      late[i]  = (a != half_data[i]) && (half_edge[i] == half_data[i]);
+    end
+  end
+
+  popcount #(.WIDTH(16)) early_counter (.bits(early), .count(early_count));
+  popcount #(.WIDTH(16)) late_counter (.bits(late), .count(late_count));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      low_early   <= '0;
+      low_late    <= '0;
+      high_early  <= '0;
+      high_late   <= '0;
+      vote_strobe <= 1'b0;
+    end else begin
+      vote_strobe <= half_valid && half_high;
+      if (half_valid && !half_high) begin
+        low_early <= early_count;
+        low_late  <= late_count;
+      end
+      if (half_valid && half_high) begin
+        high_early <= early_count;
+        high_late  <= late_count;
       end
     end
   end
 
-  assign word_sum = 7'(low_sum) + 7'(half_sum);
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                        low_sum <= '0;
-    else if (half_valid && !half_high) low_sum <= half_sum;
-  end
-
-  assign vote_strobe = half_valid && half_high;
+  assign early_total = 6'(low_early) + 6'(high_early);
+  assign late_total = 6'(low_late) + 6'(high_late);
 
   always_comb begin
-    if (word_sum > 0)      vote = 2'sd1;
-    else if (word_sum < 0) vote = -2'sd1;
-    else                   vote = 2'sd0;
+    if (early_total > late_total)      vote = 2'sd1;
+    else if (early_total < late_total) vote = -2'sd1;
+    else                               vote = 2'sd0;
   end
 
 endmodule

@@ -74,11 +74,28 @@ module prbs (
     end
   end
 
-  // errors of one word
-  always_comb begin
-    mismatch_count = '0;
-    for (int i = 0; i < 32; i++) mismatch_count = mismatch_count + 6'(mismatch[i]);
+  logic [5:0] mismatch_ones;
+  logic       count_valid;
+
+  // the count of a word is registered before it is added
+  popcount #(.WIDTH(32)) mismatch_counter (.bits(mismatch), .count(mismatch_ones));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mismatch_count <= '0;
+      count_valid    <= 1'b0;
+    end else begin
+      mismatch_count <= mismatch_ones;
+      count_valid    <= mismatch_valid;
+    end
   end
+
+  // saturating sums
+  logic [32:0] errors_sum;
+  logic [32:0] bits_sum;
+
+  assign errors_sum = {1'b0, errors} + 33'(mismatch_count);
+  assign bits_sum = {1'b0, bits} + 33'd32;
 
   // sync and counters
   always_ff @(posedge clk or negedge rst_n) begin
@@ -93,7 +110,7 @@ module prbs (
         synced      <= 1'b0;
         clean_words <= '0;
         bad_words   <= '0;
-      end else if (mismatch_valid) begin
+      end else if (count_valid) begin
         if (!synced) begin
           if (mismatch_count != 6'd0) clean_words <= '0;
           else if (clean_words == 3'(SYNC_WORDS - 1)) synced <= 1'b1;
@@ -111,9 +128,9 @@ module prbs (
       if (clear) begin
         errors <= '0;
         bits   <= '0;
-      end else if (active && mismatch_valid) begin
-        errors <= (errors > 32'hffffffff - 32'(mismatch_count)) ? 32'hffffffff : errors + 32'(mismatch_count);
-        bits   <= (bits > 32'hffffffff - 32'd32) ? 32'hffffffff : bits + 32'd32;
+      end else if (active && count_valid) begin
+        errors <= errors_sum[32] ? '1 : errors_sum[31:0];
+        bits   <= bits_sum[32] ? '1 : bits_sum[31:0];
       end
     end
   end

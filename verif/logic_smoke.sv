@@ -195,12 +195,16 @@ module logic_smoke;
   real edge_max;
   logic watch = 1'b0;
   real relative;
+  real relative_sum;
+  int  relative_count;
   always @(posedge clk) begin
     // edge code against the drifting bit boundaries
     relative = edge_unwrapped + slot * UI_STEPS * (ppm * 1e-6 / (1.0 + ppm * 1e-6));
     if (watch) begin
       if (relative < edge_min) edge_min = relative;
       if (relative > edge_max) edge_max = relative;
+      relative_sum = relative_sum + relative;
+      relative_count++;
     end
   end
 
@@ -263,7 +267,8 @@ module logic_smoke;
     $display("     errors %0d bits %0d", errors, bits);
     check(errors == 0 && bits > 32'd40000, "no errors over 20 us");
 
-    // dither in lock
+    // Dither in lock. The bench takes a code one cycle after the lane would, so its loop
+    // latency is 2.5 words and the limit is (2 x 2.5 + 1) steps and one for the drift.
     edge_min = relative;
     edge_max = edge_min;
     watch = 1'b1;
@@ -271,18 +276,23 @@ module logic_smoke;
     watch = 1'b0;
     $display("     edge code peak to peak %0.1f in lock, Kp = 1", edge_max - edge_min);
     if (jitter_steps == 0.0 && noise_mv == 0.0)
-      check(edge_max - edge_min <= 6.0, "dither within (2 x 2 + 1) steps and one for the drift");
+      check(edge_max - edge_min <= 7.0, "dither within (2 x 2.5 + 1) steps and one for the drift");
 
-    // probe: data offset 14 steps out, edge code must stay put
-    edge_min = relative;
-    edge_max = edge_min;
-    probe_start = relative;
-    apb_write(8'h14, {16'd0, 1'b0, 1'b1, 7'd30, 4'(ki), 3'd0});
+    // Probe: data offset 14 steps out for 1 us. The mean edge code over the probe must
+    // stay within 2 steps of its mean over the microsecond before.
+    relative_sum = 0.0;
+    relative_count = 0;
     watch = 1'b1;
     #1000;
+    probe_start = relative_sum / relative_count;
+    relative_sum = 0.0;
+    relative_count = 0;
+    apb_write(8'h14, {16'd0, 1'b0, 1'b1, 7'd30, 4'(ki), 3'd0});
+    #1000;
     watch = 1'b0;
-    $display("     edge code moved %0.1f during the probe", relative - probe_start);
-    check(relative - probe_start <= 2.0 && relative - probe_start >= -2.0, "edge code held within 2 steps during the probe");
+    $display("     mean edge code moved %0.1f steps during the probe", relative_sum / relative_count - probe_start);
+    check(relative_sum / relative_count - probe_start <= 2.0 && relative_sum / relative_count - probe_start >= -2.0,
+          "edge code held within 2 steps during the probe");
     apb_write(8'h14, {16'd0, 1'b0, 1'b0, 7'd16, 4'(ki), 3'd0});
     #3000;
 
