@@ -46,8 +46,6 @@ module piro_lane_model
   lane_params files[$];
   real positions[$];
   lane_params p;
-  real sweep;
-  string failure;
 
   // Stimulus
 
@@ -94,7 +92,6 @@ module piro_lane_model
   endfunction
 
   function automatic void stop(string message);
-    failure = message;
     $display("error: model: %s", message);
     $fatal(1, "model stopped");
   endfunction
@@ -121,7 +118,6 @@ module piro_lane_model
     real below = -1e9, above = 1e9;
     lane_params low, high, next;
     int low_count = 0, high_count = 0;
-    sweep = s;
     foreach (positions[i]) begin
       if (positions[i] <= s && positions[i] > below) below = positions[i];
       if (positions[i] >= s && positions[i] < above) above = positions[i];
@@ -189,7 +185,7 @@ module piro_lane_model
         value = prbs_state[30] ^ prbs_state[27];
         prbs_state = {prbs_state[62:0], value} & 64'h7FFF_FFFF;
       end
-      default: return 0;
+      default: stop($sformatf("no PRBS%0d pattern", pattern));
     endcase
     return value ? 1 : -1;
   endfunction

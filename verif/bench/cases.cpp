@@ -489,8 +489,10 @@ int run(const std::string& mode)
         if (mode != "cases" && !selected(mode, item.name)) continue;
         model_defaults();
         int faults = harness::bench("select_faults");
+        double line_faults = harness::model("line_faults");
         Outcome out = item.run();
         out.require(harness::bench("select_faults") == faults, "a select changed at a non-zero weight");
+        out.require(harness::model("line_faults") == line_faults, "lines without a code or complement");
         std::printf("%-20s %s%s%s\n", item.name, out.pass ? "pass" : "FAIL", out.detail.empty() ? "" : ": ",
                     out.detail.c_str());
         std::fflush(stdout);

@@ -44,6 +44,7 @@ int train_mode()
     print("err_flags", STATUS_FLAGS(status));
     print_codes();
     print("select_faults", harness::bench("select_faults"));
+    print("line_faults", harness::model("line_faults"));
     if (!ok) std::fprintf(stderr, "note: training did not end trained\n");
     return 0;
 }
@@ -85,6 +86,7 @@ int soak_mode()
     print("jitter_ps_rms", jitter);
     print("trained", (bus_read(REG_STATUS) & STATUS_TRAINED) ? 1 : 0);
     print("select_faults", harness::bench("select_faults"));
+    print("line_faults", harness::model("line_faults"));
     return 0;
 }
 
@@ -94,7 +96,8 @@ int lane_mode()
     train_result result{};
     if (!bring_up(result, harness::plusarg("trace", ""))) harness::fail("the lane did not train");
 
-    double start_ps = harness::plusarg_real("data_start_ps", -125.0);
+    if (harness::plusarg("data_start_ps", "").empty()) harness::fail("lane mode needs +data_start_ps");
+    double start_ps = harness::plusarg_real("data_start_ps", 0.0);
     harness::in_model();
     model_align(start_ps);
     wait_us(LANE_SETTLE_US);
@@ -121,6 +124,7 @@ int lane_mode()
     print("model_eye_height_mv", eye_mv);
     print("model_sampling_ps", sampling_ps);
     print("select_faults", harness::bench("select_faults"));
+    print("line_faults", harness::model("line_faults"));
     return 0;
 }
 
