@@ -93,10 +93,10 @@ int soak_mode()
 // Training, then a segment at 0 ppm from the lane bench's data phase, then the lane's eye
 int lane_mode()
 {
+    if (harness::plusarg("data_start_ps", "").empty()) harness::fail("lane mode needs +data_start_ps");
     train_result result{};
     if (!bring_up(result, harness::plusarg("trace", ""))) harness::fail("the lane did not train");
 
-    if (harness::plusarg("data_start_ps", "").empty()) harness::fail("lane mode needs +data_start_ps");
     double start_ps = harness::plusarg_real("data_start_ps", 0.0);
     harness::in_model();
     model_align(start_ps);
