@@ -7,7 +7,7 @@
 #define PROBE_BITS 1024u
 #define BISECTION_STEPS 4
 #define SETTLE_US 1.0
-#define RELOCK_US 0.5
+#define RELOCK_US 0.2
 #define POLL_LIMIT 200
 
 static uint32_t cdr_base;
@@ -51,8 +51,10 @@ static int probe(int step)
         }
     }
 
-    set_offset(TRAIN_CENTRE, 0);
+    /* back to the centre with the votes still ignored, so the walk back can't drag the edge phase */
+    set_offset(TRAIN_CENTRE, 1);
     wait_walk(TRAIN_CENTRE);
+    set_offset(TRAIN_CENTRE, 0);
     wait_us(RELOCK_US);
     return clean;
 }

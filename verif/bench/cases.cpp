@@ -269,21 +269,28 @@ Outcome select_walk()
     out.require(bring_up(result, ""), "not trained");
     if (!out.pass) return out;
 
-    // negative ppm turns the code upwards through the wrap from 127 to 0
+    // at Kp = 4 and -100 ppm the locked code turns upwards through the wrap from 127 to 0
     harness::in_model();
     model_set_ppm(-100.0);
     int changes = harness::bench("select_changes");
     int faults = harness::bench("select_faults");
     uint32_t cdr = (bus_read(REG_CDR) & CDR_KI_LOG2(15)) | CDR_KP_LOG2(2);
-    uint32_t random = 12345;
-    bool wrapped = false;
+    bus_write(REG_CDR, cdr | CDR_OFFSET(TRAIN_CENTRE));
+    wait_us(5.0);
     double turn = std::floor(edge_now() / 128);
+    bool wrapped = false;
+    for (int sample = 0; sample < 40 && !wrapped; sample++) {
+        wait_us(1.0);
+        wrapped = std::floor(edge_now() / 128) > turn;
+    }
+
+    // then random offsets within 16 steps of the centre; the CDR runs off meanwhile
+    uint32_t random = 12345;
     for (int write = 0; write < 60; write++) {
         random = random * 1103515245u + 12345u;
         int offset = TRAIN_CENTRE + (int)((random >> 16) % 33) - 16;
         bus_write(REG_CDR, cdr | CDR_OFFSET(offset));
         wait_us(0.5);
-        if (std::floor(edge_now() / 128) > turn) wrapped = true;
     }
     bus_write(REG_CDR, (cdr & ~CDR_KP_LOG2(7)) | CDR_OFFSET(TRAIN_CENTRE));
     wait_us(2.0);
