@@ -184,8 +184,9 @@ neighbours of the best, 16 codes in all (one of them measured twice is skipped).
 At each code the checker is first run at the operating offset of 16 steps. If it fails there the
 code scores -1. Otherwise the margin on each side is found by a four-step bisection between 0 and
 16 steps: each probe sets the data offset with the probe bit, waits for the walk, clears the
-checker, waits for 1,024 bits and counts an error or not, then returns to the centre and lets the
-CDR relock for 0.5 us. A code scores the smaller of its two margins, and ties go to the wider span.
+checker, waits for 1,024 bits and counts an error or not. It then walks back to the centre with
+the probe bit still set, so the walk can't drag the edge phase, clears the bit and lets the CDR
+relock for 0.2 us. A code scores the smaller of its two margins, and ties go to the wider span.
 We keep the operating offset at 16 steps rather than move it to the middle of the winning span,
 because the bisection only measures margins from the operating offset and the lane takes the same
 offset. A wide span lying off centre therefore loses to a narrower one around the operating offset.
@@ -227,8 +228,9 @@ one clock edge). Changes while ``ana_rst`` is high are not counted, since the di
      - edge code within 2 steps of its locked line at the end of each probe, no error between
        probes, lock held
    * - ``select_walk``
-     - -100 ppm, Kp = 4, 60 random data offsets within 16 steps of the centre
-     - selects change, the edge code wraps from 127 to 0, no select fault
+     - -100 ppm at Kp = 4 until the locked edge code wraps from 127 to 0, then 60 random data
+       offsets within 16 steps of the centre
+     - selects change, the wrap happens, no select fault
    * - ``asymmetric_spans``
      - 15 ps rms jitter, data slicers 6 steps late at CTLE codes 4 and 6
      - trained code has the best score in the trace, some code had spans 4 steps apart or more
@@ -254,8 +256,8 @@ one clock edge). Changes while ``ana_rst`` is high are not counted, since the di
      - average photocurrent of 250 uA, beyond the 200 uA sink
      - DCOC flag and ``limit`` high
 
-The loop latency of ``dither`` is counted from the RTL: the half-word register, the vote's low half
-waiting for the high half, the loop filter register and the walker's register, four 6.4 ns cycles.
+The loop latency of ``dither`` is the 2 words that the logic document counts in its section Loop
+latency.
 
 Results with the hand-written set
 ---------------------------------
@@ -276,35 +278,34 @@ rms and jitter from 1.8 to 2.4 ps rms.
      - Value
    * - ``+mode=train``, typical
      - ``train_time_us``
-     - 281.6
+     - 248.6
    * - ``+mode=soak``, typical
      - ``soak_errors`` in ``soak_bits``
-     - 0 in 10,150,144
+     - 0 in 10,150,176
    * - ``+mode=soak``, cold and hot
      - ``soak_errors`` in ``soak_bits``
-     - 0 in 10,150,176
+     - 0 in 10,150,144
    * - ``+mode=soak``, both sets
      - ``soak_retrains``
      - 0
    * - ``+mode=lane +data_start_ps=-125``, typical
-     - ``model_eye_height_mv`` at codes 14/0, data code 14
-     - 131.5
+     - ``model_eye_height_mv`` at codes 10/0, data code 15
+     - 211.8
    * - ``make logic-bench``
      - ``failures`` of 14 cases
-     - 2 (``probe_tracking``, ``dither``)
+     - 1 (``dither``)
 
 With this set every code has an error-free span close to the bisection's reach of 15 steps on each
 side, so training separates the codes by a step or two at most. No errors in 1e7 bits is an
 estimate at the stated noise and jitter, and says nothing of error rates below about 1e-7.
 
-The two failing cases are misses of the logic against the model and stay in the bench. In
-``probe_tracking`` the edge code ends a 1 us probe up to 2.8 steps from its locked line, because
-the probe turns the phase by the running mean of the integral, which at 100 ppm is off by a few
-hundredths of a step a word. The same measurement with the probe bit left clear gives 0.4 to 0.8
-steps. In ``dither`` the edge code spans 6 to 11 steps over 20 us against the 5 that the
-limit-cycle formula gives. Sampled every 0.1 us it stays within 5 steps most of the time and steps
-one or two further now and then, which the data-dependent crossing jitter of the pulse response
-and the integral path add to the limit cycle.
+The failing case is a miss of the logic against the model and stays in the bench. In ``dither``
+the edge code spans 6 to 17 steps over 20 us, depending on the codes that training chose, against
+the 5 that the limit-cycle formula gives. Sampled every 0.1 us it stays within 5 steps most of the
+time and steps a few further now and then, which the data-dependent crossing jitter of the pulse
+response and the integral path add to the limit cycle. ``probe_tracking`` passes with the edge code
+up to 1.7 steps from its locked line at the end of a probe. The same measurement with the probe bit
+left clear gives 0.4 to 0.8 steps, so that margin is thin.
 
 A run takes about 2 CPU seconds in ``train`` and ``lane`` mode, 40 CPU seconds in ``soak`` mode
 and 20 CPU seconds for the 14 cases. Building the simulator takes about 85 CPU seconds.
