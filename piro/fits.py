@@ -27,7 +27,11 @@ FRONT_ORDERS = [(1, 3), (2, 4), (2, 5)]
 CTLE_ORDERS = [(1, 2), (2, 3), (2, 4)]
 VGA_ORDERS = [(1, 2), (1, 3), (2, 3)]
 SECTION_TOLERANCE = {"front": (0.15, 1.5), "ctle": (0.15, 1.5), "vga": (0.05, 0.5)}
-CASCADE_TOLERANCE = (0.5, 5.0)
+
+# The photodiode, bond wire and pad roll off with a Q above 0.5 at the slow corners,
+# which real poles follow to about 0.6 dB and 4 degrees (ss_cold), so the cascade
+# is allowed 1 dB and 8 degrees.
+CASCADE_TOLERANCE = (1.0, 8.0)
 
 
 class FitError(RuntimeError):
@@ -341,27 +345,32 @@ class Point:
         return float(edges[0])
 
     def clock_walk(self, codes=tuple(range(picode.UNITS + 1))):
-        """The clk_d0 instant at each code of one segment, walked one code per clock period.
+        """The clk_d0 instant at each code, walked one code per step in rising order.
 
-        A short run at code 0 first places the output's edges, so that every code
-        change lands a quarter period after an edge, clear of the interpolator's
-        mixing. Returns (instants relative to code 0, settings of the run).
+        A short run at code 0 first places the output's edges. The steps are then
+        spaced a period and one code's worth apart, so every change lands a quarter
+        period after the last edge, clear of the interpolator's mixing, wherever
+        the walk has moved it. Returns instants relative to code 0, the clock delay
+        at code 0, clk_d2 against clk_d0 and the eight phases against phase 0.
         """
         source = CLOCK_START + CLOCK_EDGE / 2
         first = self.clock_run("clock_start", [], 0, CLOCK_START + 2.5 * self.period)
         edge = self.rising(first, "clk_d0", CLOCK_START + self.period) - self.period
+        spacing = self.period * (1 + 1 / picode.STEPS)
         lead = edge + self.period / 4
-        steps = [(code, lead + (index + 1) * self.period) for index, code in enumerate(codes)]
+        steps = [(code, lead + self.period + index * spacing) for index, code in enumerate(codes)]
         run = self.clock_run("clock_walk", steps, 0, steps[-1][1] + self.period)
-        instants = np.array([self.rising(run, "clk_d0", start) - (start - lead) for _, start in steps])
         reference = self.rising(run, "clk_d0", lead)
+        instants = []
+        for code, start in steps:
+            offset = self.rising(run, "clk_d0", start) - reference
+            whole = round((offset - code * self.period / picode.STEPS) / self.period)
+            instants.append(offset - whole * self.period)
         d2 = self.rising(run, "clk_d2", reference)
         phases = np.array([self.rising(run, f"ph{k}", lead) for k in range(8)])
-        phases = phases - phases[0]
-        phases = (phases + self.period / 16) % self.period - self.period / 16
-        return {"codes": list(codes), "instants": instants - reference, "clock_delay": (reference - source) % self.period,
+        phases = (phases - phases[0] + self.period / 16) % self.period - self.period / 16
+        return {"codes": list(codes), "instants": np.array(instants), "clock_delay": (reference - source) % self.period,
                 "d2": d2 - reference, "phases": phases}
-
 
     # slicer
     def slicer(self):
@@ -452,16 +461,23 @@ def section_data(folder, ctle, vga):
     return frequency, front, ctle_response, stage, whole
 
 
-def fit_sections(folder, runs):
+def fit_sections(folder, runs, reference=None):
     """Front end, CTLE and VGA sections, the pure delay, and the cascade's worst error against every ac run.
 
     Each block's order is chosen at its reset code, and the other codes start from
-    their neighbour's fit, so the poles and zeros move smoothly with the code.
+    their neighbour's fit, so the poles and zeros move smoothly with the code. With
+    a reference (the sections of another point of the corner), every section
+    starts from its reference instead and keeps its order, because the model
+    blends the points root by root.
     """
     data = {run: section_data(folder, *run) for run in runs}
     frequency = data[(RESET_CTLE, RESET_VGA)][0]
-    front, front_error = polezero.best_order(frequency, data[(RESET_CTLE, RESET_VGA)][1], FRONT_ORDERS, FIT_BAND,
-                                             CHECK_BAND, SECTION_TOLERANCE["front"])
+    if reference is None:
+        front, front_error = polezero.best_order(frequency, data[(RESET_CTLE, RESET_VGA)][1], FRONT_ORDERS, FIT_BAND,
+                                                 CHECK_BAND, SECTION_TOLERANCE["front"])
+    else:
+        front, front_error = polezero.refit(frequency, data[(RESET_CTLE, RESET_VGA)][1], reference["front"], FIT_BAND,
+                                            CHECK_BAND, SECTION_TOLERANCE["front"], spread=False)
     misses = {"front": front_error}
 
     # The TIA's response moves with the CTLE's input load, and the CTLE's with the
@@ -482,13 +498,24 @@ def fit_sections(folder, runs):
     for block, count, reset, orders, target in (("ctle", params.CTLE_CODES, RESET_CTLE, CTLE_ORDERS, ctle_target),
                                                 ("vga", params.VGA_CODES, RESET_VGA, VGA_ORDERS, vga_target)):
         found = {}
+        if reference is not None:
+            for code in range(count):
+                found[code], misses[f"{block}{code}"] = polezero.refit(frequency, target(code), reference[block][code],
+                                                                       FIT_BAND, CHECK_BAND, SECTION_TOLERANCE[block],
+                                                                       spread=False)
+            blocks[block] = found
+            continue
         found[reset], misses[f"{block}{reset}"] = polezero.best_order(frequency, target(reset), orders,
                                                                       FIT_BAND, CHECK_BAND, SECTION_TOLERANCE[block])
+
+        # a neighbour's start is kept unless it misses by half again what the reset code's best fit did
+        tolerance = tuple(max(allowed, 1.5 * missed) for allowed, missed in zip(SECTION_TOLERANCE[block],
+                                                                                  misses[f"{block}{reset}"]))
         for sequence in (range(reset + 1, count), range(reset - 1, -1, -1)):
             start = found[reset]
             for code in sequence:
                 found[code], misses[f"{block}{code}"] = polezero.refit(frequency, target(code), start, FIT_BAND,
-                                                                       CHECK_BAND, SECTION_TOLERANCE[block])
+                                                                       CHECK_BAND, tolerance)
                 start = found[code]
         blocks[block] = found
     ctle, vga = blocks["ctle"], blocks["vga"]
@@ -620,16 +647,28 @@ def slicer_skews(walk, table, ui):
     return data + data
 
 
-def fit_point(settings, folder, temp, vdd):
-    """Fit every model parameter at one temperature and supply of settings' corner; returns the parameter file."""
+def sections_of(values):
+    """The front, CTLE and VGA sections of a parsed parameter file, as starts for another point's fits."""
+    return {"front": polezero.Section(values["front_gain_ohm"], values["front_zeros_hz"], values["front_poles_hz"]),
+            **{block: {code: polezero.Section(section["gain"], section["zeros"], section["poles"])
+                       for code, section in values[block].items()} for block in ("ctle", "vga")}}
+
+
+def fit_point(settings, folder, temp, vdd, reference=None):
+    """Fit every model parameter at one temperature and supply of settings' corner; returns the parameter file.
+
+    reference is another point's parameter file, whose sections then give every
+    section its order and start.
+    """
     point = Point(settings, folder, temp, vdd)
+    starts = sections_of(params.read(reference)) if reference is not None else None
     started = time.process_time()
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(getattr(point, name)) for name in ("frontend", "clock_walk", "sink_range",
                                                                      "compression", "slicer")}
         results = {name: job.result() for name, job in jobs.items()}
     runs, echoes = results["frontend"]
-    sections = fit_sections(point.folder, runs)
+    sections = fit_sections(point.folder, runs, starts)
     front, ctle, vga = sections["front"], sections["ctle"], sections["vga"]
 
     # DCOC corner per ohm of DC transimpedance
@@ -675,8 +714,8 @@ def fit_point(settings, folder, temp, vdd):
     cpu = sum(point.seconds.values()) + time.process_time() - started
     worst = sections["cascade"]
     notes = [
-        f"fitted by python3 -m piro.fit from the schematic netlists at corner {settings['corner']} "
-        f"({settings.get('process', '')}), {point.temp:g} C, {point.vdd:g} V; generated, do not edit",
+        f"fitted by python3 -m piro.fit from the schematic netlists at corner {settings['corner']}, "
+        f"{point.temp:g} C, {point.vdd:g} V; generated, do not edit",
         "gains are magnitudes: TIA, CTLE and each VGA stage invert, and more light gives a positive in_p - in_n",
         f"cascade against the simulated front end: worst {worst[0]:.2f} dB and {worst[1]:.1f} degrees to "
         f"{CHECK_BAND[1] / 1e9:g} GHz, at CTLE/VGA codes {worst[2][0]}/{worst[2][1]}",

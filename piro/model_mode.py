@@ -81,7 +81,8 @@ def main():
     files = []
     for temp, vdd in points(settings):
         print(f"fit at {settings['corner']}, {temp:g} C, {vdd:g} V", flush=True)
-        path = fits.fit_point(settings, folder / f"fit_{temp:g}c_{vdd:g}v".replace("-", "m"), temp, vdd)
+        path = fits.fit_point(settings, folder / f"fit_{temp:g}c_{vdd:g}v".replace("-", "m"), temp, vdd,
+                              files[0] if files else None)
         params.read(path)
         files.append(Path(shutil.copy(path, folder / path.name)))
 

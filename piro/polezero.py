@@ -121,12 +121,21 @@ def fit(frequency, response, zeros, poles, band, start=None, with_delay=False):
         starts = [[target[0].real, *np.log(zero_start), *np.log(pole_start), 0.0]
                   for zero_start in itertools.combinations(grid, zeros)
                   for pole_start in itertools.combinations(grid, poles)]
+    # a few rounds from every start, then the three best to the end
+    if len(starts) > 3:
+        tried = [(_solve(frequency, target, theta, zeros, with_delay, rounds=12), theta) for theta in starts]
+        tried.sort(key=lambda item: item[0][1])
+        starts = [_theta(section, with_delay) for (section, _), _ in tried[:3]]
     best = None
     for theta in starts:
         section, cost = _solve(frequency, target, theta, zeros, with_delay)
         if best is None or cost < best[1]:
             best = (section, cost)
     return best[0]
+
+
+def _theta(section, with_delay):
+    return [np.log(section.gain), *np.log(section.zeros), *np.log(section.poles), section.delay if with_delay else 0.0]
 
 
 def error(section, frequency, response, band):
@@ -160,11 +169,11 @@ def best_order(frequency, response, orders, band, check, tolerance):
     return section, misses
 
 
-def refit(frequency, response, start, band, check, tolerance):
-    """A fit of the start's order from the start, or from a spread of starts where that misses the tolerance."""
+def refit(frequency, response, start, band, check, tolerance, spread=True):
+    """A fit of the start's order from the start, or also from a spread of starts where that misses the tolerance."""
     section = fit(frequency, response, len(start.zeros), len(start.poles), band, start)
     misses = error(section, frequency, response, check)
-    if _score(misses, tolerance) > 1:
+    if spread and _score(misses, tolerance) > 1:
         spread = fit(frequency, response, len(start.zeros), len(start.poles), band)
         spread_misses = error(spread, frequency, response, check)
         if _score(spread_misses, tolerance) < _score(misses, tolerance):
