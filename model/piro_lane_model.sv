@@ -447,6 +447,7 @@ module piro_lane_model
       "data_unwrapped": return real'(data_unwrapped);
       "edge_unwrapped": return real'(edge_unwrapped);
       "ppm": return ppm;
+      "bit_rate": return bit_rate;
       default: return 0.0 / 0.0;
     endcase
   endfunction

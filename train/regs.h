@@ -80,6 +80,4 @@
 #define CHECK_CLEAR (1u << 0)
 #define CHECK_RUN (1u << 1)
 
-#define CLK_HZ 156.25e6
-
 #endif

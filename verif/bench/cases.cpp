@@ -94,7 +94,7 @@ Outcome bring_up_case()
     train_result result{};
     bool trained = bring_up(result, "");
     uint32_t now = status();
-    double time_us = bus_read(REG_TIMERS) / CLK_HZ * 1e6;
+    double time_us = bus_read(REG_TIMERS) / harness::clk_hz() * 1e6;
     out.require(trained, "not trained");
     out.require(now & STATUS_LOCK, "not locked");
     out.require(STATUS_FLAGS(now) == 0, "error flags set");

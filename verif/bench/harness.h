@@ -33,6 +33,7 @@ namespace harness {
 
 // time and reset
 uint64_t now_ps();
+double clk_hz();
 void reset(double hold_us = 0.1);
 void run_us(double time_us);
 void fail(const std::string& message);

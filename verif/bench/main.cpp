@@ -14,14 +14,14 @@
 
 namespace {
 
-constexpr uint64_t CK_HALF_PS = 3200;     // 156.25 MHz word tick
 constexpr uint64_t PCLK_HALF_PS = 10000;  // 50 MHz APB clock
 constexpr int BUS_CYCLE_LIMIT = 2000;     // pclk cycles a transfer may take
 
 std::unique_ptr<VerilatedContext> context;
 std::unique_ptr<Vpiro_bench> top;
 uint64_t time_ps = 0;
-uint64_t next_ck = CK_HALF_PS;
+uint64_t ck_half_ps = 0;  // word tick, 16 bits a cycle at the model's bit rate
+uint64_t next_ck = 0;
 uint64_t next_pclk = PCLK_HALF_PS;
 uint64_t limit_ps = 0;
 svScope model_scope;
@@ -34,7 +34,7 @@ void step()
     context->time(time_ps);
     if (next_ck == next) {
         top->ck = !top->ck;
-        next_ck += CK_HALF_PS;
+        next_ck += ck_half_ps;
     }
     if (next_pclk == next) {
         top->pclk = !top->pclk;
@@ -86,6 +86,11 @@ namespace harness {
 uint64_t now_ps()
 {
     return time_ps;
+}
+
+double clk_hz()
+{
+    return 1e12 / (2.0 * ck_half_ps);
 }
 
 void fail(const std::string& message)
@@ -171,8 +176,7 @@ int main(int argc, char** argv)
 
     std::string mode = harness::plusarg("mode", "");
     if (mode.empty()) harness::fail("no +mode=train|soak|lane|case:NAME|cases");
-    limit_ps = modes::cycle_limit(mode) * 2 * CK_HALF_PS;
-    if (limit_ps == 0) harness::fail("unknown mode " + mode);
+    if (modes::cycle_limit(mode) == 0) harness::fail("unknown mode " + mode);
 
     top->ck = 0;
     top->pclk = 0;
@@ -181,6 +185,10 @@ int main(int argc, char** argv)
     model_scope = svGetScopeFromName("TOP.piro_bench.lane");
     bench_scope = svGetScopeFromName("TOP.piro_bench");
     if (!model_scope || !bench_scope) harness::fail("no DPI scope for the bench or the model");
+
+    ck_half_ps = (uint64_t)std::llround(8e12 / harness::model("bit_rate"));
+    next_ck = ck_half_ps;
+    limit_ps = modes::cycle_limit(mode) * 2 * ck_half_ps;
 
     int status = modes::run(mode);
     top->final();

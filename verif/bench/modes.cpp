@@ -38,7 +38,7 @@ int train_mode()
     train_result result{};
     bool ok = bring_up(result, harness::plusarg("trace", ""));
     uint32_t status = bus_read(REG_STATUS);
-    print("train_time_us", bus_read(REG_TIMERS) / CLK_HZ * 1e6);
+    print("train_time_us", bus_read(REG_TIMERS) / harness::clk_hz() * 1e6);
     print("trained", (status & STATUS_TRAINED) ? 1 : 0);
     print("lock", (status & STATUS_LOCK) ? 1 : 0);
     print("err_flags", STATUS_FLAGS(status));
@@ -56,7 +56,7 @@ int soak_mode()
     if (!bring_up(result, harness::plusarg("trace", ""))) harness::fail("the lane did not train before the soak");
 
     uint32_t retrains_before = bus_read(REG_RETRAINS);
-    double ui_us = 1e6 / harness::plusarg_real("bit_rate", 2.5e9);
+    double ui_us = 1e6 / harness::model("bit_rate");
     double step_us = SOAK_BITS / SOAK_STEPS * ui_us;
     double noise = 0, slicer_noise = 0, jitter = 0;
 
