@@ -1,6 +1,7 @@
 // Logic bench cases: the logic and training code with their loops closed around the lane model
 #include "cases.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <string>

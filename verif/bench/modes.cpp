@@ -1,6 +1,7 @@
 // Train, soak and lane modes of the simulator
 #include "modes.h"
 
+#include <algorithm>
 #include <cstdio>
 #include <map>
 #include <string>
