@@ -114,7 +114,9 @@ step, noise, jitter, DCOC constants) is interpolated linearly between the two fi
 :math:`s`, and held at the end files beyond them. Files at one position are averaged. The files
 must agree in the number of roots of every section. The soak moves :math:`s` from 0 to 1 in 1,000
 steps over its bits and recomputes the pulse response at each step. Training runs at :math:`s = 0`,
-so the codes found cold and at low supply must hold at the hot, high-supply end.
+so the codes found cold and at low supply must hold at the hot, high-supply end. With
+``+sweep=down`` training runs at :math:`s = 1` and the sweep runs back to 0, so the codes found hot
+must hold cold.
 
 Worked example
 --------------
@@ -152,8 +154,8 @@ error, never a default.
      - ``train_time_us`` (reset release to trained), ``trained``, ``lock``, ``err_flags``,
        ``ctle_code``, ``vga_code``, ``data_code``, ``edge_code``, ``data_offset``, ``trim0`` to ``trim7``
    * - ``soak``
-     - Training, then PRBS31 from the all-ones seed for 1e7 bits while the sweep runs. A training
-       request during the sweep is answered and counted as a retrain.
+     - Training, then PRBS31 from the all-ones seed for 1e7 bits while the sweep runs (``+sweep=up``
+       or ``down``). A training request during the sweep is answered and counted as a retrain.
      - ``soak_errors``, ``soak_retrains``, ``soak_bits``, ``noise_mv_rms``, ``slicer_noise_mv_rms``,
        ``jitter_ps_rms`` (the largest along the sweep)
    * - ``lane``
@@ -285,7 +287,10 @@ rms and jitter from 1.8 to 2.4 ps rms.
    * - ``+mode=soak``, cold and hot
      - ``soak_errors`` in ``soak_bits``
      - 0 in 10,150,144
-   * - ``+mode=soak``, both sets
+   * - ``+mode=soak +sweep=down``, cold and hot
+     - ``soak_errors`` in ``soak_bits``
+     - 0 in 10,150,176
+   * - ``+mode=soak``, every run above
      - ``soak_retrains``
      - 0
    * - ``+mode=lane +data_start_ps=-125``, typical

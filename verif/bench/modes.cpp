@@ -53,6 +53,13 @@ int train_mode()
 // PRBS31 from the all-ones seed while temperature and supply sweep along the run
 int soak_mode()
 {
+    // +sweep=down trains at the hot, high-supply end and sweeps back to the cold one
+    std::string direction = harness::plusarg("sweep", "up");
+    if (direction != "up" && direction != "down") harness::fail("+sweep must be up or down");
+    bool down = direction == "down";
+    harness::in_model();
+    model_set_sweep(down ? 1.0 : 0.0);
+
     train_result result{};
     if (!bring_up(result, harness::plusarg("trace", ""))) harness::fail("the lane did not train before the soak");
 
@@ -69,7 +76,7 @@ int soak_mode()
 
     for (int step = 0; step <= SOAK_STEPS; step++) {
         harness::in_model();
-        model_set_sweep((double)step / SOAK_STEPS);
+        model_set_sweep(down ? 1.0 - (double)step / SOAK_STEPS : (double)step / SOAK_STEPS);
         noise = std::max(noise, harness::model("noise_mv_rms"));
         slicer_noise = std::max(slicer_noise, harness::model("slicer_noise_mv_rms"));
         jitter = std::max(jitter, harness::model("jitter_ps_rms"));
