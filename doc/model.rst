@@ -229,6 +229,11 @@ one clock edge). Changes while ``ana_rst`` is high are not counted, since the di
      - 20 ps rms jitter (an eye near 0.6 UI) at 100 ppm, four 1 us probes 14 steps out
      - edge code within 2 steps of its locked line at the end of each probe, no error between
        probes, lock held
+   * - ``probe_span``
+     - the same eye, each margin by the training's bisection and by a step-by-step scan that
+       relocks for 2 us before every point
+     - the two agree within 2 steps on each side (the edge of the span is about three steps wide
+       at this jitter)
    * - ``select_walk``
      - -100 ppm at Kp = 4 until the locked edge code wraps from 127 to 0, then 60 random data
        offsets within 16 steps of the centre
@@ -297,7 +302,7 @@ rms and jitter from 1.8 to 2.4 ps rms.
      - ``model_eye_height_mv`` at codes 10/0, data code 15
      - 211.8
    * - ``make logic-bench``
-     - ``failures`` of 14 cases
+     - ``failures`` of 15 cases
      - 1 (``dither``)
 
 With this set every code has an error-free span close to the bisection's reach of 15 steps on each
@@ -313,4 +318,4 @@ up to 1.7 steps from its locked line at the end of a probe. The same measurement
 left clear gives 0.4 to 0.8 steps, so that margin is thin.
 
 A run takes about 2 CPU seconds in ``train`` and ``lane`` mode, 40 CPU seconds in ``soak`` mode
-and 20 CPU seconds for the 14 cases. Building the simulator takes about 85 CPU seconds.
+and about 22 CPU seconds for the 15 cases. Building the simulator takes about 85 CPU seconds.

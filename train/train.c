@@ -29,7 +29,7 @@ static int wait_walk(int offset)
 }
 
 /* one probe: 1 if PROBE_BITS bits pass without an error at centre + step */
-static int probe(int step)
+int train_probe(int step)
 {
     int offset = TRAIN_CENTRE + step;
     int clean = 0;
@@ -60,13 +60,13 @@ static int probe(int step)
 }
 
 /* last clean step in one direction, by bisection between the centre and the reach */
-static int margin(int direction)
+int train_margin(int direction)
 {
     int clean = 0, failing = TRAIN_REACH;
 
     for (int step = 0; step < BISECTION_STEPS; step++) {
         int middle = (clean + failing) / 2;
-        if (probe(direction * middle))
+        if (train_probe(direction * middle))
             clean = middle;
         else
             failing = middle;
@@ -90,9 +90,9 @@ static void measure(struct train_result *result, int ctle, int vga, FILE *trace)
     point = &result->trace[result->points++];
     point->ctle = ctle;
     point->vga = vga;
-    if (probe(0)) {
-        point->early = margin(-1);
-        point->late = margin(+1);
+    if (train_probe(0)) {
+        point->early = train_margin(-1);
+        point->late = train_margin(+1);
     } else {
         point->early = -1;
         point->late = -1;
@@ -126,6 +126,11 @@ static const struct train_point *best(const struct train_result *result)
     return winner;
 }
 
+void train_begin(void)
+{
+    cdr_base = bus_read(REG_CDR) & (CDR_KP_LOG2(7) | CDR_KI_LOG2(15));
+}
+
 int train_wait_request(int poll_limit)
 {
     for (int poll = 0; poll < poll_limit; poll++) {
@@ -147,7 +152,7 @@ int train_lane(struct train_result *result, FILE *trace)
     int ctle;
 
     result->points = 0;
-    cdr_base = bus_read(REG_CDR) & (CDR_KP_LOG2(7) | CDR_KI_LOG2(15));
+    train_begin();
     if (trace)
         fprintf(trace, "# ctle vga early late score\n");
 

@@ -37,6 +37,11 @@ int train_lane(struct train_result *result, FILE *trace);
 
 int train_score(const struct train_point *point);
 
+/* the margin scan's own steps, for the bench: train_begin takes the loop gains from the CDR register */
+void train_begin(void);
+int train_probe(int step);
+int train_margin(int direction);
+
 #ifdef __cplusplus
 }
 #endif

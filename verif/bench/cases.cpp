@@ -263,6 +263,41 @@ Outcome probe_tracking()
     return out;
 }
 
+// The bisection's margins against a step-by-step scan that relocks for 2 us before every point.
+// At 20 ps rms the error rate climbs over about three steps at each side of the span, so two
+// scans of 1,024 bits a point may differ by two steps without either being dragged.
+Outcome probe_span()
+{
+    Outcome out;
+    train_result result{};
+    out.require(bring_up(result, ""), "not trained");
+    if (!out.pass) return out;
+
+    harness::in_model();
+    model_set_noise(-1.0, 20.0);
+    wait_us(5.0);
+    train_begin();
+
+    int bisected[2], scanned[2];
+    for (int side = 0; side < 2; side++) {
+        int direction = side ? 1 : -1;
+        bisected[side] = train_margin(direction);
+        scanned[side] = 0;
+        for (int step = 1; step < TRAIN_REACH; step++) {
+            wait_us(2.0);
+            if (!train_probe(direction * step)) break;
+            scanned[side] = step;
+        }
+    }
+    for (int side = 0; side < 2; side++)
+        out.require(std::abs(bisected[side] - scanned[side]) <= 2,
+                    std::string(side ? "late" : "early") + " margin " + std::to_string(bisected[side])
+                        + " against " + std::to_string(scanned[side]) + " scanned");
+    out.note("margins " + std::to_string(bisected[0]) + "/" + std::to_string(bisected[1]) + ", scanned "
+             + std::to_string(scanned[0]) + "/" + std::to_string(scanned[1]));
+    return out;
+}
+
 Outcome select_walk()
 {
     Outcome out;
@@ -460,6 +495,7 @@ const Case CASES[] = {
     {"no_span", no_span, 1500},
     {"edge_retrim", edge_retrim, 2000},
     {"probe_tracking", probe_tracking, 1500},
+    {"probe_span", probe_span, 1500},
     {"select_walk", select_walk, 1500},
     {"asymmetric_spans", asymmetric_spans, 1500},
     {"first_word", first_word, 100},
