@@ -3,9 +3,12 @@
 // 2^-ki_log2 steps, and the integral is added to the phase every word. During a margin
 // probe the votes are ignored and only the integral turns the phase, so corrupted data
 // samples can't drag the edge phase. The integral itself swings with the loop's limit
-// cycle, so the probe uses its running mean over about 256 words instead (taken from the
-// integral of the word before, which keeps it off the vote's path).
+// cycle, so the probe uses its running mean over about 256 words instead, and the probe
+// starts from the running mean of the phase over about 8 words, the middle of the swing.
 // freeze holds phase and integral.
+// The walker moves at most two steps a word, so at Kp = 4 and above the phase can run ahead
+// of the code and the loop would wind up. A vote that would push the phase further ahead of
+// a code already two steps behind is therefore skipped, integral included.
 // Lock is judged from the vote balance over a window of 256 words.
 module cdr_filter (
   input  logic               clk,
@@ -18,6 +21,7 @@ module cdr_filter (
   input  logic [6:0]         data_offset,
   input  logic               probe,
   input  logic               freeze,
+  input  logic [6:0]         edge_code,
   output logic [6:0]         edge_target,
   output logic [6:0]         data_target,
   output logic signed [15:0] integral,
@@ -43,6 +47,16 @@ module cdr_filter (
   logic        [3:0]  ki_shift;
   logic signed [23:0] integral_mean;
   logic signed [15:0] probe_step;
+  logic        [18:0] phase_probe;
+  logic        [18:0] phase_probe_entry;
+  logic        [18:0] phase_next;
+  logic        [10:0] centre;
+  logic signed [10:0] centre_error;
+  logic               probing;
+  logic               update;
+  logic signed [6:0]  backlog;
+  logic               ahead;
+  logic               behind;
 
   // gains, Kp up to 64 steps and Ki down to one fraction LSB
   assign kp_shift = (kp_log2 > 3'd6) ? 3'd6 : kp_log2;
@@ -60,44 +74,67 @@ module cdr_filter (
   // follows, and the vote's own path ends in a three-way choice.
   assign kp_step = 19'd1 << (5'(kp_shift) + 5'(FRACTION));
 
+  assign probe_step = integral_mean[23:8];
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      integral_up   <= '0;
-      integral_down <= '0;
-      phase_up      <= '0;
-      phase_down    <= '0;
-      phase_hold    <= '0;
+      integral_up       <= '0;
+      integral_down     <= '0;
+      phase_up          <= '0;
+      phase_down        <= '0;
+      phase_hold        <= '0;
+      phase_probe       <= '0;
+      phase_probe_entry <= '0;
+      centre_error      <= '0;
+      backlog           <= '0;
     end else begin
-      integral_up   <= saturate(17'(integral) + 17'(integral_step));
-      integral_down <= saturate(17'(integral) - 17'(integral_step));
-      phase_up      <= phase + kp_step + 19'(saturate(17'(integral) + 17'(integral_step)));
-      phase_down    <= phase - kp_step + 19'(saturate(17'(integral) - 17'(integral_step)));
-      phase_hold    <= phase + 19'(integral);
+      backlog           <= phase[18:12] - edge_code;
+      integral_up       <= saturate(17'(integral) + 17'(integral_step));
+      integral_down     <= saturate(17'(integral) - 17'(integral_step));
+      phase_up          <= phase + kp_step + 19'(saturate(17'(integral) + 17'(integral_step)));
+      phase_down        <= phase - kp_step + 19'(saturate(17'(integral) - 17'(integral_step)));
+      phase_hold        <= phase + 19'(integral);
+      phase_probe       <= phase + 19'(probe_step);
+      phase_probe_entry <= {centre, phase[7:0]} + 19'(probe_step);
+      centre_error      <= phase[18:8] - centre;
     end
   end
 
-  assign integral_next = (vote > 0) ? integral_up : (vote < 0) ? integral_down : integral;
+  assign ahead = (backlog >= 7'sd2);
+  assign behind = (backlog <= -7'sd2);
+  assign integral_next = (vote > 0 && !ahead) ? integral_up : (vote < 0 && !behind) ? integral_down : integral;
+  assign update = enable && vote_strobe && !freeze;
 
-  assign probe_step = integral_mean[23:8];
+  always_comb begin
+    if (!update)                   phase_next = phase;
+    else if (probe)                phase_next = probing ? phase_probe : phase_probe_entry;
+    else if (vote > 0 && !ahead)   phase_next = phase_up;
+    else if (vote < 0 && !behind)  phase_next = phase_down;
+    else                           phase_next = phase_hold;
+  end
 
-  // loop update, once a word
+  // loop update, once a word; the running means move faster until lock
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase         <= '0;
       integral      <= '0;
       integral_mean <= '0;
-    end else if (enable && vote_strobe && !freeze) begin
-      if (probe) begin
-        phase <= phase + 19'(probe_step);
-      end else begin
+      centre        <= '0;
+      probing       <= 1'b0;
+    end else if (update) begin
+      phase   <= phase_next;
+      probing <= probe;
+      if (!probe) begin
         integral      <= integral_next;
-        integral_mean <= integral_mean + 24'(integral) - (integral_mean >>> 8);
-        phase         <= (vote > 0) ? phase_up : (vote < 0) ? phase_down : phase_hold;
+        if (lock) integral_mean <= integral_mean + 24'(integral) - (integral_mean >>> 8);
+        else      integral_mean <= integral_mean + (24'(integral) <<< 4) - (integral_mean >>> 4);
+        centre        <= centre + 11'(centre_error >>> 3);
       end
     end
   end
 
-  assign edge_target = phase[18:12];
+  // the walker follows the phase as it is updated
+  assign edge_target = phase_next[18:12];
 
   // the data target is registered to keep the offset's add off the walker's path
   always_ff @(posedge clk or negedge rst_n) begin

@@ -300,6 +300,7 @@ module piro_logic (
     .data_offset(c_offset),
     .probe      (c_probe),
     .freeze     (c_freeze),
+    .edge_code  (edge_code_o),
     .edge_target(edge_target),
     .data_target(data_target),
     .integral   (integral),

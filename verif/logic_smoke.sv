@@ -220,6 +220,7 @@ module logic_smoke;
 
     if ($value$plusargs("jitter=%f", jitter_steps)) $display("     jitter %f steps rms", jitter_steps);
     if ($value$plusargs("noise=%f", noise_mv)) $display("     noise %f mV rms", noise_mv);
+    if ($value$plusargs("ppm=%f", ppm)) $display("     frequency offset %f ppm", ppm);
 
     // PRBS7 pattern from all ones
     state = '1;
