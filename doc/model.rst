@@ -303,19 +303,21 @@ rms and jitter from 1.8 to 2.4 ps rms.
      - 211.8
    * - ``make logic-bench``
      - ``failures`` of 15 cases
-     - 1 (``dither``)
+     - 2 (``probe_span``, ``dither``)
 
 With this set every code has an error-free span close to the bisection's reach of 15 steps on each
 side, so training separates the codes by a step or two at most. No errors in 1e7 bits is an
 estimate at the stated noise and jitter, and says nothing of error rates below about 1e-7.
 
-The failing case is a miss of the logic against the model and stays in the bench. In ``dither``
-the edge code spans 6 to 17 steps over 20 us, depending on the codes that training chose, against
-the 5 that the limit-cycle formula gives. Sampled every 0.1 us it stays within 5 steps most of the
-time and steps a few further now and then, which the data-dependent crossing jitter of the pulse
-response and the integral path add to the limit cycle. ``probe_tracking`` passes with the edge code
-up to 1.7 steps from its locked line at the end of a probe. The same measurement with the probe bit
-left clear gives 0.4 to 0.8 steps, so that margin is thin.
+The failing cases are misses of the logic against the model and stay in the bench. In
+``probe_span`` the bisection finds a late margin of 11 steps where the scan that relocks before
+every point finds 7, more than the width of the span's edge explains. In ``dither`` the edge code
+spans 6 to 17 steps over 20 us in different runs, depending on the codes that training chose,
+against the 5 that the limit-cycle formula gives. Sampled every 0.1 us it stays within 5 steps
+most of the time and steps a few further now and then, which the data-dependent crossing jitter
+of the pulse response and the integral path add to the limit cycle. ``probe_tracking`` passes
+with the edge code up to 1.7 steps from its locked line at the end of a probe. The same
+measurement with the probe bit left clear gives 0.4 to 0.8 steps, so that margin is thin.
 
 A run takes about 2 CPU seconds in ``train`` and ``lane`` mode, 40 CPU seconds in ``soak`` mode
 and about 22 CPU seconds for the 15 cases. Building the simulator takes about 85 CPU seconds.
