@@ -213,3 +213,22 @@ class TestModelOutput:
         assert model_mode.points(settings) == [(27.0, 1.8), (-40.0, 1.71), (-40.0, 1.89), (105.0, 1.71), (105.0, 1.89)]
         settings = {"temp": -40.0, "vdd": 1.71}
         assert len(model_mode.points(settings)) == 4
+
+
+class TestTableCheck:
+    def test_finds_the_largest_difference_in_either_order(self):
+        from piro import pi_check
+        ideal = np.arange(128) * 12.5e-12
+        walked = ideal.copy()
+        walked[40] += 3e-12
+        walked[90] -= 1e-12
+        largest, rms, code = pi_check.compare(ideal, walked)
+        assert (largest, code) == (pytest.approx(3e-12), 40)
+        largest, _, code = pi_check.compare(walked, ideal)
+        assert (largest, code) == (pytest.approx(3e-12), 40)
+        assert rms == pytest.approx(np.sqrt((9 + 1) / 128) * 1e-12)
+
+    def test_short_table_fails(self):
+        from piro import pi_check
+        with pytest.raises(fits.FitError):
+            pi_check.compare(np.zeros(127), np.zeros(128))

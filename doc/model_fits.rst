@@ -1,0 +1,229 @@
+Model fits
+==========
+
+The real-number model takes every parameter from the block netlists of the corner it runs at.
+The fitting script's model mode, ``python3 -m piro.fit model``, runs as the command bench
+``model`` (signoff/parts/model.toml) with every leaf block in its ``cell`` list. It builds its
+decks around ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and fits at five points of the
+corner's process: the corner's own temperature and supply, and the four combinations of -40 and
+105 C with 1.71 and 1.89 V. Each point gives one parameter file in the run folder. The model
+then trains on the corner's own file (``build/model/piro_sim +mode=train``) and runs the soak
+with all five (``+mode=soak``), and the script prints ``train_time_us``, ``soak_errors``,
+``soak_retrains``, ``soak_bits`` and the noise and jitter that the soak assumed. The soak's error
+count is an estimate from the model with that noise and jitter, not a transistor result.
+
+One point is fitted by ``piro.fits.fit_point(settings, folder, temp, vdd)``, which the lane mode
+can call as well. The temperature of a point is set by a ``.temp`` card after the header, and
+its supply by the decks' own sources, which are written as numbers. Every deck runs in the
+point's folder, two at a time, and a deck that fails, prints an error or runs at the wrong
+temperature stops the fit.
+
+Run it at one corner with ``signoff sim signoff/piro.toml model --corner tt`` once the
+configuration includes signoff/parts/model.toml.
+
+Parameter file
+--------------
+
+The format is the one the model reads (``piro.params`` writes and checks it, and the model's
+reader rejects unknown and missing keys). Gains are magnitudes. The TIA, the CTLE and each VGA
+stage invert, and the model composes them so that more light gives a positive
+``in_p - in_n``. Frequencies are in Hz, delays in ps, thresholds in mV. The comment lines at
+the top of each file record the fit's own checks and its CPU time.
+
+The values below come from the schematic netlists at tt, 27 C and 1.8 V, in the run
+``signoff sim`` of the model bench at corner tt through a configuration that includes
+signoff/parts/model.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Key
+     - Fitted from
+     - tt, 27 C, 1.8 V
+   * - ``front_*``
+     - ac of photodiode, bond wire, pad and TIA with the CTLE at code 8 as load: ``tia_out - tia_ref`` over the photocurrent
+     - 5104 ohm, zeros 0.52 and 2.44 GHz, four poles at 1.01 GHz
+   * - ``ctle`` (16 codes)
+     - ac of the whole front end at each CTLE code (VGA code 0)
+     - code 8: 0.571, zeros 0.63 and 1.77 GHz, poles 3.23 (three) and 8.39 GHz
+   * - ``vga`` (8 codes)
+     - ac at each VGA code (CTLE code 8), cube root of the chain
+     - code 0: 1.149, zero 3.16 GHz, three poles at 8.02 GHz
+   * - ``data_delay_ps``
+     - excess phase of the whole path over the fitted sections
+     - 0.53 ps
+   * - ``compression_v``
+     - DC transfer of the VGA chain at every code, smallest V
+     - 0.70 V (code 0)
+   * - ``dcoc_hz_per_ohm``
+     - ac from 10 Hz in each setting, corner over the codes' DC transimpedance
+     - fast 65.6, track 0.162
+   * - ``dcoc_range_ua``
+     - bisection of the average photocurrent for the limit flag
+     - 15.6 to 156.4 uA
+   * - ``clock_delay_ps``
+     - transient of receivers, one interpolator and its buffers
+     - 755.2 ps
+   * - ``pi_table_ps``
+     - one walked segment placed by the eight phases' delays (T2)
+     - steps 8.7 to 15.2 ps, INL 10.3 ps
+   * - ``slicer_skew_ps``
+     - the same transient: clk_d2 against clk_d0, and the table
+     - -0.34 to 0 ps
+   * - ``slicer_offset_mv``
+     - bisection of one slicer's threshold, nominal netlist
+     - 0 mV for all eight
+   * - ``trim_step_mv``
+     - thresholds at trim values +31.5 and -31.5 steps
+     - 1.964 mV
+   * - ``noise_mv_rms``
+     - .noise of the front end at codes 8 and 0, tracking setting
+     - 2.01 mV
+   * - ``slicer_noise_mv_rms``
+     - not simulated, an assumed value
+     - 1 mV
+   * - ``jitter_ps_rms``
+     - not simulated, the budget's clock jitter
+     - 2.65 ps
+
+Front end, CTLE and VGA
+-----------------------
+
+One deck holds the photodiode (``c_pd``, ``l_bond`` and 0.5 ohm), the front-end level with the
+DCOC loop in its tracking setting, and the slicer inputs. It runs 23 ac sweeps from 10 MHz to
+10 GHz, every CTLE code at VGA code 0 and every VGA code at CTLE code 8, and writes the TIA,
+CTLE and VGA output nodes of both halves. The slicer inputs are stood in for by 100 fF of MIM a
+side, as in the front-end benches, because the samplers level (1,080 transistors) made every
+operating point and ac run six times slower.
+
+Each section is a gain with real zeros and poles (``piro.polezero``), fitted by
+Levenberg-Marquardt on the complex logarithm of the response (log magnitude and unwrapped
+phase) from 10 MHz to 4 GHz. The TIA takes two zeros and four poles, the CTLE two and four,
+and one VGA stage one and three. Each block's order is chosen at its reset code from a spread
+of starts, and every other code starts from its neighbour's fit, so the roots move smoothly
+with the code. The VGA section is the cube root of the three-stage chain, since the model
+cascades three equal stages.
+
+Sections are voltage ratios between nodes of the same run. The TIA's response moves a little
+with the CTLE's input load, and the CTLE's with the VGA's, so each code's section carries the
+change it causes upstream against the reset codes. The cascade of sections then equals each
+run's whole path, and the fit checks it: the model's cascade, with the pure delay, must match
+every one of the 23 runs to within 1 dB and 8 degrees up to 2.5 GHz, or the fit fails. At tt
+the worst run misses by 0.39 dB and 2.2 degrees (CTLE code 2). The photodiode, bond wire and pad
+roll off with a Q above 0.5 at the slow corners, which real poles follow only to about 0.6 dB
+and 4 degrees at ss_cold, and that sets the allowance.
+
+The pure delay is the median slope of the excess phase of the 23 runs over the fitted cascade.
+It is under a picosecond, because the sections' own poles carry the path's delay.
+
+At the four other points the sections keep the orders and root counts of the corner's own
+point and start from its roots, because the model blends the points root by root along the
+soak.
+
+Compression
+-----------
+
+The three VGA stage pairs with their CMFB are driven on the signal half from a self-biased
+chain unit (the trip point at which the CTLE output sits) through 300 ohm, and swept over
++-0.6 V in 20 mV steps at each code. ``V tanh(x / V)`` is fitted to the output difference over
+the points whose linear output stays within 0.6 V, where x is the gain at the centre times the
+input. The file takes the smallest V of the eight codes. At tt that is 0.70 V at code 0,
+while codes 3 to 7 show no compression within 0.6 V (V of 4.8 to 6.4 V). The transfer is not
+symmetric: on the positive side it expands slightly before it compresses.
+
+DCOC loop
+---------
+
+The loop's high-pass corner is its amplifier's unity-gain frequency times the DC gain from the
+sink gate to the slicer inputs, so it follows the DC transimpedance Z of the codes. The
+front-end deck runs ac from 10 Hz to 100 MHz in each setting at codes 8/0, 0/7 and 15/0, and
+the corner is where the response rises through Z / sqrt(2), Z being the product of the fitted
+sections' gains. K = corner / Z is taken at the highest-gain codes (0/7), where tracking
+matters most. At tt the corners are 400 kHz, 3.76 MHz and 148 kHz (fast) and 0.83, 9.27 and
+0.30 kHz (tracking) at 8/0, 0/7 and 15/0, so K is within 16% across the codes. K holds at the
+bench's average photocurrent (70 uA), since the sink's transconductance sets it.
+
+The sink range is the average photocurrent at which the limit flag rises, found by bisection
+at each end (seven steps each) with the loop in its fast setting. Note that the loop still
+cancels the average beyond the flag's range, so the model, which saturates the loop at the
+range, is pessimistic there.
+
+Clock path and interpolator table
+---------------------------------
+
+The clock deck holds the eight bench phases (50 ps edges behind 50 ohm), the eight receivers,
+one interpolator and the four buffers that interpolator 0 drives. The other three interpolators
+on each phase are stood in for by 24 fF of MIM, a slicer's clock input by 15 fF and the
+retimer and demultiplexer tree by 130 and 150 fF, as in the clocking benches. Every select and
+weight line and its complement is driven as a logic output (1 kohm, 50 ps edges).
+
+A short run at code 0 first places clk_d0's edges. The walk then steps through codes 0 to 16,
+one step every period plus one code's worth of time, so that each change lands a quarter
+period after an edge, clear of the interpolator's mixing. The sampling instant is clk_d0
+crossing half the supply at its slicer. ``clock_delay_ps`` is that instant at code 0 less ck0's
+50% source edge, modulo the clock period.
+
+The table follows T2 of the design review. Within a segment the later phase always has f of
+the 16 units, so every segment takes the walked segment's shape (its instants over its span).
+Segment k runs from the delay of phase k to that of phase k + 1, both measured at the receiver
+outputs in the same run, and odd phases add the extra delay of the odd multiplexer (the walked
+code 16 against phase 1).
+
+The skews come from the same run. The interpolator's second output (clk_d2) gives d2's skew,
+and d1 and d3 take the table two phases on, since interpolator 1 is interpolator 0 with its
+inputs rotated by two phases. The edge interpolators are copies with matched loads, so e_k
+repeats d_k. At tt, d2 is 0.22 ps early and d1 0.34 ps early.
+
+Slicer
+------
+
+One slicer is clocked at 625 MHz (40 ps edges behind 50 ohm), fed through 300 ohm at the
+chain's trip point and loaded by a retimer input. Its threshold is found by bisection (nine
+steps, each a two-cycle transient whose second decision counts) at trim values +0.5, -0.5,
++31.5 and -31.5 steps, with the trim lines driven as the logic drives them (``sign_b`` and
+``lvl[4:0]``). The offset is the mean of the first two and the step is the span of the last two
+over 63.
+
+A command bench gets a mismatch sample only when a row with ``samples`` runs it, and the model
+rows have none, so ``$SIGNOFF_HEADER`` holds the nominal models here. The slicers are identical
+on the nominal netlist, so one slicer gives all eight offsets, which are the systematic offset
+(0 mV at tt). The mismatch is judged by the slicer bench's own row. Note that the threshold at
++-0.5 steps sits at +-0.56 mV, against +-0.98 mV from the average step, so the ladder's step
+near zero is about 1.1 mV.
+
+Noise and jitter
+----------------
+
+``noise_mv_rms`` is the output noise of the front-end deck at the slicer inputs, integrated
+from 100 kHz to 2.5 GHz at the reset codes (8/0) in the tracking setting. It moves with the
+codes, which the file does not carry.
+
+Two figures are not simulated. The slicer's own noise is an assumed 1 mV rms, because
+ngspice's devices are silent in transient and a .noise of the latch has no decision to refer
+to. The jitter is the budget's clock jitter, seven stages of 1 ps rms added in quadrature
+(2.65 ps rms), not a .noise of the clock path. Every soak result rests on both.
+
+CPU time
+--------
+
+Measured in the model bench's run at tt (schematic), one ngspice thread a deck, two decks at a
+time:
+
+=================================  ==============  ============
+Step                               CPU seconds     Share
+=================================  ==============  ============
+front-end ac, DCOC ac, noise       10 to 19        per point
+sink range                         6 to 10         per point
+compression                        5 to 8          per point
+slicer thresholds                  9 to 11         per point
+clock walk with its placing run    29 to 35        per point
+section fits (Python)              about 6         first point
+one point                          63 to 78        per point
+training on the model              3               once
+soak on the model                  45              once
+model mode, five points            398 (6.6 min)   4.0 min wall
+=================================  ==============  ============
+
+The bench's ``minutes`` is 24, twice the 12 CPU minutes that the plan gives model mode; the run
+at tt took 4 minutes of wall time.
