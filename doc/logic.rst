@@ -46,6 +46,8 @@ Modules
      - Request and acknowledge crossing of a bundle of bits
    * - ``reset_sync``, ``bit_sync``
      - Reset synchroniser and two-flop level synchroniser
+   * - ``popcount``
+     - Number of ones in a vector, as a balanced adder tree
 
 Ports
 -----
@@ -287,39 +289,57 @@ the phase, and the data code target is that plus data_offset, modulo 128. With t
 gains (Kp = 1 step, Ki = 2^-6 steps a word a vote) the integral follows a frequency offset
 of 100 ppm, 0.1 steps a word, after a few tens of words.
 
-To save a cycle, the filter computes the three possible next phases while the vote is still
-being counted and picks one with the vote.
+The vote is counted by two adder trees per half word (early and late votes), and the counts
+of both halves are registered before they are compared. The filter registers its possible
+next phases (vote +1, 0 and -1, and the probe's) every cycle, so the vote only has to pick
+one. The edge walker steps towards the phase being picked, in the same cycle.
+
+The walker moves at most two steps a word. At Kp = 4 and above the phase could therefore run
+ahead of the code, and the loop would wind its integral up until it slips cycles with
+balanced votes. To avoid that, a vote that would push the phase further ahead of a code
+already two or more steps behind it is skipped, integral included. At Kp of 1 and 2 this
+never happens in lock.
 
 Loop latency
 ~~~~~~~~~~~~
 
-The logic registers the second half of a word on the clk edge that follows the
-deserializer's load. The filter takes that word's vote at the next edge, and the interpolator
-code changes at the edge after that, two ``clk`` cycles (one word period) after the word is
-in. With the deserializer's delay, the code therefore changes 1.4 words after the last bit of
-the voting word was sampled. The next word and the first 12 bits of the one after it are
-sampled with the old code. We count the loop latency as 2 words, so the peak-to-peak edge code
-in lock must be no larger than (2 x 2 + 1) x Kp = 5 Kp steps. When Kp is above 1 the walk adds
-Kp - 1 cycles before the last step of a vote lands.
+The logic registers the second half of a word on the ``clk`` edge that follows the
+deserializer's load. The counts of that half are registered at the next edge, and at the
+edge after that the filter takes the word's vote and the edge code takes its first step: two
+``clk`` cycles (one word period) after the word is in. With the deserializer's delay the code
+therefore changes 1.4 words after the last bit of the voting word was sampled. The next word,
+and the first 12 bits of the word after it, are sampled with the old code. We count the loop
+latency as 2 words, so the peak-to-peak edge code in lock must be no larger than
+(2 x 2 + 1) x Kp = 5 Kp steps. When Kp is above 1 the walk adds Kp - 1 cycles before the last
+step of a vote lands.
+
+The data code walks two cycles behind the edge code, because the data target (phase plus
+data_offset) is registered from the updated phase.
 
 In the closed-loop smoke test (a simple bit-level lane with 100 ppm, see Checks below) the
-edge code swings 5.7 steps peak to peak against the drifting bit boundaries without noise, and
-8.0 steps with 1.5 steps rms of jitter and 3 mV of noise, at Kp = 1. The bench samples one
-cycle later than the lane would, and the noisy figure includes the random walk of the votes.
+bench takes a new code one cycle later than the lane would, so its loop latency is half a
+word longer and its limit is 6 steps, or 7 with one step for the drift of the bit boundaries
+during the measurement. Over 20 us at Kp = 1 the edge code swung 5.7 steps peak to peak
+without noise and 8.0 steps with 1.5 steps rms of jitter and 3 mV of noise, where the votes
+also random-walk (that case is reported, not judged).
 
 Probe and freeze
 ~~~~~~~~~~~~~~~~
 
 While ``probe`` is set, the votes are ignored and the phase moves each word by the running
 mean of the integral alone, so the corrupted data samples of a margin scan can't drag the edge
-phase. The mean is taken over about 256 words (an exponential average), because the integral
-itself swings by a few LSBs with the loop's limit cycle, and over a 1 us probe that swing
-alone would move the edge code by several steps. ``freeze`` holds the phase and the integral.
+phase. The mean is taken over about 256 words (an exponential average, over 16 words until
+lock), because the integral itself swings by a few LSBs with the loop's limit cycle, and over
+a 1 us probe that swing alone would move the edge code by several steps. For the same reason
+the probe starts from the running mean of the phase over about 8 words, the middle of the
+limit cycle, not from wherever the swing happened to be. ``freeze`` holds the phase and the
+integral.
 
 Lock detector
 ~~~~~~~~~~~~~
 
-The detector sums the votes over windows of 256 words (3.3 us). At the end of a window, lock
+The detector takes each vote one cycle after the filter and sums the votes over windows of
+256 words (3.3 us). At the end of a window, lock
 is set when the sum is within ±32 and at least 128 of the words voted, and it is cleared when
 the sum is beyond ±96 or fewer than 128 words voted. A loop still pulling in, or an integral
 that hasn't caught the frequency offset yet, votes mostly one way, so it can't look locked.
@@ -518,16 +538,35 @@ Results at the time of writing:
    * - Check
      - Result
    * - synthesis
-     - 8,880 cells, 93,300 um2 at tt, no latch
+     - 9,143 cells, 98,900 um2 at tt, no latch
    * - lint
      - clean
    * - reset test
      - ``unknown_outputs = 0``
    * - decode and walk check
      - 0 failures
-   * - smoke test
-     - 0 failures; foreground residuals within one trim step; probe of 14 steps for 1 us
-       moved the edge code by 1.7 steps (noise) and 1.3 steps (no noise)
+   * - smoke test, with noise
+     - 0 failures; foreground residuals within one trim step below zero; a probe of 14 steps
+       for 1 us moved the mean edge code by 0.2 steps; the background trim took back 4 mV of
+       a 6 mV step on e1 in 30 us
+   * - smoke test, without noise
+     - 0 failures; edge code 5.7 steps peak to peak against the bench's limit of 7
 
-The flow's timing of the vote-to-phase path (a 16-pair count, a 7-bit add and a choice of
-three precomputed 19-bit sums in one 6.4 ns cycle) has not been run yet.
+Timing
+------
+
+The flow has not been run on the logic yet. A rough estimate was made by synthesising with
+the flow's ABC speed script and a 6.4 ns target, then running OpenROAD's repair_design and
+repair_timing without placement (ideal clocks, no wires). At tt the worst setup slack on
+``clk`` was +0.07 ns. At ss_100C_1v60 it was -5.4 ns, with about 490 failing endpoints,
+and ``pclk`` met at both corners. The failing paths are the wide sums that run at the full
+156.25 MHz: the phase candidates (19 bits), the integral and its running mean, the saturating
+error and bit counters (32 bits), the sequencer's tick and time-out counters, the background
+trim scores (17 bits), and the interpolator walkers (a 7-bit distance, a step and the
+decode, now behind the choice of the filter's next phase). The adders come out as ripple
+chains of about 0.8 ns a bit at that corner, and synthesising against the slow library did
+not change that. To close at the slow
+corner the word-rate logic (filter, checker, calibration, sequencer) must either get its
+paths constrained over two ``clk`` cycles, since it acts once a word, or be split into
+sums of at most about six bits a cycle with registered carries, and the walkers' distance
+must be kept in a register updated step by step rather than subtracted each cycle.
