@@ -522,6 +522,9 @@ Checks
    * - ``make rtl-check``
      - ``verif/pi_decode_check.sv`` compares the decode of every code with piro/picode.py and
        checks the walk rule and the shorter way over 2,000 random targets.
+       ``verif/prbs_check.sv`` feeds the checker 400 words of PRBS7 and of PRBS31 from the
+       all-ones seed, with and without one flipped bit, and checks sync, one error counted
+       once, and the bit count after a clear.
        ``verif/logic_smoke.sv`` closes the loops around ``piro_logic`` with a simple
        bit-level lane (PRBS7 at 100 ppm, linear 8-step transitions of ±60 mV, random slicer
        offsets, 2 mV trim steps) and checks bring-up to TRACK, the trims, error-free data,
@@ -544,6 +547,8 @@ Results at the time of writing:
    * - reset test
      - ``unknown_outputs = 0``
    * - decode and walk check
+     - 0 failures
+   * - checker check
      - 0 failures
    * - smoke test, with noise
      - 0 failures; foreground residuals within one trim step below zero; a probe of 14 steps

@@ -49,22 +49,23 @@ reset-test: $(RTL_SOURCES) verif/reset_test.sv
 	    || { cat $(RTL_BUILD)/reset_test.log; echo "reset test printed no count"; exit 1; }; \
 	    exit $$status
 
-# decode against piro/picode.py and the walk rule, then the closed-loop smoke test
-# with and without noise; one total line at the end
-rtl-check: $(RTL_SOURCES) verif/pi_decode_check.sv verif/logic_smoke.sv piro/picode.py
+# decode against piro/picode.py and the walk rule, the checker against both sequences, then
+# the closed-loop smoke test with and without noise; one total line at the end
+rtl-check: $(RTL_SOURCES) verif/pi_decode_check.sv verif/prbs_check.sv verif/logic_smoke.sv piro/picode.py
 	@mkdir -p $(RTL_BUILD)
 	@$(PYTHON) -c 'import piro.picode as p; \
 	    [print("%02x %01x %01x %04x" % ((c,) + p.decode(c))) for c in range(p.STEPS)]' > $(RTL_BUILD)/picode.txt
-	@for top in pi_decode_check logic_smoke; do \
+	@for top in pi_decode_check prbs_check logic_smoke; do \
 	    $(RTL_IVERILOG) -o $(RTL_BUILD)/$$top.vvp -s $$top $(RTL_SOURCES) verif/$$top.sv \
 	        2> $(RTL_BUILD)/$$top.compile.log; status=$$?; \
 	    grep -v 'sorry: constant selects' $(RTL_BUILD)/$$top.compile.log >&2; \
 	    test $$status -eq 0 || exit 1; \
 	done
 	@vvp -n $(RTL_BUILD)/pi_decode_check.vvp +table=$(RTL_BUILD)/picode.txt > $(RTL_BUILD)/pi_decode_check.log || exit 1
+	@vvp -n $(RTL_BUILD)/prbs_check.vvp > $(RTL_BUILD)/prbs_check.log || exit 1
 	@vvp -n $(RTL_BUILD)/logic_smoke.vvp > $(RTL_BUILD)/logic_smoke.log || exit 1
 	@vvp -n $(RTL_BUILD)/logic_smoke.vvp +jitter=0 +noise=0 > $(RTL_BUILD)/logic_smoke_quiet.log || exit 1
-	@total=0; for log in pi_decode_check logic_smoke logic_smoke_quiet; do \
+	@total=0; for log in pi_decode_check prbs_check logic_smoke logic_smoke_quiet; do \
 	    grep -E '^(FAIL|     )' $(RTL_BUILD)/$$log.log | sed "s/^/$$log: /"; \
 	    count=$$(sed -n 's/^failures = \([0-9]*\)$$/\1/p' $(RTL_BUILD)/$$log.log); \
 	    test -n "$$count" || { echo "$$log printed no failure count"; exit 1; }; \
