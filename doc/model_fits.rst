@@ -175,6 +175,29 @@ and d1 and d3 take the table two phases on, since interpolator 1 is interpolator
 inputs rotated by two phases. The edge interpolators are copies with matched loads, so e_k
 repeats d_k. At tt, d2 is 0.22 ps early and d1 0.34 ps early.
 
+Check of the segment table (T2)
+-------------------------------
+
+``make pi-table-check`` runs ``python3 -m piro.pi_check`` as a command bench at tt: it builds
+the table from one walked segment as above, then walks all 128 codes in one transient of the
+same deck and compares the two. Its run at tt (schematic) gave:
+
+==========================================  ==========
+Figure                                      tt
+==========================================  ==========
+largest difference, segment table to walk   0.46 ps
+rms difference                              0.29 ps
+code of the largest difference              81
+INL of the full walk                        9.9 ps
+INL of the segment table                    10.3 ps
+smallest and largest step of the full walk  8.7 and 15.1 ps
+CPU time, both walks                        137 s
+==========================================  ==========
+
+The segments differ from each other by well under a picosecond on the schematic, where the
+eight phases are equally loaded, so the segment table stands for the full walk. The check
+does not cover a drawn clocking level, whose phases will differ more.
+
 Slicer
 ------
 

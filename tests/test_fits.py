@@ -147,16 +147,22 @@ class TestReaders:
             fits.section_data(tmp_path, 8, 0)
 
 
+CASE = "tests/cases/fit_tt.params"
+
+
 def typical():
-    return params.read("tests/cases/model_typical.params")
+    return params.read(CASE)
 
 
 class TestParams:
-    def test_reads_the_typical_set(self):
+    def test_reads_a_fitted_set(self):
         values = typical()
-        assert values["ctle"][15]["poles"] == [5.12e9, 7e9]
-        assert values["dcoc_hz_per_ohm"]["track"] == 1.0
+        assert values["ctle"][15]["zeros"] == [4.90622e8, 1.38126e9]
+        assert values["dcoc_hz_per_ohm"]["track"] == 0.161804
         assert len(values["pi_table_ps"]) == 128
+
+    def test_reads_the_model_benchs_set(self):
+        assert len(params.read("tests/cases/model_typical.params")["slicer_offset_mv"]) == 8
 
     def test_writes_what_it_reads(self, tmp_path):
         values = typical()
@@ -165,22 +171,22 @@ class TestParams:
         assert again["slicer_offset_mv"] == values["slicer_offset_mv"]
 
     def test_missing_key_fails(self):
-        text = open("tests/cases/model_typical.params").read().replace("trim_step_mv 2.0\n", "")
+        text = open(CASE).read().replace("trim_step_mv 1.96429\n", "")
         with pytest.raises(params.ParamsError, match="trim_step_mv"):
             params.parse(text)
 
     def test_unknown_key_fails(self):
-        text = open("tests/cases/model_typical.params").read() + "gain_db 3\n"
+        text = open(CASE).read() + "gain_db 3\n"
         with pytest.raises(params.ParamsError, match="unknown key"):
             params.parse(text)
 
     def test_short_table_fails(self):
-        text = open("tests/cases/model_typical.params").read().replace("slicer_skew_ps 8 1.5", "slicer_skew_ps 7 1.5")
+        text = open(CASE).read().replace("slicer_skew_ps 8 0", "slicer_skew_ps 7 0")
         with pytest.raises(params.ParamsError):
             params.parse(text)
 
     def test_negative_gain_fails(self):
-        text = open("tests/cases/model_typical.params").read().replace("vga 3 1.4289", "vga 3 -1.4289")
+        text = open(CASE).read().replace("vga 3 1.44337", "vga 3 -1.44337")
         with pytest.raises(params.ParamsError):
             params.parse(text)
 
