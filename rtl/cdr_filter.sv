@@ -1,15 +1,8 @@
-// Second-order loop filter of the CDR. The phase is 7 integer bits of interpolator steps
-// and 12 fraction bits. Each word's vote adds Kp steps and updates the integral by
-// 2^-ki_log2 steps, and the integral is added to the phase every word. During a margin
-// probe the votes are ignored and only the integral turns the phase, so corrupted data
-// samples can't drag the edge phase. The integral itself swings with the loop's limit
-// cycle, so the probe uses its running mean over about 256 words instead, and the probe
-// starts from the running mean of the phase over about 8 words, the middle of the swing.
-// freeze holds phase and integral.
-// The walker moves at most two steps a word, so at Kp = 4 and above the phase can run ahead
-// of the code and the loop would wind up. A vote that would push the phase further ahead of
-// a code already two steps behind is therefore skipped, integral included.
-// Lock is judged from the vote balance over a window of 256 words.
+// Second-order loop filter of the CDR, with 7 integer and 12 fraction bits of phase. Each
+// word's vote adds Kp steps and moves the integral by 2^-ki_log2 steps, and the integral is
+// added every word. During a margin probe the votes are ignored and the phase turns by the
+// integral's running mean alone, and freeze holds everything. Lock comes from the vote balance
+// over windows of 256 words.
 module cdr_filter (
   input  logic               clk,
   input  logic               rst_n,
@@ -100,6 +93,9 @@ module cdr_filter (
     end
   end
 
+  // The walker moves at most two steps a word, so at Kp = 4 and above the phase could run
+  // ahead of the code and wind the integral up. A vote that would push the phase further
+  // ahead of a code already two steps behind is skipped, integral included.
   assign ahead = (backlog >= 7'sd2);
   assign behind = (backlog <= -7'sd2);
   assign integral_next = (vote > 0 && !ahead) ? integral_up : (vote < 0 && !behind) ? integral_down : integral;
@@ -113,7 +109,9 @@ module cdr_filter (
     else                           phase_next = phase_hold;
   end
 
-  // loop update, once a word; the running means move faster until lock
+  // Loop update, once a word. The integral swings with the limit cycle, so a probe turns
+  // the phase by the integral's mean over about 256 words (16 until lock) and starts from
+  // the phase's mean over about 8 words, the middle of the swing.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase         <= '0;

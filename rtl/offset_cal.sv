@@ -1,13 +1,8 @@
-// Slicer offset trims. Each trim is kept as a level u = 0..63 with threshold
-// value u - 31.5 steps, so the sign-magnitude code is t = {~u[5], u[4:0] ^ {5{~u[5]}}}
-// and the ladder lines are simply u[4:0].
-// Foreground: with cal asserted each slicer sees zero input, so its majority output says
-// whether its threshold is below zero. All eight trims are found together by a binary
-// search on u, one bit a step, with 256 samples a slicer a step.
-// Background: an edge slicer whose threshold is too high reads 0 at a rising transition
-// (an early vote) and 0 at a falling one (a late vote). We count +1 for a late vote on a
-// rising transition and -1 for a late vote on a falling one, so a positive count means
-// the threshold is too low. Every 2^gain of net count moves that trim one level.
+// Slicer offset trims, each kept as a level u = 0..63 whose threshold value is u - 31.5
+// steps, so the ladder lines are simply u[4:0] and the sign is ~u[5]. In the foreground, with
+// cal asserted, all eight levels are found together by a binary search on the slicers'
+// majority outputs. In the background the edge slicers follow the balance of their late
+// votes on rising and on falling transitions.
 module offset_cal (
   input  logic            clk,
   input  logic            rst_n,
@@ -60,7 +55,10 @@ module offset_cal (
     end
   end
 
-  // late votes of each edge slicer on rising and falling transitions
+  // An edge slicer whose threshold is too high reads 0 at a rising transition (an early
+  // vote) and 0 at a falling one (a late vote). We count +1 for a late vote on a rising
+  // transition and -1 for a late vote on a falling one, so a positive count means the
+  // threshold is too low, and every 2^gain of net count moves the level one step.
   always_comb begin
     logic a;
     logic b;

@@ -1,9 +1,7 @@
-// PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1) checker with its generator.
-// Out of sync, every word is predicted from the 31 bits received before it, and the
-// generator is loaded with the received history. After four clean words in a row the
-// checker is synced and compares against the free-running generator, so a line error
-// is counted once. Two words in a row with more than eight errors drop the sync.
-// The generator starts from all ones, as the benches' sources do.
+// PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1) checker. Out of sync it predicts each
+// word from the 31 bits received before it and loads its generator with them. After four
+// clean words in a row it compares against the free-running generator, so a line error
+// counts once, and two words in a row with more than eight errors drop the sync.
 module prbs (
   input  logic        clk,
   input  logic        rst_n,
@@ -21,7 +19,8 @@ module prbs (
   localparam int LOSS_WORDS = 2;
   localparam logic [5:0] LOSS_ERRORS = 6'd8;
 
-  // state bit 0 is the newest bit, as in the Fibonacci register of the reference
+  // State bit 0 is the newest bit, as in the Fibonacci register of the reference. The
+  // generator starts from all ones, as the benches' sources do.
   logic [30:0] generator;
   logic [30:0] history;
   logic [30:0] history_next;

@@ -1,8 +1,7 @@
-// APB register block on pclk. Control fields and pending write pulses go to the clk
-// domain through the control crossing, and a pulse stays pending until the crossing has
-// taken it. Status and counters come back through the status crossing and are read from
-// its copy. Reads are registered in the setup phase and writes act in the access phase,
-// so pready is always high.
+// APB register block on pclk. Control fields, and write pulses held until the control
+// crossing has taken them, go to the clk domain, and status is read from the status
+// crossing's copy. Reads are registered in the setup phase and writes act in the access
+// phase, so pready is always high.
 module regs (
   input  logic             pclk,
   input  logic             rst_n,
