@@ -54,8 +54,8 @@ signoff/parts/model.toml.
      - excess phase of the whole path over the fitted sections
      - 0.53 ps
    * - ``compression_v``
-     - DC transfer of the VGA chain at every code, smallest V
-     - 0.70 V (code 0)
+     - DC transfer of the VGA chain at codes 0 and 7, V at code 7
+     - 1.19 V
    * - ``dcoc_hz_per_ohm``
      - ac from 10 Hz in each setting, corner over the codes' DC transimpedance
      - fast 65.6, track 0.162
@@ -126,11 +126,16 @@ Compression
 
 The three VGA stage pairs with their CMFB are driven on the signal half from a self-biased
 chain unit (the trip point at which the CTLE output sits) through 300 ohm, and swept over
-+-0.6 V in 20 mV steps at each code. ``V tanh(x / V)`` is fitted to the output difference over
-the points whose linear output stays within 0.6 V, where x is the gain at the centre times the
-input. The file takes the smallest V of the eight codes. At tt that is 0.70 V at code 0,
-while codes 3 to 7 show no compression within 0.6 V (V of 4.8 to 6.4 V). The transfer is not
-symmetric: on the positive side it expands slightly before it compresses.
++-0.6 V in 20 mV steps at VGA codes 0 and 7. ``V tanh(x / V)`` is fitted to the output
+difference, where x is the gain at the centre times the input. The file takes V at code 7,
+whose output saturates within the sweep, and the fit fails if it misses the transfer by more
+than 10% of V (rms). At tt that is 1.19 V with a 3% misfit, and 1.19 V at ss_cold.
+
+At code 0 the input stage limits first, so the same fit gives 0.61 V at tt with an 11% misfit,
+and the transfer is not symmetric (it expands slightly on the positive side before it
+compresses). The model's single output limit does not carry this, so it compresses a
+low-gain code's large swings less than the transistors do. With about 150 mV at the slicers
+the difference is under 3% of the swing.
 
 DCOC loop
 ---------
@@ -238,7 +243,7 @@ Step                               CPU seconds     Share
 =================================  ==============  ============
 front-end ac, DCOC ac, noise       10 to 19        per point
 sink range                         6 to 10         per point
-compression                        5 to 8          per point
+compression                        3 to 5          per point
 slicer thresholds                  9 to 11         per point
 clock walk with its placing run    29 to 35        per point
 section fits (Python)              about 6         first point

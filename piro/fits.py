@@ -246,7 +246,7 @@ class Point:
         return low, found["high_ua"]
 
     def compression(self):
-        """Output difference of the VGA chain against a DC input on its signal half, at every VGA code."""
+        """Output difference of the VGA chain against a DC input on its signal half, at the lowest and highest VGA code."""
         pairs = []
         for stage in (1, 2, 3):
             last = stage == 3
@@ -256,7 +256,7 @@ class Point:
                       f"xr{stage} {into_r} {out_r} v2 v1 v0 vb2 vb1 vb0 vdd 0 vga_stage",
                       f"xm{stage} {out_r} {out_s} {'vcm' if last else f'cm{stage}'} vdd 0 cmfb"]
         control = [".control", "set wr_singlescale", "set wr_vecnames"]
-        for code in range(params.VGA_CODES):
+        for code in COMPRESSION_CODES:
             control += self.set_codes(RESET_CTLE, code)[8:]
             control += [f"dc vsig {-COMPRESSION_SWEEP_V:g} {COMPRESSION_SWEEP_V:g} {COMPRESSION_STEP_V:g}",
                         f"wrdata compression_v{code}.dat v(out_n) v(out_p)", "destroy all"]
@@ -272,7 +272,7 @@ class Point:
             *control,
         ]
         self.run("compression", (), lines)
-        return {code: read_table(self.folder / f"compression_v{code}.dat") for code in range(params.VGA_CODES)}
+        return {code: read_table(self.folder / f"compression_v{code}.dat") for code in COMPRESSION_CODES}
 
 
     # clock path
@@ -553,10 +553,9 @@ def worst_miss(misses, tolerance):
     return (*misses[key], key)
 
 
-def compression_volts(sweep, difference, reach=None):
+def compression_volts(sweep, difference):
     """V of difference = V tanh(G (x - x0) / V), with G and x0 from the small-signal middle of the sweep.
 
-    Only points whose linear output stays within reach (V) are fitted, if given.
     Returns (V, rms misfit as a share of V).
     """
     sweep, difference = np.asarray(sweep, dtype=float), np.asarray(difference, dtype=float)
@@ -574,11 +573,6 @@ def compression_volts(sweep, difference, reach=None):
     linear = gain * (sweep - centre)
     if min(difference[0] / linear[0], difference[-1] / linear[-1]) > 0.8:
         raise FitError("the sweep does not reach far enough into compression to fit its limit")
-    if reach is not None:
-        inside = np.abs(linear) <= reach
-        linear, difference = linear[inside], difference[inside]
-    if linear.size < 5:
-        raise FitError("too few points of the DC transfer lie within reach")
 
     def misfit(volts):
         return float(np.sqrt(np.mean((volts * np.tanh(linear / volts) - difference) ** 2)))
@@ -683,8 +677,17 @@ def fit_point(settings, folder, temp, vdd, reference=None):
     # the loop's corner follows the transimpedance; K is taken at the highest-gain codes, where tracking matters
     highest = max(DCOC_CODES, key=lambda codes: constants[("track", *codes)][2])
 
-    volts = {code: compression_volts(sweep, columns["v(out_p)"] - columns["v(out_n)"], COMPRESSION_REACH_V)
-             for code, (sweep, columns) in results["compression"].items()}
+    # the lowest code is only recorded, so a sweep that can't fit it doesn't stop the fit
+    volts = {}
+    for code, (sweep, columns) in results["compression"].items():
+        try:
+            volts[code] = compression_volts(sweep, columns["v(out_p)"] - columns["v(out_n)"])
+        except FitError:
+            if code == COMPRESSION_CODES[-1]:
+                raise
+            volts[code] = (float("nan"), float("nan"))
+    if volts[COMPRESSION_CODES[-1]][1] > COMPRESSION_MISFIT:
+        raise FitError(f"V tanh(x / V) misses the VGA chain's DC transfer by {volts[COMPRESSION_CODES[-1]][1]:.0%} of V")
     walk = results["clock_walk"]
     table = pi_table(walk, point.period)
     skews = slicer_skews(walk, table, point.ui)
@@ -699,7 +702,7 @@ def fit_point(settings, folder, temp, vdd, reference=None):
         "ctle": {code: vars(section) for code, section in ctle.items()},
         "vga": {code: vars(section) for code, section in vga.items()},
         "data_delay_ps": sections["delay"] * 1e12,
-        "compression_v": min(value for value, _ in volts.values()),
+        "compression_v": volts[COMPRESSION_CODES[-1]][0],
         "dcoc_hz_per_ohm": {setting: constants[(setting, *highest)][0] for setting in ("fast", "track")},
         "dcoc_range_ua": [low, high],
         "clock_delay_ps": walk["clock_delay"] * 1e12,
@@ -723,7 +726,9 @@ def fit_point(settings, folder, temp, vdd, reference=None):
                                            for setting in ("fast", "track") for c, v in DCOC_CODES)
         + f"; K taken at codes {highest[0]}/{highest[1]} with {settings['iph_avg'] * 1e6:g} uA average",
         "dcoc_range_ua: average photocurrents at which the limit flag rises (fast setting)",
-        "compression_v: smallest of the VGA codes, " + " ".join(f"{code}:{value:.3g}" for code, (value, _) in volts.items()),
+        f"compression_v: the output limit at VGA code {COMPRESSION_CODES[-1]}, whose output saturates within the "
+        "sweep; V and misfit at codes " + ", ".join(f"{code}: {value:.3g} V {misfit:.0%}"
+                                                   for code, (value, misfit) in volts.items()),
         "slicer offsets: one slicer on the nominal netlist (no mismatch), the same for all eight; "
         f"thresholds at trim values +0.5/-0.5/+31.5/-31.5 steps: "
         + " ".join(f"{thresholds[name + '_mv']:.3f}" for name in ("p0", "m0", "p31", "m31")) + " mV",
@@ -741,7 +746,8 @@ def fit_point(settings, folder, temp, vdd, reference=None):
     return path
 
 
-COMPRESSION_REACH_V = 0.6
+COMPRESSION_CODES = (0, 7)
+COMPRESSION_MISFIT = 0.1
 SLICER_NOISE_MV = 1.0
 SLICER_NOISE_REASON = ("the slicer's own noise is an assumed 1 mV rms, as ngspice's devices are silent in transient "
                        "and a .noise of the latch has no decision to refer to")

@@ -5,6 +5,10 @@ import itertools
 import numpy as np
 
 
+# The model's pulse response steps 1/64 UI (6.25 ps at 2.5 Gb/s) and takes roots up to 72 GHz.
+LOWEST, HIGHEST = 1e3, 50e9
+
+
 class FitError(ValueError):
     """A response that can't be fitted, or a fit that misses its data."""
 
@@ -82,7 +86,7 @@ def _solve(frequency, target, start, zeros, with_delay, rounds=80):
         for _ in range(12):
             step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
             trial = theta + step
-            trial[1:count - 1] = np.clip(trial[1:count - 1], np.log(1e3), np.log(1e12))
+            trial[1:count - 1] = np.clip(trial[1:count - 1], np.log(LOWEST), np.log(HIGHEST))
             trial_residual = residual(trial)
             trial_cost = trial_residual @ trial_residual
             if trial_cost < cost:
