@@ -31,8 +31,8 @@ stage invert, and the model composes them so that more light gives a positive
 the top of each file record the fit's own checks and its CPU time.
 
 The values below come from the schematic netlists at tt, 27 C and 1.8 V, in the run
-``signoff sim`` of the model bench at corner tt through a configuration that includes
-signoff/parts/model.toml.
+of the model bench at corner tt (``signoff sim`` through a configuration that includes
+signoff/parts/model.toml). tests/cases/fit_tt.params is that run's file.
 
 .. list-table::
    :header-rows: 1
@@ -216,9 +216,13 @@ over 63.
 A command bench gets a mismatch sample only when a row with ``samples`` runs it, and the model
 rows have none, so ``$SIGNOFF_HEADER`` holds the nominal models here. The slicers are identical
 on the nominal netlist, so one slicer gives all eight offsets, which are the systematic offset
-(0 mV at tt). The mismatch is judged by the slicer bench's own row. Note that the threshold at
-+-0.5 steps sits at +-0.56 mV, against +-0.98 mV from the average step, so the ladder's step
-near zero is about 1.1 mV.
+(0 mV at tt). The mismatch is judged by the slicer bench's own row.
+
+Note that the ladder is not even. At tt the threshold at +-0.5 steps sits at +-0.56 mV against
++-0.98 mV from the average step of 1.96 mV, so the step through zero is about 1.1 mV. At
+ss_cold (-40 C, 1.71 V) the average step is 1.19 mV, the range +-37.6 mV and the step through
+zero only 0.12 mV. The model's trim is linear in the code, so it places the codes near zero up
+to about 0.5 mV away from the transistors' thresholds.
 
 Noise and jitter
 ----------------
@@ -232,26 +236,46 @@ ngspice's devices are silent in transient and a .noise of the latch has no decis
 to. The jitter is the budget's clock jitter, seven stages of 1 ps rms added in quadrature
 (2.65 ps rms), not a .noise of the clock path. Every soak result rests on both.
 
+Model results
+-------------
+
+The model bench's runs gave the following. Training and the soak are the model's, so the soak's
+error count is an estimate of 10^7 bits with the front end's fitted noise, the assumed 1 mV of
+slicer noise and 2.65 ps rms of jitter, not a transistor result.
+
+=========  ======  =============  ===========  =============  ===========  ============  =========
+Corner     Points  train_time_us  soak_errors  soak_retrains  soak_bits    noise_mv_rms  CPU (min)
+=========  ======  =============  ===========  =============  ===========  ============  =========
+tt         5       251.6          0            0              1.015e7      2.14          5.7
+ss_cold    4       250.6          4            0              1.015e7      3.11          5.1
+ff_hot     4       267.6          0            0              1.015e7      1.26          5.4
+=========  ======  =============  ===========  =============  ===========  ============  =========
+
+At ss_cold the soak missed the row by 4 errors. The soak's noise is the blend of the points'
+own figures along the sweep, so it differs from the corner's own ``noise_mv_rms``.
+
 CPU time
 --------
 
-Measured in the model bench's run at tt (schematic), one ngspice thread a deck, two decks at a
-time:
+Measured in the model bench's runs (schematic), one ngspice thread a deck and two decks at a
+time. The figures per point are the range over the five points at tt.
 
-=================================  ==============  ============
-Step                               CPU seconds     Share
-=================================  ==============  ============
-front-end ac, DCOC ac, noise       10 to 19        per point
-sink range                         6 to 10         per point
-compression                        3 to 5          per point
-slicer thresholds                  9 to 11         per point
-clock walk with its placing run    29 to 35        per point
-section fits (Python)              about 6         first point
-one point                          63 to 78        per point
-training on the model              3               once
-soak on the model                  45              once
-model mode, five points            398 (6.6 min)   4.0 min wall
-=================================  ==============  ============
+=================================  ================  ============
+Step                               CPU seconds       Share
+=================================  ================  ============
+front-end ac, DCOC ac, noise       10 to 17          per point
+sink range                         6 to 9            per point
+compression                        1 to 2            per point
+slicer thresholds                  8 to 11           per point
+clock walk with its placing run    25 to 31          per point
+section fits (Python)              about 5           per point
+one point                          51 to 68          per point
+training on the model              3                 once
+soak on the model                  45                once
+model mode at tt, five points      343 (5.7 min)     3.4 min wall
+model mode at ss_cold, four points 306 (5.1 min)     3.1 min wall
+=================================  ================  ============
 
-The bench's ``minutes`` is 24, twice the 12 CPU minutes that the plan gives model mode; the run
-at tt took 4 minutes of wall time.
+One fit at the corner's own point took 64 CPU seconds at tt, against the plan's 5 minutes, and
+model mode 5.7 CPU minutes against its 12. The bench's ``minutes`` is 12, twice the measured
+share.

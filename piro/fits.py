@@ -13,16 +13,16 @@ import numpy as np
 from . import params, picode, polezero, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = {name: ROOT / "top" / f"{name}.sp" for name in ("frontend", "samplers", "clocking")}
+LEVELS = {"frontend": ROOT / "top" / "frontend.sp"}
 
 BOND_OHMS = 0.5
 IREF_AMPS = 20e-6
 RESET_CTLE, RESET_VGA = 8, 0
 
 # Sections are fitted to 4 GHz and judged to 2.5 GHz (twice the Nyquist frequency), in dB and degrees.
+# The VGA stage enters the cascade three times, so it is held to a third of the others' error.
 FIT_BAND = (1e7, 4e9)
 CHECK_BAND = (1e7, 2.5e9)
-# The VGA stage enters the cascade three times, so it is held to a third of the others' error.
 FRONT_ORDERS = [(1, 3), (2, 4), (2, 5)]
 CTLE_ORDERS = [(1, 2), (2, 3), (2, 4)]
 VGA_ORDERS = [(1, 2), (1, 3), (2, 3)]
