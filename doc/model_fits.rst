@@ -260,21 +260,21 @@ CPU time
 Measured in the model bench's runs (schematic), one ngspice thread a deck and two decks at a
 time. The figures per point are the range over the five points at tt.
 
-=================================  ================  ============
-Step                               CPU seconds       Share
-=================================  ================  ============
-front-end ac, DCOC ac, noise       10 to 17          per point
-sink range                         6 to 9            per point
-compression                        1 to 2            per point
-slicer thresholds                  8 to 11           per point
-clock walk with its placing run    25 to 31          per point
-section fits (Python)              about 5           per point
-one point                          51 to 68          per point
-training on the model              3                 once
-soak on the model                  45                once
-model mode at tt, five points      343 (5.7 min)     3.4 min wall
-model mode at ss_cold, four points 306 (5.1 min)     3.1 min wall
-=================================  ================  ============
+===================================  ================  ============
+Step                                 CPU seconds       Share
+===================================  ================  ============
+front-end ac, DCOC ac, noise         10 to 17          per point
+sink range                           6 to 9            per point
+compression                          1 to 2            per point
+slicer thresholds                    8 to 11           per point
+clock walk with its placing run      25 to 31          per point
+section fits (Python)                about 5           per point
+one point                            51 to 68          per point
+training on the model                3                 once
+soak on the model                    45                once
+model mode at tt, five points        343 (5.7 min)     3.4 min wall
+model mode at ss_cold, four points   306 (5.1 min)     3.1 min wall
+===================================  ================  ============
 
 One fit at the corner's own point took 64 CPU seconds at tt, against the plan's 5 minutes, and
 model mode 5.7 CPU minutes against its 12. The bench's ``minutes`` is 12, twice the measured
