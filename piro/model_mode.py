@@ -62,16 +62,15 @@ def simulator():
 
 
 def run_model(files, mode, folder):
-    """One run of the simulator; its output goes to a log in folder. Returns (output, CPU seconds)."""
+    """One run of the simulator; its output goes to a log in folder and is returned."""
     log = Path(folder) / f"model_{mode}.log"
     command = [str(simulator()), f"+params={','.join(str(path) for path in files)}", f"+mode={mode}"]
-    started = time.process_time()
     with open(log, "w") as handle:
         done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text()
     if done.returncode:
         raise ModelError(f"{' '.join(command)} exited with {done.returncode}; see {log}")
-    return output, time.process_time() - started
+    return output
 
 
 def main():
@@ -87,10 +86,10 @@ def main():
         files.append(Path(shutil.copy(path, folder / path.name)))
 
     print(f"training on the model at {settings['corner']}'s own point", flush=True)
-    train, _ = run_model(files[:1], "train", folder)
+    train = run_model(files[:1], "train", folder)
     trained = figures(train, TRAIN_FIGURES)
     print(f"soak on the model over {len(files)} points of temperature and supply", flush=True)
-    soak, _ = run_model(files, "soak", folder)
+    soak = run_model(files, "soak", folder)
     soaked = figures(soak, SOAK_FIGURES)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
