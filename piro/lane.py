@@ -42,7 +42,8 @@ PROBES = ["in_p", "in_n", "clk_d0", "clk_d1", "clk_d2", "clk_d3", "word_clk"] + 
 # period covers the buffer and divider delays at the slow corners.
 CAPTURE_PERIODS = 8.5
 
-STATISTICS = {"points": r"Transient timepoints\s*=\s*(\S+)", "iterations": r"Transient iterations\s*=\s*(\S+)",
+STATISTICS = {"points": r"Accepted timepoints\s*=\s*(\S+)", "rejected": r"Rejected timepoints\s*=\s*(\S+)",
+              "iterations": r"Transient iterations\s*=\s*(\S+)",
               "seconds": r"Transient analysis time\s*=\s*(\S+)", "load": r"Transient load time\s*=\s*(\S+)",
               "factor": r"Transient factor time\s*=\s*(\S+)", "equations": r"Circuit Equations\s*=\s*(\S+)"}
 
@@ -213,9 +214,9 @@ class Lane:
         figures = statistics(log)
         figures["ns"] = stop * 1e9
         self.runs[name] = figures
-        step(f"{name}: {figures['seconds']:.0f} s of CPU, {figures['points'] / figures['ns']:.0f} points a ns, "
-             f"{figures['iterations'] / figures['points']:.2f} iterations a point, "
-             f"{figures['seconds'] / figures['ns']:.2f} s a ns")
+        step(f"{name}: {figures['seconds']:.0f} s of CPU, {figures['points'] / figures['ns']:.0f} points a ns "
+             f"and {figures['rejected']:.0f} rejected, {figures['iterations'] / figures['points']:.2f} iterations "
+             f"a point, {figures['seconds'] / figures['ns']:.2f} s a ns")
         return waves.read(self.folder / f"{name}.dat")
 
     # fits

@@ -4,7 +4,9 @@ from piro import lane, measure, picode, spice
 
 RUSAGE = """Circuit Equations = 1200
 Transient iterations = 9000
-Transient timepoints = 2000
+Transient timepoints = 2300
+Accepted timepoints = 2000
+Rejected timepoints = 300
 Transient analysis time = 120.5
 Transient load time = 80.25
 Transient factor time = 20.0
@@ -41,7 +43,7 @@ def test_statistics_read_from_the_log(tmp_path):
 
 def test_statistics_missing_from_the_log_fail(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text(RUSAGE.replace("Transient timepoints = 2000\n", ""))
+    log.write_text(RUSAGE.replace("Accepted timepoints = 2000\n", ""))
     with pytest.raises(spice.SpiceError):
         lane.statistics(log)
 
