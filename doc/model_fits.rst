@@ -247,12 +247,15 @@ slicer noise and 2.65 ps rms of jitter, not a transistor result.
 Corner     Points  train_time_us  soak_errors  soak_retrains  soak_bits    noise_mv_rms  CPU (min)
 =========  ======  =============  ===========  =============  ===========  ============  =========
 tt         5       251.6          0            0              1.015e7      2.14          5.7
+ss_hot     4       235.6          0            0              1.015e7      3.11          5.4
 ss_cold    4       250.6          4            0              1.015e7      3.11          5.1
+ff_cold    4       266.6          0            0              1.015e7      1.26          5.4
 ff_hot     4       267.6          0            0              1.015e7      1.26          5.4
 =========  ======  =============  ===========  =============  ===========  ============  =========
 
-At ss_cold the soak missed the row by 4 errors. The soak's noise is the blend of the points'
-own figures along the sweep, so it differs from the corner's own ``noise_mv_rms``.
+At ss_cold the soak missed the row by 4 errors, while ss_hot, which blends the same four
+points and differs only in the point it trains at, had none. The soak's noise is the blend of
+the points' own figures along the sweep, so it differs from the corner's own ``noise_mv_rms``.
 
 CPU time
 --------
