@@ -39,8 +39,13 @@ int train_mode()
     train_result result{};
     bool ok = bring_up(result, harness::plusarg("trace", ""));
     uint32_t status = bus_read(REG_STATUS);
-    print("train_time_us", bus_read(REG_TIMERS) / harness::clk_hz() * 1e6);
-    print("trained", (status & STATUS_TRAINED) ? 1 : 0);
+
+    // A lane that never trained reports the whole run as its time, so the row fails on it
+    // instead of passing on the timer's zero.
+    bool done = ok && (status & STATUS_TRAINED);
+    double time_us = done ? bus_read(REG_TIMERS) / harness::clk_hz() * 1e6 : harness::now_ps() * 1e-6;
+    print("train_time_us", time_us);
+    print("trained", done ? 1 : 0);
     print("lock", (status & STATUS_LOCK) ? 1 : 0);
     print("err_flags", STATUS_FLAGS(status));
     print_codes();
