@@ -108,9 +108,12 @@ module piro_lane_model
       end
     end
 
-    // position of each file along the soak's sweep, cold and low supply at 0
+    // Position of each file along the soak's sweep, cold and low supply at 0. It is rounded to
+    // 1e-6 because (1.89 - 1.71) / 0.18 falls just short of 1 in floating point, and the -40 C,
+    // 1.89 V file then sat a hair before the 105 C, 1.71 V one instead of being averaged with it.
     foreach (files[i])
-      positions.push_back(((files[i].temp_c + 40.0) / 145.0 + (files[i].vdd_v - 1.71) / 0.18) / 2.0);
+      positions.push_back($floor(1e6 * ((files[i].temp_c + 40.0) / 145.0 + (files[i].vdd_v - 1.71) / 0.18) / 2.0
+                                 + 0.5) / 1e6);
   endfunction
 
   // Blends the files at sweep position s in 0..1; files at one position are averaged first

@@ -73,6 +73,12 @@ int soak_mode()
     double step_us = SOAK_BITS / SOAK_STEPS * ui_us;
     double noise = 0, slicer_noise = 0, jitter = 0;
 
+    // +soak_log=FILE writes one line a sweep step from monitors only, so the run stays the same
+    FILE* log = nullptr;
+    std::string log_path = harness::plusarg("soak_log", "");
+    if (!log_path.empty() && !(log = std::fopen(log_path.c_str(), "w"))) harness::fail("cannot write " + log_path);
+    if (log) std::fprintf(log, "# step sweep errors edge_code data_code integral sink_ua trim4 trim5 trim6 trim7\n");
+
     harness::in_model();
     model_set_pattern(31);
     bus_write(REG_CONTROL, CONTROL_PRBS31);
@@ -85,12 +91,19 @@ int soak_mode()
         noise = std::max(noise, harness::model("noise_mv_rms"));
         slicer_noise = std::max(slicer_noise, harness::model("slicer_noise_mv_rms"));
         jitter = std::max(jitter, harness::model("jitter_ps_rms"));
+        if (log)
+            std::fprintf(log, "%d %.4f %d %d %d %d %.3f %d %d %d %d\n", step, down ? 1.0 - (double)step / SOAK_STEPS
+                         : (double)step / SOAK_STEPS, harness::bench("check_errors"),
+                         (int)harness::model("edge_unwrapped"), (int)harness::model("data_unwrapped"),
+                         harness::bench("integral") - 32768, harness::model("sink_ua"),
+                         harness::bench("trim4"), harness::bench("trim5"), harness::bench("trim6"), harness::bench("trim7"));
         if (step == SOAK_STEPS) break;
         wait_us(step_us);
         if (bus_read(REG_STATUS) & STATUS_TRAIN_REQUEST) train_lane(&result, nullptr);
     }
     for (int poll = 0; poll < 100 && bus_read(REG_BITS) < SOAK_BITS; poll++) wait_us(0.1);
 
+    if (log) std::fclose(log);
     print("soak_errors", bus_read(REG_ERRORS));
     print("soak_retrains", bus_read(REG_RETRAINS) - retrains_before);
     print("soak_bits", bus_read(REG_BITS));

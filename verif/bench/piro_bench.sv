@@ -236,6 +236,12 @@ module piro_bench (
       "data_code": return int'(data_code);
       "limit": return int'(limit);
       "word_valid": return int'(word_valid);
+      "check_errors": return int'(logic_top.errors);
+      "integral": return int'(logic_top.integral) + 32768;
+      "trim4": return int'(logic_top.level[4]);
+      "trim5": return int'(logic_top.level[5]);
+      "trim6": return int'(logic_top.level[6]);
+      "trim7": return int'(logic_top.level[7]);
       default: return -1;
     endcase
   endfunction
