@@ -6,7 +6,7 @@ MODEL_CPP := verif/bench/main.cpp verif/bench/modes.cpp verif/bench/cases.cpp tr
 MODEL_RTL ?= $(sort $(wildcard rtl/*.sv))
 MODEL_CASE_PARAMS := tests/cases/model_typical.params
 
-.PHONY: model logic-bench
+.PHONY: model logic-bench training-plot
 
 model: $(MODEL_SIM)
 
@@ -26,3 +26,13 @@ logic-bench:
 	    || { tail -n 30 $(MODEL_DIR)/build.log >&2; echo "error: the model did not build" >&2; exit 1; }
 	@$(MODEL_SIM) +params=$(MODEL_CASE_PARAMS) +mode=cases +seed=1
 	@$(MAKE) -s --no-print-directory reset-test
+
+# Training trace at tt from the fitted tt set, drawn into doc/plots/training_tt.png (committed)
+TRAINING_PARAMS := tests/cases/fit_tt.params
+TRAINING_TRACE := $(MODEL_DIR)/training_tt.txt
+
+training-plot: $(MODEL_SIM)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(MODEL_SIM) +params=$(TRAINING_PARAMS) +mode=train +seed=1 +trace=$(TRAINING_TRACE) > $(MODEL_DIR)/training_tt.log
+	$(PYTHON) -m piro.train_plot $(TRAINING_TRACE) doc/plots/training_tt.png \
+	    "+mode=train +seed=1 at tt, $(TRAINING_PARAMS)"
