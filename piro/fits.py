@@ -101,6 +101,8 @@ class Point:
         self.ui = 1.0 / settings["bit_rate"]
         self.period = 4 * self.ui
         self.seconds = {}
+        self.gate = None
+        self.nodesets = {}
 
     def deck(self, name, levels, lines):
         """Header and netlist of the corner, then this point's temperature; supplies are written as numbers."""
@@ -174,9 +176,70 @@ class Point:
         return ["xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
                 "xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7"]
 
+    # DCOC balance
+    def balance(self):
+        """Nodesets for every node of the front end at the DCOC loop's balance, found with the loop held open.
+
+        A stable loop has one operating point, which the nodesets only help to
+        find, but a loop wired as positive feedback also settles at either rail,
+        where ngspice's gmin stepping took it at most codes and points. The pad
+        and TIA alone first give the gate voltage at which the TIA output crosses
+        its reference; the front end is then solved with its DCOC gate held there.
+        """
+        control = [".control", "set wr_singlescale", "set wr_vecnames",
+                   f"dc vgate 0 {self.vdd:g} {self.vdd / BALANCE_STEPS:g}", "wrdata balance.dat v(tia_out) v(tia_ref)",
+                   ".endc"]
+        lines = [
+            "* supplies", f"vsup vdd 0 {self.vdd:g}", "",
+            "* photodiode and bond wire", *self.photodiode(), "",
+            "xpad pad tia_in vdd 0 rx_pad", "xtia tia_in tia_out tia_ref gate vdd 0 tia", "vgate gate 0 0", "",
+            *control,
+        ]
+        self.run("balance", (), lines)
+        gate, columns = read_table(self.folder / "balance.dat")
+        difference = columns["v(tia_out)"] - columns["v(tia_ref)"]
+        crossings = np.nonzero(np.diff(np.sign(difference)))[0]
+        if crossings.size != 1:
+            raise FitError(f"the TIA output crosses its reference {crossings.size} times as the sink gate sweeps the "
+                           "supply, so the DCOC loop has no single balance")
+        k = int(crossings[0])
+        share = difference[k] / (difference[k] - difference[k + 1])
+        self.gate = float(gate[k] + share * (gate[k + 1] - gate[k]))
+
+        # the hold source is named by the gate's path inside the front end
+        lines = [
+            "* supplies", f"vsup vdd 0 {self.vdd:g}", f"iref vdd iref {IREF_AMPS:g}", "vfast fast 0 0", "",
+            "* photodiode and bond wire", *self.photodiode(), "",
+            "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend",
+            f"vhold xfe.dcoc_gate 0 {self.gate:.6g}", "",
+            "* codes", *self.code_sources(), "",
+            ".control",
+            *[line for ctle, vga in DCOC_CODES for setting, level in SETTINGS
+              for line in (*self.set_codes(ctle, vga), f"alter vfast dc = {self.level(level)}", "op",
+                           f"wrnodev balance_{setting}_c{ctle}_v{vga}.ic")],
+            ".endc",
+        ]
+        self.run("balance_hold", ("frontend",), lines)
+        for ctle, vga in DCOC_CODES:
+            for setting, _ in SETTINGS:
+                path = self.folder / f"balance_{setting}_c{ctle}_v{vga}.ic"
+                if not path.is_file():
+                    raise FitError(f"the held front end wrote no {path.name}")
+                found = [".nodeset" + line[3:] for line in path.read_text().splitlines() if line.startswith(".ic ")]
+                if not any("v(xfe.dcoc_gate)" in line for line in found):
+                    raise FitError(f"{path.name} holds no voltage of the DCOC gate")
+                self.nodesets[(setting, ctle, vga)] = found
+        return self.gate
+
+    def nodeset(self, setting="track", ctle=RESET_CTLE, vga=RESET_VGA):
+        """The balance in one setting at one code pair, since the chain and the amplifier move with both."""
+        if (setting, ctle, vga) not in self.nodesets:
+            raise FitError(f"the front end's balance in the {setting} setting at codes {ctle}/{vga} is not known")
+        return self.nodesets[(setting, ctle, vga)]
+
     # front end
     def frontend(self):
-        """Every CTLE code, then every VGA code, each an ac run; DCOC corners, noise and the sink's range."""
+        """Every CTLE code, then every VGA code, each an ac run, and the noise at the reset codes."""
         nodes = "v(xfe.tia_out) v(xfe.tia_ref) v(xfe.ctle_s) v(xfe.ctle_r) v(out_p) v(out_n)"
         control = [".control", "set wr_singlescale", "set wr_vecnames", f"alter vfast dc = 0"]
         runs = [(code, RESET_VGA) for code in range(params.CTLE_CODES)]
@@ -184,13 +247,6 @@ class Point:
         for ctle, vga in runs:
             control += self.set_codes(ctle, vga)
             control += ["ac dec 30 1e7 1e10", f"wrdata ac_c{ctle}_v{vga}.dat {nodes}", "destroy all"]
-
-        # DCOC high-pass in both settings at the reset codes and the two ends of the gain
-        for ctle, vga in DCOC_CODES:
-            control += self.set_codes(ctle, vga)
-            for setting, level in (("fast", 1), ("track", 0)):
-                control += [f"alter vfast dc = {self.level(level)}", "ac dec 20 10 1e8",
-                            f"wrdata dcoc_{setting}_c{ctle}_v{vga}.dat v(out_p) v(out_n)", "destroy all"]
 
         # noise at the slicer inputs, reset codes, tracking setting
         control += self.set_codes(RESET_CTLE, RESET_VGA)
@@ -202,12 +258,32 @@ class Point:
             "* supplies", f"vsup vdd 0 {self.vdd:g}", f"iref vdd iref {IREF_AMPS:g}", "vfast fast 0 0", "",
             "* photodiode and bond wire", *self.photodiode(), "",
             "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend",
-            *self.slicer_inputs(), "",
+            *self.slicer_inputs(), *self.nodeset(), "",
             "* codes", *self.code_sources(), "",
             *control,
         ]
         log = self.run("frontend", ("frontend",), lines)
         return runs, echoed(log, "fit")
+
+    def dcoc(self):
+        """The DCOC high-pass in both settings at the reset codes and the two ends of the gain.
+
+        Each setting and code pair is a deck of its own, since it starts from its own balance.
+        """
+        for ctle, vga in DCOC_CODES:
+            for setting, level in SETTINGS:
+                name = f"dcoc_{setting}_c{ctle}_v{vga}"
+                lines = [
+                    "* supplies", f"vsup vdd 0 {self.vdd:g}", f"iref vdd iref {IREF_AMPS:g}", "vfast fast 0 0", "",
+                    "* photodiode and bond wire", *self.photodiode(), "",
+                    "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend",
+                    *self.slicer_inputs(), *self.nodeset(setting, ctle, vga), "",
+                    "* codes", *self.code_sources(), "",
+                    ".control", "set wr_singlescale", "set wr_vecnames", *self.set_codes(ctle, vga),
+                    f"alter vfast dc = {self.level(level)}", "ac dec 20 10 1e8", f"wrdata {name}.dat v(out_p) v(out_n)",
+                    ".endc",
+                ]
+                self.run(name, ("frontend",), lines)
 
     def sink_range(self):
         """Average photocurrents at which the DCOC limit flag rises, by bisection at each end (fast setting).
@@ -229,7 +305,8 @@ class Point:
         lines = [
             "* supplies", f"vsup vdd 0 {self.vdd:g}", f"iref vdd iref {IREF_AMPS:g}", "vfast fast 0 0", "",
             "* photodiode and bond wire", *self.photodiode(), "",
-            "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend", "",
+            "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend",
+            *self.nodeset("fast"), "",
             "* codes", *self.code_sources(), "",
             *control,
         ]
@@ -432,6 +509,9 @@ CLOCK_STEP = 20e-12
 DCOC_CODES = [(RESET_CTLE, RESET_VGA), (0, 7), (15, 0)]
 SINK_MIDDLE_UA, SINK_TOP_UA, SINK_STEPS = 70, 400, 7
 COMPRESSION_SWEEP_V, COMPRESSION_STEP_V = 0.6, 0.02
+SIGN_MARGIN_DEGREES = 30
+BALANCE_STEPS = 360
+SETTINGS = (("fast", 1), ("track", 0))
 
 
 
@@ -592,8 +672,17 @@ def compression_volts(sweep, difference):
 
 
 def high_pass_corner(frequency, response, midband):
-    """The lowest frequency at which |response| rises through midband / sqrt(2), by log interpolation."""
-    frequency, magnitude = np.asarray(frequency, dtype=float), np.abs(np.asarray(response))
+    """The lowest frequency at which |response| rises through midband / sqrt(2), by log interpolation, signed by the loop.
+
+    A loop wired as positive feedback has the same magnitude, |s / (s - K)| against
+    |s / (s + K)|, and the decks take its operating point at the unstable balance,
+    so only the phase tells them apart. Below the corner a stable loop leads its
+    midband phase by up to 90 degrees, and by less where the integrator's own pole
+    flattens the response, while an unstable one lags by 90 to 180 degrees. The
+    corner is returned negative for an unstable loop.
+    """
+    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response)
+    magnitude = np.abs(response)
     level = midband / np.sqrt(2)
     above = magnitude >= level
     if above[0]:
@@ -603,7 +692,17 @@ def high_pass_corner(frequency, response, midband):
     index = int(np.argmax(above))
     low, high = np.log(frequency[index - 1]), np.log(frequency[index])
     share = (np.log(level) - np.log(magnitude[index - 1])) / (np.log(magnitude[index]) - np.log(magnitude[index - 1]))
-    return float(np.exp(low + share * (high - low)))
+    corner = float(np.exp(low + share * (high - low)))
+
+    # midband a decade above the corner, or the top of the sweep if that comes first
+    middle = min(int(np.searchsorted(frequency, 10 * corner)), frequency.size - 1)
+    lead = float(np.degrees(np.angle(response[0] / response[middle])))
+    if -SIGN_MARGIN_DEGREES < lead < 90 + SIGN_MARGIN_DEGREES:
+        return corner
+    if lead < SIGN_MARGIN_DEGREES - 90 or lead > 180 - SIGN_MARGIN_DEGREES:
+        return -corner
+    raise FitError(f"the response leads its midband phase by {lead:.0f} degrees at {frequency[0]:.3g} Hz, "
+                   "which gives the loop no clear sign")
 
 
 def pi_table(walk, period):
@@ -657,15 +756,16 @@ def fit_point(settings, folder, temp, vdd, reference=None):
     point = Point(settings, folder, temp, vdd)
     starts = sections_of(params.read(reference)) if reference is not None else None
     started = time.process_time()
+    point.balance()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(getattr(point, name)) for name in ("frontend", "clock_walk", "sink_range",
+        jobs = {name: pool.submit(getattr(point, name)) for name in ("frontend", "clock_walk", "dcoc", "sink_range",
                                                                      "compression", "slicer")}
         results = {name: job.result() for name, job in jobs.items()}
     runs, echoes = results["frontend"]
     sections = fit_sections(point.folder, runs, starts)
     front, ctle, vga = sections["front"], sections["ctle"], sections["vga"]
 
-    # DCOC corner per ohm of DC transimpedance
+    # DCOC corner per ohm of DC transimpedance, negative for a loop that runs away
     constants = {}
     for setting in ("fast", "track"):
         for ctle_code, vga_code in DCOC_CODES:
@@ -722,7 +822,7 @@ def fit_point(settings, folder, temp, vdd, reference=None):
         "gains are magnitudes: TIA, CTLE and each VGA stage invert, and more light gives a positive in_p - in_n",
         f"cascade against the simulated front end: worst {worst[0]:.2f} dB and {worst[1]:.1f} degrees to "
         f"{CHECK_BAND[1] / 1e9:g} GHz, at CTLE/VGA codes {worst[2][0]}/{worst[2][1]}",
-        "dcoc: corners (kHz) " + ", ".join(f"{setting} {c}/{v} {constants[(setting, c, v)][1] / 1e3:.3g}"
+        "dcoc: corners (kHz, negative where the loop is positive feedback) " + ", ".join(f"{setting} {c}/{v} {constants[(setting, c, v)][1] / 1e3:.3g}"
                                            for setting in ("fast", "track") for c, v in DCOC_CODES)
         + f"; K taken at codes {highest[0]}/{highest[1]} with {settings['iph_avg'] * 1e6:g} uA average",
         "dcoc_range_ua: average photocurrents at which the limit flag rises (fast setting)",

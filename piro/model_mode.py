@@ -1,5 +1,6 @@
 """Model mode: fits at the corner and at both ends of temperature and supply, then training and the soak."""
 
+import math
 import re
 import resource
 import shutil
@@ -16,6 +17,8 @@ SUPPLIES = (1.71, 1.89)
 TRAIN_FIGURES = ("train_time_us", "trained", "lock", "err_flags")
 SOAK_FIGURES = ("soak_errors", "soak_retrains", "soak_bits", "noise_mv_rms", "jitter_ps_rms")
 FIGURE = re.compile(r"^\s*(\w+)\s+=\s+(\S+)\s*$")
+STIMULUS = ("iph_pp", "iph_avg", "bit_rate")
+SEED = 1
 
 
 class ModelError(RuntimeError):
@@ -61,16 +64,53 @@ def simulator():
     return SIMULATOR
 
 
-def run_model(files, mode, folder):
+def stimulus(settings, files):
+    """The corner's photocurrent and bit rate, and the fixed seed, as the simulator's plusargs.
+
+    The simulator falls back to its own defaults for a plusarg it isn't given, so
+    every value must be usable here, and every parameter file must have been
+    fitted at the corner's bit rate, since its clock table is in ps.
+    """
+    arguments = [f"+seed={SEED}"]
+    for name in STIMULUS:
+        value = settings.get(name)
+        if not isinstance(value, float) or not math.isfinite(value) or value <= 0:
+            raise ModelError(f"the corner gives no usable {name} ({value!r}) for the model")
+        arguments.append(f"+{name}={value!r}")
+    if settings["iph_avg"] < settings["iph_pp"] / 2:
+        raise ModelError(f"iph_avg {settings['iph_avg']:g} A is below half of iph_pp {settings['iph_pp']:g} A, "
+                         "so the photocurrent would go negative")
+    for path in files:
+        fitted = params.read(path)["bit_rate"]
+        if not math.isclose(fitted, settings["bit_rate"], rel_tol=1e-9):
+            raise ModelError(f"{path} was fitted at {fitted:g} b/s, not at the corner's {settings['bit_rate']:g} b/s")
+    return arguments
+
+
+def run_model(files, mode, folder, arguments):
     """One run of the simulator; its output goes to a log in folder and is returned."""
     log = Path(folder) / f"model_{mode}.log"
-    command = [str(simulator()), f"+params={','.join(str(path) for path in files)}", f"+mode={mode}"]
+    command = [str(simulator()), f"+params={','.join(str(path) for path in files)}", f"+mode={mode}", *arguments]
     with open(log, "w") as handle:
         done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text()
     if done.returncode:
         raise ModelError(f"{' '.join(command)} exited with {done.returncode}; see {log}")
     return output
+
+
+def train_results(trained):
+    """The training figures to print; a lane that never trained gets no train_time_us.
+
+    The simulator's figure is then only how long bring-up ran before the sequencer
+    gave up, which can be well inside the row, so it is printed as train_run_us. The
+    soak needs a trained lane and is left out, so the train time and soak rows fail
+    for want of a figure.
+    """
+    results = {name: trained[name] for name in TRAIN_FIGURES}
+    if trained["trained"] != 1:
+        results["train_run_us"] = results.pop("train_time_us")
+    return results
 
 
 def main():
@@ -85,16 +125,19 @@ def main():
         params.read(path)
         files.append(Path(shutil.copy(path, folder / path.name)))
 
+    arguments = stimulus(settings, files)
     print(f"training on the model at {settings['corner']}'s own point", flush=True)
-    train = run_model(files[:1], "train", folder)
-    trained = figures(train, TRAIN_FIGURES)
-    print(f"soak on the model over {len(files)} points of temperature and supply", flush=True)
-    soak = run_model(files, "soak", folder)
-    soaked = figures(soak, SOAK_FIGURES)
+    results = train_results(figures(run_model(files[:1], "train", folder, arguments), TRAIN_FIGURES))
+    if "train_time_us" in results:
+        print(f"soak on the model over {len(files)} points of temperature and supply", flush=True)
+        soaked = figures(run_model(files, "soak", folder, arguments), SOAK_FIGURES)
+        results |= {name: soaked[name] for name in SOAK_FIGURES}
+    else:
+        print(f"the lane did not train (err_flags {results['err_flags']:g}), so it has no train time "
+              "and the soak was not run", flush=True)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = children.ru_utime + children.ru_stime + time.process_time()
-    results = {name: trained[name] for name in TRAIN_FIGURES} | {name: soaked[name] for name in SOAK_FIGURES}
     results["fit_points"] = len(files)
     results["cpu_minutes"] = cpu / 60
     results["wall_minutes"] = (time.time() - started) / 60

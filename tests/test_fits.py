@@ -75,6 +75,29 @@ class TestHighPass:
         response = 5000 * (1j * frequency / 2e4) / (1 + 1j * frequency / 2e4)
         assert fits.high_pass_corner(frequency, response, 5000) == pytest.approx(2e4, rel=0.01)
 
+    def test_unstable_loop_gives_a_negative_corner(self):
+        frequency = np.geomspace(10, 1e8, 141)
+        response = 5000 * (1j * frequency / 2e4) / (1j * frequency / 2e4 - 1)
+        assert fits.high_pass_corner(frequency, response, 5000) == pytest.approx(-2e4, rel=0.01)
+
+    def test_sign_holds_with_an_inverted_midband(self):
+        frequency = np.geomspace(10, 1e8, 141)
+        response = -5000 * (1j * frequency / 3e3) / (1 + 1j * frequency / 3e3)
+        assert fits.high_pass_corner(frequency, response, 5000) == pytest.approx(3e3, rel=0.01)
+
+    @pytest.mark.parametrize("sign", [1, -1])
+    def test_integrator_with_finite_gain_keeps_its_sign(self, sign):
+        frequency = np.geomspace(10, 1e8, 141)
+        loop = 200 / (1 + 1j * frequency / 100)
+        response = 5000 / (1 + sign * loop)
+        assert fits.high_pass_corner(frequency, response, 5000) == pytest.approx(sign * 2e4, rel=0.02)
+
+    def test_loop_with_no_clear_sign_fails(self):
+        frequency = np.geomspace(10, 1e8, 141)
+        response = 5000 * np.abs((1j * frequency / 2e4) / (1 + 1j * frequency / 2e4)) * np.exp(-0.25j * np.pi * (frequency < 2e4))
+        with pytest.raises(fits.FitError, match="no clear sign"):
+            fits.high_pass_corner(frequency, response, 5000)
+
     def test_corner_below_the_sweep_fails(self):
         frequency = np.geomspace(1e4, 1e8, 81)
         response = 5000 * (1j * frequency / 100) / (1 + 1j * frequency / 100)
@@ -213,6 +236,37 @@ class TestModelOutput:
         text = open("tests/cases/model_soak_output.txt").read() + "soak_errors = 3\n"
         with pytest.raises(model_mode.ModelError, match="twice"):
             model_mode.figures(text, model_mode.SOAK_FIGURES)
+
+    def test_trained_lane_keeps_its_time(self):
+        text = open("tests/cases/model_soak_output.txt").read()
+        results = model_mode.train_results(model_mode.figures(text, model_mode.TRAIN_FIGURES))
+        assert results["train_time_us"] == 282.56
+
+    def test_untrained_lane_has_no_train_time(self):
+        # the simulator on model_typical.params with both DCOC constants negative
+        text = open("tests/cases/model_untrained_output.txt").read()
+        results = model_mode.train_results(model_mode.figures(text, model_mode.TRAIN_FIGURES))
+        assert "train_time_us" not in results
+        assert results["train_run_us"] == 66.19
+        assert results["err_flags"] == 18
+
+    def test_stimulus_follows_the_corner(self):
+        settings = {"iph_pp": 50e-6, "iph_avg": 80e-6, "bit_rate": 2.5e9}
+        arguments = model_mode.stimulus(settings, ["tests/cases/fit_tt.params"])
+        assert arguments == ["+seed=1", "+iph_pp=5e-05", "+iph_avg=8e-05", "+bit_rate=2500000000.0"]
+
+    def test_stimulus_missing_from_the_corner_fails(self):
+        with pytest.raises(model_mode.ModelError, match="iph_avg"):
+            model_mode.stimulus({"iph_pp": 100e-6, "bit_rate": 2.5e9}, [])
+
+    def test_photocurrent_below_zero_fails(self):
+        with pytest.raises(model_mode.ModelError, match="negative"):
+            model_mode.stimulus({"iph_pp": 100e-6, "iph_avg": 40e-6, "bit_rate": 2.5e9}, [])
+
+    def test_bit_rate_other_than_the_fit_fails(self):
+        settings = {"iph_pp": 100e-6, "iph_avg": 70e-6, "bit_rate": 1.25e9}
+        with pytest.raises(model_mode.ModelError, match="fitted at"):
+            model_mode.stimulus(settings, ["tests/cases/fit_tt.params"])
 
     def test_points_start_at_the_corner(self):
         settings = {"temp": 27.0, "vdd": 1.8}
