@@ -12,6 +12,18 @@ with all five (``+mode=soak``), and the script prints ``train_time_us``, ``soak_
 ``soak_retrains``, ``soak_bits`` and the noise and jitter that the soak assumed. The soak's error
 count is an estimate from the model with that noise and jitter, not a transistor result.
 
+Both runs take the corner's stimulus from signoff (``+iph_pp``, ``+iph_avg`` and ``+bit_rate``)
+and a fixed ``+seed=1``. The simulator would fall back to its own defaults for a missing one, so
+the mode stops instead when the corner lacks a value, when a value is not a positive number, when
+the photocurrent would go negative (``iph_avg`` below half of ``iph_pp``) or when a parameter file
+was fitted at another bit rate.
+
+A lane that never trains has no train time. The simulator then reports how long bring-up ran,
+which ends early when the sequencer gives up (66 us after a CDR lock time-out) and so can lie well
+inside the row. The mode prints that figure as ``train_run_us`` instead of ``train_time_us`` and
+leaves the soak out, because the soak needs a trained lane. The train time and soak rows then fail
+for want of a figure, while the bench itself completes.
+
 One point is fitted by ``piro.fits.fit_point(settings, folder, temp, vdd)``, which the lane mode
 can call as well. The temperature of a point is set by a ``.temp`` card after the header, and
 its supply by the decks' own sources, which are written as numbers. Every deck runs in the
@@ -141,13 +153,38 @@ DCOC loop
 ---------
 
 The loop's high-pass corner is its amplifier's unity-gain frequency times the DC gain from the
-sink gate to the slicer inputs, so it follows the DC transimpedance Z of the codes. The
-front-end deck runs ac from 10 Hz to 100 MHz in each setting at codes 8/0, 0/7 and 15/0, and
+sink gate to the slicer inputs, so it follows the DC transimpedance Z of the codes. The fit runs
+ac from 10 Hz to 100 MHz in each setting at codes 8/0, 0/7 and 15/0, and
 the corner is where the response rises through Z / sqrt(2), Z being the product of the fitted
 sections' gains. K = corner / Z is taken at the highest-gain codes (0/7), where tracking
 matters most. At tt the corners are 400 kHz, 3.76 MHz and 148 kHz (fast) and 0.83, 9.27 and
 0.30 kHz (tracking) at 8/0, 0/7 and 15/0, so K is within 16% across the codes. K holds at the
 bench's average photocurrent (70 uA), since the sink's transconductance sets it.
+
+Every corner is signed. A loop wired as positive feedback (the sense inputs swapped, as in R3 of
+the design review) has the same magnitude, since ``|s / (s - K)|`` equals ``|s / (s + K)|``, so the fit
+reads the phase at 10 Hz against the phase a decade above the corner. A stable loop leads by up to
+90 degrees (less where the integrator's own pole flattens the response, as in the fast setting),
+and an unstable one lags by 90 to 180 degrees. The fit writes ``dcoc_hz_per_ohm`` negative for an
+unstable loop, and stops if the lead falls between the two (within 15 degrees of -45 or of 135).
+
+A positive-feedback loop has three operating points, the balance and both rails, and ngspice's
+gmin stepping took it to a rail at most codes and points, where the chain has no gain. So every
+point starts with two short decks. The first sweeps the sink gate with the loop open (pad and TIA
+alone, photodiode at ``iph_avg``) and takes the gate voltage at which the TIA output crosses its
+reference. The second solves the front end with its DCOC gate held there by a source, in both
+settings at each of the three code pairs, and writes every node's voltage (``wrnodev``). Each
+DCOC sweep is then a deck of its own that starts from its own balance through ``.nodeset``
+lines, and the front-end and sink-range decks start from the balance at the reset codes. The
+chain and the amplifier move with the codes and the setting, and one set of nodesets for all of
+them still left some sweeps at a rail. A stable loop has a single operating point, which the
+nodesets only help ngspice to find.
+
+The model integrates the sink towards the average photocurrent with a step of 2 pi K Z UI per bit,
+so a negative K makes every step push the sink away. It runs to an end of its range within a few
+microseconds and stays there, the limit flag is raised, and the lane can't train. On the model's
+typical set with both constants negated, the simulator's train mode ended untrained with
+``err_flags`` 18 (CDR lock time-out and DCOC at its limit) after 66 us.
 
 The sink range is the average photocurrent at which the limit flag rises, found by bisection
 at each end (seven steps each) with the loop in its fast setting. Note that the loop still
@@ -241,12 +278,17 @@ Model results
 
 The model bench's runs gave the following. Training and the soak are the model's, so the soak's
 error count is an estimate of 10^7 bits with the front end's fitted noise, the assumed 1 mV of
-slicer noise and 2.65 ps rms of jitter, not a transistor result.
+slicer noise and 2.65 ps rms of jitter, not a transistor result. The tt row comes from
+``signoff sim signoff/piro.toml model --corner tt`` (schematic) with the corner's stimulus passed
+to the simulator and the decks started from the DCOC balance. The other rows come from earlier
+runs, in which the simulator took its own default stimulus (the same values as the corners'
+``iph_pp``, ``iph_avg`` and ``bit_rate``) and the fit had no balance decks, and they have not been
+rerun since.
 
 =========  ======  =============  ===========  =============  ===========  ============  =========
 Corner     Points  train_time_us  soak_errors  soak_retrains  soak_bits    noise_mv_rms  CPU (min)
 =========  ======  =============  ===========  =============  ===========  ============  =========
-tt         5       251.6          0            0              1.015e7      2.14          5.7
+tt         5       250.6          0            0              1.015e7      2.01          5.4
 ss_hot     4       235.6          0            0              1.015e7      3.11          5.4
 ss_cold    4       250.6          4            0              1.015e7      3.11          5.1
 ff_cold    4       266.6          0            0              1.015e7      1.26          5.4
@@ -256,29 +298,62 @@ ff_hot     4       267.6          0            0              1.015e7      1.26 
 At ss_cold the soak missed the row by 4 errors, while ss_hot, which blends the same four
 points and differs only in the point it trains at, had none. The soak's noise is the blend of
 the points' own figures along the sweep, so it differs from the corner's own ``noise_mv_rms``.
+At tt the balance decks left the DCOC values unchanged to four digits (``dcoc_hz_per_ohm`` fast
+65.59 and track 0.1618, sink range 15.59 to 156.4 uA).
+
+Planted fault
+-------------
+
+tests/faults/dcoc_sense_swapped.patch swaps the filtered sense inputs at the DCOC amplifier's
+input pair (``filt_n`` on XM1 and ``filt_p`` on XM2), so the gate falls as ``sense_p - sense_n``
+rises and the loop is positive feedback. signoff/parts/model.toml lists it with
+``fails = "spec:train_time"``. It needs no build step, because the bench reads the blocks
+through signoff's netlist.
+
+The model bench at tt on a patched copy of the repository completed. The fit found all six
+DCOC sweeps at every point unstable from their phase and wrote ``dcoc_hz_per_ohm`` fast -146.5
+and track -0.224 at tt, 27 C. On the model, the sink ran to its range limit and the lane did
+not train.
+
+==================  ============================  ===============================
+Figure              Clean tree                    With the patch
+==================  ============================  ===============================
+trained             1                             0
+err_flags           0                             20 (sync failed, DCOC at limit)
+train_time_us       250.6                         not printed (train_run_us 58.8)
+soak rows           0 errors, 0 retrains          not run
+CPU minutes         5.4                           4.0
+==================  ============================  ===============================
+
+Both columns come from ``signoff sim signoff/piro.toml model --corner tt`` (schematic), the
+clean one in the repository and the patched one in a copy. The train_time row passes in the
+first and fails for want of a figure in the second.
 
 CPU time
 --------
 
-Measured in the model bench's runs (schematic), one ngspice thread a deck and two decks at a
-time. The figures per point are the range over the five points at tt.
+Measured in the model bench's run at tt (schematic), one ngspice thread a deck and two decks at
+a time. The figures per point are the range over the five points.
 
 ===================================  ================  ============
 Step                                 CPU seconds       Share
 ===================================  ================  ============
-front-end ac, DCOC ac, noise         10 to 17          per point
-sink range                           6 to 9            per point
-compression                          1 to 2            per point
-slicer thresholds                    8 to 11           per point
-clock walk with its placing run      25 to 31          per point
-section fits (Python)                about 5           per point
-one point                            51 to 68          per point
-training on the model                3                 once
-soak on the model                    45                once
-model mode at tt, five points        343 (5.7 min)     3.4 min wall
-model mode at ss_cold, four points   306 (5.1 min)     3.1 min wall
+DCOC balance, open and held          1.4 to 2.9        per point
+front-end ac and noise               3.2 to 4.3        per point
+DCOC ac, six decks                   6.3 to 7.2        per point
+sink range                           1.9 to 2.6        per point
+compression                          1.6 to 2.0        per point
+slicer thresholds                    8.3 to 11.5       per point
+clock walk with its placing run      24 to 34          per point
+section fits (Python)                4.5 first, 0.5    per point
+one point                            51 to 62          per point
+training and soak on the model       about 40          once
+model mode at tt, five points        323 (5.4 min)     3.4 min wall
 ===================================  ================  ============
 
-One fit at the corner's own point took 64 CPU seconds at tt, against the plan's 5 minutes, and
-model mode 5.7 CPU minutes against its 12. The bench's ``minutes`` is 12, twice the measured
-share.
+The nodesets at the balance also took most of the gmin stepping out of the DCOC loop's
+operating points. The balance, front-end, DCOC and sink-range decks now take 13 to 17 CPU
+seconds a point together, against 16 to 26 for the front-end and sink-range decks before. The
+model bench
+at tt took 5.4 CPU minutes (3.4 minutes of wall time on two cores), against its ``minutes`` of
+12, and an earlier run at ss_cold, with four points and without the balance decks, took 5.1.
