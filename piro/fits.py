@@ -178,13 +178,14 @@ class Point:
 
     # DCOC balance
     def balance(self):
-        """Nodesets for every node of the front end at the DCOC loop's balance, found with the loop held open.
+        """The DCOC gate voltage at the loop's balance, keeping every node's voltage there for the front-end decks.
 
         A stable loop has one operating point, which the nodesets only help to
         find, but a loop wired as positive feedback also settles at either rail,
         where ngspice's gmin stepping took it at most codes and points. The pad
         and TIA alone first give the gate voltage at which the TIA output crosses
-        its reference; the front end is then solved with its DCOC gate held there.
+        its reference. The front end is then solved with its DCOC gate held there,
+        in both settings at every DCOC code pair.
         """
         control = [".control", "set wr_singlescale", "set wr_vecnames",
                    f"dc vgate 0 {self.vdd:g} {self.vdd / BALANCE_STEPS:g}", "wrdata balance.dat v(tia_out) v(tia_ref)",
@@ -822,8 +823,9 @@ def fit_point(settings, folder, temp, vdd, reference=None):
         "gains are magnitudes: TIA, CTLE and each VGA stage invert, and more light gives a positive in_p - in_n",
         f"cascade against the simulated front end: worst {worst[0]:.2f} dB and {worst[1]:.1f} degrees to "
         f"{CHECK_BAND[1] / 1e9:g} GHz, at CTLE/VGA codes {worst[2][0]}/{worst[2][1]}",
-        "dcoc: corners (kHz, negative where the loop is positive feedback) " + ", ".join(f"{setting} {c}/{v} {constants[(setting, c, v)][1] / 1e3:.3g}"
-                                           for setting in ("fast", "track") for c, v in DCOC_CODES)
+        "dcoc: corners (kHz, negative where the loop is positive feedback) "
+        + ", ".join(f"{setting} {c}/{v} {constants[(setting, c, v)][1] / 1e3:.3g}"
+                    for setting in ("fast", "track") for c, v in DCOC_CODES)
         + f"; K taken at codes {highest[0]}/{highest[1]} with {settings['iph_avg'] * 1e6:g} uA average",
         "dcoc_range_ua: average photocurrents at which the limit flag rises (fast setting)",
         f"compression_v: the output limit at VGA code {COMPRESSION_CODES[-1]}, whose output saturates within the "

@@ -94,7 +94,8 @@ class TestHighPass:
 
     def test_loop_with_no_clear_sign_fails(self):
         frequency = np.geomspace(10, 1e8, 141)
-        response = 5000 * np.abs((1j * frequency / 2e4) / (1 + 1j * frequency / 2e4)) * np.exp(-0.25j * np.pi * (frequency < 2e4))
+        magnitude = 5000 * np.abs((1j * frequency / 2e4) / (1 + 1j * frequency / 2e4))
+        response = magnitude * np.exp(-0.25j * np.pi * (frequency < 2e4))
         with pytest.raises(fits.FitError, match="no clear sign"):
             fits.high_pass_corner(frequency, response, 5000)
 
