@@ -69,7 +69,7 @@ signoff/parts/model.toml). tests/cases/fit_tt.params is that run's file.
      - DC transfer of the VGA chain at codes 0 and 7, V at code 7
      - 1.19 V
    * - ``dcoc_hz_per_ohm``
-     - ac from 10 Hz in each setting, corner over the codes' DC transimpedance
+     - ac from 10 Hz in each setting, corner over the codes' DC transimpedance, signed by the loop's phase
      - fast 65.6, track 0.162
    * - ``dcoc_range_ua``
      - bisection of the average photocurrent for the limit flag
