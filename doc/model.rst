@@ -111,7 +111,11 @@ along the soak's sweep, which runs from -40 °C and 1.71 V to 105 °C and 1.89 V
 
 At sweep position :math:`s` every parameter (gains, roots, delays, table, skews, offsets, trim
 step, noise, jitter, DCOC constants) is interpolated linearly between the two files that bracket
-:math:`s`, and held at the end files beyond them. Files at one position are averaged. The files
+:math:`s`, and held at the end files beyond them. Files at one position are averaged, and the
+positions are rounded to :math:`10^{-6}` first, so the -40 °C, 1.89 V and the 105 °C, 1.71 V files
+of a model bench run both sit at 0.5. In floating point the first of them comes out a hair below
+0.5, and without the rounding the soak stepped from one file to the other at mid-sweep (see the note
+"Soak errors at ss_cold from a phase step in the model's sweep"). The files
 must agree in the number of roots of every section. The soak moves :math:`s` from 0 to 1 in 1,000
 steps over its bits and recomputes the pulse response at each step. Training runs at :math:`s = 0`,
 so the codes found cold and at low supply must hold at the hot, high-supply end. With
@@ -156,8 +160,11 @@ error, never a default.
    * - ``soak``
      - Training, then PRBS31 from the all-ones seed for 1e7 bits while the sweep runs (``+sweep=up``
        or ``down``). A training request during the sweep is answered and counted as a retrain.
+       ``+soak_log=FILE`` writes one line a sweep step (error count, unwrapped codes, integral,
+       DCOC sink, edge trims), read from monitors without bus transfers, so the run is unchanged.
      - ``soak_errors``, ``soak_retrains``, ``soak_bits``, ``noise_mv_rms``, ``slicer_noise_mv_rms``,
-       ``jitter_ps_rms`` (the largest along the sweep)
+       ``jitter_ps_rms`` (the largest along the sweep), then ``end_early_steps`` and
+       ``end_late_steps``, the margins left at the far end by the training's bisection
    * - ``lane``
      - Training at ``+ppm``, then 20 us at exactly 0 ppm with the bits starting at
        ``+data_start_ps`` plus whole bits from ck0's edge. The data code is the most frequent over
@@ -195,6 +202,16 @@ offset. A wide span lying off centre therefore loses to a narrower one around th
 When no code passes at its centre, training writes ``train_fail``, otherwise it writes the best
 codes and ``train_done``. The trace file holds one line a code: CTLE, VGA, early and late margin,
 score.
+
+The figure below comes from the model, not from the transistors. It is the trace of
+``+mode=train +seed=1`` on the fitted tt set (``tests/cases/fit_tt.params``), drawn by
+``make training-plot`` with ``piro/train_plot.py``. Each bar spans the error-free offsets found
+on either side of the operating offset, and the winner is red. At tt every code reaches 11 to 15
+steps on each side, so the scores differ by three steps at most. CTLE 2 and VGA 0 win with
+15 steps early and 14 late, tied on score and span with VGA 1 and taken as the earlier code.
+
+.. image:: plots/training_tt.png
+   :alt: Training margins against CTLE and VGA code at tt, from the model
 
 Logic bench
 -----------
@@ -285,7 +302,7 @@ rms and jitter from 1.8 to 2.4 ps rms.
      - Value
    * - ``+mode=train``, typical
      - ``train_time_us``
-     - 248.6
+     - 249.6
    * - ``+mode=soak``, typical
      - ``soak_errors`` in ``soak_bits``
      - 0 in 10,150,176
@@ -299,25 +316,89 @@ rms and jitter from 1.8 to 2.4 ps rms.
      - ``soak_retrains``
      - 0
    * - ``+mode=lane +data_start_ps=-125``, typical
-     - ``model_eye_height_mv`` at codes 10/0, data code 15
-     - 211.8
+     - ``model_eye_height_mv`` at codes 8/0, data code 16
+     - 259.4
    * - ``make logic-bench``
-     - ``failures`` of 15 cases
-     - 2 (``probe_span``, ``dither``)
+     - ``failures`` of 15 cases, ``unknown_outputs``
+     - 0, 0
 
 With this set every code has an error-free span close to the bisection's reach of 15 steps on each
 side, so training separates the codes by a step or two at most. No errors in 1e7 bits is an
 estimate at the stated noise and jitter, and says nothing of error rates below about 1e-7.
 
-The failing cases are misses of the logic against the model and stay in the bench. In
-``probe_span`` the bisection finds a late margin of 11 steps where the scan that relocks before
-every point finds 7, more than the width of the span's edge explains. In ``dither`` the edge code
-spans 6 to 17 steps over 20 us in different runs, depending on the codes that training chose,
-against the 5 that the limit-cycle formula gives. Sampled every 0.1 us it stays within 5 steps
-most of the time and steps a few further now and then, which the data-dependent crossing jitter
-of the pulse response and the integral path add to the limit cycle. ``probe_tracking`` passes
-with the edge code up to 1.7 steps from its locked line at the end of a probe. The same
-measurement with the probe bit left clear gives 0.4 to 0.8 steps, so that margin is thin.
+Every case passes with the logic as committed, also at seeds 2 and 3, which the bench does not
+run. Two of them pass close to their limits. In ``dither`` the edge code spans 4 steps at seeds 1
+and 2 and 5 at seed 3, against the 5 that the limit-cycle formula gives. In ``probe_tracking``
+the edge code ends a probe up to 1.2 steps from its locked line (limit 2). ``probe_span`` finds
+12/9 steps by bisection against 12/9 and 12/10 by the scan.
+
+Drift at the slow corners
+-------------------------
+
+The codes must hold from one end of the temperature and supply sweep to the other without a
+retrain. We check it at both slow corners with the codes trained at either end, on the parameter
+files of the model bench's runs (four points each, -40 and 105 °C with 1.71 and 1.89 V, process
+ss). ``+sweep=up`` trains at -40 °C and 1.71 V and sweeps to 105 °C and 1.89 V, and
+``+sweep=down`` trains at the hot end and sweeps back. The runs use seed 1, 100 uA peak-to-peak
+around 70 uA and +100 ppm, and assume the fitted front-end noise (2.71 mV rms cold, 2.95 mV rms
+hot, the largest on the sweep's path), 1 mV rms of slicer noise and 2.65 ps rms of jitter.
+
+The 105 °C, 1.71 V point has the largest noise, 3.11 mV rms, but it lies off the sweep's path,
+where the model averages it with the -40 °C, 1.89 V point. The last two rows therefore sweep
+temperature alone at 1.71 V, with only the -40 and 105 °C files at that supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 16 22 22
+
+   * - Files, direction
+     - Trained at
+     - Codes
+     - Margins at training, at the far end (steps)
+     - ``soak_errors`` in ``soak_bits``
+   * - ss_cold, up
+     - -40 °C, 1.71 V
+     - 12/0
+     - 14/12, 14/13
+     - 0 in 10,150,144
+   * - ss_cold, down
+     - 105 °C, 1.89 V
+     - 2/0
+     - 15/13, 13/9
+     - 0 in 10,150,144
+   * - ss_hot, up
+     - -40 °C, 1.71 V
+     - 0/4
+     - 14/12, 14/13
+     - 0 in 10,150,144
+   * - ss_hot, down
+     - 105 °C, 1.89 V
+     - 0/0
+     - 14/13, 14/11
+     - 0 in 10,150,176
+   * - ss_cold at 1.71 V, up
+     - -40 °C, 1.71 V
+     - 12/0
+     - 14/12, 13/11
+     - 0 in 10,150,144
+   * - ss_cold at 1.71 V, down
+     - 105 °C, 1.71 V
+     - 0/0
+     - 14/12, 14/12
+     - 0 in 10,150,144
+
+Codes are CTLE/VGA, and margins are early/late from the operating offset of 16 steps. No run
+retrained. The codes hold everywhere with at least 9 steps (112 ps) on each side, and the
+smallest margin is at the cold end with codes trained hot. At the slow corners every code scores
+within three steps of the best, so the chosen code depends on the noise of the bisection: the
+ss_hot files, fitted from a different start, picked other codes at the same point than the
+ss_cold files did. Along the sweeps the DCOC sink stayed within 68.1 to 70.5 uA and the edge
+trims moved at most 8 steps from their calibrated levels.
+
+Each soak is an estimate at the noise and jitter above, and 1e7 error-free bits say nothing of
+rates below about 1e-7. The design review also asks for the model's eye at each end to be
+compared with the transistors'. That comparison needs the lane bench at the ends of temperature
+and supply and was not run.
 
 A run takes about 2 CPU seconds in ``train`` and ``lane`` mode, 40 CPU seconds in ``soak`` mode
 and about 22 CPU seconds for the 15 cases. Building the simulator takes about 85 CPU seconds.

@@ -113,6 +113,11 @@ int soak_mode()
     print("trained", (bus_read(REG_STATUS) & STATUS_TRAINED) ? 1 : 0);
     print("select_faults", harness::bench("select_faults"));
     print("line_faults", harness::model("line_faults"));
+
+    // margins left at the far end of the sweep, by the training's own bisection at the trained codes
+    train_begin();
+    print("end_early_steps", train_margin(-1));
+    print("end_late_steps", train_margin(+1));
     return 0;
 }
 
