@@ -563,15 +563,78 @@ Timing
 The flow has not been run on the logic yet. A rough estimate was made by synthesising with
 the flow's ABC speed script and a 6.4 ns target, then running OpenROAD's repair_design and
 repair_timing without placement (ideal clocks, no wires). At tt the worst setup slack on
-``clk`` was +0.07 ns. At ss_100C_1v60 it was -5.4 ns, with about 490 failing endpoints,
-and ``pclk`` met at both corners. The failing paths are the wide sums that run at the full
-156.25 MHz: the phase candidates (19 bits), the integral and its running mean, the saturating
-error and bit counters (32 bits), the sequencer's tick and time-out counters, the background
-trim scores (17 bits), and the interpolator walkers (a 7-bit distance, a step and the
-decode, now behind the choice of the filter's next phase). The adders come out as ripple
-chains of about 0.8 ns a bit at that corner, and synthesising against the slow library did
-not change that. To close at the slow
-corner the word-rate logic (filter, checker, calibration, sequencer) must either get its
-paths constrained over two ``clk`` cycles, since it acts once a word, or be split into
-sums of at most about six bits a cycle with registered carries, and the walkers' distance
-must be kept in a register updated step by step rather than subtracted each cycle.
+``clk`` was +0.07 ns. At ss_100C_1v60 it was -5.43 ns, with 493 failing endpoints and a total
+negative slack of -1,168 ns, and ``pclk`` met at both corners. The failing paths are the wide
+sums that run at the full 156.25 MHz. The adders come out as ripple chains of about 0.8 ns a
+bit at that corner, and synthesising against the slow library did not change that. The worst
+path of each group at ss_100C_1v60:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 60
+
+   * - Group
+     - Slack (ns)
+     - Endpoints
+     - Path
+   * - background trim
+     - -5.43
+     - 107
+     - half-word bits, late counts per edge slicer, 17-bit score, compare with 2^gain, level
+       step, trim lines (and the sequencer's copy of the saturation)
+   * - filter outcomes
+     - -5.17
+     - 53
+     - ki_log2, shift of the integral step, 17-bit saturation, 19-bit add into ``phase_up``
+       and ``phase_down``, and the 19-bit adds of ``phase_hold`` and the probe's outcomes
+   * - edge walker
+     - -4.45
+     - 55
+     - registered vote counts, comparison, choice of the next phase, 7-bit distance to the
+       code, step, decode, ``eweight`` and ``esel``
+   * - integral mean
+     - -4.19
+     - 15
+     - integral into the 24-bit running mean
+   * - sequencer time-out
+     - -4.07
+     - 41
+     - state, choice of the time allowed, 24-bit compare and count, and the 16-bit prescaler
+   * - probe centre
+     - -2.64
+     - 8
+     - phase into the 11-bit centre error
+   * - sequencer outputs
+     - -2.61
+     - 18
+     - state, next state, lane controls and flags
+   * - data walker
+     - -2.37
+     - 55
+     - data code, 7-bit distance to the target, step, decode, ``dweight`` and ``dsel``
+   * - checker compare
+     - -1.81
+     - 18
+     - mismatches into their count, sync into the generator's load
+   * - checker counters
+     - -1.07
+     - 58
+     - 32-bit saturating error and bit counters
+   * - vote counts
+     - -0.95
+     - 12
+     - half-word bits into the early and late adder trees
+   * - filter update
+     - -0.82
+     - 29
+     - vote into the phase and the integral
+   * - foreground search
+     - -0.62
+     - 24
+     - half-word bits into the ones counts and the kept level
+
+To close at the slow corner the word-rate logic (filter, checker, calibration, sequencer)
+must either get its paths constrained over two ``clk`` cycles, since it acts once a word, or
+be split into sums of at most about six bits a cycle with registered carries, and the
+walkers' distance must be kept in a register updated step by step rather than subtracted
+each cycle.
