@@ -41,10 +41,11 @@ The data code is the result and the edge code is 16 steps (half a UI) less. When
 ``PIRO_DATA_CODE`` is set (0 to 127), the bench runs at that data code and skips the clock-path
 fit. This is where the code from the model's fitted delays will come in.
 
-The lane run stops 8.5 clock periods after the last compared bit is sampled. Its word reaches
-the rising edge of ``word_clk`` at most eight periods later (two to retime the bit, four until
-the demultiplexer loads the word and two more to the rising edge), and the half period covers
-the buffer and divider delays. The script prints a line as each run starts and its CPU time,
+The lane run takes a relative tolerance of 2e-3 (the fits keep ngspice's 1e-3) and stops 8.5
+clock periods after the last compared bit is sampled. Its word reaches the rising edge of
+``word_clk`` at most eight periods later (two to retime the bit, four until the demultiplexer
+loads the word and two more to the rising edge), and the half period covers the buffer and
+divider delays. The script prints a line as each run starts and its CPU time,
 time points and Newton iterations when it ends.
 
 Measurements

@@ -42,6 +42,10 @@ PROBES = ["in_p", "in_n", "clk_d0", "clk_d1", "clk_d2", "clk_d3", "word_clk"] + 
 # period covers the buffer and divider delays at the slow corners.
 CAPTURE_PERIODS = 8.5
 
+# The lane run alone takes a relative tolerance of 2e-3, which gave the same bits and eye height
+# as a run at 1e-4. The fits keep the default, because 2e-3 moved the data-path eye centre by 3.5 ps.
+LANE_OPTIONS = "reltol=2e-3"
+
 STATISTICS = {"points": r"Accepted timepoints\s*=\s*(\S+)", "rejected": r"Rejected timepoints\s*=\s*(\S+)",
               "iterations": r"Transient iterations\s*=\s*(\S+)",
               "seconds": r"Transient analysis time\s*=\s*(\S+)", "load": r"Transient load time\s*=\s*(\S+)",
@@ -177,6 +181,7 @@ class Lane:
             f'.include "{self.settings["header"]}"',
             f'.include "{self.settings["netlist"]}"',
             *[f'.include "{ROOT / level}"' for level in levels],
+            *([f".options {LANE_OPTIONS}"] if kind == "lane" else []),
             "",
             "* supplies",
             "vdd_ip vdd 0 {vdd}",

@@ -1,25 +1,121 @@
 # Lane simulation time
 
-The plan gave the lane about 150 s of transient a corner. The first whole lane on transistors
-at tt took 45 minutes of CPU for its 77 ns run, and the fits before it another 10 minutes.
+The lane bench runs the whole receiver on transistors, and ngspice evaluates every device at every
+Newton iteration whether it switches or not. Its cost is the product of four figures: the time
+points a ns, the iterations a point, the cost of one iteration (device loading and the matrix
+factor, which grow with the device count and the matrix size) and the length of the run. The plan
+gave the lane about 150 s of transient a corner. The first whole lane took 45 minutes of CPU at
+tt for its 77 ns run, and in CI the lane runs took 45 to 63 minutes a corner side by side (ff_cold
+the longest), so CI took 65 of its 120 minutes.
 
-Cause: the lane holds about 3,500 kit transistors (front end 260, slicers 540, clocking 1,600,
-deserializer 1,170), and every one of them is evaluated at every Newton iteration, whether it
-switches or not. A clock-path fit with the clocking level alone (about 960 transistors) showed
-13 ms of device loading and 5 ms of matrix factoring per iteration, about 4.8 iterations per
-time point, and 80 to 170 time points per ns, because eight clock phases, the slow-edged
-interpolator cores and the slicers keep some node moving at almost every instant. The two
-interpolator cores (376 transistors each) and the eight demultiplexers (123 each) are the
-largest parts.
+Every figure below is at tt on the schematic netlists, run under signoff's own start-up (its header
+and .spiceinit, one thread a run) on the shared 8-core machine. CPU seconds move by about 15%
+with the load that other runs put on the machine: the same data-path fit took 72 s and 82 s.
 
-What was changed: the time-step cap went from 10 ps to 50 ps, ngspice keeps only the probed
-waveforms, the data-path fit runs 48 bits instead of the whole pattern, the clock-path fit runs
-three clock periods and refines the code only when it is two steps or more away, and the lane
-stops three words after the last compared bit. What was measured and not adopted: a relative
-tolerance of 2e-3 with trtol 12 cut a clock-path fit from 63 s to 40 s, and KLU in place of
-Sparse 1.3 did not finish the same fit in 10 minutes.
+## Where the time goes
 
-Still open: with the present slicer (135 transistors with its trim ladders) the lane runs took 45
-to 63 minutes side by side in CI, ff_cold the longest, and CI took 65 minutes against its
-30-minute aim. The lane bench's minutes are set to 100. Fewer transistors in the interpolator and
-the demultiplexer are the next step.
+The lane mode now prints each run's CPU time, points and Newton iterations from ngspice's
+`rusage` lines as it goes, and keeps them in `lane.json`. The levels were also run alone for 10 ns
+from the lane's own deck (front end with the photocurrent, samplers clocked by 40 ps pulses on a
+toggling input, clocking into 15 fF and 150 fF of MIM, deserializer on pulse inputs), with the
+decoders already moved out of the leaves.
+
+| Run | FETs | Equations | Points a ns | Iterations a point | CPU s a ns | ms an iteration |
+|---|---|---|---|---|---|---|
+| front end alone | 226 | 1,276 | 88 | 3.9 | 0.58 | 1.7 |
+| samplers alone | 496 | 3,244 | 84 | 5.0 | 2.72 | 6.5 |
+| clocking alone | 1,408 | 7,798 | 84 | 4.8 | 6.49 | 16.3 |
+| deserializer alone | 1,172 | 6,579 | 55 | 4.0 | 3.39 | 15.2 |
+| data-path fit (front end and samplers, clocks low), 20.8 ns | 722 | 4,518 | 102 | 3.9 | 3.95 | 9.8 |
+| clock-path fit (clocking and samplers), 4.6 ns | 1,904 | 11,020 | 79 | 4.9 | 11.5 | 29.6 |
+| lane at the default tolerance, 71.2 ns | 3,302 | 18,837 | 116 | 4.9 | 30.6 | 53.8 |
+
+Points count accepted time points. The lane also rejected 1,651 points (17% of those tried).
+
+The clocking level and the deserializer cost the most an iteration, because they hold most of the
+devices and most of the matrix. The front end is cheap to evaluate but sets the most time points,
+since the photocurrent's 40 ps edges and the equaliser keep its nodes moving. In the lane every
+point pays for the whole matrix, so the time points of all levels add up (116 a ns) and one
+iteration costs more than the four levels alone (53.8 ms against 39.7 ms, the factor growing
+faster than the matrix).
+
+## Levers
+
+| Lever | Before | After | Run |
+|---|---|---|---|
+| static decoders out of the interpolators and slicers (448 FETs and 2,424 equations fewer) | clock-path fit at code 27: 14.8 s a ns, 37.5 ms an iteration | 11.5 s a ns, 29.6 ms an iteration | fit deck under the bench's header, 66f6450 (`ngspice -b`) against 22123f5 (in the lane run) |
+| lane stops 8.5 clock periods after the last compared bit is sampled, in place of 12 periods after that bit ends at the slicer input | 77.04 ns | 71.2 ns | lane deck |
+| clock-path fit stops one period after the skipped first 1.5 periods | 5.3 ns | 4.6 ns | fit deck |
+| whole lane bench (decoders, stop, shorter fits) | about 3,130 s (lane transient about 2,850 s, 8,836 points) | about 2,420 s (lane transient 2,176 s, 8,286 points) | `signoff sim signoff/piro.toml lane --corner tt` at 66f6450 and at 22123f5 |
+
+Both lane runs placed data code 27 and gave 0 errors in 127 bits at a latency of 10 bits, an eye
+of 0.93 UI and 19.18 pJ a bit. The eye height was 407.19 mV before and 407.56 mV after. The CPU
+totals are /usr/bin/time's user time for the whole command (3,321 s and 2,426 s), less the time of
+the two other points of the bench at tt (50 uA and 3.2 Gb/s). Those were stopped during their
+first fit so that each comparison ran one lane at a time, after about 190 s in the run before and
+about 8 s in the run after. The run before has no ngspice statistics, so its lane figures come
+from the log's data rows and the run's wall time.
+
+The 448 FETs were static inverters and XOR gates (24 inverters in each interpolator and the trim
+decoding in each slicer). They switch nothing, but each still cost loading and matrix work at
+every iteration. The clock-path fit took the same 79 points a ns and 5.0 iterations a point before
+and after, so the whole gain there is in the cost of an iteration. In the lane the cost of a point
+went from about 0.32 s to 0.26 s.
+
+## Tolerance
+
+The tolerance options were checked on the whole lane deck at data code 27 (given through
+`PIRO_DATA_CODE`, so each run had its own data-path fit at its own tolerance and no clock-path
+fit) against a run at reltol 1e-4. A candidate is kept only with the same bits and an eye height
+within 2% of that run.
+
+| Options of the lane run | Lane CPU (s) | Points a ns | Iterations a point | Errors, bits | Eye height (mV) | Eye width (UI) |
+|---|---|---|---|---|---|---|
+| reltol 1e-4 | 4,571 | 254 | 5.1 | 0 in 127 | 407.04 | 0.93 |
+| default (reltol 1e-3, trtol 7) | 2,176 | 116 | 4.9 | 0 in 127 | 407.56 | 0.93 |
+| reltol 2e-3 | 1,633 | 97 | 5.0 | 0 in 127 | 407.46 | 0.9275 |
+| reltol 2e-3, trtol 12 | 1,412 | 77 | 5.0 | 0 in 127 | 407.28 | 0.9275 |
+
+The commands were `PIRO_DATA_CODE=27 signoff sim signoff/piro.toml lane --corner tt` in copies of
+the project at 22123f5 whose lane deck carried the options line, and the default row is the run
+above. Every run received the same 127 bits at a latency of 10 bits, and the eye heights lie
+within 0.13% of the one at 1e-4. The lane run now takes reltol 2e-3, which cut it by 25%. The
+further trtol 12 also met the check on the lane (35% less CPU), but it moved the clock-path edge by
+5.5 ps (below), and the eye at the slow corners has less room than at tt, so it was not adopted.
+
+The same options were tried on the clock-path fit deck at code 0, where clk_d0's measured edge
+against the run at reltol 1e-4 (107 s) is the figure that places the code:
+
+| Options of the clock-path fit | Transient CPU (s) | Points | clk_d0 edge minus the one at reltol 1e-4 (ps) |
+|---|---|---|---|
+| default | 43.1 | 344 | +1.1 |
+| reltol 2e-3 | 33.6 | 282 | +0.4 |
+| reltol 2e-3, trtol 12 | 33.3 | 239 | +5.5 |
+| abstol 1e-10, chgtol 1e-13 | 26.5 | 226 | +5.7 |
+| method gear | 60.1 | 481 | +0.4 |
+| bypass 1 | 42.5 | 346 | +1.1 |
+
+A larger trtol or abstol moves the edge by close to half a code step. In the data-path fits of the
+lane runs above, reltol 2e-3 placed the sampling target 3.5 ps from the run at 1e-4, where the
+default gave the same target to 1 ps, so the fits keep the default tolerance. The data-path fit
+costs 30 s at 2e-3 against 82 s at the default.
+
+## Tried and not adopted
+
+- trtol 12 or abstol 1e-10 with chgtol 1e-13, for the clock-path edge above.
+- The gear method (slower) and device bypass (no gain), on the clock-path fit.
+- Fewer bits in the data-path fit (32 in place of 48) would save about 27 s but places the eye
+  centre from half the bits. It was not run.
+- KLU in place of Sparse 1.3 did not finish a clock-path fit in 10 minutes in an earlier run.
+
+## Still open
+
+With the decoders out, the earlier stop, the shorter clock-path fits and reltol 2e-3 on the lane
+run, the parts measured above add up to about 1,850 s (31 minutes) for the bench at tt: 82 s for the
+data-path fit, about 107 s for the two clock-path fits and 1,633 s for the lane. The lane transient
+is still 88% of it. ff_cold took 1.4 times tt in CI, so the slowest corner will still be above the
+30-minute aim. The clock-path fits go once the model supplies the code through `PIRO_DATA_CODE`.
+What is left needs fewer time points a ns or a cheaper iteration without touching the circuit,
+and no such lever beyond the tolerance has been found. The bench at tt also runs the 50 uA and
+3.2 Gb/s points, each a whole lane of its own.
+
