@@ -30,8 +30,7 @@ its supply by the decks' own sources, which are written as numbers. Every deck r
 point's folder, two at a time, and a deck that fails, prints an error or runs at the wrong
 temperature stops the fit.
 
-Run it at one corner with ``signoff sim signoff/piro.toml model --corner tt`` once the
-configuration includes signoff/parts/model.toml.
+Run it at one corner with ``signoff sim signoff/piro.toml model --corner tt``.
 
 Parameter file
 --------------
@@ -278,26 +277,24 @@ Model results
 
 The model bench's runs gave the following. Training and the soak are the model's, so the soak's
 error count is an estimate of 10^7 bits with the front end's fitted noise, the assumed 1 mV of
-slicer noise and 2.65 ps rms of jitter, not a transistor result. The tt row comes from
-``signoff sim signoff/piro.toml model --corner tt`` (schematic) with the corner's stimulus passed
-to the simulator and the decks started from the DCOC balance. The other rows come from earlier
-runs, in which the simulator took its own default stimulus (the same values as the corners'
-``iph_pp``, ``iph_avg`` and ``bit_rate``) and the fit had no balance decks, and they have not been
-rerun since.
+slicer noise and 2.65 ps rms of jitter, not a transistor result. Every row comes from
+``signoff sim signoff/piro.toml model --corner CORNER`` (schematic), run with the corner's
+stimulus passed to the simulator and the decks started from the DCOC balance.
 
 =========  ======  =============  ===========  =============  ===========  ============  =========
 Corner     Points  train_time_us  soak_errors  soak_retrains  soak_bits    noise_mv_rms  CPU (min)
 =========  ======  =============  ===========  =============  ===========  ============  =========
 tt         5       250.6          0            0              1.015e7      2.01          5.4
-ss_hot     4       235.6          0            0              1.015e7      3.11          5.4
-ss_cold    4       250.6          4            0              1.015e7      3.11          5.1
-ff_cold    4       266.6          0            0              1.015e7      1.26          5.4
-ff_hot     4       267.6          0            0              1.015e7      1.26          5.4
+ss_hot     4       236.6          0            0              1.015e7      2.96          4.4
+ss_cold    4       250.6          0            0              1.015e7      2.96          4.6
+ff_cold    4       250.6          0            0              1.015e7      1.20          5.2
+ff_hot     4       251.6          0            0              1.015e7      1.20          6.7
 =========  ======  =============  ===========  =============  ===========  ============  =========
 
-At ss_cold the soak missed the row by 4 errors, while ss_hot, which blends the same four
-points and differs only in the point it trains at, had none. The soak's noise is the blend of
-the points' own figures along the sweep, so it differs from the corner's own ``noise_mv_rms``.
+The soak's noise is the highest blend of the points' own figures along the sweep, so it differs
+from the corner's own ``noise_mv_rms``. An earlier run at ss_cold, with the model before it
+averaged the two mid-sweep points, missed the soak row by 4 errors. That run has not been
+repeated with the older model.
 At tt the balance decks left the DCOC values unchanged to four digits (``dcoc_hz_per_ohm`` fast
 65.59 and track 0.1618, sink range 15.59 to 156.4 uA).
 
@@ -349,11 +346,11 @@ section fits (Python)                4.5 first, 0.5    per point
 one point                            51 to 62          per point
 training and soak on the model       about 40          once
 model mode at tt, five points        323 (5.4 min)     3.4 min wall
+model mode at ff_hot, four points    403 (6.7 min)     4.3 min wall
 ===================================  ================  ============
 
 The nodesets at the balance also took most of the gmin stepping out of the DCOC loop's
 operating points. The balance, front-end, DCOC and sink-range decks now take 13 to 17 CPU
 seconds a point together, against 16 to 26 for the front-end and sink-range decks before. The
-model bench
-at tt took 5.4 CPU minutes (3.4 minutes of wall time on two cores), against its ``minutes`` of
-12, and an earlier run at ss_cold, with four points and without the balance decks, took 5.1.
+model bench took 4.4 to 6.7 CPU minutes over the five corners, the most at ff_hot (4.3 minutes of
+wall time on two cores), against its ``minutes`` of 12.
