@@ -388,7 +388,7 @@ temperature alone at 1.71 V, with only the -40 and 105 °C files at that supply.
      - 0 in 10,150,144
 
 Codes are CTLE/VGA, and margins are early/late from the operating offset of 16 steps. No run
-retrained. The codes hold everywhere with at least 9 steps (112 ps) on each side, and the
+retrained. At both ends the codes keep at least 9 steps (about 110 ps) on each side, and the
 smallest margin is at the cold end with codes trained hot. At the slow corners every code scores
 within three steps of the best, so the chosen code depends on the noise of the bisection: the
 ss_hot files, fitted from a different start, picked other codes at the same point than the
