@@ -337,10 +337,10 @@ Drift at the slow corners
 
 The codes must hold from one end of the temperature and supply sweep to the other without a
 retrain. We check it at both slow corners with the codes trained at either end, on the parameter
-files of the model bench's runs (four points each, -40 and 105 °C with 1.71 and 1.89 V, process
-ss). ``+sweep=up`` trains at -40 °C and 1.71 V and sweeps to 105 °C and 1.89 V, and
+files of the model bench's runs at ss_cold and ss_hot (four points each, -40 and 105 °C with
+1.71 and 1.89 V, process ss). ``+sweep=up`` trains at -40 °C and 1.71 V and sweeps to 105 °C and 1.89 V, and
 ``+sweep=down`` trains at the hot end and sweeps back. The runs use seed 1, 100 uA peak-to-peak
-around 70 uA and +100 ppm, and assume the fitted front-end noise (2.71 mV rms cold, 2.95 mV rms
+around 70 uA and +100 ppm, and assume the fitted front-end noise (2.71 mV rms cold, 2.96 mV rms
 hot, the largest on the sweep's path), 1 mV rms of slicer noise and 2.65 ps rms of jitter.
 
 The 105 °C, 1.71 V point has the largest noise, 3.11 mV rms, but it lies off the sweep's path,
@@ -359,7 +359,7 @@ temperature alone at 1.71 V, with only the -40 and 105 °C files at that supply.
    * - ss_cold, up
      - -40 °C, 1.71 V
      - 12/0
-     - 14/12, 14/13
+     - 14/12, 14/12
      - 0 in 10,150,144
    * - ss_cold, down
      - 105 °C, 1.89 V
@@ -368,13 +368,13 @@ temperature alone at 1.71 V, with only the -40 and 105 °C files at that supply.
      - 0 in 10,150,144
    * - ss_hot, up
      - -40 °C, 1.71 V
-     - 0/4
-     - 14/12, 14/13
+     - 12/0
+     - 14/12, 15/13
      - 0 in 10,150,144
    * - ss_hot, down
      - 105 °C, 1.89 V
-     - 0/0
-     - 14/13, 14/11
+     - 1/0
+     - 15/13, 14/11
      - 0 in 10,150,176
    * - ss_cold at 1.71 V, up
      - -40 °C, 1.71 V
@@ -385,15 +385,15 @@ temperature alone at 1.71 V, with only the -40 and 105 °C files at that supply.
      - 105 °C, 1.71 V
      - 0/0
      - 14/12, 14/12
-     - 0 in 10,150,144
+     - 0 in 10,150,176
 
 Codes are CTLE/VGA, and margins are early/late from the operating offset of 16 steps. No run
 retrained. At both ends the codes keep at least 9 steps (about 110 ps) on each side, and the
 smallest margin is at the cold end with codes trained hot. At the slow corners every code scores
-within three steps of the best, so the chosen code depends on the noise of the bisection: the
-ss_hot files, fitted from a different start, picked other codes at the same point than the
-ss_cold files did. Along the sweeps the DCOC sink stayed within 68.1 to 70.5 uA and the edge
-trims moved at most 8 steps from their calibrated levels.
+within three steps of the best, so the chosen code depends on the noise of the bisection: at the
+hot end the ss_hot files, fitted from a different start, picked CTLE code 1 where the ss_cold
+files picked 2. Along the sweeps the DCOC sink stayed within 69.6 to 70.5 uA and the edge trims
+moved at most 4 steps from their calibrated levels.
 
 Each soak is an estimate at the noise and jitter above, and 1e7 error-free bits say nothing of
 rates below about 1e-7. The design review also asks for the model's eye at each end to be
