@@ -40,8 +40,9 @@ int train_mode()
     bool ok = bring_up(result, harness::plusarg("trace", ""));
     uint32_t status = bus_read(REG_STATUS);
 
-    // A lane that never trained reports the whole run as its time, so the row fails on it
-    // instead of passing on the timer's zero.
+    // A lane that never trained has no timer value, so the length of its run stands in and
+    // trained = 0 says so. Model mode then drops the figure, because a sequencer that gave up
+    // early would print a short run.
     bool done = ok && (status & STATUS_TRAINED);
     double time_us = done ? bus_read(REG_TIMERS) / harness::clk_hz() * 1e6 : harness::now_ps() * 1e-6;
     print("train_time_us", time_us);
