@@ -3,9 +3,10 @@ Design review
 
 The plan of the lane was reviewed before any design work, by reading and hand calculation
 against the kit's model files. Every finding below was accepted and the plan was changed.
-A second reading of the plan and the specification added S1 and S2. The last column gives
-the check that covers each finding and where it stands. "Not built yet" means that the part
-the check needs does not exist, and the finding is listed in ``signoff/pending``.
+A second reading of the plan and the specification added S1 and S2, and a reading of the plan
+against the first lane on transistors added T1 to T5. The last column gives the check that
+covers each finding and where it stands. "Not built yet" means that the part the check needs
+does not exist, and the finding is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +23,9 @@ the check needs does not exist, and the finding is listed in ``signoff/pending``
        sampled wherever training ended. The model had no absolute clock insertion delay.
      - Fit absolute data-path and clock-path delays at each corner, and end training with a segment at
        exactly four times the clock rate from the lane bench's own data phase.
-     - The lane bench fits both delays at its corner and prints ``sampling_minus_centre_ps``, its sampling
-       instant minus the transistor eye centre. The model's instant is not built yet.
+     - The model carries both delays, fitted at each corner (``model`` bench; the lane model's timing
+       section). The lane bench prints ``sampling_minus_centre_ps``, its sampling instant minus the
+       transistor eye centre. Handing the model's settled codes to the transistor lane is not built yet.
    * - R2
      - high
      - Four dividers released together start on their own first edges, so a release inside the 600 ps
@@ -31,15 +33,18 @@ the check needs does not exist, and the finding is listed in ``signoff/pending``
      - Retime every slicer onto interpolator 0's clock (rising or falling edge per slicer) and
        demultiplex with one divider in that domain. Training with no error-free span flags a failure.
      - ``make review`` runs ``review_r2_order`` at ss_cold and ff_hot (spacing 0 to 1 UI, 8 reset
-       instants). The logic case with zero span is not built yet.
+       instants). Logic bench case ``no_span``: training with no error-free span at any code sets the
+       training-failed flag and leaves trained low.
    * - R3
      - high
      - Five inversions from TIA input to VGA output gave inverted data when wired by name, and a DCOC
        amplifier wired the obvious way was positive feedback.
      - A one gives positive in_p - in_n, the signal half drives in_n, and the DCOC gate rises with
        sense_p - sense_n.
-     - ``review_r3_polarity``: a +10 uA step gives positive in_p - in_n, then settles below 1 mV. The
-       logic case with an offset edge slicer is not built yet.
+     - ``review_r3_polarity``: a +10 uA step gives positive in_p - in_n, then settles below 1 mV. Logic
+       bench case ``edge_retrim``: the background loop re-trims an edge slicer given a 12 mV offset. The
+       fit reads the DCOC loop's sign from its phase, and the planted fault with the sense inputs swapped
+       makes the ``train_time`` row fail on the model.
    * - R4
      - high
      - The operating point was taken with the PRBS source at its first bit, 50 uA from the average, and
@@ -55,27 +60,35 @@ the check needs does not exist, and the finding is listed in ``signoff/pending``
      - medium
      - Margin probes corrupt data samples and the CDR votes on them, dragging the edge phase.
      - During a probe only the integral path turns the phase, and the CDR relocks afterwards.
-     - Logic bench case with a 0.6 UI eye and 100 ppm. Not built yet.
+     - Logic bench cases ``probe_tracking`` (0.6 UI eye, 100 ppm: lock held, the edge code stays within
+       2 steps, no error outside the probes) and ``probe_span`` (the bisected span against a scan that
+       relocks between points).
    * - R7
      - medium
      - A 16-step offset write or a large CDR step moves a select while its weight is not zero, which can
        put a runt on interpolator 0, the clock of the divider.
      - pi_decode walks every change one step per 156.25 MHz cycle.
      - ``review_r7_walk`` walks interpolator 0 and the divider through 16 steps and counts divider edges.
-       The logic assertion is not built yet.
+       The logic bench checks in every case that a select changes only at zero weight (``select_walk``
+       adds random 16-step writes, Kp = 4 and the wrap), and ``make rtl-check`` walks 2,000 random
+       targets. The planted logic fault turns the walker the wrong way round.
    * - R8
      - high
      - With the DCOC corner at 1 MHz, PRBS31 wanders by a quarter of the swing, and the model had no
        high-pass.
      - Two DCOC settings, near 1 MHz for bring-up and at most 30 kHz for tracking, and a limit comparator.
      - ``review_r8_dcoc_corner`` gives the corner in each setting at the lowest and highest gain codes.
-       The model soak is not built yet.
+       The model carries the high-pass in both settings with the sink's range, and the soak runs PRBS31
+       from the all-ones seed (rows ``soak_errors``, ``soak_retrains``).
    * - R9
      - high
      - Only offsets and the interpolator table drifted in the soak, so the codes survived drift by
        construction.
      - Fit pulse response, noise, offsets and interpolator table at both ends of temperature and supply.
-     - Soak at ss_hot and ss_cold with codes from the opposite end. Not built yet.
+     - The ``model`` bench fits both ends of temperature and supply at every corner and the soak
+       interpolates along its sweep. Soaks at ss_hot and ss_cold with codes trained at the opposite end
+       are in the lane model's document (drift at the slow corners). The comparison of the model's eye
+       with the transistors' at those ends is not run yet.
    * - R10
      - high
      - The CTLE's low-pass pole sat on the TIA pole, which puts its zero B times lower, so the boost was
@@ -92,12 +105,13 @@ the check needs does not exist, and the finding is listed in ``signoff/pending``
      - medium
      - Benches share no results, so CI fits and trains 19 times and ran past 30 minutes.
      - Drift is fitted in model mode only, and each bench's minutes is twice its share.
-     - CI prints its wall time, and the lane bench has its minutes set. The other benches are not built yet.
+     - CI prints its wall time, and every command bench has its minutes set to about twice its measured
+       share (``lane``, ``model``, ``logic``).
    * - R13
      - medium
      - A training probe costs 0.7 to 1.1 us with traffic, crossings and relock, not 0.41 us.
      - Train on 16 codes with four-step bisection.
-     - The train_time row. Not built yet.
+     - The ``train_time`` row at every corner (model), and the training trace plot at tt.
    * - S1
      - medium
      - Training scores a code by its total error-free span, while sampling returns to a fixed offset of 16
@@ -105,7 +119,8 @@ the check needs does not exist, and the finding is listed in ``signoff/pending``
        8 to 24; A wins with 37 ps of early margin where B gave 100 ps).
      - Training scores each code by the smaller of its two margins from the operating offset, or writes
        the middle of the winning span as the operating data offset.
-     - Training code and its logic-bench case (asymmetric spans). Not built yet.
+     - Training scores each code by the smaller of its two margins. Logic bench case
+       ``asymmetric_spans``.
    * - S2
      - medium
      - The demultiplexer outputs are captured by the synthesised logic on the same div4 edge that
@@ -115,3 +130,41 @@ the check needs does not exist, and the finding is listed in ``signoff/pending``
        flow constrains these inputs with the minimum and maximum delays measured in ngspice at the slow
        and fast corners, clock path included.
      - The demux4 launch edge is in the netlist and its bench. The flow constraints are not built yet.
+   * - T1
+     - high
+     - At the measured rates (about 12 us a device a Newton iteration, 3,500 devices, 4.3 iterations a
+       point, 114 points a ns) the lane's 77 ns transient alone costs about 26 CPU minutes, and CI
+       reaches 85 to 95 minutes once the model and its faults join.
+     - Stop the lane once the last compared word is captured, take the static decoders out of the analog
+       leaves, take the interpolator code from the model's fitted delays, and hold the lane bench to 30
+       CPU minutes at its slowest corner.
+     - The note on the lane's simulation time gives the cost of each level and each lever with its
+       figure. CI prints its wall time.
+   * - T2
+     - high
+     - A walk of all 128 codes costs 8 to 33 CPU minutes a corner, against a 5-minute fit.
+     - Fit one 16-step segment and place the other seven by the measured delays of the eight input
+       phases, and check this once against a full walk at tt.
+     - ``make pi-table-check`` at tt: the segment-based table lies within 0.46 ps of the full walk
+       (0.29 ps rms), recorded in the document on the model's fits.
+   * - T3
+     - high
+     - Moving the TIA pole down takes more RF, and the DCOC loop gain follows the DC transimpedance, so
+       the tracking corner would rise past 30 kHz at ss_cold.
+     - Scale the DCOC integrator's gain down by the RF ratio, and rerun the R8 and R3 checks after the
+       resize.
+     - Comes with the TIA sized for noise. Not built yet.
+   * - T4
+     - medium
+     - The bang-bang CDR votes on a whole word and acts a word or two later, so its limit cycle is
+       (2 x latency + 1) x Kp steps, larger than the dither budget.
+     - Budget the dither by that formula with the latency counted from the RTL.
+     - The logic's document counts the latency as 2 words, and logic bench case ``dither`` holds the
+       peak-to-peak code in lock to 5 steps at Kp = 1. The Python budget is not built yet.
+   * - T5
+     - medium
+     - The TIA's locked row reads a gain at 1.25 GHz against 100 MHz (negative), while ``tia_ac`` printed
+       a positive loss under the same name.
+     - The row's figure is the gain relative to 100 MHz with the CTLE and the first VGA stage as load,
+       and ``tia_ac``'s figure gets another name.
+     - Comes with the TIA sized for noise and drawn. Not built yet.
