@@ -108,14 +108,20 @@ costs 30 s at 2e-3 against 82 s at the default.
   centre from half the bits. It was not run.
 - KLU in place of Sparse 1.3 did not finish a clock-path fit in 10 minutes in an earlier run.
 
-## Still open
+## Result and what is still open
 
-With the decoders out, the earlier stop, the shorter clock-path fits and reltol 2e-3 on the lane
-run, the parts measured above add up to about 1,850 s (31 minutes) for the bench at tt: 82 s for the
-data-path fit, about 107 s for the two clock-path fits and 1,633 s for the lane. The lane transient
-is still 88% of it. ff_cold took 1.4 times tt in CI, so the slowest corner will still be above the
-30-minute aim. The clock-path fits go once the model supplies the code through `PIRO_DATA_CODE`.
-What is left needs fewer time points a ns or a cheaper iteration without touching the circuit,
-and no such lever beyond the tolerance has been found. The bench at tt also runs the 50 uA and
-3.2 Gb/s points, each a whole lane of its own.
+The bench as it now stands (`signoff sim signoff/piro.toml lane --corner tt` at 4d47ee9, fits at
+the default tolerance, lane at reltol 2e-3) took 2,180 s of CPU for the base point at tt: 95 s for
+the data-path fit, 103 s for the two clock-path fits and 1,918 s for the lane. It gave 0 errors in
+127 bits, an eye of 407.46 mV and 0.9275 UI and 19.19 pJ a bit at data code 27. The lane took the
+same 97 points a ns and 5.0 iterations a point as in the tolerance check, where it cost 1,633 s, so
+about 15% of the difference is the machine's load.
 
+The slowest corner is still above the 30-minute aim. ff_cold at 858ae07 (the default tolerance on
+the lane) took 2,816 s, of which 2,599 s were the lane's 71.2 ns at 126 points a ns and 5.4
+iterations a point, and gave 0 errors, 284 mV and 0.98 UI at data code 5. With reltol 2e-3 cutting
+its lane by a quarter, it would come to about 2,200 s (37 minutes). The clock-path fits (about
+100 s) go once the model supplies the code through `PIRO_DATA_CODE`. The lane transient is about
+90% of the bench, and what is left needs fewer time points a ns or a cheaper iteration without
+touching the circuit. No such lever beyond the tolerance has been found. The bench at tt also runs
+the 50 uA and 3.2 Gb/s points, each a whole lane of its own, which these figures leave out.
