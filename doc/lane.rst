@@ -64,6 +64,60 @@ sampling instant of the data slicers minus the transistor eye centre (R1).
 The measurement code lives in ``piro/measure.py`` and is tested by ``make test`` on signals with
 known answers.
 
+Model eye
+---------
+
+Before the lane runs, the bench fits the lane model at the corner's own temperature and supply
+with the corner's photocurrent and bit rate (``fits.fit_point`` into ``fit_model/`` in the
+corner's folder) and runs the simulator once in its ``eye`` mode on that file. The model then
+carries the lane's own bits, the 16 lead-in bits and one PRBS7 period, with the first bit starting
+where the bench starts it relative to ck0's 50% source edge (-125 ps at 2.5 Gb/s, -212.5 ps at
+3.2 Gb/s). It samples them at the instants that its fitted clock delay, interpolator table and
+slicer skews give for the lane's data code, with the DCOC loop fast and starting at ``iph_avg``,
+and without noise or jitter. The 8 bits after the period are not played, because the model's
+pattern ends with the compared bits. Its eye height follows the same definition as the
+transistor one. The mode needs ``+ctle``, ``+vga``, ``+data_code`` and ``+data_start_ps`` and has
+no default for any of them. It prints ``model_eye_height_mv``, ``model_sampling_ps`` (the mean
+instant minus the bit's start) and ``model_samples``, and the run's log is ``model_eye.log``.
+For example::
+
+   build/model/piro_sim +params=tt_27c_1.8v.params +mode=eye +seed=1 +iph_pp=1e-4 +iph_avg=7e-5 \
+       +bit_rate=2.5e9 +ctle=8 +vga=0 +data_code=27 +data_start_ps=-125
+
+Note that the model runs at exactly the lane's codes, and these are still the registers' reset
+values (CTLE 8, VGA 0), not codes that training found. The comparison therefore tells how well
+the model follows the transistors at the reset codes and says nothing yet about the trained
+codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Meaning
+   * - ``model_eye_height_mv``
+     - The model's eye height at the lane's codes.
+   * - ``eye_height_error_pct``
+     - 100 x abs(model - transistor) / transistor eye height, judged by the row
+       ``model_agreement``.
+   * - ``model_sampling_minus_centre_ps``
+     - The model's mean data-slicer instant minus the transistor eye centre, both taken from the
+       bit's start at the photodiode (R1).
+
+A failed fit or simulator run fails the bench before the lane runs, at 50 uA and at 3.2 Gb/s as
+at every corner, and ``make model`` is run first when ``build/model/piro_sim`` is missing. When the
+transistor eye is shut the error has no meaning, so the bench prints its other figures and then
+fails. The step adds about 75 s of CPU for the fit (two decks at a time) and a fraction of a second
+for the simulator.
+
+At tt the step was run on its own, with the data-path fit and the model fit of that run and data
+code 27, and the model gave an eye of 435.4 mV, sampling 426.5 ps after the bit's start. The last
+whole lane run at tt (the ``lane`` bench at code 27, before the model step was added) measured
+407.6 mV on the transistors, with the eye centre 405.5 ps after the bit's start. Against it the
+model's error is 6.8% and its sampling instant lies 21.0 ps after the transistor eye centre. The
+fit itself took 71 s of CPU. The fit at 3.2 Gb/s was also run once at tt and completed (74 s of
+CPU). The other corners and points have not yet been run with this step.
+
 Bring-up
 --------
 

@@ -1,6 +1,7 @@
 """Lane mode: the whole receiver on transistors carries one PRBS7 period.
 
 The codes are the registers' reset values, since no model trains them yet. The
+model is fitted at the corner's own point and gives its eye at the same codes. The
 data path delay of the front end (photodiode to slicer input) is fitted at the same
 corner. The interpolator code is given in PIRO_DATA_CODE or else placed from fits of
 the clock path delay (bench clock edge to a data slicer's clock pin). The whole lane
@@ -14,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, picode, prbs, spice, waves
+from . import fits, measure, model_mode, picode, prbs, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 TOPS = ("frontend", "samplers", "clocking", "deserializer", "lane")
@@ -34,6 +35,8 @@ BOND_OHMS = 0.5
 IREF_AMPS = 20e-6
 RESET_RELEASE_NS = 2.3
 STEPS_PER_PERIOD = picode.STEPS
+MODEL_FOLDER = "fit_model"
+MODEL_FIGURES = ("model_samples", "model_eye_height_mv", "model_sampling_ps")
 PROBES = ["in_p", "in_n", "clk_d0", "clk_d1", "clk_d2", "clk_d3", "word_clk"] + [f"data{bit}" for bit in range(16)]
 
 # The word that holds the last compared bit reaches word_clk's rising edge at most eight
@@ -68,6 +71,17 @@ def statistics(log):
     return found
 
 
+def height_error_pct(model_mv, transistor_mv):
+    """The model's eye height error as a percentage of the transistor eye height."""
+    for name, value in (("model", model_mv), ("transistor", transistor_mv)):
+        if value is None or not np.isfinite(value):
+            raise measure.MeasureError(f"no {name} eye height to compare ({value!r})")
+    if transistor_mv <= 0:
+        raise measure.MeasureError(f"the transistor eye is shut ({transistor_mv:.1f} mV), so the model's eye "
+                                   "has nothing to be compared with")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv
+
+
 class Lane:
     def __init__(self, settings):
         self.settings = settings
@@ -79,6 +93,7 @@ class Lane:
         self.first_bit = self.ui
         self.clock_start = 0.5e-9
         self.runs = {}
+        self.unmatched = None
 
     def starts(self):
         return self.first_bit + self.ui * np.arange(len(self.bits))
@@ -276,18 +291,44 @@ class Lane:
             return given, []
         return self.place(self.first_bit + data_delay + centre - self.clock_time())
 
+    # model
+    def model_eye(self, data_code):
+        """The model's eye at the lane's codes and bit timing, from a fit at this corner's own point."""
+        temp = self.settings["temp"]
+        step(f"model fit at {self.settings['corner']}, {temp:g} C, {self.vdd:g} V, "
+             f"{self.settings['bit_rate'] / 1e9:g} Gb/s")
+        path = fits.fit_point(self.settings, self.folder / MODEL_FOLDER, temp, self.vdd)
+        cpu = json.loads(path.with_suffix(".json").read_text())["cpu_seconds"]
+        step(f"model fit: {cpu:.0f} s of CPU, {path.name}")
+
+        # the model's bit 0 is the lane's first lead-in bit, timed from ck0's 50% source edge
+        start_ps = (self.first_bit - self.clock_time()) * 1e12
+        arguments = model_mode.stimulus(self.settings, [path])
+        arguments += [f"+ctle={RESET['ctle']}", f"+vga={RESET['vga']}", f"+data_code={data_code}",
+                      f"+data_start_ps={start_ps:.6f}"]
+        step(f"model eye at codes {RESET['ctle']}/{RESET['vga']}, data code {data_code}, "
+             f"first bit {start_ps:.1f} ps from ck0")
+        found = model_mode.figures(model_mode.run_model([path], "eye", self.folder, arguments), MODEL_FIGURES)
+        if found["model_samples"] < PERIOD - 4:
+            raise model_mode.ModelError(f"only {found['model_samples']:g} model instants fall in the compared period")
+        step(f"model eye {found['model_eye_height_mv']:.1f} mV, sampling {found['model_sampling_ps']:.1f} ps "
+             "after the bit's start")
+        found["fit_cpu_seconds"] = cpu
+        return found
+
     # whole lane
     def run(self, given=None):
         data_delay, centre, front_width = self.data_path()
         code, history = self.data_code(data_delay, centre, given)
         step(f"data code {code}, edge code {(code - 16) % STEPS_PER_PERIOD}"
              + (" as given" if given is not None else " from the clock fits"))
+        model = self.model_eye(code)
         last_sample = self.starts()[LEAD_IN + PERIOD - 1] + data_delay + centre
         stop = last_sample + CAPTURE_PERIODS * self.period
         lane = self.simulate("lane", "lane", code, len(self.bits), stop)
-        return self.figures(lane, data_delay, centre, front_width, code, history)
+        return self.figures(lane, data_delay, centre, front_width, code, history, model)
 
-    def figures(self, lane, data_delay, centre, front_width, code, history):
+    def figures(self, lane, data_delay, centre, front_width, code, history, model):
         compared = slice(LEAD_IN, LEAD_IN + PERIOD)
         starts = self.starts()
         window = (starts[LEAD_IN] + data_delay, starts[LEAD_IN + PERIOD - 1] + self.ui + data_delay)
@@ -328,8 +369,19 @@ class Lane:
             "sampling_minus_centre_ps": offset * 1e12, "ctle_code": RESET["ctle"], "vga_code": RESET["vga"],
             "samples": len(samples),
         }
+
+        # model against transistors; a shut transistor eye leaves the error out, and main then fails
+        result["model_eye_height_mv"] = model["model_eye_height_mv"]
+        try:
+            result["eye_height_error_pct"] = height_error_pct(model["model_eye_height_mv"], result["eye_height_mv"])
+        except measure.MeasureError as failure:
+            self.unmatched = str(failure)
+        eye_centre = data_delay + lane_centre if lane_centre is not None else float("nan")
+        result["model_sampling_minus_centre_ps"] = model["model_sampling_ps"] - eye_centre * 1e12
+
         (self.folder / "lane.json").write_text(json.dumps({
             "corner": self.settings["corner"], "figures": result, "clock_fits": history, "runs": self.runs,
+            "model": model,
             "samples_mv": [value * 1e3 for value in samples], "sent": sent,
             "offsets_ps": [value * 1e12 for value in offsets]}, indent=1))
         return result
@@ -354,7 +406,10 @@ def main():
     step(f"codes are the registers' reset values (CTLE {RESET['ctle']}, VGA {RESET['vga']}); the interpolator code "
          + ("is given" if given is not None else "is placed from the data path and clock path delays fitted at this "
             "corner, as no model trains it yet"))
-    result = Lane(settings).run(given)
+    bench = Lane(settings)
+    result = bench.run(given)
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if bench.unmatched is not None:
+        raise measure.MeasureError(bench.unmatched)
     return 0

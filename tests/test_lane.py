@@ -56,3 +56,16 @@ def test_given_code(monkeypatch):
     monkeypatch.setenv("PIRO_DATA_CODE", "forty")
     with pytest.raises(measure.MeasureError):
         lane.given_code()
+
+
+def test_model_eye_height_error():
+    assert lane.height_error_pct(435.4, 407.5) == pytest.approx(6.847, abs=1e-3)
+    assert lane.height_error_pct(380.0, 400.0) == pytest.approx(5.0)
+    assert lane.height_error_pct(800.0, 400.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model_mv, transistor_mv", [(None, 400.0), (400.0, None), (float("nan"), 400.0),
+                                                     (400.0, 0.0), (400.0, -20.0)])
+def test_model_eye_height_error_without_both_eyes_fails(model_mv, transistor_mv):
+    with pytest.raises(measure.MeasureError):
+        lane.height_error_pct(model_mv, transistor_mv)

@@ -1,7 +1,8 @@
-// Train, soak and lane modes of the simulator
+// Train, soak, lane and eye modes of the simulator
 #include "modes.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <map>
 #include <string>
@@ -160,6 +161,38 @@ int lane_mode()
     return 0;
 }
 
+// a whole-number plusarg within 0..highest; a missing one is an error, never a default
+int code_plusarg(const std::string& name, int highest)
+{
+    if (harness::plusarg(name, "").empty()) harness::fail("eye mode needs +" + name);
+    double value = harness::plusarg_real(name, 0.0);
+    if (value < 0 || value > highest || value != std::floor(value))
+        harness::fail("+" + name + " must be a whole number from 0 to " + std::to_string(highest));
+    return (int)value;
+}
+
+// The lane bench's pattern at given codes, without training, noise or jitter
+int eye_mode()
+{
+    int ctle = code_plusarg("ctle", 15);
+    int vga = code_plusarg("vga", 7);
+    int data_code = code_plusarg("data_code", 127);
+    if (harness::plusarg("data_start_ps", "").empty()) harness::fail("eye mode needs +data_start_ps");
+    double start_ps = harness::plusarg_real("data_start_ps", 0.0);
+
+    double eye_mv = 0, sampling_ps = 0;
+    harness::in_model();
+    int samples = model_eye(start_ps, ctle, vga, data_code, &eye_mv, &sampling_ps);
+    if (samples == 0) harness::fail("no data-slicer instant fell on the lane's compared bits");
+    print("ctle_code", ctle);
+    print("vga_code", vga);
+    print("data_code", data_code);
+    print("model_samples", samples);
+    print("model_eye_height_mv", eye_mv);
+    print("model_sampling_ps", sampling_ps);
+    return 0;
+}
+
 }  // namespace
 
 // Reset, bring-up and training; true when the lane ends trained
@@ -194,6 +227,7 @@ uint64_t cycle_limit(const std::string& mode)
     if (mode == "train") return 3000 * PER_US;
     if (mode == "soak") return 6000 * PER_US;
     if (mode == "lane") return 3000 * PER_US;
+    if (mode == "eye") return 10 * PER_US;
     if (mode == "cases" || mode.rfind("case:", 0) == 0) return cases::cycle_limit(mode);
     return 0;
 }
@@ -203,6 +237,7 @@ int run(const std::string& mode)
     if (mode == "train") return train_mode();
     if (mode == "soak") return soak_mode();
     if (mode == "lane") return lane_mode();
+    if (mode == "eye") return eye_mode();
     return cases::run(mode);
 }
 
