@@ -21,6 +21,7 @@ deps:
 
 build:
 	$(PYTHON) -m compileall -q piro dev
+	$(MAKE) --no-print-directory rtl model
 
 # logic, model and fits add their own targets here
 -include mk/*.mk
@@ -54,6 +55,7 @@ plots: deps
 	signoff sim $(CONFIG) channel_loss --corner tt
 	signoff sim $(CONFIG) lane --corner tt
 	$(PYTHON) -m piro.plots
+	$(MAKE) --no-print-directory training-plot
 
 clean:
 	rm -rf build
