@@ -107,15 +107,16 @@ codes.
 A failed fit or simulator run fails the bench before the lane runs, at 50 uA and at 3.2 Gb/s as
 at every corner, and ``make model`` is run first when ``build/model/piro_sim`` is missing. When the
 transistor eye is shut the error has no meaning, so the bench prints its other figures and then
-fails. The step adds about 75 s of CPU for the fit (two decks at a time) and a fraction of a second
-for the simulator.
+fails. The step adds 45 to 75 s of CPU for the fit (two decks at a time) in the runs at tt so
+far, and a fraction of a second for the simulator.
 
 At tt the step was run on its own, with the data-path fit and the model fit of that run and data
 code 27, and the model gave an eye of 435.4 mV, sampling 426.5 ps after the bit's start. The last
 whole lane run at tt (the ``lane`` bench at code 27, before the model step was added) measured
 407.6 mV on the transistors, with the eye centre 405.5 ps after the bit's start. Against it the
 model's error is 6.8% and its sampling instant lies 21.0 ps after the transistor eye centre. The
-fit itself took 71 s of CPU. The fit at 3.2 Gb/s was also run once at tt and completed (74 s of
+fit itself took 71 s of CPU. The ``lane`` bench at tt with the step placed data code 27 from its
+clock fits and printed the same model eye (45 s of CPU for the fit). The fit at 3.2 Gb/s was also run once at tt and completed (74 s of
 CPU). The other corners and points have not yet been run with this step.
 
 Bring-up
