@@ -117,7 +117,10 @@ whole lane run at tt (the ``lane`` bench at code 27, before the model step was a
 model's error is 6.8% and its sampling instant lies 21.0 ps after the transistor eye centre. The
 fit itself took 71 s of CPU. The ``lane`` bench at tt with the step placed data code 27 from its
 clock fits and printed the same model eye (45 s of CPU for the fit). The fit at 3.2 Gb/s was also run once at tt and completed (74 s of
-CPU). The other corners and points have not yet been run with this step.
+CPU). In the same ``signoff sim`` run the bench's two other points at tt also passed the step: at
+50 uA the model eye is 219.5 mV at data code 26, and at 3.2 Gb/s it is 435.7 mV at data code 4.
+Their lane runs had not finished when this was written, so no error against the transistors is
+given for them, and the other corners have not been run with this step.
 
 Bring-up
 --------
