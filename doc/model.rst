@@ -172,6 +172,12 @@ error, never a default.
        settled codes without noise or jitter, with the DCOC fast and starting at ``iph_avg``.
      - the codes and trims, ``settled_data_code``, ``settled_code_span``, ``model_eye_height_mv``,
        ``model_sampling_ps``
+   * - ``eye``
+     - The lane's 16 lead-in bits and one PRBS7 period played at the codes given by ``+ctle``,
+       ``+vga`` and ``+data_code``, with the bits starting at ``+data_start_ps``, without training,
+       noise or jitter. The lane bench uses it to set the model's eye beside the transistors' at the
+       same codes.
+     - ``model_eye_height_mv``, ``model_sampling_ps``
    * - ``case:NAME[,NAME]``, ``cases``
      - The logic bench cases below.
      - one line a case, ``cases``, ``failures``
