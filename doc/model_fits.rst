@@ -165,7 +165,7 @@ the design review) has the same magnitude, since ``|s / (s - K)|`` equals ``|s /
 reads the phase at 10 Hz against the phase a decade above the corner. A stable loop leads by up to
 90 degrees (less where the integrator's own pole flattens the response, as in the fast setting),
 and an unstable one lags by 90 to 180 degrees. The fit writes ``dcoc_hz_per_ohm`` negative for an
-unstable loop, and stops if the lead falls between the two (within 15 degrees of -45 or of 135).
+unstable loop, and stops if the phase difference falls between the two (within 15 degrees of -45 or of 135).
 
 A positive-feedback loop has three operating points, the balance and both rails, and ngspice's
 gmin stepping took it to a rail at most codes and points, where the chain has no gain. So every
