@@ -25,21 +25,26 @@ The design is described in `doc/` (the blocks in `doc/blocks/`, the review of th
 Every figure below comes from the schematic netlists (no block is drawn yet), and the source
 column or the text names the run that made it. The lane figures come from one PRBS7 period,
 127 bits compared at each corner, with the registers' reset codes (CTLE 8, VGA 0) and the
-interpolator code placed from the lane's own clock-path fits. A run of 127 bits shows that the
-lane works; it proves no low error rate. The table is CI's `signoff run signoff/piro.toml` on
-revision af212d0. The lane was rerun at tt after the static decoders moved into the logic and
-the run's tolerance changed (`signoff sim signoff/piro.toml lane --corner tt`): 0 errors in 127
-bits, 407.5 mV, 0.93 UI, 19.2 pJ/bit.
+interpolator code placed from the lane's own clock-path fits; the codes that training finds on
+the model are not handed to the lane yet. A run of 127 bits shows that the lane works; it proves
+no low error rate. Each row is `signoff sim signoff/piro.toml lane --corner C` on this revision.
+The model's eye comes from the model fitted at the same corner, played at the same codes, bits
+and timing without noise.
 
-| Corner | Bit errors | Bits | Eye height | Eye width | Energy | Mean in_p - in_n |
-|---|---|---|---|---|---|---|
-| tt | 0 | 127 | 407 mV | 0.93 UI | 19.2 pJ/bit | -1.6 mV |
-| ss_hot | 0 | 127 | 495 mV | 0.83 UI | 13.7 pJ/bit | 4.8 mV |
-| ss_cold | 0 | 127 | 453 mV | 0.78 UI | 10.8 pJ/bit | 5.7 mV |
-| ff_cold | 0 | 127 | 284 mV | 0.98 UI | 28.5 pJ/bit | 1.2 mV |
-| ff_hot | 0 | 127 | 238 mV | 0.98 UI | 30.7 pJ/bit | 1.6 mV |
-| tt, 50 uA pp (stretch) | 0 | 127 | 214 mV | 0.93 UI | 18.8 pJ/bit | 1.7 mV |
-| tt, 3.2 Gb/s (stretch) | 0 | 127 | 388 mV | 0.90 UI | 15.6 pJ/bit | 0.0 mV |
+| Corner | Bit errors | Bits | Eye height | Eye width | Energy | Mean in_p - in_n | Model eye (error) | Lane CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 127 | 407.5 mV | 0.93 UI | 19.2 pJ/bit | -1.6 mV | 435.4 mV (6.8%) | 1,849 s |
+| ss_hot | 0 | 127 | 494.5 mV | 0.83 UI | 13.7 pJ/bit | 4.8 mV | 557.7 mV (12.8%) | 1,787 s |
+| ss_cold | 0 | 127 | 452.7 mV | 0.78 UI | 10.8 pJ/bit | 5.6 mV | 538.2 mV (18.9%) | 1,862 s |
+| ff_cold | 0 | 127 | 283.6 mV | 0.98 UI | 28.5 pJ/bit | 1.2 mV | 295.1 mV (4.1%) | 2,493 s |
+| ff_hot | 0 | 127 | 238.7 mV | 0.98 UI | 30.7 pJ/bit | 1.5 mV | 256.5 mV (7.4%) | 2,022 s |
+| tt, 50 uA pp (stretch) | 0 | 127 | 214.5 mV | 0.94 UI | 18.8 pJ/bit | 1.7 mV | 219.5 mV (2.3%) | 1,595 s |
+| tt, 3.2 Gb/s (stretch) | 0 | 127 | 387.9 mV | 0.90 UI | 15.6 pJ/bit | 0.0 mV | 435.7 mV (12.3%) | 1,647 s |
+
+The lane CPU is the transient alone. The fits before it (data path, clock path and the model)
+add about 4.5 minutes a corner. The data slicers sample 15.4 ps before (ss_cold) to 11.3 ps
+after (tt) the transistor eye centre, and the model's instant lies 0.5 ps (ff_hot) to 23.1 ps
+(ss_hot) after it.
 
 The real-number model is fitted at each corner from ngspice runs of the blocks (schematic), and
 the real logic with the C training code brings the lane up on it. The soak sends PRBS31 at
@@ -67,8 +72,7 @@ of 1 ps rms), neither simulated. The training trace at tt is in `doc/plots/train
 | Midband transimpedance and bandwidth, reset codes | 73.0 dBohm and 2.25 GHz (tt), 75.4 dBohm and 1.98 GHz (ss_cold) | 63 dBohm, 1.6 GHz at trained codes | `signoff sim ... frontend_ac`, schematic; the row waits for the afe mode |
 | Input-referred noise to 2.5 GHz | 0.49 uA at ss_hot | 1.5 uA | `signoff sim ... frontend_noise --corner ss_hot`, schematic; the row waits for the noise mode |
 | Front end power | 37.1 mW (tt) | | `signoff sim ... frontend_ac`, schematic |
-| Data slicers' sampling instant minus the transistor eye centre | -16.9 ps (ss_cold) to +11.3 ps (tt) | | CI on af212d0, bench `lane`, schematic |
-| Lane bench CPU time at tt | 2,180 s (3,130 s before the decoders left the leaves) | 30 minutes at the slowest corner | note on the lane's simulation time |
+| Lane bench CPU time at tt, fits and transient | about 2,180 s (3,130 s before the decoders left the leaves) | 30 minutes at the slowest corner | note on the lane's simulation time |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with their reasons.
 
