@@ -75,6 +75,9 @@ of 1 ps rms), neither simulated. The training trace at tt is in `doc/plots/train
 | Lane bench CPU time at tt, fits and transient | about 2,180 s (3,130 s before the decoders left the leaves) | 30 minutes at the slowest corner | note on the lane's simulation time |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with their reasons.
+CI's `signoff run signoff/piro.toml` on revision 212191a gave the same lane, model and logic figures
+(SIGNOFF OPEN, 13 of 23 rows met, both planted faults caught) and took 3,308 s (55 minutes) on
+8 cores, most of it in the seven lane runs side by side, against the 30-minute aim of the plan.
 
 ![Channel loss](doc/plots/channel_loss.png) ![Eye at tt](doc/plots/eye_tt.png) ![Training at tt](doc/plots/training_tt.png)
 
