@@ -176,6 +176,17 @@ class Point:
         return ["xload_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
                 "xload_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7"]
 
+    def frontend_deck(self, loads, control):
+        """The front end behind the photodiode, with loads on its outputs, code sources and control lines."""
+        return [
+            "* supplies", f"vsup vdd 0 {self.vdd:g}", f"iref vdd iref {IREF_AMPS:g}", "vfast fast 0 0", "",
+            "* photodiode and bond wire", *self.photodiode(), "",
+            "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend",
+            *loads, "",
+            "* codes", *self.code_sources(), "",
+            *control,
+        ]
+
     # DCOC balance
     def balance(self):
         """The DCOC gate voltage at the loop's balance, keeping every node's voltage there for the front-end decks.
@@ -208,18 +219,13 @@ class Point:
         self.gate = float(gate[k] + share * (gate[k + 1] - gate[k]))
 
         # the hold source is named by the gate's path inside the front end
-        lines = [
-            "* supplies", f"vsup vdd 0 {self.vdd:g}", f"iref vdd iref {IREF_AMPS:g}", "vfast fast 0 0", "",
-            "* photodiode and bond wire", *self.photodiode(), "",
-            "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend",
-            f"vhold xfe.dcoc_gate 0 {self.gate:.6g}", "",
-            "* codes", *self.code_sources(), "",
+        lines = self.frontend_deck([f"vhold xfe.dcoc_gate 0 {self.gate:.6g}"], [
             ".control",
             *[line for ctle, vga in DCOC_CODES for setting, level in SETTINGS
               for line in (*self.set_codes(ctle, vga), f"alter vfast dc = {self.level(level)}", "op",
                            f"wrnodev balance_{setting}_c{ctle}_v{vga}.ic")],
             ".endc",
-        ]
+        ])
         self.run("balance_hold", ("frontend",), lines)
         for ctle, vga in DCOC_CODES:
             for setting, _ in SETTINGS:
@@ -255,14 +261,7 @@ class Point:
                     "let output_noise = onoise_total", "echo \"fit_noise_v = $&output_noise\"", "destroy all"]
 
         control.append(".endc")
-        lines = [
-            "* supplies", f"vsup vdd 0 {self.vdd:g}", f"iref vdd iref {IREF_AMPS:g}", "vfast fast 0 0", "",
-            "* photodiode and bond wire", *self.photodiode(), "",
-            "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend",
-            *self.slicer_inputs(), *self.nodeset(), "",
-            "* codes", *self.code_sources(), "",
-            *control,
-        ]
+        lines = self.frontend_deck([*self.slicer_inputs(), *self.nodeset()], control)
         log = self.run("frontend", ("frontend",), lines)
         return runs, echoed(log, "fit")
 
@@ -274,16 +273,11 @@ class Point:
         for ctle, vga in DCOC_CODES:
             for setting, level in SETTINGS:
                 name = f"dcoc_{setting}_c{ctle}_v{vga}"
-                lines = [
-                    "* supplies", f"vsup vdd 0 {self.vdd:g}", f"iref vdd iref {IREF_AMPS:g}", "vfast fast 0 0", "",
-                    "* photodiode and bond wire", *self.photodiode(), "",
-                    "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend",
-                    *self.slicer_inputs(), *self.nodeset(setting, ctle, vga), "",
-                    "* codes", *self.code_sources(), "",
+                lines = self.frontend_deck([*self.slicer_inputs(), *self.nodeset(setting, ctle, vga)], [
                     ".control", "set wr_singlescale", "set wr_vecnames", *self.set_codes(ctle, vga),
                     f"alter vfast dc = {self.level(level)}", "ac dec 20 10 1e8", f"wrdata {name}.dat v(out_p) v(out_n)",
                     ".endc",
-                ]
+                ])
                 self.run(name, ("frontend",), lines)
 
     def sink_range(self):
@@ -303,14 +297,7 @@ class Point:
                         "set hi = $middle" if end == "low" else "set lo = $middle", "end", "end",
                         "let found = ($lo + $hi)/2*1e6", f'echo "sink_{end}_ua = $&found"']
         control.append(".endc")
-        lines = [
-            "* supplies", f"vsup vdd 0 {self.vdd:g}", f"iref vdd iref {IREF_AMPS:g}", "vfast fast 0 0", "",
-            "* photodiode and bond wire", *self.photodiode(), "",
-            "xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit vcm iref vdd 0 frontend",
-            *self.nodeset("fast"), "",
-            "* codes", *self.code_sources(), "",
-            *control,
-        ]
+        lines = self.frontend_deck(self.nodeset("fast"), control)
         found = echoed(self.run("sink", ("frontend",), lines), "sink")
         half = self.vdd / 2
         for key in ("low_start", "low_stop", "high_start", "high_stop", "low_ua", "high_ua"):
