@@ -1,31 +1,25 @@
-"""Lane mode: the whole receiver on transistors carries one PRBS7 period.
+"""Lane mode: the whole receiver on transistors carries one PRBS7 period at trained codes.
 
-The codes are the registers' reset values, since no model trains them yet. The
-model is fitted at the corner's own point and gives its eye at the same codes. The
-data path delay of the front end (photodiode to slicer input) is fitted at the same
-corner. The interpolator code is given in PIRO_DATA_CODE or else placed from fits of
-the clock path delay (bench clock edge to a data slicer's clock pin). The whole lane
-then runs once.
+The model is fitted at the corner's own point. The real logic and the C training code
+train it from reset, and a last segment at exactly four times the clock rate, from the
+lane bench's own data phase, lets the CDR settle (R1). The settled CTLE, VGA and
+interpolator codes, the DCOC setting and the slicer trims are then handed to the
+transistor lane, which runs once. The model's eye at the same codes and instants is
+set beside the transistors'.
 """
 
 import json
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
-from . import fits, measure, model_mode, picode, prbs, spice, waves
+from . import measure, model_mode, picode, prbs, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-TOPS = ("frontend", "samplers", "clocking", "deserializer", "lane")
-LEVELS = [f"top/{name}.sp" for name in TOPS]
-
-# register reset values
-RESET = {"ctle": 8, "vga": 0, "fast": 1}
+LEVELS = [f"top/{name}.sp" for name in ("frontend", "samplers", "clocking", "deserializer", "lane")]
 
 LEAD_IN = 16
-FIT_BITS = 48
 PERIOD = 127
 TAIL = 8
 EDGE_PS = 40.0
@@ -34,9 +28,6 @@ CLOCK_OHMS = 50.0
 BOND_OHMS = 0.5
 IREF_AMPS = 20e-6
 RESET_RELEASE_NS = 2.3
-STEPS_PER_PERIOD = picode.STEPS
-MODEL_FOLDER = "fit_model"
-MODEL_FIGURES = ("model_samples", "model_eye_height_mv", "model_sampling_ps")
 PROBES = ["in_p", "in_n", "clk_d0", "clk_d1", "clk_d2", "clk_d3", "word_clk"] + [f"data{bit}" for bit in range(16)]
 
 # The word that holds the last compared bit reaches word_clk's rising edge at most eight
@@ -45,8 +36,8 @@ PROBES = ["in_p", "in_n", "clk_d0", "clk_d1", "clk_d2", "clk_d3", "word_clk"] + 
 # period covers the buffer and divider delays at the slow corners.
 CAPTURE_PERIODS = 8.5
 
-# The lane run alone takes a relative tolerance of 2e-3, which gave the same bits and eye height
-# as a run at 1e-4. The fits keep the default, because 2e-3 moved the data-path eye centre by 3.5 ps.
+# The lane run takes a relative tolerance of 2e-3, which gave the same bits and eye height as a
+# run at 1e-4 (see the note on the lane's simulation time).
 LANE_OPTIONS = "reltol=2e-3"
 
 STATISTICS = {"points": r"Accepted timepoints\s*=\s*(\S+)", "rejected": r"Rejected timepoints\s*=\s*(\S+)",
@@ -94,6 +85,7 @@ class Lane:
         self.clock_start = 0.5e-9
         self.runs = {}
         self.unmatched = None
+        self.codes = None
 
     def starts(self):
         return self.first_bit + self.ui * np.arange(len(self.bits))
@@ -119,16 +111,13 @@ class Lane:
                 self.photocurrent(bits), f"lbond pd_a bond {self.settings['l_bond']:.6g}",
                 f"rbond bond pad {BOND_OHMS:g}", ""]
 
-    def clocks(self, running):
+    def clocks(self):
         lines = []
         for phase in range(8):
-            if running:
-                delay = self.clock_start + phase * self.period / 8
-                edge = CLOCK_EDGE_PS * 1e-12
-                lines.append(f"vck{phase} cks{phase} 0 PULSE(0 {{vdd}} {delay:.6e} {edge:.3e} {edge:.3e} "
-                             f"{self.period / 2 - edge:.6e} {self.period:.6e})")
-            else:
-                lines.append(f"vck{phase} cks{phase} 0 0")
+            delay = self.clock_start + phase * self.period / 8
+            edge = CLOCK_EDGE_PS * 1e-12
+            lines.append(f"vck{phase} cks{phase} 0 PULSE(0 {{vdd}} {delay:.6e} {edge:.3e} {edge:.3e} "
+                         f"{self.period / 2 - edge:.6e} {self.period:.6e})")
             lines.append(f"rck{phase} cks{phase} ck{phase} {CLOCK_OHMS:g}")
         return lines
 
@@ -138,18 +127,19 @@ class Lane:
 
     def equaliser_codes(self):
         level = {0: "0", 1: "hi"}
-        ports = [level[bit] for bit in picode.bits(RESET["ctle"], 4)]
-        ports += [level[1 - bit] for bit in picode.bits(RESET["ctle"], 4)]
-        ports += [level[bit] for bit in picode.bits(RESET["vga"], 3)]
-        ports += [level[1 - bit] for bit in picode.bits(RESET["vga"], 3)]
+        ctle, vga = self.codes["ctle"], self.codes["vga"]
+        ports = [level[bit] for bit in picode.bits(ctle, 4)]
+        ports += [level[1 - bit] for bit in picode.bits(ctle, 4)]
+        ports += [level[bit] for bit in picode.bits(vga, 3)]
+        ports += [level[1 - bit] for bit in picode.bits(vga, 3)]
         return ports
 
     @staticmethod
-    def interpolator_codes(data_code):
+    def interpolator_codes(data_code, edge_code):
         """Selects and weights of the data and edge codes, each line followed by its complement."""
         level = {0: "0", 1: "hi"}
         ports = []
-        for code in (data_code, (data_code - 16) % STEPS_PER_PERIOD):
+        for code in (data_code, edge_code):
             even, odd, weight = picode.decode(code)
             for value, width in ((even, 4), (odd, 4), (weight, 16)):
                 lines = picode.bits(value, width)
@@ -164,53 +154,40 @@ class Lane:
         sign, magnitude = code >> 5, code & 31
         return ["0" if sign else "hi"] + ["hi" if bit else "0" for bit in picode.bits(magnitude ^ (31 * sign), 5)]
 
-    def body(self, kind, data_code):
-        """The circuit under test: the whole lane, or the levels that one fit needs."""
+    def body(self):
+        """The whole lane at the trained codes; the slicers' cal line is low."""
         ck = " ".join(f"ck{phase}" for phase in range(8))
-        clocks = "clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2 clk_e3"
+        codes = self.codes
         equaliser = " ".join(self.equaliser_codes())
-        interpolators = " ".join(self.interpolator_codes(data_code))
-        trims = " ".join(line for _ in range(8) for line in self.trim_lines(0))
-        queues = "q_d0 q_d1 q_d2 q_d3 q_e0 q_e1 q_e2 q_e3"
-        fast = "hi" if RESET["fast"] else "0"
-        if kind == "lane":
-            outputs = " ".join([f"data{bit}" for bit in reversed(range(16))] + [f"edge{bit}" for bit in reversed(range(16))])
-            return [f"xlane vdd 0 pad iref_in {ck} rst {fast} 0 {equaliser} {interpolators} {trims} {outputs} "
-                    "word_clk limit in_p in_n lane"]
-        if kind == "data":
-            # slicers as the front end's load, their clocks held in precharge
-            return [f"xfrontend pad in_p in_n {equaliser} {fast} limit vcm iref_in vdd 0 frontend",
-                    f"xsamplers in_p in_n {' '.join(['0'] * 8)} 0 vcm {queues} {trims} vdd 0 samplers"]
-        # slicers as the clock buffers' load, deciding on a steady input
-        return [f"xclocking vdd 0 {ck} {interpolators} {clocks} clk_rt clk_rt_b clocking",
-                "vin_p in_p 0 {0.5 * vdd + 0.05}", "vin_n in_n 0 {0.5 * vdd}",
-                f"xsamplers in_p in_n {clocks} 0 in_n {queues} {trims} vdd 0 samplers"]
+        interpolators = " ".join(self.interpolator_codes(codes["data"], codes["edge"]))
+        trims = " ".join(line for trim in codes["trims"] for line in self.trim_lines(trim))
+        fast = "hi" if codes["fast"] else "0"
+        outputs = " ".join([f"data{bit}" for bit in reversed(range(16))] + [f"edge{bit}" for bit in reversed(range(16))])
+        return [f"xlane vdd 0 pad iref_in {ck} rst {fast} 0 {equaliser} {interpolators} {trims} {outputs} "
+                "word_clk limit in_p in_n lane"]
 
-    def deck(self, name, kind, data_code, bits, stop):
-        wanted = {"lane": TOPS, "data": ("frontend", "samplers"), "clock": ("clocking", "samplers")}[kind]
-        levels = [level for level in LEVELS if Path(level).stem in wanted or Path(level).stem not in TOPS]
-        probes = {"lane": PROBES, "data": ["in_p", "in_n"], "clock": ["clk_d0"]}[kind]
-        nodes = [f"xlane.{probe}" if kind == "lane" and probe.startswith("clk_") else probe for probe in probes]
+    def deck(self, name, stop):
+        nodes = [f"xlane.{probe}" if probe.startswith("clk_") else probe for probe in PROBES]
         lines = [
             f"* libpiro lane, {name}, corner {self.settings['corner']}",
             f'.include "{self.settings["header"]}"',
             f'.include "{self.settings["netlist"]}"',
-            *[f'.include "{ROOT / level}"' for level in levels],
-            *([f".options {LANE_OPTIONS}"] if kind == "lane" else []),
+            *[f'.include "{ROOT / level}"' for level in LEVELS],
+            f".options {LANE_OPTIONS}",
             "",
             "* supplies",
             "vdd_ip vdd 0 {vdd}",
             "vhi hi 0 {vdd}",
             f"iref vdd iref_in {IREF_AMPS:g}",
             "",
-            *(self.photodiode(bits) if kind != "clock" else []),
+            *self.photodiode(len(self.bits)),
             "* clock phases",
-            *self.clocks(kind != "data"),
+            *self.clocks(),
             "",
             "* reset release",
             f"vrst rst 0 PWL(0 {{vdd}} {RESET_RELEASE_NS}n {{vdd}} {RESET_RELEASE_NS + 0.05}n 0)",
             "",
-            *self.body(kind, data_code),
+            *self.body(),
             "",
             ".control",
             "set wr_singlescale",
@@ -218,9 +195,9 @@ class Lane:
             f"save {' '.join(f'v({node})' for node in nodes)} i(vdd_ip)",
             f"tran 50p {stop:.6e}",
             "rusage all",
-            *[f"let {probe} = v({node})" for probe, node in zip(probes, nodes)],
+            *[f"let {probe} = v({node})" for probe, node in zip(PROBES, nodes)],
             "let supply = i(vdd_ip)",
-            f"wrdata {name}.dat {' '.join(probes)} supply",
+            f"wrdata {name}.dat {' '.join(PROBES)} supply",
             ".endc",
             ".end",
         ]
@@ -228,9 +205,9 @@ class Lane:
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def simulate(self, name, kind, data_code, bits, stop):
-        step(f"{name}: {kind} deck, {stop * 1e9:.1f} ns")
-        log = spice.run(self.deck(name, kind, data_code, bits, stop))
+    def simulate(self, name, stop):
+        step(f"{name}: whole lane, {stop * 1e9:.1f} ns")
+        log = spice.run(self.deck(name, stop))
         figures = statistics(log)
         figures["ns"] = stop * 1e9
         self.runs[name] = figures
@@ -239,98 +216,25 @@ class Lane:
              f"a point, {figures['seconds'] / figures['ns']:.2f} s a ns")
         return waves.read(self.folder / f"{name}.dat")
 
-    # fits
-    def data_path(self):
-        """Delay from a bit's start at the photodiode to the slicer input, and the eye centre after it."""
-        stop = self.starts()[FIT_BITS - 1] + 4 * self.ui
-        run = self.simulate("fit_data", "data", 0, FIT_BITS, stop)
-        diff = run["in_p"] - run["in_n"]
-        starts, bits = self.starts()[:FIT_BITS], self.bits[:FIT_BITS]
-        delay = measure.delay_by_correlation(run.time, diff, starts, bits, self.ui, 3 * self.ui, 1e-12)
-        compared = slice(LEAD_IN, FIT_BITS)
-        offsets, opened = measure.eye_scan(lambda times: np.interp(times, run.time, diff),
-                                           starts[compared] + delay, np.array(bits)[compared], self.ui, 1e-12)
-        width, centre = measure.eye_width(offsets, opened, self.ui)
-        if centre is None:
-            raise measure.MeasureError("the front end's eye is shut before the slicers, so no sampling phase can be placed")
-        return delay, centre, width
-
-    def clock_path(self, data_code):
-        """Delay from ck0's source edge to clk_d0 at its slicer, modulo one clock period."""
-        # the first edge after 1.5 periods falls within the next period, whatever the code
-        stop = self.clock_start + 2.5 * self.period + 0.1e-9
-        run = self.simulate(f"fit_clock_{data_code}", "clock", data_code, 0, stop)
-        edges = waves.crossings(run.time, run["clk_d0"], self.vdd / 2)
-        late = edges[edges > self.clock_start + 1.5 * self.period]
-        if not late.size:
-            raise measure.MeasureError("clk_d0 never rises after the first clock periods")
-        return (late[0] - self.clock_time()) % self.period
-
-    def place(self, target):
-        """The data code whose clk_d0 edge falls on target modulo one UI, refined by simulation."""
-        step = self.period / STEPS_PER_PERIOD
-        base = self.clock_path(0)
-        code = int(round(((target - base) % self.ui) / step)) % STEPS_PER_PERIOD
-        history = [(0, base)]
-
-        # one refinement, where the interpolator's own nonlinearity moves the edge by two steps or more
-        for _ in range(2):
-            delay = self.clock_path(code)
-            history.append((code, delay))
-            error = (target - delay + self.ui / 2) % self.ui - self.ui / 2
-            if abs(error) < 2 * step:
-                break
-            code = (code + int(round(error / step))) % STEPS_PER_PERIOD
-        return code, history
-
-    def data_code(self, data_delay, centre, given=None):
-        """The data code: the given one, or else the one whose clk_d0 edge the clock fits put on the eye centre."""
-        if given is not None:
-            if not 0 <= given < STEPS_PER_PERIOD:
-                raise measure.MeasureError(f"data code {given} is outside 0..{STEPS_PER_PERIOD - 1}")
-            return given, []
-        return self.place(self.first_bit + data_delay + centre - self.clock_time())
-
-    # model
-    def model_eye(self, data_code):
-        """The model's eye at the lane's codes and bit timing, from a fit at this corner's own point."""
-        temp = self.settings["temp"]
-        step(f"model fit at {self.settings['corner']}, {temp:g} C, {self.vdd:g} V, "
-             f"{self.settings['bit_rate'] / 1e9:g} Gb/s")
-        path = fits.fit_point(self.settings, self.folder / MODEL_FOLDER, temp, self.vdd)
-        cpu = json.loads(path.with_suffix(".json").read_text())["cpu_seconds"]
-        step(f"model fit: {cpu:.0f} s of CPU, {path.name}")
-
-        # the model's bit 0 is the lane's first lead-in bit, timed from ck0's 50% source edge
-        start_ps = (self.first_bit - self.clock_time()) * 1e12
-        arguments = model_mode.stimulus(self.settings, [path])
-        arguments += [f"+ctle={RESET['ctle']}", f"+vga={RESET['vga']}", f"+data_code={data_code}",
-                      f"+data_start_ps={start_ps:.6f}"]
-        step(f"model eye at codes {RESET['ctle']}/{RESET['vga']}, data code {data_code}, "
-             f"first bit {start_ps:.1f} ps from ck0")
-        found = model_mode.figures(model_mode.run_model([path], "eye", self.folder, arguments), MODEL_FIGURES)
-        if found["model_samples"] < PERIOD - 4:
-            raise model_mode.ModelError(f"only {found['model_samples']:g} model instants fall in the compared period")
-        step(f"model eye {found['model_eye_height_mv']:.1f} mV, sampling {found['model_sampling_ps']:.1f} ps "
-             "after the bit's start")
-        found["fit_cpu_seconds"] = cpu
-        return found
-
     # whole lane
-    def run(self, given=None):
-        data_delay, centre, front_width = self.data_path()
-        code, history = self.data_code(data_delay, centre, given)
-        step(f"data code {code}, edge code {(code - 16) % STEPS_PER_PERIOD}"
-             + (" as given" if given is not None else " from the clock fits"))
-        model = self.model_eye(code)
-        last_sample = self.starts()[LEAD_IN + PERIOD - 1] + data_delay + centre
+    def run(self):
+        start_ps = (self.first_bit - self.clock_time()) * 1e12
+        self.codes, model = model_mode.trained_codes(self.settings, self.folder, start_ps)
+        step(f"model eye {model['model_eye_height_mv']:.1f} mV, sampling {model['model_sampling_ps']:.1f} ps "
+             "after the bit's start")
+        # the model's sampling instant places the last compared bit; the capture margin covers its error
+        last_sample = self.starts()[LEAD_IN + PERIOD - 1] + model["model_sampling_ps"] * 1e-12
         stop = last_sample + CAPTURE_PERIODS * self.period
-        lane = self.simulate("lane", "lane", code, len(self.bits), stop)
-        return self.figures(lane, data_delay, centre, front_width, code, history, model)
+        lane = self.simulate("lane", stop)
+        return self.figures(lane, model)
 
-    def figures(self, lane, data_delay, centre, front_width, code, history, model):
+    def figures(self, lane, model):
         compared = slice(LEAD_IN, LEAD_IN + PERIOD)
         starts = self.starts()
+
+        # data-path delay: the delay that best lines up in_p - in_n with the sent bits
+        diff = lane["in_p"] - lane["in_n"]
+        data_delay = measure.delay_by_correlation(lane.time, diff, starts, self.bits, self.ui, 3 * self.ui, 1e-12)
         window = (starts[LEAD_IN] + data_delay, starts[LEAD_IN + PERIOD - 1] + self.ui + data_delay)
 
         # bits through the deserializer
@@ -342,7 +246,6 @@ class Lane:
         errors, checked, latency = measure.compare(self.bits, received, LEAD_IN, PERIOD)
 
         # eye at the data slicers' own sampling instants
-        diff = lane["in_p"] - lane["in_n"]
         samples, sent, offsets = [], [], []
         for slicer in range(4):
             for time in waves.crossings(lane.time, lane[f"clk_d{slicer}"], self.vdd / 2):
@@ -364,10 +267,9 @@ class Lane:
         result = {
             "bit_errors": errors, "bits_checked": checked, "latency_bits": latency,
             "eye_height_mv": height * 1e3, "eye_width_ui": width, "energy_pj_per_bit": energy * 1e12,
-            "mean_diff_mv": mean * 1e3, "data_code": code, "edge_code": (code - 16) % STEPS_PER_PERIOD,
-            "data_delay_ns": data_delay * 1e9, "front_end_eye_width_ui": front_width,
-            "sampling_minus_centre_ps": offset * 1e12, "ctle_code": RESET["ctle"], "vga_code": RESET["vga"],
-            "samples": len(samples),
+            "mean_diff_mv": mean * 1e3, "ctle_code": self.codes["ctle"], "vga_code": self.codes["vga"],
+            "dcoc_fast": self.codes["fast"], "data_code": self.codes["data"], "edge_code": self.codes["edge"],
+            "data_delay_ns": data_delay * 1e9, "sampling_minus_centre_ps": offset * 1e12, "samples": len(samples),
         }
 
         # model against transistors; a shut transistor eye leaves the error out, and main then fails
@@ -380,34 +282,19 @@ class Lane:
         result["model_sampling_minus_centre_ps"] = model["model_sampling_ps"] - eye_centre * 1e12
 
         (self.folder / "lane.json").write_text(json.dumps({
-            "corner": self.settings["corner"], "figures": result, "clock_fits": history, "runs": self.runs,
+            "corner": self.settings["corner"], "figures": result, "codes": self.codes, "runs": self.runs,
             "model": model,
             "samples_mv": [value * 1e3 for value in samples], "sent": sent,
             "offsets_ps": [value * 1e12 for value in offsets]}, indent=1))
         return result
 
 
-def given_code():
-    """PIRO_DATA_CODE, when set: the data code to run at in place of the clock fits."""
-    text = os.environ.get("PIRO_DATA_CODE", "").strip()
-    if not text:
-        return None
-    try:
-        return int(text)
-    except ValueError:
-        raise measure.MeasureError(f"PIRO_DATA_CODE = {text!r} is not an integer") from None
-
-
 def main():
     settings = spice.corner()
-    given = given_code()
     step(f"lane at {settings['corner']}: {settings['bit_rate'] / 1e9:g} Gb/s, {settings['iph_pp'] * 1e6:g} uA pp "
-         f"around {settings['iph_avg'] * 1e6:g} uA, schematic netlists")
-    step(f"codes are the registers' reset values (CTLE {RESET['ctle']}, VGA {RESET['vga']}); the interpolator code "
-         + ("is given" if given is not None else "is placed from the data path and clock path delays fitted at this "
-            "corner, as no model trains it yet"))
+         f"around {settings['iph_avg'] * 1e6:g} uA, schematic netlists, codes trained on the model")
     bench = Lane(settings)
-    result = bench.run(given)
+    result = bench.run()
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if bench.unmatched is not None:

@@ -1,5 +1,6 @@
 """Model mode: fits at the corner and at both ends of temperature and supply, then training and the soak."""
 
+import json
 import math
 import re
 import resource
@@ -19,6 +20,11 @@ SOAK_FIGURES = ("soak_errors", "soak_retrains", "soak_bits", "noise_mv_rms", "ji
 FIGURE = re.compile(r"^\s*(\w+)\s+=\s+(\S+)\s*$")
 STIMULUS = ("iph_pp", "iph_avg", "bit_rate")
 SEED = 1
+SLICERS = 8
+# what the simulator's lane mode prints: the settled codes, the trims and the model's eye
+SETTLED = ("ctle_code", "vga_code", "dcoc_fast", "settled_data_code", "settled_edge_code", "settled_code_span",
+           *[f"trim{slicer}" for slicer in range(SLICERS)], "model_eye_height_mv", "model_sampling_ps",
+           "select_faults", "line_faults")
 
 
 class ModelError(RuntimeError):
@@ -111,6 +117,34 @@ def train_results(trained):
     if trained["trained"] != 1:
         results["train_run_us"] = results.pop("train_time_us")
     return results
+
+def trained_codes(settings, folder, start_ps):
+    """Fit the model at the corner's own point, train it from reset with the logic and the training code,
+    and let the CDR settle at 0 ppm with the first bit start_ps after ck0's edge.
+
+    Returns the settled codes and trims, and the lane mode's figures with the fit's CPU seconds.
+    """
+    folder = Path(folder)
+    print(f"model fit at {settings['corner']}, {settings['temp']:g} C, {settings['vdd']:g} V, "
+          f"{settings['bit_rate'] / 1e9:g} Gb/s", flush=True)
+    path = fits.fit_point(settings, folder / "fit_model", settings["temp"], settings["vdd"])
+    cpu = json.loads(path.with_suffix(".json").read_text())["cpu_seconds"]
+    print(f"model fit: {cpu:.0f} s of CPU, {path.name}", flush=True)
+
+    arguments = stimulus(settings, [path]) + [f"+data_start_ps={start_ps:.6f}"]
+    print(f"training from reset on the model, then the first bit {start_ps:.1f} ps after ck0 at 0 ppm", flush=True)
+    found = figures(run_model([path], "lane", folder, arguments), SETTLED)
+    for name in ("select_faults", "line_faults"):
+        if found[name]:
+            raise ModelError(f"the model's lane run counted {found[name]:g} {name}")
+    codes = {"ctle": int(found["ctle_code"]), "vga": int(found["vga_code"]), "fast": int(found["dcoc_fast"]),
+             "data": int(found["settled_data_code"]), "edge": int(found["settled_edge_code"]),
+             "trims": [int(found[f"trim{slicer}"]) for slicer in range(SLICERS)]}
+    print(f"trained codes: CTLE {codes['ctle']}, VGA {codes['vga']}, DCOC {'fast' if codes['fast'] else 'tracking'}, "
+          f"data {codes['data']}, edge {codes['edge']} (settled within {found['settled_code_span']:g} steps), "
+          f"trims {codes['trims']}", flush=True)
+    found["fit_cpu_seconds"] = cpu
+    return codes, found
 
 
 def main():

@@ -22,7 +22,7 @@ def test_trim_lines_of_plus_zero_minus_zero_and_minus_three():
 
 
 def test_interpolator_lines_come_with_their_complements():
-    lines = lane.Lane.interpolator_codes(37)
+    lines = lane.Lane.interpolator_codes(37, 21)
     assert len(lines) == 2 * 2 * 24
     even, odd, weight = picode.decode(37)
     data = lines[:48]
@@ -46,16 +46,6 @@ def test_statistics_missing_from_the_log_fail(tmp_path):
     log.write_text(RUSAGE.replace("Accepted timepoints = 2000\n", ""))
     with pytest.raises(spice.SpiceError):
         lane.statistics(log)
-
-
-def test_given_code(monkeypatch):
-    monkeypatch.delenv("PIRO_DATA_CODE", raising=False)
-    assert lane.given_code() is None
-    monkeypatch.setenv("PIRO_DATA_CODE", "42")
-    assert lane.given_code() == 42
-    monkeypatch.setenv("PIRO_DATA_CODE", "forty")
-    with pytest.raises(measure.MeasureError):
-        lane.given_code()
 
 
 def test_model_eye_height_error():

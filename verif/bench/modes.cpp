@@ -31,6 +31,7 @@ void print_codes()
     print("data_code", PHASE_DATA(phase));
     print("edge_code", PHASE_EDGE(phase));
     print("data_offset", CDR_OFFSET_OF(bus_read(REG_CDR)));
+    print("dcoc_fast", (bus_read(REG_STATUS) & STATUS_FAST) ? 1 : 0);
     for (int slicer = 0; slicer < 8; slicer++)
         print("trim" + std::to_string(slicer), bus_read(REG_TRIM(slicer)) & 0x3F);
 }
@@ -145,9 +146,13 @@ int lane_mode()
     for (auto& [code, count] : seen)
         if (count > seen[data_code]) data_code = code;
 
+    // the training's data offset holds the edge code a fixed distance from the data code
     uint32_t codes = bus_read(REG_CODES);
+    uint32_t phase = bus_read(REG_PHASE);
+    int edge_code = (data_code + (int)PHASE_EDGE(phase) - (int)PHASE_DATA(phase) + 128) % 128;
     print_codes();
     print("settled_data_code", data_code);
+    print("settled_edge_code", edge_code);
     print("settled_code_span", seen.rbegin()->first - seen.begin()->first);
 
     double eye_mv = 0, sampling_ps = 0;
