@@ -2,20 +2,16 @@
 
 import sys
 
-from . import fits, lane, measure, model_mode, params, polezero, spice, waves
+from . import afe, fits, lane, measure, model_mode, params, polezero, spice, waves
 
-MODES = {"lane": lane.main, "model": model_mode.main}
-LATER = ("afe", "noise")
+MODES = {"afe": afe.afe_main, "lane": lane.main, "model": model_mode.main, "noise": afe.noise_main}
 FAILURES = (spice.SpiceError, measure.MeasureError, waves.WaveError, fits.FitError, polezero.FitError,
             params.ParamsError, model_mode.ModelError)
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in (*MODES, *LATER):
-        print(f"usage: python3 -m piro.fit {{{'|'.join((*MODES, *LATER))}}}", file=sys.stderr)
-        return 2
-    if arguments[0] in LATER:
-        print(f"mode {arguments[0]} is not built yet", file=sys.stderr)
+    if len(arguments) != 1 or arguments[0] not in MODES:
+        print(f"usage: python3 -m piro.fit {{{'|'.join(MODES)}}}", file=sys.stderr)
         return 2
     try:
         return MODES[arguments[0]]()

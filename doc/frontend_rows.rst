@@ -1,0 +1,154 @@
+Front-end rows at trained codes
+===============================
+
+The transimpedance, bandwidth and input-noise rows judge the front end at the codes that the
+lane would really run with, so both benches start by training. The fitting script's afe mode
+(``python3 -m piro.fit afe``) and noise mode (``python3 -m piro.fit noise``) run as the command
+benches ``afe`` and ``noise`` (signoff/parts/afe.toml), with every leaf block in ``cell``, and
+build their decks around ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``.
+
+How the modes measure
+---------------------
+
+Each mode first fits the real-number model at the corner's own temperature and supply and trains
+it from reset with the logic and the C training code, exactly as the lane mode does
+(``piro.model_mode.trained_codes``). The first bit is placed 0 ps after ck0's edge, since only the
+CTLE and VGA codes, the DCOC setting and the slicer trims are used here. The front end
+(top/frontend.sp) then runs behind the bench photodiode, bond wire and pad at those codes and
+that DCOC setting. Its load is the samplers level (top/samplers.sp) with all eight clocks held
+low, so every slicer sits in precharge, with cal low and each slicer's trim lines driven from its
+trained code. The calibration switches are therefore in the signal path, as finding R5 of the
+design review asks.
+
+The DCOC loop is closed. We take the operating point the same way the model fits do: the sink
+gate voltage at which the TIA output crosses its reference is found first, the whole deck is
+solved once with the gate held there, and every node voltage of that solution becomes a nodeset
+of the measuring deck. A loop wired as positive feedback would otherwise settle at a rail.
+
+The afe mode runs one ac sweep from 1 MHz to 10 GHz at 40 points a decade and reads
+``out_p - out_n`` per ampere of photocurrent. The midband transimpedance is its magnitude at
+100 MHz, interpolated on log frequency. The bandwidth is the first frequency above 100 MHz where
+the magnitude falls 3 dB below that value, so the DCOC high-pass and any peaking in between don't
+count. The mode also checks that more light gives a positive ``out_p - out_n`` near 10 MHz and
+fails otherwise.
+
+The noise mode runs the same ac sweep and then ``.noise`` of ``v(out_p, out_n)`` against the
+photocurrent source from 250 Hz to exactly 2.5 GHz at 40 points a decade, under
+``.option sparse`` (KLU breaks ``.noise``). The noise line asks for a summary at every point, so
+ngspice keeps the integrated noise of each device. The output spectrum is integrated by
+``piro.afe.integrated_rms``, which takes each segment of the sweep as a power law, and the result
+must agree with ngspice's own ``onoise_total`` within 2%. The input-referred noise is that rms
+voltage divided by the 100 MHz transimpedance of the same deck. The per-device totals are summed
+in power over blocks, and the blocks must add up to the total within 2%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``transimpedance_dbohm``
+     - ``|out_p - out_n|`` per ampere at 100 MHz (afe and noise)
+   * - ``bandwidth_ghz``
+     - first frequency above 100 MHz 3 dB below the 100 MHz value (afe and noise)
+   * - ``peaking_db``
+     - highest magnitude above 100 MHz against the 100 MHz value
+   * - ``input_noise_ua``
+     - rms output noise to 2.5 GHz over the midband transimpedance (noise)
+   * - ``output_noise_mv_rms``
+     - rms of ``out_p - out_n`` to 2.5 GHz (noise)
+   * - ``noise_share_BLOCK_pct``
+     - block's share of the output noise power (noise)
+   * - ``ctle_code``, ``vga_code``, ``dcoc_fast``
+     - codes and DCOC setting found by training
+   * - ``fit_cpu_seconds``, ``cpu_seconds``, ``wall_seconds``
+     - the model fit's CPU, and the whole bench's CPU and wall time
+
+The noise blocks are ``tia`` (the signal inverter XMP1 and XMN1), ``rf`` (XRF1), ``sink`` (the
+DCOC sink XMS1), ``dummy`` (the dummy TIA with its resistor and sink copy), ``pad``, ``ctle``,
+``vga``, ``cmfb``, ``dcoc`` (the DCOC amplifier), ``bias``, ``slicers`` and ``other`` (the bond
+wire's resistance). The TIA's blocks are told apart by the device names of its schematic. An
+extracted TIA renames its devices, which then appear together as ``tia_other``.
+
+The input-noise row is held at 105 C (``at = {temp = 105}``), so signoff runs the noise bench
+at 105 C at every corner, and the model is fitted and trained at 105 C as well. At that
+temperature ss_cold and ff_cold have the same process, supply and temperature as ss_hot and
+ff_hot.
+
+Results
+-------
+
+Every figure below is from the schematic netlists, in a run of
+``signoff sim CONFIG BENCH --corner CORNER`` through a configuration that includes
+signoff/piro.toml and signoff/parts/afe.toml. Codes are those trained on the model, with the
+tracking DCOC setting in every run. CPU seconds are for the whole bench, model fit included.
+
+.. list-table:: afe
+   :header-rows: 1
+
+   * - Corner
+     - CTLE / VGA
+     - Transimpedance
+     - Bandwidth
+     - Peaking
+     - CPU
+   * - ss_cold (-40 C, 1.71 V)
+     - 12 / 0
+     - 70.6 dBohm
+     - 2.64 GHz
+     - 6.4 dB
+     - 81 s
+   * - ss_hot (105 C, 1.71 V)
+     - 1 / 0
+     - 80.7 dBohm
+     - 1.20 GHz (missed)
+     - 1.8 dB
+     - 76 s
+
+.. list-table:: noise, at 105 C
+   :header-rows: 1
+
+   * - Corner
+     - CTLE / VGA
+     - Transimpedance
+     - Input noise
+     - TIA / RF / sink / dummy / CTLE / VGA share
+     - CPU
+   * - ss_hot
+     - 1 / 0
+     - 80.7 dBohm
+     - 0.344 uA
+     - 25.8 / 4.5 / 18.4 / 36.3 / 10.8 / 3.6 %
+     - 103 s
+   * - tt
+     - 0 / 0
+     - 77.9 dBohm
+     - 0.332 uA
+     - 23.9 / 4.9 / 18.4 / 35.4 / 11.7 / 4.8 %
+     - 97 s
+   * - ff_hot
+     - 12 / 0
+     - 65.8 dBohm
+     - 0.554 uA
+     - 13.3 / 2.5 / 8.3 / 20.7 / 35.6 / 17.0 %
+     - 106 s
+
+At ss_cold the trained CTLE code 12 boosts well beyond the TIA pole, so the response rises
+6.4 dB above its 100 MHz value near 700 MHz before it falls. The noise bench's own ac at 105 C
+gives the same figures at ss_hot, and 1.25 GHz at tt.
+
+The CMFB takes 0.6% to 2.4% of the noise power, the DCOC amplifier under 0.1% and every other
+block under 0.04%. Taken as input-referred currents, the ss_hot shares come close to the budget
+in the libpiro architecture (Budgets): the signal inverter 0.17 uA against 0.25, RF 0.07
+against 0.1, the sink 0.15 against 0.15, the dummy path 0.21 against 0.25, and CTLE with VGA
+0.13 against 0.15. At ff_hot the trained CTLE code 12 has less gain at low frequency, so CTLE
+and VGA take half of the noise power there (0.40 uA).
+
+The bandwidth row misses at ss_hot, where training picks CTLE code 1 (see the note on the
+trained bandwidth at ss_hot). The afe bench was not run at tt, ff_cold or ff_hot, where the
+specification holds no afe row, and the noise bench was not run at ss_cold or ff_cold, whose
+105 C runs repeat ss_hot and ff_hot.
+
+Each bench took 75 to 106 s of CPU, of which the model fit took 58 to 83 s, and 51 to 77 s of
+wall time on a shared machine. With the eight slicers as load the noise deck itself took 13.9 s
+of CPU at ss_hot and the afe deck 6.8 s. The benches' ``minutes`` is set to 4.
