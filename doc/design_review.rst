@@ -24,8 +24,10 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - Fit absolute data-path and clock-path delays at each corner, and end training with a segment at
        exactly four times the clock rate from the lane bench's own data phase.
      - The model carries both delays, fitted at each corner (``model`` bench; the lane model's timing
-       section). The lane bench prints ``sampling_minus_centre_ps``, its sampling instant minus the
-       transistor eye centre. Handing the model's settled codes to the transistor lane is not built yet.
+       section). The ``lane`` bench trains on the model at its corner, ends with 20 us at 0 ppm from
+       its own data phase and runs the transistors at the settled codes. It prints
+       ``sampling_minus_centre_ps`` (-61 ps to -9 ps over the corners) and
+       ``model_sampling_minus_centre_ps``.
    * - R2
      - high
      - Four dividers released together start on their own first edges, so a release inside the 600 ps
@@ -139,7 +141,9 @@ does not exist, and the finding is listed in ``signoff/pending``.
        leaves, take the interpolator code from the model's fitted delays, and hold the lane bench to 30
        CPU minutes at its slowest corner.
      - The note on the lane's simulation time gives the cost of each level and each lever with its
-       figure. CI prints its wall time.
+       figure. The interpolator code now comes from training on the model, so the lane bench runs no
+       fit on transistors. It still takes about 51 CPU minutes at ff_cold (open). CI prints its wall
+       time.
    * - T2
      - high
      - A walk of all 128 codes costs 8 to 33 CPU minutes a corner, against a 5-minute fit.
@@ -167,4 +171,6 @@ does not exist, and the finding is listed in ``signoff/pending``.
        a positive loss under the same name.
      - The row's figure is the gain relative to 100 MHz with the CTLE and the first VGA stage as load,
        and ``tia_ac``'s figure gets another name.
-     - Comes with the TIA sized for noise and drawn. Not built yet.
+     - The TIA is drawn and ``signoff/tia.toml`` judges ``channel_loss.loss_1g25_db`` on the extracted
+       TIA (-8.13 dB at tt, missed until the TIA is sized for noise). Renaming ``tia_ac``'s figure
+       comes with the resize. Not complete.

@@ -24,22 +24,21 @@ the IP. The reset of the divider is released at 2.3 ns.
 Codes
 -----
 
-No model trains the lane yet, so the bench uses the registers' reset values: CTLE code 8, VGA
-code 0, the DCOC loop in its fast setting, all slicer trims at zero and cal low. The
-interpolator code is placed from two fits at the same corner.
+The lane runs at the codes that the logic and the C training code find on the model. The bench
+first fits the lane model at the corner's own temperature and supply, with the corner's
+photocurrent and bit rate (``fits.fit_point`` into ``fit_model/`` in the corner's folder). The
+simulator then runs in its ``lane`` mode on that file: reset, bring-up and training as in model
+mode, followed by 20 us at exactly four times the clock rate (0 ppm) with the first bit placed
+where the bench places it relative to ck0's 50% source edge (-125 ps at 2.5 Gb/s, -212.5 ps at
+3.2 Gb/s). The CDR keeps tracking through that segment, and the data code that it holds most
+often over the second half is taken (R1). The edge code keeps the distance from the data code
+that training left, so the trained data offset is kept. The CTLE and VGA codes, the DCOC
+setting (tracking once training is done) and the eight slicer trims are read from the registers.
 
-1. The data-path fit runs the front end with the eight slicers as its load (their clocks held
-   low) on the first 48 bits. The delay that best lines up in_p - in_n with the sent bits, and
-   the centre of the widest error-free span after it, give the instant at which a data slicer
-   should sample.
-2. The clock-path fit runs the clocking level with the slicers as its load and measures the
-   delay from ck0's source edge to clk_d0 at its slicer, first at code 0 and then at the code
-   predicted from it. One more run corrects the code where the interpolator's nonlinearity
-   leaves it two steps or more away.
-
-The data code is the result and the edge code is 16 steps (half a UI) less. When
-``PIRO_DATA_CODE`` is set (0 to 127), the bench runs at that data code and skips the clock-path
-fit. This is where the code from the model's fitted delays will come in.
+The whole lane then runs once with these codes on its code lines, each line with its complement
+as the logic drives them. Nothing of the lane is fitted on transistors before the run. The
+data-path delay that the measurements need (photodiode to slicer input) is taken afterwards from
+the lane's own in_p - in_n, as the delay that best lines the signal up with the sent bits.
 
 The lane run takes a relative tolerance of 2e-3 (the fits keep ngspice's 1e-3) and stops 8.5
 clock periods after the last compared bit is sampled. Its word reaches the rising edge of
@@ -67,27 +66,18 @@ known answers.
 Model eye
 ---------
 
-Before the lane runs, the bench fits the lane model at the corner's own temperature and supply
-with the corner's photocurrent and bit rate (``fits.fit_point`` into ``fit_model/`` in the
-corner's folder) and runs the simulator once in its ``eye`` mode on that file. The model then
-carries the lane's own bits, the 16 lead-in bits and one PRBS7 period, with the first bit starting
-where the bench starts it relative to ck0's 50% source edge (-125 ps at 2.5 Gb/s, -212.5 ps at
-3.2 Gb/s). It samples them at the instants that its fitted clock delay, interpolator table and
-slicer skews give for the lane's data code, with the DCOC loop fast and starting at ``iph_avg``,
-and without noise or jitter. The 8 bits after the period are not played, because the model's
-pattern ends with the compared bits. Its eye height follows the same definition as the
-transistor one. The mode needs ``+ctle``, ``+vga``, ``+data_code`` and ``+data_start_ps`` and has
-no default for any of them. It prints ``model_eye_height_mv``, ``model_sampling_ps`` (the mean
-instant minus the bit's start) and ``model_samples``, and the run's log is ``model_eye.log``.
-For example::
+The simulator's ``lane`` mode also gives the model's eye at the settled codes. It carries the
+lane's own bits, the 16 lead-in bits and one PRBS7 period, from the same first-bit instant, and
+samples them at the instants that its fitted clock delay, interpolator table and slicer skews give
+for the settled data code, without noise or jitter. The 8 bits after the period are not played,
+because the model's pattern ends with the compared bits. Its eye height follows the same
+definition as the transistor one. The run's log is ``model_lane.log``, for example::
 
-   build/model/piro_sim +params=tt_27c_1.8v.params +mode=eye +seed=1 +iph_pp=1e-4 +iph_avg=7e-5 \
-       +bit_rate=2.5e9 +ctle=8 +vga=0 +data_code=27 +data_start_ps=-125
+   build/model/piro_sim +params=fit_model/tt_27c_1.8v.params +mode=lane +seed=1 +iph_pp=1e-4 \
+       +iph_avg=7e-5 +bit_rate=2.5e9 +data_start_ps=-125
 
-Note that the model runs at exactly the lane's codes, and these are still the registers' reset
-values (CTLE 8, VGA 0), not codes that training found. The comparison therefore tells how well
-the model follows the transistors at the reset codes and says nothing yet about the trained
-codes.
+The simulator's ``eye`` mode gives the same eye at codes given on the command line
+(``+ctle``, ``+vga``, ``+data_code``, ``+data_start_ps``, none with a default), without training.
 
 .. list-table::
    :header-rows: 1
@@ -96,31 +86,21 @@ codes.
    * - Figure
      - Meaning
    * - ``model_eye_height_mv``
-     - The model's eye height at the lane's codes.
+     - The model's eye height at the trained codes.
    * - ``eye_height_error_pct``
      - 100 x abs(model - transistor) / transistor eye height, judged by the row
        ``model_agreement``.
    * - ``model_sampling_minus_centre_ps``
      - The model's mean data-slicer instant minus the transistor eye centre, both taken from the
        bit's start at the photodiode (R1).
+   * - ``sampling_minus_centre_ps``
+     - The transistor lane's own mean data-slicer instant minus its eye centre, so how far the
+       trained data code sits from the centre on the transistors.
 
-A failed fit or simulator run fails the bench before the lane runs, at 50 uA and at 3.2 Gb/s as
-at every corner, and ``make model`` is run first when ``build/model/piro_sim`` is missing. When the
-transistor eye is shut the error has no meaning, so the bench prints its other figures and then
-fails. The step adds 45 to 75 s of CPU for the fit (two decks at a time) in the runs at tt so
-far, and a fraction of a second for the simulator.
-
-At tt the step was run on its own, with the data-path fit and the model fit of that run and data
-code 27, and the model gave an eye of 435.4 mV, sampling 426.5 ps after the bit's start. The last
-whole lane run at tt (the ``lane`` bench at code 27, before the model step was added) measured
-407.6 mV on the transistors, with the eye centre 405.5 ps after the bit's start. Against it the
-model's error is 6.8% and its sampling instant lies 21.0 ps after the transistor eye centre. The
-fit itself took 71 s of CPU. The ``lane`` bench at tt with the step placed data code 27 from its
-clock fits and printed the same model eye (45 s of CPU for the fit). The fit at 3.2 Gb/s was also run once at tt and completed (74 s of
-CPU). In the same ``signoff sim`` run the bench's two other points at tt also passed the step: at
-50 uA the model eye is 219.5 mV at data code 26, and at 3.2 Gb/s it is 435.7 mV at data code 4.
-Their lane runs had not finished when this was written, so no error against the transistors is
-given for them, and the other corners have not been run with this step.
+A failed fit, a lane that doesn't train or a simulator run that fails stops the bench before the
+lane runs, at 50 uA and at 3.2 Gb/s as at every corner, and ``make model`` is run first when
+``build/model/piro_sim`` is missing. When the transistor eye is shut the error has no meaning, so
+the bench prints its other figures and then fails.
 
 Bring-up
 --------

@@ -61,8 +61,9 @@ def eye(plt, run):
     axis.set_xlim(-0.5, 1.5)
     axis.set_xlabel("time (UI)")
     axis.set_ylabel("in_p - in_n (mV)")
-    axis.set_title(f"Slicer input, PRBS7, tt (schematic): {figures['eye_height_mv']:.0f} mV, "
-                   f"{figures['eye_width_ui']:.2f} UI, 127 bits", fontsize=9)
+    axis.set_title(f"PRBS7 at tt (schematic), trained CTLE {figures['ctle_code']} / VGA "
+                   f"{figures['vga_code']}: {figures['eye_height_mv']:.0f} mV, {figures['eye_width_ui']:.2f} UI, "
+                   "127 bits", fontsize=8)
     axis.legend(fontsize=7, loc="lower right")
     fig.text(0.01, 0.01, "piro/plots.py from the lane bench at tt", fontsize=6, color="grey")
     fig.tight_layout()

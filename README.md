@@ -22,29 +22,35 @@ The design is described in `doc/` (the blocks in `doc/blocks/`, the review of th
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), and the source
-column or the text names the run that made it. The lane figures come from one PRBS7 period,
-127 bits compared at each corner, with the registers' reset codes (CTLE 8, VGA 0) and the
-interpolator code placed from the lane's own clock-path fits; the codes that training finds on
-the model are not handed to the lane yet. A run of 127 bits shows that the lane works; it proves
-no low error rate. Each row is `signoff sim signoff/piro.toml lane --corner C` on this revision.
-The model's eye comes from the model fitted at the same corner, played at the same codes, bits
-and timing without noise.
+Every figure below comes from the schematic netlists, and the source column or the text names
+the run that made it. The TIA is drawn (`layout/tia.tcl`), but only its own configuration,
+`signoff/tia.toml`, simulates the extracted TIA so far.
 
-| Corner | Bit errors | Bits | Eye height | Eye width | Energy | Mean in_p - in_n | Model eye (error) | Lane CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 127 | 407.5 mV | 0.93 UI | 19.2 pJ/bit | -1.6 mV | 435.4 mV (6.8%) | 1,849 s |
-| ss_hot | 0 | 127 | 494.5 mV | 0.83 UI | 13.7 pJ/bit | 4.8 mV | 557.7 mV (12.8%) | 1,787 s |
-| ss_cold | 0 | 127 | 452.7 mV | 0.78 UI | 10.8 pJ/bit | 5.6 mV | 538.2 mV (18.9%) | 1,862 s |
-| ff_cold | 0 | 127 | 283.6 mV | 0.98 UI | 28.5 pJ/bit | 1.2 mV | 295.1 mV (4.1%) | 2,493 s |
-| ff_hot | 0 | 127 | 238.7 mV | 0.98 UI | 30.7 pJ/bit | 1.5 mV | 256.5 mV (7.4%) | 2,022 s |
-| tt, 50 uA pp (stretch) | 0 | 127 | 214.5 mV | 0.94 UI | 18.8 pJ/bit | 1.7 mV | 219.5 mV (2.3%) | 1,595 s |
-| tt, 3.2 Gb/s (stretch) | 0 | 127 | 387.9 mV | 0.90 UI | 15.6 pJ/bit | 0.0 mV | 435.7 mV (12.3%) | 1,647 s |
+The lane runs at the codes that the real logic and the C training code find on the model fitted
+at the same corner. Training ends with 20 us at exactly four times the clock rate from the lane
+bench's own data phase, and the settled CTLE, VGA and interpolator codes, the DCOC setting and the
+trims drive the transistor lane. The lane figures come from one PRBS7 period, 127 bits compared
+at each corner. A run of 127 bits shows that the lane works; it proves no low error rate. Each
+row is `signoff sim signoff/piro.toml lane --corner C` at 1bc1de9. The model's eye is the same
+bits at the same codes and instants on the model, without noise.
 
-The lane CPU is the transient alone. The fits before it (data path, clock path and the model)
-add about 4.5 minutes a corner. The data slicers sample 15.4 ps before (ss_cold) to 11.3 ps
-after (tt) the transistor eye centre, and the model's instant lies 0.5 ps (ff_hot) to 23.1 ps
-(ss_hot) after it.
+| Corner | Trained CTLE / VGA / data / edge | Bit errors | Bits | Eye height | Eye width | Energy | Model eye (error) | Sampling minus centre | Lane CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2 / 0 / 27 / 12 | 0 | 127 | 594.0 mV | 0.94 UI | 19.3 pJ/bit | 691.8 mV (16.5%) | -24.7 ps | 2,364 s |
+| ss_hot | 1 / 0 / 109 / 95 | 0 | 127 | 621.3 mV | 0.87 UI | 13.8 pJ/bit | 858.0 mV (38.1%, missed) | -60.9 ps | 2,166 s |
+| ss_cold | 12 / 0 / 110 / 95 | 0 | 127 | 279.1 mV | 0.77 UI | 10.5 pJ/bit | 306.6 mV (9.8%) | -47.1 ps | 2,215 s |
+| ff_cold | 2 / 0 / 101 / 85 | 0 | 127 | 397.3 mV | 0.99 UI | 28.2 pJ/bit | 414.4 mV (4.3%) | -11.0 ps | 2,904 s |
+| ff_hot | 12 / 0 / 97 / 80 | 0 | 127 | 172.6 mV | 0.97 UI | 30.8 pJ/bit | 184.1 mV (6.6%) | -8.7 ps | 1,946 s |
+| tt, 50 uA pp (stretch) | 0 / 0 / 124 / 109 | 0 | 127 | 363.1 mV | 0.94 UI | 18.6 pJ/bit | 392.5 mV (8.1%) | -9.7 ps | 2,128 s |
+| tt, 3.2 Gb/s (stretch) | 10 / 0 / 35 / 18 | 0 | 127 | 335.4 mV | 0.90 UI | 15.6 pJ/bit | 358.4 mV (6.8%) | -11.8 ps | 2,155 s |
+
+Every slicer trim trained to -0 (code 32) or +-1 step, since the schematic slicers carry no
+mismatch. The DCOC loop was in its tracking setting after training at every corner. The sampling
+column is the transistor lane's mean data-slicer instant minus its own eye centre, so the
+trained data codes sample 9 ps to 61 ps early. The lane CPU is the transient alone, measured with
+eight lanes sharing the eight cores, and the model fit before it adds 68 s to 133 s. At ss_hot the
+model overestimates the compressed eye at the highest-gain codes (see the note on the model's eye
+at the trained codes).
 
 The real-number model is fitted at each corner from ngspice runs of the blocks (schematic), and
 the real logic with the C training code brings the lane up on it. The soak sends PRBS31 at
@@ -69,22 +75,25 @@ of 1 ps rms), neither simulated. The training trace at tt is in `doc/plots/train
 | Outputs unknown after reset (Icarus) | 0 | 0 | same run |
 | Logic synthesised to sky130_fd_sc_hd | 9,143 cells, 98,900 um2 | | `make rtl` |
 | Slicer residual offset after trim, worst of 30 mismatch samples | 14.6 mV at ss_hot, 10.6 mV at tt | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30` at each corner, schematic (missed) |
-| Midband transimpedance and bandwidth, reset codes | 73.0 dBohm and 2.25 GHz (tt), 75.4 dBohm and 1.98 GHz (ss_cold) | 63 dBohm, 1.6 GHz at trained codes | `signoff sim ... frontend_ac`, schematic; the row waits for the afe mode |
-| Input-referred noise to 2.5 GHz | 0.49 uA at ss_hot | 1.5 uA | `signoff sim ... frontend_noise --corner ss_hot`, schematic; the row waits for the noise mode |
+| Midband transimpedance, trained codes | 80.7 dBohm (ss_hot, CTLE 1), 70.6 dBohm (ss_cold, CTLE 12) | 63 dBohm | `signoff sim signoff/piro.toml afe --corner C`, schematic |
+| Bandwidth, trained codes | 1.20 GHz (ss_hot, missed), 2.64 GHz (ss_cold) | 1.6 GHz | same runs |
+| Input-referred noise to 2.5 GHz at 105 C, trained codes | 0.344 uA (ss_hot), 0.332 uA (tt), 0.554 uA (ff_hot) | 1.5 uA | `signoff sim signoff/piro.toml noise --corner C`, schematic |
+| TIA channel loss at 1.25 GHz | -8.13 dB (tt, extracted TIA) | -13 to -11 dB | `signoff run signoff/tia.toml` (missed, the TIA is not sized for noise yet) |
+| TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 686 um2 | | `signoff run signoff/tia.toml` |
 | Front end power | 37.1 mW (tt) | | `signoff sim ... frontend_ac`, schematic |
-| Lane bench CPU time at tt, fits and transient | about 2,180 s (3,130 s before the decoders left the leaves) | 30 minutes at the slowest corner | note on the lane's simulation time |
+| Lane bench CPU time, model fit and transient | about 2,450 s at tt and 3,040 s at ff_cold (3,130 s at tt before the decoders left the leaves) | 30 minutes at the slowest corner | note on the lane's simulation time |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with their reasons.
-CI's `signoff run signoff/piro.toml` on revision 212191a gave the same lane, model and logic figures
-(SIGNOFF OPEN, 13 of 23 rows met, both planted faults caught) and took 3,308 s (55 minutes) on
-8 cores, most of it in the seven lane runs side by side, against the 30-minute aim of the plan.
+CI's wall time on this revision is given at the end of its log. The last CI run before the lane
+took trained codes (revision 212191a, reset codes) took 3,308 s (55 minutes) on 8 cores, most of
+it in the seven lane runs side by side.
 
-![Channel loss](doc/plots/channel_loss.png) ![Eye at tt](doc/plots/eye_tt.png) ![Training at tt](doc/plots/training_tt.png)
+![Channel loss](doc/plots/channel_loss.png) ![Eye at tt](doc/plots/eye_tt.png) ![Training at tt](doc/plots/training_tt.png) ![TIA layout](doc/plots/tia_layout.png)
 
 ## Tools
 
-The project needs the machine's EDA image (ngspice 45, the SKY130 kit in `$PDK_ROOT`, Yosys with
-read_slang, Icarus Verilog and Verilator), g++ and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last
+The project needs the machine's EDA image (ngspice 45, the SKY130 kit in `$PDK_ROOT`, Magic,
+netgen and KLayout, Yosys with read_slang, Icarus Verilog and Verilator), g++ and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`.
 
@@ -98,7 +107,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 Other targets: `make rtl` lints and synthesises the logic, `make reset-test` runs the reset
 test in Icarus, `make model` builds the lane model with the logic and training code under
 Verilator, `make logic-bench` runs the logic bench's cases, `make rtl-check` runs the logic's own
-checks, `make pi-table-check` compares the fitted interpolator table with a full walk at tt,
+checks, `make layout` draws the TIA into `build/layout/`, `make pi-table-check` compares the fitted interpolator table with a full walk at tt,
 `make lane CORNER=ss_cold` runs another corner, `make bench-NAME CORNER=tt` runs
 one block bench, `make review` runs the review checks of the plan, `make signoff` runs the whole
 sign-off as CI does, `make plots` remakes the plots in `doc/plots/`, and `make lane-dev` runs the
@@ -114,7 +123,8 @@ CI (`.ci/run`) installs what it uses, builds, runs `signoff run` on each configu
 | `blocks/` | one hand-written SPICE subcircuit for each leaf block |
 | `top/` | the levels above the leaves (front end, samplers, clocking, deserializer, lane), wiring only |
 | `benches/` | ngspice decks of the blocks and the review checks |
-| `piro/` | the fitting script (`python3 -m piro.fit lane` and `model`), its fits, measurement code and plots |
+| `piro/` | the fitting script (`python3 -m piro.fit lane`, `model`, `afe` and `noise`), its fits, measurement code and plots |
+| `layout/` | the TIA drawn in Magic Tcl from the kit's device generators, and its picture's generator |
 | `rtl/` | the logic in SystemVerilog, one module a file |
 | `model/` | the real-number model of the lane in SystemVerilog |
 | `train/` | the C training code |

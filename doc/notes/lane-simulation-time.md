@@ -125,3 +125,28 @@ its lane by a quarter, it would come to about 2,200 s (37 minutes). The clock-pa
 90% of the bench, and what is left needs fewer time points a ns or a cheaper iteration without
 touching the circuit. No such lever beyond the tolerance has been found. The bench at tt also runs
 the 50 uA and 3.2 Gb/s points, each a whole lane of its own, which these figures leave out.
+
+## At trained codes
+
+The bench now takes its codes from training on the model and runs no fit on transistors before the
+lane: the data-path and clock-path fits are gone, and the data-path delay for the measurements is
+taken from the lane's own waveform. What is left is the model fit at the corner's point and the
+lane transient. `signoff sim signoff/piro.toml lane --corner C` at each corner (1bc1de9, five
+corners started together, so eight lanes and the helpers' decks shared the eight cores) gave:
+
+| Corner | Model fit | Lane transient | Bench |
+|---|---|---|---|
+| tt | 84 s | 2,364 s | about 2,450 s |
+| ss_hot | 82 s | 2,166 s | about 2,250 s |
+| ss_cold | 86 s | 2,215 s | about 2,300 s |
+| ff_cold | 133 s | 2,904 s | about 3,040 s |
+| ff_hot | 68 s | 1,946 s | about 2,020 s |
+
+The lane transients cost 15% to 25% more CPU than the same decks run with fewer neighbours
+(1,849 s at tt and 2,493 s at ff_cold before), so part of the rise is the load. The slowest corner
+is still above the 30-minute aim, and the lane transient is now about 95% of the bench.
+
+Note that `signoff sim ... lane --corner C` also runs the 50 uA and 3.2 Gb/s points at that
+corner, and each lane takes about 2.6 GB. Fifteen lanes started at once ran the machine out of
+memory and the kernel stopped three of them (ff_hot and two stretch points), so ff_hot was run
+again alone with `-j 1`.
