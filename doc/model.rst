@@ -61,8 +61,8 @@ sink starts at ``iph_avg``, as the lane's DCOC capacitor starts from its operati
 Compression, thresholds and noise
 ---------------------------------
 
-The VGA output is limited as :math:`v = V_c\tanh(v_{lin}/V_c)` with :math:`V_c` =
-``compression_v``. Slicer :math:`k` (0 to 3 data, 4 to 7 edge) outputs a one when
+The VGA output is limited as :math:`v = V_c(g)\tanh(v_{lin}/V_c(g))`, where :math:`V_c(g)` is
+``compression_v`` at the current VGA code :math:`g`. Slicer :math:`k` (0 to 3 data, 4 to 7 edge) outputs a one when
 
 .. math::
 

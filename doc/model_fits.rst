@@ -65,8 +65,8 @@ signoff/parts/model.toml). tests/cases/fit_tt.params is that run's file.
      - excess phase of the whole path over the fitted sections
      - 0.53 ps
    * - ``compression_v``
-     - DC transfer of the VGA chain at codes 0 and 7, V at code 7
-     - 1.19 V
+     - DC transfer of the VGA chain at each VGA code
+     - 0.61 V (code 0) to 1.19 V (code 7)
    * - ``dcoc_hz_per_ohm``
      - ac from 10 Hz in each setting, corner over the codes' DC transimpedance, signed by the loop's phase
      - fast 65.6, track 0.162
@@ -137,16 +137,18 @@ Compression
 
 The three VGA stage pairs with their CMFB are driven on the signal half from a self-biased
 chain unit (the trip point at which the CTLE output sits) through 300 ohm, and swept over
-+-0.6 V in 20 mV steps at VGA codes 0 and 7. ``V tanh(x / V)`` is fitted to the output
-difference, where x is the gain at the centre times the input. The file takes V at code 7,
-whose output saturates within the sweep, and the fit fails if it misses the transfer by more
-than 10% of V (rms). At tt that is 1.19 V with a 3% misfit, and 1.19 V at ss_cold.
++-0.6 V in 20 mV steps at every VGA code. ``V tanh(x / V)`` is fitted to the output
+difference, where x is the gain at the centre times the input, and the file keeps one V for
+each code. The fit fails if it misses the transfer by more than 15% of V (rms) at any code. At
+tt V runs from 0.61 V at code 0 to 1.19 V at code 7, with misfits from 11% (code 0) to 3%
+(code 7). The limit falls with the code because the load devices that a code switches in
+also clamp the swing.
 
-At code 0 the input stage limits first, so the same fit gives 0.61 V at tt with an 11% misfit,
-and the transfer is not symmetric (it expands slightly on the positive side before it
-compresses). The model's single output limit does not carry this, so it compresses a
-low-gain code's large swings less than the transistors do. With about 150 mV at the slicers
-the difference is under 3% of the swing.
+At code 0 the input stage limits first and the transfer is not symmetric (it expands slightly
+on the positive side before it compresses), which the symmetric fit does not carry. The model
+first took V at code 7 for every code, and at the trained codes, which are VGA code 0 at every
+corner, it then overstated the compressed eye by up to 38% (see the note on the model's eye at
+the trained codes).
 
 DCOC loop
 ---------
@@ -330,7 +332,9 @@ CPU time
 --------
 
 Measured in the model bench's run at tt (schematic), one ngspice thread a deck and two decks at
-a time. The figures per point are the range over the five points.
+a time. The figures per point are the range over the five points. The compression row comes from
+a later run at tt with every VGA code swept (7.1 CPU minutes for the whole bench, with five model
+benches sharing the cores).
 
 ===================================  ================  ============
 Step                                 CPU seconds       Share
@@ -339,7 +343,7 @@ DCOC balance, open and held          1.4 to 2.9        per point
 front-end ac and noise               3.2 to 4.3        per point
 DCOC ac, six decks                   6.3 to 7.2        per point
 sink range                           1.9 to 2.6        per point
-compression                          1.6 to 2.0        per point
+compression, eight VGA codes         5 to 10           per point
 slicer thresholds                    8.3 to 11.5       per point
 clock walk with its placing run      24 to 34          per point
 section fits (Python)                4.5 first, 0.5    per point

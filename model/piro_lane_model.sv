@@ -291,8 +291,8 @@ module piro_lane_model
     return sum * iph_pp_ua * 0.5e-6 + response.dc_ohm * (iph_avg_ua - sink_ua) * 1e-6;
   endfunction
 
-  function automatic real compressed_v(real linear);
-    return p.compression_v * $tanh(linear / p.compression_v);
+  function automatic real compressed_v(real linear, int vga_at);
+    return p.compression_v[vga_at] * $tanh(linear / p.compression_v[vga_at]);
   endfunction
 
   // Instants
@@ -308,7 +308,7 @@ module piro_lane_model
   function automatic bit decide(int slicer, real t_ps);
     real noise = noise_override_mv >= 0 ? noise_override_mv : p.noise_mv_rms;
     real v_mv = p.slicer_noise_mv_rms * random_source.normal();
-    if (!cal) v_mv += 1e3 * compressed_v(linear_v(t_ps)) + noise * random_source.normal();
+    if (!cal) v_mv += 1e3 * compressed_v(linear_v(t_ps), vga_code()) + noise * random_source.normal();
     return v_mv > threshold_mv(slicer);
   endfunction
 
@@ -492,7 +492,7 @@ module piro_lane_model
           sink += alpha * (iph_avg_ua + bits[n] * iph_pp_ua / 2.0 - sink);
         for (int n = 0; n < LEAD_IN + PERIOD; n++)
           v += bits[n] * iph_pp_ua * 0.5e-6 * local_response.at(t - p.data_delay_ps - starts[n], ui);
-        v = compressed_v(v + local_response.dc_ohm * (iph_avg_ua - sink) * 1e-6);
+        v = compressed_v(v + local_response.dc_ohm * (iph_avg_ua - sink) * 1e-6, vga_at);
         if (bits[cursor] > 0 && v < one_low) one_low = v;
         if (bits[cursor] < 0 && v > zero_high) zero_high = v;
         instant_sum += t - starts[cursor];

@@ -35,7 +35,7 @@ package piro_params;
     real pole_hz[SECTIONS][MAX_ROOTS];
 
     real data_delay_ps;
-    real compression_v;
+    real compression_v[VGA_CODES];
     real dcoc_fast_hz_per_ohm;
     real dcoc_track_hz_per_ohm;
     real dcoc_low_ua;
@@ -200,7 +200,11 @@ package piro_params;
           key = "";
         end
         "data_delay_ps": ok = scalar(data_delay_ps);
-        "compression_v": ok = scalar(compression_v);
+        "compression_v": begin
+          buffer = new[VGA_CODES];
+          ok = vector(VGA_CODES, buffer);
+          foreach (compression_v[i]) compression_v[i] = buffer[i];
+        end
         "dcoc_hz_per_ohm": begin
           ok = fields(3);
           if (ok && words[1] == "fast") ok = number(2, dcoc_fast_hz_per_ohm);
@@ -251,8 +255,10 @@ package piro_params;
         if (!seen.exists(keys[i])) return fail($sformatf("missing key '%s'", keys[i]));
       for (int s = 0; s < SECTIONS; s++)
         if (gain[s] <= 0) return fail($sformatf("section %0d has no positive gain", s));
-      if (bit_rate <= 0 || compression_v <= 0 || trim_step_mv == 0 || dcoc_high_ua <= dcoc_low_ua)
-        return fail("bit_rate, compression_v, trim_step_mv or dcoc_range_ua out of range");
+      foreach (compression_v[i])
+        if (compression_v[i] <= 0) return fail($sformatf("compression_v at VGA code %0d is not positive", i));
+      if (bit_rate <= 0 || trim_step_mv == 0 || dcoc_high_ua <= dcoc_low_ua)
+        return fail("bit_rate, trim_step_mv or dcoc_range_ua out of range");
       if (noise_mv_rms < 0 || slicer_noise_mv_rms < 0 || jitter_ps_rms < 0)
         return fail("a negative rms value");
       return 1;
@@ -303,7 +309,7 @@ package piro_params;
         end
       end
       data_delay_ps = u * a.data_delay_ps + w * b.data_delay_ps;
-      compression_v = u * a.compression_v + w * b.compression_v;
+      foreach (compression_v[i]) compression_v[i] = u * a.compression_v[i] + w * b.compression_v[i];
       dcoc_fast_hz_per_ohm = u * a.dcoc_fast_hz_per_ohm + w * b.dcoc_fast_hz_per_ohm;
       dcoc_track_hz_per_ohm = u * a.dcoc_track_hz_per_ohm + w * b.dcoc_track_hz_per_ohm;
       dcoc_low_ua = u * a.dcoc_low_ua + w * b.dcoc_low_ua;

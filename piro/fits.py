@@ -765,17 +765,13 @@ def fit_point(settings, folder, temp, vdd, reference=None):
     # the loop's corner follows the transimpedance; K is taken at the highest-gain codes, where tracking matters
     highest = max(DCOC_CODES, key=lambda codes: constants[("track", *codes)][2])
 
-    # the lowest code is only recorded, so a sweep that can't fit it doesn't stop the fit
-    volts = {}
-    for code, (sweep, columns) in results["compression"].items():
-        try:
-            volts[code] = compression_volts(sweep, columns["v(out_p)"] - columns["v(out_n)"])
-        except FitError:
-            if code == COMPRESSION_CODES[-1]:
-                raise
-            volts[code] = (float("nan"), float("nan"))
-    if volts[COMPRESSION_CODES[-1]][1] > COMPRESSION_MISFIT:
-        raise FitError(f"V tanh(x / V) misses the VGA chain's DC transfer by {volts[COMPRESSION_CODES[-1]][1]:.0%} of V")
+    # the output limit at every VGA code, since the load devices that a code switches set the swing
+    volts = {code: compression_volts(sweep, columns["v(out_p)"] - columns["v(out_n)"])
+             for code, (sweep, columns) in results["compression"].items()}
+    loosest = max(volts, key=lambda code: volts[code][1])
+    if volts[loosest][1] > COMPRESSION_MISFIT:
+        raise FitError(f"V tanh(x / V) misses the VGA chain's DC transfer by {volts[loosest][1]:.0%} of V "
+                       f"at VGA code {loosest}")
     walk = results["clock_walk"]
     table = pi_table(walk, point.period)
     skews = slicer_skews(walk, table, point.ui)
@@ -790,7 +786,7 @@ def fit_point(settings, folder, temp, vdd, reference=None):
         "ctle": {code: vars(section) for code, section in ctle.items()},
         "vga": {code: vars(section) for code, section in vga.items()},
         "data_delay_ps": sections["delay"] * 1e12,
-        "compression_v": volts[COMPRESSION_CODES[-1]][0],
+        "compression_v": [volts[code][0] for code in COMPRESSION_CODES],
         "dcoc_hz_per_ohm": {setting: constants[(setting, *highest)][0] for setting in ("fast", "track")},
         "dcoc_range_ua": [low, high],
         "clock_delay_ps": walk["clock_delay"] * 1e12,
@@ -815,9 +811,8 @@ def fit_point(settings, folder, temp, vdd, reference=None):
                     for setting in ("fast", "track") for c, v in DCOC_CODES)
         + f"; K taken at codes {highest[0]}/{highest[1]} with {settings['iph_avg'] * 1e6:g} uA average",
         "dcoc_range_ua: average photocurrents at which the limit flag rises (fast setting)",
-        f"compression_v: the output limit at VGA code {COMPRESSION_CODES[-1]}, whose output saturates within the "
-        "sweep; V and misfit at codes " + ", ".join(f"{code}: {value:.3g} V {misfit:.0%}"
-                                                   for code, (value, misfit) in volts.items()),
+        "compression_v: the output limit at each VGA code from its DC transfer; misfit of V tanh(x / V) "
+        + ", ".join(f"{code}: {misfit:.0%}" for code, (value, misfit) in volts.items()),
         "slicer offsets: one slicer on the nominal netlist (no mismatch), the same for all eight; "
         f"thresholds at trim values +0.5/-0.5/+31.5/-31.5 steps: "
         + " ".join(f"{thresholds[name + '_mv']:.3f}" for name in ("p0", "m0", "p31", "m31")) + " mV",
@@ -835,8 +830,8 @@ def fit_point(settings, folder, temp, vdd, reference=None):
     return path
 
 
-COMPRESSION_CODES = (0, 7)
-COMPRESSION_MISFIT = 0.1
+COMPRESSION_CODES = tuple(range(params.VGA_CODES))
+COMPRESSION_MISFIT = 0.15
 SLICER_NOISE_MV = 1.0
 SLICER_NOISE_REASON = ("the slicer's own noise is an assumed 1 mV rms, as ngspice's devices are silent in transient "
                        "and a .noise of the latch has no decision to refer to")

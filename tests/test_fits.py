@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -181,9 +183,15 @@ def typical():
 class TestParams:
     def test_reads_a_fitted_set(self):
         values = typical()
-        assert values["ctle"][15]["zeros"] == [4.90622e8, 1.38126e9]
-        assert values["dcoc_hz_per_ohm"]["track"] == 0.161804
+        assert values["ctle"][15]["zeros"] == [4.88636e8, 1.38262e9]
+        assert values["dcoc_hz_per_ohm"]["track"] == 0.161805
         assert len(values["pi_table_ps"]) == 128
+        assert values["compression_v"][0] == 0.614274 and values["compression_v"][7] == 1.19089
+
+    def test_compression_needs_every_vga_code(self):
+        text = Path(CASE).read_text().replace("compression_v 8 ", "compression_v 7 ")
+        with pytest.raises(params.ParamsError):
+            params.parse(text)
 
     def test_reads_the_model_benchs_set(self):
         assert len(params.read("tests/cases/model_typical.params")["slicer_offset_mv"]) == 8
