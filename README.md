@@ -32,25 +32,27 @@ bench's own data phase, and the settled CTLE, VGA and interpolator codes, the DC
 trims drive the transistor lane. The lane figures come from one PRBS7 period, 127 bits compared
 at each corner. A run of 127 bits shows that the lane works; it proves no low error rate. Each
 row is `signoff sim signoff/piro.toml lane --corner C` at 1bc1de9. The model's eye is the same
-bits at the same codes and instants on the model, without noise.
+bits at the same codes and instants on the model, without noise, rerun in the simulator's lane
+mode after the model's output limit became one per VGA code (3a99114), which trained to the same
+codes at every point.
 
 | Corner | Trained CTLE / VGA / data / edge | Bit errors | Bits | Eye height | Eye width | Energy | Model eye (error) | Sampling minus centre | Lane CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2 / 0 / 27 / 12 | 0 | 127 | 594.0 mV | 0.94 UI | 19.3 pJ/bit | 691.8 mV (16.5%) | -24.7 ps | 2,364 s |
-| ss_hot | 1 / 0 / 109 / 95 | 0 | 127 | 621.3 mV | 0.87 UI | 13.8 pJ/bit | 858.0 mV (38.1%, missed) | -60.9 ps | 2,166 s |
-| ss_cold | 12 / 0 / 110 / 95 | 0 | 127 | 279.1 mV | 0.77 UI | 10.5 pJ/bit | 306.6 mV (9.8%) | -47.1 ps | 2,215 s |
-| ff_cold | 2 / 0 / 101 / 85 | 0 | 127 | 397.3 mV | 0.99 UI | 28.2 pJ/bit | 414.4 mV (4.3%) | -11.0 ps | 2,904 s |
-| ff_hot | 12 / 0 / 97 / 80 | 0 | 127 | 172.6 mV | 0.97 UI | 30.8 pJ/bit | 184.1 mV (6.6%) | -8.7 ps | 1,946 s |
-| tt, 50 uA pp (stretch) | 0 / 0 / 124 / 109 | 0 | 127 | 363.1 mV | 0.94 UI | 18.6 pJ/bit | 392.5 mV (8.1%) | -9.7 ps | 2,128 s |
-| tt, 3.2 Gb/s (stretch) | 10 / 0 / 35 / 18 | 0 | 127 | 335.4 mV | 0.90 UI | 15.6 pJ/bit | 358.4 mV (6.8%) | -11.8 ps | 2,155 s |
+| tt | 2 / 0 / 27 / 12 | 0 | 127 | 594.0 mV | 0.94 UI | 19.3 pJ/bit | 641.9 mV (8.1%) | -24.7 ps | 2,364 s |
+| ss_hot | 1 / 0 / 109 / 95 | 0 | 127 | 621.3 mV | 0.87 UI | 13.8 pJ/bit | 754.2 mV (21.4%, missed) | -60.9 ps | 2,166 s |
+| ss_cold | 12 / 0 / 110 / 95 | 0 | 127 | 279.1 mV | 0.77 UI | 10.5 pJ/bit | 303.3 mV (8.7%) | -47.1 ps | 2,215 s |
+| ff_cold | 2 / 0 / 101 / 85 | 0 | 127 | 397.3 mV | 0.99 UI | 28.2 pJ/bit | 404.4 mV (1.8%) | -11.0 ps | 2,904 s |
+| ff_hot | 12 / 0 / 97 / 80 | 0 | 127 | 172.6 mV | 0.97 UI | 30.8 pJ/bit | 182.7 mV (5.8%) | -8.7 ps | 1,946 s |
+| tt, 50 uA pp (stretch) | 0 / 0 / 124 / 109 | 0 | 127 | 363.1 mV | 0.94 UI | 18.6 pJ/bit | 383.0 mV (5.5%) | -9.7 ps | 2,128 s |
+| tt, 3.2 Gb/s (stretch) | 10 / 0 / 35 / 18 | 0 | 127 | 335.4 mV | 0.90 UI | 15.6 pJ/bit | 351.1 mV (4.7%) | -11.8 ps | 2,155 s |
 
 Every slicer trim trained to -0 (code 32) or +-1 step, since the schematic slicers carry no
 mismatch. The DCOC loop was in its tracking setting after training at every corner. The sampling
 column is the transistor lane's mean data-slicer instant minus its own eye centre, so the
 trained data codes sample 9 ps to 61 ps early. The lane CPU is the transient alone, measured with
 eight lanes sharing the eight cores, and the model fit before it adds 68 s to 133 s. At ss_hot the
-model overestimates the compressed eye at the highest-gain codes (see the note on the model's eye
-at the trained codes).
+model still overestimates the compressed eye at the highest-gain codes (see the note on the
+model's eye at the trained codes).
 
 The real-number model is fitted at each corner from ngspice runs of the blocks (schematic), and
 the real logic with the C training code brings the lane up on it. The soak sends PRBS31 at

@@ -1,4 +1,4 @@
-# The model's eye at the trained codes misses by 38% at ss_hot
+# The model's eye at the trained codes misses at ss_hot
 
 ## What was found
 
@@ -11,23 +11,31 @@ ss_cold 9.8% (CTLE 12), ff_cold 4.3% (CTLE 2) and ff_hot 6.6% (CTLE 12). All fig
 
 ## Cause
 
-The model compresses its linear sum with V tanh(x / V), where V is fitted from a DC transfer
-sweep of the VGA chain (1.10 V at ss_hot). At 100 uA peak to peak and about 80 dBohm the linear
-swing at the slicers is near 1 V, so the model's eye still grows with gain. The transistor chain
-can't reach its DC limit within a bit at 2.5 Gb/s, and its levels sit near +-0.4 V: at the data
-slicers' instants the ones lie between 346 mV and about 420 mV and the zeros between -276 mV and
-about -360 mV. A memoryless limit fitted at DC doesn't see that.
+The model compressed its linear sum with V tanh(x / V), with one V for every code, taken from the
+DC transfer of the VGA chain at VGA code 7 (1.10 V at ss_hot). Every corner trains to VGA code 0,
+where the load devices that the code switches in clamp the swing much earlier: the same DC sweep
+gives about 0.5 V there. At 100 uA peak to peak and about 80 dBohm the linear swing at the
+slicers is near 1 V, so the model's eye kept growing where the transistors' levels sit near
++-0.4 V (the ones between 346 mV and about 420 mV, the zeros between -276 mV and about -360 mV
+at the data slicers' instants).
 
-The sampling instants add a little. The transistor lane samples 60.9 ps before its eye centre at
-the trained data code, and the model 39.6 ps before it. Rerun in the simulator's eye mode at
-data codes 105 to 115 on the same parameter file, the model's eye stays between 686 mV and
-894 mV, so no sampling instant brings it within 20%.
+## Fix, and what is left
 
-## Fix
+The output limit is now fitted at every VGA code and the model applies the one of its current
+code (3a99114). The codes don't change with it: the simulator's lane mode, run on the model
+bench's fits at each corner's own point, trains to the same CTLE, VGA, data and edge codes as
+the lane runs above, and the model's eye at those codes becomes 641.9 mV at tt (8.1%),
+754.2 mV at ss_hot (21.4%), 303.3 mV at ss_cold (8.7%), 404.4 mV at ff_cold (1.8%) and
+182.7 mV at ff_hot (5.8%). At the stretch points it is 383.0 mV at 50 uA (5.5%) and 351.1 mV at
+3.2 Gb/s (4.7%).
 
-Not fixed yet. Two routes are open. The compression can be fitted from a large-signal transient
-of the chain at the bit rate rather than from the DC sweep, so that V reflects the swing reached
-within a bit. The training, which keeps the earlier code where every code leaves the eye open,
-also settles on the code with the most compression, and the TIA sized for noise will make low
-boost codes cost timing margin. The same code choice makes the bandwidth row miss at ss_hot
-(see the note on the trained bandwidth at ss_hot).
+ss_hot still misses by 1.4 points. Two causes remain. The DC transfer at code 0 is not symmetric
+(about -0.46 V and +0.61 V at the ends of the sweep), which a symmetric tanh fits with 11% misfit.
+And the model samples 21 ps later than the transistors at the same data code (39.6 ps against
+60.9 ps before the transistor eye centre). Rerun in the eye mode with the earlier instant, the
+model's eye falls by about 8%, so the clock-path or data-path delay at ss_hot is the larger part.
+The large-signal delay of the chain under overdrive, which the small-signal fits don't see, is the
+likely source. The training also settles on the code with the most compression, and the TIA
+sized for noise will make low boost codes cost timing margin.
+
+This is the second recorded attempt at the row.
