@@ -32,8 +32,9 @@ the lane runs above, and the model's eye at those codes becomes 641.9 mV at tt (
 ss_hot still misses by 1.4 points. Two causes remain. The DC transfer at code 0 is not symmetric
 (about -0.46 V and +0.61 V at the ends of the sweep), which a symmetric tanh fits with 11% misfit.
 And the model samples 21 ps later than the transistors at the same data code (39.6 ps against
-60.9 ps before the transistor eye centre). Rerun in the eye mode with the earlier instant, the
-model's eye falls by about 8%, so the clock-path or data-path delay at ss_hot is the larger part.
+60.9 ps before the transistor eye centre). Rerun in the eye mode two codes (25 ps) earlier, the
+model's eye is 706.7 mV, 13.7% from the transistors, so the clock-path or data-path delay at
+ss_hot is the larger part.
 The large-signal delay of the chain under overdrive, which the small-signal fits don't see, is the
 likely source. The training also settles on the code with the most compression, and the TIA
 sized for noise will make low boost codes cost timing margin.
