@@ -34,7 +34,7 @@ set out_current = "$&out_current"
 print amp_power_uw
 ac lin 1 1e3 1e3
 let gm_track = real(i(vgate))
-let funity_track_khz = gm_track/(2*pi*8e-12)/1e3
+let funity_track_khz = gm_track/(2*pi*11.4e-12)/1e3
 let offset_track_mv = -$out_current/gm_track*1000
 set gm_track = "$&gm_track"
 print gm_track funity_track_khz offset_track_mv
@@ -59,7 +59,7 @@ set out_current = "$&out_current"
 print amp_power_fast_uw
 ac lin 1 1e3 1e3
 let gm_fast = real(i(vgate))
-let funity_fast_khz = gm_fast/(2*pi*8e-12)/1e3
+let funity_fast_khz = gm_fast/(2*pi*11.4e-12)/1e3
 let offset_fast_mv = -$out_current/gm_fast*1000
 set gm_fast = "$&gm_fast"
 print gm_fast funity_fast_khz offset_fast_mv

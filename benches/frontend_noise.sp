@@ -48,13 +48,24 @@ vvb1 vb1 0 {vdd*(1 - floor(vga_code/2) + 2*floor(vga_code/4))}
 vvb0 vb0 0 {vdd*(1 - vga_code + 2*floor(vga_code/2))}
 
 .control
+* reset codes
 ac dec 40 1e6 1e10
 let zt = mag(v(out_p) - v(out_n))
 meas ac zt_mid find zt at=1e8
 set zt_mid = "$&zt_mid"
 noise v(out_p, out_n) iph dec 40 1e5 2.5e9
-setplot noise2
 let input_noise_ua = onoise_total/$zt_mid*1e6
 print input_noise_ua
+
+* CTLE code 12, the lowest that keeps 1.6 GHz at both slow corners with VGA code 0
+alterparam ctle_code = 12
+reset
+ac dec 40 1e6 1e10
+let zt = mag(v(out_p) - v(out_n))
+meas ac zt_mid_ctle12 find zt at=1e8
+set zt_mid_ctle12 = "$&zt_mid_ctle12"
+noise v(out_p, out_n) iph dec 40 1e5 2.5e9
+let input_noise_ctle12_ua = onoise_total/$zt_mid_ctle12*1e6
+print input_noise_ctle12_ua
 .endc
 .end

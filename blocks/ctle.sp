@@ -15,18 +15,20 @@ XMP3 copy in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.6
 XMN3 copy in vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; 8x unit, its source resistance sets most of the low-pass time constant
 XMP4 copy copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; 2x the n device
 XMN4 copy copy vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; equal to XMN3, unity-gain copy
-XRLP copy lp vss sky130_fd_pr__res_high_po_5p73 l=0.5 ; about 100 ohm, small against the copy stage so the top codes reach a high pole
+XRLP copy lp vss sky130_fd_pr__res_high_po_5p73 l=1.6 ; about 160 ohm, with the copy stage sets the time constant of the top codes
 
 * switched low-pass capacitors
 * Low codes switch in more capacitance, so the pole falls with the boost and the zero stays put.
-XC3 lp cap3 sky130_fd_pr__cap_mim_m3_1 w=10.39 l=10.39 ; 8x step, about 216 fF
-XMC3 cap3 code_b3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; switch, width in proportion to its step
-XC2 lp cap2 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35 ; 4x step, about 108 fF
-XMC2 cap2 code_b2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; switch, width in proportion to its step
-XC1 lp cap1 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 ; 2x step, about 54 fF
-XMC1 cap1 code_b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; switch, width in proportion to its step
-XC0 lp cap0 sky130_fd_pr__cap_mim_m3_1 w=3.67 l=3.67 ; 1x step, about 27 fF
-XMC0 cap0 code_b0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; switch, width in proportion to its step
+* The steps are not binary: with the larger steps switched in, the smaller ones move the pole
+* less, so each size was set in simulation to hold the zero on the TIA input pole at every code.
+XC3 lp cap3 sky130_fd_pr__cap_mim_m3_1 w=17.39 l=17.39 ; about 615 fF
+XMC3 cap3 code_b3 vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=14 ad=16.24 as=16.24 pd=120.12 ps=120.12 ; switch, width in proportion to its step
+XC2 lp cap2 sky130_fd_pr__cap_mim_m3_1 w=12.21 l=12.21 ; about 305 fF
+XMC2 cap2 code_b2 vss vss sky130_fd_pr__nfet_01v8 w=27.6 l=0.15 nf=6 ad=8.004 as=8.004 pd=58.68 ps=58.68 ; switch, width in proportion to its step
+XC1 lp cap1 sky130_fd_pr__cap_mim_m3_1 w=7.89 l=7.89 ; about 129 fF
+XMC1 cap1 code_b1 vss vss sky130_fd_pr__nfet_01v8 w=11.5 l=0.15 nf=2 ad=3.335 as=3.335 pd=24.16 ps=24.16 ; switch, width in proportion to its step
+XC0 lp cap0 sky130_fd_pr__cap_mim_m3_1 w=5.34 l=5.34 ; about 60 fF
+XMC0 cap0 code_b0 vss vss sky130_fd_pr__nfet_01v8 w=5.29 l=0.15 nf=2 ad=1.534 as=1.534 pd=11.74 ps=11.74 ; switch, width in proportion to its step
 
 * tuned gm branch
 XMP5 out lp src_p5 vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 nf=3 ad=3.712 as=3.712 pd=27.34 ps=27.34 ; 2x the n device

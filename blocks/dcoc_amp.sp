@@ -37,7 +37,7 @@ XMP3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=4 nf=2 ad=0.928 as=0.
 XMP4 gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=4 nf=2 ad=0.928 as=0.928 pd=7.56 ps=7.56 ; 1:1, sources into the gate
 
 * integrating capacitor
-XCI gate vss sky130_fd_pr__cap_mim_m3_1 w=62 l=62 ; about 8 pF
+XCI gate vss sky130_fd_pr__cap_mim_m3_1 w=75.4 l=75.4 ; 11.4 pF at tt, scaled with RF so the loop gain over C stays put
 
 * limit comparator
 * Replicas of the TIA sink are compared against bias currents, so the flag

@@ -10,9 +10,9 @@ CTLE
 
 One ``ctle`` instance is one half. The main inverter (12 units) drives the output. A copy inverter (8 units, with an equal diode-connected inverter as its load) repeats the input at unity gain and drives a 100 ohm res_high_po into the node ``lp``. That node is loaded by the gates of the tuned gm branch and by four MIM steps. The gm branch inverts ``lp`` back onto the output, so it subtracts a low-pass copy of the input from the main path. At DC the two nearly cancel, and above the low-pass pole only the main inverter is left, which gives a zero B times below the low-pass pole, with B = gm_main / (gm_main - gm_lowpass).
 
-The code sets B. Each code bit enables a binary step of the gm branch (0.51 unit for bit 0) and at the same time disconnects the matching MIM step (27 fF for bit 0), so the low-pass pole rises with the boost and the zero stays near the TIA input pole, about 620 MHz at tt. The base of the gm branch (6.4 units) and every step sit behind source switches of the same proportions, always on for the base, so the gm ratio holds over the corners. The low-pass time constant is mostly the copy inverter's source resistance (about 200 ohm at tt) with the resistor, against the gates and the MIM, so the zero follows the inverter speed as well as the resistor and capacitor corners. Above code 11 the time constant can't shrink any further, so the top codes boost from below the pole. They are kept because the front end needs them for its bandwidth at the slow corners. The output load is an active inductor of 5 units whose gate is fed through 2.4 kohm, which adds a little peaking above 3 GHz.
+The code sets B. Each code bit enables a binary step of the gm branch (0.51 unit for bit 0) and at the same time disconnects a MIM step, so the low-pass pole rises with the boost and the zero stays near the TIA input pole, about 310 MHz at tt. The MIM steps are 60 fF, 129 fF, 305 fF and 615 fF for bits 0 to 3. They are not binary, because the zero is B times the time constant and B grows faster than linearly with the code, so each size was set in simulation against review_r10_ctle_zero at tt and ss_cold. The base of the gm branch (6.4 units) and every step sit behind source switches of the same proportions, always on for the base, so the gm ratio holds over the corners. The low-pass time constant is the copy inverter's source resistance (about 200 ohm at tt) and a 160 ohm resistor, against the gates and the MIM, so the zero follows the inverter speed as well as the resistor and capacitor corners. The output load is an active inductor of 5 units whose gate is fed through 2.4 kohm, which adds a little peaking above 3 GHz.
 
-For example, at code 10 and tt the CTLE has -6.6 dB at DC, the zero at 574 MHz and a peak of +5.7 dB, so the boost from DC to the peak is 12.3 dB and the fitted zero-to-pole ratio is 19.2 dB.
+For example, at code 10 and tt the CTLE has -6.6 dB at DC, the zero at 270 MHz and a peak of +6.8 dB, so the boost from DC to the peak is 13.4 dB and the fitted zero-to-pole ratio is 13.5 dB.
 
 A feedback form, in which a low-passed copy of the output drives the tuned branch back onto the output, would fix the zero by the RC alone. By hand calculation the branch then needs B - 1 times the output conductance, and its drain capacitance by itself keeps the output pole below 5 GHz at B = 10 at ss_cold, so we did not use it.
 
@@ -99,14 +99,14 @@ Ports
 Default codes
 -------------
 
-We start the first lane at CTLE code 10 and VGA code 4. Code 10 gives 19 dB of fitted boost (12 dB from DC to the peak) and -6.5 dB at 100 MHz at tt, and VGA code 4 gives 12.1 dB for the three stage pairs at tt. With the TIA as it stands the front end then reaches 1.88 GHz with 1.8 dB of peaking at tt. Training moves both codes, and at ss_hot it will need CTLE code 12 or above (see review_r11_bandwidth below).
+The first lane started at CTLE code 10 and VGA code 4, chosen for the first TIA. With the TIA sized for noise its input pole sits near 310 MHz, and the CTLE must boost more: at VGA code 4 the front end reaches 1.6 GHz at tt from CTLE code 12 (1.70 GHz), at ss_cold from code 12 (1.74 GHz) and at ss_hot only at code 15 (1.71 GHz), while VGA code 0 leaves more room (CTLE code 12 reaches 1.76 GHz at ss_hot, see the front-end document). Training moves both codes.
 
 Results
 -------
 
-All figures come from the schematic. Each bench was run at tt and at ss_cold with ``signoff sim signoff/piro.toml BENCH --corner tt`` and ``--corner ss_cold``, where BENCH is the name in the table heading.
+All figures come from the schematic, with the TIA sized for noise and the MIM steps above. Each bench was run at tt and at ss_cold with ``signoff sim signoff/piro.toml BENCH --corner tt`` and ``--corner ss_cold``, where BENCH is the name in the table heading.
 
-The CTLE is driven from a source at the trip point behind 200 ohm and loaded by one VGA stage, which is in turn loaded by another. Zero and pole come from a least-squares fit of one real zero over one real pole between 100 MHz and 1.5 GHz, and the bandwidth is where the gain falls 3 dB below its peak. From code 12 up at tt (code 14 up at ss_cold) the low-pass pole lies beyond the fit band, the fit finds none and the bench prints none.
+The CTLE is driven from a source at the trip point behind 200 ohm and loaded by one VGA stage, which is in turn loaded by another. Zero and pole come from a least-squares fit of one real zero over one real pole between 100 MHz and 1.5 GHz, and the bandwidth is where the gain falls 3 dB below its peak. At code 15 at tt the low-pass pole lies beyond the fit band, the fit finds none and the bench prints none.
 
 .. list-table:: ctle_ac (gain at 100 MHz, boost from DC to the peak, fitted zero, -3 dB bandwidth)
    :header-rows: 1
@@ -121,97 +121,97 @@ The CTLE is driven from a source at the trip point behind 200 ohm and loaded by 
      - ss_cold zero (MHz)
      - ss_cold BW (GHz)
    * - 0
-     - 0.4
+     - 0.8
+     - 7.4
+     - 361
+     - 5.23
+     - 1.7
      - 7.1
-     - 732
-     - 5.38
-     - 0.9
-     - 6.8
-     - 529
-     - 4.43
+     - 293
+     - 4.33
    * - 2
-     - -0.6
-     - 7.8
-     - 703
-     - 5.48
-     - -0.1
-     - 7.6
-     - 508
-     - 4.51
+     - -0.2
+     - 8.3
+     - 331
+     - 5.29
+     - 0.7
+     - 8.0
+     - 265
+     - 4.38
    * - 4
-     - -1.9
-     - 8.8
-     - 665
-     - 5.62
-     - -1.5
-     - 8.8
-     - 468
-     - 4.59
+     - -1.4
+     - 9.4
+     - 308
+     - 5.36
+     - -0.6
+     - 9.3
+     - 236
+     - 4.41
    * - 6
-     - -3.1
-     - 9.8
-     - 643
-     - 5.76
-     - -2.8
-     - 9.8
-     - 453
-     - 4.71
+     - -2.6
+     - 10.5
+     - 289
+     - 5.42
+     - -1.8
+     - 10.4
+     - 218
+     - 4.47
    * - 8
-     - -4.8
-     - 11.0
-     - 599
-     - 5.96
-     - -4.7
-     - 11.5
-     - 401
-     - 4.83
-   * - 10
-     - -6.5
+     - -4.3
+     - 11.9
+     - 281
+     - 5.52
+     - -3.7
      - 12.3
-     - 574
-     - 6.23
-     - -6.6
-     - 13.0
-     - 383
-     - 5.03
+     - 197
+     - 4.53
+   * - 10
+     - -6.0
+     - 13.4
+     - 270
+     - 5.63
+     - -5.6
+     - 14.0
+     - 185
+     - 4.62
    * - 12
-     - -8.9
-     - 14.2
-     - 523
-     - 6.64
-     - -9.7
-     - 15.6
-     - 323
-     - 5.31
+     - -8.5
+     - 15.5
+     - 280
+     - 5.89
+     - -8.7
+     - 16.8
+     - 175
+     - 4.78
    * - 13
-     - -10.2
-     - 15.1
-     - 506
-     - 6.94
-     - -11.0
+     - -9.8
      - 16.6
-     - 315
-     - 5.54
+     - 279
+     - 6.05
+     - -10.1
+     - 18.0
+     - 174
+     - 4.91
    * - 14
-     - -11.8
-     - 16.3
-     - 478
-     - 7.36
-     - -13.1
-     - 18.3
-     - 283
-     - 5.85
+     - -11.5
+     - 17.8
+     - 286
+     - 6.34
+     - -12.2
+     - 19.8
+     - 169
+     - 5.12
    * - 15
-     - -13.6
-     - 17.6
-     - 450
-     - 7.98
-     - -15.1
-     - 19.9
-     - 266
-     - 6.36
+     - -13.3
+     - 19.2
+     - 291
+     - 6.81
+     - -14.4
+     - 21.4
+     - 171
+     - 5.49
 
-The fitted zero-to-pole ratio runs from 8.1 dB at code 0 to 24.8 dB at code 11 at tt (7.5 dB to 26.0 dB at code 13 at ss_cold). The output stays between 0.851 V and 0.857 V over the codes at tt and between 0.821 V and 0.830 V at ss_cold. One half draws 4.56 mW at code 0 to 5.36 mW at code 15 at tt, so the pair takes 10.2 mW at code 10. Each half loads the TIA with 117 fF to 120 fF at 1 GHz over the codes at tt (109 fF to 113 fF at ss_cold).
+The fitted zero-to-pole ratio runs from 6.6 dB at code 0 to 22.6 dB at code 14 at tt (6.8 dB to 27.8 dB at code 15 at ss_cold). The output stays between 0.851 V and 0.857 V over the codes at tt and between 0.821 V and 0.830 V at ss_cold. One half draws 4.56 mW at code 0 to 5.36 mW at code 15 at tt, so the pair takes 10.2 mW at code 10. Each half loads the TIA with 117 fF to 121 fF at 1 GHz over the codes at tt (110 fF to 114 fF at ss_cold).
 
 The VGA stage is driven by a stage at code 4 and loaded by a third. The bandwidth is taken 3 dB below the gain at 100 MHz.
 
@@ -357,7 +357,7 @@ Code 0 peaks by 4.1 dB over the chain at tt (1.9 dB at ss_cold). The outputs sit
 Review checks
 -------------
 
-review_r10_ctle_zero drives the CTLE pair from the TIA with the bench photodiode (c_pd), bond wire (l_bond) and rx_pad, with the DCOC loop closed in its fast setting, and loads it with a VGA stage pair. The TIA pole is one real pole fitted to the transimpedance over the same band as the zero. The fitted TIA pole is 623 MHz at tt and 569 MHz at ss_cold, with 7.1 dB and 7.7 dB of loss at 1.25 GHz.
+review_r10_ctle_zero drives the CTLE pair from the TIA with the bench photodiode (c_pd), bond wire (l_bond) and rx_pad, with the DCOC loop closed in its fast setting, and loads it with a VGA stage pair. The TIA pole is one real pole fitted to the transimpedance over the same band as the zero. The fitted TIA pole is 306 MHz at tt and 321 MHz at ss_cold, with 12.5 dB and 12.1 dB of loss at 1.25 GHz.
 
 .. list-table:: review_r10_ctle_zero (CTLE zero over the fitted TIA pole)
    :header-rows: 1
@@ -367,29 +367,32 @@ review_r10_ctle_zero drives the CTLE pair from the TIA with the bench photodiode
      - ss_cold
    * - 0
      - 1.18
-     - 0.94
-   * - 4
-     - 1.07
-     - 0.83
-   * - 7
-     - 1.02
-     - 0.80
-   * - 8
-     - 0.96
-     - 0.71
-   * - 10
      - 0.92
-     - 0.68
+   * - 3
+     - 1.03
+     - 0.80
+   * - 4
+     - 1.01
+     - 0.74
+   * - 7
+     - 0.91
+     - 0.67
+   * - 8
+     - 0.92
+     - 0.62
+   * - 10
+     - 0.88
+     - 0.58
    * - 13
-     - 0.81
-     - 0.56
+     - 0.90
+     - 0.55
    * - 15
-     - 0.72
-     - 0.47
+     - 0.94
+     - 0.53
 
-The goal of 20% holds at codes 0 to 13 at tt and at codes 0 to 7 at ss_cold, and it is missed at the others.
+The goal of 20% holds at every code at tt (0.86 to 1.18) and at codes 0 to 3 at ss_cold, and it is missed at the others there, down to 0.53 at code 14. At ss_hot the same bench fits the pole at 259 MHz and gives 0.76 to 1.20, within 20% at codes 0 to 9 and 15. The TIA pole rises by 5% from tt to ss_cold while the zero falls, so the two corners can't both be centred. We centred tt, because the zero below the pole at ss_cold adds peaking there but no loss of bandwidth.
 
-review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA stage pairs at code 4 into eight real slicers with their clock held high. The front-end figures follow the TIA as it stands in the same runs. The VGA stages hardly move with the CTLE code, at 8.2 GHz, 7.1 GHz and 6.7 GHz at tt and 5.9 GHz, 5.0 GHz and 6.3 GHz at ss_cold for stages 1, 2 and 3 (the last into the slicers).
+review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA stage pairs at code 4 into eight real slicers with their clock held high. The front-end figures follow the TIA as it stands in the same runs. The VGA stages hardly move with the CTLE code, at 8.2 GHz, 7.1 GHz and 6.6 GHz at tt and 5.9 GHz, 5.0 GHz and 6.2 to 6.5 GHz at ss_cold for stages 1, 2 and 3 (the last into the slicers).
 
 .. list-table:: review_r11_bandwidth (CTLE bandwidth into its real load, and the whole front end)
    :header-rows: 1
@@ -404,77 +407,86 @@ review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA
      - ss_cold front-end BW (GHz)
      - ss_cold peaking (dB)
    * - 0
-     - 5.43
-     - 86.6
-     - 1.28
+     - 5.28
+     - 90.2
+     - 0.67
      - 1.0
-     - 4.49
-     - 90.0
-     - 1.22
-     - 2.1
-   * - 4
-     - 5.66
-     - 84.4
-     - 1.46
+     - 4.39
+     - 94.0
+     - 0.76
      - 0.9
-     - 4.64
-     - 87.6
-     - 1.37
-     - 3.0
+   * - 4
+     - 5.40
+     - 88.0
+     - 0.85
+     - 0.6
+     - 4.47
+     - 91.8
+     - 0.94
+     - 1.7
    * - 7
-     - 5.89
-     - 82.5
-     - 1.62
-     - 1.2
-     - 4.82
-     - 85.9
-     - 1.48
-     - 3.4
+     - 5.50
+     - 86.1
+     - 1.05
+     - 0.7
+     - 4.56
+     - 90.1
+     - 1.09
+     - 2.3
    * - 8
-     - 5.99
-     - 81.5
-     - 1.72
-     - 1.5
-     - 4.87
-     - 84.4
-     - 1.60
-     - 4.1
+     - 5.57
+     - 85.1
+     - 1.15
+     - 0.7
+     - 4.57
+     - 88.6
+     - 1.22
+     - 2.8
    * - 10
-     - 6.26
-     - 79.8
-     - 1.88
-     - 1.8
-     - 5.06
-     - 82.6
+     - 5.68
+     - 83.4
+     - 1.37
+     - 0.9
+     - 4.66
+     - 86.9
+     - 1.40
+     - 3.4
+   * - 12
+     - 5.92
+     - 80.9
+     - 1.70
+     - 0.9
+     - 4.82
+     - 83.7
      - 1.74
-     - 4.6
+     - 4.1
    * - 13
-     - 6.94
-     - 76.0
-     - 2.29
-     - 2.7
-     - 5.55
-     - 78.2
-     - 2.13
-     - 6.1
+     - 6.08
+     - 79.6
+     - 1.89
+     - 1.0
+     - 4.94
+     - 82.3
+     - 1.89
+     - 4.3
    * - 15
-     - 7.92
-     - 72.7
-     - 2.69
-     - 3.5
-     - 6.35
-     - 74.1
-     - 2.52
-     - 7.4
+     - 6.78
+     - 76.1
+     - 2.38
+     - 1.0
+     - 5.51
+     - 78.1
+     - 2.35
+     - 4.9
 
-At ss_hot (``--corner ss_hot``, schematic) the front end reaches 1.61 GHz from CTLE code 12 and 1.91 GHz at code 15 with the VGA at code 4. Every block keeps at least 4.1 GHz there at every CTLE code.
+At ss_hot (``--corner ss_hot``, schematic) the front end reaches 1.57 GHz at CTLE code 14 and 1.71 GHz at code 15 with the VGA at code 4. Every block keeps at least 4.08 GHz there at every CTLE code, the least being the CTLE at code 0.
 
 Open points
 -----------
 
-- The CTLE zero falls faster than the TIA pole toward ss_cold, because the copy inverter's source resistance is most of the low-pass time constant, so R10 is met only at the lower codes there. At the top codes the zero sits below the pole at every corner, by design.
-- The front end peaks by 4 dB to 7 dB at ss_cold at the codes that give 1.6 GHz. Part of it is already there at CTLE code 0 (2.1 dB).
-- The boost from DC to the peak tops out at 17.6 dB at tt (19.9 dB at ss_cold), and 24 dB is reached only as a fitted zero-to-pole ratio.
+- The CTLE zero falls toward ss_cold while the TIA pole rises, so R10 is met only at codes 0 to 3 there. The top codes also boost more at cold (21.4 dB against 19.2 dB from DC to the peak at code 15, ctle_ac).
+- The front end peaks by 4.1 dB to 4.9 dB at ss_cold at the codes that give 1.6 GHz with the VGA at code 4 (review_r11_bandwidth).
+- The boost from DC to the peak tops out at 19.2 dB at tt (21.4 dB at ss_cold), and 24 dB is reached only as a fitted zero-to-pole ratio.
 - The VGA stage at code 7 keeps 3.9 GHz at ss_cold and 3.6 GHz at ss_hot, just under the 4 GHz.
 - The CMFB keeps the common-mode gain near unity rather than well below it, and it costs about 0.3 dB of differential gain for each stage pair.
 - The CTLE pair draws 10.2 mW at code 10 at tt, and 18.6 mW at ff_hot at code 15 (ctle_ac, schematic).

@@ -2,7 +2,7 @@ Front end: pad, TIA, DCOC loop and bias
 =======================================
 
 The photodiode's anode drives the bond pad, so photocurrent flows into the TIA input.
-A shunt-feedback inverter with a 6 kohm poly resistor turns it into a voltage on
+A shunt-feedback inverter with an 8.3 kohm poly resistor turns it into a voltage on
 ``out``, and more light lowers ``out``. A dummy TIA, a copy with no input current,
 gives ``ref``, the reference half. Both halves then run through the equaliser (one CTLE
 half and three VGA stages each) to the slicers, where the signal half arrives on
@@ -11,7 +11,7 @@ times on the way, so a one gives a positive ``out_p - out_n``.
 
 The TIA input also carries an NMOS sink that takes the average photocurrent away. Its
 gate is driven by the DCOC amplifier, which low-passes both VGA outputs and integrates
-their difference on 8 pF. The gate rises with ``out_p - out_n``. More sink current
+their difference on 11.4 pF. The gate rises with ``out_p - out_n``. More sink current
 raises the signal half, so ``out_p - out_n`` falls again, which is negative feedback.
 Because the loop senses the end of the chain, it also removes the offsets of the CTLE
 and the VGA. The loop has two settings, fast (about 0.5 MHz at the default codes) for
@@ -35,11 +35,17 @@ presents 200 fF at tt.
 TIA
 ---
 
-The TIA inverter is 24 units (about 1.6 mA at tt), with RF = 6 kohm of res_high_po
-(0.69 um wide, 10.8 um long). The unit's own gain is only about 3.8, so the
-transimpedance is about 0.8 RF, 74 dBohm, and the input pole with photodiode, bond wire
-and pad sits near 700 MHz. That is well above the 320 MHz of the plan, and the CTLE
-zero follows it instead (see the note on the TIA input pole). The sink is a 4 um by
+The TIA is sized for noise. The inverter is 52 units (about 3.4 mA at tt), so its gate
+presents about the 300 fF of photodiode and pad, which is where the inverter's noise
+referred to the input is lowest for the chain's unit. RF is 8.3 kohm of res_high_po
+(0.69 um wide, 16.5 um long), as large as the output swing allows: 100 uA peak-to-peak
+swings ``out`` by 0.76 V at tt and 0.89 V at ss_hot, and the slope at the ends of that
+swing stays within 0.51 dB of the midband value at every corner. The unit's own gain is
+only about 4, so the transimpedance is about 0.88 RF, 77 dBohm, and the input pole with
+photodiode, bond wire and pad sits near 310 MHz, where the CTLE zero is placed. The
+loss from 100 MHz to 1.25 GHz is 12.1 dB at tt with the CTLE and a VGA stage as load
+(``channel_loss``). The note on the TIA sized for noise gives the sizing and what it
+did to noise and power. The sink is a 4 um by
 1 um nfet_01v8: long for low noise, and at 120 uA it needs about 1.07 V on its gate
 with 0.8 V on its drain. The dummy is an exact copy, with its own RF and a copy of the
 sink held off, so that both halves see the same supply and temperature.
@@ -51,7 +57,9 @@ DCOC amplifier
 gate of a low-Vt PMOS pair (40 um by 1 um per side). With the pair's gate, the
 low-pass pole is near 15 MHz, and the VGA sees only the resistor. The pair loads are
 20-finger NMOS diodes mirrored 1:10 to the output, directly for the sink side and
-through a PMOS mirror for the source side, onto the 8 pF MIM at ``gate``. Every mirror
+through a PMOS mirror for the source side, onto 11.4 pF of MIM at ``gate`` (75.4 um
+square). The capacitor grew with RF, because the loop gain follows the TIA's DC
+transimpedance, so the loop corners stayed where they were. Every mirror
 runs in weak inversion, so the mirrors are built from one finger size.
 
 ``fast`` only changes the tail current. In tracking the tail is 15 nA (six 8 um PMOS in
@@ -110,12 +118,16 @@ Here ``xfe`` stands for the instance name of ``frontend`` in the bench.
 Codes
 -----
 
-We recommend CTLE code 8 and VGA code 0 as the reset codes, with ``fast`` high from
-reset until training ends. At those codes the front end has 73 dBohm and 2.2 GHz at tt
-and 75 dBohm and 2.0 GHz at ss_cold. Lower CTLE codes have more gain and less
-bandwidth, and at ss_cold codes below 4 fall under 1.6 GHz with VGA code 0. Higher VGA
-codes add gain but cut bandwidth (with VGA code 7, ss_cold needs CTLE code 12 or more),
-and they raise the DCOC corner.
+We recommend CTLE code 12 and VGA code 0 as the reset codes, with ``fast`` high from
+reset until training ends. At those codes the front end has 72.4 dBohm and 2.56 GHz at
+tt, 74.7 dBohm and 2.31 GHz at ss_cold and 75.7 dBohm and 1.76 GHz at ss_hot
+(``frontend_codes``). Code 12 is the lowest CTLE code that keeps 1.6 GHz at both slow
+corners with VGA code 0, because the TIA's input pole near 310 MHz needs a large boost.
+The registers still reset to CTLE code 8, where the front end has 76.7 dBohm but only
+1.41 GHz at tt and 1.16 GHz at ss_hot. Lower CTLE codes have more gain and less
+bandwidth. Higher VGA codes add gain but cut bandwidth (with VGA code 7, ss_cold needs
+CTLE code 14 or more and ss_hot reaches no more than 1.35 GHz), and they raise the DCOC
+corner.
 
 Ports
 -----
@@ -267,17 +279,20 @@ netlists in the tree when they were run.
      - tt
      - ss_cold
    * - Transimpedance at 100 MHz (zt_db)
-     - 74.1 dBohm
-     - 75.1 dBohm
-   * - Loss at 1.25 GHz (loss_1g25_db)
-     - 6.2 dB
-     - 5.7 dB
-   * - Single-pole fit of that loss (pole_fit_mhz)
-     - 701 MHz
-     - 761 MHz
+     - 77.3 dBohm
+     - 78.3 dBohm
+   * - Roll-off from 100 MHz to 1.25 GHz (tia_rolloff_1g25_db)
+     - 11.8 dB
+     - 11.0 dB
+   * - Single-pole fit of that roll-off (pole_fit_mhz)
+     - 333 MHz
+     - 365 MHz
    * - -3 dB frequency (f3db_hz)
-     - 762 MHz
-     - 918 MHz
+     - 360 MHz
+     - 426 MHz
+   * - Input capacitance, output held at its DC level (input_cap_ff)
+     - 309 fF
+     - 291 fF
    * - ``out`` at DC (out_dc)
      - 0.849 V
      - 0.824 V
@@ -286,10 +301,22 @@ netlists in the tree when they were run.
      - 0.826 V
    * - Sink gate at 70 uA (gate_dc)
      - 0.965 V
-     - 0.975 V
+     - 0.976 V
+   * - ``out`` at iph_avg -/+ iph_pp/2, sink held (out_at_low_v, out_at_high_v)
+     - 1.226 V, 0.469 V
+     - 1.245 V, 0.400 V
+   * - Output swing at 100 uA pp (swing_v)
+     - 0.757 V
+     - 0.845 V
+   * - Slope at the ends of the swing against midband (slope_low_db, slope_high_db)
+     - -0.22 dB, -0.06 dB
+     - -0.10 dB, -0.03 dB
    * - TIA and dummy power (tia_power_mw)
-     - 5.62 mW
-     - 2.28 mW
+     - 12.2 mW
+     - 4.95 mW
+
+At ss_hot the same bench gives a swing of 0.889 V with the low-end slope 0.51 dB down,
+the largest of the five corners, and at ff_cold and ff_hot 0.627 V and 0.659 V.
 
 .. list-table:: tia_noise (output noise of out - ref to 2.5 GHz over the transimpedance at 100 MHz)
    :header-rows: 1
@@ -299,9 +326,9 @@ netlists in the tree when they were run.
      - ss_cold
      - ss_hot
    * - Input-referred noise (input_noise_ua)
-     - 0.18 uA
-     - 0.18 uA
-     - 0.20 uA
+     - 0.12 uA
+     - 0.12 uA
+     - 0.13 uA
 
 .. list-table:: dcoc_amp (gate held at 0.95 V, inputs at 0.47 vdd)
    :header-rows: 1
@@ -315,12 +342,12 @@ netlists in the tree when they were run.
    * - Transconductance, fast (gm_fast)
      - 13.5 uS
      - 13.3 uS
-   * - Unity-gain frequency on 8 pF, tracking (funity_track_khz)
-     - 0.54 kHz
-     - 0.71 kHz
-   * - Unity-gain frequency on 8 pF, fast (funity_fast_khz)
-     - 269 kHz
-     - 265 kHz
+   * - Unity-gain frequency on 11.4 pF, tracking (funity_track_khz)
+     - 0.38 kHz
+     - 0.50 kHz
+   * - Unity-gain frequency on 11.4 pF, fast (funity_fast_khz)
+     - 189 kHz
+     - 186 kHz
    * - DC gain, tracking and fast (gain_track, gain_fast)
      - 165, 245
      - 151, 240
@@ -360,17 +387,17 @@ fixed tracking transconductance that pole falls in proportion to their area.
      - tt
      - ss_cold
    * - Transimpedance at 100 MHz (zt_db)
-     - 73.0 dBohm
-     - 75.4 dBohm
+     - 76.7 dBohm
+     - 79.7 dBohm
    * - Peak of the response (zt_peak_db)
-     - 74.9 dBohm
-     - 80.2 dBohm
+     - 77.5 dBohm
+     - 82.8 dBohm
    * - -3 dB bandwidth (f3db_hz)
-     - 2.25 GHz
-     - 1.98 GHz
+     - 1.41 GHz
+     - 1.51 GHz
    * - DCOC high-pass corner (fhp_hz)
-     - 0.41 MHz
-     - 0.52 MHz
+     - 0.42 MHz
+     - 0.54 MHz
    * - ``out_p - out_n`` at DC (out_diff_mv)
      - 1.4 mV
      - 2.2 mV
@@ -381,20 +408,28 @@ fixed tracking transconductance that pole falls in proportion to their area.
      - high, high
      - high, high
    * - Front-end power, equaliser included (frontend_power_mw)
-     - 37.1 mW
-     - 15.1 mW
+     - 43.6 mW
+     - 17.7 mW
 
-.. list-table:: frontend_noise (CTLE code 8, VGA code 0)
+Code 8 boosts too little for the TIA pole near 310 MHz, so the bandwidth at these codes
+is under 1.6 GHz (see Codes above).
+
+
+.. list-table:: frontend_noise (VGA code 0)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ss_hot
-   * - Input-referred noise (input_noise_ua)
+   * - Input-referred noise, CTLE code 8 (input_noise_ua)
+     - 0.29 uA
+     - 0.29 uA
+     - 0.31 uA
+   * - Input-referred noise, CTLE code 12 (input_noise_ctle12_ua)
+     - 0.41 uA
+     - 0.44 uA
      - 0.45 uA
-     - 0.46 uA
-     - 0.49 uA
 
 .. list-table:: review_r3_polarity (CTLE code 8, VGA code 0, fast setting, +10 uA at 1 us)
    :header-rows: 1
@@ -403,8 +438,8 @@ fixed tracking transconductance that pole falls in proportion to their area.
      - tt
      - ss_cold
    * - Change of ``out_p - out_n`` 50 ns after the step (step_mv)
-     - +40.1 mV
-     - +48.5 mV
+     - +59.3 mV
+     - +70.1 mV
    * - Its sign (step_sign)
      - +1
      - +1
@@ -412,8 +447,8 @@ fixed tracking transconductance that pole falls in proportion to their area.
      - 0.12 mV
      - 0.10 mV
    * - Time to stay within 1 mV (settling_us)
-     - 1.39 us
-     - 1.15 us
+     - 1.52 us
+     - 1.25 us
 
 .. list-table:: review_r8_dcoc_corner (120 uA average, DCOC high-pass corner from photocurrent to out_p - out_n)
    :header-rows: 1
@@ -423,40 +458,46 @@ fixed tracking transconductance that pole falls in proportion to their area.
      - ss_cold
    * - tracking, 0, 0
      - 1.9 kHz
-     - 3.6 kHz
+     - 3.7 kHz
    * - tracking, 0, 7 (highest gain)
-     - 11.3 kHz
-     - 21.6 kHz
+     - 11.5 kHz
+     - 22.0 kHz
    * - tracking, 15, 0 (lowest gain)
      - 0.38 kHz
-     - 0.57 kHz
+     - 0.58 kHz
    * - tracking, 15, 7
      - 2.6 kHz
-     - 4.3 kHz
+     - 4.4 kHz
    * - fast, 0, 0
-     - 0.89 MHz
-     - 1.20 MHz
+     - 0.91 MHz
+     - 1.23 MHz
    * - fast, 0, 7
-     - 4.85 MHz
-     - 6.35 MHz
+     - 4.89 MHz
+     - 6.46 MHz
    * - fast, 15, 0
      - 0.19 MHz
      - 0.20 MHz
    * - fast, 15, 7
-     - 1.24 MHz
-     - 1.47 MHz
+     - 1.25 MHz
+     - 1.50 MHz
 
 The same bench at ff_cold, ff_hot and ss_hot gives a highest tracking corner of
-14.3 kHz, 5.2 kHz and 7.0 kHz, all at CTLE code 0 and VGA code 7.
+14.4 kHz, 5.2 kHz and 7.1 kHz, all at CTLE code 0 and VGA code 7. The corners moved by
+under 3% when the TIA was sized for noise, because the integrating capacitor grew
+with RF.
 
 Open items
 ----------
 
-- The TIA input pole is near 700 MHz instead of 320 MHz. The CTLE zero has been moved
-  toward it, but the response still peaks by 1.8 dB at tt and 4.8 dB at ss_cold at
-  the default codes, and by up to 8 dB at ss_cold at the top CTLE codes.
-- The fast DCOC corner is 0.4 MHz to 0.5 MHz at the default codes, under the 1 MHz
-  of the plan. It reaches 6 MHz at the highest-gain codes, which is why the fast tail
+- The registers reset to CTLE code 8, which gives 1.41 GHz at tt and 1.16 GHz at
+  ss_hot with the TIA sized for noise. Code 12 is the lowest that keeps 1.6 GHz at both
+  slow corners with VGA code 0.
+- The CTLE zero is within 20% of the TIA pole at every code at tt but only at codes 0
+  to 3 at ss_cold, and the response peaks by 4.6 dB to 5.6 dB at ss_cold at codes 12
+  to 15 (VGA code 0).
+- The TIA and dummy draw 12.2 mW at tt, about twice the 6 mW of the power budget.
+- The fast DCOC corner is 0.4 MHz to 0.5 MHz at CTLE code 8 and VGA code 0, under the
+  1 MHz of the plan. It reaches 6 MHz at the highest-gain codes, which is why the fast tail
   was not raised further (the sense low-pass sits near 15 MHz).
 - The DCOC amplifier's own offset (up to 2 mV systematic and a 2.4 mV sigma from
   mismatch) reaches the slicers unchanged, because slicer calibration ties the latch

@@ -7,3 +7,5 @@ The zero was moved up to the measured pole. The switched MIM step went from 56 f
 With the final sizes the ratio is 0.72 to 1.18 at tt (within 20% at codes 0 to 13) and 0.47 to 0.94 at ss_cold (within 20% at codes 0 to 7), against a TIA pole of 623 MHz at tt and 569 MHz at ss_cold. The zero falls faster than the TIA pole toward ss_cold because the copy inverter's source resistance, which slows there, is most of the low-pass time constant.
 
 All figures come from the schematic, with `signoff sim signoff/piro.toml review_r10_ctle_zero --corner tt` and `--corner ss_cold`, and `signoff sim signoff/piro.toml review_r11_bandwidth --corner ss_hot` for the step comparison (with the VGA at code 2).
+
+The TIA has since been sized for noise, and review_r10_ctle_zero fits its pole at 306 MHz at tt and 321 MHz at ss_cold. The zero was moved back down onto it with larger MIM steps (60 fF to 615 fF) and 160 ohm of low-pass resistance, with the copy inverter and the gm branch unchanged. The ratio is now 0.86 to 1.18 at tt (every code within 20%) and 0.53 to 0.92 at ss_cold (codes 0 to 3 within 20%). The note on the TIA sized for noise gives the reason for the wider spread at ss_cold.
