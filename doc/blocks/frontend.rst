@@ -14,9 +14,9 @@ gate is driven by the DCOC amplifier, which low-passes both VGA outputs and inte
 their difference on 11.4 pF. The gate rises with ``out_p - out_n``. More sink current
 raises the signal half, so ``out_p - out_n`` falls again, which is negative feedback.
 Because the loop senses the end of the chain, it also removes the offsets of the CTLE
-and the VGA. The loop has two settings, fast (about 0.5 MHz at the default codes) for
-bring-up and tracking (at most 22 kHz at any code and 120 uA), and a flag for the ends
-of the sink's range.
+and the VGA. The loop has two settings, fast (about 0.5 MHz at CTLE code 8 and VGA
+code 0) for bring-up and tracking (at most 22 kHz at any code and 120 uA), and a flag
+for the ends of the sink's range.
 
 Every amplifier inverter of the chain uses the same low-Vt unit (nfet_01v8_lvt at
 0.15 um, pfet_01v8_lvt at 0.35 um, Wp/Wn = 2, 2 um n fingers and 4 um p fingers), and
@@ -39,8 +39,9 @@ The TIA is sized for noise. The inverter is 52 units (about 3.4 mA at tt), so it
 presents about the 300 fF of photodiode and pad, which is where the inverter's noise
 referred to the input is lowest for the chain's unit. RF is 8.3 kohm of res_high_po
 (0.69 um wide, 16.5 um long), as large as the output swing allows: 100 uA peak-to-peak
-swings ``out`` by 0.76 V at tt and 0.89 V at ss_hot, and the slope at the ends of that
-swing stays within 0.51 dB of the midband value at every corner. The unit's own gain is
+swings ``out`` by 0.76 V at tt and 0.89 V at ss_hot, about half the supply, and the
+slope at the ends of that swing stays within 0.51 dB of the midband value at every
+corner. The unit's own gain is
 only about 4, so the transimpedance is about 0.88 RF, 77 dBohm, and the input pole with
 photodiode, bond wire and pad sits near 310 MHz, where the CTLE zero is placed. The
 loss from 100 MHz to 1.25 GHz is 12.1 dB at tt with the CTLE and a VGA stage as load

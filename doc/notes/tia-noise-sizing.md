@@ -5,8 +5,9 @@
 The first TIA was built from 24 chain units with 5.6 kohm of feedback, so its input
 pole sat near 700 MHz and photodiode, pad and TIA lost only 6.9 dB at 1.25 GHz
 (`channel_loss` at tt), where the specification sizes the TIA for noise and expects
-12 dB (see the note on the TIA input pole). Its gate presented 150 fF against the
-300 fF of photodiode and pad, and RF was smaller than the output swing allows.
+12 dB (see the note on the TIA input pole). With its output held, its input presented
+150 fF against the 300 fF of photodiode and pad, and RF was smaller than the output
+swing allows.
 
 ## Sizing
 
@@ -15,22 +16,25 @@ its input device about equal to the capacitance it must charge from the photodio
 because the channel noise of the inverter, referred to the input, grows with the total
 input capacitance and falls with gm, and in the chain's unit both gm and the gate
 capacitance grow with width. The photodiode is 100 fF (c_pd) and the pad 200 fF
-(`rx_pad_cap` at tt), and one unit presents 5.7 fF of gate with its output held, so the
-inverter is now 52 units (nfet_01v8_lvt 52 um at 0.15 um, pfet_01v8_lvt 104 um at
+(`rx_pad_cap` at tt), and the TIA's input capacitance with its output held grows by
+5.7 fF a unit (150 fF at 24 units and 309 fF at 52 units, `tia_ac` at tt, sink and
+wire included), so the inverter is now 52 units (nfet_01v8_lvt 52 um at 0.15 um, pfet_01v8_lvt 104 um at
 0.35 um, 26 fingers each). Device flavour, length and P/N ratio stay those of the chain,
 so the TIA output still idles at the CTLE's trip point. No capacitor was added at the
 input.
 
 RF was then made as large as the output swing allows. At 100 uA peak-to-peak around
 the 70 uA average, with the sink held at its operating point, the output must stay in
-the range where both devices of the inverter are saturated. We took the end-point
-slope as the measure: the small-signal transimpedance at either end of the swing must
-stay within 1 dB of its value at the average. A 0.69 um res_high_po of 16.5 um
-(8.3 kohm at tt) keeps it within 0.51 dB at every corner. At 18 um the ss_hot swing
-reaches 0.96 V and the slope at the low end falls by 1.2 dB, so the resistor was not
-made longer. The same 16.5 um puts `channel_loss` at the middle of the specification's
-window. Note that RF alone does not set the pole, because the unit's gain is only about
-4: the input resistance is roughly RF over one plus that gain.
+the range where both devices of the inverter are saturated, which is about half the
+supply. A 0.69 um res_high_po of 16.5 um (8.3 kohm at tt) swings the output by 0.89 V
+at ss_hot, the worst corner (52% of its 1.71 V), and the small-signal transimpedance
+at either end of the swing stays within 0.51 dB of its value at the average at every
+corner (`tia_ac`). It also puts `channel_loss` at -12.1 dB, the middle of the
+specification's window of -13 dB to -11 dB. A longer resistor buys little: at 18 um
+the same benches give 0.96 V at ss_hot (56% of the supply) with the low end 0.63 dB
+down, and -12.8 dB at tt, near the edge of the window. Note that RF alone does not set
+the pole, because the unit's gain is only about 4: the input resistance is roughly RF
+over one plus that gain.
 
 The DCOC loop gain grows with the DC transimpedance, so the integrating capacitor of
 the DCOC amplifier grew by the RF ratio (1.48), from 62 um to 75.4 um square of
@@ -69,13 +73,14 @@ with the first TIA.
 
 The front end is quieter at equal bandwidth: at ss_hot the old netlists reach 1.63 GHz
 at CTLE code 8 with 0.49 uA, and the new ones 1.76 GHz at CTLE code 12 with 0.45 uA.
-The TIA alone drops from 0.20 uA to 0.13 uA, partly because its own roll-off now limits
-the noise it passes to 2.5 GHz. The specification's limit is 1.5 uA at 105 C.
+The TIA alone drops from 0.20 uA to 0.13 uA. The specification's limit is 1.5 uA at
+105 C.
 
 The TIA and dummy draw 12.2 mW at tt, about twice the 6 mW of the power budget, because
 both are 52 units of the chain's inverter. The lane bench was not rerun, so the energy
 per bit of the lane is not measured with the new TIA. The 6.5 mW added at tt is about
-2.6 pJ/bit at 2.5 Gb/s against a lane that measured 19.2 pJ/bit before.
+2.6 pJ/bit at 2.5 Gb/s, against the 19.2 pJ/bit that the lane bench gave at tt with the
+first TIA.
 
 At the slow corners the rows of the specification still have room: with VGA code 0,
 CTLE codes 9 to 15 keep 1.6 GHz at ss_cold and codes 12 to 15 at ss_hot, with 74.7 to
@@ -100,7 +105,7 @@ to 0.86 at tt, within 20% at every code, and from 0.92 to 0.53 at ss_cold, withi
 only at codes 0 to 3. The pole now rises by 5% toward ss_cold, while the zero falls
 with the resistor and MIM corners and, at the top codes, with a boost that grows at
 cold (21.4 dB from DC to the peak at code 15 at ss_cold against 19.2 dB at tt,
-`ctle_ac`). At the top codes the zero therefore sits about half an octave below the
-pole at ss_cold, and the front end peaks by 4.6 dB to 5.6 dB there at codes 12 to 15
+`ctle_ac`). At the top codes the zero therefore sits nearly an octave below the pole
+at ss_cold, and the front end peaks by 4.6 dB to 5.6 dB there at codes 12 to 15
 (`frontend_codes`, ss_cold). The first TIA's pole fell toward ss_cold, which is why the
 old CTLE met the goal at more codes there (0 to 7).
