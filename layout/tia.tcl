@@ -1,13 +1,14 @@
 # TIA, dummy TIA and DCOC sink of blocks/tia.sp from the SKY130 kit's device generators (make layout)
 
 # sizes as in the schematic (total width, length, fingers)
-set pmos {w 48 l 0.35 nf 12} ;# XMP1, XMP2
-set nmos {w 24 l 0.15 nf 12} ;# XMN1, XMN2
+set pmos {w 104 l 0.35 nf 26} ;# XMP1, XMP2
+set nmos {w 52 l 0.15 nf 26} ;# XMN1, XMN2
 set sink {w 4 l 1 nf 1}      ;# XMS1, XMS2
-set rf_length 10.8           ;# XRF1, XRF2, res_high_po_0p69
+set rf_length 16.5           ;# XRF1, XRF2, res_high_po_0p69
 
-# fingers of one unit in the interleaved rows
-set unit_fingers 3
+# fingers of one unit in the interleaved rows, and of the unused unit at either end
+set unit_fingers 13
+set end_fingers 2
 
 set folder build/layout
 
@@ -86,10 +87,11 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent ${x}um ${y}um
 }
 
-# one transistor with its origin at (x, y), gate contacts top and bottom
-proc device {kind flavour x y finger_width length fingers} {
+# one transistor with its origin at (x, y), gate contacts top and bottom and metal1 on
+# every drain unless told
+proc device {kind flavour x y finger_width length fingers {top 1} {bottom 1} {drain_metal 100}} {
     place [generate sky130_fd_pr__${kind}fet_01v8${flavour} \
-        w $finger_width l $length nf $fingers m 1 guard 0 topc 1 botc 1] $x $y
+        w $finger_width l $length nf $fingers m 1 guard 0 topc $top botc $bottom viadrn $drain_metal] $x $y
 }
 
 # finger pitch, and the centres of contacts and gates of a device centred at x
@@ -166,14 +168,13 @@ if {[catch {
         }
         set half_width($row) [expr {$finger_width($row) / 2.0}]
         set gate_row($row) [expr {$half_width($row) + [dict get $poly_contact_offset $row]}]
-        set span($row) [expr {$unit_fingers * [finger_pitch $length($row) $unit_fingers]}]
     }
     if {$units(p) != $units(n)} {
         error "the p and n rows need as many units each, not $units(p) and $units(n)"
     }
 
     # Columns in ABBA order, so that both halves have their centroid in the middle, and
-    # an unused unit at each end, so that no half alone sits at the array's edge.
+    # a short unused unit at each end, so that no half alone sits at the array's edge.
     set order end
     for {set column 0} {$column < 2 * $units(p)} {incr column} {
         lappend order [expr {$column % 4 == 0 || $column % 4 == 3 ? "signal" : "dummy"}]
@@ -193,19 +194,31 @@ if {[catch {
     set track 0.45
     set y_sink [expr {$sink_gate_row + 1.2}]
     set y_vss [expr {$y_sink + $sink_gate_row + 0.7}]
-    set y_n [expr {$y_vss + 0.7 + $gate_row(n)}]
+    set y_n [expr {$y_vss + 1.2 + $gate_row(n)}]
     set y_channel [expr {$y_n + $gate_row(n)}]
-    set y_in [expr {$y_channel + $track}]
-    set y_shield [expr {$y_channel + 2 * $track}]
-    set y_dummy_in [expr {$y_channel + 3 * $track}]
-    set y_p [expr {$y_channel + 4 * $track + $gate_row(p)}]
+    set channel_track 0.8
+    set y_in [expr {$y_channel + $channel_track}]
+    set y_shield [expr {$y_channel + 2 * $channel_track}]
+    set y_dummy_in [expr {$y_channel + 3 * $channel_track}]
+    set y_p [expr {$y_channel + 4 * $channel_track + $gate_row(p)}]
     set y_vdd [expr {$y_p + $gate_row(p) + 0.7}]
     set top [expr {$y_vdd + 1.2}]
 
+    # columns, each with its strap at the left
     set end_gap 0.5
-    set column_pitch [expr {max($span(p), $span(n)) + 2 * $end_gap}]
     set x_start 1.0
-    set x_end [expr {$x_start + $columns * $column_pitch}]
+    set x_end $x_start
+    foreach half $order {
+        set fingers [expr {$half eq "end" ? $end_fingers : $unit_fingers}]
+        set span 0
+        foreach row {p n} {
+            set span [expr {max($span, $fingers * [finger_pitch $length($row) $fingers])}]
+        }
+        lappend column_fingers $fingers
+        lappend x_straps $x_end
+        lappend x_centres [expr {$x_end + $end_gap + $span / 2.0}]
+        set x_end [expr {$x_end + $span + 2 * $end_gap}]
+    }
 
     # Row tracks in metal2 over the contacts. The supply runs between out and ref,
     # and a vss track between in and dummy_in, to keep the two halves apart.
@@ -224,22 +237,30 @@ if {[catch {
     # interleaved rows of XMP1/XMP2 above XMN1/XMN2
     for {set column 0} {$column < $columns} {incr column} {
         set half [lindex $order $column]
-        set x_strap [expr {$x_start + $column * $column_pitch}]
-        set x [expr {$x_strap + $end_gap + max($span(p), $span(n)) / 2.0}]
+        set fingers [lindex $column_fingers $column]
+        set x_strap [lindex $x_straps $column]
+        set x [lindex $x_centres $column]
 
-        foreach row {p n} y [list $y_p $y_n] supply {vdd vss} {
-            device $row _lvt $x $y $finger_width($row) $length($row) $unit_fingers
-
-            # gate contacts joined on both sides, to the strap at the left
-            foreach side {1 -1} {
-                hline m1 [expr {$x_strap - 0.13}] [lindex [gates $x $length($row) $unit_fingers] end] \
+        # The p unit has its gate contacts only on the channel side, so that no gate wire
+        # runs along the vdd rail. The generator puts the poly contacts of the short n
+        # gates on alternate sides, so the n unit needs both.
+        foreach row {p n} y [list $y_p $y_n] supply {vdd vss} sides {-1 {1 -1}} {
+            device $row _lvt $x $y $finger_width($row) $length($row) $fingers \
+                [expr {1 in $sides}] [expr {-1 in $sides}] 0
+            foreach side $sides {
+                hline m1 [expr {$x_strap - 0.13}] [lindex [gates $x $length($row) $fingers] end] \
                     [expr {$y + $side * $gate_row($row)}] 0.23
             }
 
-            # even contacts are drains, odd ones sources; an end unit has all on its supply
+            # Even contacts are drains, odd ones sources, and an end unit has all on its supply.
+            # The generator leaves the drains without metal1, to keep it away from the gates,
+            # and each drain reaches its track through one contact of our own.
             set index 0
-            foreach contact [contacts $x $length($row) $unit_fingers] {
+            foreach contact [contacts $x $length($row) $fingers] {
                 set net [expr {$index % 2 || $half eq "end" ? $supply : [dict get $drains $half]}]
+                if {$index % 2 == 0} {
+                    centred mcon $contact [dict get $tracks($row) $net] 0.17 0.17
+                }
                 via1 $contact [dict get $tracks($row) $net]
                 incr index
             }
@@ -251,9 +272,9 @@ if {[catch {
             }
         }
 
-        # gate strap from the top of the p unit to the bottom of the n unit, onto its gate track
+        # gate strap from the bottom of the n unit across the channel, onto its gate track
         if {$half ne "end"} {
-            vline m1 $x_strap [expr {$y_n - $gate_row(n) - 0.115}] [expr {$y_p + $gate_row(p) + 0.115}] 0.26
+            vline m1 $x_strap [expr {$y_n - $gate_row(n) - 0.115}] [expr {$y_p - $gate_row(p) + 0.115}] 0.26
             via1 $x_strap [expr {[dict get $gate_net $half] eq "in" ? $y_in : $y_dummy_in}]
         }
 
@@ -269,20 +290,26 @@ if {[catch {
         }
     }
 
-    # row tracks, gate tracks and the risers they reach
+    # Row tracks, gate tracks and the risers they reach. A signal track starts at the
+    # first column of its half, so that none runs over the end unit.
     set x_first [expr {$x_start - 0.2}]
+    foreach half {signal dummy} drain {out ref} gate {in dummy_in} {
+        set x_from [expr {[lindex $x_straps [lsearch $order $half]] - 0.2}]
+        set x_track($drain) $x_from
+        set x_track($gate) $x_from
+    }
     foreach row {p n} {
         dict for {net y} $tracks($row) {
             if {$net in {vdd vss}} {
                 hline m2 $x_first [expr {$x_end - $end_gap + 0.2}] $y 0.26
             } else {
-                hline m2 $x_first [expr {$x_riser($net) + 0.2}] $y 0.26
+                hline m2 $x_track($net) [expr {$x_riser($net) + 0.2}] $y 0.26
                 via2 $x_riser($net) $y
             }
         }
     }
     foreach net {in dummy_in} y [list $y_in $y_dummy_in] {
-        hline m2 $x_first [expr {$x_riser($net) + 0.2}] $y 0.26
+        hline m2 $x_track($net) [expr {$x_riser($net) + 0.2}] $y 0.26
         via2 $x_riser($net) $y
     }
     hline m2 $x_first [expr {$x_end - $end_gap + 0.2}] $y_shield 0.26
@@ -295,7 +322,10 @@ if {[catch {
     # DCOC sinks XMS1 and XMS2 side by side under the vss rail
     set sink_pitch [expr {($sink_fingers + 1) * [finger_pitch $sink_length $sink_fingers] + 1.0}]
     set sink_tracks [dict create dummy_in [expr {$y_sink + 2 * $track}] vss $y_sink in [expr {$y_sink - 2 * $track}]]
-    foreach name {in dummy_in} x [list [expr {$x_start + 2.0}] [expr {$x_start + 2.0 + $sink_pitch}]] {
+    # The pair straddles the supply strap of the last column, which takes their sources to
+    # the rail, and so lies next to the risers, to keep the sink tracks short.
+    set x_sinks [lindex $x_straps end]
+    foreach name {in dummy_in} x [list [expr {$x_sinks - $sink_pitch / 2.0}] [expr {$x_sinks + $sink_pitch / 2.0}]] {
         device n "" $x $y_sink $sink_width $sink_length $sink_fingers
         set sink_contacts($name) [contacts $x $sink_length $sink_fingers]
         set sink_gates($name) [gates $x $sink_length $sink_fingers]
@@ -314,8 +344,7 @@ if {[catch {
     set x1 [expr {[lindex $sink_contacts(in) 0] - 0.35}]
     set x2 [expr {[lindex $sink_contacts(dummy_in) end] + 0.35}]
     set joined 0
-    for {set column 0} {$column < $columns} {incr column} {
-        set x_strap [expr {$x_start + $column * $column_pitch}]
+    foreach x_strap $x_straps {
         if {$x_strap > $x1 + 0.2 && $x_strap < $x2 - 0.2} {
             vline m3 $x_strap [dict get $sink_tracks vss] $y_vss 0.4
             via2 $x_strap [dict get $sink_tracks vss]
