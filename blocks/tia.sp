@@ -15,8 +15,4 @@ XMN2 ref dummy_in vss vss sky130_fd_pr__nfet_01v8_lvt w=52 l=0.15 nf=26 ad=15.08
 XRF2 dummy_in ref vss sky130_fd_pr__res_high_po_0p69 l=16.5 ; copy of XRF1
 XMS2 dummy_in vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sink copy held off, matches the input load
 
-* wire loads
-cw_out out vss 15f ; wire to the CTLE, about 80 um
-cw_ref ref vss 15f ; wire to the CTLE, about 80 um
-cw_in in vss 10f ; wire to the pad, about 50 um
 .ends tia
