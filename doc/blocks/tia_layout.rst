@@ -148,20 +148,16 @@ of the script.
 Schematic for LVS
 -----------------
 
-The three wire loads of ``blocks/tia.sp`` (``cw_out``, ``cw_ref`` and ``cw_in``) are estimates
-that no layout draws, and signoff's LVS refuses ideal elements. ``make layout`` therefore also
-writes ``build/layout/tia.spice``, which is ``blocks/tia.sp`` without its ideal capacitors, and
-``signoff/tia.toml`` takes it as the cell's schematic. Since the layout exists, every bench of
-that configuration simulates the extracted netlist, whose wiring capacitance takes the place
-of the estimates. Note that a ``--schematic`` run of ``signoff/tia.toml`` has no wire loads at
-all.
+LVS compares the layout with ``blocks/tia.sp`` itself. The schematic carries no wire loads, since
+every bench of both configurations simulates the extracted netlist, whose wiring capacitance
+is drawn rather than estimated.
 
 How to run
 ----------
 
 .. code-block:: sh
 
-   make layout                      # build/layout/tia.gds, .mag views and tia.spice
+   make layout                      # build/layout/tia.gds and the .mag views
    signoff run signoff/tia.toml     # DRC, LVS, extraction, the row and the planted fault
    make layout-plot                 # doc/plots/tia_layout.png
 
