@@ -26,9 +26,10 @@ the model are checked when those parts are built (see the design review table).
    * - R3
      - ``review_r3_polarity``
      - tt, ss_cold
-     - A +10 uA step of the average photocurrent, DCOC loop fast: in_p - in_n steps by +40.1 mV
-       (tt) and +48.5 mV (ss_cold), so a one is positive. The loop brings it back to 0.12 mV and
-       0.10 mV, within 1 mV after 1.39 us and 1.15 us.
+     - A +10 uA step of the average photocurrent, DCOC loop fast: in_p - in_n steps by +59.3 mV
+       (tt) and +70.1 mV (ss_cold), so a one is positive. The loop brings it back to 0.12 mV and
+       0.10 mV, within 1 mV after 1.52 us and 1.25 us. These runs are of the TIA sized for noise,
+       on its schematic with the estimated wire loads it then had (revision b69e92f).
    * - R5
      - ``review_r5_cal``
      - tt, ss_cold
@@ -47,21 +48,24 @@ the model are checked when those parts are built (see the design review table).
    * - R8
      - ``review_r8_dcoc_corner``
      - tt, ss_cold
-     - High-pass corner at 120 uA average. Tracking: 0.38 to 11.3 kHz (tt) and 0.57 to 21.6 kHz
-       (ss_cold), highest at CTLE code 0 with VGA code 7, so under the 30 kHz limit. Fast: 0.19 to
-       4.85 MHz (tt) and 0.20 to 6.35 MHz (ss_cold), 0.89 MHz at tt with CTLE code 0 and VGA code 0.
+     - High-pass corner at 120 uA average, with the TIA sized for noise and the DCOC capacitor
+       scaled by the RF ratio (schematic with the estimated wire loads, revision b69e92f). Tracking:
+       highest 11.5 kHz at tt, and 0.58 to 22.0 kHz at ss_cold, highest at CTLE code 0 with VGA
+       code 7, so under the 30 kHz limit (T3). Fast at ss_cold: 0.20 to 6.46 MHz, 1.23 MHz with
+       CTLE code 0 and VGA code 0.
    * - R10
      - ``review_r10_ctle_zero``
      - tt, ss_cold
-     - The TIA input pole with photodiode, bond wire and pad fits to 623 MHz (tt) and 569 MHz
-       (ss_cold). The CTLE zero over that pole runs from 1.18 (code 0) to 0.72 (code 15) at tt,
-       within 20% for codes 0 to 13, and from 0.94 to 0.47 at ss_cold, within 20% for codes 0 to
-       7. The goal is missed at the top codes, where the zero falls faster than the pole.
+     - With the TIA sized for noise (schematic, revision b69e92f), the TIA input pole with
+       photodiode, bond wire and pad fits to 306 MHz (tt) and 321 MHz (ss_cold). The CTLE zero
+       over that pole runs from 1.18 (code 0) to 0.86 (code 15) at tt, within 20% at every code,
+       and from 0.92 to 0.53 at ss_cold, within 20% for codes 0 to 3 only. The pole rises about
+       5% towards the cold corner while the zero falls, so the zero was centred at tt.
    * - R11
      - ``review_r11_bandwidth``
      - ss_cold
-     - Each block into its real next stage, eight slicers (the version before the present offset
-       trim) at the end: the CTLE keeps 4.49 to
-       6.35 GHz over its codes and the three VGA stages 5.8 to 6.4, 4.95 to 5.03 and 6.2 to
-       6.4 GHz, all above 4 GHz. The whole front end at the highest VGA gain reaches 1.22 GHz at
-       CTLE code 0, 1.60 GHz from code 8 and 2.52 GHz at code 15.
+     - Each block into its real next stage, eight slicers at the end, with the TIA sized for noise
+       (schematic with the estimated wire loads, revision b69e92f): the CTLE keeps 4.39 to
+       5.51 GHz over its codes and the three VGA stages 5.83 to 5.95, 4.95 to 5.03 and 6.24 to
+       6.46 GHz, all above 4 GHz. The whole front end at the highest VGA gain reaches 0.76 GHz at
+       CTLE code 0, 1.74 GHz from code 12 and 2.35 GHz at code 15.

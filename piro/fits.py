@@ -801,7 +801,7 @@ def fit_point(settings, folder, temp, vdd, reference=None):
     cpu = sum(point.seconds.values()) + time.process_time() - started
     worst = sections["cascade"]
     notes = [
-        f"fitted by python3 -m piro.fit from the schematic netlists at corner {settings['corner']}, "
+        f"fitted by python3 -m piro.fit from signoff's netlists at corner {settings['corner']}, "
         f"{point.temp:g} C, {point.vdd:g} V; generated, do not edit",
         "gains are magnitudes: TIA, CTLE and each VGA stage invert, and more light gives a positive in_p - in_n",
         f"cascade against the simulated front end: worst {worst[0]:.2f} dB and {worst[1]:.1f} degrees to "

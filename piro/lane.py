@@ -292,7 +292,7 @@ class Lane:
 def main():
     settings = spice.corner()
     step(f"lane at {settings['corner']}: {settings['bit_rate'] / 1e9:g} Gb/s, {settings['iph_pp'] * 1e6:g} uA pp "
-         f"around {settings['iph_avg'] * 1e6:g} uA, schematic netlists, codes trained on the model")
+         f"around {settings['iph_avg'] * 1e6:g} uA, codes trained on the model")
     bench = Lane(settings)
     result = bench.run()
     for name, value in result.items():
