@@ -201,7 +201,11 @@ code scores -1. Otherwise the margin on each side is found by a four-step bisect
 16 steps: each probe sets the data offset with the probe bit, waits for the walk, clears the
 checker, waits for 1,024 bits and counts an error or not. It then walks back to the centre with
 the probe bit still set, so the walk can't drag the edge phase, clears the bit and lets the CDR
-relock for 0.2 us. A code scores the smaller of its two margins, and ties go to the wider span.
+relock for 0.2 us. A code scores the smaller of its two margins. Ties go to the larger CTLE code, then to the
+wider span, then to the earlier code. Where the eye is open at every code the scores lie within a
+step or two of each other, so the scan alone would settle on the first code of the sweep, which
+has the least boost and, at the slow corners, less bandwidth than the front end's row asks (see
+the note on the trained bandwidth at ss_hot).
 We keep the operating offset at 16 steps rather than move it to the middle of the winning span,
 because the bisection only measures margins from the operating offset and the lane takes the same
 offset. A wide span lying off centre therefore loses to a narrower one around the operating offset.

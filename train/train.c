@@ -102,7 +102,9 @@ static void measure(struct train_result *result, int ctle, int vga, FILE *trace)
 }
 
 /* Score is the smaller margin from the operating offset, so a wide span that sits off centre
-   loses to a narrower one around it. Ties go to the wider span, then to the earlier code. */
+   loses to a narrower one around it. Ties go to the larger CTLE code, then to the wider span, then
+   to the earlier code. With the eye open at every code the scan can't tell the scores apart, and the
+   larger code keeps the front end's bandwidth against the TIA's input pole. */
 int train_score(const struct train_point *point)
 {
     if (point->early < 0)
@@ -118,9 +120,11 @@ static const struct train_point *best(const struct train_result *result)
         const struct train_point *point = &result->trace[i];
         if (train_score(point) < 0)
             continue;
-        if (!winner || train_score(point) > train_score(winner)
-            || (train_score(point) == train_score(winner)
-                && point->early + point->late > winner->early + winner->late))
+        if (!winner || train_score(point) > train_score(winner))
+            winner = point;
+        else if (train_score(point) == train_score(winner)
+                 && (point->ctle > winner->ctle
+                     || (point->ctle == winner->ctle && point->early + point->late > winner->early + winner->late)))
             winner = point;
     }
     return winner;
