@@ -35,3 +35,15 @@ No circuit was changed for this row. The fix belongs to the training, for exampl
 goes to the larger boost, probes taken at a smaller swing where the codes differ, or a lowest
 CTLE code per corner from the model's fitted sections. Any of these needs the logic bench and
 the train-time row rerun.
+
+## What was done
+
+Two changes followed. The TIA was sized for noise, so the front end now loses 12 dB at
+1.25 GHz ahead of the CTLE (see the note on the TIA sized for noise), and the extracted TIA is
+what every bench simulates. That alone was not enough: the model still trained ss_hot to CTLE
+code 8, and the afe bench gave 80.0 dBohm and 1.08 GHz there. Training now breaks a tie in
+score towards the larger CTLE code (then the wider span, then the earlier code), since the
+scan's one-step resolution can't tell the codes apart while the eye is open at all of them.
+With both, `signoff sim signoff/piro.toml afe --corner C` (extracted TIA, other blocks
+schematic) trains ss_hot to CTLE 13 and ss_cold to CTLE 15, and gives 74.4 dBohm and 1.85 GHz
+at ss_hot and 69.1 dBohm and 3.20 GHz at ss_cold, so both rows are met.
