@@ -78,10 +78,11 @@ ff_hot.
 Results
 -------
 
-Every figure below is from the schematic netlists, in a run of
-``signoff sim CONFIG BENCH --corner CORNER`` through a configuration that includes
-signoff/piro.toml and signoff/parts/afe.toml. Codes are those trained on the model, with the
-tracking DCOC setting in every run. CPU seconds are for the whole bench, model fit included.
+Every figure below comes from a run of ``signoff sim signoff/piro.toml BENCH --corner CORNER``
+at revision 26f8190 with the training of the next revision (a tie in score goes to the larger
+CTLE code). The TIA is the extracted layout and every other block its schematic. Codes are
+those trained on the model, with the tracking DCOC setting in every run. CPU seconds are for the
+whole bench, model fit included, measured while seven lanes shared the machine.
 
 .. list-table:: afe
    :header-rows: 1
@@ -93,62 +94,50 @@ tracking DCOC setting in every run. CPU seconds are for the whole bench, model f
      - Peaking
      - CPU
    * - ss_cold (-40 C, 1.71 V)
-     - 12 / 0
-     - 70.6 dBohm
-     - 2.64 GHz
-     - 6.4 dB
-     - 81 s
+     - 15 / 0
+     - 69.1 dBohm
+     - 3.20 GHz
+     - 4.9 dB
+     - 147 s
    * - ss_hot (105 C, 1.71 V)
-     - 1 / 0
-     - 80.7 dBohm
-     - 1.20 GHz (missed)
-     - 1.8 dB
-     - 76 s
+     - 13 / 0
+     - 74.4 dBohm
+     - 1.85 GHz
+     - 2.2 dB
+     - 130 s
 
 .. list-table:: noise, at 105 C
    :header-rows: 1
 
    * - Corner
      - CTLE / VGA
-     - Transimpedance
      - Input noise
-     - TIA / RF / sink / dummy / CTLE / VGA share
+     - TIA / CTLE / VGA / CMFB share
      - CPU
    * - ss_hot
-     - 1 / 0
-     - 80.7 dBohm
-     - 0.344 uA
-     - 25.8 / 4.5 / 18.4 / 36.3 / 10.8 / 3.6 %
-     - 103 s
+     - 13 / 0
+     - 0.497 uA
+     - 64.0 / 27.5 / 7.3 / 1.1 %
+     - 141 s
    * - tt
-     - 0 / 0
-     - 77.9 dBohm
-     - 0.332 uA
-     - 23.9 / 4.9 / 18.4 / 35.4 / 11.7 / 4.8 %
-     - 97 s
+     - 14 / 0
+     - 0.531 uA
+     - 47.7 / 38.4 / 12.0 / 1.7 %
+     - 128 s
    * - ff_hot
-     - 12 / 0
-     - 65.8 dBohm
-     - 0.554 uA
-     - 13.3 / 2.5 / 8.3 / 20.7 / 35.6 / 17.0 %
-     - 106 s
+     - 9 / 1
+     - 0.289 uA
+     - 57.2 / 27.7 / 12.9 / 2.0 %
+     - 118 s
 
-At ss_cold the trained CTLE code 12 boosts well beyond the TIA pole, so the response rises
-6.4 dB above its 100 MHz value near 700 MHz before it falls. The noise bench's own ac at 105 C
-gives the same figures at ss_hot, and 1.25 GHz at tt.
+The extracted TIA names its devices by number, so the signal inverter, RF, sink and dummy all
+fall into ``tia_other`` and their own shares print 0. The DCOC amplifier takes under 0.2% of the
+noise power and every other block under 0.05%. At these codes the CTLE boosts well above the
+TIA pole, so the CTLE and VGA take a third to a half of the noise power. Every corner stays
+far inside the specification's 1.5 uA.
 
-The CMFB takes 0.6% to 2.4% of the noise power, the DCOC amplifier under 0.1% and every other
-block under 0.04%. Taken as input-referred currents, the ss_hot shares come close to the budget
-in the libpiro architecture (Budgets): the signal inverter 0.17 uA against 0.25, RF 0.07
-against 0.1, the sink 0.15 against 0.15, the dummy path 0.21 against 0.25, and CTLE with VGA
-0.13 against 0.15. At ff_hot the trained CTLE code 12 has less gain at low frequency, so CTLE
-and VGA take half of the noise power there (0.40 uA).
-
-The bandwidth row misses at ss_hot, where training picks CTLE code 1 (see the note on the
-trained bandwidth at ss_hot). The afe bench was not run at tt, ff_cold or ff_hot, where the
-specification holds no afe row, and the noise bench was not run at ss_cold or ff_cold, whose
-105 C runs repeat ss_hot and ff_hot.
-
-Each bench took 75 to 106 s of CPU, of which the model fit took 58 to 83 s, and 51 to 77 s of
-wall time on a shared machine. With the eight slicers as load the noise deck itself took 13.9 s
-of CPU at ss_hot and the afe deck 6.8 s. The benches' ``minutes`` is set to 4.
+Before the TIA was sized for noise and the training's tie went to the larger CTLE code, ss_hot
+trained to CTLE 1 and the bandwidth row missed there at 1.20 GHz (see the note on the trained
+bandwidth at ss_hot). The afe bench was not run at tt, ff_cold or ff_hot, where the specification
+holds no afe row, and the noise bench was not run at ss_cold or ff_cold, whose 105 C runs repeat
+ss_hot and ff_hot. The benches' ``minutes`` is set to 8.
