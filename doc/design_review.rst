@@ -157,7 +157,9 @@ does not exist, and the finding is listed in ``signoff/pending``.
        the tracking corner would rise past 30 kHz at ss_cold.
      - Scale the DCOC integrator's gain down by the RF ratio, and rerun the R8 and R3 checks after the
        resize.
-     - Comes with the TIA sized for noise. Not built yet.
+     - The DCOC integrating capacitor grew by the RF ratio (1.48, 11.4 pF at tt). ``review_r8_dcoc_corner``:
+       highest tracking corner 11.5 kHz at tt and 22.0 kHz at ss_cold. ``review_r3_polarity``: a
+       +10 uA step gives +59.3 mV (tt) and +70.1 mV (ss_cold), and the loop brings it back.
    * - T4
      - medium
      - The bang-bang CDR votes on a whole word and acts a word or two later, so its limit cycle is
@@ -171,6 +173,7 @@ does not exist, and the finding is listed in ``signoff/pending``.
        a positive loss under the same name.
      - The row's figure is the gain relative to 100 MHz with the CTLE and the first VGA stage as load,
        and ``tia_ac``'s figure gets another name.
-     - The TIA is drawn and ``signoff/tia.toml`` judges ``channel_loss.loss_1g25_db`` on the extracted
-       TIA (-8.13 dB at tt, missed until the TIA is sized for noise). Renaming ``tia_ac``'s figure
-       comes with the resize. Not complete.
+     - ``tia_ac`` prints ``tia_rolloff_1g25_db``. The TIA is drawn and ``signoff/tia.toml`` judges
+       ``channel_loss.loss_1g25_db`` on the extracted TIA. The schematic sized for noise gives
+       -12.09 dB at tt. The extracted figure is in the open items while the layout's own
+       input capacitance is brought down.

@@ -79,8 +79,7 @@ Results
 -------
 
 Every figure below comes from a run of ``signoff sim signoff/piro.toml BENCH --corner CORNER``
-at revision 26f8190 with the training of the next revision (a tie in score goes to the larger
-CTLE code). The TIA is the extracted layout and every other block its schematic. Codes are
+at revision 7b6a89e, where a tie in training's score goes to the larger CTLE code. The TIA is the extracted layout and every other block its schematic. Codes are
 those trained on the model, with the tracking DCOC setting in every run. CPU seconds are for the
 whole bench, model fit included, measured while seven lanes shared the machine.
 
