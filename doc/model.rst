@@ -217,8 +217,9 @@ The figure below comes from the model, not from the transistors. It is the trace
 ``+mode=train +seed=1`` on the fitted tt set (``tests/cases/fit_tt.params``), drawn by
 ``make training-plot`` with ``piro/train_plot.py``. Each bar spans the error-free offsets found
 on either side of the operating offset, and the winner is red. At tt every code reaches 11 to 15
-steps on each side, so the scores differ by three steps at most. CTLE 2 and VGA 0 win with
-15 steps early and 14 late, tied on score and span with VGA 1 and taken as the earlier code.
+steps on each side, so the scores differ by three steps at most. CTLE codes 8, 13, 14 and 15
+tie at 14 steps and the largest, 15, is kept. The VGA sweep at CTLE 15 then gives VGA 2 with
+15 steps on each side. The file is the tt fit of the TIA sized for noise, with the extracted TIA.
 
 .. image:: plots/training_tt.png
    :alt: Training margins against CTLE and VGA code at tt, from the model

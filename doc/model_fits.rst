@@ -41,9 +41,9 @@ stage invert, and the model composes them so that more light gives a positive
 ``in_p - in_n``. Frequencies are in Hz, delays in ps, thresholds in mV. The comment lines at
 the top of each file record the fit's own checks and its CPU time.
 
-The values below come from the schematic netlists at tt, 27 C and 1.8 V, in the run
-of the model bench at corner tt (``signoff sim`` through a configuration that includes
-signoff/parts/model.toml). tests/cases/fit_tt.params is that run's file.
+The values below come from the netlists at tt, 27 C and 1.8 V (the extracted TIA sized for
+noise, the other blocks' schematics), in the run ``signoff sim signoff/piro.toml model --corner
+tt``. tests/cases/fit_tt.params is that run's file.
 
 .. list-table::
    :header-rows: 1
@@ -54,22 +54,22 @@ signoff/parts/model.toml). tests/cases/fit_tt.params is that run's file.
      - tt, 27 C, 1.8 V
    * - ``front_*``
      - ac of photodiode, bond wire, pad and TIA with the CTLE at code 8 as load: ``tia_out - tia_ref`` over the photocurrent
-     - 5104 ohm, zeros 0.52 and 2.44 GHz, four poles at 1.01 GHz
+     - 7612 ohm, one zero at 50 GHz, poles 0.33, 2.43 and 20.3 GHz
    * - ``ctle`` (16 codes)
      - ac of the whole front end at each CTLE code (VGA code 0)
-     - code 8: 0.571, zeros 0.63 and 1.77 GHz, poles 3.23 (three) and 8.39 GHz
+     - code 8: 0.570, zeros 0.24 and 1.22 GHz, poles 0.60, 4.20 (two) and 6.67 GHz
    * - ``vga`` (8 codes)
      - ac at each VGA code (CTLE code 8), cube root of the chain
      - code 0: 1.149, zero 3.16 GHz, three poles at 8.02 GHz
    * - ``data_delay_ps``
      - excess phase of the whole path over the fitted sections
-     - 0.53 ps
+     - -0.36 ps
    * - ``compression_v``
      - DC transfer of the VGA chain at each VGA code
      - 0.61 V (code 0) to 1.19 V (code 7)
    * - ``dcoc_hz_per_ohm``
      - ac from 10 Hz in each setting, corner over the codes' DC transimpedance, signed by the loop's phase
-     - fast 65.6, track 0.162
+     - fast 44.3, track 0.110
    * - ``dcoc_range_ua``
      - bisection of the average photocurrent for the limit flag
      - 15.6 to 156.4 uA
@@ -158,8 +158,8 @@ sink gate to the slicer inputs, so it follows the DC transimpedance Z of the cod
 ac from 10 Hz to 100 MHz in each setting at codes 8/0, 0/7 and 15/0, and
 the corner is where the response rises through Z / sqrt(2), Z being the product of the fitted
 sections' gains. K = corner / Z is taken at the highest-gain codes (0/7), where tracking
-matters most. At tt the corners are 400 kHz, 3.76 MHz and 148 kHz (fast) and 0.83, 9.27 and
-0.30 kHz (tracking) at 8/0, 0/7 and 15/0, so K is within 16% across the codes. K holds at the
+matters most. At tt the corners are 403 kHz, 3.78 MHz and 149 kHz (fast) and 0.83, 9.36 and
+0.30 kHz (tracking) at 8/0, 0/7 and 15/0. K holds at the
 bench's average photocurrent (70 uA), since the sink's transconductance sets it.
 
 Every corner is signed. A loop wired as positive feedback (the sense inputs swapped, as in R3 of

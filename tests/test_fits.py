@@ -183,8 +183,8 @@ def typical():
 class TestParams:
     def test_reads_a_fitted_set(self):
         values = typical()
-        assert values["ctle"][15]["zeros"] == [4.88636e8, 1.38262e9]
-        assert values["dcoc_hz_per_ohm"]["track"] == 0.161805
+        assert values["ctle"][15]["zeros"] == [3.01683e8, 1.60849e9]
+        assert values["dcoc_hz_per_ohm"]["track"] == 0.109592
         assert len(values["pi_table_ps"]) == 128
         assert values["compression_v"][0] == 0.614274 and values["compression_v"][7] == 1.19089
 

@@ -22,9 +22,9 @@ The design is described in `doc/` (the blocks in `doc/blocks/`, the review of th
 
 ## Results
 
-Every figure below comes from the schematic netlists, and the source column or the text names
-the run that made it. The TIA is drawn (`layout/tia.tcl`), but only its own configuration,
-`signoff/tia.toml`, simulates the extracted TIA so far.
+The TIA is drawn (`layout/tia.tcl`), and every bench that judges a row simulates its extracted
+netlist with the schematics of the other blocks. The source column or the text names the run
+that made each figure and says where a figure comes from the schematic alone.
 
 The lane runs at the codes that the real logic and the C training code find on the model fitted
 at the same corner. Training ends with 20 us at exactly four times the clock rate from the lane
@@ -77,12 +77,12 @@ of 1 ps rms), neither simulated. The training trace at tt is in `doc/plots/train
 | Outputs unknown after reset (Icarus) | 0 | 0 | same run |
 | Logic synthesised to sky130_fd_sc_hd | 9,143 cells, 98,900 um2 | | `make rtl` |
 | Slicer residual offset after trim, worst of 30 mismatch samples | 14.6 mV at ss_hot, 10.6 mV at tt | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30` at each corner, schematic (missed) |
-| Midband transimpedance, trained codes | 80.7 dBohm (ss_hot, CTLE 1), 70.6 dBohm (ss_cold, CTLE 12) | 63 dBohm | `signoff sim signoff/piro.toml afe --corner C`, schematic |
-| Bandwidth, trained codes | 1.20 GHz (ss_hot, missed), 2.64 GHz (ss_cold) | 1.6 GHz | same runs |
-| Input-referred noise to 2.5 GHz at 105 C, trained codes | 0.344 uA (ss_hot), 0.332 uA (tt), 0.554 uA (ff_hot) | 1.5 uA | `signoff sim signoff/piro.toml noise --corner C`, schematic |
-| TIA channel loss at 1.25 GHz | -8.13 dB (tt, extracted TIA) | -13 to -11 dB | `signoff run signoff/tia.toml` (missed, the TIA is not sized for noise yet) |
-| TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 686 um2 | | `signoff run signoff/tia.toml` |
-| Front end power | 37.1 mW (tt) | | `signoff sim ... frontend_ac`, schematic |
+| Midband transimpedance, trained codes | 74.4 dBohm (ss_hot, CTLE 13), 69.1 dBohm (ss_cold, CTLE 15) | 63 dBohm | `signoff sim signoff/piro.toml afe --corner C`, extracted TIA |
+| Bandwidth, trained codes | 1.85 GHz (ss_hot), 3.20 GHz (ss_cold) | 1.6 GHz | same runs |
+| Input-referred noise to 2.5 GHz at 105 C, trained codes | 0.497 uA (ss_hot), 0.531 uA (tt), 0.289 uA (ff_hot) | 1.5 uA | `signoff sim signoff/piro.toml noise --corner C`, extracted TIA |
+| TIA channel loss at 1.25 GHz against 100 MHz | -12.69 dB (tt, extracted TIA), -12.09 dB on its schematic | -13 to -11 dB | `signoff run signoff/tia.toml` |
+| TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 1,140 um2 | | `signoff run signoff/tia.toml` |
+| Front end power, CTLE 8 / VGA 0 | 43.6 mW (tt), of which TIA and dummy 12.2 mW against the budget's 6 mW | | `frontend_ac` and `tia_ac` at tt, schematic, with the TIA sized for noise |
 | Lane bench CPU time, model fit and transient | about 2,450 s at tt and 3,040 s at ff_cold (3,130 s at tt before the decoders left the leaves) | 30 minutes at the slowest corner | note on the lane's simulation time |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with their reasons.
