@@ -26,7 +26,7 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The model carries both delays, fitted at each corner (``model`` bench; the lane model's timing
        section). The ``lane`` bench trains on the model at its corner, ends with 20 us at 0 ppm from
        its own data phase and runs the transistors at the settled codes. It prints
-       ``sampling_minus_centre_ps`` (-61 ps to -9 ps over the corners) and
+       ``sampling_minus_centre_ps`` (-51 ps to +1 ps over the corners) and
        ``model_sampling_minus_centre_ps``.
    * - R2
      - high
@@ -142,7 +142,7 @@ does not exist, and the finding is listed in ``signoff/pending``.
        CPU minutes at its slowest corner.
      - The note on the lane's simulation time gives the cost of each level and each lever with its
        figure. The interpolator code now comes from training on the model, so the lane bench runs no
-       fit on transistors. It still takes about 51 CPU minutes at ff_cold (open). CI prints its wall
+       fit on transistors. It still takes about 53 CPU minutes at ff_cold (open). CI prints its wall
        time.
    * - T2
      - high

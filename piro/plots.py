@@ -35,7 +35,7 @@ def channel_loss(plt):
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("loss (dB)")
     axis.set_ylim(-24, 3)
-    axis.set_title("Photodiode, bond wire, pad and TIA input pole, tt (schematic)", fontsize=9)
+    axis.set_title("Photodiode, bond wire, pad and TIA input pole, tt (extracted TIA)", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     fig.text(0.01, 0.01, "piro/plots.py from signoff sim channel_loss --corner tt", fontsize=6, color="grey")
     fig.tight_layout()
@@ -61,7 +61,7 @@ def eye(plt, run):
     axis.set_xlim(-0.5, 1.5)
     axis.set_xlabel("time (UI)")
     axis.set_ylabel("in_p - in_n (mV)")
-    axis.set_title(f"PRBS7 at tt (schematic), trained CTLE {figures['ctle_code']} / VGA "
+    axis.set_title(f"PRBS7 at tt (extracted TIA), trained CTLE {figures['ctle_code']} / VGA "
                    f"{figures['vga_code']}: {figures['eye_height_mv']:.0f} mV, {figures['eye_width_ui']:.2f} UI, "
                    "127 bits", fontsize=8)
     axis.legend(fontsize=7, loc="lower right")

@@ -31,42 +31,43 @@ at the same corner. Training ends with 20 us at exactly four times the clock rat
 bench's own data phase, and the settled CTLE, VGA and interpolator codes, the DCOC setting and the
 trims drive the transistor lane. The lane figures come from one PRBS7 period, 127 bits compared
 at each corner. A run of 127 bits shows that the lane works; it proves no low error rate. Each
-row is `signoff sim signoff/piro.toml lane --corner C` at 1bc1de9. The model's eye is the same
-bits at the same codes and instants on the model, without noise, rerun in the simulator's lane
-mode after the model's output limit became one per VGA code (3a99114), which trained to the same
-codes at every point.
+row is `signoff sim signoff/piro.toml lane --corner C` at 7b6a89e, with the extracted TIA sized
+for noise and the other blocks' schematics. The model's eye is the same bits at the same codes and
+instants on the model, without noise.
 
 | Corner | Trained CTLE / VGA / data / edge | Bit errors | Bits | Eye height | Eye width | Energy | Model eye (error) | Sampling minus centre | Lane CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2 / 0 / 27 / 12 | 0 | 127 | 594.0 mV | 0.94 UI | 19.3 pJ/bit | 641.9 mV (8.1%) | -24.7 ps | 2,364 s |
-| ss_hot | 1 / 0 / 109 / 95 | 0 | 127 | 621.3 mV | 0.87 UI | 13.8 pJ/bit | 754.2 mV (21.4%, missed) | -60.9 ps | 2,166 s |
-| ss_cold | 12 / 0 / 110 / 95 | 0 | 127 | 279.1 mV | 0.77 UI | 10.5 pJ/bit | 303.3 mV (8.7%) | -47.1 ps | 2,215 s |
-| ff_cold | 2 / 0 / 101 / 85 | 0 | 127 | 397.3 mV | 0.99 UI | 28.2 pJ/bit | 404.4 mV (1.8%) | -11.0 ps | 2,904 s |
-| ff_hot | 12 / 0 / 97 / 80 | 0 | 127 | 172.6 mV | 0.97 UI | 30.8 pJ/bit | 182.7 mV (5.8%) | -8.7 ps | 1,946 s |
-| tt, 50 uA pp (stretch) | 0 / 0 / 124 / 109 | 0 | 127 | 363.1 mV | 0.94 UI | 18.6 pJ/bit | 383.0 mV (5.5%) | -9.7 ps | 2,128 s |
-| tt, 3.2 Gb/s (stretch) | 10 / 0 / 35 / 18 | 0 | 127 | 335.4 mV | 0.90 UI | 15.6 pJ/bit | 351.1 mV (4.7%) | -11.8 ps | 2,155 s |
+| tt | 15 / 2 / 119 / 102 | 0 | 127 | 279.8 mV | 0.90 UI | 21.5 pJ/bit | 363.1 mV (29.8%) | -35.4 ps | 2,783 s |
+| ss_hot | 13 / 0 / 105 / 88 | 0 | 127 | 336.8 mV | 0.85 UI | 15.4 pJ/bit | 462.9 mV (37.4%) | -51.3 ps | 2,558 s |
+| ss_cold | 15 / 0 / 12 / 124 | 0 | 127 | 217.5 mV | 0.84 UI | 11.4 pJ/bit | 247.8 mV (13.9%) | -48.0 ps | 2,728 s |
+| ff_cold | 9 / 0 / 101 / 84 | 0 | 127 | 245.4 mV | 0.87 UI | 32.9 pJ/bit | 258.0 mV (5.1%) | -12.3 ps | 2,946 s |
+| ff_hot | 9 / 1 / 5 / 118 | 0 | 127 | 200.1 mV | 0.75 UI | 35.1 pJ/bit | 243.7 mV (21.8%) | 0.7 ps | 2,800 s |
+| tt, 50 uA pp (stretch) | 14 / 0 / 117 / 100 | 0 | 127 | 139.7 mV | 0.97 UI | 21.6 pJ/bit | 145.4 mV (4.1%) | -36.0 ps | 2,418 s |
+| tt, 3.2 Gb/s (stretch) | 13 / 0 / 33 / 18 | 0 | 127 | 234.5 mV | 0.89 UI | 17.7 pJ/bit | 343.0 mV (46.2%) | -30.7 ps | 2,445 s |
 
-Every slicer trim trained to -0 (code 32) or +-1 step, since the schematic slicers carry no
+Every slicer trim trained to -0 (code 32) or -1 step (code 33), since the schematic slicers carry no
 mismatch. The DCOC loop was in its tracking setting after training at every corner. The sampling
 column is the transistor lane's mean data-slicer instant minus its own eye centre, so the
-trained data codes sample 9 ps to 61 ps early. The lane CPU is the transient alone, measured with
-eight lanes sharing the eight cores, and the model fit before it adds 68 s to 133 s. At ss_hot the
-model still overestimates the compressed eye at the highest-gain codes (see the note on the
-model's eye at the trained codes).
+trained data codes sample up to 51 ps early at the slow corners. The lane CPU is the transient
+alone, measured with seven lanes and the model benches sharing the eight cores, and the model fit
+before it adds 98 s to 211 s. At the high boost codes that training now picks, the model
+overstates the compressed eye at tt, ss_hot and ff_hot, so the model agreement row misses (see
+the note on the model's eye at the trained codes). At 50 uA it agrees within 4.1%.
 
 The real-number model is fitted at each corner from ngspice runs of the blocks (schematic), and
 the real logic with the C training code brings the lane up on it. The soak sends PRBS31 at
 +100 ppm while temperature sweeps -40 to 105 C and supply 1.71 to 1.89 V. Its figures are
 estimates from the model, with the noise and jitter given, and about 1e7 bits can say nothing
-about error rates below about 1e-7. Each row is `signoff sim signoff/piro.toml model --corner C`.
+about error rates below about 1e-7. Each row is `signoff sim signoff/piro.toml model --corner C`
+at 7b6a89e, fitted on the extracted TIA sized for noise and the other blocks' schematics.
 
-| Corner | Reset to trained | Soak errors | Soak bits | Retrains | Front-end noise | Jitter |
-|---|---|---|---|---|---|---|
-| tt | 250.6 us | 0 | 1.015e7 | 0 | 2.01 mV rms | 2.65 ps rms |
-| ss_hot | 236.6 us | 0 | 1.015e7 | 0 | 2.96 mV rms | 2.65 ps rms |
-| ss_cold | 250.6 us | 0 | 1.015e7 | 0 | 2.96 mV rms | 2.65 ps rms |
-| ff_cold | 250.6 us | 0 | 1.015e7 | 0 | 1.20 mV rms | 2.65 ps rms |
-| ff_hot | 251.6 us | 0 | 1.015e7 | 0 | 1.20 mV rms | 2.65 ps rms |
+| Corner | Reset to trained | Soak errors | Soak bits | Retrains | Front-end noise | Jitter | Bench CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 266.6 us | 0 | 1.015e7 | 0 | 1.94 mV rms | 2.65 ps rms | 9.8 min |
+| ss_hot | 251.6 us | 0 | 1.015e7 | 0 | 2.85 mV rms | 2.65 ps rms | 8.2 min |
+| ss_cold | 249.6 us | 0 | 1.015e7 | 0 | 2.85 mV rms | 2.65 ps rms | 7.9 min |
+| ff_cold | 251.6 us | 0 | 1.015e7 | 0 | 1.14 mV rms | 2.65 ps rms | 10.2 min |
+| ff_hot | 250.6 us | 0 | 1.015e7 | 0 | 1.14 mV rms | 2.65 ps rms | 10.1 min |
 
 The slicer's own noise is taken as 1 mV rms and the jitter is the budget's figure (seven stages
 of 1 ps rms), neither simulated. The training trace at tt is in `doc/plots/training_tt.png`.
@@ -83,7 +84,7 @@ of 1 ps rms), neither simulated. The training trace at tt is in `doc/plots/train
 | TIA channel loss at 1.25 GHz against 100 MHz | -12.69 dB (tt, extracted TIA), -12.09 dB on its schematic | -13 to -11 dB | `signoff run signoff/tia.toml` |
 | TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 1,140 um2 | | `signoff run signoff/tia.toml` |
 | Front end power, CTLE 8 / VGA 0 | 43.6 mW (tt), of which TIA and dummy 12.2 mW against the budget's 6 mW | | `frontend_ac` and `tia_ac` at tt, schematic, with the TIA sized for noise |
-| Lane bench CPU time, model fit and transient | about 2,450 s at tt and 3,040 s at ff_cold (3,130 s at tt before the decoders left the leaves) | 30 minutes at the slowest corner | note on the lane's simulation time |
+| Lane bench CPU time, model fit and transient | about 2,890 s at tt and 3,160 s at ff_cold (3,130 s at tt before the decoders left the leaves) | 30 minutes at the slowest corner | note on the lane's simulation time |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with their reasons.
 CI's wall time on this revision is given at the end of its log. The last CI run before the lane

@@ -150,3 +150,8 @@ Note that `signoff sim ... lane --corner C` also runs the 50 uA and 3.2 Gb/s poi
 corner, and each lane takes about 2.6 GB. Fifteen lanes started at once ran the machine out of
 memory and the kernel stopped three of them (ff_hot and two stretch points), so ff_hot was run
 again alone with `-j 1`.
+
+With the TIA sized for noise and extracted (its 26-finger devices become one device a finger in
+the extracted netlist) and the codes of the present training, the same runs at 7b6a89e took
+2,783 s at tt and 2,946 s at ff_cold for the lane transient, and 107 s and 211 s for the model
+fit, again with seven lanes and five model benches sharing the cores.

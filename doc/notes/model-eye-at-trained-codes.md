@@ -40,3 +40,18 @@ likely source. The training also settles on the code with the most compression, 
 sized for noise will make low boost codes cost timing margin.
 
 This is the second recorded attempt at the row.
+
+## With the TIA sized for noise
+
+After the TIA was sized for noise, drawn and extracted, and training's tie went to the larger
+CTLE code, every corner trains to a high boost code (CTLE 9 to 15) and the model's eye
+overstates the transistors' again at 100 uA peak to peak: 29.8% at tt (CTLE 15 / VGA 2),
+37.4% at ss_hot (13 / 0) and 21.8% at ff_hot (9 / 1), while ss_cold (15 / 0) stays at 13.9%
+(`signoff sim signoff/piro.toml lane --corner C` at 7b6a89e, extracted TIA, other blocks
+schematic, 127 bits a corner). At 50 uA the same code range agrees within 4.1% at tt, so the
+linear sections hold and the miss is again in compression. At these codes the CTLE passes the
+TIA's swing at high frequency with little loss, so the first VGA stage, not the last, limits
+first, and a limit fitted from the chain's DC transfer and applied after the whole linear
+response does not see that. The next attempt is to fit the compression from a large-signal
+transient of the chain at the bit rate at the trained codes, or to place the limit after the
+first VGA stage's section in the model.
