@@ -87,9 +87,12 @@ of 1 ps rms), neither simulated. The training trace at tt is in `doc/plots/train
 | Lane bench CPU time, model fit and transient | about 2,890 s at tt and 3,160 s at ff_cold (3,130 s at tt before the decoders left the leaves) | 30 minutes at the slowest corner | note on the lane's simulation time |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, with their reasons.
-CI's wall time on this revision is given at the end of its log. The last CI run before the lane
-took trained codes (revision 212191a, reset codes) took 3,308 s (55 minutes) on 8 cores, most of
-it in the seven lane runs side by side.
+CI's wall time is printed at the end of its log. A whole `.ci/run` on a clean clone of revision
+8fa6f7a took 3,667 s (61 minutes) on 8 cores, most of it in the seven lane runs side by side.
+It reported every row as this README gives it, with `signoff/tia.toml` at SIGNOFF PASS, but
+`signoff/piro.toml` failed its faults check: the common-mode hold fault stopped the afe bench at
+ss_hot instead of failing its row (see the note on that fault). The fault was then changed and
+`signoff run signoff/piro.toml --only faults` rerun on its own.
 
 ![Channel loss](doc/plots/channel_loss.png) ![Eye at tt](doc/plots/eye_tt.png) ![Training at tt](doc/plots/training_tt.png) ![TIA layout](doc/plots/tia_layout.png)
 
