@@ -91,8 +91,10 @@ CI's wall time is printed at the end of its log. A whole `.ci/run` on a clean cl
 8fa6f7a took 3,667 s (61 minutes) on 8 cores, most of it in the seven lane runs side by side.
 It reported every row as this README gives it, with `signoff/tia.toml` at SIGNOFF PASS, but
 `signoff/piro.toml` failed its faults check: the common-mode hold fault stopped the afe bench at
-ss_hot instead of failing its row (see the note on that fault). The fault was then changed and
-`signoff run signoff/piro.toml --only faults` rerun on its own.
+ss_hot instead of failing its row (see the note on that fault). The fault was then changed, and
+the afe bench on a patched copy ran to the end at both slow corners (58.3 dBohm at ss_hot, under
+the row, and 66.1 dBohm at ss_cold). The faults check itself was started again but stopped
+before it finished, so the fault's catch on this revision rests on those two bench runs.
 
 ![Channel loss](doc/plots/channel_loss.png) ![Eye at tt](doc/plots/eye_tt.png) ![Training at tt](doc/plots/training_tt.png) ![TIA layout](doc/plots/tia_layout.png)
 
