@@ -53,8 +53,10 @@ signoff:
 plots: deps
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) channel_loss --corner tt
-	signoff sim $(CONFIG) lane --corner tt
-	$(PYTHON) -m piro.plots
+	for corner in tt ss_hot ss_cold; do \
+	    signoff sim $(CONFIG) lane --corner $$corner --out build/signoff/lane_$$corner || exit 1; \
+	done
+	$(PYTHON) -m piro.plots tt ss_hot ss_cold
 	$(MAKE) --no-print-directory training-plot
 
 clean:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import waves
+from . import prbs, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff"
@@ -42,40 +42,90 @@ def channel_loss(plt):
     fig.savefig(OUT / "channel_loss.png")
 
 
-def eye(plt, run):
+def eye_traces(run):
     data = waves.read(run / "lane.dat")
     summary = json.loads((run / "lane.json").read_text())
-    figures = summary["figures"]
     ui = 1 / 2.5e9
     diff = (data["in_p"] - data["in_n"]) * 1e3
-    start = 17 * ui + figures["data_delay_ns"] * 1e-9
+    start = 17 * ui + summary["figures"]["data_delay_ns"] * 1e-9
+    return data.time, diff, start, ui, summary
+
+
+def eye(plt, run, corner):
+    time, diff, start, ui, summary = eye_traces(run)
+    figures = summary["figures"]
     stop = start + 127 * ui
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for index in range(127):
         left = start + index * ui - ui / 2
-        mask = (data.time >= left) & (data.time <= left + 2 * ui) & (data.time <= stop + ui / 2)
-        axis.plot((data.time[mask] - left) / ui - 0.5, diff[mask], color="tab:blue", linewidth=0.4, alpha=0.5)
+        mask = (time >= left) & (time <= left + 2 * ui) & (time <= stop + ui / 2)
+        axis.plot((time[mask] - left) / ui - 0.5, diff[mask], color="tab:blue", linewidth=0.4, alpha=0.5)
     offsets = (np.array(summary["offsets_ps"]) * 1e-12) / ui
     axis.plot(offsets, summary["samples_mv"], ".", color="tab:red", markersize=2, label="data slicer instants")
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlim(-0.5, 1.5)
     axis.set_xlabel("time (UI)")
     axis.set_ylabel("in_p - in_n (mV)")
-    axis.set_title(f"PRBS7 at tt (extracted TIA), trained CTLE {figures['ctle_code']} / VGA "
+    axis.set_title(f"PRBS7 at {corner} (extracted TIA), trained CTLE {figures['ctle_code']} / VGA "
                    f"{figures['vga_code']}: {figures['eye_height_mv']:.0f} mV, {figures['eye_width_ui']:.2f} UI, "
                    "127 bits", fontsize=8)
     axis.legend(fontsize=7, loc="lower right")
-    fig.text(0.01, 0.01, "piro/plots.py from the lane bench at tt", fontsize=6, color="grey")
+    fig.text(0.01, 0.01, f"piro/plots.py from the lane bench at {corner}", fontsize=6, color="grey")
     fig.tight_layout()
-    fig.savefig(OUT / "eye_tt.png")
+    fig.savefig(OUT / f"eye_{corner}.png")
+
+
+def opening(time, diff, starts, bits, offsets):
+    """Smallest one minus largest zero at each sampling offset (same unit as diff)."""
+    bits = np.asarray(bits)
+    result = []
+    for offset in offsets:
+        values = np.interp(starts + offset, time, diff)
+        result.append(values[bits == 1].min() - values[bits == 0].max())
+    return np.array(result)
+
+
+def margin_scan(plt, runs):
+    fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for (corner, run), colour in zip(runs.items(), ["tab:red", "tab:blue"]):
+        time, diff, start, ui, summary = eye_traces(run)
+        starts = start + np.arange(127) * ui
+        sent = prbs.lane_pattern(16)[16:16 + 127]
+        offsets = np.linspace(-0.5 * ui, 0.5 * ui, 101)
+        height = opening(time, diff, starts + ui / 2, sent, offsets)
+        axis.plot(offsets / ui, height, color=colour, label=f"{corner}, CTLE {summary['figures']['ctle_code']}")
+        instant = np.mean(summary["offsets_ps"]) * 1e-12 / ui - 0.5
+        axis.axvline(instant, color=colour, linestyle=":", linewidth=0.8)
+    axis.axhline(80, color="grey", linestyle="--", linewidth=0.8)
+    axis.text(-0.48, 88, "80 mV row", color="grey", fontsize=8)
+    axis.set_ylim(bottom=min(0, axis.get_ylim()[0]))
+    axis.set_xlabel("offset from the bit centre (UI), dotted: trained data instant", fontsize=8)
+    axis.set_ylabel("vertical opening (mV)")
+    axis.set_title("Eye opening against sampling phase, slow corners, 127 bits (extracted TIA)", fontsize=8)
+    axis.legend(fontsize=7, loc="lower center")
+    axis.grid(True, linewidth=0.3)
+    fig.text(0.01, 0.01, "piro/plots.py from the lane bench at ss_hot and ss_cold", fontsize=6, color="grey")
+    fig.tight_layout()
+    fig.savefig(OUT / "margin_scan.png")
+
+
+def lane_run(corner):
+    own = RUNS / f"lane_{corner}/spec/lane/{corner}"
+    return own if own.exists() else RUNS / f"piro.sim.lane/spec/lane/{corner}"
 
 
 def main(arguments):
-    """Optional argument: the lane bench's run folder at tt, by default that of `make plots`."""
+    """Arguments: corners whose lane runs to plot (tt ss_hot ss_cold by default), from
+    build/signoff/lane_CORNER when a run of that name exists, else from `make plots`'s run."""
     OUT.mkdir(parents=True, exist_ok=True)
     plt = figure()
     channel_loss(plt)
-    eye(plt, Path(arguments[0]) if arguments else RUNS / "piro.sim.lane/spec/lane/tt")
+    corners = arguments or ["tt", "ss_hot", "ss_cold"]
+    for corner in corners:
+        eye(plt, lane_run(corner), corner)
+    slow = {corner: lane_run(corner) for corner in ("ss_hot", "ss_cold") if corner in corners}
+    if slow:
+        margin_scan(plt, slow)
     return 0
 
 
