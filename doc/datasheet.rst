@@ -1,0 +1,410 @@
+libpiro datasheet
+=================
+
+libpiro is one 2.5 Gb/s NRZ receiver lane for the electrical side of an optical module, on
+SKY130 at 1.8 V. A photodiode's current comes in at a bond pad, and a 32-bit word at
+78.125 MHz goes out with its clock. The front end is built from CMOS inverters: a shunt-feedback
+TIA with a matched dummy and a DC-offset-cancellation (DCOC) loop, a CTLE with 16 boost codes
+and a three-stage VGA with 8 gain codes. Four data and four edge StrongARM slicers, each with a
+6-bit offset trim, sample at quarter rate on clocks from four phase interpolators driven by eight
+625 MHz phases. TSPC retimers and demultiplexers hand 16 data and 16 edge bits at 156.25 MHz to
+the logic, which recovers the clock with a bang-bang CDR, trims the slicers, brings the lane up
+and checks a PRBS. Training of the CTLE and VGA codes runs as C code against the register port.
+
+Every figure below says where it comes from: the transistor lane with the extracted TIA and the
+other blocks' schematics, a block bench on the schematic, or the real-number model. Each names
+the command that made it and the revision it was run at. The lane runs at the codes that the
+real logic and the C training code find on the model fitted at the same corner.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 20 44
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply ``vdd``
+     - 1.71 V to 1.89 V
+     - one supply for the analog lane and the logic
+   * - Junction temperature
+     - -40 °C to 105 °C
+     -
+   * - Bit rate
+     - 2.5 Gb/s NRZ
+     - 3.2 Gb/s shown error-free at tt only (stretch row)
+   * - Photocurrent
+     - 100 uA peak to peak around 70 uA
+     - 50 uA peak to peak shown error-free at tt (stretch row)
+   * - Photodiode
+     - 100 fF, 0.8 A/W
+     - through a 0.8 nH bond wire onto the pad (200 fF of ESD capacitance)
+   * - Sampling clocks ``ck0`` to ``ck7``
+     - 625 MHz, eight phases 45° apart
+     - rail to rail, 50 ps edges, 50 ohm source
+   * - Reference current ``iref``
+     - 20 uA into the pin
+     - sets the bias of the front end
+   * - Register clock ``pclk``
+     - 50 MHz
+     - APB
+   * - Corners signed off
+     - tt (1.80 V, 27 °C), ss_hot (1.71 V, 105 °C), ss_cold (1.71 V, -40 °C), ff_cold (1.89 V, -40 °C), ff_hot (1.89 V, 105 °C)
+     - slow corners with high resistors and capacitors, fast corners with low ones
+
+Pins
+----
+
+The analog lane (``top/lane.sp``) and the logic (``rtl/piro_logic.sv``) are delivered as two
+views that the integrator connects bit for bit: the logic's code, select, weight and trim lines
+drive the lane's pins of the same name, and the lane's ``data``, ``edge``, ``word_clk`` and
+``limit`` drive the logic.
+
+.. list-table:: Pins of the lane and the logic seen by the integrator
+   :header-rows: 1
+   :widths: 22 8 10 60
+
+   * - Pin
+     - Dir
+     - Width
+     - Function
+   * - ``pad``
+     - in
+     - 1
+     - photodiode anode through the bond wire; photocurrent flows into the pin
+   * - ``vdd``, ``vss``
+     - supply
+     - 1 each
+     - 1.8 V supply and ground
+   * - ``iref``
+     - in
+     - 1
+     - 20 uA reference current
+   * - ``ck0`` to ``ck7``
+     - in
+     - 8
+     - 625 MHz sampling phases, ``ck0`` at 0°, each next one 45° later
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset of the logic, active low
+   * - ``pclk``, ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
+     - in
+     -
+     - APB register port
+   * - ``prdata[31:0]``, ``pready``
+     - out
+     - 32, 1
+     - APB read data, and ready (always high)
+   * - ``rx_word[31:0]``
+     - out
+     - 32
+     - recovered word, bit 0 the earliest, valid at the rising edge of ``word_clk``
+   * - ``word_clk``, ``word_valid``
+     - out
+     - 1 each
+     - 78.125 MHz word clock, and high once the first whole word is out
+   * - ``lock``, ``trained``
+     - out
+     - 1 each
+     - CDR lock detector, and training finished with success
+   * - ``err_flags[4:0]``
+     - out
+     - 5
+     - sticky flags: offset calibration out of range, CDR lock time-out, checker sync failed,
+       training failed or timed out, DCOC at its limit
+
+The logic's full port list, with the lane control lines, is in the logic document.
+
+Registers
+---------
+
+All registers are 32 bits wide at word-aligned byte addresses. A read of an unmapped address
+returns 0, and writes to read-only registers are ignored. W1 fields act when a one is written.
+A written field reaches the recovered clock domain within about 110 ns, so software lets
+0.25 us pass between a write and a read that depends on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 8 64
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - ID
+     - RO
+     - 0x5049524F
+   * - 0x04
+     - CONTROL
+     - RW
+     - [0] train_done (W1), [1] train_fail (W1), [2] retrain (W1), [3] force_track,
+       [4] prbs31, [5] soft_reset (W1)
+   * - 0x08
+     - STATUS
+     - RO
+     - [3:0] sequencer state, [4] lock, [5] trained, [6] train_request, [11:7] err_flags,
+       [12] cal_busy, [13] checker_synced, [14] fast
+   * - 0x0C
+     - FLAGS_CLEAR
+     - W1C
+     - [4:0] clear the matching err_flags
+   * - 0x10
+     - CODES
+     - RW
+     - [3:0] ctle (reset 8), [6:4] vga (reset 0)
+   * - 0x14
+     - CDR
+     - RW
+     - [2:0] kp_log2 (reset 0), [6:3] ki_log2 (reset 6), [13:7] data_offset (reset 16),
+       [14] probe, [15] freeze
+   * - 0x18
+     - PHASE
+     - RO
+     - [6:0] edge code, [13:7] data code, [31:16] integral
+   * - 0x1C
+     - CHECK_CTRL
+     - RW
+     - [0] clear (W1), [1] run
+   * - 0x20, 0x24
+     - ERRORS, BITS
+     - RO
+     - saturating error count and count of bits checked since clear
+   * - 0x28
+     - TIMEOUT_SCALE
+     - RW
+     - [15:0] time-out unit in ``clk`` cycles (reset 156, about 1 us)
+   * - 0x2C
+     - TIMEOUT_A
+     - RW
+     - [7:0] bias wait, [15:8] DCOC settle, [23:16] offset calibration, [31:24] CDR lock
+   * - 0x30
+     - TIMEOUT_B
+     - RW
+     - [7:0] checker sync, [31:8] training
+   * - 0x34
+     - CAL_CTRL
+     - RW
+     - [0] background trim enable, [7:4] background gain
+   * - 0x40 to 0x5C
+     - TRIM0 to TRIM7
+     - RW
+     - [5:0] trim code of slicers d0 to d3 and e0 to e3, sign and magnitude
+   * - 0x60
+     - RETRAINS
+     - RO
+     - retrains since reset
+   * - 0x64
+     - TIMERS
+     - RO
+     - ``clk`` cycles from the release of reset to the first time trained was set
+
+The reset values, the crossings and the sequencer's states are given in the logic document.
+
+Bring-up
+--------
+
+After reset the sequencer waits for the bias, settles the DCOC loop in its fast setting,
+calibrates the eight slicers with their inputs shorted, acquires the CDR, synchronises the
+checker on the data and asks for training. The C training code scans the CTLE and VGA codes.
+At each pair it moves the data phase away from the edge phase in both directions until the
+checker sees errors, and it keeps the pair whose smaller margin is the largest. The sequencer then switches the DCOC loop to its tracking
+setting and the background trim of the edge slicers takes over. Each step has a time-out that
+sets an error flag.
+
+Performance
+-----------
+
+The lane figures come from one PRBS7 period, 127 bits compared at each corner, from
+``signoff sim signoff/piro.toml lane --corner C`` at revision 7b6a89e, with the extracted TIA
+and the other blocks' schematics. 127 bits show that the lane carries data; they prove no low
+error rate. The model's eye is the same bits at the same codes on the model without noise.
+
+.. list-table:: Transistor lane at the trained codes
+   :header-rows: 1
+   :widths: 22 12 13 13 13 13 14
+
+   * - Figure (limit)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Source
+   * - Trained CTLE / VGA code
+     - 15 / 2
+     - 13 / 0
+     - 15 / 0
+     - 9 / 0
+     - 9 / 1
+     - model, logic and C training
+   * - Bit errors of 127 (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - lane
+   * - Eye height at the slicer inputs (80 mV at the slow corners)
+     - 279.8 mV
+     - 336.8 mV
+     - 217.5 mV
+     - 245.4 mV
+     - 200.1 mV
+     - lane
+   * - Eye width (0.5 UI at the slow corners)
+     - 0.90 UI
+     - 0.85 UI
+     - 0.84 UI
+     - 0.87 UI
+     - 0.75 UI
+     - lane
+   * - Energy per bit, clock buffers and interpolators included (45 pJ at tt)
+     - 21.5 pJ
+     - 15.4 pJ
+     - 11.4 pJ
+     - 32.9 pJ
+     - 35.1 pJ
+     - lane
+   * - Model eye height, error against the lane (20%)
+     - 363.1 mV, 29.8%
+     - 462.9 mV, 37.4%
+     - 247.8 mV, 13.9%
+     - 258.0 mV, 5.1%
+     - 243.7 mV, 21.8%
+     - model against lane; **not met**
+
+.. list-table:: Stretch points at tt, same bench with one setting changed
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Point
+     - Bit errors
+     - Eye height
+     - Model eye (error)
+   * - 50 uA peak to peak (error-free)
+     - 0 of 127
+     - 139.7 mV
+     - 145.4 mV (4.1%)
+   * - 3.2 Gb/s (error-free)
+     - 0 of 127
+     - 234.5 mV
+     - 343.0 mV (46.2%)
+
+.. list-table:: Front end at the trained codes, DCOC loop closed, eight slicers as load
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (limit)
+     - Value
+     - Corner
+     - Source
+   * - Midband transimpedance through the VGA (63 dBohm)
+     - 74.4 dBohm, 69.1 dBohm
+     - ss_hot (CTLE 13), ss_cold (CTLE 15)
+     - ``signoff sim signoff/piro.toml afe --corner C``, extracted TIA
+   * - -3 dB bandwidth through the VGA (1.6 GHz)
+     - 1.85 GHz, 3.20 GHz
+     - ss_hot, ss_cold
+     - same runs
+   * - Input-referred noise to 2.5 GHz at 105 °C (1.5 uA rms)
+     - 0.497 uA (ss), 0.531 uA (tt), 0.289 uA (ff)
+     - each corner's process and supply at 105 °C
+     - ``signoff sim signoff/piro.toml noise --corner C``, extracted TIA
+   * - TIA channel loss at 1.25 GHz against 100 MHz (-13 dB to -11 dB)
+     - -12.69 dB
+     - tt
+     - ``signoff run signoff/tia.toml``, extracted TIA
+   * - Slicer residual offset after trim, worst of 30 mismatch samples (10 mV)
+     - 14.6 mV (ss_hot), 13.9 mV (ss_cold), 10.6 mV (tt), 8.4 mV (ff_cold), 7.6 mV (ff_hot)
+     - every corner
+     - ``signoff sim signoff/piro.toml slicer --samples 30``, schematic; **not met**
+
+At 105 °C the ss_hot and ss_cold corners become the same point, and so do ff_cold and ff_hot,
+so the noise row has three distinct values.
+
+Estimates from the model
+------------------------
+
+Training and the soak run on the real-number model, fitted at each corner from ngspice runs of
+the blocks, with the real logic and the C training code. The soak sends PRBS31 at +100 ppm while
+temperature sweeps -40 °C to 105 °C and the supply 1.71 V to 1.89 V. Its rates are estimates
+with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.14 mV to 2.85 mV rms front-end noise
+at the slicer inputs. About 1e7 bits say nothing about error rates below about 1e-7. Each column
+is ``signoff sim signoff/piro.toml model --corner C`` at revision 7b6a89e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure (limit)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Reset to locked and trained (400 us)
+     - 266.6 us
+     - 251.6 us
+     - 249.6 us
+     - 251.6 us
+     - 250.6 us
+   * - Soak errors (0) over bits (1e7)
+     - 0 / 1.015e7
+     - 0 / 1.015e7
+     - 0 / 1.015e7
+     - 0 / 1.015e7
+     - 0 / 1.015e7
+   * - Retrains during the soak (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Logic
+-----
+
+The logic bench closes the CDR, calibration and training loops around the model and reports
+0 failed checks of 15 cases, and the reset test in Icarus finds no unknown output
+(``signoff sim signoff/piro.toml logic``). Synthesis to sky130_fd_sc_hd gives 9,143 cells
+(``make rtl``).
+
+Plots
+-----
+
+.. figure:: plots/channel_loss.png
+
+   Photodiode, bond wire, pad and TIA input pole at tt, extracted TIA.
+
+.. figure:: plots/eye_ss_hot.png
+
+   Eye at the slicer inputs at ss_hot, trained codes, 127 bits.
+
+.. figure:: plots/eye_ss_cold.png
+
+   Eye at the slicer inputs at ss_cold, trained codes, 127 bits.
+
+.. figure:: plots/margin_scan.png
+
+   Vertical eye opening against sampling phase at the slow corners, from the same lane runs.
+   The trained data instant sits about 0.2 UI ahead of the eye's centre at both.
+
+.. figure:: plots/training_tt.png
+
+   Training at tt on the model fitted at tt.
+
+.. figure:: plots/tia_layout.png
+
+   The TIA with its dummy and DCOC sink, drawn in Magic from the kit's generators.
+
+Rows not met
+------------
+
+The model's eye overstates the transistors' at the high boost codes that training picks, by up
+to 37.4% at ss_hot against the 20% row, and the slicer's residual offset after trim reaches
+14.6 mV against 10 mV. Both are listed with their runs in the project's open items, as are the
+parts of the specification not yet built.
