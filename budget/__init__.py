@@ -1,0 +1,1 @@
+"""Noise and timing budget of the lane, and the CDR's jitter transfer."""
