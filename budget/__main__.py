@@ -52,7 +52,7 @@ def model_figures(values, step_ps):
         result["model_soak_bits"] = bits
         result["model_soak_errors"] = errors
         if errors == 0:
-            # no error seen: the rule of three bounds the ratio at 95% confidence
+            # rule of three, 95% confidence
             result["model_soak_ber_below_95pct"] = 3 / bits
     for side in ("early", "late"):
         name = f"model_end_{side}_steps"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 LINE = re.compile(r'^([a-z][a-z0-9_]*)\s*=\s*("[^"#]*"|[^\s#]+)\s*(#.*)?$')
 
-# name: meaning, for the error messages and the printout
+# needed figures and their meaning
 NEEDED = {
     "corner": "corner name",
     "bit_rate": "bit rate (b/s)",

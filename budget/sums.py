@@ -7,7 +7,7 @@ from .jitter import PI_STEPS, dither_steps
 # input-referred noise budget of the architecture at 105 C (uA rms)
 ARCHITECTURE_NOISE_UA = {"rf": 0.10, "tia_inverter": 0.25, "dcoc_sink": 0.15, "dummy": 0.25, "ctle_vga": 0.15}
 
-# architecture's timing terms (ps); its jitter is 7 stages of 1 ps counted peak to peak
+# architecture's timing terms (ps), its jitter counted as 7 ps peak to peak
 ARCHITECTURE_TIMING_PS = {"pi_inl": 20.0, "pi_skew": 20.0, "slicer_aperture": 20.0, "jitter": 7.0}
 
 
