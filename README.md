@@ -117,7 +117,7 @@ test in Icarus, `make model` builds the lane model with the logic and training c
 Verilator, `make logic-bench` runs the logic bench's cases, `make rtl-check` runs the logic's own
 checks, `make layout` draws the TIA into `build/layout/`, `make pi-table-check` compares the fitted interpolator table with a full walk at tt,
 `make lane CORNER=ss_cold` runs another corner, `make bench-NAME CORNER=tt` runs
-one block bench, `make review` runs the review checks of the plan, `make signoff` runs the whole
+one block bench, `make review` runs the review checks of the plan, `make budget` prints the noise and timing budget at each corner's figures, `make budget-plot` redraws `doc/plots/jitter_transfer.png`, `make signoff` runs the whole
 sign-off as CI does, `make plots` remakes the plots in `doc/plots/`, and `make lane-dev` runs the
 development deck with behavioural stand-ins.
 
@@ -137,6 +137,7 @@ CI (`.ci/run`) installs what it uses, builds, runs `signoff run` on each configu
 | `model/` | the real-number model of the lane in SystemVerilog |
 | `train/` | the C training code |
 | `verif/` | the Verilator bench of the logic around the model, the reset test and the logic's own checks |
+| `budget/` | the noise and timing budget, its figures file per corner and the jitter-transfer model |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `dev/` | the development deck's behavioural stand-ins, never used by sign-off |
 | `tests/` | tests of the measurement and fitting code, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
