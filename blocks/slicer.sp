@@ -8,16 +8,24 @@ XMclkbn clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 XMclkbp clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x n for a centred trip point
 
 * series switches, open while cal is high
-XMserpn in_p cal_b gp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low Vt, conducts at 0.79 V common mode, cold
-XMserpp in_p cal gp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches the nfet, keeps the switch resistance low
-XMsernn in_n cal_b gn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; low Vt, conducts at 0.79 V common mode, cold
-XMsernp in_n cal gn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches the nfet, keeps the switch resistance low
+* nfets alone. A pfet at the 0.79 V to 0.87 V common mode has 5 to 2,000 times
+* the on-resistance of the low-Vt nfet, so it mostly added capacitance.
+XMserpn in_p cal_b gp vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=2 ad=0.203 as=0.406 pd=0.58 ps=2.56 ; two fingers, in_p on the shared strip to keep its junction small; 2.2 kohm at tt, 4.4 kohm at ss_cold; 1.68 um put 17% on the input capacitance at ss_cold
+XMsernn in_n cal_b gn vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=2 ad=0.203 as=0.406 pd=0.58 ps=2.56 ; matches XMserpn
 
 * shunt switches to vcm while cal is high
-XMshpn gp cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 1.68 um, holds gp at vcm against kickback like the live input does
-XMshpp gp cal_b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet
-XMshnn gn cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 1.68 um, holds gn at vcm against kickback like the live input does
-XMshnp gn cal_b vcm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; matches the nfet
+XMshpn gp cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 ; two fingers, gp on the shared strip; 1.8 kohm at tt, close to the series switch and its source
+XMshnn gn cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=0.58 ps=2.84 ; matches XMshpn
+
+* kickback neutralisers
+* When clk rises, the tail falls and pulls about 120 mV of common mode out of
+* gp and gn. That charge comes through the series switch in operation and
+* through the shunt during cal, and each switch's own Vt turned it into a few
+* mV of offset that the trim could not see with cal high. An nfet with its gate
+* on gp and its source and drain on clk gives most of the charge back on the
+* same edge.
+XMnup clk gp clk vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 0.84 um, the series switch's Vt then moves the threshold a twentieth as much at ss_hot and a third as much at tt
+XMnun clk gn clk vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches XMnup
 
 * StrongARM core
 XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; wide, keeps the tail drop small at full current
@@ -112,11 +120,11 @@ XRln5a rn5 ln5m vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
 XRln5b ln5m legn5 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
 
 * trim pair
-* The bridge divides the ladders' difference down to about +-0.12 V on the trim
+* The bridge divides the ladders' difference down to about +-0.2 V on the trim
 * gates without moving their common mode (63/128 of vdd). The trim pair sits
 * on the same clocked tail and x nodes as the input pair, so it resets with the
 * latch and adds no node of its own that could hold the last decision.
-XRbr rp5 rn5 vss sky130_fd_pr__res_high_po_0p35 l=6.5 ; about 7 kohm, sets about 1.8 mV a step at tt
+XRbr rp5 rn5 vss sky130_fd_pr__res_high_po_0p35 l=12 ; about 12 kohm, sets about 2.2 mV a step at tt and 1.5 mV at ss_hot
 XMtrp xp rp5 tail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; quarter of the input pair, keeps the gate swing small and linear
 XMtrn xn rn5 tail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; matches XMtrp
 XCtp rp5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF, holds the gate against kickback from xp
