@@ -19,7 +19,7 @@ leaving ``xp`` and ``xn`` without a precharge device. The design failure note
 precharge alone still left ``xp`` and ``xn`` at levels that depended on the last
 decision (4.4 mV of memory at ss_cold), which the equalizer removes.
 
-The input pair, the cross-coupled nfets and the switch nfets are low-Vt devices.
+The input pair, the cross-coupled nfets, the switches and the neutralisers are low-Vt devices.
 At ss_cold the input common mode is 0.79 V, and a standard nfet of the pair would
 carry only a few microamps there.
 
@@ -32,8 +32,8 @@ on the same clocked tail. It acts like a scaled copy of the input, so it
 resets with the latch every cycle and brings no node of its own that could keep
 charge from the last decision. Its gates (``rp5``, ``rn5``) are held static by two
 6-bit R-2R ladders of 50 kohm res_high_po units, one for each side, driven by
-inverters from the trim lines. A bridge resistor of about 7 kohm between the two
-ladder outputs divides their difference down to about +-0.12 V at full code while
+inverters from the trim lines. A bridge resistor of about 12 kohm between the two
+ladder outputs divides their difference down to about +-0.2 V at full code while
 the common mode stays at 63/128 of vdd, near the input common mode. A 35 fF MIM
 capacitor on each gate holds it against kickback from the x nodes.
 
@@ -45,7 +45,7 @@ inverted on ``sign_b`` and drives the sixth (top) leg of each ladder. The two la
 proportional to 2t + 1 for t = +0 .. +31 and to 2t - 1 for t = -0 .. -31. The 64
 codes therefore give 64 evenly spaced thresholds, and +0 and -0 sit half a step
 above and below the threshold the pair has on its own. For example, at tt the
-threshold is 0.70 mV at +0, -0.55 mV at -0 and 7.89 mV at +4.
+threshold is 0.86 mV at +0, -0.70 mV at -0 and 9.61 mV at +4.
 
 The ladders draw a static current from the supply (included in the power figure
 below) and no current from ``vcm``, whose source in the lane is about 25 kohm.
@@ -56,15 +56,35 @@ capacitors on the d nodes and on the x nodes, and a poly resistor lever.
 Calibration
 -----------
 
-When ``cal`` is high, series transmission gates disconnect the pair's gates from
-``in_p`` and ``in_n``, and shunt gates tie both gates to ``vcm``. The other seven
-slicers keep sampling live data, and the VGA sees the small off capacitance of the
-series gates (about 1 fF) in place of the slicer's input.
+When ``cal`` is high, the series switches disconnect the pair's gates (``gp``,
+``gn``) from ``in_p`` and ``in_n``, and the shunt switches tie both gates to
+``vcm``. The other seven slicers keep sampling live data, and the VGA sees the
+off capacitance of the series switches (0.63 fF at tt) in place of the slicer's
+input. Both kinds of switch are low-Vt nfets of two fingers, 1.4 um in series and
+1.68 um in shunt. There are no pfets beside them, because at the input common
+mode a pfet_01v8 has 5 to 2,000 times the on-resistance of the nfet.
 
-The shunt gates are 1.68 um. With minimum shunts the code found with ``cal`` high
-left up to 14.9 mV of offset in five mismatch samples at tt (mismatch bench
-below). We think the latch's kickback then moved the gates during calibration much
-more than the live input lets it move them in operation.
+When ``clk`` rises, the tail falls and the input pair pulls about 120 mV of common
+mode out of its gates, while the latch is still deciding. That charge comes back
+through the series switch in operation and through the shunt switch during
+calibration, and each switch has its own Vt. Without a remedy, each path adds
+an offset of its own of a few mV, and the trim can't see the live one with
+``cal`` high. It was the main part of the residual offset of the former design,
+which reached 14.6 mV at ss_hot. Two neutralisers, ``XMnup`` and
+``XMnun``, are 0.84 um low-Vt nfets with their gates on ``gp`` and ``gn`` and
+their source and drain on ``clk``, and they give most of that charge back on the
+same edge. With them, 30 mV on the Vt of one series switch moves the threshold
+by at most 1.9 mV at the four corners run (tt, ss_hot, ss_cold, ff_hot). The
+design failure note "Slicer offset trims that did not work" has the runs that
+led here.
+
+The neutralisers load the clock. At tt the slicer's clock input is 16.9 fF with
+``clk`` low and 21.8 fF with it high, against 12.6 fF and 19.9 fF at revision
+83b1dc2. These come from the reactive current at 1 GHz in a copy of bench
+``slicer_cin`` that drives ``clk`` in place of ``in_p``, run with ngspice
+directly, since no bench of the project prints them. The clock buffer's delay into
+one slicer is 99.8 ps rising (bench ``clk_buf_drive``, tt), against 98.4 ps
+when the same deck is run with the slicer of revision 83b1dc2.
 
 Ports
 -----
@@ -88,9 +108,9 @@ Timing of q
 ``q`` settles (50 % of vdd) one decision time after the rising edge of ``clk``
 and holds until one decision time after the next rising edge, so it is valid for
 1.6 ns less the difference between a slow and a fast decision. At ss_cold with a
-10 mV input that is from 359 ps after the edge to at least 1.6 ns + 232 ps. A
+10 mV input that is from 322 ps after the edge to at least 1.6 ns + 195 ps. A
 retimer clocked half a period (800 ps) after the slicer's edge therefore sees a
-settled ``q`` with 441 ps of setup margin at ss_cold.
+settled ``q`` with 478 ps of setup margin at ss_cold.
 
 Figures
 -------
@@ -104,22 +124,23 @@ and ``vcm`` comes from a self-biased inverter (0.872 V at tt, 0.789 V at ss_cold
 
 Decision time is the delay from ``clk`` at 50 % to ``q`` at 50 %, with the input
 stepping to the given value either side of the slicer's own threshold
-(bench ``slicer_decision``). The earlier column is the design before the new trim
-(old trim bank, no x equalizer, minimum shunt gates).
+(bench ``slicer_decision``). The earlier columns are the design before the
+neutralisers (revision 83b1dc2: transmission gates of 0.84 um in series and
+1.68 um in shunt, 7 kohm bridge).
 
 ======================================  =======  =======  ==============  ================
 Figure                                  tt       ss_cold  tt, earlier     ss_cold, earlier
 ======================================  =======  =======  ==============  ================
-decision, q rising, 1 mV (ps)           272      431      278             427
-decision, q falling, 1 mV (ps)          219      384      223             356
-decision, q rising, 10 mV (ps)          223      359      232             389
-decision, q falling, 10 mV (ps)         172      287      180             315
-decision, q rising, 100 mV (ps)         185      305      195             336
-decision, q falling, 100 mV (ps)        133      232      143             261
-input capacitance, reset phase (fF)     8.6      7.7      7.5             6.7
-input capacitance, after decision (fF)  11.9     9.6      10.7            8.9
-input capacitance, cal high (fF)        0.96     1.02     0.96            1.02
-supply power at 625 MHz (uW)            140      117      110             86
+decision, q rising, 1 mV (ps)           264      392      272             431
+decision, q falling, 1 mV (ps)          213      367      219             384
+decision, q rising, 10 mV (ps)          215      322      223             359
+decision, q falling, 10 mV (ps)         164      250      172             287
+decision, q rising, 100 mV (ps)         177      269      185             305
+decision, q falling, 100 mV (ps)        125      195      133             232
+input capacitance, reset phase (fF)     8.0      8.0      8.6             7.7
+input capacitance, after decision (fF)  11.0     10.4     11.9            9.6
+input capacitance, cal high (fF)        0.63     0.66     0.96            1.02
+supply power at 625 MHz (uW)            139      115      140             117
 ======================================  =======  =======  ==============  ================
 
 Input capacitance is taken at ``in_p`` from the reactive current at 1 GHz with
@@ -135,22 +156,24 @@ ends and to zero (-31, -28 .. -4, -1, -0, +0, +1, +4 .. +28, +31), and the step
 figures are the threshold differences between neighbours of the sweep divided by
 their code distance.
 
-=============================================  ===========  ===========
-Figure                                         tt           ss_cold
-=============================================  ===========  ===========
-threshold at -0 and +0, mean (mV)              0.08         0.16
-mean step, -31 to +31 (mV)                     1.81         2.86
-smallest and largest step in the sweep (mV)    1.25 / 1.93  2.03 / 3.23
-threshold at +31 minus the mean above (mV)     57.0         89.3
-threshold at -31 minus the mean above (mV)     -57.2        -90.9
-monotonic over the 20 codes of the sweep       yes          yes
-after a zero minus after a one, code +0 (mV)   -0.16        -0.31
-after a zero minus after a one, code +31 (mV)  0            1.25
-after a zero minus after a one, code -31 (mV)  0            1.25
-=============================================  ===========  ===========
+=============================================  ===========  ===========  ===========  ===========
+Figure                                         tt           ss_cold      tt, earlier  ss_cold, earlier
+=============================================  ===========  ===========  ===========  ===========
+threshold at -0 and +0, mean (mV)              0.08         0.31         0.08         0.16
+mean step, -31 to +31 (mV)                     2.23         2.49         1.81         2.86
+smallest and largest step in the sweep (mV)    1.56 / 2.45  1.72 / 2.97  1.25 / 1.93  2.03 / 3.23
+threshold at +31 minus the mean above (mV)     70.3         78.2         57.0         89.3
+threshold at -31 minus the mean above (mV)     -70.5        -78.5        -57.2        -90.9
+monotonic over the 20 codes of the sweep       yes          yes          yes          yes
+after a zero minus after a one, code +0 (mV)   -0.16        -0.63        -0.16        -0.31
+after a zero minus after a one, code +31 (mV)  0            -0.31        0            1.25
+after a zero minus after a one, code -31 (mV)  0            -0.31        0            1.25
+=============================================  ===========  ===========  ===========  ===========
 
-The bank this trim replaced moved the threshold by only -1.3 mV and +1.0 mV at
-the ends of the code at tt, and was not monotonic.
+The earlier columns are again revision 83b1dc2. The step is larger now because
+the gates no longer sag while the latch decides, so the bridge was raised to
+keep the range. The bank this trim replaced moved the threshold by only -1.3 mV
+and +1.0 mV at the ends of the code at tt, and was not monotonic.
 
 Calibration against live data
 -----------------------------
@@ -162,18 +185,23 @@ counting the ones among six decisions), repeats it with the far side held still,
 and then measures the threshold at the code found with ``cal`` low and the input
 held still.
 
-=========================================================  =======  =======
-Figure                                                     tt       ss_cold
-=========================================================  =======  =======
-code found with live data                                  -0       -0
-code found with the data held still                        -0       -0
-largest gp - gn at a sampling edge, live data (mV)         0.001    0.050
-largest gp - gn at a sampling edge, data held still (mV)   0.001    0.050
-threshold at the code found with live data (mV)            -0.54    -0.44
-threshold shift from live data (mV)                        0        0
-=========================================================  =======  =======
+=========================================================  =======  =======  ===========  ================
+Figure                                                     tt       ss_cold  tt, earlier  ss_cold, earlier
+=========================================================  =======  =======  ===========  ================
+code found with live data                                  -0       -0       -0           -0
+code found with the data held still                        -0       -0       -0           -0
+largest gp - gn at a sampling edge, live data (mV)         0.002    0.063    0.001        0.050
+largest gp - gn at a sampling edge, data held still (mV)   0.002    0.063    0.001        0.050
+threshold at the code found with live data (mV)            -0.73    -0.54    -0.54        -0.44
+threshold shift from live data (mV)                        0        0        0            0
+=========================================================  =======  =======  ===========  ================
 
-Both searches end on the same code at both corners, and the latch inputs differ by at most 0.05 mV at the sampling edges with or without the live data, so the data leaves no trace on the result. With minimum shunt gates the kickback left on the latch inputs was 5.3 mV at ss_cold. The search ends on -0 here because the threshold at +0 lies within a step of zero, and the threshold then sits half a step below the untrimmed one.
+Both searches end on the same code at both corners, and the latch inputs differ
+by at most 0.063 mV at the sampling edges with or without the live data, so the
+data leaves no trace on the result. With minimum shunt gates the kickback left
+5.3 mV on the latch inputs at ss_cold. The search ends on -0 here because the
+threshold at +0 lies within a step of zero, and the threshold then sits half a
+step below the untrimmed one.
 
 Residual offset with mismatch
 -----------------------------
@@ -184,53 +212,50 @@ run. The deck measures the untrimmed threshold, runs the trim search with ``cal`
 high as the logic will (sign first, then bit 4 down to bit 0, each trial three
 clock cycles judged by the third decision) and then bisects the threshold with
 ``cal`` low to 0.25 mV over +-16 mV. It prints ``residual_offset_mv``, the
-magnitude of that threshold, with ``untrimmed_offset_mv`` and ``trim_code``. Every
-threshold is taken on the second decision of a run, as in bench ``slicer_trim``,
-so that the latch has left the state of the operating point behind. Inputs, cal
-and trim bits are changed with ``alter``, which needs no reset, and a sample takes
-about 10 s.
+magnitude of that threshold, with ``untrimmed_offset_mv``, ``trim_code`` and the
+signed ``trimmed_offset_mv``. Every threshold is taken on the second decision of
+a run, as in bench ``slicer_trim``, so that the latch has left the state of the
+operating point behind. Inputs, cal and trim bits are changed with ``alter``,
+which needs no reset. A sample takes about 6 s at tt.
 
-The runs so far are five samples at each corner
-(``signoff sim signoff/piro.toml slicer --corner CORNER --samples 5``):
+The full row was run at every corner with 30 samples
+(``signoff sim signoff/piro.toml slicer --corner CORNER --samples 30``) on the
+schematic of a6c7e37. Mean and standard deviation are those of the signed
+trimmed threshold over the 30 samples, since one run of the deck sees only one
+sample:
 
 =================================  ===========  ===========  ===========  ===========  ===========
-Figure, over five samples          tt           ss_cold      ss_hot       ff_cold      ff_hot
+Figure, over 30 samples            tt           ss_hot       ss_cold      ff_cold      ff_hot
 =================================  ===========  ===========  ===========  ===========  ===========
-untrimmed threshold, range (mV)    -30.5, 19.5  -33.5, 26.5  -30.5, 17.5  -31.5, 18.5  -30.5, 13.5
-trim code found, range             -7, 18       -8, 13       -9, 22       -6, 14       -10, 19
-residual offset, worst (mV)        8.4          9.1          9.1          7.6          6.6
+untrimmed threshold, range (mV)    -35.5, 19.5  -30.5, 20.5  -28.5, 21.5  -40.5, 20.5  -41.5, 24.5
+trim code found, range             -9, 16       -12, 21      -6, 12       -6, 12       -11, 18
+trimmed threshold, mean (mV)       -0.78        -0.06        -0.33        -1.04        -0.38
+trimmed threshold, std. dev. (mV)  1.65         1.09         1.56         2.25         1.79
+residual offset, worst (mV)        3.9          2.1          3.4          5.6          3.6
+worst residual, revision 83b1dc2   10.6         14.6         13.9         8.4          7.6
 =================================  ===========  ===========  ===========  ===========  ===========
 
-These 25 samples meet the row, but without much margin. One full run of the row
-at tt (30 samples, ``signoff sim signoff/piro.toml slicer --corner tt``) gave an
-untrimmed threshold from -42.5 mV to 32.5 mV (sigma 18.1 mV), codes from -21 to
-+27 and residuals up to 10.1 mV. One sample (untrimmed 26.5 mV, code -21,
-trimmed -10.1 mV) misses the 10 mV row, and the next worst are 9.6 mV and 9.4 mV.
-
-The residual is not the trim step (1.8 mV at tt, 2.9 mV at ss_cold) but the
-difference between the offset seen with ``cal`` high and the offset seen with the
-input live. With ``cal`` high the pair's gates are held through the shunt gates,
-in operation through the series gates and the source, and we think the latch's
-kickback meets a different, mismatched resistance in each case. Widening the
-shunt gates from 0.42 um to 1.68 um brought the worst of five samples at tt from
-14.9 mV down to 8.4 mV.
+Every corner meets the 10 mV row. Before the neutralisers the mean was already
+within 1.2 mV of zero at every corner, and the spread (standard deviation 4.2 mV to
+6.8 mV) came from the Vt of the series and shunt switches, as described under
+Calibration. What is left is about one trim step, which the search can leave
+between the code it finds and the threshold, and the kick that the neutralisers
+don't cancel at the fast corners. The trim step differs over corners. Estimated
+as the untrimmed minus the trimmed threshold over the code, for the samples
+whose code is at least 6 in size, it is 1.6 mV at ss_hot, 2.2 mV at tt and
+ff_hot, 2.5 mV at ss_cold and 3.2 mV at ff_cold. The residual at ff_cold is
+therefore mostly the step.
 
 Open items
 ----------
 
-* The residual offset with mismatch is up to 9.1 mV in the 25 samples run at
-  five corners, against 10 mV, and one of 30 samples in a full run at tt misses
-  the row at 10.1 mV. The other corners have not had a full run. The error comes
-  from the kickback through the cal switches and the series gates
-  (above). Wider series gates (1.26 um) cut the worst of five samples at tt from
-  8.4 mV to 7.6 mV but raised the input capacitance after a decision to 13.9 fF,
-  so they were not kept. Less kickback at its source, for example a neutralising
-  capacitance on ``gp`` and ``gn``, is the next thing to try.
-* The input capacitance after a decision is 11.9 fF at tt, above the 10 fF aim. The
-  1.68 um shunt gates add about 1.1 fF of it, and the 5 um pair is needed for the
-  ss_cold decision time.
-* The trim step is 2.86 mV at ss_cold against 1.81 mV at tt, probably because
-  the trim gates (63/128 of vdd, 0.84 V) sit 50 mV above the input common mode
-  there, against 14 mV at tt. The range is then +-90 mV at ss_cold, more than
-  needed, and the residual can reach half of the larger step.
+* The trim step is about 3.2 mV at ff_cold against 1.6 mV at ss_hot (estimates
+  from the mismatch runs, since bench ``slicer_trim`` was run at tt and ss_cold
+  only). A step that moves less over corners would bring the worst residual at
+  ff_cold (5.6 mV) closer to the others.
+* The input capacitance after a decision is 11.0 fF at tt, above the 10 fF aim.
+  The 5 um pair is needed for the ss_cold decision time.
+* The neutralisers load each slicer's clock with up to 4.3 fF more. Only bench
+  ``clk_buf_drive`` at tt was rerun with them (1.4 ps more delay into one
+  slicer). The clocking skew and the lane have not been rerun with this slicer.
 * The fast corners have been run only through the mismatch bench.

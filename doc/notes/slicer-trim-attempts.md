@@ -57,3 +57,121 @@ With the trim pair in place, the mismatch bench (`signoff sim signoff/piro.toml 
 | 2 um nfet only | 0.84 um | 12.9 mV | 11.4 fF |
 
 The second row is kept. The last row changes the device count, so its samples are not the same as those of the others. A 1 um transmission gate between gp and gn, closed while cal is high, was also tried on one sample outside signoff (a direct ngspice run of the bench's deck) and helped less than the wider shunts.
+
+## Calibration switches, second attempt: kickback through mismatched switches
+
+### Where the residual came from
+
+The full row at the design above missed at three corners. We split each corner's 30 residuals into their mean, which is the same in every sample and so points at the cal path itself, and their spread. The figures come from the signed `trimmed_offset_mv` in the 30 run logs of `signoff sim signoff/piro.toml slicer --corner CORNER --samples 30` on the schematic of revision 83b1dc2:
+
+| Corner | Mean (mV) | Standard deviation (mV) | Worst residual (mV) |
+|---|---|---|---|
+| tt | -1.20 | 5.42 | 10.6 |
+| ss_hot | -1.02 | 6.39 | 14.6 |
+| ss_cold | -0.68 | 6.82 | 13.9 |
+| ff_cold | -0.62 | 4.16 | 8.4 |
+| ff_hot | -0.72 | 4.16 | 7.6 |
+
+The mean is small at every corner, so the error was random. The same samples were the worst at every corner (for example samples 8, 22, 25 and 30), and the residual did not follow the untrimmed offset, so the trim step and the search were not the cause.
+
+To find the devices, we reran single samples of the bench's deck with ngspice directly, with the header that signoff writes and the same seeds, and switched off the mismatch of chosen devices by giving them `mult=1e8`. In the kit's models `mult` enters only the mismatch term, and every device still draws its random number, so the other devices keep their values. Worst of the eight worst samples at tt:
+
+| Devices without mismatch | Worst residual (mV) |
+|---|---|
+| none | 10.6 |
+| shunt gates | 9.6 |
+| series gates | 10.1 |
+| shunt and series gates | 5.4 |
+
+Without their mismatch the series gates moved the untrimmed threshold itself by up to 8 mV (sample 7, -8.5 mV to -0.5 mV), and the shunt gates moved the code found with cal high. The two sets of devices each add a random offset of their own, one seen only in operation and one seen only during calibration, and the trim can't learn the first with cal high.
+
+The mechanism shows in a transient at tt without mismatch. When clk rises, the tail falls and the input pair draws about 120 mV of common mode out of gp and gn (90 mV with cal high), and the gates are still 26 mV low 130 ps after the clock's mid-point, while the latch decides. That current flows through the series gate in operation and through the shunt gate during calibration, and a Vt difference between the two sides turns it into a differential error. The pfets of the transmission gates don't help, because at the input common mode they are nearly off (on-resistance for 1 um of width at 10 mV across):
+
+| Corner, common mode | nfet_01v8_lvt | pfet_01v8 |
+|---|---|---|
+| tt, 0.85 V | 3.1 kohm | 112 kohm |
+| ss_hot, 0.85 V | 9.1 kohm | 43 kohm |
+| ss_cold, 0.79 V | 6.2 kohm | 14.8 Mohm |
+
+### Sizing alone
+
+With the pfets dropped and their width given to the nfets, we measured how far 30 mV on the gate of the p-side series nfet moves the threshold at ss_hot (a source in series with its gate, bisection to 0.04 mV, no mismatch, shunt nfets of 3.36 um in all but the first row):
+
+| Series switch | Threshold shift (mV) |
+|---|---|
+| 0.84 um nfet and 0.84 um pfet (design above) | -4.1 |
+| 0.84 um nfet | -3.7 |
+| 1.68 um nfet | -6.6 |
+| 2.1 um nfet, two fingers | -7.8 |
+| 4.2 um nfet, two fingers | -5.8 |
+
+A wider switch has a smaller Vt spread but passes more of the kick, so widening barely helped. Over 30 samples at ss_hot (ngspice directly, with different draws from signoff's because the device count changed), 1.68 um series and 3.36 um shunt nfets gave a standard deviation of 4.5 mV and a worst residual of 11.9 mV, and 2.1 um series nfets gave 4.5 mV and 10.9 mV. The 4.2 um switch raised the input capacitance in the reset phase to 13.2 fF, so width could not fix it within the capacitance the lane was designed for.
+
+### Fix at the cause
+
+The kick is removed where it starts. An nfet with its gate on gp and its source and drain on clk gives gp back about the same charge on the same clock edge (and likewise on gn). With 2.1 um series gates, an ideal capacitor from clk to each gate first showed that the idea works (at ss_hot the shift below was -7.8 mV without it, -2.4 mV with 0.4 fF, -0.1 mV with 0.6 fF and +2.1 mV with 0.8 fF), and the 0.84 um low-Vt nfet kept in the schematic does the same. With the sizes kept (below) the gates are 8 mV low 130 ps after the clock's mid-point at tt in operation, against 26 mV before, and 7 mV low with cal high. Shift of the threshold for 30 mV on the p-side series gate, series and shunt nfets of 1.68 um:
+
+| Corner | Without neutraliser (mV) | With the 0.84 um neutraliser (mV) |
+|---|---|---|
+| tt | -5.7 | -1.9 |
+| ss_hot | -8.3 | -0.4 |
+| ss_cold | not run | -0.4 |
+| ff_hot | not run | -2.1 |
+
+The ss_cold and ff_hot figures were taken with the bridge resistor of the design above, which does not enter this measurement.
+
+Because the gates no longer sag while the latch decides, the input pair is stronger against the trim pair, and the trim step fell from about 1.3 mV to about 0.9 mV at ss_hot (estimated from the codes and residuals of 30 samples). One ss_hot sample then ran out of range at +31. The bridge resistor between the ladder outputs was raised from 6.5 um (about 7 kohm) to 12 um (about 12 kohm), which brought the step at ss_hot back to about 1.6 mV.
+
+The schematic kept has these changes:
+
+| Device | Design above | Second attempt |
+|---|---|---|
+| Series gates | 0.84 um nfet_01v8_lvt and 0.84 um pfet_01v8 | 1.4 um nfet_01v8_lvt, two fingers, in_p or in_n on the shared strip (1.68 um in the first runs below) |
+| Shunt gates | 1.68 um nfet_01v8_lvt and 1.68 um pfet_01v8 | 1.68 um nfet_01v8_lvt, two fingers, gp or gn on the shared strip |
+| Kickback neutralisers | none | 0.84 um nfet_01v8_lvt, gate on gp or gn, source and drain on clk |
+| Bridge resistor | l = 6.5 um | l = 12 um |
+
+The shunt gates now have about the on-resistance of the series gates, so the latch inputs see about the same source during calibration as in operation. With the neutralisers the gates of the present design sag about as far with cal high as in operation (72 mV with cal high and 81 mV in operation, 30 ps after the clock's mid-point at tt), against 78 mV and 118 mV before.
+
+### Runs of the row
+
+The first full runs had 1.68 um series gates (`signoff sim signoff/piro.toml slicer --corner CORNER --samples 30 -j 2`, schematic, revision 66afd5f with this change in the working tree). They met the row at every corner:
+
+| Corner | Mean (mV) | Standard deviation (mV) | Worst residual (mV) |
+|---|---|---|---|
+| tt | -0.88 | 1.87 | 5.1 |
+| ss_hot | -0.21 | 1.32 | 2.1 |
+| ss_cold | -0.45 | 1.73 | 3.4 |
+| ff_cold | -1.08 | 2.40 | 6.4 |
+| ff_hot | -0.50 | 2.00 | 4.1 |
+
+The same design raised the input capacitance at ss_cold (bench slicer_cin) from 7.7 fF to 8.6 fF in the reset phase and from 9.6 fF to 11.1 fF after a decision, which is more than the 10% the lane's eye was designed around. The series gates went down to 1.4 um, which leaves the input capacitance within 10% of its former value at tt and ss_cold. With them, 30 mV on the p-side series gate moves the threshold by -1.5 mV at tt, +0.1 mV at ss_hot, +0.2 mV at ss_cold and -1.9 mV at ff_hot.
+
+The row with 1.4 um series gates, on the schematic of a6c7e37 (`signoff sim signoff/piro.toml slicer --corner CORNER --samples 30 -j 2`, 30 samples at each corner):
+
+| Corner | Mean (mV) | Standard deviation (mV) | Worst residual (mV) | Worst before (mV) |
+|---|---|---|---|---|
+| tt | -0.78 | 1.65 | 3.9 | 10.6 |
+| ss_hot | -0.06 | 1.09 | 2.1 | 14.6 |
+| ss_cold | -0.33 | 1.56 | 3.4 | 13.9 |
+| ff_cold | -1.04 | 2.25 | 5.6 | 8.4 |
+| ff_hot | -0.38 | 1.79 | 3.6 | 7.6 |
+
+The other slicer benches, same schematic, `signoff sim signoff/piro.toml BENCH --corner CORNER -j 2`, against revision 83b1dc2:
+
+| Figure | tt | ss_cold | tt before | ss_cold before |
+|---|---|---|---|---|
+| input capacitance, reset phase (fF) | 8.0 | 8.0 | 8.6 | 7.7 |
+| input capacitance, after a decision (fF) | 11.0 | 10.4 | 11.9 | 9.6 |
+| input capacitance, cal high (fF) | 0.63 | 0.66 | 0.96 | 1.02 |
+| decision, q rising, 10 mV (ps) | 215 | 322 | 223 | 359 |
+| decision, q falling, 10 mV (ps) | 164 | 250 | 172 | 287 |
+| supply power (uW) | 139 | 115 | 140 | 117 |
+| trim step, mean (mV) | 2.23 | 2.49 | 1.81 | 2.86 |
+| after a zero minus after a one, code +0 (mV) | -0.16 | -0.63 | -0.16 | -0.31 |
+| review R5, code with live data and held still | -0, -0 | -0, -0 | -0, -0 | -0, -0 |
+| review R5, threshold shift from live data (mV) | 0 | 0 | 0 | 0 |
+
+The input capacitance with cal high fell by a third, which only helps the VGA while a slicer calibrates. We kept the two live figures, reset phase and after a decision, within 10% of their former values at tt and ss_cold and let this one fall. The decision is 8 ps faster at tt and 37 ps faster at ss_cold for a 10 mV input, because the gates no longer sag while the pair integrates. The trim bench and the block document have the rest of the figures.
+
+The deck runs one mismatch sample at a time, so it can't print the mean and spread of a corner. They were taken from the signed `trimmed_offset_mv` of the 30 logs. The single-sample diagnostic runs above were made with private copies of the deck and are not part of the project.
