@@ -8,8 +8,9 @@ XMclkbn clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 XMclkbp clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x n for a centred trip point
 
 * series switches, open while cal is high
-* nfets alone. A pfet at the 0.79 V to 0.87 V common mode has 5 to 2,000 times
-* the on-resistance of the low-Vt nfet, so it mostly added capacitance.
+* There are no pfets beside the nfets. At the 0.79 V to 0.87 V common mode a
+* pfet has 5 to 2,000 times the on-resistance of the low-Vt nfet, so it would
+* mostly add capacitance.
 XMserpn in_p cal_b gp vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=2 ad=0.203 as=0.406 pd=0.58 ps=2.56 ; two fingers, in_p on the shared strip to keep its junction small; 2.2 kohm at tt, 4.4 kohm at ss_cold; 1.68 um put 17% on the input capacitance at ss_cold
 XMsernn in_n cal_b gn vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=2 ad=0.203 as=0.406 pd=0.58 ps=2.56 ; matches XMserpn
 
@@ -20,11 +21,11 @@ XMshnn gn cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=2 ad=0.2436 a
 * kickback neutralisers
 * When clk rises, the tail falls and pulls about 120 mV of common mode out of
 * gp and gn. That charge comes through the series switch in operation and
-* through the shunt during cal, and each switch's own Vt turned it into a few
-* mV of offset that the trim could not see with cal high. An nfet with its gate
-* on gp and its source and drain on clk gives most of the charge back on the
-* same edge.
-XMnup clk gp clk vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 0.84 um, the series switch's Vt then moves the threshold a twentieth as much at ss_hot and a third as much at tt
+* through the shunt during cal, and each switch's own Vt turns it into a few mV
+* of offset that the trim can't see with cal high. An nfet with its gate on gp
+* and its source and drain on clk gives most of the charge back on the same
+* edge.
+XMnup clk gp clk vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 0.84 um, 30 mV on a series switch's Vt then moves the threshold 1.5 mV at tt and 0.1 mV at ss_hot, against 5.7 mV and 8.2 mV without
 XMnun clk gn clk vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches XMnup
 
 * StrongARM core
@@ -124,7 +125,7 @@ XRln5b ln5m legn5 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
 * gates without moving their common mode (63/128 of vdd). The trim pair sits
 * on the same clocked tail and x nodes as the input pair, so it resets with the
 * latch and adds no node of its own that could hold the last decision.
-XRbr rp5 rn5 vss sky130_fd_pr__res_high_po_0p35 l=12 ; about 12 kohm, sets about 2.2 mV a step at tt and 1.5 mV at ss_hot
+XRbr rp5 rn5 vss sky130_fd_pr__res_high_po_0p35 l=12 ; about 12 kohm, sets about 2.2 mV a step at tt and 1.6 mV at ss_hot
 XMtrp xp rp5 tail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; quarter of the input pair, keeps the gate swing small and linear
 XMtrn xn rn5 tail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; matches XMtrp
 XCtp rp5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF, holds the gate against kickback from xp

@@ -145,7 +145,7 @@ The first full runs had 1.68 um series gates (`signoff sim signoff/piro.toml sli
 | ff_cold | -1.08 | 2.40 | 6.4 |
 | ff_hot | -0.50 | 2.00 | 4.1 |
 
-The same design raised the input capacitance at ss_cold (bench slicer_cin) from 7.7 fF to 8.6 fF in the reset phase and from 9.6 fF to 11.1 fF after a decision, which is more than the 10% the lane's eye was designed around. The series gates went down to 1.4 um, which leaves the input capacitance within 10% of its former value at tt and ss_cold. With them, 30 mV on the p-side series gate moves the threshold by -1.5 mV at tt, +0.1 mV at ss_hot, +0.2 mV at ss_cold and -1.9 mV at ff_hot.
+The same design raised the input capacitance at ss_cold (bench slicer_cin) from 7.7 fF to 8.6 fF in the reset phase and from 9.6 fF to 11.1 fF after a decision, which is more than the 10% the lane's eye was designed around. The series gates went down to 1.4 um, which leaves the input capacitance within 10% of its former value at tt and ss_cold. With them, 30 mV on the p-side series gate moves the threshold by -1.5 mV at tt, +0.1 mV at ss_hot, +0.2 mV at ss_cold and -1.9 mV at ff_hot. Without the neutralisers the same switches give -5.7 mV at tt and -8.2 mV at ss_hot.
 
 The row with 1.4 um series gates, on the schematic of a6c7e37 (`signoff sim signoff/piro.toml slicer --corner CORNER --samples 30 -j 2`, 30 samples at each corner):
 
