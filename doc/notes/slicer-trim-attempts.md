@@ -172,6 +172,6 @@ The other slicer benches, same schematic, `signoff sim signoff/piro.toml BENCH -
 | review R5, code with live data and held still | -0, -0 | -0, -0 | -0, -0 | -0, -0 |
 | review R5, threshold shift from live data (mV) | 0 | 0 | 0 | 0 |
 
-The input capacitance with cal high fell by a third, which only helps the VGA while a slicer calibrates. We kept the two live figures, reset phase and after a decision, within 10% of their former values at tt and ss_cold and let this one fall. The decision is 8 ps faster at tt and 37 ps faster at ss_cold for a 10 mV input, because the gates no longer sag while the pair integrates. The trim bench and the block document have the rest of the figures.
+The input capacitance with cal high fell by a third, which only helps the VGA while a slicer calibrates. We kept the two live figures, reset phase and after a decision, within 10% of their former values at tt and ss_cold and let this one fall. At the other corners the deck of slicer_cin was run only with ngspice directly: the reset-phase figure moved by -4.6% at ss_hot, -4.2% at ff_cold and -9.5% at ff_hot, and the figure after a decision by +3.0%, -6.9% and -10.3%. The decision is 8 ps faster at tt and 37 ps faster at ss_cold for a 10 mV input, because the gates no longer sag while the pair integrates. The trim bench and the block document have the rest of the figures.
 
 The deck runs one mismatch sample at a time, so it can't print the mean and spread of a corner. They were taken from the signed `trimmed_offset_mv` of the 30 logs. The single-sample diagnostic runs above were made with private copies of the deck and are not part of the project.
