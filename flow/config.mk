@@ -1,0 +1,41 @@
+# piro_logic on sky130hd, for ORFS's Makefile (make -C $FLOW_HOME DESIGN_CONFIG=...)
+
+PIRO_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+export PIRO_ROOT := $(abspath $(PIRO_FLOW)/..)
+export PIRO_RTL ?= $(PIRO_ROOT)/rtl
+
+export DESIGN_NAME = piro_logic
+export DESIGN_NICKNAME = piro_logic
+export PLATFORM = sky130hd
+
+# synthesis
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(PIRO_RTL)/*.sv))
+export SDC_FILE = $(PIRO_FLOW)/piro_logic.sdc
+export ABC_CLOCK_PERIOD_IN_PS = 6400
+
+# floorplan
+export CORE_UTILIZATION = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.55
+export IO_CONSTRAINTS = $(PIRO_FLOW)/pins.tcl
+
+# library corners, repaired and timed together
+PIRO_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PIRO_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PIRO_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# The SDC is read again once the tree is built and timing is repaired then, in
+# post_cts.tcl. ORFS unsets SDC_FILE by that step, hence PIRO_SDC.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PIRO_FLOW)/post_cts.tcl
+export PIRO_SDC = $(SDC_FILE)
+
+# While setup fails at the slow corner, repair after global routing gains nothing and
+# takes most of the run (see the note on the slow corner's setup).
+export SKIP_INCREMENTAL_REPAIR = 1
+
+export NUM_CORES = 2
