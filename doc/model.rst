@@ -9,12 +9,13 @@ and 16 edge samples of four interpolator cycles, and for each one it evaluates t
 slicer input at that slicer's own instant. Everything is in real numbers under Verilator, and the
 parameters come from the fitted parameter files at run time.
 
-Sections and pulse response
----------------------------
+Sections and the stepped chain
+------------------------------
 
 The path from photodiode current to the slicer input is a cascade of real pole and zero sections:
 the front end (photodiode, pad and TIA), one half of the CTLE at its code, and three identical VGA
-stages at their code. With gains :math:`G`, zeros :math:`z_i` and poles :math:`p_i` in hertz,
+stages at their code. With gains :math:`G`, zeros :math:`z_i` and poles :math:`p_i` in hertz, the
+small-signal response is
 
 .. math::
 
@@ -24,36 +25,57 @@ stages at their code. With gains :math:`G`, zeros :math:`z_i` and poles :math:`p
 where the products run over the roots of all five sections. The DC transimpedance is
 :math:`R_{dc} = G_f\,G_c(c)\,G_v(v)^3`.
 
-Whenever a code, the sweep position or the bit period changes, the model recomputes the pulse
-response :math:`h(t)`, the output for a current pulse of 1 A lasting one bit. It steps the cascade
-in discrete time at :math:`\Delta t = T/64`. Each pole becomes one first-order bilinear section,
-and the zeros are paired with the poles in order, so a cascade needs at least as many poles as zeros.
-Every corner frequency is prewarped, :math:`\omega' = (2/\Delta t)\tan(\omega\Delta t/2)`, so each
-section keeps its corner exactly. The response is computed over 96 bits and cut after the last bit
-where :math:`|h|` still exceeds :math:`10^{-4}` of its peak.
+The model steps this cascade in discrete time at :math:`\Delta t = T/64`, with the bit's current
+held over its 64 steps. Each pole becomes one first-order bilinear section, and the zeros are
+paired with the poles in order within the front end and within the rest of the chain, so each part
+needs at least as many poles as zeros. Every corner frequency is prewarped,
+:math:`\omega' = (2/\Delta t)\tan(\omega\Delta t/2)`, so each section keeps its corner exactly.
+
+Between the front end and the CTLE the chain is not linear. The TIA output swings about 0.75 V
+peak to peak at 100 uA, and it drives the CTLE's main inverter and its low-pass copy on the signal
+half alone, so the CTLE compresses the more-light side and expands the other. With
+:math:`v` the front end's output (V, more light positive), the CTLE sees
+
+.. math::
+
+   u = v + a(c)\,v^2 + b(c)\,v^3
+
+where :math:`a` is ``ctle_square_per_v`` and :math:`b` is ``ctle_cube_per_v2`` at the CTLE
+code. Beyond the polynomial's turning points :math:`v` is held at them, so the transfer never
+turns back. :math:`u` then passes the CTLE and the VGA sections with the gain
+:math:`G_c(c)\,G_v(v)^3`. At tt and CTLE code 15 (:math:`a = -0.78`, :math:`b = -0.32`) a long
+run of ones at :math:`v = 0.37` V reaches the CTLE as 0.25 V and a long run of zeros as -0.46 V,
+which is what the transistors' slicer inputs show after a run: the ones sag toward the eye's
+centre while the zeros grow.
+
+Code changes keep every section's state, so the chain settles after a change as the circuit
+does. The output is kept for the last 256 bits, and the model stops with an error if an instant
+falls further back.
 
 Signal and DCOC baseline
 ------------------------
 
 Bit :math:`n` starts at the photodiode at :math:`t_n` and carries :math:`a_n = \pm 1` around the
-average photocurrent. The linear signal at the slicer input is
+average photocurrent. The chain's input over the bit is the photocurrent less the DCOC sink,
 
 .. math::
 
-   v_{lin}(t) = \frac{i_{pp}}{2}\sum_{j=0}^{N-1} a_{n-j}\,h(t - D - t_{n-j})
-                + R_{dc}\,(i_{avg} - i_s)
+   i(t) = a_n\,\frac{i_{pp}}{2} + i_{avg} - i_s, \qquad t_n \le t < t_n + T
 
-with :math:`D` = ``data_delay_ps``, :math:`N` the window in bits, and :math:`h` interpolated
-linearly between its points. The second term is the DCOC baseline. The sink current :math:`i_s`
-follows the photocurrent through a first-order high-pass whose corner scales with the DC
-transimpedance of the current codes, and it is updated once a bit:
+and the signal at the slicer input at time :math:`t` is the chain's output at :math:`t - D`, with
+:math:`D` = ``data_delay_ps``, interpolated linearly between steps. The DCOC loop integrates
+the slicer input, as its amplifier does, so the sink current :math:`i_s` is updated once a bit
+from the mean :math:`\bar y_n` of the compressed output over the bit:
 
 .. math::
 
    f_c = K\,R_{dc}, \qquad
-   i_s \leftarrow i_s + 2\pi f_c T\,(i_{avg} + a_n i_{pp}/2 - i_s)
+   i_s \leftarrow i_s + 2\pi f_c T\,\bar y_n / R_{dc}
 
-where :math:`K` is ``dcoc_hz_per_ohm fast`` while ``fast`` is high and ``track`` otherwise. The sink
+where :math:`K` is ``dcoc_hz_per_ohm fast`` while ``fast`` is high and ``track`` otherwise. In a
+linear chain this is a first-order high-pass at :math:`f_c` from the photocurrent to the sink,
+and the sink settles at the average photocurrent. With the CTLE's polynomial the output has a
+DC shift of its own, which the loop removes by settling a little away from the average. The sink
 saturates at either end of ``dcoc_range_ua``, and ``limit`` is high while it sits there. A sink
 that can't reach the average current leaves the whole remainder as an offset at the slicers. The
 sink starts at ``iph_avg``, as the lane's DCOC capacitor starts from its operating point.
@@ -61,8 +83,8 @@ sink starts at ``iph_avg``, as the lane's DCOC capacitor starts from its operati
 Compression, thresholds and noise
 ---------------------------------
 
-The VGA output is limited as :math:`v = V_c(g)\tanh(v_{lin}/V_c(g))`, where :math:`V_c(g)` is
-``compression_v`` at the current VGA code :math:`g`. Slicer :math:`k` (0 to 3 data, 4 to 7 edge) outputs a one when
+The VGA output is limited as :math:`v = V_c(g)\tanh(y/V_c(g))`, where :math:`y` is the chain's
+output and :math:`V_c(g)` is ``compression_v`` at the current VGA code :math:`g`. Slicer :math:`k` (0 to 3 data, 4 to 7 edge) outputs a one when
 
 .. math::
 
@@ -110,14 +132,14 @@ along the soak's sweep, which runs from -40 °C and 1.71 V to 105 °C and 1.89 V
    s_f = \tfrac12\left(\frac{T_f + 40}{145} + \frac{V_f - 1.71}{0.18}\right)
 
 At sweep position :math:`s` every parameter (gains, roots, delays, table, skews, offsets, trim
-step, noise, jitter, DCOC constants) is interpolated linearly between the two files that bracket
+step, noise, jitter, DCOC constants, the CTLE's polynomial) is interpolated linearly between the two files that bracket
 :math:`s`, and held at the end files beyond them. Files at one position are averaged, and the
 positions are rounded to :math:`10^{-6}` first, so the -40 °C, 1.89 V and the 105 °C, 1.71 V files
 of a model bench run both sit at 0.5. In floating point the first of them comes out a hair below
 0.5, and without the rounding the soak stepped from one file to the other at mid-sweep (see the note
 "Soak errors at ss_cold from a phase step in the model's sweep"). The files
 must agree in the number of roots of every section. The soak moves :math:`s` from 0 to 1 in 1,000
-steps over its bits and recomputes the pulse response at each step. Training runs at :math:`s = 0`,
+steps over its bits and sets the chain's sections anew at each step. Training runs at :math:`s = 0`,
 so the codes found cold and at low supply must hold at the hot, high-supply end. With
 ``+sweep=down`` training runs at :math:`s = 1` and the sweep runs back to 0, so the codes found hot
 must hold cold.
@@ -184,7 +206,7 @@ error, never a default.
 
 In lane mode the eye height follows the definition of the benches: the smallest signal over the
 bits sent as ones minus the largest over the zeros, at the four data slicers' instants. A sample
-belongs to the bit whose pulse peak lies nearest to it. ``model_sampling_ps`` is the mean of each
+belongs to the bit whose small-signal pulse response peaks nearest to it. ``model_sampling_ps`` is the mean of each
 such instant minus its bit's start at the photodiode.
 
 Training
@@ -216,10 +238,11 @@ score.
 The figure below comes from the model, not from the transistors. It is the trace of
 ``+mode=train +seed=1`` on the fitted tt set (``tests/cases/fit_tt.params``), drawn by
 ``make training-plot`` with ``piro/train_plot.py``. Each bar spans the error-free offsets found
-on either side of the operating offset, and the winner is red. At tt every code reaches 11 to 15
-steps on each side, so the scores differ by three steps at most. CTLE codes 8, 13, 14 and 15
-tie at 14 steps and the largest, 15, is kept. The VGA sweep at CTLE 15 then gives VGA 2 with
-15 steps on each side. The file is the tt fit of the TIA sized for noise, with the extracted TIA.
+on either side of the operating offset, and the winner is red. At tt every code reaches 8 to 13
+steps on each side, so the scores differ by four steps at most. CTLE 14 scores 12 steps, one more
+than every other CTLE code. At CTLE 14, VGA 6 also scores 12 with the same span of 24 steps, and
+VGA 0, measured first, is kept. The file is the tt fit with the CTLE's input polynomial, the
+extracted TIA and the other blocks' schematics.
 
 .. image:: plots/training_tt.png
    :alt: Training margins against CTLE and VGA code at tt, from the model

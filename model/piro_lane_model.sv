@@ -1,8 +1,9 @@
 // Real-number model of the analog lane at bit level.
-// Every word it sums the pulse response of the current codes over the preceding bits at each of the
-// 32 slicer instants, adds the DCOC baseline, compresses, and compares with each slicer's threshold
-// plus noise. The instants come from the fitted clock path and interpolator table at the codes read
-// back from the select and weight lines, so a code means the same instant here and on the transistors.
+// The photocurrent, less the DCOC sink, is stepped through the front end, the CTLE's input polynomial,
+// the CTLE and the three VGA stages at 64 points a bit. Every word the output is read at each of the
+// 32 slicer instants, compressed, and compared with each slicer's threshold plus noise. The instants
+// come from the fitted clock path and interpolator table at the codes read back from the select and
+// weight lines, so a code means the same instant here and on the transistors.
 module piro_lane_model
   import piro_params::*;
   import piro_pulse::*;
@@ -37,7 +38,8 @@ module piro_lane_model
   output logic            limit
 );
 
-  localparam int RING = 1024;
+  localparam int KEPT_BITS = 256;
+  localparam int EYE_TAIL = 8;
   localparam int LEAD_IN = 16;
   localparam int PERIOD = 127;
 
@@ -57,7 +59,6 @@ module piro_lane_model
   real tck_ps;
   int pattern;
   longint unsigned prbs_state;
-  byte level[RING];
   longint newest;
   longint anchor_bit;
   real anchor_ps;
@@ -70,10 +71,11 @@ module piro_lane_model
 
   // State of the lane
 
-  pulse response;
-  int pulse_ctle;
-  int pulse_vga;
-  bit pulse_stale;
+  chain path;
+  real kept_v[KEPT_BITS * RESOLUTION];
+  int path_ctle;
+  int path_vga;
+  bit path_stale;
   real sink_ua;
   longint cycle;
   int data_unwrapped;
@@ -150,7 +152,7 @@ module piro_lane_model
     next = new;
     if (!next.blend(low, high, above > below ? (s - below) / (above - below) : 0.0)) stop(next.error);
     p = next;
-    pulse_stale = 1;
+    path_stale = 1;
   endfunction
 
   // Data source
@@ -160,7 +162,7 @@ module piro_lane_model
     anchor_ps = bit_start(newest + 1);
     anchor_bit = newest + 1;
     ui_ps = 1e12 / (bit_rate * (1.0 + ppm * 1e-6));
-    pulse_stale = 1;
+    path_stale = 1;
   endfunction
 
   // Exactly four bits a clock cycle from now on, with the bits starting at start_ps + k UI
@@ -170,7 +172,7 @@ module piro_lane_model
     ui_ps = tck_ps / 4.0;
     anchor_bit = newest + 1;
     anchor_ps = start_ps + $ceil((next - start_ps) / ui_ps) * ui_ps;
-    pulse_stale = 1;
+    path_stale = 1;
   endfunction
 
   function automatic real bit_start(longint n);
@@ -198,16 +200,23 @@ module piro_lane_model
     prbs_state = 64'hFFFF_FFFF;
   endfunction
 
-  // bits up to n, each moving the DCOC sink towards its current
+  // bits up to n through the chain; the DCOC sink integrates the output over each bit
   function automatic void extend(longint n);
     real dc_ohm = p.dc_gain_ohm(ctle_code(), vga_code());
     real corner_hz = dc_ohm * (fast ? p.dcoc_fast_hz_per_ohm : p.dcoc_track_hz_per_ohm);
     real alpha = 6.283185307179586 * corner_hz * ui_ps * 1e-12;
+    refresh_path();
     while (newest < n) begin
       int a = next_bit();
+      real current_a = (a * iph_pp_ua / 2.0 + iph_avg_ua - sink_ua) * 1e-6;
+      real sensed_v = 0.0;
       newest++;
-      level[newest % RING] = byte'(a);
-      sink_ua += alpha * (iph_avg_ua + a * iph_pp_ua / 2.0 - sink_ua);
+      for (int k = 0; k < RESOLUTION; k++) begin
+        real v = path.step(current_a);
+        kept_v[(newest % KEPT_BITS) * RESOLUTION + k] = v;
+        sensed_v += compressed_v(v, vga_code()) / RESOLUTION;
+      end
+      sink_ua += alpha * 1e6 * sensed_v / dc_ohm;
       if (sink_ua < p.dcoc_low_ua) sink_ua = p.dcoc_low_ua;
       if (sink_ua > p.dcoc_high_ua) sink_ua = p.dcoc_high_ua;
     end
@@ -264,31 +273,28 @@ module piro_lane_model
 
   // Signal
 
-  function automatic void refresh_pulse();
-    if (pulse_stale || pulse_ctle != ctle_code() || pulse_vga != vga_code()) begin
-      if (!response.compute(p, ctle_code(), vga_code(), ui_ps)) stop(response.error);
-      pulse_ctle = ctle_code();
-      pulse_vga = vga_code();
-      pulse_stale = 0;
+  function automatic void refresh_path();
+    if (path_stale || path_ctle != ctle_code() || path_vga != vga_code()) begin
+      if (!path.configure(p, ctle_code(), vga_code(), ui_ps / RESOLUTION)) stop(path.error);
+      path_ctle = ctle_code();
+      path_vga = vga_code();
+      path_stale = 0;
     end
   endfunction
 
-  // in_p - in_n at time t_ps before compression, V
-  function automatic real linear_v(real t_ps);
-    real since = t_ps - p.data_delay_ps - anchor_ps;
-    real position = since / ui_ps;
+  // in_p - in_n at time t_ps before the output limit, V; nothing before the first bit
+  function automatic real chain_v(real t_ps);
+    real position = (t_ps - p.data_delay_ps - anchor_ps) / ui_ps;
     longint n = anchor_bit + longint'($floor(position));
     real point = (position - $floor(position)) * RESOLUTION;
     int index = int'($floor(point));
     real w = point - index;
-    real sum = 0.0;
-    extend(n);
-    for (int j = 0; j < response.taps && j <= n; j++) begin
-      int a = level[(n - j) % RING];
-      int k = index + RESOLUTION * j;
-      if (a != 0) sum += a * (response.h[k] + w * (response.h[k + 1] - response.h[k]));
-    end
-    return sum * iph_pp_ua * 0.5e-6 + response.dc_ohm * (iph_avg_ua - sink_ua) * 1e-6;
+    longint first = n * RESOLUTION + index;
+    if (n < 0) return 0.0;
+    extend(n + 1);
+    if (newest - n >= KEPT_BITS - 1) stop($sformatf("an instant falls %0d bits behind the newest bit", newest - n));
+    return kept_v[first % (KEPT_BITS * RESOLUTION)] * (1.0 - w)
+           + kept_v[(first + 1) % (KEPT_BITS * RESOLUTION)] * w;
   endfunction
 
   function automatic real compressed_v(real linear, int vga_at);
@@ -308,7 +314,7 @@ module piro_lane_model
   function automatic bit decide(int slicer, real t_ps);
     real noise = noise_override_mv >= 0 ? noise_override_mv : p.noise_mv_rms;
     real v_mv = p.slicer_noise_mv_rms * random_source.normal();
-    if (!cal) v_mv += 1e3 * compressed_v(linear_v(t_ps), vga_code()) + noise * random_source.normal();
+    if (!cal) v_mv += 1e3 * compressed_v(chain_v(t_ps), vga_code()) + noise * random_source.normal();
     return v_mv > threshold_mv(slicer);
   endfunction
 
@@ -332,7 +338,6 @@ module piro_lane_model
       data_unwrapped = unwrap(data_unwrapped, data_code);
       edge_unwrapped = unwrap(edge_unwrapped, edge_code);
     end
-    refresh_pulse();
     for (int q = 0; q < 4; q++)
       for (int k = 0; k < 4; k++) begin
         e[4 * q + k] = decide(4 + k, instant_ps(cycle + q, edge_unwrapped, 4 + k, ctle_code()) + jitter_ps());
@@ -359,7 +364,7 @@ module piro_lane_model
     load(list);
     void'($value$plusargs("seed=%d", seed));
     random_source = new(longint'(seed));
-    response = new;
+    path = new;
     set_sweep(0.0);
     bit_rate = plus_real("bit_rate", p.bit_rate);
     iph_pp_ua = 1e6 * plus_real("iph_pp", 100e-6);
@@ -459,13 +464,15 @@ module piro_lane_model
   function automatic int model_eye(real start_ps, int ctle_at, int vga_at, int data_code, output real eye_mv,
                          output real sampling_ps);
     byte bits[LEAD_IN + PERIOD];
-    real starts[LEAD_IN + PERIOD];
     real one_low = 1e9, zero_high = -1e9, instant_sum = 0.0;
     int count = 0;
     real sink = iph_avg_ua;
     real ui = tck_ps / 4.0;
+    int steps = (LEAD_IN + PERIOD + EYE_TAIL) * RESOLUTION;
+    real samples[];
     real corner_hz, alpha;
     pulse local_response = new;
+    chain local_path = new;
     longint unsigned state = 64'h7F;
 
     // pattern: the end of a PRBS7 period, then the whole period
@@ -475,27 +482,39 @@ module piro_lane_model
       bits[LEAD_IN + n] = value ? 1 : -1;
       if (n >= PERIOD - LEAD_IN) bits[n - (PERIOD - LEAD_IN)] = value ? 1 : -1;
     end
-    foreach (starts[n]) starts[n] = start_ps + n * ui;
     if (!local_response.compute(p, ctle_at, vga_at, ui)) stop(local_response.error);
+    if (!local_path.configure(p, ctle_at, vga_at, ui / RESOLUTION)) stop(local_path.error);
+    local_path.reset();
     corner_hz = local_response.dc_ohm * p.dcoc_fast_hz_per_ohm;
     alpha = 6.283185307179586 * corner_hz * ui * 1e-12;
+
+    // the pattern from rest, then the average photocurrent
+    samples = new[steps + 1];
+    for (int n = 0; n < LEAD_IN + PERIOD + EYE_TAIL; n++) begin
+      int a = n < LEAD_IN + PERIOD ? bits[n] : 0;
+      real current_a = (a * iph_pp_ua / 2.0 + iph_avg_ua - sink) * 1e-6;
+      real sensed_v = 0.0;
+      for (int k = 0; k < RESOLUTION; k++) begin
+        samples[n * RESOLUTION + k] = local_path.step(current_a);
+        sensed_v += compressed_v(samples[n * RESOLUTION + k], vga_at) / RESOLUTION;
+      end
+      sink += alpha * 1e6 * sensed_v / local_response.dc_ohm;
+    end
+    samples[steps] = samples[steps - 1];
 
     // every data-slicer instant whose main cursor falls on a compared bit
     for (int c = -8; c < (LEAD_IN + PERIOD) / 4 + 16; c++)
       for (int k = 0; k < 4; k++) begin
         real t = instant_ps(c, data_code, k, ctle_at);
         int cursor = int'($floor((t - p.data_delay_ps - local_response.peak_ps - start_ps) / ui + 0.5));
-        real v = 0.0;
-        if (cursor < LEAD_IN || cursor >= LEAD_IN + PERIOD) continue;
-        sink = iph_avg_ua;
-        for (int n = 0; n <= cursor; n++)
-          sink += alpha * (iph_avg_ua + bits[n] * iph_pp_ua / 2.0 - sink);
-        for (int n = 0; n < LEAD_IN + PERIOD; n++)
-          v += bits[n] * iph_pp_ua * 0.5e-6 * local_response.at(t - p.data_delay_ps - starts[n], ui);
-        v = compressed_v(v + local_response.dc_ohm * (iph_avg_ua - sink) * 1e-6, vga_at);
+        real point = (t - p.data_delay_ps - start_ps) / ui * RESOLUTION;
+        int index = int'($floor(point));
+        real v;
+        if (cursor < LEAD_IN || cursor >= LEAD_IN + PERIOD || index < 0 || index >= steps) continue;
+        v = compressed_v(samples[index] + (point - index) * (samples[index + 1] - samples[index]), vga_at);
         if (bits[cursor] > 0 && v < one_low) one_low = v;
         if (bits[cursor] < 0 && v > zero_high) zero_high = v;
-        instant_sum += t - starts[cursor];
+        instant_sum += t - (start_ps + cursor * ui);
         count++;
       end
     if (count == 0) return 0;

@@ -36,6 +36,8 @@ package piro_params;
 
     real data_delay_ps;
     real compression_v[VGA_CODES];
+    real ctle_square_per_v[CTLE_CODES];
+    real ctle_cube_per_v2[CTLE_CODES];
     real dcoc_fast_hz_per_ohm;
     real dcoc_track_hz_per_ohm;
     real dcoc_low_ua;
@@ -205,6 +207,16 @@ package piro_params;
           ok = vector(VGA_CODES, buffer);
           foreach (compression_v[i]) compression_v[i] = buffer[i];
         end
+        "ctle_square_per_v": begin
+          buffer = new[CTLE_CODES];
+          ok = vector(CTLE_CODES, buffer);
+          foreach (ctle_square_per_v[i]) ctle_square_per_v[i] = buffer[i];
+        end
+        "ctle_cube_per_v2": begin
+          buffer = new[CTLE_CODES];
+          ok = vector(CTLE_CODES, buffer);
+          foreach (ctle_cube_per_v2[i]) ctle_cube_per_v2[i] = buffer[i];
+        end
         "dcoc_hz_per_ohm": begin
           ok = fields(3);
           if (ok && words[1] == "fast") ok = number(2, dcoc_fast_hz_per_ohm);
@@ -244,7 +256,8 @@ package piro_params;
 
     local function bit complete();
       string keys[$] = '{"corner", "temp_c", "vdd_v", "bit_rate", "front_gain_ohm", "front_zeros_hz",
-                         "front_poles_hz", "data_delay_ps", "compression_v", "dcoc_hz_per_ohm fast",
+                         "front_poles_hz", "data_delay_ps", "compression_v", "ctle_square_per_v",
+                         "ctle_cube_per_v2", "dcoc_hz_per_ohm fast",
                          "dcoc_hz_per_ohm track", "dcoc_range_ua", "clock_delay_ps", "pi_table_ps",
                          "slicer_skew_ps", "slicer_offset_mv", "trim_step_mv", "noise_mv_rms",
                          "slicer_noise_mv_rms", "jitter_ps_rms"};
@@ -310,6 +323,8 @@ package piro_params;
       end
       data_delay_ps = u * a.data_delay_ps + w * b.data_delay_ps;
       foreach (compression_v[i]) compression_v[i] = u * a.compression_v[i] + w * b.compression_v[i];
+      foreach (ctle_square_per_v[i]) ctle_square_per_v[i] = u * a.ctle_square_per_v[i] + w * b.ctle_square_per_v[i];
+      foreach (ctle_cube_per_v2[i]) ctle_cube_per_v2[i] = u * a.ctle_cube_per_v2[i] + w * b.ctle_cube_per_v2[i];
       dcoc_fast_hz_per_ohm = u * a.dcoc_fast_hz_per_ohm + w * b.dcoc_fast_hz_per_ohm;
       dcoc_track_hz_per_ohm = u * a.dcoc_track_hz_per_ohm + w * b.dcoc_track_hz_per_ohm;
       dcoc_low_ua = u * a.dcoc_low_ua + w * b.dcoc_low_ua;

@@ -17,10 +17,12 @@ class ParamsError(ValueError):
 SCALARS = ["temp_c", "vdd_v", "bit_rate", "front_gain_ohm", "data_delay_ps", "clock_delay_ps",
            "trim_step_mv", "noise_mv_rms", "slicer_noise_mv_rms", "jitter_ps_rms"]
 COUNTED = {"front_zeros_hz": None, "front_poles_hz": None, "pi_table_ps": PI_STEPS, "slicer_skew_ps": SLICERS,
-           "slicer_offset_mv": SLICERS, "compression_v": VGA_CODES}
+           "slicer_offset_mv": SLICERS, "compression_v": VGA_CODES, "ctle_square_per_v": CTLE_CODES,
+           "ctle_cube_per_v2": CTLE_CODES}
 ORDER = ["corner", "temp_c", "vdd_v", "bit_rate", "front_gain_ohm", "front_zeros_hz", "front_poles_hz", "ctle", "vga",
-         "data_delay_ps", "compression_v", "dcoc_hz_per_ohm", "dcoc_range_ua", "clock_delay_ps", "pi_table_ps",
-         "slicer_skew_ps", "slicer_offset_mv", "trim_step_mv", "noise_mv_rms", "slicer_noise_mv_rms", "jitter_ps_rms"]
+         "data_delay_ps", "compression_v", "ctle_square_per_v", "ctle_cube_per_v2", "dcoc_hz_per_ohm", "dcoc_range_ua",
+         "clock_delay_ps", "pi_table_ps", "slicer_skew_ps", "slicer_offset_mv", "trim_step_mv", "noise_mv_rms",
+         "slicer_noise_mv_rms", "jitter_ps_rms"]
 
 
 def _number(text, where):

@@ -71,6 +71,66 @@ class TestCompression:
             fits.compression_volts(sweep, -0.35 * np.tanh(1.5 * sweep / 0.35))
 
 
+class TestCtlePolynomial:
+    UI = 400e-12
+    FRONT = polezero.Section(7600.0, [], [3.3e8, 2.4e9])
+    CTLE = polezero.Section(0.2, [3.0e8, 1.6e9], [3.6e9, 3.6e9, 7.4e9])
+    BITS = [1, 1, 1, 1, 1, 1, 1, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 0, 1, 1, 1]
+
+    def drive(self):
+        return fits.front_drive(self.FRONT, self.BITS, self.UI, 50e-6, 20e-12)
+
+    def response(self, time, drive, square, cube):
+        shaped = drive + square * drive ** 2 + cube * drive ** 3
+        return 0.012 + self.CTLE.gain * fits.filtered(time, shaped, polezero.Section(1.0, self.CTLE.zeros,
+                                                                                    self.CTLE.poles))
+
+    def test_front_drive_settles_at_the_dc_gain(self):
+        time, drive = self.drive()
+        settled = drive[np.argmin(np.abs(time - 8 * self.UI))]
+        assert settled == pytest.approx(7600.0 * 50e-6, rel=0.02)
+        assert drive[np.argmin(np.abs(time - 14 * self.UI))] < -0.3
+
+    def test_recovers_a_known_polynomial(self):
+        time, drive = self.drive()
+        square, cube, misfit, linear = fits.ctle_polynomial(time, drive, self.response(time, drive, -0.7, -0.4),
+                                                            self.CTLE, 4 * self.UI)
+        assert square == pytest.approx(-0.7, abs=0.02)
+        assert cube == pytest.approx(-0.4, abs=0.05)
+        assert misfit < 0.01 < linear
+
+    def test_sign_of_the_square_term(self):
+        time, drive = self.drive()
+        square, _, _, _ = fits.ctle_polynomial(time, drive, self.response(time, drive, 0.7, -0.4), self.CTLE,
+                                               4 * self.UI)
+        assert square == pytest.approx(0.7, abs=0.02)
+
+    def test_linear_response_gives_no_terms(self):
+        time, drive = self.drive()
+        square, cube, misfit, linear = fits.ctle_polynomial(time, drive, self.response(time, drive, 0.0, 0.0),
+                                                            self.CTLE, 4 * self.UI)
+        assert abs(square) < 0.01 and abs(cube) < 0.01 and misfit < 0.01 and linear < 0.01
+
+    def test_garbled_response_fails(self):
+        time, drive = self.drive()
+        response = self.response(time, drive, -0.7, -0.4)
+        response[len(response) // 2] = np.nan
+        with pytest.raises(fits.FitError):
+            fits.ctle_polynomial(time, drive, response, self.CTLE, 4 * self.UI)
+
+    def test_short_response_fails(self):
+        time, drive = self.drive()
+        with pytest.raises(fits.FitError):
+            fits.ctle_polynomial(time, drive, self.response(time, drive, -0.7, -0.4)[:-5], self.CTLE, 4 * self.UI)
+
+    def test_polynomial_that_turns_back_fails(self):
+        fits.monotonic_over(-0.7, -0.4, -0.45, 0.45, 15)
+        with pytest.raises(fits.FitError):
+            fits.monotonic_over(-0.7, -3.0, -0.45, 0.45, 15)
+        with pytest.raises(fits.FitError):
+            fits.monotonic_over(2.0, 0.0, -0.45, 0.45, 15)
+
+
 class TestHighPass:
     def test_finds_a_first_order_corner(self):
         frequency = np.geomspace(10, 1e8, 141)
@@ -188,6 +248,16 @@ class TestParams:
         assert len(values["pi_table_ps"]) == 128
         assert values["compression_v"][0] == 0.614274 and values["compression_v"][7] == 1.19089
 
+    def test_missing_ctle_polynomial_fails(self):
+        text = "".join(line for line in open(CASE).read().splitlines(True) if not line.startswith("ctle_cube_per_v2 "))
+        with pytest.raises(params.ParamsError, match="ctle_cube_per_v2"):
+            params.parse(text)
+
+    def test_ctle_polynomial_needs_every_ctle_code(self):
+        text = Path(CASE).read_text().replace("ctle_cube_per_v2 16 ", "ctle_cube_per_v2 15 ")
+        with pytest.raises(params.ParamsError):
+            params.parse(text)
+
     def test_compression_needs_every_vga_code(self):
         text = Path(CASE).read_text().replace("compression_v 8 ", "compression_v 7 ")
         with pytest.raises(params.ParamsError):
@@ -203,7 +273,7 @@ class TestParams:
         assert again["slicer_offset_mv"] == values["slicer_offset_mv"]
 
     def test_missing_key_fails(self):
-        text = open(CASE).read().replace("trim_step_mv 1.96429\n", "")
+        text = "".join(line for line in open(CASE).read().splitlines(True) if not line.startswith("trim_step_mv "))
         with pytest.raises(params.ParamsError, match="trim_step_mv"):
             params.parse(text)
 

@@ -55,3 +55,76 @@ first, and a limit fitted from the chain's DC transfer and applied after the who
 response does not see that. The next attempt is to fit the compression from a large-signal
 transient of the chain at the bit rate at the trained codes, or to place the limit after the
 first VGA stage's section in the model.
+
+## Third attempt: the CTLE's input under large signal
+
+We ran the front end alone (photodiode, TIA, CTLE, three VGA stages and the DCOC loop, 100 fF a
+side in place of the slicers) with the lane's photocurrent at the trained codes of tt and ss_hot
+and probed every stage. Its slicer input matched the lane's `in_p - in_n` to the eye, so the
+samplers don't take part. The TIA output followed the fitted front section closely. The miss
+starts at the CTLE output, not at the first VGA stage: after a long run of ones the CTLE's output
+sags from its peak to well below the linear level, and after a long run of zeros it grows beyond
+it. The TIA output swings about 0.75 V on the CTLE's signal half alone, so the CTLE's main
+inverter and its low-pass copy leave their square-law region. The VGA stages then carry the
+distortion on, and the output limit fitted from the DC transfer adds little at these codes (the
+model's linear output at tt, CTLE 15 / VGA 2, peaked at 0.23 V against a limit of 0.79 V).
+
+The model now steps the cascade in time at 64 points a bit and puts `u = v + a v^2 + b v^3` on the
+front end's output ahead of the CTLE, with `a` and `b` fitted at every CTLE code from a transient
+of the CTLE halves driven by the fitted front end's response to 64 bits of the lane's pattern.
+The DCOC sink now integrates the output over each bit, as the loop does, rather than following
+the photocurrent, since the polynomial leaves a DC shift at the output that the loop removes.
+The output limit per VGA code stays. The fit adds about 140 s of CPU a point, in two decks that
+run side by side.
+
+The model's eye at the transistors' trained codes, against the lane runs at 7b6a89e (extracted
+TIA, other blocks schematic, 127 bits a corner), is as follows. The model figures come from the
+simulator's eye mode (`build/model/piro_sim +mode=eye +ctle=C +vga=V +data_code=D
++data_start_ps=-125` with the corner's `+iph_pp`, `+iph_avg=7e-05` and `+bit_rate`; -212.5 ps at
+3.2 Gb/s) on each lane run's own model fit (`fit_model/*.params`) with the new polynomial fitted
+on the same netlists. They stand until the lane is rerun.
+
+| Corner | Codes (CTLE / VGA, data) | Transistors (mV) | Model before (mV) | Error before | Model now (mV) | Error now |
+|---|---|---|---|---|---|---|
+| tt | 15 / 2, 119 | 279.8 | 363.1 | 29.8% | 282.2 | 0.9% |
+| ss_hot | 13 / 0, 105 | 336.8 | 462.9 | 37.4% | 354.2 | 5.2% |
+| ss_cold | 15 / 0, 12 | 217.5 | 247.8 | 13.9% | 237.3 | 9.1% |
+| ff_cold | 9 / 0, 101 | 245.4 | 258.0 | 5.1% | 251.5 | 2.5% |
+| ff_hot | 9 / 1, 5 | 200.1 | 243.7 | 21.8% | 233.9 | 16.9% |
+| tt, 50 uA pp | 14 / 0, 117 | 139.7 | 145.4 | 4.1% | 141.6 | 1.4% |
+| tt, 3.2 Gb/s | 13 / 0, 33 | 234.5 | 343.0 | 46.2% | 246.7 | 5.2% |
+
+ff_hot keeps the largest error. There the CTLE and the VGA stages lose about a fifth of an
+isolated bit's peak after a long run, with the TIA output near zero at that instant, which a
+polynomial of the instantaneous swing can't carry. The model still samples later than the
+transistors at the same data code at the slow corners (22 ps at ss_hot, 31 ps at ss_cold, from
+the lane runs' `model_sampling_minus_centre_ps` against `sampling_minus_centre_ps`), which this
+attempt did not change.
+
+The codes change. The simulator's lane mode (`+mode=lane +seed=1 +data_start_ps=-125`, as the
+lane bench runs it) on each model bench's own-point file trains to other codes at most corners,
+so the transistor eye at them is unknown until the lane is rerun. To see whether the model holds
+there, we ran the front end alone at those codes with the lane's photocurrent (the deck whose
+output matched the lane's slicer input above) and took its eye at the model's mean sampling
+instant after each bit's start, and 20 ps earlier, where the transistors sampled at the old codes.
+That is an estimate from the front end's transient, not the lane's figure.
+
+| Corner | Before (CTLE / VGA, data) | Now (CTLE / VGA, data, edge) | Model eye (mV) | Front end at the model's instant (mV) | 20 ps earlier (mV) |
+|---|---|---|---|---|---|
+CODE_ROWS
+
+The stretch points' codes come from the lane runs' fits with the polynomial, as the model bench
+does not fit them: 14 / 0 at 50 uA (data 22, one bit and one code after 117) and 13 / 6 at
+3.2 Gb/s (data 41, model eye 1051 mV). The choice is sensitive to small changes in the fit. The
+same lane mode on the lane runs' own fits with the polynomial, whose slicer fit predates the
+slicer's present working copy (trim step 1.96 mV against 2.42 mV at tt), trained to 15 / 1 at
+tt, 10 / 6 at ss_hot, 5 / 4 at ss_cold, 14 / 0 at ff_cold and 9 / 1 at ff_hot.
+
+Training's scores lie within four steps of each other at every code on the new model (8 to 12
+steps at tt, where the old model gave 11 to 15), so single steps and the tie rules pick the code.
+At ss_hot, for example, five CTLE codes score 10 steps and CTLE 10 is the largest of them, and at
+CTLE 10 VGA 5 scores 11 and wins. The front end at the new codes stays within about 10% of the
+model at the model's own instants, and the high VGA codes that ss_hot and ss_cold now train to
+(eyes above a volt) are where the model had not been compared with transistors before.
+
+This is the third recorded attempt at the row.
