@@ -71,3 +71,112 @@ rtl-check: $(RTL_SOURCES) verif/pi_decode_check.sv verif/prbs_check.sv verif/log
 	    test -n "$$count" || { echo "$$log printed no failure count"; exit 1; }; \
 	    echo "$$log: failures = $$count"; total=$$((total + count)); \
 	done; echo "failures = $$total"
+
+# Pre-placement timing estimate. Synthesis follows the stock flow (Kogge-Stone carry map,
+# ABC speed script, tt library), then OpenROAD repairs the netlist without placement and
+# reports setup at the slow library corner with a 5% late derate and hold at the fast one
+# with a 5% early derate. Clocks are ideal and wires have no load, so the figures leave out
+# the clock tree and routing.
+RTL_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+RTL_ORFS := /opt/orfs/flow
+RTL_TIMING ?= build/rtl/timing
+RTL_PERIOD_NS := 6.4
+RTL_PERIOD_PS := 6400
+RTL_PCLK_NS := 20.0
+RTL_DONT_USE := sky130_fd_sc_hd__probe_p_8 sky130_fd_sc_hd__probec_p_8 sky130_fd_sc_hd__lpflow_*
+
+# The stock flow maps adders to the library's full-adder cells unless ADDER_MAP_FILE is
+# empty. Those ripple at about 0.8 ns a bit at the slow corner, so the estimate leaves them
+# out by default; RTL_ADDER_CELLS=1 puts them in.
+RTL_ADDER_CELLS ?= 0
+
+# The period goes to ABC as the flow passes it, but the speed script has no {D} in it, so
+# ABC maps without a delay target and lets every path grow to the slowest one.
+define RTL_ADDER_MAP
+extract_fa
+techmap -map $(RTL_ORFS)/platforms/sky130hd/cells_adders_hd.v
+techmap
+opt -fast -purge
+endef
+
+define RTL_TIMING_YOSYS
+read_liberty -lib $(RTL_LIBERTY)
+read_slang -DSYNTHESIS $(RTL_SOURCES) --top piro_logic
+synth -top piro_logic -flatten -run :fine -extra-map $(RTL_ORFS)/platforms/common/lcu_kogge_stone.v
+synth -top piro_logic -flatten -run fine: -extra-map $(RTL_ORFS)/platforms/common/lcu_kogge_stone.v
+$(if $(filter 1,$(RTL_ADDER_CELLS)),$(RTL_ADDER_MAP))
+dfflibmap -liberty $(RTL_LIBERTY) $(addprefix -dont_use ,$(RTL_DONT_USE))
+opt
+abc -script $(RTL_ORFS)/scripts/abc_speed.script -liberty $(RTL_LIBERTY) $(addprefix -dont_use ,$(RTL_DONT_USE)) -constr $(RTL_TIMING)/abc.constr -D $(RTL_PERIOD_PS)
+setundef -zero
+rename -wire -suffix _reg t:*df*
+splitnets
+opt_clean -purge
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+insbuf -buf sky130_fd_sc_hd__buf_4 A X
+check -assert -mapped
+write_verilog -noattr -noexpr -nohex -nodec $(RTL_TIMING)/piro_logic.v
+endef
+
+# one session a corner: CORNER (setup or hold) and LIB from the environment
+define RTL_TIMING_OPENROAD
+read_lef $(RTL_ORFS)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+read_lef $(RTL_ORFS)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef
+read_liberty $$::env(LIB)
+read_verilog $(RTL_TIMING)/piro_logic.v
+link_design piro_logic
+create_clock -name clk -period $(RTL_PERIOD_NS) [get_ports clk]
+create_clock -name pclk -period $(RTL_PCLK_NS) [get_ports pclk]
+set_clock_groups -asynchronous -group clk -group pclk
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 [all_inputs]
+set_load 0.005 [all_outputs]
+source $(RTL_ORFS)/platforms/sky130hd/setRC.tcl
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+foreach cell {$(RTL_DONT_USE)} { set_dont_use [get_lib_cells */$$cell] }
+repair_design
+repair_timing -setup -repair_tns 100
+if {$$::env(CORNER) eq "hold"} { repair_timing -hold }
+foreach clock {clk pclk} {
+  set path [find_timing_paths -path_group $$clock -path_delay [expr {$$::env(CORNER) eq "hold" ? "min" : "max"}] -sort_by_slack]
+  set slack [expr {[llength $$path] ? [get_property [lindex $$path 0] slack] : "none"}]
+  puts [format "%s_%s_slack_ns = %s" $$clock $$::env(CORNER) $$slack]
+}
+if {$$::env(CORNER) eq "setup"} {
+  puts "setup_tns_ns = [total_negative_slack -max]"
+  report_checks -path_delay max -group_path_count 2000 -endpoint_path_count 1 -format end > $(RTL_TIMING)/setup_endpoints.txt
+  report_checks -path_delay max -group_path_count 3 -fields {fanout} > $(RTL_TIMING)/setup_paths.txt
+} else {
+  puts "hold_tns_ns = [total_negative_slack -min]"
+  report_checks -path_delay min -group_path_count 3 > $(RTL_TIMING)/hold_paths.txt
+}
+puts "failing_endpoints = [sta::endpoint_violation_count [expr {$$::env(CORNER) eq "hold" ? "min" : "max"}]]"
+endef
+
+.PHONY: rtl-timing
+
+# The scripts are written when the recipe is expanded, so the folder must exist before.
+$(RTL_TIMING):
+	@mkdir -p $@
+
+rtl-timing: $(RTL_SOURCES) | $(RTL_TIMING)
+	@for lib in $(RTL_LIBERTY) $(RTL_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib $(RTL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib; do \
+	    test -f "$$lib" || { echo "missing liberty $$lib"; exit 1; }; done
+	@printf 'set_driving_cell sky130_fd_sc_hd__buf_1\nset_load 5\n' > $(RTL_TIMING)/abc.constr
+	$(file > $(RTL_TIMING)/synth.ys,$(RTL_TIMING_YOSYS))
+	$(file > $(RTL_TIMING)/estimate.tcl,$(RTL_TIMING_OPENROAD))
+	yosys -q -l $(RTL_TIMING)/yosys.log -s $(RTL_TIMING)/synth.ys > /dev/null
+	@CORNER=setup LIB=$(RTL_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib openroad -no_init -no_splash -exit $(RTL_TIMING)/estimate.tcl \
+	    > $(RTL_TIMING)/ss_100C_1v60.log 2>&1 || { tail -n 20 $(RTL_TIMING)/ss_100C_1v60.log; exit 1; }
+	@CORNER=hold LIB=$(RTL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib openroad -no_init -no_splash -exit $(RTL_TIMING)/estimate.tcl \
+	    > $(RTL_TIMING)/ff_n40C_1v95.log 2>&1 || { tail -n 20 $(RTL_TIMING)/ff_n40C_1v95.log; exit 1; }
+	@for corner in ss_100C_1v60 ff_n40C_1v95; do \
+	    grep -E '^(Error|\[ERROR)' $(RTL_TIMING)/$$corner.log && exit 1; \
+	    grep -E ' = ' $(RTL_TIMING)/$$corner.log | sed "s/^/$$corner: /"; \
+	    grep -q '^failing_endpoints = ' $(RTL_TIMING)/$$corner.log || { echo "$$corner: no slack figures"; exit 1; }; \
+	done
+	@awk '/^max_delay\/setup group clk/ { on = 1 } on && /VIOLATED/ { name = $$1; sub(/_reg\/D$$/, "", name); \
+	    gsub(/\[[0-9]+\]/, "", name); if (!(name in worst)) { worst[name] = $$(NF - 1); order[++count] = name } ends[name]++ } \
+	    END { for (i = 1; i <= count; i++) printf "%8s %4d %s\n", worst[order[i]], ends[order[i]], order[i] }' \
+	    $(RTL_TIMING)/setup_endpoints.txt > $(RTL_TIMING)/setup_groups.txt
+	@echo "failing registers, worst first: $(RTL_TIMING)/setup_groups.txt"

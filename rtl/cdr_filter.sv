@@ -15,7 +15,8 @@ module cdr_filter (
   input  logic               probe,
   input  logic               freeze,
   input  logic [6:0]         edge_code,
-  output logic [6:0]         edge_target,
+  output logic               edge_up,
+  output logic               edge_down,
   output logic [6:0]         data_target,
   output logic signed [15:0] integral,
   output logic               lock
@@ -34,7 +35,11 @@ module cdr_filter (
   logic        [18:0] phase_up;
   logic        [18:0] phase_down;
   logic        [18:0] phase_hold;
-  logic        [18:0] kp_step;
+  logic        [6:0]  kp_steps;
+  logic signed [15:0] integral_raised;
+  logic signed [15:0] integral_lowered;
+  logic signed [23:0] mean_step_locked;
+  logic signed [23:0] mean_step_acquiring;
   logic signed [15:0] integral_step;
   logic        [2:0]  kp_shift;
   logic        [3:0]  ki_shift;
@@ -65,7 +70,9 @@ module cdr_filter (
   // The three outcomes are registered every cycle from the current phase and integral.
   // Votes come every second cycle, so each vote picks from outcomes of the phase it
   // follows, and the vote's own path ends in a three-way choice.
-  assign kp_step = 19'd1 << (5'(kp_shift) + 5'(FRACTION));
+  assign kp_steps = 7'd1 << kp_shift;
+  assign integral_raised = saturate(17'(integral) + 17'(integral_step));
+  assign integral_lowered = saturate(17'(integral) - 17'(integral_step));
 
   assign probe_step = integral_mean[23:8];
 
@@ -73,6 +80,8 @@ module cdr_filter (
     if (!rst_n) begin
       integral_up       <= '0;
       integral_down     <= '0;
+      mean_step_locked    <= '0;
+      mean_step_acquiring <= '0;
       phase_up          <= '0;
       phase_down        <= '0;
       phase_hold        <= '0;
@@ -82,14 +91,16 @@ module cdr_filter (
       backlog           <= '0;
     end else begin
       backlog           <= phase[18:12] - edge_code;
-      integral_up       <= saturate(17'(integral) + 17'(integral_step));
-      integral_down     <= saturate(17'(integral) - 17'(integral_step));
-      phase_up          <= phase + kp_step + 19'(saturate(17'(integral) + 17'(integral_step)));
-      phase_down        <= phase - kp_step + 19'(saturate(17'(integral) - 17'(integral_step)));
+      integral_up       <= integral_raised;
+      integral_down     <= integral_lowered;
+      phase_up          <= {phase[18:12] + kp_steps, phase[11:0]} + 19'(integral_raised);
+      phase_down        <= {phase[18:12] - kp_steps, phase[11:0]} + 19'(integral_lowered);
       phase_hold        <= phase + 19'(integral);
       phase_probe       <= phase + 19'(probe_step);
       phase_probe_entry <= {centre, phase[7:0]} + 19'(probe_step);
       centre_error      <= phase[18:8] - centre;
+      mean_step_locked    <= 24'(integral) - (integral_mean >>> 8);
+      mean_step_acquiring <= (24'(integral) <<< 4) - (integral_mean >>> 4);
     end
   end
 
@@ -111,7 +122,8 @@ module cdr_filter (
 
   // Loop update, once a word. The integral swings with the limit cycle, so a probe turns
   // the phase by the integral's mean over about 256 words (16 until lock) and starts from
-  // the phase's mean over about 8 words, the middle of the swing.
+  // the phase's mean over about 8 words, the middle of the swing. Lock can change in the
+  // cycle before an update, so both steps of the mean are registered and lock picks one.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase         <= '0;
@@ -124,15 +136,47 @@ module cdr_filter (
       probing <= probe;
       if (!probe) begin
         integral      <= integral_next;
-        if (lock) integral_mean <= integral_mean + 24'(integral) - (integral_mean >>> 8);
-        else      integral_mean <= integral_mean + (24'(integral) <<< 4) - (integral_mean >>> 4);
+        integral_mean <= integral_mean + (lock ? mean_step_locked : mean_step_acquiring);
         centre        <= centre + 11'(centre_error >>> 3);
       end
     end
   end
 
-  // the walker follows the phase as it is updated
-  assign edge_target = phase_next[18:12];
+  // The walker follows the phase as it is updated. Each outcome's step is found ahead of
+  // the vote, which then picks one, as it picks the phase.
+  localparam int HOLD = 0;
+  localparam int PROBE = 1;
+  localparam int PROBE_ENTRY = 2;
+  localparam int UP = 3;
+  localparam int DOWN = 4;
+  localparam int STILL = 5;
+
+  logic [5:0][6:0] outcome_code;
+  logic [5:0]      outcome_up;
+  logic [5:0]      outcome_down;
+  logic [2:0]      pick;
+
+  assign outcome_code[HOLD]        = phase_hold[18:12];
+  assign outcome_code[PROBE]       = phase_probe[18:12];
+  assign outcome_code[PROBE_ENTRY] = phase_probe_entry[18:12];
+  assign outcome_code[UP]          = phase_up[18:12];
+  assign outcome_code[DOWN]        = phase_down[18:12];
+  assign outcome_code[STILL]       = phase[18:12];
+
+  for (genvar i = 0; i < 6; i++) begin : outcome_steps
+    pi_step step (.target(outcome_code[i]), .code(edge_code), .up(outcome_up[i]), .down(outcome_down[i]));
+  end
+
+  always_comb begin
+    if (!update)                   pick = 3'(STILL);
+    else if (probe)                pick = probing ? 3'(PROBE) : 3'(PROBE_ENTRY);
+    else if (vote > 0 && !ahead)   pick = 3'(UP);
+    else if (vote < 0 && !behind)  pick = 3'(DOWN);
+    else                           pick = 3'(HOLD);
+  end
+
+  assign edge_up = outcome_up[pick];
+  assign edge_down = outcome_down[pick];
 
   // the data target is registered to keep the offset's add off the walker's path
   always_ff @(posedge clk or negedge rst_n) begin
@@ -144,7 +188,8 @@ module cdr_filter (
   logic        [7:0] window_count;
   logic signed [9:0] balance;
   logic        [8:0] voted;
-  logic        [9:0] balance_size;
+  logic              balanced;
+  logic              unbalanced;
   logic signed [9:0] balance_next;
   logic        [8:0] voted_next;
   logic signed [1:0] vote_seen;
@@ -163,7 +208,9 @@ module cdr_filter (
 
   assign balance_next = balance + 10'(vote_seen);
   assign voted_next = voted + {8'd0, vote_seen != 2'sd0};
-  assign balance_size = balance_next[9] ? 10'(-balance_next) : balance_next;
+  // the sum stays within 256 either way, so two compares replace its magnitude
+  assign balanced = balance_next >= -10'(LOCK_BALANCE) && balance_next <= 10'(LOCK_BALANCE);
+  assign unbalanced = balance_next > 10'(UNLOCK_BALANCE) || balance_next < -10'(UNLOCK_BALANCE);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -181,8 +228,8 @@ module cdr_filter (
       if (window_count == 8'(WINDOW - 1)) begin
         balance <= '0;
         voted   <= '0;
-        if (balance_size <= 10'(LOCK_BALANCE) && voted_next >= 9'(MIN_VOTES)) lock <= 1'b1;
-        else if (balance_size > 10'(UNLOCK_BALANCE) || voted_next < 9'(MIN_VOTES)) lock <= 1'b0;
+        if (balanced && voted_next >= 9'(MIN_VOTES)) lock <= 1'b1;
+        else if (unbalanced || voted_next < 9'(MIN_VOTES)) lock <= 1'b0;
       end else begin
         balance <= balance_next;
         voted   <= voted_next;

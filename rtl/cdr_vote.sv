@@ -21,8 +21,6 @@ module cdr_vote (
   logic [4:0]  late_count;
   logic [4:0]  low_early;
   logic [4:0]  low_late;
-  logic [4:0]  high_early;
-  logic [4:0]  high_late;
   logic [5:0]  early_total;
   logic [5:0]  late_total;
 
@@ -39,12 +37,15 @@ module cdr_vote (
   popcount #(.WIDTH(16)) early_counter (.bits(early), .count(early_count));
   popcount #(.WIDTH(16)) late_counter (.bits(late), .count(late_count));
 
+  assign early_total = 6'(low_early) + 6'(early_count);
+  assign late_total = 6'(low_late) + 6'(late_count);
+
+  // The vote holds between words. Only its value in the strobe cycle is used.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       low_early   <= '0;
       low_late    <= '0;
-      high_early  <= '0;
-      high_late   <= '0;
+      vote        <= 2'sd0;
       vote_strobe <= 1'b0;
     end else begin
       vote_strobe <= half_valid && half_high;
@@ -53,19 +54,11 @@ module cdr_vote (
         low_late  <= late_count;
       end
       if (half_valid && half_high) begin
-        high_early <= early_count;
-        high_late  <= late_count;
+        if (early_total > late_total)      vote <= 2'sd1;
+        else if (early_total < late_total) vote <= -2'sd1;
+        else                               vote <= 2'sd0;
       end
     end
-  end
-
-  assign early_total = 6'(low_early) + 6'(high_early);
-  assign late_total = 6'(low_late) + 6'(high_late);
-
-  always_comb begin
-    if (early_total > late_total)      vote = 2'sd1;
-    else if (early_total < late_total) vote = -2'sd1;
-    else                               vote = 2'sd0;
   end
 
 endmodule

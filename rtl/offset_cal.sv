@@ -36,11 +36,10 @@ module offset_cal (
   logic [7:0][5:0] result;
   logic [7:0][8:0] ones;
   logic [7:0][2:0] samples;
-  logic [7:0][2:0] rise_late;
-  logic [7:0][2:0] fall_late;
+  logic [3:0][3:0] net;
   logic [3:0][16:0] score;
   logic [3:0][16:0] score_next;
-  logic [16:0]     limit;
+  logic [16:0]     above_gain;
   logic [3:0]      step_up;
   logic [3:0]      step_down;
   logic [7:0][5:0] written;
@@ -60,27 +59,33 @@ module offset_cal (
   // transition and -1 for a late vote on a falling one, so a positive count means the
   // threshold is too low, and every 2^gain of net count moves the level one step.
   always_comb begin
-    logic a;
-    logic b;
-    for (int k = 0; k < 8; k++) begin
-      rise_late[k] = '0;
-      fall_late[k] = '0;
-    end
+    logic              a;
+    logic              b;
+    logic signed [1:0] vote;
+    for (int k = 0; k < 4; k++) net[k] = '0;
     for (int i = 0; i < 16; i++) begin
       a = (i == 0) ? half_prev : half_data[(i + 15) % 16];
       b = half_data[i];
-      if (!a && b && half_edge[i])  rise_late[i % 4] = rise_late[i % 4] + 3'd1;
-      if (a && !b && !half_edge[i]) fall_late[i % 4] = fall_late[i % 4] + 3'd1;
+      if (!a && b && half_edge[i])       vote = 2'sd1;
+      else if (a && !b && !half_edge[i]) vote = -2'sd1;
+      else                               vote = 2'sd0;
+      net[i % 4] = net[i % 4] + 4'(vote);
     end
-    for (int k = 0; k < 4; k++)
-      score_next[k] = score[k] + 17'(rise_late[k]) - 17'(fall_late[k]);
   end
 
-  assign limit = 17'd1 << gain;
+  for (genvar k = 0; k < 4; k++) begin : scores
+    assign score_next[k] = score[k] + {{13{net[k][3]}}, net[k]};
+  end
+
+  // Both thresholds are tested on the bits at and above the gain, without a compare.
+  // A negative score is at or below -2^gain unless those bits are all ones and the bits
+  // below are not all zero.
+  assign above_gain = '1 << gain;
 
   for (genvar k = 0; k < 4; k++) begin : edge_steps
-    assign step_up[k] = !score_next[k][16] && score_next[k] >= limit;
-    assign step_down[k] = score_next[k][16] && 17'd0 - score_next[k] >= limit;
+    assign step_up[k] = !score_next[k][16] && |(score_next[k] & above_gain);
+    assign step_down[k] = score_next[k][16]
+                        && (!(&(score_next[k] | ~above_gain)) || (score_next[k] & ~above_gain) == 17'd0);
   end
 
   // written sign-magnitude code to level

@@ -1,13 +1,15 @@
-// Interpolator code walker and decoder. The code moves one step a clk cycle towards its
-// target along the shorter way round the 128-step circle, and the selects and weights
-// are registered from the next code. A select therefore changes only at a segment
-// boundary, where the unit weights have all left that select's input.
+// Interpolator code walker and decoder. The code moves one step a clk cycle, up or down as
+// pi_step decides, and the selects and weights are registered from the next code. A select
+// therefore changes only at a segment boundary, where the unit weights have all left that
+// select's input. The decodes of both neighbours of the code are kept in registers, so a
+// step only picks one of three words.
 module pi_decode #(
   parameter logic [6:0] RESET_CODE = 7'd0
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic [6:0]  target,
+  input  logic        step_up,
+  input  logic        step_down,
   output logic [6:0]  code,
   output logic [3:0]  sel_even,
   output logic [3:0]  sel_even_b,
@@ -17,67 +19,84 @@ module pi_decode #(
   output logic [15:0] weight_b
 );
 
-  logic [6:0]  distance;
-  logic [6:0]  code_next;
-  logic [3:0]  even_next;
-  logic [3:0]  odd_next;
-  logic [15:0] weight_next;
-
-  // one step the shorter way
-  assign distance = target - code;
-  always_comb begin
-    if (distance == 7'd0)  code_next = code;
-    else if (distance[6])  code_next = code - 7'd1;
-    else                   code_next = code + 7'd1;
-  end
-
-  // decode
-  always_comb begin
-    logic [2:0] segment;
-    logic [1:0] low;
-    logic [4:0] on_odd;
-    segment = code_next[6:4];
+  // sel_even, sel_odd and weight of one code
+  function automatic logic [23:0] decode(input logic [6:0] value);
+    logic [2:0]  segment;
+    logic [1:0]  low;
+    logic [4:0]  on_odd;
+    logic [3:0]  even;
+    logic [3:0]  odd;
+    logic [15:0] units;
+    segment = value[6:4];
     low = segment[2:1];
     if (!segment[0]) begin
-      even_next = 4'b0001 << low;
-      odd_next  = 4'b0001 << low;
-      on_odd    = {1'b0, code_next[3:0]};
+      even   = 4'b0001 << low;
+      odd    = 4'b0001 << low;
+      on_odd = {1'b0, value[3:0]};
     end else begin
-      even_next = 4'b0001 << (low + 2'd1);
-      odd_next  = 4'b0001 << low;
-      on_odd    = 5'd16 - {1'b0, code_next[3:0]};
+      even   = 4'b0001 << (low + 2'd1);
+      odd    = 4'b0001 << low;
+      on_odd = 5'd16 - {1'b0, value[3:0]};
     end
-    for (int i = 0; i < 16; i++) weight_next[i] = (5'(i) < on_odd);
-  end
-
-  function automatic logic [15:0] reset_weight(input logic [4:0] value);
-    logic [4:0] units;
-    units = value[4] ? 5'd16 - {1'b0, value[3:0]} : {1'b0, value[3:0]};
-    for (int i = 0; i < 16; i++) reset_weight[i] = (5'(i) < units);
+    for (int i = 0; i < 16; i++) units[i] = (5'(i) < on_odd);
+    return {even, odd, units};
   endfunction
 
-  localparam logic [1:0]  RESET_LOW = RESET_CODE[6:5];
-  localparam logic [3:0]  RESET_ODD = 4'b0001 << RESET_LOW;
-  localparam logic [3:0]  RESET_EVEN = RESET_CODE[4] ? 4'b0001 << (RESET_LOW + 2'd1) : RESET_ODD;
-  localparam logic [15:0] RESET_WEIGHT = reset_weight(RESET_CODE[4:0]);
+  localparam logic [23:0] RESET_DECODE = decode(RESET_CODE);
+  localparam logic [23:0] RESET_ABOVE = decode(RESET_CODE + 7'd1);
+  localparam logic [23:0] RESET_BELOW = decode(RESET_CODE - 7'd1);
+
+  logic [6:0]  code_next;
+  logic [23:0] current;
+  logic [23:0] above;
+  logic [23:0] below;
+  logic [23:0] current_next;
+  logic [23:0] above_next;
+  logic [23:0] below_next;
+
+  assign current = {sel_even, sel_odd, weight};
+
+  // one step, neighbours two away decoded ahead
+  always_comb begin
+    if (step_up) begin
+      code_next    = code + 7'd1;
+      current_next = above;
+      above_next   = decode(code + 7'd2);
+      below_next   = current;
+    end else if (step_down) begin
+      code_next    = code - 7'd1;
+      current_next = below;
+      above_next   = current;
+      below_next   = decode(code - 7'd2);
+    end else begin
+      code_next    = code;
+      current_next = current;
+      above_next   = above;
+      below_next   = below;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code       <= RESET_CODE;
-      sel_even   <= RESET_EVEN;
-      sel_even_b <= ~RESET_EVEN;
-      sel_odd    <= RESET_ODD;
-      sel_odd_b  <= ~RESET_ODD;
-      weight     <= RESET_WEIGHT;
-      weight_b   <= ~RESET_WEIGHT;
+      above      <= RESET_ABOVE;
+      below      <= RESET_BELOW;
+      sel_even   <= RESET_DECODE[23:20];
+      sel_even_b <= ~RESET_DECODE[23:20];
+      sel_odd    <= RESET_DECODE[19:16];
+      sel_odd_b  <= ~RESET_DECODE[19:16];
+      weight     <= RESET_DECODE[15:0];
+      weight_b   <= ~RESET_DECODE[15:0];
     end else begin
       code       <= code_next;
-      sel_even   <= even_next;
-      sel_even_b <= ~even_next;
-      sel_odd    <= odd_next;
-      sel_odd_b  <= ~odd_next;
-      weight     <= weight_next;
-      weight_b   <= ~weight_next;
+      above      <= above_next;
+      below      <= below_next;
+      sel_even   <= current_next[23:20];
+      sel_even_b <= ~current_next[23:20];
+      sel_odd    <= current_next[19:16];
+      sel_odd_b  <= ~current_next[19:16];
+      weight     <= current_next[15:0];
+      weight_b   <= ~current_next[15:0];
     end
   end
 

@@ -273,8 +273,11 @@ module piro_logic (
   logic signed [1:0]  vote;
   logic               vote_strobe;
   logic               cdr_enable;
-  logic [6:0]         edge_target;
+  logic               edge_up;
+  logic               edge_down;
   logic [6:0]         data_target;
+  logic               data_up;
+  logic               data_down;
   logic signed [15:0] integral;
 
   cdr_vote phase_detector (
@@ -301,7 +304,8 @@ module piro_logic (
     .probe      (c_probe),
     .freeze     (c_freeze),
     .edge_code  (edge_code_o),
-    .edge_target(edge_target),
+    .edge_up    (edge_up),
+    .edge_down  (edge_down),
     .data_target(data_target),
     .integral   (integral),
     .lock       (lock)
@@ -311,7 +315,8 @@ module piro_logic (
   pi_decode #(.RESET_CODE(7'd0)) edge_interpolators (
     .clk       (clk),
     .rst_n     (crst_n),
-    .target    (edge_target),
+    .step_up   (edge_up),
+    .step_down (edge_down),
     .code      (edge_code_o),
     .sel_even  (esel_even),
     .sel_even_b(esel_even_b),
@@ -321,10 +326,13 @@ module piro_logic (
     .weight_b  (eweight_b)
   );
 
+  pi_step data_step (.target(data_target), .code(data_code_o), .up(data_up), .down(data_down));
+
   pi_decode #(.RESET_CODE(7'd16)) data_interpolators (
     .clk       (clk),
     .rst_n     (crst_n),
-    .target    (data_target),
+    .step_up   (data_up),
+    .step_down (data_down),
     .code      (data_code_o),
     .sel_even  (dsel_even),
     .sel_even_b(dsel_even_b),

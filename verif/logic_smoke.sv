@@ -185,7 +185,7 @@ module logic_smoke;
   always @(posedge clk) begin
     if ($test$plusargs("trace") && dut.cdr_enable && dut.vote_strobe && trace_count < 400) begin
       trace_count++;
-      $display("trace vote %0d target %0d code %0d integral %0d unwrapped %0d", dut.vote, dut.edge_target,
+      $display("trace vote %0d target %0d code %0d integral %0d unwrapped %0d", dut.vote, dut.loop_filter.phase_next[18:12],
                edge_code_o, dut.integral, edge_unwrapped);
     end
   end

@@ -1,4 +1,4 @@
-// pi_decode against the reference decode table, and the walk rule under random targets
+// pi_step and pi_decode against the reference decode table, and the walk rule under random targets
 `timescale 1ns / 1ps
 
 module pi_decode_check;
@@ -11,7 +11,9 @@ module pi_decode_check;
   wire  [6:0]  code;
   wire  [3:0]  sel_even, sel_even_b, sel_odd, sel_odd_b;
   wire  [15:0] weight, weight_b;
+  wire         step_up, step_down;
 
+  pi_step direction (.target(target), .code(code), .up(step_up), .down(step_down));
   pi_decode #(.RESET_CODE(7'd0)) dut (.*);
 
   always #3.2 clk = ~clk;
