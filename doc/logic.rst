@@ -31,9 +31,11 @@ Modules
    * - ``cdr_filter``
      - Second-order loop filter, edge and data code targets, lock detector
    * - ``pi_decode``
-     - Walks a code one step a cycle towards its target and registers the selects and
-       weights of piro/picode.py with their complements (one instance each for the edge
-       and the data interpolators)
+     - Walks a code one step a cycle and registers the selects and weights of
+       piro/picode.py with their complements (one instance each for the edge and the data
+       interpolators)
+   * - ``pi_step``
+     - Direction of a walker's next step towards a target, the shorter way round
    * - ``offset_cal``
      - Foreground binary search of all eight trims, background re-trim of the edge slicers
    * - ``sequencer``
@@ -289,10 +291,12 @@ the phase, and the data code target is that plus data_offset, modulo 128. With t
 gains (Kp = 1 step, Ki = 2^-6 steps a word a vote) the integral follows a frequency offset
 of 100 ppm, 0.1 steps a word, after a few tens of words.
 
-The vote is counted by two adder trees per half word (early and late votes), and the counts
-of both halves are registered before they are compared. The filter registers its possible
-next phases (vote +1, 0 and -1, and the probe's) every cycle, so the vote only has to pick
-one. The edge walker steps towards the phase being picked, in the same cycle.
+The vote is counted by two adder trees per half word (early and late votes). The counts of
+the low half are registered, and the word's vote is registered at the edge that counts the
+high half. The filter registers its possible next phases (vote +1, 0 and -1, and the
+probe's) every cycle, and it works out the edge walker's step towards each of them before the
+vote arrives. The vote then picks one phase and one step, and the edge walker steps towards
+the phase being picked in the same cycle.
 
 The walker moves at most two steps a word. At Kp = 4 and above the phase could therefore run
 ahead of the code, and the loop would wind its integral up until it slips cycles with
@@ -304,8 +308,8 @@ Loop latency
 ~~~~~~~~~~~~
 
 The logic registers the second half of a word on the ``clk`` edge that follows the
-deserializer's load. The counts of that half are registered at the next edge, and at the
-edge after that the filter takes the word's vote and the edge code takes its first step: two
+deserializer's load. The word's vote is registered at the next edge, and at the edge after
+that the filter takes the vote and the edge code takes its first step: two
 ``clk`` cycles (one word period) after the word is in. With the deserializer's delay the code
 therefore changes 1.4 words after the last bit of the voting word was sampled. The next word,
 and the first 12 bits of the word after it, are sampled with the old code. We count the loop
@@ -357,6 +361,12 @@ between codes 16s+15 and 16s+16 with s even, where the weight reaches all ones, 
 ``sel_odd`` only where the weight reaches zero. ``pi_decode`` carries immediate assertions of
 this rule (outside synthesis): the code moves by at most one step, ``sel_even`` changes only
 next to an all-ones weight and ``sel_odd`` only next to a zero weight.
+
+The direction of each step comes from ``pi_step`` (target minus code, modulo 128), and
+``pi_decode`` only applies it. We keep the decodes of the code's two neighbours in registers
+beside the outputs, so a step just moves one of three words into the output registers, and
+the decode of the code two steps away is worked out from the code alone. That keeps the
+decode off the path from the vote.
 
 Offset calibration
 ------------------
@@ -531,6 +541,15 @@ Checks
        the probe, the background trim after a 6 mV step on one edge slicer, retrain,
        training failure, flags, trim writes and soft reset. It runs once with noise and once
        without. The target prints ``failures = N``.
+   * - ``make rtl-equiv``
+     - Runs the smoke test with the logic of revision ``RTL_REFERENCE`` (default HEAD) beside
+       the present logic on the same inputs, with noise and without, and counts the edges of
+       either clock at which any output differs. It prints ``equiv_mismatches = N`` and fails
+       unless N is 0.
+   * - ``make rtl-timing``
+     - Pre-placement timing estimate at ss_100C_1v60 and ff_n40C_1v95 (see Timing). It prints
+       the worst slack of each clock, the total negative slack and the failing endpoints, and
+       fails when a tool fails or prints no figures. A negative slack does not fail it.
 
 Results at the time of writing:
 
@@ -541,7 +560,7 @@ Results at the time of writing:
    * - Check
      - Result
    * - synthesis
-     - 9,143 cells, 98,900 um2 at tt, no latch
+     - 9,531 cells, 103,000 um2 at tt, no latch
    * - lint
      - clean
    * - reset test
@@ -560,81 +579,195 @@ Results at the time of writing:
 Timing
 ------
 
-The flow has not been run on the logic yet. A rough estimate was made by synthesising with
-the flow's ABC speed script and a 6.4 ns target, then running OpenROAD's repair_design and
-repair_timing without placement (ideal clocks, no wires). At tt the worst setup slack on
-``clk`` was +0.07 ns. At ss_100C_1v60 it was -5.43 ns, with 493 failing endpoints and a total
-negative slack of -1,168 ns, and ``pclk`` met at both corners. The failing paths are the wide
-sums that run at the full 156.25 MHz. The adders come out as ripple chains of about 0.8 ns a
-bit at that corner, and synthesising against the slow library did not change that. The worst
-path of each group at ss_100C_1v60:
+The logic has to meet 6.4 ns on ``clk`` at the slow library corner (ss_100C_1v60) with a 5%
+late derate, and hold at the fast one (ff_n40C_1v95). It does not meet setup at the slow
+corner yet. The figures below are pre-placement estimates from ``make rtl-timing`` at
+revision 2a13f9c and at 66afd5f before it, so they leave out the clock tree and the wires.
+The flow has not been run on this logic.
+
+Estimate
+~~~~~~~~
+
+``make rtl-timing`` synthesises the logic as the stock OpenROAD flow does: Yosys with the
+flow's Kogge-Stone carry map and its ABC speed script, against the tt library. OpenROAD then
+runs repair_design and repair_timing on the netlist without placement, with ideal clocks,
+and reports setup at ss_100C_1v60 with a 5% late derate and hold at ff_n40C_1v95 with a 5%
+early derate. It reads the stock Liberty files of sky130_fd_sc_hd. The failing registers,
+grouped by name, go to ``build/rtl/timing/setup_groups.txt``.
+
+The stock flow also maps adders to the library's full-adder cells (its ``ADDER_MAP_FILE``).
+Those chain their carries at about 0.8 ns a bit at the slow corner and the mapper cannot
+rework them, so the estimate leaves them out unless ``RTL_ADDER_CELLS=1`` is given.
+
+.. list-table:: ``clk`` at ss_100C_1v60, setup, and at ff_n40C_1v95, hold
+   :header-rows: 1
+   :widths: 22 16 14 12 14 12
+
+   * - Logic
+     - Adder cells
+     - Setup slack (ns)
+     - Failing endpoints
+     - Total negative (ns)
+     - Hold slack (ns)
+   * - before (66afd5f)
+     - left out
+     - -5.04
+     - 535
+     - -1,277
+     - +0.19
+   * - before (66afd5f)
+     - full adders
+     - -11.95
+     - 673
+     - -3,535
+     - +0.19
+   * - after (2a13f9c)
+     - left out
+     - -3.35
+     - 559
+     - -940
+     - +0.19
+   * - after (2a13f9c)
+     - full adders
+     - -12.83
+     - 724
+     - -3,040
+     - +0.19
+
+``pclk`` met with +15.90 ns of setup slack in every run. Synthesising against the slow
+library instead of tt gave -3.28 ns and 561 endpoints on the new logic, so the library used
+at synthesis is not what holds it back.
+
+What changed
+~~~~~~~~~~~~
+
+Every change keeps the logic's cycle behaviour: the same words, votes, codes and trims in
+every cycle.
+
+- The walkers no longer subtract and decode after the vote. ``pi_step`` gives the direction
+  of a step, and the filter works it out for each of its registered outcomes before the vote
+  picks one. ``pi_decode`` keeps the decodes of both neighbours of its code in registers, so
+  a step moves one of three words into the outputs.
+- The phase detector registers the word's vote as it counts the high half, instead of
+  registering both halves' counts and comparing them in the next cycle.
+- The filter adds Kp to the seven integer bits of the phase only, and registers both steps of
+  the integral's running mean every cycle, so an update adds one of them. Lock changes in the
+  cycle before an update, which is why both steps are kept. The lock detector compares the
+  vote balance with the two bounds instead of taking its magnitude first.
+- The background trim tests its thresholds with a mask of the bits at and above the gain
+  instead of a compare, and the net count of each edge slicer is summed as one signed value.
+
+We checked that the behaviour is unchanged by running the old and the new logic side by
+side in the smoke test (``make rtl-equiv RTL_REFERENCE=66afd5f``), on the same inputs,
+comparing every output at every edge of either clock: no difference in 111.6 us of simulated
+time, with noise and without. With the walker turned the wrong way the same check counted
+34,822 differing edges. The logic bench
+printed the same lines at both revisions. The model bench
+(``signoff sim signoff/piro.toml model``, on the model, at 2a13f9c) wrote training and soak
+logs identical to those of the runs before, apart from the CPU time:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 10 60
+   :widths: 12 18 16 16 38
 
-   * - Group
+   * - Corner
+     - Training time
+     - Soak errors
+     - Soak retrains
+     - Trained codes (CTLE, VGA, data, edge)
+   * - tt
+     - 266.586 us
+     - 0 in 10,150,176 bits
+     - 0
+     - 15, 2, 5, 116
+   * - ss_hot
+     - 251.61 us
+     - 0 in 10,150,176 bits
+     - 0
+     - 13, 0, 110, 93
+
+Why it still fails
+~~~~~~~~~~~~~~~~~~
+
+The ABC speed script recovers area on every path that is faster than the slowest one it
+sees, and an adder recovered that way becomes a ripple chain. Alone, a 19-bit register-to-
+register add maps to about 4 ns at the slow corner. In the same netlist as a deep multiplier
+it comes out at 15 ns. In the logic the twelve slowest register groups at tt, before repair, come
+from five blocks and all lie between 4.35 and 5.00 ns. A local change therefore moves the
+whole distribution, and not always the expected way. Variants that also shortened the
+vote's sum, the trim score's carry or the sequencer's prescaler gave -3.61 to -4.95 ns,
+worse than without them, so they were left out. Even rewriting one sum without changing its
+logic (a loop turned into a generate block for Icarus) moved the result from -3.24 to
+-3.35 ns.
+
+No multicycle exception is used. The filter's state loads once a word, but its outcome
+registers and both walkers load every cycle from it, so the failing paths are single-cycle
+paths in fact.
+
+The worst register groups that remain, at ss_100C_1v60 without the adder cells:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 42
+
+   * - Registers
      - Slack (ns)
      - Endpoints
      - Path
-   * - background trim
-     - -5.43
-     - 107
-     - half-word bits, late counts per edge slicer, 17-bit score, compare with 2^gain, level
-       step, trim lines (and the sequencer's copy of the saturation)
-   * - filter outcomes
-     - -5.17
-     - 53
-     - ki_log2, shift of the integral step, 17-bit saturation, 19-bit add into ``phase_up``
-       and ``phase_down``, and the 19-bit adds of ``phase_hold`` and the probe's outcomes
-   * - edge walker
-     - -4.45
-     - 55
-     - registered vote counts, comparison, choice of the next phase, 7-bit distance to the
-       code, step, decode, ``eweight`` and ``esel``
-   * - integral mean
-     - -4.19
-     - 15
-     - integral into the 24-bit running mean
-   * - sequencer time-out
-     - -4.07
-     - 41
-     - state, choice of the time allowed, 24-bit compare and count, and the 16-bit prescaler
-   * - probe centre
-     - -2.64
-     - 8
-     - phase into the 11-bit centre error
-   * - sequencer outputs
-     - -2.61
-     - 18
-     - state, next state, lane controls and flags
-   * - data walker
-     - -2.37
-     - 55
-     - data code, 7-bit distance to the target, step, decode, ``dweight`` and ``dsel``
-   * - checker compare
-     - -1.81
-     - 18
-     - mismatches into their count, sync into the generator's load
-   * - checker counters
-     - -1.07
-     - 58
-     - 32-bit saturating error and bit counters
-   * - vote counts
-     - -0.95
-     - 12
-     - half-word bits into the early and late adder trees
-   * - filter update
-     - -0.82
+   * - ``calibration.level``, ``score``, ``saturated``
+     - -3.35
+     - 113
+     - half-word bits, net late votes, 17-bit score, threshold masks, level step
+   * - ``loop_filter.phase_up``, ``phase_down``, ``phase_hold``
+     - -3.33
      - 29
-     - vote into the phase and the integral
-   * - foreground search
-     - -0.62
-     - 24
-     - half-word bits into the ones counts and the kept level
+     - integral step, saturation, 19-bit add
+   * - ``phase_detector.vote``
+     - -3.32
+     - 2
+     - half-word bits, pair votes, 16-bit counts, word totals, compare
+   * - ``loop_filter.phase_probe``, ``phase_probe_entry``
+     - -3.07
+     - 13
+     - running mean into the 19-bit probe phases
+   * - ``bringup.ticks``, ``prescale``, ``tick``
+     - -2.86
+     - 41
+     - state, time allowed, 24-bit compare and count, prescaler
+   * - ``edge_interpolators``
+     - -2.55
+     - 103
+     - outcome codes, step directions, vote pick, neighbour decode select
+   * - ``loop_filter.integral_mean``, ``mean_step_*``, ``centre*``
+     - -2.13
+     - 20
+     - 24-bit running mean and its steps, probe centre
+   * - sequencer state and outputs
+     - -1.61
+     - 17
+     - state, next state, lane controls, flags
+   * - ``pattern_checker``
+     - -1.57
+     - 61
+     - mismatch count, 32-bit error and bit counters, generator load
+   * - ``data_interpolators``
+     - -1.55
+     - 103
+     - data code, step direction, decode select
+   * - ``phase_detector.low_*``
+     - -1.52
+     - 8
+     - half-word bits into the low half's counts
+   * - ``calibration.result``
+     - -1.42
+     - 42
+     - foreground ones counts and kept level
 
-To close at the slow corner the word-rate logic (filter, checker, calibration, sequencer)
-must either get its paths constrained over two ``clk`` cycles, since it acts once a word, or
-be split into sums of at most about six bits a cycle with registered carries, and the
-walkers' distance must be kept in a register updated step by step rather than subtracted
-each cycle.
+To close at the slow corner, every cone on ``clk`` has to map to about 2.4 ns at tt, because
+the mapper lets every path grow to the slowest one. That means sums of about six bits a cycle
+with registered carries in the background trim, the running mean, the checker's counters and
+the sequencer's time-out, and a vote taken from partial counts. The phase loop itself cannot
+be split that way without adding latency, since the walker steps towards the chosen phase
+in the same cycle, so it needs either a half word more loop latency (which moves the trained
+codes and needs every corner rerun) or a mapper that keeps its adders fast. Leaving the
+full-adder cells out of the flow's synthesis is worth 7 to 9 ns by itself.

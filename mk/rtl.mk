@@ -180,3 +180,53 @@ rtl-timing: $(RTL_SOURCES) | $(RTL_TIMING)
 	    END { for (i = 1; i <= count; i++) printf "%8s %4d %s\n", worst[order[i]], ends[order[i]], order[i] }' \
 	    $(RTL_TIMING)/setup_endpoints.txt > $(RTL_TIMING)/setup_groups.txt
 	@echo "failing registers, worst first: $(RTL_TIMING)/setup_groups.txt"
+
+# Side-by-side check of a restructuring: the smoke test runs the logic of revision
+# RTL_REFERENCE beside the present logic on the same inputs and counts the clock edges at
+# which any output differs. The reference modules are renamed with a prefix.
+RTL_REFERENCE ?= HEAD
+RTL_EQUIV := build/rtl/equiv
+RTL_OUTPUTS := prdata pready rx_word word_clk word_valid lock trained err_flags ana_rst fast cal \
+    ctle ctle_b vga vga_b dsel_even dsel_even_b dsel_odd dsel_odd_b dweight dweight_b esel_even \
+    esel_even_b esel_odd esel_odd_b eweight eweight_b trim_lvl trim_sign trim_sign_b edge_code_o data_code_o
+RTL_INPUTS := rst_n clk data edge_bits limit pclk psel penable pwrite paddr pwdata
+rtl_comma := ,
+
+define RTL_EQUIV_INSERT
+  piro_logic dut (.*);
+$(foreach port,$(RTL_OUTPUTS),  wire [$$bits($(port))-1:0] reference_$(port);
+)  reference_piro_logic reference ($(subst $(eval) ,$(rtl_comma) ,$(foreach port,$(RTL_INPUTS),.$(port)($(port))) $(foreach port,$(RTL_OUTPUTS),.$(port)(reference_$(port)))));
+  int equiv_mismatches = 0;
+  always @(negedge clk or negedge pclk)
+    if ({$(subst $(eval) ,$(rtl_comma) ,$(RTL_OUTPUTS))} !== {$(subst $(eval) ,$(rtl_comma) ,$(addprefix reference_,$(RTL_OUTPUTS)))}) begin
+      equiv_mismatches++;
+      if (equiv_mismatches <= 5) $$display("MISMATCH at %0t", $$time);
+    end
+  final $$display("equiv_mismatches = %0d", equiv_mismatches);
+endef
+
+.PHONY: rtl-equiv
+
+$(RTL_EQUIV):
+	@mkdir -p $@/reference
+
+rtl-equiv: $(RTL_SOURCES) verif/logic_smoke.sv | $(RTL_EQUIV)
+	@rm -f $(RTL_EQUIV)/reference/*.sv $(RTL_EQUIV)/equiv.vvp
+	@files=$$(git ls-tree --name-only $(RTL_REFERENCE) rtl/ | grep '\.sv$$') || exit 1; \
+	    test -n "$$files" || { echo "no logic at $(RTL_REFERENCE)"; exit 1; }; \
+	    for file in $$files; do git show $(RTL_REFERENCE):$$file > $(RTL_EQUIV)/reference/$${file#rtl/} || exit 1; done; \
+	    for name in $$(sed -n 's/^module \([a-z_0-9]*\).*/\1/p' $(RTL_EQUIV)/reference/*.sv); do \
+	        sed -i -E "s/\b$$name\b/reference_$$name/g" $(RTL_EQUIV)/reference/*.sv; done
+	$(file > $(RTL_EQUIV)/insert.sv,$(RTL_EQUIV_INSERT))
+	@awk -v insert=$(RTL_EQUIV)/insert.sv '/^  piro_logic dut \(\.\*\);$$/ { while ((getline line < insert) > 0) print line; found = 1; next } \
+	    { sub(/^module logic_smoke;/, "module equiv_smoke;"); print } END { if (!found) exit 1 }' \
+	    verif/logic_smoke.sv > $(RTL_EQUIV)/equiv_smoke.sv || { echo "no instance to pair in the smoke test"; exit 1; }
+	@$(RTL_IVERILOG) -o $(RTL_EQUIV)/equiv.vvp -s equiv_smoke $(RTL_SOURCES) $(RTL_EQUIV)/reference/*.sv $(RTL_EQUIV)/equiv_smoke.sv \
+	    2> $(RTL_EQUIV)/compile.log; status=$$?; grep -v 'sorry: constant selects' $(RTL_EQUIV)/compile.log >&2; exit $$status
+	@vvp -n $(RTL_EQUIV)/equiv.vvp > $(RTL_EQUIV)/noise.log || exit 1
+	@vvp -n $(RTL_EQUIV)/equiv.vvp +jitter=0 +noise=0 > $(RTL_EQUIV)/quiet.log || exit 1
+	@total=0; for log in noise quiet; do \
+	    count=$$(sed -n 's/^equiv_mismatches = \([0-9]*\)$$/\1/p' $(RTL_EQUIV)/$$log.log); \
+	    test -n "$$count" || { echo "$$log printed no mismatch count"; exit 1; }; \
+	    echo "$$log: equiv_mismatches = $$count"; total=$$((total + count)); done; \
+	    echo "equiv_mismatches = $$total"; test $$total -eq 0

@@ -1,0 +1,9 @@
+# Logic setup at the slow library corner
+
+The logic misses 6.4 ns on `clk` at ss_100C_1v60. The pre-placement estimate (`make rtl-timing`, 5% late derate, ideal clocks, no wires) gave -5.04 ns and 535 failing endpoints at revision 66afd5f, and -3.35 ns and 559 endpoints after the changes described in the Timing section of the logic document. With the flow's full-adder cells mapped in (`RTL_ADDER_CELLS=1`), the same two revisions give -11.95 ns and -12.83 ns. Hold at ff_n40C_1v95 and `pclk` meet in every run.
+
+The cause is the mapping more than the logic depth. The ABC speed script recovers area on every path that is faster than the slowest one, and adders recovered that way become ripple chains of maj3 cells at about 0.7 ns a bit at the slow corner. A 19-bit register-to-register add maps to about 4 ns alone and to 15 ns in a netlist that also holds a multiplier. In this logic the twelve slowest register groups at tt all lie between 4.35 and 5.00 ns before repair, and a change to one cone moves the others. Variants that also shortened the vote's sum, the trim score's carry or the sequencer's prescaler gave -3.61, -4.58, -4.76 and -4.95 ns instead of -3.24 ns, so they were left out, and turning one loop into a generate block without changing its logic moved -3.24 ns to -3.35 ns.
+
+The full-adder cells make it worse: `extract_fa` turns every sum into a chain of `fa` cells, whose carry takes about 0.8 ns a bit at the slow corner, and ABC cannot rework them.
+
+What was done keeps every output the same in every cycle, which a side-by-side run of the old and new logic in the smoke test confirmed, and the logic bench and the model bench at tt and ss_hot gave the same figures as before. Synthesising against ss_100C_1v60 instead of tt gave -3.28 ns, so the library used at synthesis does not explain it. What remains is listed in the Timing section: sums of about six bits a cycle with registered carries in the word-rate blocks, and for the phase loop either half a word more latency or a mapping that keeps its adders fast.
