@@ -34,17 +34,17 @@ needs at least as many poles as zeros. Every corner frequency is prewarped,
 Between the front end and the CTLE the chain is not linear. The TIA output swings about 0.75 V
 peak to peak at 100 uA, and it drives the CTLE's main inverter and its low-pass copy on the signal
 half alone, so the CTLE compresses the more-light side and expands the other. With
-:math:`v` the front end's output (V, more light positive), the CTLE sees
+:math:`x` the front end's output (V, more light positive), the CTLE sees
 
 .. math::
 
-   u = v + a(c)\,v^2 + b(c)\,v^3
+   u = x + a(c)\,x^2 + b(c)\,x^3
 
 where :math:`a` is ``ctle_square_per_v`` and :math:`b` is ``ctle_cube_per_v2`` at the CTLE
-code. Beyond the polynomial's turning points :math:`v` is held at them, so the transfer never
+code. Beyond the polynomial's turning points :math:`x` is held at them, so the transfer never
 turns back. :math:`u` then passes the CTLE and the VGA sections with the gain
 :math:`G_c(c)\,G_v(v)^3`. At tt and CTLE code 15 (:math:`a = -0.78`, :math:`b = -0.32`) a long
-run of ones at :math:`v = 0.37` V reaches the CTLE as 0.25 V and a long run of zeros as -0.46 V,
+run of ones at :math:`x = 0.37` V reaches the CTLE as 0.25 V and a long run of zeros as -0.46 V,
 which is what the transistors' slicer inputs show after a run: the ones sag toward the eye's
 centre while the zeros grow.
 

@@ -125,7 +125,7 @@ with the CTLE's input load, and the CTLE's with the VGA's, so each code's sectio
 change it causes upstream against the reset codes. The cascade of sections then equals each
 run's whole path, and the fit checks it: the model's cascade, with the pure delay, must match
 every one of the 23 runs to within 1 dB and 8 degrees up to 2.5 GHz, or the fit fails. At tt
-the worst run misses by 0.39 dB and 2.2 degrees (CTLE code 2). The photodiode, bond wire and pad
+the worst run misses by 0.28 dB and 1.3 degrees (CTLE code 0). The photodiode, bond wire and pad
 roll off with a Q above 0.5 at the slow corners, which real poles follow only to about 0.6 dB
 and 4 degrees at ss_cold, and that sets the allowance.
 
@@ -148,13 +148,13 @@ below. At tt V runs from 0.61 V at code 0 to 1.19 V at code 7, with misfits from
 to 3% (code 7). The limit falls toward the low codes because the load devices that a code
 switches in also clamp the swing.
 
-=====================  =====  =====  =====  =====  =====  =====  =====  =====
-VGA code               0      1      2      3      4      5      6      7
-=====================  =====  =====  =====  =====  =====  =====  =====  =====
-worst clean fit (%)    14.3   13.0   11.0   9.5    8.1    6.6    5.4    4.6
-CMFB fault, ss_hot (%) 13.7   13.8   14.0   14.2   14.4   14.5   14.6   14.5
-bound (%)              15     15     15     15     15     15     15     15
-=====================  =====  =====  =====  =====  =====  =====  =====  =====
+======================  ====  ====  ====  ====  ====  ====  ====  ====
+VGA code                0     1     2     3     4     5     6     7
+======================  ====  ====  ====  ====  ====  ====  ====  ====
+worst clean fit (%)     14.3  13.0  11.0  9.5   8.1   6.6   5.4   4.6
+CMFB fault, ss_hot (%)  13.7  13.8  14.0  14.2  14.4  14.5  14.6  14.5
+bound (%)               15    15    15    15    15    15    15    15
+======================  ====  ====  ====  ====  ====  ====  ====  ====
 
 The clean fits are those of the last model bench runs at the five corners, every point, and of
 the lane runs at 7b6a89e (codes 0 to 2 are worst at ss, -40 C and 1.71 V, codes 3 to 7 at ff and
@@ -377,24 +377,24 @@ rises and the loop is positive feedback. signoff/parts/model.toml lists it with
 ``fails = "spec:train_time"``. It needs no build step, because the bench reads the blocks
 through signoff's netlist.
 
-The model bench at tt on a patched copy of the repository completed. The fit found all six
-DCOC sweeps at every point unstable from their phase and wrote ``dcoc_hz_per_ohm`` fast -146.5
-and track -0.224 at tt, 27 C. On the model, the sink ran to its range limit and the lane did
-not train.
+The model bench at tt on a patched copy of e70b3b6 with the CTLE's input polynomial completed.
+The fit wrote ``dcoc_hz_per_ohm`` fast -99.9 and track -0.152 at tt, 27 C. On the model the sink,
+which integrates the output with the loop's own sign, ran to its range limit and the lane did not
+train.
 
-==================  ============================  ===============================
-Figure              Clean tree                    With the patch
-==================  ============================  ===============================
-trained             1                             0
-err_flags           0                             20 (sync failed, DCOC at limit)
-train_time_us       250.6                         not printed (train_run_us 58.8)
-soak rows           0 errors, 0 retrains          not run
-CPU minutes         5.4                           4.0
-==================  ============================  ===============================
+=============  ====================  =====================================
+Figure         Clean tree            With the patch
+=============  ====================  =====================================
+trained        1                     0
+err_flags      0                     18 (CDR lock time-out, DCOC at limit)
+train_time_us  249.6                 not printed (train_run_us 66.2)
+soak rows      0 errors, 0 retrains  not run
+CPU minutes    21.0                  20.0
+=============  ====================  =====================================
 
-Both columns come from ``signoff sim signoff/piro.toml model --corner tt`` (schematic), the
-clean one in the repository and the patched one in a copy. The train_time row passes in the
-first and fails for want of a figure in the second.
+Both columns come from ``signoff sim signoff/piro.toml model --corner tt`` (extracted TIA, other
+blocks schematic), the clean one in the repository and the patched one in a copy. The
+train_time row passes in the first and fails for want of a figure in the second.
 
 CPU time
 --------

@@ -94,9 +94,12 @@ on the same netlists. They stand until the lane is rerun.
 | tt, 50 uA pp | 14 / 0, 117 | 139.7 | 145.4 | 4.1% | 141.6 | 1.4% |
 | tt, 3.2 Gb/s | 13 / 0, 33 | 234.5 | 343.0 | 46.2% | 246.7 | 5.2% |
 
-ff_hot keeps the largest error. There the CTLE and the VGA stages lose about a fifth of an
-isolated bit's peak after a long run, with the TIA output near zero at that instant, which a
-polynomial of the instantaneous swing can't carry. The model still samples later than the
+ff_hot keeps the largest error, and there the TIA itself is not linear. After a long run of zeros
+its output rises more slowly than the fitted front section (at 9.6 ns of the lane's pattern,
+-0.053 V against -0.029 V), so the CTLE's peak on the isolated one that follows is 0.068 V in the
+front end against 0.089 V in the CTLE's own deck, which takes the fitted front section as its
+drive. The CTLE fit can't see what the TIA does, and the model has no large-signal term in the
+front end. The model still samples later than the
 transistors at the same data code at the slow corners (22 ps at ss_hot, 31 ps at ss_cold, from
 the lane runs' `model_sampling_minus_centre_ps` against `sampling_minus_centre_ps`), which this
 attempt did not change.
@@ -111,7 +114,11 @@ That is an estimate from the front end's transient, not the lane's figure.
 
 | Corner | Before (CTLE / VGA, data) | Now (CTLE / VGA, data, edge) | Model eye (mV) | Front end at the model's instant (mV) | 20 ps earlier (mV) |
 |---|---|---|---|---|---|
-CODE_ROWS
+| tt | 15 / 2, 119 | 14 / 0, 23, 6 | 231.6 | 232.5 | 221.3 |
+| ss_hot | 13 / 0, 105 | 10 / 5, 18, 1 | 1316.5 | 1236.4 | 1145.4 |
+| ss_cold | 15 / 0, 12 | 6 / 6, 28, 13 | 1935.0 | 1754.7 | 1600.3 |
+| ff_cold | 9 / 0, 101 | 15 / 0, 98, 81 | 101.6 | 97.5 | 97.7 |
+| ff_hot | 9 / 1, 5 | 9 / 0, 3, 114 | 178.1 | 147.5 | 130.5 |
 
 The stretch points' codes come from the lane runs' fits with the polynomial, as the model bench
 does not fit them: 14 / 0 at 50 uA (data 22, one bit and one code after 117) and 13 / 6 at
@@ -123,8 +130,20 @@ tt, 10 / 6 at ss_hot, 5 / 4 at ss_cold, 14 / 0 at ff_cold and 9 / 1 at ff_hot.
 Training's scores lie within four steps of each other at every code on the new model (8 to 12
 steps at tt, where the old model gave 11 to 15), so single steps and the tie rules pick the code.
 At ss_hot, for example, five CTLE codes score 10 steps and CTLE 10 is the largest of them, and at
-CTLE 10 VGA 5 scores 11 and wins. The front end at the new codes stays within about 10% of the
-model at the model's own instants, and the high VGA codes that ss_hot and ss_cold now train to
-(eyes above a volt) are where the model had not been compared with transistors before.
+CTLE 10 VGA 5 scores 11 and wins.
+
+At the model's own instants the front end at the new codes lies 0.4% (tt), 6.5% (ss_hot), 10.3%
+(ss_cold) and 4.2% (ff_cold) below the model, so the model holds at the high VGA codes that
+ss_hot and ss_cold now train to, where it had not been compared with transistors before. ff_hot
+does not hold: at its new VGA 0 the front end gives 147.5 mV against the model's 178.1 mV, 20.7%
+apart, and 36% at 20 ps earlier. The TIA's slow edge after a long run is the likely cause here
+too, so the lane rerun at ff_hot is likely to miss the row until the model carries the TIA's
+large-signal response as well. One way is to drive the CTLE deck from the photodiode through the
+TIA, with its DCOC gate held at the balance, and still fit the polynomial against the fitted
+front section's output. We tried the fit offline on the front-end transient at ff_hot, CTLE 9 /
+VGA 1: it gave a = 0.03 and b = -0.97 in place of -0.14 and -0.56, and a Python replica of the
+model's chain (FFT of the same sections, the same output limit) then came within 11.0% of the
+transistors' eye at their own instants, against 14.4% with the present fit. That is not in the
+model yet, and the deck with the extracted TIA will cost more CPU than the present one.
 
 This is the third recorded attempt at the row.
