@@ -363,6 +363,9 @@ ff_cold    4       250.6          0            0              1.015e7      1.14 
 ff_hot     4       250.6          0            0              1.015e7      1.14          18.4       11.8
 =========  ======  =============  ===========  =============  ===========  ============  =========  ==========
 
+tt and ff_hot were run again on the logic as committed in 2a13f9c (with the model at f7a97f6)
+and gave the same training and soak figures, in 22.5 and 20.0 CPU minutes.
+
 The soak's noise is the highest blend of the points' own figures along the sweep, so it differs
 from the corner's own ``noise_mv_rms``. Every fit stayed inside its bounds: the CTLE polynomial's
 worst misfit was 41% at code 15 at ss, -40 C and 1.71 V (bound 46%), and the compression's
