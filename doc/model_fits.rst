@@ -42,9 +42,9 @@ stage invert, and the model composes them so that more light gives a positive
 the top of each file record the fit's own checks and its CPU time.
 
 The values below come from the netlists at tt, 27 C and 1.8 V (the extracted TIA sized for
-noise, the other blocks' schematics, with the slicer's working copy of the run in the model
-results below), in the run ``signoff sim signoff/piro.toml model --corner tt``.
-tests/cases/fit_tt.params is that run's file.
+noise, the other blocks' schematics, the slicer as committed in 873ad97), in the run ``signoff
+sim signoff/piro.toml model --corner tt`` repeated on the committed logic (see the model results
+below). tests/cases/fit_tt.params is that run's file.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ tests/cases/fit_tt.params is that run's file.
      - 0 mV for all eight
    * - ``trim_step_mv``
      - thresholds at trim values +31.5 and -31.5 steps
-     - 2.417 mV
+     - 2.448 mV
    * - ``noise_mv_rms``
      - .noise of the front end at codes 8 and 0, tracking setting
      - 1.94 mV
@@ -325,10 +325,11 @@ rows have none, so ``$SIGNOFF_HEADER`` holds the nominal models here. The slicer
 on the nominal netlist, so one slicer gives all eight offsets, which are the systematic offset
 (0 mV at tt). The mismatch is judged by the slicer bench's own row.
 
-Note that the ladder is not even. In the model bench's runs listed below, at tt the threshold at
-+-0.5 steps sits at +-0.81 mV against +-1.21 mV from the average step of 2.42 mV, so the step
-through zero is about 1.6 mV. At ss_cold (-40 C, 1.71 V) the average step is 1.72 mV, the range
-+-54.1 mV and the step through zero only 0.38 mV. The model's trim is linear in the code, so it
+Note that the ladder is not even. In the repeated tt run below the threshold at +-0.5 steps sits
+at +-0.81 mV against +-1.22 mV from the average step of 2.45 mV, so the step through zero is
+about 1.6 mV. In the ss_cold run below (-40 C, 1.71 V, with the slicer's working copy before
+a6c7e37) the average step is 1.72 mV, the range +-54.1 mV and the step through zero only
+0.38 mV. The model's trim is linear in the code, so it
 places the codes near zero up to about 0.7 mV away from the transistors' thresholds.
 
 Noise and jitter
