@@ -105,7 +105,8 @@ the lane runs' `model_sampling_minus_centre_ps` against `sampling_minus_centre_p
 attempt did not change.
 
 The codes change. The simulator's lane mode (`+mode=lane +seed=1 +data_start_ps=-125`, as the
-lane bench runs it) on each model bench's own-point file trains to other codes at most corners,
+lane bench runs it) on each model bench's own-point file trains to other codes at most corners
+(the same codes on the logic as committed in 2a13f9c, and at tt on the slicer of 873ad97),
 so the transistor eye at them is unknown until the lane is rerun. To see whether the model holds
 there, we ran the front end alone at those codes with the lane's photocurrent (the deck whose
 output matched the lane's slicer input above) and took its eye at the model's mean sampling
@@ -124,7 +125,7 @@ The stretch points' codes come from the lane runs' fits with the polynomial, as 
 does not fit them: 14 / 0 at 50 uA (data 22, one bit and one code after 117) and 13 / 6 at
 3.2 Gb/s (data 41, model eye 1051 mV). The choice is sensitive to small changes in the fit. The
 same lane mode on the lane runs' own fits with the polynomial, whose slicer fit predates the
-slicer's present working copy (trim step 1.96 mV against 2.42 mV at tt), trained to 15 / 1 at
+slicer's change in a6c7e37 (trim step 1.96 mV against 2.42 to 2.45 mV at tt), trained to 15 / 1 at
 tt, 10 / 6 at ss_hot, 5 / 4 at ss_cold, 14 / 0 at ff_cold and 9 / 1 at ff_hot.
 
 Training's scores lie within four steps of each other at every code on the new model (8 to 12
