@@ -7,22 +7,25 @@ work=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
-# clean run
-rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
-mkdir -p "$work"
 results=$work/results/sky130hd/piro_logic/base
 logs=$work/logs/sky130hd/piro_logic/base
 
-# The stock target 'finish' also streams the GDS, which nothing here reads, so the run
-# stops at the final report and its extraction.
-start=$(date +%s)
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    "$logs/6_report.log" "$results/6_final.sdc" > "$work/orfs.log" 2>&1; then
-  tail -n 40 "$work/orfs.log"
-  echo "flow: ORFS failed, see $work/orfs.log" >&2
-  exit 1
+# With --report, only the timing of a finished run is taken again.
+if [ "${1:-}" != "--report" ]; then
+  rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+  mkdir -p "$work"
+
+  # The stock target 'finish' also streams the GDS, which nothing here reads, so the run
+  # stops at the final report and its extraction.
+  start=$(date +%s)
+  if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+      "$logs/6_report.log" "$results/6_final.sdc" > "$work/orfs.log" 2>&1; then
+    tail -n 40 "$work/orfs.log"
+    echo "flow: ORFS failed, see $work/orfs.log" >&2
+    exit 1
+  fi
+  echo "wall_s = $(( $(date +%s) - start ))" > "$work/time.txt"
 fi
-echo "wall_s = $(( $(date +%s) - start ))" > "$work/time.txt"
 
 lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 for corner in slow fast; do

@@ -28,11 +28,11 @@ def worst_slacks(text):
 
 
 def unannotated_drivers(text):
-    """Drivers without parasitics, whole or partial, from report_parasitic_annotation."""
-    counts = re.findall(r"^Found (\d+) (?:partially )?unannotated drivers\.", text, re.MULTILINE)
-    if len(counts) != 2:
-        raise FlowReportError("no parasitic annotation report")
-    return sum(int(count) for count in counts)
+    """Drivers with a load but without parasitics, as report.tcl counts them."""
+    counts = re.findall(r"^unannotated_loaded_drivers = (\d+)\s*$", text, re.MULTILINE)
+    if len(counts) != 1:
+        raise FlowReportError("no count of drivers without parasitics")
+    return int(counts[0])
 
 
 def derate_pct(sdc_text):

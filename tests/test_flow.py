@@ -31,9 +31,9 @@ def test_garbled_slack_fails():
         flow_report.worst_slacks("worst slack max INF\nworst slack min 0.1\n")
 
 
-def test_unannotated_drivers_add_up():
+def test_unannotated_drivers_with_a_load():
     assert flow_report.unannotated_drivers((CASES / "flow_sta_slow.log").read_text()) == 0
-    text = "Found 3 unannotated drivers.\nFound 2 partially unannotated drivers.\n"
+    text = "unannotated_loaded_drivers = 5\nunannotated_dangling_drivers = 0\n"
     assert flow_report.unannotated_drivers(text) == 5
     with pytest.raises(flow_report.FlowReportError):
         flow_report.unannotated_drivers("worst slack max 1.0\n")
