@@ -30,7 +30,7 @@ Running it
        ``flow/s2_input_delay.sdc`` from its figures
 
 Every run starts clean. ORFS runs with ``NUM_CORES = 2`` and the timing sessions with two
-threads. The script stops at ORFS's final report, which extracts the route with OpenRCX; it
+threads. The script stops at ORFS's final report, which extracts the route with OpenRCX. It
 does not stream the GDS, because nothing here reads it, and it never calls the flow's
 ``make lvs``, which fails as installed.
 
@@ -59,7 +59,8 @@ Figures
    * - ``setup_slack_fast_ns``, ``hold_slack_fast_ns``
      - the same with only the fast Liberty loaded
    * - ``cells``, ``cell_area_um2``, ``core_area_um2``
-     - ORFS's final metrics (standard cells, fill and taps included)
+     - ORFS's final metrics (``finish__design__instance__count__stdcell``, its area and the core
+       area)
    * - ``flow_cpu_s``
      - CPU time summed over the logs of every ORFS step
 
@@ -73,8 +74,8 @@ Floorplan and corners
 Synthesis reads the SystemVerilog with ORFS's slang front end, flattens it and maps it at a
 6.4 ns target. The core is square, at 30% utilisation with a 4 um margin, and global placement
 aims at a density of 0.55. The deserializer inputs, ``clk``, ``limit``, ``rst_n`` and
-``ana_rst`` are placed on the left edge, towards the deserializer, and the APB port on the right;
-the analog control outputs are left to the pin placer.
+``ana_rst`` are placed on the left edge, towards the deserializer, and the APB port on the right.
+The analog control outputs are left to the pin placer.
 
 .. list-table::
    :header-rows: 1
@@ -254,9 +255,9 @@ The design has 16,344 standard-cell instances as ORFS counts them, with 137,354 
 in a core of 353,226 um2. The run took 3,623 s of wall time and 6,546 CPU seconds over the ORFS
 steps, on a machine that was fully loaded by other runs, so the ``flow`` bench has
 ``minutes = 121``. That is six times the 10 minutes that the CPU budget gives the flow. Most of
-it went to the pin access of global and detailed routing (8 minutes each time), to detailed
-routing (about 35 minutes, down to zero violations after the antenna repair) and to setup
-repair that can't succeed while the logic misses by 11 ns.
+it went to global routing (10 minutes, 8 of them in pin access), to detailed routing (41
+minutes, down to zero violations after the antenna repair) and to setup repair after the clock
+tree (3 minutes), which can't succeed while the logic misses by 11 ns.
 
 Setup at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~
