@@ -296,6 +296,34 @@ The crossing paths meet their 6.4 ns bound with 4.49 ns to spare, and the ``pclk
 meets setup by 6.43 ns. The logic is being restructured so that the slow corner closes, and
 ``make flow`` reruns the flow on it.
 
+Logic of revision 2a13f9c
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The restructured logic of revision 2a13f9c arrived too late for a routed run. It was taken
+through the same flow up to the clock tree and its repair (``PIRO_RTL`` set to that revision's
+``rtl/``, ORFS target ``cts``, in ``build/flow_2a13f9c``) and timed in one session a corner with
+placement parasitics. These figures are not routed and judge no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - After the clock tree
+     - Slow
+     - Fast
+   * - worst setup slack (ns)
+     - -12.650
+     - 0.527
+   * - worst hold slack (ns)
+     - 0.239
+     - 0.093
+   * - failing setup endpoints
+     - 980
+     - 0
+
+The worst endpoints at the slow corner are ``loop_filter.phase_down[18]`` (-12.65 ns) and the
+offset calibration's ``level``, ``saturated`` and ``score`` registers (-12.39 to -12.58 ns).
+
 Not covered
 -----------
 
