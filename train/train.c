@@ -102,9 +102,7 @@ static void measure(struct train_result *result, int ctle, int vga, FILE *trace)
 }
 
 /* Score is the smaller margin from the operating offset, so a wide span that sits off centre
-   loses to a narrower one around it. Ties go to the larger CTLE code, then to the wider span, then
-   to the earlier code. With the eye open at every code the scan can't tell the scores apart, and the
-   larger code keeps the front end's bandwidth against the TIA's input pole. */
+   loses to a narrower one around it. */
 int train_score(const struct train_point *point)
 {
     if (point->early < 0)
@@ -112,19 +110,36 @@ int train_score(const struct train_point *point)
     return point->early < point->late ? point->early : point->late;
 }
 
+/* Scores within TRAIN_SCORE_SLACK of the best are one bisection step apart, which the scan can't
+   resolve (its scores sit within a few steps of each other over every code at 100 uA). Among
+   those, the larger CTLE code wins, because it keeps the front end's bandwidth against the TIA's
+   input pole, then the smaller VGA code, because more gain only drives the chain further into
+   compression, then the wider span, then the earlier code. */
+static int preferred(const struct train_point *point, const struct train_point *winner)
+{
+    if (point->ctle != winner->ctle)
+        return point->ctle > winner->ctle;
+    if (point->vga != winner->vga)
+        return point->vga < winner->vga;
+    return point->early + point->late > winner->early + winner->late;
+}
+
 static const struct train_point *best(const struct train_result *result)
 {
     const struct train_point *winner = 0;
+    int top = -1;
+
+    for (int i = 0; i < result->points; i++)
+        if (train_score(&result->trace[i]) > top)
+            top = train_score(&result->trace[i]);
+    if (top < 0)
+        return 0;
 
     for (int i = 0; i < result->points; i++) {
         const struct train_point *point = &result->trace[i];
-        if (train_score(point) < 0)
+        if (train_score(point) < 0 || train_score(point) < top - TRAIN_SCORE_SLACK)
             continue;
-        if (!winner || train_score(point) > train_score(winner))
-            winner = point;
-        else if (train_score(point) == train_score(winner)
-                 && (point->ctle > winner->ctle
-                     || (point->ctle == winner->ctle && point->early + point->late > winner->early + winner->late)))
+        if (!winner || preferred(point, winner))
             winner = point;
     }
     return winner;

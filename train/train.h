@@ -11,6 +11,7 @@ extern "C" {
 #define TRAIN_MAX_CODES 16
 #define TRAIN_CENTRE 16
 #define TRAIN_REACH 16
+#define TRAIN_SCORE_SLACK 1
 
 struct train_point {
     int ctle;

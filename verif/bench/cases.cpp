@@ -359,9 +359,10 @@ Outcome asymmetric_spans()
     }
     out.require(winner != nullptr, "trained codes not in the trace");
     if (!out.pass) return out;
+    out.require(winner->ctle != 4 && winner->ctle != 6, "trained to a skewed code");
     for (int i = 0; i < result.points; i++) {
         const train_point& point = result.trace[i];
-        out.require(train_score(&point) <= train_score(winner),
+        out.require(train_score(&point) <= train_score(winner) + TRAIN_SCORE_SLACK,
                     "code " + std::to_string(point.ctle) + "/" + std::to_string(point.vga) + " had a larger margin");
         if (point.early + point.late > winner->early + winner->late && train_score(&point) < train_score(winner))
             wider_lost = true;
