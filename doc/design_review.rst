@@ -102,7 +102,7 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The bandwidth budget was set at typical, while the kit's inverters are 1.4 to 1.5 times slower at
        ss_cold.
      - Budget at ss_cold: boost of 10 and four stages of at least 4 GHz there.
-     - ``review_r11_bandwidth`` at ss_cold. The bandwidth row needs the afe bench, not built yet.
+     - ``review_r11_bandwidth`` at ss_cold, and the bandwidth row of the afe bench at the trained codes.
    * - R12
      - medium
      - Benches share no results, so CI fits and trains 19 times and ran past 30 minutes.
@@ -131,7 +131,9 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - demux4 launches q on the falling edge of div4 and the logic captures on its rising edge. The
        flow constrains these inputs with the minimum and maximum delays measured in ngspice at the slow
        and fast corners, clock path included.
-     - The demux4 launch edge is in the netlist and its bench. The flow constraints are not built yet.
+     - The demux4 launch edge is in the netlist and its bench. ``s2_input_delay`` measures the bits'
+       change after the logic's clock edge, clock path included, at the four extreme corners: 3.047 ns
+       to 3.138 ns. The flow's SDC takes the smallest as ``-min`` and the largest as ``-max``.
    * - T1
      - high
      - At the measured rates (about 12 us a device a Newton iteration, 3,500 devices, 4.3 iterations a
@@ -166,7 +168,8 @@ does not exist, and the finding is listed in ``signoff/pending``.
        (2 x latency + 1) x Kp steps, larger than the dither budget.
      - Budget the dither by that formula with the latency counted from the RTL.
      - The logic's document counts the latency as 2 words, and logic bench case ``dither`` holds the
-       peak-to-peak code in lock to 5 steps at Kp = 1. The Python budget is not built yet.
+       peak-to-peak code in lock to 5 steps at Kp = 1. The budget (``python3 -m budget``) takes the dither
+       as 62.5 ps at Kp = 1 and a latency of 2 words.
    * - T5
      - medium
      - The TIA's locked row reads a gain at 1.25 GHz against 100 MHz (negative), while ``tia_ac`` printed

@@ -34,5 +34,5 @@ TRAINING_TRACE := $(MODEL_DIR)/training_tt.txt
 training-plot: $(MODEL_SIM)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(MODEL_SIM) +params=$(TRAINING_PARAMS) +mode=train +seed=1 +trace=$(TRAINING_TRACE) > $(MODEL_DIR)/training_tt.log
-	$(PYTHON) -m piro.train_plot $(TRAINING_TRACE) doc/plots/training_tt.png \
+	$(PYTHON) -m piro.train_plot $(TRAINING_TRACE) $(MODEL_DIR)/training_tt.log doc/plots/training_tt.png \
 	    "+mode=train +seed=1 at tt, $(TRAINING_PARAMS)"

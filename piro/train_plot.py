@@ -1,4 +1,4 @@
-"""Training trace plot from the model: python3 -m piro.train_plot TRACE PNG [RUN]."""
+"""Training trace plot from the model: python3 -m piro.train_plot TRACE LOG PNG [RUN]."""
 
 import sys
 from pathlib import Path
@@ -19,24 +19,31 @@ def read_trace(path):
     return points
 
 
-# the training's own rule: best score, ties to the wider span, then the earlier code
-def winner(points):
-    best = None
+def trained_codes(log):
+    """The codes the simulator settled on, from its ctle_code and vga_code lines."""
+    codes = {}
+    for line in Path(log).read_text().splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() in ("ctle_code", "vga_code"):
+            codes[name.strip()] = int(float(value))
+    if len(codes) != 2:
+        raise ValueError(f"{log}: no ctle_code and vga_code lines")
+    return codes["ctle_code"], codes["vga_code"]
+
+
+def winner(points, codes):
     for point in points:
-        if point["score"] < 0:
-            continue
-        if best is None or point["score"] > best["score"] or (
-                point["score"] == best["score"] and point["early"] + point["late"] > best["early"] + best["late"]):
-            best = point
-    return best
+        if (point["ctle"], point["vga"]) == codes:
+            return point
+    raise ValueError(f"the trained codes {codes} are not in the trace")
 
 
-def draw(points, output, run):
+def draw(points, codes, output, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    chosen = winner(points)
+    chosen = winner(points, codes)
     first_vga = points[0]["vga"]
     ctle_scan = [point for point in points if point["vga"] == first_vga]
     vga_scan = [point for point in points if chosen and point["ctle"] == chosen["ctle"]]
@@ -69,11 +76,11 @@ def draw(points, output, run):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
-        print("usage: python3 -m piro.train_plot TRACE PNG [RUN]", file=sys.stderr)
+    if len(argv) not in (4, 5):
+        print("usage: python3 -m piro.train_plot TRACE LOG PNG [RUN]", file=sys.stderr)
         return 2
-    run = argv[3] if len(argv) == 4 else "run"
-    draw(read_trace(argv[1]), argv[2], run)
+    run = argv[4] if len(argv) == 5 else "run"
+    draw(read_trace(argv[1]), trained_codes(argv[2]), argv[3], run)
     return 0
 
 
