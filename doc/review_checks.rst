@@ -18,11 +18,16 @@ the model are checked when those parts are built (see the design review table).
    * - R2
      - ``review_r2_order``
      - ss_cold, ff_hot
-     - Slicers (the version before the present offset trim), retimers, divider and
-       demultiplexers, with a different random pattern on every stream. 8 runs per corner, each pairing one of the 8 reset release instants with a
-       data-to-edge spacing of 0, 0.25, 0.5, 0.75 or 1 UI: 0 misordered words, and the word is
-       loaded 5 clock periods after d0 samples its data0 in every run. The full sweep of 40
-       combinations per corner was not run (about 2.3 CPU hours per corner).
+     - Slicers, retimers, divider and demultiplexers, with a different random pattern on every
+       stream. ``make review-r2-sweep`` runs the 40 combinations of the 8 reset release instants
+       and the data-to-edge spacings of 0, 0.25, 0.5, 0.75 and 1 UI, five decks a corner. With the
+       present slicer (revision 7bdf120) 32 of the 40 ran at ss_cold, every release instant at
+       0, 0.25, 0.5 and 0.75 UI: 0 misordered words, and the word is loaded 5 clock periods after
+       d0 samples its data0 in every run. The 1 UI deck at ss_cold and the whole sweep at ff_hot
+       were stopped unfinished to free memory for the lane runs (each deck takes about 25 minutes
+       and 1.3 GB). The short bench, one run per release instant with the spacings 0, 0.25, 0.5,
+       0.75, 1, 1, 0 and 1 UI, gave 0 misordered words at both corners with the slicer before its
+       present trim.
    * - R3
      - ``review_r3_polarity``
      - tt, ss_cold
