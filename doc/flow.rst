@@ -61,6 +61,9 @@ Figures
    * - ``cells``, ``cell_area_um2``, ``core_area_um2``
      - ORFS's final metrics (``finish__design__instance__count__stdcell``, its area and the core
        area)
+   * - ``antenna_nets``
+     - ``detailedroute__antenna__violating__nets``, the router's last antenna check (judges no
+       row)
    * - ``flow_cpu_s``
      - CPU time summed over the logs of every ORFS step
 
@@ -94,9 +97,16 @@ The analog control outputs are left to the pin placer.
 Both corners are repaired together (``CORNERS = slow fast``) with a hold margin of 0.1 ns.
 Timing is not repaired by the stock step after clock tree synthesis. Instead
 ``flow/post_cts.tcl`` sets ``::clock_tree_built``, reads the SDC again, propagates the clocks,
-repairs setup and hold and legalises the placement. Repair after global routing is skipped
-while setup fails at the slow corner (see the note on that miss), so the last hold repair sees
-placement parasitics and the 0.1 ns margin covers the route.
+repairs setup and hold and legalises the placement. Setup repair stays on although the slow
+corner can't close, because it is what gives the fast corner its setup margin. Repair after
+global routing is skipped while setup fails at the slow corner (see the note on that miss), so
+the last hold repair sees placement parasitics and the 0.1 ns margin covers the route.
+
+Two settings keep the route short (see the note on the flow's run time). Antenna repair after
+detailed routing is skipped, because it reruns pin access and the router for about 11 minutes
+and nothing downstream reads antennas. Diodes are still inserted after global routing, and the
+router's last antenna check is printed as ``antenna_nets``. The detailed router stops after 16
+iterations instead of 64, twice what the route has needed.
 
 Constraints
 -----------
@@ -211,12 +221,9 @@ error of the estimated wire loads in the deserializer's schematic, so no margin 
 Results
 -------
 
-The run is ``signoff sim signoff/piro.toml flow --corner tt --out build/signoff/flow_flow`` with
-``PIRO_RTL`` set to the logic of revision 66afd5f, and the flow files, the SDC and the S2
-delays as committed beside this document. The run's own report step stopped at a count of 374
-drivers without parasitics, all of them unused adder outputs, so the timing was taken again on
-the same routed design with ``flow/run.sh --report`` once the count left out drivers without a
-load. Every figure is from the routed design with OpenRCX parasitics.
+The run is ``signoff sim signoff/piro.toml flow --corner tt --out build/signoff/flow2_flow`` on
+revision a3ba7e8, whose ``rtl/`` is that of revision 2a13f9c, with the flow files as committed
+beside this document. Every figure is from the routed design with OpenRCX parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -235,35 +242,62 @@ load. Every figure is from the routed design with OpenRCX parasitics.
      - at least 5
      - met
    * - ``flow.setup_slack_slow_ns``
-     - -11.348
+     - -12.657
      - at least 0
      - missed, see below
    * - ``flow.hold_slack_slow_ns``
-     - 0.300
+     - 0.216
      - at least 0
      - met
    * - ``flow.setup_slack_fast_ns``
-     - 0.991
+     - 0.591
      - at least 0
      - met
    * - ``flow.hold_slack_fast_ns``
-     - 0.126
+     - 0.106
      - at least 0
      - met
 
-The design has 16,344 standard-cell instances as ORFS counts them, with 137,354 um2 of cells
-in a core of 353,226 um2. The run took 3,623 s of wall time and 6,546 CPU seconds over the ORFS
-steps, on a machine that was fully loaded by other runs, so the ``flow`` bench has
-``minutes = 121``. That is six times the 10 minutes that the CPU budget gives the flow. Most of
-it went to global routing (10 minutes, 8 of them in pin access), to detailed routing (41
-minutes, down to zero violations after the antenna repair) and to setup repair after the clock
-tree (3 minutes), which can't succeed while the logic misses by 11 ns.
+The design has 16,681 standard-cell instances as ORFS counts them, with 140,322 um2 of cells
+in a core of 369,977 um2. The router's last check leaves 12 nets that break the antenna rules,
+because antenna repair after detailed routing is skipped.
+
+The bench took 2,938 s of wall time, of which ORFS took 2,812 s and 5,068 CPU seconds, on a
+machine loaded by seven lane simulations (load average 12 to 27 on 8 cores). The ``flow`` bench
+has ``minutes = 98``. The earlier run of revision 66afd5f took 3,623 s and 6,546 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step
+     - Wall (s)
+     - Of which
+   * - synthesis to detailed placement
+     - 321
+     - global placement 158
+   * - clock tree and its repair
+     - 143
+     - repair 103
+   * - global route
+     - 592
+     - pin access 485
+   * - detailed route
+     - 1,655
+     - the router's run 1,632, pin access 490
+   * - final report and extraction
+     - 60
+     -
+
+The run is still five times the 10 CPU minutes that the budget gives the flow, and 47 minutes
+of wall time instead of 20. Pin access alone, run once in each routing step, takes 16 minutes
+(see the note on the flow's run time).
 
 Setup at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ten worst endpoints at the slow corner are all in the loop filter, fed by the word-rate
-sums behind the control crossing (see the note on that miss).
+The ten worst endpoints at the slow corner are in the offset calibration's sums and the loop
+filter (see the note on that miss).
 
 .. list-table::
    :header-rows: 1
@@ -271,62 +305,33 @@ sums behind the control crossing (see the note on that miss).
 
    * - Endpoint
      - Slack (ns)
-   * - ``loop_filter.phase_up[18]``
-     - -11.35
-   * - ``loop_filter.phase_up[17]``
-     - -11.33
-   * - ``loop_filter.phase_up[16]``
-     - -11.13
-   * - ``loop_filter.phase_up[15]``
-     - -10.81
-   * - ``loop_filter.phase_up[13]``
-     - -10.69
-   * - ``loop_filter.phase_up[14]``
-     - -10.44
-   * - ``loop_filter.phase_up[11]``
-     - -10.27
+   * - ``calibration.level[30]``
+     - -12.66
+   * - ``calibration.level[32]``
+     - -12.65
+   * - ``calibration.level[33]``
+     - -12.61
+   * - ``calibration.level[35]``
+     - -12.60
+   * - ``calibration.level[34]``
+     - -12.57
+   * - ``calibration.saturated``
+     - -12.56
    * - ``loop_filter.phase_down[18]``
-     - -10.21
-   * - ``loop_filter.phase_down[17]``
-     - -10.11
-   * - ``loop_filter.phase_down[15]``
-     - -9.47
+     - -12.47
+   * - ``calibration.score[25]``
+     - -12.43
+   * - ``calibration.level[31]``
+     - -12.42
+   * - ``calibration.score[22]``
+     - -12.41
 
-The crossing paths meet their 6.4 ns bound with 4.49 ns to spare, and the ``pclk`` domain
-meets setup by 6.43 ns. The logic is being restructured so that the slow corner closes, and
-``make flow`` reruns the flow on it.
-
-Logic of revision 2a13f9c
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The restructured logic of revision 2a13f9c arrived too late for a routed run. It was taken
-through the same flow up to the clock tree and its repair (``PIRO_RTL`` set to that revision's
-``rtl/``, ORFS target ``cts``, in ``build/flow_2a13f9c``) and timed in one session a corner with
-placement parasitics. These figures are not routed and judge no row.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20
-
-   * - After the clock tree
-     - Slow
-     - Fast
-   * - worst setup slack (ns)
-     - -12.650
-     - 0.527
-   * - worst hold slack (ns)
-     - 0.239
-     - 0.093
-   * - failing setup endpoints
-     - 980
-     - 0
-
-The worst endpoints at the slow corner are ``loop_filter.phase_down[18]`` (-12.65 ns) and the
-offset calibration's ``level``, ``saturated`` and ``score`` registers (-12.39 to -12.58 ns).
+The crossing paths meet their 6.4 ns bound with 4.23 ns to spare.
 
 Not covered
 -----------
 
-The flow streams no GDS, and no DRC or LVS is run on the layout. The extraction uses the
+The flow streams no GDS, and no DRC or LVS is run on the layout. Antennas are not repaired
+after detailed routing, and the run above leaves 12 nets over the antenna rules. The extraction uses the
 platform's nominal rules at both corners, not the max and min RC corners. The S2 delays come
 from the deserializer's schematic with its estimated wire loads.

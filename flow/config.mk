@@ -38,4 +38,13 @@ export PIRO_SDC = $(SDC_FILE)
 # takes most of the run (see the note on the slow corner's setup).
 export SKIP_INCREMENTAL_REPAIR = 1
 
+# routing bounds
+# The route of revision 66afd5f reached zero violations in 8 iterations, so 16 leaves room
+# and stops a route that does not converge long before the stock 64.
+export DETAILED_ROUTE_END_ITERATION = 16
+# Antenna repair after detailed routing reruns pin access and the router (11 of its 41
+# minutes), and no figure or later step reads antennas. Diodes are still placed after
+# global routing, and the router's check still writes drt_antennas.log.
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+
 export NUM_CORES = 2

@@ -65,15 +65,23 @@ def derate_pct(sdc_text):
     return min(percents)
 
 
-def route_violations(metrics):
-    """Violations left after detailed routing, from the flow's metrics of that step."""
-    key = "detailedroute__route__drc_errors"
+def route_count(metrics, key):
     if key not in metrics:
         raise FlowReportError(f"no {key} in the routing metrics")
     value = metrics[key]
-    if not isinstance(value, int) or value < 0:
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
         raise FlowReportError(f"unparsed {key} {value!r}")
     return value
+
+
+def route_violations(metrics):
+    """Violations left after detailed routing, from the flow's metrics of that step."""
+    return route_count(metrics, "detailedroute__route__drc_errors")
+
+
+def antenna_nets(metrics):
+    """Nets that break the antenna rules after detailed routing, as the router's last check counts them."""
+    return route_count(metrics, "detailedroute__antenna__violating__nets")
 
 
 def cpu_seconds(logs):
@@ -101,7 +109,9 @@ def figures(work):
     logs = work / "logs" / DESIGN
     out = {}
 
-    out["route_violations"] = route_violations(read_json(logs / "5_2_route.json"))
+    route = read_json(logs / "5_2_route.json")
+    out["route_violations"] = route_violations(route)
+    out["antenna_nets"] = antenna_nets(route)
     sdc = results / "6_final.sdc"
     if not sdc.is_file():
         raise FlowReportError(f"missing {sdc}")

@@ -72,6 +72,16 @@ def test_route_violations():
         flow_report.route_violations({key: "N/A"})
 
 
+def test_antenna_nets():
+    key = "detailedroute__antenna__violating__nets"
+    assert flow_report.antenna_nets({key: 0, "detailedroute__route__drc_errors": 4}) == 0
+    assert flow_report.antenna_nets({key: 6, "detailedroute__route__drc_errors": 0}) == 6
+    with pytest.raises(flow_report.FlowReportError):
+        flow_report.antenna_nets({"detailedroute__route__drc_errors": 0})
+    with pytest.raises(flow_report.FlowReportError):
+        flow_report.antenna_nets({key: -1})
+
+
 def test_cpu_seconds_add_up(tmp_path):
     (tmp_path / "1_synth.log").write_text(
         "Elapsed time: 0:39.92[h:]min:sec. CPU time: user 39.52 sys 1.10 (101%).\n")
@@ -92,7 +102,8 @@ def test_missing_corner_log_fails(tmp_path):
     results = tmp_path / "results" / flow_report.DESIGN
     logs.mkdir(parents=True)
     results.mkdir(parents=True)
-    (logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": 0}))
+    (logs / "5_2_route.json").write_text(json.dumps({"detailedroute__route__drc_errors": 0,
+                                                     "detailedroute__antenna__violating__nets": 0}))
     (results / "6_final.sdc").write_text((CASES / "flow_final.sdc").read_text())
     (tmp_path / "sta_slow.log").write_text((CASES / "flow_sta_slow.log").read_text())
     with pytest.raises(flow_report.FlowReportError, match="sta_fast"):

@@ -6,4 +6,4 @@ The worst paths start at the control crossing's registers and run through the lo
 
 Timing repair after the clock tree could not move the worst slack (898 failing endpoints). In a first run, at 40% utilisation, the repair after global routing did not move it either, and that step took 17.5 minutes of the run. Repair after global routing is therefore skipped (SKIP_INCREMENTAL_REPAIR = 1), and the routed design still meets hold at both corners (0.300 ns slow, 0.126 ns fast).
 
-The restructured logic of revision 2a13f9c, taken through the same flow up to the clock tree, still misses by 12.65 ns at the slow corner with placement parasitics, now also in the offset calibration's sums (the flow's document lists the endpoints). The fix belongs to the logic. The word-rate sums must be split over more cycles or built from faster adders, and the flow is then rerun with `make flow`. Once setup is met, the repair after global routing should be enabled again.
+The restructured logic of revision 2a13f9c, routed in the same flow at revision a3ba7e8 (`signoff sim signoff/piro.toml flow --corner tt --out build/signoff/flow2_flow`), still misses by 12.66 ns at the slow corner, now mostly in the offset calibration's sums (the flow's document lists the endpoints). Hold and the fast corner's setup are met there too. The fix belongs to the logic. The word-rate sums must be split over more cycles or built from faster adders, and the flow is then rerun with `make flow`. Once setup is met, the repair after global routing should be enabled again.
