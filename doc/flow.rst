@@ -29,8 +29,8 @@ Running it
      - ``s2_input_delay`` at ss_hot, ss_cold, ff_cold and ff_hot, then
        ``flow/s2_input_delay.sdc`` from its figures
 
-Every run starts clean. ORFS runs with ``NUM_CORES = 2`` and the timing sessions with two
-threads. The script stops at ORFS's final report, which extracts the route with OpenRCX. It
+Every run starts clean. ORFS runs with ``NUM_CORES = 8``, because the flow is the last bench
+of the sign-off run and starts as the lane runs end, and the timing sessions with two threads. The script stops at ORFS's final report, which extracts the route with OpenRCX. It
 does not stream the GDS, because nothing here reads it, and it never calls the flow's
 ``make lvs``, which fails as installed.
 

@@ -47,4 +47,6 @@ export DETAILED_ROUTE_END_ITERATION = 16
 # global routing, and the router's check still writes drt_antennas.log.
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
-export NUM_CORES = 2
+# The flow is the last bench of the sign-off run and starts as the lanes end, so it can take
+# most of the machine: pin access and the router scale with threads.
+export NUM_CORES = 8
