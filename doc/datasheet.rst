@@ -219,7 +219,7 @@ Performance
 -----------
 
 The lane figures come from one PRBS7 period, 127 bits compared at each corner, from
-``signoff sim signoff/piro.toml lane --corner C`` at revision 7b6a89e, with the extracted TIA
+``signoff sim signoff/piro.toml lane --corner C`` at revision a3ba7e8, with the extracted TIA
 and the other blocks' schematics. 127 bits show that the lane carries data; they prove no low
 error rate. The model's eye is the same bits at the same codes on the model without noise.
 
@@ -235,11 +235,11 @@ error rate. The model's eye is the same bits at the same codes on the model with
      - ff_hot
      - Source
    * - Trained CTLE / VGA code
-     - 15 / 2
-     - 13 / 0
      - 15 / 0
-     - 9 / 0
-     - 9 / 1
+     - 13 / 0
+     - 8 / 0
+     - 15 / 0
+     - 15 / 0
      - model, logic and C training
    * - Bit errors of 127 (0)
      - 0
@@ -249,33 +249,33 @@ error rate. The model's eye is the same bits at the same codes on the model with
      - 0
      - lane
    * - Eye height at the slicer inputs (80 mV at the slow corners)
-     - 279.8 mV
-     - 336.8 mV
-     - 217.5 mV
-     - 245.4 mV
-     - 200.1 mV
+     - 190.1 mV
+     - 339.8 mV
+     - 547.0 mV
+     - 97.5 mV
+     - 66.5 mV
      - lane
    * - Eye width (0.5 UI at the slow corners)
-     - 0.90 UI
+     - 0.91 UI
      - 0.85 UI
-     - 0.84 UI
-     - 0.87 UI
      - 0.75 UI
+     - 0.91 UI
+     - 0.79 UI
      - lane
    * - Energy per bit, clock buffers and interpolators included (45 pJ at tt)
-     - 21.5 pJ
+     - 22.0 pJ
      - 15.4 pJ
-     - 11.4 pJ
-     - 32.9 pJ
-     - 35.1 pJ
+     - 12.3 pJ
+     - 33.1 pJ
+     - 35.6 pJ
      - lane
    * - Model eye height, error against the lane (20%)
-     - 363.1 mV, 29.8%
-     - 462.9 mV, 37.4%
-     - 247.8 mV, 13.9%
-     - 258.0 mV, 5.1%
-     - 243.7 mV, 21.8%
-     - model against lane; **not met**
+     - 192.4 mV, 1.2%
+     - 354.1 mV, 4.2%
+     - 612.2 mV, 11.9%
+     - 101.6 mV, 4.2%
+     - 76.6 mV, 15.2%
+     - model against lane
 
 .. list-table:: Stretch points at tt, same bench with one setting changed
    :header-rows: 1
@@ -287,12 +287,12 @@ error rate. The model's eye is the same bits at the same codes on the model with
      - Model eye (error)
    * - 50 uA peak to peak (error-free)
      - 0 of 127
-     - 139.7 mV
-     - 145.4 mV (4.1%)
+     - 112.9 mV
+     - 115.1 mV (1.9%)
    * - 3.2 Gb/s (error-free)
      - 0 of 127
-     - 234.5 mV
-     - 343.0 mV (46.2%)
+     - 170.0 mV
+     - 177.2 mV (4.2%)
 
 .. list-table:: Front end at the trained codes, DCOC loop closed, eight slicers as load
    :header-rows: 1
@@ -303,25 +303,25 @@ error rate. The model's eye is the same bits at the same codes on the model with
      - Corner
      - Source
    * - Midband transimpedance through the VGA (63 dBohm)
-     - 74.4 dBohm, 69.1 dBohm
-     - ss_hot (CTLE 13), ss_cold (CTLE 15)
-     - ``signoff sim signoff/piro.toml afe --corner C``, extracted TIA
+     - 74.4 dBohm, 79.7 dBohm
+     - ss_hot (CTLE 13), ss_cold (CTLE 8)
+     - ``signoff sim signoff/piro.toml afe --corner C`` at a3ba7e8, extracted TIA
    * - -3 dB bandwidth through the VGA (1.6 GHz)
-     - 1.85 GHz, 3.20 GHz
+     - 1.88 GHz, 1.42 GHz
      - ss_hot, ss_cold
-     - same runs
+     - same runs; **not met** at ss_cold
    * - Input-referred noise to 2.5 GHz at 105 °C (1.5 uA rms)
-     - 0.497 uA (ss), 0.531 uA (tt), 0.289 uA (ff)
+     - 0.503 uA (ss), 0.623 uA (tt), 0.527 uA (ff)
      - each corner's process and supply at 105 °C
-     - ``signoff sim signoff/piro.toml noise --corner C``, extracted TIA
+     - ``signoff sim signoff/piro.toml noise --corner C`` at a3ba7e8, extracted TIA
    * - TIA channel loss at 1.25 GHz against 100 MHz (-13 dB to -11 dB)
      - -12.69 dB
      - tt
      - ``signoff run signoff/tia.toml``, extracted TIA
    * - Slicer residual offset after trim, worst of 30 mismatch samples (10 mV)
-     - 14.6 mV (ss_hot), 13.9 mV (ss_cold), 10.6 mV (tt), 8.4 mV (ff_cold), 7.6 mV (ff_hot)
+     - 3.9 mV (tt), 2.1 mV (ss_hot), 3.4 mV (ss_cold), 5.6 mV (ff_cold), 3.6 mV (ff_hot)
      - every corner
-     - ``signoff sim signoff/piro.toml slicer --samples 30``, schematic; **not met**
+     - ``signoff sim signoff/piro.toml slicer --samples 30`` at a6c7e37, schematic
 
 At 105 °C the ss_hot and ss_cold corners become the same point, and so do ff_cold and ff_hot,
 so the noise row has three distinct values.
@@ -334,7 +334,9 @@ the blocks, with the real logic and the C training code. The soak sends PRBS31 a
 temperature sweeps -40 °C to 105 °C and the supply 1.71 V to 1.89 V. Its rates are estimates
 with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.14 mV to 2.85 mV rms front-end noise
 at the slicer inputs. About 1e7 bits say nothing about error rates below about 1e-7. Each column
-is ``signoff sim signoff/piro.toml model --corner C`` at revision 7b6a89e.
+is ``signoff sim signoff/piro.toml model --corner C``: ss_cold and ff_hot at a3ba7e8, tt at
+f7a97f6 and ss_hot and ff_cold at fe5a1cb, the last three with the same model but before the
+training's near-tie rule.
 
 .. list-table::
    :header-rows: 1
@@ -347,10 +349,10 @@ is ``signoff sim signoff/piro.toml model --corner C`` at revision 7b6a89e.
      - ff_cold
      - ff_hot
    * - Reset to locked and trained (400 us)
-     - 266.6 us
-     - 251.6 us
      - 249.6 us
-     - 251.6 us
+     - 265.6 us
+     - 249.6 us
+     - 250.6 us
      - 250.6 us
    * - Soak errors (0) over bits (1e7)
      - 0 / 1.015e7
@@ -365,13 +367,29 @@ is ``signoff sim signoff/piro.toml model --corner C`` at revision 7b6a89e.
      - 0
      - 0
 
+Budget
+------
+
+The budget (``python3 -m budget``, described in the budget document) sums the noise and jitter
+terms from the bench figures. At 1e-12 (Q = 7.03) it leaves 218 mV of eye height and 0.126 UI
+of eye width beyond the specification's 0.5 UI at ss_hot, and 125 mV and 0.104 UI at ss_cold,
+from the lane runs at revision 7b6a89e. The CDR's jitter transfer at Kp = 1 and Ki = 2^-6, with
+a loop latency of two words, has a bandwidth of 10.8 MHz and peaks by 8.2 dB near 6.5 MHz, where
+the jitter tolerance dips to about 0.065 UI peak to peak. No row of the specification judges the
+jitter transfer.
+
 Logic
 -----
 
 The logic bench closes the CDR, calibration and training loops around the model and reports
 0 failed checks of 15 cases, and the reset test in Icarus finds no unknown output
-(``signoff sim signoff/piro.toml logic``). Synthesis to sky130_fd_sc_hd gives 9,143 cells
-(``make rtl``).
+(``make logic-bench`` at a3ba7e8). Synthesis to sky130_fd_sc_hd gives 9,531 cells
+(``make rtl`` at 2a13f9c). The stock OpenROAD flow routes it with no violation and times it at
+the slow and fast library corners with a 5% derate (``signoff sim signoff/piro.toml flow`` at
+a3ba7e8, OpenRCX wires): hold slack is +0.22 ns (slow) and +0.11 ns (fast), and setup slack is
++0.59 ns at the fast corner but -12.66 ns at the slow one, so the logic does not yet run at
+156.25 MHz at ss_100C_1v60. Its deserializer inputs are constrained from 3.047 ns to 3.138 ns
+after the clock edge, measured in ngspice at the four extreme corners with the clock path.
 
 Plots
 -----
@@ -391,7 +409,12 @@ Plots
 .. figure:: plots/margin_scan.png
 
    Vertical eye opening against sampling phase at the slow corners, from the same lane runs.
-   The trained data instant sits about 0.2 UI ahead of the eye's centre at both.
+   The trained data instant sits 0.15 to 0.2 UI ahead of the eye's centre at both.
+
+.. figure:: plots/jitter_transfer.png
+
+   The CDR's jitter transfer and the jitter tolerance it implies at the slow corners, from the
+   budget's model of the loop.
 
 .. figure:: plots/training_tt.png
 
@@ -404,7 +427,6 @@ Plots
 Rows not met
 ------------
 
-The model's eye overstates the transistors' at the high boost codes that training picks, by up
-to 37.4% at ss_hot against the 20% row, and the slicer's residual offset after trim reaches
-14.6 mV against 10 mV. Both are listed with their runs in the project's open items, as are the
-parts of the specification not yet built.
+At ss_cold training settles on CTLE 8, where the front end's bandwidth is 1.42 GHz against the
+1.6 GHz row, and the routed logic misses setup by 12.66 ns at the slow library corner. Both are
+listed with their runs in the project's open items.

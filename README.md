@@ -24,84 +24,88 @@ The design is described in `doc/` (the blocks in `doc/blocks/`, the review of th
 
 The TIA is drawn (`layout/tia.tcl`), and every bench that judges a row simulates its extracted
 netlist with the schematics of the other blocks. The source column or the text names the run
-that made each figure and says where a figure comes from the schematic alone.
+that made each figure and says where a figure comes from the schematic alone. The datasheet
+(`doc/datasheet.rst`) gives every figure of the specification per corner.
 
 The lane runs at the codes that the real logic and the C training code find on the model fitted
 at the same corner. Training ends with 20 us at exactly four times the clock rate from the lane
 bench's own data phase, and the settled CTLE, VGA and interpolator codes, the DCOC setting and the
 trims drive the transistor lane. The lane figures come from one PRBS7 period, 127 bits compared
 at each corner. A run of 127 bits shows that the lane works; it proves no low error rate. Each
-row is `signoff sim signoff/piro.toml lane --corner C` at 7b6a89e, with the extracted TIA sized
+row is `signoff sim signoff/piro.toml lane --corner C` at a3ba7e8, with the extracted TIA sized
 for noise and the other blocks' schematics. The model's eye is the same bits at the same codes and
 instants on the model, without noise.
 
 | Corner | Trained CTLE / VGA / data / edge | Bit errors | Bits | Eye height | Eye width | Energy | Model eye (error) | Sampling minus centre | Lane CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 15 / 2 / 119 / 102 | 0 | 127 | 279.8 mV | 0.90 UI | 21.5 pJ/bit | 363.1 mV (29.8%) | -35.4 ps | 2,783 s |
-| ss_hot | 13 / 0 / 105 / 88 | 0 | 127 | 336.8 mV | 0.85 UI | 15.4 pJ/bit | 462.9 mV (37.4%) | -51.3 ps | 2,558 s |
-| ss_cold | 15 / 0 / 12 / 124 | 0 | 127 | 217.5 mV | 0.84 UI | 11.4 pJ/bit | 247.8 mV (13.9%) | -48.0 ps | 2,728 s |
-| ff_cold | 9 / 0 / 101 / 84 | 0 | 127 | 245.4 mV | 0.87 UI | 32.9 pJ/bit | 258.0 mV (5.1%) | -12.3 ps | 2,946 s |
-| ff_hot | 9 / 1 / 5 / 118 | 0 | 127 | 200.1 mV | 0.75 UI | 35.1 pJ/bit | 243.7 mV (21.8%) | 0.7 ps | 2,800 s |
-| tt, 50 uA pp (stretch) | 14 / 0 / 117 / 100 | 0 | 127 | 139.7 mV | 0.97 UI | 21.6 pJ/bit | 145.4 mV (4.1%) | -36.0 ps | 2,418 s |
-| tt, 3.2 Gb/s (stretch) | 13 / 0 / 33 / 18 | 0 | 127 | 234.5 mV | 0.89 UI | 17.7 pJ/bit | 343.0 mV (46.2%) | -30.7 ps | 2,445 s |
+| tt | 15 / 0 / 23 / 8 | 0 | 127 | 190.1 mV | 0.91 UI | 22.0 pJ/bit | 192.4 mV (1.2%) | -13.9 ps | 2,732 s |
+| ss_hot | 13 / 0 / 9 / 120 | 0 | 127 | 339.8 mV | 0.85 UI | 15.4 pJ/bit | 354.1 mV (4.2%) | -50.9 ps | 2,531 s |
+| ss_cold | 8 / 0 / 20 / 3 | 0 | 127 | 547.0 mV | 0.75 UI | 12.3 pJ/bit | 612.2 mV (11.9%) | -49.6 ps | 2,568 s |
+| ff_cold | 15 / 0 / 98 / 81 | 0 | 127 | 97.5 mV | 0.91 UI | 33.1 pJ/bit | 101.6 mV (4.2%) | -18.2 ps | 3,308 s |
+| ff_hot | 15 / 0 / 96 / 79 | 0 | 127 | 66.5 mV | 0.79 UI | 35.6 pJ/bit | 76.6 mV (15.2%) | -16.8 ps | 2,684 s |
+| tt, 50 uA pp (stretch) | 15 / 0 / 119 / 102 | 0 | 127 | 112.9 mV | 0.97 UI | 21.7 pJ/bit | 115.1 mV (1.9%) | 0.5 ps | 2,384 s |
+| tt, 3.2 Gb/s (stretch) | 15 / 0 / 32 / 17 | 0 | 127 | 170.0 mV | 0.89 UI | 17.7 pJ/bit | 177.2 mV (4.2%) | -18.7 ps | 2,442 s |
 
-Every slicer trim trained to -0 (code 32) or -1 step (code 33), since the schematic slicers carry no
-mismatch. The DCOC loop was in its tracking setting after training at every corner. The sampling
-column is the transistor lane's mean data-slicer instant minus its own eye centre, so the
-trained data codes sample up to 51 ps early at the slow corners. The lane CPU is the transient
-alone, measured with seven lanes and the model benches sharing the eight cores, and the model fit
-before it adds 98 s to 211 s. At the high boost codes that training now picks, the model
-overstates the compressed eye at tt, ss_hot and ff_hot, so the model agreement row misses (see
-the note on the model's eye at the trained codes). At 50 uA it agrees within 4.1%.
+The data slicers' trims trained to -0 (code 32) at every corner, since the schematic slicers carry
+no mismatch, and the background trim moved the edge slicers by up to 18 steps (ss_cold) to centre
+their crossings on the compressed waveform. The DCOC loop was in its tracking setting after
+training at every corner. The sampling column is the transistor lane's mean data-slicer instant
+minus its own eye centre, so the trained data codes sample about 50 ps early at the slow corners
+(see `doc/plots/margin_scan.png`). The lane CPU is the transient alone, measured with seven lanes,
+two model benches and the flow sharing the eight cores, and the model fit before it adds about
+295 s. The model now carries the CTLE's input compression, fitted per code from a transient at
+the bit rate, and agrees within 20% at every corner and both stretch points. With it, training
+settles on CTLE 8 at ss_cold, where the bandwidth row misses (see below). At ff_hot the eye at
+CTLE 15 is the smallest of the corners at 66.5 mV, which no row judges there.
 
-The real-number model is fitted at each corner from ngspice runs of the blocks (schematic), and
-the real logic with the C training code brings the lane up on it. The soak sends PRBS31 at
-+100 ppm while temperature sweeps -40 to 105 C and supply 1.71 to 1.89 V. Its figures are
-estimates from the model, with the noise and jitter given, and about 1e7 bits can say nothing
-about error rates below about 1e-7. Each row is `signoff sim signoff/piro.toml model --corner C`
-at 7b6a89e, fitted on the extracted TIA sized for noise and the other blocks' schematics.
+The real-number model is fitted at each corner from ngspice runs of the blocks, and the real logic
+with the C training code brings the lane up on it. The soak sends PRBS31 at +100 ppm while
+temperature sweeps -40 to 105 C and supply 1.71 to 1.89 V. Its figures are estimates from the
+model, with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.14 to 2.85 mV rms front-end
+noise at the slicers, and about 1e7 bits can say nothing about error rates below about 1e-7.
+Each row is `signoff sim signoff/piro.toml model --corner C` with the present model. The ss_cold
+and ff_hot rows ran at a3ba7e8. The tt row ran at f7a97f6, before the training's near-tie rule,
+and the ss_hot and ff_cold rows at fe5a1cb with the slicer and logic changes of that hour not yet
+committed, so those three corners were not rerun with the present training.
 
-| Corner | Reset to trained | Soak errors | Soak bits | Retrains | Front-end noise | Jitter | Bench CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 266.6 us | 0 | 1.015e7 | 0 | 1.94 mV rms | 2.65 ps rms | 9.8 min |
-| ss_hot | 251.6 us | 0 | 1.015e7 | 0 | 2.85 mV rms | 2.65 ps rms | 8.2 min |
-| ss_cold | 249.6 us | 0 | 1.015e7 | 0 | 2.85 mV rms | 2.65 ps rms | 7.9 min |
-| ff_cold | 251.6 us | 0 | 1.015e7 | 0 | 1.14 mV rms | 2.65 ps rms | 10.2 min |
-| ff_hot | 250.6 us | 0 | 1.015e7 | 0 | 1.14 mV rms | 2.65 ps rms | 10.1 min |
+| Corner | Reset to trained | Soak errors | Soak bits | Retrains | Bench CPU | Revision |
+|---|---|---|---|---|---|---|
+| tt | 249.6 us | 0 | 1.015e7 | 0 | 21.0 min | f7a97f6 |
+| ss_hot | 265.6 us | 0 | 1.015e7 | 0 | 17.8 min | fe5a1cb |
+| ss_cold | 249.6 us | 0 | 1.015e7 | 0 | 20.2 min | a3ba7e8 |
+| ff_cold | 250.6 us | 0 | 1.015e7 | 0 | 20.3 min | fe5a1cb |
+| ff_hot | 250.6 us | 0 | 1.015e7 | 0 | 21.5 min | a3ba7e8 |
 
-The slicer's own noise is taken as 1 mV rms and the jitter is the budget's figure (seven stages
-of 1 ps rms), neither simulated. The training trace at tt is in `doc/plots/training_tt.png`.
+The training trace at tt is in `doc/plots/training_tt.png`.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Logic bench, cases around the model | 0 failures of 15 | 0 | `signoff sim signoff/piro.toml logic`, model |
+| Logic bench, cases around the model | 0 failures of 15 | 0 | `make logic-bench` at a3ba7e8, model |
 | Outputs unknown after reset (Icarus) | 0 | 0 | same run |
-| Logic synthesised to sky130_fd_sc_hd | 9,143 cells, 98,900 um2 | | `make rtl` |
-| Slicer residual offset after trim, worst of 30 mismatch samples | 14.6 mV at ss_hot, 10.6 mV at tt | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30` at each corner, schematic (missed) |
-| Midband transimpedance, trained codes | 74.4 dBohm (ss_hot, CTLE 13), 69.1 dBohm (ss_cold, CTLE 15) | 63 dBohm | `signoff sim signoff/piro.toml afe --corner C`, extracted TIA |
-| Bandwidth, trained codes | 1.85 GHz (ss_hot), 3.20 GHz (ss_cold) | 1.6 GHz | same runs |
-| Input-referred noise to 2.5 GHz at 105 C, trained codes | 0.497 uA (ss_hot), 0.531 uA (tt), 0.289 uA (ff_hot) | 1.5 uA | `signoff sim signoff/piro.toml noise --corner C`, extracted TIA |
+| Logic synthesised to sky130_fd_sc_hd | 9,531 cells, 103,000 um2 | | `make rtl` at 2a13f9c |
+| Logic routed by the stock OpenROAD flow | 0 violations, 5% derate, setup -12.66 ns (slow, missed) and +0.59 ns (fast), hold +0.22 ns (slow) and +0.11 ns (fast) | 0 violations, 5%, 0 ns | `signoff sim signoff/piro.toml flow` at a3ba7e8, routed with OpenRCX wires |
+| Slicer residual offset after trim, worst of 30 mismatch samples | 5.6 mV (ff_cold), 3.9 mV (tt), 3.4 mV (ss_cold), 2.1 mV (ss_hot) | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30` at each corner at a6c7e37, schematic |
+| Midband transimpedance, trained codes | 74.4 dBohm (ss_hot, CTLE 13), 79.7 dBohm (ss_cold, CTLE 8) | 63 dBohm | `signoff sim signoff/piro.toml afe --corner C` at a3ba7e8, extracted TIA |
+| Bandwidth, trained codes | 1.88 GHz (ss_hot), 1.42 GHz (ss_cold, missed) | 1.6 GHz | same runs |
+| Input-referred noise to 2.5 GHz at 105 C, trained codes | 0.503 uA (ss), 0.623 uA (tt), 0.527 uA (ff) | 1.5 uA | `signoff sim signoff/piro.toml noise --corner C` at a3ba7e8, extracted TIA |
 | TIA channel loss at 1.25 GHz against 100 MHz | -12.69 dB (tt, extracted TIA), -12.09 dB on its schematic | -13 to -11 dB | `signoff run signoff/tia.toml` |
 | TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 1,140 um2 | | `signoff run signoff/tia.toml` |
 | Front end power, CTLE 8 / VGA 0 | 43.6 mW (tt), of which TIA and dummy 12.2 mW against the budget's 6 mW | | `frontend_ac` and `tia_ac` at tt, schematic, with the TIA sized for noise |
-| Lane bench CPU time, model fit and transient | about 2,890 s at tt and 3,160 s at ff_cold (3,130 s at tt before the decoders left the leaves) | 30 minutes at the slowest corner | note on the lane's simulation time |
+| Eye margin left at 1e-12 (budget) and CDR jitter transfer | see `doc/budget.rst`: 10.8 MHz bandwidth and 8.2 dB peaking at Kp = 1, Ki = 2^-6 | | `make budget`, from the figures files in `budget/` |
 
-Rows that are not met or not built yet are listed in `signoff/pending`, with their reasons.
-CI's wall time is printed at the end of its log. A whole `.ci/run` on a clean clone of revision
-8fa6f7a took 3,667 s (61 minutes) on 8 cores, most of it in the seven lane runs side by side.
-It reported every row as this README gives it, with `signoff/tia.toml` at SIGNOFF PASS, but
-`signoff/piro.toml` failed its faults check: the common-mode hold fault stopped the afe bench at
-ss_hot instead of failing its row (see the note on that fault). The fault was then changed, and
-the afe bench on a patched copy ran to the end at both slow corners (58.3 dBohm at ss_hot, under
-the row, and 66.1 dBohm at ss_cold). The faults check itself was started again but stopped
-before it finished, so the fault's catch on this revision rests on those two bench runs.
+At 105 C the two slow corners are the same point, and so are the two fast ones, so the noise
+row has three distinct values. Rows that are not met are listed in `signoff/pending`, with their
+reasons and their recorded attempts.
 
-![Channel loss](doc/plots/channel_loss.png) ![Eye at tt](doc/plots/eye_tt.png) ![Training at tt](doc/plots/training_tt.png) ![TIA layout](doc/plots/tia_layout.png)
+CI's wall time is printed at the end of its log. The last CI that landed took 3,265 s on 8 cores, before the flow bench and the model's time stepping were added, and each of those adds about 80 to 100 CPU minutes, so CI is expected to run past its 75-minute aim.
+
+![Channel loss](doc/plots/channel_loss.png) ![Eye at ss_hot](doc/plots/eye_ss_hot.png) ![Eye at ss_cold](doc/plots/eye_ss_cold.png) ![Margin scan](doc/plots/margin_scan.png) ![Training at tt](doc/plots/training_tt.png) ![Jitter transfer](doc/plots/jitter_transfer.png) ![TIA layout](doc/plots/tia_layout.png)
 
 ## Tools
 
 The project needs the machine's EDA image (ngspice 45, the SKY130 kit in `$PDK_ROOT`, Magic,
-netgen and KLayout, Yosys with read_slang, Icarus Verilog and Verilator), g++ and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last
+netgen and KLayout, Yosys with read_slang, Icarus Verilog, Verilator, OpenROAD and the
+OpenROAD-flow-scripts in `$FLOW_HOME`), g++ and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`.
 
@@ -112,7 +116,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | `make lane` | installs the Python packages, runs the whole lane on transistors at the typical corner and prints its figures |
 | `make test` | installs the Python packages and runs the tests of the measurement code (pytest) |
 
-Other targets: `make rtl` lints and synthesises the logic, `make reset-test` runs the reset
+Other targets: `make rtl` lints and synthesises the logic, `make rtl-timing` estimates its timing before placement, `make flow` runs it through the stock OpenROAD flow, `make reset-test` runs the reset
 test in Icarus, `make model` builds the lane model with the logic and training code under
 Verilator, `make logic-bench` runs the logic bench's cases, `make rtl-check` runs the logic's own
 checks, `make layout` draws the TIA into `build/layout/`, `make pi-table-check` compares the fitted interpolator table with a full walk at tt,
@@ -134,6 +138,7 @@ CI (`.ci/run`) installs what it uses, builds, runs `signoff run` on each configu
 | `piro/` | the fitting script (`python3 -m piro.fit lane`, `model`, `afe` and `noise`), its fits, measurement code and plots |
 | `layout/` | the TIA drawn in Magic Tcl from the kit's device generators, and its picture's generator |
 | `rtl/` | the logic in SystemVerilog, one module a file |
+| `flow/` | the logic's configuration, constraints and timing script for the stock OpenROAD flow |
 | `model/` | the real-number model of the lane in SystemVerilog |
 | `train/` | the C training code |
 | `verif/` | the Verilator bench of the logic around the model, the reset test and the logic's own checks |
