@@ -79,9 +79,12 @@ Results
 -------
 
 Every figure below comes from a run of ``signoff sim signoff/piro.toml BENCH --corner CORNER``
-at revision 7b6a89e, where a tie in training's score goes to the larger CTLE code. The TIA is the extracted layout and every other block its schematic. Codes are
-those trained on the model, with the tracking DCOC setting in every run. CPU seconds are for the
-whole bench, model fit included, measured while seven lanes shared the machine.
+at revision a3ba7e8, with the model that carries the CTLE's input compression and the training's
+near-tie rule (scores within one step of the best are equal, and the larger CTLE code, then the
+smaller VGA code, wins among them). The TIA is the extracted layout and every other block its
+schematic. Codes are those trained on the model, with the tracking DCOC setting in every run.
+CPU seconds are for the whole bench, model fit included, measured while seven lanes shared the
+machine.
 
 .. list-table:: afe
    :header-rows: 1
@@ -93,17 +96,17 @@ whole bench, model fit included, measured while seven lanes shared the machine.
      - Peaking
      - CPU
    * - ss_cold (-40 C, 1.71 V)
-     - 15 / 0
-     - 69.1 dBohm
-     - 3.20 GHz
-     - 4.9 dB
-     - 147 s
+     - 8 / 0
+     - 79.7 dBohm
+     - 1.42 GHz (misses the 1.6 GHz row)
+     - 2.7 dB
+     - 255 s
    * - ss_hot (105 C, 1.71 V)
      - 13 / 0
      - 74.4 dBohm
-     - 1.85 GHz
+     - 1.88 GHz
      - 2.2 dB
-     - 130 s
+     - 246 s
 
 .. list-table:: noise, at 105 C
    :header-rows: 1
@@ -115,19 +118,24 @@ whole bench, model fit included, measured while seven lanes shared the machine.
      - CPU
    * - ss_hot
      - 13 / 0
-     - 0.497 uA
-     - 64.0 / 27.5 / 7.3 / 1.1 %
-     - 141 s
+     - 0.503 uA
+     - 64.0 / 27.4 / 7.3 / 1.1 %
+     - 332 s
    * - tt
-     - 14 / 0
-     - 0.531 uA
-     - 47.7 / 38.4 / 12.0 / 1.7 %
-     - 128 s
+     - 15 / 0
+     - 0.623 uA
+     - 40.3 / 44.7 / 13.1 / 1.9 %
+     - 329 s
    * - ff_hot
-     - 9 / 1
-     - 0.289 uA
-     - 57.2 / 27.7 / 12.9 / 2.0 %
-     - 118 s
+     - 15 / 0
+     - 0.527 uA
+     - 26.4 / 49.0 / 21.5 / 3.0 %
+     - 326 s
+
+At ss_cold the model's margin scan scores the codes above CTLE 8 three to four steps lower, so
+training settles on code 8, where the bandwidth misses (see the note on the bandwidth at the
+trained codes at ss_cold). At 7b6a89e, with the earlier model, ss_cold trained to CTLE 15 and
+reached 3.20 GHz.
 
 The extracted TIA names its devices by number, so the signal inverter, RF, sink and dummy all
 fall into ``tia_other`` and their own shares print 0. The DCOC amplifier takes under 0.2% of the

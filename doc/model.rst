@@ -223,11 +223,13 @@ code scores -1. Otherwise the margin on each side is found by a four-step bisect
 16 steps: each probe sets the data offset with the probe bit, waits for the walk, clears the
 checker, waits for 1,024 bits and counts an error or not. It then walks back to the centre with
 the probe bit still set, so the walk can't drag the edge phase, clears the bit and lets the CDR
-relock for 0.2 us. A code scores the smaller of its two margins. Ties go to the larger CTLE code, then to the
-wider span, then to the earlier code. Where the eye is open at every code the scores lie within a
-step or two of each other, so the scan alone would settle on the first code of the sweep, which
-has the least boost and, at the slow corners, less bandwidth than the front end's row asks (see
-the note on the trained bandwidth at ss_hot).
+relock for 0.2 us. A code scores the smaller of its two margins. Where the eye is open at every code the scores lie
+within a few steps of each other, and a single step is the bisection's own resolution. Scores
+within one step of the best therefore count as equal, and among them the larger CTLE code wins,
+then the smaller VGA code, then the wider span, then the earlier code. Without that rule a code
+that won by one step could take the least boost or the most gain, and at the slow corners it left
+less bandwidth than the front end's row asks (see the notes on the trained bandwidth at ss_hot
+and at ss_cold).
 We keep the operating offset at 16 steps rather than move it to the middle of the winning span,
 because the bisection only measures margins from the operating offset and the lane takes the same
 offset. A wide span lying off centre therefore loses to a narrower one around the operating offset.
@@ -239,9 +241,9 @@ The figure below comes from the model, not from the transistors. It is the trace
 ``+mode=train +seed=1`` on the fitted tt set (``tests/cases/fit_tt.params``), drawn by
 ``make training-plot`` with ``piro/train_plot.py``. Each bar spans the error-free offsets found
 on either side of the operating offset, and the winner is red. At tt every code reaches 8 to 13
-steps on each side, so the scores differ by four steps at most. CTLE 14 scores 12 steps, one more
-than every other CTLE code. At CTLE 14, VGA 6 also scores 12 with the same span of 24 steps, and
-VGA 0, measured first, is kept. The file is the tt fit with the CTLE's input polynomial, the
+steps on each side, so the scores differ by four steps at most. CTLE 14 scores 12 steps and
+CTLE 10, 12, 13 and 15 score 11, within one step of it, so CTLE 15 is taken. At CTLE 15, VGA 2
+scores 12 and VGA 0, 1, 4 and 6 score 11, so VGA 0 is kept. The file is the tt fit with the CTLE's input polynomial, the
 extracted TIA and the other blocks' schematics.
 
 .. image:: plots/training_tt.png
