@@ -334,9 +334,8 @@ the blocks, with the real logic and the C training code. The soak sends PRBS31 a
 temperature sweeps -40 °C to 105 °C and the supply 1.71 V to 1.89 V. Its rates are estimates
 with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.14 mV to 2.85 mV rms front-end noise
 at the slicer inputs. About 1e7 bits say nothing about error rates below about 1e-7. Each column
-is ``signoff sim signoff/piro.toml model --corner C``: ss_cold and ff_hot at a3ba7e8, tt at
-f7a97f6 and ss_hot and ff_cold at fe5a1cb, the last three with the same model but before the
-training's near-tie rule.
+comes from the model bench in the whole sign-off run (``signoff run signoff/piro.toml``) of
+``.ci/run`` on a clean clone of revision 67450c2.
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +349,7 @@ training's near-tie rule.
      - ff_hot
    * - Reset to locked and trained (400 us)
      - 249.6 us
-     - 265.6 us
+     - 250.6 us
      - 249.6 us
      - 250.6 us
      - 250.6 us

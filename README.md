@@ -63,18 +63,16 @@ with the C training code brings the lane up on it. The soak sends PRBS31 at +100
 temperature sweeps -40 to 105 C and supply 1.71 to 1.89 V. Its figures are estimates from the
 model, with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.14 to 2.85 mV rms front-end
 noise at the slicers, and about 1e7 bits can say nothing about error rates below about 1e-7.
-Each row is `signoff sim signoff/piro.toml model --corner C` with the present model. The ss_cold
-and ff_hot rows ran at a3ba7e8. The tt row ran at f7a97f6, before the training's near-tie rule,
-and the ss_hot and ff_cold rows at fe5a1cb with the slicer and logic changes of that hour not yet
-committed, so those three corners were not rerun with the present training.
+Each row comes from the model bench in the whole sign-off run of `.ci/run` on a clean clone of
+revision 67450c2 (`signoff run signoff/piro.toml`), with the present model and training.
 
-| Corner | Reset to trained | Soak errors | Soak bits | Retrains | Bench CPU | Revision |
-|---|---|---|---|---|---|---|
-| tt | 249.6 us | 0 | 1.015e7 | 0 | 21.0 min | f7a97f6 |
-| ss_hot | 265.6 us | 0 | 1.015e7 | 0 | 17.8 min | fe5a1cb |
-| ss_cold | 249.6 us | 0 | 1.015e7 | 0 | 20.2 min | a3ba7e8 |
-| ff_cold | 250.6 us | 0 | 1.015e7 | 0 | 20.3 min | fe5a1cb |
-| ff_hot | 250.6 us | 0 | 1.015e7 | 0 | 21.5 min | a3ba7e8 |
+| Corner | Reset to trained | Soak errors | Soak bits | Retrains | Bench CPU |
+|---|---|---|---|---|---|
+| tt | 249.6 us | 0 | 1.015e7 | 0 | 26.5 min |
+| ss_hot | 250.6 us | 0 | 1.015e7 | 0 | 21.5 min |
+| ss_cold | 249.6 us | 0 | 1.015e7 | 0 | 21.8 min |
+| ff_cold | 250.6 us | 0 | 1.015e7 | 0 | 23.3 min |
+| ff_hot | 250.6 us | 0 | 1.015e7 | 0 | 22.8 min |
 
 The training trace at tt is in `doc/plots/training_tt.png`.
 
