@@ -95,7 +95,7 @@ At 105 C the two slow corners are the same point, and so are the two fast ones, 
 row has three distinct values. Rows that are not met are listed in `signoff/pending`, with their
 reasons and their recorded attempts.
 
-CI's wall time is printed at the end of its log. The last CI that landed took 3,265 s on 8 cores, before the flow bench and the model's time stepping were added, and each of those adds about 80 to 100 CPU minutes, so CI is expected to run past its 75-minute aim.
+CI's wall time is printed at the end of its log. The last CI that landed took 3,265 s on 8 cores, before the flow bench and the model's time stepping were added. In the run of `.ci/run` on a clean clone of 67450c2, the spec group of `signoff/piro.toml` alone took 4,712 s and reported only the two rows listed in `signoff/pending` as failing, so CI runs past its 75-minute aim.
 
 ![Channel loss](doc/plots/channel_loss.png) ![Eye at ss_hot](doc/plots/eye_ss_hot.png) ![Eye at ss_cold](doc/plots/eye_ss_cold.png) ![Margin scan](doc/plots/margin_scan.png) ![Training at tt](doc/plots/training_tt.png) ![Jitter transfer](doc/plots/jitter_transfer.png) ![TIA layout](doc/plots/tia_layout.png)
 
