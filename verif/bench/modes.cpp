@@ -4,8 +4,8 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <map>
 #include <string>
+#include <vector>
 
 #include "bus.h"
 #include "cases.h"
@@ -20,7 +20,7 @@ namespace {
 constexpr double SOAK_BITS = 1e7;
 constexpr int SOAK_STEPS = 1000;
 constexpr double LANE_SETTLE_US = 20.0;
-constexpr int LANE_SAMPLES = 100;
+constexpr int LANE_WORDS = 64;
 
 void print_codes()
 {
@@ -34,6 +34,19 @@ void print_codes()
     print("dcoc_fast", (bus_read(REG_STATUS) & STATUS_FAST) ? 1 : 0);
     for (int slicer = 0; slicer < 8; slicer++)
         print("trim" + std::to_string(slicer), bus_read(REG_TRIM(slicer)) & 0x3F);
+}
+
+std::string flag_names(uint32_t flags)
+{
+    const std::pair<uint32_t, const char*> names[] = {
+        {FLAG_OFFSET_RANGE, "offset_range"}, {FLAG_LOCK_TIMEOUT, "lock_timeout"}, {FLAG_SYNC_FAILED, "sync_failed"},
+        {FLAG_TRAIN_FAILED, "train_failed"}, {FLAG_DCOC_LIMIT, "dcoc_limit"}};
+    std::string text;
+    for (auto& [flag, name] : names)
+        if (flags & flag) text += (text.empty() ? "" : ", ") + std::string(name);
+    char bits[16];
+    std::snprintf(bits, sizeof bits, " (0x%02x)", flags);
+    return text + bits;
 }
 
 int train_mode()
@@ -134,26 +147,31 @@ int lane_mode()
     double start_ps = harness::plusarg_real("data_start_ps", 0.0);
     harness::in_model();
     model_align(start_ps);
-    wait_us(LANE_SETTLE_US);
 
-    // the most frequent data code over the second half of the segment
-    std::map<int, int> seen;
-    for (int sample = 0; sample < LANE_SAMPLES; sample++) {
-        wait_us(LANE_SETTLE_US / 2 / LANE_SAMPLES);
-        seen[(int)PHASE_DATA(bus_read(REG_PHASE))]++;
+    // The bang-bang loop never settles, so the edge code is averaged over the segment's last
+    // words, read each word from the bench's monitor because a bus read takes several words.
+    double word_us = 1e6 / harness::clk_hz();
+    wait_us(LANE_SETTLE_US - LANE_WORDS * word_us);
+    std::vector<int> edges;
+    for (int word = 0; word < LANE_WORDS; word++) {
+        wait_us(word_us);
+        edges.push_back(harness::bench("edge_code"));
     }
-    int data_code = seen.begin()->first;
-    for (auto& [code, count] : seen)
-        if (count > seen[data_code]) data_code = code;
+    int edge_code = modes::circular_mean(edges);
 
-    // the training's data offset holds the edge code a fixed distance from the data code
+    // the data code as the loop filter forms it from the edge code
     uint32_t codes = bus_read(REG_CODES);
-    uint32_t phase = bus_read(REG_PHASE);
-    int edge_code = (data_code + (int)PHASE_EDGE(phase) - (int)PHASE_DATA(phase) + 128) % 128;
+    int offset = (int)CDR_OFFSET_OF(bus_read(REG_CDR));
+    int data_code = (edge_code + offset) % modes::CODE_STEPS;
     print_codes();
     print("settled_data_code", data_code);
     print("settled_edge_code", edge_code);
-    print("settled_code_span", seen.rbegin()->first - seen.begin()->first);
+    print("settled_code_span", modes::unwrapped_span(edges));
+
+    // a flag raised by the handover would otherwise pass unseen into a signed-off lane
+    uint32_t flags = STATUS_FLAGS(bus_read(REG_STATUS));
+    print("err_flags", flags);
+    if (flags) harness::fail("error flags raised at the handover: " + flag_names(flags));
 
     double eye_mv = 0, sampling_ps = 0;
     harness::in_model();
