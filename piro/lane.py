@@ -269,6 +269,7 @@ class Lane:
             "eye_height_mv": height * 1e3, "eye_width_ui": width, "energy_pj_per_bit": energy * 1e12,
             "mean_diff_mv": mean * 1e3, "ctle_code": self.codes["ctle"], "vga_code": self.codes["vga"],
             "dcoc_fast": self.codes["fast"], "data_code": self.codes["data"], "edge_code": self.codes["edge"],
+            "settled_code_span": int(model["settled_code_span"]),
             "data_delay_ns": data_delay * 1e9, "sampling_minus_centre_ps": offset * 1e12, "samples": len(samples),
         }
 

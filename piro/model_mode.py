@@ -1,4 +1,4 @@
-"""Model mode: fits at the corner and at both ends of temperature and supply, then training and the soak."""
+"""Model mode: a fit and bring-up at the corner's own point, then fits at both ends of temperature and supply and the soak."""
 
 import json
 import math
@@ -24,7 +24,7 @@ SLICERS = 8
 # what the simulator's lane mode prints: the settled codes, the trims and the model's eye
 SETTLED = ("ctle_code", "vga_code", "dcoc_fast", "settled_data_code", "settled_edge_code", "settled_code_span",
            *[f"trim{slicer}" for slicer in range(SLICERS)], "model_eye_height_mv", "model_sampling_ps",
-           "select_faults", "line_faults")
+           "err_flags", "select_faults", "line_faults")
 
 
 class ModelError(RuntimeError):
@@ -101,7 +101,9 @@ def run_model(files, mode, folder, arguments):
         done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text()
     if done.returncode:
-        raise ModelError(f"{' '.join(command)} exited with {done.returncode}; see {log}")
+        errors = [line.strip() for line in output.splitlines() if line.startswith("error:")]
+        reason = f" ({errors[-1]})" if errors else ""
+        raise ModelError(f"{' '.join(command)} exited with {done.returncode}{reason}; see {log}")
     return output
 
 
@@ -134,9 +136,9 @@ def trained_codes(settings, folder, start_ps):
     arguments = stimulus(settings, [path]) + [f"+data_start_ps={start_ps:.6f}"]
     print(f"training from reset on the model, then the first bit {start_ps:.1f} ps after ck0 at 0 ppm", flush=True)
     found = figures(run_model([path], "lane", folder, arguments), SETTLED)
-    for name in ("select_faults", "line_faults"):
+    for name in ("err_flags", "select_faults", "line_faults"):
         if found[name]:
-            raise ModelError(f"the model's lane run counted {found[name]:g} {name}")
+            raise ModelError(f"the model's lane run ended with {name} {found[name]:g}")
     codes = {"ctle": int(found["ctle_code"]), "vga": int(found["vga_code"]), "fast": int(found["dcoc_fast"]),
              "data": int(found["settled_data_code"]), "edge": int(found["settled_edge_code"]),
              "trims": [int(found[f"trim{slicer}"]) for slicer in range(SLICERS)]}
@@ -147,28 +149,34 @@ def trained_codes(settings, folder, start_ps):
     return codes, found
 
 
+def fit(settings, folder, temp, vdd, reference=None):
+    """One point's parameter file, fitted in its own folder and copied into the corner's folder."""
+    print(f"fit at {settings['corner']}, {temp:g} C, {vdd:g} V", flush=True)
+    path = fits.fit_point(settings, folder / f"fit_{temp:g}c_{vdd:g}v".replace("-", "m"), temp, vdd, reference)
+    params.read(path)
+    return Path(shutil.copy(path, folder / path.name))
+
+
 def main():
     settings = spice.corner()
     folder = Path(settings["dir"])
     started = time.time()
-    files = []
-    for temp, vdd in points(settings):
-        print(f"fit at {settings['corner']}, {temp:g} C, {vdd:g} V", flush=True)
-        path = fits.fit_point(settings, folder / f"fit_{temp:g}c_{vdd:g}v".replace("-", "m"), temp, vdd,
-                              files[0] if files else None)
-        params.read(path)
-        files.append(Path(shutil.copy(path, folder / path.name)))
+    own, *drift = points(settings)
 
-    arguments = stimulus(settings, files)
-    print(f"training on the model at {settings['corner']}'s own point", flush=True)
-    results = train_results(figures(run_model(files[:1], "train", folder, arguments), TRAIN_FIGURES))
+    # bring-up at the corner's own point first, so a lane that can't train costs one fit
+    files = [fit(settings, folder, *own)]
+    print(f"training from reset on the model at {settings['corner']}'s own point", flush=True)
+    results = train_results(figures(run_model(files, "train", folder, stimulus(settings, files)), TRAIN_FIGURES))
+
     if "train_time_us" in results:
+        for temp, vdd in drift:
+            files.append(fit(settings, folder, temp, vdd, files[0]))
         print(f"soak on the model over {len(files)} points of temperature and supply", flush=True)
-        soaked = figures(run_model(files, "soak", folder, arguments), SOAK_FIGURES)
+        soaked = figures(run_model(files, "soak", folder, stimulus(settings, files)), SOAK_FIGURES)
         results |= {name: soaked[name] for name in SOAK_FIGURES}
     else:
         print(f"the lane did not train (err_flags {results['err_flags']:g}), so it has no train time "
-              "and the soak was not run", flush=True)
+              "and neither the drift fits nor the soak were run", flush=True)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = children.ru_utime + children.ru_stime + time.process_time()
