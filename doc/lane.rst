@@ -30,10 +30,17 @@ photocurrent and bit rate (``fits.fit_point`` into ``fit_model/`` in the corner'
 simulator then runs in its ``lane`` mode on that file: reset, bring-up and training as in model
 mode, followed by 20 us at exactly four times the clock rate (0 ppm) with the first bit placed
 where the bench places it relative to ck0's 50% source edge (-125 ps at 2.5 Gb/s, -212.5 ps at
-3.2 Gb/s). The CDR keeps tracking through that segment, and the data code that it holds most
-often over the second half is taken (R1). The edge code keeps the distance from the data code
-that training left, so the trained data offset is kept. The CTLE and VGA codes, the DCOC
-setting (tracking once training is done) and the eight slicer trims are read from the registers.
+3.2 Gb/s). The CDR keeps tracking through that segment, and since the bang-bang loop never
+settles, its edge code is read at every word of the last 64 and averaged (R1, V3). The codes lie
+on a circle of 128 steps and the loop can dither across the 127-to-0 wrap, so the mean is taken
+around the circle (a loop dithering evenly over 126, 127, 0 and 1 hands over 127, where a plain
+mean would give 63). The data code is then formed as the logic forms it, the edge code plus the
+trained data offset modulo 128. ``settled_code_span`` is the spread of those 64 edge codes after
+unwrapping, and the bench prints it beside the codes. The CTLE and VGA codes, the DCOC setting
+(tracking once training is done) and the eight slicer trims are read from the registers, and so
+are the logic's error flags. A flag raised at the handover stops the bench with the flags'
+names, because the lane would otherwise be signed off at codes from a logic that reported a
+fault.
 
 The whole lane then runs once with these codes on its code lines, each line with its complement
 as the logic drives them. Nothing of the lane is fitted on transistors before the run. The
@@ -97,9 +104,9 @@ The simulator's ``eye`` mode gives the same eye at codes given on the command li
      - The transistor lane's own mean data-slicer instant minus its eye centre, so how far the
        trained data code sits from the centre on the transistors.
 
-A failed fit, a lane that doesn't train or a simulator run that fails stops the bench before the
-lane runs, at 50 uA and at 3.2 Gb/s as at every corner, and ``make model`` is run first when
-``build/model/piro_sim`` is missing. When the transistor eye is shut the error has no meaning, so
+A failed fit, a lane that doesn't train, an error flag at the handover or a simulator run that
+fails stops the bench before the lane runs, at 50 uA and at 3.2 Gb/s as at every corner, and
+``make model`` is run first when ``build/model/piro_sim`` is missing. When the transistor eye is shut the error has no meaning, so
 the bench prints its other figures and then fails.
 
 Bring-up

@@ -189,11 +189,13 @@ error, never a default.
        ``end_late_steps``, the margins left at the far end by the training's bisection
    * - ``lane``
      - Training at ``+ppm``, then 20 us at exactly 0 ppm with the bits starting at
-       ``+data_start_ps`` plus whole bits from ck0's edge. The data code is the most frequent over
-       the second half. The lane's 16 lead-in bits and one PRBS7 period are then played at the
-       settled codes without noise or jitter, with the DCOC fast and starting at ``iph_avg``.
-     - the codes and trims, ``settled_data_code``, ``settled_code_span``, ``model_eye_height_mv``,
-       ``model_sampling_ps``
+       ``+data_start_ps`` plus whole bits from ck0's edge. The edge code is the mean around the
+       circle of its last 64 words, and the data code that edge code plus the data offset, modulo
+       128. The run fails when an error flag is raised at that point. The lane's 16 lead-in bits
+       and one PRBS7 period are then played at the settled codes without noise or jitter, with the
+       DCOC fast and starting at ``iph_avg``.
+     - the codes and trims, ``settled_data_code``, ``settled_edge_code``, ``settled_code_span``
+       (unwrapped), ``err_flags``, ``model_eye_height_mv``, ``model_sampling_ps``
    * - ``eye``
      - The lane's 16 lead-in bits and one PRBS7 period played at the codes given by ``+ctle``,
        ``+vga`` and ``+data_code``, with the bits starting at ``+data_start_ps``, without training,

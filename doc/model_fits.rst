@@ -4,13 +4,16 @@ Model fits
 The real-number model takes every parameter from the block netlists of the corner it runs at.
 The fitting script's model mode, ``python3 -m piro.fit model``, runs as the command bench
 ``model`` (signoff/parts/model.toml) with every leaf block in its ``cell`` list. It builds its
-decks around ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and fits at five points of the
+decks around ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and fits at up to five points of the
 corner's process: the corner's own temperature and supply, and the four combinations of -40 and
-105 C with 1.71 and 1.89 V. Each point gives one parameter file in the run folder. The model
-then trains on the corner's own file (``build/model/piro_sim +mode=train``) and runs the soak
-with all five (``+mode=soak``), and the script prints ``train_time_us``, ``soak_errors``,
-``soak_retrains``, ``soak_bits`` and the noise and jitter that the soak assumed. The soak's error
-count is an estimate from the model with that noise and jitter, not a transistor result.
+105 C with 1.71 and 1.89 V. Each point gives one parameter file in the run folder. The corner's
+own point is fitted first, and the model trains on it from reset
+(``build/model/piro_sim +mode=train``). Only a lane that ends trained goes on to the four other
+points and the soak over all five (``+mode=soak``), so a fault that stops bring-up costs one fit
+and one training run (U5). The script prints ``train_time_us``, ``soak_errors``,
+``soak_retrains``, ``soak_bits``, the noise and jitter that the soak assumed, and ``fit_points``.
+The soak's error count is an estimate from the model with that noise and jitter, not a
+transistor result.
 
 Both runs take the corner's stimulus from signoff (``+iph_pp``, ``+iph_avg`` and ``+bit_rate``)
 and a fixed ``+seed=1``. The simulator would fall back to its own defaults for a missing one, so
@@ -21,7 +24,7 @@ was fitted at another bit rate.
 A lane that never trains has no train time. The simulator then reports how long bring-up ran,
 which ends early when the sequencer gives up (66 us after a CDR lock time-out) and so can lie well
 inside the row. The mode prints that figure as ``train_run_us`` instead of ``train_time_us`` and
-leaves the soak out, because the soak needs a trained lane. The train time and soak rows then fail
+leaves the other four points and the soak out, because the soak needs a trained lane. The train time and soak rows then fail
 for want of a figure, while the bench itself completes.
 
 One point is fitted by ``piro.fits.fit_point(settings, folder, temp, vdd)``, which the lane mode
