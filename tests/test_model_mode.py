@@ -48,3 +48,27 @@ def test_lane_that_does_not_train_costs_one_fit(bench, capsys):
     assert bench.calls == [("fit", 27.0, 1.8), ("train", 1)]
     printed = capsys.readouterr().out
     assert "train_time_us" not in printed and "soak_errors" not in printed and "fit_points = 1" in printed
+
+
+def test_failed_run_names_the_simulators_error(tmp_path, monkeypatch):
+    simulator = tmp_path / "piro_sim"
+    simulator.write_text("#!/bin/sh\necho 'err_flags = 16'\n"
+                         "echo 'error: error flags raised at the handover: dcoc_limit (0x10) at 312.000 us'\nexit 1\n")
+    simulator.chmod(0o755)
+    monkeypatch.setattr(model_mode, "SIMULATOR", simulator)
+    with pytest.raises(model_mode.ModelError, match=r"exited with 1 \(error: error flags raised at the handover: "
+                                                    r"dcoc_limit"):
+        model_mode.run_model([tmp_path / "model.params"], "lane", tmp_path, [])
+
+
+@pytest.mark.skipif(not model_mode.SIMULATOR.is_file(), reason="the simulator is not built (make model)")
+def test_flag_at_the_handover_stops_the_lane_mode(tmp_path):
+    # an edge slicer's offset beyond the trim range raises the offset flag, and bring-up goes on to train
+    text = (CASES / "fit_tt.params").read_text()
+    assert "slicer_offset_mv 8 0 0 0 0 0 0 0 0\n" in text
+    params = tmp_path / "offset.params"
+    params.write_text(text.replace("slicer_offset_mv 8 0 0 0 0 0 0 0 0\n", "slicer_offset_mv 8 0 0 0 0 80 0 0 0\n"))
+    arguments = ["+seed=1", "+iph_pp=1e-4", "+iph_avg=7e-5", "+bit_rate=2.5e9", "+data_start_ps=-125"]
+    with pytest.raises(model_mode.ModelError, match=r"error flags raised at the handover: offset_range"):
+        model_mode.run_model([params], "lane", tmp_path, arguments)
+    assert "err_flags = 1\n" in (tmp_path / "model_lane.log").read_text()
