@@ -369,6 +369,10 @@ ff_hot     4       250.6          0            0              1.015e7      1.14 
 
 tt and ff_hot were run again on the logic as committed in 2a13f9c (with the model at f7a97f6)
 and gave the same training and soak figures, in 22.5 and 20.0 CPU minutes.
+With bring-up first, ``signoff sim signoff/piro.toml model --corner tt --at iph_pp=100e-6 --at
+bit_rate=2.5e9 -j 1`` at c78e1d2 gave the same figures again (249.6 us, 0 errors and 0 retrains in
+1.015e7 bits), in 31.4 CPU minutes with both of the fit's decks held to one core of a loaded
+machine (337 to 355 CPU seconds a point).
 
 The soak's noise is the highest blend of the points' own figures along the sweep, so it differs
 from the corner's own ``noise_mv_rms``. Every fit stayed inside its bounds: the CTLE polynomial's
@@ -389,19 +393,23 @@ The fit wrote ``dcoc_hz_per_ohm`` fast -99.9 and track -0.152 at tt, 27 C. On th
 which integrates the output with the loop's own sign, ran to its range limit and the lane did not
 train.
 
-=============  ====================  =====================================
-Figure         Clean tree            With the patch
-=============  ====================  =====================================
-trained        1                     0
-err_flags      0                     18 (CDR lock time-out, DCOC at limit)
-train_time_us  249.6                 not printed (train_run_us 66.2)
-soak rows      0 errors, 0 retrains  not run
-CPU minutes    21.0                  20.0
-=============  ====================  =====================================
+=============  ====================  =====================================  ===============================
+Figure         Clean tree            With the patch                         With the patch, bring-up first
+=============  ====================  =====================================  ===============================
+trained        1                     0                                      0
+err_flags      0                     18 (CDR lock time-out, DCOC at limit)  18
+train_time_us  249.6                 not printed (train_run_us 66.2)        not printed (train_run_us 66.2)
+soak rows      0 errors, 0 retrains  not run                                not run
+points fitted  5                     5                                      1
+CPU minutes    21.0                  20.0                                   5.7
+=============  ====================  =====================================  ===============================
 
-Both columns come from ``signoff sim signoff/piro.toml model --corner tt`` (extracted TIA, other
-blocks schematic), the clean one in the repository and the patched one in a copy. The
-train_time row passes in the first and fails for want of a figure in the second.
+Every column comes from ``signoff sim signoff/piro.toml model --corner tt`` (extracted TIA, other
+blocks schematic), the clean one in the repository and the patched ones in a copy. The last
+column is the bench with bring-up first, at c78e1d2 with ``--at iph_pp=100e-6 --at
+bit_rate=2.5e9 -j 1`` and the run held to one core, where the fault now costs one fit and one
+training run in place of five fits. The train_time row passes in the first column and fails for
+want of a figure in the others.
 
 CPU time
 --------
