@@ -16,3 +16,24 @@ plus the data offset modulo 128. The span is taken after unwrapping. Both are sm
 functions in the simulator's modes header with a test at the wrap
 (tests/test_code_circle.py). The mode also reads the logic's error flags at the handover
 and stops with their names when one is raised.
+
+`signoff sim signoff/piro.toml lane --corner tt --at iph_pp=100e-6 --at bit_rate=2.5e9 -j 1`
+at c78e1d2 (schematic blocks, 127 bits compared) then handed the lane the loop's mean instead
+of its most frequent data code, one step earlier than before.
+
+| Figure | a3ba7e8 | c78e1d2 |
+|---|---|---|
+| CTLE / VGA / data / edge | 15 / 0 / 23 / 8 | 15 / 0 / 22 / 6 |
+| settled span (edge code, unwrapped) | | 4 |
+| bit errors in 127 | 0 | 0 |
+| eye height | 190.1 mV | 183.4 mV |
+| eye width | 0.91 UI | 0.91 UI |
+| energy | 22.0 pJ/bit | 22.0 pJ/bit |
+| model eye (error) | 192.4 mV (1.2%) | 188.2 mV (2.6%) |
+| sampling minus centre | -13.9 ps | -28.2 ps |
+| model sampling minus centre | | -20.7 ps |
+
+The step of 12.5 ps moves the transistors' sampling 14 ps further ahead of their eye centre,
+and the eye falls by 7 mV, so at tt the trained data offset of 16 sits early on the
+transistors' eye. The code handed over is now the loop's own mean, and moving the operating
+offset to the centre of the eye is a matter for training.
