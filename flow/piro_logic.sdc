@@ -39,10 +39,10 @@ set_output_delay -clock clk -min 0.0 $clk_outputs
 # synchroniser, so no path from them is timed.
 set_false_path -from [get_ports {rst_n limit}]
 
-# multicycle paths of the logic, where it declares them
-if {[file exists $::env(PIRO_RTL)/piro_logic.mcp.sdc]} {
-  source $::env(PIRO_RTL)/piro_logic.mcp.sdc
-}
+# The loop filter, the offset calibration and the pattern checker act once a word, and
+# their registers load only in one of the word's two clk cycles, so the paths between them
+# are two-cycle paths.
+source $piro_flow/word_rate.sdc
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

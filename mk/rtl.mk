@@ -128,6 +128,7 @@ link_design piro_logic
 create_clock -name clk -period $(RTL_PERIOD_NS) [get_ports clk]
 create_clock -name pclk -period $(RTL_PCLK_NS) [get_ports pclk]
 set_clock_groups -asynchronous -group clk -group pclk
+source flow/word_rate.sdc
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 [all_inputs]
 set_load 0.005 [all_outputs]
 source $(RTL_ORFS)/platforms/sky130hd/setRC.tcl
@@ -230,3 +231,27 @@ rtl-equiv: $(RTL_SOURCES) verif/logic_smoke.sv | $(RTL_EQUIV)
 	    test -n "$$count" || { echo "$$log printed no mismatch count"; exit 1; }; \
 	    echo "$$log: equiv_mismatches = $$count"; total=$$((total + count)); done; \
 	    echo "equiv_mismatches = $$total"; test $$total -eq 0
+
+# Flip-flops and cells of each module, from a synthesis that keeps the hierarchy (the tt
+# library, as rtl-synth). A module used twice with the same parameters is counted once.
+RTL_MODULES ?= build/rtl/modules
+
+RTL_MODULES_YOSYS := read_liberty -lib $(RTL_LIBERTY); \
+    read_slang -DSYNTHESIS $(RTL_SOURCES) --top piro_logic --keep-hierarchy; \
+    synth -top piro_logic; \
+    dfflibmap -liberty $(RTL_LIBERTY); \
+    abc -liberty $(RTL_LIBERTY); \
+    opt_clean -purge; \
+    tee -q -o $(RTL_MODULES)/stat.json stat -json -liberty $(RTL_LIBERTY)
+
+.PHONY: rtl-modules
+
+rtl-modules: $(RTL_SOURCES)
+	@mkdir -p $(RTL_MODULES)
+	@yosys -q -l $(RTL_MODULES)/yosys.log -p '$(RTL_MODULES_YOSYS)' > /dev/null
+	@$(PYTHON) -c 'import json, sys; \
+	    modules = json.load(open(sys.argv[1]))["modules"]; \
+	    count = lambda cells, part: sum(n for c, n in cells.items() if c.startswith("sky130") and part in c); \
+	    [print("%-48s %6d flip-flops %7d cells" % (name.strip("\\").replace("$$", " "), \
+	        count(m["num_cells_by_type"], "__df"), count(m["num_cells_by_type"], ""))) \
+	        for name, m in sorted(modules.items())]' $(RTL_MODULES)/stat.json

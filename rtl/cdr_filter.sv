@@ -1,8 +1,10 @@
 // Second-order loop filter of the CDR, with 7 integer and 12 fraction bits of phase. Each
-// word's vote adds Kp steps and moves the integral by 2^-ki_log2 steps, and the integral is
-// added every word. During a margin probe the votes are ignored and the phase turns by the
-// integral's running mean alone, and freeze holds everything. Lock comes from the vote balance
-// over windows of 256 words.
+// word's vote adds Kp steps to the integer phase and moves the integral by 2^-ki_log2 steps,
+// and the integral is added to the fraction, whose carry reaches the integer phase a word
+// later. Every register of the filter loads once a word, in the vote's strobe cycle, and the
+// flow times the paths between them over two cycles. During a margin probe the votes are
+// ignored and the phase turns by the integral's running mean alone, and freeze holds
+// everything. Lock comes from the vote balance over windows of 256 words.
 module cdr_filter (
   input  logic               clk,
   input  logic               rst_n,
@@ -15,8 +17,7 @@ module cdr_filter (
   input  logic               probe,
   input  logic               freeze,
   input  logic [6:0]         edge_code,
-  output logic               edge_up,
-  output logic               edge_down,
+  output logic [6:0]         edge_target,
   output logic [6:0]         data_target,
   output logic signed [15:0] integral,
   output logic               lock
@@ -28,38 +29,75 @@ module cdr_filter (
   localparam int UNLOCK_BALANCE = 96;
   localparam int MIN_VOTES = 128;
 
-  logic        [18:0] phase;
-  logic signed [15:0] integral_up;
-  logic signed [15:0] integral_down;
-  logic signed [15:0] integral_next;
-  logic        [18:0] phase_up;
-  logic        [18:0] phase_down;
-  logic        [18:0] phase_hold;
-  logic        [6:0]  kp_steps;
-  logic signed [15:0] integral_raised;
-  logic signed [15:0] integral_lowered;
-  logic signed [23:0] mean_step_locked;
-  logic signed [23:0] mean_step_acquiring;
-  logic signed [15:0] integral_step;
-  logic        [2:0]  kp_shift;
-  logic        [3:0]  ki_shift;
+  // word-rate state
+  logic [6:0]         phase;
+  logic [11:0]        fraction;
+  logic signed [4:0]  drift;
   logic signed [23:0] integral_mean;
-  logic signed [15:0] probe_step;
-  logic        [18:0] phase_probe;
-  logic        [18:0] phase_probe_entry;
-  logic        [18:0] phase_next;
-  logic        [10:0] centre;
-  logic signed [10:0] centre_error;
+  logic [10:0]        centre;
   logic               probing;
-  logic               update;
+  logic [6:0]         kp_steps;
+  logic [12:0]        integral_step;
+  logic               active;
+  logic               held;
+  logic               probe_word;
+
+  // The walker lags the phase by up to two steps a word, so the backlog is registered
+  // every cycle, outside the word-rate set.
   logic signed [6:0]  backlog;
   logic               ahead;
   logic               behind;
 
-  // gains, Kp up to 64 steps and Ki down to one fraction LSB
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      backlog     <= '0;
+      data_target <= 7'd16;
+    end else begin
+      backlog     <= phase - edge_code;
+      data_target <= phase + data_offset;
+    end
+  end
+
+  assign ahead = (backlog >= 7'sd2);
+  assign behind = (backlog <= -7'sd2);
+  assign edge_target = phase;
+
+  // gains and controls, taken once a word, Kp up to 64 steps and Ki down to one fraction LSB
+  logic [2:0] kp_shift;
+  logic [3:0] ki_shift;
+
   assign kp_shift = (kp_log2 > 3'd6) ? 3'd6 : kp_log2;
   assign ki_shift = (ki_log2 > 4'd12) ? 4'd0 : 4'(FRACTION) - ki_log2;
-  assign integral_step = 16'sd1 <<< ki_shift;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      kp_steps      <= 7'd1;
+      integral_step <= 13'd64;
+      active        <= 1'b0;
+      held          <= 1'b0;
+      probe_word    <= 1'b0;
+    end else if (vote_strobe) begin
+      kp_steps      <= 7'd1 << kp_shift;
+      integral_step <= 13'd1 << ki_shift;
+      active        <= enable;
+      held          <= freeze;
+      probe_word    <= probe;
+    end
+  end
+
+  // loop sums, each from word-rate registers
+  logic signed [16:0] integral_raised;
+  logic signed [16:0] integral_lowered;
+  logic signed [15:0] integral_next;
+  logic signed [15:0] step_source;
+  logic        [12:0] fraction_sum;
+  logic        [6:0]  phase_drifted;
+  logic        [6:0]  phase_next;
+  logic signed [23:0] mean_step;
+  logic signed [10:0] centre_error;
+  logic               vote_up;
+  logic               vote_down;
+  logic               update;
 
   function automatic logic signed [15:0] saturate(input logic signed [16:0] value);
     if (value > 17'sd32767)       return 16'sh7fff;
@@ -67,124 +105,63 @@ module cdr_filter (
     else                          return value[15:0];
   endfunction
 
-  // The three outcomes are registered every cycle from the current phase and integral.
-  // Votes come every second cycle, so each vote picks from outcomes of the phase it
-  // follows, and the vote's own path ends in a three-way choice.
-  assign kp_steps = 7'd1 << kp_shift;
-  assign integral_raised = saturate(17'(integral) + 17'(integral_step));
-  assign integral_lowered = saturate(17'(integral) - 17'(integral_step));
+  assign integral_raised = 17'(integral) + {4'd0, integral_step};
+  assign integral_lowered = 17'(integral) - {4'd0, integral_step};
 
-  assign probe_step = integral_mean[23:8];
+  // The skip keeps the phase from running ahead of a walker two or more steps behind,
+  // which at Kp = 4 and above would wind the integral up.
+  assign vote_up = (vote > 0) && !ahead;
+  assign vote_down = (vote < 0) && !behind;
+  assign integral_next = vote_up ? saturate(integral_raised) : vote_down ? saturate(integral_lowered) : integral;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      integral_up       <= '0;
-      integral_down     <= '0;
-      mean_step_locked    <= '0;
-      mean_step_acquiring <= '0;
-      phase_up          <= '0;
-      phase_down        <= '0;
-      phase_hold        <= '0;
-      phase_probe       <= '0;
-      phase_probe_entry <= '0;
-      centre_error      <= '0;
-      backlog           <= '0;
-    end else begin
-      backlog           <= phase[18:12] - edge_code;
-      integral_up       <= integral_raised;
-      integral_down     <= integral_lowered;
-      phase_up          <= {phase[18:12] + kp_steps, phase[11:0]} + 19'(integral_raised);
-      phase_down        <= {phase[18:12] - kp_steps, phase[11:0]} + 19'(integral_lowered);
-      phase_hold        <= phase + 19'(integral);
-      phase_probe       <= phase + 19'(probe_step);
-      phase_probe_entry <= {centre, phase[7:0]} + 19'(probe_step);
-      centre_error      <= phase[18:8] - centre;
-      mean_step_locked    <= 24'(integral) - (integral_mean >>> 8);
-      mean_step_acquiring <= (24'(integral) <<< 4) - (integral_mean >>> 4);
-    end
-  end
-
-  // The walker moves at most two steps a word, so at Kp = 4 and above the phase could run
-  // ahead of the code and wind the integral up. A vote that would push the phase further
-  // ahead of a code already two steps behind is skipped, integral included.
-  assign ahead = (backlog >= 7'sd2);
-  assign behind = (backlog <= -7'sd2);
-  assign integral_next = (vote > 0 && !ahead) ? integral_up : (vote < 0 && !behind) ? integral_down : integral;
-  assign update = enable && vote_strobe && !freeze;
+  // a probe turns the phase by the integral's mean
+  assign step_source = probing ? integral_mean[23:8] : integral;
+  assign fraction_sum = 13'(fraction) + 13'(step_source[11:0]);
+  assign phase_drifted = phase + {{2{drift[4]}}, drift};
 
   always_comb begin
-    if (!update)                   phase_next = phase;
-    else if (probe)                phase_next = probing ? phase_probe : phase_probe_entry;
-    else if (vote > 0 && !ahead)   phase_next = phase_up;
-    else if (vote < 0 && !behind)  phase_next = phase_down;
-    else                           phase_next = phase_hold;
+    if (probing)        phase_next = phase_drifted;
+    else if (vote_up)   phase_next = phase_drifted + kp_steps;
+    else if (vote_down) phase_next = phase_drifted - kp_steps;
+    else                phase_next = phase_drifted;
   end
 
-  // Loop update, once a word. The integral swings with the limit cycle, so a probe turns
-  // the phase by the integral's mean over about 256 words (16 until lock) and starts from
-  // the phase's mean over about 8 words, the middle of the swing. Lock can change in the
-  // cycle before an update, so both steps of the mean are registered and lock picks one.
+  assign mean_step = lock ? 24'(integral) - (integral_mean >>> 8) : (24'(integral) <<< 4) - (integral_mean >>> 4);
+  assign centre_error = {phase, fraction[11:8]} - centre;
+  assign update = vote_strobe && active && !held;
+
+  // Loop update, once a word. The integral swings with the limit cycle, so a probe turns the
+  // phase by the integral's mean over about 256 words (16 until lock) and starts from the
+  // phase's mean over about 8 words, the middle of the swing.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase         <= '0;
+      fraction      <= '0;
+      drift         <= '0;
       integral      <= '0;
       integral_mean <= '0;
       centre        <= '0;
       probing       <= 1'b0;
     end else if (update) begin
-      phase   <= phase_next;
-      probing <= probe;
-      if (!probe) begin
+      probing <= probe_word;
+      if (probe_word && !probing) begin
+        phase    <= centre[10:4];
+        fraction <= {centre[3:0], fraction[7:0]};
+        drift    <= '0;
+      end else begin
+        phase    <= phase_next;
+        fraction <= fraction_sum[11:0];
+        drift    <= {step_source[15], step_source[15:12]} + {4'd0, fraction_sum[12]};
+      end
+      if (!probe_word) begin
         integral      <= integral_next;
-        integral_mean <= integral_mean + (lock ? mean_step_locked : mean_step_acquiring);
+        integral_mean <= integral_mean + mean_step;
         centre        <= centre + 11'(centre_error >>> 3);
       end
     end
   end
 
-  // The walker follows the phase as it is updated. Each outcome's step is found ahead of
-  // the vote, which then picks one, as it picks the phase.
-  localparam int HOLD = 0;
-  localparam int PROBE = 1;
-  localparam int PROBE_ENTRY = 2;
-  localparam int UP = 3;
-  localparam int DOWN = 4;
-  localparam int STILL = 5;
-
-  logic [5:0][6:0] outcome_code;
-  logic [5:0]      outcome_up;
-  logic [5:0]      outcome_down;
-  logic [2:0]      pick;
-
-  assign outcome_code[HOLD]        = phase_hold[18:12];
-  assign outcome_code[PROBE]       = phase_probe[18:12];
-  assign outcome_code[PROBE_ENTRY] = phase_probe_entry[18:12];
-  assign outcome_code[UP]          = phase_up[18:12];
-  assign outcome_code[DOWN]        = phase_down[18:12];
-  assign outcome_code[STILL]       = phase[18:12];
-
-  for (genvar i = 0; i < 6; i++) begin : outcome_steps
-    pi_step step (.target(outcome_code[i]), .code(edge_code), .up(outcome_up[i]), .down(outcome_down[i]));
-  end
-
-  always_comb begin
-    if (!update)                   pick = 3'(STILL);
-    else if (probe)                pick = probing ? 3'(PROBE) : 3'(PROBE_ENTRY);
-    else if (vote > 0 && !ahead)   pick = 3'(UP);
-    else if (vote < 0 && !behind)  pick = 3'(DOWN);
-    else                           pick = 3'(HOLD);
-  end
-
-  assign edge_up = outcome_up[pick];
-  assign edge_down = outcome_down[pick];
-
-  // the data target is registered to keep the offset's add off the walker's path
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) data_target <= 7'd16;
-    else        data_target <= phase[18:12] + data_offset;
-  end
-
-  // lock detector
+  // lock detector, a word behind the filter
   logic        [7:0] window_count;
   logic signed [9:0] balance;
   logic        [8:0] voted;
@@ -193,18 +170,7 @@ module cdr_filter (
   logic signed [9:0] balance_next;
   logic        [8:0] voted_next;
   logic signed [1:0] vote_seen;
-  logic              vote_seen_strobe;
-
-  // the detector takes the vote a cycle later, off the loop's path
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      vote_seen        <= '0;
-      vote_seen_strobe <= 1'b0;
-    end else begin
-      vote_seen        <= vote;
-      vote_seen_strobe <= vote_strobe;
-    end
-  end
+  logic              vote_counted;
 
   assign balance_next = balance + 10'(vote_seen);
   assign voted_next = voted + {8'd0, vote_seen != 2'sd0};
@@ -214,25 +180,31 @@ module cdr_filter (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      vote_seen    <= '0;
+      vote_counted <= 1'b0;
       window_count <= '0;
       balance      <= '0;
       voted        <= '0;
       lock         <= 1'b0;
-    end else if (!enable) begin
-      window_count <= '0;
-      balance      <= '0;
-      voted        <= '0;
-      lock         <= 1'b0;
-    end else if (vote_seen_strobe && !probe && !freeze) begin
-      window_count <= window_count + 8'd1;
-      if (window_count == 8'(WINDOW - 1)) begin
-        balance <= '0;
-        voted   <= '0;
-        if (balanced && voted_next >= 9'(MIN_VOTES)) lock <= 1'b1;
-        else if (unbalanced || voted_next < 9'(MIN_VOTES)) lock <= 1'b0;
-      end else begin
-        balance <= balance_next;
-        voted   <= voted_next;
+    end else if (vote_strobe) begin
+      vote_seen    <= vote;
+      vote_counted <= active && !probe_word && !held;
+      if (!active) begin
+        window_count <= '0;
+        balance      <= '0;
+        voted        <= '0;
+        lock         <= 1'b0;
+      end else if (vote_counted) begin
+        window_count <= window_count + 8'd1;
+        if (window_count == 8'(WINDOW - 1)) begin
+          balance <= '0;
+          voted   <= '0;
+          if (balanced && voted_next >= 9'(MIN_VOTES)) lock <= 1'b1;
+          else if (unbalanced || voted_next < 9'(MIN_VOTES)) lock <= 1'b0;
+        end else begin
+          balance <= balance_next;
+          voted   <= voted_next;
+        end
       end
     end
   end

@@ -2,7 +2,8 @@
 // steps, so the ladder lines are simply u[4:0] and the sign is ~u[5]. In the foreground, with
 // cal asserted, all eight levels are found together by a binary search on the slicers'
 // majority outputs. In the background the edge slicers follow the balance of their late
-// votes on rising and on falling transitions.
+// votes on rising and on falling transitions. The counts of each half are summed into a
+// word, and everything after that loads once a word, at the end of a high half's cycle.
 module offset_cal (
   input  logic            clk,
   input  logic            rst_n,
@@ -11,6 +12,7 @@ module offset_cal (
   input  logic [15:0]     half_edge,
   input  logic            half_prev,
   input  logic            half_valid,
+  input  logic            half_high,
   input  logic            background,
   input  logic [3:0]      gain,
   input  logic [7:0]      trim_write,
@@ -21,32 +23,23 @@ module offset_cal (
   output logic            saturated
 );
 
-  localparam int SETTLE_CYCLES = 16;
-  localparam int FIRST_SETTLE_CYCLES = 64;
-  localparam int COUNT_CYCLES = 64;
+  localparam int SETTLE_WORDS = 8;
+  localparam int FIRST_SETTLE_WORDS = 32;
+  localparam int COUNT_WORDS = 32;
   localparam logic [8:0] MAJORITY = 9'd128;
 
   localparam logic [1:0] IDLE = 2'd0;
   localparam logic [1:0] SETTLE = 2'd1;
   localparam logic [1:0] COUNT = 2'd2;
+  localparam logic [1:0] DECIDE = 2'd3;
 
-  logic [1:0]      phase;
-  logic [2:0]      bit_index;
-  logic [6:0]      cycles;
-  logic [7:0][5:0] result;
-  logic [7:0][8:0] ones;
-  logic [7:0][2:0] samples;
-  logic [3:0][3:0] net;
-  logic [3:0][16:0] score;
-  logic [3:0][16:0] score_next;
-  logic [16:0]     above_gain;
-  logic [3:0]      step_up;
-  logic [3:0]      step_down;
-  logic [7:0][5:0] written;
-  logic [7:0]      keep;
-  logic [7:0][5:0] kept;
+  logic word;
+
+  assign word = half_valid && half_high;
 
   // ones of each slicer in this half (four samples each)
+  logic [7:0][2:0] samples;
+
   always_comb begin
     for (int k = 0; k < 4; k++) begin
       samples[k]     = 3'(half_data[k]) + 3'(half_data[k + 4]) + 3'(half_data[k + 8]) + 3'(half_data[k + 12]);
@@ -58,6 +51,8 @@ module offset_cal (
   // vote) and 0 at a falling one (a late vote). We count +1 for a late vote on a rising
   // transition and -1 for a late vote on a falling one, so a positive count means the
   // threshold is too low, and every 2^gain of net count moves the level one step.
+  logic signed [3:0][3:0] net;
+
   always_comb begin
     logic              a;
     logic              b;
@@ -73,15 +68,86 @@ module offset_cal (
     end
   end
 
-  for (genvar k = 0; k < 4; k++) begin : scores
-    assign score_next[k] = score[k] + {{13{net[k][3]}}, net[k]};
+  // The low half's counts wait for the high half's, and both load the word's counts at the
+  // end of the high half's cycle. The sums of the two halves are left to the word-rate paths.
+  logic [7:0][2:0] low_samples;
+  logic [3:0][3:0] low_net;
+  logic [7:0][2:0] word_low_samples;
+  logic [7:0][2:0] word_high_samples;
+  logic [3:0][3:0] word_low_net;
+  logic [3:0][3:0] word_high_net;
+  logic [7:0][3:0] word_samples;
+  logic [3:0][4:0] word_net;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      low_samples       <= '0;
+      low_net           <= '0;
+      word_low_samples  <= '0;
+      word_high_samples <= '0;
+      word_low_net      <= '0;
+      word_high_net     <= '0;
+    end else if (half_valid) begin
+      if (!half_high) begin
+        low_samples <= samples;
+        low_net     <= net;
+      end else begin
+        word_low_samples  <= low_samples;
+        word_high_samples <= samples;
+        word_low_net      <= low_net;
+        word_high_net     <= net;
+      end
+    end
   end
+
+  for (genvar k = 0; k < 8; k++) begin : sample_sums
+    assign word_samples[k] = 4'(word_low_samples[k]) + 4'(word_high_samples[k]);
+  end
+
+  for (genvar k = 0; k < 4; k++) begin : net_sums
+    assign word_net[k] = {word_low_net[k][3], word_low_net[k]} + {word_high_net[k][3], word_high_net[k]};
+  end
+
+  // A start or a register write can come in any cycle, so it waits for the next word.
+  logic       start_pending;
+  logic [7:0] write_pending;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_pending <= 1'b0;
+      write_pending <= '0;
+    end else begin
+      start_pending <= start || (start_pending && !word);
+      write_pending <= word ? 8'd0 : (write_pending | trim_write);
+    end
+  end
+
+  // word-rate state
+  logic [1:0]       phase;
+  logic [2:0]       bit_index;
+  logic [5:0]       words;
+  logic [7:0][5:0]  result;
+  logic [7:0][8:0]  ones;
+  logic [3:0][16:0] score;
+  logic [3:0]       gain_word;
+  logic [16:0]      above_gain;
+  logic             tracking;
+  logic [3:0][16:0] score_next;
+  logic [3:0]       step_up;
+  logic [3:0]       step_down;
+  logic [7:0][5:0]  written;
+  logic [7:0]       keep;
+  logic [7:0][5:0]  kept;
+
+  for (genvar k = 0; k < 4; k++) begin : scores
+    assign score_next[k] = score[k] + {{12{word_net[k][4]}}, word_net[k]};
+  end
+
+  assign above_gain = '1 << gain_word;
 
   // Both thresholds are tested on the bits at and above the gain, without a compare.
   // A negative score is at or below -2^gain unless those bits are all ones and the bits
   // below are not all zero.
-  assign above_gain = '1 << gain;
-
   for (genvar k = 0; k < 4; k++) begin : edge_steps
     assign step_up[k] = !score_next[k][16] && |(score_next[k] & above_gain);
     assign step_down[k] = score_next[k][16]
@@ -96,34 +162,38 @@ module offset_cal (
   // a slicer reading mostly ones has its threshold below zero, so the trial bit stays
   always_comb begin
     for (int k = 0; k < 8; k++) begin
-      keep[k] = (ones[k] + 9'(samples[k])) > MAJORITY;
+      keep[k] = ones[k] > MAJORITY;
       kept[k] = keep[k] ? level[k] : result[k];
     end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase     <= IDLE;
-      bit_index <= '0;
-      cycles    <= '0;
-      result    <= '0;
-      ones      <= '0;
-      score     <= '0;
-      busy      <= 1'b0;
-      done      <= 1'b0;
-      saturated <= 1'b0;
+      phase      <= IDLE;
+      bit_index  <= '0;
+      words      <= '0;
+      result     <= '0;
+      ones       <= '0;
+      score      <= '0;
+      gain_word  <= '0;
+      tracking   <= 1'b0;
+      busy       <= 1'b0;
+      done       <= 1'b0;
+      saturated  <= 1'b0;
       for (int k = 0; k < 8; k++) level[k] <= 6'd32;
-    end else begin
-      done      <= 1'b0;
-      saturated <= 1'b0;
+    end else if (word) begin
+      done       <= 1'b0;
+      saturated  <= 1'b0;
+      gain_word  <= gain;
+      tracking   <= background;
 
       // foreground search
       case (phase)
         IDLE: begin
-          if (start) begin
+          if (start_pending) begin
             phase     <= SETTLE;
             bit_index <= 3'd5;
-            cycles    <= 7'(FIRST_SETTLE_CYCLES - 1);
+            words     <= 6'(FIRST_SETTLE_WORDS - 1);
             busy      <= 1'b1;
             for (int k = 0; k < 8; k++) begin
               result[k] <= '0;
@@ -132,42 +202,43 @@ module offset_cal (
           end
         end
         SETTLE: begin
-          if (cycles == 7'd0) begin
-            phase  <= COUNT;
-            cycles <= 7'(COUNT_CYCLES - 1);
-            ones   <= '0;
+          // the word sums lag the slicers by a word, so the count starts a word late
+          if (words == 6'd0) begin
+            phase <= COUNT;
+            words <= 6'(COUNT_WORDS);
+            ones  <= '0;
           end else begin
-            cycles <= cycles - 7'd1;
+            words <= words - 6'd1;
           end
         end
         COUNT: begin
-          if (half_valid) begin
-            for (int k = 0; k < 8; k++) ones[k] <= ones[k] + 9'(samples[k]);
-            if (cycles == 7'd0) begin
-              for (int k = 0; k < 8; k++) result[k] <= kept[k];
-              if (bit_index == 3'd0) begin
-                phase <= IDLE;
-                busy  <= 1'b0;
-                done  <= 1'b1;
-                level <= kept;
-                for (int k = 0; k < 8; k++)
-                  if ((keep[k] && level[k] == 6'd63) || (!keep[k] && result[k] == 6'd0)) saturated <= 1'b1;
-              end else begin
-                phase     <= SETTLE;
-                bit_index <= bit_index - 3'd1;
-                cycles    <= 7'(SETTLE_CYCLES - 1);
-                for (int k = 0; k < 8; k++) level[k] <= kept[k] | (6'd1 << (bit_index - 3'd1));
-              end
-            end else begin
-              cycles <= cycles - 7'd1;
-            end
+          if (words != 6'(COUNT_WORDS)) begin
+            for (int k = 0; k < 8; k++) ones[k] <= ones[k] + 9'(word_samples[k]);
+          end
+          if (words == 6'd0) phase <= DECIDE;
+          else               words <= words - 6'd1;
+        end
+        DECIDE: begin
+          for (int k = 0; k < 8; k++) result[k] <= kept[k];
+          if (bit_index == 3'd0) begin
+            phase <= IDLE;
+            busy  <= 1'b0;
+            done  <= 1'b1;
+            level <= kept;
+            for (int k = 0; k < 8; k++)
+              if ((keep[k] && level[k] == 6'd63) || (!keep[k] && result[k] == 6'd0)) saturated <= 1'b1;
+          end else begin
+            phase     <= SETTLE;
+            bit_index <= bit_index - 3'd1;
+            words     <= 6'(SETTLE_WORDS - 1);
+            for (int k = 0; k < 8; k++) level[k] <= kept[k] | (6'd1 << (bit_index - 3'd1));
           end
         end
         default: phase <= IDLE;
       endcase
 
       // background re-trim of the edge slicers
-      if (phase == IDLE && background && half_valid) begin
+      if (phase == IDLE && tracking) begin
         for (int k = 0; k < 4; k++) begin
           if (step_up[k]) begin
             score[k] <= '0;
@@ -181,13 +252,13 @@ module offset_cal (
             score[k] <= score_next[k];
           end
         end
-      end else if (!background) begin
+      end else if (!tracking) begin
         score <= '0;
       end
 
       // register writes override
       for (int k = 0; k < 8; k++)
-        if (trim_write[k]) level[k] <= written[k];
+        if (write_pending[k] || trim_write[k]) level[k] <= written[k];
     end
   end
 

@@ -273,6 +273,7 @@ module piro_logic (
   logic signed [1:0]  vote;
   logic               vote_strobe;
   logic               cdr_enable;
+  logic [6:0]         edge_target;
   logic               edge_up;
   logic               edge_down;
   logic [6:0]         data_target;
@@ -304,14 +305,22 @@ module piro_logic (
     .probe      (c_probe),
     .freeze     (c_freeze),
     .edge_code  (edge_code_o),
-    .edge_up    (edge_up),
-    .edge_down  (edge_down),
+    .edge_target(edge_target),
     .data_target(data_target),
     .integral   (integral),
     .lock       (lock)
   );
 
   // interpolator codes
+  pi_step #(.RESET_CODE(7'd0)) edge_step (
+    .clk   (clk),
+    .rst_n (crst_n),
+    .target(edge_target),
+    .code  (edge_code_o),
+    .up    (edge_up),
+    .down  (edge_down)
+  );
+
   pi_decode #(.RESET_CODE(7'd0)) edge_interpolators (
     .clk       (clk),
     .rst_n     (crst_n),
@@ -326,7 +335,14 @@ module piro_logic (
     .weight_b  (eweight_b)
   );
 
-  pi_step data_step (.target(data_target), .code(data_code_o), .up(data_up), .down(data_down));
+  pi_step #(.RESET_CODE(7'd16)) data_step (
+    .clk   (clk),
+    .rst_n (crst_n),
+    .target(data_target),
+    .code  (data_code_o),
+    .up    (data_up),
+    .down  (data_down)
+  );
 
   pi_decode #(.RESET_CODE(7'd16)) data_interpolators (
     .clk       (clk),
@@ -359,6 +375,7 @@ module piro_logic (
     .half_edge (half_edge),
     .half_prev (half_prev),
     .half_valid(half_valid),
+    .half_high (half_high),
     .background(sequencer_background && c_background && lock && !c_probe && !c_freeze),
     .gain      (c_gain),
     .trim_write(c_trim_write),
@@ -398,8 +415,8 @@ module piro_logic (
   // bring-up
   logic [3:0]  state;
   logic        train_request;
-  logic [31:0] retrains;
-  logic [31:0] bringup_cycles;
+  logic [15:0] retrains;
+  logic [23:0] bringup_cycles;
 
   sequencer bringup (
     .clk           (clk),
@@ -448,7 +465,7 @@ module piro_logic (
   end
 
   // status crossing, clk to pclk
-  localparam int STATUS_WIDTH = 4 + 3 + 5 + 3 + 7 + 7 + 16 + 32 + 32 + 48 + 32 + 32;
+  localparam int STATUS_WIDTH = 4 + 3 + 5 + 3 + 7 + 7 + 16 + 32 + 32 + 48 + 16 + 24;
 
   logic [STATUS_WIDTH-1:0] status_in;
   logic [STATUS_WIDTH-1:0] status;
@@ -476,8 +493,11 @@ module piro_logic (
     .dst_valid(status_valid)
   );
 
+  // the retrain count saturates at 16 bits and the bring-up time at 24 bits (107 ms)
   assign {st_state, st_lock, st_trained, st_train_request, st_err_flags, st_cal_busy, st_synced,
           st_fast, st_edge_code, st_data_code, st_integral, st_errors, st_bits, st_trim,
-          st_retrains, st_bringup} = status;
+          st_retrains[15:0], st_bringup[23:0]} = status;
+  assign st_retrains[31:16] = '0;
+  assign st_bringup[31:24] = '0;
 
 endmodule

@@ -1,5 +1,5 @@
 // PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1) checker. Out of sync it predicts each
-// word from the 31 bits received before it and loads its generator with them. After four
+// word from the 31 bits received before it, which it keeps in its generator. After four
 // clean words in a row it compares against the free-running generator, so a line error
 // counts once, and two words in a row with more than eight errors drop the sync.
 module prbs (
@@ -22,9 +22,7 @@ module prbs (
   // State bit 0 is the newest bit, as in the Fibonacci register of the reference. The
   // generator starts from all ones, as the benches' sources do.
   logic [30:0] generator;
-  logic [30:0] history;
   logic [30:0] history_next;
-  logic [30:0] source;
   logic [31:0] expected;
   logic [30:0] advanced;
   logic [31:0] mismatch;
@@ -38,15 +36,22 @@ module prbs (
     for (int j = 0; j < 31; j++) history_next[j] = word[31 - j];
   end
 
-  assign source = synced ? generator : history;
+  // The polynomial is taken once a word, so the prediction's path starts at a word-rate
+  // register.
+  logic long_pattern;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)           long_pattern <= 1'b0;
+    else if (word_strobe) long_pattern <= prbs31;
+  end
 
   // 32 steps of the register, word[0] first
   always_comb begin
     logic [30:0] state;
     logic        next;
-    state = source;
+    state = generator;
     for (int i = 0; i < 32; i++) begin
-      if (prbs31) next = state[30] ^ state[27];
+      if (long_pattern) next = state[30] ^ state[27];
       else        next = state[6] ^ state[5];
       expected[i] = next;
       state = {state[29:0], next};
@@ -57,14 +62,11 @@ module prbs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       generator      <= '1;
-      history        <= '0;
       history_valid  <= 1'b0;
       mismatch       <= '0;
       mismatch_valid <= 1'b0;
     end else begin
-      mismatch_valid <= 1'b0;
       if (word_strobe) begin
-        history        <= history_next;
         history_valid  <= 1'b1;
         generator      <= synced ? advanced : history_next;
         mismatch       <= expected ^ word;
@@ -75,6 +77,7 @@ module prbs (
 
   logic [5:0] mismatch_ones;
   logic       count_valid;
+  logic       clear_pending;
 
   // the count of a word is registered before it is added
   popcount #(.WIDTH(32)) mismatch_counter (.bits(mismatch), .count(mismatch_ones));
@@ -83,10 +86,16 @@ module prbs (
     if (!rst_n) begin
       mismatch_count <= '0;
       count_valid    <= 1'b0;
-    end else begin
+    end else if (word_strobe) begin
       mismatch_count <= mismatch_ones;
       count_valid    <= mismatch_valid;
     end
+  end
+
+  // A clear can come in any cycle, so it waits for the next word.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) clear_pending <= 1'b0;
+    else        clear_pending <= word_strobe ? 1'b0 : (clear_pending | clear);
   end
 
   // saturating sums
@@ -104,7 +113,7 @@ module prbs (
       bad_words   <= '0;
       errors      <= '0;
       bits        <= '0;
-    end else begin
+    end else if (word_strobe) begin
       if (!active) begin
         synced      <= 1'b0;
         clean_words <= '0;
@@ -124,7 +133,7 @@ module prbs (
         end
       end
 
-      if (clear) begin
+      if (clear || clear_pending) begin
         errors <= '0;
         bits   <= '0;
       end else if (active && count_valid) begin

@@ -30,8 +30,8 @@ module sequencer (
   output logic        train_request,
   output logic        trained,
   output logic [4:0]  err_flags,
-  output logic [31:0] retrains,
-  output logic [31:0] bringup_cycles
+  output logic [15:0] retrains,
+  output logic [23:0] bringup_cycles
 );
 
   localparam logic [3:0] RESET = 4'd0;
@@ -53,25 +53,28 @@ module sequencer (
 
   logic [15:0] prescale;
   logic        tick;
-  logic [23:0] ticks;
   logic [23:0] wait_ticks;
+  logic        entered;
+  logic        loading;
+  logic        adjusting;
+  logic [23:0] allowed;
   logic        expired;
   logic [3:0]  next_state;
   logic        training_passed;
   logic [4:0]  raise;
   logic        timing_bringup;
-  logic [31:0] bringup_count;
+  logic [23:0] bringup_count;
 
-  // time-out unit
+  // time-out unit, counted down so that no compare with the scale is needed
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       prescale <= '0;
       tick     <= 1'b0;
-    end else if ({1'b0, prescale} + 17'd1 >= {1'b0, timeout_scale}) begin
-      prescale <= '0;
+    end else if (prescale <= 16'd1) begin
+      prescale <= timeout_scale;
       tick     <= 1'b1;
     end else begin
-      prescale <= prescale + 16'd1;
+      prescale <= prescale - 16'd1;
       tick     <= 1'b0;
     end
   end
@@ -90,7 +93,45 @@ module sequencer (
     endcase
   end
 
-  assign expired = (ticks >= wait_ticks);
+  // The time allowed is registered from the state and loaded in the second cycle of a
+  // state, the third cycle takes one off, and the ticks then count it down past zero, so
+  // the sign bit is the time-out and no wide compare is needed. The count is split in two
+  // halves with a registered borrow, so a state lasts up to four cycles longer than its
+  // time-out.
+  logic [11:0] remaining_low;
+  logic [12:0] remaining_high;
+  logic        borrow;
+  logic        count_down;
+
+  assign count_down = adjusting || (tick && !remaining_high[12]);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      entered        <= 1'b1;
+      loading        <= 1'b1;
+      adjusting      <= 1'b0;
+      allowed        <= '0;
+      remaining_low  <= '0;
+      remaining_high <= '0;
+      borrow         <= 1'b0;
+    end else begin
+      entered   <= (next_state != state);
+      loading   <= entered;
+      adjusting <= loading;
+      allowed   <= wait_ticks;
+      if (loading) begin
+        remaining_low  <= allowed[11:0];
+        remaining_high <= {1'b0, allowed[23:12]};
+        borrow         <= 1'b0;
+      end else begin
+        borrow <= count_down && remaining_low == 12'd0;
+        if (count_down) remaining_low <= remaining_low - 12'd1;
+        if (borrow) remaining_high <= remaining_high - 13'd1;
+      end
+    end
+  end
+
+  assign expired = !entered && !loading && !adjusting && !borrow && remaining_high[12];
 
   // transitions
   always_comb begin
@@ -139,12 +180,10 @@ module sequencer (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state           <= RESET;
-      ticks           <= '0;
       err_flags       <= '0;
       training_passed <= 1'b0;
       trained         <= 1'b0;
       retrains        <= '0;
-      bringup_cycles  <= '0;
       bringup_count   <= '0;
       timing_bringup  <= 1'b1;
       cal_start       <= 1'b0;
@@ -152,16 +191,13 @@ module sequencer (
       state     <= next_state;
       cal_start <= (state == DCOC_SETTLE) && (next_state == OFFSET_CAL);
 
-      if (next_state != state) ticks <= '0;
-      else if (tick && !expired) ticks <= ticks + 24'd1;
-
       err_flags <= (err_flags & ~flags_clear) | raise;
 
       if (state == TRAIN && next_state != TRAIN) training_passed <= train_done;
       if (state == TRACK && next_state == TRAIN) begin
         trained         <= 1'b0;
         training_passed <= 1'b0;
-        if (retrains != 32'hffffffff) retrains <= retrains + 32'd1;
+        if (retrains != 16'hffff) retrains <= retrains + 16'd1;
       end else if (next_state == TRACK) begin
         trained <= training_passed;
       end
@@ -170,13 +206,14 @@ module sequencer (
       if (timing_bringup) begin
         if (trained) begin
           timing_bringup <= 1'b0;
-          bringup_cycles <= bringup_count;
-        end else if (bringup_count != 32'hffffffff) begin
-          bringup_count <= bringup_count + 32'd1;
+        end else if (bringup_count != 24'hffffff) begin
+          bringup_count <= bringup_count + 24'd1;
         end
       end
     end
   end
+
+  assign bringup_cycles = timing_bringup ? 24'd0 : bringup_count;
 
   // lane controls
   always_ff @(posedge clk or negedge rst_n) begin

@@ -185,7 +185,7 @@ module logic_smoke;
   always @(posedge clk) begin
     if ($test$plusargs("trace") && dut.cdr_enable && dut.vote_strobe && trace_count < 400) begin
       trace_count++;
-      $display("trace vote %0d target %0d code %0d integral %0d unwrapped %0d", dut.vote, dut.loop_filter.phase_next[18:12],
+      $display("trace vote %0d target %0d code %0d integral %0d unwrapped %0d", dut.vote, dut.loop_filter.phase_next,
                edge_code_o, dut.integral, edge_unwrapped);
     end
   end
@@ -269,7 +269,7 @@ module logic_smoke;
     check(errors == 0 && bits > 32'd40000, "no errors over 20 us");
 
     // Dither in lock. The bench takes a code one cycle after the lane would, so its loop
-    // latency is 2.5 words and the limit is (2 x 2.5 + 1) steps and one for the drift.
+    // latency is 3.5 words and the limit is (2 x 3.5 + 1) steps and one for the drift.
     edge_min = relative;
     edge_max = edge_min;
     watch = 1'b1;
@@ -277,7 +277,7 @@ module logic_smoke;
     watch = 1'b0;
     $display("     edge code peak to peak %0.1f in lock, Kp = 1", edge_max - edge_min);
     if (jitter_steps == 0.0 && noise_mv == 0.0)
-      check(edge_max - edge_min <= 7.0, "dither within (2 x 2.5 + 1) steps and one for the drift");
+      check(edge_max - edge_min <= 9.0, "dither within (2 x 3.5 + 1) steps and one for the drift");
 
     // Probe: data offset 14 steps out for 1 us. The mean edge code over the probe must
     // stay within 2 steps of its mean over the microsecond before.

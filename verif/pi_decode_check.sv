@@ -13,7 +13,7 @@ module pi_decode_check;
   wire  [15:0] weight, weight_b;
   wire         step_up, step_down;
 
-  pi_step direction (.target(target), .code(code), .up(step_up), .down(step_down));
+  pi_step #(.RESET_CODE(7'd0)) direction (.clk, .rst_n, .target, .code, .up(step_up), .down(step_down));
   pi_decode #(.RESET_CODE(7'd0)) dut (.*);
 
   always #3.2 clk = ~clk;
@@ -119,7 +119,7 @@ module pi_decode_check;
       end
     end
 
-    // random targets, the shorter way round
+    // random targets, the shorter way round, a jump of three steps or more starting a cycle late
     for (int i = 0; i < TARGETS; i++) begin
       logic [6:0] to;
       logic [6:0] up;
@@ -128,7 +128,7 @@ module pi_decode_check;
       up = to - code;
       shortest = (up <= 7'd64) ? int'(up) : 128 - int'(up);
       walk(to, steps);
-      if (steps != shortest && !(up == 7'd64)) begin
+      if (steps != shortest + (shortest >= 3 ? 1 : 0) && !(up == 7'd64)) begin
         failures++;
         $display("walk to %0d took %0d steps, shortest %0d", to, steps, shortest);
       end

@@ -31,7 +31,8 @@ module prbs_check;
     rst_n = 1'b0;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
-    for (int w = 0; w < WORDS; w++) begin
+    // two words beyond the last flush the checker's count and sum stages
+    for (int w = 0; w < WORDS + 2; w++) begin
       for (int i = 0; i < 32; i++) begin
         next = long_pattern ? state[30] ^ state[27] : state[6] ^ state[5];
         word[i] = next;
@@ -57,7 +58,7 @@ module prbs_check;
       failures++;
       $display("PRBS%0d: %0d errors counted", long_pattern ? 31 : 7, errors);
     end
-    if (bits != 32 * (WORDS - 20)) begin
+    if (bits != 32 * (WORDS - 19)) begin
       failures++;
       $display("PRBS%0d: %0d bits counted", long_pattern ? 31 : 7, bits);
     end

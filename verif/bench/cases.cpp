@@ -15,10 +15,10 @@ namespace {
 
 constexpr double STEP_PS = 12.5;
 
-// The CDR acts on a word 2 words after its first bit is sampled: the half register, the vote's
-// low half waiting for the high half, the loop filter register and the walker's register,
-// 4 clk cycles of 6.4 ns in all.
-constexpr int LATENCY_WORDS = 2;
+// The CDR acts on a word 3 words after its first bit is sampled: the half register, the vote's
+// low half waiting for the high half, both halves' counts, the vote, the loop filter's phase
+// and the walker's register, 6 clk cycles of 6.4 ns in all.
+constexpr int LATENCY_WORDS = 3;
 
 struct Outcome {
     bool pass = true;

@@ -1,0 +1,45 @@
+# Word-rate registers, timed over two clk cycles
+#
+# Each group below loads only in one of the two clk cycles of a word: the loop filter and
+# the offset calibration at the end of the high half's cycle (vote_strobe, and half_valid
+# with half_high), and the pattern checker at the end of the cycle after it (word_strobe).
+# A path from one register of a group to another therefore has two clk periods, and its
+# hold check stays at the launch edge. Registers that load in every cycle (the walkers,
+# the backlog, the half counts, the pending pulses) are left out, so every path into a
+# group from outside it keeps its single-cycle check.
+
+proc piro_word_group {patterns} {
+  set cells {}
+  foreach pattern $patterns {
+    set found [get_cells -quiet $pattern]
+    if {[llength $found] == 0} {
+      error "word_rate.sdc: no register matches $pattern"
+    }
+    set cells [concat $cells $found]
+  }
+  return $cells
+}
+
+set word_high [piro_word_group {
+  loop_filter.kp_steps* loop_filter.integral* loop_filter.active* loop_filter.held*
+  loop_filter.probe_word* loop_filter.phase* loop_filter.fraction* loop_filter.drift*
+  loop_filter.centre* loop_filter.probing* loop_filter.vote_seen* loop_filter.vote_counted*
+  loop_filter.window_count* loop_filter.balance* loop_filter.voted* loop_filter.lock*
+  phase_detector.word_early* phase_detector.word_late*
+  calibration.word_low_* calibration.word_high_* calibration.phase* calibration.bit_index*
+  calibration.words* calibration.result* calibration.ones* calibration.score*
+  calibration.gain_word* calibration.tracking* calibration.busy* calibration.done*
+  calibration.saturated* calibration.level*
+}]
+
+set word_low [piro_word_group {
+  pattern_checker.generator* pattern_checker.history* pattern_checker.mismatch*
+  pattern_checker.long_pattern*
+  pattern_checker.count_valid* pattern_checker.synced* pattern_checker.clean_words*
+  pattern_checker.bad_words* pattern_checker.errors* pattern_checker.bits*
+}]
+
+foreach group [list $word_high $word_low] {
+  set_multicycle_path 2 -setup -from $group -to $group
+  set_multicycle_path 1 -hold -from $group -to $group
+}
