@@ -13,12 +13,15 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(PIRO_RTL)/*.sv))
 export SDC_FILE = $(PIRO_FLOW)/piro_logic.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 6400
+# Extracted full adders ripple their carry at about 0.9 ns a bit at the slow corner, and
+# ABC can't rework them, so adders are left to ABC with the flow's Kogge-Stone carry map.
+export ADDER_MAP_FILE =
 
 # floorplan
-export CORE_UTILIZATION = 30
+export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.65
 export IO_CONSTRAINTS = $(PIRO_FLOW)/pins.tcl
 
 # library corners, repaired and timed together
@@ -34,19 +37,11 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PIRO_FLOW)/post_cts.tcl
 export PIRO_SDC = $(SDC_FILE)
 
-# While setup fails at the slow corner, repair after global routing gains nothing and
-# takes most of the run (see the note on the slow corner's setup).
-export SKIP_INCREMENTAL_REPAIR = 1
-
 # routing bounds
 # The route of revision 66afd5f reached zero violations in 8 iterations, so 16 leaves room
 # and stops a route that does not converge long before the stock 64.
 export DETAILED_ROUTE_END_ITERATION = 16
-# Antenna repair after detailed routing reruns pin access and the router (11 of its 41
-# minutes), and no figure or later step reads antennas. Diodes are still placed after
-# global routing, and the router's check still writes drt_antennas.log.
-export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # The flow is the last bench of the sign-off run and starts as the lanes end, so it can take
 # most of the machine: pin access and the router scale with threads.
-export NUM_CORES = 8
+export NUM_CORES ?= 8
