@@ -8,12 +8,18 @@
 # the backlog, the half counts, the pending pulses) are left out, so every path into a
 # group from outside it keeps its single-cycle check.
 
-proc piro_word_group {patterns} {
+# Each entry is one register, or a list of the names synthesis may give it (a register
+# that drives an output can take the port's name). An entry that matches nothing stops the
+# flow, so a renamed register can't drop out of its group unseen.
+proc piro_word_group {entries} {
   set cells {}
-  foreach pattern $patterns {
-    set found [get_cells -quiet $pattern]
+  foreach entry $entries {
+    set found {}
+    foreach pattern $entry {
+      set found [concat $found [get_cells -quiet $pattern]]
+    }
     if {[llength $found] == 0} {
-      error "word_rate.sdc: no register matches $pattern"
+      error "word_rate.sdc: no register matches $entry"
     }
     set cells [concat $cells $found]
   }
@@ -22,7 +28,8 @@ proc piro_word_group {patterns} {
 
 set word_high [piro_word_group {
   loop_filter.kp_steps* loop_filter.integral* loop_filter.active* loop_filter.held*
-  loop_filter.probe_word* loop_filter.phase* loop_filter.fraction* loop_filter.drift*
+  loop_filter.probe_word* {loop_filter.phase* loop_filter.edge_target*} loop_filter.fraction*
+  loop_filter.drift*
   loop_filter.centre* loop_filter.probing* loop_filter.vote_seen* loop_filter.vote_counted*
   loop_filter.window_count* loop_filter.balance* loop_filter.voted* loop_filter.lock*
   phase_detector.word_early* phase_detector.word_late*
