@@ -5,8 +5,8 @@
 # with half_high), and the pattern checker at the end of the cycle after it (word_strobe).
 # A path from one register of a group to another therefore has two clk periods, and its
 # hold check stays at the launch edge. Registers that load in every cycle (the walkers,
-# the backlog, the half counts, the pending pulses) are left out, so every path into a
-# group from outside it keeps its single-cycle check.
+# the backlog, the half counts, the ones of the trim search, the pending pulses) are left
+# out, so every path into a group from outside it keeps its single-cycle check.
 
 # Each entry is one register, or a list of the names synthesis may give it (a register
 # that drives an output can take the port's name). An entry that matches nothing stops the
@@ -34,7 +34,7 @@ set word_high [piro_word_group {
   loop_filter.window_count* loop_filter.balance* loop_filter.voted* loop_filter.lock*
   phase_detector.word_early* phase_detector.word_late*
   calibration.word_low_* calibration.word_high_* calibration.phase* calibration.bit_index*
-  calibration.words* calibration.result* calibration.ones* calibration.score*
+  calibration.words* calibration.score*
   calibration.gain_word* calibration.tracking* calibration.busy* calibration.done*
   calibration.saturated* calibration.level*
 }]

@@ -68,40 +68,26 @@ module offset_cal (
     end
   end
 
-  // The low half's counts wait for the high half's, and both load the word's counts at the
-  // end of the high half's cycle. The sums of the two halves are left to the word-rate paths.
-  logic [7:0][2:0] low_samples;
+  // The low half's net counts wait for the high half's, and both load the word's counts at
+  // the end of the high half's cycle. Their sum is left to the word-rate paths.
   logic [3:0][3:0] low_net;
-  logic [7:0][2:0] word_low_samples;
-  logic [7:0][2:0] word_high_samples;
   logic [3:0][3:0] word_low_net;
   logic [3:0][3:0] word_high_net;
-  logic [7:0][3:0] word_samples;
   logic [3:0][4:0] word_net;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      low_samples       <= '0;
-      low_net           <= '0;
-      word_low_samples  <= '0;
-      word_high_samples <= '0;
-      word_low_net      <= '0;
-      word_high_net     <= '0;
+      low_net       <= '0;
+      word_low_net  <= '0;
+      word_high_net <= '0;
     end else if (half_valid) begin
       if (!half_high) begin
-        low_samples <= samples;
-        low_net     <= net;
+        low_net <= net;
       end else begin
-        word_low_samples  <= low_samples;
-        word_high_samples <= samples;
-        word_low_net      <= low_net;
-        word_high_net     <= net;
+        word_low_net  <= low_net;
+        word_high_net <= net;
       end
     end
-  end
-
-  for (genvar k = 0; k < 8; k++) begin : sample_sums
-    assign word_samples[k] = 4'(word_low_samples[k]) + 4'(word_high_samples[k]);
   end
 
   for (genvar k = 0; k < 4; k++) begin : net_sums
@@ -126,7 +112,6 @@ module offset_cal (
   logic [1:0]       phase;
   logic [2:0]       bit_index;
   logic [5:0]       words;
-  logic [7:0][5:0]  result;
   logic [7:0][8:0]  ones;
   logic [3:0][16:0] score;
   logic [3:0]       gain_word;
@@ -136,8 +121,10 @@ module offset_cal (
   logic [3:0]       step_up;
   logic [3:0]       step_down;
   logic [7:0][5:0]  written;
+  logic [5:0]       trial;
   logic [7:0]       keep;
   logic [7:0][5:0]  kept;
+  logic             counting;
 
   for (genvar k = 0; k < 4; k++) begin : scores
     assign score_next[k] = score[k] + {{12{word_net[k][4]}}, word_net[k]};
@@ -159,11 +146,29 @@ module offset_cal (
     assign written[k] = {~trim_value[k][5], trim_value[k][4:0] ^ {5{trim_value[k][5]}}};
   end
 
+  // While the search runs, a level is the bits kept so far and the trial bit, so the kept
+  // bits need no register of their own.
+  assign trial = 6'd1 << bit_index;
+
   // a slicer reading mostly ones has its threshold below zero, so the trial bit stays
   always_comb begin
     for (int k = 0; k < 8; k++) begin
       keep[k] = ones[k] > MAJORITY;
-      kept[k] = keep[k] ? level[k] : result[k];
+      kept[k] = keep[k] ? level[k] : (level[k] & ~trial);
+    end
+  end
+
+  // The ones are counted every half while the search counts, outside the word-rate set.
+  // The count starts as the word-rate state enters COUNT and ends as it leaves.
+  assign counting = (phase == COUNT);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ones <= '0;
+    end else if (word && phase == SETTLE && words == 6'd0) begin
+      ones <= '0;
+    end else if (counting && half_valid) begin
+      for (int k = 0; k < 8; k++) ones[k] <= ones[k] + 9'(samples[k]);
     end
   end
 
@@ -172,8 +177,6 @@ module offset_cal (
       phase      <= IDLE;
       bit_index  <= '0;
       words      <= '0;
-      result     <= '0;
-      ones       <= '0;
       score      <= '0;
       gain_word  <= '0;
       tracking   <= 1'b0;
@@ -195,38 +198,29 @@ module offset_cal (
             bit_index <= 3'd5;
             words     <= 6'(FIRST_SETTLE_WORDS - 1);
             busy      <= 1'b1;
-            for (int k = 0; k < 8; k++) begin
-              result[k] <= '0;
-              level[k]  <= 6'd32;
-            end
+            for (int k = 0; k < 8; k++) level[k] <= 6'd32;
           end
         end
         SETTLE: begin
-          // the word sums lag the slicers by a word, so the count starts a word late
           if (words == 6'd0) begin
             phase <= COUNT;
-            words <= 6'(COUNT_WORDS);
-            ones  <= '0;
+            words <= 6'(COUNT_WORDS - 1);
           end else begin
             words <= words - 6'd1;
           end
         end
         COUNT: begin
-          if (words != 6'(COUNT_WORDS)) begin
-            for (int k = 0; k < 8; k++) ones[k] <= ones[k] + 9'(word_samples[k]);
-          end
           if (words == 6'd0) phase <= DECIDE;
           else               words <= words - 6'd1;
         end
         DECIDE: begin
-          for (int k = 0; k < 8; k++) result[k] <= kept[k];
           if (bit_index == 3'd0) begin
             phase <= IDLE;
             busy  <= 1'b0;
             done  <= 1'b1;
             level <= kept;
             for (int k = 0; k < 8; k++)
-              if ((keep[k] && level[k] == 6'd63) || (!keep[k] && result[k] == 6'd0)) saturated <= 1'b1;
+              if ((keep[k] && level[k] == 6'd63) || (!keep[k] && (level[k] & ~trial) == 6'd0)) saturated <= 1'b1;
           end else begin
             phase     <= SETTLE;
             bit_index <= bit_index - 3'd1;

@@ -55,9 +55,7 @@ module sequencer (
   logic        tick;
   logic [23:0] wait_ticks;
   logic        entered;
-  logic        loading;
   logic        adjusting;
-  logic [23:0] allowed;
   logic        expired;
   logic [3:0]  next_state;
   logic        training_passed;
@@ -93,11 +91,10 @@ module sequencer (
     endcase
   end
 
-  // The time allowed is registered from the state and loaded in the second cycle of a
-  // state, the third cycle takes one off, and the ticks then count it down past zero, so
-  // the sign bit is the time-out and no wide compare is needed. The count is split in two
-  // halves with a registered borrow, so a state lasts up to four cycles longer than its
-  // time-out.
+  // The time allowed is loaded in the first cycle of a state, the second cycle takes one
+  // off, and the ticks then count it down past zero, so the sign bit is the time-out and no
+  // wide compare is needed. The count is split in two halves with a registered borrow, so a
+  // state lasts up to three cycles longer than its time-out.
   logic [11:0] remaining_low;
   logic [12:0] remaining_high;
   logic        borrow;
@@ -108,20 +105,16 @@ module sequencer (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       entered        <= 1'b1;
-      loading        <= 1'b1;
       adjusting      <= 1'b0;
-      allowed        <= '0;
       remaining_low  <= '0;
       remaining_high <= '0;
       borrow         <= 1'b0;
     end else begin
       entered   <= (next_state != state);
-      loading   <= entered;
-      adjusting <= loading;
-      allowed   <= wait_ticks;
-      if (loading) begin
-        remaining_low  <= allowed[11:0];
-        remaining_high <= {1'b0, allowed[23:12]};
+      adjusting <= entered;
+      if (entered) begin
+        remaining_low  <= wait_ticks[11:0];
+        remaining_high <= {1'b0, wait_ticks[23:12]};
         borrow         <= 1'b0;
       end else begin
         borrow <= count_down && remaining_low == 12'd0;
@@ -131,7 +124,7 @@ module sequencer (
     end
   end
 
-  assign expired = !entered && !loading && !adjusting && !borrow && remaining_high[12];
+  assign expired = !entered && !adjusting && !borrow && remaining_high[12];
 
   // transitions
   always_comb begin
