@@ -151,8 +151,9 @@ away from where the CDR means it to be. We add the deterministic ones peak to pe
 jitter as 2Q times its rms:
 
 - CDR dither, (2 x latency + 1) x Kp interpolator steps (design review T4). The logic counts its
-  loop latency as 2 words and training keeps Kp at 1 step of 12.5 ps, so the dither is 5 steps,
-  62.5 ps.
+  loop latency as 3 words since its word-rate sums were split (the logic's document, section
+  Loop latency, at 80335ba), and training keeps Kp at 1 step of 12.5 ps, so the dither is 7
+  steps, 87.5 ps.
 - Interpolator INL, the peak-to-peak deviation of the fitted step table from the ideal line, from
   the model bench's fit at the corner's own temperature and supply. At tt this table is within
   0.46 ps of a full 128-code walk (the check of the segment table in the model fits document).
@@ -174,9 +175,9 @@ jitter as 2Q times its rms:
      - ss_cold
      - tt
    * - CDR dither
-     - 62.5
-     - 62.5
-     - 62.5
+     - 87.5
+     - 87.5
+     - 87.5
    * - Interpolator INL, peak to peak
      - 7.4
      - 16.0
@@ -194,40 +195,42 @@ jitter as 2Q times its rms:
      - 20
      - 20
    * - Deterministic sum
-     - 112.4
-     - 121.0
-     - 114.9
+     - 137.4
+     - 146.0
+     - 139.9
    * - Jitter at Q = 7.03, 2.65 ps rms
      - 37.3
      - 37.3
      - 37.3
    * - Timing sum
-     - 149.7 (0.374 UI)
-     - 158.2 (0.396 UI)
-     - 152.2 (0.381 UI)
+     - 174.7 (0.437 UI)
+     - 183.2 (0.458 UI)
+     - 177.2 (0.443 UI)
    * - Eye width, lane, noiseless
      - 340 (0.85 UI)
      - 338 (0.845 UI)
      - 360 (0.90 UI)
    * - Width left at 1e-12
-     - 0.476 UI
-     - 0.449 UI
-     - 0.519 UI
+     - 0.413 UI
+     - 0.387 UI
+     - 0.457 UI
    * - Lane's sampling instant minus eye centre
      - -51.3
      - -48.0
      - -35.4
    * - Left on the worse side
-     - 43.9
-     - 41.9
-     - 68.5
+     - 31.4
+     - 29.4
+     - 56.0
 
-The architecture puts the timing sum at 0.26 to 0.32 UI of the 0.5 UI eye. Counted its way, with
-the jitter as 7 ps peak to peak and 20 ps of INL, the 2-word latency gives 0.324 UI. At 1e-12,
-however, 2.65 ps rms takes 37 ps rather than 7, and the sum is 0.37 to 0.40 UI, which leaves
-0.10 to 0.13 UI of the specification's 0.5 UI eye. The lanes' eyes are far wider than 0.5 UI,
-so the real limit is the worse side: the trained data codes sample about 50 ps early at the slow
-corners, and that leaves 42 to 44 ps beyond half the timing sum.
+The architecture puts the timing sum at 0.26 to 0.32 UI of the 0.5 UI eye at one word of
+latency. Counted its way, with the jitter as 7 ps peak to peak and 20 ps of INL, the 3-word
+latency gives 0.386 UI, as the design review expected for the split sums. At 1e-12, however,
+2.65 ps rms takes 37 ps rather than 7, and the sum is 0.44 to 0.46 UI, which leaves 0.04 to
+0.06 UI of the specification's 0.5 UI eye. The lanes' eyes are far wider than 0.5 UI, so the
+real limit is the worse side: the trained data codes sample about 50 ps early at the slow
+corners, and that leaves 29 to 31 ps beyond half the timing sum. The eye figures are those of
+the lane runs at 2-word latency, whose dither was 25 ps smaller.
 
 The budget does not turn the voltage noise into timing jitter at the crossings, because no bench
 prints the slope of the signal there, and the bench clocks carry no jitter of their own.
@@ -261,12 +264,13 @@ Ki = 0) is a first-order loop, and the tests check its bandwidth against the han
 short relay simulation also gives exactly (2L + 1) Kp steps of limit cycle at latencies 0 to 3.
 
 Note that while the dither dominates the jitter, K_d Kp Delta is 2 / (2L + 1) whatever Kp is,
-0.4 at the latency of 2 words. Kp then scales the dither but not the bandwidth, and the latency
-alone sets the peaking. With Kp = 1, Ki = 2^-6 steps a word a vote and L = 2 the transfer has a
--3 dB bandwidth of 10.8 MHz and peaks by 8.2 dB near 6.5 MHz. A word-level simulation of the relay
+0.29 at the latency of 3 words. Kp then scales the dither but not the bandwidth, and the latency
+alone sets the peaking. With Kp = 1, Ki = 2^-6 steps a word a vote and L = 3 the transfer has a
+-3 dB bandwidth of 7.7 MHz and peaks by 8.3 dB near 4.6 MHz. A word-level simulation of the relay
 loop itself (fixed seed, 30 ps pp of sinusoidal jitter, quantised to whole steps) follows the
-linear model within 1 dB up to 4 MHz and within about 3 dB from there to 30 MHz. It peaks by
-8.3 dB at 5 MHz, against 8.2 dB at 6.5 MHz in the linear model. The relay loop's gain depends on
+linear model within 1 dB up to 3 MHz. It peaks by 10.3 dB at 4 MHz, against 8.3 dB at 4.6 MHz in
+the linear model, and above the peak it falls off later, lying 3 to 8 dB above the linear model
+from 6 to 10 MHz and within 4 dB of it from 15 to 30 MHz. The relay loop's gain depends on
 the amplitude, so these figures hold for jitter small against the dither.
 
 .. image:: plots/jitter_transfer.png
@@ -278,8 +282,8 @@ from the logic bench or the transistors.
 
 The lower half is the sinusoidal jitter that the loop tolerates: the amplitude whose tracking
 error, the input times 1 - H, uses up the margin on the worse side. Far above the loop it is
-twice that margin, 0.22 UI pp at ss_hot and 0.21 UI pp at ss_cold. Near the peaking it drops to
-0.065 and 0.062 UI pp at 6.8 MHz. Below about 3 MHz the proportional path's slew, one step a
+twice that margin, 0.18 UI pp at ss_hot and 0.17 UI pp at ss_cold. Near the peaking it drops to
+0.046 and 0.043 UI pp at 4.8 MHz. Below about 3 MHz the proportional path's slew, one step a
 word, limits it first: at 1 UI pp it follows up to 777 kHz. That line leaves out the integral
 path, which can follow larger amplitudes below its zero near 190 kHz. No row of the specification names a jitter tolerance or a transfer
 bandwidth, so these figures are printed and judge nothing.

@@ -61,6 +61,13 @@ def test_the_architecture_sum_at_one_word_of_latency():
     assert result["architecture_timing_sum_ui"] == pytest.approx(0.26125)
 
 
+def test_the_dither_at_three_words_of_latency():
+    # the logic's latency after its word-rate sums were split: 7 steps, 87.5 ps at Kp = 1
+    result = sums.margins(known_values(cdr_latency_words=3))
+    assert result["cdr_dither_ps"] == pytest.approx(87.5)
+    assert result["architecture_timing_sum_ui"] == pytest.approx((87.5 + 67) / 400)
+
+
 # signs and directions
 def test_offsets_and_wander_close_the_eye():
     base = sums.margins(known_values())["height_margin_mv"]
