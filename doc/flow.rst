@@ -30,7 +30,9 @@ Running it
        ``flow/s2_input_delay.sdc`` from its figures
 
 Every run starts clean. ORFS runs with ``NUM_CORES = 8``, because the flow is the last bench
-of the sign-off run and starts as the lane runs end, and the timing sessions with two threads. The script stops at ORFS's final report, which extracts the route with OpenRCX. It
+of the sign-off run and starts as the lane runs end, and the timing sessions with two threads.
+``NUM_CORES`` given in the environment takes its place, for a run beside other work
+(``NUM_CORES=2 make flow``). The script stops at ORFS's final report, which extracts the route with OpenRCX. It
 does not stream the GDS, because nothing here reads it, and it never calls the flow's
 ``make lvs``, which fails as installed.
 
@@ -75,8 +77,11 @@ Floorplan and corners
 ---------------------
 
 Synthesis reads the SystemVerilog with ORFS's slang front end, flattens it and maps it at a
-6.4 ns target. The core is square, at 30% utilisation with a 4 um margin, and global placement
-aims at a density of 0.55. The deserializer inputs, ``clk``, ``limit``, ``rst_n`` and
+6.4 ns target. Adders are left to ABC with the flow's Kogge-Stone carry map and are not mapped
+to the library's full-adder cells (``ADDER_MAP_FILE`` empty), because an extracted full adder
+ripples its carry at about 0.9 ns a bit at the slow corner and ABC can't rework it. The core
+is square, at 50% utilisation with a 4 um margin, and global placement aims at a density of
+0.65. The denser core has half the tap cells and shorter wires than the 30% core used before. The deserializer inputs, ``clk``, ``limit``, ``rst_n`` and
 ``ana_rst`` are placed on the left edge, towards the deserializer, and the APB port on the right.
 The analog control outputs are left to the pin placer.
 
@@ -97,22 +102,16 @@ The analog control outputs are left to the pin placer.
 Both corners are repaired together (``CORNERS = slow fast``) with a hold margin of 0.1 ns.
 Timing is not repaired by the stock step after clock tree synthesis. Instead
 ``flow/post_cts.tcl`` sets ``::clock_tree_built``, reads the SDC again, propagates the clocks,
-repairs setup and hold and legalises the placement. Setup repair stays on although the slow
-corner can't close, because it is what gives the fast corner its setup margin. Repair after
-global routing is skipped while setup fails at the slow corner (see the note on that miss), so
-the last hold repair sees placement parasitics and the 0.1 ns margin covers the route.
-
-Two settings keep the route short (see the note on the flow's run time). Antenna repair after
-detailed routing is skipped, because it reruns pin access and the router for about 11 minutes
-and nothing downstream reads antennas. Diodes are still inserted after global routing, and the
-router's last antenna check is printed as ``antenna_nets``. The detailed router stops after 16
-iterations instead of 64, twice what the route has needed.
+repairs setup and hold and legalises the placement. The stock repair after global routing and
+the stock antenna repair after detailed routing both run. The router's last antenna check is
+printed as ``antenna_nets``. The detailed router stops after 16 iterations instead of 64,
+twice what the route has needed.
 
 Constraints
 -----------
 
-The SDC is ``flow/piro_logic.sdc``. It reads ``flow/s2_input_delay.sdc``, and
-``rtl/piro_logic.mcp.sdc`` where the logic declares multicycle paths.
+The SDC is ``flow/piro_logic.sdc``. It reads ``flow/s2_input_delay.sdc`` and
+``flow/word_rate.sdc``.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +142,10 @@ The SDC is ``flow/piro_logic.sdc``. It reads ``flow/s2_input_delay.sdc``, and
    * - other outputs
      - -max 3.2 ns, -min 0 against ``clk``
      - half a period for the wires to the interpolators, the codes and the word's receiver
+   * - word-rate registers
+     - ``set_multicycle_path 2 -setup`` and ``1 -hold`` within each group
+     - each group loads in only one of the word's two cycles (the logic's document, section
+       Timing), so a path between two of its registers has two periods
    * - ``rst_n``, ``limit``
      - false path
      - asynchronous, each enters through a two-flop synchroniser

@@ -8,6 +8,11 @@ a file, with ``piro_logic`` at the top. Almost all of it runs on the recovered c
 (50 MHz). Two crossings connect the domains, one carrying every control field from the
 registers to ``clk`` and one carrying status and counters back.
 
+What acts once a word (the loop filter, the offset calibration's search and background trim,
+and the pattern checker) runs on ``clk`` with an enable, and each of its registers loads in
+only one of the word's two cycles. The flow times the paths between those registers over two
+cycles (see Timing). The half-word stages, the walkers and the sequencer load every cycle.
+
 Every flip-flop has an asynchronous reset. ``rst_n`` is synchronised separately in each
 domain, so it asserts at once and releases on the second edge of each clock. Nothing is a
 latch, and every always block has exactly one clock.
@@ -27,15 +32,17 @@ Modules
      - Registers 16 data and 16 edge bits every ``clk`` cycle and pairs them into the 32-bit
        word at 78.125 MHz, with ``word_clk`` as a register toggle
    * - ``cdr_vote``
-     - Bang-bang phase detector on the 32 data/edge pairs of a word, with a majority vote
+     - Bang-bang phase detector on the 32 data/edge pairs of a word: counts of each eight
+       pairs, and the word's majority vote
    * - ``cdr_filter``
-     - Second-order loop filter, edge and data code targets, lock detector
+     - Second-order loop filter once a word, edge and data code targets, lock detector
    * - ``pi_decode``
      - Walks a code one step a cycle and registers the selects and weights of
        piro/picode.py with their complements (one instance each for the edge and the data
        interpolators)
    * - ``pi_step``
-     - Direction of a walker's next step towards a target, the shorter way round
+     - Direction of a walker's next step towards a target, the shorter way round, with the
+       code's neighbours and the far direction in registers
    * - ``offset_cal``
      - Foreground binary search of all eight trims, background re-trim of the edge slicers
    * - ``sequencer``
@@ -230,11 +237,12 @@ is written and read back as zero.
    * - 0x60
      - RETRAINS
      - RO
-     - retrains since reset
+     - [15:0] retrains since reset, saturating
    * - 0x64
      - TIMERS
      - RO
-     - ``clk`` cycles from the release of reset to the first time trained was set, 0 until then
+     - [23:0] ``clk`` cycles from the release of reset to the first time trained was set, 0
+       until then, saturating at 2^24 - 1 (107 ms)
 
 Gains outside the useful range are clamped: kp_log2 above 6 acts as 6 (64 steps), and
 ki_log2 above 12 acts as 12 (one LSB of the integral).
@@ -291,12 +299,17 @@ the phase, and the data code target is that plus data_offset, modulo 128. With t
 gains (Kp = 1 step, Ki = 2^-6 steps a word a vote) the integral follows a frequency offset
 of 100 ppm, 0.1 steps a word, after a few tens of words.
 
-The vote is counted by two adder trees per half word (early and late votes). The counts of
-the low half are registered, and the word's vote is registered at the edge that counts the
-high half. The filter registers its possible next phases (vote +1, 0 and -1, and the
-probe's) every cycle, and it works out the edge walker's step towards each of them before the
-vote arrives. The vote then picks one phase and one step, and the edge walker steps towards
-the phase being picked in the same cycle.
+The early and late votes of each eight pairs are counted as the half word arrives, and the
+counts of both halves are registered together at the end of the high half's cycle. The
+filter takes the word's majority from them two cycles later, in the vote's strobe cycle, as a
+two-cycle path.
+
+Only the proportional path acts in the word it is voted: the integer phase moves by Kp steps
+and the integral by its step. The integral is added to the fraction, and the integral's
+integer part with the fraction's carry reaches the integer phase one word later, so the
+widest sum of the word is 12 bits and the integer phase sees only 7-bit sums. Every register
+of the filter, gains and controls included, loads once a word. The gains and the probe,
+freeze and enable bits are therefore taken a word after they arrive.
 
 The walker moves at most two steps a word. At Kp = 4 and above the phase could therefore run
 ahead of the code, and the loop would wind its integral up until it slips cycles with
@@ -307,25 +320,44 @@ never happens in lock.
 Loop latency
 ~~~~~~~~~~~~
 
-The logic registers the second half of a word on the ``clk`` edge that follows the
-deserializer's load. The word's vote is registered at the next edge, and at the edge after
-that the filter takes the vote and the edge code takes its first step: two
-``clk`` cycles (one word period) after the word is in. With the deserializer's delay the code
-therefore changes 1.4 words after the last bit of the voting word was sampled. The next word,
-and the first 12 bits of the word after it, are sampled with the old code. We count the loop
-latency as 2 words, so the peak-to-peak edge code in lock must be no larger than
-(2 x 2 + 1) x Kp = 5 Kp steps. When Kp is above 1 the walk adds Kp - 1 cycles before the last
-step of a vote lands.
+Counted in ``clk`` edges from the edge that registers the word's first half:
 
-The data code walks two cycles behind the edge code, because the data target (phase plus
+.. list-table::
+   :header-rows: 1
+   :widths: 10 70
+
+   * - Edge
+     - What is registered
+   * - 1
+     - the low half (``deser``)
+   * - 2
+     - the high half, and the low half's counts
+   * - 3
+     - the word's counts, at the end of the high half's cycle
+   * - 4
+     - nothing of this word: the majority and the filter's sums have two cycles
+   * - 5
+     - the filter's new phase
+   * - 6
+     - the edge code's first step, and the data target
+
+The edge code therefore changes six ``clk`` cycles (three word periods) after the word's first
+half is in, two cycles later than before the sums were split. With the deserializer's delay it
+changes 2.4 words after the last bit of the voting word was sampled. We count the loop latency
+as 3 words, so the peak-to-peak edge code in lock must be no larger than (2 x 3 + 1) x Kp = 7 Kp
+steps, 87.5 ps at Kp = 1. When Kp is above 1 the walk adds Kp - 1 cycles before the last step
+of a vote lands.
+
+The data code walks one cycle behind the edge code, because the data target (phase plus
 data_offset) is registered from the updated phase.
 
 In the closed-loop smoke test (a simple bit-level lane with 100 ppm, see Checks below) the
 bench takes a new code one cycle later than the lane would, so its loop latency is half a
-word longer and its limit is 6 steps, or 7 with one step for the drift of the bit boundaries
-during the measurement. Over 20 us at Kp = 1 the edge code swung 5.7 steps peak to peak
-without noise and 8.0 steps with 1.5 steps rms of jitter and 3 mV of noise, where the votes
-also random-walk (that case is reported, not judged).
+word longer and its limit is 8 steps, or 9 with one step for the drift of the bit boundaries
+during the measurement. Over 20 us at Kp = 1 the edge code swung 7.6 steps peak to peak
+without noise and 9.7 steps with 1.5 steps rms of jitter and 3 mV of noise, where the votes
+also random-walk (that case is reported, not judged). The logic bench's dither case (T4)
+measured 6 steps against its limit of 7 (``make logic-bench`` at 80335ba, on the model).
 
 Probe and freeze
 ~~~~~~~~~~~~~~~~
@@ -342,7 +374,7 @@ integral.
 Lock detector
 ~~~~~~~~~~~~~
 
-The detector takes each vote one cycle after the filter and sums the votes over windows of
+The detector takes each vote a word after the filter and sums the votes over windows of
 256 words (3.3 us). At the end of a window, lock
 is set when the sum is within ±32 and at least 128 of the words voted, and it is cleared when
 the sum is beyond ±96 or fewer than 128 words voted. A loop still pulling in, or an integral
@@ -363,7 +395,14 @@ this rule (outside synthesis): the code moves by at most one step, ``sel_even`` 
 next to an all-ones weight and ``sel_odd`` only next to a zero weight.
 
 The direction of each step comes from ``pi_step`` (target minus code, modulo 128), and
-``pi_decode`` only applies it. We keep the decodes of the code's two neighbours in registers
+``pi_decode`` only applies it. A full 7-bit subtraction between the filter's phase and the
+walker's code, ahead of the walker's 80 registers, does not fit a cycle at the slow corner,
+so ``pi_step`` keeps the code's neighbours at -2, -1, +1 and +2 in registers beside the code.
+A target within two steps is found by equality with one of them in the same cycle. A farther
+target takes the direction registered from the full distance in the cycle before, which has
+the same sign unless the target has just moved, so a jump of three steps or more starts one
+cycle late. In lock at Kp = 1 the target moves by one or two steps, and the walk is as fast
+as before. We keep the decodes of the code's two neighbours in registers
 beside the outputs, so a step just moves one of three words into the output registers, and
 the decode of the code two steps away is worked out from the code alone. That keeps the
 decode off the path from the vote.
@@ -380,8 +419,11 @@ Foreground
 With ``cal`` high each slicer's inputs are tied together, so a slicer outputs one when its
 threshold is below zero. All eight levels are searched in parallel, one bit a step from the
 top: the trial level has the step's bit set, and the bit stays when the slicer gave more than
-128 ones out of 256 samples (64 ``clk`` cycles of 4 samples each). Each step waits 16 cycles
-for the trim to settle (64 before the first), so the search takes about 480 cycles, 3.1 us.
+128 ones out of 256 samples (64 ``clk`` cycles of 4 samples each). The search itself runs once
+a word. Each step waits 8 words for the trim to settle (32 before the first), counts for 32
+words and decides in one more, so the search takes 270 words, 3.5 us. The ones are counted
+every cycle, outside the word-rate registers, and the bits kept so far are the level without
+its trial bit, so no separate result is stored.
 The result is the highest level whose threshold is below zero, so the residual lies within
 one trim step below zero. A slicer whose level ends at 0 or 63 raises err_flags[0].
 
@@ -397,7 +439,8 @@ kinds of transition vote the same way. So for each edge slicer we count +1 for a
 a rising transition and -1 for a late vote on a falling one. A positive count means the
 threshold is too low, and when the count reaches +2^gain the level goes up one step (the trim
 step is positive, so a larger code raises the threshold). At -2^gain it goes down one step.
-The count restarts after every step. Background trimming runs in states CHECK_SYNC to TRACK
+The count restarts after every step. The votes of both halves of a word are registered
+together and the count moves once a word. Background trimming runs in states CHECK_SYNC to TRACK
 while lock is high, CAL_CTRL[0] is set and neither probe nor freeze is set. A level that would
 leave 0 to 63 stays put and raises err_flags[0]. The data slicers are trimmed in the
 foreground only.
@@ -465,7 +508,9 @@ Sequencer
      - none
      -
 
-Time-outs count units of TIMEOUT_SCALE ``clk`` cycles. The DCOC settle time must cover the
+Time-outs count units of TIMEOUT_SCALE ``clk`` cycles. The time allowed is loaded in the first
+cycle of a state and counted down past zero in two halves with a registered borrow, so a state
+can last up to three cycles longer than its time-out. The DCOC settle time must cover the
 slowest code, whose fast corner can be as low as 0.19 MHz: that is a time constant of 0.84 us,
 so the 20 us default is about 24 time constants. DCOC_TRACK waits only the bias time, because
 the integrating capacitor keeps its charge when the loop switches to its tracking setting.
@@ -502,12 +547,13 @@ PRBS checker
 
 The checker takes PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) as piro/prbs.py defines
 them, with bit 0 of the register the newest bit. Out of sync it predicts every word from the
-31 bits received before it and loads its generator with the received history. After four
+31 bits received before it, which it keeps in its generator. After four
 clean words in a row it is synced and compares each word with the free-running generator, so
 a line error counts once, not three times. Two words in a row with more than eight errors
 drop the sync. The generator starts from all ones. The checker runs while CHECK_CTRL[1] is set
 and in state CHECK_SYNC, and it counts errors and bits, both saturating at 2^32 - 1, whenever
-it runs, in sync or not.
+it runs, in sync or not. All of its registers load once a word, and a word's errors are
+added two words after it arrives.
 
 Checks
 ------
@@ -531,7 +577,8 @@ Checks
        reset or in the 400 ``clk`` cycles after release.
    * - ``make rtl-check``
      - ``verif/pi_decode_check.sv`` compares the decode of every code with piro/picode.py and
-       checks the walk rule and the shorter way over 2,000 random targets.
+       checks the walk rule and the shorter way over 2,000 random targets, a jump of three steps
+       or more taking one cycle more.
        ``verif/prbs_check.sv`` feeds the checker 400 words of PRBS7 and of PRBS31 from the
        all-ones seed, with and without one flipped bit, and checks sync, one error counted
        once, and the bit count after a clear.
@@ -551,7 +598,7 @@ Checks
        the worst slack of each clock, the total negative slack and the failing endpoints, and
        fails when a tool fails or prints no figures. A negative slack does not fail it.
 
-Results at the time of writing:
+Results at revision 80335ba:
 
 .. list-table::
    :header-rows: 1
@@ -560,7 +607,7 @@ Results at the time of writing:
    * - Check
      - Result
    * - synthesis
-     - 9,531 cells, 103,000 um2 at tt, no latch
+     - 9,295 cells (2,034 flip-flops), 96,800 um2 at tt, no latch
    * - lint
      - clean
    * - reset test
@@ -571,203 +618,205 @@ Results at the time of writing:
      - 0 failures
    * - smoke test, with noise
      - 0 failures; foreground residuals within one trim step below zero; a probe of 14 steps
-       for 1 us moved the mean edge code by 0.2 steps; the background trim took back 4 mV of
+       for 1 us moved the mean edge code by 1.0 steps; the background trim took back 4 mV of
        a 6 mV step on e1 in 30 us
    * - smoke test, without noise
-     - 0 failures; edge code 5.7 steps peak to peak against the bench's limit of 7
+     - 0 failures; edge code 7.6 steps peak to peak against the bench's limit of 9
 
 Timing
 ------
 
 The logic has to meet 6.4 ns on ``clk`` at the slow library corner (ss_100C_1v60) with a 5%
-late derate, and hold at the fast one (ff_n40C_1v95). It does not meet setup at the slow
-corner yet. The figures below are pre-placement estimates from ``make rtl-timing`` at
-revision 2a13f9c and at 66afd5f before it, so they leave out the clock tree and the wires.
-The flow has not been run on this logic.
+late derate, and hold at the fast one (ff_n40C_1v95). The routed figures are in the flow's
+document. This section covers how the logic is built for that clock and the pre-placement
+estimate.
+
+Word-rate paths
+~~~~~~~~~~~~~~~
+
+Every sum that acts once a word sits in a register group that loads in only one of the
+word's two ``clk`` cycles, so a path from one register of a group to another has two periods,
+12.8 ns. ``flow/word_rate.sdc`` declares these as two-cycle paths, with hold checked at the
+launch edge, and names the registers of each group. A name that matches no register stops
+the flow, so a register renamed by synthesis can't drop out of its group unseen. Registers
+that load every cycle (the half-word counts, the walkers, the filter's backlog and data target,
+the ones of the trim search, and the pulses waiting for the next word) stay out of the groups,
+so every path that enters a group from them keeps its single-cycle check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Group
+     - Loads
+     - Registers
+   * - high
+     - at the end of the high half's cycle
+     - the word's vote counts, every register of the loop filter and its lock detector, and
+       the offset calibration's word counts, search state, scores and levels
+   * - low
+     - at the end of the cycle after it (``word_strobe``)
+     - the pattern checker's generator, mismatch, count, sync state and counters
+
+The paths between the groups and the rest are kept short:
+
+- The phase detector registers the early and late counts of each eight pairs as the half
+  arrives, and the filter takes the majority of the word's 32 pairs over two cycles.
+- The filter's integer phase sees only 7-bit sums (Kp and the integral's integer part with
+  the fraction's carry of the word before), and the fraction's sum is 12 bits.
+- The edge walker steps towards a target within two steps by equality with its code's
+  registered neighbours, and towards a farther one with the direction registered the cycle
+  before (see Interpolator walk).
+- The offset calibration counts its ones and net votes a half at a time, and a register
+  write or a start waits in a pending bit for the next word.
+- The sequencer's time-out is counted down in two halves with a registered borrow, and its
+  prescaler counts down, so neither compares wide values.
 
 Estimate
 ~~~~~~~~
 
 ``make rtl-timing`` synthesises the logic as the stock OpenROAD flow does: Yosys with the
 flow's Kogge-Stone carry map and its ABC speed script, against the tt library. OpenROAD then
-runs repair_design and repair_timing on the netlist without placement, with ideal clocks,
-and reports setup at ss_100C_1v60 with a 5% late derate and hold at ff_n40C_1v95 with a 5%
-early derate. It reads the stock Liberty files of sky130_fd_sc_hd. The failing registers,
-grouped by name, go to ``build/rtl/timing/setup_groups.txt``.
-
-The stock flow also maps adders to the library's full-adder cells (its ``ADDER_MAP_FILE``).
-Those chain their carries at about 0.8 ns a bit at the slow corner and the mapper cannot
-rework them, so the estimate leaves them out unless ``RTL_ADDER_CELLS=1`` is given.
+runs repair_design and repair_timing on the netlist without placement, with ideal clocks and
+the two-cycle paths of ``flow/word_rate.sdc``, and reports setup at ss_100C_1v60 with a 5%
+late derate and hold at ff_n40C_1v95 with a 5% early derate. The failing registers, grouped
+by name, go to ``build/rtl/timing/setup_groups.txt``. The estimate leaves the library's
+full-adder cells out unless ``RTL_ADDER_CELLS=1`` is given, as the flow now does (see the
+flow's document).
 
 .. list-table:: ``clk`` at ss_100C_1v60, setup, and at ff_n40C_1v95, hold
    :header-rows: 1
-   :widths: 22 16 14 12 14 12
+   :widths: 30 16 16 18 14
 
    * - Logic
-     - Adder cells
      - Setup slack (ns)
      - Failing endpoints
      - Total negative (ns)
      - Hold slack (ns)
-   * - before (66afd5f)
-     - left out
+   * - 66afd5f
      - -5.04
      - 535
      - -1,277
      - +0.19
-   * - before (66afd5f)
-     - full adders
-     - -11.95
-     - 673
-     - -3,535
-     - +0.19
-   * - after (2a13f9c)
-     - left out
+   * - 2a13f9c
      - -3.35
      - 559
      - -940
      - +0.19
-   * - after (2a13f9c)
-     - full adders
-     - -12.83
-     - 724
-     - -3,040
+   * - 80335ba, word-rate groups
+     - +0.03
+     - 0
+     - 0
      - +0.19
 
-``pclk`` met with +15.90 ns of setup slack in every run. Synthesising against the slow
-library instead of tt gave -3.28 ns and 561 endpoints on the new logic, so the library used
-at synthesis is not what holds it back.
+``pclk`` met with more than 15.9 ns of setup slack in every run. The ABC speed script maps
+every path against the slowest one it sees and recovers area on the rest, so an adder off
+the critical path becomes a ripple chain. ABC does not know the two-cycle paths, so they must
+not be much longer than a cycle either. Each step of the split above moved the worst path to
+another block (the sequencer's time-out at -2.90 ns, the phase detector's counts at -1.50 ns,
+the edge walker at -0.52 ns) until none was left (see the note on the slow corner's setup).
 
-What changed
-~~~~~~~~~~~~
+State
+~~~~~
 
-Every change keeps the logic's cycle behaviour: the same words, votes, codes and trims in
-every cycle.
-
-- The walkers no longer subtract and decode after the vote. ``pi_step`` gives the direction
-  of a step, and the filter works it out for each of its registered outcomes before the vote
-  picks one. ``pi_decode`` keeps the decodes of both neighbours of its code in registers, so
-  a step moves one of three words into the outputs.
-- The phase detector registers the word's vote as it counts the high half, instead of
-  registering both halves' counts and comparing them in the next cycle.
-- The filter adds Kp to the seven integer bits of the phase only, and registers both steps of
-  the integral's running mean every cycle, so an update adds one of them. Lock changes in the
-  cycle before an update, which is why both steps are kept. The lock detector compares the
-  vote balance with the two bounds instead of taking its magnitude first.
-- The background trim tests its thresholds with a mask of the bits at and above the gain
-  instead of a compare, and the net count of each edge slicer is summed as one signed value.
-
-We checked that the behaviour is unchanged by running the old and the new logic side by
-side in the smoke test (``make rtl-equiv RTL_REFERENCE=66afd5f``), on the same inputs,
-comparing every output at every edge of either clock: no difference in 111.6 us of simulated
-time, with noise and without. With the walker turned the wrong way the same check counted
-34,822 differing edges. The logic bench
-printed the same lines at both revisions. The model bench
-(``signoff sim signoff/piro.toml model``, on the model, at 2a13f9c) wrote training and soak
-logs identical to those of the runs before, apart from the CPU time:
+The flip-flops and cells of each module come from ``make rtl-modules``, a synthesis that
+keeps the hierarchy, at e610711 (before) and at 80335ba (after). A module used more than once
+is summed over its instances. The flat synthesis of ``make rtl`` gives 2,196 flip-flops and
+9,531 cells before and 2,034 flip-flops and 9,295 cells after.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 18 16 16 38
+   :widths: 20 10 16 14 16 14
 
-   * - Corner
-     - Training time
-     - Soak errors
-     - Soak retrains
-     - Trained codes (CTLE, VGA, data, edge)
-   * - tt
-     - 266.586 us
-     - 0 in 10,150,176 bits
-     - 0
-     - 15, 2, 5, 116
-   * - ss_hot
-     - 251.61 us
-     - 0 in 10,150,176 bits
-     - 0
-     - 13, 0, 110, 93
-
-Why it still fails
-~~~~~~~~~~~~~~~~~~
-
-The ABC speed script recovers area on every path that is faster than the slowest one it
-sees, and an adder recovered that way becomes a ripple chain. Alone, a 19-bit register-to-
-register add maps to about 4 ns at the slow corner. In the same netlist as a deep multiplier
-it comes out at 15 ns. In the logic the twelve slowest register groups at tt, before repair, come
-from five blocks and all lie between 4.35 and 5.00 ns. A local change therefore moves the
-whole distribution, and not always the expected way. Variants that also shortened the
-vote's sum, the trim score's carry or the sequencer's prescaler gave -3.61 to -4.95 ns,
-worse than without them, so they were left out. Even rewriting one sum without changing its
-logic (a loop turned into a generate block for Icarus) moved the result from -3.24 to
--3.35 ns.
-
-No multicycle exception is used. The filter's state loads once a word, but its outcome
-registers and both walkers load every cycle from it, so the failing paths are single-cycle
-paths in fact.
-
-The worst register groups that remain, at ss_100C_1v60 without the adder cells:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 12 42
-
-   * - Registers
-     - Slack (ns)
-     - Endpoints
-     - Path
-   * - ``calibration.level``, ``score``, ``saturated``
-     - -3.35
-     - 113
-     - half-word bits, net late votes, 17-bit score, threshold masks, level step
-   * - ``loop_filter.phase_up``, ``phase_down``, ``phase_hold``
-     - -3.33
-     - 29
-     - integral step, saturation, 19-bit add
-   * - ``phase_detector.vote``
-     - -3.32
-     - 2
-     - half-word bits, pair votes, 16-bit counts, word totals, compare
-   * - ``loop_filter.phase_probe``, ``phase_probe_entry``
-     - -3.07
+   * - Module
+     - Instances
+     - Flip-flops before
+     - Cells before
+     - Flip-flops after
+     - Cells after
+   * - ``cdr_filter``
+     - 1
+     - 281
+     - 1,659
+     - 144
+     - 1,259
+   * - ``cdr_vote``
+     - 1
      - 13
-     - running mean into the 19-bit probe phases
-   * - ``bringup.ticks``, ``prescale``, ``tick``
-     - -2.86
-     - 41
-     - state, time allowed, 24-bit compare and count, prescaler
-   * - ``edge_interpolators``
-     - -2.55
-     - 103
-     - outcome codes, step directions, vote pick, neighbour decode select
-   * - ``loop_filter.integral_mean``, ``mean_step_*``, ``centre*``
-     - -2.13
-     - 20
-     - 24-bit running mean and its steps, probe centre
-   * - sequencer state and outputs
-     - -1.61
-     - 17
-     - state, next state, lane controls, flags
-   * - ``pattern_checker``
-     - -1.57
-     - 61
-     - mismatch count, 32-bit error and bit counters, generator load
-   * - ``data_interpolators``
-     - -1.55
-     - 103
-     - data code, step direction, decode select
-   * - ``phase_detector.low_*``
-     - -1.52
-     - 8
-     - half-word bits into the low half's counts
-   * - ``calibration.result``
-     - -1.42
-     - 42
-     - foreground ones counts and kept level
+     - 173
+     - 50
+     - 300
+   * - ``pi_step``
+     - 7, then 2
+     - 0
+     - 154
+     - 54
+     - 426
+   * - ``offset_cal``
+     - 1
+     - 248
+     - 2,035
+     - 262
+     - 2,220
+   * - ``prbs``
+     - 1
+     - 169
+     - 912
+     - 140
+     - 777
+   * - ``sequencer``
+     - 1
+     - 156
+     - 705
+     - 104
+     - 561
+   * - ``bundle_sync``
+     - 2
+     - 802
+     - 1,608
+     - 754
+     - 1,512
+   * - ``popcount``
+     - 3, then 5
+     - 0
+     - 162
+     - 0
+     - 148
+   * - ``regs``
+     - 1
+     - 209
+     - 701
+     - 209
+     - 698
+   * - ``pi_decode``
+     - 2
+     - 206
+     - 852
+     - 206
+     - 852
+   * - ``deser``
+     - 1
+     - 87
+     - 141
+     - 87
+     - 141
+   * - ``piro_logic``, ``bit_sync``, ``reset_sync``
+     - 1, 5, 3
+     - 36
+     - 126
+     - 36
+     - 126
+   * - total
+     -
+     - 2,207
+     - 9,228
+     - 2,046
+     - 9,020
 
-To close at the slow corner, every cone on ``clk`` has to map to about 2.4 ns at tt, because
-the mapper lets every path grow to the slowest one. That means sums of about six bits a cycle
-with registered carries in the background trim, the running mean, the checker's counters and
-the sequencer's time-out, and a vote taken from partial counts. The phase loop itself cannot
-be split that way without adding latency, since the walker steps towards the chosen phase
-in the same cycle, so it needs either a half word more loop latency (which moves the trained
-codes and needs every corner rerun) or a mapper that keeps its adders fast. Leaving the
-full-adder cells out of the flow's synthesis is worth 7 to 9 ns by itself.
+The filter lost its registered outcomes (five 19-bit phases, two integrals and two steps of
+the running mean) and the six walker steps that went with them. The checker keeps the received
+history in its generator, the sequencer keeps no copy of the bring-up time, and its retrain
+and bring-up counts are 16 and 24 bits wide, which the status crossing no longer carries in
+full. The trim search stores no result beside the level. What was added is the cost of the
+split: the word's vote counts, the walkers' neighbours and far directions, and the
+calibration's half and word counts.

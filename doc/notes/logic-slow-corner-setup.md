@@ -7,3 +7,11 @@ The cause is the mapping more than the logic depth. The ABC speed script recover
 The full-adder cells make it worse: `extract_fa` turns every sum into a chain of `fa` cells, whose carry takes about 0.8 ns a bit at the slow corner, and ABC cannot rework them.
 
 What was done keeps every output the same in every cycle, which a side-by-side run of the old and new logic in the smoke test confirmed, and the logic bench and the model bench at tt and ss_hot gave the same figures as before. Synthesising against ss_100C_1v60 instead of tt gave -3.28 ns, so the library used at synthesis does not explain it. What remains is listed in the Timing section: sums of about six bits a cycle with registered carries in the word-rate blocks, and for the phase loop either half a word more latency or a mapping that keeps its adders fast.
+
+## Second attempt
+
+The second attempt splits the word-rate sums instead of reworking single cycles. Everything that acts once a word (the filter, the lock detector, the offset calibration's search and background trim, and the checker) now loads in one of the word's two cycles, and the flow times the paths between those registers over two cycles (`flow/word_rate.sdc`). The proportional path stays short: the filter's integer phase sees only 7-bit sums, and the integral reaches it through the fraction's carry a word later. The flow no longer maps adders to full-adder cells (`ADDER_MAP_FILE` empty). The loop's latency grows from 2 to 3 words, so the dither limit is 7 Kp steps.
+
+The ABC speed script still maps every path against the slowest one, and it does not know the two-cycle paths, so each split moved the worst path to the next block. `make rtl-timing` gave -2.18 ns with the sequencer's time-out compare worst, then -2.90 ns when the compare became a decrement from a multiplexer (ABC shared one ripple decrement behind the load), -0.64 ns at the vote once the time-out was fixed, -0.52 ns at the edge walker's 7-bit distance once the vote was split, -2.03 ns when ABC turned the time-out's 25-bit decrement into an OR ripple, and +0.18 ns once that count was split in two halves with a registered borrow. After the state was cut back (80335ba) the estimate is +0.03 ns with no failing endpoint.
+
+The routed result is in the flow's document and in the note on the slow corner's setup after placement.
