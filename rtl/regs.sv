@@ -30,6 +30,7 @@ module regs (
   output logic             background_enable,
   output logic [3:0]       background_gain,
   output logic [7:0][5:0]  trim_value,
+  output logic [4:0]       probe_step,
   output logic             train_done,
   output logic             train_fail,
   output logic             retrain,
@@ -72,6 +73,7 @@ module regs (
   localparam logic [7:0] TIMEOUT_A = 8'h2c;
   localparam logic [7:0] TIMEOUT_B = 8'h30;
   localparam logic [7:0] CAL_CTRL = 8'h34;
+  localparam logic [7:0] PROBE_OFFSET = 8'h38;
   localparam logic [7:0] TRIM0 = 8'h40;
   localparam logic [7:0] TRIM7 = 8'h5c;
   localparam logic [7:0] RETRAINS = 8'h60;
@@ -108,6 +110,7 @@ module regs (
       background_enable <= 1'b1;
       background_gain   <= 4'd8;
       trim_value        <= '0;
+      probe_step        <= 5'd10;
       train_done        <= 1'b0;
       train_fail        <= 1'b0;
       retrain           <= 1'b0;
@@ -136,6 +139,8 @@ module regs (
             force_track <= pwdata[3];
             prbs31      <= pwdata[4];
             soft_reset  <= pwdata[5];
+            // a soft reset ends a probe, or the CDR would come back with its votes ignored
+            if (pwdata[5]) probe <= 1'b0;
           end
           FLAGS_CLEAR: flags_clear <= (pulses_taken ? 5'd0 : flags_clear) | pwdata[4:0];
           CODES: begin
@@ -160,6 +165,7 @@ module regs (
             background_enable <= pwdata[0];
             background_gain   <= pwdata[7:4];
           end
+          PROBE_OFFSET:  probe_step <= pwdata[4:0];
           default: begin
             if (paddr >= TRIM0 && paddr <= TRIM7 && paddr[1:0] == 2'd0) begin
               trim_value[trim_index] <= pwdata[5:0];
@@ -189,6 +195,7 @@ module regs (
       TIMEOUT_A:     read_value = timeout_a;
       TIMEOUT_B:     read_value = timeout_b;
       CAL_CTRL:      read_value = {24'd0, background_gain, 3'd0, background_enable};
+      PROBE_OFFSET:  read_value = {27'd0, probe_step};
       RETRAINS:      read_value = retrains;
       TIMERS:        read_value = bringup_cycles;
       default: begin
