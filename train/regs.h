@@ -16,6 +16,7 @@
 #define REG_TIMEOUT_A 0x2Cu
 #define REG_TIMEOUT_B 0x30u
 #define REG_CAL_CTRL 0x34u
+#define REG_PROBE_OFFSET 0x38u
 #define REG_TRIM(slicer) (0x40u + 4u * (uint32_t)(slicer))
 #define REG_RETRAINS 0x60u
 #define REG_TIMERS 0x64u
@@ -75,6 +76,10 @@
 /* PHASE */
 #define PHASE_EDGE(value) ((value) & 0x7Fu)
 #define PHASE_DATA(value) (((value) >> 7) & 0x7Fu)
+
+/* PROBE_OFFSET */
+#define PROBE_STEPS(value) ((uint32_t)(value) & 0x1Fu)
+#define PROBE_STEPS_OF(value) ((value) & 0x1Fu)
 
 /* CHECK_CTRL */
 #define CHECK_CLEAR (1u << 0)

@@ -11,6 +11,7 @@
 #define POLL_LIMIT 200
 
 static uint32_t cdr_base;
+static int operating = TRAIN_CENTRE;
 
 static void set_offset(int offset, int probe)
 {
@@ -28,10 +29,10 @@ static int wait_walk(int offset)
     return 0;
 }
 
-/* one probe: 1 if PROBE_BITS bits pass without an error at centre + step */
+/* one probe: 1 if PROBE_BITS bits pass without an error at the operating offset + step */
 int train_probe(int step)
 {
-    int offset = TRAIN_CENTRE + step;
+    int offset = operating + step;
     int clean = 0;
 
     set_offset(offset, 1);
@@ -51,15 +52,15 @@ int train_probe(int step)
         }
     }
 
-    /* back to the centre with the votes still ignored, so the walk back can't drag the edge phase */
-    set_offset(TRAIN_CENTRE, 1);
-    wait_walk(TRAIN_CENTRE);
-    set_offset(TRAIN_CENTRE, 0);
+    /* back with the votes still ignored, so the walk back can't drag the edge phase */
+    set_offset(operating, 1);
+    wait_walk(operating);
+    set_offset(operating, 0);
     wait_us(RELOCK_US);
     return clean;
 }
 
-/* last clean step in one direction, by bisection between the centre and the reach */
+/* last clean step in one direction, by bisection between the operating offset and the reach */
 int train_margin(int direction)
 {
     int clean = 0, failing = TRAIN_REACH;
@@ -98,30 +99,28 @@ static void measure(struct train_result *result, int ctle, int vga, FILE *trace)
         point->late = -1;
     }
     if (trace)
-        fprintf(trace, "%d %d %d %d %d\n", ctle, vga, point->early, point->late, train_score(point));
+        fprintf(trace, "%d %d %d %d %.1f\n", ctle, vga, point->early, point->late, 0.5 * train_score(point));
 }
 
-/* Score is the smaller margin from the operating offset, so a wide span that sits off centre
-   loses to a narrower one around it. */
+/* half the error-free span, in half steps */
 int train_score(const struct train_point *point)
 {
     if (point->early < 0)
         return -1;
-    return point->early < point->late ? point->early : point->late;
+    return point->early + point->late;
 }
 
-/* Scores within TRAIN_SCORE_SLACK of the best are one bisection step apart, which the scan can't
-   resolve (its scores sit within a few steps of each other over every code at 100 uA). Among
-   those, the larger CTLE code wins, because it keeps the front end's bandwidth against the TIA's
-   input pole, then the smaller VGA code, because more gain only drives the chain further into
-   compression, then the wider span, then the earlier code. */
+/* Scores within one bisection step of the best are taken as equal. Among those the larger CTLE
+   code wins, because at equal margin more bandwidth leaves more room against jitter, then the
+   smaller VGA code, because the probe offset already ranks the codes by amplitude, then the
+   higher score, then the earlier code. */
 static int preferred(const struct train_point *point, const struct train_point *winner)
 {
     if (point->ctle != winner->ctle)
         return point->ctle > winner->ctle;
     if (point->vga != winner->vga)
         return point->vga < winner->vga;
-    return point->early + point->late > winner->early + winner->late;
+    return train_score(point) > train_score(winner);
 }
 
 static const struct train_point *best(const struct train_result *result)
@@ -145,9 +144,29 @@ static const struct train_point *best(const struct train_result *result)
     return winner;
 }
 
+/* A code at the top of its range may mean the range is too short, so it is reported. */
+static void report(const struct train_result *result, FILE *trace)
+{
+    if (trace)
+        fprintf(trace, "# trained ctle %d vga %d data offset %d\n", result->ctle, result->vga, result->offset);
+    if (result->at_top & TRAIN_TOP_CTLE) {
+        if (trace)
+            fprintf(trace, "# CTLE code %d is the top of its range\n", result->ctle);
+        fprintf(stderr, "note: training ended at CTLE code %d, the top of its range\n", result->ctle);
+    }
+    if (result->at_top & TRAIN_TOP_VGA) {
+        if (trace)
+            fprintf(trace, "# VGA code %d is the top of its range\n", result->vga);
+        fprintf(stderr, "note: training ended at VGA code %d, the top of its range\n", result->vga);
+    }
+}
+
 void train_begin(void)
 {
-    cdr_base = bus_read(REG_CDR) & (CDR_KP_LOG2(7) | CDR_KI_LOG2(15));
+    uint32_t cdr = bus_read(REG_CDR);
+
+    cdr_base = cdr & (CDR_KP_LOG2(7) | CDR_KI_LOG2(15));
+    operating = (int)CDR_OFFSET_OF(cdr);
 }
 
 int train_wait_request(int poll_limit)
@@ -171,7 +190,14 @@ int train_lane(struct train_result *result, FILE *trace)
     int ctle;
 
     result->points = 0;
+    result->offset = -1;
+    result->at_top = 0;
     train_begin();
+
+    /* every code is scanned from the centre, whatever offset an earlier training left */
+    operating = TRAIN_CENTRE;
+    set_offset(operating, 0);
+    wait_walk(operating);
     if (trace)
         fprintf(trace, "# ctle vga early late score\n");
 
@@ -194,7 +220,6 @@ int train_lane(struct train_result *result, FILE *trace)
     measure(result, ctle, vga + 1, trace);
     winner = best(result);
 
-    set_offset(TRAIN_CENTRE, 0);
     if (!winner) {
         result->status = TRAIN_NO_SPAN;
         result->ctle = -1;
@@ -203,11 +228,18 @@ int train_lane(struct train_result *result, FILE *trace)
         return TRAIN_NO_SPAN;
     }
 
+    /* the middle of the winning span becomes the operating offset */
     result->status = TRAIN_OK;
     result->ctle = winner->ctle;
     result->vga = winner->vga;
+    result->offset = TRAIN_CENTRE + (winner->late - winner->early) / 2;
+    result->at_top = (winner->ctle == 15 ? TRAIN_TOP_CTLE : 0) | (winner->vga == 7 ? TRAIN_TOP_VGA : 0);
     bus_write(REG_CODES, CODES_VALUE(winner->ctle, winner->vga));
+    operating = result->offset;
+    set_offset(operating, 0);
+    wait_walk(operating);
     wait_us(SETTLE_US);
+    report(result, trace);
     bus_write(REG_CONTROL, CONTROL_TRAIN_DONE);
     return TRAIN_OK;
 }

@@ -11,7 +11,7 @@ extern "C" {
 #define TRAIN_MAX_CODES 16
 #define TRAIN_CENTRE 16
 #define TRAIN_REACH 16
-#define TRAIN_SCORE_SLACK 1
+#define TRAIN_SCORE_SLACK 2   /* one bisection step, in the half steps of a score */
 
 struct train_point {
     int ctle;
@@ -24,11 +24,14 @@ struct train_result {
     int status;  /* TRAIN_OK, TRAIN_NO_SPAN, TRAIN_NO_REQUEST */
     int ctle;
     int vga;
+    int offset;  /* operating data offset, the middle of the winning span */
+    int at_top;  /* TRAIN_TOP_CTLE and TRAIN_TOP_VGA */
     int points;
     struct train_point trace[TRAIN_MAX_CODES];
 };
 
 enum { TRAIN_OK = 0, TRAIN_NO_SPAN = 1, TRAIN_NO_REQUEST = 2 };
+enum { TRAIN_TOP_CTLE = 1, TRAIN_TOP_VGA = 2 };
 
 /* polls for train_request; poll_limit polls of 1 us each */
 int train_wait_request(int poll_limit);
@@ -36,9 +39,11 @@ int train_wait_request(int poll_limit);
 /* scans the codes and writes train_done or train_fail */
 int train_lane(struct train_result *result, FILE *trace);
 
+/* half the error-free span in half steps, -1 where the operating offset fails */
 int train_score(const struct train_point *point);
 
-/* the margin scan's own steps, for the bench: train_begin takes the loop gains from the CDR register */
+/* the margin scan's own steps, for the bench: train_begin takes the loop gains and the operating
+   offset from the CDR register */
 void train_begin(void);
 int train_probe(int step);
 int train_margin(int direction);
