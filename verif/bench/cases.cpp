@@ -337,21 +337,20 @@ Outcome select_walk()
     return out;
 }
 
+// The data slicers sample 4 steps late at every CTLE code, so the winner's span lies off centre
+// and its middle has to become the operating offset. The jitter keeps the spans inside the reach.
 Outcome asymmetric_spans()
 {
     Outcome out;
-
-    // data slicers 6 steps late at two codes, with jitter so that the spans fall inside the reach
     harness::in_model();
-    model_set_noise(-1.0, 15.0);
-    model_set_ctle_skew(4, 6 * STEP_PS);
-    model_set_ctle_skew(6, 6 * STEP_PS);
+    model_set_noise(-1.0, 20.0);
+    for (int code = 0; code < 16; code++) model_set_ctle_skew(code, 4 * STEP_PS);
     train_result result{};
     out.require(bring_up(result, ""), "not trained");
     if (!out.pass) return out;
 
     const train_point* winner = nullptr;
-    bool asymmetric = false, wider_lost = false;
+    bool asymmetric = false;
     for (int i = 0; i < result.points; i++) {
         const train_point& point = result.trace[i];
         if (point.early >= 0 && std::abs(point.early - point.late) >= 4) asymmetric = true;
@@ -359,18 +358,175 @@ Outcome asymmetric_spans()
     }
     out.require(winner != nullptr, "trained codes not in the trace");
     if (!out.pass) return out;
-    out.require(winner->ctle != 4 && winner->ctle != 6, "trained to a skewed code");
     for (int i = 0; i < result.points; i++) {
         const train_point& point = result.trace[i];
         out.require(train_score(&point) <= train_score(winner) + TRAIN_SCORE_SLACK,
-                    "code " + std::to_string(point.ctle) + "/" + std::to_string(point.vga) + " had a larger margin");
-        if (point.early + point.late > winner->early + winner->late && train_score(&point) < train_score(winner))
-            wider_lost = true;
+                    "code " + std::to_string(point.ctle) + "/" + std::to_string(point.vga) + " had a wider span");
     }
     out.require(asymmetric, "no code had asymmetric spans");
-    out.note(std::string("trained ") + std::to_string(result.ctle) + "/" + std::to_string(result.vga)
-             + " at margins " + std::to_string(winner->early) + "/" + std::to_string(winner->late)
-             + (wider_lost ? ", a wider off-centre span lost" : ""));
+    out.require(std::abs(winner->early - winner->late) >= 4, "the winner's span " + std::to_string(winner->early) + "/"
+                                                                 + std::to_string(winner->late) + " was not off centre");
+
+    // the operating offset, as written and as walked, against the middle of the span
+    int middle = TRAIN_CENTRE + (winner->late - winner->early) / 2;
+    uint32_t phase = bus_read(REG_PHASE);
+    int walked = (int)((PHASE_DATA(phase) - PHASE_EDGE(phase)) & 0x7Fu);
+    out.require(result.offset == middle, "operating offset " + std::to_string(result.offset) + " against a middle of "
+                                             + std::to_string(middle));
+    out.require((int)CDR_OFFSET_OF(bus_read(REG_CDR)) == middle, "data offset register not at the middle");
+    out.require(std::abs(walked - middle) <= 1, "data code " + std::to_string(walked) + " steps from the edge code");
+
+    // margins from the operating offset once tracking, without the probe offset
+    train_begin();
+    int early = train_margin(-1);
+    int late = train_margin(+1);
+    out.require(std::abs(early - late) <= 3, "margins " + std::to_string(early) + "/" + std::to_string(late)
+                                                 + " around the operating offset");
+    out.note(std::string("trained ") + std::to_string(result.ctle) + "/" + std::to_string(result.vga) + " at margins "
+             + std::to_string(winner->early) + "/" + std::to_string(winner->late) + ", offset "
+             + std::to_string(result.offset) + ", then margins " + std::to_string(early) + "/" + std::to_string(late));
+    return out;
+}
+
+// probe offset on the trim lines
+
+constexpr double TYPICAL_TRIM_STEP_MV = 2.0;  // the hand-written typical set's
+
+int line(int slicer)
+{
+    return harness::bench(("line" + std::to_string(slicer)).c_str());
+}
+
+int level(int slicer)
+{
+    int value = slicer < 4 ? harness::bench(("level" + std::to_string(slicer)).c_str())
+                           : harness::bench(("trim" + std::to_string(slicer)).c_str());
+    return value;
+}
+
+// slicers whose trim lines differ from their calibrated levels
+std::string moved_lines()
+{
+    std::string moved;
+    for (int slicer = 0; slicer < 8; slicer++)
+        if (line(slicer) != level(slicer)) moved += (moved.empty() ? "" : " ") + std::string(slicer < 4 ? "d" : "e")
+                                                    + std::to_string(slicer % 4);
+    return moved;
+}
+
+struct ProbeCounts {
+    int faults = harness::bench("probe_faults");
+    int starts = harness::bench("probe_starts");
+    int shown = harness::bench("probe_shown");
+};
+
+// a probe by hand at the training request, then training itself
+Outcome probe_offset()
+{
+    Outcome out;
+    ProbeCounts before;
+    out.require(reach_training(), "no training request");
+    if (!out.pass) return out;
+
+    int steps = (int)PROBE_STEPS_OF(bus_read(REG_PROBE_OFFSET));
+    double quiet[8], probing[8], after[8];
+    uint32_t cdr = bus_read(REG_CDR);
+    harness::in_model();
+    for (int slicer = 0; slicer < 8; slicer++) quiet[slicer] = model_threshold(slicer);
+    bus_write(REG_CDR, cdr | CDR_PROBE);
+    wait_us(0.5);
+    harness::in_model();
+    for (int slicer = 0; slicer < 8; slicer++) probing[slicer] = model_threshold(slicer);
+    std::string during = moved_lines();
+    bus_write(REG_CDR, cdr & ~CDR_PROBE);
+    wait_us(0.5);
+    harness::in_model();
+    for (int slicer = 0; slicer < 8; slicer++) after[slicer] = model_threshold(slicer);
+
+    out.require(steps == 10, "probe offset resets to " + std::to_string(steps) + " steps");
+    for (int slicer = 0; slicer < 4; slicer++) {
+        double wanted = (slicer % 2 == 0 ? 1 : -1) * steps * TYPICAL_TRIM_STEP_MV;
+        double moved = probing[slicer] - quiet[slicer];
+        out.require(std::fabs(moved - wanted) < 0.5 * TYPICAL_TRIM_STEP_MV,
+                    "d" + std::to_string(slicer) + format(" moved %.1f mV", moved));
+        out.require(after[slicer] == quiet[slicer], "d" + std::to_string(slicer) + " not restored");
+    }
+    for (int slicer = 4; slicer < 8; slicer++)
+        out.require(std::fabs(probing[slicer] - quiet[slicer]) <= TYPICAL_TRIM_STEP_MV,
+                    "e" + std::to_string(slicer - 4) + format(" moved %.1f mV", probing[slicer] - quiet[slicer]));
+    out.require(during == "d0 d1 d2 d3", "lines moved during the probe: " + during);
+    if (!out.pass) return out;
+
+    // training: every probe with the offset, every one restored, no edge line moved
+    ProbeCounts hand;
+    train_result result{};
+    out.require(train_lane(&result, nullptr) == TRAIN_OK, "training failed");
+    wait_state(STATE_TRACK, STATE_FAILED, 50);
+    ProbeCounts trained;
+    int probes = 0;
+    for (int i = 0; i < result.points; i++) probes += result.trace[i].early < 0 ? 1 : 1 + 2 * 4;
+    int starts = trained.starts - hand.starts;
+    out.require(starts == probes, std::to_string(starts) + " probes seen against " + std::to_string(probes) + " taken");
+    out.require(trained.shown - hand.shown == starts, std::to_string(trained.shown - hand.shown) + " of "
+                                                          + std::to_string(starts) + " probes with the offset");
+    out.require(trained.faults == before.faults, std::to_string(trained.faults - before.faults)
+                                                     + " cycles with a trim line off its level");
+    out.require(moved_lines().empty(), "lines off their levels after training: " + moved_lines());
+    out.note(std::to_string(starts) + " probes at " + std::to_string(steps) + format(" steps (%.0f mV)",
+                                                                                   steps * TYPICAL_TRIM_STEP_MV));
+    return out;
+}
+
+// A probe ended by a hard reset, by a soft reset and by the training time-out
+Outcome probe_cut_short()
+{
+    Outcome out;
+    ProbeCounts before;
+
+    // hard reset
+    out.require(reach_training(), "no training request");
+    if (!out.pass) return out;
+    uint32_t cdr = bus_read(REG_CDR);
+    bus_write(REG_CDR, cdr | CDR_PROBE);
+    wait_us(0.5);
+    out.require(moved_lines() == "d0 d1 d2 d3", "probe offset not shown before the reset");
+    harness::reset();
+    out.require(moved_lines().empty(), "lines off their levels after a reset: " + moved_lines());
+    out.require(train_wait_request(1000), "no training request after the reset");
+    out.require(moved_lines().empty(), "lines off their levels at the next request: " + moved_lines());
+    if (!out.pass) return out;
+
+    // soft reset, which also clears the probe bit so the CDR can lock again
+    cdr = bus_read(REG_CDR);
+    bus_write(REG_CDR, cdr | CDR_PROBE);
+    wait_us(0.5);
+    out.require(moved_lines() == "d0 d1 d2 d3", "probe offset not shown before the soft reset");
+    bus_write(REG_CONTROL, CONTROL_SOFT_RESET);
+    wait_us(1.0);
+    out.require(moved_lines().empty(), "lines off their levels after a soft reset: " + moved_lines());
+    out.require(!(bus_read(REG_CDR) & CDR_PROBE), "probe bit kept through a soft reset");
+    out.require(train_wait_request(1000), "no training request after the soft reset");
+    out.require(moved_lines().empty(), "lines off their levels at the next request: " + moved_lines());
+    if (!out.pass) return out;
+
+    // training time-out with the probe bit left set
+    uint32_t timeouts = bus_read(REG_TIMEOUT_B);
+    cdr = bus_read(REG_CDR);
+    bus_write(REG_CDR, cdr | CDR_PROBE);
+    wait_us(0.5);
+    out.require(moved_lines() == "d0 d1 d2 d3", "probe offset not shown before the time-out");
+    bus_write(REG_TIMEOUT_B, (timeouts & 0xFFu) | (1u << 8));
+    uint32_t now = wait_state(STATE_TRACK, STATE_FAILED, 50);
+    out.require(now == STATE_TRACK, "sequencer in state " + std::to_string(now) + " after the time-out");
+    out.require(bus_read(REG_CDR) & CDR_PROBE, "probe bit cleared by the time-out");
+    out.require(moved_lines().empty(), "lines off their levels after the time-out: " + moved_lines());
+    bus_write(REG_CDR, cdr);
+    bus_write(REG_TIMEOUT_B, timeouts);
+
+    ProbeCounts after;
+    out.require(after.faults == before.faults, std::to_string(after.faults - before.faults)
+                                                   + " cycles with a trim line off its level");
+    out.note(std::to_string(after.starts - before.starts) + " probes cut short");
     return out;
 }
 
@@ -499,6 +655,8 @@ const Case CASES[] = {
     {"probe_span", probe_span, 1500},
     {"select_walk", select_walk, 1500},
     {"asymmetric_spans", asymmetric_spans, 1500},
+    {"probe_offset", probe_offset, 1500},
+    {"probe_cut_short", probe_cut_short, 1500},
     {"first_word", first_word, 100},
     {"dither", dither, 1500},
     {"timeout_cal", timeout_cal, 1000},

@@ -179,6 +179,56 @@ module piro_bench (
     window_served <= window_requests;
   end
 
+  // Monitor: the probe offset on the trim lines. A data slicer's line must show its level of the
+  // cycle before, moved by the probe offset while a training probe ran then, and an edge
+  // slicer's line its own level.
+
+  logic [7:0][5:0] trim_line, last_level;
+  logic last_active, offset_primed;
+  logic [4:0] last_step;
+  int probe_faults, probe_starts, probe_shown;
+  logic probe_seen;
+
+  for (genvar k = 0; k < 8; k++) begin : lines
+    assign trim_line[k] = {~trim_sign[k], trim_lvl[k]};
+  end
+
+  function automatic logic [5:0] probe_level(int slicer, logic [5:0] level, logic [4:0] steps);
+    int moved = slicer % 2 == 0 ? int'(level) + int'(steps) : int'(level) - int'(steps);
+    return moved > 63 ? 6'd63 : moved < 0 ? 6'd0 : 6'(moved);
+  endfunction
+
+  always_ff @(posedge clk) begin
+    bit active, shown;
+    logic [5:0] expected;
+    active = logic_top.c_probe && logic_top.train_request;
+    if (!logic_top.crst_n) begin
+      offset_primed <= 0;
+      last_active <= 0;
+    end else begin
+      shown = 0;
+      if (offset_primed) begin
+        for (int k = 0; k < 4; k++) begin
+          expected = last_active ? probe_level(k, last_level[k], last_step) : last_level[k];
+          if (trim_line[k] != expected) probe_faults <= probe_faults + 1;
+          if (trim_line[k] != last_level[k]) shown = 1;
+        end
+      end
+      for (int k = 4; k < 8; k++)
+        if (trim_line[k] != logic_top.level[k]) probe_faults <= probe_faults + 1;
+      if (active && !last_active) probe_starts <= probe_starts + 1;
+      if (active && !last_active) probe_seen <= 0;
+      else if (shown && !probe_seen) begin
+        probe_seen <= 1;
+        probe_shown <= probe_shown + 1;
+      end
+      offset_primed <= 1;
+      last_active <= active;
+      last_level <= logic_top.level;
+      last_step <= logic_top.c_probe_step;
+    end
+  end
+
   // Monitor: the first word after reset holds no half from the first cycle
 
   logic [15:0] halves[8];
@@ -212,6 +262,10 @@ module piro_bench (
     half_count = 0;
     word_seen = 0;
     first_word_half = -2;
+    probe_faults = 0;
+    probe_starts = 0;
+    probe_shown = 0;
+    probe_seen = 1;
   end
 
   export "DPI-C" function bench_figure;
@@ -242,6 +296,21 @@ module piro_bench (
       "trim5": return int'(logic_top.level[5]);
       "trim6": return int'(logic_top.level[6]);
       "trim7": return int'(logic_top.level[7]);
+      "probe_faults": return probe_faults;
+      "probe_starts": return probe_starts;
+      "probe_shown": return probe_shown;
+      "line0": return int'(trim_line[0]);
+      "line1": return int'(trim_line[1]);
+      "line2": return int'(trim_line[2]);
+      "line3": return int'(trim_line[3]);
+      "line4": return int'(trim_line[4]);
+      "line5": return int'(trim_line[5]);
+      "line6": return int'(trim_line[6]);
+      "line7": return int'(trim_line[7]);
+      "level0": return int'(logic_top.level[0]);
+      "level1": return int'(logic_top.level[1]);
+      "level2": return int'(logic_top.level[2]);
+      "level3": return int'(logic_top.level[3]);
       default: return -1;
     endcase
   endfunction
