@@ -27,12 +27,15 @@ logic-bench:
 	@$(MODEL_SIM) +params=$(MODEL_CASE_PARAMS) +mode=cases +seed=1
 	@$(MAKE) -s --no-print-directory reset-test
 
-# Training trace at tt from the fitted tt set, drawn into doc/plots/training_tt.png (committed)
-TRAINING_PARAMS := tests/cases/fit_tt.params
-TRAINING_TRACE := $(MODEL_DIR)/training_tt.txt
+# Training traces at tt and both slow corners from their fitted sets, drawn into
+# doc/plots/training_tt.png (committed)
+TRAINING_CORNERS := tt ss_hot ss_cold
+TRAINING_TRACES := $(foreach corner,$(TRAINING_CORNERS),$(MODEL_DIR)/training_$(corner).txt)
 
-training-plot: $(MODEL_SIM)
+$(MODEL_DIR)/training_%.txt: tests/cases/fit_%.params $(MODEL_SIM)
+	$(MODEL_SIM) +params=$< +mode=train +seed=1 +trace=$@ > $(MODEL_DIR)/training_$*.log 2>&1
+
+training-plot: $(TRAINING_TRACES)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(MODEL_SIM) +params=$(TRAINING_PARAMS) +mode=train +seed=1 +trace=$(TRAINING_TRACE) > $(MODEL_DIR)/training_tt.log
-	$(PYTHON) -m piro.train_plot $(TRAINING_TRACE) $(MODEL_DIR)/training_tt.log doc/plots/training_tt.png \
-	    "+mode=train +seed=1 at tt, $(TRAINING_PARAMS)"
+	$(PYTHON) -m piro.train_plot doc/plots/training_tt.png "+mode=train +seed=1 on tests/cases/fit_CORNER.params" \
+	    $(foreach corner,$(TRAINING_CORNERS),$(corner)=$(MODEL_DIR)/training_$(corner).txt)

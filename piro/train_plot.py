@@ -1,86 +1,85 @@
-"""Training trace plot from the model: python3 -m piro.train_plot TRACE LOG PNG [RUN]."""
+"""Training traces from the model: python3 -m piro.train_plot PNG RUN CORNER=TRACE [CORNER=TRACE ...]."""
 
+import re
 import sys
 from pathlib import Path
 
+TRAINED = re.compile(r"^#\s*trained ctle (\d+) vga (\d+) data offset (\d+)\s*$")
+TOP = re.compile(r"^#\s*(CTLE|VGA) code (\d+) is the top of its range\s*$")
+CENTRE = 16
+
 
 def read_trace(path):
-    points = []
+    """The scanned codes, the winner's codes and operating offset, and the codes reported at the top of range."""
+    points, trained, top = [], None, []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
+        if not line.strip():
+            continue
+        if line.startswith("#"):
+            if match := TRAINED.match(line):
+                trained = tuple(int(field) for field in match.groups())
+            elif match := TOP.match(line):
+                top.append(f"{match.group(1)} {match.group(2)}")
             continue
         fields = line.split()
         if len(fields) != 5:
             raise ValueError(f"{path}:{number}: expected ctle vga early late score, got {line!r}")
-        ctle, vga, early, late, score = (int(field) for field in fields)
-        points.append({"ctle": ctle, "vga": vga, "early": early, "late": late, "score": score})
+        ctle, vga, early, late = (int(field) for field in fields[:4])
+        points.append({"ctle": ctle, "vga": vga, "early": early, "late": late, "score": float(fields[4])})
     if not points:
-        raise ValueError(f"{path} holds no trained code")
-    return points
+        raise ValueError(f"{path} holds no scanned code")
+    if trained is None:
+        raise ValueError(f"{path} has no trained line, so training found no span")
+    return points, trained, top
 
 
-def trained_codes(log):
-    """The codes the simulator settled on, from its ctle_code and vga_code lines."""
-    codes = {}
-    for line in Path(log).read_text().splitlines():
-        name, _, value = line.partition("=")
-        if name.strip() in ("ctle_code", "vga_code"):
-            codes[name.strip()] = int(float(value))
-    if len(codes) != 2:
-        raise ValueError(f"{log}: no ctle_code and vga_code lines")
-    return codes["ctle_code"], codes["vga_code"]
-
-
-def winner(points, codes):
-    for point in points:
-        if (point["ctle"], point["vga"]) == codes:
-            return point
-    raise ValueError(f"the trained codes {codes} are not in the trace")
-
-
-def draw(points, codes, output, run):
+def draw(traces, output, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    chosen = winner(points, codes)
-    first_vga = points[0]["vga"]
-    ctle_scan = [point for point in points if point["vga"] == first_vga]
-    vga_scan = [point for point in points if chosen and point["ctle"] == chosen["ctle"]]
-
-    fig, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
-    for axis, scan, key, label in ((axes[0], ctle_scan, "ctle", f"CTLE code (VGA code {first_vga})"),
-                                   (axes[1], vga_scan, "vga", f"VGA code (CTLE code {chosen['ctle'] if chosen else '-'})")):
-        for point in sorted(scan, key=lambda item: item[key]):
-            code = point[key]
-            is_winner = point is chosen
-            if point["score"] < 0:
-                axis.plot([code], [0], "x", color="tab:red")
-                continue
-            color = "tab:red" if is_winner else "tab:blue"
-            axis.plot([code, code], [-point["early"], point["late"]], color=color, linewidth=6 if is_winner else 4,
-                      solid_capstyle="butt")
-            axis.plot([code], [0], "_", color="black", markersize=10)
-        axis.set_xlabel(label)
-        axis.grid(True, linewidth=0.3)
-        axis.set_xticks(sorted({point[key] for point in scan}))
-    axes[0].set_ylabel("error-free offset from centre (steps)")
-    axes[0].set_ylim(-17, 17)
-    if chosen:
-        fig.suptitle(f"Training margins, winner CTLE {chosen['ctle']} / VGA {chosen['vga']} "
-                     f"(-{chosen['early']} / +{chosen['late']} steps, red)", fontsize=9)
-    fig.text(0.01, 0.01, f"piro/train_plot.py, lane model {run}", fontsize=6, color="grey")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig, axes = plt.subplots(len(traces), 2, figsize=(7, 2.4 * len(traces) + 0.4), dpi=100, sharey=True,
+                             squeeze=False)
+    for row, (corner, (points, trained, top)) in enumerate(traces):
+        ctle, vga, offset = trained
+        first_vga = points[0]["vga"]
+        scans = ((axes[row][0], [p for p in points if p["vga"] == first_vga], "ctle", f"CTLE code (VGA {first_vga})"),
+                 (axes[row][1], [p for p in points if p["ctle"] == ctle], "vga", f"VGA code (CTLE {ctle})"))
+        for axis, scan, key, label in scans:
+            for point in sorted(scan, key=lambda item: item[key]):
+                code = point[key]
+                if point["score"] < 0:
+                    axis.plot([code], [0], "x", color="tab:red")
+                    continue
+                chosen = (point["ctle"], point["vga"]) == (ctle, vga)
+                axis.plot([code, code], [-point["early"], point["late"]], color="tab:red" if chosen else "tab:blue",
+                          linewidth=6 if chosen else 4, solid_capstyle="butt")
+                if chosen:
+                    axis.plot([code], [offset - CENTRE], "o", color="black", markersize=4)
+            axis.axhline(0, color="black", linewidth=0.5)
+            axis.set_xlabel(label, fontsize=8)
+            axis.set_xticks(sorted({point[key] for point in scan}))
+            axis.tick_params(labelsize=7)
+            axis.grid(True, linewidth=0.3)
+        axes[row][0].set_ylabel(f"{corner}\nsteps from centre", fontsize=8)
+        axes[row][0].set_ylim(-16.5, 16.5)
+        winner = next(p for p in points if (p["ctle"], p["vga"]) == (ctle, vga))
+        note = f", top of range: {' and '.join(top)}" if top else ""
+        axes[row][1].set_title(f"{corner}: CTLE {ctle} / VGA {vga}, span -{winner['early']} / +{winner['late']}, "
+                               f"score {winner['score']:g}, offset {offset}{note}", fontsize=7, loc="right")
+    fig.text(0.01, 0.005, f"piro/train_plot.py, lane model, {run}. Bars: error-free offsets with the probe offset on; "
+             "red: winner, dot: its operating offset", fontsize=6, color="grey")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
     fig.savefig(output)
     plt.close(fig)
 
 
 def main(argv):
-    if len(argv) not in (4, 5):
-        print("usage: python3 -m piro.train_plot TRACE LOG PNG [RUN]", file=sys.stderr)
+    if len(argv) < 4 or any("=" not in item for item in argv[3:]):
+        print("usage: python3 -m piro.train_plot PNG RUN CORNER=TRACE [CORNER=TRACE ...]", file=sys.stderr)
         return 2
-    run = argv[4] if len(argv) == 5 else "run"
-    draw(read_trace(argv[1]), trained_codes(argv[2]), argv[3], run)
+    traces = [(corner, read_trace(path)) for corner, path in (item.split("=", 1) for item in argv[3:])]
+    draw(traces, argv[1], argv[2])
     return 0
 
 
