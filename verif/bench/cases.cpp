@@ -380,8 +380,8 @@ Outcome asymmetric_spans()
     train_begin();
     int early = train_margin(-1);
     int late = train_margin(+1);
-    out.require(std::abs(early - late) <= 3, "margins " + std::to_string(early) + "/" + std::to_string(late)
-                                                 + " around the operating offset");
+    out.require(early > 0 && late > 0 && std::abs(early - late) <= 3,
+                "margins " + std::to_string(early) + "/" + std::to_string(late) + " around the operating offset");
     out.note(std::string("trained ") + std::to_string(result.ctle) + "/" + std::to_string(result.vga) + " at margins "
              + std::to_string(winner->early) + "/" + std::to_string(winner->late) + ", offset "
              + std::to_string(result.offset) + ", then margins " + std::to_string(early) + "/" + std::to_string(late));
