@@ -37,5 +37,5 @@ $(MODEL_DIR)/training_%.txt: tests/cases/fit_%.params $(MODEL_SIM)
 
 training-plot: $(TRAINING_TRACES)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) -m piro.train_plot doc/plots/training_tt.png "+mode=train +seed=1 on tests/cases/fit_CORNER.params" \
+	$(PYTHON) -m piro.train_plot doc/plots/training_tt.png "+mode=train +seed=1, tests/cases/fit_*.params" \
 	    $(foreach corner,$(TRAINING_CORNERS),$(corner)=$(MODEL_DIR)/training_$(corner).txt)

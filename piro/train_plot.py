@@ -67,8 +67,8 @@ def draw(traces, output, run):
         note = f", top of range: {' and '.join(top)}" if top else ""
         axes[row][1].set_title(f"{corner}: CTLE {ctle} / VGA {vga}, span -{winner['early']} / +{winner['late']}, "
                                f"score {winner['score']:g}, offset {offset}{note}", fontsize=7, loc="right")
-    fig.text(0.01, 0.005, f"piro/train_plot.py, lane model, {run}. Bars: error-free offsets with the probe offset on; "
-             "red: winner, dot: its operating offset", fontsize=6, color="grey")
+    fig.text(0.01, 0.005, f"piro/train_plot.py, lane model, {run}; probe offset on, red: winner, dot: operating offset",
+             fontsize=6, color="grey")
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     fig.savefig(output)
     plt.close(fig)
