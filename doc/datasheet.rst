@@ -417,7 +417,7 @@ Plots
 
 .. figure:: plots/training_tt.png
 
-   Training at tt on the model fitted at tt.
+   Training at tt, ss_hot and ss_cold on the model fitted at each corner, with the probe offset.
 
 .. figure:: plots/tia_layout.png
 

@@ -38,6 +38,8 @@ Modules
      - Direction of a walker's next step towards a target, the shorter way round
    * - ``offset_cal``
      - Foreground binary search of all eight trims, background re-trim of the edge slicers
+   * - ``probe_offset``
+     - Moves the data slicers' trims off their calibrated levels while a training probe runs
    * - ``sequencer``
      - Bring-up states, time-outs, error flags, retrain count and bring-up time
    * - ``prbs``
@@ -134,7 +136,8 @@ Ports
    * - ``trim_lvl``
      - out
      - 8 x 5
-     - per slicer ``t[4:0] ^ {5{t[5]}}``, packed ``[7:0][4:0]``
+     - per slicer ``t[4:0] ^ {5{t[5]}}``, packed ``[7:0][4:0]``, with the probe offset on the
+       data slicers during a training probe
    * - ``trim_sign``, ``trim_sign_b``
      - out
      - 8 each
@@ -187,7 +190,7 @@ is written and read back as zero.
      - CDR
      - RW
      - [2:0] kp_log2 (reset 0), [6:3] ki_log2 (reset 6), [13:7] data_offset (reset 16),
-       [14] probe, [15] freeze
+       [14] probe (cleared by soft_reset), [15] freeze
    * - 0x18
      - PHASE
      - RO
@@ -222,11 +225,16 @@ is written and read back as zero.
      - RW
      - [0] background trim enable (reset 1), [7:4] background gain, log2 of the net votes a
        trim step (reset 8)
+   * - 0x38
+     - PROBE_OFFSET
+     - RW
+     - [4:0] probe offset in trim steps (reset 10), added to d0 and d2 and taken from d1 and d3
+       while a probe runs in TRAIN
    * - 0x40 to 0x5C
      - TRIM0 to TRIM7
      - RW
-     - [5:0] trim code of slicer 0 to 7 in sign-magnitude; a read returns the code in use, and
-       a write replaces it until calibration moves it again
+     - [5:0] trim code of slicer 0 to 7 in sign-magnitude; a read returns the calibrated code in
+       use, without the probe offset, and a write replaces it until calibration moves it again
    * - 0x60
      - RETRAINS
      - RO
@@ -401,6 +409,28 @@ The count restarts after every step. Background trimming runs in states CHECK_SY
 while lock is high, CAL_CTRL[0] is set and neither probe nor freeze is set. A level that would
 leave 0 to 63 stays put and raises err_flags[0]. The data slicers are trimmed in the
 foreground only.
+
+Probe offset
+~~~~~~~~~~~~
+
+A margin probe on the centre line measures the eye's width where a large or limiting eye is
+widest, so codes of quite different opening score alike. During training we therefore move
+the data slicers' thresholds off zero while a probe runs: ``probe_offset`` adds
+PROBE_OFFSET[4:0] steps to the levels of d0 and d2 and takes as many from d1 and d3, each
+clamped to 0 to 63. At the reset value of 10 steps and the slicer's step of about 2 mV, a
+one must lie above +20 mV at d0 and d2 and a zero below -20 mV at d1 and d3, so a probe
+passes only where the eye is open by about 40 mV. The edge slicers' lines always carry their
+own levels.
+
+The offset is applied while ``probe`` is set and the sequencer is in TRAIN (``train_request``
+high). The calibrated levels in ``offset_cal`` are never written, so the lines return to them
+in the cycle after the probe ends, whichever way it ends: the probe bit cleared, train_done or
+train_fail, the training time-out, or a reset. A soft reset also clears the probe bit,
+because the CDR would otherwise come back with its votes ignored and never lock. Outside
+TRAIN a probe runs without the offset, so margins measured in TRACK are the width on the
+centre line. The data slicers' lines are registered after the adder, so they follow their
+levels one ``clk`` cycle late, which the 16-cycle settling of each calibration step covers.
+The trim registers read back the calibrated codes.
 
 Sequencer
 ---------

@@ -74,7 +74,7 @@ revision 67450c2 (`signoff run signoff/piro.toml`), with the present model and t
 | ff_cold | 250.6 us | 0 | 1.015e7 | 0 | 23.3 min |
 | ff_hot | 250.6 us | 0 | 1.015e7 | 0 | 22.8 min |
 
-The training trace at tt is in `doc/plots/training_tt.png`.
+The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|

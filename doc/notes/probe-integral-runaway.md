@@ -1,0 +1,51 @@
+# The CDR runs away over a training's probes
+
+## What was found
+
+With the probe offset in the logic and the new scoring, `make logic-bench` at seed 1 failed three
+cases: `probe_span` (early margin 14 by bisection against 7 by the scan), `asymmetric_spans`
+(no margin at all from the operating offset after training) and `dither` (edge code span 1,961
+steps against 5). Every other case passed, and at seed 2 all 17 passed. All figures in this note
+come from the lane model with the hand-written typical set (`tests/cases/model_typical.params`),
++100 ppm, on the logic and training code of dcb4f63.
+
+To see what the loop did, we ran the first eight cases in one simulator run,
+`build/model/piro_sim +params=tests/cases/model_typical.params +mode=case:bring_up,offset_beyond_trim,no_span,edge_retrim,probe_tracking,probe_span,select_walk,asymmetric_spans +seed=S`,
+in a local build that printed the model's unwrapped edge code and the loop's integral at the start
+and end of every probe, and that could set PROBE_OFFSET before training. A probe normally moves
+the edge code by 13 to 18 steps from its start to its end (about 10 steps of drift at +100 ppm,
+the rest the walk and relock).
+
+| Probe offset | Seed | Largest edge code move in one probe | Cases failed |
+|---|---|---|---|
+| 10 steps | 1 | 2,475 steps (`asymmetric_spans`) | `probe_span` |
+| 10 steps | 2, 3, 4 | 16 to 18 steps | none |
+| 0 | 1, 3, 4 | 13 to 18 steps | `probe_span` at seed 1 (late margin 9 against 12) |
+| 0 | 5 | 2,097 steps (`probe_span`) | `probe_tracking` (6.0 steps, 1 error) |
+
+The runaway therefore happens without the probe offset as well, in about one run in four.
+
+## Cause
+
+In the training of `probe_span` at seed 1 the integral stood at -320 (units of 2^-12 steps a
+word, about -410 at +100 ppm) when the first code was written, and it rose by 64 to 512 after
+each of that code's nine probes, to +960 at the end. The edge code's drift per probe fell from
+10 steps to nothing and then turned the other way, and every later code drifted faster.
+
+During a probe the phase turns by the integral's running mean over about 256 words, and the
+probe starts from the phase's mean over about 8 words. After the probe the votes come back for
+0.2 us, about 15 words, and while the phase error left by the probe is more than a step, every
+vote goes the same way and moves the integral by 2^-6 steps a word (64 units). One relock can
+move it by 960 units, more than twice its value at +100 ppm. The running mean follows about three
+probes later, so the next probes turn the phase at a rate that lags the integral, the error they
+leave grows, and the loop winds up. The typical set's eye is open over 30 of the 32 steps of a
+bit, so the probes keep passing while the phase turns away underneath them.
+
+## Fix, and what is left
+
+Not fixed yet. The loop filter is the place for it: hold the integral for the first words after a
+probe so that only the proportional path relocks, or restart the running mean from the integral
+when a probe ends. Training could also relock for longer after each probe, at up to 14.4 us of
+training time for every 0.1 us added to each of its up to 144 probes. `probe_span` passes even when the
+edge code turned 2,097 steps during one of its probes, so it should also check the edge code's
+drift over each probe.
