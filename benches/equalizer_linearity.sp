@@ -68,18 +68,23 @@ foreach average 1 2
   alter iph dc = $average_amps
 
 * balance: the gate at which the TIA output crosses its reference
-  dc vhold 0.4 1.4 10m
+  dc vhold 0.5 1.5 20m
   meas dc gate_coarse when v(xfe.tia_out)=v(xfe.tia_ref)
-  let lo = gate_coarse - 10m
-  let hi = gate_coarse + 10m
-  dc vhold $&lo $&hi 0.5m
+  let lo = gate_coarse - 20m
+  let hi = gate_coarse + 20m
+  dc vhold $&lo $&hi 1m
   meas dc gate_fine when v(xfe.tia_out)=v(xfe.tia_ref)
   alter vhold dc = $&gate_fine
   echo "lin_gate_a$average = $&gate_fine"
   destroy all
 
+  if $average = 1
+    set vga_codes = ( 0 7 )
+  else
+    set vga_codes = ( 0 )
+  end
   foreach ctle 0 15
-    foreach vga 0 7
+    foreach vga $vga_codes
       let b3 = floor($ctle/8)
       let b2 = floor($ctle/4) - 2*floor($ctle/8)
       let b1 = floor($ctle/2) - 2*floor($ctle/4)
@@ -121,9 +126,9 @@ foreach average 1 2
       wrdata lin-a{$average}-c{$ctle}-v{$vga}.dat v(xfe.tia_out) v(xfe.tia_ref) v(xfe.ctle_s) v(xfe.ctle_r) v(xfe.vga_s1) v(xfe.vga_r1) v(xfe.vga_s2) v(xfe.vga_r2) v(out_n) v(out_p)
       destroy all
 
-* small-signal gain of each stage at 1.25 GHz at both ends of the swing and at the average
-      foreach point 1 2 3
-        let level = $average_amps + ($point - 2)*$iph_half
+* small-signal gain of each stage at 1.25 GHz at five points over the swing
+      foreach point 1 2 3 4 5
+        let level = $average_amps + ($point - 3)*$iph_half/2
         alter iph dc = $&level
         ac lin 1 1.25e9 1.25e9
         let ctle_gain = mag((v(xfe.ctle_s) - v(xfe.ctle_r))/(v(xfe.tia_out) - v(xfe.tia_ref)))
