@@ -22,23 +22,30 @@ def table(path):
 
 
 def compression(into, out, centre):
-    """(input peak to peak at 1 dB of gain change or None, the largest input reached, change at every half swing).
+    """(input peak to peak at 1 dB of gain change or None, the largest input reached, change, side change).
 
-    Each half swing k takes the points k steps either side of the average, and the
-    smallest one is the small-signal reference. Compression and expansion both count.
+    Each half swing k takes the points k steps either side of the average. The change
+    compares the peak-to-peak gain with the small-signal one, as a sine's fundamental
+    would, so it sees compression and expansion. The side change compares the gain of
+    each side, from the average to its end, and keeps the side further off, so it also
+    sees the asymmetry of even-order distortion.
     """
     halves = np.arange(1, centre + 1)
     entry = np.abs(into[centre + halves] - into[centre - halves])
     exit = np.abs(out[centre + halves] - out[centre - halves])
     change = 20 * np.log10((exit / entry) / (exit[0] / entry[0]))
+    small = (out[centre + 1] - out[centre - 1]) / (into[centre + 1] - into[centre - 1])
+    sides = [20 * np.log10(((out[centre + sign * halves] - out[centre]) / (into[centre + sign * halves] - into[centre]))
+                           / small) for sign in (1, -1)]
+    side = np.where(np.abs(sides[0]) >= np.abs(sides[1]), sides[0], sides[1])
     beyond = np.nonzero(np.abs(change) >= 1.0)[0]
     if beyond.size == 0:
-        return None, entry.max(), change
+        return None, entry.max(), change, side
     k = int(beyond[0])
     if k == 0:
-        return entry[0], entry.max(), change
+        return entry[0], entry.max(), change, side
     share = (1.0 - abs(change[k - 1])) / (abs(change[k]) - abs(change[k - 1]))
-    return entry[k - 1] + share * (entry[k] - entry[k - 1]), entry.max(), change
+    return entry[k - 1] + share * (entry[k] - entry[k - 1]), entry.max(), change, side
 
 
 def transition_change(levels, gains):
@@ -65,9 +72,10 @@ def main():
         for column, (name, entry, exit) in enumerate(STAGES):
             into = data[entry[0]] - data[entry[1]]
             out = data[exit[0]] - data[exit[1]]
-            found, reached, change = compression(into, out, centre)
+            found, reached, change, side = compression(into, out, centre)
             print(f"lin_{name}_in_mv_{tag} = {1e3 * abs(into[centre + half] - into[centre - half]):.1f}")
             print(f"lin_{name}_change_db_{tag} = {change[half - 1]:.2f}")
+            print(f"lin_{name}_side_change_db_{tag} = {side[half - 1]:.2f}")
             if column < 3:
                 gains = [fast[f"{tag}_p{point}"][column] for point in range(1, 6)]
                 print(f"lin_{name}_fast_change_db_{tag} = {transition_change(into[points], gains):.2f}")
