@@ -509,19 +509,17 @@ Outcome probe_cut_short()
     out.require(moved_lines().empty(), "lines off their levels at the next request: " + moved_lines());
     if (!out.pass) return out;
 
-    // training time-out with the probe bit left set
-    uint32_t timeouts = bus_read(REG_TIMEOUT_B);
+    // Training time-out with the probe bit left set. The sequencer loads a state's time-out
+    // as it enters the state, so the training step runs out its own 350 us here.
     cdr = bus_read(REG_CDR);
     bus_write(REG_CDR, cdr | CDR_PROBE);
     wait_us(0.5);
     out.require(moved_lines() == "d0 d1 d2 d3", "probe offset not shown before the time-out");
-    bus_write(REG_TIMEOUT_B, (timeouts & 0xFFu) | (1u << 8));
-    uint32_t now = wait_state(STATE_TRACK, STATE_FAILED, 50);
+    uint32_t now = wait_state(STATE_TRACK, STATE_FAILED, 600);
     out.require(now == STATE_TRACK, "sequencer in state " + std::to_string(now) + " after the time-out");
     out.require(bus_read(REG_CDR) & CDR_PROBE, "probe bit cleared by the time-out");
     out.require(moved_lines().empty(), "lines off their levels after the time-out: " + moved_lines());
     bus_write(REG_CDR, cdr);
-    bus_write(REG_TIMEOUT_B, timeouts);
 
     ProbeCounts after;
     out.require(after.faults == before.faults, std::to_string(after.faults - before.faults)
