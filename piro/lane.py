@@ -37,8 +37,9 @@ PROBES = ["in_p", "in_n", "clk_d0", "clk_d1", "clk_d2", "clk_d3", "word_clk"] + 
 CAPTURE_PERIODS = 8.5
 
 # The lane run takes a relative tolerance of 2e-3, which gave the same bits and eye height as a
-# run at 1e-4 (see the note on the lane's simulation time).
-LANE_OPTIONS = "reltol=2e-3"
+# run at 1e-4, and the KLU solver, which gave the same bits and eye height as Sparse 1.3 for
+# less CPU (see the note on the lane's simulation time).
+LANE_OPTIONS = "reltol=2e-3 klu"
 
 STATISTICS = {"points": r"Accepted timepoints\s*=\s*(\S+)", "rejected": r"Rejected timepoints\s*=\s*(\S+)",
               "iterations": r"Transient iterations\s*=\s*(\S+)",
