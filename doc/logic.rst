@@ -590,7 +590,7 @@ Results at the time of writing:
    * - Check
      - Result
    * - synthesis
-     - 9,531 cells, 103,000 um2 at tt, no latch
+     - 9,690 cells, 104,900 um2 at tt, no latch (``make rtl-synth`` at 1bca0ae)
    * - lint
      - clean
    * - reset test

@@ -290,6 +290,40 @@ those corners with the fitting code and netlists of e610711, as a comment line i
 .. image:: plots/training_tt.png
    :alt: Training margins against CTLE and VGA code at tt, ss_hot and ss_cold, from the model
 
+The model bench with this training (``signoff sim signoff/piro.toml model --corner C``, on the
+model, schematic fits) gave these figures. The tt run is at fc69d5c, and its own-point fit is the
+same as ``fit_tt.params``. The slow corners' runs fitted with the sources of e610711 and trained and
+soaked on a build of the training and logic of e941839 made before that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 18 26 20
+
+   * - Corner
+     - Trained (CTLE / VGA, offset)
+     - ``train_time_us``
+     - ``soak_errors`` in ``soak_bits``
+     - ``soak_retrains``
+   * - tt
+     - 15 / 0, 17
+     - 251.61
+     - 0 in 10,150,176
+     - 0
+   * - ss_hot
+     - 12 / 2, 16
+     - 266.59
+     - 0 in 10,150,176
+     - 0
+   * - ss_cold
+     - 11 / 0, 14
+     - 248.61
+     - 0 in 10,150,176
+     - 0
+
+Before the probe offset and the new scoring, the same bench at tt in the sign-off run of 67450c2
+trained CTLE 15 / VGA 0 in 249.6 us with the same soak figures. At tt the soak ended with margins of 14 and 11 steps from the
+operating offset, measured without the probe offset.
+
 Logic bench
 -----------
 
@@ -393,13 +427,13 @@ rms and jitter from 1.8 to 2.4 ps rms.
      - Value
    * - ``+mode=train``, typical
      - ``train_time_us``
-     - 249.6
+     - 251.6
    * - ``+mode=soak``, typical
      - ``soak_errors`` in ``soak_bits``
      - 0 in 10,150,176
    * - ``+mode=soak``, cold and hot
      - ``soak_errors`` in ``soak_bits``
-     - 0 in 10,150,144
+     - 0 in 10,150,176
    * - ``+mode=soak +sweep=down``, cold and hot
      - ``soak_errors`` in ``soak_bits``
      - 0 in 10,150,176
@@ -407,14 +441,16 @@ rms and jitter from 1.8 to 2.4 ps rms.
      - ``soak_retrains``
      - 0
    * - ``+mode=lane +data_start_ps=-125``, typical
-     - ``model_eye_height_mv`` at codes 8/0, data code 16
-     - 259.4
+     - ``model_eye_height_mv`` at codes 11/0, data code 111
+     - 190.8
    * - ``make logic-bench``
      - ``failures`` of 17 cases, ``unknown_outputs``
-     - 0, 0
+     - 3, 0
 
-With this set every code has an error-free span close to the bisection's reach of 15 steps on each
-side, so training separates the codes by a step or two at most. No errors in 1e7 bits is an
+These runs are at 1bca0ae, where training trains the typical set to CTLE 11 and VGA 0 with an
+operating offset of 15. With this set every code has an error-free span close to the bisection's
+reach of 15 steps on each side, even with the probe offset, so training separates the codes by a
+step or two at most. No errors in 1e7 bits is an
 estimate at the stated noise and jitter, and says nothing of error rates below about 1e-7.
 
 At seed 1 three cases fail: ``probe_span``, ``asymmetric_spans`` and ``dither``. In that run the
@@ -482,7 +518,8 @@ temperature alone at 1.71 V, with only the -40 and 105 °C files at that supply.
      - 0 in 10,150,176
 
 Codes are CTLE/VGA, and margins are early/late from the operating offset of 16 steps. No run
-retrained. At both ends the codes keep at least 9 steps (about 110 ps) on each side, and the
+retrained. These runs were made with the training as it was before the probe offset and the
+scoring by half the span, and have not been repeated with it. At both ends the codes keep at least 9 steps (about 110 ps) on each side, and the
 smallest margin is at the cold end with codes trained hot. At the slow corners every code scores
 within three steps of the best, so the chosen code depends on the noise of the bisection: at the
 hot end the ss_hot files, fitted from a different start, picked CTLE code 1 where the ss_cold
