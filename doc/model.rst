@@ -458,9 +458,11 @@ loop's integral winds up over the probes of a training and the edge code turns a
 by up to 2,475 steps during one probe, which the probes of the typical set's nearly open eye don't
 see. The same happens at seed 5 without the probe offset, so it is a weakness of the loop filter's
 probe and relock rather than of the probe offset (see the note on the CDR running away over a
-training's probes). At seed 2, which the bench does not run, all 17 cases pass, ``dither`` at
-5 steps against its bound of 5, ``probe_tracking`` at 1.2 steps (limit 2) and ``probe_span`` at 11/11
-steps by bisection against 9/9 by the scan.
+training's probes). At seed 2, which the bench does not run, 16 cases pass, ``probe_tracking`` at
+1.2 steps (limit 2) and ``probe_span`` at 11/11 steps by bisection against 9/9 by the scan, and
+``dither`` fails at 6 steps against its bound of 5 without a runaway. It reached its bound at
+seed 3 already before these changes, and the cases ahead of it now leave its random sequence at
+another point.
 
 Drift at the slow corners
 -------------------------

@@ -5,7 +5,8 @@
 With the probe offset in the logic and the new scoring, `make logic-bench` at seed 1 failed three
 cases: `probe_span` (early margin 14 by bisection against 7 by the scan), `asymmetric_spans`
 (no margin at all from the operating offset after training) and `dither` (edge code span 1,961
-steps against 5). Every other case passed, and at seed 2 all 17 passed. All figures in this note
+steps against 5). Every other case passed. At seed 2 only `dither` failed, at 6 steps against 5
+without a runaway. All figures in this note
 come from the lane model with the hand-written typical set (`tests/cases/model_typical.params`),
 +100 ppm, on the logic and training code of dcb4f63.
 
