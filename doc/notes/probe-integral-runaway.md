@@ -24,7 +24,11 @@ the rest the walk and relock).
 | 0 | 1, 3, 4 | 13 to 18 steps | `probe_span` at seed 1 (late margin 9 against 12) |
 | 0 | 5 | 2,097 steps (`probe_span`) | `probe_tracking` (6.0 steps, 1 error) |
 
-The runaway therefore happens without the probe offset as well, in about one run in four.
+The runaway therefore happens without the probe offset as well. The logic and training code of
+e610711, built the same way, showed no runaway in the same eight cases at seeds 1, 5, 6 and 7
+(its `no_span` failed at seed 6). Two runaways in eight runs against none in four can't tell
+whether the new scoring makes it more likely. Nothing in it acts before a training's first code,
+where the runaway at seed 1 began.
 
 ## Cause
 
