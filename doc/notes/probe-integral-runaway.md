@@ -5,7 +5,8 @@
 With the probe offset in the logic and the new scoring, `make logic-bench` at seed 1 failed three
 cases: `probe_span` (early margin 14 by bisection against 7 by the scan), `asymmetric_spans`
 (no margin at all from the operating offset after training) and `dither` (edge code span 1,961
-steps against 5). Every other case passed, and at seed 2 all 17 passed. All figures in this note
+steps against 5). Every other case passed. At seed 2 only `dither` failed, at 6 steps against 5
+without a runaway. All figures in this note
 come from the lane model with the hand-written typical set (`tests/cases/model_typical.params`),
 +100 ppm, on the logic and training code of dcb4f63.
 
@@ -23,7 +24,11 @@ the rest the walk and relock).
 | 0 | 1, 3, 4 | 13 to 18 steps | `probe_span` at seed 1 (late margin 9 against 12) |
 | 0 | 5 | 2,097 steps (`probe_span`) | `probe_tracking` (6.0 steps, 1 error) |
 
-The runaway therefore happens without the probe offset as well, in about one run in four.
+The runaway therefore happens without the probe offset as well. The logic and training code of
+e610711, built the same way, showed no runaway in the same eight cases at seeds 1, 5, 6 and 7
+(its `no_span` failed at seed 6). Two runaways in eight runs against none in four can't tell
+whether the new scoring makes it more likely. Nothing in it acts before a training's first code,
+where the runaway at seed 1 began.
 
 ## Cause
 
