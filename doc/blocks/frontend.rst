@@ -441,8 +441,8 @@ codes, net of the VGA's larger steps.
      - tt
      - ss_cold
    * - Change of ``out_p - out_n`` 50 ns after the step (step_mv)
-     - +59.3 mV
-     - +70.1 mV
+     - +39.1 mV
+     - +51.6 mV
    * - Its sign (step_sign)
      - +1
      - +1
@@ -450,8 +450,13 @@ codes, net of the VGA's larger steps.
      - 0.12 mV
      - 0.10 mV
    * - Time to stay within 1 mV (settling_us)
-     - 1.52 us
-     - 1.25 us
+     - 2.17 us
+     - 1.71 us
+
+The polarity figures are from the circuits of 1645473 (``review_r3_polarity`` of
+signoff/piro.toml, run with a larger ``patience`` because its one minute ran out on a loaded
+machine). The step is smaller and settles later than
+before the CTLE's divider, because the DC gain and with it the fast loop's corner fell.
 
 .. list-table:: review_r8_dcoc_corner (120 uA average, DCOC high-pass corner from photocurrent to out_p - out_n)
    :header-rows: 1

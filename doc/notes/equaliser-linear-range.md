@@ -75,7 +75,17 @@ MIM across them limits their noise bandwidth. Most of it is the CTLE's own devic
 the divider no longer shrinks against the signal, while the subtraction that cuts the signal at
 low frequency adds the noise of both paths.
 
-POLYNOMIAL
+The afe runs fit the model's large-signal polynomial u = v + a v^2 + b v^3 at every CTLE code
+(v in volts at the TIA output). At ss_cold, on a copy of the tree with the circuits of e610711
+(`signoff sim signoff/piro.toml afe --corner ss_cold`, trained 8 / 0, 79.7 dBohm, 1.42 GHz),
+the cube term b ran from -1.39 to -0.21 per V^2 over codes 0 to 15 and the square term a from
+-0.63 to -1.14 per V. After the fix b lies between +0.15 and +0.46 per V^2 and a stays near
+-1.0 per V. The residual of the linear section alone fell from 22 to 52% of the response's rms
+to 24 to 31%, and with the polynomial from 12 to 41% to 8 to 13%. At ss_hot a is -0.41 to
+-0.55 per V and b within +-0.16 per V^2, with residuals of 12 to 15% without the polynomial and
+3 to 5% with it (the model's fit document records 19 to 40% and 9 to 32% there before). So the
+odd, compressive part shrank severalfold and the even part, which the divider scales down only
+in proportion, is now most of what the polynomial carries.
 
 ## What is left
 
