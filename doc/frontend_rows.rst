@@ -126,10 +126,10 @@ CPU seconds are for the whole bench, model fit included, measured on a loaded ma
      - 8.7 / 73.1 / 15.6 / 2.6 %
      - 375 s
    * - ff_hot
-     - FFHOT_CODES
-     - FFHOT_NOISE
-     - FFHOT_SHARE
-     - FFHOT_CPU
+     - 15 / 0
+     - 1.002 uA
+     - 4.4 / 70.0 / 22.0 / 3.5 %
+     - 341 s
 
 With the CTLE's input held in its linear range, the model's margin scan no longer scores the
 boost codes down at ss_cold, and training settles on CTLE 14 there, where the bandwidth row is
@@ -140,7 +140,7 @@ equaliser's linear range).
 The extracted TIA names its devices by number, so the signal inverter, RF, sink and dummy all
 fall into ``tia_other`` and their own shares print 0. The DCOC amplifier takes under 0.2% of the
 noise power and every other block under 0.05%. The noise about doubled with the CTLE's divider
-(0.503 uA at ss_hot and 0.623 uA at tt at a3ba7e8), and the CTLE now takes about 70% of the
+(0.503 uA at ss_hot, 0.623 uA at tt and 0.527 uA at ff_hot at a3ba7e8), and the CTLE now takes about 70% of the
 noise power. The divider shrinks the signal ahead of the CTLE's own devices, while the
 subtraction that sets its boost adds the noise of both of its paths. Every corner run stays
 inside the specification's 1.5 uA, with about 30% to spare.

@@ -56,8 +56,9 @@ The bench also prints each side's gain from the average to its end. That shows t
 part, which the peak-to-peak figure cancels: after the fix the CTLE's sides still differ by
 about +-2 dB at ss_hot and code 0, and by up to +5.8 dB at ss_cold and code 15.
 
-Trained codes and rows, `signoff sim signoff/piro.toml afe --corner C` and `noise --corner
-ss_hot`, extracted TIA, other blocks schematic. The "before" figures are those of a3ba7e8.
+Trained codes and rows, `signoff sim signoff/piro.toml afe --corner C` and `noise --corner C`, extracted TIA, other blocks schematic. The "before" figures are those
+of a3ba7e8. The afe bench at ss_cold on a copy of the tree with the circuits of e610711 gave the
+same 8 / 0, 79.7 dBohm and 1.42 GHz.
 
 | Figure | Before | After (1645473) |
 |---|---|---|
@@ -67,7 +68,9 @@ ss_hot`, extracted TIA, other blocks schematic. The "before" figures are those o
 | ss_hot codes | 13 / 0 | 15 / 0 |
 | ss_hot transimpedance | 74.4 dBohm | 67.0 dBohm |
 | ss_hot bandwidth | 1.88 GHz | 2.19 GHz |
-| Input noise at ss_hot, 105 C | 0.503 uA | 1.089 uA (CTLE 70.8%, VGA 12.2%) |
+| Input noise at ss_hot, 105 C | 0.503 uA (13 / 0) | 1.089 uA (15 / 0; CTLE 70.8%, VGA 12.2%) |
+| Input noise at tt, 105 C | 0.623 uA (15 / 0) | 1.084 uA (15 / 0; CTLE 73.1%, VGA 15.6%) |
+| Input noise at ff_hot, 105 C | 0.527 uA (15 / 0) | 1.002 uA (15 / 0; CTLE 70.0%, VGA 22.0%) |
 
 The bandwidth row is met at both slow corners, and the transimpedance keeps 4.0 dB of margin at
 ss_hot. The noise more than doubled. The divider's resistors themselves add little, since the
@@ -84,15 +87,17 @@ the cube term b ran from -1.39 to -0.21 per V^2 over codes 0 to 15 and the squar
 to 24 to 31%, and with the polynomial from 12 to 41% to 8 to 13%. At ss_hot a is -0.41 to
 -0.55 per V and b within +-0.16 per V^2, with residuals of 12 to 15% without the polynomial and
 3 to 5% with it (the model's fit document records 19 to 40% and 9 to 32% there before). So the
-odd, compressive part shrank severalfold and the even part, which the divider scales down only
-in proportion, is now most of what the polynomial carries.
+cube term shrank severalfold, while the square term, which carries the even-order part, did not
+shrink at ss_cold and is now most of what the polynomial carries. The fit ran without complaint
+on the new circuit, and every code's residual sits well inside its bound in piro/fits.py.
 
 ## What is left
 
 - At ss_cold the CTLE still expands by 2.2 dB at code 15 and the first VGA stage compresses by
   1.6 dB at CTLE code 0. More division would fix ss_cold, but about 0.30 of the swing, which
   ss_cold needs, would take the noise at ss_hot to about 1.5 uA by the same scaling.
-- At CTLE code 0 and VGA code 7 the second VGA stage compresses at every corner but ff_hot. The
+- At CTLE code 0 and VGA code 7 the second VGA stage compresses by 2.4 dB and 2.7 dB at the slow
+  corners (0.9 dB at tt). The
   CTLE's low-frequency gain spans 14 dB over its codes, so no single divider keeps the top-gain
   pair linear while code 15 keeps 63 dBohm at VGA code 0.
 - The even-order distortion remains. A split across both halves would cancel it, for example by
