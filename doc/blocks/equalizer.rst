@@ -101,7 +101,7 @@ Ports
 Default codes
 -------------
 
-The first lane started at CTLE code 10 and VGA code 4, chosen for the first TIA. With the TIA sized for noise its input pole sits near 310 MHz, and the CTLE must boost more: at VGA code 4 the front end reaches 1.6 GHz at tt from CTLE code 12 (1.70 GHz), at ss_cold from code 12 (1.74 GHz) and at ss_hot only at code 15 (1.71 GHz), while VGA code 0 leaves more room (CTLE code 12 reaches 1.76 GHz at ss_hot, see the front-end document). Training moves both codes.
+The first lane started at CTLE code 10 and VGA code 4, chosen for the first TIA. With the TIA sized for noise its input pole sits near 300 MHz, and the CTLE must boost more. With the divider and the 0.7 unit VGA steps, VGA code 4 reaches 1.6 GHz at tt only from CTLE code 15 (1.81 GHz) and at ss_cold from code 13 (1.71 GHz), and not at ss_hot (1.57 GHz at code 15, review_r11_bandwidth). VGA code 0 leaves more room, and CTLE code 14 then reaches 2.45 GHz at tt, 2.61 GHz at ss_cold and 1.92 GHz at ss_hot (see the front-end document). Training moves both codes.
 
 Results
 -------
