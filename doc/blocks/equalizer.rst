@@ -396,10 +396,18 @@ equalizer_linearity runs the whole front end (top/frontend.sp behind the bench p
      - -1.58 / -0.72
      - +0.07 / -2.73
      - +1.34
+   * - ff_hot
+     - 654 mV
+     - -0.10 / +0.08
+     - over 1.86 V / over 1.86 V
+     - -0.2 / +0.2
+     - -0.07 / -0.00
+     - -0.07 / -0.19
+     - -0.02
 
-Before the divider the same bench gave a CTLE change of +1.89 dB (tt), +4.70 dB (ss_hot) and +7.64 dB (ss_cold) at code 15, with 1 dB compression inputs of 645 mV, 511 mV and 275 mV (see the note on the equaliser's linear range). The first VGA stage's 1 dB compression input, measured at CTLE code 0 where its input is largest, is 564 mV at tt, 460 mV at ss_hot and 290 mV at ss_cold at VGA code 0 (531 mV, 438 mV and 332 mV at code 7), on one half only. The second stage sees a true difference, and its 1 dB input is 789 mV, 664 mV and 602 mV at VGA code 7, and above 786 mV at code 0. The bench at ff_cold did not finish within its 10 minutes at either revision, because the DC sweep's extremes need gmin stepping there.
+Before the divider the same bench gave a CTLE change of +1.89 dB (tt), +4.70 dB (ss_hot) and +7.64 dB (ss_cold) at code 15, with 1 dB compression inputs of 645 mV, 511 mV and 275 mV (see the note on the equaliser's linear range). The first VGA stage's 1 dB compression input, measured at CTLE code 0 where its input is largest, is 564 mV at tt, 460 mV at ss_hot, 290 mV at ss_cold and 693 mV at ff_hot at VGA code 0 (531 mV, 438 mV, 332 mV and 635 mV at code 7), on one half only. The second stage sees a true difference, and its 1 dB input is 789 mV, 664 mV and 602 mV at VGA code 7, and above 786 mV at code 0. The bench at ff_cold did not finish within its 10 minutes at either revision, because the DC sweep's extremes need gmin stepping there.
 
-The CTLE meets 1 dB at every code at tt and ss_hot, and misses at ss_cold, by +1.0 dB at code 0 and +2.2 dB at code 15. The first VGA stage misses at ss_cold at CTLE code 0 (-1.6 dB). The second VGA stage misses at CTLE code 0 with VGA code 7 at both slow corners (-2.4 dB and -2.7 dB), because the CTLE's low-frequency gain spans 14 dB over its codes, and at ss_cold it expands by 1.3 dB at CTLE 15 and VGA 7. Each side still departs from the small-signal gain by up to 2 dB at tt and ss_hot and 5.8 dB at ss_cold, which is the even-order distortion of inverters whose n and p devices have different lengths. For NRZ that mostly moves both levels together, and the DCOC loop removes the shift.
+The CTLE meets 1 dB at every code at tt, ss_hot and ff_hot, and misses at ss_cold, by +1.0 dB at code 0 and +2.2 dB at code 15. The first VGA stage misses at ss_cold at CTLE code 0 (-1.6 dB). The second VGA stage misses at CTLE code 0 with VGA code 7 at both slow corners (-2.4 dB and -2.7 dB), because the CTLE's low-frequency gain spans 14 dB over its codes, and at ss_cold it expands by 1.3 dB at CTLE 15 and VGA 7. Each side still departs from the small-signal gain by up to 2 dB at tt and ss_hot and 5.8 dB at ss_cold, which is the even-order distortion of inverters whose n and p devices have different lengths. For NRZ that mostly moves both levels together, and the DCOC loop removes the shift.
 
 Review checks
 -------------

@@ -43,6 +43,9 @@ of 852eee7 on the circuits of e610711, "after" on those of 1645473. Each entry i
 at 100 uA peak to peak against the small-signal gain, then the 1 dB compression input as a
 peak-to-peak swing at that stage's input.
 
+ff_cold did not finish within the bench's 10 minutes at either revision, since the DC sweep's
+extremes need gmin stepping there.
+
 | Corner | CTLE input | CTLE code 0 | CTLE code 15 | VGA 1 at CTLE 0 | VGA 2 at CTLE 0 / VGA 7 |
 |---|---|---|---|---|---|
 | tt before | 757 mV | -0.34 dB, 906 mV | +1.89 dB, 645 mV | -1.70 dB, 539 mV | -3.37 dB, 773 mV |
@@ -51,6 +54,8 @@ peak-to-peak swing at that stage's input.
 | ss_hot after | 883 mV | +0.26 dB, over 1.69 V | +0.09 dB, 1.19 V | -0.89 dB, 460 mV | -2.37 dB, 664 mV |
 | ss_cold before | 845 mV | -0.99 dB, 847 mV | +7.64 dB, 275 mV | -1.67 dB, 291 mV | -5.45 dB, 506 mV |
 | ss_cold after | 839 mV | +1.00 dB, 617 mV | +2.22 dB, 634 mV | -1.58 dB, 290 mV | -2.73 dB, 602 mV |
+| ff_hot before | 658 mV | -0.51 dB, 877 mV | +0.04 dB, 1.05 V | -0.55 dB, 734 mV | -1.91 dB, 848 mV |
+| ff_hot after | 654 mV | -0.10 dB, over 1.86 V | +0.08 dB, over 1.86 V | -0.07 dB, 693 mV | -0.19 dB, 845 mV |
 
 The bench also prints each side's gain from the average to its end. That shows the even-order
 part, which the peak-to-peak figure cancels: after the fix the CTLE's sides still differ by
@@ -73,7 +78,9 @@ same 8 / 0, 79.7 dBohm and 1.42 GHz.
 | Input noise at ff_hot, 105 C | 0.527 uA (15 / 0) | 1.002 uA (15 / 0; CTLE 70.0%, VGA 22.0%) |
 
 The bandwidth row is met at both slow corners, and the transimpedance keeps 4.0 dB of margin at
-ss_hot. The noise more than doubled. The divider's resistors themselves add little, since the
+ss_hot. The planted fault of the common-mode hold (tests/faults/cmfb_diode_width.patch, on a
+copy) still fails the transimpedance row there, with 48.5 dBohm at the trained 15 / 0, and the
+model's fit runs through it. The noise more than doubled. The divider's resistors themselves add little, since the
 MIM across them limits their noise bandwidth. Most of it is the CTLE's own devices, whose noise
 the divider no longer shrinks against the signal, while the subtraction that cuts the signal at
 low frequency adds the noise of both paths.
@@ -103,4 +110,8 @@ on the new circuit, and every code's residual sits well inside its bound in piro
 - The even-order distortion remains. A split across both halves would cancel it, for example by
   feeding the dummy TIA's input from the signal output through a resistor, which is a change to
   the drawn TIA.
-- The eye at the five corners is not measured, since the lane was not run.
+- The eye at the five corners is not measured, since the lane was not run. As a rough guide, the
+  same sweeps give a low-frequency output swing at CTLE 15 and VGA 0 of 143 mV at tt, 214 mV at
+  ss_hot, 209 mV at ss_cold and 118 mV at ff_hot (460 mV, 426 mV and 191 mV at the last three
+  before the divider), a spread of 1.8 over those four corners. Whether training then holds the
+  eye within a factor of two, and above 80 mV at the slow corners, needs the lane at every corner.
