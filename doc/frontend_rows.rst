@@ -81,7 +81,7 @@ Results
 Every figure below comes from a run of ``signoff sim signoff/piro.toml BENCH --corner CORNER``
 at revision 1645473, where the CTLE has the divider at its input and the VGA's load steps are
 0.7 unit (see the equaliser's document and the note on the equaliser's linear range). The model
-and training are those of a3ba7e8. The TIA is the extracted layout and every other block its
+and training are those of e610711. The TIA is the extracted layout and every other block its
 schematic. Codes are those trained on the model, with the tracking DCOC setting in every run.
 CPU seconds are for the whole bench, model fit included, measured on a loaded machine.
 
