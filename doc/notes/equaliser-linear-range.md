@@ -115,3 +115,9 @@ on the new circuit, and every code's residual sits well inside its bound in piro
   ss_hot, 209 mV at ss_cold and 118 mV at ff_hot (460 mV, 426 mV and 191 mV at the last three
   before the divider), a spread of 1.8 over those four corners. Whether training then holds the
   eye within a factor of two, and above 80 mV at the slow corners, needs the lane at every corner.
+- At the fast corners the front end's bandwidth is well under 1 GHz at every code, before and
+  after the divider, and the divider lowered it further: 0.51 GHz before and 0.38 GHz after at
+  CTLE 15 and VGA 0 at ff_hot, 0.54 GHz after at ff_cold (`frontend_codes --corner ff_hot` on
+  both trees). No row judges it, but it bears on the eye at ff_hot. The divider's capacitor is
+  sized a little under the gates behind it, and at the fast corners the CTLE's zero also sits
+  well above the TIA pole (556 MHz at code 15 at ff_hot, ctle_ac).
