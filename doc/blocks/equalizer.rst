@@ -548,4 +548,4 @@ Open points
 - The VGA stage at code 7 keeps 3.9 GHz at ss_cold, just under the 4 GHz, and at code 4 the last stage keeps only 3.5 GHz into the slicers at ss_hot.
 - The CMFB keeps the common-mode gain near unity rather than well below it, and it costs about 0.3 dB of differential gain for each stage pair.
 - The CTLE pair draws 11.1 mW at code 10 at tt (ctle_ac, schematic), about 1 mW more than without the divider.
-- At ff_hot and ff_cold the front end keeps only 0.38 GHz to 0.69 GHz over the CTLE codes at VGA code 0 (frontend_codes), against 0.44 GHz to 0.77 GHz at ff_hot before the divider. No row judges it there.
+- At ff_hot and ff_cold the front end keeps only 0.37 GHz to 0.69 GHz over the CTLE codes at VGA code 0 (frontend_codes), against 0.44 GHz to 0.77 GHz at ff_hot before the divider. No row judges it there.
