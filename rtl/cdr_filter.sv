@@ -28,6 +28,7 @@ module cdr_filter (
   localparam int LOCK_BALANCE = 32;
   localparam int UNLOCK_BALANCE = 96;
   localparam int MIN_VOTES = 128;
+  localparam int RELOCK_WORDS = 32;
 
   // word-rate state
   logic [6:0]         phase;
@@ -41,6 +42,8 @@ module cdr_filter (
   logic               active;
   logic               held;
   logic               probe_word;
+  logic [5:0]         relock;
+  logic               relocking;
 
   // The walker lags the phase by up to two steps a word, so the backlog is registered
   // every cycle, outside the word-rate set.
@@ -130,6 +133,11 @@ module cdr_filter (
   assign centre_error = {phase, fraction[11:8]} - centre;
   assign update = vote_strobe && active && !held;
 
+  // After a probe the phase can be several steps off, and every vote then goes one way. The
+  // integral is held while the proportional path relocks, because integrating that error wound
+  // the loop up over a training's probes.
+  assign relocking = (probing && !probe_word) || relock != '0;
+
   // Loop update, once a word. The integral swings with the limit cycle, so a probe turns the
   // phase by the integral's mean over about 256 words (16 until lock) and starts from the
   // phase's mean over about 8 words, the middle of the swing.
@@ -142,8 +150,11 @@ module cdr_filter (
       integral_mean <= '0;
       centre        <= '0;
       probing       <= 1'b0;
+      relock        <= '0;
     end else if (update) begin
       probing <= probe_word;
+      if (probing && !probe_word) relock <= 6'(RELOCK_WORDS - 1);
+      else if (relock != '0)      relock <= relock - 6'd1;
       if (probe_word && !probing) begin
         phase    <= centre[10:4];
         fraction <= {centre[3:0], fraction[7:0]};
@@ -153,11 +164,11 @@ module cdr_filter (
         fraction <= fraction_sum[11:0];
         drift    <= {step_source[15], step_source[15:12]} + {4'd0, fraction_sum[12]};
       end
-      if (!probe_word) begin
+      if (!probe_word && !relocking) begin
         integral      <= integral_next;
         integral_mean <= integral_mean + mean_step;
-        centre        <= centre + 11'(centre_error >>> 3);
       end
+      if (!probe_word) centre <= centre + 11'(centre_error >>> 3);
     end
   end
 

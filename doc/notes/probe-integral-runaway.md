@@ -54,3 +54,23 @@ when a probe ends. Training could also relock for longer after each probe, at up
 training time for every 0.1 us added to each of its up to 144 probes. `probe_span` passes even when the
 edge code turned 2,097 steps during one of its probes, so it should also check the edge code's
 drift over each probe.
+
+## Fix in the loop filter
+
+The loop filter now holds the integral and its running mean for 32 words (0.4 us) after every
+probe, so that only the proportional path relocks the phase the probe left behind. The logic
+bench (`build/model/piro_sim +params=tests/cases/model_typical.params +mode=cases +seed=S`) on the
+logic timed at word rate with the probe offset gave these failures before and after the hold:
+
+| Seed | Without the hold | With the hold |
+|---|---|---|
+| 1 | 0 | 0 |
+| 2 | 4 (`probe_tracking` 5.1 steps, `probe_span`, `asymmetric_spans`, `dither` 10 steps) | 1 (`asymmetric_spans`, margins 12/7 about the operating offset) |
+| 3 | not run | 0 |
+| 4 | not run | 1 (`probe_span`, late margin 11 by bisection against 8 by the scan) |
+| 5 | 0 | 0 |
+| 6 | 0 | 0 |
+
+No runaway was seen with the hold. The two misses that remain are disagreements of one to three
+steps between a bisection and a scan of the same eye under the model's noise, and they stay
+listed in the open items. The sign-off row runs seed 1.
