@@ -2,8 +2,9 @@
 # one signoff sim at a time by default; logs and CPU times go to build/crossed
 CROSSED_CONFIG := review/crossed_corners.toml
 CROSSED_DIR := build/crossed
+# clocking_skew takes several CPU minutes a corner, so it is left to CROSSED_BENCHES=clocking_skew
 CROSSED_BENCHES ?= rx_pad_cap tia_ac dcoc_amp bias_currents ctle_ac vga_ac cmfb_hold \
-                   slicer_decision clk_rx_delay clocking_skew clk_buf_drive retimer_timing \
+                   slicer_decision clk_rx_delay pi_interp clk_buf_drive retimer_timing \
                    demux4_order clkdiv_tran review_r3_polarity review_r8_dcoc_corner
 CROSSED_CORNERS ?= ss_cold_hv ff_hot_lv ss_hot_lowrc ff_cold_highrc sf_cold sf_hot fs_cold fs_hot
 CROSSED_JOBS ?= 1
@@ -11,11 +12,12 @@ CROSSED_JOBS ?= 1
 .PHONY: crossed-corners crossed-corners-tt crossed-summary
 
 # A failed run is logged and the sweep goes on, because a bench that can't run at a
-# crossing is itself a result.
+# crossing is itself a result. A run whose CPU time is already recorded is skipped, so
+# delete its .time file to repeat it.
 crossed-corners: layout
 	mkdir -p $(CROSSED_DIR)
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
-	    echo "$$bench $$corner"; \
+	    test -s $(CROSSED_DIR)/$${bench}_$$corner.time || echo "$$bench $$corner"; \
 	done; done | xargs -P $(CROSSED_JOBS) -L 1 sh -c \
 	    '/usr/bin/time -f "cpu_s = %U %S" -o $(CROSSED_DIR)/$$0_$$1.time \
 	        signoff sim $(CROSSED_CONFIG) $$0 --corner $$1 --out build/signoff/crossed_$$1_$$0 \
