@@ -2,9 +2,10 @@
 # one signoff sim at a time by default; logs and CPU times go to build/crossed
 CROSSED_CONFIG := review/crossed_corners.toml
 CROSSED_DIR := build/crossed
-# clocking_skew takes several CPU minutes a corner, so it is left to CROSSED_BENCHES=clocking_skew
+# clocking_skew (about 6 CPU minutes) and retimer_timing (about 14) are left to
+# CROSSED_BENCHES=..., and retimer_bisect stands in for the latter
 CROSSED_BENCHES ?= rx_pad_cap tia_ac dcoc_amp bias_currents ctle_ac vga_ac cmfb_hold \
-                   slicer_decision clk_rx_delay pi_interp clk_buf_drive retimer_timing \
+                   slicer_decision clk_rx_delay pi_interp clk_buf_drive retimer_bisect \
                    demux4_order clkdiv_tran review_r3_polarity review_r8_dcoc_corner
 CROSSED_CORNERS ?= ss_cold_hv ff_hot_lv ss_hot_lowrc ff_cold_highrc sf_cold sf_hot fs_cold fs_hot
 CROSSED_JOBS ?= 1

@@ -1,10 +1,132 @@
-"""Collect the figures of the crossed-corner runs into one CSV."""
+"""Collect the figures of the crossed-corner runs into one CSV, and print the key ones
+of each bench as reStructuredText tables for the crossed-corner document."""
+import argparse
 import csv
 import re
-import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+CORNERS = ["tt", "ss_cold_hv", "ff_hot_lv", "ss_hot_lowrc", "ff_cold_highrc",
+           "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
+
+# bench: (figure, label, scale, decimals); a figure ending in * is the least over its codes
+KEY = {
+    "rx_pad_cap": [("pad_cap_ff", "pad capacitance at 1 GHz (fF)", 1, 0)],
+    "tia_ac": [
+        ("zt_db", "transimpedance at 100 MHz (dBohm)", 1, 1),
+        ("f3db_hz", "-3 dB frequency (MHz)", 1e-6, 0),
+        ("tia_rolloff_1g25_db", "roll-off 100 MHz to 1.25 GHz (dB)", 1, 1),
+        ("out_dc", "out at DC (V)", 1, 3),
+        ("gate_dc", "sink gate at 70 uA (V)", 1, 3),
+        ("swing_v", "swing at 100 uA pp (V)", 1, 3),
+        ("slope_low_db", "slope at the low end of the swing (dB)", 1, 2),
+        ("tia_power_mw", "TIA and dummy power (mW)", 1, 2),
+    ],
+    "dcoc_amp": [
+        ("gm_track", "gm, tracking (nS)", 1e9, 1),
+        ("gm_fast", "gm, fast (uS)", 1e6, 1),
+        ("gain_track", "DC gain, tracking", 1, 0),
+        ("gain_fast", "DC gain, fast", 1, 0),
+        ("offset_track_mv", "offset, tracking (mV)", 1, 2),
+        ("offset_fast_mv", "offset, fast (mV)", 1, 2),
+        ("limit_low_v", "limit rises, low end (V)", 1, 3),
+        ("limit_high_v", "limit rises, high end (V)", 1, 3),
+    ],
+    "bias_currents": [
+        ("ibias_ua", "current into ibias (uA)", 1, 2),
+        ("bias_power_uw", "power with the reference (uW)", 1, 0),
+    ],
+    "ctle_ac": [
+        ("ctle_gain_100m_c0", "gain at 100 MHz, code 0 (dB)", 1, 1),
+        ("ctle_gain_100m_c15", "gain at 100 MHz, code 15 (dB)", 1, 1),
+        ("ctle_peak_boost_c8", "boost DC to peak, code 8 (dB)", 1, 1),
+        ("ctle_peak_boost_c15", "boost DC to peak, code 15 (dB)", 1, 1),
+        ("ctle_zero_c0", "fitted zero, code 0 (MHz)", 1e-6, 0),
+        ("ctle_zero_c8", "fitted zero, code 8 (MHz)", 1e-6, 0),
+        ("ctle_bw_c*", "-3 dB bandwidth, least over the codes (GHz)", 1e-9, 2),
+        ("ctle_dc_out_c8", "output at DC, code 8 (V)", 1, 3),
+    ],
+    "vga_ac": [
+        ("vga_gain_100m_c0", "gain at 100 MHz, code 0 (dB)", 1, 1),
+        ("vga_gain_100m_c7", "gain at 100 MHz, code 7 (dB)", 1, 1),
+        ("vga_peaking_c0", "peaking, code 0 (dB)", 1, 1),
+        ("vga_bw_c0", "-3 dB bandwidth, code 0 (GHz)", 1e-9, 2),
+        ("vga_bw_c7", "-3 dB bandwidth, code 7 (GHz)", 1e-9, 2),
+    ],
+    "cmfb_hold": [
+        ("cmfb_out_p_0", "output common mode (V)", 1, 3),
+        ("cmfb_cm_gain", "common-mode gain with the CMFB", 1, 2),
+        ("open_cm_gain", "common-mode gain without it", 1, 2),
+        ("cmfb_dm_gain", "differential gain with it (dB)", 1, 1),
+    ],
+    "slicer_decision": [
+        ("threshold_mv", "threshold (mV)", 1, 2),
+        ("tdec_one_1mv_ps", "decision, q rising, 1 mV (ps)", 1, 0),
+        ("tdec_zero_1mv_ps", "decision, q falling, 1 mV (ps)", 1, 0),
+        ("tdec_one_10mv_ps", "decision, q rising, 10 mV (ps)", 1, 0),
+        ("tdec_one_100mv_ps", "decision, q rising, 100 mV (ps)", 1, 0),
+        ("vcm_v", "bench vcm (V)", 1, 3),
+    ],
+    "clk_rx_delay": [
+        ("rx_delay_rise_ps", "delay, rising (ps)", 1, 0),
+        ("rx_delay_fall_ps", "delay, falling (ps)", 1, 0),
+        ("rx_duty_pct", "output duty cycle (%)", 1, 1),
+    ],
+    "pi_interp": [
+        ("pi_delay0_ps", "delay at code 0 (ps)", 1, 0),
+        ("pi_step4_min_lsb", "smallest step of 4 codes (LSB)", 1, 2),
+        ("pi_step4_max_lsb", "largest step of 4 codes (LSB)", 1, 2),
+        ("pi_mid_even_share", "code 8 as a share of codes 0 to 16", 1, 3),
+        ("pi_span_32_lsb", "codes 0 to 32 (LSB)", 1, 2),
+        ("pi_skew_pn_max_ps", "out_n minus out_p minus T/2, largest (ps)", 1, 3),
+    ],
+    "clocking_skew": [
+        ("clocking_delay_code0_ps", "ck0 to clk_d0, code 0 (ps)", 1, 0),
+        ("clocking_skew_max_ps", "largest slot deviation (ps)", 1, 3),
+        ("clocking_half_ui_error_max_ps", "largest half-UI spacing error (ps)", 1, 3),
+        ("clocking_rt_minus_d0_ps", "clk_rt after clk_d0 (ps)", 1, 0),
+    ],
+    "clk_buf_drive": [
+        ("buf_delay_rise_ps_slice", "delay into a slicer, rising (ps)", 1, 0),
+        ("buf_slew_rise_ps_slice", "rise into a slicer (ps)", 1, 0),
+        ("buf_delay_rise_ps_tree", "delay into 150 fF, rising (ps)", 1, 0),
+        ("buf_slew_rise_ps_tree", "rise into 150 fF (ps)", 1, 0),
+    ],
+    "retimer_timing": [
+        ("clk_to_q_ps_1", "clock to q, one (ps)", 1, 0),
+        ("clk_to_q_ps_0", "clock to q, zero (ps)", 1, 0),
+        ("setup_ps_1", "setup, one (ps)", 1, 0),
+        ("setup_ps_0", "setup, zero (ps)", 1, 0),
+        ("hold_ps_1", "hold, one (ps)", 1, 0),
+        ("hold_ps_0", "hold, zero (ps)", 1, 0),
+    ],
+    "demux4_order": [
+        ("misordered_625", "misordered words at 625 MHz (of 3)", 1, 0),
+        ("misordered_800", "misordered words at 800 MHz (of 3)", 1, 0),
+        ("q_after_div4_fall_min_ps_625", "q change after div4 falls, earliest (ps)", 1, 0),
+        ("q_after_div4_fall_max_ps_625", "q change after div4 falls, latest (ps)", 1, 0),
+    ],
+    "clkdiv_tran": [
+        ("div2_ratio_625", "div2 period over clock period, 625 MHz", 1, 2),
+        ("div4_ratio_625", "div4 period over clock period, 625 MHz", 1, 2),
+        ("div2_ratio_800", "div2 period over clock period, 800 MHz", 1, 2),
+        ("div4_ratio_800", "div4 period over clock period, 800 MHz", 1, 2),
+        ("release_to_div2_periods_625", "release to first div2 rise (periods)", 1, 2),
+    ],
+    "review_r3_polarity": [
+        ("step_mv", "out_p - out_n 50 ns after +10 uA (mV)", 1, 1),
+        ("step_sign", "its sign", 1, 0),
+        ("residual_mv", "residual 6 us to 7 us after (mV)", 1, 2),
+        ("settling_us", "time to stay within 1 mV (us)", 1, 2),
+    ],
+    "review_r8_dcoc_corner": [
+        ("fhp_track_ctle0_vga7_hz", "tracking, CTLE 0, VGA 7 (kHz)", 1e-3, 1),
+        ("fhp_track_ctle15_vga0_hz", "tracking, CTLE 15, VGA 0 (kHz)", 1e-3, 2),
+        ("fhp_fast_ctle0_vga0_hz", "fast, CTLE 0, VGA 0 (MHz)", 1e-6, 2),
+        ("fhp_fast_ctle15_vga0_hz", "fast, CTLE 15, VGA 0 (MHz)", 1e-6, 2),
+        ("fhp_fast_ctle0_vga7_hz", "fast, CTLE 0, VGA 7 (MHz)", 1e-6, 2),
+    ],
+}
 
 
 def figures(log):
@@ -19,19 +141,54 @@ def figures(log):
     return found
 
 
-def main(root="build/signoff", out="build/crossed/figures.csv"):
-    rows = []
+def collect(root):
+    runs = {}
     for folder in sorted(Path(root).glob("crossed_*")):
         for log in sorted(folder.glob("spec/*/*/run.log")):
-            bench, corner = log.parts[-3], log.parts[-2]
-            for name, value in figures(log).items():
-                rows.append((bench, corner, name, value))
-    with open(out, "w", newline="") as handle:
+            runs[(log.parts[-3], log.parts[-2])] = figures(log)
+    return runs
+
+
+def value(found, name):
+    if name.endswith("*"):
+        picked = [v for k, v in found.items() if k.startswith(name[:-1])]
+        return min(picked) if picked else None
+    return found.get(name)
+
+
+def tables(runs):
+    lines = []
+    for bench, keys in KEY.items():
+        corners = [c for c in CORNERS if (bench, c) in runs]
+        if not corners:
+            continue
+        lines += [f".. list-table:: {bench}", "   :header-rows: 1", "",
+                  "   * - Figure"] + [f"     - {c}" for c in corners]
+        for name, label, scale, decimals in keys:
+            lines.append(f"   * - {label}")
+            for corner in corners:
+                number = value(runs[(bench, corner)], name)
+                lines.append("     - " + ("none" if number is None
+                                          else f"{number * scale:.{decimals}f}"))
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--root", default="build/signoff")
+    parser.add_argument("--csv", default="build/crossed/figures.csv")
+    parser.add_argument("--rst", action="store_true")
+    args = parser.parse_args()
+    runs = collect(args.root)
+    with open(args.csv, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(("bench", "corner", "figure", "value"))
-        writer.writerows(rows)
-    print(f"{len(rows)} figures to {out}")
+        for (bench, corner), found in sorted(runs.items()):
+            writer.writerows((bench, corner, name, v) for name, v in found.items())
+    if args.rst:
+        print(tables(runs))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    main()
