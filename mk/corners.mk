@@ -10,17 +10,19 @@ CROSSED_BENCHES ?= rx_pad_cap tia_ac dcoc_amp bias_currents ctle_ac vga_ac cmfb_
 CROSSED_CORNERS ?= ss_cold_hv ff_hot_lv ss_hot_lowrc ff_cold_highrc sf_cold sf_hot fs_cold fs_hot
 CROSSED_JOBS ?= 1
 
-.PHONY: crossed-corners crossed-corners-tt crossed-summary
+.PHONY: crossed-corners crossed-corners-tt crossed-summary crossed-reference
 
 # A failed run is logged and the sweep goes on, because a bench that can't run at a
-# crossing is itself a result. A run whose CPU time is already recorded is skipped, so
-# delete its .time file to repeat it.
+# crossing is itself a result. A run whose CPU time file exists is skipped when its turn
+# comes, so a second sweep in the other corner order shares the work (delete the file
+# to repeat a run).
 crossed-corners: layout
 	mkdir -p $(CROSSED_DIR)
 	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
-	    test -s $(CROSSED_DIR)/$${bench}_$$corner.time || echo "$$bench $$corner"; \
+	    echo "$$bench $$corner"; \
 	done; done | xargs -P $(CROSSED_JOBS) -L 1 sh -c \
-	    '/usr/bin/time -f "cpu_s = %U %S" -o $(CROSSED_DIR)/$$0_$$1.time \
+	    'test -e $(CROSSED_DIR)/$$0_$$1.time && exit 0; \
+	    /usr/bin/time -f "cpu_s = %U %S" -o $(CROSSED_DIR)/$$0_$$1.time \
 	        signoff sim $(CROSSED_CONFIG) $$0 --corner $$1 --out build/signoff/crossed_$$1_$$0 \
 	        > $(CROSSED_DIR)/$$0_$$1.log 2>&1 || echo "failed: $$0 at $$1"'
 	$(MAKE) --no-print-directory crossed-summary
@@ -34,4 +36,23 @@ crossed-summary:
 	    run=$$(basename $$log .log); \
 	    echo "$$run $$(awk '{ print $$3 + $$4 }' $(CROSSED_DIR)/$$run.time 2>/dev/null) s"; \
 	    grep -E '^[a-z0-9_]+ [a-z0-9_]+: ' $$log || tail -n 3 $$log; \
+	done
+
+# the two short review benches at locked corners, through a configuration that adds them
+# to signoff/piro.toml
+CROSSED_REFERENCE ?= pi_interp:ff_hot pi_interp:ff_cold
+
+$(CROSSED_DIR)/reference.toml: review/crossed_corners.toml mk/corners.mk
+	mkdir -p $(CROSSED_DIR)
+	printf '%s\n' 'include = ["signoff/piro.toml"]' > $@
+	for bench in pi_interp retimer_bisect; do \
+	    printf '%s\n' '' '[[bench]]' "name = \"$$bench\"" "deck = \"review/$$bench.sp\"" 'minutes = 10' >> $@; \
+	done
+
+crossed-reference: $(CROSSED_DIR)/reference.toml
+	for item in $(CROSSED_REFERENCE); do \
+	    bench=$${item%%:*}; corner=$${item##*:}; \
+	    /usr/bin/time -f "cpu_s = %U %S" -o $(CROSSED_DIR)/$${bench}_$$corner.time \
+	        signoff sim $< $$bench --corner $$corner --out build/signoff/crossed_$${corner}_$$bench \
+	        > $(CROSSED_DIR)/$${bench}_$$corner.log 2>&1 || echo "failed: $$bench at $$corner"; \
 	done

@@ -7,7 +7,7 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 CORNERS = ["tt", "ss_cold_hv", "ff_hot_lv", "ss_hot_lowrc", "ff_cold_highrc",
-           "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
+           "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ff_cold", "ff_hot"]
 
 # bench: (figure, label, scale, decimals); a figure ending in * is the least over its codes
 KEY = {
@@ -93,6 +93,14 @@ KEY = {
         ("buf_slew_rise_ps_tree", "rise into 150 fF (ps)", 1, 0),
     ],
     "retimer_timing": [
+        ("clk_to_q_ps_1", "clock to q, one (ps)", 1, 0),
+        ("clk_to_q_ps_0", "clock to q, zero (ps)", 1, 0),
+        ("setup_ps_1", "setup, one (ps)", 1, 0),
+        ("setup_ps_0", "setup, zero (ps)", 1, 0),
+        ("hold_ps_1", "hold, one (ps)", 1, 0),
+        ("hold_ps_0", "hold, zero (ps)", 1, 0),
+    ],
+    "retimer_bisect": [
         ("clk_to_q_ps_1", "clock to q, one (ps)", 1, 0),
         ("clk_to_q_ps_0", "clock to q, zero (ps)", 1, 0),
         ("setup_ps_1", "setup, one (ps)", 1, 0),
