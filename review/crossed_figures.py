@@ -15,6 +15,7 @@ KEY = {
     "tia_ac": [
         ("zt_db", "transimpedance at 100 MHz (dBohm)", 1, 1),
         ("f3db_hz", "-3 dB frequency (MHz)", 1e-6, 0),
+        ("pole_fit_mhz", "single-pole fit of the roll-off (MHz)", 1, 0),
         ("tia_rolloff_1g25_db", "roll-off 100 MHz to 1.25 GHz (dB)", 1, 1),
         ("out_dc", "out at DC (V)", 1, 3),
         ("gate_dc", "sink gate at 70 uA (V)", 1, 3),
@@ -43,6 +44,7 @@ KEY = {
         ("ctle_peak_boost_c15", "boost DC to peak, code 15 (dB)", 1, 1),
         ("ctle_zero_c0", "fitted zero, code 0 (MHz)", 1e-6, 0),
         ("ctle_zero_c8", "fitted zero, code 8 (MHz)", 1e-6, 0),
+        ("ctle_zero_c15", "fitted zero, code 15 (MHz)", 1e-6, 0),
         ("ctle_bw_c*", "-3 dB bandwidth, least over the codes (GHz)", 1e-9, 2),
         ("ctle_dc_out_c8", "output at DC, code 8 (V)", 1, 3),
     ],
@@ -137,6 +139,99 @@ KEY = {
 }
 
 
+# Pass rules, each from the block's document or the design review: a run fails when the
+# block stops doing its job, and gets a note when it works outside the locked corners' span.
+def judge(bench, found, others):
+    get = found.get
+    if bench == "rx_pad_cap":
+        return "pass" if 160 <= get("pad_cap_ff", 0) <= 240 else "fail"
+    if bench == "tia_ac":
+        amp = others.get("dcoc_amp", {})
+        low, high = amp.get("limit_low_v", 0.76), amp.get("limit_high_v", 1.18)
+        if abs(get("offset_mv", 99)) > 5 or not low < get("gate_dc", 0) < high:
+            return "fail"
+        return "pass" if get("slope_low_db", -9) >= -0.51 else "note"
+    if bench == "dcoc_amp":
+        works = (get("gm_track", 0) > 0 and get("gm_fast", 0) > 0
+                 and get("limit_low_v", 9) < get("limit_high_v", 0))
+        if not works:
+            return "fail"
+        offsets = max(abs(get("offset_track_mv", 99)), abs(get("offset_fast_mv", 99)))
+        return "pass" if offsets <= 2.1 else "note"
+    if bench == "bias_currents":
+        return "pass" if abs(get("ibias_ua", 0) - 4) <= 0.4 else "fail"
+    if bench == "ctle_ac":
+        if not get("ctle_peak_boost_c15", 0) > get("ctle_peak_boost_c0", 99):
+            return "fail"
+        widths = [v for k, v in found.items() if k.startswith("ctle_bw_c")]
+        return "pass" if widths and min(widths) >= 4e9 else "note"
+    if bench == "vga_ac":
+        if not get("vga_gain_100m_c7", 0) > get("vga_gain_100m_c0", 99):
+            return "fail"
+        widths = [get(f"vga_bw_c{code}", 0) for code in range(7)]
+        return "pass" if min(widths) >= 4e9 and get("vga_bw_c7", 0) >= 3.6e9 else "note"
+    if bench == "cmfb_hold":
+        works = abs(get("cmfb_cm_gain", 9)) < abs(get("open_cm_gain", 0))
+        near = abs(get("cmfb_out_p_0", 0) - get("vtrip", 9)) <= 0.02
+        return "pass" if works and near else "fail"
+    if bench == "slicer_decision":
+        times = [get(f"tdec_{side}_{step}_ps") for side in ("one", "zero")
+                 for step in ("1mv", "10mv", "100mv")]
+        return "pass" if None not in times and max(times) <= 690 else "fail"
+    if bench == "clk_rx_delay":
+        return "pass" if 49 <= get("rx_duty_pct", 0) <= 51 else "fail"
+    if bench == "pi_interp":
+        if get("pi_step4_min_lsb", 0) <= 0 or abs(get("pi_span_32_lsb", 0) - 32) > 0.5:
+            return "fail"
+        return "pass" if abs(get("pi_mid_even_share", 9) - 0.5) <= 0.05 else "note"
+    if bench == "clocking_skew":
+        return "pass" if get("clocking_skew_max_ps", 99) <= 20 else "fail"
+    if bench == "clk_buf_drive":
+        return "pass" if get("buf_slew_rise_ps_slice", 999) <= 60 else "fail"
+    if bench in ("retimer_timing", "retimer_bisect"):
+        setup = max(get("setup_ps_1", 999), get("setup_ps_0", 999))
+        hold = max(get("hold_ps_1", 999), get("hold_ps_0", 999))
+        if setup > 300 or hold > 100:
+            return "fail"
+        return "pass" if setup <= 110 and hold <= 20 else "note"
+    if bench == "demux4_order":
+        return "pass" if get("misordered_625", 1) == 0 and get("misordered_800", 1) == 0 else "fail"
+    if bench == "clkdiv_tran":
+        ratios = [abs(get(f"div{n}_ratio_{rate}", 0) - n) for n in (2, 4) for rate in (625, 800)]
+        return "pass" if max(ratios) < 0.01 else "fail"
+    if bench == "review_r3_polarity":
+        return "pass" if get("step_sign", 0) == 1 and get("residual_mv", 9) <= 1 else "fail"
+    if bench == "review_r8_dcoc_corner":
+        tracking = max(v for k, v in found.items() if k.startswith("fhp_track"))
+        if tracking > 30e3:
+            return "fail"
+        return "pass" if tracking <= 22e3 else "note"
+    return "none"
+
+
+def simple_table(header, rows):
+    widths = [max(len(str(row[i])) for row in [header] + rows) for i in range(len(header))]
+    rule = "  ".join("=" * w for w in widths)
+    lines = [rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)), rule]
+    lines += ["  ".join(str(c).ljust(w) for c, w in zip(row, widths)) for row in rows]
+    return "\n".join(lines + [rule, ""])
+
+
+def verdicts(runs):
+    crossed = CORNERS[1:9]
+    rows = []
+    for bench in KEY:
+        if not any((bench, c) in runs for c in crossed):
+            continue
+        row = [bench]
+        for corner in crossed:
+            others = {b: f for (b, c), f in runs.items() if c == corner}
+            row.append(judge(bench, runs[(bench, corner)], others)
+                       if (bench, corner) in runs else "not run")
+        rows.append(row)
+    return simple_table(["Bench"] + crossed, rows)
+
+
 def figures(log):
     found = {}
     for line in log.read_text(errors="replace").splitlines():
@@ -149,11 +244,15 @@ def figures(log):
     return found
 
 
-def collect(root):
+def collect(root, times):
     runs = {}
     for folder in sorted(Path(root).glob("crossed_*")):
         for log in sorted(folder.glob("spec/*/*/run.log")):
-            runs[(log.parts[-3], log.parts[-2])] = figures(log)
+            bench, corner = log.parts[-3], log.parts[-2]
+            # a run still going has no CPU time yet
+            timing = Path(times) / f"{bench}_{corner}.time"
+            if timing.exists() and timing.stat().st_size > 0:
+                runs[(bench, corner)] = figures(log)
     return runs
 
 
@@ -165,21 +264,20 @@ def value(found, name):
 
 
 def tables(runs):
-    lines = []
+    out = []
     for bench, keys in KEY.items():
         corners = [c for c in CORNERS if (bench, c) in runs]
         if not corners:
             continue
-        lines += [f".. list-table:: {bench}", "   :header-rows: 1", "",
-                  "   * - Figure"] + [f"     - {c}" for c in corners]
+        rows = []
         for name, label, scale, decimals in keys:
-            lines.append(f"   * - {label}")
+            row = [label]
             for corner in corners:
                 number = value(runs[(bench, corner)], name)
-                lines.append("     - " + ("none" if number is None
-                                          else f"{number * scale:.{decimals}f}"))
-        lines.append("")
-    return "\n".join(lines)
+                row.append("none" if number is None else f"{number * scale:.{decimals}f}")
+            rows.append(row)
+        out += [bench, "~" * len(bench), "", simple_table(["Figure"] + corners, rows)]
+    return "\n".join(out)
 
 
 def main():
@@ -188,13 +286,14 @@ def main():
     parser.add_argument("--csv", default="build/crossed/figures.csv")
     parser.add_argument("--rst", action="store_true")
     args = parser.parse_args()
-    runs = collect(args.root)
+    runs = collect(args.root, Path(args.csv).parent)
     with open(args.csv, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(("bench", "corner", "figure", "value"))
         for (bench, corner), found in sorted(runs.items()):
             writer.writerows((bench, corner, name, v) for name, v in found.items())
     if args.rst:
+        print(verdicts(runs))
         print(tables(runs))
 
 
