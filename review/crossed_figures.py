@@ -45,6 +45,9 @@ KEY = {
         ("ctle_zero_c0", "fitted zero, code 0 (MHz)", 1e-6, 0),
         ("ctle_zero_c8", "fitted zero, code 8 (MHz)", 1e-6, 0),
         ("ctle_zero_c15", "fitted zero, code 15 (MHz)", 1e-6, 0),
+        ("pole:ctle_zero_c0", "zero over the TIA's fitted pole, code 0", 1e-6, 2),
+        ("pole:ctle_zero_c8", "zero over the TIA's fitted pole, code 8", 1e-6, 2),
+        ("pole:ctle_zero_c15", "zero over the TIA's fitted pole, code 15", 1e-6, 2),
         ("ctle_bw_c*", "-3 dB bandwidth, least over the codes (GHz)", 1e-9, 2),
         ("ctle_dc_out_c8", "output at DC, code 8 (V)", 1, 3),
     ],
@@ -273,7 +276,11 @@ def tables(runs):
         for name, label, scale, decimals in keys:
             row = [label]
             for corner in corners:
-                number = value(runs[(bench, corner)], name)
+                number = value(runs[(bench, corner)], name.split(":")[-1])
+                # the CTLE zero against the TIA pole of tia_ac at the same corner (R10)
+                if name.startswith("pole:"):
+                    pole = runs.get(("tia_ac", corner), {}).get("pole_fit_mhz")
+                    number = number / pole if number and pole else None
                 row.append("none" if number is None else f"{number * scale:.{decimals}f}")
             rows.append(row)
         out += [bench, "~" * len(bench), "", simple_table(["Figure"] + corners, rows)]
