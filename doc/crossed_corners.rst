@@ -85,15 +85,17 @@ than ss and ff do (0.09 V), so they shift the trip points more than any locked c
 Benches
 -------
 
-Each block is judged by its shortest bench. Two benches were too long for eight corners and
-have short forms in ``review/``. ``pi_linearity`` walks all 128 interpolator codes in about an
-hour, so ``review/pi_interp.sp`` runs the same circuit at every fourth code of the first even
-and odd segments (codes 0 to 32), which shows the mixing inside a segment and across a select
-change. ``retimer_timing`` walks down 41 data offsets in each setup and hold search and took
-974 CPU s at ss_cold_hv, so ``review/retimer_bisect.sp`` bisects the same grid with the same
-circuit and pass rules. At ss_cold_hv the two gave the same clock-to-q, setup and hold to the
-picosecond, and the bisection took 208 CPU s. ``clocking_skew`` (342 CPU s at tt) was run at tt
-alone, since ``pi_interp``, ``clk_rx_delay`` and ``clk_buf_drive`` cover its blocks.
+Each block is judged by its shortest bench. ``slicer_decision`` (22 CPU s at tt) judges the
+slicer, since ``slicer_trim`` took 399 CPU s. Two benches were too long for eight corners and have
+short forms in ``review/``. ``pi_linearity`` walks all 128 interpolator codes in about an hour, so
+``review/pi_interp.sp`` runs the same circuit at every fourth code of the first even and odd
+segments (codes 0 to 32), which shows the mixing inside a segment and across a select change.
+``retimer_timing`` walks down 41 data offsets in each setup and hold search and took 966 CPU s
+at tt and 982 CPU s at ss_cold_hv, so ``review/retimer_bisect.sp`` bisects the same grid with
+the same circuit and pass rules. At ss_cold_hv the two gave the same clock-to-q, setup and hold
+to the picosecond, and the bisection took 210 CPU s. ``clocking_skew`` (344 CPU s at tt) was run
+at tt and at ff_cold_highrc alone, since ``pi_interp``, ``clk_rx_delay`` and ``clk_buf_drive``
+cover its blocks.
 
 The rule column gives what a run must show to pass. A run that works but lands outside what the
 block's document reports at the locked corners gets a note, and one that breaks the rule fails.
@@ -113,7 +115,7 @@ The rules are coded in ``review/crossed_figures.py``.
      - pad capacitance within 20% of the 200 fF that the TIA pole was placed for
    * - tia
      - ``tia_ac``
-     - 20 s
+     - 21 s
      - ``out`` within 5 mV of ``ref``, sink gate inside the limit comparator's window at the same
        corner; note when the slope at an end of the swing falls more than 0.51 dB, the largest
        at the locked corners
@@ -132,7 +134,7 @@ The rules are coded in ``review/crossed_figures.py``.
      - boost rises from code 0 to code 15; note for a bandwidth under 4 GHz at any code
    * - vga_stage
      - ``vga_ac``
-     - 6 s
+     - 7 s
      - gain rises from code 0 to code 7; note for codes 0 to 6 under 4 GHz or code 7 under
        3.6 GHz (its figure at ss_hot)
    * - cmfb
@@ -147,11 +149,11 @@ The rules are coded in ``review/crossed_figures.py``.
        800 ps after the slicer's edge and needs up to 110 ps of setup)
    * - clk_rx
      - ``clk_rx_delay``
-     - 2 s
+     - 3 s
      - output duty cycle 49% to 51%
    * - pi
      - ``pi_interp``
-     - 96 s
+     - 97 s
      - every step of four codes positive and codes 0 to 32 exactly one quarter period; note when
        code 8 lies more than 5% of a segment from its middle
    * - clk_buf
@@ -165,7 +167,7 @@ The rules are coded in ``review/crossed_figures.py``.
        with; fail beyond 300 ps or 100 ps
    * - demux4
      - ``demux4_order``
-     - 320 s
+     - 322 s
      - no misordered word at 625 MHz or 800 MHz
    * - clkdiv
      - ``clkdiv_tran``
@@ -173,7 +175,7 @@ The rules are coded in ``review/crossed_figures.py``.
      - div2 and div4 at exactly 2 and 4 clock periods at both rates
    * - DCOC loop
      - ``review_r3_polarity``
-     - 41 s
+     - 42 s
      - ``out_p - out_n`` rises with the photocurrent and settles within 1 mV
    * - DCOC loop
      - ``review_r8_dcoc_corner``

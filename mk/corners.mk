@@ -2,7 +2,7 @@
 # one signoff sim at a time by default; logs and CPU times go to build/crossed
 CROSSED_CONFIG := review/crossed_corners.toml
 CROSSED_DIR := build/crossed
-# clocking_skew (about 6 CPU minutes) and retimer_timing (about 14) are left to
+# clocking_skew (about 6 CPU minutes) and retimer_timing (about 16) are left to
 # CROSSED_BENCHES=..., and retimer_bisect stands in for the latter
 CROSSED_BENCHES ?= rx_pad_cap tia_ac dcoc_amp bias_currents ctle_ac vga_ac cmfb_hold \
                    slicer_decision clk_rx_delay pi_interp clk_buf_drive retimer_bisect \
