@@ -92,8 +92,8 @@ short forms in ``review/``. ``pi_linearity`` walks all 128 interpolator codes in
 segments (codes 0 to 32), which shows the mixing inside a segment and across a select change.
 ``retimer_timing`` walks down 41 data offsets in each setup and hold search and took 966 CPU s
 at tt and 982 CPU s at ss_cold_hv, so ``review/retimer_bisect.sp`` bisects the same grid with
-the same circuit and pass rules. At ss_cold_hv the two gave the same clock-to-q, setup and hold
-to the picosecond, and the bisection took 210 CPU s. ``clocking_skew`` (344 CPU s at tt) was run
+the same circuit and pass rules. At tt and at ss_cold_hv the two gave the same clock-to-q, setup
+and hold to the picosecond, and the bisection took 177 CPU s and 210 CPU s. ``clocking_skew`` (344 CPU s at tt) was run
 at tt and at ff_cold_highrc alone, since ``pi_interp``, ``clk_rx_delay`` and ``clk_buf_drive``
 cover its blocks.
 
@@ -162,7 +162,7 @@ The rules are coded in ``review/crossed_figures.py``.
      - rise into a slicer within 60 ps
    * - retimer
      - ``retimer_bisect``
-     - 208 s (ss_cold_hv)
+     - 177 s
      - setup within 110 ps and hold within 20 ps, the figures the retiming plan was checked
        with; fail beyond 300 ps or 100 ps
    * - demux4
@@ -211,6 +211,7 @@ cmfb_hold              pass        pass       pass          pass            pass
 slicer_decision        pass        pass       pass          pass            pass     pass     pass     pass
 clk_rx_delay           pass        pass       pass          pass            pass     pass     pass     pass
 pi_interp              pass        note       pass          note            note     note     note     pass
+clocking_skew          not run     not run    not run       pass            not run  not run  not run  not run
 clk_buf_drive          pass        pass       pass          pass            pass     pass     pass     pass
 retimer_timing         pass        not run    not run       not run         not run  not run  not run  not run
 retimer_bisect         pass        pass       pass          pass            pass     pass     pass     pass
@@ -245,6 +246,9 @@ are the following.
 
 The tracking corner of the DCOC loop is highest at ss_cold_hv, 21.8 kHz at CTLE code 0 and VGA
 code 7, just under the 22 kHz of the locked ss_cold and well within the design review's 30 kHz.
+``clocking_skew`` at ff_cold_highrc, where the interpolator bends most, keeps the eight sampling
+clocks within 0.005 ps of their slots and the half-UI spacing within 0.004 ps, as at tt.
+
 The fast setting's corner falls to 0.49 MHz at ff_hot_lv at CTLE code 0 and VGA code 0, which is
 the open item of the front-end document (0.4 MHz to 0.5 MHz at code 8) and not new.
 
@@ -418,14 +422,14 @@ out_n minus out_p minus T/2, largest (ps)  0.002  0.001       0.004      0.017  
 clocking_skew
 ~~~~~~~~~~~~~
 
-==================================  =====
-Figure                              tt
-==================================  =====
-ck0 to clk_d0, code 0 (ps)          745
-largest slot deviation (ps)         0.005
-largest half-UI spacing error (ps)  0.006
-clk_rt after clk_d0 (ps)            47
-==================================  =====
+==================================  =====  ==============
+Figure                              tt     ff_cold_highrc
+==================================  =====  ==============
+ck0 to clk_d0, code 0 (ps)          745    558
+largest slot deviation (ps)         0.005  0.005
+largest half-UI spacing error (ps)  0.006  0.004
+clk_rt after clk_d0 (ps)            47     43
+==================================  =====  ==============
 
 clk_buf_drive
 ~~~~~~~~~~~~~
@@ -456,16 +460,16 @@ hold, zero (ps)        20   20
 retimer_bisect
 ~~~~~~~~~~~~~~
 
-=====================  ==========  =========  ============  ==============  =======  ======  =======  ======
-Figure                 ss_cold_hv  ff_hot_lv  ss_hot_lowrc  ff_cold_highrc  sf_cold  sf_hot  fs_cold  fs_hot
-=====================  ==========  =========  ============  ==============  =======  ======  =======  ======
-clock to q, one (ps)   95          88         117           74              92       94      89       95
-clock to q, zero (ps)  122         112        154           91              113      118     114      127
-setup, one (ps)        10          10         10            10              10       10      10       10
-setup, zero (ps)       90          60         90            70              100      80      70       60
-hold, one (ps)         -60         -40        -60           -40             -60      -50     -50      -40
-hold, zero (ps)        20          20         20            20              20       20      20       20
-=====================  ==========  =========  ============  ==============  =======  ======  =======  ======
+=====================  ===  ==========  =========  ============  ==============  =======  ======  =======  ======
+Figure                 tt   ss_cold_hv  ff_hot_lv  ss_hot_lowrc  ff_cold_highrc  sf_cold  sf_hot  fs_cold  fs_hot
+=====================  ===  ==========  =========  ============  ==============  =======  ======  =======  ======
+clock to q, one (ps)   92   95          88         117           74              92       94      89       95
+clock to q, zero (ps)  117  122         112        154           91              113      118     114      127
+setup, one (ps)        10   10          10         10            10              10       10      10       10
+setup, zero (ps)       80   90          60         90            70              100      80      70       60
+hold, one (ps)         -50  -60         -40        -60           -40             -60      -50     -50      -40
+hold, zero (ps)        20   20          20         20            20              20       20      20       20
+=====================  ===  ==========  =========  ============  ==============  =======  ======  =======  ======
 
 demux4_order
 ~~~~~~~~~~~~
@@ -516,4 +520,3 @@ fast, CTLE 0, VGA 0 (MHz)       0.90  1.42        0.49       0.74          1.06 
 fast, CTLE 15, VGA 0 (MHz)      0.19  0.24        0.13       0.15          0.25            0.21     0.15    0.24     0.14
 fast, CTLE 0, VGA 7 (MHz)       4.88  7.46        2.59       4.09          5.39            7.18     3.97    5.92     2.91
 ==============================  ====  ==========  =========  ============  ==============  =======  ======  =======  ======
-
