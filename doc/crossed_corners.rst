@@ -246,11 +246,11 @@ are the following.
 
 The tracking corner of the DCOC loop is highest at ss_cold_hv, 21.8 kHz at CTLE code 0 and VGA
 code 7, just under the 22 kHz of the locked ss_cold and well within the design review's 30 kHz.
-``clocking_skew`` at ff_cold_highrc, where the interpolator bends most, keeps the eight sampling
-clocks within 0.005 ps of their slots and the half-UI spacing within 0.004 ps, as at tt.
-
 The fast setting's corner falls to 0.49 MHz at ff_hot_lv at CTLE code 0 and VGA code 0, which is
 the open item of the front-end document (0.4 MHz to 0.5 MHz at code 8) and not new.
+
+``clocking_skew`` at ff_cold_highrc, where the interpolator bends most, keeps the eight sampling
+clocks within 0.005 ps of their slots and the half-UI spacing within 0.004 ps, as at tt.
 
 Equaliser
 ~~~~~~~~~
