@@ -4,7 +4,9 @@ Design review
 The plan of the lane was reviewed before any design work, by reading and hand calculation
 against the kit's model files. Every finding below was accepted and the plan was changed.
 A second reading of the plan and the specification added S1 and S2, and a reading of the plan
-against the first lane on transistors added T1 to T5. The last column gives the check that
+against the first lane on transistors added T1 to T5. A reading of the first trained lane, its
+eyes, training trace, logic and CI run added U1 to U5, and a check of the changed plan by hand
+calculation added V1 to V4. The last column gives the check that
 covers each finding and where it stands. "Not built yet" means that the part the check needs
 does not exist, and the finding is listed in ``signoff/pending``.
 
@@ -180,3 +182,84 @@ does not exist, and the finding is listed in ``signoff/pending``.
        ``channel_loss.loss_1g25_db`` on the extracted TIA. The schematic sized for noise gives
        -12.09 dB at tt. The extracted figure is in the open items while the layout's own
        input capacitance is brought down.
+   * - U1
+     - high
+     - The TIA sized for noise swings about 0.75 V peak to peak at 100 uA on its signal half, and the
+       CTLE's main inverter and low-pass copy limit on it. Codes then score alike, the VGA stays at
+       code 0, the eye varies eightfold over the corners and training settles on CTLE 8 at ss_cold,
+       where the bandwidth is 1.42 GHz.
+     - A compensated res_high_po divider (about 0.46) ahead of both CTLE inverters, the VGA's load
+       steps cut from 0.9 to 0.7 unit to win back gain, the CTLE zero placed on the TIA pole again.
+     - ``equalizer_linearity`` prints the CTLE's input swing and the 1 dB compression input of the
+       CTLE and the first two VGA stages. The CTLE at code 15 now moves -0.30 dB (tt), +0.09 dB
+       (ss_hot) and +2.22 dB (ss_cold) at 100 uA, against +1.89, +4.70 and +7.64 dB before. ss_cold
+       and the second VGA stage at its top-gain pair still compress (open item
+       ``equaliser-linearity``). The ``bandwidth`` row at both slow corners and the README's lane
+       table give the rest.
+   * - U2
+     - high
+     - The margin scan measures the eye's width on its centre line, which a limiting or a large eye
+       hardly changes, so the scores can't rank amplitude and the VGA is never trained.
+     - The logic adds a probe offset of K trim steps (register ``PROBE_OFFSET``, 10 steps or about
+       20 mV) to two data slicers and takes it from the other two while a training probe runs.
+     - Logic bench cases ``probe_offset`` (every probe at the offset, every trim restored, the edge
+       slicers never moved) and ``probe_cut_short`` (reset, soft reset and time-out). The training
+       traces at tt, ss_hot and ss_cold (``make training-plot``) now separate the VGA codes.
+   * - U3
+     - medium
+     - The transistors sample about 50 ps ahead of their own eye centre at both slow corners, and the
+       model places the same code 20 to 25 ps later than the transistors.
+     - Training scores a code by half its error-free span and writes the middle of the winning span as
+       the operating data offset. The data-path delay is still fitted from a transient of its own.
+     - The lane's ``sampling_minus_centre_ps`` and ``model_sampling_minus_centre_ps`` in the README's
+       lane table. Taking the delay from the bit-rate transient is an open item (``review-u3-delay``).
+   * - U4
+     - high
+     - Word-rate sums timed as single-cycle paths on the 6.4 ns clock miss setup by 12.66 ns at the
+       slow library corner, and the flow skipped the repair after global routing and the antenna
+       repair after detailed routing.
+     - Everything that acts once a word loads in one of the word's two cycles and is timed over two
+       cycles (``flow/word_rate.sdc``), the time-out count is split with a registered borrow, the
+       state was cut from 2,196 to 2,034 flip-flops, and both repair steps are back on. The CDR's
+       latency is now 3 words.
+     - The six flow rows, with ``antenna_nets`` printed. Setup at the slow corner was -0.19 ns after
+       global routing (open row ``flow_setup_slow``, second recorded attempt).
+   * - U5
+     - medium
+     - The DCOC fault reruns the 22-minute model bench at every corner, so CI takes 90 to 100
+       minutes.
+     - The model bench fits the corner's own point and brings the lane up first, and runs the drift
+       fits and the soak only after bring-up succeeded.
+     - The DCOC fault's model bench at tt took 5.7 CPU minutes against 20.0 before (document on the
+       model's fits). CI prints its wall time.
+   * - V1
+     - high
+     - With a linear CTLE the codes 8 to 14 differ by under a step at ss_cold, and a tie rule that takes
+       the middle of the tied set lands near CTLE 10, where the bandwidth is about 1.58 GHz.
+     - Among scores within one step of the best the larger CTLE code wins, then the smaller VGA code,
+       and a trained code at the top of its range is reported.
+     - The ``bandwidth`` row at both slow corners. The simulator prints a note when the CTLE trains to
+       code 15.
+   * - V2
+     - high
+     - The lanes stay at 40 to 55 CPU minutes each, and a 1.25 Gb/s lane would add a job of over 40
+       minutes that can't be split.
+     - The lane's transient runs under KLU, long sweeps and the crossed corners are make targets
+       (``make crossed-corners``, ``make review-r2-sweep``), and the 1.25 Gb/s lane is not in CI.
+     - The note on the lane's simulation time compares KLU with Sparse at every lane point. CI
+       prints its wall time.
+   * - V3
+     - medium
+     - The split adds a word of latency, so the dither grows to 7 steps (87.5 ps) at Kp = 1, and the
+       code handed to the lane can sit 3.5 steps from the loop's mean.
+     - The latency is recounted from the RTL (3 words), the budget takes 87.5 ps of dither, and the
+       lane is handed the edge code averaged around the circle over the last 64 words.
+     - Logic bench case ``dither`` (at most 7 steps), ``make budget``, and the lane's
+       ``settled_code_span``, tested at the 127-to-0 wrap in ``tests/test_code_circle.py``.
+   * - V4
+     - medium
+     - A skew trim that freezes the CDR drifts 1.3 ps a word at 100 ppm, and the data phases give no
+       edge votes.
+     - The trim runs as the probes run, compares the four edge phases in one window and trims the data
+       phases from each data slicer's error count.
+     - Not built yet: the skew trim is further work.
