@@ -155,3 +155,88 @@ With the TIA sized for noise and extracted (its 26-finger devices become one dev
 the extracted netlist) and the codes of the present training, the same runs at 7b6a89e took
 2,783 s at tt and 2,946 s at ff_cold for the lane transient, and 107 s and 211 s for the model
 fit, again with seven lanes and five model benches sharing the cores.
+
+## KLU
+
+The lane run now takes `.options reltol=2e-3 klu`, so its matrix is factored by KLU in place of
+ngspice's default Sparse 1.3. The fits keep their `.option sparse`. Every point of the bench was
+run once under KLU, at e610711 with the options line of 15a0122, with the model fitted and trained
+afresh, and each lane log reads
+"Using KLU as Direct Linear Solver". The command was `signoff sim signoff/piro.toml lane --corner C
+--at iph_pp=P --at bit_rate=R -j 1 --out build/signoff/klu_NAME`, where the `--at` pair holds every
+row of the bench at the one point (without it, each corner would also run the two stretch points).
+The Sparse figures are the README's lane rows, from the runs at a3ba7e8 with the same circuits and
+training code. KLU is kept at a point where the same trained codes come out, the lane receives the
+same 127 bits with no error and the eye height stays within 2% of Sparse's there. It met this at
+all seven points, with the eye heights within 0.31% of Sparse's, so every point of the bench runs
+on KLU.
+
+| Point | Trained CTLE / VGA / data / edge | Bit errors (Sparse, KLU) | Eye height, Sparse | Eye height, KLU | Change | Eye width, KLU | Energy, KLU | Sampling minus centre, KLU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15 / 0 / 23 / 8 | 0, 0 in 127 | 190.1 mV | 190.08 mV | -0.01% | 0.9125 UI | 21.98 pJ/bit | -13.9 ps |
+| ss_hot | 13 / 0 / 9 / 120 | 0, 0 in 127 | 339.8 mV | 338.75 mV | -0.31% | 0.845 UI | 15.45 pJ/bit | -50.4 ps |
+| ss_cold | 8 / 0 / 20 / 3 | 0, 0 in 127 | 547.0 mV | 546.59 mV | -0.07% | 0.755 UI | 12.27 pJ/bit | -49.8 ps |
+| ff_cold | 15 / 0 / 98 / 81 | 0, 0 in 127 | 97.5 mV | 97.73 mV | +0.23% | 0.9075 UI | 33.11 pJ/bit | -18.4 ps |
+| ff_hot | 15 / 0 / 96 / 79 | 0, 0 in 127 | 66.5 mV | 66.62 mV | +0.19% | 0.795 UI | 35.60 pJ/bit | -16.8 ps |
+| tt, 50 uA pp (stretch) | 15 / 0 / 119 / 102 | 0, 0 in 127 | 112.9 mV | 112.88 mV | -0.02% | 0.975 UI | 21.72 pJ/bit | 0.5 ps |
+| tt, 3.2 Gb/s (stretch) | 15 / 0 / 32 / 17 | 0, 0 in 127 | 170.0 mV | 169.97 mV | -0.02% | 0.8928 UI | 17.73 pJ/bit | -18.6 ps |
+
+The model's eye came out as in the README at every point, since the model fit and training do not
+see the lane's options. The eye widths and energies round to the README's figures, and the
+sampling offsets lie within 0.6 ps of them.
+
+### Run time
+
+Note that ngspice 45 gives the times of its `rusage` lines (the analysis, load, factor and solve
+times that the lane mode keeps in `lane.json`) as elapsed seconds, not CPU seconds. A small diode
+ladder run beside the lanes took 65.4 s by ngspice's figure and 14.9 s of user CPU by
+/usr/bin/time. The README's lane CPU column and the earlier tables of this note are these elapsed
+figures, so they match CPU only where every run had a core of its own. The runs below shared the
+eight cores with the other lanes of this check and with other benches at a load of 15 to 23, so
+their elapsed figures are two to three times their CPU. The CPU column is the ngspice process's own
+user and system time, read from /proc every 10 s while it ran.
+
+| Point | Sparse, ngspice's time | KLU, ngspice's time | KLU, CPU | Points | Points a ns | Rejected | Iterations a point | Model fit CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2,732 s | 3,557 s | 1,206 s | 7,105 | 99.8 | 1,333 | 4.97 | 341 s |
+| ss_hot | 2,531 s | 3,067 s | about 1,060 s | 6,690 | 93.9 | 1,252 | 4.65 | 340 s |
+| ss_cold | 2,568 s | 3,176 s | 1,105 s | 6,676 | 93.6 | 1,166 | 4.87 | 339 s |
+| ff_cold | 3,308 s | 4,468 s | 1,478 s | 7,056 | 99.2 | 1,195 | 6.57 | 460 s |
+| ff_hot | 2,684 s | 2,293 s | 1,084 s | 6,966 | 97.9 | 1,211 | 4.90 | 331 s |
+| tt, 50 uA pp | 2,384 s | 2,042 s | 908 s | 6,052 | 85.0 | 670 | 4.83 | 327 s |
+| tt, 3.2 Gb/s (55.6 ns) | 2,442 s | 1,921 s | 894 s | 5,924 | 106.5 | 758 | 4.77 | 270 s |
+
+The sampling started after the ss_hot and ss_cold lanes were well under way. The ss_cold figure
+is a reading of ps 15 s before its end, and the ss_hot one is extrapolated from a reading eight
+minutes before its end. The Sparse runs at a3ba7e8 kept no counts of points and
+iterations a corner. At tt the lane under Sparse took 97 points a ns and 5.0 iterations a point at
+4d47ee9 (above, at other codes), against 99.8 and 4.97 under KLU now. In the KLU runs the factor
+and solve took about 12% of the transient (tt: load 2,709 s, factor 324 s, solve 107 s of ngspice's time), where Sparse took
+37% in the CI lane at tt.
+
+To get CPU figures for both solvers, the first 6 ns of the lane deck at tt (the deck of the KLU
+run above with its stop moved to 6 ns, run under signoff's .spiceinit) were run one after the other
+under /usr/bin/time, once with `klu` and once with `sparse` on the options line:
+
+| Solver | User and system CPU | Points | Rejected | Iterations | Load, factor, solve (ngspice's elapsed figures) |
+|---|---|---|---|---|---|
+| Sparse 1.3 | 233.5 s | 567 | 92 | 2,628 | 187 s, 81 s, 65 s |
+| KLU | 121.5 s | 567 | 92 | 2,629 | 162 s, 19 s, 6 s |
+
+The two runs took the same time points, so the saving is all in the cost of an iteration. Their
+waveforms agree within 2.3 uV at in_p and in_n
+and 50 uV at clk_d0. KLU needs 52% of Sparse's CPU for the same steps, which puts the Sparse lane at
+about 2,300 CPU seconds at tt against 1,206 s under KLU.
+
+The model fit took 339 s to 460 s of CPU a point, about a fifth of the bench now, and two thirds
+of it is the CTLE's large-signal decks (about 110 s each). One of them (`ctle_large_c0`, eight CTLE
+codes on the CTLE and the first VGA stages, from the tt run's fit) took 74.2 s of CPU under Sparse
+and 95.1 s under KLU, with the same waveforms to 1 nV. The circuit is too small for KLU to gain, so
+the fits stay on Sparse.
+
+The whole bench (model fit, training on the model and the lane transient) took about 1,960 CPU
+seconds at ff_cold, the slowest point: 460 s of model fit, 1,478 s of lane and under a minute of
+training and measurement. Its elapsed time on the loaded machine was 96 minutes. The bench's
+limit in the sign-off configuration is now 66 minutes, twice its CPU time, in place of 100. Note
+that signoff applies the limit to elapsed time, so a lane run on a machine loaded two or three times
+over can reach it.
