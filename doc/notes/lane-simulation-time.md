@@ -160,9 +160,9 @@ fit, again with seven lanes and five model benches sharing the cores.
 
 The lane run now takes `.options reltol=2e-3 klu`, so its matrix is factored by KLU in place of
 ngspice's default Sparse 1.3. The fits keep their `.option sparse`. Every point of the bench was
-run once under KLU, at e610711 with the options line of 15a0122, with the model fitted and trained
-afresh, and each lane log reads
-"Using KLU as Direct Linear Solver". The command was `signoff sim signoff/piro.toml lane --corner C
+run once under KLU (e610711 with the options line of 15a0122, model fitted and trained afresh,
+schematic netlists with the extracted TIA), and each lane log reads "Using KLU as Direct Linear
+Solver". The command was `signoff sim signoff/piro.toml lane --corner C
 --at iph_pp=P --at bit_rate=R -j 1 --out build/signoff/klu_NAME`, where the `--at` pair holds every
 row of the bench at the one point (without it, each corner would also run the two stretch points).
 The Sparse figures are the README's lane rows, from the runs at a3ba7e8 with the same circuits and
@@ -192,7 +192,7 @@ times that the lane mode keeps in `lane.json`) as elapsed seconds, not CPU secon
 ladder run beside the lanes took 65.4 s by ngspice's figure and 14.9 s of user CPU by
 /usr/bin/time. The README's lane CPU column and the earlier tables of this note are these elapsed
 figures, so they match CPU only where every run had a core of its own. The runs below shared the
-eight cores with the other lanes of this check and with other benches at a load of 15 to 23, so
+eight cores with the other lanes of this comparison and with other benches at a load of 15 to 23, so
 their elapsed figures are two to three times their CPU. The CPU column is the ngspice process's own
 user and system time, read from /proc every 10 s while it ran.
 
