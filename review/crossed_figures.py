@@ -105,14 +105,6 @@ KEY = {
         ("hold_ps_1", "hold, one (ps)", 1, 0),
         ("hold_ps_0", "hold, zero (ps)", 1, 0),
     ],
-    "retimer_bisect": [
-        ("clk_to_q_ps_1", "clock to q, one (ps)", 1, 0),
-        ("clk_to_q_ps_0", "clock to q, zero (ps)", 1, 0),
-        ("setup_ps_1", "setup, one (ps)", 1, 0),
-        ("setup_ps_0", "setup, zero (ps)", 1, 0),
-        ("hold_ps_1", "hold, one (ps)", 1, 0),
-        ("hold_ps_0", "hold, zero (ps)", 1, 0),
-    ],
     "demux4_order": [
         ("misordered_625", "misordered words at 625 MHz (of 3)", 1, 0),
         ("misordered_800", "misordered words at 800 MHz (of 3)", 1, 0),
@@ -140,6 +132,7 @@ KEY = {
         ("fhp_fast_ctle0_vga7_hz", "fast, CTLE 0, VGA 7 (MHz)", 1e-6, 2),
     ],
 }
+KEY["retimer_bisect"] = KEY["retimer_timing"]
 
 
 # Pass rules, each from the block's document or the design review: a run fails when the
