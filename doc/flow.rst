@@ -224,11 +224,16 @@ error of the estimated wire loads in the deserializer's schematic, so no margin 
 Results
 -------
 
-The run is ``signoff sim signoff/piro.toml flow --corner tt --out build/signoff/flow2_flow`` on
-revision a3ba7e8, whose ``rtl/`` is that of revision 2a13f9c, with the flow files as committed
-beside this document. Every figure is from the routed design with OpenRCX parasitics.
+The latest run is ``NUM_CORES=2 signoff sim signoff/piro.toml flow --corner tt --out
+build/signoff/logic_flow`` on revision e2ef9f5, with the flow files as committed beside this
+document apart from comments. Its detailed route had not finished when this was written, so
+the figures below are from OpenSTA on the design after global routing and its repair
+(``5_1_grt.odb``), with parasitics estimated from the global route, one library loaded at a
+time as in the flow's own timing script. They are not the routed figures that the rows judge.
+The logic's state was cut back further at 80335ba after this run had started (the logic's
+document, section State), and that revision has not been through the flow.
 
-.. list-table::
+.. list-table:: revision e2ef9f5 after global routing
    :header-rows: 1
    :widths: 30 16 16 38
 
@@ -237,37 +242,51 @@ beside this document. Every figure is from the routed design with OpenRCX parasi
      - Limit
      - State
    * - ``flow.route_violations``
-     - 0
+     -
      - at most 0
-     - met
+     - not routed yet
    * - ``flow.derate_pct``
      - 5.0
      - at least 5
-     - met
+     - in the SDC
    * - ``flow.setup_slack_slow_ns``
-     - -12.657
+     - -0.192
      - at least 0
-     - missed, see below
+     - missed at 14 endpoints, see below
    * - ``flow.hold_slack_slow_ns``
-     - 0.216
+     - 0.368
      - at least 0
      - met
    * - ``flow.setup_slack_fast_ns``
-     - 0.591
+     - 1.975
      - at least 0
      - met
    * - ``flow.hold_slack_fast_ns``
-     - 0.106
+     - 0.176
      - at least 0
      - met
 
-The design has 16,681 standard-cell instances as ORFS counts them, with 140,322 um2 of cells
-in a core of 369,977 um2. The router's last check leaves 12 nets that break the antenna rules,
-because antenna repair after detailed routing is skipped.
+The last routed run, of the logic of revision 2a13f9c at a3ba7e8 with the 30% core, missed
+setup at the slow corner by 12.657 ns, with the other five rows met and 12 nets over the
+antenna rules (``signoff sim signoff/piro.toml flow --corner tt --out build/signoff/flow2_flow``).
 
-The bench took 2,938 s of wall time, of which ORFS took 2,812 s and 5,068 CPU seconds, on a
-machine loaded by seven lane simulations (load average 12 to 27 on 8 cores). The ``flow`` bench
-has ``minutes = 98``. The earlier run of revision 66afd5f took 3,623 s and 6,546 CPU seconds.
+Setup at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Inside the logic every path meets the clock after global routing but one, a phase detector
+count at -0.02 ns. The other 13 failing endpoints are the trim outputs ``trim_sign`` and
+``trim_sign_b``. An output has 3.2 ns after the clock edge at the port, and the clock tree
+alone takes 1.57 ns of it at the slow corner. The level's sign bit resets to one, so it is a
+set flip-flop (``dfstp_1``), whose clock-to-output delay is 1.25 ns where the reset flip-flops
+of the other outputs take about 0.95 ns, and ``trim_sign`` adds an inverter. The worst path,
+to ``trim_sign[4]``, arrives at 3.39 ns. Every other output was repaired to within 0.01 ns of
+its limit, so the route can move them either way (see the note on the slow corner's setup
+after placement).
+
+Run time
+~~~~~~~~
+
+The run above used two threads beside other work (load average 15 to 17 on 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -276,65 +295,27 @@ has ``minutes = 98``. The earlier run of revision 66afd5f took 3,623 s and 6,546
    * - Step
      - Wall (s)
      - Of which
-   * - synthesis to detailed placement
-     - 321
-     - global placement 158
-   * - clock tree and its repair
-     - 143
-     - repair 103
-   * - global route
-     - 592
-     - pin access 485
-   * - detailed route
-     - 1,655
-     - the router's run 1,632, pin access 490
-   * - final report and extraction
-     - 60
+   * - synthesis
+     - 78
      -
+   * - floorplan and placement
+     - 545
+     - global placement 386
+   * - clock tree and its repair
+     - 79
+     - repair 31
+   * - global route and its repair
+     - 1,148
+     - pin access 786, setup and hold repair 85
 
-The run is still five times the 10 CPU minutes that the budget gives the flow, and 47 minutes
-of wall time instead of 20. Pin access alone, run once in each routing step, takes 16 minutes
-(see the note on the flow's run time).
-
-Setup at the slow corner
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The ten worst endpoints at the slow corner are in the offset calibration's sums and the loop
-filter (see the note on that miss).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 20
-
-   * - Endpoint
-     - Slack (ns)
-   * - ``calibration.level[30]``
-     - -12.66
-   * - ``calibration.level[32]``
-     - -12.65
-   * - ``calibration.level[33]``
-     - -12.61
-   * - ``calibration.level[35]``
-     - -12.60
-   * - ``calibration.level[34]``
-     - -12.57
-   * - ``calibration.saturated``
-     - -12.56
-   * - ``loop_filter.phase_down[18]``
-     - -12.47
-   * - ``calibration.score[25]``
-     - -12.43
-   * - ``calibration.level[31]``
-     - -12.42
-   * - ``calibration.score[22]``
-     - -12.41
-
-The crossing paths meet their 6.4 ns bound with 4.23 ns to spare.
+Detailed routing took 840 s for pin access and more than 20 minutes for its first iteration.
+Pin access and the router scale with threads, so a run with eight threads on a quiet machine
+should take about a third of that, but that has not been measured. The ``flow`` bench keeps
+``minutes = 98`` until it has been.
 
 Not covered
 -----------
 
-The flow streams no GDS, and no DRC or LVS is run on the layout. Antennas are not repaired
-after detailed routing, and the run above leaves 12 nets over the antenna rules. The extraction uses the
+The flow streams no GDS, and no DRC or LVS is run on the layout. The extraction uses the
 platform's nominal rules at both corners, not the max and min RC corners. The S2 delays come
 from the deserializer's schematic with its estimated wire loads.

@@ -597,6 +597,9 @@ Checks
      - Pre-placement timing estimate at ss_100C_1v60 and ff_n40C_1v95 (see Timing). It prints
        the worst slack of each clock, the total negative slack and the failing endpoints, and
        fails when a tool fails or prints no figures. A negative slack does not fail it.
+   * - ``make rtl-modules``
+     - Yosys with the hierarchy kept, at tt, printing the flip-flops and cells of every
+       module instance (see Timing).
 
 Results at revision 80335ba:
 
