@@ -36,7 +36,7 @@ set word_high [piro_word_group {
   calibration.word_low_* calibration.word_high_* calibration.phase* calibration.bit_index*
   calibration.words* calibration.score*
   calibration.gain_word* calibration.tracking* calibration.busy* calibration.done*
-  calibration.saturated* calibration.level*
+  calibration.saturated* {calibration.stored* calibration.level*}
 }]
 
 set word_low [piro_word_group {

@@ -141,6 +141,14 @@ module offset_cal (
                         && (!(&(score_next[k] | ~above_gain)) || (score_next[k] & ~above_gain) == 17'd0);
   end
 
+  // The sign bit is stored inverted, so every level bit resets to zero and the trim lines,
+  // whose time after the clock is short, come from reset flip-flops.
+  logic [7:0][5:0] stored;
+
+  for (genvar k = 0; k < 8; k++) begin : stored_levels
+    assign level[k] = stored[k] ^ 6'd32;
+  end
+
   // written sign-magnitude code to level
   for (genvar k = 0; k < 8; k++) begin : written_levels
     assign written[k] = {~trim_value[k][5], trim_value[k][4:0] ^ {5{trim_value[k][5]}}};
@@ -183,7 +191,7 @@ module offset_cal (
       busy       <= 1'b0;
       done       <= 1'b0;
       saturated  <= 1'b0;
-      for (int k = 0; k < 8; k++) level[k] <= 6'd32;
+      stored     <= '0;
     end else if (word) begin
       done       <= 1'b0;
       saturated  <= 1'b0;
@@ -198,7 +206,7 @@ module offset_cal (
             bit_index <= 3'd5;
             words     <= 6'(FIRST_SETTLE_WORDS - 1);
             busy      <= 1'b1;
-            for (int k = 0; k < 8; k++) level[k] <= 6'd32;
+            stored    <= '0;
           end
         end
         SETTLE: begin
@@ -218,14 +226,14 @@ module offset_cal (
             phase <= IDLE;
             busy  <= 1'b0;
             done  <= 1'b1;
-            level <= kept;
+            for (int k = 0; k < 8; k++) stored[k] <= kept[k] ^ 6'd32;
             for (int k = 0; k < 8; k++)
               if ((keep[k] && level[k] == 6'd63) || (!keep[k] && (level[k] & ~trial) == 6'd0)) saturated <= 1'b1;
           end else begin
             phase     <= SETTLE;
             bit_index <= bit_index - 3'd1;
             words     <= 6'(SETTLE_WORDS - 1);
-            for (int k = 0; k < 8; k++) level[k] <= kept[k] | (6'd1 << (bit_index - 3'd1));
+            for (int k = 0; k < 8; k++) stored[k] <= (kept[k] | (6'd1 << (bit_index - 3'd1))) ^ 6'd32;
           end
         end
         default: phase <= IDLE;
@@ -237,11 +245,11 @@ module offset_cal (
           if (step_up[k]) begin
             score[k] <= '0;
             if (level[k + 4] == 6'd63) saturated <= 1'b1;
-            else level[k + 4] <= level[k + 4] + 6'd1;
+            else stored[k + 4] <= (level[k + 4] + 6'd1) ^ 6'd32;
           end else if (step_down[k]) begin
             score[k] <= '0;
             if (level[k + 4] == 6'd0) saturated <= 1'b1;
-            else level[k + 4] <= level[k + 4] - 6'd1;
+            else stored[k + 4] <= (level[k + 4] - 6'd1) ^ 6'd32;
           end else begin
             score[k] <= score_next[k];
           end
@@ -252,7 +260,7 @@ module offset_cal (
 
       // register writes override
       for (int k = 0; k < 8; k++)
-        if (write_pending[k] || trim_write[k]) level[k] <= written[k];
+        if (write_pending[k] || trim_write[k]) stored[k] <= written[k] ^ 6'd32;
     end
   end
 
