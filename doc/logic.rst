@@ -412,6 +412,9 @@ Offset calibration
 
 A trim code t is kept as a level u from 0 to 63, whose threshold value is u - 31.5 steps.
 The ladder lines ``trim_lvl`` are then simply u[4:0] and ``trim_sign`` is the inverse of u[5].
+The sign bit is stored inverted, so every bit of a level resets to zero and ``trim_sign``
+comes straight from a reset flip-flop, which switches about 0.3 ns sooner than a set one at
+the slow corner (see the flow's document).
 
 Foreground
 ~~~~~~~~~~
@@ -601,7 +604,7 @@ Checks
      - Yosys with the hierarchy kept, at tt, printing the flip-flops and cells of every
        module instance (see Timing).
 
-Results at revision 80335ba:
+Results at revision 80335ba (the synthesis line at bd4b543):
 
 .. list-table::
    :header-rows: 1
@@ -610,7 +613,7 @@ Results at revision 80335ba:
    * - Check
      - Result
    * - synthesis
-     - 9,295 cells (2,034 flip-flops), 96,800 um2 at tt, no latch
+     - 9,248 cells (2,034 flip-flops), 96,800 um2 at tt, no latch
    * - lint
      - clean
    * - reset test
@@ -711,6 +714,11 @@ flow's document).
      - 0
      - 0
      - +0.19
+   * - bd4b543, sign bit inverted
+     - -0.14
+     - 1
+     - -0.14
+     - +0.19
 
 ``pclk`` met with more than 15.9 ns of setup slack in every run. The ABC speed script maps
 every path against the slowest one it sees and recovers area on the rest, so an adder off
@@ -718,6 +726,8 @@ the critical path becomes a ripple chain. ABC does not know the two-cycle paths,
 not be much longer than a cycle either. Each step of the split above moved the worst path to
 another block (the sequencer's time-out at -2.90 ns, the phase detector's counts at -1.50 ns,
 the edge walker at -0.52 ns) until none was left (see the note on the slow corner's setup).
+At bd4b543 the only change, the stored sign bit, moved ABC's mapping of the edge walker's
+registered far direction (a 7-bit subtraction) to -0.14 ns.
 
 State
 ~~~~~
