@@ -357,7 +357,7 @@ word longer and its limit is 8 steps, or 9 with one step for the drift of the bi
 during the measurement. Over 20 us at Kp = 1 the edge code swung 7.6 steps peak to peak
 without noise and 9.7 steps with 1.5 steps rms of jitter and 3 mV of noise, where the votes
 also random-walk (that case is reported, not judged). The logic bench's dither case (T4)
-measured 6 steps against its limit of 7 (``make logic-bench`` at 80335ba, on the model).
+measured 5 steps against its limit of 7 (``make logic-bench`` at 80335ba and at bd4b543, on the model).
 
 Probe and freeze
 ~~~~~~~~~~~~~~~~
