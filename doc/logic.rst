@@ -359,6 +359,11 @@ without noise and 9.7 steps with 1.5 steps rms of jitter and 3 mV of noise, wher
 also random-walk (that case is reported, not judged). The logic bench's dither case (T4)
 measured 5 steps against its limit of 7 (``make logic-bench`` at 80335ba and at bd4b543, on the model).
 
+With the longer loop the lane still trains and holds on the model. The model bench at tt
+(``signoff sim signoff/piro.toml model --corner tt --out build/signoff/logic_model_tt``, the
+logic of 80335ba) trained in 254.6 us against 249.6 us before, and its soak counted 0 errors
+in 1.015e7 bits with 0 retrains, in 27.7 CPU minutes.
+
 Probe and freeze
 ~~~~~~~~~~~~~~~~
 
