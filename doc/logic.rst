@@ -365,7 +365,12 @@ word longer and its limit is 8 steps, or 9 with one step for the drift of the bi
 during the measurement. Over 20 us at Kp = 1 the edge code swung 7.6 steps peak to peak
 without noise and 9.7 steps with 1.5 steps rms of jitter and 3 mV of noise, where the votes
 also random-walk (that case is reported, not judged). The logic bench's dither case (T4)
-measured 6 steps against its limit of 7 (``make logic-bench`` at 80335ba, on the model).
+measured 5 steps against its limit of 7 (``make logic-bench`` at 80335ba and at bd4b543, on the model).
+
+With the longer loop the lane still trains and holds on the model. The model bench at tt
+(``signoff sim signoff/piro.toml model --corner tt --out build/signoff/logic_model_tt``, the
+logic of 80335ba) trained in 254.6 us against 249.6 us before, and its soak counted 0 errors
+in 1.015e7 bits with 0 retrains, in 27.7 CPU minutes.
 
 Probe and freeze
 ~~~~~~~~~~~~~~~~
@@ -420,6 +425,9 @@ Offset calibration
 
 A trim code t is kept as a level u from 0 to 63, whose threshold value is u - 31.5 steps.
 The ladder lines ``trim_lvl`` are then simply u[4:0] and ``trim_sign`` is the inverse of u[5].
+The sign bit is stored inverted, so every bit of a level resets to zero and ``trim_sign``
+comes straight from a reset flip-flop, which switches about 0.3 ns sooner than a set one at
+the slow corner (see the flow's document).
 
 Foreground
 ~~~~~~~~~~
@@ -627,8 +635,11 @@ Checks
      - Pre-placement timing estimate at ss_100C_1v60 and ff_n40C_1v95 (see Timing). It prints
        the worst slack of each clock, the total negative slack and the failing endpoints, and
        fails when a tool fails or prints no figures. A negative slack does not fail it.
+   * - ``make rtl-modules``
+     - Yosys with the hierarchy kept, at tt, printing the flip-flops and cells of every
+       module instance (see Timing).
 
-Results at revision 80335ba:
+Results at revision 80335ba (the synthesis line at bd4b543):
 
 .. list-table::
    :header-rows: 1
@@ -637,7 +648,7 @@ Results at revision 80335ba:
    * - Check
      - Result
    * - synthesis
-     - 9,295 cells (2,034 flip-flops), 96,800 um2 at tt, no latch
+     - 9,248 cells (2,034 flip-flops), 96,800 um2 at tt, no latch
    * - lint
      - clean
    * - reset test
@@ -738,6 +749,11 @@ flow's document).
      - 0
      - 0
      - +0.19
+   * - bd4b543, sign bit inverted
+     - -0.14
+     - 1
+     - -0.14
+     - +0.19
 
 ``pclk`` met with more than 15.9 ns of setup slack in every run. The ABC speed script maps
 every path against the slowest one it sees and recovers area on the rest, so an adder off
@@ -745,6 +761,8 @@ the critical path becomes a ripple chain. ABC does not know the two-cycle paths,
 not be much longer than a cycle either. Each step of the split above moved the worst path to
 another block (the sequencer's time-out at -2.90 ns, the phase detector's counts at -1.50 ns,
 the edge walker at -0.52 ns) until none was left (see the note on the slow corner's setup).
+At bd4b543 the only change, the stored sign bit, moved ABC's mapping of the edge walker's
+registered far direction (a 7-bit subtraction) to -0.14 ns.
 
 State
 ~~~~~
