@@ -27,13 +27,20 @@ module probe_offset (
     end
   end
 
-  // The data trims are registered, so the ladder lines never see the adder settle.
+  // The data trims are registered, so the ladder lines never see the adder settle. Their sign
+  // bit is stored inverted, as in the calibration, so the trim lines come from reset flip-flops.
+  logic [3:0][5:0] stored;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int k = 0; k < 4; k++) data_level[k] <= 6'd32;
+      stored <= '0;
     end else begin
-      for (int k = 0; k < 4; k++) data_level[k] <= active ? shifted[k] : level[k];
+      for (int k = 0; k < 4; k++) stored[k] <= (active ? shifted[k] : level[k]) ^ 6'd32;
     end
+  end
+
+  for (genvar k = 0; k < 4; k++) begin : data_levels
+    assign data_level[k] = stored[k] ^ 6'd32;
   end
 
   assign level_out = {level[7:4], data_level};
