@@ -18,10 +18,13 @@ export ABC_CLOCK_PERIOD_IN_PS = 6400
 export ADDER_MAP_FILE =
 
 # floorplan
-export CORE_UTILIZATION = 50
+# At 50% and a density of 0.65 the router's first pass left over 5,000 violations and its
+# first optimisation iteration ran for more than half an hour on two threads, so the core
+# stays at the 30% that routed clean in eight iterations.
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.55
 export IO_CONSTRAINTS = $(PIRO_FLOW)/pins.tcl
 
 # library corners, repaired and timed together
