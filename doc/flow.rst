@@ -80,8 +80,11 @@ Synthesis reads the SystemVerilog with ORFS's slang front end, flattens it and m
 6.4 ns target. Adders are left to ABC with the flow's Kogge-Stone carry map and are not mapped
 to the library's full-adder cells (``ADDER_MAP_FILE`` empty), because an extracted full adder
 ripples its carry at about 0.9 ns a bit at the slow corner and ABC can't rework it. The core
-is square, at 50% utilisation with a 4 um margin, and global placement aims at a density of
-0.65. The denser core has half the tap cells and shorter wires than the 30% core used before. The deserializer inputs, ``clk``, ``limit``, ``rst_n`` and
+is square, at 30% utilisation with a 4 um margin, and global placement aims at a density of
+0.55. A core at 50% and 0.65 was tried with the word-rate logic: it has half the tap cells and
+shorter wires, but the router's first pass left 5,555 violations and its first optimisation
+iteration had not finished after half an hour on two threads, so the core stays where the route
+converged before. The deserializer inputs, ``clk``, ``limit``, ``rst_n`` and
 ``ana_rst`` are placed on the left edge, towards the deserializer, and the APB port on the right.
 The analog control outputs are left to the pin placer.
 

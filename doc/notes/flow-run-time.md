@@ -26,3 +26,5 @@ This is still about five times the 10 CPU minutes of the budget and more than tw
 The remaining time is pin access (twice, about 8 minutes each under load) and the router's iterations. Neither can be cut by a setting of the stock flow without changing the placement. A smaller core (higher utilisation) would shorten both and is the next step if the budget must be met, but it changes the routed design and needs its own run.
 
 The flow now runs the stock repair after global routing and antenna repair after detailed routing again, on a core at 50% utilisation instead of 30%. The run of revision e2ef9f5 (`NUM_CORES=2 signoff sim signoff/piro.toml flow --corner tt --out build/signoff/logic_flow`) used two threads beside other work, at a load average of 15 to 17 on 8 cores. Synthesis to detailed placement took 623 s, the clock tree 79 s, and global routing with its repair 1,148 s, of which pin access took 786 s and the repair 85 s. Pin access in detailed routing took another 840 s, and the router's first iteration more than 20 minutes. Pin access in global routing took 786 s on two threads against 485 s on eight for the 30% core, so the denser core needs much less of it per thread, though pin access does not scale exactly with threads. The whole run on eight threads has not been measured, so the bench keeps `minutes = 98`.
+
+That detailed route at 50% had not converged when the logic was merged with the training's probe offset: its first optimisation iteration still stood at 70% with 5,262 violations after 20 minutes. The flow's core went back to 30% utilisation and a density of 0.55, with both repair steps kept on, and the routed figures of that configuration come from the sign-off run.

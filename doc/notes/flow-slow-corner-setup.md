@@ -13,3 +13,5 @@ The logic of revision e2ef9f5 splits its word-rate sums, times them as two-cycle
 What is left is at the outputs. The SDC gives every `clk` output 3.2 ns after the clock edge at the port, and the clock tree takes 1.57 ns of that at the slow corner. Thirteen of the fourteen failing endpoints are `trim_sign` and `trim_sign_b`, driven from the level's sign bit, which resets to one and so is a set flip-flop with a 1.25 ns clock-to-output delay, about 0.3 ns slower than a reset flip-flop with a similar load, and `trim_sign` also passes an inverter. The fourteenth is one of the phase detector's word counts at -0.02 ns. Every other output ends within 0.01 ns of its limit, because the repair stops at zero slack.
 
 Revision bd4b543 keeps the sign bit inverted in a reset flip-flop, so that `trim_sign` comes straight from a register and `trim_sign_b` through one inverter. The logic bench gives the same lines as before, and the pre-placement estimate moved to -0.14 ns at the edge walker's far direction, whose 7-bit subtraction ABC mapped differently. That revision has not been through the flow. If the trim lines still miss, they need registers of their own beside the pins. The platform's `MATCH_CELL_FOOTPRINT = 1` keeps the repair from resizing flip-flops and output buffers to another footprint, which would be the flow's own lever.
+
+That detailed route at 50% had not converged when the logic was merged with the training's probe offset: its first optimisation iteration still stood at 70% with 5,262 violations after 20 minutes. The flow's core went back to 30% utilisation and a density of 0.55, with both repair steps kept on, and the routed figures of that configuration come from the sign-off run.
