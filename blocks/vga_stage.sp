@@ -6,7 +6,7 @@ XMP1 out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7 ad=8.12 as=8.12
 XMN1 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=7 ad=4.06 as=4.06 pd=32.06 ps=32.06 ; 14x unit, about 6 GHz at ss_cold into the next stage
 
 * active-inductor load
-XRG load_gate out vss sky130_fd_pr__res_high_po_1p41 l=1 ; about 500 ohm, 0.3 dB of peaking at code 3
+XRG load_gate out vss sky130_fd_pr__res_high_po_1p41 l=1 ; about 500 ohm, 0.3 dB of peaking at code 4
 XMP2 out load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16 ; 2x the n device
 XMN2 out load_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=2 ad=1.305 as=1.305 pd=10.16 ps=10.16 ; 4.5x unit, the load left at code 7
 XMP32 out load_gate src_p2 vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 nf=2 ad=1.624 as=1.624 pd=12.36 ps=12.36 ; 2x the n device

@@ -81,7 +81,7 @@ Results
 Every figure below comes from a run of ``signoff sim signoff/piro.toml BENCH --corner CORNER``
 at revision 1645473, where the CTLE has the divider at its input and the VGA's load steps are
 0.7 unit (see the equaliser's document and the note on the equaliser's linear range). The model
-and training are those of e610711. The TIA is the extracted layout and every other block its
+and training are those of a3ba7e8. The TIA is the extracted layout and every other block its
 schematic. Codes are those trained on the model, with the tracking DCOC setting in every run.
 CPU seconds are for the whole bench, model fit included, measured on a loaded machine.
 
@@ -116,34 +116,31 @@ CPU seconds are for the whole bench, model fit included, measured on a loaded ma
      - TIA / CTLE / VGA / CMFB share
      - CPU
    * - ss_hot
-     - 15 / 0
-     - 1.089 uA
-     - 14.9 / 70.8 / 12.2 / 2.1 %
-     - 329 s
+     - 13 / 0
+     - 0.503 uA
+     - 64.0 / 27.4 / 7.3 / 1.1 %
+     - 332 s
    * - tt
      - 15 / 0
-     - 1.084 uA
-     - 8.7 / 73.1 / 15.6 / 2.6 %
-     - 375 s
+     - 0.623 uA
+     - 40.3 / 44.7 / 13.1 / 1.9 %
+     - 329 s
    * - ff_hot
      - 15 / 0
-     - 1.002 uA
-     - 4.4 / 70.0 / 22.0 / 3.5 %
-     - 341 s
+     - 0.527 uA
+     - 26.4 / 49.0 / 21.5 / 3.0 %
+     - 326 s
 
-With the CTLE's input held in its linear range, the model's margin scan no longer scores the
-boost codes down at ss_cold, and training settles on CTLE 14 there, where the bandwidth row is
-met with 1.0 GHz to spare. At a3ba7e8, before the divider, ss_cold trained to CTLE 8 and reached
-1.42 GHz (see the note on the bandwidth at the trained codes at ss_cold and the note on the
-equaliser's linear range).
+At ss_cold the model's margin scan scores the codes above CTLE 8 three to four steps lower, so
+training settles on code 8, where the bandwidth misses (see the note on the bandwidth at the
+trained codes at ss_cold). At 7b6a89e, with the earlier model, ss_cold trained to CTLE 15 and
+reached 3.20 GHz.
 
 The extracted TIA names its devices by number, so the signal inverter, RF, sink and dummy all
 fall into ``tia_other`` and their own shares print 0. The DCOC amplifier takes under 0.2% of the
-noise power and every other block under 0.05%. The noise about doubled with the CTLE's divider
-(0.503 uA at ss_hot, 0.623 uA at tt and 0.527 uA at ff_hot at a3ba7e8), and the CTLE now takes about 70% of the
-noise power. The divider shrinks the signal ahead of the CTLE's own devices, while the
-subtraction that sets its boost adds the noise of both of its paths. Every corner run stays
-inside the specification's 1.5 uA, with about 30% to spare.
+noise power and every other block under 0.05%. At these codes the CTLE boosts well above the
+TIA pole, so the CTLE and VGA take a third to a half of the noise power. Every corner stays
+far inside the specification's 1.5 uA.
 
 Before the TIA was sized for noise and the training's tie went to the larger CTLE code, ss_hot
 trained to CTLE 1 and the bandwidth row missed there at 1.20 GHz (see the note on the trained

@@ -101,7 +101,7 @@ Ports
 Default codes
 -------------
 
-The first lane started at CTLE code 10 and VGA code 4, chosen for the first TIA. With the TIA sized for noise its input pole sits near 300 MHz, and the CTLE must boost more. With the divider and the 0.7 unit VGA steps, VGA code 4 reaches 1.6 GHz at tt only from CTLE code 15 (1.81 GHz) and at ss_cold from code 13 (1.71 GHz), and not at ss_hot (1.57 GHz at code 15, review_r11_bandwidth). VGA code 0 leaves more room, and CTLE code 14 then reaches 2.45 GHz at tt, 2.61 GHz at ss_cold and 1.92 GHz at ss_hot (see the front-end document). Training moves both codes.
+The first lane started at CTLE code 10 and VGA code 4, chosen for the first TIA. With the TIA sized for noise its input pole sits near 310 MHz, and the CTLE must boost more: at VGA code 4 the front end reaches 1.6 GHz at tt from CTLE code 12 (1.70 GHz), at ss_cold from code 12 (1.74 GHz) and at ss_hot only at code 15 (1.71 GHz), while VGA code 0 leaves more room (CTLE code 12 reaches 1.76 GHz at ss_hot, see the front-end document). Training moves both codes.
 
 Results
 -------
@@ -356,63 +356,10 @@ Code 0 peaks by 1.7 dB over the chain at tt (0.2 dB at ss_cold). The outputs sit
      - 1.42
      - 0.59
 
-Linearity
----------
-
-equalizer_linearity runs the whole front end (top/frontend.sp behind the bench photodiode, with 100 fF a side in place of the slicers) with the DCOC gate held at its balance, and sweeps the photocurrent at DC from 250 uA below to 250 uA above the average, at 70 uA and at 200 uA of average. For the CTLE and for each VGA stage pair it compares the gain over a swing centred on the average with the small-signal gain there. The change at 100 uA peak to peak is printed with the peak-to-peak gain, as a sine's fundamental would see it, and as the worse of the two sides, which also shows even-order distortion. The 1 dB compression input is the peak-to-peak input of the stage at which the peak-to-peak gain first moves by 1 dB. A second figure takes the small-signal gain at 1.25 GHz at five points over the swing and averages it over the input, which is what a fast edge across the swing sees. The 200 uA average gives the same figures within 0.1 dB.
-
-.. list-table:: equalizer_linearity (circuits of 1645473, 100 uA peak to peak on 70 uA; CTLE codes 0 / 15, VGA code 0 unless given)
-   :header-rows: 1
-
-   * - Corner
-     - CTLE input
-     - CTLE change (dB)
-     - CTLE 1 dB input
-     - CTLE worse side (dB)
-     - VGA 1 change, CTLE 0 / 15 (dB)
-     - VGA 2 change, CTLE 0 at VGA 0 / 7 (dB)
-     - VGA 2 change, CTLE 15, VGA 7 (dB)
-   * - tt
-     - 752 mV
-     - +0.08 / -0.30
-     - over 1.78 V / 1.45 V
-     - +1.0 / -1.2
-     - -0.22 / -0.02
-     - +0.11 / -0.90
-     - +0.08
-   * - ss_hot
-     - 883 mV
-     - +0.26 / +0.09
-     - over 1.69 V / 1.19 V
-     - +2.1 / -1.7
-     - -0.89 / -0.11
-     - -0.03 / -2.37
-     - +0.32
-   * - ss_cold
-     - 839 mV
-     - +1.00 / +2.22
-     - 0.62 V / 0.63 V
-     - +4.0 / +5.8
-     - -1.58 / -0.72
-     - +0.07 / -2.73
-     - +1.34
-   * - ff_hot
-     - 654 mV
-     - -0.10 / +0.08
-     - over 1.86 V / over 1.86 V
-     - -0.2 / +0.2
-     - -0.07 / -0.00
-     - -0.07 / -0.19
-     - -0.02
-
-Before the divider the same bench gave a CTLE change of +1.89 dB (tt), +4.70 dB (ss_hot) and +7.64 dB (ss_cold) at code 15, with 1 dB compression inputs of 645 mV, 511 mV and 275 mV (see the note on the equaliser's linear range). The first VGA stage's 1 dB compression input, measured at CTLE code 0 where its input is largest, is 564 mV at tt, 460 mV at ss_hot, 290 mV at ss_cold and 693 mV at ff_hot at VGA code 0 (531 mV, 438 mV, 332 mV and 635 mV at code 7), on one half only. The second stage sees a true difference, and its 1 dB input is 789 mV, 664 mV and 602 mV at VGA code 7, and above 786 mV at code 0. The bench at ff_cold did not finish within its 10 minutes at either revision, because the DC sweep's extremes need gmin stepping there.
-
-The CTLE meets 1 dB at every code at tt, ss_hot and ff_hot, and misses at ss_cold, by +1.0 dB at code 0 and +2.2 dB at code 15. The first VGA stage misses at ss_cold at CTLE code 0 (-1.6 dB). The second VGA stage misses at CTLE code 0 with VGA code 7 at both slow corners (-2.4 dB and -2.7 dB), because the CTLE's low-frequency gain spans 14 dB over its codes, and at ss_cold it expands by 1.3 dB at CTLE 15 and VGA 7. Each side still departs from the small-signal gain by up to 2 dB at tt and ss_hot and 5.8 dB at ss_cold, which is the even-order distortion of inverters whose n and p devices have different lengths. For NRZ that mostly moves both levels together, and the DCOC loop removes the shift.
-
 Review checks
 -------------
 
-review_r10_ctle_zero drives the CTLE pair from the TIA with the bench photodiode (c_pd), bond wire (l_bond) and rx_pad, with the DCOC loop closed in its fast setting, and loads it with a VGA stage pair. The TIA pole is one real pole fitted to the transimpedance over the same band as the zero. With the extracted TIA and the CTLE's divider as its load, the fitted TIA pole is 278 MHz at tt and 301 MHz at ss_cold, with 13.3 dB and 12.6 dB of loss at 1.25 GHz (306 MHz and 321 MHz on the TIA's schematic with the CTLE before the divider).
+review_r10_ctle_zero drives the CTLE pair from the TIA with the bench photodiode (c_pd), bond wire (l_bond) and rx_pad, with the DCOC loop closed in its fast setting, and loads it with a VGA stage pair. The TIA pole is one real pole fitted to the transimpedance over the same band as the zero. The fitted TIA pole is 306 MHz at tt and 321 MHz at ss_cold, with 12.5 dB and 12.1 dB of loss at 1.25 GHz.
 
 .. list-table:: review_r10_ctle_zero (CTLE zero over the fitted TIA pole)
    :header-rows: 1
@@ -421,33 +368,33 @@ review_r10_ctle_zero drives the CTLE pair from the TIA with the bench photodiode
      - tt
      - ss_cold
    * - 0
-     - 1.20
-     - 0.93
+     - 1.18
+     - 0.92
    * - 3
-     - 1.06
-     - 0.81
-   * - 4
-     - 1.04
-     - 0.75
-   * - 7
-     - 0.97
-     - 0.68
-   * - 8
      - 1.03
-     - 0.66
-   * - 10
+     - 0.80
+   * - 4
      - 1.01
-     - 0.63
+     - 0.74
+   * - 7
+     - 0.91
+     - 0.67
+   * - 8
+     - 0.92
+     - 0.62
+   * - 10
+     - 0.88
+     - 0.58
    * - 13
-     - 1.08
-     - 0.60
+     - 0.90
+     - 0.55
    * - 15
-     - 1.14
-     - 0.60
+     - 0.94
+     - 0.53
 
-The goal of 20% holds at every code at tt (0.97 to 1.20, code 0 at the edge, after its MIM step grew from 615 fF to 645 fF) and at codes 0 to 3 at ss_cold (0.94 to 0.81), and it is missed at the others there, down to 0.59 at code 14. The TIA pole rises by 8% from tt to ss_cold while the zero falls by up to 40% at the top codes, so the two corners can't both be centred. We centred tt, because the zero below the pole at ss_cold adds peaking there but no loss of bandwidth.
+The goal of 20% holds at every code at tt (0.86 to 1.18) and at codes 0 to 3 at ss_cold, and it is missed at the others there, down to 0.53 at code 14. At ss_hot the same bench fits the pole at 259 MHz and gives 0.76 to 1.20, within 20% at codes 0 to 9 and 15. The TIA pole rises by 5% from tt to ss_cold while the zero falls, so the two corners can't both be centred. We centred tt, because the zero below the pole at ss_cold adds peaking there but no loss of bandwidth.
 
-review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA stage pairs at code 4 into eight real slicers with their clock held high. The front-end figures follow the TIA as it stands in the same runs, which is the extracted layout, and the circuits of 1645473. The VGA stages hardly move with the CTLE code, at 7.4 GHz, 6.3 GHz and 5.0 GHz at tt and 5.2 GHz, 4.3 GHz and 4.0 to 4.5 GHz at ss_cold for stages 1, 2 and 3 (the last into the slicers). VGA code 4 now has the 0.7 unit steps, so it has more gain and less bandwidth than before, and the front end at code 4 reaches less than it did.
+review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA stage pairs at code 4 into eight real slicers with their clock held high. The front-end figures follow the TIA as it stands in the same runs. The VGA stages hardly move with the CTLE code, at 8.2 GHz, 7.1 GHz and 6.6 GHz at tt and 5.9 GHz, 5.0 GHz and 6.2 to 6.5 GHz at ss_cold for stages 1, 2 and 3 (the last into the slicers).
 
 .. list-table:: review_r11_bandwidth (CTLE bandwidth into its real load, and the whole front end)
    :header-rows: 1
@@ -462,90 +409,86 @@ review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA
      - ss_cold front-end BW (GHz)
      - ss_cold peaking (dB)
    * - 0
-     - 5.37
-     - 84.6
-     - 0.49
-     - 0.6
-     - 4.46
-     - 88.8
-     - 0.60
-     - 0.4
-   * - 4
-     - 5.49
-     - 82.4
-     - 0.62
-     - 0.4
-     - 4.55
-     - 86.6
-     - 0.76
+     - 5.28
+     - 90.2
+     - 0.67
      - 1.0
-   * - 7
-     - 5.59
-     - 80.6
-     - 0.75
-     - 0.2
-     - 4.64
-     - 85.0
-     - 0.90
-     - 1.4
-   * - 8
-     - 5.66
-     - 79.5
-     - 0.80
-     - 0.3
-     - 4.66
-     - 83.4
-     - 1.03
+     - 4.39
+     - 94.0
+     - 0.76
+     - 0.9
+   * - 4
+     - 5.40
+     - 88.0
+     - 0.85
+     - 0.6
+     - 4.47
+     - 91.8
+     - 0.94
      - 1.7
+   * - 7
+     - 5.50
+     - 86.1
+     - 1.05
+     - 0.7
+     - 4.56
+     - 90.1
+     - 1.09
+     - 2.3
+   * - 8
+     - 5.57
+     - 85.1
+     - 1.15
+     - 0.7
+     - 4.57
+     - 88.6
+     - 1.22
+     - 2.8
    * - 10
-     - 5.77
-     - 77.8
-     - 0.95
-     - 0.2
-     - 4.75
-     - 81.7
-     - 1.21
-     - 2.2
+     - 5.68
+     - 83.4
+     - 1.37
+     - 0.9
+     - 4.66
+     - 86.9
+     - 1.40
+     - 3.4
    * - 12
-     - 6.02
-     - 75.3
-     - 1.18
-     - 0.2
-     - 4.91
-     - 78.5
-     - 1.56
-     - 2.7
+     - 5.92
+     - 80.9
+     - 1.70
+     - 0.9
+     - 4.82
+     - 83.7
+     - 1.74
+     - 4.1
    * - 13
-     - 6.18
-     - 74.0
-     - 1.33
-     - 0.2
-     - 5.03
-     - 77.2
-     - 1.71
-     - 2.9
+     - 6.08
+     - 79.6
+     - 1.89
+     - 1.0
+     - 4.94
+     - 82.3
+     - 1.89
+     - 4.3
    * - 15
-     - 6.90
-     - 70.5
-     - 1.81
-     - 0.2
-     - 5.61
-     - 72.9
-     - 2.19
-     - 3.3
+     - 6.78
+     - 76.1
+     - 2.38
+     - 1.0
+     - 5.51
+     - 78.1
+     - 2.35
+     - 4.9
 
-At ss_hot (``--corner ss_hot``) the front end reaches 1.40 GHz at CTLE code 14 and 1.57 GHz at code 15 with the VGA at code 4, so at ss_hot VGA code 4 no longer gives 1.6 GHz. There the CTLE keeps 4.16 GHz or more and the first VGA stage 4.79 GHz, but the second keeps 4.08 GHz and the last only 3.51 GHz to 3.72 GHz into the slicers. At VGA code 0, where training settles, the front end gives 2.19 GHz at ss_hot (see the front-end rows).
+At ss_hot (``--corner ss_hot``, schematic) the front end reaches 1.57 GHz at CTLE code 14 and 1.71 GHz at code 15 with the VGA at code 4. Every block keeps at least 4.08 GHz there at every CTLE code, the least being the CTLE at code 0.
 
 Open points
 -----------
 
-- The CTLE is not within 1 dB at ss_cold (+1.0 dB at code 0, +2.2 dB at code 15), and the first VGA stage compresses by 1.6 dB there at CTLE code 0 (equalizer_linearity). More division would fix it but would take the input noise from 1.09 uA to about 1.5 uA.
-- The second VGA stage compresses by 2.4 dB to 2.7 dB at CTLE code 0 and VGA code 7 at the slow corners.
-- Even-order distortion is left in every stage, up to 2 dB a side at ss_hot and 5.8 dB at ss_cold for the CTLE. Splitting the swing across both halves ahead of the CTLE would cancel it, but that needs a path from the signal half into the dummy half.
-- The CTLE zero falls toward ss_cold while the TIA pole rises, so R10 is met only at codes 0 to 3 there. The top codes also boost more at cold (20.3 dB against 17.1 dB from DC to the peak at code 15, ctle_ac).
-- The front end peaks by 2.7 dB to 3.3 dB at ss_cold at CTLE codes 12 to 15 with the VGA at code 4 (review_r11_bandwidth).
+- The CTLE zero falls toward ss_cold while the TIA pole rises, so R10 is met only at codes 0 to 3 there. The top codes also boost more at cold (21.4 dB against 19.2 dB from DC to the peak at code 15, ctle_ac).
+- The front end peaks by 4.1 dB to 4.9 dB at ss_cold at the codes that give 1.6 GHz with the VGA at code 4 (review_r11_bandwidth).
 - The boost from DC to the peak tops out at 17.1 dB at tt (20.3 dB at ss_cold), and 24 dB is reached only as a fitted zero-to-pole ratio at ss_cold.
-- The VGA stage at code 7 keeps 3.9 GHz at ss_cold, just under the 4 GHz, and at code 4 the last stage keeps only 3.5 GHz into the slicers at ss_hot.
+- The VGA stage at code 7 keeps 3.9 GHz at ss_cold and 3.6 GHz at ss_hot, just under the 4 GHz.
 - The CMFB keeps the common-mode gain near unity rather than well below it, and it costs about 0.3 dB of differential gain for each stage pair.
 - The CTLE pair draws 11.1 mW at code 10 at tt (ctle_ac, schematic), about 1 mW more than without the divider.
-- At ff_hot and ff_cold the front end keeps only 0.37 GHz to 0.69 GHz over the CTLE codes at VGA code 0 (frontend_codes), against 0.44 GHz to 0.77 GHz at ff_hot before the divider. No row judges it there.

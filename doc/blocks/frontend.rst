@@ -44,10 +44,8 @@ slope at the ends of that swing stays within 0.51 dB of the midband value at eve
 corner. The unit's own gain is
 only about 4, so the transimpedance is about 0.88 RF, 77 dBohm, and the input pole with
 photodiode, bond wire and pad sits near 310 MHz, where the CTLE zero is placed. The
-loss from 100 MHz to 1.25 GHz is 12.1 dB at tt on the TIA's schematic with the CTLE and
-a VGA stage as load, and 12.8 dB on the extracted TIA with the CTLE's input divider
-(``signoff sim signoff/tia.toml channel_loss --corner tt`` at 1645473, -12.69 dB before the
-divider). The note on the TIA sized for noise gives the sizing and what it
+loss from 100 MHz to 1.25 GHz is 12.1 dB at tt with the CTLE and a VGA stage as load
+(``channel_loss``). The note on the TIA sized for noise gives the sizing and what it
 did to noise and power. The sink is a 4 um by
 1 um nfet_01v8: long for low noise, and at 120 uA it needs about 1.07 V on its gate
 with 0.8 V on its drain. The dummy is an exact copy, with its own RF and a copy of the
@@ -121,17 +119,16 @@ Here ``xfe`` stands for the instance name of ``frontend`` in the bench.
 Codes
 -----
 
-We recommend CTLE code 14 and VGA code 0 as the reset codes, with ``fast`` high from
-reset until training ends. At those codes the front end has 65.3 dBohm and 2.45 GHz at
-tt, 67.6 dBohm and 2.61 GHz at ss_cold and 68.7 dBohm and 1.92 GHz at ss_hot
-(``frontend_codes`` on the circuits of 1645473). Code 13 is the lowest CTLE code that keeps
-1.6 GHz at both slow corners with VGA code 0 (1.65 GHz at ss_hot), because the TIA's input
-pole near 300 MHz needs a large boost. The registers still reset to CTLE code 8, where the
-front end has 72.5 dBohm but only 0.87 GHz at tt and 0.89 GHz at ss_hot. Lower CTLE codes
-have more gain and less bandwidth. Higher VGA codes add gain but cut bandwidth (with VGA
-code 7, ss_cold needs CTLE code 15 and ss_hot reaches no more than 1.23 GHz), and they raise
-the DCOC corner. Since the CTLE's divider, training settles on CTLE 14 or 15 with VGA code 0
-at the slow corners (see the front-end rows).
+We recommend CTLE code 12 and VGA code 0 as the reset codes, with ``fast`` high from
+reset until training ends. At those codes the front end has 72.4 dBohm and 2.56 GHz at
+tt, 74.7 dBohm and 2.31 GHz at ss_cold and 75.7 dBohm and 1.76 GHz at ss_hot
+(``frontend_codes``). Code 12 is the lowest CTLE code that keeps 1.6 GHz at both slow
+corners with VGA code 0, because the TIA's input pole near 310 MHz needs a large boost.
+The registers still reset to CTLE code 8, where the front end has 76.7 dBohm but only
+1.41 GHz at tt and 1.16 GHz at ss_hot. Lower CTLE codes have more gain and less
+bandwidth. Higher VGA codes add gain but cut bandwidth (with VGA code 7, ss_cold needs
+CTLE code 14 or more and ss_hot reaches no more than 1.35 GHz), and they raise the DCOC
+corner.
 
 Ports
 -----
@@ -444,8 +441,8 @@ codes, net of the VGA's larger steps.
      - tt
      - ss_cold
    * - Change of ``out_p - out_n`` 50 ns after the step (step_mv)
-     - +39.1 mV
-     - +51.6 mV
+     - +59.3 mV
+     - +70.1 mV
    * - Its sign (step_sign)
      - +1
      - +1
@@ -453,13 +450,8 @@ codes, net of the VGA's larger steps.
      - 0.12 mV
      - 0.10 mV
    * - Time to stay within 1 mV (settling_us)
-     - 2.17 us
-     - 1.71 us
-
-The polarity figures are from the circuits of 1645473 (``review_r3_polarity`` of
-signoff/piro.toml, run with a larger ``patience`` because its one minute ran out on a loaded
-machine). The step is smaller and settles later than
-before the CTLE's divider, because the DC gain and with it the fast loop's corner fell.
+     - 1.52 us
+     - 1.25 us
 
 .. list-table:: review_r8_dcoc_corner (120 uA average, DCOC high-pass corner from photocurrent to out_p - out_n)
    :header-rows: 1
@@ -500,8 +492,9 @@ tracking corner of 14.4 kHz, 5.2 kHz and 7.1 kHz, all at CTLE code 0 and VGA cod
 Open items
 ----------
 
-- The registers reset to CTLE code 8, which gives 0.87 GHz at tt and 0.89 GHz at
-  ss_hot. Code 13 is the lowest that keeps 1.6 GHz at both slow corners with VGA code 0.
+- The registers reset to CTLE code 8, which gives 1.41 GHz at tt and 1.16 GHz at
+  ss_hot with the TIA sized for noise. Code 12 is the lowest that keeps 1.6 GHz at both
+  slow corners with VGA code 0.
 - The CTLE zero is within 20% of the TIA pole at every code at tt but only at codes 0
   to 3 at ss_cold, and the response peaks by 4.6 dB to 5.6 dB at ss_cold at codes 12
   to 15 (VGA code 0).

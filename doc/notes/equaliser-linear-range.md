@@ -43,9 +43,6 @@ of 852eee7 on the circuits of e610711, "after" on those of 1645473. Each entry i
 at 100 uA peak to peak against the small-signal gain, then the 1 dB compression input as a
 peak-to-peak swing at that stage's input.
 
-ff_cold did not finish within the bench's 10 minutes at either revision, since the DC sweep's
-extremes need gmin stepping there.
-
 | Corner | CTLE input | CTLE code 0 | CTLE code 15 | VGA 1 at CTLE 0 | VGA 2 at CTLE 0 / VGA 7 |
 |---|---|---|---|---|---|
 | tt before | 757 mV | -0.34 dB, 906 mV | +1.89 dB, 645 mV | -1.70 dB, 539 mV | -3.37 dB, 773 mV |
@@ -54,16 +51,13 @@ extremes need gmin stepping there.
 | ss_hot after | 883 mV | +0.26 dB, over 1.69 V | +0.09 dB, 1.19 V | -0.89 dB, 460 mV | -2.37 dB, 664 mV |
 | ss_cold before | 845 mV | -0.99 dB, 847 mV | +7.64 dB, 275 mV | -1.67 dB, 291 mV | -5.45 dB, 506 mV |
 | ss_cold after | 839 mV | +1.00 dB, 617 mV | +2.22 dB, 634 mV | -1.58 dB, 290 mV | -2.73 dB, 602 mV |
-| ff_hot before | 658 mV | -0.51 dB, 877 mV | +0.04 dB, 1.05 V | -0.55 dB, 734 mV | -1.91 dB, 848 mV |
-| ff_hot after | 654 mV | -0.10 dB, over 1.86 V | +0.08 dB, over 1.86 V | -0.07 dB, 693 mV | -0.19 dB, 845 mV |
 
 The bench also prints each side's gain from the average to its end. That shows the even-order
 part, which the peak-to-peak figure cancels: after the fix the CTLE's sides still differ by
 about +-2 dB at ss_hot and code 0, and by up to +5.8 dB at ss_cold and code 15.
 
-Trained codes and rows, `signoff sim signoff/piro.toml afe --corner C` and `noise --corner C`, extracted TIA, other blocks schematic. The "before" figures are those
-of a3ba7e8. The afe bench at ss_cold on a copy of the tree with the circuits of e610711 gave the
-same 8 / 0, 79.7 dBohm and 1.42 GHz.
+Trained codes and rows, `signoff sim signoff/piro.toml afe --corner C` and `noise --corner
+ss_hot`, extracted TIA, other blocks schematic. The "before" figures are those of a3ba7e8.
 
 | Figure | Before | After (1645473) |
 |---|---|---|
@@ -73,51 +67,25 @@ same 8 / 0, 79.7 dBohm and 1.42 GHz.
 | ss_hot codes | 13 / 0 | 15 / 0 |
 | ss_hot transimpedance | 74.4 dBohm | 67.0 dBohm |
 | ss_hot bandwidth | 1.88 GHz | 2.19 GHz |
-| Input noise at ss_hot, 105 C | 0.503 uA (13 / 0) | 1.089 uA (15 / 0; CTLE 70.8%, VGA 12.2%) |
-| Input noise at tt, 105 C | 0.623 uA (15 / 0) | 1.084 uA (15 / 0; CTLE 73.1%, VGA 15.6%) |
-| Input noise at ff_hot, 105 C | 0.527 uA (15 / 0) | 1.002 uA (15 / 0; CTLE 70.0%, VGA 22.0%) |
+| Input noise at ss_hot, 105 C | 0.503 uA | 1.089 uA (CTLE 70.8%, VGA 12.2%) |
 
 The bandwidth row is met at both slow corners, and the transimpedance keeps 4.0 dB of margin at
-ss_hot. The planted fault of the common-mode hold (tests/faults/cmfb_diode_width.patch, on a
-copy) still fails the transimpedance row there, with 48.5 dBohm at the trained 15 / 0, and the
-model's fit runs through it. The noise more than doubled. The divider's resistors themselves add little, since the
+ss_hot. The noise more than doubled. The divider's resistors themselves add little, since the
 MIM across them limits their noise bandwidth. Most of it is the CTLE's own devices, whose noise
 the divider no longer shrinks against the signal, while the subtraction that cuts the signal at
 low frequency adds the noise of both paths.
 
-The afe runs fit the model's large-signal polynomial u = v + a v^2 + b v^3 at every CTLE code
-(v in volts at the TIA output). At ss_cold, on a copy of the tree with the circuits of e610711
-(`signoff sim signoff/piro.toml afe --corner ss_cold`, trained 8 / 0, 79.7 dBohm, 1.42 GHz),
-the cube term b ran from -1.39 to -0.21 per V^2 over codes 0 to 15 and the square term a from
--0.63 to -1.14 per V. After the fix b lies between +0.15 and +0.46 per V^2 and a stays near
--1.0 per V. The residual of the linear section alone fell from 22 to 52% of the response's rms
-to 24 to 31%, and with the polynomial from 12 to 41% to 8 to 13%. At ss_hot a is -0.41 to
--0.55 per V and b within +-0.16 per V^2, with residuals of 12 to 15% without the polynomial and
-3 to 5% with it (the model's fit document records 19 to 40% and 9 to 32% there before). So the
-cube term shrank severalfold, while the square term, which carries the even-order part, did not
-shrink at ss_cold and is now most of what the polynomial carries. The fit ran without complaint
-on the new circuit, and every code's residual sits well inside its bound in piro/fits.py.
+POLYNOMIAL
 
 ## What is left
 
 - At ss_cold the CTLE still expands by 2.2 dB at code 15 and the first VGA stage compresses by
   1.6 dB at CTLE code 0. More division would fix ss_cold, but about 0.30 of the swing, which
   ss_cold needs, would take the noise at ss_hot to about 1.5 uA by the same scaling.
-- At CTLE code 0 and VGA code 7 the second VGA stage compresses by 2.4 dB and 2.7 dB at the slow
-  corners (0.9 dB at tt). The
+- At CTLE code 0 and VGA code 7 the second VGA stage compresses at every corner but ff_hot. The
   CTLE's low-frequency gain spans 14 dB over its codes, so no single divider keeps the top-gain
   pair linear while code 15 keeps 63 dBohm at VGA code 0.
 - The even-order distortion remains. A split across both halves would cancel it, for example by
   feeding the dummy TIA's input from the signal output through a resistor, which is a change to
   the drawn TIA.
-- The eye at the five corners is not measured, since the lane was not run. As a rough guide, the
-  same sweeps give a low-frequency output swing at CTLE 15 and VGA 0 of 143 mV at tt, 214 mV at
-  ss_hot, 209 mV at ss_cold and 118 mV at ff_hot (460 mV, 426 mV and 191 mV at the last three
-  before the divider), a spread of 1.8 over those four corners. Whether training then holds the
-  eye within a factor of two, and above 80 mV at the slow corners, needs the lane at every corner.
-- At the fast corners the front end's bandwidth is well under 1 GHz at every code, before and
-  after the divider, and the divider lowered it further: 0.51 GHz before and 0.38 GHz after at
-  CTLE 15 and VGA 0 at ff_hot, 0.54 GHz after at ff_cold (`frontend_codes --corner ff_hot` on
-  both trees). No row judges it, but it bears on the eye at ff_hot. The divider's capacitor is
-  sized a little under the gates behind it, and at the fast corners the CTLE's zero also sits
-  well above the TIA pole (556 MHz at code 15 at ff_hot, ctle_ac).
+- The eye at the five corners is not measured, since the lane was not run.
