@@ -79,11 +79,12 @@ Results
 -------
 
 Every figure below comes from a run of ``signoff sim signoff/piro.toml BENCH --corner CORNER``
-at revision 1645473, where the CTLE has the divider at its input and the VGA's load steps are
-0.7 unit (see the equaliser's document and the note on the equaliser's linear range). The model
-and training are those of a3ba7e8. The TIA is the extracted layout and every other block its
+at revision a3ba7e8, with the model that carries the CTLE's input compression and the training's
+near-tie rule (scores within one step of the best are equal, and the larger CTLE code, then the
+smaller VGA code, wins among them). The TIA is the extracted layout and every other block its
 schematic. Codes are those trained on the model, with the tracking DCOC setting in every run.
-CPU seconds are for the whole bench, model fit included, measured on a loaded machine.
+CPU seconds are for the whole bench, model fit included, measured while seven lanes shared the
+machine.
 
 .. list-table:: afe
    :header-rows: 1
@@ -95,17 +96,17 @@ CPU seconds are for the whole bench, model fit included, measured on a loaded ma
      - Peaking
      - CPU
    * - ss_cold (-40 C, 1.71 V)
-     - 14 / 0
-     - 67.6 dBohm
-     - 2.63 GHz
-     - 3.6 dB
-     - 398 s
+     - 8 / 0
+     - 79.7 dBohm
+     - 1.42 GHz (misses the 1.6 GHz row)
+     - 2.7 dB
+     - 255 s
    * - ss_hot (105 C, 1.71 V)
-     - 15 / 0
-     - 67.0 dBohm
-     - 2.19 GHz
-     - 1.0 dB
-     - 341 s
+     - 13 / 0
+     - 74.4 dBohm
+     - 1.88 GHz
+     - 2.2 dB
+     - 246 s
 
 .. list-table:: noise, at 105 C
    :header-rows: 1

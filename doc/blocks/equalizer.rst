@@ -8,13 +8,11 @@ Every amplifier inverter of the chain is the same low-Vt pair: sky130_fd_pr__nfe
 CTLE
 ----
 
-One ``ctle`` instance is one half. Its input first passes a divider of two res_high_po, about 3 kohm in series and 1.9 kohm to a self-biased inverter of 4 units, whose output sits at the trip point, so the divider carries no current at the operating point and takes the TIA's swing down by about 6.8 dB (0.45 of it at ss_hot, where the self-biased inverter is weakest). About 65 fF of MIM across the series resistor cancels the pole of the divider with the gates behind it. Everything after the divider sees the attenuated node ``gate``. The main inverter (12 units) drives the output. A copy inverter (8 units, with an equal diode-connected inverter as its load) repeats ``gate`` at unity gain and drives a 160 ohm res_high_po into the node ``lp``. That node is loaded by the gates of the tuned gm branch and by four MIM steps. The gm branch inverts ``lp`` back onto the output, so it subtracts a low-pass copy of the input from the main path. At DC the two nearly cancel, and above the low-pass pole only the main inverter is left, which gives a zero B times below the low-pass pole, with B = gm_main / (gm_main - gm_lowpass).
+One ``ctle`` instance is one half. The main inverter (12 units) drives the output. A copy inverter (8 units, with an equal diode-connected inverter as its load) repeats the input at unity gain and drives a 100 ohm res_high_po into the node ``lp``. That node is loaded by the gates of the tuned gm branch and by four MIM steps. The gm branch inverts ``lp`` back onto the output, so it subtracts a low-pass copy of the input from the main path. At DC the two nearly cancel, and above the low-pass pole only the main inverter is left, which gives a zero B times below the low-pass pole, with B = gm_main / (gm_main - gm_lowpass).
 
-The divider is there because the TIA sized for noise swings about 0.75 V peak to peak at 100 uA on the signal half alone (0.88 V at ss_hot). Without it, one device of the main and the copy inverter nearly turns off at each end of that swing, and because the CTLE's DC gain is the small difference of two large currents, their unequal compression shows up many times larger at its output. At ss_cold and code 15 the low-frequency gain at 100 uA peak to peak was then 7.6 dB above the small-signal gain. The divider costs gain and noise, which the VGA's steps and the noise row's room absorb (see Linearity below and the note on the equaliser's linear range).
+The code sets B. Each code bit enables a binary step of the gm branch (0.51 unit for bit 0) and at the same time disconnects a MIM step, so the low-pass pole rises with the boost and the zero stays near the TIA input pole, about 310 MHz at tt. The MIM steps are 60 fF, 129 fF, 305 fF and 615 fF for bits 0 to 3. They are not binary, because the zero is B times the time constant and B grows faster than linearly with the code, so each size was set in simulation against review_r10_ctle_zero at tt and ss_cold. The base of the gm branch (6.4 units) and every step sit behind source switches of the same proportions, always on for the base, so the gm ratio holds over the corners. The low-pass time constant is the copy inverter's source resistance (about 200 ohm at tt) and a 160 ohm resistor, against the gates and the MIM, so the zero follows the inverter speed as well as the resistor and capacitor corners. The output load is an active inductor of 5 units whose gate is fed through 2.4 kohm, which adds a little peaking above 3 GHz.
 
-The code sets B. Each code bit enables a binary step of the gm branch (0.51 unit for bit 0) and at the same time disconnects a MIM step, so the low-pass pole rises with the boost and the zero stays near the TIA input pole, about 310 MHz at tt. The MIM steps are 60 fF, 129 fF, 305 fF and 645 fF for bits 0 to 3. They are not binary, because the zero is B times the time constant and B grows faster than linearly with the code, so each size was set in simulation against review_r10_ctle_zero at tt and ss_cold. The base of the gm branch (6.4 units) and every step sit behind source switches of the same proportions, always on for the base, so the gm ratio holds over the corners. The low-pass time constant is the copy inverter's source resistance (about 200 ohm at tt) and a 160 ohm resistor, against the gates and the MIM, so the zero follows the inverter speed as well as the resistor and capacitor corners. The output load is an active inductor of 5 units whose gate is fed through 2.4 kohm, which adds a little peaking above 3 GHz.
-
-For example, at code 10 and tt the CTLE has -13.8 dB at DC (6.8 dB of it in the divider), the zero at 282 MHz and a peak of -2.4 dB, so the boost from DC to the peak is 11.4 dB and the fitted zero-to-pole ratio is 11.0 dB.
+For example, at code 10 and tt the CTLE has -6.6 dB at DC, the zero at 270 MHz and a peak of +6.8 dB, so the boost from DC to the peak is 13.4 dB and the fitted zero-to-pole ratio is 13.5 dB.
 
 A feedback form, in which a low-passed copy of the output drives the tuned branch back onto the output, would fix the zero by the RC alone. By hand calculation the branch then needs B - 1 times the output conductance, and its drain capacitance by itself keeps the output pole below 5 GHz at B = 10 at ss_cold, so we did not use it.
 
@@ -23,7 +21,7 @@ A feedback form, in which a low-passed copy of the output drives the tuned branc
 VGA stage
 ---------
 
-The input inverter (14 units) drives an active-inductor load: a base inverter of 4.5 units and three binary steps (0.7, 1.4 and 2.8 units) whose gates all hang on ``out`` through one 500 ohm res_high_po. A code bit switches its load step off, so the gain rises with the code. The gate resistor lifts the load impedance at high frequency, which peaks the low codes a little. The steps were cut from 0.9 unit to 0.7 unit with the CTLE's divider, which lifts code 0 by about 1.1 dB a stage and leaves code 7 where it was, so the chain at VGA code 0 wins back about 3.3 dB of the divider's 6.8 dB.
+The input inverter (14 units) drives an active-inductor load: a base inverter of 4.5 units and three binary steps (0.9, 1.8 and 3.6 units) whose gates all hang on ``out`` through one 500 ohm res_high_po. A code bit switches its load step off, so the gain rises with the code. The gate resistor lifts the load impedance at high frequency, which peaks the low codes a little and keeps 4 GHz at ss_cold for every code but the top one.
 
 CMFB
 ----
@@ -108,7 +106,7 @@ Results
 
 All figures come from the schematic, with the TIA sized for noise and the MIM steps above. Each bench was run at tt and at ss_cold with ``signoff sim signoff/piro.toml BENCH --corner tt`` and ``--corner ss_cold``, where BENCH is the name in the table heading.
 
-The CTLE is driven from a source at the trip point behind 200 ohm and loaded by one VGA stage, which is in turn loaded by another. Zero and pole come from a least-squares fit of one real zero over one real pole between 100 MHz and 1.5 GHz, and the bandwidth is where the gain falls 3 dB below its peak. All figures below come from the circuits of 1645473.
+The CTLE is driven from a source at the trip point behind 200 ohm and loaded by one VGA stage, which is in turn loaded by another. Zero and pole come from a least-squares fit of one real zero over one real pole between 100 MHz and 1.5 GHz, and the bandwidth is where the gain falls 3 dB below its peak. At code 15 at tt the low-pass pole lies beyond the fit band, the fit finds none and the bench prints none.
 
 .. list-table:: ctle_ac (gain at 100 MHz, boost from DC to the peak, fitted zero, -3 dB bandwidth)
    :header-rows: 1
@@ -123,97 +121,97 @@ The CTLE is driven from a source at the trip point behind 200 ohm and loaded by 
      - ss_cold zero (MHz)
      - ss_cold BW (GHz)
    * - 0
-     - -6.4
-     - 5.3
-     - 333
-     - 5.33
-     - -5.4
-     - 5.9
-     - 279
-     - 4.43
+     - 0.8
+     - 7.4
+     - 361
+     - 5.23
+     - 1.7
+     - 7.1
+     - 293
+     - 4.33
    * - 2
-     - -7.3
-     - 6.2
-     - 305
-     - 5.38
-     - -6.3
-     - 6.8
-     - 252
-     - 4.48
+     - -0.2
+     - 8.3
+     - 331
+     - 5.29
+     - 0.7
+     - 8.0
+     - 265
+     - 4.38
    * - 4
-     - -8.5
-     - 7.3
-     - 290
-     - 5.45
-     - -7.6
-     - 8.1
-     - 225
-     - 4.52
-   * - 6
-     - -9.8
-     - 8.4
-     - 276
-     - 5.51
-     - -8.8
+     - -1.4
+     - 9.4
+     - 308
+     - 5.36
+     - -0.6
      - 9.3
-     - 208
-     - 4.58
+     - 236
+     - 4.41
+   * - 6
+     - -2.6
+     - 10.5
+     - 289
+     - 5.42
+     - -1.8
+     - 10.4
+     - 218
+     - 4.47
    * - 8
-     - -11.5
-     - 9.8
-     - 287
-     - 5.62
-     - -10.8
-     - 11.1
-     - 196
-     - 4.63
+     - -4.3
+     - 11.9
+     - 281
+     - 5.52
+     - -3.7
+     - 12.3
+     - 197
+     - 4.53
    * - 10
-     - -13.2
-     - 11.4
-     - 282
-     - 5.73
-     - -12.6
-     - 12.8
-     - 187
-     - 4.73
-   * - 12
-     - -15.7
+     - -6.0
      - 13.4
-     - 301
-     - 5.99
-     - -15.8
-     - 15.6
-     - 180
-     - 4.89
-   * - 13
-     - -17.0
-     - 14.5
-     - 303
-     - 6.15
-     - -17.2
+     - 270
+     - 5.63
+     - -5.6
+     - 14.0
+     - 185
+     - 4.62
+   * - 12
+     - -8.5
+     - 15.5
+     - 280
+     - 5.89
+     - -8.7
      - 16.8
-     - 180
-     - 5.02
+     - 175
+     - 4.78
+   * - 13
+     - -9.8
+     - 16.6
+     - 279
+     - 6.05
+     - -10.1
+     - 18.0
+     - 174
+     - 4.91
    * - 14
-     - -18.6
-     - 15.7
-     - 314
-     - 6.45
-     - -19.3
-     - 18.6
-     - 176
-     - 5.24
+     - -11.5
+     - 17.8
+     - 286
+     - 6.34
+     - -12.2
+     - 19.8
+     - 169
+     - 5.12
    * - 15
-     - -20.5
-     - 17.1
-     - 323
-     - 6.92
-     - -21.4
-     - 20.3
-     - 180
-     - 5.61
+     - -13.3
+     - 19.2
+     - 291
+     - 6.81
+     - -14.4
+     - 21.4
+     - 171
+     - 5.49
 
-The fitted zero-to-pole ratio runs from 4.4 dB at code 0 to 21.1 dB at code 15 at tt (5.5 dB to 24.3 dB at ss_cold). The boost from DC to the peak is about 2 dB below what it was without the divider, because the divider's capacitor is sized a little under the gates' capacitance and so divides slightly more at high frequency than at DC. The output stays between 0.851 V and 0.857 V over the codes at tt and between 0.822 V and 0.830 V at ss_cold. One half draws 5.02 mW at code 0 to 5.83 mW at code 15 at tt, of which the divider's self-biased inverter takes about 0.46 mW, so the pair takes 11.1 mW at code 10. Each half now loads the TIA with only 42 fF to 43 fF at 1 GHz over the codes at tt (45 fF at ss_cold), since the divider's capacitor sits in series with the gates; it was 117 fF to 121 fF.
+The fitted zero-to-pole ratio runs from 6.6 dB at code 0 to 22.6 dB at code 14 at tt (6.8 dB to 27.8 dB at code 15 at ss_cold). The output stays between 0.851 V and 0.857 V over the codes at tt and between 0.821 V and 0.830 V at ss_cold. One half draws 4.56 mW at code 0 to 5.36 mW at code 15 at tt, so the pair takes 10.2 mW at code 10. Each half loads the TIA with 117 fF to 121 fF at 1 GHz over the codes at tt (110 fF to 114 fF at ss_cold).
 
 The VGA stage is driven by a stage at code 4 and loaded by a third. The bandwidth is taken 3 dB below the gain at 100 MHz.
 
@@ -228,54 +226,54 @@ The VGA stage is driven by a stage at code 4 and loaded by a third. The bandwidt
      - ss_cold gain (dB)
      - ss_cold BW (GHz)
    * - 0
-     - 2.5
      - 1.4
-     - 12.0
-     - 2.67
-     - 2.8
-     - 9.3
+     - 2.4
+     - 13.7
+     - 2.83
+     - 1.7
+     - 10.8
    * - 1
-     - 3.0
-     - 1.0
-     - 11.2
-     - 2.60
-     - 3.3
-     - 8.6
+     - 2.0
+     - 1.9
+     - 12.6
+     - 2.74
+     - 2.3
+     - 9.9
    * - 2
-     - 3.6
-     - 0.6
-     - 10.2
-     - 2.53
-     - 4.0
-     - 7.8
+     - 2.7
+     - 1.3
+     - 11.4
+     - 2.64
+     - 3.0
+     - 8.9
    * - 3
-     - 4.2
-     - 0.3
-     - 9.3
-     - 2.46
-     - 4.5
-     - 7.0
+     - 3.4
+     - 0.8
+     - 10.3
+     - 2.55
+     - 3.7
+     - 7.9
    * - 4
-     - 4.9
-     - 0.1
-     - 8.3
-     - 2.38
-     - 5.3
-     - 6.1
+     - 4.3
+     - 0.3
+     - 9.0
+     - 2.45
+     - 4.7
+     - 6.8
    * - 5
-     - 5.6
+     - 5.2
      - 0.0
-     - 7.3
-     - 2.31
-     - 6.0
-     - 5.4
+     - 7.9
+     - 2.36
+     - 5.5
+     - 5.8
    * - 6
-     - 6.5
+     - 6.2
      - 0.0
-     - 6.3
-     - 2.24
-     - 6.9
-     - 4.5
+     - 6.5
+     - 2.26
+     - 6.7
+     - 4.7
    * - 7
      - 7.3
      - 0.0
@@ -296,43 +294,43 @@ The three-stage chain runs both halves with a CMFB on every pair, from sources a
      - ss_cold gain (dB)
      - ss_cold BW (GHz)
    * - 0
-     - 6.8
-     - 6.67
-     - 20.3
-     - 8.9
-     - 4.37
+     - 3.7
+     - 7.95
+     - 21.2
+     - 5.4
+     - 5.66
    * - 2
-     - 10.1
-     - 5.14
-     - 19.4
-     - 12.3
-     - 3.10
+     - 7.5
+     - 6.28
+     - 20.1
+     - 9.4
+     - 4.13
    * - 3
-     - 11.9
-     - 4.33
-     - 19.0
-     - 13.9
-     - 2.60
+     - 9.6
+     - 5.36
+     - 19.6
+     - 11.4
+     - 3.38
    * - 4
-     - 13.9
-     - 3.50
-     - 18.6
-     - 16.4
-     - 2.09
+     - 12.1
+     - 4.25
+     - 19.0
+     - 14.4
+     - 2.52
    * - 5
-     - 15.9
-     - 2.85
-     - 18.1
-     - 18.3
-     - 1.78
+     - 14.6
+     - 3.29
+     - 18.4
+     - 16.8
+     - 2.01
    * - 7
      - 20.7
      - 1.93
      - 17.3
      - 23.3
-     - 1.28
+     - 1.27
 
-Code 0 peaks by 1.7 dB over the chain at tt (0.2 dB at ss_cold). The outputs sit at 0.851 V to 0.853 V at tt and 0.824 V to 0.829 V at ss_cold over the codes.
+Code 0 peaks by 4.1 dB over the chain at tt (1.9 dB at ss_cold). The outputs sit at 0.852 V at tt and 0.827 V at ss_cold at every code.
 
 .. list-table:: cmfb_hold (one stage pair at code 4, common-mode offset of both inputs from -100 mV to +100 mV)
    :header-rows: 1
@@ -344,14 +342,14 @@ Code 0 peaks by 1.7 dB over the chain at tt (0.2 dB at ss_cold). The outputs sit
      - 0.853
      - 0.827
    * - common-mode gain with the CMFB
-     - -0.96
-     - -1.12
+     - -0.92
+     - -1.07
    * - common-mode gain without it
-     - -1.84
-     - -2.22
+     - -1.70
+     - -2.05
    * - differential gain with / without it (dB)
-     - 4.6 / 4.9
-     - 5.5 / 5.7
+     - 4.0 / 4.3
+     - 4.8 / 5.0
    * - power of one CMFB (mW)
      - 1.42
      - 0.59
@@ -488,7 +486,7 @@ Open points
 
 - The CTLE zero falls toward ss_cold while the TIA pole rises, so R10 is met only at codes 0 to 3 there. The top codes also boost more at cold (21.4 dB against 19.2 dB from DC to the peak at code 15, ctle_ac).
 - The front end peaks by 4.1 dB to 4.9 dB at ss_cold at the codes that give 1.6 GHz with the VGA at code 4 (review_r11_bandwidth).
-- The boost from DC to the peak tops out at 17.1 dB at tt (20.3 dB at ss_cold), and 24 dB is reached only as a fitted zero-to-pole ratio at ss_cold.
+- The boost from DC to the peak tops out at 19.2 dB at tt (21.4 dB at ss_cold), and 24 dB is reached only as a fitted zero-to-pole ratio.
 - The VGA stage at code 7 keeps 3.9 GHz at ss_cold and 3.6 GHz at ss_hot, just under the 4 GHz.
 - The CMFB keeps the common-mode gain near unity rather than well below it, and it costs about 0.3 dB of differential gain for each stage pair.
-- The CTLE pair draws 11.1 mW at code 10 at tt (ctle_ac, schematic), about 1 mW more than without the divider.
+- The CTLE pair draws 10.2 mW at code 10 at tt, and 18.6 mW at ff_hot at code 15 (ctle_ac, schematic).

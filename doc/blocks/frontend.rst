@@ -388,34 +388,32 @@ fixed tracking transconductance that pole falls in proportion to their area.
      - tt
      - ss_cold
    * - Transimpedance at 100 MHz (zt_db)
-     - 72.5 dBohm
-     - 76.0 dBohm
+     - 76.7 dBohm
+     - 79.7 dBohm
    * - Peak of the response (zt_peak_db)
-     - 72.6 dBohm
-     - 77.9 dBohm
+     - 77.5 dBohm
+     - 82.8 dBohm
    * - -3 dB bandwidth (f3db_hz)
-     - 0.87 GHz
-     - 1.23 GHz
+     - 1.41 GHz
+     - 1.51 GHz
    * - DCOC high-pass corner (fhp_hz)
-     - 0.26 MHz
-     - 0.36 MHz
+     - 0.42 MHz
+     - 0.54 MHz
    * - ``out_p - out_n`` at DC (out_diff_mv)
      - 1.4 mV
      - 2.2 mV
    * - ``vcm`` (vcm_dc)
      - 0.851 V
-     - 0.832 V
+     - 0.830 V
    * - ``limit`` with no light and with 200 uA (limit_dark, limit_200ua)
      - high, high
      - high, high
    * - Front-end power, equaliser included (frontend_power_mw)
      - 43.6 mW
-     - 17.6 mW
+     - 17.7 mW
 
 Code 8 boosts too little for the TIA pole near 310 MHz, so the bandwidth at these codes
-is under 1.6 GHz (see Codes above). The figures are from the circuits of 1645473; the
-CTLE's divider took 4.2 dB (tt) and 3.7 dB (ss_cold) out of the transimpedance at these
-codes, net of the VGA's larger steps.
+is under 1.6 GHz (see Codes above).
 
 
 .. list-table:: frontend_noise (VGA code 0)
@@ -460,34 +458,34 @@ codes, net of the VGA's larger steps.
      - tt
      - ss_cold
    * - tracking, 0, 0
-     - 1.2 kHz
-     - 2.5 kHz
+     - 1.9 kHz
+     - 3.7 kHz
    * - tracking, 0, 7 (highest gain)
-     - 5.5 kHz
-     - 11.3 kHz
+     - 11.5 kHz
+     - 22.0 kHz
    * - tracking, 15, 0 (lowest gain)
-     - 0.24 kHz
-     - 0.39 kHz
+     - 0.38 kHz
+     - 0.58 kHz
    * - tracking, 15, 7
-     - 1.2 kHz
-     - 2.0 kHz
+     - 2.6 kHz
+     - 4.4 kHz
    * - fast, 0, 0
-     - 0.58 MHz
-     - 0.84 MHz
+     - 0.91 MHz
+     - 1.23 MHz
    * - fast, 0, 7
-     - 2.50 MHz
-     - 3.49 MHz
+     - 4.89 MHz
+     - 6.46 MHz
    * - fast, 15, 0
-     - 0.12 MHz
-     - 0.14 MHz
+     - 0.19 MHz
+     - 0.20 MHz
    * - fast, 15, 7
-     - 0.57 MHz
-     - 0.71 MHz
+     - 1.25 MHz
+     - 1.50 MHz
 
-These figures are from the circuits of 1645473, where the CTLE's divider took about
-6.8 dB out of the DC gain and the corners fell with it, by about half at the highest-gain
-codes. Before the divider the same bench at ff_cold, ff_hot and ss_hot gave a highest
-tracking corner of 14.4 kHz, 5.2 kHz and 7.1 kHz, all at CTLE code 0 and VGA code 7.
+The same bench at ff_cold, ff_hot and ss_hot gives a highest tracking corner of
+14.4 kHz, 5.2 kHz and 7.1 kHz, all at CTLE code 0 and VGA code 7. The corners moved by
+under 3% when the TIA was sized for noise, because the integrating capacitor grew
+with RF.
 
 Open items
 ----------
