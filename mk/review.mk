@@ -24,3 +24,8 @@ review-r2-sweep: $(R2_DIR)/r2.toml
 	done; done | xargs -P $(R2_JOBS) -L 1 sh -c \
 	    'signoff sim $(R2_DIR)/r2.toml $$0 --corner $$1 --out build/signoff/r2_$$1_$$0 > $(R2_DIR)/$$0_$$1.log 2>&1 || { echo "failed: $$0 at $$1"; exit 1; }'
 	grep -h "misordered_words\|load_cycles\|runs =" $(R2_DIR)/*.log
+
+# CTLE input swing and the 1 dB compression of the CTLE and first two VGA stages at one corner
+.PHONY: equalizer-linearity
+equalizer-linearity:
+	signoff sim review/equaliser.toml equalizer_linearity --corner $(CORNER) --out build/signoff/equalizer_linearity_$(CORNER)

@@ -1,0 +1,141 @@
+# The CTLE limited at 100 uA, and the bandwidth at ss_cold
+
+## What was found
+
+With the TIA sized for noise, 100 uA peak to peak swings the TIA output by 0.76 V at tt and up
+to 0.89 V at ss_hot, on the signal half alone, and that went straight into the CTLE's main
+inverter and its copy inverter. The new bench `equalizer_linearity` holds the DCOC gate at its
+balance, sweeps the photocurrent through the whole front end at DC and compares, stage by stage,
+the gain over the swing with the small-signal gain at the average. On the circuits of e610711 the
+CTLE's gain at 100 uA peak to peak was 1.9 dB above its small-signal gain at code 15 at tt,
+4.7 dB at ss_hot and 7.6 dB at ss_cold, and its 1 dB compression input was 645 mV, 511 mV and
+275 mV against inputs of 757 mV, 889 mV and 845 mV. The first VGA stage, which sees the CTLE's
+output on one half only, compressed by 1.7 to 3.5 dB as well.
+
+This is why the model's margin scan scored the boost codes lower at ss_cold and training settled
+on CTLE 8, where the bandwidth row missed (1.42 GHz, see the note on the bandwidth at the trained
+codes at ss_cold). This is the row's second recorded attempt.
+
+## Cause
+
+At each end of the swing one device of each inverter nearly turns off. The main path and the
+low-pass path then compress differently, and because the CTLE's low-frequency gain is the small
+difference of the two (about 0.2 at code 15), the difference of their compression appears about
+five times larger at the output. The high codes, with the largest subtraction, expanded most.
+
+## Second attempt at the bandwidth row: a divider ahead of the CTLE
+
+The attempt started the CTLE with a divider of res_high_po (about 3 kohm in series, 1.9 kohm to a
+self-biased inverter of 4 units at the trip point) with 65 fF of MIM across the series resistor,
+so both inverters saw 0.45 to 0.46 of the TIA's swing and the TIA saw no DC load. The dummy
+half was the same subcircuit. The VGA's load steps went from 0.9 unit to 0.7 unit, which raises
+code 0 by about 1.1 dB a stage and leaves code 7 where it was, to win back part of the divider's
+6.8 dB. Source degeneration was not used, because the drop across it comes out of an overdrive
+that is already short at ss_cold. A split of the signal across both halves ahead of the CTLE
+needs a path between the halves, and the model's fit of the CTLE drives the two halves from
+separate sources, so it would not see it.
+
+## Results of the attempt
+
+Linearity, `signoff sim signoff/piro.toml equalizer_linearity --corner C`, schematic except the
+extracted TIA, 70 uA average (200 uA gives the same figures within 0.1 dB). "Before" is the bench
+of 852eee7 on the circuits of e610711, "after" on those of 1645473. Each entry is the gain change
+at 100 uA peak to peak against the small-signal gain, then the 1 dB compression input as a
+peak-to-peak swing at that stage's input.
+
+ff_cold did not finish within the bench's 10 minutes at either revision, since the DC sweep's
+extremes need gmin stepping there.
+
+| Corner | CTLE input | CTLE code 0 | CTLE code 15 | VGA 1 at CTLE 0 | VGA 2 at CTLE 0 / VGA 7 |
+|---|---|---|---|---|---|
+| tt before | 757 mV | -0.34 dB, 906 mV | +1.89 dB, 645 mV | -1.70 dB, 539 mV | -3.37 dB, 773 mV |
+| tt after | 752 mV | +0.08 dB, over 1.78 V | -0.30 dB, 1.45 V | -0.22 dB, 564 mV | -0.90 dB, 789 mV |
+| ss_hot before | 889 mV | -1.54 dB, 790 mV | +4.70 dB, 511 mV | -2.07 dB, 443 mV | -4.27 dB, 620 mV |
+| ss_hot after | 883 mV | +0.26 dB, over 1.69 V | +0.09 dB, 1.19 V | -0.89 dB, 460 mV | -2.37 dB, 664 mV |
+| ss_cold before | 845 mV | -0.99 dB, 847 mV | +7.64 dB, 275 mV | -1.67 dB, 291 mV | -5.45 dB, 506 mV |
+| ss_cold after | 839 mV | +1.00 dB, 617 mV | +2.22 dB, 634 mV | -1.58 dB, 290 mV | -2.73 dB, 602 mV |
+| ff_hot before | 658 mV | -0.51 dB, 877 mV | +0.04 dB, 1.05 V | -0.55 dB, 734 mV | -1.91 dB, 848 mV |
+| ff_hot after | 654 mV | -0.10 dB, over 1.86 V | +0.08 dB, over 1.86 V | -0.07 dB, 693 mV | -0.19 dB, 845 mV |
+
+The bench also prints each side's gain from the average to its end. That shows the even-order
+part, which the peak-to-peak figure cancels: after the fix the CTLE's sides still differ by
+about +-2 dB at ss_hot and code 0, and by up to +5.8 dB at ss_cold and code 15.
+
+Trained codes and rows, `signoff sim signoff/piro.toml afe --corner C` and `noise --corner C`, extracted TIA, other blocks schematic. The "before" figures are those
+of a3ba7e8. The afe bench at ss_cold on a copy of the tree with the circuits of e610711 gave the
+same 8 / 0, 79.7 dBohm and 1.42 GHz.
+
+| Figure | Before | After (1645473) |
+|---|---|---|
+| ss_cold codes (CTLE / VGA) | 8 / 0 | 14 / 0 |
+| ss_cold transimpedance | 79.7 dBohm | 67.6 dBohm |
+| ss_cold bandwidth | 1.42 GHz (missed) | 2.63 GHz |
+| ss_hot codes | 13 / 0 | 15 / 0 |
+| ss_hot transimpedance | 74.4 dBohm | 67.0 dBohm |
+| ss_hot bandwidth | 1.88 GHz | 2.19 GHz |
+| Input noise at ss_hot, 105 C | 0.503 uA (13 / 0) | 1.089 uA (15 / 0; CTLE 70.8%, VGA 12.2%) |
+| Input noise at tt, 105 C | 0.623 uA (15 / 0) | 1.084 uA (15 / 0; CTLE 73.1%, VGA 15.6%) |
+| Input noise at ff_hot, 105 C | 0.527 uA (15 / 0) | 1.002 uA (15 / 0; CTLE 70.0%, VGA 22.0%) |
+
+The bandwidth row is met at both slow corners, and the transimpedance keeps 4.0 dB of margin at
+ss_hot. The planted fault of the common-mode hold (tests/faults/cmfb_diode_width.patch, on a
+copy) still fails the transimpedance row there, with 48.5 dBohm at the trained 15 / 0, and the
+model's fit runs through it. The noise more than doubled. The divider's resistors themselves add little, since the
+MIM across them limits their noise bandwidth. Most of it is the CTLE's own devices, whose noise
+the divider no longer shrinks against the signal, while the subtraction that cuts the signal at
+low frequency adds the noise of both paths.
+
+The afe runs fit the model's large-signal polynomial u = v + a v^2 + b v^3 at every CTLE code
+(v in volts at the TIA output). At ss_cold, on a copy of the tree with the circuits of e610711
+(`signoff sim signoff/piro.toml afe --corner ss_cold`, trained 8 / 0, 79.7 dBohm, 1.42 GHz),
+the cube term b ran from -1.39 to -0.21 per V^2 over codes 0 to 15 and the square term a from
+-0.63 to -1.14 per V. After the fix b lies between +0.15 and +0.46 per V^2 and a stays near
+-1.0 per V. The residual of the linear section alone fell from 22 to 52% of the response's rms
+to 24 to 31%, and with the polynomial from 12 to 41% to 8 to 13%. At ss_hot a is -0.41 to
+-0.55 per V and b within +-0.16 per V^2, with residuals of 12 to 15% without the polynomial and
+3 to 5% with it (the model's fit document records 19 to 40% and 9 to 32% there before). So the
+cube term shrank severalfold, while the square term, which carries the even-order part, did not
+shrink at ss_cold and is now most of what the polynomial carries. The fit ran without complaint
+on the new circuit, and every code's residual sits well inside its bound in piro/fits.py.
+
+## What is left
+
+- At ss_cold the CTLE still expands by 2.2 dB at code 15 and the first VGA stage compresses by
+  1.6 dB at CTLE code 0. More division would fix ss_cold, but about 0.30 of the swing, which
+  ss_cold needs, would take the noise at ss_hot to about 1.5 uA by the same scaling.
+- At CTLE code 0 and VGA code 7 the second VGA stage compresses by 2.4 dB and 2.7 dB at the slow
+  corners (0.9 dB at tt). The
+  CTLE's low-frequency gain spans 14 dB over its codes, so no single divider keeps the top-gain
+  pair linear while code 15 keeps 63 dBohm at VGA code 0.
+- The even-order distortion remains. A split across both halves would cancel it, for example by
+  feeding the dummy TIA's input from the signal output through a resistor, which is a change to
+  the drawn TIA.
+- The eye at the five corners is not measured, since the lane was not run. As a rough guide, the
+  same sweeps give a low-frequency output swing at CTLE 15 and VGA 0 of 143 mV at tt, 214 mV at
+  ss_hot, 209 mV at ss_cold and 118 mV at ff_hot (460 mV, 426 mV and 191 mV at the last three
+  before the divider), a spread of 1.8 over those four corners. Whether training then holds the
+  eye within a factor of two, and above 80 mV at the slow corners, needs the lane at every corner.
+- At the fast corners the front end's bandwidth is well under 1 GHz at every code, before and
+  after the divider, and the divider lowered it further: 0.51 GHz before and 0.38 GHz after at
+  CTLE 15 and VGA 0 at ff_hot, 0.54 GHz after at ff_cold (`frontend_codes --corner ff_hot` on
+  both trees). No row judges it, but it bears on the eye at ff_hot. The divider's capacitor is
+  sized a little under the gates behind it, and at the fast corners the CTLE's zero also sits
+  well above the TIA pole (556 MHz at code 15 at ff_hot, ctle_ac).
+
+## Why the divider is not in the design yet
+
+The lane was then run on the divider with the training that ranks codes by the probe offset
+(`signoff sim signoff/piro.toml lane --corner C` at 9907ffe, which merged the divider of 1645473
+with the logic and training of that time, extracted TIA, 127 bits a corner). ss_cold trained to CTLE 15 / VGA 0 and
+carried the period with 0 errors, a 150.2 mV eye, 0.90 UI and a model eye 9.0% high. ff_hot
+trained to CTLE 10 / VGA 3 and carried it with 0 errors and a 109.4 mV eye (66.5 mV before), but
+only 0.57 UI wide, and the model's eye was 131.5 mV, 20.2% above the transistors' against the
+model agreement row's 20%. The front end's bandwidth at the fast corners is well under 1 GHz at
+every code, and the divider's extra pole took it from 0.51 to 0.38 GHz at CTLE 15 / VGA 0 at
+ff_hot, so the ISI that the model fits least well grew. A row that is met can't be given up for
+another, so the CTLE stays as it was, the bandwidth row stays open with this as its second
+recorded attempt, and the divider waits for a model that follows the fast corners' slow edge, or
+for a split across both halves that leaves the fast corners' bandwidth alone.
+
+`make equalizer-linearity CORNER=C` runs the linearity bench on the present circuits. It is not
+part of the sign-off run.
