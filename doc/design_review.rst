@@ -188,14 +188,14 @@ does not exist, and the finding is listed in ``signoff/pending``.
        CTLE's main inverter and low-pass copy limit on it. Codes then score alike, the VGA stays at
        code 0, the eye varies eightfold over the corners and training settles on CTLE 8 at ss_cold,
        where the bandwidth is 1.42 GHz.
-     - A compensated res_high_po divider (about 0.46) ahead of both CTLE inverters, the VGA's load
-       steps cut from 0.9 to 0.7 unit to win back gain, the CTLE zero placed on the TIA pole again.
-     - ``equalizer_linearity`` prints the CTLE's input swing and the 1 dB compression input of the
-       CTLE and the first two VGA stages. The CTLE at code 15 now moves -0.30 dB (tt), +0.09 dB
-       (ss_hot) and +2.22 dB (ss_cold) at 100 uA, against +1.89, +4.70 and +7.64 dB before. ss_cold
-       and the second VGA stage at its top-gain pair still compress (open item
-       ``equaliser-linearity``). The ``bandwidth`` row at both slow corners and the README's lane
-       table give the rest.
+     - Bring the CTLE's input into its linear range. A compensated res_high_po divider (about 0.46)
+       ahead of both CTLE inverters was tried: it met the bandwidth row at both slow corners but
+       took the model's eye 20.2% above the transistors' at ff_hot, so it is not in the design.
+     - ``make equalizer-linearity`` prints the CTLE's input swing and the 1 dB compression input of
+       the CTLE and the first two VGA stages (outside the sign-off run). On the present CTLE code 15
+       expands by +1.89 dB (tt), +4.70 dB (ss_hot) and +7.64 dB (ss_cold) at 100 uA. Open: the
+       ``bandwidth`` row and the item ``equaliser-linearity``, see the note on the equaliser's
+       linear range.
    * - U2
      - high
      - The margin scan measures the eye's width on its centre line, which a limiting or a large eye
