@@ -189,6 +189,11 @@ A written field reaches the recovered clock domain within about 110 ns, so softw
      - CAL_CTRL
      - RW
      - [0] background trim enable, [7:4] background gain
+   * - 0x38
+     - PROBE_OFFSET
+     - RW
+     - [4:0] trim steps added to d0 and d2 and taken from d1 and d3 while a training probe runs
+       (reset 10, about 20 mV)
    * - 0x40 to 0x5C
      - TRIM0 to TRIM7
      - RW
@@ -219,9 +224,10 @@ Performance
 -----------
 
 The lane figures come from one PRBS7 period, 127 bits compared at each corner, from
-``signoff sim signoff/piro.toml lane --corner C`` at revision a3ba7e8, with the extracted TIA
-and the other blocks' schematics. 127 bits show that the lane carries data; they prove no low
-error rate. The model's eye is the same bits at the same codes on the model without noise.
+``signoff sim signoff/piro.toml lane --corner C --at iph_pp=100e-6 --at bit_rate=2.5e9`` at
+revision 2b285da (the lane sources of 432c571), with the extracted TIA and the other blocks'
+schematics. 127 bits show that the lane carries data; they prove no low error rate. The model's
+eye is the same bits at the same codes on the model without noise.
 
 .. list-table:: Transistor lane at the trained codes
    :header-rows: 1
@@ -236,10 +242,10 @@ error rate. The model's eye is the same bits at the same codes on the model with
      - Source
    * - Trained CTLE / VGA code
      - 15 / 0
-     - 13 / 0
-     - 8 / 0
-     - 15 / 0
-     - 15 / 0
+     - 9 / 4
+     - 14 / 0
+     - 15 / 4
+     - 14 / 0
      - model, logic and C training
    * - Bit errors of 127 (0)
      - 0
@@ -250,34 +256,41 @@ error rate. The model's eye is the same bits at the same codes on the model with
      - lane
    * - Eye height at the slicer inputs (80 mV at the slow corners)
      - 190.1 mV
-     - 339.8 mV
-     - 547.0 mV
-     - 97.5 mV
-     - 66.5 mV
+     - 961.1 mV
+     - 270.2 mV
+     - 257.7 mV
+     - 84.2 mV
      - lane
    * - Eye width (0.5 UI at the slow corners)
      - 0.91 UI
-     - 0.85 UI
-     - 0.75 UI
-     - 0.91 UI
+     - 0.77 UI
+     - 0.79 UI
+     - 0.87 UI
      - 0.79 UI
      - lane
    * - Energy per bit, clock buffers and interpolators included (45 pJ at tt)
      - 22.0 pJ
      - 15.4 pJ
-     - 12.3 pJ
-     - 33.1 pJ
-     - 35.6 pJ
+     - 11.6 pJ
+     - 31.8 pJ
+     - 35.5 pJ
      - lane
    * - Model eye height, error against the lane (20%)
      - 192.4 mV, 1.2%
-     - 354.1 mV, 4.2%
-     - 612.2 mV, 11.9%
-     - 101.6 mV, 4.2%
-     - 76.6 mV, 15.2%
+     - 1,112.4 mV, 15.7%
+     - 301.3 mV, 11.5%
+     - 260.8 mV, 1.2%
+     - 96.7 mV, 14.8%
      - model against lane
+   * - Sampling instant minus the eye centre, lane / model
+     - -13.4 / -5.2 ps
+     - -53.2 / -33.9 ps
+     - -51.9 / -26.1 ps
+     - -17.8 / -17.4 ps
+     - -12.3 / -13.3 ps
+     - lane and model
 
-.. list-table:: Stretch points at tt, same bench with one setting changed
+.. list-table:: Stretch points at tt, same bench with one setting changed, at e610711 with the KLU option (the training before the probe offset)
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -303,13 +316,13 @@ error rate. The model's eye is the same bits at the same codes on the model with
      - Corner
      - Source
    * - Midband transimpedance through the VGA (63 dBohm)
-     - 74.4 dBohm, 79.7 dBohm
-     - ss_hot (CTLE 13), ss_cold (CTLE 8)
-     - ``signoff sim signoff/piro.toml afe --corner C`` at a3ba7e8, extracted TIA
+     - 87.9 dBohm, 71.3 dBohm
+     - ss_hot (CTLE 9 / VGA 4), ss_cold (CTLE 14 / VGA 0)
+     - ``signoff sim signoff/piro.toml afe --corner C`` at 2b285da, extracted TIA
    * - -3 dB bandwidth through the VGA (1.6 GHz)
-     - 1.88 GHz, 1.42 GHz
+     - 1.02 GHz, 2.81 GHz
      - ss_hot, ss_cold
-     - same runs; **not met** at ss_cold
+     - same runs; **not met** at ss_hot
    * - Input-referred noise to 2.5 GHz at 105 °C (1.5 uA rms)
      - 0.503 uA (ss), 0.623 uA (tt), 0.527 uA (ff)
      - each corner's process and supply at 105 °C

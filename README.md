@@ -28,35 +28,37 @@ that made each figure and says where a figure comes from the schematic alone. Th
 (`doc/datasheet.rst`) gives every figure of the specification per corner.
 
 The lane runs at the codes that the real logic and the C training code find on the model fitted
-at the same corner. Training ends with 20 us at exactly four times the clock rate from the lane
-bench's own data phase, and the settled CTLE, VGA and interpolator codes, the DCOC setting and the
-trims drive the transistor lane. The lane figures come from one PRBS7 period, 127 bits compared
-at each corner. A run of 127 bits shows that the lane works; it proves no low error rate. Each
-row is `signoff sim signoff/piro.toml lane --corner C` at a3ba7e8, with the extracted TIA sized
-for noise and the other blocks' schematics. The model's eye is the same bits at the same codes and
-instants on the model, without noise.
+at the same corner. Training probes each code with the four data slicers moved about 20 mV off
+zero, two up and two down, scores it by half its error-free span and writes the middle of the
+winning span as the data offset. It ends with 20 us at exactly four times the clock rate from
+the lane bench's own data phase, and the transistor lane takes the CTLE and VGA codes, the DCOC
+setting, the trims and the edge code averaged around the circle over the last 64 words. The lane
+figures come from one PRBS7 period, 127 bits compared at each corner. A run of 127 bits shows
+that the lane works; it proves no low error rate. Each row is `signoff sim signoff/piro.toml lane
+--corner C --at iph_pp=100e-6 --at bit_rate=2.5e9` at 2b285da, whose lane sources are those of
+432c571, with the extracted TIA and the other blocks' schematics, on the KLU solver. The model's
+eye is the same bits at the same codes and instants on the model, without noise.
 
-| Corner | Trained CTLE / VGA / data / edge | Bit errors | Bits | Eye height | Eye width | Energy | Model eye (error) | Sampling minus centre | Lane CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 15 / 0 / 23 / 8 | 0 | 127 | 190.1 mV | 0.91 UI | 22.0 pJ/bit | 192.4 mV (1.2%) | -13.9 ps | 2,732 s |
-| ss_hot | 13 / 0 / 9 / 120 | 0 | 127 | 339.8 mV | 0.85 UI | 15.4 pJ/bit | 354.1 mV (4.2%) | -50.9 ps | 2,531 s |
-| ss_cold | 8 / 0 / 20 / 3 | 0 | 127 | 547.0 mV | 0.75 UI | 12.3 pJ/bit | 612.2 mV (11.9%) | -49.6 ps | 2,568 s |
-| ff_cold | 15 / 0 / 98 / 81 | 0 | 127 | 97.5 mV | 0.91 UI | 33.1 pJ/bit | 101.6 mV (4.2%) | -18.2 ps | 3,308 s |
-| ff_hot | 15 / 0 / 96 / 79 | 0 | 127 | 66.5 mV | 0.79 UI | 35.6 pJ/bit | 76.6 mV (15.2%) | -16.8 ps | 2,684 s |
-| tt, 50 uA pp (stretch) | 15 / 0 / 119 / 102 | 0 | 127 | 112.9 mV | 0.97 UI | 21.7 pJ/bit | 115.1 mV (1.9%) | 0.5 ps | 2,384 s |
-| tt, 3.2 Gb/s (stretch) | 15 / 0 / 32 / 17 | 0 | 127 | 170.0 mV | 0.89 UI | 17.7 pJ/bit | 177.2 mV (4.2%) | -18.7 ps | 2,442 s |
+| Corner | Trained CTLE / VGA / data / edge | Bit errors | Bits | Eye height | Eye width | Energy | Model eye (error) | Sampling minus centre, transistors / model |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15 / 0 / 119 / 103 | 0 | 127 | 190.1 mV | 0.91 UI | 22.0 pJ/bit | 192.4 mV (1.2%) | -13.4 / -5.2 ps |
+| ss_hot | 9 / 4 / 80 / 66 | 0 | 127 | 961.1 mV | 0.77 UI | 15.4 pJ/bit | 1,112.4 mV (15.7%) | -53.2 / -33.9 ps |
+| ss_cold | 14 / 0 / 109 / 94 | 0 | 127 | 270.2 mV | 0.79 UI | 11.6 pJ/bit | 301.3 mV (11.5%) | -51.9 / -26.1 ps |
+| ff_cold | 15 / 4 / 68 / 52 | 0 | 127 | 257.7 mV | 0.87 UI | 31.8 pJ/bit | 260.8 mV (1.2%) | -17.8 / -17.4 ps |
+| ff_hot | 14 / 0 / 97 / 80 | 0 | 127 | 84.2 mV | 0.79 UI | 35.5 pJ/bit | 96.7 mV (14.8%) | -12.3 / -13.3 ps |
 
-The data slicers' trims trained to -0 (code 32) at every corner, since the schematic slicers carry
-no mismatch, and the background trim moved the edge slicers by up to 18 steps (ss_cold) to centre
-their crossings on the compressed waveform. The DCOC loop was in its tracking setting after
-training at every corner. The sampling column is the transistor lane's mean data-slicer instant
-minus its own eye centre, so the trained data codes sample about 50 ps early at the slow corners
-(see `doc/plots/margin_scan.png`). The lane CPU is the transient alone, measured with seven lanes,
-two model benches and the flow sharing the eight cores, and the model fit before it adds about
-295 s. The model now carries the CTLE's input compression, fitted per code from a transient at
-the bit rate, and agrees within 20% at every corner and both stretch points. With it, training
-settles on CTLE 8 at ss_cold, where the bandwidth row misses (see below). At ff_hot the eye at
-CTLE 15 is the smallest of the corners at 66.5 mV, which no row judges there.
+The stretch points (50 uA peak to peak and 3.2 Gb/s at tt) were last run with the training of
+e610711, on KLU: both carried the period with 0 errors, with eyes of 112.9 mV and 170.0 mV (see
+the note on the lane's simulation time). The probe offset now ranks the VGA codes by amplitude,
+so ff_cold and ss_hot train to VGA 4, and ss_hot to a lower boost. Because the CTLE still
+compresses at 100 uA (see the note on the equaliser's linear range), the eye varies elevenfold
+over the corners, from 84.2 mV at ff_hot to 961 mV at ss_hot, where the last VGA stage limits,
+and ss_hot trains to CTLE 9, where the bandwidth row misses. The transistors still sample about
+52 ps ahead of their own eye centre at the slow corners, and the model places the same code 18
+to 26 ps later than the transistors do (see `doc/plots/margin_scan.png`). The edge slicers'
+trims settled 0 to 9 steps from zero, and the DCOC loop was in its tracking setting at every
+corner. The lane's CPU under KLU, about 1,100 to 1,500 s of transient a corner, is in the note
+on the lane's simulation time; ngspice's own analysis times are elapsed seconds.
 
 The real-number model is fitted at each corner from ngspice runs of the blocks, and the real logic
 with the C training code brings the lane up on it. The soak sends PRBS31 at +100 ppm while
