@@ -121,7 +121,7 @@ test in Icarus, `make model` builds the lane model with the logic and training c
 Verilator, `make logic-bench` runs the logic bench's cases, `make rtl-check` runs the logic's own
 checks, `make layout` draws the TIA into `build/layout/`, `make pi-table-check` compares the fitted interpolator table with a full walk at tt,
 `make lane CORNER=ss_cold` runs another corner, `make bench-NAME CORNER=tt` runs
-one block bench, `make review` runs the review checks of the plan, `make review-r2-sweep` runs all 40 combinations of R2 at ss_cold and ff_hot (about 25 minutes a deck, five decks a corner), `make budget` prints the noise and timing budget at each corner's figures, `make budget-plot` redraws `doc/plots/jitter_transfer.png`, `make signoff` runs the whole
+one block bench, `make review` runs the review checks of the plan, `make review-r2-sweep` runs all 40 combinations of R2 at ss_cold and ff_hot (about 25 minutes a deck, five decks a corner), `make crossed-corners` runs every leaf block's shortest bench at eight crossed corners outside the locked ones (results in `doc/crossed_corners.rst`, about 6,400 CPU s), `make equalizer-linearity CORNER=C` prints the CTLE's input swing and the 1 dB compression of the CTLE and first two VGA stages, `make budget` prints the noise and timing budget at each corner's figures, `make budget-plot` redraws `doc/plots/jitter_transfer.png`, `make signoff` runs the whole
 sign-off as CI does, `make plots` remakes the plots in `doc/plots/`, and `make lane-dev` runs the
 development deck with behavioural stand-ins.
 
