@@ -51,8 +51,9 @@ The lane run takes a relative tolerance of 2e-3 (the fits keep ngspice's 1e-3) a
 clock periods after the last compared bit is sampled. Its word reaches the rising edge of
 ``word_clk`` at most eight periods later (two to retime the bit, four until the demultiplexer
 loads the word and two more to the rising edge), and the half period covers the buffer and
-divider delays. The script prints a line as each run starts and its CPU time,
-time points and Newton iterations when it ends.
+divider delays. The script prints a line as each run starts and its analysis time,
+time points and Newton iterations when it ends. ngspice 45 reports its analysis, load and
+factor times as elapsed seconds, so they grow with the load on the machine and are not CPU time.
 
 Measurements
 ------------

@@ -212,7 +212,7 @@ class Lane:
         figures = statistics(log)
         figures["ns"] = stop * 1e9
         self.runs[name] = figures
-        step(f"{name}: {figures['seconds']:.0f} s of CPU, {figures['points'] / figures['ns']:.0f} points a ns "
+        step(f"{name}: {figures['seconds']:.0f} s of analysis (elapsed, as ngspice reports it), {figures['points'] / figures['ns']:.0f} points a ns "
              f"and {figures['rejected']:.0f} rejected, {figures['iterations'] / figures['points']:.2f} iterations "
              f"a point, {figures['seconds'] / figures['ns']:.2f} s a ns")
         return waves.read(self.folder / f"{name}.dat")
