@@ -290,7 +290,7 @@ eye is the same bits at the same codes on the model without noise.
      - -12.3 / -13.3 ps
      - lane and model
 
-.. list-table:: Stretch points at tt, same bench with one setting changed, at e610711 with the KLU option (the training before the probe offset)
+.. list-table:: Stretch points at tt, same bench with one setting changed, in the run of ``.ci/run`` on a clean clone of 432c571
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -298,14 +298,14 @@ eye is the same bits at the same codes on the model without noise.
      - Bit errors
      - Eye height
      - Model eye (error)
-   * - 50 uA peak to peak (error-free)
+   * - 50 uA peak to peak (error-free), CTLE 14 / VGA 0
      - 0 of 127
-     - 112.9 mV
-     - 115.1 mV (1.9%)
-   * - 3.2 Gb/s (error-free)
+     - 138.4 mV
+     - 141.6 mV (2.3%)
+   * - 3.2 Gb/s (error-free), CTLE 14 / VGA 0
      - 0 of 127
-     - 170.0 mV
-     - 177.2 mV (4.2%)
+     - 211.2 mV
+     - 220.0 mV (4.2%)
 
 .. list-table:: Front end at the trained codes, DCOC loop closed, eight slicers as load
    :header-rows: 1
@@ -324,9 +324,9 @@ eye is the same bits at the same codes on the model without noise.
      - ss_hot, ss_cold
      - same runs; **not met** at ss_hot
    * - Input-referred noise to 2.5 GHz at 105 °C (1.5 uA rms)
-     - 0.503 uA (ss), 0.623 uA (tt), 0.527 uA (ff)
+     - 0.273 uA (ss, CTLE 9 / VGA 4), 0.623 uA (tt, 15 / 0), 0.460 uA (ff, 14 / 0)
      - each corner's process and supply at 105 °C
-     - ``signoff sim signoff/piro.toml noise --corner C`` at a3ba7e8, extracted TIA
+     - the noise bench in the run of ``.ci/run`` on a clean clone of 432c571, extracted TIA
    * - TIA channel loss at 1.25 GHz against 100 MHz (-13 dB to -11 dB)
      - -12.69 dB
      - tt

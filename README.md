@@ -47,9 +47,10 @@ eye is the same bits at the same codes and instants on the model, without noise.
 | ff_cold | 15 / 4 / 68 / 52 | 0 | 127 | 257.7 mV | 0.87 UI | 31.8 pJ/bit | 260.8 mV (1.2%) | -17.8 / -17.4 ps |
 | ff_hot | 14 / 0 / 97 / 80 | 0 | 127 | 84.2 mV | 0.79 UI | 35.5 pJ/bit | 96.7 mV (14.8%) | -12.3 / -13.3 ps |
 
-The stretch points (50 uA peak to peak and 3.2 Gb/s at tt) were last run with the training of
-e610711, on KLU: both carried the period with 0 errors, with eyes of 112.9 mV and 170.0 mV (see
-the note on the lane's simulation time). The probe offset now ranks the VGA codes by amplitude,
+The stretch points at tt come from the same bench in the run of `.ci/run` on a clean clone of
+432c571: at 50 uA peak to peak the lane trained to 14 / 0 / 86 / 71 and carried the period
+with 0 errors, a 138.4 mV eye of 0.97 UI and a model eye 2.3% high, and at 3.2 Gb/s it trained
+to 14 / 0 / 34 / 16 with 0 errors, 211.2 mV, 0.89 UI and a model eye 4.2% high. The probe offset now ranks the VGA codes by amplitude,
 so ff_cold and ss_hot train to VGA 4, and ss_hot to a lower boost. Because the CTLE still
 compresses at 100 uA (see the note on the equaliser's linear range), the eye varies elevenfold
 over the corners, from 84.2 mV at ff_hot to 961 mV at ss_hot, where the last VGA stage limits,
@@ -80,18 +81,18 @@ The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Logic bench, cases around the model | 0 failures of 15 | 0 | `make logic-bench` at a3ba7e8, model |
+| Logic bench, cases around the model | 0 failures of 17 at seed 1 (1 each at seeds 2 and 4, see `signoff/pending`) | 0 | `make logic-bench` at 2b285da and in CI's run of 432c571, model |
 | Outputs unknown after reset (Icarus) | 0 | 0 | same run |
-| Logic synthesised to sky130_fd_sc_hd | 9,531 cells, 103,000 um2 | | `make rtl` at 2a13f9c |
+| Logic synthesised to sky130_fd_sc_hd | 9,499 cells, 98,800 um2 | | `make rtl` at 9f64b58 (the logic of 432c571) |
 | Logic routed by the stock OpenROAD flow | 0 violations, 5% derate, setup -12.66 ns (slow, missed) and +0.59 ns (fast), hold +0.22 ns (slow) and +0.11 ns (fast) | 0 violations, 5%, 0 ns | `signoff sim signoff/piro.toml flow` at a3ba7e8, routed with OpenRCX wires |
 | Slicer residual offset after trim, worst of 30 mismatch samples | 5.6 mV (ff_cold), 3.9 mV (tt), 3.4 mV (ss_cold), 2.1 mV (ss_hot) | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30` at each corner at a6c7e37, schematic |
-| Midband transimpedance, trained codes | 74.4 dBohm (ss_hot, CTLE 13), 79.7 dBohm (ss_cold, CTLE 8) | 63 dBohm | `signoff sim signoff/piro.toml afe --corner C` at a3ba7e8, extracted TIA |
-| Bandwidth, trained codes | 1.88 GHz (ss_hot), 1.42 GHz (ss_cold, missed) | 1.6 GHz | same runs |
-| Input-referred noise to 2.5 GHz at 105 C, trained codes | 0.503 uA (ss), 0.623 uA (tt), 0.527 uA (ff) | 1.5 uA | `signoff sim signoff/piro.toml noise --corner C` at a3ba7e8, extracted TIA |
+| Midband transimpedance, trained codes | 87.9 dBohm (ss_hot, CTLE 9 / VGA 4), 71.3 dBohm (ss_cold, 14 / 0) | 63 dBohm | `signoff sim signoff/piro.toml afe --corner C` at 2b285da and the afe bench of CI's run of 432c571 (the same figures), extracted TIA |
+| Bandwidth, trained codes | 1.02 GHz (ss_hot, missed), 2.81 GHz (ss_cold) | 1.6 GHz | same runs |
+| Input-referred noise to 2.5 GHz at 105 C, trained codes | 0.273 uA (ss, CTLE 9 / VGA 4), 0.623 uA (tt, 15 / 0), 0.460 uA (ff, 14 / 0) | 1.5 uA | noise bench in the run of `.ci/run` on a clean clone of 432c571, extracted TIA |
 | TIA channel loss at 1.25 GHz against 100 MHz | -12.69 dB (tt, extracted TIA), -12.09 dB on its schematic | -13 to -11 dB | `signoff run signoff/tia.toml` |
 | TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 1,140 um2 | | `signoff run signoff/tia.toml` |
 | Front end power, CTLE 8 / VGA 0 | 43.6 mW (tt), of which TIA and dummy 12.2 mW against the budget's 6 mW | | `frontend_ac` and `tia_ac` at tt, schematic, with the TIA sized for noise |
-| Eye margin left at 1e-12 (budget) and CDR jitter transfer | see `doc/budget.rst`: 10.8 MHz bandwidth and 8.2 dB peaking at Kp = 1, Ki = 2^-6 | | `make budget`, from the figures files in `budget/` |
+| Eye margin left at 1e-12 (budget) and CDR jitter transfer | see `doc/budget.rst`: 7.7 MHz bandwidth and 8.3 dB peaking at Kp = 1, Ki = 2^-6 and three words of loop latency | | `make budget`, from the figures files in `budget/` |
 
 At 105 C the two slow corners are the same point, and so are the two fast ones, so the noise
 row has three distinct values. Rows that are not met are listed in `signoff/pending`, with their
