@@ -15,3 +15,16 @@ The second attempt splits the word-rate sums instead of reworking single cycles.
 The ABC speed script still maps every path against the slowest one, and it does not know the two-cycle paths, so each split moved the worst path to the next block. `make rtl-timing` gave -2.18 ns with the sequencer's time-out compare worst, then -2.90 ns when the compare became a decrement from a multiplexer (ABC shared one ripple decrement behind the load), -0.64 ns at the vote once the time-out was fixed, -0.52 ns at the edge walker's 7-bit distance once the vote was split, -2.03 ns when ABC turned the time-out's 25-bit decrement into an OR ripple, and +0.18 ns once that count was split in two halves with a registered borrow. After the state was cut back (80335ba) the estimate is +0.03 ns with no failing endpoint.
 
 The routed result is in the flow's document and in the note on the slow corner's setup after placement.
+
+## Routed result of the second attempt
+
+The logic with the probe offset and the loop filter's hold after a probe, routed on the 30% core with
+both repair steps on (the flow bench in the run of `.ci/run` on a clean clone of 432c571), has 0
+route violations and 0 antenna nets. It meets hold at both corners (+0.29 ns slow, +0.13 ns fast) and
+setup at the fast corner (+2.03 ns), and misses setup at the slow corner by 2.02 ns. The worst
+endpoint is bit 13 of the loop filter's integral. That register kept its synthesis name (`_16900_`)
+instead of taking the name of the integral, so the pattern `loop_filter.integral*` in
+`flow/word_rate.sdc` does not find it, and its paths are timed over one cycle. The integral's running
+mean follows it (-0.72 to -0.06 ns), because its paths start at that register, so they are timed from
+outside the group. The fix is to select the word-rate registers by a property that synthesis can't
+rename, for example the nets they drive, and then to rerun the flow.
