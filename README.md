@@ -67,15 +67,17 @@ temperature sweeps -40 to 105 C and supply 1.71 to 1.89 V. Its figures are estim
 model, with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.14 to 2.85 mV rms front-end
 noise at the slicers, and about 1e7 bits can say nothing about error rates below about 1e-7.
 Each row comes from the model bench in the whole sign-off run of `.ci/run` on a clean clone of
-revision 67450c2 (`signoff run signoff/piro.toml`), with the present model and training.
+revision 432c571 (`signoff run signoff/piro.toml`), with the training that probes at an offset
+and the logic at word rate. The bench now brings the lane up at the corner's own point before it
+fits the four drift points and runs the soak.
 
 | Corner | Reset to trained | Soak errors | Soak bits | Retrains | Bench CPU |
 |---|---|---|---|---|---|
-| tt | 249.6 us | 0 | 1.015e7 | 0 | 26.5 min |
-| ss_hot | 250.6 us | 0 | 1.015e7 | 0 | 21.5 min |
-| ss_cold | 249.6 us | 0 | 1.015e7 | 0 | 21.8 min |
-| ff_cold | 250.6 us | 0 | 1.015e7 | 0 | 23.3 min |
-| ff_hot | 250.6 us | 0 | 1.015e7 | 0 | 22.8 min |
+| tt | 254.6 us | 0 | 1.015e7 | 0 | 22.0 min |
+| ss_hot | 270.6 us | 0 | 1.015e7 | 0 | 17.9 min |
+| ss_cold | 252.6 us | 0 | 1.015e7 | 0 | 18.0 min |
+| ff_cold | 270.6 us | 0 | 1.015e7 | 0 | 19.5 min |
+| ff_hot | 253.6 us | 0 | 1.015e7 | 0 | 19.7 min |
 
 The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`.
 
@@ -98,7 +100,11 @@ At 105 C the two slow corners are the same point, and so are the two fast ones, 
 row has three distinct values. Rows that are not met are listed in `signoff/pending`, with their
 reasons and their recorded attempts.
 
-CI's wall time is printed at the end of its log. The last CI that landed took 3,265 s on 8 cores, before the flow bench and the model's time stepping were added. In the run of `.ci/run` on a clean clone of 67450c2, the spec group of `signoff/piro.toml` alone took 4,712 s and reported only the two rows listed in `signoff/pending` as failing, so CI runs past its 75-minute aim.
+CI's wall time is printed at the end of its log. The run of `.ci/run` on a clean clone of 432c571,
+with a read-only copy of the shared material beside it, took 3,796 s on 8 cores. Its sign-off of
+`signoff/piro.toml` reported OPEN with 21 of 23 rows met and the two rows of `signoff/pending`
+(bandwidth and flow_setup_slow) failing, its spec group took 3,412 s and its three faults 287 s.
+`signoff/tia.toml` gave SIGNOFF PASS, and `make test` passed 180 tests.
 
 ![Channel loss](doc/plots/channel_loss.png) ![Eye at ss_hot](doc/plots/eye_ss_hot.png) ![Eye at ss_cold](doc/plots/eye_ss_cold.png) ![Margin scan](doc/plots/margin_scan.png) ![Training at tt](doc/plots/training_tt.png) ![Jitter transfer](doc/plots/jitter_transfer.png) ![TIA layout](doc/plots/tia_layout.png)
 
