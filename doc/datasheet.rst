@@ -348,7 +348,7 @@ temperature sweeps -40 °C to 105 °C and the supply 1.71 V to 1.89 V. Its rates
 with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.14 mV to 2.85 mV rms front-end noise
 at the slicer inputs. About 1e7 bits say nothing about error rates below about 1e-7. Each column
 comes from the model bench in the whole sign-off run (``signoff run signoff/piro.toml``) of
-``.ci/run`` on a clean clone of revision 67450c2.
+``.ci/run`` on a clean clone of revision 432c571.
 
 .. list-table::
    :header-rows: 1
@@ -361,11 +361,11 @@ comes from the model bench in the whole sign-off run (``signoff run signoff/piro
      - ff_cold
      - ff_hot
    * - Reset to locked and trained (400 us)
-     - 249.6 us
-     - 250.6 us
-     - 249.6 us
-     - 250.6 us
-     - 250.6 us
+     - 254.6 us
+     - 270.6 us
+     - 252.6 us
+     - 270.6 us
+     - 253.6 us
    * - Soak errors (0) over bits (1e7)
      - 0 / 1.015e7
      - 0 / 1.015e7
@@ -394,14 +394,16 @@ Logic
 -----
 
 The logic bench closes the CDR, calibration and training loops around the model and reports
-0 failed checks of 15 cases, and the reset test in Icarus finds no unknown output
-(``make logic-bench`` at a3ba7e8). Synthesis to sky130_fd_sc_hd gives 9,531 cells
-(``make rtl`` at 2a13f9c). The stock OpenROAD flow routes it with no violation and times it at
-the slow and fast library corners with a 5% derate (``signoff sim signoff/piro.toml flow`` at
-a3ba7e8, OpenRCX wires): hold slack is +0.22 ns (slow) and +0.11 ns (fast), and setup slack is
-+0.59 ns at the fast corner but -12.66 ns at the slow one, so the logic does not yet run at
-156.25 MHz at ss_100C_1v60. Its deserializer inputs are constrained from 3.047 ns to 3.138 ns
-after the clock edge, measured in ngspice at the four extreme corners with the clock path.
+0 failed checks of 17 cases at seed 1, and the reset test in Icarus finds no unknown output
+(``make logic-bench`` in the run of ``.ci/run`` on a clean clone of 432c571). Synthesis to
+sky130_fd_sc_hd gives 9,499 cells (``make rtl`` at 9f64b58, the same logic). The stock OpenROAD
+flow, with its repair after global routing and antenna repair after detailed routing, routes it
+with no violation and no antenna net and times it at the slow and fast library corners with a 5%
+derate (the flow bench in the same CI run, OpenRCX wires): hold slack is +0.29 ns (slow) and
++0.13 ns (fast), and setup slack is +2.03 ns at the fast corner but -2.02 ns at the slow one, so
+the logic does not yet run at 156.25 MHz at ss_100C_1v60. Its deserializer inputs are
+constrained from 3.047 ns to 3.138 ns after the clock edge, measured in ngspice at the four
+extreme corners with the clock path.
 
 Plots
 -----
@@ -439,6 +441,7 @@ Plots
 Rows not met
 ------------
 
-At ss_cold training settles on CTLE 8, where the front end's bandwidth is 1.42 GHz against the
-1.6 GHz row, and the routed logic misses setup by 12.66 ns at the slow library corner. Both are
-listed with their runs in the project's open items.
+With the CTLE still compressing at 100 uA, training by the probe offset settles on CTLE 9 and
+VGA 4 at ss_hot, where the front end's bandwidth is 1.02 GHz against the 1.6 GHz row, and the
+routed logic misses setup by 2.02 ns at the slow library corner. Both are listed with their runs
+in the project's open items.
