@@ -222,8 +222,10 @@ does not exist, and the finding is listed in ``signoff/pending``.
        cycles (``flow/word_rate.sdc``), the time-out count is split with a registered borrow, the
        state was cut from 2,196 to 2,034 flip-flops, and both repair steps are back on. The CDR's
        latency is now 3 words.
-     - The six flow rows, with ``antenna_nets`` printed. Setup at the slow corner was -0.19 ns after
-       global routing (open row ``flow_setup_slow``, second recorded attempt).
+     - The six flow rows, with ``antenna_nets`` printed. In CI's run of 432c571 the routed logic has
+       no route violation and no antenna net, and setup at the slow corner is -2.02 ns, at a loop
+       filter register that fell out of its word-rate group (open row ``flow_setup_slow``, second
+       recorded attempt).
    * - U5
      - medium
      - The DCOC fault reruns the 22-minute model bench at every corner, so CI takes 90 to 100
@@ -231,7 +233,8 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The model bench fits the corner's own point and brings the lane up first, and runs the drift
        fits and the soak only after bring-up succeeded.
      - The DCOC fault's model bench at tt took 5.7 CPU minutes against 20.0 before (document on the
-       model's fits). CI prints its wall time.
+       model's fits). CI prints its wall time: 3,796 s on 8 cores for 432c571, with the three
+       faults of ``signoff/piro.toml`` taking 287 s.
    * - V1
      - high
      - With a linear CTLE the codes 8 to 14 differ by under a step at ss_cold, and a tie rule that takes
