@@ -150,7 +150,8 @@ int lane_mode()
 
     // The bang-bang loop never settles, so the edge code is averaged over the segment's last
     // words, read each word from the bench's monitor because a bus read takes several words.
-    double word_us = 1e6 / harness::clk_hz();
+    // A word is two cycles of clk.
+    double word_us = 2e6 / harness::clk_hz();
     wait_us(LANE_SETTLE_US - LANE_WORDS * word_us);
     std::vector<int> edges;
     for (int word = 0; word < LANE_WORDS; word++) {

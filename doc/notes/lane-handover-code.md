@@ -37,3 +37,12 @@ The step of 12.5 ps moves the transistors' sampling 14 ps further ahead of their
 and the eye falls by 7 mV, so at tt the trained data offset of 16 sits early on the
 transistors' eye. The code handed over is now the loop's own mean, and moving the operating
 offset to the centre of the eye is a matter for training.
+
+## A word is two clock cycles
+
+The first version read the edge code once a `clk` cycle, 6.4 ns, and so averaged the last 32
+words, not 64. The read now steps by two cycles. The model's lane mode was run with both versions
+on the fitted sets and data phases of every lane point of CI's run of 432c571 (five corners and
+both stretch points). The settled data and edge codes, the trims and the model's eye came out the
+same at every point, so the transistor lanes of that run stand. Only the printed span changed,
+from 5 to 6 steps at ss_cold and ss_hot.
