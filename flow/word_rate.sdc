@@ -9,25 +9,47 @@
 # out, so every path into a group from outside it keeps its single-cycle check.
 
 # Each entry is one register, or a list of the names synthesis may give it (a register
-# that drives an output can take the port's name). An entry that matches nothing stops the
-# flow, so a renamed register can't drop out of its group unseen.
+# that drives an output can take the port's name). A pattern finds a register by its own
+# name or by the net its output drives, because synthesis keeps the net's name but may give
+# the cell a generated one (an integral bit whose enable was folded into its D input came out
+# as _16900_). An entry that matches nothing stops the flow, so a renamed register can't drop
+# out of its group unseen.
+set piro_registers {}
+foreach cell [all_registers -cells] {
+  dict set piro_registers [get_full_name $cell] 1
+}
+
+proc piro_word_registers {pattern} {
+  global piro_registers
+  set found [get_cells -quiet $pattern]
+  foreach net [get_nets -quiet $pattern] {
+    foreach pin [get_pins -quiet -of_objects $net -filter "direction == output"] {
+      set cell [get_cells -of_objects $pin]
+      if {[dict exists $piro_registers [get_full_name $cell]]} {
+        lappend found $cell
+      }
+    }
+  }
+  return $found
+}
+
 proc piro_word_group {entries} {
   set cells {}
   foreach entry $entries {
     set found {}
     foreach pattern $entry {
-      set found [concat $found [get_cells -quiet $pattern]]
+      set found [concat $found [piro_word_registers $pattern]]
     }
     if {[llength $found] == 0} {
       error "word_rate.sdc: no register matches $entry"
     }
     set cells [concat $cells $found]
   }
-  return $cells
+  return [lsort -unique $cells]
 }
 
 set word_high [piro_word_group {
-  loop_filter.kp_steps* loop_filter.integral* loop_filter.active* loop_filter.held*
+  loop_filter.kp_steps* {loop_filter.integral* integral*} loop_filter.active* loop_filter.held*
   loop_filter.probe_word* {loop_filter.phase* loop_filter.edge_target*} loop_filter.fraction*
   loop_filter.drift*
   loop_filter.centre* loop_filter.probing* loop_filter.vote_seen* loop_filter.vote_counted*
