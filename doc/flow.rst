@@ -148,7 +148,8 @@ The SDC is ``flow/piro_logic.sdc``. It reads ``flow/s2_input_delay.sdc`` and
    * - word-rate registers
      - ``set_multicycle_path 2 -setup`` and ``1 -hold`` within each group
      - each group loads in only one of the word's two cycles (the logic's document, section
-       Timing), so a path between two of its registers has two periods
+       Timing), so a path between two of its registers has two periods. A register is found by
+       its own name or by the net it drives, since synthesis may give the cell a generated name
    * - ``rst_n``, ``limit``
      - false path
      - asynchronous, each enters through a two-flop synchroniser
