@@ -14,18 +14,15 @@
 # the cell a generated one (an integral bit whose enable was folded into its D input came out
 # as _16900_). An entry that matches nothing stops the flow, so a renamed register can't drop
 # out of its group unseen.
-set piro_registers {}
-foreach cell [all_registers -cells] {
-  dict set piro_registers [get_full_name $cell] 1
-}
-
-proc piro_word_registers {pattern} {
-  global piro_registers
+#
+# The SDC is also read from inside a procedure after clock tree synthesis, so nothing here
+# leans on a global variable.
+proc piro_word_registers {pattern registers} {
   set found [get_cells -quiet $pattern]
   foreach net [get_nets -quiet $pattern] {
     foreach pin [get_pins -quiet -of_objects $net -filter "direction == output"] {
       set cell [get_cells -of_objects $pin]
-      if {[dict exists $piro_registers [get_full_name $cell]]} {
+      if {[dict exists $registers [get_full_name $cell]]} {
         lappend found $cell
       }
     }
@@ -34,11 +31,15 @@ proc piro_word_registers {pattern} {
 }
 
 proc piro_word_group {entries} {
+  set registers {}
+  foreach cell [all_registers -cells] {
+    dict set registers [get_full_name $cell] 1
+  }
   set cells {}
   foreach entry $entries {
     set found {}
     foreach pattern $entry {
-      set found [concat $found [piro_word_registers $pattern]]
+      set found [concat $found [piro_word_registers $pattern $registers]]
     }
     if {[llength $found] == 0} {
       error "word_rate.sdc: no register matches $entry"
