@@ -399,9 +399,9 @@ The logic bench closes the CDR, calibration and training loops around the model 
 sky130_fd_sc_hd gives 9,499 cells (``make rtl`` at 9f64b58, the same logic). The stock OpenROAD
 flow, with its repair after global routing and antenna repair after detailed routing, routes it
 with no violation and no antenna net and times it at the slow and fast library corners with a 5%
-derate (the flow bench in the same CI run, OpenRCX wires): hold slack is +0.29 ns (slow) and
-+0.13 ns (fast), and setup slack is +2.03 ns at the fast corner but -2.02 ns at the slow one, so
-the logic does not yet run at 156.25 MHz at ss_100C_1v60. Its deserializer inputs are
+derate (the flow bench at e4c1192, OpenRCX wires): setup slack is +0.11 ns (slow) and +2.05 ns
+(fast), and hold slack +0.30 ns (slow) and +0.13 ns (fast), so the logic runs at 156.25 MHz at
+both library corners. Its deserializer inputs are
 constrained from 3.047 ns to 3.138 ns after the clock edge, measured in ngspice at the four
 extreme corners with the clock path.
 
@@ -442,6 +442,5 @@ Rows not met
 ------------
 
 With the CTLE still compressing at 100 uA, training by the probe offset settles on CTLE 9 and
-VGA 4 at ss_hot, where the front end's bandwidth is 1.02 GHz against the 1.6 GHz row, and the
-routed logic misses setup by 2.02 ns at the slow library corner. Both are listed with their runs
-in the project's open items.
+VGA 4 at ss_hot, where the front end's bandwidth is 1.02 GHz against the 1.6 GHz row. It is
+listed with its runs in the project's open items.

@@ -222,10 +222,11 @@ does not exist, and the finding is listed in ``signoff/pending``.
        cycles (``flow/word_rate.sdc``), the time-out count is split with a registered borrow, the
        state was cut from 2,196 to 2,034 flip-flops, and both repair steps are back on. The CDR's
        latency is now 3 words.
-     - The six flow rows, with ``antenna_nets`` printed. In CI's run of 432c571 the routed logic has
-       no route violation and no antenna net, and setup at the slow corner is -2.02 ns, at a loop
-       filter register that fell out of its word-rate group (open row ``flow_setup_slow``, second
-       recorded attempt).
+     - The six flow rows, with ``antenna_nets`` printed. In CI's run of 432c571 setup at the slow
+       corner was -2.02 ns, at a loop filter register whose generated name kept it out of its
+       word-rate group. The groups now also find a register by the net it drives, and the flow
+       bench at e4c1192 routes with no violation and no antenna net, setup +0.11 ns (slow) and
+       +2.05 ns (fast), hold +0.30 ns and +0.13 ns.
    * - U5
      - medium
      - The DCOC fault reruns the 22-minute model bench at every corner, so CI takes 90 to 100

@@ -228,16 +228,13 @@ error of the estimated wire loads in the deserializer's schematic, so no margin 
 Results
 -------
 
-The latest run is ``NUM_CORES=2 signoff sim signoff/piro.toml flow --corner tt --out
-build/signoff/logic_flow`` on revision e2ef9f5, with the flow files as committed beside this
-document apart from comments. Its detailed route had not finished when this was written, so
-the figures below are from OpenSTA on the design after global routing and its repair
-(``5_1_grt.odb``), with parasitics estimated from the global route, one library loaded at a
-time as in the flow's own timing script. They are not the routed figures that the rows judge.
-The logic's state was cut back further at 80335ba after this run had started (the logic's
-document, section State), and that revision has not been through the flow.
+The latest run is ``NUM_CORES=3 signoff sim signoff/piro.toml flow --corner tt --out
+build/signoff/flow`` on revision e4c1192, which is the logic of CI's run of 432c571 with the
+word-rate groups that find a register by the net it drives. It ran on three threads beside
+other simulations (load average 6 to 7 on 8 cores). Wires are the flow's OpenRCX extraction of
+the route.
 
-.. list-table:: revision e2ef9f5 after global routing
+.. list-table:: revision e4c1192, routed
    :header-rows: 1
    :widths: 30 16 16 38
 
@@ -246,76 +243,43 @@ document, section State), and that revision has not been through the flow.
      - Limit
      - State
    * - ``flow.route_violations``
-     -
+     - 0
      - at most 0
-     - not routed yet
+     - met, with 0 antenna nets
    * - ``flow.derate_pct``
-     - 5.0
+     - 5
      - at least 5
      - in the SDC
    * - ``flow.setup_slack_slow_ns``
-     - -0.192
+     - 0.113
      - at least 0
-     - missed at 14 endpoints, see below
+     - met
    * - ``flow.hold_slack_slow_ns``
-     - 0.368
+     - 0.305
      - at least 0
      - met
    * - ``flow.setup_slack_fast_ns``
-     - 1.975
+     - 2.050
      - at least 0
      - met
    * - ``flow.hold_slack_fast_ns``
-     - 0.176
+     - 0.128
      - at least 0
      - met
 
-The last routed run, of the logic of revision 2a13f9c at a3ba7e8 with the 30% core, missed
-setup at the slow corner by 12.657 ns, with the other five rows met and 12 nets over the
-antenna rules (``signoff sim signoff/piro.toml flow --corner tt --out build/signoff/flow2_flow``).
-
-Setup at the slow corner
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-Inside the logic every path meets the clock after global routing but one, a phase detector
-count at -0.02 ns. The other 13 failing endpoints are the trim outputs ``trim_sign`` and
-``trim_sign_b``. An output has 3.2 ns after the clock edge at the port, and the clock tree
-alone takes 1.57 ns of it at the slow corner. The level's sign bit resets to one, so it is a
-set flip-flop (``dfstp_1``), whose clock-to-output delay is 1.25 ns where the reset flip-flops
-of the other outputs take about 0.95 ns, and ``trim_sign`` adds an inverter. The worst path,
-to ``trim_sign[4]``, arrives at 3.39 ns. Every other output was repaired to within 0.01 ns of
-its limit, so the route can move them either way (see the note on the slow corner's setup
-after placement).
+The design has 16,049 cells in 124,650 um2 of cell area on a core of 350,520 um2. Before this
+run, the routed logic of CI's run of 432c571 missed setup at the slow corner by 2.02 ns, because
+bit 13 of the loop filter's integral had a generated name and so fell out of its word-rate group
+(see the note on the word-rate register names). The closest endpoints are now the analog control
+outputs, whose 3.2 ns include the clock tree's insertion delay at the slow corner, and the repair
+after global routing left them at -0.06 ns before detailed routing.
 
 Run time
 ~~~~~~~~
 
-The run above used two threads beside other work (load average 15 to 17 on 8 cores).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
-
-   * - Step
-     - Wall (s)
-     - Of which
-   * - synthesis
-     - 78
-     -
-   * - floorplan and placement
-     - 545
-     - global placement 386
-   * - clock tree and its repair
-     - 79
-     - repair 31
-   * - global route and its repair
-     - 1,148
-     - pin access 786, setup and hold repair 85
-
-Detailed routing took 840 s for pin access and more than 20 minutes for its first iteration.
-Pin access and the router scale with threads, so a run with eight threads on a quiet machine
-should take about a third of that, but that has not been measured. The ``flow`` bench keeps
-``minutes = 98`` until it has been.
+The run above took 2,559 s of wall time and 6,541 CPU s. In CI's run of 432c571, with eight
+threads, the flow took 1,961 s of wall time and 7,109 CPU s, of which detailed routing with its
+antenna repair is the larger part. The ``flow`` bench keeps ``minutes = 98``.
 
 Not covered
 -----------

@@ -86,7 +86,7 @@ The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`
 | Logic bench, cases around the model | 0 failures of 17 at seed 1 (1 each at seeds 2 and 4, see `signoff/pending`) | 0 | `make logic-bench` at 2b285da and in CI's run of 432c571, model |
 | Outputs unknown after reset (Icarus) | 0 | 0 | same run |
 | Logic synthesised to sky130_fd_sc_hd | 9,499 cells, 98,800 um2 | | `make rtl` at 9f64b58 (the logic of 432c571) |
-| Logic routed by the stock OpenROAD flow | 0 violations, 5% derate, setup -12.66 ns (slow, missed) and +0.59 ns (fast), hold +0.22 ns (slow) and +0.11 ns (fast) | 0 violations, 5%, 0 ns | `signoff sim signoff/piro.toml flow` at a3ba7e8, routed with OpenRCX wires |
+| Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns (slow) and +0.13 ns (fast), 16,049 cells | 0 violations, 5%, 0 ns | `signoff sim signoff/piro.toml flow` at e4c1192, routed with OpenRCX wires |
 | Slicer residual offset after trim, worst of 30 mismatch samples | 5.6 mV (ff_cold), 3.9 mV (tt), 3.4 mV (ss_cold), 2.1 mV (ss_hot) | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30` at each corner at a6c7e37, schematic |
 | Midband transimpedance, trained codes | 87.9 dBohm (ss_hot, CTLE 9 / VGA 4), 71.3 dBohm (ss_cold, 14 / 0) | 63 dBohm | `signoff sim signoff/piro.toml afe --corner C` at 2b285da and the afe bench of CI's run of 432c571 (the same figures), extracted TIA |
 | Bandwidth, trained codes | 1.02 GHz (ss_hot, missed), 2.81 GHz (ss_cold) | 1.6 GHz | same runs |
