@@ -28,3 +28,12 @@ instead of taking the name of the integral, so the pattern `loop_filter.integral
 mean follows it (-0.72 to -0.06 ns), because its paths start at that register, so they are timed from
 outside the group. The fix is to select the word-rate registers by a property that synthesis can't
 rename, for example the nets they drive, and then to rerun the flow.
+
+## Groups completed
+
+With the word-rate groups finding a register by the net it drives as well (see the note on the
+word-rate register names), the flow bench at e4c1192 (`NUM_CORES=3 signoff sim
+signoff/piro.toml flow --corner tt`, routed, OpenRCX wires) meets setup at ss_100C_1v60 by
++0.11 ns, with 0 route violations and 0 antenna nets and every other flow row met. The closest
+endpoints are the analog control outputs (`eweight_b[7]` first), whose 3.2 ns include the clock
+tree's insertion delay.
