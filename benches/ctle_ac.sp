@@ -84,6 +84,19 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "ctle_gain_100m_c$code = $&gmid"
   echo "ctle_peak_boost_c$code = $&boost"
   echo "ctle_bw_c$code = $&fbw"
+* input divider, tap over input with the inverters' real load behind it
+  let kdiv = mag(v(xdut.gate)/v(in))
+  meas ac kdc find kdiv at=1e6
+  meas ac kmin min kdiv from=1e8 to=2.5e9
+  meas ac kmax max kdiv from=1e8 to=2.5e9
+  meas ac k2g5 find kdiv at=2.5e9
+  let kdip = db(kmin/kdc)
+  let krise = db(k2g5/kdc)
+  let kpeak = db(kmax/kdc)
+  echo "ctle_divider_c$code = $&kdc"
+  echo "ctle_divider_dip_db_c$code = $&kdip"
+  echo "ctle_divider_2g5_db_c$code = $&krise"
+  echo "ctle_divider_peak_db_c$code = $&kpeak"
   let cin = imag(-i(Vsrc)/v(in))/(2*pi*frequency)
   meas ac cin1g find cin at=1e9
   echo "ctle_input_cap_c$code = $&cin1g"

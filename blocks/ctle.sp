@@ -1,9 +1,19 @@
 * ctle: one half of the CTLE, main inverter minus a tuned low-pass path
 .subckt ctle in out code3 code2 code1 code0 code_b3 code_b2 code_b1 code_b0 vdd vss
 
+* input attenuator
+* The TIA swings about 0.75 V on the signal half alone, enough to turn off one device of each
+* inverter below at the ends of the swing. The divider takes it down by about 6.8 dB, and its tap
+* returns to a self-biased inverter, so it idles at the trip point and draws no current from the TIA.
+XRS in gate vss sky130_fd_pr__res_high_po_0p69 l=5.2 ; about 3 kohm, sets the division with XRSH
+XCS in gate sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35 ; about 113 fF, a little over the gates behind it with their Miller part at ff_hot
+XRSH gate mid vss sky130_fd_pr__res_high_po_0p69 l=3 ; about 1.9 kohm
+XMP7 mid mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 2x the n device
+XMN7 mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 4x unit, a few hundred ohm, small beside XRSH
+
 * main inverter
-XMP1 out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 ; 2x the n device, keeps the chain trip point
-XMN1 out in vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48 ; 12x unit, about +6 dB above the zero into one VGA stage
+XMP1 out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 ; 2x the n device, keeps the chain trip point
+XMN1 out gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48 ; 12x unit, about +6 dB above the zero into one VGA stage
 
 * active-inductor load
 XMP2 out load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; 2x the n device
@@ -11,8 +21,8 @@ XMN2 out load_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=1.45 a
 XRG load_gate out vss sky130_fd_pr__res_high_po_0p35 l=1.4 ; about 2.4 kohm, mild peaking above 3 GHz
 
 * low-pass copy of the input
-XMP3 copy in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; 2x the n device
-XMN3 copy in vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; 8x unit, its source resistance sets most of the low-pass time constant
+XMP3 copy gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; 2x the n device
+XMN3 copy gate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; 8x unit, its source resistance sets most of the low-pass time constant
 XMP4 copy copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; 2x the n device
 XMN4 copy copy vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; equal to XMN3, unity-gain copy
 XRLP copy lp vss sky130_fd_pr__res_high_po_5p73 l=1.6 ; about 160 ohm, with the copy stage sets the time constant of the top codes
@@ -21,7 +31,7 @@ XRLP copy lp vss sky130_fd_pr__res_high_po_5p73 l=1.6 ; about 160 ohm, with the 
 * Low codes switch in more capacitance, so the pole falls with the boost and the zero stays put.
 * The steps are not binary: with the larger steps switched in, the smaller ones move the pole
 * less, so each size was set in simulation to hold the zero on the TIA input pole at every code.
-XC3 lp cap3 sky130_fd_pr__cap_mim_m3_1 w=17.39 l=17.39 ; about 615 fF
+XC3 lp cap3 sky130_fd_pr__cap_mim_m3_1 w=17.82 l=17.82 ; about 645 fF
 XMC3 cap3 code_b3 vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=14 ad=16.24 as=16.24 pd=120.12 ps=120.12 ; switch, width in proportion to its step
 XC2 lp cap2 sky130_fd_pr__cap_mim_m3_1 w=12.21 l=12.21 ; about 305 fF
 XMC2 cap2 code_b2 vss vss sky130_fd_pr__nfet_01v8 w=27.6 l=0.15 nf=6 ad=8.004 as=8.004 pd=58.68 ps=58.68 ; switch, width in proportion to its step
