@@ -79,12 +79,11 @@ Results
 -------
 
 Every figure below comes from a run of ``signoff sim signoff/piro.toml BENCH --corner CORNER``
-at revision a3ba7e8, with the model that carries the CTLE's input compression and the training's
-near-tie rule (scores within one step of the best are equal, and the larger CTLE code, then the
-smaller VGA code, wins among them). The TIA is the extracted layout and every other block its
-schematic. Codes are those trained on the model, with the tracking DCOC setting in every run.
-CPU seconds are for the whole bench, model fit included, measured while seven lanes shared the
-machine.
+at revision 2e22e9b, which put the compensated divider ahead of the CTLE and cut the VGA's load
+steps to 0.7 unit, with the training that probes at an offset. The TIA is the extracted layout
+and every other block its schematic. Codes are those trained on the model, with the tracking DCOC
+setting in every run. CPU seconds are for the whole bench, model fit included, with three other
+benches sharing the machine.
 
 .. list-table:: afe
    :header-rows: 1
@@ -96,17 +95,17 @@ machine.
      - Peaking
      - CPU
    * - ss_cold (-40 C, 1.71 V)
-     - 8 / 0
-     - 79.7 dBohm
-     - 1.42 GHz (misses the 1.6 GHz row)
-     - 2.7 dB
-     - 255 s
+     - 15 / 0
+     - 65.6 dBohm
+     - 3.30 GHz
+     - 5.5 dB
+     - 266 s
    * - ss_hot (105 C, 1.71 V)
-     - 13 / 0
-     - 74.4 dBohm
-     - 1.88 GHz
-     - 2.2 dB
-     - 246 s
+     - 15 / 0
+     - 67.1 dBohm
+     - 2.59 GHz
+     - 2.6 dB
+     - 270 s
 
 .. list-table:: noise, at 105 C
    :header-rows: 1
@@ -117,34 +116,35 @@ machine.
      - TIA / CTLE / VGA / CMFB share
      - CPU
    * - ss_hot
-     - 13 / 0
-     - 0.503 uA
-     - 64.0 / 27.4 / 7.3 / 1.1 %
-     - 332 s
+     - 15 / 0
+     - 1.116 uA
+     - 22.1 / 64.6 / 11.2 / 2.0 %
+     - 278 s
    * - tt
-     - 15 / 0
-     - 0.623 uA
-     - 40.3 / 44.7 / 13.1 / 1.9 %
-     - 329 s
+     - 14 / 3
+     - 0.810 uA
+     - 17.6 / 69.4 / 10.8 / 2.2 %
+     - 260 s
    * - ff_hot
-     - 15 / 0
-     - 0.527 uA
-     - 26.4 / 49.0 / 21.5 / 3.0 %
-     - 326 s
+     - 11 / 1
+     - 0.569 uA
+     - 16.6 / 61.2 / 18.8 / 3.3 %
+     - 268 s
 
-At ss_cold the model's margin scan scores the codes above CTLE 8 three to four steps lower, so
-training settles on code 8, where the bandwidth misses (see the note on the bandwidth at the
-trained codes at ss_cold). At 7b6a89e, with the earlier model, ss_cold trained to CTLE 15 and
-reached 3.20 GHz.
+Both slow corners now train to the top boost, and the bandwidth row is met at both with room to
+spare. The transimpedance keeps 2.6 dB of margin at ss_cold and 4.1 dB at ss_hot. Before the
+divider, at 432c571, training settled on CTLE 9 / VGA 4 at ss_hot, with 87.9 dBohm and 1.02 GHz,
+because the compressing CTLE made a low boost with a high VGA code score best (see the note on
+the equaliser's linear range).
+
+The noise rose with the divider, since the CTLE's own devices are no longer small beside a signal
+that the divider has cut by about 7 dB, and the CTLE now carries about two thirds of the noise
+power. The worst corner, ss_hot at 1.116 uA, is still under the specification's 1.5 uA.
 
 The extracted TIA names its devices by number, so the signal inverter, RF, sink and dummy all
-fall into ``tia_other`` and their own shares print 0. The DCOC amplifier takes under 0.2% of the
-noise power and every other block under 0.05%. At these codes the CTLE boosts well above the
-TIA pole, so the CTLE and VGA take a third to a half of the noise power. Every corner stays
-far inside the specification's 1.5 uA.
+fall into ``tia_other`` and their own shares print 0. The DCOC amplifier takes under 0.1% of the
+noise power and every other block under 0.02%.
 
-Before the TIA was sized for noise and the training's tie went to the larger CTLE code, ss_hot
-trained to CTLE 1 and the bandwidth row missed there at 1.20 GHz (see the note on the trained
-bandwidth at ss_hot). The afe bench was not run at tt, ff_cold or ff_hot, where the specification
-holds no afe row, and the noise bench was not run at ss_cold or ff_cold, whose 105 C runs repeat
-ss_hot and ff_hot. The benches' ``minutes`` is set to 8.
+The afe bench was not run at tt, ff_cold or ff_hot, where the specification holds no afe row, and
+the noise bench was not run at ss_cold or ff_cold, whose 105 C runs repeat ss_hot and ff_hot. The
+benches' ``minutes`` is set to 12.
