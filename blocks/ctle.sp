@@ -3,11 +3,11 @@
 
 * input attenuator
 * The TIA swings about 0.75 V on the signal half alone, enough to turn off one device of each
-* inverter below at the ends of the swing. The divider takes it down by about 6.8 dB, and its tap
+* inverter below at the ends of the swing. The divider takes it down by about 7 dB, and its tap
 * returns to a self-biased inverter, so it idles at the trip point and draws no current from the TIA.
 XRS in gate vss sky130_fd_pr__res_high_po_0p69 l=5.2 ; about 3 kohm, sets the division with XRSH
-XCS in gate sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35 ; about 113 fF, a little over the gates behind it with their Miller part at ff_hot
-XRSH gate mid vss sky130_fd_pr__res_high_po_0p69 l=3 ; about 1.9 kohm
+XCS in gate sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35 ; about 113 fF, flat tap at ff_hot with the gates' Miller part, slow corners rise about 1.3 dB by 2.5 GHz
+XRSH gate mid vss sky130_fd_pr__res_high_po_0p69 l=3 ; about 1.9 kohm, tap at about 0.44 of the TIA swing
 XMP7 mid mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 2x the n device
 XMN7 mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 4x unit, a few hundred ohm, small beside XRSH
 
