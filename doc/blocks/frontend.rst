@@ -45,8 +45,10 @@ corner. The unit's own gain is
 only about 4, so the transimpedance is about 0.88 RF, 77 dBohm, and the input pole with
 photodiode, bond wire and pad sits near 310 MHz, where the CTLE zero is placed. The
 loss from 100 MHz to 1.25 GHz is 12.1 dB at tt with the CTLE and a VGA stage as load
-(``channel_loss``). The note on the TIA sized for noise gives the sizing and what it
-did to noise and power. The sink is a 4 um by
+(``channel_loss``). The CTLE's input divider has since cut each half's load on the TIA
+from about 117 fF to 58 fF, and review_r10_ctle_zero at 2e22e9b (extracted TIA) fits the pole
+at 277 MHz at tt with 13.3 dB of loss at 1.25 GHz. The note on the TIA sized for noise gives
+the sizing and what it did to noise and power. The sink is a 4 um by
 1 um nfet_01v8: long for low noise, and at 120 uA it needs about 1.07 V on its gate
 with 0.8 V on its drain. The dummy is an exact copy, with its own RF and a copy of the
 sink held off, so that both halves see the same supply and temperature.
@@ -493,9 +495,10 @@ Open items
 - The registers reset to CTLE code 8, which gives 1.41 GHz at tt and 1.16 GHz at
   ss_hot with the TIA sized for noise. Code 12 is the lowest that keeps 1.6 GHz at both
   slow corners with VGA code 0.
-- The CTLE zero is within 20% of the TIA pole at every code at tt but only at codes 0
-  to 3 at ss_cold, and the response peaks by 4.6 dB to 5.6 dB at ss_cold at codes 12
-  to 15 (VGA code 0).
+- The CTLE zero is within 20% of the TIA pole at codes 1 to 15 at tt, at codes 0 and 1
+  at ss_cold and at no code at ff_hot, where it sits 1.41 to 1.96 times above the pole
+  (review_r10_ctle_zero at 2e22e9b). The response peaks by 5.5 dB at ss_cold at the
+  trained CTLE 15 / VGA 0 (afe bench).
 - The TIA and dummy draw 12.2 mW at tt, about twice the 6 mW of the power budget.
 - The fast DCOC corner is 0.4 MHz to 0.5 MHz at CTLE code 8 and VGA code 0, under the
   1 MHz of the plan. It reaches 6 MHz at the highest-gain codes, which is why the fast tail
