@@ -113,7 +113,7 @@ The first lane started at CTLE code 10 and VGA code 4, chosen for the first TIA.
 Results
 -------
 
-All figures come from the schematic, with the TIA sized for noise and the MIM steps above. The CTLE's and the VGA's figures are from revision 2e22e9b, which put the divider in and cut the VGA's load steps, and the ctle_ac bench was also run at ss_hot and ff_hot for the divider. The cmfb_hold and review_r11_bandwidth tables are older and were not rerun. Each bench was run at tt and at ss_cold with ``signoff sim signoff/piro.toml BENCH --corner tt`` and ``--corner ss_cold``, where BENCH is the name in the table heading.
+All figures come from the schematic, with the TIA sized for noise and the MIM steps above. The CTLE's and the VGA's figures are from revision 2e22e9b, which put the divider in and cut the VGA's load steps, and the ctle_ac bench was also run at ss_hot and ff_hot for the divider. The cmfb_hold table is older and was not rerun. Each bench was run at tt and at ss_cold with ``signoff sim signoff/piro.toml BENCH --corner tt`` and ``--corner ss_cold``, where BENCH is the name in the table heading.
 
 The CTLE is driven from a source at the trip point behind 200 ohm and loaded by one VGA stage, which is in turn loaded by another. Zero and pole come from a least-squares fit of one real zero over one real pole between 100 MHz and 1.5 GHz, and the bandwidth is where the gain falls 3 dB below its peak. At code 15 at tt the low-pass pole lies beyond the fit band, the fit finds none and the bench prints none.
 
@@ -457,7 +457,7 @@ review_r10_ctle_zero drives the CTLE pair from the extracted TIA with the bench 
 
 The goal of 20% holds at codes 1 to 15 at tt (0.88 to 1.20, with code 0 just over at 1.20), at codes 0 to 6 at ss_hot (0.71 to 1.10) and at codes 0 and 1 at ss_cold (0.50 to 0.88), and at no code at ff_hot (1.41 to 1.96). The TIA pole stays between 242 MHz and 297 MHz over these corners, while the zero follows the copy inverter's speed, the resistor and MIM corners and the gm ratio B, so it runs from 148 MHz (ss_cold, code 15) to 465 MHz (ff_hot, code 15). We kept tt centred. Below the pole the zero adds peaking but no loss of bandwidth (5.5 dB of peaking at ss_cold at the trained codes, afe bench). Above it, at ff_hot, the front end keeps only 0.42 GHz to 0.68 GHz over the CTLE codes at VGA code 0 (``frontend_codes --corner ff_hot`` at 2e22e9b), which the lane at ff_hot still carries (see the note on the equaliser's linear range).
 
-review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA stage pairs at code 4 into eight real slicers with their clock held high. The front-end figures follow the TIA as it stands in the same runs. The VGA stages hardly move with the CTLE code, at 8.2 GHz, 7.1 GHz and 6.6 GHz at tt and 5.9 GHz, 5.0 GHz and 6.2 to 6.5 GHz at ss_cold for stages 1, 2 and 3 (the last into the slicers).
+review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA stage pairs at code 4 into eight real slicers with their clock held high. The front-end figures follow the extracted TIA in the same runs, at 2e22e9b. The VGA stages hardly move with the CTLE code, at 7.4 GHz, 6.3 GHz and 5.0 GHz at tt and 5.2 to 5.3 GHz, 4.3 to 4.4 GHz and 4.0 to 4.5 GHz at ss_cold for stages 1, 2 and 3 (the last into the slicers). They are slower than before the divider because the load steps at code 4 are smaller, so each stage has more gain.
 
 .. list-table:: review_r11_bandwidth (CTLE bandwidth into its real load, and the whole front end)
    :header-rows: 1
@@ -472,79 +472,79 @@ review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA
      - ss_cold front-end BW (GHz)
      - ss_cold peaking (dB)
    * - 0
-     - 5.28
-     - 90.2
-     - 0.67
-     - 1.0
-     - 4.39
-     - 94.0
-     - 0.76
-     - 0.9
-   * - 4
-     - 5.40
-     - 88.0
-     - 0.85
+     - 5.42
+     - 84.7
+     - 0.62
      - 0.6
-     - 4.47
-     - 91.8
-     - 0.94
-     - 1.7
-   * - 7
-     - 5.50
-     - 86.1
-     - 1.05
-     - 0.7
-     - 4.56
-     - 90.1
-     - 1.09
-     - 2.3
-   * - 8
-     - 5.57
-     - 85.1
-     - 1.15
-     - 0.7
+     - 4.48
+     - 88.9
+     - 0.75
+     - 0.8
+   * - 4
+     - 5.54
+     - 82.5
+     - 0.81
+     - 0.3
      - 4.57
-     - 88.6
-     - 1.22
-     - 2.8
-   * - 10
-     - 5.68
-     - 83.4
-     - 1.37
-     - 0.9
+     - 86.7
+     - 0.96
+     - 1.5
+   * - 7
+     - 5.63
+     - 80.7
+     - 1.02
+     - 0.4
      - 4.66
-     - 86.9
-     - 1.40
-     - 3.4
-   * - 12
-     - 5.92
-     - 80.9
-     - 1.70
-     - 0.9
-     - 4.82
-     - 83.7
-     - 1.74
-     - 4.1
-   * - 13
-     - 6.08
+     - 85.1
+     - 1.14
+     - 2.2
+   * - 8
+     - 5.71
      - 79.6
-     - 1.89
-     - 1.0
-     - 4.94
-     - 82.3
-     - 1.89
-     - 4.3
+     - 1.13
+     - 0.3
+     - 4.68
+     - 83.5
+     - 1.29
+     - 2.6
+   * - 10
+     - 5.82
+     - 77.9
+     - 1.39
+     - 0.6
+     - 4.77
+     - 81.8
+     - 1.50
+     - 3.2
+   * - 12
+     - 6.07
+     - 75.4
+     - 1.78
+     - 0.5
+     - 4.93
+     - 78.6
+     - 1.87
+     - 4.0
+   * - 13
+     - 6.22
+     - 74.0
+     - 2.01
+     - 0.6
+     - 5.05
+     - 77.3
+     - 2.03
+     - 4.2
    * - 15
-     - 6.78
-     - 76.1
-     - 2.38
-     - 1.0
-     - 5.51
-     - 78.1
-     - 2.35
-     - 4.9
+     - 6.94
+     - 70.6
+     - 2.57
+     - 0.6
+     - 5.62
+     - 73.1
+     - 2.50
+     - 4.8
 
-At ss_hot (``--corner ss_hot``, schematic) the front end reaches 1.57 GHz at CTLE code 14 and 1.71 GHz at code 15 with the VGA at code 4. Every block keeps at least 4.08 GHz there at every CTLE code, the least being the CTLE at code 0.
+At both corners the front end passes 1.6 GHz from CTLE code 11 or 12 up with the VGA at code 4. The ss_hot figures of this bench date from before the divider and were not rerun.
 
 Open points
 -----------
