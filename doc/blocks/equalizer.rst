@@ -544,7 +544,7 @@ review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA
      - 2.50
      - 4.8
 
-At both corners the front end passes 1.6 GHz from CTLE code 11 or 12 up with the VGA at code 4. The ss_hot figures of this bench date from before the divider and were not rerun.
+With the VGA at code 4 the front end passes 1.6 GHz from CTLE code 12 up at tt and from code 11 up at ss_cold. The ss_hot figures of this bench date from before the divider and were not rerun.
 
 Open points
 -----------
