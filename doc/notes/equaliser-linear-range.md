@@ -221,6 +221,11 @@ Sampling is the trained instant minus the eye centre, on the transistors and on 
 | ff_cold | 13 / 0 / 67 / 51 | 0 of 127 | 87.5 mV | 0.94 UI | 32.9 pJ/bit | 91.8 mV (4.9%) | -4.5 / -4.9 ps |
 | ff_hot | 11 / 1 / 98 / 83 | 0 of 127 | 90.7 mV | 0.77 UI | 35.1 pJ/bit | 107.7 mV (18.8%) | -30.3 / -31.7 ps |
 
+The stretch points at tt, the same bench at `--at iph_pp=50e-6` and at `--at bit_rate=3.2e9`,
+carried the period with 0 errors as well: at 50 uA it trained to 15 / 1 / 86 / 71, with an
+86.6 mV eye of 0.99 UI and a model eye 1.4% high, and at 3.2 Gb/s to 13 / 0 / 0 / 113, with
+209.0 mV, 0.98 UI and a model eye 2.8% high.
+
 Every row that was met stays met, and the bandwidth row is now met at both slow corners. The
 model's eye at ff_hot is 18.8% high, inside the row's 20% but with little room, against 14.8% at
 432c571 with no divider and 20.2% in the second attempt.
@@ -235,10 +240,14 @@ for out of the transimpedance margin (2.6 dB at ss_cold), would close it.
 - The CTLE zero's spread over the corners. At ff_hot it sits 1.4 to 2.0 times above the TIA
   pole, so the fast corners' front end stays under 0.7 GHz, and the model's eye there is the one
   nearest its bound. The zero's low-pass time constant follows the copy inverter's speed and the
-  resistor and MIM corners, and B probably follows the gm ratio between the main inverter, which
-  has no source switch, and the gm branch, which has. Next we would try matched always-on source
-  switches on the main inverter, so that B holds over the corners, and a low-pass time constant
-  set by the resistor and MIM alone.
+  resistor and MIM corners, and B follows the copy inverter's gain, which only the gm branch
+  sees. `ctle_ac` with that gain printed (the low-pass node over the tap at 1 MHz, on a copy of
+  2e22e9b) gives 0.900 at ss_cold, 0.859 at tt and 0.805 at ff_hot, the same at every code. Near
+  cancellation a 6% change in the subtracted part moves B at code 15 by about a third, which is
+  the zero's spread there. Next we would drive the main inverter from the copy node too, so that
+  both paths carry the copy gain and B becomes a ratio of matched devices, with the gm branch
+  scaled by about 0.86 to keep B at tt and the divider's capacitor re-sized for the smaller load
+  on the tap.
 - At ss_cold the CTLE still expands by 2.2 dB at code 15 and by 1.0 dB at code 0, and the first
   VGA stage compresses by 1.6 dB at CTLE code 0. More division would fix it at the cost of noise.
 - The second VGA stage compresses by 2.4 dB and 2.7 dB at CTLE 0 / VGA 7 at the slow corners.
