@@ -245,10 +245,12 @@ for out of the transimpedance margin (2.6 dB at ss_cold), would close it.
   2e22e9b) gives 0.900 at ss_cold, 0.859 at tt and 0.805 at ff_hot, the same at every code. Near
   cancellation that 6% changes B at code 15 by a factor of about 1.7 between ss_cold and
   ff_hot (the DC gain at code 15 against code 0 differs by 4.7 dB between them), which is most of
-  the zero's spread there. Next we would drive the main inverter from the copy node too, so that
-  both paths carry the copy gain and B becomes a ratio of matched devices, with the gm branch
-  scaled by about 0.86 to keep B at tt and the divider's capacitor re-sized for the smaller load
-  on the tap.
+  the zero's spread there. The next step is a copy stage whose gain holds over the corners,
+  set by a ratio of matched devices rather than by their output conductance. Two quick tries on
+  a copy of 2e22e9b (`ctle_ac` at ss_cold, tt and ff_hot) did not give it. Driving the main
+  inverter from the copy node turns the subtraction into a sum, because the copy inverts. A copy
+  pair of twice the channel length moved its gain further (1.84, 1.10 and 0.95), because that
+  pair's trip point no longer matches the tap's.
 - At ss_cold the CTLE still expands by 2.2 dB at code 15 and by 1.0 dB at code 0, and the first
   VGA stage compresses by 1.6 dB at CTLE code 0. More division would fix it at the cost of noise.
 - The second VGA stage compresses by 2.4 dB and 2.7 dB at CTLE 0 / VGA 7 at the slow corners.
