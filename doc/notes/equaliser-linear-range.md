@@ -243,7 +243,7 @@ for out of the transimpedance margin (2.6 dB at ss_cold), would close it.
   resistor and MIM corners, and B follows the copy inverter's gain, which only the gm branch
   sees. `ctle_ac` with that gain printed (the low-pass node over the tap at 1 MHz, on a copy of
   2e22e9b) gives 0.900 at ss_cold, 0.859 at tt and 0.805 at ff_hot, the same at every code. Near
-  cancellation that 6% changes B at code 15 by a factor of about 1.7 between ss_cold and
+  cancellation that spread of about 11% changes B at code 15 by a factor of about 1.7 between ss_cold and
   ff_hot (the DC gain at code 15 against code 0 differs by 4.7 dB between them), which is most of
   the zero's spread there. The next step is a copy stage whose gain holds over the corners,
   set by a ratio of matched devices rather than by their output conductance. Two quick tries on
