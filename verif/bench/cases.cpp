@@ -263,9 +263,44 @@ Outcome probe_tracking()
     return out;
 }
 
+// Edge code against the locked line over every probe, sampled at each register transfer. A probe
+// is watched from 0.3 us after the write that sets it, once the bit has crossed and the phase has
+// started from its mean, up to the write that clears it, which lands before the bit crosses back.
+struct ProbeDrift {
+    Trend line;
+    bool probing = false;
+    double start_us = 0, first_us = -1, first_code = 0;
+    double worst = 0;
+    int probes = 0;
+
+    void transfer(bool write, uint32_t address, uint32_t value)
+    {
+        bool cdr = write && address == REG_CDR;
+        if (cdr && (value & CDR_PROBE) && !probing) {
+            probing = true;
+            start_us = time_us();
+            first_us = -1;
+            probes++;
+            return;
+        }
+        if (!probing || time_us() < start_us + 0.3) {
+            if (cdr && !(value & CDR_PROBE)) probing = false;
+            return;
+        }
+        double code = edge_now();
+        if (first_us < 0) {
+            first_us = time_us();
+            first_code = code;
+        }
+        worst = std::max(worst, std::fabs(code - first_code - line.slope * (time_us() - first_us)));
+        if (cdr && !(value & CDR_PROBE)) probing = false;
+    }
+};
+
 // The bisection's margins against a step-by-step scan that relocks for 2 us before every point.
 // At 20 ps rms the error rate climbs over about three steps at each side of the span, so two
-// scans of 1,024 bits a point may differ by two steps without either being dragged.
+// scans of 1,024 bits a point may differ by two steps without either being dragged. A dragged
+// phase shows directly as the edge code's drift over a probe, which must stay within 2 steps.
 Outcome probe_span()
 {
     Outcome out;
@@ -273,9 +308,18 @@ Outcome probe_span()
     out.require(bring_up(result, ""), "not trained");
     if (!out.pass) return out;
 
+    // the locked line over 5 us
     harness::in_model();
     model_set_noise(-1.0, 20.0);
-    wait_us(5.0);
+    std::vector<double> times, codes;
+    for (int sample = 0; sample < 100; sample++) {
+        wait_us(0.05);
+        times.push_back(time_us());
+        codes.push_back(edge_now());
+    }
+    ProbeDrift drift;
+    drift.line.fit(times, codes);
+    harness::watch([&drift](bool write, uint32_t address, uint32_t value) { drift.transfer(write, address, value); });
     train_begin();
 
     int bisected[2], scanned[2];
@@ -289,12 +333,15 @@ Outcome probe_span()
             scanned[side] = step;
         }
     }
+    harness::watch(nullptr);
     for (int side = 0; side < 2; side++)
         out.require(std::abs(bisected[side] - scanned[side]) <= 2,
                     std::string(side ? "late" : "early") + " margin " + std::to_string(bisected[side])
                         + " against " + std::to_string(scanned[side]) + " scanned");
+    out.require(drift.worst <= 2.0, format("edge code drifted %.1f steps in a probe", drift.worst));
     out.note("margins " + std::to_string(bisected[0]) + "/" + std::to_string(bisected[1]) + ", scanned "
-             + std::to_string(scanned[0]) + "/" + std::to_string(scanned[1]));
+             + std::to_string(scanned[0]) + "/" + std::to_string(scanned[1]) + format(", drift %.1f steps", drift.worst)
+             + " at most over " + std::to_string(drift.probes) + " probes");
     return out;
 }
 

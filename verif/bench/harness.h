@@ -3,6 +3,7 @@
 #define PIRO_HARNESS_H
 
 #include <cstdint>
+#include <functional>
 #include <string>
 
 #include "svdpi.h"
@@ -50,6 +51,10 @@ std::string plusarg(const std::string& name, const std::string& fallback);
 double plusarg_real(const std::string& name, double fallback);
 
 void print(const std::string& name, double value);
+
+// called after every register transfer with its address and value, until cleared with nullptr
+using Watcher = std::function<void(bool write, uint32_t address, uint32_t value)>;
+void watch(Watcher watcher);
 
 }  // namespace harness
 

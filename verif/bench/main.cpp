@@ -26,6 +26,7 @@ uint64_t next_pclk = PCLK_HALF_PS;
 uint64_t limit_ps = 0;
 svScope model_scope;
 svScope bench_scope;
+harness::Watcher watcher;
 
 void step()
 {
@@ -67,13 +68,16 @@ void bus_transfer(int write, uint32_t address, uint32_t value)
 extern "C" void bus_write(uint32_t address, uint32_t value)
 {
     bus_transfer(1, address, value);
+    if (watcher) watcher(true, address, value);
 }
 
 extern "C" uint32_t bus_read(uint32_t address)
 {
     bus_transfer(0, address, 0);
     harness::in_bench();
-    return (uint32_t)bench_bus_data();
+    uint32_t value = (uint32_t)bench_bus_data();
+    if (watcher) watcher(false, address, value);
+    return value;
 }
 
 extern "C" void wait_us(double time_us)
@@ -160,6 +164,11 @@ void print(const std::string& name, double value)
 {
     std::printf("%s = %.10g\n", name.c_str(), value);
     std::fflush(stdout);
+}
+
+void watch(Watcher next)
+{
+    watcher = std::move(next);
 }
 
 }  // namespace harness
