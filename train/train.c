@@ -191,8 +191,6 @@ int train_lane(struct train_result *result, FILE *trace)
 
     result->points = 0;
     result->offset = -1;
-    result->early = -1;
-    result->late = -1;
     result->at_top = 0;
     train_begin();
 
@@ -230,26 +228,13 @@ int train_lane(struct train_result *result, FILE *trace)
         return TRAIN_NO_SPAN;
     }
 
+    /* the middle of the winning span becomes the operating offset */
     result->status = TRAIN_OK;
     result->ctle = winner->ctle;
     result->vga = winner->vga;
+    result->offset = TRAIN_CENTRE + (winner->late - winner->early) / 2;
     result->at_top = (winner->ctle == 15 ? TRAIN_TOP_CTLE : 0) | (winner->vga == 7 ? TRAIN_TOP_VGA : 0);
     bus_write(REG_CODES, CODES_VALUE(winner->ctle, winner->vga));
-    wait_us(SETTLE_US);
-
-    /* The winner is measured again from the middle of its span, and the middle of that second
-       span becomes the operating offset. A span that lies off centre can reach past the
-       bisection's 15 steps on one side, and the tie rule favours a code whose noise widened its
-       span, so the first margins place the middle too far from the longer side. */
-    operating = TRAIN_CENTRE + (winner->late - winner->early) / 2;
-    set_offset(operating, 0);
-    wait_walk(operating);
-    result->early = train_margin(-1);
-    result->late = train_margin(+1);
-    result->offset = operating + (result->late - result->early) / 2;
-    if (trace)
-        fprintf(trace, "# again from offset %d: early %d late %d\n", operating, result->early, result->late);
-
     operating = result->offset;
     set_offset(operating, 0);
     wait_walk(operating);

@@ -24,9 +24,7 @@ struct train_result {
     int status;  /* TRAIN_OK, TRAIN_NO_SPAN, TRAIN_NO_REQUEST */
     int ctle;
     int vga;
-    int offset;  /* operating data offset, the middle of the winner's second span */
-    int early;   /* the winner's margins measured again from the middle of its first span */
-    int late;
+    int offset;  /* operating data offset, the middle of the winning span */
     int at_top;  /* TRAIN_TOP_CTLE and TRAIN_TOP_VGA */
     int points;
     struct train_point trace[TRAIN_MAX_CODES];

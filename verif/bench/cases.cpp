@@ -385,8 +385,7 @@ Outcome select_walk()
 }
 
 // The data slicers sample 4 steps late at every CTLE code, so the winner's span lies off centre
-// and its middle has to become the operating offset. The early side of a span then lies at about
-// the bisection's reach of 15 steps, which the second measurement from the first middle clears.
+// and its middle has to become the operating offset. The jitter keeps the spans inside the reach.
 Outcome asymmetric_spans()
 {
     Outcome out;
@@ -415,8 +414,8 @@ Outcome asymmetric_spans()
     out.require(std::abs(winner->early - winner->late) >= 4, "the winner's span " + std::to_string(winner->early) + "/"
                                                                  + std::to_string(winner->late) + " was not off centre");
 
-    // the operating offset, as written and as walked, against the middle of the second span
-    int middle = TRAIN_CENTRE + (winner->late - winner->early) / 2 + (result.late - result.early) / 2;
+    // the operating offset, as written and as walked, against the middle of the span
+    int middle = TRAIN_CENTRE + (winner->late - winner->early) / 2;
     uint32_t phase = bus_read(REG_PHASE);
     int walked = (int)((PHASE_DATA(phase) - PHASE_EDGE(phase)) & 0x7Fu);
     out.require(result.offset == middle, "operating offset " + std::to_string(result.offset) + " against a middle of "
@@ -431,8 +430,7 @@ Outcome asymmetric_spans()
     out.require(early > 0 && late > 0 && std::abs(early - late) <= 3,
                 "margins " + std::to_string(early) + "/" + std::to_string(late) + " around the operating offset");
     out.note(std::string("trained ") + std::to_string(result.ctle) + "/" + std::to_string(result.vga) + " at margins "
-             + std::to_string(winner->early) + "/" + std::to_string(winner->late) + " and "
-             + std::to_string(result.early) + "/" + std::to_string(result.late) + ", offset "
+             + std::to_string(winner->early) + "/" + std::to_string(winner->late) + ", offset "
              + std::to_string(result.offset) + ", then margins " + std::to_string(early) + "/" + std::to_string(late));
     return out;
 }
@@ -514,7 +512,6 @@ Outcome probe_offset()
     ProbeCounts trained;
     int probes = 0;
     for (int i = 0; i < result.points; i++) probes += result.trace[i].early < 0 ? 1 : 1 + 2 * 4;
-    probes += 2 * 4;  // the winner again from its middle
     int starts = trained.starts - hand.starts;
     out.require(starts == probes, std::to_string(starts) + " probes seen against " + std::to_string(probes) + " taken");
     out.require(trained.shown - hand.shown == starts, std::to_string(trained.shown - hand.shown) + " of "
