@@ -384,6 +384,16 @@ the probe starts from the running mean of the phase over about 8 words, the midd
 limit cycle, not from wherever the swing happened to be. ``freeze`` holds the phase and the
 integral.
 
+After a probe the integral and its running mean are held for 32 words (0.41 us), so that only
+the proportional path relocks the phase the probe left behind (see the note on the CDR running
+away over a training's probes). Training starts its next probe about 25 words after the last
+one, inside that hold, so over one code's probes the integral and its mean stay where they were
+when the code's first probe began (see the note on the hold freezing the integral).
+
+The 8-word mean of the phase lags a turning phase by about 7 words, 0.7 steps at +100 ppm, and
+keeps part of the limit cycle, so a probe runs about a step from the locked line and scatters by
+about a step from one probe to the next (see the note on a probe's phase scatter).
+
 Lock detector
 ~~~~~~~~~~~~~
 

@@ -365,7 +365,8 @@ one clock edge). Changes while ``ana_rst`` is high are not counted, since the di
      - the same eye, each margin by the training's bisection and by a step-by-step scan that
        relocks for 2 us before every point
      - the two agree within 2 steps on each side (the edge of the span is about three steps wide
-       at this jitter)
+       at this jitter), and the edge code drifts at most 2 steps from the locked line over every
+       probe
    * - ``select_walk``
      - -100 ppm at Kp = 4 until the locked edge code wraps from 127 to 0, then 60 random data
        offsets within 16 steps of the centre

@@ -51,9 +51,9 @@ bit, so the probes keep passing while the phase turns away underneath them.
 Not fixed yet. The loop filter is the place for it: hold the integral for the first words after a
 probe so that only the proportional path relocks, or restart the running mean from the integral
 when a probe ends. Training could also relock for longer after each probe, at up to 14.4 us of
-training time for every 0.1 us added to each of its up to 144 probes. `probe_span` passes even when the
-edge code turned 2,097 steps during one of its probes, so it should also check the edge code's
-drift over each probe.
+training time for every 0.1 us added to each of its up to 144 probes. `probe_span` passed even when the
+edge code turned 2,097 steps during one of its probes, so it now also checks the edge code's
+drift over each probe against the locked line, within 2 steps.
 
 ## Fix in the loop filter
 
@@ -71,6 +71,33 @@ logic timed at word rate with the probe offset gave these failures before and af
 | 5 | 0 | 0 |
 | 6 | 0 | 0 |
 
-No runaway was seen with the hold. The two misses that remain are disagreements of one to three
-steps between a bisection and a scan of the same eye under the model's noise, and they stay
-listed in the open items. The sign-off row runs seed 1.
+No runaway was seen with the hold. The miss at seed 2 comes from a bias of about a step in the
+operating offset and the scatter of the case's single pair of margins (see the note on the
+operating offset in `asymmetric_spans`), and the one at seed 4 from two single readings of a noisy
+edge (see the note on a probe's phase scatter). Both stay listed in the open items. The sign-off
+row runs seed 1.
+
+## Seeds 1 to 8 with the drift check
+
+`probe_span` now checks the drift over each probe. The same command gave these failures at
+17b1ece, at 6b8fb52 (with a second measurement of the winner in training, since taken out) and at
+2f9a2c5:
+
+| Seed | 17b1ece | 6b8fb52 | 2f9a2c5 |
+|---|---|---|---|
+| 1 | 0 | 0 | 0 |
+| 2 | 1 (`asymmetric_spans`, margins 12/7) | 0 | 1 (the same) |
+| 3 | 0 | 0 | 0 |
+| 4 | 1 (`probe_span`, late margin 11 against 8) | 0 | 1 (`probe_span`, the same margins, drift 2.4 steps) |
+| 5 | 0 | 0 | 0 |
+| 6 | 0 | 0 | 0 |
+| 7 | 0 | 3 (`probe_span` 12/15 against 5/9 and drift 2.9 steps, `asymmetric_spans` span 15/15, `dither` 12 steps against 7) | 0 |
+| 8 | 0 | 0 | 0 |
+
+At 6b8fb52 every training was 15 us longer, so every case after the first bring-up drew other
+noise. At seed 7 the integral was then far from its value at +100 ppm through whole codes of a
+training, because the hold after each probe outlasts training's relock (see the note on the hold
+freezing the integral). At 2f9a2c5 the drift over a probe was 1.0 to 1.5 steps at every seed but
+4, where one probe of the scan drifted 2.4 steps (see the note on a probe's phase scatter). The
+trained codes of `+mode=train +seed=1` on the six committed parameter sets are the same at
+2f9a2c5 as at 17b1ece.
