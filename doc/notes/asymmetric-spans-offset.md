@@ -30,7 +30,7 @@ At ±20 mV the skewed eye narrows by 2 steps on its early side and by 1 on its l
 span that training scores is centred about half a step later than the span on the centre line
 that the case measures afterwards. Training's own measurement adds to this. It starts from the
 centre of 16, and the early edge at offset 1 or 2 lies at the bisection's reach of 15 steps, so an
-early margin comes out as 14 or 15 whatever lies beyond. The middle is then rounded towards 16,
+early margin can't come out longer even when the probe at 15 steps lands early by a step. The middle is then rounded towards 16,
 which is late here. The case's check itself reads each margin from one four-step bisection, whose
 last probes fall in the three steps over which a probe of 1,024 bits passes or fails by chance, at
 a phase that scatters by about a step (see the note on a probe's phase scatter). A difference of
