@@ -970,12 +970,12 @@ def fit_point(settings, folder, temp, vdd, reference=None):
 
 COMPRESSION_CODES = tuple(range(params.VGA_CODES))
 
-# Misfit bounds a code. The compression's clean fits reach 14.3% at code 0 falling to 4.6% at code 7, but with
-# the planted CMFB fault ss_hot reaches 13.7 to 14.6% at every code, and the fit must let the afe bench run on
-# to judge its row, so every code keeps 15%. The CTLE polynomial's bounds sit 5 to 15% above the worst clean fit
-# over the corners' own points, which is at ss_cold.
-COMPRESSION_MISFIT = (0.15, 0.15, 0.15, 0.15, 0.15, 0.15, 0.15, 0.15)
-CTLE_MISFIT = (0.14, 0.14, 0.14, 0.15, 0.16, 0.16, 0.17, 0.18, 0.20, 0.21, 0.23, 0.25, 0.30, 0.34, 0.40, 0.46)
+# Misfit bounds a code, each a quarter above the worst clean fit at that code, rounded up to half a
+# percent. The clean fits are those of 2e22e9b at the five corners' own points, their four drift
+# points each, the stretch points at tt and the noise bench's points at 105 C: the compression's worst
+# runs from 11.7% at VGA code 0 to 4.6% at code 7, the CTLE polynomial's from 9.3% to 12.0%.
+COMPRESSION_MISFIT = (0.15, 0.135, 0.12, 0.105, 0.09, 0.075, 0.07, 0.06)
+CTLE_MISFIT = (0.12, 0.12, 0.125, 0.125, 0.13, 0.135, 0.14, 0.14, 0.145, 0.145, 0.145, 0.145, 0.14, 0.135, 0.14, 0.15)
 SLICER_NOISE_MV = 1.0
 SLICER_NOISE_REASON = ("the slicer's own noise is an assumed 1 mV rms, as ngspice's devices are silent in transient "
                        "and a .noise of the latch has no decision to refer to")
