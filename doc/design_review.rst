@@ -188,14 +188,19 @@ does not exist, and the finding is listed in ``signoff/pending``.
        CTLE's main inverter and low-pass copy limit on it. Codes then score alike, the VGA stays at
        code 0, the eye varies eightfold over the corners and training settles on CTLE 8 at ss_cold,
        where the bandwidth is 1.42 GHz.
-     - Bring the CTLE's input into its linear range. A compensated res_high_po divider (about 0.46)
-       ahead of both CTLE inverters was tried: it met the bandwidth row at both slow corners but
-       took the model's eye 20.2% above the transistors' at ff_hot, so it is not in the design.
+     - A res_high_po divider (3 kohm in series, 1.9 kohm to a self-biased inverter, about 0.44)
+       ahead of both CTLE inverters, its 113 fF MIM sized over the gates' Miller load so the tap is
+       flat at ff_hot and rises about 1.3 dB by 2.5 GHz at the slow corners. The VGA's load steps
+       went from 0.9 to 0.7 unit. A first try with 65 fF added a pole and took the model's eye
+       20.2% above the transistors' at ff_hot, so it was not kept.
      - ``make equalizer-linearity`` prints the CTLE's input swing and the 1 dB compression input of
-       the CTLE and the first two VGA stages (outside the sign-off run). On the present CTLE code 15
-       expands by +1.89 dB (tt), +4.70 dB (ss_hot) and +7.64 dB (ss_cold) at 100 uA. Open: the
-       ``bandwidth`` row and the item ``equaliser-linearity``, see the note on the equaliser's
-       linear range.
+       the CTLE and the first two VGA stages (outside the sign-off run). At 2e22e9b the CTLE stays
+       within 0.3 dB of its small-signal gain at 100 uA at tt, ss_hot and ff_hot, and expands by
+       up to 2.2 dB at ss_cold. The ``bandwidth`` row is met at both slow corners (2.59 and
+       3.30 GHz at CTLE 15 / VGA 0), and the planted MIM slip
+       (``tests/faults/ctle_divider_cap.patch``) must fail it. Open: the eye spans 2.35 over the
+       corners against a factor of two (item ``equaliser-linearity``), see the note on the
+       equaliser's linear range.
    * - U2
      - high
      - The margin scan measures the eye's width on its centre line, which a limiting or a large eye

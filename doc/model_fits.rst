@@ -147,26 +147,34 @@ chain unit (the trip point at which the CTLE output sits) through 300 ohm, and s
 +-0.6 V in 20 mV steps at every VGA code. ``V tanh(x / V)`` is fitted to the output
 difference, where x is the gain at the centre times the input, and the file keeps one V for
 each code. The fit fails if it misses the transfer by more (rms) than the bound of its code
-below. At tt V runs from 0.61 V at code 0 to 1.19 V at code 7, with misfits from 11% (code 0)
-to 3% (code 7). The limit falls toward the low codes because the load devices that a code
+below. At tt V runs from 0.76 V at code 0 to 1.19 V at code 7, with misfits from 9.8% (code 0)
+to 3.1% (code 7). The limit falls toward the low codes because the load devices that a code
 switches in also clamp the swing.
 
 ======================  ====  ====  ====  ====  ====  ====  ====  ====
 VGA code                0     1     2     3     4     5     6     7
 ======================  ====  ====  ====  ====  ====  ====  ====  ====
-worst clean fit (%)     14.3  13.0  11.0  9.5   8.1   6.6   5.4   4.6
-CMFB fault, ss_hot (%)  13.7  13.8  14.0  14.2  14.4  14.5  14.6  14.5
-bound (%)               15    15    15    15    15    15    15    15
+worst clean fit (%)     11.7  10.4  9.3   8.2   7.0   6.0   5.2   4.6
+bound (%)               15    13.5  12    10.5  9     7.5   7     6
+CMFB fault, ss_hot (%)  14.0  14.1  14.3  14.4  14.5  14.6  14.6  14.5
+MIM fault, ss_hot (%)   10.2  9.0   7.4   6.0   4.7   3.7   2.9   2.2
 ======================  ====  ====  ====  ====  ====  ====  ====  ====
 
-The clean fits are those of the last model bench runs at the five corners, every point, and of
-the lane runs at 7b6a89e (codes 0 to 2 are worst at ss, -40 C and 1.71 V, codes 3 to 7 at ff and
--40 C). The fault's figures come from the afe bench at ss_hot on a patched copy. The clean fits alone would
-allow a bound falling from 15% at code 0 to 5% at code 7. The planted fault
-``tests/faults/cmfb_diode_width.patch`` widens the common-mode hold's diode devices, and at
-ss_hot its chain misses the tanh by 13.7 to 14.6% at every code. The fit must let the afe bench
-run on to judge the transimpedance row on that fault, since a fit that stops is no catch, so
-every code keeps 15% (``COMPRESSION_MISFIT`` in ``piro/fits.py``).
+The clean fits are those of 2e22e9b, the circuits with the CTLE's compensated divider: the five
+corners' own points in the lane bench, the four drift points of each corner in the model bench,
+the stretch points at tt and the noise bench's points at 105 C, 33 fits in all. Code 0 is worst
+at ss, -40 C and 1.71 V, code 1 at tt at the same point, codes 2 to 7 at ff and -40 C. Each bound sits a quarter above the worst
+clean fit of its code, rounded up to half a percent (``COMPRESSION_MISFIT`` in
+``piro/fits.py``).
+
+The planted fault ``tests/faults/cmfb_diode_width.patch`` widens the common-mode hold's diode
+devices, and its chain misses the tanh by 14.0 to 14.6% at every code at ss_hot (the afe bench on
+a patched copy of 2e22e9b, with the earlier bound of 15% at every code). Any slip that loads the
+VGA chain makes the tanh fit worse the way a lower code does, so the fit now stops on that fault
+from code 1 on, before the afe bench can judge its row, and sign-off counts a stopped bench as no
+catch. The fault stays in the sign-off run as a listed miss. The afe bench's catch is now held by
+``tests/faults/ctle_divider_cap.patch``, a slip ahead of the chain that the fits let through (its
+row above).
 
 At code 0 the input stage limits first and the transfer is not symmetric (it expands slightly
 on the positive side before it compresses), which the symmetric fit does not carry. The model
@@ -199,28 +207,29 @@ the first. At the low codes the CTLE's output saturates at the drive's extremes,
 then turns back just inside them (at ss_hot, code 0, at 0.38 V of a 0.45 V drive). The model
 holds the polynomial at its turning points, so the fit fails only when it turns back within the
 middle three quarters of the drive. It also fails when its rms residual exceeds the bound of its
-code in the table below, set 5 to 15% above the worst clean fit seen. The misfit grows with the
-boost and is largest at the slow corners.
+code, a quarter above the worst clean fit of that code over the same 33 fits, rounded up to half a
+percent. With the divider ahead of the CTLE the misfit is largest at ss_cold and barely depends on
+the code.
 
 Residuals (rms, as a share of the response's rms) with the polynomial and, after the slash,
-with the linear section alone, from the lane runs' fits at each corner's own point with the
-corner's own stimulus:
+with the linear section alone, from the lane runs' fits at 2e22e9b at each corner's own point
+with the corner's own stimulus:
 
 ====  =============  =======  =======  =======  =======  ======  ============  =====
 Code  tt a / b       tt       ss_hot   ss_cold  ff_cold  ff_hot  tt, 3.2 Gb/s  Bound
 ====  =============  =======  =======  =======  =======  ======  ============  =====
-0     -0.67 / -0.91  6 / 17   9 / 19   12 / 22  3 / 10   2 / 5   7 / 17        14
-4     -0.72 / -0.57  7 / 18   10 / 20  14 / 24  2 / 8    1 / 4   8 / 18        16
-8     -0.71 / -0.47  8 / 18   13 / 24  18 / 29  2 / 7    2 / 4   8 / 18        20
-11    -0.69 / -0.53  9 / 19   17 / 28  23 / 34  3 / 8    2 / 4   9 / 19        25
-12    -0.70 / -0.51  9 / 20   20 / 30  28 / 39  3 / 8    2 / 4   9 / 19        30
-13    -0.71 / -0.47  10 / 21  23 / 33  30 / 42  3 / 8    2 / 4   10 / 20       34
-14    -0.74 / -0.41  12 / 23  27 / 36  36 / 46  3 / 9    2 / 4   12 / 22       40
-15    -0.78 / -0.32  15 / 25  32 / 40  42 / 52  4 / 10   3 / 5   14 / 24       46
+0     -0.27 / 0.04   2 / 6    5 / 14   9 / 23   1 / 1    1 / 1   2 / 6         12
+4     -0.22 / -0.12  1 / 5    5 / 13   10 / 24  1 / 1    1 / 1   2 / 5         13
+8     -0.20 / -0.19  1 / 5    4 / 12   11 / 26  1 / 1    1 / 1   1 / 5         14.5
+11    -0.20 / -0.19  1 / 5    4 / 12   11 / 26  1 / 1    1 / 1   2 / 5         14.5
+12    -0.20 / -0.19  1 / 5    3 / 12   11 / 27  1 / 1    1 / 1   2 / 5         14
+13    -0.21 / -0.18  1 / 6    3 / 13   11 / 28  1 / 1    1 / 1   2 / 5         13.5
+14    -0.22 / -0.17  2 / 6    3 / 14   11 / 29  1 / 2    1 / 1   2 / 6         14
+15    -0.23 / -0.15  2 / 7    3 / 15   12 / 31  1 / 2    1 / 1   2 / 6         15
 ====  =============  =======  =======  =======  =======  ======  ============  =====
 
-The codes left out have bounds between those of their neighbours (``CTLE_MISFIT`` in
-``piro/fits.py``). At 50 uA peak to peak (tt) every code fits within 2%.
+The codes left out have bounds between 12% and 15% (``CTLE_MISFIT`` in ``piro/fits.py``). At
+50 uA peak to peak (tt) every code fits within 1.2%.
 
 DCOC loop
 ---------
