@@ -540,6 +540,7 @@ SINK_MIDDLE_UA, SINK_TOP_UA, SINK_STEPS = 70, 400, 7
 COMPRESSION_SWEEP_V, COMPRESSION_STEP_V = 0.6, 0.02
 LARGE_SIGNAL_LEAD_IN, LARGE_SIGNAL_BITS, LARGE_SIGNAL_STEP, DRIVE_TAIL = 16, 64, 20e-12, 30e-9
 TURN_SHARE = 0.75
+LAG_REACH = 50e-12
 SIGN_MARGIN_DEGREES = 30
 BALANCE_STEPS = 360
 SETTINGS = (("fast", 1), ("track", 0))
@@ -776,6 +777,24 @@ def ctle_polynomial(time, drive, response, section, start):
     return float(weights[1] / weights[0]), float(weights[2] / weights[0]), float(misfit), float(linear)
 
 
+def large_signal_lag(time, drive, response, section, start):
+    """How far the CTLE's large-signal response lags its small-signal section, in s.
+
+    The lag is the shift of the response that its polynomial fit misses least,
+    searched over LAG_REACH either way in 2 ps steps and then in 0.25 ps steps
+    around the best. A best shift at the end of the reach is a fault.
+    """
+    def misfit(shift):
+        return ctle_polynomial(time, drive, np.interp(time + shift, time, response), section, start)[2]
+
+    coarse = np.arange(-LAG_REACH, LAG_REACH + 1e-15, 2e-12)
+    best = float(coarse[np.argmin([misfit(shift) for shift in coarse])])
+    if abs(best) > LAG_REACH - 1e-15:
+        raise FitError(f"the CTLE's large-signal response lags its section by {best * 1e12:.0f} ps or more")
+    fine = np.arange(best - 2e-12, best + 2.01e-12, 0.25e-12)
+    return float(fine[np.argmin([misfit(shift) for shift in fine])])
+
+
 def high_pass_corner(frequency, response, midband):
     """The lowest frequency at which |response| rises through midband / sqrt(2), by log interpolation, signed by the loop.
 
@@ -874,12 +893,15 @@ def fit_point(settings, folder, temp, vdd, reference=None):
     halves = [list(range(params.CTLE_CODES))[half::2] for half in (0, 1)]
     with ThreadPoolExecutor(max_workers=2) as pool:
         large = [job.result() for job in [pool.submit(point.ctle_large_signal, front, codes) for codes in halves]]
-    polynomials = {}
+    polynomials, lags = {}, {}
     for time_grid, drive, found in large:
         for code, response in found.items():
-            polynomials[code] = ctle_polynomial(time_grid, drive, response, ctle[code],
+            lags[code] = large_signal_lag(time_grid, drive, response, ctle[code], LARGE_SIGNAL_LEAD_IN * point.ui)
+            aligned = np.interp(time_grid + lags[code], time_grid, response)
+            polynomials[code] = ctle_polynomial(time_grid, drive, aligned, ctle[code],
                                                 LARGE_SIGNAL_LEAD_IN * point.ui)
             monotonic_over(*polynomials[code][:2], drive.min(), drive.max(), code)
+    lag = float(np.median(list(lags.values())))
     loose = [code for code in sorted(polynomials) if polynomials[code][2] > CTLE_MISFIT[code]]
     if loose:
         raise FitError(f"the CTLE's input polynomial misses its large-signal response by {polynomials[loose[0]][2]:.1%} "
@@ -917,7 +939,7 @@ def fit_point(settings, folder, temp, vdd, reference=None):
         "front_gain_ohm": front.gain, "front_zeros_hz": front.zeros, "front_poles_hz": front.poles,
         "ctle": {code: vars(section) for code, section in ctle.items()},
         "vga": {code: vars(section) for code, section in vga.items()},
-        "data_delay_ps": sections["delay"] * 1e12,
+        "data_delay_ps": (sections["delay"] + lag) * 1e12,
         "compression_v": [volts[code][0] for code in COMPRESSION_CODES],
         "ctle_square_per_v": [polynomials[code][0] for code in range(params.CTLE_CODES)],
         "ctle_cube_per_v2": [polynomials[code][1] for code in range(params.CTLE_CODES)],
@@ -947,6 +969,9 @@ def fit_point(settings, folder, temp, vdd, reference=None):
         "dcoc_range_ua: average photocurrents at which the limit flag rises (fast setting)",
         "compression_v: the output limit at each VGA code from its DC transfer; misfit of V tanh(x / V) "
         + ", ".join(f"{code}: {misfit:.0%}" for code, (value, misfit) in volts.items()),
+        f"data_delay_ps: the cascade's pure delay {sections['delay'] * 1e12:.1f} ps from the ac runs, plus the median "
+        f"lag of the CTLE's large-signal response behind its section, {lag * 1e12:.1f} ps (codes "
+        + ", ".join(f"{code}: {lags[code] * 1e12:.1f}" for code in sorted(lags)) + ")",
         "ctle_square_per_v, ctle_cube_per_v2: u = v + a v^2 + b v^3 ahead of each CTLE code's section, from "
         f"{LARGE_SIGNAL_BITS} bits at {settings['iph_pp'] * 1e6:g} uA pp; rms misfit with and without it "
         + ", ".join(f"{code}: {found[2]:.0%}/{found[3]:.0%}" for code, found in sorted(polynomials.items())),
@@ -962,7 +987,7 @@ def fit_point(settings, folder, temp, vdd, reference=None):
     (point.folder / f"{name}.json").write_text(json.dumps({
         "cpu_seconds": cpu, "deck_seconds": point.seconds, "section_misses": sections["misses"],
         "cascade_worst": worst, "dcoc": {f"{k[0]}_c{k[1]}_v{k[2]}": v for k, v in constants.items()},
-        "compression": volts, "ctle_polynomial": polynomials, "walk_ps": list(walk["instants"] * 1e12),
+        "compression": volts, "ctle_polynomial": polynomials, "ctle_lag_ps": {code: value * 1e12 for code, value in lags.items()}, "walk_ps": list(walk["instants"] * 1e12),
         "phases_ps": list(walk["phases"] * 1e12),
         "slicer_thresholds_mv": thresholds}, indent=1))
     return path

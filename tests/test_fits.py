@@ -123,6 +123,19 @@ class TestCtlePolynomial:
         with pytest.raises(fits.FitError):
             fits.ctle_polynomial(time, drive, self.response(time, drive, -0.7, -0.4)[:-5], self.CTLE, 4 * self.UI)
 
+    def test_lag_of_a_delayed_response(self):
+        time, drive = self.drive()
+        response = self.response(time, drive, -0.7, -0.4)
+        delayed = np.interp(time - 13e-12, time, response)
+        assert fits.large_signal_lag(time, drive, delayed, self.CTLE, 4 * self.UI) == pytest.approx(13e-12, abs=1e-12)
+        assert abs(fits.large_signal_lag(time, drive, response, self.CTLE, 4 * self.UI)) < 1e-12
+
+    def test_lag_beyond_the_reach_fails(self):
+        time, drive = self.drive()
+        delayed = np.interp(time - 120e-12, time, self.response(time, drive, -0.7, -0.4))
+        with pytest.raises(fits.FitError):
+            fits.large_signal_lag(time, drive, delayed, self.CTLE, 4 * self.UI)
+
     def test_polynomial_that_turns_back_fails(self):
         fits.monotonic_over(-0.7, -0.4, -0.45, 0.45, 15)
         with pytest.raises(fits.FitError):
