@@ -66,8 +66,9 @@ below). tests/cases/fit_tt.params is that run's file.
      - ac at each VGA code (CTLE code 8), cube root of the chain
      - code 0: 1.149, zero 3.16 GHz, three poles at 8.02 GHz
    * - ``data_delay_ps``
-     - excess phase of the whole path over the fitted sections
-     - -0.36 ps
+     - excess phase of the whole path over the fitted sections, plus the CTLE's large-signal lag
+       in the transient of the CTLE polynomial
+     - -0.36 ps plus the lag
    * - ``compression_v``
      - DC transfer of the VGA chain at each VGA code
      - 0.61 V (code 0) to 1.19 V (code 7)
@@ -134,6 +135,14 @@ and 4 degrees at ss_cold, and that sets the allowance.
 
 The pure delay is the median slope of the excess phase of the 23 runs over the fitted cascade.
 It is under a picosecond, because the sections' own poles carry the path's delay.
+
+At 100 uA the CTLE's inverters slew, and the large-signal response lags what the small-signal
+section gives. The transient that fits the CTLE's polynomial (below) measures that lag. Each
+code's response is shifted by the amount that its polynomial fit misses least (searched over
++-50 ps), the polynomial is then fitted on the shifted response, and the median of the codes'
+lags is added to the pure delay. On the lane benches' fits at 2e22e9b the lag is about +17 ps
+at ss_cold, +4 to +10 ps at ss_hot and under 2 ps at tt and ff_hot. The lag of the VGA stages is
+not measured, since the transient ends at the CTLE's output.
 
 At the four other points the sections keep the orders and root counts of the corner's own
 point and start from its roots, because the model blends the points root by root along the
