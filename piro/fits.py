@@ -897,8 +897,7 @@ def fit_point(settings, folder, temp, vdd, reference=None):
     for time_grid, drive, found in large:
         for code, response in found.items():
             lags[code] = large_signal_lag(time_grid, drive, response, ctle[code], LARGE_SIGNAL_LEAD_IN * point.ui)
-            aligned = np.interp(time_grid + lags[code], time_grid, response)
-            polynomials[code] = ctle_polynomial(time_grid, drive, aligned, ctle[code],
+            polynomials[code] = ctle_polynomial(time_grid, drive, response, ctle[code],
                                                 LARGE_SIGNAL_LEAD_IN * point.ui)
             monotonic_over(*polynomials[code][:2], drive.min(), drive.max(), code)
     lag = float(np.median(list(lags.values())))
