@@ -88,9 +88,9 @@ The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`
 | Logic synthesised to sky130_fd_sc_hd | 9,499 cells, 98,800 um2 | | `make rtl` at 9f64b58 (the logic of 432c571) |
 | Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns (slow) and +0.13 ns (fast), 16,049 cells | 0 violations, 5%, 0 ns | `signoff sim signoff/piro.toml flow` at e4c1192, routed with OpenRCX wires |
 | Slicer residual offset after trim, worst of 30 mismatch samples | 5.6 mV (ff_cold), 3.9 mV (tt), 3.4 mV (ss_cold), 2.1 mV (ss_hot) | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30` at each corner at a6c7e37, schematic |
-| Midband transimpedance, trained codes | 87.9 dBohm (ss_hot, CTLE 9 / VGA 4), 71.3 dBohm (ss_cold, 14 / 0) | 63 dBohm | `signoff sim signoff/piro.toml afe --corner C` at 2b285da and the afe bench of CI's run of 432c571 (the same figures), extracted TIA |
-| Bandwidth, trained codes | 1.02 GHz (ss_hot, missed), 2.81 GHz (ss_cold) | 1.6 GHz | same runs |
-| Input-referred noise to 2.5 GHz at 105 C, trained codes | 0.273 uA (ss, CTLE 9 / VGA 4), 0.623 uA (tt, 15 / 0), 0.460 uA (ff, 14 / 0) | 1.5 uA | noise bench in the run of `.ci/run` on a clean clone of 432c571, extracted TIA |
+| Midband transimpedance, trained codes | 67.1 dBohm (ss_hot, CTLE 15 / VGA 0), 65.6 dBohm (ss_cold, 15 / 0) | 63 dBohm | `signoff sim signoff/piro.toml afe --corner C` at 2e22e9b, extracted TIA |
+| Bandwidth, trained codes | 2.59 GHz (ss_hot), 3.30 GHz (ss_cold) | 1.6 GHz | same runs |
+| Input-referred noise to 2.5 GHz at 105 C, trained codes | 1.116 uA (ss, CTLE 15 / VGA 0), 0.810 uA (tt, 14 / 3), 0.569 uA (ff, 11 / 1) | 1.5 uA | `signoff sim signoff/piro.toml noise --corner C` at 2e22e9b, extracted TIA |
 | TIA channel loss at 1.25 GHz against 100 MHz | -12.69 dB (tt, extracted TIA), -12.09 dB on its schematic | -13 to -11 dB | `signoff run signoff/tia.toml` |
 | TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 1,140 um2 | | `signoff run signoff/tia.toml` |
 | Front end power, CTLE 8 / VGA 0 | 43.6 mW (tt), of which TIA and dummy 12.2 mW against the budget's 6 mW | | `frontend_ac` and `tia_ac` at tt, schematic, with the TIA sized for noise |
