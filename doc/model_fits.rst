@@ -138,9 +138,10 @@ It is under a picosecond, because the sections' own poles carry the path's delay
 
 At 100 uA the CTLE's inverters slew, and the large-signal response lags what the small-signal
 section gives. The transient that fits the CTLE's polynomial (below) measures that lag. Each
-code's response is shifted by the amount that its polynomial fit misses least (searched over
-+-50 ps), the polynomial is then fitted on the shifted response, and the median of the codes'
-lags is added to the pure delay. On the lane benches' fits at 2e22e9b the lag is about +17 ps
+code's lag is the shift of its response that the polynomial fit misses least (searched over
++-50 ps), and the median of the codes' lags is added to the pure delay. The polynomial itself is
+fitted on the response as simulated (see the note on the model's data-path delay for the fit on
+the shifted response, which was tried and not kept). On the lane benches' fits at 2e22e9b the lag is about +17 ps
 at ss_cold, +4 to +10 ps at ss_hot and under 2 ps at tt and ff_hot. The lag of the VGA stages is
 not measured, since the transient ends at the CTLE's output.
 
