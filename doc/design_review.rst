@@ -215,9 +215,12 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The transistors sample about 50 ps ahead of their own eye centre at both slow corners, and the
        model places the same code 20 to 25 ps later than the transistors.
      - Training scores a code by half its error-free span and writes the middle of the winning span as
-       the operating data offset. The data-path delay is still fitted from a transient of its own.
+       the operating data offset. The model's data-path delay adds the CTLE's large-signal lag, taken
+       from the bit-rate transient that fits the CTLE's polynomial.
      - The lane's ``sampling_minus_centre_ps`` and ``model_sampling_minus_centre_ps`` in the README's
-       lane table. Taking the delay from the bit-rate transient is an open item (``review-u3-delay``).
+       lane table. At 421c68f the transistors sample -18.4 ps (tt), -40.3 ps (ss_hot), -26.1 ps
+       (ss_cold) and -30.3 ps (ff_hot) from their eye centre, and the model's instant is 20 to 28.5 ps
+       from theirs at the slow corners (open item ``review-u3-sampling``).
    * - U4
      - high
      - Word-rate sums timed as single-cycle paths on the 6.4 ns clock miss setup by 12.66 ns at the

@@ -51,4 +51,6 @@ the design review's +-40 ps, and at tt 18 ps instead of 25 ps. The gap between m
 transistors did not close (28.5 ps at ss_cold, 20 ps at ss_hot), because the model's own trained
 instant moved with the transistors'. The lag of the VGA stages, which the CTLE's transient does
 not see, is the likely rest of it, and the model agreement at ss_cold went from 7.0% to 13.8%.
-ss_hot kept its codes and figures, since its lag is small at the codes that decide training.
+The median lags were 0.7 ps (tt), 5.0 ps (ss_hot), 17.7 ps (ss_cold) and 0.0 ps (ff_hot). ss_hot
+kept its codes and figures, since 5 ps is under half a step. At tt 0.7 ps was enough to move
+training from VGA code 0 to code 1, whose scores were within a step of each other.
