@@ -256,10 +256,10 @@ def typical():
 class TestParams:
     def test_reads_a_fitted_set(self):
         values = typical()
-        assert values["ctle"][15]["zeros"] == [3.01683e8, 1.60849e9]
-        assert values["dcoc_hz_per_ohm"]["track"] == 0.109592
+        assert values["ctle"][15]["zeros"] == [2.81199e8, 1.42411e9]
+        assert values["dcoc_hz_per_ohm"]["track"] == 0.119371
         assert len(values["pi_table_ps"]) == 128
-        assert values["compression_v"][0] == 0.614274 and values["compression_v"][7] == 1.19089
+        assert values["compression_v"][0] == 0.757706 and values["compression_v"][7] == 1.19089
 
     def test_missing_ctle_polynomial_fails(self):
         text = "".join(line for line in open(CASE).read().splitlines(True) if not line.startswith("ctle_cube_per_v2 "))
@@ -301,7 +301,7 @@ class TestParams:
             params.parse(text)
 
     def test_negative_gain_fails(self):
-        text = open(CASE).read().replace("vga 3 1.44337", "vga 3 -1.44337")
+        text = open(CASE).read().replace("vga 3 1.5754", "vga 3 -1.5754")
         with pytest.raises(params.ParamsError):
             params.parse(text)
 
