@@ -328,7 +328,7 @@ eye is the same bits at the same codes on the model without noise.
      - each corner's process and supply at 105 °C
      - ``signoff sim signoff/piro.toml noise --corner C`` at 2e22e9b, extracted TIA
    * - TIA channel loss at 1.25 GHz against 100 MHz (-13 dB to -11 dB)
-     - -12.69 dB
+     - -12.80 dB
      - tt
      - ``signoff run signoff/tia.toml``, extracted TIA
    * - Slicer residual offset after trim, worst of 30 mismatch samples (10 mV)

@@ -185,7 +185,8 @@ These come from ``signoff run signoff/tia.toml -j 1`` on the layout of this revi
    * - Planted fault ``tests/faults/tia_gate_via_missing.patch``
      - caught by LVS
    * - ``tia_channel_loss`` at tt, extracted TIA
-     - -12.69 dB, met (the row wants -13 dB to -11 dB)
+     - -12.80 dB at 421c68f, with the CTLE's input divider as load, met (the row wants -13 dB
+       to -11 dB)
 
 Antenna and density rules are not run, and the block has no LEF yet.
 
