@@ -225,9 +225,9 @@ Performance
 
 The lane figures come from one PRBS7 period, 127 bits compared at each corner, from
 ``signoff sim signoff/piro.toml lane --corner C --at iph_pp=100e-6 --at bit_rate=2.5e9`` at
-revision 2b285da (the lane sources of 432c571), with the extracted TIA and the other blocks'
-schematics. 127 bits show that the lane carries data; they prove no low error rate. The model's
-eye is the same bits at the same codes on the model without noise.
+revision 90e43a3, in the run of ``.ci/run`` on a clean clone of it, with the extracted TIA and
+the other blocks' schematics. 127 bits show that the lane carries data; they prove no low error
+rate. The model's eye is the same bits at the same codes on the model without noise.
 
 .. list-table:: Transistor lane at the trained codes
    :header-rows: 1
@@ -241,11 +241,11 @@ eye is the same bits at the same codes on the model without noise.
      - ff_hot
      - Source
    * - Trained CTLE / VGA code
+     - 15 / 1
      - 15 / 0
-     - 9 / 4
-     - 14 / 0
-     - 15 / 4
-     - 14 / 0
+     - 15 / 0
+     - 13 / 0
+     - 11 / 1
      - model, logic and C training
    * - Bit errors of 127 (0)
      - 0
@@ -255,42 +255,42 @@ eye is the same bits at the same codes on the model without noise.
      - 0
      - lane
    * - Eye height at the slicer inputs (80 mV at the slow corners)
-     - 190.1 mV
-     - 961.1 mV
-     - 270.2 mV
-     - 257.7 mV
-     - 84.2 mV
+     - 166.8 mV
+     - 205.9 mV
+     - 197.0 mV
+     - 87.5 mV
+     - 90.7 mV
      - lane
    * - Eye width (0.5 UI at the slow corners)
-     - 0.91 UI
-     - 0.77 UI
-     - 0.79 UI
-     - 0.87 UI
-     - 0.79 UI
+     - 0.98 UI
+     - 0.93 UI
+     - 0.89 UI
+     - 0.94 UI
+     - 0.76 UI
      - lane
    * - Energy per bit, clock buffers and interpolators included (45 pJ at tt)
-     - 22.0 pJ
-     - 15.4 pJ
-     - 11.6 pJ
-     - 31.8 pJ
-     - 35.5 pJ
+     - 21.5 pJ
+     - 15.0 pJ
+     - 10.6 pJ
+     - 32.9 pJ
+     - 35.1 pJ
      - lane
    * - Model eye height, error against the lane (20%)
-     - 192.4 mV, 1.2%
-     - 1,112.4 mV, 15.7%
-     - 301.3 mV, 11.5%
-     - 260.8 mV, 1.2%
-     - 96.7 mV, 14.8%
+     - 172.6 mV, 3.5%
+     - 210.0 mV, 2.0%
+     - 169.9 mV, 13.8%
+     - 91.8 mV, 4.9%
+     - 107.7 mV, 18.8%
      - model against lane
    * - Sampling instant minus the eye centre, lane / model
-     - -13.4 / -5.2 ps
-     - -53.2 / -33.9 ps
-     - -51.9 / -26.1 ps
-     - -17.8 / -17.4 ps
-     - -12.3 / -13.3 ps
+     - -18.4 / -10.7 ps
+     - -40.3 / -20.4 ps
+     - -26.1 / +2.4 ps
+     - -4.5 / -4.9 ps
+     - -30.3 / -31.7 ps
      - lane and model
 
-.. list-table:: Stretch points at tt, same bench with one setting changed, in the run of ``.ci/run`` on a clean clone of 432c571
+.. list-table:: Stretch points at tt, same bench with one setting changed, in the run of ``.ci/run`` on a clean clone of 90e43a3
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -298,14 +298,14 @@ eye is the same bits at the same codes on the model without noise.
      - Bit errors
      - Eye height
      - Model eye (error)
-   * - 50 uA peak to peak (error-free), CTLE 14 / VGA 0
+   * - 50 uA peak to peak (error-free), CTLE 15 / VGA 1
      - 0 of 127
-     - 138.4 mV
-     - 141.6 mV (2.3%)
-   * - 3.2 Gb/s (error-free), CTLE 14 / VGA 0
+     - 86.6 mV
+     - 87.8 mV (1.4%)
+   * - 3.2 Gb/s (error-free), CTLE 15 / VGA 0
      - 0 of 127
-     - 211.2 mV
-     - 220.0 mV (4.2%)
+     - 140.4 mV
+     - 145.4 mV (3.6%)
 
 .. list-table:: Front end at the trained codes, DCOC loop closed, eight slicers as load
    :header-rows: 1
@@ -324,9 +324,9 @@ eye is the same bits at the same codes on the model without noise.
      - ss_hot, ss_cold
      - same runs
    * - Input-referred noise to 2.5 GHz at 105 °C (1.5 uA rms)
-     - 1.116 uA (ss, CTLE 15 / VGA 0), 0.810 uA (tt, 14 / 3), 0.569 uA (ff, 11 / 1)
+     - 1.116 uA (ss, CTLE 15 / VGA 0), 0.908 uA (tt, 14 / 0), 0.569 uA (ff, 11 / 1)
      - each corner's process and supply at 105 °C
-     - ``signoff sim signoff/piro.toml noise --corner C`` at 2e22e9b, extracted TIA
+     - the noise bench in the run of ``.ci/run`` on a clean clone of 90e43a3, extracted TIA
    * - TIA channel loss at 1.25 GHz against 100 MHz (-13 dB to -11 dB)
      - -12.80 dB
      - tt

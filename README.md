@@ -34,30 +34,33 @@ winning span as the data offset. It ends with 20 us at exactly four times the cl
 the lane bench's own data phase, and the transistor lane takes the CTLE and VGA codes, the DCOC
 setting, the trims and the edge code averaged around the circle over the last 64 words. The lane
 figures come from one PRBS7 period, 127 bits compared at each corner. A run of 127 bits shows
-that the lane works; it proves no low error rate. Each row is `signoff sim signoff/piro.toml lane
---corner C --at iph_pp=100e-6 --at bit_rate=2.5e9` at 2b285da, whose lane sources are those of
-432c571, with the extracted TIA and the other blocks' schematics, on the KLU solver. The model's
-eye is the same bits at the same codes and instants on the model, without noise.
+that the lane works; it proves no low error rate. Each row is the lane bench in the run of
+`.ci/run` on a clean clone of 90e43a3 (`signoff sim signoff/piro.toml lane --corner C --at
+iph_pp=100e-6 --at bit_rate=2.5e9` gives the same), with the extracted TIA and the other blocks'
+schematics, on the KLU solver. The model's eye is the same bits at the same codes and instants on
+the model, without noise.
 
 | Corner | Trained CTLE / VGA / data / edge | Bit errors | Bits | Eye height | Eye width | Energy | Model eye (error) | Sampling minus centre, transistors / model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 / 0 / 119 / 103 | 0 | 127 | 190.1 mV | 0.91 UI | 22.0 pJ/bit | 192.4 mV (1.2%) | -13.4 / -5.2 ps |
-| ss_hot | 9 / 4 / 80 / 66 | 0 | 127 | 961.1 mV | 0.77 UI | 15.4 pJ/bit | 1,112.4 mV (15.7%) | -53.2 / -33.9 ps |
-| ss_cold | 14 / 0 / 109 / 94 | 0 | 127 | 270.2 mV | 0.79 UI | 11.6 pJ/bit | 301.3 mV (11.5%) | -51.9 / -26.1 ps |
-| ff_cold | 15 / 4 / 68 / 52 | 0 | 127 | 257.7 mV | 0.87 UI | 31.8 pJ/bit | 260.8 mV (1.2%) | -17.8 / -17.4 ps |
-| ff_hot | 14 / 0 / 97 / 80 | 0 | 127 | 84.2 mV | 0.79 UI | 35.5 pJ/bit | 96.7 mV (14.8%) | -12.3 / -13.3 ps |
+| tt | 15 / 1 / 86 / 71 | 0 | 127 | 166.8 mV | 0.98 UI | 21.5 pJ/bit | 172.6 mV (3.5%) | -18.4 / -10.7 ps |
+| ss_hot | 15 / 0 / 69 / 55 | 0 | 127 | 205.9 mV | 0.93 UI | 15.0 pJ/bit | 210.0 mV (2.0%) | -40.3 / -20.4 ps |
+| ss_cold | 15 / 0 / 108 / 93 | 0 | 127 | 197.0 mV | 0.89 UI | 10.6 pJ/bit | 169.9 mV (13.8%) | -26.1 / +2.4 ps |
+| ff_cold | 13 / 0 / 67 / 51 | 0 | 127 | 87.5 mV | 0.94 UI | 32.9 pJ/bit | 91.8 mV (4.9%) | -4.5 / -4.9 ps |
+| ff_hot | 11 / 1 / 98 / 83 | 0 | 127 | 90.7 mV | 0.76 UI | 35.1 pJ/bit | 107.7 mV (18.8%) | -30.3 / -31.7 ps |
 
-The stretch points at tt come from the same bench in the run of `.ci/run` on a clean clone of
-432c571: at 50 uA peak to peak the lane trained to 14 / 0 / 86 / 71 and carried the period
-with 0 errors, a 138.4 mV eye of 0.97 UI and a model eye 2.3% high, and at 3.2 Gb/s it trained
-to 14 / 0 / 34 / 16 with 0 errors, 211.2 mV, 0.89 UI and a model eye 4.2% high. The probe offset now ranks the VGA codes by amplitude,
-so ff_cold and ss_hot train to VGA 4, and ss_hot to a lower boost. Because the CTLE still
-compresses at 100 uA (see the note on the equaliser's linear range), the eye varies elevenfold
-over the corners, from 84.2 mV at ff_hot to 961 mV at ss_hot, where the last VGA stage limits,
-and ss_hot trains to CTLE 9, where the bandwidth row misses. The transistors still sample about
-52 ps ahead of their own eye centre at the slow corners, and the model places the same code 18
-to 26 ps later than the transistors do (see `doc/plots/margin_scan.png`). The edge slicers'
-trims settled 0 to 9 steps from zero, and the DCOC loop was in its tracking setting at every
+The stretch points at tt come from the same run: at 50 uA peak to peak the lane trained to
+15 / 1 / 86 / 71 and carried the period with 0 errors, an 86.6 mV eye of 0.99 UI and a model
+eye 1.4% high, and at 3.2 Gb/s it trained to 15 / 0 / 126 / 111 with 0 errors, 140.4 mV,
+0.98 UI and a model eye 3.6% high. The CTLE now starts with a compensated divider that keeps it
+in its linear range at 100 uA (see the note on the equaliser's linear range), so both slow
+corners train to CTLE 15 / VGA 0 and the bandwidth row is met. The eye spans 87.5 mV (ff_cold)
+to 205.9 mV (ss_hot), a ratio of 2.35, against the factor of two that the design review asks
+for. The model's data-path delay now takes the CTLE's large-signal lag from the bit-rate
+transient of its fit (17.7 ps at ss_cold), so the transistors sample 26 ps ahead of their eye
+centre at ss_cold instead of 55 ps, and 40.3 ps at ss_hot. The model's instant still sits 20 to
+28.5 ps from the transistors' at the slow corners (see `doc/plots/margin_scan.png` and the note
+on the model's data-path delay). The edge slicers' trims settled 0 to 4 steps from zero, and
+the DCOC loop was in its tracking setting at every
 corner. The lane's CPU under KLU, about 1,100 to 1,500 s of transient a corner, is in the note
 on the lane's simulation time; ngspice's own analysis times are elapsed seconds.
 
@@ -88,9 +91,9 @@ The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`
 | Logic synthesised to sky130_fd_sc_hd | 9,499 cells, 98,800 um2 | | `make rtl` at 9f64b58 (the logic of 432c571) |
 | Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns (slow) and +0.13 ns (fast), 16,049 cells | 0 violations, 5%, 0 ns | `signoff sim signoff/piro.toml flow` at e4c1192, routed with OpenRCX wires |
 | Slicer residual offset after trim, worst of 30 mismatch samples | 5.6 mV (ff_cold), 3.9 mV (tt), 3.4 mV (ss_cold), 2.1 mV (ss_hot) | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30` at each corner at a6c7e37, schematic |
-| Midband transimpedance, trained codes | 67.1 dBohm (ss_hot, CTLE 15 / VGA 0), 65.6 dBohm (ss_cold, 15 / 0) | 63 dBohm | `signoff sim signoff/piro.toml afe --corner C` at 2e22e9b, extracted TIA |
+| Midband transimpedance, trained codes | 67.1 dBohm (ss_hot, CTLE 15 / VGA 0), 65.6 dBohm (ss_cold, 15 / 0) | 63 dBohm | afe bench in the run of `.ci/run` on a clean clone of 90e43a3 (and `signoff sim signoff/piro.toml afe --corner C` at 2e22e9b), extracted TIA |
 | Bandwidth, trained codes | 2.59 GHz (ss_hot), 3.30 GHz (ss_cold) | 1.6 GHz | same runs |
-| Input-referred noise to 2.5 GHz at 105 C, trained codes | 1.116 uA (ss, CTLE 15 / VGA 0), 0.810 uA (tt, 14 / 3), 0.569 uA (ff, 11 / 1) | 1.5 uA | `signoff sim signoff/piro.toml noise --corner C` at 2e22e9b, extracted TIA |
+| Input-referred noise to 2.5 GHz at 105 C, trained codes | 1.116 uA (ss, CTLE 15 / VGA 0), 0.908 uA (tt, 14 / 0), 0.569 uA (ff, 11 / 1) | 1.5 uA | noise bench in the same run, extracted TIA |
 | TIA channel loss at 1.25 GHz against 100 MHz | -12.80 dB (tt, extracted TIA, the CTLE's divider as load) | -13 to -11 dB | `signoff run signoff/tia.toml` at 421c68f |
 | TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 1,140 um2 | | `signoff run signoff/tia.toml` |
 | Front end power, CTLE 8 / VGA 0 | 43.6 mW (tt), of which TIA and dummy 12.2 mW against the budget's 6 mW | | `frontend_ac` and `tia_ac` at tt, schematic, with the TIA sized for noise |
