@@ -345,10 +345,10 @@ Estimates from the model
 Training and the soak run on the real-number model, fitted at each corner from ngspice runs of
 the blocks, with the real logic and the C training code. The soak sends PRBS31 at +100 ppm while
 temperature sweeps -40 °C to 105 °C and the supply 1.71 V to 1.89 V. Its rates are estimates
-with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.14 mV to 2.85 mV rms front-end noise
+with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.12 mV to 2.52 mV rms front-end noise
 at the slicer inputs. About 1e7 bits say nothing about error rates below about 1e-7. Each column
 comes from the model bench in the whole sign-off run (``signoff run signoff/piro.toml``) of
-``.ci/run`` on a clean clone of revision 432c571.
+``.ci/run`` on a clean clone of revision 90e43a3.
 
 .. list-table::
    :header-rows: 1
@@ -361,10 +361,10 @@ comes from the model bench in the whole sign-off run (``signoff run signoff/piro
      - ff_cold
      - ff_hot
    * - Reset to locked and trained (400 us)
+     - 270.6 us
+     - 255.6 us
      - 254.6 us
-     - 270.6 us
-     - 252.6 us
-     - 270.6 us
+     - 241.6 us
      - 253.6 us
    * - Soak errors (0) over bits (1e7)
      - 0 / 1.015e7
@@ -395,11 +395,11 @@ Logic
 
 The logic bench closes the CDR, calibration and training loops around the model and reports
 0 failed checks of 17 cases at seed 1, and the reset test in Icarus finds no unknown output
-(``make logic-bench`` in the run of ``.ci/run`` on a clean clone of 432c571). Synthesis to
+(the logic bench in the run of ``.ci/run`` on a clean clone of 90e43a3). Synthesis to
 sky130_fd_sc_hd gives 9,499 cells (``make rtl`` at 9f64b58, the same logic). The stock OpenROAD
 flow, with its repair after global routing and antenna repair after detailed routing, routes it
 with no violation and no antenna net and times it at the slow and fast library corners with a 5%
-derate (the flow bench at e4c1192, OpenRCX wires): setup slack is +0.11 ns (slow) and +2.05 ns
+derate (the flow bench in the same CI run, OpenRCX wires): setup slack is +0.11 ns (slow) and +2.05 ns
 (fast), and hold slack +0.30 ns (slow) and +0.13 ns (fast), so the logic runs at 156.25 MHz at
 both library corners. Its deserializer inputs are
 constrained from 3.047 ns to 3.138 ns after the clock edge, measured in ngspice at the four

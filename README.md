@@ -67,29 +67,29 @@ on the lane's simulation time; ngspice's own analysis times are elapsed seconds.
 The real-number model is fitted at each corner from ngspice runs of the blocks, and the real logic
 with the C training code brings the lane up on it. The soak sends PRBS31 at +100 ppm while
 temperature sweeps -40 to 105 C and supply 1.71 to 1.89 V. Its figures are estimates from the
-model, with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.14 to 2.85 mV rms front-end
+model, with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.12 to 2.52 mV rms front-end
 noise at the slicers, and about 1e7 bits can say nothing about error rates below about 1e-7.
 Each row comes from the model bench in the whole sign-off run of `.ci/run` on a clean clone of
-revision 432c571 (`signoff run signoff/piro.toml`), with the training that probes at an offset
-and the logic at word rate. The bench now brings the lane up at the corner's own point before it
-fits the four drift points and runs the soak.
+revision 90e43a3 (`signoff run signoff/piro.toml`), with the CTLE's compensated divider and the
+model's data-path delay that takes the CTLE's large-signal lag. The bench brings the lane up at
+the corner's own point before it fits the four drift points and runs the soak.
 
 | Corner | Reset to trained | Soak errors | Soak bits | Retrains | Bench CPU |
 |---|---|---|---|---|---|
-| tt | 254.6 us | 0 | 1.015e7 | 0 | 22.0 min |
-| ss_hot | 270.6 us | 0 | 1.015e7 | 0 | 17.9 min |
-| ss_cold | 252.6 us | 0 | 1.015e7 | 0 | 18.0 min |
-| ff_cold | 270.6 us | 0 | 1.015e7 | 0 | 19.5 min |
-| ff_hot | 253.6 us | 0 | 1.015e7 | 0 | 19.7 min |
+| tt | 270.6 us | 0 | 1.015e7 | 0 | 24.9 min |
+| ss_hot | 255.6 us | 0 | 1.015e7 | 0 | 21.1 min |
+| ss_cold | 254.6 us | 0 | 1.015e7 | 0 | 20.8 min |
+| ff_cold | 241.6 us | 0 | 1.015e7 | 0 | 21.8 min |
+| ff_hot | 253.6 us | 0 | 1.015e7 | 0 | 21.9 min |
 
 The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Logic bench, cases around the model | 0 failures of 17 at seed 1 (1 each at seeds 2 and 4, see `signoff/pending`) | 0 | `make logic-bench` at 2b285da and in CI's run of 432c571, model |
+| Logic bench, cases around the model | 0 failures of 17 at seed 1 (1 each at seeds 2 and 4, see `signoff/pending`) | 0 | the logic bench in CI's run of 90e43a3, model |
 | Outputs unknown after reset (Icarus) | 0 | 0 | same run |
 | Logic synthesised to sky130_fd_sc_hd | 9,499 cells, 98,800 um2 | | `make rtl` at 9f64b58 (the logic of 432c571) |
-| Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns (slow) and +0.13 ns (fast), 16,049 cells | 0 violations, 5%, 0 ns | `signoff sim signoff/piro.toml flow` at e4c1192, routed with OpenRCX wires |
+| Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns (slow) and +0.13 ns (fast), 16,049 cells | 0 violations, 5%, 0 ns | the flow bench in CI's run of 90e43a3 (and `signoff sim signoff/piro.toml flow` at e4c1192, the same figures), routed with OpenRCX wires |
 | Slicer residual offset after trim, worst of 30 mismatch samples | 5.6 mV (ff_cold), 3.9 mV (tt), 3.4 mV (ss_cold), 2.1 mV (ss_hot) | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30` at each corner at a6c7e37, schematic |
 | Midband transimpedance, trained codes | 67.1 dBohm (ss_hot, CTLE 15 / VGA 0), 65.6 dBohm (ss_cold, 15 / 0) | 63 dBohm | afe bench in the run of `.ci/run` on a clean clone of 90e43a3 (and `signoff sim signoff/piro.toml afe --corner C` at 2e22e9b), extracted TIA |
 | Bandwidth, trained codes | 2.59 GHz (ss_hot), 3.30 GHz (ss_cold) | 1.6 GHz | same runs |
@@ -103,11 +103,13 @@ At 105 C the two slow corners are the same point, and so are the two fast ones, 
 row has three distinct values. Rows that are not met are listed in `signoff/pending`, with their
 reasons and their recorded attempts.
 
-CI's wall time is printed at the end of its log. The run of `.ci/run` on a clean clone of 432c571,
-with a read-only copy of the shared material beside it, took 3,796 s on 8 cores. Its sign-off of
-`signoff/piro.toml` reported OPEN with 21 of 23 rows met and the two rows of `signoff/pending`
-(bandwidth and flow_setup_slow) failing, its spec group took 3,412 s and its three faults 287 s.
-`signoff/tia.toml` gave SIGNOFF PASS, and `make test` passed 180 tests.
+CI's wall time is printed at the end of its log. The run of `.ci/run` on a clean clone of 90e43a3,
+with a read-only copy of the shared material beside it and an empty HOME, took 4,441 s on 8 cores,
+within the 75 minutes but with little room: its spec group took 3,848 s, of which the flow bench,
+which starts as the lanes end, took 2,218 s, and its four faults 458 s. Its sign-off of
+`signoff/piro.toml` met all 23 rows and reported OPEN, because the planted fault of the
+common-mode hold now stops the model's fit at ss_hot, which is listed in `signoff/pending`.
+`signoff/tia.toml` gave SIGNOFF PASS, and `make test` passed 182 tests.
 
 ![Channel loss](doc/plots/channel_loss.png) ![Eye at ss_hot](doc/plots/eye_ss_hot.png) ![Eye at ss_cold](doc/plots/eye_ss_cold.png) ![Margin scan](doc/plots/margin_scan.png) ![Training at tt](doc/plots/training_tt.png) ![Jitter transfer](doc/plots/jitter_transfer.png) ![TIA layout](doc/plots/tia_layout.png)
 
