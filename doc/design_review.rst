@@ -232,8 +232,8 @@ does not exist, and the finding is listed in ``signoff/pending``.
        latency is now 3 words.
      - The six flow rows, with ``antenna_nets`` printed. In CI's run of 432c571 setup at the slow
        corner was -2.02 ns, at a loop filter register whose generated name kept it out of its
-       word-rate group. The groups now also find a register by the net it drives, and the flow
-       bench at e4c1192 routes with no violation and no antenna net, setup +0.11 ns (slow) and
+       word-rate group. The groups now also find a register by the net it drives, and in CI's run
+       of 90e43a3 the logic routes with no violation and no antenna net, setup +0.11 ns (slow) and
        +2.05 ns (fast), hold +0.30 ns and +0.13 ns.
    * - U5
      - medium
@@ -242,8 +242,9 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The model bench fits the corner's own point and brings the lane up first, and runs the drift
        fits and the soak only after bring-up succeeded.
      - The DCOC fault's model bench at tt took 5.7 CPU minutes against 20.0 before (document on the
-       model's fits). CI prints its wall time: 3,796 s on 8 cores for 432c571, with the three
-       faults of ``signoff/piro.toml`` taking 287 s.
+       model's fits). CI prints its wall time: 4,441 s on 8 cores for 90e43a3, with the four
+       faults of ``signoff/piro.toml`` taking 458 s and the flow bench, last in the spec group,
+       2,218 s.
    * - V1
      - high
      - With a linear CTLE the codes 8 to 14 differ by under a step at ss_cold, and a tie rule that takes
