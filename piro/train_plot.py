@@ -6,12 +6,14 @@ from pathlib import Path
 
 TRAINED = re.compile(r"^#\s*trained ctle (\d+) vga (\d+) data offset (\d+)\s*$")
 TOP = re.compile(r"^#\s*(CTLE|VGA) code (\d+) is the top of its range\s*$")
+FLOOR = re.compile(r"^#\s*floor probe ctle (\d+) vga (\d+) at (\d+) steps: (open|closed)\s*$")
 CENTRE = 16
 
 
 def read_trace(path):
-    """The scanned codes, the winner's codes and operating offset, and the codes reported at the top of range."""
-    points, trained, top = [], None, []
+    """The scanned codes, the winner's codes and operating offset, the codes reported at the top of range,
+    and the VGA floor's probes as (vga, steps, open)."""
+    points, trained, top, floor = [], None, [], []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         if not line.strip():
             continue
@@ -20,6 +22,8 @@ def read_trace(path):
                 trained = tuple(int(field) for field in match.groups())
             elif match := TOP.match(line):
                 top.append(f"{match.group(1)} {match.group(2)}")
+            elif match := FLOOR.match(line):
+                floor.append((int(match.group(2)), int(match.group(3)), match.group(4) == "open"))
             continue
         fields = line.split()
         if len(fields) != 5:
@@ -30,7 +34,7 @@ def read_trace(path):
         raise ValueError(f"{path} holds no scanned code")
     if trained is None:
         raise ValueError(f"{path} has no trained line, so training found no span")
-    return points, trained, top
+    return points, trained, top, floor
 
 
 def draw(traces, output, run):
@@ -40,7 +44,7 @@ def draw(traces, output, run):
 
     fig, axes = plt.subplots(len(traces), 2, figsize=(7, 2.4 * len(traces) + 0.4), dpi=100, sharey=True,
                              squeeze=False)
-    for row, (corner, (points, trained, top)) in enumerate(traces):
+    for row, (corner, (points, trained, top, floor)) in enumerate(traces):
         ctle, vga, offset = trained
         first_vga = points[0]["vga"]
         scans = ((axes[row][0], [p for p in points if p["vga"] == first_vga], "ctle", f"CTLE code (VGA {first_vga})"),
@@ -61,6 +65,15 @@ def draw(traces, output, run):
             axis.set_xticks(sorted({point[key] for point in scan}))
             axis.tick_params(labelsize=7)
             axis.grid(True, linewidth=0.3)
+        # the VGA floor's probes at the operating offset: open (circle) or closed (cross)
+        vga_axis = axes[row][1]
+        for code, steps, clean in floor:
+            vga_axis.plot([code], [0], "o" if clean else "x", color="tab:green" if clean else "grey", markersize=6,
+                          fillstyle="none")
+        if floor:
+            vga_axis.set_xticks(sorted({p["vga"] for p in points if p["ctle"] == ctle} | {code for code, _, _ in floor}))
+            vga_axis.set_xlabel(f"VGA code (CTLE {ctle}); floor probes at {floor[0][1]} steps: o open, x closed",
+                                fontsize=8)
         axes[row][0].set_ylabel(f"{corner}\nsteps from centre", fontsize=8)
         axes[row][0].set_ylim(-16.5, 16.5)
         winner = next(p for p in points if (p["ctle"], p["vga"]) == (ctle, vga))

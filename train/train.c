@@ -144,6 +144,37 @@ static const struct train_point *best(const struct train_result *result)
     return winner;
 }
 
+/* The VGA floor: the smallest VGA code at which the eye stays open at the operating offset with
+   the data slicers' thresholds TRAIN_FLOOR_STEPS off zero, found by bisection over the eight
+   codes on the assumption that the eye grows with the code. The width probes at 20 mV rank the
+   codes by amplitude only while the eye is small against them; where the transitions are fast the
+   width hardly grows with the code, every VGA code scores within one step, and the tie rule would
+   keep the smallest code at every corner. The floor sets the amplitude the way an AGC does, and
+   the width scan then starts from it. */
+static int vga_floor(int ctle, FILE *trace)
+{
+    int low = 0, high = 7;
+
+    bus_write(REG_PROBE_OFFSET, PROBE_STEPS(TRAIN_FLOOR_STEPS));
+    while (low < high) {
+        int code = (low + high) / 2;
+        int clean;
+
+        bus_write(REG_CODES, CODES_VALUE(ctle, code));
+        wait_us(SETTLE_US);
+        clean = train_probe(0);
+        if (trace)
+            fprintf(trace, "# floor probe ctle %d vga %d at %d steps: %s\n", ctle, code, TRAIN_FLOOR_STEPS,
+                    clean ? "open" : "closed");
+        if (clean)
+            high = code;
+        else
+            low = code + 1;
+    }
+    bus_write(REG_PROBE_OFFSET, PROBE_STEPS(TRAIN_PROBE_STEPS));
+    return low;
+}
+
 /* A code at the top of its range may mean the range is too short, so it is reported. */
 static void report(const struct train_result *result, FILE *trace)
 {
@@ -192,7 +223,9 @@ int train_lane(struct train_result *result, FILE *trace)
     result->points = 0;
     result->offset = -1;
     result->at_top = 0;
+    result->floor = 0;
     train_begin();
+    bus_write(REG_PROBE_OFFSET, PROBE_STEPS(TRAIN_PROBE_STEPS));
 
     /* every code is scanned from the centre, whatever offset an earlier training left */
     operating = TRAIN_CENTRE;
@@ -211,14 +244,15 @@ int train_lane(struct train_result *result, FILE *trace)
     winner = best(result);
     ctle = winner ? winner->ctle : ctle;
 
-    /* the VGA codes the same way */
-    for (int code = 0; code < 8; code += 2)
-        measure(result, ctle, code, trace);
-    winner = best(result);
-    vga = winner ? winner->vga : vga;
-    measure(result, ctle, vga - 1, trace);
-    measure(result, ctle, vga + 1, trace);
-    winner = best(result);
+    /* the VGA: the floor, where the eye reaches the height asked for, scored as every code is */
+    result->floor = vga_floor(ctle, trace);
+    measure(result, ctle, result->floor, trace);
+    winner = 0;
+    for (int i = 0; i < result->points; i++)
+        if (result->trace[i].ctle == ctle && result->trace[i].vga == result->floor && train_score(&result->trace[i]) >= 0)
+            winner = &result->trace[i];
+    if (!winner)
+        winner = best(result);
 
     if (!winner) {
         result->status = TRAIN_NO_SPAN;

@@ -12,6 +12,9 @@ extern "C" {
 #define TRAIN_CENTRE 16
 #define TRAIN_REACH 16
 #define TRAIN_SCORE_SLACK 2   /* one bisection step, in the half steps of a score */
+#define TRAIN_PROBE_STEPS 10  /* probe offset of a width probe: about 20 mV at 2 mV a trim step (U2) */
+#define TRAIN_FLOOR_STEPS 16  /* probe offset of the VGA floor's probes: the eye's half height asked for */
+#define TRAIN_FLOOR_PROBES 3  /* bisection over the eight VGA codes */
 
 struct train_point {
     int ctle;
@@ -26,6 +29,7 @@ struct train_result {
     int vga;
     int offset;  /* operating data offset, the middle of the winning span */
     int at_top;  /* TRAIN_TOP_CTLE and TRAIN_TOP_VGA */
+    int floor;   /* smallest VGA code whose eye is open at the floor's probe offset, 0 before it is found */
     int points;
     struct train_point trace[TRAIN_MAX_CODES];
 };

@@ -512,6 +512,7 @@ Outcome probe_offset()
     ProbeCounts trained;
     int probes = 0;
     for (int i = 0; i < result.points; i++) probes += result.trace[i].early < 0 ? 1 : 1 + 2 * 4;
+    probes += TRAIN_FLOOR_PROBES;
     int starts = trained.starts - hand.starts;
     out.require(starts == probes, std::to_string(starts) + " probes seen against " + std::to_string(probes) + " taken");
     out.require(trained.shown - hand.shown == starts, std::to_string(trained.shown - hand.shown) + " of "
@@ -521,6 +522,35 @@ Outcome probe_offset()
     out.require(moved_lines().empty(), "lines off their levels after training: " + moved_lines());
     out.note(std::to_string(starts) + " probes at " + std::to_string(steps) + format(" steps (%.0f mV)",
                                                                                    steps * TYPICAL_TRIM_STEP_MV));
+    return out;
+}
+
+// The VGA floor follows the input: on a quiet lane, a fifth of the photocurrent trains a larger VGA
+// code, each training ends on its floor, and the width probes' offset is back afterwards.
+Outcome vga_floor()
+{
+    Outcome out;
+    harness::in_model();
+    model_set_noise(0.0, 0.0);
+    int trained[2] = {-1, -1};
+    const double currents_ua[2] = {100.0, 20.0};
+    for (int run = 0; run < 2; run++) {
+        harness::in_model();
+        model_set_current(currents_ua[run], 70.0);
+        train_result result{};
+        bool done = bring_up(result, "");
+        out.require(done, format("not trained at %.0f uA", currents_ua[run]));
+        if (!done) return out;
+        trained[run] = result.vga;
+        out.require(result.vga == result.floor, format("VGA code off its floor at %.0f uA", currents_ua[run]));
+        int steps = (int)PROBE_STEPS_OF(bus_read(REG_PROBE_OFFSET));
+        out.require(steps == TRAIN_PROBE_STEPS, "probe offset left at " + std::to_string(steps) + " steps");
+    }
+    out.require(trained[1] > trained[0] || trained[1] == 7,
+                "VGA code " + std::to_string(trained[1]) + format(" at %.0f uA against ", currents_ua[1])
+                    + std::to_string(trained[0]) + format(" at %.0f uA", currents_ua[0]));
+    out.note("VGA " + std::to_string(trained[0]) + format(" at %.0f uA, ", currents_ua[0]) + std::to_string(trained[1])
+             + format(" at %.0f uA", currents_ua[1]));
     return out;
 }
 
@@ -702,6 +732,7 @@ const Case CASES[] = {
     {"asymmetric_spans", asymmetric_spans, 1500},
     {"probe_offset", probe_offset, 1500},
     {"probe_cut_short", probe_cut_short, 1500},
+    {"vga_floor", vga_floor, 1500},
     {"first_word", first_word, 100},
     {"dither", dither, 1500},
     {"timeout_cal", timeout_cal, 1000},
