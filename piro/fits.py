@@ -13,7 +13,7 @@ import numpy as np
 from . import params, picode, polezero, prbs, spice, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = {"frontend": ROOT / "top" / "frontend.sp"}
+LEVELS = {"frontend": ROOT / "top" / "frontend.sp", "clocking": ROOT / "top" / "clocking.sp"}
 
 BOND_OHMS = 0.5
 IREF_AMPS = 20e-6
@@ -382,22 +382,26 @@ class Point:
 
 
     # clock path
-    def clock_lines(self, steps, hold):
+    def clock_lines(self, steps, hold, whole=False):
         """Receivers, one interpolator with its buffers and loads, and its select and weight lines.
 
         steps is a list of (code, start time); hold is the code before the first.
         Every line is driven as a logic output (1 kohm, 50 ps edges), and its
-        complement likewise, since the logic drives both.
+        complement likewise, since the logic drives both. With whole, the lane's
+        own clocking level runs instead, all four interpolators on the same lines.
         """
         lines = ["* supplies", f"vsup vdd 0 {self.vdd:g}", "", "* bench phases through 50 ohm"]
         for phase in range(8):
             delay = CLOCK_START + phase * self.period / 8
             lines += [f"vck{phase} cks{phase} 0 PULSE(0 {self.vdd:g} {delay:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
                       f"{self.period / 2 - CLOCK_EDGE:.6e} {self.period:.6e})",
-                      f"rck{phase} cks{phase} ck{phase} {CLOCK_OHMS:g}",
-                      f"xrx{phase} ck{phase} ph{phase} vdd 0 clk_rx",
-                      f"xother{phase} ph{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5"]
-        lines += ["* the other three interpolators on each phase are stood in for by 24 fF of MIM (xother)", ""]
+                      f"rck{phase} cks{phase} ck{phase} {CLOCK_OHMS:g}"]
+            if not whole:
+                lines += [f"xrx{phase} ck{phase} ph{phase} vdd 0 clk_rx",
+                          f"xother{phase} ph{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5"]
+        if not whole:
+            lines += ["* the other three interpolators on each phase are stood in for by 24 fF of MIM (xother)"]
+        lines.append("")
 
         names = [f"sel_even{k}" for k in (3, 2, 1, 0)] + [f"sel_even_b{k}" for k in (3, 2, 1, 0)]
         names += [f"sel_odd{k}" for k in (3, 2, 1, 0)] + [f"sel_odd_b{k}" for k in (3, 2, 1, 0)]
@@ -421,6 +425,16 @@ class Point:
                     points += [f"{start:.6e} {self.vdd * level:g}", f"{start + LINE_EDGE:.6e} {self.vdd * bit:g}"]
                     level = bit
             lines += [f"v_{name} {name}_src 0 PWL({' '.join(points)})", f"r_{name} {name}_src {name} 1k"]
+        if whole:
+            outputs = [f"clk_d{k}" for k in range(4)] + [f"clk_e{k}" for k in range(4)]
+            return lines + [
+                "", "xclk vdd 0 " + " ".join(f"ck{k}" for k in range(8)) + " " + " ".join(names + names) + " "
+                + " ".join(outputs) + " clk_rt clk_rt_b clocking", "",
+                "* every slicer's clock input (about 15 fF), and the retimer and demultiplexer tree (130 and 150 fF)",
+                *[f"xslicer_{name} {name} 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7" for name in outputs],
+                "xtree clk_rt 0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8",
+                "xtree_b clk_rt_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6",
+            ]
         lines += [
             "", "xpi ph7 ph6 ph5 ph4 ph3 ph2 ph1 ph0 " + " ".join(names) + " out_p out_n vdd 0 pi", "",
             "* slicer and retimer clock buffers as interpolator 0 drives them",
@@ -433,14 +447,14 @@ class Point:
         ]
         return lines
 
-    def clock_run(self, name, steps, hold, stop):
-        probes = ["cks0", "clk_d0", "clk_d2"] + [f"ph{k}" for k in range(8)]
-        lines = self.clock_lines(steps, hold) + [
+    def clock_run(self, name, steps, hold, stop, whole=False):
+        probes = ["cks0", "clk_d0", "clk_d2"] + ([] if whole else [f"ph{k}" for k in range(8)])
+        lines = self.clock_lines(steps, hold, whole) + [
             "", ".control", "set wr_singlescale", "set wr_vecnames",
             f"save {' '.join(f'v({probe})' for probe in probes)}",
             f"tran {CLOCK_STEP:g} {stop:.6e}",
             f"wrdata {name}.dat {' '.join(f'v({probe})' for probe in probes)}", ".endc"]
-        self.run(name, (), lines)
+        self.run(name, ("clocking",) if whole else (), lines)
         return waves.read(self.folder / f"{name}.dat")
 
     def rising(self, run, probe, after):
@@ -458,10 +472,16 @@ class Point:
         period after the last edge, clear of the interpolator's mixing, wherever
         the walk has moved it. Returns instants relative to code 0, the clock delay
         at code 0, clk_d2 against clk_d0 and the eight phases against phase 0.
+
+        The walk stands in MIM for the other three interpolators, which made the
+        clock 18 to 28 ps late at the slow corners against the lane's own level,
+        since MIM follows the capacitor corner and the gates it stands for don't.
+        The clock delay therefore comes from the short run at code 0 on the
+        lane's clocking level, read once the receivers have settled.
         """
         source = CLOCK_START + CLOCK_EDGE / 2
-        first = self.clock_run("clock_start", [], 0, CLOCK_START + 2.5 * self.period)
-        edge = self.rising(first, "clk_d0", CLOCK_START + self.period) - self.period
+        first = self.clock_run("clock_start", [], 0, CLOCK_START + (CLOCK_SETTLE + 1.5) * self.period, whole=True)
+        edge = self.rising(first, "clk_d0", CLOCK_START + CLOCK_SETTLE * self.period) - CLOCK_SETTLE * self.period
         spacing = self.period * (1 + 1 / picode.STEPS)
         lead = edge + self.period / 4
         steps = [(code, lead + self.period + index * spacing) for index, code in enumerate(codes)]
@@ -475,7 +495,7 @@ class Point:
         d2 = self.rising(run, "clk_d2", reference)
         phases = np.array([self.rising(run, f"ph{k}", lead) for k in range(8)])
         phases = (phases - phases[0] + self.period / 16) % self.period - self.period / 16
-        return {"codes": list(codes), "instants": np.array(instants), "clock_delay": (reference - source) % self.period,
+        return {"codes": list(codes), "instants": np.array(instants), "clock_delay": (edge - source) % self.period,
                 "d2": d2 - reference, "phases": phases}
 
     # slicer
@@ -532,6 +552,7 @@ class Point:
 
 SLICER_STEPS = 9
 CLOCK_START, CLOCK_EDGE, CLOCK_OHMS, LINE_EDGE = 0.5e-9, 50e-12, 50.0, 50e-12
+CLOCK_SETTLE = 2
 
 # A 20 ps step cap moved the segment's instants by at most 1 ps against 5 ps, in half the time.
 CLOCK_STEP = 20e-12
