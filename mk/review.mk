@@ -25,7 +25,11 @@ review-r2-sweep: $(R2_DIR)/r2.toml
 	    'signoff sim $(R2_DIR)/r2.toml $$0 --corner $$1 --out build/signoff/r2_$$1_$$0 > $(R2_DIR)/$$0_$$1.log 2>&1 || { echo "failed: $$0 at $$1"; exit 1; }'
 	grep -h "misordered_words\|load_cycles\|runs =" $(R2_DIR)/*.log
 
-# CTLE input swing and the 1 dB compression of the CTLE and first two VGA stages at one corner
+# CTLE input swing and the 1 dB compression of the CTLE and first two VGA stages at one corner,
+# a locked one or one of review/crossed_corners.toml
+LOCKED_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+EQUALISER_CONFIG ?= $(if $(filter $(CORNER),$(LOCKED_CORNERS)),review/equaliser.toml,review/equaliser_crossed.toml)
+
 .PHONY: equalizer-linearity
 equalizer-linearity:
-	signoff sim review/equaliser.toml equalizer_linearity --corner $(CORNER) --out build/signoff/equalizer_linearity_$(CORNER)
+	signoff sim $(EQUALISER_CONFIG) equalizer_linearity --corner $(CORNER) --out build/signoff/equalizer_linearity_$(CORNER)
