@@ -10,7 +10,7 @@ CROSSED_BENCHES ?= rx_pad_cap tia_ac dcoc_amp bias_currents ctle_ac vga_ac cmfb_
 CROSSED_CORNERS ?= ss_cold_hv ff_hot_lv ss_hot_lowrc ff_cold_highrc sf_cold sf_hot fs_cold fs_hot
 CROSSED_JOBS ?= 1
 
-.PHONY: crossed-corners crossed-corners-tt crossed-summary crossed-reference
+.PHONY: crossed-corners crossed-corners-tt crossed-summary crossed-reference crossed-linearity
 
 # A failed run is logged and the sweep goes on, because a bench that can't run at a
 # crossing is itself a result. A run whose CPU time file exists is skipped when its turn
@@ -26,6 +26,16 @@ crossed-corners: layout
 	        signoff sim $(CROSSED_CONFIG) $$0 --corner $$1 --out build/signoff/crossed_$$1_$$0 \
 	        > $(CROSSED_DIR)/$$0_$$1.log 2>&1 || echo "failed: $$0 at $$1"'
 	$(MAKE) --no-print-directory crossed-summary
+
+# the equaliser's linearity bench at each crossed corner, through make equalizer-linearity,
+# with the same logs, CPU times and skipping rule as crossed-corners
+crossed-linearity: layout
+	mkdir -p $(CROSSED_DIR)
+	for corner in $(CROSSED_CORNERS); do echo $$corner; done | xargs -P $(CROSSED_JOBS) -L 1 sh -c \
+	    'test -e $(CROSSED_DIR)/equalizer_linearity_$$0.time && exit 0; \
+	    /usr/bin/time -f "cpu_s = %U %S" -o $(CROSSED_DIR)/equalizer_linearity_$$0.time \
+	        $(MAKE) --no-print-directory equalizer-linearity CORNER=$$0 \
+	        > $(CROSSED_DIR)/equalizer_linearity_$$0.log 2>&1 || echo "failed: equalizer_linearity at $$0"'
 
 # the same benches at tt, for their run times and the reference figures
 crossed-corners-tt:

@@ -9,7 +9,8 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 CORNERS = ["tt", "ss_cold_hv", "ff_hot_lv", "ss_hot_lowrc", "ff_cold_highrc",
            "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ff_cold", "ff_hot"]
 
-# bench: (figure, label, scale, decimals); a figure ending in * is the least over its codes
+# bench: (figure, label, scale, decimals); a figure ending in * is the least over its codes,
+# and one ending in ^ the largest
 KEY = {
     "rx_pad_cap": [("pad_cap_ff", "pad capacitance at 1 GHz (fF)", 1, 0)],
     "tia_ac": [
@@ -45,11 +46,12 @@ KEY = {
         ("ctle_zero_c0", "fitted zero, code 0 (MHz)", 1e-6, 0),
         ("ctle_zero_c8", "fitted zero, code 8 (MHz)", 1e-6, 0),
         ("ctle_zero_c15", "fitted zero, code 15 (MHz)", 1e-6, 0),
-        ("pole:ctle_zero_c0", "zero over the TIA's fitted pole, code 0", 1e-6, 2),
-        ("pole:ctle_zero_c8", "zero over the TIA's fitted pole, code 8", 1e-6, 2),
-        ("pole:ctle_zero_c15", "zero over the TIA's fitted pole, code 15", 1e-6, 2),
         ("ctle_bw_c*", "-3 dB bandwidth, least over the codes (GHz)", 1e-9, 2),
         ("ctle_dc_out_c8", "output at DC, code 8 (V)", 1, 3),
+        ("ctle_divider_c15", "divider tap at 1 MHz, code 15", 1, 3),
+        ("ctle_divider_2g5_db_c15", "tap at 2.5 GHz against 1 MHz, code 15 (dB)", 1, 2),
+        ("ctle_divider_dip_db_c*", "tap's lowest point against 1 MHz, any code (dB)", 1, 2),
+        ("ctle_power_c15", "power of one half, code 15 (mW)", 1e3, 2),
     ],
     "vga_ac": [
         ("vga_gain_100m_c0", "gain at 100 MHz, code 0 (dB)", 1, 1),
@@ -132,7 +134,54 @@ KEY = {
         ("fhp_fast_ctle0_vga7_hz", "fast, CTLE 0, VGA 7 (MHz)", 1e-6, 2),
     ],
 }
+KEY["review_r10_ctle_zero"] = [
+    ("r10_tia_pole", "TIA pole, fitted with the CTLE as load (MHz)", 1e-6, 0),
+    ("r10_tia_nyquist_loss", "TIA loss from 30 MHz to 1.25 GHz (dB)", 1, 1),
+    ("r10_ratio_c0", "zero over the pole, code 0", 1, 2),
+    ("r10_ratio_c4", "zero over the pole, code 4", 1, 2),
+    ("r10_ratio_c8", "zero over the pole, code 8", 1, 2),
+    ("r10_ratio_c12", "zero over the pole, code 12", 1, 2),
+    ("r10_ratio_c15", "zero over the pole, code 15", 1, 2),
+    ("r10_ratio_c*", "least over the codes", 1, 2),
+    ("r10_ratio_c^", "largest over the codes", 1, 2),
+    ("r10_codes_met", "codes within 20% (of 16)", 1, 0),
+]
+# a1 is the corner's own average photocurrent and a2 200 uA, c the CTLE code and v the VGA code
+KEY["equalizer_linearity"] = [
+    ("lin_ctle_in_mv_a1_c0_v0", "CTLE input at 100 uA pp (mV)", 1, 0),
+    ("lin_ctle_change_db_a1_c0_v0", "CTLE gain change, code 0 (dB)", 1, 2),
+    ("p1db:ctle_a1_c0_v0", "CTLE 1 dB compression input, code 0 (mV)", 1, 0),
+    ("lin_ctle_change_db_a1_c15_v0", "CTLE gain change, code 15 (dB)", 1, 2),
+    ("p1db:ctle_a1_c15_v0", "CTLE 1 dB compression input, code 15 (mV)", 1, 0),
+    ("lin_vga1_in_mv_a1_c0_v0", "VGA 1 input, CTLE 0 (mV)", 1, 0),
+    ("lin_vga1_change_db_a1_c0_v0", "VGA 1 gain change, CTLE 0 / VGA 0 (dB)", 1, 2),
+    ("p1db:vga1_a1_c0_v0", "VGA 1 compression input, CTLE 0 / VGA 0 (mV)", 1, 0),
+    ("lin_vga2_in_mv_a1_c0_v7", "VGA 2 input, CTLE 0 / VGA 7 (mV)", 1, 0),
+    ("lin_vga2_change_db_a1_c0_v7", "VGA 2 gain change, CTLE 0 / VGA 7 (dB)", 1, 2),
+    ("p1db:vga2_a1_c0_v7", "VGA 2 compression input, CTLE 0 / VGA 7 (mV)", 1, 0),
+    ("lin_worst_ctle", "CTLE, largest change of any run (dB)", 1, 2),
+    ("lin_worst_vga1", "VGA 1, largest change of any run (dB)", 1, 2),
+    ("lin_worst_vga2", "VGA 2, largest change of any run (dB)", 1, 2),
+    ("lin_ctle_change_db_a2_c15_v0", "CTLE gain change at 200 uA average, code 15 (dB)", 1, 2),
+    ("lin_vga1_change_db_a2_c0_v0", "VGA 1 gain change at 200 uA average, CTLE 0 (dB)", 1, 2),
+]
 KEY["retimer_bisect"] = KEY["retimer_timing"]
+STAGES = ("ctle", "vga1", "vga2")
+
+
+def derive(bench, found):
+    """Figures made from several printed ones: R10's codes within 20% of the pole, and each
+    linearity stage's gain change furthest from zero over every run of the sweep."""
+    if bench == "review_r10_ctle_zero":
+        ratios = [v for k, v in found.items() if k.startswith("r10_ratio_c")]
+        if ratios:
+            found["r10_codes_met"] = sum(abs(r - 1) <= 0.2 for r in ratios)
+    if bench == "equalizer_linearity":
+        for stage in STAGES:
+            changes = [v for k, v in found.items() if k.startswith(f"lin_{stage}_change_db_")]
+            if changes:
+                found[f"lin_worst_{stage}"] = max(changes, key=abs)
+    return found
 
 
 # Pass rules, each from the block's document or the design review: a run fails when the
@@ -160,7 +209,9 @@ def judge(bench, found, others):
         if not get("ctle_peak_boost_c15", 0) > get("ctle_peak_boost_c0", 99):
             return "fail"
         widths = [v for k, v in found.items() if k.startswith("ctle_bw_c")]
-        return "pass" if widths and min(widths) >= 4e9 else "note"
+        dips = [v for k, v in found.items() if k.startswith("ctle_divider_dip_db_c")]
+        flat = not dips or min(dips) >= 0
+        return "pass" if widths and min(widths) >= 4e9 and flat else "note"
     if bench == "vga_ac":
         if not get("vga_gain_100m_c7", 0) > get("vga_gain_100m_c0", 99):
             return "fail"
@@ -202,6 +253,19 @@ def judge(bench, found, others):
         if tracking > 30e3:
             return "fail"
         return "pass" if tracking <= 22e3 else "note"
+    # a goal that no locked corner meets at every code, so the count is the verdict
+    if bench == "review_r10_ctle_zero":
+        return f"{found['r10_codes_met']:.0f} of 16" if "r10_codes_met" in found else "none"
+    # every run of the sweep under 1 dB of gain change at 100 uA pp, and no stage's
+    # 1 dB compression input under its own input
+    if bench == "equalizer_linearity":
+        worst = [found.get(f"lin_worst_{stage}") for stage in STAGES]
+        if None in worst:
+            return "none"
+        early = [k for k, v in found.items() if k.startswith("lin_") and "_p1db_mv_" in k
+                 and k.split("_")[1] in STAGES
+                 and v < found.get(k.replace("_p1db_mv_", "_in_mv_"), 0)]
+        return "pass" if max(abs(w) for w in worst) < 1 and not early else "fail"
     return "none"
 
 
@@ -230,32 +294,53 @@ def verdicts(runs):
 
 def figures(log):
     found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+    # a post-processing script prints its figures beside the run's own log
+    for path in (log, log.with_name("post.log")):
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
     return found
 
 
+def cpu_seconds(timing):
+    fields = timing.read_text().split()
+    return float(fields[2]) + float(fields[3])
+
+
 def collect(root, times):
-    runs = {}
-    for folder in sorted(Path(root).glob("crossed_*")):
+    runs, cpu = {}, {}
+    folders = sorted(Path(root).glob("crossed_*")) + sorted(Path(root).glob("equalizer_linearity_*"))
+    for folder in folders:
         for log in sorted(folder.glob("spec/*/*/run.log")):
             bench, corner = log.parts[-3], log.parts[-2]
             # a run still going has no CPU time yet
             timing = Path(times) / f"{bench}_{corner}.time"
             if timing.exists() and timing.stat().st_size > 0:
-                runs[(bench, corner)] = figures(log)
-    return runs
+                runs[(bench, corner)] = derive(bench, figures(log))
+                cpu[(bench, corner)] = cpu_seconds(timing)
+    return runs, cpu
 
 
 def value(found, name):
-    if name.endswith("*"):
+    if name.endswith("*") or name.endswith("^"):
         picked = [v for k, v in found.items() if k.startswith(name[:-1])]
-        return min(picked) if picked else None
+        if not picked:
+            return None
+        return min(picked) if name.endswith("*") else max(picked)
+    if name.startswith("p1db:"):
+        # the 1 dB compression input, or the largest input the sweep reached when it never compressed
+        tag = name[len("p1db:"):]
+        stage, rest = tag.split("_", 1)
+        if f"lin_{stage}_p1db_mv_{rest}" in found:
+            return found[f"lin_{stage}_p1db_mv_{rest}"]
+        above = found.get(f"lin_{stage}_p1db_above_mv_{rest}")
+        return None if above is None else f"over {above:.0f}"
     return found.get(name)
 
 
@@ -269,15 +354,25 @@ def tables(runs):
         for name, label, scale, decimals in keys:
             row = [label]
             for corner in corners:
-                number = value(runs[(bench, corner)], name.split(":")[-1])
-                # the CTLE zero against the TIA pole of tia_ac at the same corner (R10)
-                if name.startswith("pole:"):
-                    pole = runs.get(("tia_ac", corner), {}).get("pole_fit_mhz")
-                    number = number / pole if number and pole else None
-                row.append("none" if number is None else f"{number * scale:.{decimals}f}")
+                number = value(runs[(bench, corner)], name)
+                if number is None:
+                    row.append("none")
+                elif isinstance(number, str):
+                    row.append(number)
+                else:
+                    row.append(f"{number * scale:.{decimals}f}")
             rows.append(row)
         out += [bench, "~" * len(bench), "", simple_table(["Figure"] + corners, rows)]
     return "\n".join(out)
+
+
+def cpu_table(cpu):
+    benches = [b for b in KEY if any((b, c) in cpu for c in CORNERS)]
+    corners = [c for c in CORNERS if any((b, c) in cpu for b in benches)]
+    rows = [[bench] + [f"{cpu[(bench, c)]:.0f}" if (bench, c) in cpu else "not run" for c in corners]
+            for bench in benches]
+    rows.append(["all"] + [f"{sum(cpu.get((b, c), 0) for b in benches):.0f}" for c in corners])
+    return simple_table(["Bench"] + corners, rows)
 
 
 def main():
@@ -286,14 +381,16 @@ def main():
     parser.add_argument("--csv", default="build/crossed/figures.csv")
     parser.add_argument("--rst", action="store_true")
     args = parser.parse_args()
-    runs = collect(args.root, Path(args.csv).parent)
+    runs, cpu = collect(args.root, Path(args.csv).parent)
     with open(args.csv, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(("bench", "corner", "figure", "value"))
         for (bench, corner), found in sorted(runs.items()):
             writer.writerows((bench, corner, name, v) for name, v in found.items())
+            writer.writerow((bench, corner, "cpu_s", cpu[(bench, corner)]))
     if args.rst:
         print(verdicts(runs))
+        print(cpu_table(cpu))
         print(tables(runs))
 
 
