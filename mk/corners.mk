@@ -10,7 +10,8 @@ CROSSED_BENCHES ?= rx_pad_cap tia_ac dcoc_amp bias_currents ctle_ac vga_ac cmfb_
 CROSSED_CORNERS ?= ss_cold_hv ff_hot_lv ss_hot_lowrc ff_cold_highrc sf_cold sf_hot fs_cold fs_hot
 CROSSED_JOBS ?= 1
 
-.PHONY: crossed-corners crossed-corners-tt crossed-summary crossed-reference crossed-linearity
+.PHONY: crossed-corners crossed-corners-tt crossed-summary crossed-reference crossed-linearity \
+        crossed-linearity-codes
 
 # A failed run is logged and the sweep goes on, because a bench that can't run at a
 # crossing is itself a result. A run whose CPU time file exists is skipped when its turn
@@ -66,3 +67,28 @@ crossed-reference: $(CROSSED_DIR)/reference.toml
 	        signoff sim $< $$bench --corner $$corner --out build/signoff/crossed_$${corner}_$$bench \
 	        > $(CROSSED_DIR)/$${bench}_$$corner.log 2>&1 || echo "failed: $$bench at $$corner"; \
 	done
+
+# The linearity deck at CTLE code 0 and the middle VGA codes, at the corner's own average
+# photocurrent only, to find the highest VGA code at which the second stage stays within 1 dB
+CROSSED_LINEARITY_CODES ?= 3 4 5 6
+CROSSED_LINEARITY_CORNERS ?= ss_cold_hv ss_hot_lowrc sf_cold sf_hot
+
+$(CROSSED_DIR)/linearity_codes.toml: benches/equalizer_linearity.sp review/crossed_corners.toml mk/corners.mk
+	mkdir -p $(CROSSED_DIR)
+	sed -e 's/^foreach average 1 2$$/foreach average 1/' \
+	    -e 's/^    set vga_codes = ( 0 7 )$$/    set vga_codes = ( $(CROSSED_LINEARITY_CODES) )/' \
+	    -e 's/^  foreach ctle 0 15$$/  foreach ctle 0/' \
+	    -e 's|^\.include \.\./|.include ../../|' benches/equalizer_linearity.sp > $(CROSSED_DIR)/linearity_codes.sp
+	grep -q '^foreach average 1$$' $(CROSSED_DIR)/linearity_codes.sp
+	grep -q 'set vga_codes = ( $(CROSSED_LINEARITY_CODES) )' $(CROSSED_DIR)/linearity_codes.sp
+	grep -q '^  foreach ctle 0$$' $(CROSSED_DIR)/linearity_codes.sp
+	printf '%s\n' 'include = ["review/crossed_corners.toml"]' '' '[[bench]]' 'name = "linearity_codes"' \
+	    'deck = "$(CROSSED_DIR)/linearity_codes.sp"' 'post = "python3 benches/equalizer_linearity.py"' \
+	    'minutes = 20' > $@
+
+crossed-linearity-codes: $(CROSSED_DIR)/linearity_codes.toml layout
+	for corner in $(CROSSED_LINEARITY_CORNERS); do echo $$corner; done | xargs -P $(CROSSED_JOBS) -L 1 sh -c \
+	    'test -e $(CROSSED_DIR)/linearity_codes_$$0.time && exit 0; \
+	    /usr/bin/time -f "cpu_s = %U %S" -o $(CROSSED_DIR)/linearity_codes_$$0.time \
+	        signoff sim $< linearity_codes --corner $$0 --out build/signoff/crossed_$$0_linearity_codes \
+	        > $(CROSSED_DIR)/linearity_codes_$$0.log 2>&1 || echo "failed: linearity_codes at $$0"'
