@@ -27,19 +27,21 @@ failure. They show no new kind of failure.
 
 ## Cause
 
-CTLE code 0 with VGA code 7 puts the most gain ahead of the second stage. The CTLE loses about
-6 dB at code 0 against 20 dB at code 15, and the first stage gains 7.7 dB at code 7 against
-2.8 dB at code 0 (ss_cold_hv, `vga_ac`). Most of that swing stays on the signal half, because the
-first pair's CMFB moves the reference half by only 0.22 V against 0.73 V on the signal half at
-ss_cold_hv. The second stage's signal-half output then runs from 0.18 V to 1.34 V about its idle
-point of 0.88 V, and it compresses at the bottom, 0.70 V below idle against 0.46 V above it,
-where its nfet is deep in triode. The sf corners pull the trip point down to 0.78 V to 0.80 V,
-which leaves less room below, and ss_hot_lowrc has the least overdrive (its 1 dB point is
-668 mV). At tt the same output swings from 0.27 V to 1.26 V and passes with only 0.1 dB to spare.
+CTLE code 0 with VGA code 7 puts the most gain ahead of the second stage. At ss_cold_hv the CTLE
+gives -5.8 dB at 100 MHz at code 0 against -21.8 dB at code 15 (`ctle_ac`), and the first stage
+gives 7.7 dB at code 7 against 2.8 dB at code 0 (`vga_ac`). Most of that swing stays on the
+signal half, because the first pair's CMFB moves the reference half by only 0.22 V against
+0.73 V on the signal half at ss_cold_hv. The second stage's signal-half output then runs from 0.18 V
+to 1.34 V about its idle point of 0.88 V, and it compresses at the bottom, 0.70 V below idle
+against 0.46 V above it, where its nfet is deep in triode. The sf corners pull the trip point
+down to 0.78 V to 0.80 V, which leaves less room below, and ss_hot_lowrc has the least overdrive
+(its 1 dB point is 668 mV). At tt the same output swings from 0.27 V to 1.26 V and passes with
+only 0.1 dB to spare. These node voltages are read from the DC sweeps that the same runs write
+(`lin-a1-c0-v7.dat` in each run folder), over 50 uA either side of the average.
 
-The middle VGA codes at CTLE code 0, from `make crossed-linearity-codes CROSSED_JOBS=2` (the same
-deck with VGA codes 3 to 6 at the corner's own average), show where the second stage crosses
-1 dB:
+The middle VGA codes at CTLE code 0, from `make crossed-linearity-codes CROSSED_JOBS=2` (the
+same deck with VGA codes 3 to 6 at the corner's own average, on the same circuits), show where
+the second stage crosses 1 dB. The code 7 column repeats the table above.
 
 | Corner | VGA code 4 | VGA code 5 | VGA code 6 | VGA code 7 |
 |---|---|---|---|---|
@@ -50,12 +52,12 @@ deck with VGA codes 3 to 6 at the corner's own average), show where the second s
 
 ## Proposed fix
 
-Keep the gain of the top two VGA codes out of the first two stages. Stages 1 and 2 would stop
-at code 5's load and only the third stage, which the Linearity row lets limit, would take codes 6
+Keep the gain of the top two VGA codes out of the first two stages. Stages 1 and 2 would stop at
+code 5's load and only the third stage, which the Linearity row lets limit, would take codes 6
 and 7. That costs 1.7 dB a stage at code 7 (7.7 dB against 6.0 dB at ss_cold_hv), so the VGA's
 range shrinks by about 3.4 dB at the top. Training picks VGA code 0 or 1 at every locked corner
 at 100 uA, so the top codes matter only at smaller swings. The locked slow corners compress more
 than these crossings, so the cap must be checked at ss_cold and ss_hot first, and it may have to
 sit at code 4 there. The check is `make crossed-linearity` and `make equalizer-linearity
-CORNER=C` at the locked corners on the new code map. The VGA's code wiring and the equaliser
-were not changed here, because another line of work owns them.
+CORNER=C` at the locked corners on the new code map. Neither the VGA's code wiring nor the
+equaliser was changed with these runs.
