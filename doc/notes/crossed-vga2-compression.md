@@ -30,8 +30,8 @@ failure. They show no new kind of failure.
 CTLE code 0 with VGA code 7 puts the most gain ahead of the second stage. At ss_cold_hv the CTLE
 gives -5.8 dB at 100 MHz at code 0 against -21.8 dB at code 15 (`ctle_ac`), and the first stage
 gives 7.7 dB at code 7 against 2.8 dB at code 0 (`vga_ac`). Most of that swing stays on the
-signal half, because the first pair's CMFB moves the reference half by only 0.22 V against
-0.73 V on the signal half at ss_cold_hv. The second stage's signal-half output then runs from 0.18 V
+signal half, because the first pair's CMFB moves the reference half by only 0.22 V against 0.73
+V on the signal half at ss_cold_hv. The second stage's signal-half output then runs from 0.18 V
 to 1.34 V about its idle point of 0.88 V, and it compresses at the bottom, 0.70 V below idle
 against 0.46 V above it, where its nfet is deep in triode. The sf corners pull the trip point
 down to 0.78 V to 0.80 V, which leaves less room below, and ss_hot_lowrc has the least overdrive
