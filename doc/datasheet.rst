@@ -193,7 +193,7 @@ A written field reaches the recovered clock domain within about 110 ns, so softw
      - PROBE_OFFSET
      - RW
      - [4:0] trim steps added to d0 and d2 and taken from d1 and d3 while a training probe runs
-       (reset 10, about 20 mV)
+       (reset 10, about 20 mV; training writes 10 to score a code and 18 to find the VGA floor)
    * - 0x40 to 0x5C
      - TRIM0 to TRIM7
      - RW

@@ -480,8 +480,10 @@ the data slicers' thresholds off zero while a probe runs: ``probe_offset`` adds
 PROBE_OFFSET[4:0] steps to the levels of d0 and d2 and takes as many from d1 and d3, each
 clamped to 0 to 63. At the reset value of 10 steps and the slicer's step of about 2 mV, a
 one must lie above +20 mV at d0 and d2 and a zero below -20 mV at d1 and d3, so a probe
-passes only where the eye is open by about 40 mV. The edge slicers' lines always carry their
-own levels.
+passes only where the eye is open by about 40 mV. The training code writes the register
+itself: 10 steps for the probes that score a code, and 18 steps for the three probes that find
+the VGA floor, where the eye must be open by about 72 mV. The edge slicers' lines always carry
+their own levels.
 
 The offset is applied while ``probe`` is set and the sequencer is in TRAIN (``train_request``
 high). The calibrated levels in ``offset_cal`` are never written, so the lines return to them

@@ -217,8 +217,8 @@ Training
 The training code (``train/train.c``) is plain C that reads like a register sequence. It runs on
 the host side of the Verilator bench, and ``bus_write``, ``bus_read`` and ``wait_us`` each advance
 the simulation. It waits for ``train_request``, scans CTLE codes 0, 2, ... 14 at the current VGA
-code, then the two neighbours of the best, then VGA codes 0, 2, 4, 6 at that CTLE code and the two
-neighbours of the best, 16 codes in all (one of them measured twice is skipped).
+code, then the two neighbours of the best. It then finds the VGA floor at that CTLE code and scores
+the floor as it scored the CTLE codes, 11 codes in all (one measured twice is skipped).
 
 Every probe is taken with the probe offset of the logic on (see the logic document, section
 Probe offset): d0 and d2 have their thresholds raised by PROBE_OFFSET steps (10 steps, about
@@ -236,8 +236,19 @@ relock for 0.2 us. A code scores half its error-free span, (early + late) / 2 st
 
 Scores within one step (the bisection's own resolution) of the best count as equal. Among them
 the larger CTLE code wins, because at equal margin more bandwidth leaves more room against jitter,
-then the smaller VGA code, because the probe offset already ranks the codes by amplitude, then the
-higher score, then the earlier code. Training then writes the winning codes and moves the data
+then the higher score, then the earlier code.
+
+The VGA is set by amplitude, as an AGC would set it. The floor is the smallest VGA code at which
+the eye stays open at the centre (offset 16) with the probe offset raised to 18 steps, about 36 mV
+at 2 mV a step, so the eye must be about 72 mV high there. A bisection over the eight codes finds
+it in three probes, on the assumption that the eye grows with the code, and the probe offset goes
+back to 10 steps afterwards. The floor's code is then scored, and it wins unless it fails at its
+centre, when the best of all scored codes wins instead. We first let the width scores choose the
+VGA code too, but at the fast corners the eye's width at 20 mV hardly changes with the VGA code
+(at ff_cold codes 0 to 6 scored within two steps), so the tie rule kept VGA 0 at every corner and
+the eye varied by a factor of 2.35 over the corners. The note on the VGA floor has the runs.
+
+Training then writes the winning codes and moves the data
 offset to the middle of the winning span, 16 + (late - early) / 2 steps rounded towards 16, so the
 data slicers sample at the centre of the eye they were scored on even where that centre lies off
 0.5 UI from the crossings. A span that lies 9 steps early and 5 late, for example, gives an
@@ -246,19 +257,21 @@ writes ``train_fail`` instead. A winner at CTLE code 15 or VGA code 7 is at the 
 which may mean the range is too short, so the simulator prints a ``note:`` line and the trace
 says so.
 
-The trace file holds one line a code (CTLE, VGA, early and late margin, score in steps), then a
-comment line with the trained codes and operating offset, and one line for each code at the top
-of its range. The training's own margins are taken with the probe offset, while a margin measured
-later in TRACK (the soak's ``end_early_steps`` and ``end_late_steps``) is taken from the operating
-offset without it, since the logic applies the offset in TRAIN only.
+The trace file holds one line a code (CTLE, VGA, early and late margin, score in steps), a
+comment line for each of the floor's probes (open or closed), then a comment line with the trained
+codes and operating offset, and one line for each code at the top of its range. The training's
+own margins are taken with the probe offset, while a margin measured later in TRACK (the soak's
+``end_early_steps`` and ``end_late_steps``) is taken from the operating offset without it, since
+the logic applies the offset in TRAIN only.
 
 The figure below comes from the model, not from the transistors. It shows the traces of
 ``+mode=train +seed=1`` on the fitted sets at tt, ss_hot and ss_cold (``tests/cases/fit_tt.params``,
 ``fit_ss_hot.params`` and ``fit_ss_cold.params``, each at its corner's own temperature and supply),
 drawn by ``make training-plot`` with ``piro/train_plot.py``. Each bar spans the error-free offsets
 found on either side of the centre with the probe offset on, the winner is red and the dot marks
-its operating offset. The scores still lie close together, from 8.5 to 12.0 steps at tt, 8.0 to
-11.0 at ss_hot and 8.0 to 10.0 at ss_cold, so the tie rule still picks among several codes:
+its operating offset. The VGA panel shows the floor's three probes, open or closed. The scores
+lie close together, from 10.5 to 13.0 steps at tt, 9.5 to 12.5 at ss_hot and 8.5 to 11.0 at
+ss_cold, so the tie rule picks among several CTLE codes:
 
 .. list-table::
    :header-rows: 1
@@ -269,25 +282,24 @@ its operating offset. The scores still lie close together, from 8.5 to 12.0 step
      - Score (steps)
      - How the rule chose
    * - tt
-     - 15 / 0, 17
-     - 11.0
-     - CTLE 10, 13, 14 and 15 score 11.0, so 15 is taken and reported at the top of its range. At
-       CTLE 15 VGA 6 scores 12.0, and VGA 0 is within one step of it.
+     - 15 / 0, 15
+     - 12.0
+     - CTLE 10 and 13 score 13.0 and 15 scores 12.0, within one step, so 15 is taken and
+       reported at the top of its range. The eye is open at 18 steps at VGA 3, 1 and 0, so the
+       floor is VGA 0.
    * - ss_hot
-     - 12 / 2, 16
-     - 10.0
-     - CTLE 8 scores 10.5 and CTLE 12 9.5, so 12 is taken. At CTLE 12 VGA 6 scores 11.0, VGA 0
-       only 9.5, so VGA 2 (10.0) is the smallest within one step.
+     - 15 / 0, 14
+     - 12.0
+     - CTLE 13 and 14 score 12.5 and 15 scores 12.0, so 15 is taken. The floor is VGA 0, and the
+       span lies early (14 / 10), so the operating offset moves two steps earlier.
    * - ss_cold
-     - 11 / 0, 14
-     - 9.0
-     - CTLE 0 and 9 score 10.0, and 11 scores 9.0. At CTLE 11 every VGA code scores 8.5 to 9.5,
-       and the span lies early (11 / 7), so the operating offset moves two steps earlier.
+     - 15 / 0, 15
+     - 11.0
+     - CTLE 12 and 15 score 11.0, so 15 is taken. The floor is VGA 0.
 
-At ss_hot the probe offset now ranks the VGA codes by amplitude, which the scan on the centre line
-could not do. Training took 251.6 us from the release of reset at tt, 266.6 us at ss_hot and
-248.6 us at ss_cold (``train_time_us``). The slow corners' sets come from the model bench's runs at
-those corners with the fitting code and netlists of e610711, as a comment line in each file says.
+Training took 198.7 us from the release of reset at all three corners (``train_time_us``). The
+fitted sets come from the lane bench's runs at 421c68f, as a comment line in each file says, and
+were not refitted with the clock fix (the clock delay moves the instants, not the scores).
 
 .. image:: plots/training_tt.png
    :alt: Training margins against CTLE and VGA code at tt, ss_hot and ss_cold, from the model
@@ -386,6 +398,10 @@ one clock edge). Changes while ``ana_rst`` is high are not counted, since the di
        training time-out with the probe bit left set
      - every trim line back at its level each time, the probe bit cleared by the soft reset and
        training requested again
+   * - ``vga_floor``
+     - no noise or jitter; training at 100 uA, then again at 20 uA peak to peak
+     - each training ends on its VGA floor with the probe offset back at 10 steps, and the code at
+       20 uA is larger (or 7)
    * - ``first_word``
      - reset
      - the first valid word holds neither the first half-word after reset nor anything but two halves

@@ -71,9 +71,9 @@ def draw(traces, output, run):
             vga_axis.plot([code], [0], "o" if clean else "x", color="tab:green" if clean else "grey", markersize=6,
                           fillstyle="none")
         if floor:
-            vga_axis.set_xticks(sorted({p["vga"] for p in points if p["ctle"] == ctle} | {code for code, _, _ in floor}))
-            vga_axis.set_xlabel(f"VGA code (CTLE {ctle}); floor probes at {floor[0][1]} steps: o open, x closed",
-                                fontsize=8)
+            vga_axis.set_xlim(-0.5, 7.5)
+            vga_axis.set_xticks(range(8))
+            vga_axis.set_xlabel(f"VGA code (CTLE {ctle}), floor at {floor[0][1]} steps: o open, x closed", fontsize=7)
         axes[row][0].set_ylabel(f"{corner}\nsteps from centre", fontsize=8)
         axes[row][0].set_ylim(-16.5, 16.5)
         winner = next(p for p in points if (p["ctle"], p["vga"]) == (ctle, vga))

@@ -13,7 +13,7 @@ extern "C" {
 #define TRAIN_REACH 16
 #define TRAIN_SCORE_SLACK 2   /* one bisection step, in the half steps of a score */
 #define TRAIN_PROBE_STEPS 10  /* probe offset of a width probe: about 20 mV at 2 mV a trim step (U2) */
-#define TRAIN_FLOOR_STEPS 16  /* probe offset of the VGA floor's probes: the eye's half height asked for */
+#define TRAIN_FLOOR_STEPS 18  /* probe offset of the VGA floor's probes: the eye's half height asked for */
 #define TRAIN_FLOOR_PROBES 3  /* bisection over the eight VGA codes */
 
 struct train_point {
