@@ -21,7 +21,7 @@ deps:
 
 build:
 	$(PYTHON) -m compileall -q piro dev
-	$(MAKE) --no-print-directory rtl model layout
+	$(MAKE) --no-print-directory --output-sync=target -j 3 rtl model layout
 
 # logic, model and fits add their own targets here
 -include mk/*.mk

@@ -5,6 +5,7 @@ MODEL_SV := model/piro_params.sv model/piro_random.sv model/piro_pulse.sv model/
 MODEL_CPP := verif/bench/main.cpp verif/bench/modes.cpp verif/bench/cases.cpp train/train.c
 MODEL_RTL ?= $(sort $(wildcard rtl/*.sv))
 MODEL_CASE_PARAMS := tests/cases/model_typical.params
+MODEL_JOBS ?= 4
 
 .PHONY: model logic-bench training-plot
 
@@ -13,7 +14,7 @@ model: $(MODEL_SIM)
 $(MODEL_SIM): $(MODEL_SV) $(MODEL_RTL) verif/bench/piro_bench.sv $(MODEL_CPP) $(wildcard verif/bench/*.h train/*.h) mk/model.mk
 	@test -n "$(MODEL_RTL)" || { echo "error: no logic sources in rtl/"; exit 1; }
 	mkdir -p $(MODEL_DIR)/obj
-	verilator --cc --exe --build -j 2 -O3 -Wno-fatal -Wno-lint -Wno-style --x-assign 0 --x-initial 0 \
+	verilator --cc --exe --build -j $(MODEL_JOBS) -O3 -Wno-fatal -Wno-lint -Wno-style --x-assign 0 --x-initial 0 \
 	    --top-module piro_bench --Mdir $(MODEL_DIR)/obj -o ../piro_sim \
 	    -CFLAGS "-O2 -std=c++17 -I$(CURDIR)/train -I$(CURDIR)/verif/bench" \
 	    $(MODEL_SV) $(MODEL_RTL) verif/bench/piro_bench.sv $(addprefix $(CURDIR)/,$(MODEL_CPP))
