@@ -249,10 +249,13 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - high
      - With a linear CTLE the codes 8 to 14 differ by under a step at ss_cold, and a tie rule that takes
        the middle of the tied set lands near CTLE 10, where the bandwidth is about 1.58 GHz.
-     - Among scores within one step of the best the larger CTLE code wins, then the smaller VGA code,
-       and a trained code at the top of its range is reported.
+     - Among scores within one step of the best the larger CTLE code wins, and a trained code at the
+       top of its range is reported. The VGA code is no longer chosen by the tie rule: at the fast
+       corners every VGA code scored within about a step, so the rule kept VGA 0 or 1 everywhere.
+       Training now takes the VGA floor, the smallest code whose eye stays open at the centre with
+       the probe offset at 18 steps (note on the VGA floor).
      - The ``bandwidth`` row at both slow corners. The simulator prints a note when the CTLE trains to
-       code 15.
+       code 15. Logic bench case ``vga_floor`` (a fifth of the photocurrent trains a larger VGA code).
    * - V2
      - high
      - The lanes stay at 40 to 55 CPU minutes each, and a 1.25 Gb/s lane would add a job of over 40

@@ -292,11 +292,17 @@ on each phase are stood in for by 24 fF of MIM, a slicer's clock input by 15 fF 
 retimer and demultiplexer tree by 130 and 150 fF, as in the clocking benches. Every select and
 weight line and its complement is driven as a logic output (1 kohm, 50 ps edges).
 
-A short run at code 0 first places clk_d0's edges. The walk then steps through codes 0 to 16,
-one step every period plus one code's worth of time, so that each change lands a quarter
-period after an edge, clear of the interpolator's mixing. The sampling instant is clk_d0
-crossing half the supply at its slicer. ``clock_delay_ps`` is that instant at code 0 less ck0's
-50% source edge, modulo the clock period.
+A short run at code 0 first places clk_d0's edges. It runs the lane's own clocking level
+(``top/clocking.sp``, with all four interpolators on the same lines and every slicer's clock
+input as 15 fF) for three and a half periods, since the MIM stand-ins follow the capacitor corner
+and the gates they stand for don't: at ss_cold the one-interpolator deck put clk_d0 26 ps later
+than the whole level. The walk then steps through codes 0 to 16 on the one-interpolator deck, one
+step every period plus one code's worth of time, so that each change lands a quarter period after
+an edge, clear of the interpolator's mixing. The sampling instant is clk_d0 crossing half the
+supply at its slicer. ``clock_delay_ps`` is that instant at code 0 in the short run's third edge,
+once the receivers have settled, less ck0's 50% source edge, modulo the clock period. The walk
+gives the table's shape and the phases' spacing. The note on the model's clock at the slow
+corners has the lane runs that showed the difference.
 
 The table follows T2 of the design review. Within a segment the later phase always has f of
 the 16 units, so every segment takes the walked segment's shape (its instants over its span).
