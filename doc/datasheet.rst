@@ -225,7 +225,7 @@ Performance
 
 The lane figures come from one PRBS7 period, 127 bits compared at each corner, from
 ``signoff sim signoff/piro.toml lane --corner C --at iph_pp=100e-6 --at bit_rate=2.5e9`` at
-revision 90e43a3, in the run of ``.ci/run`` on a clean clone of it, with the extracted TIA and
+revision 9573189, in the run of ``.ci/run`` on a clean clone of it, with the extracted TIA and
 the other blocks' schematics. 127 bits show that the lane carries data; they prove no low error
 rate. The model's eye is the same bits at the same codes on the model without noise.
 
@@ -241,11 +241,11 @@ rate. The model's eye is the same bits at the same codes on the model without no
      - ff_hot
      - Source
    * - Trained CTLE / VGA code
-     - 15 / 1
      - 15 / 0
      - 15 / 0
-     - 13 / 0
+     - 15 / 0
      - 11 / 1
+     - 11 / 2
      - model, logic and C training
    * - Bit errors of 127 (0)
      - 0
@@ -255,42 +255,42 @@ rate. The model's eye is the same bits at the same codes on the model without no
      - 0
      - lane
    * - Eye height at the slicer inputs (80 mV at the slow corners)
-     - 166.8 mV
-     - 205.9 mV
-     - 197.0 mV
-     - 87.5 mV
-     - 90.7 mV
+     - 140.3 mV
+     - 205.8 mV
+     - 200.5 mV
+     - 150.7 mV
+     - 118.8 mV
      - lane
    * - Eye width (0.5 UI at the slow corners)
      - 0.98 UI
-     - 0.93 UI
-     - 0.89 UI
+     - 0.94 UI
+     - 0.90 UI
      - 0.94 UI
      - 0.76 UI
      - lane
    * - Energy per bit, clock buffers and interpolators included (45 pJ at tt)
-     - 21.5 pJ
+     - 21.6 pJ
      - 15.0 pJ
      - 10.6 pJ
-     - 32.9 pJ
-     - 35.1 pJ
+     - 32.6 pJ
+     - 34.9 pJ
      - lane
    * - Model eye height, error against the lane (20%)
-     - 172.6 mV, 3.5%
+     - 145.0 mV, 3.3%
      - 210.0 mV, 2.0%
-     - 169.9 mV, 13.8%
-     - 91.8 mV, 4.9%
-     - 107.7 mV, 18.8%
+     - 170.0 mV, 15.2%
+     - 156.6 mV, 3.9%
+     - 137.7 mV, 15.8%
      - model against lane
    * - Sampling instant minus the eye centre, lane / model
-     - -18.4 / -10.7 ps
-     - -40.3 / -20.4 ps
-     - -26.1 / +2.4 ps
-     - -4.5 / -4.9 ps
-     - -30.3 / -31.7 ps
+     - -39.8 / -40.7 ps
+     - -26.6 / -25.3 ps
+     - -10.4 / -12.0 ps
+     - +5.6 / +3.3 ps
+     - -7.4 / -9.3 ps
      - lane and model
 
-.. list-table:: Stretch points at tt, same bench with one setting changed, in the run of ``.ci/run`` on a clean clone of 90e43a3
+.. list-table:: Stretch points at tt, same bench with one setting changed, in the run of ``.ci/run`` on a clean clone of 9573189
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -298,10 +298,10 @@ rate. The model's eye is the same bits at the same codes on the model without no
      - Bit errors
      - Eye height
      - Model eye (error)
-   * - 50 uA peak to peak (error-free), CTLE 15 / VGA 1
+   * - 50 uA peak to peak (error-free), CTLE 14 / VGA 1
      - 0 of 127
-     - 86.6 mV
-     - 87.8 mV (1.4%)
+     - 107.2 mV
+     - 108.4 mV (1.1%)
    * - 3.2 Gb/s (error-free), CTLE 15 / VGA 0
      - 0 of 127
      - 140.4 mV
@@ -324,9 +324,9 @@ rate. The model's eye is the same bits at the same codes on the model without no
      - ss_hot, ss_cold
      - same runs
    * - Input-referred noise to 2.5 GHz at 105 °C (1.5 uA rms)
-     - 1.116 uA (ss, CTLE 15 / VGA 0), 0.908 uA (tt, 14 / 0), 0.569 uA (ff, 11 / 1)
+     - 1.116 uA (ss, CTLE 15 / VGA 0), 1.099 uA (tt, 15 / 0), 0.551 uA (ff, 11 / 2)
      - each corner's process and supply at 105 °C
-     - the noise bench in the run of ``.ci/run`` on a clean clone of 90e43a3, extracted TIA
+     - the noise bench in the run of ``.ci/run`` on a clean clone of 9573189, extracted TIA
    * - TIA channel loss at 1.25 GHz against 100 MHz (-13 dB to -11 dB)
      - -12.80 dB
      - tt
@@ -348,7 +348,7 @@ temperature sweeps -40 °C to 105 °C and the supply 1.71 V to 1.89 V. Its rates
 with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.12 mV to 2.52 mV rms front-end noise
 at the slicer inputs. About 1e7 bits say nothing about error rates below about 1e-7. Each column
 comes from the model bench in the whole sign-off run (``signoff run signoff/piro.toml``) of
-``.ci/run`` on a clean clone of revision 90e43a3.
+``.ci/run`` on a clean clone of revision 9573189.
 
 .. list-table::
    :header-rows: 1
@@ -361,11 +361,11 @@ comes from the model bench in the whole sign-off run (``signoff run signoff/piro
      - ff_cold
      - ff_hot
    * - Reset to locked and trained (400 us)
-     - 270.6 us
-     - 255.6 us
-     - 254.6 us
-     - 241.6 us
-     - 253.6 us
+     - 198.7 us
+     - 198.7 us
+     - 197.7 us
+     - 200.7 us
+     - 196.7 us
    * - Soak errors (0) over bits (1e7)
      - 0 / 1.015e7
      - 0 / 1.015e7
@@ -394,8 +394,8 @@ Logic
 -----
 
 The logic bench closes the CDR, calibration and training loops around the model and reports
-0 failed checks of 17 cases at seed 1, and the reset test in Icarus finds no unknown output
-(the logic bench in the run of ``.ci/run`` on a clean clone of 90e43a3). Synthesis to
+0 failed checks of 18 cases at seed 1, and the reset test in Icarus finds no unknown output
+(the logic bench in the run of ``.ci/run`` on a clean clone of 9573189). Synthesis to
 sky130_fd_sc_hd gives 9,499 cells (``make rtl`` at 9f64b58, the same logic). The stock OpenROAD
 flow, with its repair after global routing and antenna repair after detailed routing, routes it
 with no violation and no antenna net and times it at the slow and fast library corners with a 5%

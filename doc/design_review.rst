@@ -198,9 +198,11 @@ does not exist, and the finding is listed in ``signoff/pending``.
        within 0.3 dB of its small-signal gain at 100 uA at tt, ss_hot and ff_hot, and expands by
        up to 2.2 dB at ss_cold. The ``bandwidth`` row is met at both slow corners (2.59 and
        3.30 GHz at CTLE 15 / VGA 0), and the planted MIM slip
-       (``tests/faults/ctle_divider_cap.patch``) must fail it. Open: the eye spans 2.35 over the
-       corners against a factor of two (item ``equaliser-linearity``), see the note on the
-       equaliser's linear range.
+       (``tests/faults/ctle_divider_cap.patch``) must fail it. With the VGA floor in training (V1)
+       the lane's eye spans 118.8 mV (ff_hot, VGA 2) to 205.8 mV (ss_hot, VGA 0), a factor of
+       1.73, in CI's run of 9573189 (README's lane table). Open: the second VGA stage still
+       compresses past 1 dB at CTLE 0 / VGA 7 at the slow corners and four crossed corners (item
+       ``equaliser-linearity``).
    * - U2
      - high
      - The margin scan measures the eye's width on its centre line, which a limiting or a large eye
@@ -216,11 +218,14 @@ does not exist, and the finding is listed in ``signoff/pending``.
        model places the same code 20 to 25 ps later than the transistors.
      - Training scores a code by half its error-free span and writes the middle of the winning span as
        the operating data offset. The model's data-path delay adds the CTLE's large-signal lag, taken
-       from the bit-rate transient that fits the CTLE's polynomial.
+       from the bit-rate transient that fits the CTLE's polynomial. The remaining gap at the slow
+       corners was the clock, not the data path: the fit's clock deck stood in MIM for three of the
+       four interpolators, and MIM follows the capacitor corner. The clock delay now comes from a
+       short run of the lane's own clocking level (note on the model's clock at the slow corners).
      - The lane's ``sampling_minus_centre_ps`` and ``model_sampling_minus_centre_ps`` in the README's
-       lane table. At 421c68f the transistors sample -18.4 ps (tt), -40.3 ps (ss_hot), -26.1 ps
-       (ss_cold) and -30.3 ps (ff_hot) from their eye centre, and the model's instant is 20 to 28.5 ps
-       from theirs at the slow corners (open item ``review-u3-sampling``).
+       lane table. In CI's run of 9573189 the transistors sample -39.8 ps (tt), -26.6 ps
+       (ss_hot), -10.4 ps (ss_cold), +5.6 ps (ff_cold) and -7.4 ps (ff_hot) from their eye centre,
+       and the model's instant lies 0.9 to 2.2 ps from theirs at every corner.
    * - U4
      - high
      - Word-rate sums timed as single-cycle paths on the 6.4 ns clock miss setup by 12.66 ns at the
@@ -233,8 +238,8 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The six flow rows, with ``antenna_nets`` printed. In CI's run of 432c571 setup at the slow
        corner was -2.02 ns, at a loop filter register whose generated name kept it out of its
        word-rate group. The groups now also find a register by the net it drives, and in CI's run
-       of 90e43a3 the logic routes with no violation and no antenna net, setup +0.11 ns (slow) and
-       +2.05 ns (fast), hold +0.30 ns and +0.13 ns.
+       of 90e43a3, and again in that of 9573189, the logic routes with no violation and no antenna
+       net, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns and +0.13 ns.
    * - U5
      - medium
      - The DCOC fault reruns the 22-minute model bench at every corner, so CI takes 90 to 100
@@ -244,7 +249,8 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The DCOC fault's model bench at tt took 5.7 CPU minutes against 20.0 before (document on the
        model's fits). CI prints its wall time: 4,441 s on 8 cores for 90e43a3, with the four
        faults of ``signoff/piro.toml`` taking 458 s and the flow bench, last in the spec group,
-       2,218 s.
+       2,218 s. Open: 5,370 s for 9573189, where every fit also runs the lane's clocking level
+       (faults 550 s, flow 2,707 s), item ``ci-wall-time``.
    * - V1
      - high
      - With a linear CTLE the codes 8 to 14 differ by under a step at ss_cold, and a tie rule that takes

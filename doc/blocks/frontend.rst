@@ -434,6 +434,10 @@ is under 1.6 GHz (see Codes above).
      - 0.44 uA
      - 0.45 uA
 
+The R3 and R8 tables below were run before the CTLE's divider, which lowers the chain's gain.
+On the divider of d5aa473 R3's step at tt is 39.1 mV and the tracking corner at CTLE 0 / VGA 7
+5.5 kHz (document on the crossed corners, tt column, extracted TIA).
+
 .. list-table:: review_r3_polarity (CTLE code 8, VGA code 0, fast setting, +10 uA at 1 us)
    :header-rows: 1
 

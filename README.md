@@ -28,41 +28,43 @@ that made each figure and says where a figure comes from the schematic alone. Th
 (`doc/datasheet.rst`) gives every figure of the specification per corner.
 
 The lane runs at the codes that the real logic and the C training code find on the model fitted
-at the same corner. Training probes each code with the four data slicers moved about 20 mV off
-zero, two up and two down, scores it by half its error-free span and writes the middle of the
-winning span as the data offset. It ends with 20 us at exactly four times the clock rate from
-the lane bench's own data phase, and the transistor lane takes the CTLE and VGA codes, the DCOC
-setting, the trims and the edge code averaged around the circle over the last 64 words. The lane
-figures come from one PRBS7 period, 127 bits compared at each corner. A run of 127 bits shows
-that the lane works; it proves no low error rate. Each row is the lane bench in the run of
-`.ci/run` on a clean clone of 90e43a3 (`signoff sim signoff/piro.toml lane --corner C --at
-iph_pp=100e-6 --at bit_rate=2.5e9` gives the same), with the extracted TIA and the other blocks'
-schematics, on the KLU solver. The model's eye is the same bits at the same codes and instants on
-the model, without noise.
+at the same corner. Training probes each CTLE code with the four data slicers moved about 20 mV
+off zero, two up and two down, scores it by half its error-free span and takes the largest CTLE
+code within a step of the best. The VGA code is the floor: the smallest code at which the eye
+stays open at its centre with the slicers moved 18 steps, about 36 mV, off zero. The middle of
+the winning span becomes the data offset. Training ends with 20 us at exactly four times the
+clock rate from the lane bench's own data phase, and the transistor lane takes the CTLE and VGA
+codes, the DCOC setting, the trims and the edge code averaged around the circle over the last 64
+words. The lane figures come from one PRBS7 period, 127 bits compared at each corner. A run of
+127 bits shows that the lane works; it proves no low error rate. Each row is the lane bench in
+the run of `.ci/run` on a clean clone of 9573189 (`signoff sim signoff/piro.toml lane --corner C
+--at iph_pp=100e-6 --at bit_rate=2.5e9` gives the same), with the extracted TIA and the other
+blocks' schematics, on the KLU solver. The model's eye is the same bits at the same codes and
+instants on the model, without noise.
 
 | Corner | Trained CTLE / VGA / data / edge | Bit errors | Bits | Eye height | Eye width | Energy | Model eye (error) | Sampling minus centre, transistors / model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 / 1 / 86 / 71 | 0 | 127 | 166.8 mV | 0.98 UI | 21.5 pJ/bit | 172.6 mV (3.5%) | -18.4 / -10.7 ps |
-| ss_hot | 15 / 0 / 69 / 55 | 0 | 127 | 205.9 mV | 0.93 UI | 15.0 pJ/bit | 210.0 mV (2.0%) | -40.3 / -20.4 ps |
-| ss_cold | 15 / 0 / 108 / 93 | 0 | 127 | 197.0 mV | 0.89 UI | 10.6 pJ/bit | 169.9 mV (13.8%) | -26.1 / +2.4 ps |
-| ff_cold | 13 / 0 / 67 / 51 | 0 | 127 | 87.5 mV | 0.94 UI | 32.9 pJ/bit | 91.8 mV (4.9%) | -4.5 / -4.9 ps |
-| ff_hot | 11 / 1 / 98 / 83 | 0 | 127 | 90.7 mV | 0.76 UI | 35.1 pJ/bit | 107.7 mV (18.8%) | -30.3 / -31.7 ps |
+| tt | 15 / 0 / 20 / 6 | 0 | 127 | 140.3 mV | 0.98 UI | 21.6 pJ/bit | 145.0 mV (3.3%) | -39.8 / -40.7 ps |
+| ss_hot | 15 / 0 / 6 / 120 | 0 | 127 | 205.8 mV | 0.94 UI | 15.0 pJ/bit | 210.0 mV (2.0%) | -26.6 / -25.3 ps |
+| ss_cold | 15 / 0 / 45 / 31 | 0 | 127 | 200.5 mV | 0.90 UI | 10.6 pJ/bit | 170.0 mV (15.2%) | -10.4 / -12.0 ps |
+| ff_cold | 11 / 1 / 5 / 117 | 0 | 127 | 150.7 mV | 0.94 UI | 32.6 pJ/bit | 156.6 mV (3.9%) | +5.6 / +3.3 ps |
+| ff_hot | 11 / 2 / 36 / 20 | 0 | 127 | 118.8 mV | 0.76 UI | 34.9 pJ/bit | 137.7 mV (15.8%) | -7.4 / -9.3 ps |
 
 The stretch points at tt come from the same run: at 50 uA peak to peak the lane trained to
-15 / 1 / 86 / 71 and carried the period with 0 errors, an 86.6 mV eye of 0.99 UI and a model
-eye 1.4% high, and at 3.2 Gb/s it trained to 15 / 0 / 126 / 111 with 0 errors, 140.4 mV,
-0.98 UI and a model eye 3.6% high. The CTLE now starts with a compensated divider that keeps it
-in its linear range at 100 uA (see the note on the equaliser's linear range), so both slow
-corners train to CTLE 15 / VGA 0 and the bandwidth row is met. The eye spans 87.5 mV (ff_cold)
-to 205.9 mV (ss_hot), a ratio of 2.35, against the factor of two that the design review asks
-for. The model's data-path delay now takes the CTLE's large-signal lag from the bit-rate
-transient of its fit (17.7 ps at ss_cold), so the transistors sample 26 ps ahead of their eye
-centre at ss_cold instead of 55 ps, and 40.3 ps at ss_hot. The model's instant still sits 20 to
-28.5 ps from the transistors' at the slow corners (see `doc/plots/margin_scan.png` and the note
-on the model's data-path delay). The edge slicers' trims settled 0 to 4 steps from zero, and
-the DCOC loop was in its tracking setting at every
-corner. The lane's CPU under KLU, about 1,100 to 1,500 s of transient a corner, is in the note
-on the lane's simulation time; ngspice's own analysis times are elapsed seconds.
+14 / 1 / 22 / 7 and carried the period with 0 errors, a 107.2 mV eye of 0.98 UI and a model
+eye 1.1% high, and at 3.2 Gb/s it trained to 15 / 0 / 31 / 16 with 0 errors, 140.4 mV,
+0.98 UI and a model eye 3.6% high. The CTLE starts with a compensated divider that keeps it in
+its linear range at 100 uA (see the note on the equaliser's linear range), so both slow corners
+train to CTLE 15 and the bandwidth row is met. The VGA floor lifts the fast corners to VGA 1 and
+2, so the eye spans 118.8 mV (ff_hot) to 205.8 mV (ss_hot), a ratio of 1.73 against the factor
+of two that the design review asks for (see the note on the VGA floor). The model's clock delay
+now comes from the lane's own clocking level, which moved it 9 to 28 ps earlier at tt and the
+slow corners, so the model's instant lies within 2.2 ps of the transistors' at every corner and
+the transistors sample within 40 ps of their own eye centre (see the note on the model's clock
+at the slow corners). The edge slicers' trims settled 0 to 4 steps from zero, and the DCOC loop
+was in its tracking setting at every corner. The lane's CPU under KLU, about 1,100 to 1,500 s of
+transient a corner, is in the note on the lane's simulation time; ngspice's own analysis times
+are elapsed seconds.
 
 The real-number model is fitted at each corner from ngspice runs of the blocks, and the real logic
 with the C training code brings the lane up on it. The soak sends PRBS31 at +100 ppm while
@@ -70,30 +72,30 @@ temperature sweeps -40 to 105 C and supply 1.71 to 1.89 V. Its figures are estim
 model, with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.12 to 2.52 mV rms front-end
 noise at the slicers, and about 1e7 bits can say nothing about error rates below about 1e-7.
 Each row comes from the model bench in the whole sign-off run of `.ci/run` on a clean clone of
-revision 90e43a3 (`signoff run signoff/piro.toml`), with the CTLE's compensated divider and the
-model's data-path delay that takes the CTLE's large-signal lag. The bench brings the lane up at
-the corner's own point before it fits the four drift points and runs the soak.
+revision 9573189 (`signoff run signoff/piro.toml`), with the VGA floor in training and the
+model's clock delay from the lane's clocking level. The bench brings the lane up at the corner's
+own point before it fits the four drift points and runs the soak.
 
 | Corner | Reset to trained | Soak errors | Soak bits | Retrains | Bench CPU |
 |---|---|---|---|---|---|
-| tt | 270.6 us | 0 | 1.015e7 | 0 | 24.9 min |
-| ss_hot | 255.6 us | 0 | 1.015e7 | 0 | 21.1 min |
-| ss_cold | 254.6 us | 0 | 1.015e7 | 0 | 20.8 min |
-| ff_cold | 241.6 us | 0 | 1.015e7 | 0 | 21.8 min |
-| ff_hot | 253.6 us | 0 | 1.015e7 | 0 | 21.9 min |
+| tt | 198.7 us | 0 | 1.015e7 | 0 | 29.7 min |
+| ss_hot | 198.7 us | 0 | 1.015e7 | 0 | 25.1 min |
+| ss_cold | 197.7 us | 0 | 1.015e7 | 0 | 25.0 min |
+| ff_cold | 200.7 us | 0 | 1.015e7 | 0 | 26.7 min |
+| ff_hot | 196.7 us | 0 | 1.015e7 | 0 | 26.7 min |
 
 The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Logic bench, cases around the model | 0 failures of 17 at seed 1 (1 each at seeds 2 and 4, see `signoff/pending`) | 0 | the logic bench in CI's run of 90e43a3, model |
+| Logic bench, cases around the model | 0 failures of 18 at seed 1 (1 each at seeds 4, 5 and 8 of seeds 1 to 8, see `signoff/pending`) | 0 | the logic bench in CI's run of 9573189, model |
 | Outputs unknown after reset (Icarus) | 0 | 0 | same run |
 | Logic synthesised to sky130_fd_sc_hd | 9,499 cells, 98,800 um2 | | `make rtl` at 9f64b58 (the logic of 432c571) |
-| Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns (slow) and +0.13 ns (fast), 16,049 cells | 0 violations, 5%, 0 ns | the flow bench in CI's run of 90e43a3 (and `signoff sim signoff/piro.toml flow` at e4c1192, the same figures), routed with OpenRCX wires |
+| Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns (slow) and +0.13 ns (fast), 16,049 cells | 0 violations, 5%, 0 ns | the flow bench in CI's run of 9573189 (the same figures as CI's run of 90e43a3 and `signoff sim signoff/piro.toml flow` at e4c1192), routed with OpenRCX wires |
 | Slicer residual offset after trim, worst of 30 mismatch samples | 5.6 mV (ff_cold), 3.9 mV (tt), 3.4 mV (ss_cold), 2.1 mV (ss_hot) | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30` at each corner at a6c7e37, schematic |
-| Midband transimpedance, trained codes | 67.1 dBohm (ss_hot, CTLE 15 / VGA 0), 65.6 dBohm (ss_cold, 15 / 0) | 63 dBohm | afe bench in the run of `.ci/run` on a clean clone of 90e43a3 (and `signoff sim signoff/piro.toml afe --corner C` at 2e22e9b), extracted TIA |
+| Midband transimpedance, trained codes | 67.1 dBohm (ss_hot, CTLE 15 / VGA 0), 65.6 dBohm (ss_cold, 15 / 0) | 63 dBohm | afe bench in the run of `.ci/run` on a clean clone of 9573189 (and `signoff sim signoff/piro.toml afe --corner C` at 2e22e9b), extracted TIA |
 | Bandwidth, trained codes | 2.59 GHz (ss_hot), 3.30 GHz (ss_cold) | 1.6 GHz | same runs |
-| Input-referred noise to 2.5 GHz at 105 C, trained codes | 1.116 uA (ss, CTLE 15 / VGA 0), 0.908 uA (tt, 14 / 0), 0.569 uA (ff, 11 / 1) | 1.5 uA | noise bench in the same run, extracted TIA |
+| Input-referred noise to 2.5 GHz at 105 C, trained codes | 1.116 uA (ss, CTLE 15 / VGA 0), 1.099 uA (tt, 15 / 0), 0.551 uA (ff, 11 / 2) | 1.5 uA | noise bench in the same run, extracted TIA |
 | TIA channel loss at 1.25 GHz against 100 MHz | -12.80 dB (tt, extracted TIA, the CTLE's divider as load) | -13 to -11 dB | `signoff run signoff/tia.toml` at 421c68f |
 | TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 1,140 um2 | | `signoff run signoff/tia.toml` |
 | Front end power, CTLE 8 / VGA 0 | 43.6 mW (tt), of which TIA and dummy 12.2 mW against the budget's 6 mW | | `frontend_ac` and `tia_ac` at tt, schematic, with the TIA sized for noise |
@@ -103,13 +105,16 @@ At 105 C the two slow corners are the same point, and so are the two fast ones, 
 row has three distinct values. Rows that are not met are listed in `signoff/pending`, with their
 reasons and their recorded attempts.
 
-CI's wall time is printed at the end of its log. The run of `.ci/run` on a clean clone of 90e43a3,
-with a read-only copy of the shared material beside it and an empty HOME, took 4,441 s on 8 cores,
-within the 75 minutes but with little room: its spec group took 3,848 s, of which the flow bench,
-which starts as the lanes end, took 2,218 s, and its four faults 458 s. Its sign-off of
-`signoff/piro.toml` met all 23 rows and reported OPEN, because the planted fault of the
-common-mode hold now stops the model's fit at ss_hot, which is listed in `signoff/pending`.
-`signoff/tia.toml` gave SIGNOFF PASS, and `make test` passed 182 tests.
+CI's wall time is printed at the end of its log. The run of `.ci/run` on a clean clone of 9573189,
+with a read-only copy of the shared material beside it and an empty HOME, took 5,370 s on 8 cores,
+over the 75 minutes that CI is given (listed in `signoff/pending`). Its spec group took 4,707 s,
+of which the flow bench, which starts as the lanes end, took 2,707 s, and its four faults 550 s.
+The run of 90e43a3 had taken 4,441 s. Every fit now also runs the lane's clocking level at code 0,
+and the five model benches, which run beside the flow, took 25.0 to 29.7 CPU minutes against
+20.8 to 24.9, so the flow shared the machine for longer. Its sign-off of `signoff/piro.toml` met
+all 23 rows and reported OPEN, because the planted fault of the common-mode hold stops the
+model's fit at ss_hot, which is listed in `signoff/pending`. `signoff/tia.toml` gave SIGNOFF
+PASS, and `make test` passed 184 tests.
 
 ![Channel loss](doc/plots/channel_loss.png) ![Eye at ss_hot](doc/plots/eye_ss_hot.png) ![Eye at ss_cold](doc/plots/eye_ss_cold.png) ![Margin scan](doc/plots/margin_scan.png) ![Training at tt](doc/plots/training_tt.png) ![Jitter transfer](doc/plots/jitter_transfer.png) ![TIA layout](doc/plots/tia_layout.png)
 
@@ -133,7 +138,7 @@ test in Icarus, `make model` builds the lane model with the logic and training c
 Verilator, `make logic-bench` runs the logic bench's cases, `make rtl-check` runs the logic's own
 checks, `make layout` draws the TIA into `build/layout/`, `make pi-table-check` compares the fitted interpolator table with a full walk at tt,
 `make lane CORNER=ss_cold` runs another corner, `make bench-NAME CORNER=tt` runs
-one block bench, `make review` runs the review checks of the plan, `make review-r2-sweep` runs all 40 combinations of R2 at ss_cold and ff_hot (about 25 minutes a deck, five decks a corner), `make crossed-corners` runs every leaf block's shortest bench at eight crossed corners outside the locked ones (results in `doc/crossed_corners.rst`, about 6,400 CPU s), `make equalizer-linearity CORNER=C` prints the CTLE's input swing and the 1 dB compression of the CTLE and first two VGA stages, `make budget` prints the noise and timing budget at each corner's figures, `make budget-plot` redraws `doc/plots/jitter_transfer.png`, `make signoff` runs the whole
+one block bench, `make review` runs the review checks of the plan, `make review-r2-sweep` runs all 40 combinations of R2 at ss_cold and ff_hot (about 25 minutes a deck, five decks a corner), `make crossed-corners` runs every leaf block's shortest bench at eight crossed corners outside the locked ones (results in `doc/crossed_corners.rst`; the front-end and equaliser benches took 3,126 CPU s over the eight crossings at d5aa473), `make crossed-linearity` runs the equaliser's linearity bench at each crossing, `make equalizer-linearity CORNER=C` prints the CTLE's input swing and the 1 dB compression of the CTLE and first two VGA stages, `make budget` prints the noise and timing budget at each corner's figures, `make budget-plot` redraws `doc/plots/jitter_transfer.png`, `make signoff` runs the whole
 sign-off as CI does, `make plots` remakes the plots in `doc/plots/`, and `make lane-dev` runs the
 development deck with behavioural stand-ins.
 

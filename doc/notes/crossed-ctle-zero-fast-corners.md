@@ -1,6 +1,6 @@
 # CTLE zero far above the TIA pole at the fast crossed corners
 
-At the two fast crossed corners the CTLE's fitted zero sits well above the TIA's input pole at every code, so the review finding R10 (zero within 20% of the pole) is missed there over the whole code range (1.27 to 1.70 times the pole at ff_hot_lv and 1.21 to 1.67 at ff_cold_highrc over codes 0 to 15), not only at the high codes as at ss_cold. R10 has not been run at the locked fast corners, so how much of this they share is not known yet.
+At the two fast crossed corners the CTLE's fitted zero sits well above the TIA's input pole at every code, so the review finding R10 (zero within 20% of the pole) is missed there over the whole code range (1.27 to 1.70 times the pole at ff_hot_lv and 1.21 to 1.67 at ff_cold_highrc over codes 0 to 15), not only at the high codes as at ss_cold. Those figures are from the circuits of e610711. On the divider of d5aa473 the zero sits 1.36 to 1.87 times the pole at ff_hot_lv and 1.16 to 1.55 at ff_cold_highrc, and R10 run at the locked ff_hot (2e22e9b) gives 1.41 to 1.96, so the locked fast corner shares the miss (document on the crossed corners).
 
 | Corner | TIA pole, single-pole fit | CTLE zero, codes 0 / 8 / 15 | Zero over pole |
 |---|---|---|---|
