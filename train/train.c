@@ -150,7 +150,7 @@ static const struct train_point *best(const struct train_result *result)
    codes by amplitude only while the eye is small against them; where the transitions are fast the
    width hardly grows with the code, every VGA code scores within one step, and the tie rule would
    keep the smallest code at every corner. The floor sets the amplitude the way an AGC does, and
-   the width scan then starts from it. */
+   its code is then scored for the span that places the operating offset. */
 static int vga_floor(int ctle, FILE *trace)
 {
     int low = 0, high = 7;
