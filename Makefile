@@ -29,8 +29,9 @@ build:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# whole lane on transistors at one corner, with its figures
-lane: deps
+# whole lane on transistors at one corner, with its figures; the lane bench reads the drawn
+# TIA and runs the logic and training code under Verilator, so both are built first
+lane: deps model layout
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # the development deck, with behavioural stand-ins for the levels named in PIRO_STANDINS
@@ -38,19 +39,19 @@ lane-dev:
 	$(PYTHON) dev/standins.py
 	signoff sim dev/lane_dev.toml lane_dev --corner $(CORNER)
 
-bench-%:
+bench-%: model layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-review:
+review: model layout
 	@for item in $(REVIEW); do \
 	    echo "== $${item%%:*} at $${item##*:}"; \
 	    signoff sim $(CONFIG) $${item%%:*} --corner $${item##*:} || exit 1; \
 	done
 
-signoff:
+signoff: build
 	signoff run $(CONFIG)
 
-plots: deps
+plots: deps model layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) channel_loss --corner tt
 	for corner in tt ss_hot ss_cold; do \
