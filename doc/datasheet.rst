@@ -214,11 +214,17 @@ Bring-up
 
 After reset the sequencer waits for the bias, settles the DCOC loop in its fast setting,
 calibrates the eight slicers with their inputs shorted, acquires the CDR, synchronises the
-checker on the data and asks for training. The C training code scans the CTLE and VGA codes.
-At each pair it moves the data phase away from the edge phase in both directions until the
-checker sees errors, and it keeps the pair whose smaller margin is the largest. The sequencer then switches the DCOC loop to its tracking
-setting and the background trim of the edge slicers takes over. Each step has a time-out that
-sets an error flag.
+checker on the data and asks for training. The C training code first scans the CTLE codes at
+the VGA code it finds (every second code, then the two neighbours of the best). For each code the
+logic moves two data slicers' thresholds up and two down by the probe offset (10 trim steps,
+about 20 mV), and training moves the data phase away from the edge phase in both directions,
+by bisection, until the checker sees errors. A code's score is half its error-free span. Scores
+within one step of the best are taken as equal, and among them the larger CTLE code wins. The
+VGA code is then the floor, the smallest code at which the eye stays open at its centre with the
+data slicers moved 18 trim steps off zero, found by bisection over the eight codes. The winning
+pair is measured once more, and the middle of its span becomes the operating data offset. The
+sequencer then switches the DCOC loop to its tracking setting and the background trim of the
+edge slicers takes over. Each step has a time-out that sets an error flag.
 
 Performance
 -----------
@@ -422,8 +428,9 @@ Plots
 
 .. figure:: plots/margin_scan.png
 
-   Vertical eye opening against sampling phase at the slow corners, from the same lane runs.
-   The trained data instant sits 0.15 to 0.2 UI ahead of the eye's centre at both.
+   Vertical eye opening against sampling phase at the slow corners, from the lane runs of CI's
+   run of 9573189. The trained data instant sits 26.6 ps (0.07 UI) ahead of the eye's centre at
+   ss_hot and 10.4 ps (0.03 UI) at ss_cold.
 
 .. figure:: plots/jitter_transfer.png
 

@@ -407,7 +407,7 @@ one clock edge). Changes while ``ana_rst`` is high are not counted, since the di
      - the first valid word holds neither the first half-word after reset nor anything but two halves
    * - ``dither``
      - 0 ppm, no front-end noise or jitter, 20 us window
-     - edge code span at most (2 x 2 + 1) x Kp steps, with a loop latency of 2 words
+     - edge code span at most (2 x 3 + 1) x Kp steps, 7 steps at Kp = 1, with a loop latency of 3 words
    * - ``timeout_cal``
      - offset calibration time-out set to zero, then a soft reset
      - offset flag set, bring-up goes on
@@ -424,8 +424,9 @@ one clock edge). Changes while ``ana_rst`` is high are not counted, since the di
      - average photocurrent of 250 uA, beyond the 200 uA sink
      - DCOC flag and ``limit`` high
 
-The loop latency of ``dither`` is the 2 words that the logic document counts in its section Loop
-latency.
+The loop latency of ``dither`` is the 3 words that the logic document counts in its section Loop
+latency since the word-rate sums were split over registered stages (``LATENCY_WORDS`` in the
+logic bench).
 
 Results with the hand-written set
 ---------------------------------
