@@ -130,7 +130,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make lane` | installs the Python packages, runs the whole lane on transistors at the typical corner and prints its figures |
+| `make lane` | installs the Python packages, builds the logic's model and the drawn TIA, runs the whole lane on transistors at the typical corner and prints its figures (about 25 CPU minutes) |
 | `make test` | installs the Python packages and runs the tests of the measurement code (pytest) |
 
 Other targets: `make rtl` lints and synthesises the logic, `make rtl-timing` estimates its timing before placement, `make flow` runs it through the stock OpenROAD flow, `make reset-test` runs the reset
