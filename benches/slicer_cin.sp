@@ -1,13 +1,15 @@
 * slicer input capacitance at in_p
 .include ../blocks/slicer.sp
+.include ../blocks/cmfb.sp
 
 .param vcmv=0.87 clkv=0 calv=0
 
 Vdd vdd 0 {vdd}
 
-* common mode reference: self-biased inverter at the chain's trip point
-XMrn trip trip 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrp trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* common mode reference: the chain's CMFB with its two sides tied, so that its
+* sense node sits at the low-Vt trip point the lane holds the slicers at. Left
+* apart, the cross inverters would pull the two sides apart on their mismatch.
+Xcmref cmref cmref trip vdd 0 cmfb
 
 * in_p sits 20 mV above in_n, so the latch has settled to q = 1 while clk is high
 Vcm vcm 0 {vcmv}

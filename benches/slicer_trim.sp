@@ -1,14 +1,16 @@
 * slicer offset, hysteresis and trim step
 .include ../blocks/slicer.sp
+.include ../blocks/cmfb.sp
 
 .param vcmv=0.87 vin=0 vpre=0.05
 .param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
 
 Vdd vdd 0 {vdd}
 
-* common mode reference: self-biased inverter at the chain's trip point
-XMrn trip trip 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrp trip trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* common mode reference: the chain's CMFB with its two sides tied, so that its
+* sense node sits at the low-Vt trip point the lane holds the slicers at. Left
+* apart, the cross inverters would pull the two sides apart on their mismatch.
+Xcmref cmref cmref trip vdd 0 cmfb
 
 * sources
 Vcm vcm_src 0 {vcmv}
