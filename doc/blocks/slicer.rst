@@ -187,7 +187,7 @@ At ss_cold the higher common mode gives the input pair more overdrive, so the
 slicer decides a 10 mV input 25 ps sooner and a 1 mV input 29 ps sooner than
 with the standard-Vt common mode, and the input capacitance after a decision
 falls from 10.4 fF to 9.1 fF. At the other corners the decision times and input
-capacitances moved by 6% at most (9.2 fF to 9.8 fF after a decision at ss_hot,
+capacitances moved by about 6% at most (9.2 fF to 9.8 fF after a decision at ss_hot,
 from the same benches at 40fe11a).
 
 Offset and trim
@@ -218,9 +218,10 @@ after a zero minus after a one, code -31 (mV)  0            -0.31        2.03   
 The trim pair's gates sit near 63/128 of vdd whatever the input does, while the
 input pair's overdrive follows the common mode, so the step grew where the common
 mode fell (tt) and shrank where it rose (ss_cold). With the chain's own common
-mode the step is 1.7 mV at the slow corners and 3.1 to 3.2 mV at the fast ones. The range of +-52 mV at ss_cold still covers every
-untrimmed threshold of the mismatch runs below (at most 30.5 mV there). At
-ss_cold the ends of the code now keep about 2 mV of the last decision. The bank
+mode the step is 1.7 mV at the slow corners and 3.1 to 3.2 mV at the fast ones.
+The range at ss_cold (+52.5 mV and -54.2 mV) still covers every untrimmed
+threshold of the mismatch runs below (at most 30.5 mV in size there). At ss_cold
+the ends of the code now keep about 2 mV of the last decision. The bank
 this trim replaced moved the threshold by only -1.3 mV and +1.0 mV at the ends of
 the code at tt, and was not monotonic.
 
