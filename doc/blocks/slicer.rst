@@ -236,18 +236,18 @@ and then measures the threshold at the code found with ``cal`` low and the input
 held still. The last two columns are revision a6c7e37 with the standard-Vt
 common mode.
 
-=========================================================  =======  =======  ============  =================
-Figure                                                     tt       ss_cold  tt, std. Vt   ss_cold, std. Vt
-=========================================================  =======  =======  ============  =================
-code found with live data                                  -0       -0       -0            -0
-code found with the data held still                        -0       -0       -0            -0
-largest gp - gn at a sampling edge, live data (mV)         0.010    0.188    0.002         0.063
-largest gp - gn at a sampling edge, data held still (mV)   0.010    0.188    0.002         0.063
-threshold at the code found with live data (mV)            -0.73    -0.15    -0.73         -0.54
-threshold shift from live data (mV)                        0        0        0             0
-=========================================================  =======  =======  ============  =================
+=========================================================  =====  ======  =======  =======  ======  ============  =================
+Figure                                                     tt     ss_hot  ss_cold  ff_cold  ff_hot  tt, std. Vt   ss_cold, std. Vt
+=========================================================  =====  ======  =======  =======  ======  ============  =================
+code found with live data                                  -0     -0      -0       -0       -0      -0            -0
+code found with the data held still                        -0     -0      -0       -0       -0      -0            -0
+largest gp - gn at a sampling edge, live data (mV)         0.010  0.108   0.188    0.048    0.028   0.002         0.063
+largest gp - gn at a sampling edge, data held still (mV)   0.010  0.109   0.188    0.048    0.028   0.002         0.063
+threshold at the code found with live data (mV)            -0.73  -0.34   -0.15    -1.12    -1.03   -0.73         -0.54
+threshold shift from live data (mV)                        0      0       0        0        0       0             0
+=========================================================  =====  ======  =======  =======  ======  ============  =================
 
-Both searches end on the same code at both corners, and the latch inputs differ
+Both searches end on the same code at every corner, and the latch inputs differ
 by at most 0.19 mV at the sampling edges with or without the live data, so the
 data leaves no trace on the result. With minimum shunt gates the kickback left
 5.3 mV on the latch inputs at ss_cold. The search ends on -0 here because the
@@ -322,4 +322,3 @@ Open items
 * The neutralisers load each slicer's clock with up to 4.3 fF more. Only bench
   ``clk_buf_drive`` at tt was rerun with them (1.4 ps more delay into one
   slicer). The clocking skew and the lane have not been rerun with this slicer.
-* ``review_r5_cal`` was run at tt and ss_cold only.
