@@ -338,9 +338,10 @@ rate. The model's eye is the same bits at the same codes on the model without no
      - tt
      - ``signoff run signoff/tia.toml``, extracted TIA
    * - Slicer residual offset after trim, worst of 30 mismatch samples (10 mV)
-     - 3.9 mV (tt), 2.1 mV (ss_hot), 3.4 mV (ss_cold), 5.6 mV (ff_cold), 3.6 mV (ff_hot)
+     - 4.4 mV (tt), 2.4 mV (ss_hot), 3.4 mV (ss_cold), 5.9 mV (ff_cold), 4.9 mV (ff_hot)
      - every corner
-     - ``signoff sim signoff/piro.toml slicer --samples 30`` at a6c7e37, schematic
+     - ``signoff sim signoff/piro.toml slicer --samples 30 --corner C`` at 20bcc63, schematic, with
+       the benches' common mode from block ``cmfb``
 
 At 105 °C the ss_hot and ss_cold corners become the same point, and so do ff_cold and ff_hot,
 so the noise row has three distinct values.

@@ -92,7 +92,7 @@ The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`
 | Outputs unknown after reset (Icarus) | 0 | 0 | same run |
 | Logic synthesised to sky130_fd_sc_hd | 9,499 cells, 98,800 um2 | | `make rtl` at 9f64b58 (the logic of 432c571) |
 | Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns (slow) and +0.13 ns (fast), 16,049 cells | 0 violations, 5%, 0 ns | the flow bench in CI's run of 9573189 (the same figures as CI's run of 90e43a3 and `signoff sim signoff/piro.toml flow` at e4c1192), routed with OpenRCX wires |
-| Slicer residual offset after trim, worst of 30 mismatch samples | 5.6 mV (ff_cold), 3.9 mV (tt), 3.4 mV (ss_cold), 2.1 mV (ss_hot) | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30` at each corner at a6c7e37, schematic |
+| Slicer residual offset after trim, worst of 30 mismatch samples | 5.9 mV (ff_cold), 4.9 mV (ff_hot), 4.4 mV (tt), 3.4 mV (ss_cold), 2.4 mV (ss_hot) | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30 --corner C` at 20bcc63, schematic, with the benches' common mode from the chain's own CMFB block |
 | Midband transimpedance, trained codes | 67.1 dBohm (ss_hot, CTLE 15 / VGA 0), 65.6 dBohm (ss_cold, 15 / 0) | 63 dBohm | afe bench in the run of `.ci/run` on a clean clone of 9573189 (and `signoff sim signoff/piro.toml afe --corner C` at 2e22e9b), extracted TIA |
 | Bandwidth, trained codes | 2.59 GHz (ss_hot), 3.30 GHz (ss_cold) | 1.6 GHz | same runs |
 | Input-referred noise to 2.5 GHz at 105 C, trained codes | 1.116 uA (ss, CTLE 15 / VGA 0), 1.099 uA (tt, 15 / 0), 0.551 uA (ff, 11 / 2) | 1.5 uA | noise bench in the same run, extracted TIA |
