@@ -8,7 +8,7 @@ MISMATCH_SAMPLES ?= 20
 
 .PHONY: frontend-mismatch frontend-mismatch-table
 
-# A run whose CPU time file exists is skipped (delete the file to repeat it). A failed run is
+# A run whose CPU time file holds a time is skipped (delete the file to repeat it). A failed run is
 # logged and the others go on, and the table then fails on its missing samples.
 frontend-mismatch: layout
 	mkdir -p $(MISMATCH_DIR)
@@ -16,7 +16,7 @@ frontend-mismatch: layout
 	    corner=$${point%%:*}; codes=$${point#*:}; ctle=$${codes%%:*}; vga=$${codes#*:}; \
 	    mkdir -p $(MISMATCH_DIR)/$$corner; \
 	    for run in nominal samples; do \
-	        test -e $(MISMATCH_DIR)/$$corner/$$run.time && continue; \
+	        test -s $(MISMATCH_DIR)/$$corner/$$run.time && continue; \
 	        out=build/signoff/frontend_mismatch_$${corner}_$$run; \
 	        if [ $$run = samples ]; then draw="--samples $(MISMATCH_SAMPLES)"; else draw=""; fi; \
 	        /usr/bin/time -f "cpu_s = %U %S" -o $(MISMATCH_DIR)/$$corner/$$run.time \
