@@ -103,6 +103,11 @@ def corner(folder, samples):
     return {"name": folder.name, "nominal": nominal, "runs": runs, "failed": failed, "lost": lost}
 
 
+def number(value, decimals):
+    text = f"{value:.{decimals}f}"
+    return f"{0.0:.{decimals}f}" if float(text) == 0 else text
+
+
 def rows(result):
     """(label, nominal, least, greatest, sigma) of each figure, as text."""
     table = []
@@ -115,20 +120,27 @@ def rows(result):
             values = [figures[name] for figures in result["runs"].values()
                       if figures[name] >= 0 and not railed(figures)]
             nominal = nominal if nominal >= 0 and not railed(result["nominal"]) else None
-        cells = [f"{value:.{decimals}f}" for value in spread(values)] if len(values) >= 2 else ["n/a"] * 3
-        table.append((label, "n/a" if nominal is None else f"{nominal:.{decimals}f}", *cells))
+        cells = [number(value, decimals) for value in spread(values)] if len(values) >= 2 else ["n/a"] * 3
+        table.append((label, "n/a" if nominal is None else number(nominal, decimals), *cells))
     return table
 
 
+def seeds_text(seeds):
+    return f" ({'seed' if len(seeds) == 1 else 'seeds'} {', '.join(map(str, seeds))})" if seeds else ""
+
+
+def title(result):
+    return f"{result['name']}, CTLE {result['nominal']['ctle_code']:.0f} / VGA {result['nominal']['vga_code']:.0f}"
+
+
 def verdict(result, samples):
-    codes = f"CTLE {result['nominal']['ctle_code']:.0f} / VGA {result['nominal']['vga_code']:.0f}"
-    text = f"{result['name']} at {codes}: {len(result['runs'])} of {samples} samples"
+    text = f"{title(result)}: {len(result['runs'])} of {samples} samples"
     for kind in ("sign", "range"):
         seeds = [seed for seed, lost in result["lost"].items() if kind in lost]
-        text += f", {kind} lost in {len(seeds)}" + (f" (seeds {', '.join(map(str, seeds))})" if seeds else "")
+        text += f", {kind} lost in {len(seeds)}" + seeds_text(seeds)
     rails = [seed for seed, figures in result["runs"].items() if railed(figures)]
     if rails:
-        text += f", gate at a rail in {len(rails)} (seeds {', '.join(map(str, rails))})"
+        text += f", gate at a rail in {len(rails)}" + seeds_text(rails)
     nominal = losses(result["nominal"])
     if nominal:
         text += f", nominal run lost its {' and '.join(nominal)}"
@@ -147,7 +159,7 @@ def plain(result, samples):
 
 
 def rst(result, samples):
-    lines = [f".. list-table:: {verdict(result, samples)}", "   :header-rows: 1", ""]
+    lines = [verdict(result, samples) + ".", "", f".. list-table:: {title(result)}", "   :header-rows: 1", ""]
     for row in [("Figure", "Nominal", "Least", "Greatest", "Sigma"), *rows(result)]:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]

@@ -106,7 +106,7 @@ def test_corner_lists_losses_and_missing_samples(tmp_path):
     assert result["lost"] == {2: ["sign"]}
     row = dict((label, cells) for label, *cells in frontend_mismatch.rows(result))["sink current (uA)"]
     assert row == ["69.3", "60.0", "80.0", f"{np.sqrt(200):.1f}"]
-    assert "sign lost in 1 (seeds 2)" in frontend_mismatch.verdict(result, 3)
+    assert "sign lost in 1 (seed 2)" in frontend_mismatch.verdict(result, 3)
     assert "range lost in 0" in frontend_mismatch.verdict(result, 3)
 
 
@@ -124,7 +124,12 @@ def test_a_sample_at_a_rail_gives_no_flag_edges(tmp_path):
     row = dict((label, cells) for label, *cells in frontend_mismatch.rows(result))["flag's low edge, photocurrent (uA)"]
     assert row[1:3] == ["10.0", "30.0"]
     assert result["lost"] == {2: ["range"]}
-    assert "gate at a rail in 1 (seeds 2)" in frontend_mismatch.verdict(result, 3)
+    assert "gate at a rail in 1 (seed 2)" in frontend_mismatch.verdict(result, 3)
+
+
+def test_a_rounded_zero_has_no_sign():
+    assert frontend_mismatch.number(-4.7e-6, 1) == "0.0"
+    assert frontend_mismatch.number(-0.06, 1) == "-0.1"
 
 
 def test_a_sample_at_other_codes_fails(tmp_path):
