@@ -11,6 +11,11 @@ amplifier drives the gate down to 10 mV. There the TIA output sits 591 mV below 
 out_p - out_n keeps -31 mV, and the transimpedance falls to 59.4 dBohm. No sample lost the sign
 of the chain's DC gain, of the CTLE's DC gain or of the loop.
 
+The same offsets move the CTLE's operating point, and with it the gain. At ss_cold 7 of 20
+samples gave 59.4 to 60.8 dBohm at 100 MHz against the 63 dBohm of the transimpedance row
+(65.6 dBohm nominal), every one of them with the TIA output 183 mV or more below its reference.
+The row is judged at the nominal point and is met there.
+
 At tt no sample left the range at 70 uA, but the flag's edges moved with the same cause. In
 photocurrent the low edge lay at 12.7 to 58.9 uA and the high edge at 119.5 to 201.3 uA, against
 the 20 to 200 uA that the architecture asks of the sink.
