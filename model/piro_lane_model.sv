@@ -69,6 +69,12 @@ module piro_lane_model
   real jitter_override_ps;
   real ctle_skew_ps[CTLE_CODES];
 
+  // Levels of each data slicer in the last model_eye, V
+  real eye_one_low[4];
+  real eye_zero_high[4];
+  real eye_sum[4];
+  int eye_count[4];
+
   // State of the lane
 
   chain path;
@@ -403,6 +409,7 @@ module piro_lane_model
   export "DPI-C" function model_threshold;
   export "DPI-C" function model_figure;
   export "DPI-C" function model_eye;
+  export "DPI-C" function model_eye_slicer;
 
   function automatic void model_set_ppm(real value);
     set_timing(value);
@@ -503,6 +510,12 @@ module piro_lane_model
     samples[steps] = samples[steps - 1];
 
     // every data-slicer instant whose main cursor falls on a compared bit
+    foreach (eye_count[k]) begin
+      eye_one_low[k] = 1e9;
+      eye_zero_high[k] = -1e9;
+      eye_sum[k] = 0.0;
+      eye_count[k] = 0;
+    end
     for (int c = -8; c < (LEAD_IN + PERIOD) / 4 + 16; c++)
       for (int k = 0; k < 4; k++) begin
         real t = instant_ps(c, data_code, k, ctle_at);
@@ -514,6 +527,10 @@ module piro_lane_model
         v = compressed_v(samples[index] + (point - index) * (samples[index + 1] - samples[index]), vga_at);
         if (bits[cursor] > 0 && v < one_low) one_low = v;
         if (bits[cursor] < 0 && v > zero_high) zero_high = v;
+        if (bits[cursor] > 0 && v < eye_one_low[k]) eye_one_low[k] = v;
+        if (bits[cursor] < 0 && v > eye_zero_high[k]) eye_zero_high[k] = v;
+        eye_sum[k] += v;
+        eye_count[k]++;
         instant_sum += t - (start_ps + cursor * ui);
         count++;
       end
@@ -521,6 +538,16 @@ module piro_lane_model
     eye_mv = 1e3 * (one_low - zero_high);
     sampling_ps = instant_sum / count;
     return count;
+  endfunction
+
+  // One data slicer's lowest one, highest zero and mean in the last model_eye, mV; 0 without both ones and zeros
+  function automatic int model_eye_slicer(int slicer, output real lowest_one_mv, output real highest_zero_mv,
+                                          output real mean_mv);
+    if (slicer < 0 || slicer > 3 || eye_one_low[slicer] >= 1e9 || eye_zero_high[slicer] <= -1e9) return 0;
+    lowest_one_mv = 1e3 * eye_one_low[slicer];
+    highest_zero_mv = 1e3 * eye_zero_high[slicer];
+    mean_mv = 1e3 * eye_sum[slicer] / eye_count[slicer];
+    return eye_count[slicer];
   endfunction
 
 endmodule

@@ -74,6 +74,31 @@ def height_error_pct(model_mv, transistor_mv):
     return 100 * abs(model_mv - transistor_mv) / transistor_mv
 
 
+def transistor_openings(samples, sent, slicers, thresholds, height_mv):
+    """The data slicers' opening figures from the samples (V) that each slicer took at its own instants."""
+    if not len(samples) == len(sent) == len(slicers):
+        raise measure.MeasureError("every sample needs its bit and its slicer")
+    levels = []
+    for slicer in range(len(thresholds)):
+        own = [index for index, which in enumerate(slicers) if which == slicer]
+        found = measure.slicer_levels([samples[index] for index in own], [sent[index] for index in own])
+        levels.append(tuple(value * 1e3 for value in found))
+    return measure.slicer_openings(levels, thresholds, height_mv)
+
+
+def model_openings(model):
+    """The same figures from the simulator's levels and thresholds of the model's data slicers."""
+    levels, thresholds = [], []
+    for slicer in range(model_mode.DATA_SLICERS):
+        name = f"model_d{slicer}"
+        try:
+            levels.append(tuple(model[f"{name}_{kind}"] for kind in ("lowest_one_mv", "highest_zero_mv", "mean_mv")))
+            thresholds.append(model[f"{name}_threshold_mv"])
+        except KeyError as missing:
+            raise measure.MeasureError(f"the model's lane run printed no {missing.args[0]}") from None
+    return measure.slicer_openings(levels, thresholds, model.get("model_eye_height_mv"), "model_")
+
+
 class Lane:
     def __init__(self, settings):
         self.settings = settings
@@ -87,6 +112,7 @@ class Lane:
         self.runs = {}
         self.unmatched = None
         self.codes = None
+        self.thresholds = None
 
     def starts(self):
         return self.first_bit + self.ui * np.arange(len(self.bits))
@@ -223,6 +249,14 @@ class Lane:
         self.codes, model = model_mode.trained_codes(self.settings, self.folder, start_ps)
         step(f"model eye {model['model_eye_height_mv']:.1f} mV, sampling {model['model_sampling_ps']:.1f} ps "
              "after the bit's start")
+
+        # the data slicers' thresholds at their trims, from the fit's slicer on transistors
+        self.thresholds = [measure.trim_threshold(code, model["fit_slicer_thresholds_mv"])
+                           for code in self.codes["trims"][:model_mode.DATA_SLICERS]]
+        step("data slicer thresholds on transistors at trims "
+             f"{self.codes['trims'][:model_mode.DATA_SLICERS]}: "
+             + ", ".join(f"{value:.2f}" for value in self.thresholds) + " mV")
+
         # the model's sampling instant places the last compared bit; the capture margin covers its error
         last_sample = self.starts()[LEAD_IN + PERIOD - 1] + model["model_sampling_ps"] * 1e-12
         stop = last_sample + CAPTURE_PERIODS * self.period
@@ -247,14 +281,15 @@ class Lane:
         errors, checked, latency = measure.compare(self.bits, received, LEAD_IN, PERIOD)
 
         # eye at the data slicers' own sampling instants
-        samples, sent, offsets = [], [], []
-        for slicer in range(4):
+        samples, sent, offsets, slicers = [], [], [], []
+        for slicer in range(model_mode.DATA_SLICERS):
             for time in waves.crossings(lane.time, lane[f"clk_d{slicer}"], self.vdd / 2):
                 index = int(np.floor((time - self.first_bit - data_delay) / self.ui))
                 if LEAD_IN <= index < LEAD_IN + PERIOD:
                     samples.append(np.interp(time, lane.time, diff))
                     sent.append(self.bits[index])
                     offsets.append(time - starts[index] - data_delay)
+                    slicers.append(slicer)
         if len(samples) < PERIOD - 4:
             raise measure.MeasureError(f"only {len(samples)} data-slicer samples fall in the compared period")
         height = measure.eye_height(samples, sent)
@@ -274,6 +309,8 @@ class Lane:
             "data_delay_ns": data_delay * 1e9, "sampling_minus_centre_ps": offset * 1e12, "samples": len(samples),
         }
 
+        result |= transistor_openings(samples, sent, slicers, self.thresholds, result["eye_height_mv"])
+
         # model against transistors; a shut transistor eye leaves the error out, and main then fails
         result["model_eye_height_mv"] = model["model_eye_height_mv"]
         try:
@@ -282,11 +319,12 @@ class Lane:
             self.unmatched = str(failure)
         eye_centre = data_delay + lane_centre if lane_centre is not None else float("nan")
         result["model_sampling_minus_centre_ps"] = model["model_sampling_ps"] - eye_centre * 1e12
+        result |= model_openings(model)
 
         (self.folder / "lane.json").write_text(json.dumps({
             "corner": self.settings["corner"], "figures": result, "codes": self.codes, "runs": self.runs,
             "model": model,
-            "samples_mv": [value * 1e3 for value in samples], "sent": sent,
+            "samples_mv": [value * 1e3 for value in samples], "sent": sent, "slicers": slicers,
             "offsets_ps": [value * 1e12 for value in offsets]}, indent=1))
         return result
 

@@ -137,3 +137,86 @@ def delay_by_correlation(time, signal, starts, bits, ui, longest, step):
     while high < len(delays) - 1 and top[high + 1]:
         high += 1
     return (delays[low] + delays[high]) / 2
+
+
+# the fit's characterised thresholds and the trim values they were taken at, in steps
+CHARACTERISED_TRIMS = (("m31_mv", -31.5), ("m0_mv", -0.5), ("p0_mv", 0.5), ("p31_mv", 31.5))
+
+
+def trim_value(code):
+    """A 6-bit sign-magnitude trim code in steps: +-(magnitude + 0.5), negative when bit 5 is set."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+        raise MeasureError(f"trim code {code!r} is not a whole number from 0 to 63")
+    magnitude = (code & 31) + 0.5
+    return -magnitude if code & 32 else magnitude
+
+
+def trim_threshold(code, thresholds):
+    """A slicer's threshold (mV) at a trim code, linear between the thresholds characterised at
+    -31.5, -0.5, +0.5 and +31.5 steps.
+
+    A positive code moves the threshold up, so the four thresholds must rise in that order.
+    """
+    if not isinstance(thresholds, dict):
+        raise MeasureError(f"no characterised slicer thresholds ({thresholds!r})")
+    missing = [name for name, _ in CHARACTERISED_TRIMS if name not in thresholds]
+    if missing:
+        raise MeasureError(f"the characterised slicer thresholds lack {', '.join(missing)}")
+    try:
+        levels = np.array([float(thresholds[name]) for name, _ in CHARACTERISED_TRIMS])
+    except (TypeError, ValueError):
+        raise MeasureError(f"a characterised slicer threshold is not a number ({thresholds!r})") from None
+    if not np.all(np.isfinite(levels)) or not np.all(np.diff(levels) > 0):
+        raise MeasureError("the characterised slicer thresholds don't rise from trim -31.5 to +31.5 steps "
+                           f"({', '.join(f'{value:.3f}' for value in levels)} mV)")
+    steps = np.array([value for _, value in CHARACTERISED_TRIMS])
+    return float(np.interp(trim_value(code), steps, levels))
+
+
+def slicer_levels(samples, bits):
+    """(lowest one, highest zero, mean) of one slicer's samples."""
+    samples = np.asarray(samples, dtype=float)
+    eye_height(samples, bits)
+    ones = [value for value, bit in zip(samples, bits) if bit == 1]
+    zeros = [value for value, bit in zip(samples, bits) if bit == 0]
+    return min(ones), max(zeros), float(np.mean(samples))
+
+
+def openings(lowest_one, highest_zero, threshold):
+    """(threshold-referred, zero-referred) openings: twice the nearer level's distance from the
+    threshold, and from zero. A level on the wrong side gives a negative opening."""
+    values = np.array([lowest_one, highest_zero, threshold], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"an opening needs finite levels and threshold ({values})")
+    return (float(2 * min(lowest_one - threshold, threshold - highest_zero)),
+            float(2 * min(lowest_one, -highest_zero)))
+
+
+def slicer_openings(levels, thresholds, height, prefix=""):
+    """Each data slicer's levels, threshold and openings, and the worst slicer's, keyed as printed.
+
+    levels holds (lowest one, highest zero, mean) of each data slicer and thresholds
+    its threshold, all in mV. The worst threshold-referred and zero-referred openings
+    are each the smallest over the slicers, and their percentages are of height, the
+    eye height in mV, which is left out when the eye is shut.
+    """
+    if not len(levels) or len(levels) != len(thresholds):
+        raise MeasureError(f"{len(levels)} slicers' levels against {len(thresholds)} thresholds")
+    figures, by_threshold, by_zero = {}, [], []
+    for slicer, ((lowest_one, highest_zero, mean), threshold) in enumerate(zip(levels, thresholds)):
+        threshold_opening, zero_opening = openings(lowest_one, highest_zero, threshold)
+        name = f"{prefix}d{slicer}"
+        figures |= {f"{name}_lowest_one_mv": float(lowest_one), f"{name}_highest_zero_mv": float(highest_zero),
+                    f"{name}_mean_mv": float(mean), f"{name}_threshold_mv": float(threshold),
+                    f"{name}_threshold_opening_mv": threshold_opening, f"{name}_zero_opening_mv": zero_opening}
+        by_threshold.append(threshold_opening)
+        by_zero.append(zero_opening)
+
+    worst = int(np.argmin(by_threshold))
+    shown = height is not None and np.isfinite(height) and height > 0
+    figures[f"{prefix}threshold_worst_slicer"] = worst
+    for kind, value in (("threshold", by_threshold[worst]), ("zero", min(by_zero))):
+        figures[f"{prefix}{kind}_opening_mv"] = value
+        if shown:
+            figures[f"{prefix}{kind}_opening_pct"] = 100 * value / height
+    return figures

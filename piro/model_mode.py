@@ -21,9 +21,12 @@ FIGURE = re.compile(r"^\s*(\w+)\s+=\s+(\S+)\s*$")
 STIMULUS = ("iph_pp", "iph_avg", "bit_rate")
 SEED = 1
 SLICERS = 8
+DATA_SLICERS = 4
+SLICER_LEVELS = ("lowest_one_mv", "highest_zero_mv", "mean_mv", "threshold_mv")
 # what the simulator's lane mode prints: the settled codes, the trims and the model's eye
 SETTLED = ("ctle_code", "vga_code", "dcoc_fast", "settled_data_code", "settled_edge_code", "settled_code_span",
            *[f"trim{slicer}" for slicer in range(SLICERS)], "model_eye_height_mv", "model_sampling_ps",
+           *[f"model_d{slicer}_{name}" for slicer in range(DATA_SLICERS) for name in SLICER_LEVELS],
            "err_flags", "select_faults", "line_faults")
 
 
@@ -124,13 +127,15 @@ def trained_codes(settings, folder, start_ps):
     """Fit the model at the corner's own point, train it from reset with the logic and the training code,
     and let the CDR settle at 0 ppm with the first bit start_ps after ck0's edge.
 
-    Returns the settled codes and trims, and the lane mode's figures with the fit's CPU seconds.
+    Returns the settled codes and trims, and the lane mode's figures with the fit's CPU seconds and
+    the slicer thresholds that the fit characterised on transistors.
     """
     folder = Path(folder)
     print(f"model fit at {settings['corner']}, {settings['temp']:g} C, {settings['vdd']:g} V, "
           f"{settings['bit_rate'] / 1e9:g} Gb/s", flush=True)
     path = fits.fit_point(settings, folder / "fit_model", settings["temp"], settings["vdd"])
-    cpu = json.loads(path.with_suffix(".json").read_text())["cpu_seconds"]
+    fitted = json.loads(path.with_suffix(".json").read_text())
+    cpu = fitted["cpu_seconds"]
     print(f"model fit: {cpu:.0f} s of CPU, {path.name}", flush=True)
 
     arguments = stimulus(settings, [path]) + [f"+data_start_ps={start_ps:.6f}"]
@@ -146,6 +151,7 @@ def trained_codes(settings, folder, start_ps):
           f"data {codes['data']}, edge {codes['edge']} (settled within {found['settled_code_span']:g} steps), "
           f"trims {codes['trims']}", flush=True)
     found["fit_cpu_seconds"] = cpu
+    found["fit_slicer_thresholds_mv"] = fitted.get("slicer_thresholds_mv")
     return codes, found
 
 

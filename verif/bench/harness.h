@@ -21,6 +21,7 @@ void model_set_ctle_skew(int code, double ps);
 double model_threshold(int slicer);
 double model_figure(const char* name);
 int model_eye(double start_ps, int ctle, int vga, int data_code, double* eye_mv, double* sampling_ps);
+int model_eye_slicer(int slicer, double* lowest_one_mv, double* highest_zero_mv, double* mean_mv);
 
 // bench top
 void bench_bus_start(int write, int address, int value);

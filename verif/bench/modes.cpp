@@ -137,6 +137,21 @@ int soak_mode()
     return 0;
 }
 
+// Each data slicer's levels in the eye just taken, and its threshold at the trims it has now
+void print_slicer_levels()
+{
+    for (int slicer = 0; slicer < 4; slicer++) {
+        double lowest_one = 0, highest_zero = 0, mean = 0;
+        if (model_eye_slicer(slicer, &lowest_one, &highest_zero, &mean) == 0)
+            harness::fail("data slicer " + std::to_string(slicer) + " saw no ones or no zeros of the compared bits");
+        std::string name = "model_d" + std::to_string(slicer);
+        print(name + "_lowest_one_mv", lowest_one);
+        print(name + "_highest_zero_mv", highest_zero);
+        print(name + "_mean_mv", mean);
+        print(name + "_threshold_mv", model_threshold(slicer));
+    }
+}
+
 // Training, then a segment at 0 ppm from the lane bench's data phase, then the lane's eye
 int lane_mode()
 {
@@ -180,6 +195,7 @@ int lane_mode()
         harness::fail("no data-slicer instant fell on the lane's compared bits");
     print("model_eye_height_mv", eye_mv);
     print("model_sampling_ps", sampling_ps);
+    print_slicer_levels();
     print("select_faults", harness::bench("select_faults"));
     print("line_faults", harness::model("line_faults"));
     return 0;
@@ -214,6 +230,7 @@ int eye_mode()
     print("model_samples", samples);
     print("model_eye_height_mv", eye_mv);
     print("model_sampling_ps", sampling_ps);
+    print_slicer_levels();
     return 0;
 }
 
