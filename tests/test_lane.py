@@ -1,6 +1,13 @@
+from pathlib import Path
+
+import numpy as np
 import pytest
 
-from piro import lane, measure, picode, spice
+from piro import lane, measure, model_mode, picode, prbs, spice
+
+from test_measure import UI, nrz
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 RUSAGE = """Circuit Equations = 1200
 Transient iterations = 9000
@@ -59,3 +66,73 @@ def test_model_eye_height_error():
 def test_model_eye_height_error_without_both_eyes_fails(model_mv, transistor_mv):
     with pytest.raises(measure.MeasureError):
         lane.height_error_pct(model_mv, transistor_mv)
+
+
+def slicer_samples(time, signal, bits, delay):
+    """Each bit sampled at its middle by data slicer n mod 4, as the lane's four phases take them."""
+    middles = delay + (np.arange(len(bits)) + 0.5) * UI
+    return list(np.interp(middles, time, signal)), list(bits), [index % 4 for index in range(len(bits))]
+
+
+def test_openings_of_a_known_waveform():
+    # ones at +55.2 mV and zeros at -145.3 mV, every slicer's threshold 45.05 mV below zero
+    bits = prbs.prbs7_period()
+    time, signal = nrz(bits, 100e-12, 0.0552, -0.1453)
+    samples, sent, slicers = slicer_samples(time, signal, bits, 100e-12)
+    figures = lane.transistor_openings(samples, sent, slicers, [-45.05] * 4, 200.5)
+    for slicer in range(4):
+        assert figures[f"d{slicer}_lowest_one_mv"] == pytest.approx(55.2)
+        assert figures[f"d{slicer}_highest_zero_mv"] == pytest.approx(-145.3)
+        assert figures[f"d{slicer}_threshold_opening_mv"] == pytest.approx(200.5)
+        assert figures[f"d{slicer}_zero_opening_mv"] == pytest.approx(110.4)
+    assert figures["threshold_opening_pct"] == pytest.approx(100.0)
+    assert figures["zero_opening_pct"] == pytest.approx(55.06, abs=0.01)
+
+
+def test_one_slicers_low_one_makes_it_the_worst():
+    bits = prbs.prbs7_period()
+    time, signal = nrz(bits, 100e-12, 0.0552, -0.1453)
+    samples, sent, slicers = slicer_samples(time, signal, bits, 100e-12)
+    first_one = next(index for index, bit in enumerate(bits) if bit == 1 and index % 4 == 2)
+    samples[first_one] = 0.020
+    figures = lane.transistor_openings(samples, sent, slicers, [0.0, 0.0, 0.0, 0.0], 165.3)
+    assert figures["threshold_worst_slicer"] == 2
+    assert figures["d2_lowest_one_mv"] == pytest.approx(20.0)
+    assert figures["threshold_opening_mv"] == pytest.approx(40.0)
+    assert figures["d1_threshold_opening_mv"] == pytest.approx(110.4)
+
+
+def test_a_slicer_that_took_no_samples_fails():
+    bits = prbs.prbs7_period()
+    time, signal = nrz(bits, 100e-12, 0.0552, -0.1453)
+    samples, sent, slicers = slicer_samples(time, signal, bits, 100e-12)
+    kept = [index for index, slicer in enumerate(slicers) if slicer != 3]
+    with pytest.raises(measure.MeasureError):
+        lane.transistor_openings([samples[i] for i in kept], [sent[i] for i in kept], [slicers[i] for i in kept],
+                                 [0.0] * 4, 200.5)
+    with pytest.raises(measure.MeasureError):
+        lane.transistor_openings(samples, sent[:-1], slicers, [0.0] * 4, 200.5)
+
+
+def test_model_openings_from_the_simulators_lane_output():
+    found = model_mode.figures((CASES / "model_lane_output.txt").read_text(), model_mode.SETTLED)
+    figures = lane.model_openings(found)
+    # trims -0 put every threshold half a step below the fit's zero offset
+    assert figures["model_d0_threshold_mv"] == pytest.approx(-1.224205)
+    assert figures["model_d0_threshold_opening_mv"] == pytest.approx(2 * (65.9457982 + 1.224205))
+    assert figures["model_zero_opening_mv"] == pytest.approx(2 * 65.9457982)
+    assert figures["model_threshold_opening_pct"] == pytest.approx(100 * 2 * (65.9457982 + 1.224205) / 144.9504381)
+
+
+def test_model_output_without_a_slicers_threshold_fails():
+    text = (CASES / "model_lane_output.txt").read_text()
+    assert "model_d2_threshold_mv = " in text
+    garbled = "\n".join(line for line in text.splitlines() if not line.startswith("model_d2_threshold_mv"))
+    with pytest.raises(model_mode.ModelError, match="model_d2_threshold_mv"):
+        model_mode.figures(garbled, model_mode.SETTLED)
+    found = model_mode.figures(text, model_mode.SETTLED)
+    del found["model_d1_lowest_one_mv"]
+    with pytest.raises(measure.MeasureError, match="model_d1_lowest_one_mv"):
+        lane.model_openings(found)
+    with pytest.raises(model_mode.ModelError):
+        model_mode.figures(text.replace("model_d3_mean_mv = 1.390502423", "model_d3_mean_mv = open"), model_mode.SETTLED)

@@ -156,3 +156,112 @@ class TestDelay:
         starts = UI * np.arange(len(bits))
         found = measure.delay_by_correlation(time, -signal, starts, bits, UI, 1.2e-9, 1e-12)
         assert abs(found - 730e-12) > 100e-12
+
+
+# thresholds of the slicer at trim values -31.5, -0.5, +0.5 and +31.5 steps, as the fit writes them
+CHARACTERISED = {"m31_mv": -70.5, "m0_mv": -0.7, "p0_mv": 0.86, "p31_mv": 70.3}
+
+
+class TestTrimThreshold:
+    def test_characterised_codes_give_their_own_thresholds(self):
+        assert measure.trim_threshold(0, CHARACTERISED) == pytest.approx(0.86)
+        assert measure.trim_threshold(32, CHARACTERISED) == pytest.approx(-0.7)
+        assert measure.trim_threshold(31, CHARACTERISED) == pytest.approx(70.3)
+        assert measure.trim_threshold(63, CHARACTERISED) == pytest.approx(-70.5)
+
+    def test_plus_and_minus_four_lie_on_their_own_sides(self):
+        assert measure.trim_threshold(4, CHARACTERISED) == pytest.approx(0.86 + 4 / 31 * 69.44)
+        assert measure.trim_threshold(32 + 4, CHARACTERISED) == pytest.approx(-0.7 - 4 / 31 * 69.8)
+
+    def test_trim_values(self):
+        assert [measure.trim_value(code) for code in (0, 5, 32, 37, 63)] == [0.5, 5.5, -0.5, -5.5, -31.5]
+
+    @pytest.mark.parametrize("code", [-1, 64, 2.5, True, None, "4"])
+    def test_a_code_outside_six_bits_fails(self, code):
+        with pytest.raises(measure.MeasureError):
+            measure.trim_threshold(code, CHARACTERISED)
+
+    @pytest.mark.parametrize("thresholds", [
+        None, [], {}, {k: v for k, v in CHARACTERISED.items() if k != "p31_mv"}, CHARACTERISED | {"m0_mv": "low"},
+        CHARACTERISED | {"p0_mv": float("nan")}, CHARACTERISED | {"p31_mv": -70.5, "m31_mv": 70.3},
+        CHARACTERISED | {"p0_mv": -0.7, "m0_mv": 0.86}])
+    def test_missing_garbled_or_swapped_thresholds_fail(self, thresholds):
+        with pytest.raises(measure.MeasureError):
+            measure.trim_threshold(0, thresholds)
+
+
+class TestOpenings:
+    def test_known_levels_and_threshold(self):
+        # the eye of the design review's ss_cold, with the threshold 45 mV below zero
+        threshold_opening, zero_opening = measure.openings(55.2, -145.3, -45.05)
+        assert threshold_opening == pytest.approx(200.5)
+        assert zero_opening == pytest.approx(110.4)
+
+    def test_a_threshold_above_the_highest_one_gives_a_negative_opening(self):
+        assert measure.openings(60.0, -140.0, 100.0)[0] == pytest.approx(-80.0)
+        assert measure.openings(60.0, -140.0, -150.0)[0] == pytest.approx(-20.0)
+
+    def test_a_zero_above_zero_gives_a_negative_zero_opening(self):
+        assert measure.openings(60.0, 10.0, 30.0) == pytest.approx((40.0, -20.0))
+
+    @pytest.mark.parametrize("levels", [(float("nan"), -140.0, 0.0), (60.0, None, 0.0), (60.0, -140.0, float("inf"))])
+    def test_levels_that_are_not_numbers_fail(self, levels):
+        with pytest.raises((measure.MeasureError, TypeError)):
+            measure.openings(*levels)
+
+    def test_levels_of_one_slicer(self):
+        lowest_one, highest_zero, mean = measure.slicer_levels([0.08, -0.12, 0.06, -0.15], [1, 0, 1, 0])
+        assert (lowest_one, highest_zero, mean) == pytest.approx((0.06, -0.12, -0.0325))
+
+    @pytest.mark.parametrize("samples, bits", [([0.08, 0.06], [1, 1]), ([], []), ([0.08, -0.1], [1]),
+                                               ([0.08, float("nan")], [1, 0]), ([0.08, -0.1], [1, 2])])
+    def test_a_slicer_without_ones_and_zeros_fails(self, samples, bits):
+        with pytest.raises(measure.MeasureError):
+            measure.slicer_levels(samples, bits)
+
+
+def slicers(worst):
+    """Four slicers' levels and thresholds (mV), the one at index worst with its threshold 50 mV up."""
+    levels = [(60.0, -140.0, -40.0)] * 4
+    thresholds = [-40.0] * 4
+    thresholds[worst] = 10.0
+    return levels, thresholds
+
+
+class TestWorstSlicer:
+    @pytest.mark.parametrize("worst", [0, 1, 3])
+    def test_the_slicer_with_the_smallest_opening_is_the_worst(self, worst):
+        levels, thresholds = slicers(worst)
+        figures = measure.slicer_openings(levels, thresholds, 200.0)
+        assert figures["threshold_worst_slicer"] == worst
+        assert figures["threshold_opening_mv"] == pytest.approx(100.0)
+        assert figures["threshold_opening_pct"] == pytest.approx(50.0)
+        assert figures["zero_opening_mv"] == pytest.approx(120.0)
+        assert figures["zero_opening_pct"] == pytest.approx(60.0)
+        assert figures[f"d{worst}_threshold_mv"] == 10.0
+        assert figures[f"d{(worst + 1) % 4}_threshold_opening_mv"] == pytest.approx(200.0)
+
+    def test_unequal_slicers_in_both_orders(self):
+        levels = [(60.0, -140.0, 0.0), (90.0, -100.0, 0.0), (50.0, -150.0, 0.0), (80.0, -120.0, 0.0)]
+        thresholds = [-30.0, -5.0, -45.0, -20.0]
+        forward = measure.slicer_openings(levels, thresholds, 160.0, "model_")
+        backward = measure.slicer_openings(levels[::-1], thresholds[::-1], 160.0, "model_")
+        # threshold openings 180, 190, 190, 200; zero openings 120, 180, 100, 160
+        assert forward["model_threshold_worst_slicer"] == 0 and backward["model_threshold_worst_slicer"] == 3
+        for figures in (forward, backward):
+            assert figures["model_threshold_opening_mv"] == pytest.approx(180.0)
+            assert figures["model_threshold_opening_pct"] == pytest.approx(112.5)
+            assert figures["model_zero_opening_mv"] == pytest.approx(100.0)
+            assert figures["model_zero_opening_pct"] == pytest.approx(62.5)
+
+    def test_a_shut_eye_leaves_the_percentages_out(self):
+        figures = measure.slicer_openings(*slicers(2), -5.0)
+        assert "threshold_opening_pct" not in figures and "zero_opening_pct" not in figures
+        assert figures["threshold_opening_mv"] == pytest.approx(100.0)
+
+    def test_levels_and_thresholds_of_different_counts_fail(self):
+        levels, thresholds = slicers(0)
+        with pytest.raises(measure.MeasureError):
+            measure.slicer_openings(levels, thresholds[:3], 200.0)
+        with pytest.raises(measure.MeasureError):
+            measure.slicer_openings([], [], 200.0)
