@@ -71,6 +71,75 @@ sampling instant of the data slicers minus the transistor eye centre (R1).
 The measurement code lives in ``piro/measure.py`` and is tested by ``make test`` on signals with
 known answers.
 
+Slicer openings
+~~~~~~~~~~~~~~~
+
+Eye height says how far apart the ones and zeros are, not where the slicers decide among them.
+The DCOC nulls the mean of in_p - in_n, and the levels of ones and zeros are not symmetric about
+it, so the eye's centre can sit well away from zero while each slicer decides at its own
+threshold (the design review, fourth reading, W2 and X3). The bench therefore measures every data
+slicer against its own threshold and against zero, and prints both.
+
+Each data slicer (d0 to d3) is taken at its own sampling instants, the rising edges of its clock
+that fall on the 127 compared bits, about 32 bits a slicer. Over these samples the bench takes the
+lowest one, the highest zero and the mean of in_p - in_n. With the slicer's threshold
+:math:`\theta` at its trained trim, the two openings are
+
+.. math::
+
+   O_\theta = 2\min(v_{1,\min} - \theta,\ \theta - v_{0,\max}), \qquad
+   O_0 = 2\min(v_{1,\min},\ -v_{0,\max})
+
+where :math:`v_{1,\min}` is the lowest one and :math:`v_{0,\max}` the highest zero. A negative
+opening means that a level lies on the wrong side of its reference, for example a threshold above
+the lowest one. The slicer's mean is that of its own samples, so it depends on which quarter of
+the bits it takes and differs from ``mean_diff_mv``, which averages the whole waveform.
+
+On transistors the threshold comes from the slicer that the model fit characterises at the
+corner's own point (one nominal slicer, without mismatch, driven through 300 ohm from a
+self-biased common mode). The fit bisects its threshold at trim values +0.5, -0.5, +31.5 and
+-31.5 steps (codes +0, -0, +31 and -31) and writes them to its json file as
+``slicer_thresholds_mv``. The bench interpolates linearly in trim value between these four points,
+so a trained code of +0 or -0 gets its measured threshold and a code in between follows the
+measured step. A positive code moves the threshold up, so the four thresholds must rise in that
+order. The lane itself has no mismatch, and the data slicers' trims come from calibration on the
+model, so at present every threshold lies within about a step of zero. On the model the threshold
+is the model's own, :math:`o_k + S\,\mathrm{value}(t_k)` (the lane model's document, Compression,
+thresholds and noise), at the same trims.
+The model's levels come from its eye at the settled codes and instants, as for
+``model_eye_height_mv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figure
+     - Meaning
+   * - ``dK_lowest_one_mv``, ``dK_highest_zero_mv``, ``dK_mean_mv``
+     - Levels of data slicer K (0 to 3) at its own instants.
+   * - ``dK_threshold_mv``
+     - Its threshold at its trained trim.
+   * - ``dK_threshold_opening_mv``, ``dK_zero_opening_mv``
+     - :math:`O_\theta` and :math:`O_0` of slicer K.
+   * - ``threshold_opening_mv``, ``threshold_worst_slicer``
+     - The smallest :math:`O_\theta` of the four slicers, and which slicer it is.
+   * - ``zero_opening_mv``
+     - The smallest :math:`O_0` of the four. This is twice the smaller of the lowest one and
+       minus the highest zero over all the data slicers' samples, the figure quoted in the
+       design review, fourth reading, W2.
+   * - ``threshold_opening_pct``, ``zero_opening_pct``
+     - The two worst openings as a percentage of ``eye_height_mv``. They are left out when the
+       eye is shut.
+
+The model's figures carry the prefix ``model_`` and take their percentages of
+``model_eye_height_mv``. No row judges these figures yet, and the threshold budget of at least
+80% of the eye height is measured here, not enforced. The bench fails on them only when their
+input is missing or garbled: a fit json without the four thresholds, thresholds that don't rise,
+a trim code outside 0 to 63, a data slicer that saw no ones or no zeros, or a simulator run that
+printed no levels or threshold for a data slicer. A missing figure of the model stops the bench
+before the transistor lane starts.
+
+
 Model eye
 ---------
 

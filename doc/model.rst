@@ -195,13 +195,15 @@ error, never a default.
        and one PRBS7 period are then played at the settled codes without noise or jitter, with the
        DCOC fast and starting at ``iph_avg``.
      - the codes and trims, ``settled_data_code``, ``settled_edge_code``, ``settled_code_span``
-       (unwrapped), ``err_flags``, ``model_eye_height_mv``, ``model_sampling_ps``
+       (unwrapped), ``err_flags``, ``model_eye_height_mv``, ``model_sampling_ps``, and for each data
+       slicer K ``model_dK_lowest_one_mv``, ``model_dK_highest_zero_mv``, ``model_dK_mean_mv`` and
+       ``model_dK_threshold_mv``
    * - ``eye``
      - The lane's 16 lead-in bits and one PRBS7 period played at the codes given by ``+ctle``,
        ``+vga`` and ``+data_code``, with the bits starting at ``+data_start_ps``, without training,
        noise or jitter. The lane bench uses it to set the model's eye beside the transistors' at the
        same codes.
-     - ``model_eye_height_mv``, ``model_sampling_ps``
+     - ``model_eye_height_mv``, ``model_sampling_ps`` and the data slicers' figures of lane mode
    * - ``case:NAME[,NAME]``, ``cases``
      - The logic bench cases below.
      - one line a case, ``cases``, ``failures``
@@ -209,7 +211,10 @@ error, never a default.
 In lane mode the eye height follows the definition of the benches: the smallest signal over the
 bits sent as ones minus the largest over the zeros, at the four data slicers' instants. A sample
 belongs to the bit whose small-signal pulse response peaks nearest to it. ``model_sampling_ps`` is the mean of each
-such instant minus its bit's start at the photodiode.
+such instant minus its bit's start at the photodiode. Each data slicer's levels are taken over its
+own instants alone, and its threshold is :math:`\theta_k` at the trims it holds when the eye is
+taken (the trained ones in lane mode, the reset value in eye mode). The lane bench forms the
+slicers' openings from them (the lane bench's document, Slicer openings).
 
 Training
 --------
