@@ -139,6 +139,66 @@ a trim code outside 0 to 63, a data slicer that saw no ones or no zeros, or a si
 printed no levels or threshold for a data slicer. A missing figure of the model stops the bench
 before the transistor lane starts.
 
+The table gives the figures of one run of the lane bench a corner at 3f03090
+(``signoff sim signoff/piro.toml lane --corner C --at iph_pp=100e-6 --at bit_rate=2.5e9``), with
+the extracted TIA and the other blocks' schematics. The codes, eye heights and model errors are
+those of CI's run of 9573189. The lowest one and the highest zero are over all four data
+slicers, and every opening is that of the worst slicer. Every data slicer trained to -0 at every
+corner, so the thresholds on transistors are the fit's threshold at -0.5 steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 18 12 18 15 15
+
+   * - Corner
+     - Eye height
+     - Lowest one / highest zero
+     - Threshold
+     - Threshold-referred opening
+     - Zero-referred opening
+     - Model, threshold / zero
+   * - tt
+     - 140.3 mV
+     - +64.5 / -75.8 mV
+     - -0.81 mV
+     - 130.5 mV (93.0%)
+     - 128.9 mV (91.9%)
+     - 92.7% / 91.0%
+   * - ss_hot
+     - 205.8 mV
+     - +88.6 / -117.2 mV
+     - -0.31 mV
+     - 177.9 mV (86.4%)
+     - 177.3 mV (86.1%)
+     - 79.9% / 79.0%
+   * - ss_cold
+     - 200.5 mV
+     - +55.2 / -145.3 mV
+     - -0.19 mV
+     - 110.8 mV (55.2%)
+     - 110.4 mV (55.0%)
+     - 60.2% / 59.2%
+   * - ff_cold
+     - 150.7 mV
+     - +74.2 / -76.5 mV
+     - -1.19 mV
+     - 150.6 mV (99.9%)
+     - 148.4 mV (98.5%)
+     - 96.7% / 98.8%
+   * - ff_hot
+     - 118.8 mV
+     - +49.5 / -69.3 mV
+     - -1.06 mV
+     - 101.1 mV (85.1%)
+     - 99.0 mV (83.3%)
+     - 96.9% / 99.2%
+
+The thresholds lie within 1.2 mV of zero, so the two openings differ by at most 2.2 mV on
+transistors, and ss_cold stays at 55% of its eye height against the threshold budget's 80%. The
+eye's centre there lies 45 mV below zero on transistors and 35 mV below on the model. The model
+places its thresholds 0.4 to 0.7 mV lower than the transistors at the same trims, since it uses
+the mean step over the whole code where the fit measured a smaller one about zero.
+
 
 Model eye
 ---------
