@@ -2,6 +2,9 @@
 CONFIG := signoff/piro.toml
 CORNER ?= tt
 PYTHON ?= python3
+# The targets here that keep a fitted bench's figures (lane, lane-dev, bench-%, plots) run its fits
+# strict: a misfit past its bound stops the bench, where sign-off's own runs print it as a failed figure
+STRICT_FITS := PIRO_STRICT_FITS=1
 
 # review checks of the plan, each at its corners
 REVIEW := review_r2_order:ss_cold review_r2_order:ff_hot \
@@ -31,15 +34,15 @@ test: deps
 
 # whole lane on transistors at one corner, with its figures
 lane: deps
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	$(STRICT_FITS) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # the development deck, with behavioural stand-ins for the levels named in PIRO_STANDINS
 lane-dev:
 	$(PYTHON) dev/standins.py
-	signoff sim dev/lane_dev.toml lane_dev --corner $(CORNER)
+	$(STRICT_FITS) signoff sim dev/lane_dev.toml lane_dev --corner $(CORNER)
 
 bench-%:
-	signoff sim $(CONFIG) $* --corner $(CORNER)
+	$(STRICT_FITS) signoff sim $(CONFIG) $* --corner $(CORNER)
 
 review:
 	@for item in $(REVIEW); do \
@@ -54,7 +57,7 @@ plots: deps
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim $(CONFIG) channel_loss --corner tt
 	for corner in tt ss_hot ss_cold; do \
-	    signoff sim $(CONFIG) lane --corner $$corner --out build/signoff/lane_$$corner || exit 1; \
+	    $(STRICT_FITS) signoff sim $(CONFIG) lane --corner $$corner --out build/signoff/lane_$$corner || exit 1; \
 	done
 	$(PYTHON) -m piro.plots tt ss_hot ss_cold
 	$(MAKE) --no-print-directory training-plot

@@ -288,6 +288,7 @@ def run(noise):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     results |= {"ctle_code": codes["ctle"], "vga_code": codes["vga"], "dcoc_fast": codes["fast"],
                 "fit_cpu_seconds": model["fit_cpu_seconds"],
+                model_mode.MISFIT_FIGURE: model[model_mode.MISFIT_FIGURE],
                 "cpu_seconds": children.ru_utime + children.ru_stime + time.process_time(),
                 "wall_seconds": time.time() - started}
     for name, value in results.items():

@@ -1,4 +1,10 @@
-"""The fitting script: python3 -m piro.fit MODE, run by signoff in the corner's folder."""
+"""The fitting script: python3 -m piro.fit MODE, run by signoff in the corner's folder.
+
+A fit whose misfit passes its bound goes on with what it fitted, and the mode prints
+fit_misfit_excess_pct, which a goal of the bench holds at or below zero. With
+PIRO_STRICT_FITS=1, as the make targets outside sign-off set it, such a fit raises
+fits.FitError instead, and the mode stops here with exit 1.
+"""
 
 import sys
 

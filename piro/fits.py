@@ -892,11 +892,68 @@ def sections_of(values):
                        for code, section in values[block].items()} for block in ("ctle", "vga")}}
 
 
-def fit_point(settings, folder, temp, vdd, reference=None):
+def misfits(polynomials, volts):
+    """Both fits' misfits at every code against their bounds, the CTLE polynomial's first.
+
+    polynomials holds (square, cube, misfit, linear misfit) for each CTLE code and
+    volts (V, misfit) for each VGA code, as fit_point finds them. Returns a list of
+    (fit, code, misfit, bound), fit being "ctle" or "compression".
+    """
+    found = [("ctle", int(code), float(polynomials[code][2]), CTLE_MISFIT[code]) for code in sorted(polynomials)]
+    found += [("compression", int(code), float(volts[code][1]), COMPRESSION_MISFIT[code]) for code in sorted(volts)]
+    if not found:
+        raise FitError("no misfits to judge")
+    return found
+
+
+def misfit_words(fit, code, misfit, bound):
+    if fit == "ctle":
+        return (f"the CTLE's input polynomial misses its large-signal response by {misfit:.1%} of its rms at CTLE "
+                f"code {code} (allowed {bound:.1%})")
+    return f"V tanh(x / V) misses the VGA chain's DC transfer by {misfit:.1%} of V at VGA code {code} (allowed {bound:.1%})"
+
+
+def judge_misfits(found, strict=True):
+    """The misfits past their bounds, in the order of misfits(); strict makes the first of them a FitError.
+
+    A bench's fit (not strict) goes on with what it fitted, and the bench prints
+    worst_misfit's excess as a figure that its goal holds at or below zero.
+    """
+    loose = [one for one in found if one[2] > one[3]]
+    if loose and strict:
+        raise FitError(misfit_words(*loose[0]) + f"; the fit is strict ({STRICT_VARIABLE}=1)")
+    return loose
+
+
+def worst_misfit(found):
+    """The misfit furthest past its bound, or nearest to it where all are inside.
+
+    Returns {"excess_pct": misfit minus bound in points of percent, negative when
+    every misfit is inside its bound, "fit", "code", "misfit", "bound", "words"}.
+    """
+    fit, code, misfit, bound = max(found, key=lambda one: one[2] - one[3])
+    return {"excess_pct": (misfit - bound) * 100, "fit": fit, "code": code, "misfit": misfit, "bound": bound,
+            "words": misfit_words(fit, code, misfit, bound)}
+
+
+def strict_wanted():
+    """Whether this process's fits stop on a misfit past its bound: PIRO_STRICT_FITS set and not 0.
+
+    The make targets outside sign-off set it, so that a figure that they keep never
+    comes from a bad fit; signoff's own runs leave it unset, and a misfit is then a
+    failed figure of the bench.
+    """
+    return os.environ.get(STRICT_VARIABLE, "").strip() not in ("", "0")
+
+
+def fit_point(settings, folder, temp, vdd, reference=None, strict=True):
     """Fit every model parameter at one temperature and supply of settings' corner; returns the parameter file.
 
     reference is another point's parameter file, whose sections then give every
-    section its order and start.
+    section its order and start. A strict fit raises FitError when a misfit passes
+    its bound; otherwise it goes on with what it fitted, and the file's notes and
+    the .json beside it record the misfits (the .json's "misfit" holds the worst,
+    as worst_misfit gives it, and "loose" those past their bounds).
     """
     point = Point(settings, folder, temp, vdd)
     starts = sections_of(params.read(reference)) if reference is not None else None
@@ -922,10 +979,6 @@ def fit_point(settings, folder, temp, vdd, reference=None):
                                                 LARGE_SIGNAL_LEAD_IN * point.ui)
             monotonic_over(*polynomials[code][:2], drive.min(), drive.max(), code)
     lag = float(np.median(list(lags.values())))
-    loose = [code for code in sorted(polynomials) if polynomials[code][2] > CTLE_MISFIT[code]]
-    if loose:
-        raise FitError(f"the CTLE's input polynomial misses its large-signal response by {polynomials[loose[0]][2]:.1%} "
-                       f"of its rms at CTLE code {loose[0]} (allowed {CTLE_MISFIT[loose[0]]:.0%})")
 
     # DCOC corner per ohm of DC transimpedance, negative for a loop that runs away
     constants = {}
@@ -942,10 +995,12 @@ def fit_point(settings, folder, temp, vdd, reference=None):
     # the output limit at every VGA code, since the load devices that a code switches set the swing
     volts = {code: compression_volts(sweep, columns["v(out_p)"] - columns["v(out_n)"])
              for code, (sweep, columns) in results["compression"].items()}
-    loose = [code for code in volts if volts[code][1] > COMPRESSION_MISFIT[code]]
-    if loose:
-        raise FitError(f"V tanh(x / V) misses the VGA chain's DC transfer by {volts[loose[0]][1]:.1%} of V "
-                       f"at VGA code {loose[0]} (allowed {COMPRESSION_MISFIT[loose[0]]:.1%})")
+
+    # both fits' misfits against their bounds: a strict fit stops on the first one past its bound, a
+    # bench's fit goes on with what it fitted and records them, and the bench prints the worst
+    judged = misfits(polynomials, volts)
+    loose = judge_misfits(judged, strict)
+    misfit_worst = worst_misfit(judged)
     walk = results["clock_walk"]
     table = pi_table(walk, point.period)
     skews = slicer_skews(walk, table, point.ui)
@@ -987,6 +1042,9 @@ def fit_point(settings, folder, temp, vdd, reference=None):
                     for setting in ("fast", "track") for c, v in DCOC_CODES)
         + f"; K taken at codes {highest[0]}/{highest[1]} with {settings['iph_avg'] * 1e6:g} uA average",
         "dcoc_range_ua: average photocurrents at which the limit flag rises (fast setting)",
+        ("misfits past their bounds, fitted on regardless: " + "; ".join(misfit_words(*one) for one in loose)
+         if loose else f"misfits within their bounds; the nearest: {misfit_worst['words']}")
+        + f" (worst excess {misfit_worst['excess_pct']:+.2f} points of percent)",
         "compression_v: the output limit at each VGA code from its DC transfer; misfit of V tanh(x / V) "
         + ", ".join(f"{code}: {misfit:.0%}" for code, (value, misfit) in volts.items()),
         f"data_delay_ps: the cascade's pure delay {sections['delay'] * 1e12:.1f} ps from the ac runs, plus the median "
@@ -1006,6 +1064,8 @@ def fit_point(settings, folder, temp, vdd, reference=None):
     path = params.write(point.folder / f"{name}.params", values, notes)
     (point.folder / f"{name}.json").write_text(json.dumps({
         "cpu_seconds": cpu, "deck_seconds": point.seconds, "section_misses": sections["misses"],
+        "misfit": misfit_worst, "loose": [dict(zip(("fit", "code", "misfit", "bound"), one)) for one in loose],
+        "strict": strict,
         "cascade_worst": worst, "dcoc": {f"{k[0]}_c{k[1]}_v{k[2]}": v for k, v in constants.items()},
         "compression": volts, "ctle_polynomial": polynomials, "ctle_lag_ps": {code: value * 1e12 for code, value in lags.items()}, "walk_ps": list(walk["instants"] * 1e12),
         "phases_ps": list(walk["phases"] * 1e12),
@@ -1019,6 +1079,9 @@ COMPRESSION_CODES = tuple(range(params.VGA_CODES))
 # percent. The clean fits are those of 2e22e9b at the five corners' own points, their four drift
 # points each, the stretch points at tt and the noise bench's points at 105 C: the compression's worst
 # runs from 11.7% at VGA code 0 to 4.6% at code 7, the CTLE polynomial's from 9.3% to 12.0%.
+# A misfit past its bound stops a strict fit (STRICT_VARIABLE set, as the make targets outside sign-off
+# do) and is a failed figure of the bench otherwise (fit_misfit_excess_pct, held at or below 0 by a goal).
+STRICT_VARIABLE = "PIRO_STRICT_FITS"
 COMPRESSION_MISFIT = (0.15, 0.135, 0.12, 0.105, 0.09, 0.075, 0.07, 0.06)
 CTLE_MISFIT = (0.12, 0.12, 0.125, 0.125, 0.13, 0.135, 0.14, 0.14, 0.145, 0.145, 0.145, 0.145, 0.14, 0.135, 0.14, 0.15)
 SLICER_NOISE_MV = 1.0

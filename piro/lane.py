@@ -282,6 +282,7 @@ class Lane:
             self.unmatched = str(failure)
         eye_centre = data_delay + lane_centre if lane_centre is not None else float("nan")
         result["model_sampling_minus_centre_ps"] = model["model_sampling_ps"] - eye_centre * 1e12
+        result[model_mode.MISFIT_FIGURE] = model[model_mode.MISFIT_FIGURE]
 
         (self.folder / "lane.json").write_text(json.dumps({
             "corner": self.settings["corner"], "figures": result, "codes": self.codes, "runs": self.runs,

@@ -20,6 +20,8 @@ SOAK_FIGURES = ("soak_errors", "soak_retrains", "soak_bits", "noise_mv_rms", "ji
 FIGURE = re.compile(r"^\s*(\w+)\s+=\s+(\S+)\s*$")
 STIMULUS = ("iph_pp", "iph_avg", "bit_rate")
 SEED = 1
+# what a bench that fits prints as its worst misfit against its bound, in points of percent
+MISFIT_FIGURE = "fit_misfit_excess_pct"
 SLICERS = 8
 # what the simulator's lane mode prints: the settled codes, the trims and the model's eye
 SETTLED = ("ctle_code", "vga_code", "dcoc_fast", "settled_data_code", "settled_edge_code", "settled_code_span",
@@ -120,18 +122,34 @@ def train_results(trained):
         results["train_run_us"] = results.pop("train_time_us")
     return results
 
+def fit_record(path):
+    """What fit_point keeps beside a parameter file: CPU seconds, misfits and the rest."""
+    return json.loads(Path(path).with_suffix(".json").read_text())
+
+
+def misfit_line(misfit, where):
+    """A line that names the worst misfit of a fit against its bound; it holds no ' = ', so it is no figure."""
+    state = "past its bound" if misfit["excess_pct"] > 0 else "within its bound"
+    return f"worst misfit of the fit {where}: {misfit['words']}, {misfit['excess_pct']:+.2f} points, {state}"
+
+
 def trained_codes(settings, folder, start_ps):
     """Fit the model at the corner's own point, train it from reset with the logic and the training code,
     and let the CDR settle at 0 ppm with the first bit start_ps after ck0's edge.
 
-    Returns the settled codes and trims, and the lane mode's figures with the fit's CPU seconds.
+    Returns the settled codes and trims, and the lane mode's figures with the fit's CPU seconds and its
+    worst misfit against its bound (MISFIT_FIGURE, positive when a misfit passes its bound, which stops
+    only a strict fit: see fits.strict_wanted).
     """
     folder = Path(folder)
     print(f"model fit at {settings['corner']}, {settings['temp']:g} C, {settings['vdd']:g} V, "
           f"{settings['bit_rate'] / 1e9:g} Gb/s", flush=True)
-    path = fits.fit_point(settings, folder / "fit_model", settings["temp"], settings["vdd"])
-    cpu = json.loads(path.with_suffix(".json").read_text())["cpu_seconds"]
+    path = fits.fit_point(settings, folder / "fit_model", settings["temp"], settings["vdd"],
+                          strict=fits.strict_wanted())
+    record = fit_record(path)
+    cpu = record["cpu_seconds"]
     print(f"model fit: {cpu:.0f} s of CPU, {path.name}", flush=True)
+    print(misfit_line(record["misfit"], f"at {settings['temp']:g} C, {settings['vdd']:g} V"), flush=True)
 
     arguments = stimulus(settings, [path]) + [f"+data_start_ps={start_ps:.6f}"]
     print(f"training from reset on the model, then the first bit {start_ps:.1f} ps after ck0 at 0 ppm", flush=True)
@@ -146,15 +164,22 @@ def trained_codes(settings, folder, start_ps):
           f"data {codes['data']}, edge {codes['edge']} (settled within {found['settled_code_span']:g} steps), "
           f"trims {codes['trims']}", flush=True)
     found["fit_cpu_seconds"] = cpu
+    found[MISFIT_FIGURE] = record["misfit"]["excess_pct"]
     return codes, found
 
 
 def fit(settings, folder, temp, vdd, reference=None):
-    """One point's parameter file, fitted in its own folder and copied into the corner's folder."""
+    """One point's parameter file, fitted in its own folder and copied into the corner's folder.
+
+    Returns the copy and the fit's worst misfit against its bound (as fits.worst_misfit gives it).
+    """
     print(f"fit at {settings['corner']}, {temp:g} C, {vdd:g} V", flush=True)
-    path = fits.fit_point(settings, folder / f"fit_{temp:g}c_{vdd:g}v".replace("-", "m"), temp, vdd, reference)
+    path = fits.fit_point(settings, folder / f"fit_{temp:g}c_{vdd:g}v".replace("-", "m"), temp, vdd, reference,
+                          strict=fits.strict_wanted())
     params.read(path)
-    return Path(shutil.copy(path, folder / path.name))
+    misfit = fit_record(path)["misfit"] | {"point": f"{temp:g} C, {vdd:g} V"}
+    print(misfit_line(misfit, f"at {misfit['point']}"), flush=True)
+    return Path(shutil.copy(path, folder / path.name)), misfit
 
 
 def main():
@@ -164,13 +189,16 @@ def main():
     own, *drift = points(settings)
 
     # bring-up at the corner's own point first, so a lane that can't train costs one fit
-    files = [fit(settings, folder, *own)]
+    path, misfit = fit(settings, folder, *own)
+    files, misfits = [path], [misfit]
     print(f"training from reset on the model at {settings['corner']}'s own point", flush=True)
     results = train_results(figures(run_model(files, "train", folder, stimulus(settings, files)), TRAIN_FIGURES))
 
     if "train_time_us" in results:
         for temp, vdd in drift:
-            files.append(fit(settings, folder, temp, vdd, files[0]))
+            path, misfit = fit(settings, folder, temp, vdd, files[0])
+            files.append(path)
+            misfits.append(misfit)
         print(f"soak on the model over {len(files)} points of temperature and supply", flush=True)
         soaked = figures(run_model(files, "soak", folder, stimulus(settings, files)), SOAK_FIGURES)
         results |= {name: soaked[name] for name in SOAK_FIGURES}
@@ -181,6 +209,9 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = children.ru_utime + children.ru_stime + time.process_time()
     results["fit_points"] = len(files)
+    worst = max(misfits, key=lambda misfit: misfit["excess_pct"])
+    print(misfit_line(worst, f"over the {len(files)} points, at {worst['point']}"), flush=True)
+    results[MISFIT_FIGURE] = worst["excess_pct"]
     results["cpu_minutes"] = cpu / 60
     results["wall_minutes"] = (time.time() - started) / 60
     for name, value in results.items():

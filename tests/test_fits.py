@@ -246,6 +246,110 @@ class TestReaders:
             fits.section_data(tmp_path, 8, 0)
 
 
+def fitted(ctle_share=0.8, compression_share=0.8, **changes):
+    """Polynomials and compression limits as fit_point finds them, each misfit a share of its code's bound.
+
+    changes ("ctle3" or "compression1" = misfit) sets a code's misfit outright.
+    """
+    polynomials = {code: (-0.2, -0.1, ctle_share * bound, 0.2) for code, bound in enumerate(fits.CTLE_MISFIT)}
+    volts = {code: (0.8, compression_share * bound) for code, bound in enumerate(fits.COMPRESSION_MISFIT)}
+    for name, misfit in changes.items():
+        if name.startswith("ctle"):
+            polynomials[int(name[4:])] = (-0.2, -0.1, misfit, 0.2)
+        else:
+            volts[int(name[11:])] = (0.8, misfit)
+    return polynomials, volts
+
+
+class TestMisfits:
+    """A misfit past its bound: a positive figure on the bench path, a FitError on the strict one."""
+
+    def test_clean_fit_reads_at_or_below_zero(self):
+        judged = fits.misfits(*fitted())
+        assert len(judged) == len(fits.CTLE_MISFIT) + len(fits.COMPRESSION_MISFIT)
+        assert fits.judge_misfits(judged, strict=True) == []
+        worst = fits.worst_misfit(judged)
+        assert worst["excess_pct"] <= 0
+        # every misfit is 80% of its own bound, so the nearest is that of the smallest bound (VGA code 7, 6%)
+        assert (worst["fit"], worst["code"]) == ("compression", 7)
+        assert worst["excess_pct"] == pytest.approx((0.8 - 1) * 6)
+
+    def test_fit_at_its_bound_passes_both_paths(self):
+        judged = fits.misfits(*fitted(compression1=fits.COMPRESSION_MISFIT[1]))
+        assert fits.judge_misfits(judged, strict=True) == []
+        assert fits.worst_misfit(judged)["excess_pct"] == 0
+
+    def test_compression_past_its_bound_is_a_positive_figure_on_the_bench_path(self):
+        # the planted CMFB fault at ss_hot: 14.1% of V at VGA code 1 against 13.5%
+        judged = fits.misfits(*fitted(compression1=0.141))
+        loose = fits.judge_misfits(judged, strict=False)
+        assert loose == [("compression", 1, 0.141, 0.135)]
+        worst = fits.worst_misfit(judged)
+        assert worst["excess_pct"] == pytest.approx(0.6)
+        assert (worst["fit"], worst["code"], worst["misfit"], worst["bound"]) == ("compression", 1, 0.141, 0.135)
+        assert "14.1% of V at VGA code 1 (allowed 13.5%)" in worst["words"]
+
+    def test_compression_past_its_bound_raises_on_the_strict_path(self):
+        judged = fits.misfits(*fitted(compression1=0.141))
+        with pytest.raises(fits.FitError, match=r"14\.1% of V at VGA code 1 \(allowed 13\.5%\)"):
+            fits.judge_misfits(judged, strict=True)
+
+    def test_ctle_polynomial_past_its_bound(self):
+        judged = fits.misfits(*fitted(ctle15=0.18))
+        assert fits.worst_misfit(judged)["excess_pct"] == pytest.approx(3.0)
+        assert fits.judge_misfits(judged, strict=False) == [("ctle", 15, 0.18, 0.15)]
+        with pytest.raises(fits.FitError, match=r"18\.0% of its rms at CTLE code 15 \(allowed 15\.0%\)"):
+            fits.judge_misfits(judged, strict=True)
+
+    def test_worst_of_both_fits_and_the_ctle_first_when_strict(self):
+        judged = fits.misfits(*fitted(ctle2=0.13, compression7=0.09))
+        assert [one[:2] for one in fits.judge_misfits(judged, strict=False)] == [("ctle", 2), ("compression", 7)]
+        worst = fits.worst_misfit(judged)
+        assert (worst["fit"], worst["code"]) == ("compression", 7)
+        assert worst["excess_pct"] == pytest.approx(3.0)
+        with pytest.raises(fits.FitError, match="CTLE code 2"):
+            fits.judge_misfits(judged, strict=True)
+
+    def test_default_is_strict(self):
+        with pytest.raises(fits.FitError):
+            fits.judge_misfits(fits.misfits(*fitted(compression_share=1.1)))
+
+    def test_no_misfits_fails(self):
+        with pytest.raises(fits.FitError):
+            fits.misfits({}, {})
+
+    @pytest.mark.parametrize("value, strict", [(None, False), ("", False), ("0", False), ("1", True)])
+    def test_strict_from_the_environment(self, monkeypatch, value, strict):
+        if value is None:
+            monkeypatch.delenv(fits.STRICT_VARIABLE, raising=False)
+        else:
+            monkeypatch.setenv(fits.STRICT_VARIABLE, value)
+        assert fits.strict_wanted() is strict
+
+
+def noted_misfits(path):
+    """(fit, code, misfit) from the notes of a fitted set, as whole percents."""
+    text = Path(path).read_text()
+    compression = text.split("misfit of V tanh(x / V) ", 1)[1].split("\n", 1)[0]
+    ctle = text.split("rms misfit with and without it ", 1)[1].split("\n", 1)[0]
+    found = [("compression", int(code), float(misfit) / 100)
+             for code, misfit in (item.rstrip("%").split(": ") for item in compression.split(", "))]
+    found += [("ctle", int(code), float(misfit.split("%/")[0]) / 100)
+              for code, misfit in (item.split(": ") for item in ctle.split(", "))]
+    return found
+
+
+@pytest.mark.parametrize("case", sorted(Path("tests/cases").glob("fit_*.params")), ids=lambda path: path.stem)
+def test_committed_fitted_sets_are_inside_their_bounds(case):
+    # the sets that the model's tests and the training plot read came from clean fits: each misfit,
+    # noted in whole percents, within its bound once rounding is allowed for
+    bounds = {"ctle": fits.CTLE_MISFIT, "compression": fits.COMPRESSION_MISFIT}
+    found = noted_misfits(case)
+    assert len(found) == len(fits.CTLE_MISFIT) + len(fits.COMPRESSION_MISFIT)
+    assert [(fit, code) for fit, code, misfit in found if misfit - 0.005 > bounds[fit][code]] == []
+    assert "misfits past their bounds" not in case.read_text()
+
+
 CASE = "tests/cases/fit_tt.params"
 
 
