@@ -441,7 +441,11 @@ Plots
 Rows not met
 ------------
 
-Every row of the specification is met. The planted fault of the common-mode hold now stops the
-model's fit at ss_hot before the afe bench can judge its row, and it is listed with its runs in
-the project's open items, as are the goals of the design review that are not met yet (the eye's
-spread over the corners and the sampling instant at the slow corners).
+Every row of the specification is met. A misfit of the model's fits past its bound no longer
+stops a bench: the fit goes on, and the bench's ``fit_misfit_excess_pct`` fails a goal (see the
+document on the model's fits). The planted fault of the common-mode hold, which used to stop the
+model's fit at ss_hot before the afe bench could judge its row, now reaches the transimpedance
+row at both slow corners and fails it (59.4 dBohm at ss_hot and 60.6 dBohm at ss_cold against 63
+on a patched copy of 4de565a). The goals of the design review that are not met yet (the eye's
+spread over the corners and the sampling instant at the slow corners) are listed in the
+project's open items.

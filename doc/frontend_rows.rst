@@ -63,6 +63,12 @@ in power over blocks, and the blocks must add up to the total within 2%.
      - codes and DCOC setting found by training
    * - ``fit_cpu_seconds``, ``cpu_seconds``, ``wall_seconds``
      - the model fit's CPU, and the whole bench's CPU and wall time
+   * - ``fit_misfit_excess_pct``
+     - the model fit's worst misfit against its bound over the codes of its compression and
+       CTLE-polynomial fits, in points of percent, negative when clean; a misfit past its bound no
+       longer stops the bench, and the goals on ``spec.afe_fit_misfit`` and
+       ``spec.noise_fit_misfit`` hold this figure at or below zero (see the document on the
+       model's fits)
 
 The noise blocks are ``tia`` (the signal inverter XMP1 and XMN1), ``rf`` (XRF1), ``sink`` (the
 DCOC sink XMS1), ``dummy`` (the dummy TIA with its resistor and sink copy), ``pad``, ``ctle``,

@@ -104,8 +104,14 @@ The simulator's ``eye`` mode gives the same eye at codes given on the command li
    * - ``sampling_minus_centre_ps``
      - The transistor lane's own mean data-slicer instant minus its eye centre, so how far the
        trained data code sits from the centre on the transistors.
+   * - ``fit_misfit_excess_pct``
+     - The model fit's worst misfit against its bound, in points of percent over the codes of the
+       compression and CTLE-polynomial fits, negative when clean; held at or below zero by the
+       goal on ``spec.lane_fit_misfit`` (see the document on the model's fits).
 
-A failed fit, a lane that doesn't train, an error flag at the handover or a simulator run that
+A misfit of the model's fit past its bound no longer stops the bench: the fit goes on, the lane
+runs, and ``fit_misfit_excess_pct`` fails its goal (under ``PIRO_STRICT_FITS=1``, as ``make lane``
+and ``make plots`` set it, it still stops the bench). Any other failed fit, a lane that doesn't train, an error flag at the handover or a simulator run that
 fails stops the bench before the lane runs, at 50 uA and at 3.2 Gb/s as at every corner, and
 ``make model`` is run first when ``build/model/piro_sim`` is missing. When the transistor eye is shut the error has no meaning, so
 the bench prints its other figures and then fails.

@@ -11,7 +11,9 @@ own point is fitted first, and the model trains on it from reset
 (``build/model/piro_sim +mode=train``). Only a lane that ends trained goes on to the four other
 points and the soak over all five (``+mode=soak``), so a fault that stops bring-up costs one fit
 and one training run (U5). The script prints ``train_time_us``, ``soak_errors``,
-``soak_retrains``, ``soak_bits``, the noise and jitter that the soak assumed, and ``fit_points``.
+``soak_retrains``, ``soak_bits``, the noise and jitter that the soak assumed, ``fit_points`` and
+``fit_misfit_excess_pct``, the worst misfit of its fits against its bound (see "Misfits past their
+bounds").
 The soak's error count is an estimate from the model with that noise and jitter, not a
 transistor result.
 
@@ -27,8 +29,8 @@ inside the row. The mode prints that figure as ``train_run_us`` instead of ``tra
 leaves the other four points and the soak out, because the soak needs a trained lane. The train time and soak rows then fail
 for want of a figure, while the bench itself completes.
 
-One point is fitted by ``piro.fits.fit_point(settings, folder, temp, vdd)``, which the lane mode
-can call as well. The temperature of a point is set by a ``.temp`` card after the header, and
+One point is fitted by ``piro.fits.fit_point(settings, folder, temp, vdd, strict=...)``, which
+the lane, afe and noise modes call as well. The temperature of a point is set by a ``.temp`` card after the header, and
 its supply by the decks' own sources, which are written as numbers. Every deck runs in the
 point's folder, two at a time, and a deck that fails, prints an error or runs at the wrong
 temperature stops the fit.
@@ -156,8 +158,8 @@ The three VGA stage pairs with their CMFB are driven on the signal half from a s
 chain unit (the trip point at which the CTLE output sits) through 300 ohm, and swept over
 +-0.6 V in 20 mV steps at every VGA code. ``V tanh(x / V)`` is fitted to the output
 difference, where x is the gain at the centre times the input, and the file keeps one V for
-each code. The fit fails if it misses the transfer by more (rms) than the bound of its code
-below. At tt V runs from 0.76 V at code 0 to 1.19 V at code 7, with misfits from 9.8% (code 0)
+each code. Its rms misfit is held to the bound of its code below (see "Misfits past their
+bounds" for what happens past it). At tt V runs from 0.76 V at code 0 to 1.19 V at code 7, with misfits from 9.8% (code 0)
 to 3.1% (code 7). The limit falls toward the low codes because the load devices that a code
 switches in also clamp the swing.
 
@@ -180,11 +182,13 @@ clean fit of its code, rounded up to half a percent (``COMPRESSION_MISFIT`` in
 The planted fault ``tests/faults/cmfb_diode_width.patch`` widens the common-mode hold's diode
 devices, and its chain misses the tanh by 14.0 to 14.6% at every code at ss_hot (the afe bench on
 a patched copy of 2e22e9b, with the earlier bound of 15% at every code). Any slip that loads the
-VGA chain makes the tanh fit worse the way a lower code does, so the fit now stops on that fault
-from code 1 on, before the afe bench can judge its row, and sign-off counts a stopped bench as no
-catch. The fault stays in the sign-off run as a listed miss. The afe bench's catch is now held by
-``tests/faults/ctle_divider_cap.patch``, a slip ahead of the chain that the fits let through (its
-row above).
+VGA chain makes the tanh fit worse the way a lower code does, so the fit passes its bound on that
+fault from code 1 on (14.1% of V at VGA code 1 against 13.5%). While a misfit past its bound
+stopped the bench, that stopped the afe bench at ss_hot before it could judge its row, and
+sign-off counts a stopped bench as no catch. Since the design review's W5 the fit goes on and the
+bench prints the misfit as a failed figure (below), so the afe bench runs to its rows on this
+fault too. ``tests/faults/ctle_divider_cap.patch``, a slip ahead of the chain that the fits let
+through (its row above), holds a second catch of the afe bench.
 
 At code 0 the input stage limits first and the transfer is not symmetric (it expands slightly
 on the positive side before it compresses), which the symmetric fit does not carry. The model
@@ -216,9 +220,9 @@ weights give :math:`a` and :math:`b` of :math:`u = v + a v^2 + b v^3` as the sec
 the first. At the low codes the CTLE's output saturates at the drive's extremes, and the cubic
 then turns back just inside them (at ss_hot, code 0, at 0.38 V of a 0.45 V drive). The model
 holds the polynomial at its turning points, so the fit fails only when it turns back within the
-middle three quarters of the drive. It also fails when its rms residual exceeds the bound of its
-code, a quarter above the worst clean fit of that code over the same 33 fits, rounded up to half a
-percent. With the divider ahead of the CTLE the misfit is largest at ss_cold and barely depends on
+middle three quarters of the drive. Its rms residual is held to the bound of its code, a quarter
+above the worst clean fit of that code over the same 33 fits, rounded up to half a percent (see
+"Misfits past their bounds"). With the divider ahead of the CTLE the misfit is largest at ss_cold and barely depends on
 the code.
 
 Residuals (rms, as a share of the response's rms) with the polynomial and, after the slash,
@@ -240,6 +244,38 @@ Code  tt a / b       tt       ss_hot   ss_cold  ff_cold  ff_hot  tt, 3.2 Gb/s  B
 
 The codes left out have bounds between 12% and 15% (``CTLE_MISFIT`` in ``piro/fits.py``). At
 50 uA peak to peak (tt) every code fits within 1.2%.
+
+Misfits past their bounds
+-------------------------
+
+The two bounds above (``COMPRESSION_MISFIT`` and ``CTLE_MISFIT``) say how far a clean circuit's
+transfer strays from the model's shape. A misfit past its bound means that the model of that
+point may misstate the eye, and what follows depends on who asked for the fit:
+
+- In sign-off's own runs (the afe, noise, model and lane modes of ``python3 -m piro.fit``, as
+  ``signoff run`` and ``signoff sim`` start them) the fit goes on with what it fitted and records
+  its misfits, and the bench runs to its end. Every such bench prints, at every corner, clean or
+  not, ``fit_misfit_excess_pct``: the largest misfit minus its bound over the codes of both fits,
+  in points of percent, negative when every misfit is inside its bound. The model bench prints the
+  worst of its up to five points. A line before the figures names the fit and the code that gave
+  it, for example ``worst misfit of the fit at 105 C, 1.71 V: V tanh(x / V) misses the VGA chain's
+  DC transfer by 14.1% of V at VGA code 1 (allowed 13.5%), +0.60 points, past its bound``.
+- Each of those benches has a stretch row in its part of ``signoff/parts`` (``afe_fit_misfit``,
+  ``noise_fit_misfit``, ``model_fit_misfit``, ``lane_fit_misfit``) that records the worst over its
+  runs as the figure ``spec.NAME`` and adds no run, and a ``[[goal]]`` with ``max = 0`` on that
+  figure, so a run whose rows are all met still fails on a misfit. The lane's stretch runs at
+  50 uA and 3.2 Gb/s have stretch rows of their own (``lane_fit_misfit_50ua``,
+  ``lane_fit_misfit_3g2``), which record the figure and gate nothing, like those runs' other rows.
+- With ``PIRO_STRICT_FITS=1`` the fit is strict: the first misfit past its bound (the CTLE
+  polynomial's before the compression's) raises ``FitError`` and the mode stops with exit 1, as
+  every fit did before. The make targets that keep a fitted bench's figures outside sign-off set
+  it: ``make lane``, ``make lane-dev``, ``make bench-NAME`` and the lane runs of ``make plots``, so
+  no figure that they leave comes from a bad fit. ``piro.fits.fit_point`` is strict unless its
+  caller passes ``strict=False``.
+
+Either way the parameter file's notes say whether the misfits stayed within their bounds (and
+which was nearest) or list those past them, and the ``.json`` beside it keeps the worst as
+``misfit`` and those past their bounds as ``loose``. The bounds themselves are unchanged.
 
 DCOC loop
 ---------

@@ -112,8 +112,12 @@ of which the flow bench, which starts as the lanes end, took 2,707 s, and its fo
 The run of 90e43a3 had taken 4,441 s. Every fit now also runs the lane's clocking level at code 0,
 and the five model benches, which run beside the flow, took 25.0 to 29.7 CPU minutes against
 20.8 to 24.9, so the flow shared the machine for longer. Its sign-off of `signoff/piro.toml` met
-all 23 rows and reported OPEN, because the planted fault of the common-mode hold stops the
-model's fit at ss_hot, which is listed in `signoff/pending`. `signoff/tia.toml` gave SIGNOFF
+all 23 rows and reported OPEN, because the planted fault of the common-mode hold stopped the
+model's fit at ss_hot, which was listed in `signoff/pending`. Since then a misfit past its bound
+is a failed figure of its bench (`fit_misfit_excess_pct`, held at or below zero by a goal of each
+fitting bench) rather than a stopped bench, and on a patched copy of 4de565a the afe bench runs
+through that fault at ss_hot to 59.4 dBohm against the row's 63 (see the document on the model's
+fits). `signoff/tia.toml` gave SIGNOFF
 PASS, and `make test` passed 184 tests.
 
 ![Channel loss](doc/plots/channel_loss.png) ![Eye at ss_hot](doc/plots/eye_ss_hot.png) ![Eye at ss_cold](doc/plots/eye_ss_cold.png) ![Margin scan](doc/plots/margin_scan.png) ![Training at tt](doc/plots/training_tt.png) ![Jitter transfer](doc/plots/jitter_transfer.png) ![TIA layout](doc/plots/tia_layout.png)
