@@ -122,6 +122,7 @@ def train_results(trained):
         results["train_run_us"] = results.pop("train_time_us")
     return results
 
+
 def fit_record(path):
     """What fit_point keeps beside a parameter file: CPU seconds, misfits and the rest."""
     return json.loads(Path(path).with_suffix(".json").read_text())

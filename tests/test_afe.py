@@ -136,3 +136,29 @@ def test_missing_or_garbled_totals_fail(tmp_path):
     garbled.write_text("onoise_total 5.0e-04\n")
     with pytest.raises(measure.MeasureError):
         afe.read_totals(garbled)
+
+
+# the mode's figures: the fit's worst misfit against its bound is printed beside the rows
+@pytest.mark.parametrize("noise", [False, True])
+def test_mode_prints_the_fits_misfit_beside_its_rows(tmp_path, monkeypatch, capsys, noise):
+    codes = {"ctle": 11, "vga": 5, "fast": 0, "data": 21, "edge": 6, "trims": [32] * 8}
+
+    class FrontEnd:
+        def __init__(self, settings, folder, given):
+            assert given == codes
+            self.point = type("Point", (), {"seconds": {"afe": 2.8}})()
+
+        def measure(self, with_noise):
+            assert with_noise is noise
+            return {"transimpedance_dbohm": 59.3693, "bandwidth_ghz": 1.48522}
+
+    # a fit past its bound, as on the planted CMFB fault at ss_hot (14.5% of V at VGA code 7 against 6%)
+    model = {"fit_cpu_seconds": 105.7, afe.model_mode.MISFIT_FIGURE: 8.47618}
+    monkeypatch.setattr(afe.spice, "corner", lambda: {"corner": "ss_hot", "temp": 105.0, "vdd": 1.71,
+                                                      "dir": str(tmp_path)})
+    monkeypatch.setattr(afe.model_mode, "trained_codes", lambda settings, folder, start: (codes, model))
+    monkeypatch.setattr(afe, "FrontEnd", FrontEnd)
+    assert afe.run(noise) == 0
+    printed = capsys.readouterr().out
+    assert "transimpedance_dbohm = 59.3693\n" in printed and "bandwidth_ghz = 1.48522\n" in printed
+    assert "fit_misfit_excess_pct = 8.47618\n" in printed
