@@ -58,7 +58,16 @@ On the clean tree the other fitting benches print the figure as well:
 --corner tt` gave 198.71 us, 0 soak errors and 0 retrains in 1.015e7 bits with
 `fit_misfit_excess_pct` -2.06, the worst of its five points (compression at VGA code 5, 5.4%
 against 7.5%, at -40 C and 1.89 V; -2.87, -2.76, -3.28 and -3.50 at the others), in 9.7 CPU
-minutes.
+minutes. `signoff sim signoff/piro.toml lane --corner ss_hot` (which, with `--corner`, also runs
+the stretch points at ss_hot) gave 0 bit errors in 127 bits, an eye of 205.82 mV and 0.935 UI,
+14.98 pJ a bit and a model eye 2.03% off the transistors' at CTLE 15 / VGA 0, and 0 errors with
+104.48 mV at 50 uA and 208.94 mV at 3.2 Gb/s, each with `fit_misfit_excess_pct` -3.75 (the same
+fit's compression at VGA code 5 is the nearest to its bound in all three).
+
+signoff's own fault check, `signoff run CONFIG --only faults` on a configuration with
+signoff/piro.toml's limits, block parts and afe bench and this fault alone, planted it in a copy
+of e906da6 and reported "pass cmfb_diode_width: caught by spec:transimpedance: 59.3693 dBohm (at
+least 63) at ss_hot; 2 values from 59.369 to 60.61, 2 outside", in 495 s on two cores.
 
 `make bench-afe CORNER=ss_hot` on the patched copy, which is strict, still stops in the fit:
 "afe failed: V tanh(x / V) misses the VGA chain's DC transfer by 14.1% of V at VGA code 1
