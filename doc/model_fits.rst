@@ -187,7 +187,10 @@ fault from code 1 on (14.1% of V at VGA code 1 against 13.5%). While a misfit pa
 stopped the bench, that stopped the afe bench at ss_hot before it could judge its row, and
 sign-off counts a stopped bench as no catch. Since the design review's W5 the fit goes on and the
 bench prints the misfit as a failed figure (below), so the afe bench runs to its rows on this
-fault too. ``tests/faults/ctle_divider_cap.patch``, a slip ahead of the chain that the fits let
+fault too: on a patched copy of 4de565a it trained ss_hot to CTLE 11 / VGA 5 and read 59.4 dBohm
+and 1.49 GHz there (``fit_misfit_excess_pct`` +8.48, VGA code 7 at 14.5% against 6%), and 60.6
+dBohm and 1.23 GHz at ss_cold, and signoff's fault check counts the fault as caught by the
+transimpedance row (see the note on misfits as failed figures). ``tests/faults/ctle_divider_cap.patch``, a slip ahead of the chain that the fits let
 through (its row above), holds a second catch of the afe bench.
 
 At code 0 the input stage limits first and the transfer is not symmetric (it expands slightly
