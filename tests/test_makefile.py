@@ -18,7 +18,9 @@ def dry_run(target, folder):
 
 
 def first_line(lines, start):
-    found = [number for number, line in enumerate(lines) if line.lstrip().startswith(start)]
+    """The first command that starts with start, after any variable settings ahead of it."""
+    found = [number for number, line in enumerate(lines)
+             if line.lstrip().startswith(start) or f"=1 {start}" in line]
     assert found, f"no line starts with {start!r}"
     return found[0]
 
