@@ -6,7 +6,8 @@ against the kit's model files. Every finding below was accepted and the plan was
 A second reading of the plan and the specification added S1 and S2, and a reading of the plan
 against the first lane on transistors added T1 to T5. A reading of the first trained lane, its
 eyes, training trace, logic and CI run added U1 to U5, and a check of the changed plan by hand
-calculation added V1 to V4. The last column gives the check that
+calculation added V1 to V4. A reading of the lane with the linear equaliser added W1 to W9, and
+a second reading of the changed plan X1 to X4. The last column gives the check that
 covers each finding and where it stands. "Not built yet" means that the part the check needs
 does not exist, and the finding is listed in ``signoff/pending``.
 
@@ -285,3 +286,118 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The trim runs as the probes run, compares the four edge phases in one window and trims the data
        phases from each data slicer's error count.
      - Not built yet: the skew trim is further work.
+   * - W1
+     - high
+     - V1's tie rule trains tt, ss_hot and ss_cold to CTLE 15, whose zero sits near half the TIA pole
+       at ss_cold (DC gain 0.072 against 0.48 at code 0), so a one reaches about +400 mV after a
+       transition and sinks to about +60 mV in a run.
+     - Among scores within a step of the best, the code with the larger vertical opening at the
+       operating phase wins; V1's rule is withdrawn, and the CTLE's codes keep the zero on the TIA
+       pole at each corner.
+     - Not built yet. The threshold-referred opening of W2 now shows the cost at every corner, and
+       ``review_r10_ctle_zero`` the zero. Item ``threshold-centring``.
+   * - W2
+     - high
+     - The DCOC nulls the mean of in_p - in_n while the levels of ones and zeros are not symmetric, so
+       the eye's vertical centre lies 45 mV below the threshold at ss_cold and its threshold-referred
+       opening is 55% of the eye height.
+     - Every lane run prints each data slicer's lowest one, highest zero, mean, threshold at its
+       trained trim, and the opening against that threshold and against zero. The threshold is then
+       centred in the eye.
+     - The lane bench prints the figures on transistors and on the model (``doc/lane.rst``, Slicer
+       openings). At 3f03090 the worst slicer opens 55.2% of the eye height at ss_cold and 85.1 to
+       99.9% elsewhere. Centring is not built yet, items ``threshold-opening`` and
+       ``threshold-centring``.
+   * - W3
+     - medium
+     - At the top CTLE codes the low-pass branch cancels most of the main path at DC, so mismatch
+       moves the DC gain, the DCOC's loop gain and the low-frequency level by large factors.
+     - A fixed-seed mismatch run of the whole front end at the trained codes at ss_cold, tt and
+       ff_hot.
+     - ``make frontend-mismatch`` (``doc/frontend_mismatch.rst``), 20 samples a corner at 7e1849e,
+       extracted TIA. No sample lost the sign of the DC gain, but at ss_cold 5 of 20 left the DCOC's
+       range at 70 uA and 7 of 20 fell below 63 dBohm, because the chain's offsets reach the TIA
+       output divided by the CTLE's DC gain at code 15. Items ``frontend-mismatch-range`` and
+       ``frontend-mismatch-gain``, with the fixes in the note on the DCOC's range under mismatch.
+   * - W4
+     - medium
+     - The probe offset and the VGA floor are counted in trim steps, and the step runs from about
+       1.6 mV at ss_hot to 3.2 mV at ff_cold, so the fast corners are judged against an eye twice as
+       tall.
+     - The probe offset and the floor are set in mV, from a step that tracks by design or that
+       calibration measures against a known voltage.
+     - ``slicer_trim`` at the five corners (20bcc63, schematic) gives a mean step of 1.69 mV
+       (ss_cold) to 3.18 mV (ff_cold), so the step does not track. Not built yet, item
+       ``trim-step``.
+   * - W5
+     - high
+     - The planted fault of the common-mode hold stopped the afe bench at ss_hot in the fit, and a
+       stopped bench is no catch, so the sign-off read OPEN with every row met.
+     - A fit past its bound goes on with what it fitted, and every bench that fits prints
+       ``fit_misfit_excess_pct``, which a goal holds at or below zero. The make targets that keep a
+       fitted figure outside sign-off run the fits strict (``PIRO_STRICT_FITS=1``) and stop.
+     - The faults check of ``signoff/piro.toml`` (the fault now fails transimpedance at ss_hot with
+       59.4 dBohm, note on the failed misfit figure) and the goals on the ``*_fit_misfit`` rows. The
+       release run (``--release``) is not run yet.
+   * - W6
+     - medium
+     - The budget's figures cited runs of 7b6a89e, the datasheet described a replaced score, the model
+       document gave the dither at two words, and the slicer benches took their common mode from a
+       standard-Vt inverter.
+     - The budget's figures files are written by ``python3 -m budget.generate`` from the folder of a
+       whole sign-off run, the documents follow the design, and the slicer benches take their common
+       mode from the chain's own ``cmfb`` block.
+     - ``make budget-figures`` on the run that the README cites, then ``make budget``; the
+       ``slicer_offset`` row (2.4 to 5.9 mV at 20bcc63).
+   * - W7
+     - high
+     - At three words of latency the CDR's jitter transfer peaks by 8.3 dB and its tolerance falls to
+       about 0.045 UI pp near 4.8 MHz, against 0.15 UI pp in the STM-16 mask.
+     - The loop's gains switch to tracking values after training, and a tolerance bench on the model
+       sweeps sinusoidal jitter.
+     - Not built yet, item ``jitter-tolerance``.
+   * - W8
+     - medium
+     - The DCOC's limit flag rises at 143.5 to 177 uA of average photocurrent, against 200 uA, and at
+       19.96 uA at ss_cold at the low end.
+     - The sink and its flag cover 20 to 200 uA at every corner with margin, and the fit prints the
+       range.
+     - ``make dcoc-range`` fits the model and brings the lane up at 20 uA and 200 uA average at every
+       corner and takes the front end's operating point there (``doc/dcoc_range.rst``). The sink
+       carries 198 to 200 uA at every corner; the comparator, not the sink, set the range.
+   * - W9
+     - high
+     - ``make lane`` on a clean clone stopped after 3 s because it built neither the layout nor the
+       model.
+     - ``make lane`` depends on the model and the layout, and so do the block benches, the review
+       checks, the plots and ``make signoff``.
+     - ``tests/test_makefile.py`` (a dry run on a tree without a build folder), and ``make lane`` on
+       a clean clone with an empty HOME.
+   * - X1
+     - high
+     - The trims span about +-50 mV at ss_hot, and the eye's edges lie up to 145 mV from zero, so a
+       vertical scan or slice level through the trims clamps silently.
+     - The slice level and the vertical scan get a threshold range of their own, or the scan passes
+       and fails at fixed heights inside the trims' range, and a scan at its limit raises a flag.
+     - Not built yet, item ``threshold-centring``.
+   * - X2
+     - high
+     - A vertical rule applied to the VGA would take the top gain, and a vertical scan of every tied
+       code would take training past 350 us.
+     - The vertical rule acts only among the best three tied CTLE codes at one VGA code, and the floor
+       alone chooses the VGA code.
+     - Not built yet, item ``threshold-centring``.
+   * - X3
+     - high
+     - The opening of W2 measured against zero can't see a slice level that moves the thresholds.
+     - Each data slicer's opening is taken against its own threshold at its trim and slice level,
+       with the zero-referred figure kept.
+     - Built in the lane bench on transistors (the fit's characterised thresholds at the trained
+       trim) and on the model (the model's own thresholds), ``doc/lane.rst``, Slicer openings.
+   * - X4
+     - medium
+     - Calibration never sees a known voltage, so nothing in the logic can set a probe in mV.
+     - The trim and slice-level steps track over the corners by design, or calibration measures the
+       step against a known voltage.
+     - ``slicer_trim`` at five corners shows 1.69 to 3.18 mV (20bcc63). Not built yet, item
+       ``trim-step``.
