@@ -246,6 +246,6 @@ The five lane benches were run again one after the other at 3f03090, each with
 /usr/bin/time, children included, on a machine that held six to eight other ngspice runs. The
 whole bench took 505 s (tt), 494 s (ss_hot), 498 s (ss_cold), 768 s (ff_cold) and 524 s (ff_hot)
 of CPU, with 100 to 145 s of model fit and 365 to 587 s of transient. That is within the 30 CPU
-minutes of the goal at every corner. The earlier figures were read from /proc beside other runs,
-and the fit has since lost most of the CTLE's large-signal time, so the two sets are not
-directly comparable. The trained codes, bits and eye heights were those of CI's run of 9573189.
+minutes of the goal at every corner. The earlier figures were read from /proc beside other runs.
+Why the fit now takes 100 to 145 s of CPU against 339 to 460 s then was not traced. The trained
+codes, bits and eye heights were those of CI's run of 9573189.
