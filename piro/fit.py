@@ -2,11 +2,12 @@
 
 import sys
 
-from . import afe, fits, lane, measure, model_mode, params, polezero, spice, waves
+from . import afe, dcoc_mode, fits, lane, measure, model_mode, params, polezero, spice, waves
 
-MODES = {"afe": afe.afe_main, "lane": lane.main, "model": model_mode.main, "noise": afe.noise_main}
+MODES = {"afe": afe.afe_main, "dcoc": dcoc_mode.main, "lane": lane.main, "model": model_mode.main,
+         "noise": afe.noise_main}
 FAILURES = (spice.SpiceError, measure.MeasureError, waves.WaveError, fits.FitError, polezero.FitError,
-            params.ParamsError, model_mode.ModelError)
+            params.ParamsError, model_mode.ModelError, dcoc_mode.DcocError)
 
 
 def main(arguments):

@@ -65,6 +65,8 @@ int train_mode()
     print("lock", (status & STATUS_LOCK) ? 1 : 0);
     print("err_flags", STATUS_FLAGS(status));
     print_codes();
+    print("dcoc_limit", harness::bench("limit"));
+    print("dcoc_sink_ua", harness::model("sink_ua"));
     print("select_faults", harness::bench("select_faults"));
     print("line_faults", harness::model("line_faults"));
     if (!ok) std::fprintf(stderr, "note: training did not end trained\n");

@@ -1,0 +1,36 @@
+# The DCOC's range at every locked corner, at the two ends of the average photocurrent, through
+# review/dcoc_range.toml; logs and CPU times go to build/dcoc. A point is AVERAGE:SWING in uA.
+# 100 uA peak to peak needs 50 uA of average, so the low end runs at 40 uA peak to peak, the
+# largest swing that keeps the photocurrent from going negative.
+DCOC_CONFIG := review/dcoc_range.toml
+DCOC_DIR := build/dcoc
+DCOC_CORNERS ?= tt ss_hot ss_cold ff_cold ff_hot
+DCOC_POINTS ?= 20:40 200:100
+# each run fits two decks at a time, so one job takes two cores
+DCOC_JOBS ?= 1
+DCOC_FIGURES := fit_done dcoc_low_ua dcoc_high_ua trained train_time_us train_run_us err_flags logic_dcoc_flag \
+                model_sink_ua fast_sink_ua fast_limit fast_sink_inside track_sink_ua track_limit track_sink_inside \
+                reach_sink_ua cpu_s
+
+.PHONY: dcoc-range dcoc-range-summary
+
+# A run whose CPU time file exists is skipped, as in make crossed-corners (delete it to repeat the run).
+dcoc-range: layout model
+	mkdir -p $(DCOC_DIR)
+	for corner in $(DCOC_CORNERS); do for point in $(DCOC_POINTS); do \
+	    echo "$$corner $${point%%:*} $${point##*:}"; \
+	done; done | xargs -P $(DCOC_JOBS) -L 1 sh -c \
+	    'test -e $(DCOC_DIR)/$$0_$$1ua.time && exit 0; \
+	    /usr/bin/time -f "cpu_s = %U %S" -o $(DCOC_DIR)/$$0_$$1ua.time \
+	        signoff sim $(DCOC_CONFIG) dcoc_range --corner $$0 --at iph_avg=$$1e-6 --at iph_pp=$$2e-6 \
+	        --out build/signoff/dcoc_$$0_$$1ua > $(DCOC_DIR)/$$0_$$1ua.log 2>&1 || echo "failed: $$0 at $$1 uA"'
+	$(MAKE) --no-print-directory dcoc-range-summary
+
+dcoc-range-summary:
+	@for corner in $(DCOC_CORNERS); do for point in $(DCOC_POINTS); do \
+	    run=$${corner}_$${point%%:*}ua; log=$(DCOC_DIR)/$$run.log; \
+	    test -e $$log || continue; \
+	    echo "== $$corner at $${point%%:*} uA average, $${point##*:} uA pp, \
+	$$(awk '{ print $$3 + $$4 }' $(DCOC_DIR)/$$run.time 2>/dev/null) CPU s"; \
+	    for name in $(DCOC_FIGURES); do grep -E "^$$name = " $$log; done | paste -s -d ' ' | fold -s -w 100; \
+	done; done
