@@ -1,5 +1,6 @@
 # The DCOC's range at every locked corner, at the two ends of the average photocurrent, through
-# review/dcoc_range.toml; logs and CPU times go to build/dcoc. A point is AVERAGE:SWING in uA.
+# review/dcoc_range.toml; logs and CPU times go to build/dcoc, and each run's figures stay in
+# its own folder. A point is AVERAGE:SWING in uA.
 # 100 uA peak to peak needs 50 uA of average, so the low end runs at 40 uA peak to peak, the
 # largest swing that keeps the photocurrent from going negative.
 DCOC_CONFIG := review/dcoc_range.toml
@@ -28,9 +29,11 @@ dcoc-range: layout model
 
 dcoc-range-summary:
 	@for corner in $(DCOC_CORNERS); do for point in $(DCOC_POINTS); do \
-	    run=$${corner}_$${point%%:*}ua; log=$(DCOC_DIR)/$$run.log; \
-	    test -e $$log || continue; \
+	    run=$${corner}_$${point%%:*}ua; \
+	    log=$$(ls build/signoff/dcoc_$$run/spec/dcoc_range/*/command.log 2>/dev/null | head -n 1); \
+	    test -n "$$log" || continue; \
 	    echo "== $$corner at $${point%%:*} uA average, $${point##*:} uA pp, \
 	$$(awk '{ print $$3 + $$4 }' $(DCOC_DIR)/$$run.time 2>/dev/null) CPU s"; \
-	    for name in $(DCOC_FIGURES); do grep -E "^$$name = " $$log; done | paste -s -d ' ' | fold -s -w 100; \
+	    for name in $(DCOC_FIGURES); do grep -E "^$$name = " $$log | sed 's/ = /=/'; done \
+	        | paste -s -d ' ' | fold -s -w 100; \
 	done; done
