@@ -13,7 +13,7 @@ DCOC_FIGURES := fit_done dcoc_low_ua dcoc_high_ua trained train_time_us train_ru
                 model_sink_ua fast_sink_ua fast_limit fast_sink_inside track_sink_ua track_limit track_sink_inside \
                 reach_sink_ua cpu_s
 
-.PHONY: dcoc-range dcoc-range-summary
+.PHONY: dcoc-range dcoc-range-summary dcoc-sink
 
 # A run whose CPU time file exists is skipped, as in make crossed-corners (delete it to repeat the run).
 dcoc-range: layout model
@@ -37,3 +37,13 @@ dcoc-range-summary:
 	    for name in $(DCOC_FIGURES); do grep -E "^$$name = " $$log | sed 's/ = /=/'; done \
 	        | paste -s -d ' ' | fold -s -w 100; \
 	done; done
+
+# the sink copy's gate sweep with the present and the proposed limit comparator, about 12 CPU s a corner
+dcoc-sink: layout
+	mkdir -p $(DCOC_DIR)
+	for corner in $(DCOC_CORNERS); do \
+	    /usr/bin/time -f "cpu_s = %U %S" -o $(DCOC_DIR)/sink_$$corner.time \
+	        signoff sim $(DCOC_CONFIG) dcoc_sink --corner $$corner --out build/signoff/dcoc_sink_$$corner \
+	        > $(DCOC_DIR)/sink_$$corner.log 2>&1 || echo "failed: dcoc_sink at $$corner"; \
+	    grep "^dcoc_sink $$corner: " $(DCOC_DIR)/sink_$$corner.log; \
+	done

@@ -1,0 +1,84 @@
+# The DCOC limit flag rises inside 20 to 200 uA
+
+## What failed
+
+The plan asks that the DCOC sink and its limit flag cover 20 to 200 uA of average
+photocurrent at every corner with margin. `make dcoc-range` at c085426 (the circuits of
+40fe11a, extracted TIA) fitted the flag's trip points at 15.59 / 156.4 uA (tt),
+14.49 / 169.3 (ss_hot), 19.96 / 174.4 (ss_cold), 15.04 / 146.1 (ff_cold) and
+12.85 / 146.1 (ff_hot). At 200 uA the flag is raised at every corner, and at 20 uA it is
+raised at ss_cold in the fast setting. The sink itself is not the limit: at the front
+end's operating point it carries 198 to 200 uA at every corner, and the loop pulls it to
+332 uA at ss_hot and to about 400 uA elsewhere when 400 uA comes in (document on the DCOC
+range).
+
+## Cause
+
+The comparator was sized for about 150 uA at the top (the description of the DCOC
+amplifier says so), below the plan's 200 uA. Its replicas are also 0.42 um by 4 um
+against the sink's 4 um by 1 um, a nominal ratio of 38, but the kit's threshold moves
+with length and width, so against the nominal 0.25 and 4 uA the ratio that the sweep shows (review/dcoc_sink.sp, `make
+dcoc-sink`) is 36 to 43 at the top (144 to 173 uA over 4 uA) and 53 to 78 at the bottom
+(13.3 to 19.4 uA over 0.25 uA), where the devices run near weak inversion. The bottom
+therefore lands on 20 uA at ss_cold.
+
+The model makes it worse at the top. It clamps its sink at `dcoc_range_ua`, the flag's
+trip points, so at 200 uA it leaves 26 to 54 uA as an offset, and the lane fails
+bring-up on the model at tt, ss_hot, ff_cold and ff_hot, where the transistor sink would
+have carried the current.
+
+## Proposed fix
+
+Only the comparator in the DCOC amplifier changes. The sink in the drawn TIA stays as it
+is, so the TIA's layout, input capacitance and noise do not move.
+
+| Device | Now | Proposed |
+|---|---|---|
+| XMRL, XMRH (sink replicas) | 0.42 um by 4 um | 0.42 um by 1 um, the sink's length, 1/9.5 of it |
+| XMCL (low reference) | 0.5 um by 2 um, 0.25 uA | 2.1 um by 2 um, 1.05 uA |
+| XMCH (high reference) | 8 um by 2 um, 4 fingers, 4 uA | 50 um by 2 um, 25 fingers, 25 uA |
+
+Both references still mirror the amplifier's 4 uA diode (8 um by 2 um). With the replicas
+at the sink's own length the ratio follows the sink much more closely. The gate sweep of
+review/dcoc_sink.sp, which carries the proposed comparator beside the present one, gives
+these sink currents at the trips (schematic of the DCOC amplifier, extracted TIA):
+
+| Corner | Low trip | High trip | Sink at gate = vdd |
+|---|---|---|---|
+| tt | 9.8 uA | 247.5 uA | 507 uA |
+| ss_hot | 10.5 uA | 271.3 uA | 340 uA |
+| ss_cold | 11.0 uA | 258.9 uA | 545 uA |
+| ff_cold | 8.6 uA | 234.0 uA | 748 uA |
+| ff_hot | 8.3 uA | 227.0 uA | 454 uA |
+
+With mismatch, `signoff sim review/dcoc_range.toml dcoc_sink --corner C --samples 20` at
+the two corners that bound the proposal gives:
+
+| Corner, 20 samples | Present, low / high | Proposed, low / high |
+|---|---|---|
+| ss_cold | 16.3 to 22.6 / 162.6 to 183.9 uA | 9.4 to 14.8 (sigma 1.5) / 238.8 to 282.3 uA |
+| ff_hot | 11.4 to 15.3 / 137.3 to 151.3 uA | 7.2 to 10.8 / 213.2 to 243.8 uA (sigma 8.4) |
+
+Without mismatch, 20 uA then sits at least 1.8 times above the low trip, the high trip lies at least 13.5%
+above 200 uA (ff_hot), and the highest trip (271 uA at ss_hot) 20% below what the sink can
+carry there. Under mismatch the top is the tighter end: the lowest of the 20 samples at
+ff_hot trips at 213 uA, and three sigma below the mean is 202 uA. Raising XMCH to 26 uA
+(52 um) would centre the top between 200 uA and the 332 uA that the loop reaches at
+ss_hot, at the price of the margin to that reach, and has not been simulated. A wider sink would raise its reach further, but it would add drain junction
+and overlap capacitance at the TIA input and sink noise (gm grows as the overdrive falls at
+the same current), and the drawn TIA and every row would have to be redone, so it is not
+proposed.
+
+## What it costs
+
+- The comparator draws about a ninth of the sink current through the high replica, up to
+  21 uA at 200 uA against 4 uA now, about 40 uW at 1.8 V.
+- XMCH grows to 100 um2 of gate; the replicas shrink from 1.7 to 0.42 um2 each, so the
+  load on the integrating node falls a little. The DCOC amplifier is not drawn yet.
+- The description of the DCOC amplifier, its `dcoc_amp` bench figures (the gate voltages
+  at the trips) and every row that runs the front end have to be rerun, since the
+  comparator sits on every front-end deck even though it carries no signal.
+- The fitted `dcoc_range_ua` would become about 8 to 11 and 227 to 271 uA, so the model
+  would cancel 200 uA. The model still clamps its sink at the flag rather than at the
+  sink's reach, which a second fitted pair (the loop's reach from an operating point at
+  400 uA, as the dcoc mode takes it) would correct.
