@@ -27,6 +27,10 @@ inside the row. The mode prints that figure as ``train_run_us`` instead of ``tra
 leaves the other four points and the soak out, because the soak needs a trained lane. The train time and soak rows then fail
 for want of a figure, while the bench itself completes.
 
+The dcoc mode (``python3 -m piro.fit dcoc``) stops after the fit and the bring-up at the corner's
+own point and adds the front end's operating point. It serves ``make dcoc-range`` outside CI and is
+described in the document on the DCOC range.
+
 One point is fitted by ``piro.fits.fit_point(settings, folder, temp, vdd)``, which the lane mode
 can call as well. The temperature of a point is set by a ``.temp`` card after the header, and
 its supply by the decks' own sources, which are written as numbers. Every deck runs in the
