@@ -126,8 +126,7 @@ The sink itself carries the average at both ends at every corner, and the loop c
 200 uA runs, at other codes, agree within 5 uA, except at ss_hot (343.7 uA), where the gate sits
 near the 1.71 V rail. What limits the range is the flag. In the fits above it rises at 146.1 to
 174.4 uA at the top and at 12.85 to 19.96 uA at the bottom, so at 200 uA it is raised at every
-corner, and at 20 uA it is raised at ss_cold in the fast setting. By the 5%
-rule every sink is inside its range at 20 uA except ss_cold in the fast setting (the flag) and
+corner, and at 20 uA it is raised at ss_cold in the fast setting. By the 5% rule every sink is inside its range at 20 uA except ss_cold in the fast setting (the flag) and
 ss_hot in the tracking setting, where the sink carries 21.03 uA with the flag low. That 1.03 uA is
 the loop's static error: the loop nulls the VGA output, not the TIA input, so the chain's and the
 amplifier's offsets leave a little current in RF (10 mV across the TIA).
@@ -140,8 +139,8 @@ four steps at CTLE 13 to 15 and ends trained with the DCOC flag set.
 
 Two runs at the low end trained oddly for reasons unrelated to the DCOC. At ff_cold and ff_hot with
 40 uA peak to peak, no CTLE code has an open span at VGA 0 with the probe 20 mV off zero, the floor
-then lifts the VGA code to 4 (ff_cold) and 6 (ff_hot), and training ends at CTLE 8, the first code
-of its tie, after 78.9 us. The lane's swing is then below the 50 uA stretch point of the
+then lifts the VGA code to 4 (ff_cold) and 6 (ff_hot), and training ends at CTLE 8, the register's
+reset value, after 78.9 us (training traces of ``piro_sim +trace`` on the two fits). The lane's swing is then below the 50 uA stretch point of the
 specification.
 
 The sink's gate sweep
@@ -151,7 +150,7 @@ The sink's gate sweep
 drain held at the TIA's idle input voltage (the dummy's output), is swept by its gate from 0 to
 vdd, with the DCOC amplifier's comparator on the same gate and a proposed comparator beside it
 (see the note on the DCOC limit flag's range). It runs on the schematics of the DCOC amplifier and
-the bias block and the extracted TIA, and took 12 CPU s a corner, 60 CPU s in all.
+the bias block and the extracted TIA, and took 9 to 36 CPU s a corner, 83 CPU s in all.
 
 .. list-table:: Sink current at the flag's trip points, sink gate swept (deck of 2b74032)
    :header-rows: 1
