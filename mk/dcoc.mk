@@ -38,7 +38,7 @@ dcoc-range-summary:
 	        | paste -s -d ' ' | fold -s -w 100; \
 	done; done
 
-# the sink copy's gate sweep with the present and the proposed limit comparator, 9 to 36 CPU s a corner
+# the sink copy's gate sweep with the limit comparator, that of 40fe11a and two other top references
 dcoc-sink: layout
 	mkdir -p $(DCOC_DIR)
 	for corner in $(DCOC_CORNERS); do \

@@ -1,4 +1,4 @@
-* dcoc_sink: sink current at the limit flag's trip points, present comparator and a proposed one
+* dcoc_sink: sink current at the limit flag's trip points, the comparator and its alternatives
 .include ../blocks/tia.sp
 .include ../blocks/dcoc_amp.sp
 .include ../blocks/bias.sp
@@ -24,19 +24,22 @@ vcm cm 0 {0.47*vdd}
 vgate gate 0 0
 xamp cm cm gate 0 limit ibias vdd 0 dcoc_amp
 
-* Proposed comparator: replicas at the sink's own length, 1/9.5 of it, against 1.05 uA
-* and 25 uA from the same 4 uA diode, so the trips sit near 10 uA and 240 uA of sink.
-.subckt limit_proposed gate ibias low_ok high_flag vdd vss
-XMRL low_node gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCL low_node ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=2 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMRH high_node gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCH high_node ibias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=25 ad=14.5 as=14.5 pd=114 ps=114
+* Alternatives on the same gate: the comparator of 40fe11a (replicas 4 um long,
+* 0.25 uA and 4 uA), and the built one with 25 uA and 27 uA at the top, the
+* neighbours of its 26 uA, whose spread under mismatch set the choice.
+.subckt limit_other gate ibias low_ok high_flag vdd vss lr=1 wl=2.1 wh=52 nfh=26
+XMRL low_node gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lr} nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCL low_node ibias vdd vdd sky130_fd_pr__pfet_01v8 w={wl} l=2 nf=1 ad={0.29*wl} as={0.29*wl} pd={2*wl+0.58} ps={2*wl+0.58}
+XMRH high_node gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lr} nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCH high_node ibias vdd vdd sky130_fd_pr__pfet_01v8 w={wh} l=2 nf={nfh} ad={0.29*wh} as={0.29*wh} pd={2*wh+0.58*nfh} ps={2*wh+0.58*nfh}
 XMIP1 low_ok low_node vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIN1 low_ok low_node vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP2 high_flag high_node vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIN2 high_flag high_node vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends limit_proposed
-xproposed gate ibias new_low_ok new_high_flag vdd 0 limit_proposed
+.ends limit_other
+xbefore gate ibias before_low_ok before_high_flag vdd 0 limit_other lr=4 wl=0.5 wh=8 nfh=4
+xhigh25 gate ibias high25_low_ok high25_flag vdd 0 limit_other wh=50 nfh=25
+xhigh27 gate ibias high27_low_ok high27_flag vdd 0 limit_other wh=54 nfh=27
 
 .control
 op
@@ -49,8 +52,10 @@ let half = supply/2
 meas dc sink_max_ua max sink_ua
 meas dc low_trip_ua find sink_ua when v(xamp.low_ok)=$&half rise=1
 meas dc high_trip_ua find sink_ua when v(xamp.high_flag)=$&half rise=1
-meas dc new_low_trip_ua find sink_ua when v(new_low_ok)=$&half rise=1
-meas dc new_high_trip_ua find sink_ua when v(new_high_flag)=$&half rise=1
+meas dc before_low_trip_ua find sink_ua when v(before_low_ok)=$&half rise=1
+meas dc before_high_trip_ua find sink_ua when v(before_high_flag)=$&half rise=1
+meas dc high25_trip_ua find sink_ua when v(high25_flag)=$&half rise=1
+meas dc high27_trip_ua find sink_ua when v(high27_flag)=$&half rise=1
 meas dc gate_at_200_v find v(gate) when sink_ua=200 rise=1
 meas dc gate_at_250_v find v(gate) when sink_ua=250 rise=1
 .endc
