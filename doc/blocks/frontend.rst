@@ -74,11 +74,54 @@ the amplifier's unity-gain frequency times the DC gain from sink gate to
 ``out_p - out_n``. That gain moves by about 30 dB over the CTLE and VGA codes, so the
 corner does as well.
 
-The limit comparator uses two small replicas of the sink (0.42 um by 4 um) fed from
-``gate``. One is compared against 0.25 uA and one against 4 uA from the bias diode, so
-the flag rises when the sink current falls below about 15 uA or rises above about
-150 uA, whatever the threshold voltage does. Three inverters and a NAND turn the two
-comparisons into ``limit``.
+The limit comparator holds two small replicas of the sink fed from ``gate``, each
+0.42 um by 1 um, so each carries 1/9.5 of the sink current. They keep the sink's own 1 um
+length because the kit's threshold moves with length, and a longer replica drifts away from
+the sink near the ends of its range. One replica is compared against 1.05 uA and the other
+against 26 uA, both mirrored from the 4 uA bias diode, so the flag rises when the sink
+current falls below about 10 uA or rises above about 240 uA, whatever the threshold voltage
+does. Three inverters and a NAND turn the two comparisons into ``limit``. The high replica
+draws 21 uA at 200 uA of sink current, and never more than its 26 uA.
+
+The top reference was chosen from the sink's gate sweep (review/dcoc_sink.sp), which carries
+the comparator with 25 uA and 27 uA at the top beside the built one. The top trip is lowest
+at ff_hot, and the sink reaches least at ss_hot, where the loop pulls it to 332 uA with
+400 uA coming in (document on the DCOC range). With 20 mismatch samples at each of those
+corners (``signoff sim review/dcoc_range.toml dcoc_sink --corner C --samples 20`` at
+9401015, extracted TIA), the top trip spreads as follows:
+
+.. list-table:: Top trip under mismatch, sink current in uA (20 samples)
+   :header-rows: 1
+
+   * - Top reference
+     - ff_hot, mean (sigma)
+     - ff_hot, lowest
+     - ss_hot, mean (sigma)
+     - ss_hot, highest
+   * - 25 uA
+     - 228.3 (7.7)
+     - 216.7
+     - 271.8 (9.6)
+     - 289.4
+   * - 26 uA (built)
+     - 235.6 (6.0)
+     - 223.9
+     - 282.3 (7.4)
+     - 291.4
+   * - 27 uA
+     - 245.5 (9.8)
+     - 229.9
+     - 293.8 (12.2)
+     - 323.0
+
+We took the reference that keeps the mean furthest, in sigmas, from both 200 uA at ff_hot
+and 332 uA at ss_hot. At 25 uA the ff_hot mean sits 3.7 sigma above 200 uA, and at 27 uA the
+ss_hot mean sits 3.1 sigma below 332 uA, with its highest sample 9 uA short of what the sink
+can carry, so the flag could stay low while the sink runs out of gate. 26 uA leaves 5.9 and
+6.7 sigma. Twenty samples give each sigma only to about 15%, so these margins are rough.
+The bottom is set by ss_cold, where its trip spreads from 8.1 to 14.0 uA
+(mean 10.5 uA, sigma 1.5 uA), well below 20 uA. The note on the DCOC limit flag's range gives
+the comparator's earlier sizes and why they missed.
 
 bias
 ----
@@ -193,7 +236,7 @@ Ports
      - 1 selects the fast setting, full-swing logic
    * - limit
      - output
-     - high when the sink current is below about 15 uA or above about 150 uA
+     - high when the sink current is below about 10 uA or above about 240 uA
    * - ibias
      - input
      - 4 uA drawn out of this pin by the bias block
@@ -358,11 +401,21 @@ the largest of the five corners, and at ff_cold and ff_hot 0.627 V and 0.659 V.
      - -0.7 mV, 1.3 mV
      - 1.0 mV, 2.1 mV
    * - Gate voltage where ``limit`` rises, low and high end (limit_low_v, limit_high_v)
-     - 0.76 V, 1.18 V
-     - 0.82 V, 1.19 V
+     - 0.72 V, 1.38 V
+     - 0.77 V, 1.33 V
    * - Power, tracking and fast (amp_power_uw, amp_power_fast_uw)
-     - 11 uW, 50 uW
-     - 10 uW, 40 uW
+     - 22 uW, 60 uW
+     - 18 uW, 48 uW
+
+The last two rows come from the bench at 9401015, the comparator of this description. With
+the comparator of e610bf6 (replicas 4 um long, 0.25 uA and 4 uA) the same bench gave trips at
+0.76 V and 1.18 V (tt) and 0.82 V and 1.19 V (ss_cold), and 11 uW and 50 uW (tt) and 10 uW
+and 40 uW (ss_cold). The power rose by 8 to 10 uW because, with the gate at 0.95 V, the
+short replica carries about a ninth of the sink current and the low reference is four times
+larger. Every other figure of the bench came out the same to the digits it prints, except
+the phase at 10 MHz in the fast setting (-45.05 to -45.10 degrees at tt, -42.52 to -42.74 at
+ss_cold), which the larger top reference moves through its gate capacitance on ``ibias``,
+and the tracking gain at ss_cold (150.53 to 150.54).
 
 With mismatch, ``signoff sim signoff/piro.toml dcoc_amp --corner tt --samples 20``
 (schematic) gives an input offset with a sigma of 2.4 mV in tracking (-4.0 mV to
