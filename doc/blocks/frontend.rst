@@ -117,7 +117,7 @@ corners (``signoff sim review/dcoc_range.toml dcoc_sink --corner C --samples 20`
 We took the reference that keeps the mean furthest, in sigmas, from both 200 uA at ff_hot
 and 332 uA at ss_hot. At 25 uA the ff_hot mean sits 3.7 sigma above 200 uA, and at 27 uA the
 ss_hot mean sits 3.1 sigma below 332 uA, with its highest sample 9 uA short of what the sink
-can carry, so the flag could stay low while the sink runs out of gate. 26 uA leaves 5.9 and
+can carry, so the flag could stay low while the sink runs out of gate. 26 uA leaves 6.0 and
 6.7 sigma. Twenty samples give each sigma only to about 15%, so these margins are rough.
 The bottom is set by ss_cold, where its trip spreads from 8.1 to 14.0 uA
 (mean 10.5 uA, sigma 1.5 uA), well below 20 uA. The note on the DCOC limit flag's range gives

@@ -29,6 +29,9 @@ have carried the current.
 
 ## Proposed fix
 
+This section is the proposal as it stood at e41be69, before anything was built.
+
+
 Only the comparator in the DCOC amplifier changes. The sink in the drawn TIA stays as it
 is, so the TIA's layout, input capacitance and noise do not move.
 
@@ -69,7 +72,7 @@ and overlap capacitance at the TIA input and sink noise (gm grows as the overdri
 the same current), and the drawn TIA and every row would have to be redone, so it is not
 proposed.
 
-## What it costs
+## What it costs, as proposed
 
 - The comparator draws about a ninth of the sink current through the high replica, up to
   21 uA at 200 uA against 4 uA now, about 40 uW at 1.8 V.
@@ -82,3 +85,54 @@ proposed.
   would cancel 200 uA. The model still clamps its sink at the flag rather than at the
   sink's reach, which a second fitted pair (the loop's reach from an operating point at
   400 uA, as the dcoc mode takes it) would correct.
+
+## What was built
+
+The comparator of the DCOC amplifier (blocks/dcoc_amp.sp, 9401015) is the proposal's with one
+change: the high reference is 26 uA (52 um by 2 um, 26 fingers) rather than 25 uA.
+
+| Device | 40fe11a | Built (9401015) |
+|---|---|---|
+| XMRL, XMRH (sink replicas) | 0.42 um by 4 um | 0.42 um by 1 um |
+| XMCL (low reference) | 0.5 um by 2 um, 0.25 uA | 2.1 um by 2 um, 1.05 uA |
+| XMCH (high reference) | 8 um by 2 um, 4 fingers, 4 uA | 52 um by 2 um, 26 fingers, 26 uA |
+
+The high reference was taken from the sink sweep with 20 mismatch samples at ff_hot, where the
+top trip is lowest, and at ss_hot, where the sink reaches least (332 uA with 400 uA in). The
+deck review/dcoc_sink.sp now carries the built comparator, that of 40fe11a and copies of the
+built one with 25 uA and 27 uA at the top. At 9401015 (`signoff sim review/dcoc_range.toml
+dcoc_sink --corner C --samples 20`, schematic of the DCOC amplifier, extracted TIA) the top
+trip's mean lies 3.7, 6.0 and 4.7 sigma above 200 uA at ff_hot and 6.3, 6.7 and 3.1 sigma below
+332 uA at ss_hot for 25, 26 and 27 uA. At 27 uA the highest sample at ss_hot trips at 323.0 uA,
+9 uA short of the sink's reach, so 26 uA keeps the larger margin at both ends. The description
+of the DCOC amplifier gives the table. The sink in the drawn TIA, the layout and the rest of the
+amplifier did not change, and the planted fault tests/faults/dcoc_sense_swapped.patch still
+applies unchanged (`patch -p1 --dry-run`, no offset or fuzz), since its hunk lies above the
+comparator.
+
+## What the runs showed
+
+- Sink sweep (`make dcoc-sink` at 9401015): low / high trips of 9.8 / 257.4 uA (tt), 10.5 / 282.9
+  (ss_hot), 11.0 / 269.1 (ss_cold), 8.6 / 243.2 (ff_cold) and 8.3 / 236.2 (ff_hot). Under
+  mismatch the low trip stays at or below 14.0 uA (ss_cold, mean 10.5 uA, sigma 1.5 uA) and the
+  high trip runs from 223.9 uA (lowest at ff_hot, sigma 6.0 uA) to 291.4 uA (highest at ss_hot,
+  sigma 7.4 uA).
+- `make dcoc-range` at 9401015 (extracted TIA, 1,117 CPU s for ten runs): the fit puts
+  `dcoc_range_ua` at 7.93 to 11.21 uA and 236.3 to 287.9 uA, the model trains at 20 uA and at
+  200 uA at every corner with the DCOC flag low, and on the transistors the sink carries the
+  average with `limit` low at both ends, in both settings, at every corner. Only ss_hot at 20 uA
+  in the tracking setting stays outside the 5% rule (21.03 uA), which is the loop's static
+  error and is the same as before.
+- The `dcoc_amp` bench at tt and ss_cold moved only where the comparator is: the gate voltages
+  at the trips (0.72 and 1.38 V at tt against 0.76 and 1.18 V) and the amplifier's power (22 and
+  60 uW at tt against 11 and 50 uW), plus the phase at 10 MHz by 0.05 to 0.22 degrees through
+  the larger reference's gate on `ibias`. The loop's corners in review_r8_dcoc_corner at tt rose
+  by 0.10 to 0.16%, and the step settling of review_r3_polarity at tt fell from 2.173 to
+  2.169 us, because the replicas' gate area on the 11.4 pF node fell from 3.4 to 0.8 um2,
+  about 20 fF.
+
+The range of 20 to 200 uA is therefore met at every corner with margin, on the model and on the
+extracted TIA. The model still clamps its sink at the flag's trip points rather than at the
+sink's reach, but with these trips it trains at 200 uA at every corner, so it was left as it is.
+A second fitted pair for the loop's reach would still make the model's sink honest above the top
+trip, where the transistor sink keeps going to 332 uA (ss_hot) or about 400 uA.
