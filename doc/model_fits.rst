@@ -84,7 +84,8 @@ below). tests/cases/fit_tt.params is that run's file.
      - fast 44.3, track 0.110
    * - ``dcoc_range_ua``
      - bisection of the average photocurrent for the limit flag
-     - 15.6 to 156.4 uA
+     - 15.6 to 156.4 uA (9.57 to 256.9 uA with the limit comparator of 9401015, ``make
+       dcoc-range``, see the document on the DCOC range)
    * - ``clock_delay_ps``
      - transient of receivers, one interpolator and its buffers
      - 755.2 ps
