@@ -130,6 +130,16 @@ comparator.
   by 0.10 to 0.16%, and the step settling of review_r3_polarity at tt fell from 2.173 to
   2.169 us, because the replicas' gate area on the 11.4 pF node fell from 3.4 to 0.8 um2,
   about 20 fF.
+- The lane at tt (`signoff sim signoff/piro.toml lane --corner tt`, circuits of 9401015,
+  extracted TIA, KLU) trained to the same codes as CI's run of 9573189 at all three of its
+  points and carried them with 0 errors in 127 bits: 15 / 0 / 20 / 6 with a 140.3 mV eye of
+  0.98 UI and 21.6 pJ/bit, 14 / 1 / 22 / 7 and 107.2 mV at 50 uA peak to peak, and
+  15 / 0 / 31 / 16 and 140.4 mV at 3.2 Gb/s. Against a run of the same main point with the
+  comparator of e610bf6 put back (`--at iph_pp=100e-6 --at bit_rate=2.5e9`), the eye fell by
+  0.036 mV (140.298 to 140.262 mV), the model's eye error rose from 3.33% to 3.35%, the sampling
+  point moved by 0.04 ps, and the energy rose by 0.0045 pJ/bit (21.637 to 21.642), which is the
+  comparator's extra 6 uA from the supply at 70 uA of sink current. The model's own figures came
+  out the same to every digit. The three points took 1,486 CPU s, and the main point alone 508 s.
 
 The range of 20 to 200 uA is therefore met at every corner with margin, on the model and on the
 extracted TIA. The model still clamps its sink at the flag's trip points rather than at the
