@@ -134,7 +134,8 @@ comparator.
   extracted TIA, KLU) trained to the same codes as CI's run of 9573189 at all three of its
   points and carried them with 0 errors in 127 bits: 15 / 0 / 20 / 6 with a 140.3 mV eye of
   0.98 UI and 21.6 pJ/bit, 14 / 1 / 22 / 7 and 107.2 mV at 50 uA peak to peak, and
-  15 / 0 / 31 / 16 and 140.4 mV at 3.2 Gb/s. Against a run of the same main point with the
+  15 / 0 / 31 / 16 and 140.4 mV at 3.2 Gb/s. The model's eye error came out at 3.35%, 1.16%
+  and 3.56%, where the README gives 3.3%, 1.1% and 3.6% from CI's run. Against a run of the same main point with the
   comparator of e610bf6 put back (`--at iph_pp=100e-6 --at bit_rate=2.5e9`), the eye fell by
   0.036 mV (140.298 to 140.262 mV), the model's eye error rose from 3.33% to 3.35%, the sampling
   point moved by 0.04 ps, and the energy rose by 0.0045 pJ/bit (21.637 to 21.642), which is the
