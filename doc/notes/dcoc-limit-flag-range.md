@@ -126,9 +126,10 @@ comparator.
 - The `dcoc_amp` bench at tt and ss_cold moved only where the comparator is: the gate voltages
   at the trips (0.72 and 1.38 V at tt against 0.76 and 1.18 V) and the amplifier's power (22 and
   60 uW at tt against 11 and 50 uW), plus the phase at 10 MHz by 0.05 to 0.22 degrees through
-  the larger reference's gate on `ibias`. The loop's corners in review_r8_dcoc_corner at tt rose
-  by 0.10 to 0.16%, and the step settling of review_r3_polarity at tt fell from 2.173 to
-  2.169 us, because the replicas' gate area on the 11.4 pF node fell from 3.4 to 0.8 um2,
+  the larger reference's gate on `ibias`. The loop's corners in review_r8_dcoc_corner rose
+  by 0.10 to 0.16% at tt and at ss_cold, and the step settling of review_r3_polarity fell from
+  2.173 to 2.169 us at tt and from 1.714 to 1.711 us at ss_cold (each against a run with the
+  comparator of e610bf6 put back), because the replicas' gate area on the 11.4 pF node fell from 3.4 to 0.8 um2,
   about 20 fF.
 - The lane at tt (`signoff sim signoff/piro.toml lane --corner tt`, circuits of 9401015,
   extracted TIA, KLU) trained to the same codes as CI's run of 9573189 at all three of its
