@@ -126,22 +126,25 @@ comparator.
 - The `dcoc_amp` bench at tt and ss_cold moved only where the comparator is: the gate voltages
   at the trips (0.72 and 1.38 V at tt against 0.76 and 1.18 V) and the amplifier's power (22 and
   60 uW at tt against 11 and 50 uW), plus the phase at 10 MHz by 0.05 to 0.22 degrees through
-  the larger reference's gate on `ibias`. The loop's corners in review_r8_dcoc_corner rose
-  by 0.10 to 0.16% at tt and at ss_cold, and the step settling of review_r3_polarity fell from
+  the larger reference's gate on `ibias`. The loop's corners in review_r8_dcoc_corner rose by
+  0.10 to 0.16% at tt and at ss_cold, and the step settling of review_r3_polarity fell from
   2.173 to 2.169 us at tt and from 1.714 to 1.711 us at ss_cold (each against a run with the
-  comparator of e610bf6 put back), because the replicas' gate area on the 11.4 pF node fell from 3.4 to 0.8 um2,
-  about 20 fF.
+  comparator of e610bf6 put back), because the replicas' gate area on the 11.4 pF node fell
+  from 3.4 to 0.8 um2, about 20 fF.
 - The lane at tt (`signoff sim signoff/piro.toml lane --corner tt`, circuits of 9401015,
   extracted TIA, KLU) trained to the same codes as CI's run of 9573189 at all three of its
   points and carried them with 0 errors in 127 bits: 15 / 0 / 20 / 6 with a 140.3 mV eye of
   0.98 UI and 21.6 pJ/bit, 14 / 1 / 22 / 7 and 107.2 mV at 50 uA peak to peak, and
   15 / 0 / 31 / 16 and 140.4 mV at 3.2 Gb/s. The model's eye error came out at 3.35%, 1.16%
-  and 3.56%, where the README gives 3.3%, 1.1% and 3.6% from CI's run. Against a run of the same main point with the
-  comparator of e610bf6 put back (`--at iph_pp=100e-6 --at bit_rate=2.5e9`), the eye fell by
-  0.036 mV (140.298 to 140.262 mV), the model's eye error rose from 3.33% to 3.35%, the sampling
-  point moved by 0.04 ps, and the energy rose by 0.0045 pJ/bit (21.637 to 21.642), which is the
-  comparator's extra 6 uA from the supply at 70 uA of sink current. The model's own figures came
-  out the same to every digit. The three points took 1,486 CPU s, and the main point alone 508 s.
+  and 3.56%, against 3.3%, 1.1% and 3.6% in the README's lane figures from CI's run.
+- The same main point run with the comparator of e610bf6 put back (`--at iph_pp=100e-6 --at
+  bit_rate=2.5e9`) gave the same codes and errors. Against it the eye fell by 0.036 mV (140.298
+  to 140.262 mV), the model's eye error rose from 3.33% to 3.35%, and the sampling point moved
+  by 0.04 ps. We take these for the transient's own scatter between two netlists that differ,
+  since the comparator carries no signal. The energy rose by 0.0045 pJ/bit (21.637 to 21.642),
+  which is the comparator's extra 6 uA from the supply at 70 uA of sink current. The model's own
+  figures came out the same to every digit. The three points took 1,486 CPU s, and the main
+  point alone 508 s.
 
 The range of 20 to 200 uA is therefore met at every corner with margin, on the model and on the
 extracted TIA. The model still clamps its sink at the flag's trip points rather than at the
