@@ -125,7 +125,7 @@ training, the logic's flag and the model's sink come from the model.
      - 397.7 uA (1.76 V)
 
 The flag is now low at both ends at every corner and in both settings, and the model trains at
-both ends at every corner with its sink at the average. The fitted range runs from 7.93 to
+both ends at every corner with its sink within 3.5% of the average. The fitted range runs from 7.93 to
 11.21 uA at the bottom and from 236.3 to 287.9 uA at the top, so 20 uA sits at least 1.78 times
 above the low trip (ss_cold) and the high trip at least 18% above 200 uA (ff_hot). The mismatch
 sweep of the sink (below) puts the low trip at most at 14.0 uA at ss_cold and the high trip at
@@ -137,8 +137,9 @@ The sink's figures at 20 uA are those of c085426 to the printed digits, so the c
 comparator moved nothing of the loop. On the model, ss_cold at 20 uA now ends with its sink at
 19.1 uA and trained 1 us later (214.7 us against 213.7 us), because its sink is no longer held
 at the old low trip of 19.96 uA. At 200 uA training now succeeds, so the codes differ from
-those of c085426, and the sink carries the average to within 1%. The last column comes from the 20 uA runs, and the 200 uA runs agree within 5 uA. The only
-point outside the 5% rule is again ss_hot at 20 uA in the tracking setting, where the sink
+those of c085426, and the transistor sink carries the average to within 1%. The last column
+comes from the 20 uA runs, and the 200 uA runs agree within 5 uA. The only point outside the
+5% rule is again ss_hot at 20 uA in the tracking setting, where the sink
 carries 21.03 uA with the flag low. That is the loop's static error (10 mV across RF), not the
 flag, and it is unchanged.
 
