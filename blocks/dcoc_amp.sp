@@ -45,9 +45,9 @@ XCI gate vss sky130_fd_pr__cap_mim_m3_1 w=75.4 l=75.4 ; 11.4 pF at tt, scaled wi
 * The replicas keep the sink's 1 um length, because the kit's threshold moves
 * with length and a shorter or longer replica would drift from the sink.
 XMRL low_node gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink replica, 1/9.5 of XMS1 in the tia
-XMCL low_node ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=2 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; 1.05 uA, trips near 10 uA of sink current, half of 20 uA at ss_cold
+XMCL low_node ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=2 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; 1.05 uA, trips near 10 uA of sink current and below 15 uA at ss_cold under mismatch
 XMRH high_node gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink replica, 1/9.5 of XMS1 in the tia
-XMCH high_node ibias vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=2 nf=26 ad=15.08 as=15.08 pd=119.08 ps=119.08 ; 26 uA, trips near 240 uA, as many sigmas above 200 uA at ff_hot as below the 332 uA that the sink reaches at ss_hot
+XMCH high_node ibias vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=2 nf=26 ad=15.08 as=15.08 pd=119.08 ps=119.08 ; 26 uA, trips near 240 uA, about as many sigmas above 200 uA at ff_hot as below the 332 uA that the sink reaches at ss_hot
 
 * flag logic
 XMIP1 low_ok low_node vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum logic inverter
