@@ -29,6 +29,10 @@ inside the row. The mode prints that figure as ``train_run_us`` instead of ``tra
 leaves the other four points and the soak out, because the soak needs a trained lane. The train time and soak rows then fail
 for want of a figure, while the bench itself completes.
 
+The dcoc mode (``python3 -m piro.fit dcoc``) stops after the fit and the bring-up at the corner's
+own point and adds the front end's operating point. It serves ``make dcoc-range`` outside CI and is
+described in the document on the DCOC range. Its fit is strict, so it stops on a misfit past its bound.
+
 One point is fitted by ``piro.fits.fit_point(settings, folder, temp, vdd, strict=...)``, which
 the lane, afe and noise modes call as well. The temperature of a point is set by a ``.temp`` card after the header, and
 its supply by the decks' own sources, which are written as numbers. Every deck runs in the
@@ -82,7 +86,8 @@ below). tests/cases/fit_tt.params is that run's file.
      - fast 44.3, track 0.110
    * - ``dcoc_range_ua``
      - bisection of the average photocurrent for the limit flag
-     - 15.6 to 156.4 uA
+     - 15.6 to 156.4 uA (9.57 to 256.9 uA with the limit comparator of 9401015, ``make
+       dcoc-range``, see the document on the DCOC range)
    * - ``clock_delay_ps``
      - transient of receivers, one interpolator and its buffers
      - 755.2 ps
