@@ -38,6 +38,13 @@ Operating conditions
    * - Photocurrent
      - 100 uA peak to peak around 70 uA
      - 50 uA peak to peak shown error-free at tt (stretch row)
+   * - Average photocurrent
+     - 20 uA to 200 uA
+     - covered by the DCOC sink and its limit flag at every corner: the flag's trips fit at 7.93 to
+       11.21 uA and 236.3 to 287.9 uA (``make dcoc-range`` at 9401015, model fitted on the extracted
+       TIA), and over 20 mismatch samples they stay at or below 14.0 uA (ss_cold) and between
+       223.9 uA (ff_hot) and 291.4 uA (ss_hot) (``signoff sim review/dcoc_range.toml dcoc_sink
+       --samples 20`` at 9401015, schematic). At 20 uA the swing is at most 40 uA peak to peak.
    * - Photodiode
      - 100 fF, 0.8 A/W
      - through a 0.8 nH bond wire onto the pad (200 fF of ESD capacitance)

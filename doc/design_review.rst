@@ -364,7 +364,12 @@ does not exist, and the finding is listed in ``signoff/pending``.
        range.
      - ``make dcoc-range`` fits the model and brings the lane up at 20 uA and 200 uA average at every
        corner and takes the front end's operating point there (``doc/dcoc_range.rst``). The sink
-       carries 198 to 200 uA at every corner; the comparator, not the sink, set the range.
+       carried 198 to 200 uA at every corner, so the limit comparator, not the sink, set the range.
+       Its replicas now have the sink's 1 um length, against 1.05 uA and 26 uA references, and at
+       9401015 the fitted trips lie at 7.93 to 11.21 uA and 236.3 to 287.9 uA, the model trains at
+       both ends at every corner with the flag low, and over 20 mismatch samples the low trip stays
+       at or below 14.0 uA (ss_cold) and the high trip between 223.9 uA (ff_hot) and 291.4 uA
+       (ss_hot), below the sink's reach of 332 uA there (extracted TIA). Met.
    * - W9
      - high
      - ``make lane`` on a clean clone stopped after 3 s because it built neither the layout nor the
