@@ -33,3 +33,34 @@ EQUALISER_CONFIG ?= $(if $(filter $(CORNER),$(LOCKED_CORNERS)),review/equaliser.
 .PHONY: equalizer-linearity
 equalizer-linearity:
 	signoff sim $(EQUALISER_CONFIG) equalizer_linearity --corner $(CORNER) --out build/signoff/equalizer_linearity_$(CORNER)
+
+# The lane bench at the four process ends of temperature and supply that no locked corner holds
+# (R9), each from the locked corner of its process and temperature at the other supply. Pinning
+# iph_pp and bit_rate keeps signoff from adding the two stretch points. A lane bench fits two decks
+# at once, so one point runs at a time unless R9_JOBS says otherwise.
+R9_DIR := build/review_r9
+R9_POINTS ?= ss_cold:1.89 ss_hot:1.89 ff_cold:1.71 ff_hot:1.71
+R9_JOBS ?= 1
+R9_FIGURES := bit_errors bits_checked ctle_code vga_code data_code edge_code settled_code_span \
+              eye_height_mv eye_width_ui model_eye_height_mv eye_height_error_pct \
+              model_sampling_minus_centre_ps sampling_minus_centre_ps threshold_opening_mv \
+              threshold_opening_pct zero_opening_mv model_threshold_opening_pct fit_misfit_excess_pct
+
+.PHONY: review-r9-eye
+
+review-r9-eye: model layout
+	mkdir -p $(R9_DIR)
+	echo $(R9_POINTS) | tr ' ' '\n' | xargs -P $(R9_JOBS) -I POINT sh -c \
+	    'corner=$${1%:*}; vdd=$${1#*:}; name=$${corner}_$$(echo $$vdd | tr . v); \
+	    /usr/bin/time -v -o $(R9_DIR)/$$name.time signoff sim $(CONFIG) lane --corner $$corner -j 1 \
+	        --at vdd=$$vdd --at iph_pp=100e-6 --at bit_rate=2.5e9 --out build/signoff/r9_$$name \
+	        > $(R9_DIR)/$$name.log 2>&1 || echo "failed: $$corner at $$vdd V, see $(R9_DIR)/$$name.log"' sh POINT
+	@for point in $(R9_POINTS); do \
+	    corner=$${point%:*}; vdd=$${point#*:}; name=$${corner}_$$(echo $$vdd | tr . v); \
+	    echo "== $$corner at $$vdd V"; \
+	    log=$$(find build/signoff/r9_$$name/spec/lane -name command.log | head -n 1); \
+	    test -n "$$log" || { echo "no lane log"; continue; }; \
+	    grep -h "^model fit:\|^trained codes:" $$log; \
+	    for figure in $(R9_FIGURES); do grep -h "^$$figure = " $$log || echo "$$figure missing"; done; \
+	    awk -F': ' '/User time|System time/ { cpu += $$2 } END { printf "cpu_s = %.0f\n", cpu }' $(R9_DIR)/$$name.time; \
+	done
