@@ -74,3 +74,101 @@ the model are checked when those parts are built (see the design review table).
        5.51 GHz over its codes and the three VGA stages 5.83 to 5.95, 4.95 to 5.03 and 6.24 to
        6.46 GHz, all above 4 GHz. The whole front end at the highest VGA gain reaches 0.76 GHz at
        CTLE code 0, 1.74 GHz from code 12 and 2.35 GHz at code 15.
+
+Model eye at the ends of temperature and supply (R9)
+----------------------------------------------------
+
+The model bench fits every corner at -40 and 105 °C with 1.71 and 1.89 V, but the model's eye had
+only been compared with the transistors' at the five locked corners' own points. Four ends of the
+process corners lie outside them: slow silicon at 1.89 V, cold and hot, and fast silicon at
+1.71 V, cold and hot. ``make review-r9-eye`` runs the lane bench at each of them from the locked
+corner of the same process and temperature, with the other supply::
+
+   signoff sim signoff/piro.toml lane --corner ss_cold -j 1 --at vdd=1.89 \
+       --at iph_pp=100e-6 --at bit_rate=2.5e9 --out build/signoff/r9_ss_cold_1v89
+
+``--at vdd`` sets the deck's ``vdd`` parameter, which feeds every block and source of the lane,
+and the bench's own environment, so the model is fitted at the new supply as well (the fit files
+are named for it, for example ``ss_cold_m40c_1.89v.params``). The other two ``--at`` settings pin
+the stimulus at the corner's own values, so that no stretch point is added. Each point then goes
+through the whole bench: fit, training on the model with the logic and the C training code, and
+the lane on transistors at the trained codes. Logs and CPU times go to ``build/review_r9``.
+
+The table gives the run of revision db7fb46, 127 bits a point, with the extracted TIA and the
+other blocks' schematics. Codes are CTLE / VGA / data / edge, and the trims are those of the data
+slicers d0 to d3 and the edge slicers e0 to e3 (32 is -0, 0 is +0). The eye heights are on
+transistors and on the model at the same codes and instants, the error is
+``eye_height_error_pct`` (``model_agreement``, at most 20%), and the opening is the worst data
+slicer's threshold-referred opening on transistors with its share of the eye height. CPU is that
+of the whole ``signoff sim`` command, fit included, from ``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 13 14 7 16 8 10 12 6
+
+   * - Point
+     - Codes
+     - Trims d0-d3 / e0-e3
+     - Bit errors
+     - Eye height, transistors / model
+     - Error
+     - Model sampling minus centre
+     - Threshold opening
+     - CPU
+   * - ss, -40 °C, 1.89 V
+     - 15 / 0 / 22 / 7
+     - -0 / +0
+     - 0
+     - 159.1 / 156.3 mV
+     - 1.7%
+     - -4.6 ps
+     - 120.0 mV (75.4%)
+     - 538 s
+   * - ss, 105 °C, 1.89 V
+     - 15 / 0 / 14 / 0
+     - -0 / +0
+     - 0
+     - 187.6 / 190.5 mV
+     - 1.6%
+     - -25.0 ps
+     - 175.1 mV (93.4%)
+     - 495 s
+   * - ff, -40 °C, 1.71 V
+     - 12 / 1 / 62 / 46
+     - -0 / +0
+     - 0
+     - 139.4 / 143.2 mV
+     - 2.7%
+     - -6.6 ps
+     - 128.7 mV (92.3%)
+     - 603 s
+   * - ff, 105 °C, 1.71 V
+     - 12 / 2 / 60 / 45
+     - -0 / +0, -0, -0, +0
+     - 0
+     - 93.5 / 113.1 mV
+     - **21.0%**
+     - -28.7 ps
+     - 81.5 mV (87.2%)
+     - 521 s
+
+Every point carried the period with 0 errors, and every fit stayed within its misfit bounds
+(``fit_misfit_excess_pct`` -1.5 to -3.6 points). The transistors sampled -3.2, -25.5, -5.6 and
+-26.2 ps from their own eye centre, so the model's instant lies within 2.5 ps of theirs at every
+point. The eye widths were 0.94, 0.96, 0.93 and 0.74 UI.
+
+The fast hot end at 1.71 V misses ``model_agreement``: the model's eye is 21.0% larger than the
+transistors'. It is the smallest eye of the nine points run so far (93.5 mV, 0.74 UI), and the
+gap sits in the ones alone. The transistors' lowest ones are 39.8 mV (d1) and 40.8 mV (d3), each
+a one right after a zero, where the model puts those slicers' lowest ones at 59.5 mV, while the
+highest zero is -53.6 mV on both. The locked ff_hot corner shows the same shortfall on a larger
+eye: in the run of the lane document's table (3f03090) its lowest one is 49.5 mV on transistors
+and 69.4 mV on the model, and CI's run of 9573189 gives it an error of 15.8%. At 1.71 V the eye
+shrinks and about the same 20 mV passes the row's 20%. The miss is measured and open (see the note on the model's
+eye at fast hot silicon), and no bound was changed for it.
+
+The slow cold end at 1.89 V agrees far better than the locked ss_cold corner (1.7% against
+15.2%), with a smaller eye (159.1 mV against 200.5 mV) and a worst threshold-referred opening of
+75.4%, still under the threshold budget's 80%, which is measured only. The slow hot end trained
+to the data and edge codes 14 and 0 and samples 25.5 ps ahead of its eye centre, as ss_hot does
+at 1.71 V (-26.6 ps).
