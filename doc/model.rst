@@ -555,8 +555,9 @@ moved at most 4 steps from their calibrated levels.
 
 Each soak is an estimate at the noise and jitter above, and 1e7 error-free bits say nothing of
 rates below about 1e-7. The design review also asks for the model's eye at each end to be
-compared with the transistors'. That comparison needs the lane bench at the ends of temperature
-and supply and was not run.
+compared with the transistors'. The review checks (R9) run the lane bench at the four process
+ends that no locked corner holds. The model's eye stays within 2.7% of the transistors' at three
+of them and is 21.0% high at ff, 105 °C and 1.71 V, past the 20% of ``model_agreement``.
 
 A run takes about 2 CPU seconds in ``train`` and ``lane`` mode, 40 CPU seconds in ``soak`` mode
 and about 22 CPU seconds for the 15 cases. Building the simulator takes about 85 CPU seconds.

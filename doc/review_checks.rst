@@ -158,14 +158,15 @@ Every point carried the period with 0 errors, and every fit stayed within its mi
 point. The eye widths were 0.94, 0.96, 0.93 and 0.74 UI.
 
 The fast hot end at 1.71 V misses ``model_agreement``: the model's eye is 21.0% larger than the
-transistors'. It is the smallest eye of the nine points run so far (93.5 mV, 0.74 UI), and the
-gap sits in the ones alone. The transistors' lowest ones are 39.8 mV (d1) and 40.8 mV (d3), each
-a one right after a zero, where the model puts those slicers' lowest ones at 59.5 mV, while the
-highest zero is -53.6 mV on both. The locked ff_hot corner shows the same shortfall on a larger
-eye: in the run of the lane document's table (3f03090) its lowest one is 49.5 mV on transistors
-and 69.4 mV on the model, and CI's run of 9573189 gives it an error of 15.8%. At 1.71 V the eye
-shrinks and about the same 20 mV passes the row's 20%. The miss is measured and open (see the note on the model's
-eye at fast hot silicon), and no bound was changed for it.
+transistors'. It is the smallest eye of the nine points run so far (93.5 mV, 0.74 UI), and the gap
+sits in the ones alone. The transistors' lowest ones are 39.8 mV (d1) and 40.8 mV (d3), ones that
+follow five and six zeros, where the model puts those slicers' lowest ones at 59.5 mV, while the
+highest zero, which follows seven ones, is -53.6 mV on both. The locked ff_hot corner shows the
+same shortfall on a larger eye: in the run of the lane document's table (3f03090) its lowest one
+is 49.5 mV on transistors and 69.4 mV on the model, and CI's run of 9573189 gives it an error of
+15.8%. At 1.71 V the eye shrinks and about the same 20 mV passes the row's 20%. The miss is
+measured and open (see the note on the model's eye at fast hot silicon), and no bound was changed
+for it.
 
 The slow cold end at 1.89 V agrees far better than the locked ss_cold corner (1.7% against
 15.2%), with a smaller eye (159.1 mV against 200.5 mV) and a worst threshold-referred opening of
