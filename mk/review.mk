@@ -46,21 +46,28 @@ R9_FIGURES := bit_errors bits_checked ctle_code vga_code data_code edge_code set
               model_sampling_minus_centre_ps sampling_minus_centre_ps threshold_opening_mv \
               threshold_opening_pct zero_opening_mv model_threshold_opening_pct fit_misfit_excess_pct
 
-.PHONY: review-r9-eye
+.PHONY: review-r9-eye review-r9-eye-figures
 
+# signoff sim exits non-zero on a missed row as well as on a failed bench, so every point runs
+# and the figures are printed before the target fails
 review-r9-eye: model layout
 	mkdir -p $(R9_DIR)
 	echo $(R9_POINTS) | tr ' ' '\n' | xargs -P $(R9_JOBS) -I POINT sh -c \
 	    'corner=$${1%:*}; vdd=$${1#*:}; name=$${corner}_$$(echo $$vdd | tr . v); \
 	    /usr/bin/time -v -o $(R9_DIR)/$$name.time signoff sim $(CONFIG) lane --corner $$corner -j 1 \
 	        --at vdd=$$vdd --at iph_pp=100e-6 --at bit_rate=2.5e9 --out build/signoff/r9_$$name \
-	        > $(R9_DIR)/$$name.log 2>&1 || echo "failed: $$corner at $$vdd V, see $(R9_DIR)/$$name.log"' sh POINT
-	@for point in $(R9_POINTS); do \
+	        > $(R9_DIR)/$$name.log 2>&1; echo $$? > $(R9_DIR)/$$name.status' sh POINT
+	$(MAKE) --no-print-directory review-r9-eye-figures
+
+review-r9-eye-figures:
+	@status=0; for point in $(R9_POINTS); do \
 	    corner=$${point%:*}; vdd=$${point#*:}; name=$${corner}_$$(echo $$vdd | tr . v); \
 	    echo "== $$corner at $$vdd V"; \
-	    log=$$(find build/signoff/r9_$$name/spec/lane -name command.log | head -n 1); \
-	    test -n "$$log" || { echo "no lane log"; continue; }; \
+	    test "$$(cat $(R9_DIR)/$$name.status 2>/dev/null)" = 0 || status=1; \
+	    grep -h "^row .* missed\|^row .* failed" $(R9_DIR)/$$name.log; \
+	    log=$$(find build/signoff/r9_$$name/spec/lane -name command.log 2>/dev/null | head -n 1); \
+	    test -n "$$log" || { echo "no lane log"; status=1; continue; }; \
 	    grep -h "^model fit:\|^trained codes:" $$log; \
 	    for figure in $(R9_FIGURES); do grep -h "^$$figure = " $$log || echo "$$figure missing"; done; \
 	    awk -F': ' '/User time|System time/ { cpu += $$2 } END { printf "cpu_s = %.0f\n", cpu }' $(R9_DIR)/$$name.time; \
-	done
+	done; exit $$status
