@@ -92,7 +92,8 @@ and the bench's own environment, so the model is fitted at the new supply as wel
 are named for it, for example ``ss_cold_m40c_1.89v.params``). The other two ``--at`` settings pin
 the stimulus at the corner's own values, so that no stretch point is added. Each point then goes
 through the whole bench: fit, training on the model with the logic and the C training code, and
-the lane on transistors at the trained codes. Logs and CPU times go to ``build/review_r9``.
+the lane on transistors at the trained codes. Logs and CPU times go to ``build/review_r9``, and
+``make review-r9-eye-figures`` prints the figures again from the run folders without running.
 
 The table gives the run of revision db7fb46, 127 bits a point, with the extracted TIA and the
 other blocks' schematics. Codes are CTLE / VGA / data / edge, and the trims are those of the data
