@@ -92,8 +92,10 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - Fit pulse response, noise, offsets and interpolator table at both ends of temperature and supply.
      - The ``model`` bench fits both ends of temperature and supply at every corner and the soak
        interpolates along its sweep. Soaks at ss_hot and ss_cold with codes trained at the opposite end
-       are in the lane model's document (drift at the slow corners). The comparison of the model's eye
-       with the transistors' at those ends is not run yet.
+       are in the lane model's document (drift at the slow corners). ``make review-r9-eye`` runs the
+       lane bench at the four process ends that no locked corner holds (review checks, R9). At db7fb46
+       each point carried the period with 0 errors, and the model's eye was within 2.7% of the
+       transistors' at three of them and 21.0% high at ff, 105 °C, 1.71 V (item ``review-r9-eye``).
    * - R10
      - high
      - The CTLE's low-pass pole sat on the TIA pole, which puts its zero B times lower, so the boost was
