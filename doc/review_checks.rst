@@ -18,16 +18,55 @@ the model are checked when those parts are built (see the design review table).
    * - R2
      - ``review_r2_order``
      - ss_cold, ff_hot
-     - Slicers, retimers, divider and demultiplexers, with a different random pattern on every
-       stream. ``make review-r2-sweep`` runs the 40 combinations of the 8 reset release instants
-       and the data-to-edge spacings of 0, 0.25, 0.5, 0.75 and 1 UI, five decks a corner. With the
-       present slicer (revision 7bdf120) 32 of the 40 ran at ss_cold, every release instant at
-       0, 0.25, 0.5 and 0.75 UI: 0 misordered words, and the word is loaded 5 clock periods after
-       d0 samples its data0 in every run. The 1 UI deck at ss_cold and the whole sweep at ff_hot
-       were stopped unfinished to free memory for the lane runs (each deck takes about 25 minutes
-       and 1.3 GB). The short bench, one run per release instant with the spacings 0, 0.25, 0.5,
-       0.75, 1, 1, 0 and 1 UI, gave 0 misordered words at both corners with the slicer before its
-       present trim.
+     - Slicers, retimers, divider and demultiplexers (the schematics of slicer, retimer, clkdiv
+       and demux4 under the deserializer level), with a different random pattern on every stream.
+       ``make review-r2-sweep`` runs the 40 combinations of the 8 reset release instants and the
+       data-to-edge spacings of 0, 0.25, 0.5, 0.75 and 1 UI, one deck per spacing with all 8
+       release instants, five decks a corner. All ten decks were run at revision 8d164c4, whose
+       blocks and deck are those of 7bdf120, each as the target runs it (``signoff sim
+       build/review_r2/r2.toml review_r2_sS --corner C``), three at a time. Every one of the 80
+       runs gave its word in order, with word start 3, and the word is loaded 5 clock periods
+       after d0 samples its data0 (load_cycles_min and load_cycles_max both 5).
+
+       .. list-table::
+          :header-rows: 1
+
+          * - Spacing (UI)
+            - Misordered words, ss_cold
+            - CPU s, ss_cold
+            - Misordered words, ff_hot
+            - CPU s, ff_hot
+          * - 0
+            - 0 of 8
+            - 386
+            - 0 of 8
+            - 377
+          * - 0.25
+            - 0 of 8
+            - 474
+            - 0 of 8
+            - 456
+          * - 0.5
+            - 0 of 8
+            - 485
+            - 0 of 8
+            - 459
+          * - 0.75
+            - 0 of 8
+            - 422
+            - 0 of 8
+            - 422
+          * - 1
+            - 0 of 8
+            - 363
+            - 0 of 8
+            - 412
+
+       CPU is user plus system time of the whole ``signoff sim`` command. Each deck took 6 to
+       8 minutes of wall time beside other jobs and 1.3 GB. The 32 ss_cold combinations run
+       earlier at 7bdf120 gave the same result. The short bench, one run per release instant with
+       the spacings 0, 0.25, 0.5, 0.75, 1, 1, 0 and 1 UI, gave 0 misordered words at both corners
+       with the slicer before its present trim.
    * - R3
      - ``review_r3_polarity``
      - tt, ss_cold
