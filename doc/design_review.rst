@@ -39,7 +39,9 @@ does not exist, and the finding is listed in ``signoff/pending``.
        demultiplex with one divider in that domain. Training with no error-free span flags a failure.
      - ``make review`` runs ``review_r2_order`` at ss_cold and ff_hot (spacing 0 to 1 UI, 8 reset
        instants). Logic bench case ``no_span``: training with no error-free span at any code sets the
-       training-failed flag and leaves trained low.
+       training-failed flag and leaves trained low. ``make review-r2-sweep`` ran all 40 spacing and
+       release combinations at ss_cold and ff_hot on the schematic at 8d164c4: 0 misordered words,
+       and the word is loaded 5 clock periods after d0 samples data0 in every run.
    * - R3
      - high
      - Five inversions from TIA input to VGA output gave inverted data when wired by name, and a DCOC
