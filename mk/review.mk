@@ -71,3 +71,29 @@ review-r9-eye-figures:
 	    for figure in $(R9_FIGURES); do grep -h "^$$figure = " $$log || echo "$$figure missing"; done; \
 	    awk -F': ' '/User time|System time/ { cpu += $$2 } END { printf "cpu_s = %.0f\n", cpu }' $(R9_DIR)/$$name.time; \
 	done; exit $$status
+
+# The front end after long runs, an isolated one and its mirror image, stage by stage, and its
+# small-signal response at the one and zero photocurrents, at three points of fast silicon.
+# corner:vdd:CTLE:VGA:instant, the codes and sampling instant (ps after the bit's start) of the lane
+# runs of review-r9-eye at 1.71 V; the locked ff_hot takes CI's trained codes of 9573189 and the
+# instant of the 1.71 V run.
+RUNS_CONFIG := review/frontend_runs.toml
+RUNS_DIR := build/frontend_runs
+RUNS_POINTS ?= ff_hot:1.71:12:2:404 ff_cold:1.71:12:1:362 ff_hot:1.89:11:2:404
+RUNS_BENCHES ?= frontend_runs tia_levels
+RUNS_JOBS ?= 2
+
+.PHONY: frontend-runs
+
+frontend-runs: layout
+	mkdir -p $(RUNS_DIR)
+	for bench in $(RUNS_BENCHES); do for point in $(RUNS_POINTS); do echo $$bench:$$point; done; done | \
+	xargs -P $(RUNS_JOBS) -I POINT sh -c \
+	    'set -- $$(echo $$1 | tr : " "); name=$${1}_$${2}_$$(echo $$3 | tr . v); \
+	    /usr/bin/time -f "cpu_s = %U %S" -o $(RUNS_DIR)/$$name.time \
+	        signoff sim $(RUNS_CONFIG) $$1 --corner $$2 -j 1 --at vdd=$$3 --at ctle_code=$$4 \
+	            --at vga_code=$$5 $$(test $$1 = frontend_runs && echo --at sample_ps=$$6) --out build/signoff/$$name \
+	        > $(RUNS_DIR)/$$name.log 2>&1 || echo "failed: $$name"' sh POINT
+	for name in $$(cd $(RUNS_DIR) && ls *.time | sed 's/\.time$$//'); do echo "== $$name"; \
+	    grep -h "_mv = \|_pct = \|_ghz = \|_dbohm = \|_v = \|_gain = " build/signoff/$$name/spec/*/*/run.log; \
+	    cat $(RUNS_DIR)/$$name.time; done
