@@ -97,3 +97,22 @@ frontend-runs: layout
 	for name in $$(cd $(RUNS_DIR) && ls *.time | sed 's/\.time$$//'); do echo "== $$name"; \
 	    grep -h "_mv = \|_pct = \|_ghz = \|_dbohm = \|_v = \|_gain = " build/signoff/$$name/spec/*/*/run.log; \
 	    cat $(RUNS_DIR)/$$name.time; done
+
+# The TIA inverter's devices at the one and zero photocurrents, on the schematic (the extracted TIA
+# renames them), at each locked corner's trained codes and at the two fast points at 1.71 V
+DEVICE_POINTS ?= tt:1.8:15:0 ss_hot:1.71:15:0 ss_cold:1.71:15:0 ff_cold:1.89:11:1 ff_hot:1.89:11:2 \
+                 ff_cold:1.71:12:1 ff_hot:1.71:12:2
+
+.PHONY: tia-devices
+
+tia-devices:
+	mkdir -p $(RUNS_DIR)
+	echo $(DEVICE_POINTS) | tr ' ' '\n' | xargs -P $(RUNS_JOBS) -I POINT sh -c \
+	    'set -- $$(echo $$1 | tr : " "); name=tia_devices_$${1}_$$(echo $$2 | tr . v); \
+	    /usr/bin/time -f "cpu_s = %U %S" -o $(RUNS_DIR)/$$name.time \
+	        signoff sim $(RUNS_CONFIG) tia_levels --corner $$1 -j 1 --schematic --at vdd=$$2 --at ctle_code=$$3 \
+	            --at vga_code=$$4 --at devices=1 --out build/signoff/$$name \
+	        > $(RUNS_DIR)/$$name.log 2>&1 || echo "failed: $$name"' sh POINT
+	for point in $(DEVICE_POINTS); do set -- $$(echo $$point | tr : " "); name=tia_devices_$${1}_$$(echo $$2 | tr . v); \
+	    echo "== $$name"; grep -h "_tia_p_vds\|_gain = \|_tia_bw_ghz\|_tia_dbohm" build/signoff/$$name/spec/*/*/run.log; \
+	    cat $(RUNS_DIR)/$$name.time; done
