@@ -21,8 +21,9 @@
 .param ui = {1/bit_rate}
 .param start = 1n
 .param half_edge = 20p
-.param high = {iph_avg + iph_pp/2}
-.param low = {iph_avg - iph_pp/2}
+.param swing = {iph_pp}
+.param high = {iph_avg + swing/2}
+.param low = {iph_avg - swing/2}
 .csparam ui_value = {ui}
 .csparam start_value = {start}
 .csparam sample_value = {sample_ps*1e-12}
