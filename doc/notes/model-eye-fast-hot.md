@@ -21,9 +21,9 @@ CI's run of 9573189), so the lower supply shrinks the eye rather than opening a 
 
 The TIA's pole moves with its output level, and the model holds it fixed. At the balance the
 TIA's output sits at about 0.80 V, and the PMOS of its inverter (XMP1) has 0.22 V of headroom
-above its saturation voltage at ff, 105 °C and 1.71 V. A run of zeros lifts the output by about
-0.32 V, the PMOS enters its linear region, and the inverter's gain falls from 8.3 to 5.3. The
-TIA's closed-loop pole then drops from 285 MHz to 224 MHz, so the front end leaves a run of zeros
+above its saturation voltage at ff, 105 °C and 1.71 V (schematic). A run of zeros lifts the
+output by about 0.32 V, the PMOS enters its linear region, and the inverter's gain falls from 8.3
+to 5.3. The TIA's closed-loop pole then drops from 285 MHz to 224 MHz (extracted TIA), so the front end leaves a run of zeros
 slowly, and a one after that run comes up short. A run of ones takes the output down by the same
 amount, but the NMOS keeps 0.21 V of headroom there and the pole only drops to 268 MHz, so a zero
 after a run of ones comes out nearly as the linear model has it. The model carries the TIA as one
@@ -41,13 +41,15 @@ minus reference half), signed so that a one is positive, at the lane's sampling 
 stage's own peak, and the swing of each isolated bit from the level just before it. The swing
 asymmetry is the isolated one's swing less the isolated zero's, over their mean. The runs below
 are `make frontend-runs` (`signoff sim review/frontend_runs.toml frontend_runs --corner C -j 1
---at vdd=V --at ctle_code=N --at vga_code=N --at sample_ps=T`) on the decks of 85fcfb1. The tt and
-ss_hot rows were run at the instant of ff_hot (404 ps), so only their peaks and swings are used.
+--at vdd=V --at ctle_code=N --at vga_code=N --at sample_ps=T`) on the decks of 85fcfb1, and the
+50 uA row the same with `--at iph_pp=50e-6` at e35a050. The tt and ss_hot rows were run at the
+instant of ff_hot (404 ps), so only their swings are used.
 
 | Point | Codes | Isolated one / zero at the instant | Settled one / zero | TIA | CTLE | VGA 1 | VGA 2 | VGA 3 |
 |---|---|---|---|---|---|---|---|---|
 | ff, 105 °C, 1.71 V | 12 / 2 | +42.1 / -57.5 mV | +127.6 / -130.3 mV | -13.8% | -5.1% | -6.7% | -5.5% | -6.6% |
 | ff, 105 °C, 1.89 V (ff_hot) | 11 / 2 | +49.7 / -70.8 mV | +140.3 / -141.4 mV | -11.4% | -8.7% | -8.9% | -8.7% | -8.9% |
+| ff, 105 °C, 1.71 V, 50 uA pp | 12 / 2 | +25.6 / -31.1 mV | +65.1 / -67.2 mV | -6.1% | -2.5% | -3.2% | -2.7% | -3.2% |
 | ff, -40 °C, 1.71 V | 12 / 1 | +74.5 / -66.5 mV | +98.1 / -107.3 mV | -3.0% | +8.7% | +7.6% | +8.5% | +7.8% |
 | tt, 27 °C, 1.8 V | 15 / 0 | | | -5.7% | +12.1% | +13.3% | +13.5% | +14.4% |
 | ss, 105 °C, 1.71 V (ss_hot) | 15 / 0 | | | -14.9% | +21.2% | +26.6% | +22.2% | +26.7% |
@@ -61,7 +63,8 @@ shortfall. The
 settled levels are symmetric within 3 mV at ff_hot, and the DCOC gate moved 0.3 uV over the run,
 so neither a static even-order term, a common-mode shift nor the DCOC is behind it. The TIA is the
 first and most asymmetric stage at both fast hot points, and at -40 °C its asymmetry is a quarter
-of that. At ff, 105 °C and 1.71 V the CTLE takes back part of the TIA's deficit (-5.1%) and the
+of that. Halving the photocurrent swing halves the asymmetry at every stage, as a large-signal
+effect should. At ff, 105 °C and 1.71 V the CTLE takes back part of the TIA's deficit (-5.1%) and the
 VGA stages hold it near -6%. At the slower corners the CTLE turns the deficit into a surplus of
 the ones. That is the CTLE's own large-signal behaviour, which the model's polynomial is fitted
 to (on the lane benches' fits at 2e22e9b the linear section alone misses the CTLE by 15% at
@@ -128,6 +131,7 @@ over RF (some 14 uA) less at every photocurrent, which moves it toward the DCOC'
 voltage at the same current needs more width, which lifts the trip point and adds input
 capacitance against the photodiode's. Neither was simulated.
 
-Not run: the model on the mirrored pattern, since the model takes its bits from the lane bench,
-so the model's own isolated one and zero are known only from the lane's period. The tia_levels
+Not run: the model on the mirrored pattern, since the model bench takes the lane's bits and
+nothing drives it with another pattern, so the model's own isolated one and zero are known only
+from the lane's period. The tia_levels
 runs at tt, ss_hot, ss_cold and ff_cold (1.89 V) are on the schematic only.
