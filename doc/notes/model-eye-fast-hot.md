@@ -63,8 +63,8 @@ shortfall. The
 settled levels are symmetric within 3 mV at ff_hot, and the DCOC gate moved 0.3 uV over the run,
 so neither a static even-order term, a common-mode shift nor the DCOC is behind it. The TIA is the
 first and most asymmetric stage at both fast hot points, and at -40 °C its asymmetry is a quarter
-of that. Halving the photocurrent swing halves the asymmetry at every stage, as a large-signal
-effect should. At ff, 105 °C and 1.71 V the CTLE takes back part of the TIA's deficit (-5.1%) and the
+of that. Halving the photocurrent swing halves the asymmetry at every stage, as a term of second
+order in the swing would. At ff, 105 °C and 1.71 V the CTLE takes back part of the TIA's deficit (-5.1%) and the
 VGA stages hold it near -6%. At the slower corners the CTLE turns the deficit into a surplus of
 the ones. That is the CTLE's own large-signal behaviour, which the model's polynomial is fitted
 to (on the lane benches' fits at 2e22e9b the linear section alone misses the CTLE by 15% at
