@@ -59,13 +59,12 @@ The front end alone gives the lane's shortfall. Its isolated one at ff, 105 °C 
 zero -57.5 mV against the lane's highest zero of -53.6 mV (after seven ones, where the deck has six).
 At the locked ff_hot the deck gives +49.7 / -70.8 mV against the lowest one and highest zero of the
 lane document (+49.5 / -69.3 mV, CTLE 11 / VGA 2), so the clocked slicers add nothing to the
-shortfall. The
-settled levels are symmetric within 3 mV at ff_hot, and the DCOC gate moved 0.3 uV over the run,
+shortfall. The settled levels are symmetric within 3 mV at ff_hot, and the DCOC gate moved 0.3 uV over the run,
 so neither a static even-order term, a common-mode shift nor the DCOC is behind it. The TIA is the
 first and most asymmetric stage at both fast hot points, and at -40 °C its asymmetry is a quarter
 of that. Halving the photocurrent swing halves the asymmetry at every stage, as a term of second
-order in the swing would. At ff, 105 °C and 1.71 V the CTLE takes back part of the TIA's deficit (-5.1%) and the
-VGA stages hold it near -6%. At the slower corners the CTLE turns the deficit into a surplus of
+order in the swing would. At ff, 105 °C and 1.71 V the CTLE takes back part of the TIA's deficit
+(-5.1%) and the VGA stages hold it near -6%. At the slower corners the CTLE turns the deficit into a surplus of
 the ones. That is the CTLE's own large-signal behaviour, which the model's polynomial is fitted
 to (on the lane benches' fits at 2e22e9b the linear section alone misses the CTLE by 15% at
 ss_hot, code 15, and by 1% at ff_hot, see the model fits' section on the CTLE under large
@@ -100,8 +99,8 @@ ss_hot the swing is the larger one (0.44 V against 0.32 V), since RF is high the
 or more of headroom in a run of ones at every point run (0.463 V over 0.257 V at ff, 105 °C and
 1.71 V). At ss_hot the pole drops further than at ff_hot (to 0.64 of the balance's), but there
 the CTLE's expansion of the ones leaves the eye set by the zeros, and a short one after a run of
-zeros does not reach it. At ff_hot the rest of the chain is nearly symmetric, so the short one
-sets the eye.
+zeros does not reach it. At ff_hot the chain after the TIA does not turn the deficit into a
+surplus, so the short one sets the eye.
 
 ## Fix, and what is left
 
@@ -116,8 +115,8 @@ a run of zeros falls at ff_hot (pole at 0.79 of the balance's at 1.71 V and 0.81
 extracted TIA) by about the 20 mV that it now exceeds the transistors by, while its zeros move
 little (0.94). At ff_cold (0.90 at 1.71 V) the correction is a few millivolts, in the direction of
 the 2.7% by which the model is high there. At tt (0.80) and ss_hot (0.64, both on the schematic)
-it lowers the ones after
-a run of zeros too, but there the eye is set by the zeros, so the model's eye should move little.
+it lowers the ones after a run of zeros too, but there the transistors' ones stand well above
+their zeros, so the model's eye should move little.
 These expectations are from the figures above, not from a model run, and the lane bench at every
 corner would have to confirm them. A cheaper change, fitting the CTLE's polynomial on the
 transistor TIA's own output rather than on the linear section's, was considered. A static
@@ -127,11 +126,10 @@ A circuit change would give XMP1 more headroom on the zeros side. The DCOC could
 output about 0.1 V below its trip point by skewing the dummy TIA's reference, which gives the
 PMOS 0.1 V more and takes 0.1 V from the NMOS's 0.54 V. The sink would then carry about 0.1 V
 over RF (some 14 uA) less at every photocurrent, which moves it toward the DCOC's low limit near
-10 uA at a low average photocurrent, so the DCOC range would have to be checked first. A PMOS with a lower saturation
-voltage at the same current needs more width, which lifts the trip point and adds input
+10 uA at a low average photocurrent, so the DCOC range would have to be checked first. A PMOS
+with a lower saturation voltage at the same current needs more width, which lifts the trip point and adds input
 capacitance against the photodiode's. Neither was simulated.
 
 Not run: the model on the mirrored pattern, since the model bench takes the lane's bits and
 nothing drives it with another pattern, so the model's own isolated one and zero are known only
-from the lane's period. The tia_levels
-runs at tt, ss_hot, ss_cold and ff_cold (1.89 V) are on the schematic only.
+from the lane's period. The tia_levels runs at tt, ss_hot, ss_cold and ff_cold (1.89 V) are on the schematic only.
