@@ -318,9 +318,10 @@ does not exist, and the finding is listed in ``signoff/pending``.
        moves the DC gain, the DCOC's loop gain and the low-frequency level by large factors.
      - A fixed-seed mismatch run of the whole front end at the trained codes at ss_cold, tt and
        ff_hot.
-     - ``make frontend-mismatch`` (``doc/frontend_mismatch.rst``), 20 samples a corner at 7e1849e,
-       extracted TIA. No sample lost the sign of the DC gain, but at ss_cold 5 of 20 left the DCOC's
-       range at 70 uA and 7 of 20 fell below 63 dBohm, because the chain's offsets reach the TIA
+     - ``make frontend-mismatch`` (``doc/frontend_mismatch.rst``), 20 samples a corner at 6212427,
+       extracted TIA. No sample lost the sign of the DC gain, but at ss_cold 3 of 20 left the DCOC's
+       range at 70 uA (5 of 20 with the limit comparator before W8's fix) and 7 of 20 fell below
+       63 dBohm, because the chain's offsets reach the TIA
        output divided by the CTLE's DC gain at code 15. Items ``frontend-mismatch-range`` and
        ``frontend-mismatch-gain``, with the fixes in the note on the DCOC's range under mismatch.
    * - W4

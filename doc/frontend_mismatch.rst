@@ -94,15 +94,18 @@ as out of range, and leaves its loop sign and flag edges out.
 Results
 -------
 
-Every figure below comes from ``make frontend-mismatch`` at revision 7e1849e, which runs
+Every figure below comes from ``make frontend-mismatch`` at revision 6212427, which runs
 ``signoff sim review/frontend_mismatch.toml frontend_mismatch --corner C --at ctle_code=N --at
 vga_code=M -j 1``, once without mismatch and once with ``--samples 20`` (seeds 1 to 20). The
 TIA is the extracted layout, and every other block (pad, CTLE, VGA stage, common-mode hold, DCOC
 amplifier, bias and slicer) its schematic. The codes are those that the lane trained to in CI's
 run of 9573189: CTLE 15 / VGA 0 at ss_cold and tt, and 11 / 2 at ff_hot. The sigma is taken
-with n - 1.
+with n - 1. Revision 6212427 carries the DCOC limit comparator with its replicas at the sink's
+length (the document on the DCOC range). The first run of the target, at 7e1849e with the
+comparator before it, gave the same figures but for the flag's edges, and 5 of 20 samples at
+ss_cold out of range (seeds 8, 12, 14, 15 and 19).
 
-ss_cold, CTLE 15 / VGA 0: 20 of 20 samples, sign lost in 0, range lost in 5 (seeds 8, 12, 14, 15, 19), gate at a rail in 1 (seed 12).
+ss_cold, CTLE 15 / VGA 0: 20 of 20 samples, sign lost in 0, range lost in 3 (seeds 8, 12, 14), gate at a rail in 1 (seed 12).
 
 .. list-table:: ss_cold, CTLE 15 / VGA 0
    :header-rows: 1
@@ -143,15 +146,15 @@ ss_cold, CTLE 15 / VGA 0: 20 of 20 samples, sign lost in 0, range lost in 5 (see
      - 298.5
      - 267.9
    * - flag's low edge, photocurrent (uA)
-     - 20.0
-     - 1.1
-     - 82.0
-     - 25.9
+     - 11.9
+     - 9.1
+     - 74.4
+     - 24.5
    * - flag's high edge, photocurrent (uA)
-     - 170.9
-     - 134.5
-     - 238.7
-     - 32.5
+     - 220.4
+     - 185.4
+     - 284.9
+     - 30.4
    * - transimpedance at 100 MHz (dBohm)
      - 65.6
      - 59.4
@@ -204,15 +207,15 @@ tt, CTLE 15 / VGA 0: 20 of 20 samples, sign lost in 0, range lost in 0.
      - 257.0
      - 160.2
    * - flag's low edge, photocurrent (uA)
-     - 15.0
-     - 12.7
-     - 58.9
-     - 14.8
+     - 9.5
+     - 8.0
+     - 54.4
+     - 14.9
    * - flag's high edge, photocurrent (uA)
-     - 156.6
-     - 119.5
-     - 201.3
-     - 23.6
+     - 227.1
+     - 194.9
+     - 271.6
+     - 21.8
    * - transimpedance at 100 MHz (dBohm)
      - 63.5
      - 59.2
@@ -220,7 +223,7 @@ tt, CTLE 15 / VGA 0: 20 of 20 samples, sign lost in 0, range lost in 0.
      - 1.2
    * - -3 dB bandwidth (GHz)
      - 3.72
-     - 3.32
+     - 3.31
      - 4.27
      - 0.21
 
@@ -265,15 +268,15 @@ ff_hot, CTLE 11 / VGA 2: 20 of 20 samples, sign lost in 0, range lost in 0.
      - 87.5
      - 54.2
    * - flag's low edge, photocurrent (uA)
-     - 12.7
+     - 7.9
      - 0.4
-     - 29.7
-     - 8.5
+     - 25.0
+     - 7.1
    * - flag's high edge, photocurrent (uA)
-     - 142.8
-     - 127.4
-     - 163.7
-     - 10.9
+     - 217.8
+     - 207.4
+     - 238.5
+     - 10.0
    * - transimpedance at 100 MHz (dBohm)
      - 68.8
      - 68.6
@@ -285,7 +288,7 @@ ff_hot, CTLE 11 / VGA 2: 20 of 20 samples, sign lost in 0, range lost in 0.
      - 0.69
      - 0.02
 
-The whole target took 1,860 CPU s (31 minutes) on one core, beside other runs on the machine.
+The whole target took 1,786 CPU s on one core, beside other runs on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -293,19 +296,15 @@ The whole target took 1,860 CPU s (31 minutes) on one core, beside other runs on
    * - Corner
      - Nominal run
      - 20 samples
-     - A sample
    * - ss_cold
-     - 20.8 s
-     - 744 s
-     - 37 s
+     - 24.1 s
+     - 743.9 s
    * - tt
-     - 15.7 s
-     - 676 s
-     - 34 s
+     - 14.1 s
+     - 633.6 s
    * - ff_hot
-     - 11.8 s
-     - 391 s
-     - 20 s
+     - 11.9 s
+     - 358.3 s
 
 What the runs show
 ------------------
@@ -315,17 +314,15 @@ DCOC loop. The CTLE half's DC gain at code 15 spans -30.4 to -14.5 dB at ss_cold
 nominal) and -25.6 to -19.5 dB at tt, so its nearest approach to zero is a gain of 0.030
 (seed 10 at ss_cold). At ff_hot's code 11 it moves by 0.4 dB only.
 
-The DCOC's range is what mismatch takes away. At ss_cold 5 of 20 samples leave it at 70 uA. In
-seeds 8, 14, 15 and 19 the loop balances with the sink at 5.9 to 16.4 uA, below the flag's
-low edge, and in seed 12 it would need a negative sink current, so the gate runs down to 10 mV
-and the TIA output sits 591 mV below its reference. The TIA output's offset from the dummy has
-a sigma of 268 mV at ss_cold, 160 mV at tt and 54 mV at ff_hot, which is the chain's offset
-divided by the CTLE's DC gain. The sink's current then spans 0 to 105 uA at ss_cold and 27 to
-104 uA at tt for 70 uA of light, and the flag's edges in photocurrent move by the same amount.
-Of the samples with a balance (19 at ss_cold, all 20 elsewhere), the low edge lies above 20 uA
-in 11 at ss_cold, 10 at tt and 4 at ff_hot. The high edge misses 200 uA already in the nominal
-runs (the design review, W8), and lies below it in 14 samples at ss_cold, 18 at tt and all 20 at
-ff_hot.
+The DCOC's range is what mismatch takes away. At ss_cold 3 of 20 samples leave it at 70 uA. In
+seeds 8 and 14 the loop balances with the sink below the flag's low edge, and in seed 12 it
+would need a negative sink current, so the gate runs down to 10 mV and the TIA output sits
+591 mV below its reference. The TIA output's offset from the dummy has a sigma of 268 mV at
+ss_cold, 160 mV at tt and 54 mV at ff_hot, which is the chain's offset divided by the CTLE's DC
+gain. The sink's current then spans 0 to 105 uA at ss_cold and 27 to 104 uA at tt for 70 uA of
+light, and the flag's edges in photocurrent move by the same amount. Of the samples with a
+balance (19 at ss_cold, all 20 elsewhere), the low edge lies above 20 uA in 9 at ss_cold, 8 at
+tt and 3 at ff_hot, and the high edge below 200 uA in 4 at ss_cold, 1 at tt and none at ff_hot.
 
 The offset also moves the CTLE's operating point, and so its gain. At ss_cold the
 transimpedance at 100 MHz spans 59.4 to 72.5 dBohm, and 7 of 20 samples lie below the 63 dBohm

@@ -142,7 +142,7 @@ test in Icarus, `make model` builds the lane model with the logic and training c
 Verilator, `make logic-bench` runs the logic bench's cases, `make rtl-check` runs the logic's own
 checks, `make layout` draws the TIA into `build/layout/`, `make pi-table-check` compares the fitted interpolator table with a full walk at tt,
 `make lane CORNER=ss_cold` runs another corner, `make bench-NAME CORNER=tt` runs
-one block bench (both stop on a model fit whose misfit passes its bound, where sign-off's runs print it as a failed figure), `make review` runs the review checks of the plan, `make review-r9-eye` runs the lane bench at the four process ends of temperature and supply that no locked corner holds and prints the model's eye against the transistors' (results in `doc/review_checks.rst`; 2,157 CPU s at db7fb46), `make review-r2-sweep` runs all 40 combinations of R2 at ss_cold and ff_hot (five decks a corner, 6 to 8 CPU minutes and 1.3 GB a deck at 8d164c4), `make crossed-corners` runs every leaf block's shortest bench at eight crossed corners outside the locked ones (results in `doc/crossed_corners.rst`; the front-end and equaliser benches took 3,126 CPU s over the eight crossings at d5aa473), `make crossed-linearity` runs the equaliser's linearity bench at each crossing, `make equalizer-linearity CORNER=C` prints the CTLE's input swing and the 1 dB compression of the CTLE and first two VGA stages, `make frontend-mismatch` runs the whole front end with 20 fixed-seed mismatch samples at the trained codes at ss_cold, tt and ff_hot (results in `doc/frontend_mismatch.rst`; 1,860 CPU s at 7e1849e), `make dcoc-range` fits the model and brings the lane up at 20 uA and 200 uA average at every corner and takes the front end's operating point there, and `make dcoc-sink` sweeps the DCOC sink against its limit comparator (results of both in `doc/dcoc_range.rst`), `make budget` prints the noise and timing budget at each corner's figures, `make budget-figures REVISION=R` writes the budget's figures files from the folder of a whole sign-off run of revision R, `make budget-plot` redraws `doc/plots/jitter_transfer.png`, `make signoff` runs the whole
+one block bench (both stop on a model fit whose misfit passes its bound, where sign-off's runs print it as a failed figure), `make review` runs the review checks of the plan, `make review-r9-eye` runs the lane bench at the four process ends of temperature and supply that no locked corner holds and prints the model's eye against the transistors' (results in `doc/review_checks.rst`; 2,157 CPU s at db7fb46), `make review-r2-sweep` runs all 40 combinations of R2 at ss_cold and ff_hot (five decks a corner, 6 to 8 CPU minutes and 1.3 GB a deck at 8d164c4), `make crossed-corners` runs every leaf block's shortest bench at eight crossed corners outside the locked ones (results in `doc/crossed_corners.rst`; the front-end and equaliser benches took 3,126 CPU s over the eight crossings at d5aa473), `make crossed-linearity` runs the equaliser's linearity bench at each crossing, `make equalizer-linearity CORNER=C` prints the CTLE's input swing and the 1 dB compression of the CTLE and first two VGA stages, `make frontend-mismatch` runs the whole front end with 20 fixed-seed mismatch samples at the trained codes at ss_cold, tt and ff_hot (results in `doc/frontend_mismatch.rst`; 1,786 CPU s at 6212427), `make dcoc-range` fits the model and brings the lane up at 20 uA and 200 uA average at every corner and takes the front end's operating point there, and `make dcoc-sink` sweeps the DCOC sink against its limit comparator (results of both in `doc/dcoc_range.rst`), `make budget` prints the noise and timing budget at each corner's figures, `make budget-figures REVISION=R` writes the budget's figures files from the folder of a whole sign-off run of revision R, `make budget-plot` redraws `doc/plots/jitter_transfer.png`, `make signoff` runs the whole
 sign-off as CI does, `make plots` remakes the plots in `doc/plots/`, and `make lane-dev` runs the
 development deck with behavioural stand-ins.
 

@@ -11,6 +11,12 @@ amplifier drives the gate down to 10 mV. There the TIA output sits 591 mV below 
 out_p - out_n keeps -31 mV, and the transimpedance falls to 59.4 dBohm. No sample lost the sign
 of the chain's DC gain, of the CTLE's DC gain or of the loop.
 
+With the limit comparator's replicas at the sink's length (revision 6212427, the note on the
+DCOC limit flag's range), the flag's low edge sits near 11 uA at ss_cold, and the same run leaves
+3 of 20 samples out of range there: seeds 8 and 14 still balance below the low edge, and seed 12
+still needs a negative sink current. The comparator only moved the edges, so the cause below
+stands.
+
 The same offsets move the CTLE's operating point, and with it the gain. At ss_cold 7 of 20
 samples gave 59.4 to 60.8 dBohm at 100 MHz against the 63 dBohm of the transimpedance row
 (65.6 dBohm nominal), every one of them with the TIA output 183 mV or more below its reference.
