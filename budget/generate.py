@@ -140,12 +140,11 @@ def corner_figures(run, corner, revision):
     values["slicer_offset_mv"] = (max(residual), f"signoff run signoff/piro.toml, slicer bench at {corner} at "
                                                  f"{revision}, schematic, worst of {len(samples)} mismatch samples")
 
-    model_log = model_folder / "command.log"
+    # the simulator's own log keeps the soak's count whole, where the bench rounds it to six digits
     soak_log = model_folder / "model_soak.log"
-    noise, jitter, soak_bits, soak_errors = needed(printed(model_log), (
-        "noise_mv_rms", "jitter_ps_rms", "soak_bits", "soak_errors"), model_log)
-    slicer_noise, early, late = needed(printed(soak_log), (
-        "slicer_noise_mv_rms", "end_early_steps", "end_late_steps"), soak_log)
+    noise, jitter, soak_bits, soak_errors, slicer_noise, early, late = needed(printed(soak_log), (
+        "noise_mv_rms", "jitter_ps_rms", "soak_bits", "soak_errors", "slicer_noise_mv_rms", "end_early_steps",
+        "end_late_steps"), soak_log)
     model = f"signoff run signoff/piro.toml, model bench at {corner} at {revision}"
     values["model_noise_mv_rms"] = (noise, f"{model}, largest along the soak's sweep")
     values["model_slicer_noise_mv_rms"] = (slicer_noise, "same model run, assumed")
@@ -172,7 +171,7 @@ def text(corner, values):
         if name in ("corner", "bit_rate", "iph_pp_ua"):
             continue
         value, source = values[name]
-        shown = value if isinstance(value, str) else f"{value:.6g}"
+        shown = value if isinstance(value, str) else f"{value:.10g}"
         lines.append(f"{name} = {shown}  # {source}")
     return "\n".join(lines) + "\n"
 

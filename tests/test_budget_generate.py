@@ -32,8 +32,8 @@ def fake_run(folder, corner, height=150.0, residuals=(1.5, -4.2, 3.0)):
     for sample, residual in enumerate(residuals, 1):
         write(spec / "slicer" / f"{corner}_sample_{sample}" / "run.log", lines(residual_offset_mv=residual))
     model = spec / "model" / corner
-    write(model / "command.log", lines(noise_mv_rms=2.5, jitter_ps_rms=2.646, soak_bits=10150144, soak_errors=0))
-    write(model / "model_soak.log", lines(slicer_noise_mv_rms=1, end_early_steps=15, end_late_steps=13))
+    write(model / "model_soak.log", lines(noise_mv_rms=2.5, jitter_ps_rms=2.646, soak_bits=10150144, soak_errors=0,
+                                          slicer_noise_mv_rms=1, end_early_steps=15, end_late_steps=13))
     shutil.copy(ROOT / "tests" / "cases" / "fit_tt.params", model / f"{generate.point_name(corner)}.params")
 
 
@@ -54,6 +54,7 @@ def test_written_files_read_back_with_the_run_named(run, tmp_path):
     assert values["slicer_offset_mv"] == 4.2
     assert "worst of 3" in sources["slicer_offset_mv"]
     assert values["noise_share_tia_pct"] == 60
+    assert values["model_soak_bits"] == 10150144
     assert "generated" in (out / "figures_tt.toml").read_text().splitlines()[1]
 
 
