@@ -254,8 +254,9 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The DCOC fault's model bench at tt took 5.7 CPU minutes against 20.0 before (document on the
        model's fits). CI prints its wall time: 4,441 s on 8 cores for 90e43a3, with the four
        faults of ``signoff/piro.toml`` taking 458 s and the flow bench, last in the spec group,
-       2,218 s. Open: 5,370 s for 9573189, where every fit also runs the lane's clocking level
-       (faults 550 s, flow 2,707 s), item ``ci-wall-time``.
+       2,218 s, and 5,370 s for 9573189 beside other work on the machine. With nothing else
+       running, CI's run of 9af7761 took 1,816 s: spec group 1,542 s, of which the flow bench
+       909 s, and faults 221 s. Met.
    * - V1
      - high
      - With a linear CTLE the codes 8 to 14 differ by under a step at ss_cold, and a tie rule that takes
@@ -309,8 +310,8 @@ does not exist, and the finding is listed in ``signoff/pending``.
        trained trim, and the opening against that threshold and against zero. The threshold is then
        centred in the eye.
      - The lane bench prints the figures on transistors and on the model (``doc/lane.rst``, Slicer
-       openings). At 3f03090 the worst slicer opens 55.2% of the eye height at ss_cold and 85.1 to
-       99.9% elsewhere. Centring is not built yet, items ``threshold-opening`` and
+       openings). In CI's run of 9af7761 the worst slicer opens 55.2% of the eye height at ss_cold
+       and 85.4 to 99.9% elsewhere. Centring is not built yet, items ``threshold-opening`` and
        ``threshold-centring``.
    * - W3
      - medium
@@ -341,9 +342,10 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - A fit past its bound goes on with what it fitted, and every bench that fits prints
        ``fit_misfit_excess_pct``, which a goal holds at or below zero. The make targets that keep a
        fitted figure outside sign-off run the fits strict (``PIRO_STRICT_FITS=1``) and stop.
-     - The faults check of ``signoff/piro.toml`` (the fault now fails transimpedance at ss_hot with
-       59.4 dBohm, note on the failed misfit figure) and the goals on the ``*_fit_misfit`` rows. The
-       release run (``--release``) is not run yet.
+     - The faults check of ``signoff/piro.toml`` and the goals on the ``*_fit_misfit`` rows. In CI's
+       run of 9af7761 the fault fails transimpedance at ss_hot with 59.4 dBohm, every goal is met
+       (worst misfit 1.4 points inside its bound), and both configurations end in SIGNOFF PASS.
+       ``signoff run --release signoff/tia.toml`` passes on a clean clone of 9af7761.
    * - W6
      - medium
      - The budget's figures cited runs of 7b6a89e, the datasheet described a replaced score, the model
@@ -352,8 +354,8 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The budget's figures files are written by ``python3 -m budget.generate`` from the folder of a
        whole sign-off run, the documents follow the design, and the slicer benches take their common
        mode from the chain's own ``cmfb`` block.
-     - ``make budget-figures`` on the run that the README cites, then ``make budget``; the
-       ``slicer_offset`` row (2.4 to 5.9 mV at 20bcc63).
+     - ``make budget-figures`` on the run that the README cites (CI's run of 9af7761), then ``make
+       budget``; the ``slicer_offset`` row (2.4 to 5.9 mV in the same run).
    * - W7
      - high
      - At three words of latency the CDR's jitter transfer peaks by 8.3 dB and its tolerance falls to

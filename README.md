@@ -37,34 +37,53 @@ clock rate from the lane bench's own data phase, and the transistor lane takes t
 codes, the DCOC setting, the trims and the edge code averaged around the circle over the last 64
 words. The lane figures come from one PRBS7 period, 127 bits compared at each corner. A run of
 127 bits shows that the lane works; it proves no low error rate. Each row is the lane bench in
-the run of `.ci/run` on a clean clone of 9573189 (`signoff sim signoff/piro.toml lane --corner C
+the run of `.ci/run` on a clean clone of 9af7761 (`signoff sim signoff/piro.toml lane --corner C
 --at iph_pp=100e-6 --at bit_rate=2.5e9` gives the same), with the extracted TIA and the other
 blocks' schematics, on the KLU solver. The model's eye is the same bits at the same codes and
 instants on the model, without noise.
 
 | Corner | Trained CTLE / VGA / data / edge | Bit errors | Bits | Eye height | Eye width | Energy | Model eye (error) | Sampling minus centre, transistors / model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 / 0 / 20 / 6 | 0 | 127 | 140.3 mV | 0.98 UI | 21.6 pJ/bit | 145.0 mV (3.3%) | -39.8 / -40.7 ps |
-| ss_hot | 15 / 0 / 6 / 120 | 0 | 127 | 205.8 mV | 0.94 UI | 15.0 pJ/bit | 210.0 mV (2.0%) | -26.6 / -25.3 ps |
-| ss_cold | 15 / 0 / 45 / 31 | 0 | 127 | 200.5 mV | 0.90 UI | 10.6 pJ/bit | 170.0 mV (15.2%) | -10.4 / -12.0 ps |
-| ff_cold | 11 / 1 / 5 / 117 | 0 | 127 | 150.7 mV | 0.94 UI | 32.6 pJ/bit | 156.6 mV (3.9%) | +5.6 / +3.3 ps |
-| ff_hot | 11 / 2 / 36 / 20 | 0 | 127 | 118.8 mV | 0.76 UI | 34.9 pJ/bit | 137.7 mV (15.8%) | -7.4 / -9.3 ps |
+| tt | 15 / 0 / 20 / 6 | 0 | 127 | 140.3 mV | 0.98 UI | 21.6 pJ/bit | 145.0 mV (3.4%) | -39.8 / -40.7 ps |
+| ss_hot | 15 / 0 / 6 / 120 | 0 | 127 | 206.2 mV | 0.935 UI | 15.0 pJ/bit | 210.0 mV (1.8%) | -26.6 / -25.3 ps |
+| ss_cold | 15 / 0 / 45 / 31 | 0 | 127 | 200.2 mV | 0.90 UI | 10.6 pJ/bit | 170.0 mV (15.1%) | -10.4 / -12.0 ps |
+| ff_cold | 11 / 1 / 5 / 117 | 0 | 127 | 150.7 mV | 0.94 UI | 32.6 pJ/bit | 156.6 mV (3.9%) | +5.5 / +3.3 ps |
+| ff_hot | 11 / 2 / 36 / 20 | 0 | 127 | 119.2 mV | 0.76 UI | 34.9 pJ/bit | 137.7 mV (15.5%) | -7.9 / -9.8 ps |
+
+Every lane run also prints, for each data slicer at its own instants, the lowest one, the highest
+zero, the mean and its threshold at its trained trim (the slicer's characterised threshold on
+transistors, the model's own on the model), and the opening against that threshold and against
+zero (`doc/lane.rst`, Slicer openings). The table gives the worst data slicer of the same runs.
+Every data slicer trained to trim -0, within 1.2 mV of zero, so nothing moves the threshold yet,
+and at ss_cold the eye's vertical centre lies 45 mV below it. The threshold-referred opening is
+55.2% of the eye height there, against the 80% that the threshold budget asks for; this is
+listed in `signoff/pending`.
+
+| Corner | Worst slicer | Lowest one / highest zero | Threshold | Opening against the threshold | Against zero | Model, against its threshold |
+|---|---|---|---|---|---|---|
+| tt | d3 | +64.4 / -76.1 mV | -0.81 mV | 130.4 mV (93.0%) | 128.8 mV (91.8%) | 92.7% |
+| ss_hot | d3 | +88.9 / -118.0 mV | -0.31 mV | 178.4 mV (86.5%) | 177.8 mV (86.2%) | 79.9% |
+| ss_cold | d2 | +55.1 / -145.2 mV | -0.19 mV | 110.5 mV (55.2%) | 110.2 mV (55.0%) | 60.2% |
+| ff_cold | d3 | +74.1 / -76.6 mV | -1.19 mV | 150.6 mV (99.9%) | 148.2 mV (98.3%) | 96.7% |
+| ff_hot | d2 | +49.8 / -69.3 mV | -1.06 mV | 101.8 mV (85.4%) | 99.6 mV (83.6%) | 96.9% |
 
 The stretch points at tt come from the same run: at 50 uA peak to peak the lane trained to
 14 / 1 / 22 / 7 and carried the period with 0 errors, a 107.2 mV eye of 0.98 UI and a model
-eye 1.1% high, and at 3.2 Gb/s it trained to 15 / 0 / 31 / 16 with 0 errors, 140.4 mV,
+eye 1.2% high, and at 3.2 Gb/s it trained to 15 / 0 / 31 / 16 with 0 errors, 140.4 mV,
 0.98 UI and a model eye 3.6% high. The CTLE starts with a compensated divider that keeps it in
 its linear range at 100 uA (see the note on the equaliser's linear range), so both slow corners
 train to CTLE 15 and the bandwidth row is met. The VGA floor lifts the fast corners to VGA 1 and
-2, so the eye spans 118.8 mV (ff_hot) to 205.8 mV (ss_hot), a ratio of 1.73 against the factor
-of two that the design review asks for (see the note on the VGA floor). The model's clock delay
-now comes from the lane's own clocking level, which moved it 9 to 28 ps earlier at tt and the
-slow corners, so the model's instant lies within 2.2 ps of the transistors' at every corner and
-the transistors sample within 40 ps of their own eye centre (see the note on the model's clock
-at the slow corners). The edge slicers' trims settled 0 to 4 steps from zero, and the DCOC loop
-was in its tracking setting at every corner. The lane's CPU under KLU, about 1,100 to 1,500 s of
-transient a corner, is in the note on the lane's simulation time; ngspice's own analysis times
-are elapsed seconds.
+2, so the eye spans 119.2 mV (ff_hot) to 206.2 mV (ss_hot), a ratio of 1.73 against the factor
+of two that the design review asks for (see the note on the VGA floor). The model's instant
+lies within 2.2 ps of the transistors' at every corner, and the transistors sample within 40 ps
+of their own eye centre. The edge slicers' trims settled 0 to 4 steps from zero, and the DCOC
+loop was in its tracking setting at every corner. Run one after the other on a busy machine at
+3f03090, the five lane benches took 494 to 768 CPU s each, model fit included (note on the
+lane's simulation time). Off the locked corners, at ss with 1.89 V and ff with 1.71 V, each at
+-40 and 105 C, the lane carried the period with 0 errors and eyes of 93.5 to 187.6 mV; the
+model's eye was within 2.7% of the transistors' at three of these points and 21.0% high at ff,
+105 C, 1.71 V, where the TIA's pole drops in a run of zeros (`make review-r9-eye` at db7fb46,
+review checks, R9; listed in `signoff/pending`).
 
 The real-number model is fitted at each corner from ngspice runs of the blocks, and the real logic
 with the C training code brings the lane up on it. The soak sends PRBS31 at +100 ppm while
@@ -72,53 +91,52 @@ temperature sweeps -40 to 105 C and supply 1.71 to 1.89 V. Its figures are estim
 model, with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.12 to 2.52 mV rms front-end
 noise at the slicers, and about 1e7 bits can say nothing about error rates below about 1e-7.
 Each row comes from the model bench in the whole sign-off run of `.ci/run` on a clean clone of
-revision 9573189 (`signoff run signoff/piro.toml`), with the VGA floor in training and the
-model's clock delay from the lane's clocking level. The bench brings the lane up at the corner's
-own point before it fits the four drift points and runs the soak.
+revision 9af7761 (`signoff run signoff/piro.toml`). The bench brings the lane up at the
+corner's own point before it fits the four drift points and runs the soak.
 
 | Corner | Reset to trained | Soak errors | Soak bits | Retrains | Bench CPU |
 |---|---|---|---|---|---|
-| tt | 198.7 us | 0 | 1.015e7 | 0 | 29.7 min |
-| ss_hot | 198.7 us | 0 | 1.015e7 | 0 | 25.1 min |
-| ss_cold | 197.7 us | 0 | 1.015e7 | 0 | 25.0 min |
-| ff_cold | 200.7 us | 0 | 1.015e7 | 0 | 26.7 min |
-| ff_hot | 196.7 us | 0 | 1.015e7 | 0 | 26.7 min |
+| tt | 198.7 us | 0 | 10,150,144 | 0 | 10.1 min |
+| ss_hot | 198.7 us | 0 | 10,150,176 | 0 | 8.5 min |
+| ss_cold | 197.7 us | 0 | 10,150,144 | 0 | 8.4 min |
+| ff_cold | 200.7 us | 0 | 10,150,144 | 0 | 8.9 min |
+| ff_hot | 196.7 us | 0 | 10,150,144 | 0 | 8.9 min |
 
 The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Logic bench, cases around the model | 0 failures of 18 at seed 1 (1 each at seeds 4, 5 and 8 of seeds 1 to 8, see `signoff/pending`) | 0 | the logic bench in CI's run of 9573189, model |
+| Logic bench, cases around the model | 0 failures of 18 at seed 1 (1 each at seeds 4, 5 and 8 of seeds 1 to 8, see `signoff/pending`) | 0 | the logic bench in CI's run of 9af7761, model |
 | Outputs unknown after reset (Icarus) | 0 | 0 | same run |
 | Logic synthesised to sky130_fd_sc_hd | 9,499 cells, 98,800 um2 | | `make rtl` at 9f64b58 (the logic of 432c571) |
-| Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns (slow) and +0.13 ns (fast), 16,049 cells | 0 violations, 5%, 0 ns | the flow bench in CI's run of 9573189 (the same figures as CI's run of 90e43a3 and `signoff sim signoff/piro.toml flow` at e4c1192), routed with OpenRCX wires |
-| Slicer residual offset after trim, worst of 30 mismatch samples | 5.9 mV (ff_cold), 4.9 mV (ff_hot), 4.4 mV (tt), 3.4 mV (ss_cold), 2.4 mV (ss_hot) | 10 mV | `signoff sim signoff/piro.toml slicer --samples 30 --corner C` at 20bcc63, schematic, with the benches' common mode from the chain's own CMFB block |
-| Midband transimpedance, trained codes | 67.1 dBohm (ss_hot, CTLE 15 / VGA 0), 65.6 dBohm (ss_cold, 15 / 0) | 63 dBohm | afe bench in the run of `.ci/run` on a clean clone of 9573189 (and `signoff sim signoff/piro.toml afe --corner C` at 2e22e9b), extracted TIA |
-| Bandwidth, trained codes | 2.59 GHz (ss_hot), 3.30 GHz (ss_cold) | 1.6 GHz | same runs |
+| Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns (slow) and +0.13 ns (fast), 16,049 cells | 0 violations, 5%, 0 ns | the flow bench in CI's run of 9af7761 (the same figures as CI's runs of 9573189 and 90e43a3), routed with OpenRCX wires |
+| Slicer residual offset after trim, worst of 30 mismatch samples | 5.9 mV (ff_cold), 4.9 mV (ff_hot), 4.4 mV (tt), 3.4 mV (ss_cold), 2.4 mV (ss_hot) | 10 mV | the slicer bench in CI's run of 9af7761 (and `signoff sim signoff/piro.toml slicer --samples 30 --corner C` at 20bcc63), schematic, with the benches' common mode from the chain's own CMFB block |
+| Midband transimpedance, trained codes | 67.1 dBohm (ss_hot, CTLE 15 / VGA 0), 65.6 dBohm (ss_cold, 15 / 0) | 63 dBohm | afe bench in CI's run of 9af7761, extracted TIA |
+| Bandwidth, trained codes | 2.59 GHz (ss_hot), 3.30 GHz (ss_cold) | 1.6 GHz | same run |
 | Input-referred noise to 2.5 GHz at 105 C, trained codes | 1.116 uA (ss, CTLE 15 / VGA 0), 1.099 uA (tt, 15 / 0), 0.551 uA (ff, 11 / 2) | 1.5 uA | noise bench in the same run, extracted TIA |
-| TIA channel loss at 1.25 GHz against 100 MHz | -12.80 dB (tt, extracted TIA, the CTLE's divider as load) | -13 to -11 dB | `signoff run signoff/tia.toml` at 421c68f |
-| TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 1,140 um2 | | `signoff run signoff/tia.toml` |
+| TIA channel loss at 1.25 GHz against 100 MHz | -12.80 dB (tt, extracted TIA, the CTLE's divider as load) | -13 to -11 dB | `signoff run signoff/tia.toml` in CI's run of 9af7761 |
+| TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 1,140 um2 | | same run |
+| Average photocurrent covered by the DCOC | limit flag's trips at 7.93 to 11.21 uA and 236.3 to 287.9 uA over the five corners; model trained at 20 and 200 uA at every corner | 20 to 200 uA | `make dcoc-range` at 9401015, model fitted on the extracted TIA (`doc/dcoc_range.rst`) |
+| Front end under mismatch, trained codes, 20 samples a corner | DC gain keeps its sign in every sample; 3 of 20 at ss_cold leave the DCOC's range at 70 uA and 7 of 20 there fall below 63 dBohm (listed in `signoff/pending`) | | `make frontend-mismatch` at 6212427, extracted TIA (`doc/frontend_mismatch.rst`) |
 | Front end power, CTLE 8 / VGA 0 | 43.6 mW (tt), of which TIA and dummy 12.2 mW against the budget's 6 mW | | `frontend_ac` and `tia_ac` at tt, schematic, with the TIA sized for noise |
-| Eye margin left at 1e-12 (budget) and CDR jitter transfer | see `doc/budget.rst`: 7.7 MHz bandwidth and 8.3 dB peaking at Kp = 1, Ki = 2^-6 and three words of loop latency | | `make budget`, from the figures files in `budget/` |
+| Eye margin left at 1e-12 (budget) and CDR jitter transfer | see `doc/budget.rst`: 7.7 MHz bandwidth and 8.3 dB peaking at Kp = 1, Ki = 2^-6 and three words of loop latency | | `make budget`, from the figures files in `budget/`, written from CI's run of 9af7761 by `make budget-figures` |
 
 At 105 C the two slow corners are the same point, and so are the two fast ones, so the noise
 row has three distinct values. Rows that are not met are listed in `signoff/pending`, with their
 reasons and their recorded attempts.
 
-CI's wall time is printed at the end of its log. The run of `.ci/run` on a clean clone of 9573189,
-with a read-only copy of the shared material beside it and an empty HOME, took 5,370 s on 8 cores,
-over the 75 minutes that CI is given (listed in `signoff/pending`). Its spec group took 4,707 s,
-of which the flow bench, which starts as the lanes end, took 2,707 s, and its four faults 550 s.
-The run of 90e43a3 had taken 4,441 s. Every fit now also runs the lane's clocking level at code 0,
-and the five model benches, which run beside the flow, took 25.0 to 29.7 CPU minutes against
-20.8 to 24.9, so the flow shared the machine for longer. Its sign-off of `signoff/piro.toml` met
-all 23 rows and reported OPEN, because the planted fault of the common-mode hold stopped the
-model's fit at ss_hot, which was listed in `signoff/pending`. Since then a misfit past its bound
-is a failed figure of its bench (`fit_misfit_excess_pct`, held at or below zero by a goal of each
-fitting bench) rather than a stopped bench, and on a patched copy of 4de565a the afe bench runs
-through that fault at ss_hot to 59.4 dBohm against the row's 63 (see the document on the model's
-fits). `signoff/tia.toml` gave SIGNOFF
-PASS, and `make test` passed 184 tests.
+CI's wall time is printed at the end of its log. The run of `.ci/run` on a clean clone of 9af7761,
+with a read-only copy of the shared material beside it, an empty HOME and nothing else running
+on the machine, took 1,816 s on 8 cores: the spec group of `signoff/piro.toml` 1,542 s (its flow
+bench 909 s of wall time and 3,402 CPU s), its four faults 221 s. Both configurations ended in
+SIGNOFF PASS. In `signoff/piro.toml` all 23 rows and the four goals on the fits' misfits were
+met, and every planted fault was caught: the logic's walk direction by the logic bench (13
+failures), the common-mode hold by transimpedance (59.4 dBohm at ss_hot), the MIM slip in the
+CTLE's divider by bandwidth (1.23 GHz at ss_hot) and the DCOC's swapped sense by train_time (no
+bring-up). A fit whose misfit passes its bound is now a failed figure of its bench
+(`fit_misfit_excess_pct`, held at or below zero by a goal) rather than a stopped bench, which is
+why the common-mode hold's fault now reaches its row. `make test` passed 312 tests.
+`signoff run --release signoff/tia.toml` on a clean clone of 9af7761 gave SIGNOFF PASS.
 
 ![Channel loss](doc/plots/channel_loss.png) ![Eye at ss_hot](doc/plots/eye_ss_hot.png) ![Eye at ss_cold](doc/plots/eye_ss_cold.png) ![Margin scan](doc/plots/margin_scan.png) ![Training at tt](doc/plots/training_tt.png) ![Jitter transfer](doc/plots/jitter_transfer.png) ![TIA layout](doc/plots/tia_layout.png)
 
