@@ -238,9 +238,18 @@ Performance
 
 The lane figures come from one PRBS7 period, 127 bits compared at each corner, from
 ``signoff sim signoff/piro.toml lane --corner C --at iph_pp=100e-6 --at bit_rate=2.5e9`` at
-revision 9573189, in the run of ``.ci/run`` on a clean clone of it, with the extracted TIA and
+revision 9af7761, in the run of ``.ci/run`` on a clean clone of it, with the extracted TIA and
 the other blocks' schematics. 127 bits show that the lane carries data; they prove no low error
-rate. The model's eye is the same bits at the same codes on the model without noise.
+rate. The model's eye is the same bits at the same codes on the model without noise. The
+openings of each data slicer are taken at its own instants against its threshold at its
+trained trim (on transistors the slicer's characterised threshold, on the model the model's own),
+and against zero; the table gives the worst slicer. Nothing moves the threshold yet, so at
+ss_cold the opening is 55.2% of the eye height, against the 80% of the threshold budget.
+
+Off the locked corners, at ss with 1.89 V and ff with 1.71 V, each at -40 °C and 105 °C, the
+lane carried the period with 0 errors and eyes of 93.5 mV to 187.6 mV (``make review-r9-eye`` at
+db7fb46, extracted TIA). The model's eye was within 2.7% of the transistors' at three of these
+points and 21.0% high at ff, 105 °C, 1.71 V (the review checks, R9).
 
 .. list-table:: Transistor lane at the trained codes
    :header-rows: 1
@@ -269,14 +278,14 @@ rate. The model's eye is the same bits at the same codes on the model without no
      - lane
    * - Eye height at the slicer inputs (80 mV at the slow corners)
      - 140.3 mV
-     - 205.8 mV
-     - 200.5 mV
+     - 206.2 mV
+     - 200.2 mV
      - 150.7 mV
-     - 118.8 mV
+     - 119.2 mV
      - lane
    * - Eye width (0.5 UI at the slow corners)
      - 0.98 UI
-     - 0.94 UI
+     - 0.935 UI
      - 0.90 UI
      - 0.94 UI
      - 0.76 UI
@@ -289,21 +298,49 @@ rate. The model's eye is the same bits at the same codes on the model without no
      - 34.9 pJ
      - lane
    * - Model eye height, error against the lane (20%)
-     - 145.0 mV, 3.3%
-     - 210.0 mV, 2.0%
-     - 170.0 mV, 15.2%
+     - 145.0 mV, 3.4%
+     - 210.0 mV, 1.8%
+     - 170.0 mV, 15.1%
      - 156.6 mV, 3.9%
-     - 137.7 mV, 15.8%
+     - 137.7 mV, 15.5%
      - model against lane
    * - Sampling instant minus the eye centre, lane / model
      - -39.8 / -40.7 ps
      - -26.6 / -25.3 ps
      - -10.4 / -12.0 ps
-     - +5.6 / +3.3 ps
-     - -7.4 / -9.3 ps
+     - +5.5 / +3.3 ps
+     - -7.9 / -9.8 ps
      - lane and model
+   * - Worst data slicer's opening against its own threshold, share of the eye height
+     - 130.4 mV, 93.0%
+     - 178.4 mV, 86.5%
+     - 110.5 mV, 55.2%
+     - 150.6 mV, 99.9%
+     - 101.8 mV, 85.4%
+     - lane
+   * - Its lowest one / highest zero / threshold at its trim
+     - +64.4 / -76.1 / -0.81 mV
+     - +88.9 / -118.0 / -0.31 mV
+     - +55.1 / -145.2 / -0.19 mV
+     - +74.1 / -76.6 / -1.19 mV
+     - +49.8 / -69.3 / -1.06 mV
+     - lane
+   * - The same opening against zero
+     - 128.8 mV, 91.8%
+     - 177.8 mV, 86.2%
+     - 110.2 mV, 55.0%
+     - 148.2 mV, 98.3%
+     - 99.6 mV, 83.6%
+     - lane
+   * - Model, opening against its own threshold
+     - 92.7%
+     - 79.9%
+     - 60.2%
+     - 96.7%
+     - 96.9%
+     - model
 
-.. list-table:: Stretch points at tt, same bench with one setting changed, in the run of ``.ci/run`` on a clean clone of 9573189
+.. list-table:: Stretch points at tt, same bench with one setting changed, in the run of ``.ci/run`` on a clean clone of 9af7761
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -314,7 +351,7 @@ rate. The model's eye is the same bits at the same codes on the model without no
    * - 50 uA peak to peak (error-free), CTLE 14 / VGA 1
      - 0 of 127
      - 107.2 mV
-     - 108.4 mV (1.1%)
+     - 108.4 mV (1.2%)
    * - 3.2 Gb/s (error-free), CTLE 15 / VGA 0
      - 0 of 127
      - 140.4 mV
@@ -331,7 +368,7 @@ rate. The model's eye is the same bits at the same codes on the model without no
    * - Midband transimpedance through the VGA (63 dBohm)
      - 67.1 dBohm, 65.6 dBohm
      - ss_hot (CTLE 15 / VGA 0), ss_cold (CTLE 15 / VGA 0)
-     - ``signoff sim signoff/piro.toml afe --corner C`` at 2e22e9b, extracted TIA
+     - the afe bench in the run of ``.ci/run`` on a clean clone of 9af7761, extracted TIA
    * - -3 dB bandwidth through the VGA (1.6 GHz)
      - 2.59 GHz, 3.30 GHz
      - ss_hot, ss_cold
@@ -339,16 +376,16 @@ rate. The model's eye is the same bits at the same codes on the model without no
    * - Input-referred noise to 2.5 GHz at 105 °C (1.5 uA rms)
      - 1.116 uA (ss, CTLE 15 / VGA 0), 1.099 uA (tt, 15 / 0), 0.551 uA (ff, 11 / 2)
      - each corner's process and supply at 105 °C
-     - the noise bench in the run of ``.ci/run`` on a clean clone of 9573189, extracted TIA
+     - the noise bench in the same run, extracted TIA
    * - TIA channel loss at 1.25 GHz against 100 MHz (-13 dB to -11 dB)
      - -12.80 dB
      - tt
-     - ``signoff run signoff/tia.toml``, extracted TIA
+     - ``signoff run signoff/tia.toml`` in the same run, extracted TIA
    * - Slicer residual offset after trim, worst of 30 mismatch samples (10 mV)
      - 4.4 mV (tt), 2.4 mV (ss_hot), 3.4 mV (ss_cold), 5.9 mV (ff_cold), 4.9 mV (ff_hot)
      - every corner
-     - ``signoff sim signoff/piro.toml slicer --samples 30 --corner C`` at 20bcc63, schematic, with
-       the benches' common mode from block ``cmfb``
+     - the slicer bench in the same run (and ``signoff sim signoff/piro.toml slicer --samples 30
+       --corner C`` at 20bcc63), schematic, with the benches' common mode from block ``cmfb``
 
 At 105 °C the ss_hot and ss_cold corners become the same point, and so do ff_cold and ff_hot,
 so the noise row has three distinct values.
@@ -362,7 +399,7 @@ temperature sweeps -40 °C to 105 °C and the supply 1.71 V to 1.89 V. Its rates
 with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.12 mV to 2.52 mV rms front-end noise
 at the slicer inputs. About 1e7 bits say nothing about error rates below about 1e-7. Each column
 comes from the model bench in the whole sign-off run (``signoff run signoff/piro.toml``) of
-``.ci/run`` on a clean clone of revision 9573189.
+``.ci/run`` on a clean clone of revision 9af7761.
 
 .. list-table::
    :header-rows: 1
@@ -381,11 +418,11 @@ comes from the model bench in the whole sign-off run (``signoff run signoff/piro
      - 200.7 us
      - 196.7 us
    * - Soak errors (0) over bits (1e7)
-     - 0 / 1.015e7
-     - 0 / 1.015e7
-     - 0 / 1.015e7
-     - 0 / 1.015e7
-     - 0 / 1.015e7
+     - 0 / 10,150,144
+     - 0 / 10,150,176
+     - 0 / 10,150,144
+     - 0 / 10,150,144
+     - 0 / 10,150,144
    * - Retrains during the soak (0)
      - 0
      - 0
@@ -397,19 +434,21 @@ Budget
 ------
 
 The budget (``python3 -m budget``, described in the budget document) sums the noise and jitter
-terms from the bench figures. At 1e-12 (Q = 7.03) it leaves 218 mV of eye height and 0.126 UI
-of eye width beyond the specification's 0.5 UI at ss_hot, and 125 mV and 0.104 UI at ss_cold,
-from the lane runs at revision 7b6a89e. The CDR's jitter transfer at Kp = 1 and Ki = 2^-6, with
-a loop latency of two words, has a bandwidth of 10.8 MHz and peaks by 8.2 dB near 6.5 MHz, where
-the jitter tolerance dips to about 0.065 UI peak to peak. No row of the specification judges the
-jitter transfer.
+terms from the bench figures, which ``make budget-figures`` writes from the whole sign-off run
+of ``.ci/run`` on a clean clone of revision 9af7761. At 1e-12 (Q = 7.03) it leaves 131 mV of
+eye height and 0.064 UI of eye width beyond the specification's 0.5 UI at ss_hot, and 125 mV
+and 0.042 UI at ss_cold. The CDR's jitter transfer at Kp = 1 and Ki = 2^-6, with a loop latency
+of three words, has a bandwidth of 7.7 MHz and peaks by 8.3 dB, and the jitter tolerance that
+the budget's linear model derives from the width margin dips to 0.107 UI peak to peak (ss_hot)
+and 0.114 UI (ss_cold) near 4.8 MHz. No row of the specification judges the jitter transfer,
+and the tolerance has not been measured on the model.
 
 Logic
 -----
 
 The logic bench closes the CDR, calibration and training loops around the model and reports
 0 failed checks of 18 cases at seed 1, and the reset test in Icarus finds no unknown output
-(the logic bench in the run of ``.ci/run`` on a clean clone of 9573189). Synthesis to
+(the logic bench in the run of ``.ci/run`` on a clean clone of 9af7761). Synthesis to
 sky130_fd_sc_hd gives 9,499 cells (``make rtl`` at 9f64b58, the same logic). The stock OpenROAD
 flow, with its repair after global routing and antenna repair after detailed routing, routes it
 with no violation and no antenna net and times it at the slow and fast library corners with a 5%
@@ -428,11 +467,13 @@ Plots
 
 .. figure:: plots/eye_ss_hot.png
 
-   Eye at the slicer inputs at ss_hot, trained codes, 127 bits.
+   Eye at the slicer inputs at ss_hot, trained codes, 127 bits, from the lane run of CI's run of
+   9573189, extracted TIA.
 
 .. figure:: plots/eye_ss_cold.png
 
-   Eye at the slicer inputs at ss_cold, trained codes, 127 bits.
+   Eye at the slicer inputs at ss_cold, trained codes, 127 bits, from the lane run of CI's run of
+   9573189, extracted TIA.
 
 .. figure:: plots/margin_scan.png
 
