@@ -28,3 +28,8 @@ The remaining time is pin access (twice, about 8 minutes each under load) and th
 The flow now runs the stock repair after global routing and antenna repair after detailed routing again, on a core at 50% utilisation instead of 30%. The run of revision e2ef9f5 (`NUM_CORES=2 signoff sim signoff/piro.toml flow --corner tt --out build/signoff/logic_flow`) used two threads beside other work, at a load average of 15 to 17 on 8 cores. Synthesis to detailed placement took 623 s, the clock tree 79 s, and global routing with its repair 1,148 s, of which pin access took 786 s and the repair 85 s. Pin access in detailed routing took another 840 s, and the router's first iteration more than 20 minutes. Pin access in global routing took 786 s on two threads against 485 s on eight for the 30% core, so the denser core needs much less of it per thread, though pin access does not scale exactly with threads. The whole run on eight threads has not been measured, so the bench keeps `minutes = 98`.
 
 That detailed route at 50% had not converged when the logic was merged with the training's probe offset: its first optimisation iteration still stood at 70% with 5,262 violations after 20 minutes. The flow's core went back to 30% utilisation and a density of 0.55, with both repair steps kept on, and the routed figures of that configuration come from the sign-off run.
+
+In the run of `.ci/run` on a clean clone of 9af7761, with nothing else running on the machine,
+the flow bench took 909 s of wall time and 3,402 CPU s (`flow_cpu_s`), with the same routed
+figures as before. The whole CI run took 1,816 s, so the flow no longer sets CI's time against
+its 75 minutes, but it is still about six times the 10 CPU minutes of the budget.
