@@ -15,14 +15,26 @@ not a finite number, a line without its comment or a figure given twice stops th
 error and a non-zero exit. Every figure is printed back as ``name = value``, in the units its
 name gives.
 
-There are three figures files: ss_hot and ss_cold, where the specification holds the eye rows,
-and tt. Their eye figures come from the lane runs at revision 7b6a89e that the project's results
-table gives. The front-end noise at ss_hot is from the noise bench's own run at 105 C at that
-revision. At ss_cold and tt the noise bench was run again for the budget at e70b3b6, whose blocks
-are the same as 7b6a89e's, at the corner's own temperature
-(``signoff sim signoff/piro.toml noise --corner ss_cold --at temp=-40`` and
-``--corner tt --at temp=27``), because the noise row itself is held at 105 C. Both trained to the
-codes that the lane used (15/0 and 15/2).
+The three figures files are for ss_hot and ss_cold, where the specification holds the eye rows,
+and for tt. They are written by ``python3 -m budget.generate`` (``make budget-figures
+REVISION=R``) from the folder of a whole sign-off run of revision R, and they are not edited by
+hand. The files in the repository come from the run of ``.ci/run`` on a clean clone of revision
+9af7761, and their first lines and every figure's comment say so. From that run the generator
+takes the eye from the lane bench (extracted TIA), the front-end noise from the noise bench
+(extracted TIA), the slicer's residual offset from the slicer bench's mismatch samples
+(schematic), and the interpolator table and the soak from the model bench. The DCOC amplifier's
+offsets and the interpolator's half-period error have no bench in the sign-off run, so they are
+written in from the block runs that document them, and the assumed terms carry the reason they
+are assumed.
+
+The noise figures at every corner, ss_cold and tt included, come from the noise bench of that run
+at 105 C. The sign-off run holds the noise row at 105 C only and has no noise run at -40 C or
+27 C, so the cold corner's budget takes the hot figure, which is the larger. In the model bench
+of the same run, the .noise of the ss front end at the reset codes (8/0) and 1.71 V gives
+2.70 mV rms at 105 C against 2.40 mV at -40 C. The noise bench runs ss_hot and ss_cold at the
+same process, supply and temperature, so the two carry the same noise figures. It trains on the
+model fitted at 105 C and arrives at CTLE 15 / VGA 0 at both processes, the codes that the lane
+trained to at all three corners.
 
 Noise
 -----
@@ -33,57 +45,65 @@ that the model assumes. We refer the sum to the photocurrent by dividing it by t
 transimpedance of the same deck, which is how the architecture writes its noise budget, and we
 split the front end by the bench's share of the output noise power of each block.
 
-.. list-table:: noise at the slicer inputs and referred to the photocurrent
+.. list-table:: noise at the slicer inputs and referred to the photocurrent,
+   noise bench at 105 C at 9af7761
    :header-rows: 1
 
    * - Term
-     - ss_hot (105 C)
-     - ss_cold (-40 C)
-     - tt (27 C)
+     - ss_hot
+     - ss_cold
+     - tt
+   * - Temperature of the noise run
+     - 105 C
+     - 105 C (corner at -40 C)
+     - 105 C (corner at 27 C)
    * - Trained CTLE / VGA codes
-     - 13 / 0
      - 15 / 0
-     - 15 / 2
+     - 15 / 0
+     - 15 / 0
    * - Midband transimpedance
-     - 74.43 dBohm
-     - 69.15 dBohm
-     - 71.47 dBohm
+     - 67.12 dBohm
+     - 67.12 dBohm
+     - 64.07 dBohm
    * - Front-end output noise
-     - 2.62 mV
-     - 2.00 mV
-     - 2.15 mV
+     - 2.53 mV
+     - 2.53 mV
+     - 1.76 mV
    * - Slicer noise (assumed)
      - 1 mV
      - 1 mV
      - 1 mV
    * - Sum at the slicer inputs
-     - 2.80 mV
-     - 2.23 mV
-     - 2.37 mV
+     - 2.72 mV
+     - 2.72 mV
+     - 2.02 mV
    * - Front end referred to the input
-     - 0.497 uA
-     - 0.696 uA
-     - 0.574 uA
-   * - of which the TIA, with RF, sink and dummy
-     - 0.397 uA
-     - 0.511 uA
-     - 0.374 uA
+     - 1.116 uA
+     - 1.116 uA
+     - 1.099 uA
+   * - of which the TIA, with RF, sink, dummy and pad
+     - 0.525 uA
+     - 0.525 uA
+     - 0.406 uA
    * - of which the CTLE and VGA
-     - 0.293 uA
-     - 0.466 uA
-     - 0.429 uA
+     - 0.972 uA
+     - 0.972 uA
+     - 1.006 uA
    * - Sum referred to the input
-     - 0.532 uA
-     - 0.778 uA
-     - 0.633 uA
+     - 1.200 uA
+     - 1.200 uA
+     - 1.264 uA
 
-The architecture's noise budget gives the TIA group (RF 0.1 uA, inverter 0.25 uA, sink 0.15 uA
-and dummy 0.25 uA) 0.397 uA in rms, and the CTLE and VGA 0.15 uA, which is 0.424 uA for the front
-end (the architecture writes 0.45 uA). At 105 C the TIA group lands exactly on its budget,
-but the CTLE and VGA take twice theirs. They boost well above the TIA pole at the codes that
-training now picks. At ss_cold the input-referred noise is larger than hot, because the trained
-transimpedance is 5 dB lower there while the CTLE runs at its highest boost. None of this is near
-the specification's 1.5 uA, which is judged at 105 C.
+The architecture's noise budget gives the TIA group (RF 0.1 uA, inverter 0.25 uA, sink 0.15 uA and
+dummy 0.25 uA) 0.397 uA in rms, and the CTLE and VGA 0.15 uA, which is 0.424 uA for the front end
+(the architecture writes 0.45 uA). The TIA group lands on its budget at tt (0.406 uA) and a third
+above it at ss (0.525 uA), but the CTLE and VGA take six to seven times theirs and make up 76% (ss)
+to 84% (tt) of the front end's output noise power. Training picks the CTLE's highest boost, code
+15, at all three corners of the budget, and there the CTLE and VGA boost well above the TIA pole.
+The front end referred to the input is 1.10 to 1.12 uA, so the specification's 1.5 uA at 105 C is
+met with about a quarter to spare, though it is far above the architecture's 0.45 uA. With the
+slicer's assumed 1 mV added the sum is 1.20 to 1.26 uA. The slicer weighs more at tt because the
+transimpedance at the trained codes is 3 dB lower there than at ss.
 
 Eye height
 ----------
@@ -102,7 +122,7 @@ The offsets move the threshold towards one side, so each costs twice its value i
 the wander costs its peak-to-peak value. The noise costs 2Q times its rms, with Q = 7.03 for
 1e-12 in one Gaussian tail.
 
-.. list-table:: eye height
+.. list-table:: eye height, lane, slicer and noise benches at 9af7761
    :header-rows: 1
 
    * - Term (mV)
@@ -110,38 +130,48 @@ the wander costs its peak-to-peak value. The noise costs 2Q times its rms, with 
      - ss_cold
      - tt
    * - Eye height, lane, noiseless
-     - 336.8
-     - 217.5
-     - 279.8
+     - 206.2
+     - 200.2
+     - 140.3
    * - Slicer residual offset, worst of 30 samples
-     - 14.6
-     - 13.9
-     - 10.6
+     - 2.4
+     - 3.4
+     - 4.4
    * - DCOC offset, tracking plus 3 sigma of 2.4 mV
      - 9.2 (2.0 assumed)
      - 8.2
-     - 7.9
+     - 8.2
    * - Baseline wander (6% of the linear swing)
-     - 31.6 of 527
-     - 17.2 of 287
-     - 22.5 of 375
+     - 13.6 of 227
+     - 13.6 of 227
+     - 9.6 of 160
    * - Static terms in all
-     - 79.2
-     - 61.4
-     - 59.5
+     - 36.8
+     - 36.8
+     - 34.7
    * - Noise at Q = 7.03
-     - 39.4
-     - 31.4
-     - 33.4
+     - 38.3
+     - 38.3
+     - 28.4
    * - Height left at 1e-12
-     - 218.2
-     - 124.7
-     - 187.0
+     - 131.1
+     - 125.2
+     - 77.1
 
-The eye height has plenty of room at every corner. Note that the slicer's residual offset misses
-the specification's own 10 mV row at all three corners (the slicer bench's 30 mismatch samples
-with the trim decoding in the logic, recorded at 4221a0b), and the budget carries the measured
-value.
+The eye height has room at every corner. The slow corners keep 125 to 131 mV at 1e-12, and tt
+keeps 77 mV, since its lane eye (140.3 mV) is the smallest of the three. Put another way, half
+the eye less the static terms is 26 (tt) to 31 (ss_hot) times the rms noise, where 1e-12 needs
+7.03.
+
+The slicer's residual offset is well inside the specification's own 10 mV row. The slicer
+bench's 30 mismatch samples in this run give 2.375 mV at ss_hot, 3.375 mV at ss_cold and
+4.375 mV at tt, and 2.4 to 5.9 mV over the five corners, now that the slicer benches take their
+common mode from the chain's own ``cmfb`` block (the Slicer document, sections Common mode of
+the benches and Residual offset with mismatch).
+
+The linear swing at ss_cold is that of the 105 C noise run. The afe bench of the same run gives
+65.60 dBohm at ss_cold itself (-40 C, CTLE 15 / VGA 0, extracted TIA), 1.5 dB lower, so the
+wander there would be 11.4 mV rather than 13.6 mV, and the budget errs on the safe side.
 
 Timing
 ------
@@ -155,8 +185,9 @@ jitter as 2Q times its rms:
   Loop latency, at 80335ba), and training keeps Kp at 1 step of 12.5 ps, so the dither is 7
   steps, 87.5 ps.
 - Interpolator INL, the peak-to-peak deviation of the fitted step table from the ideal line, from
-  the model bench's fit at the corner's own temperature and supply. At tt this table is within
-  0.46 ps of a full 128-code walk (the check of the segment table in the model fits document).
+  the model bench's fit at the corner's own temperature and supply in the same run (schematic
+  clocking). At tt such a table is within 0.46 ps of a full 128-code walk (the Model fits
+  document, section Check of the segment table).
 - Skew between interpolators, 20 ps as budgeted. The clocking bench has no mismatch run, so its
   0.16 ps says nothing about it.
 - The error of the half-period spacing between an interpolator's two outputs, from the
@@ -167,7 +198,7 @@ jitter as 2Q times its rms:
 - Clock jitter, 2.65 ps rms (seven stages of 1 ps rms), as budgeted and as in the model, not
   simulated.
 
-.. list-table:: timing, in ps unless marked
+.. list-table:: timing, in ps unless marked, lane and model benches at 9af7761
    :header-rows: 1
 
    * - Term
@@ -179,7 +210,7 @@ jitter as 2Q times its rms:
      - 87.5
      - 87.5
    * - Interpolator INL, peak to peak
-     - 7.4
+     - 7.2
      - 16.0
      - 12.3
    * - Skew between interpolators (assumed)
@@ -195,7 +226,7 @@ jitter as 2Q times its rms:
      - 20
      - 20
    * - Deterministic sum
-     - 137.4
+     - 137.2
      - 146.0
      - 139.9
    * - Jitter at Q = 7.03, 2.65 ps rms
@@ -203,34 +234,35 @@ jitter as 2Q times its rms:
      - 37.3
      - 37.3
    * - Timing sum
-     - 174.7 (0.437 UI)
-     - 183.2 (0.458 UI)
+     - 174.5 (0.436 UI)
+     - 183.3 (0.458 UI)
      - 177.2 (0.443 UI)
    * - Eye width, lane, noiseless
-     - 340 (0.85 UI)
-     - 338 (0.845 UI)
-     - 360 (0.90 UI)
+     - 374 (0.935 UI)
+     - 359 (0.8975 UI)
+     - 392 (0.98 UI)
    * - Width left at 1e-12
-     - 0.413 UI
-     - 0.387 UI
-     - 0.457 UI
+     - 0.499 UI
+     - 0.439 UI
+     - 0.537 UI
    * - Lane's sampling instant minus eye centre
-     - -51.3
-     - -48.0
-     - -35.4
+     - -26.6
+     - -10.4
+     - -39.8
    * - Left on the worse side
-     - 31.4
-     - 29.4
-     - 56.0
+     - 73.2
+     - 77.5
+     - 67.6
 
 The architecture puts the timing sum at 0.26 to 0.32 UI of the 0.5 UI eye at one word of
 latency. Counted its way, with the jitter as 7 ps peak to peak and 20 ps of INL, the 3-word
 latency gives 0.386 UI, as the design review expected for the split sums. At 1e-12, however,
 2.65 ps rms takes 37 ps rather than 7, and the sum is 0.44 to 0.46 UI, which leaves 0.04 to
 0.06 UI of the specification's 0.5 UI eye. The lanes' eyes are far wider than 0.5 UI, so the
-real limit is the worse side: the trained data codes sample about 50 ps early at the slow
-corners, and that leaves 29 to 31 ps beyond half the timing sum. The eye figures are those of
-the lane runs at 2-word latency, whose dither was 25 ps smaller.
+real limit is the worse side. The trained data codes sample early at all three corners, by 27 ps at
+ss_hot, 10 ps at ss_cold and 40 ps at tt, and that leaves 68 to 77 ps beyond half the timing sum.
+The lane measures its eye at fixed codes, so the dither is not in the lane's eye width and the
+budget counts it in full.
 
 The budget does not turn the voltage noise into timing jitter at the crossings, because no bench
 prints the slope of the signal there, and the bench clocks carry no jitter of their own.
@@ -281,17 +313,19 @@ figures files and the relay simulation. It comes from the budget's own model of 
 from the logic bench or the transistors.
 
 The lower half is the sinusoidal jitter that the loop tolerates: the amplitude whose tracking
-error, the input times 1 - H, uses up the margin on the worse side. Far above the loop it is
-twice that margin, 0.18 UI pp at ss_hot and 0.17 UI pp at ss_cold. Near the peaking it drops to
-0.046 and 0.043 UI pp at 4.8 MHz. Below about 3 MHz the proportional path's slew, one step a
-word, limits it first: at 1 UI pp it follows up to 777 kHz. That line leaves out the integral
-path, which can follow larger amplitudes below its zero near 190 kHz. No row of the specification names a jitter tolerance or a transfer
-bandwidth, so these figures are printed and judge nothing.
+error, the input times 1 - H, uses up the margin on the worse side. Far above the loop it is twice
+that margin, 0.37 UI pp at ss_hot and 0.39 UI pp at ss_cold. Near the peaking it drops to 0.107 and
+0.114 UI pp at 4.8 MHz. Below about 3 MHz the proportional path's slew, one step a word, limits it
+first: at 1 UI pp it follows up to 777 kHz. That line leaves out the integral path, which can
+follow larger amplitudes below its zero near 190 kHz. No row of the specification names a jitter
+tolerance or a transfer bandwidth, so these figures are printed and judge nothing.
 
 Beside the model
 ----------------
 
-The model's soak runs at its own assumptions, and the budget's sums can be set beside them.
+The model's soak runs at its own assumptions, and the budget's sums can be set beside them. Both
+sets of figures come from the run of 9af7761, the model's from the model bench and the budget's
+from the noise bench.
 
 .. list-table::
    :header-rows: 1
@@ -301,13 +335,13 @@ The model's soak runs at its own assumptions, and the budget's sums can be set b
      - ss_cold
      - tt
    * - Model noise, front end plus 1 mV slicer
-     - 3.02 mV
-     - 3.02 mV
-     - 2.18 mV
+     - 2.71 mV
+     - 2.71 mV
+     - 2.01 mV
    * - Budget noise at the trained codes
-     - 2.80 mV
-     - 2.23 mV
-     - 2.37 mV
+     - 2.72 mV
+     - 2.72 mV
+     - 2.02 mV
    * - Model jitter and budget jitter (both assumed)
      - 2.65 ps
      - 2.65 ps
@@ -315,28 +349,31 @@ The model's soak runs at its own assumptions, and the budget's sums can be set b
    * - Soak, PRBS31 with the sweep
      - 0 errors in 10,150,176 bits
      - 0 errors in 10,150,144 bits
-     - 0 errors in 10,150,176 bits
+     - 0 errors in 10,150,144 bits
    * - Margin left at the far end of the soak, early / late
-     - 187.5 / 162.5 ps
-     - 187.5 / 162.5 ps
-     - 187.5 / 175 ps
+     - 162.5 / 162.5 ps
+     - 162.5 / 175 ps
+     - 162.5 / 187.5 ps
 
-The model's front-end noise is the .noise of the front end at the reset codes (8/0), the largest
-along the sweep. At the slow corners it lies above the budget's figure at the trained codes, so
-the soak is the harsher of the two, but at tt it lies below. The soak's error count is an estimate
-from the model with that noise and jitter. With no error in about 1.015e7 bits the error ratio is
-below 3e-7 at 95% confidence, and the soak says nothing about 1e-12. Its margins are the training
-bisection's, where one error in 1,024 bits counts, so they are taken near 1e-3 and include the
-dither, and they can't be compared with the budget's margins at 1e-12 directly.
+The model's front-end noise is the .noise of the front end at the reset codes (8/0), and the soak
+takes the largest along its sweep from -40 C and 1.71 V to 105 C and 1.89 V, which is the hot end
+(the Lane model document, section Drift). It lies within 1% below the budget's figure at the
+trained codes at every corner, so the soak and the budget see about the same noise. The soak's
+error count is an estimate from the model with that noise and jitter. With no error in about
+1.015e7 bits the error ratio is below 3e-7 at 95% confidence, and the soak says nothing about
+1e-12. Its margins are the training bisection's, where one error in 1,024 bits counts, so they are
+taken near 1e-3 and include the dither, and they can't be compared with the budget's margins at
+1e-12 directly.
 
 What was not measured
 ---------------------
 
-These terms have no figure of their own and the budget assumes them. Each figures file says the
-same in its comments. Two more are taken from the block documents without a new run: the DCOC
-amplifier's offsets and the interpolator's half-period error. Their runs predate later changes to
-those blocks (the DCOC capacitor scaled with RF, the interpolator decode moved into the logic),
-and the figures files name the revision at which each was written down.
+These terms have no figure of their own at the corner, and the budget assumes them or takes one
+from elsewhere. Each figures file says the same in its comments. Two more are taken from the block
+documents without a new run: the DCOC amplifier's offsets and the interpolator's half-period error.
+Their runs predate later changes to those blocks (the DCOC capacitor scaled with RF, the
+interpolator decode moved into the logic), and the figures files name the revision at which each
+was written down.
 
 .. list-table::
    :header-rows: 1
@@ -365,3 +402,6 @@ and the figures files name the revision at which each was written down.
    * - Half-period error at ss_hot
      - ss_cold's 2.5 ps
      - the interpolator linearity bench ran at tt and ss_cold
+   * - Front-end noise at ss_cold and tt
+     - the noise bench at 105 C
+     - the sign-off run holds the noise row at 105 C only
