@@ -438,7 +438,7 @@ terms from the bench figures, which ``make budget-figures`` writes from the whol
 of ``.ci/run`` on a clean clone of revision 9af7761. At 1e-12 (Q = 7.03) it leaves 131 mV of
 eye height and 0.064 UI of eye width beyond the specification's 0.5 UI at ss_hot, and 125 mV
 and 0.042 UI at ss_cold. The CDR's jitter transfer at Kp = 1 and Ki = 2^-6, with a loop latency
-of three words, has a bandwidth of 7.7 MHz and peaks by 8.3 dB, and the jitter tolerance that
+of three words, has a bandwidth of 7.7 MHz and peaks by 8.3 dB near 4.6 MHz, and the jitter tolerance that
 the budget's linear model derives from the width margin dips to 0.107 UI peak to peak (ss_hot)
 and 0.114 UI (ss_cold) near 4.8 MHz. No row of the specification judges the jitter transfer,
 and the tolerance has not been measured on the model.

@@ -359,7 +359,8 @@ does not exist, and the finding is listed in ``signoff/pending``.
    * - W7
      - high
      - At three words of latency the CDR's jitter transfer peaks by 8.3 dB and its tolerance falls to
-       about 0.045 UI pp near 4.8 MHz, against 0.15 UI pp in the STM-16 mask.
+       about 0.045 UI pp near 4.8 MHz, against 0.15 UI pp in the STM-16 mask (0.107 and 0.114 UI pp
+       at ss_hot and ss_cold with the budget's figures from CI's run of 9af7761).
      - The loop's gains switch to tracking values after training, and a tolerance bench on the model
        sweeps sinusoidal jitter.
      - Not built yet, item ``jitter-tolerance``.
