@@ -345,7 +345,8 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The faults check of ``signoff/piro.toml`` and the goals on the ``*_fit_misfit`` rows. In CI's
        run of 9af7761 the fault fails transimpedance at ss_hot with 59.4 dBohm, every goal is met
        (worst misfit 1.4 points inside its bound), and both configurations end in SIGNOFF PASS.
-       ``signoff run --release signoff/tia.toml`` passes on a clean clone of 9af7761.
+       ``signoff run --release`` on both configurations on a clean clone of 9af7761 also ended in
+       SIGNOFF PASS.
    * - W6
      - medium
      - The budget's figures cited runs of 7b6a89e, the datasheet described a replaced score, the model

@@ -136,7 +136,8 @@ CTLE's divider by bandwidth (1.23 GHz at ss_hot) and the DCOC's swapped sense by
 bring-up). A fit whose misfit passes its bound is now a failed figure of its bench
 (`fit_misfit_excess_pct`, held at or below zero by a goal) rather than a stopped bench, which is
 why the common-mode hold's fault now reaches its row. `make test` passed 312 tests.
-`signoff run --release signoff/tia.toml` on a clean clone of 9af7761 gave SIGNOFF PASS.
+`signoff run --release` on both configurations, on clean clones of 9af7761 after CI had finished,
+also gave SIGNOFF PASS (1,973 s for `signoff/piro.toml`).
 
 ![Channel loss](doc/plots/channel_loss.png) ![Eye at ss_hot](doc/plots/eye_ss_hot.png) ![Eye at ss_cold](doc/plots/eye_ss_cold.png) ![Margin scan](doc/plots/margin_scan.png) ![Training at tt](doc/plots/training_tt.png) ![Jitter transfer](doc/plots/jitter_transfer.png) ![TIA layout](doc/plots/tia_layout.png)
 
