@@ -78,9 +78,9 @@ def test_failed_run_names_the_simulators_error(tmp_path, monkeypatch):
         model_mode.run_model([tmp_path / "model.params"], "lane", tmp_path, [])
 
 
-@pytest.mark.skipif(not model_mode.SIMULATOR.is_file(), reason="the simulator is not built (make model)")
 def test_flag_at_the_handover_stops_the_lane_mode(tmp_path):
-    # an edge slicer's offset beyond the trim range raises the offset flag, and bring-up goes on to train
+    # an edge slicer's offset beyond the trim range raises the offset flag, and bring-up goes on to train;
+    # run_model builds the simulator first where it is missing, so a clean tree runs this case too
     text = (CASES / "fit_tt.params").read_text()
     assert "slicer_offset_mv 8 0 0 0 0 0 0 0 0\n" in text
     params = tmp_path / "offset.params"
