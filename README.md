@@ -154,7 +154,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages, builds the logic's model and the drawn TIA, runs the whole lane on transistors at the typical corner and prints its figures (about 25 CPU minutes) |
-| `make test` | installs the Python packages and runs the tests of the measurement code (pytest) |
+| `make test` | installs the Python packages and runs the tests of the measurement code (pytest); one case builds the lane model under Verilator first where it is missing (about 40 s on a clean clone) |
 
 Other targets: `make rtl` lints and synthesises the logic, `make rtl-timing` estimates its timing before placement, `make flow` runs it through the stock OpenROAD flow, `make reset-test` runs the reset
 test in Icarus, `make model` builds the lane model with the logic and training code under
