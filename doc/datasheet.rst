@@ -502,6 +502,8 @@ stops a bench: the fit goes on, and the bench's ``fit_misfit_excess_pct`` fails 
 document on the model's fits). The planted fault of the common-mode hold, which used to stop the
 model's fit at ss_hot before the afe bench could judge its row, now reaches the transimpedance
 row at both slow corners and fails it (59.4 dBohm at ss_hot and 60.6 dBohm at ss_cold against 63
-on a patched copy of 4de565a). The goals of the design review that are not met yet (the eye's
-spread over the corners and the sampling instant at the slow corners) are listed in the
-project's open items.
+on a patched copy of 4de565a, and in CI's run of 9af7761 at ss_hot). The goals of the design
+review that are not met yet are listed in the project's open items, among them the data
+slicers' opening against their own thresholds at ss_cold (55.2% of the eye height against the
+threshold budget's 80%), the front end under mismatch at ss_cold, and the model's eye at ff,
+105 °C, 1.71 V.
