@@ -31,7 +31,8 @@ for want of a figure, while the bench itself completes.
 
 The dcoc mode (``python3 -m piro.fit dcoc``) stops after the fit and the bring-up at the corner's
 own point and adds the front end's operating point. It serves ``make dcoc-range`` outside CI and is
-described in the document on the DCOC range. Its fit is strict, so it stops on a misfit past its bound.
+described in the document on the DCOC range. Its fit is strict: on a misfit past its bound it prints
+``fit_done = 0`` and no model figure, and ``make dcoc-range`` then fails.
 
 One point is fitted by ``piro.fits.fit_point(settings, folder, temp, vdd, strict=...)``, which
 the lane, afe and noise modes call as well. The temperature of a point is set by a ``.temp`` card after the header, and

@@ -27,16 +27,19 @@ dcoc-range: layout model
 	        --out build/signoff/dcoc_$$0_$$1ua > $(DCOC_DIR)/$$0_$$1ua.log 2>&1 || echo "failed: $$0 at $$1 uA"'
 	$(MAKE) --no-print-directory dcoc-range-summary
 
+# A run whose model fit failed (a misfit past its bound among the causes) prints fit_done = 0 and
+# no model figure; the summary then fails, so the range is never recorded from it unmarked.
 dcoc-range-summary:
-	@for corner in $(DCOC_CORNERS); do for point in $(DCOC_POINTS); do \
+	@failed=0; for corner in $(DCOC_CORNERS); do for point in $(DCOC_POINTS); do \
 	    run=$${corner}_$${point%%:*}ua; \
 	    log=$$(ls build/signoff/dcoc_$$run/spec/dcoc_range/*/command.log 2>/dev/null | head -n 1); \
 	    test -n "$$log" || continue; \
+	    grep -q "^fit_done = 1$$" $$log || { echo "error: the model fit of $$run failed, see $$log"; failed=1; }; \
 	    echo "== $$corner at $${point%%:*} uA average, $${point##*:} uA pp, \
 	$$(awk '{ print $$3 + $$4 }' $(DCOC_DIR)/$$run.time 2>/dev/null) CPU s"; \
 	    for name in $(DCOC_FIGURES); do grep -E "^$$name = " $$log | sed 's/ = /=/'; done \
 	        | paste -s -d ' ' | fold -s -w 100; \
-	done; done
+	done; done; exit $$failed
 
 # the sink copy's gate sweep with the limit comparator, that of 40fe11a and two other top references
 dcoc-sink: layout
