@@ -48,13 +48,13 @@ R9_FIGURES := bit_errors bits_checked ctle_code vga_code data_code edge_code set
 
 .PHONY: review-r9-eye review-r9-eye-figures
 
-# signoff sim exits non-zero on a missed row as well as on a failed bench, so every point runs
-# and the figures are printed before the target fails
+# The fits are strict, as in make lane. signoff sim exits non-zero on a missed row as well as on a
+# failed bench, so every point runs and the figures are printed before the target fails
 review-r9-eye: model layout
 	mkdir -p $(R9_DIR)
 	echo $(R9_POINTS) | tr ' ' '\n' | xargs -P $(R9_JOBS) -I POINT sh -c \
 	    'corner=$${1%:*}; vdd=$${1#*:}; name=$${corner}_$$(echo $$vdd | tr . v); \
-	    /usr/bin/time -v -o $(R9_DIR)/$$name.time signoff sim $(CONFIG) lane --corner $$corner -j 1 \
+	    $(STRICT_FITS) /usr/bin/time -v -o $(R9_DIR)/$$name.time signoff sim $(CONFIG) lane --corner $$corner -j 1 \
 	        --at vdd=$$vdd --at iph_pp=100e-6 --at bit_rate=2.5e9 --out build/signoff/r9_$$name \
 	        > $(R9_DIR)/$$name.log 2>&1; echo $$? > $(R9_DIR)/$$name.status' sh POINT
 	$(MAKE) --no-print-directory review-r9-eye-figures
