@@ -31,7 +31,8 @@ set_output_delay -clock pclk -min 0.0 [get_ports {prdata[*] pready ana_rst}]
 set clk_outputs [get_ports {rx_word[*] word_clk word_valid lock trained err_flags[*] fast cal
     ctle[*] ctle_b[*] vga[*] vga_b[*] dsel_even[*] dsel_even_b[*] dsel_odd[*] dsel_odd_b[*]
     dweight[*] dweight_b[*] esel_even[*] esel_even_b[*] esel_odd[*] esel_odd_b[*]
-    eweight[*] eweight_b[*] trim_lvl[*] trim_sign[*] trim_sign_b[*] edge_code_o[*] data_code_o[*]}]
+    eweight[*] eweight_b[*] trim_lvl[*] trim_sign[*] trim_sign_b[*] slice_lvl[*] slice_sign_b[*]
+    edge_code_o[*] data_code_o[*]}]
 set_output_delay -clock clk -max 3.2 $clk_outputs
 set_output_delay -clock clk -min 0.0 $clk_outputs
 

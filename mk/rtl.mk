@@ -189,7 +189,8 @@ RTL_REFERENCE ?= HEAD
 RTL_EQUIV := build/rtl/equiv
 RTL_OUTPUTS := prdata pready rx_word word_clk word_valid lock trained err_flags ana_rst fast cal \
     ctle ctle_b vga vga_b dsel_even dsel_even_b dsel_odd dsel_odd_b dweight dweight_b esel_even \
-    esel_even_b esel_odd esel_odd_b eweight eweight_b trim_lvl trim_sign trim_sign_b edge_code_o data_code_o
+    esel_even_b esel_odd esel_odd_b eweight eweight_b trim_lvl trim_sign trim_sign_b slice_lvl slice_sign_b \
+    edge_code_o data_code_o
 RTL_INPUTS := rst_n clk data edge_bits limit pclk psel penable pwrite paddr pwdata
 rtl_comma := ,
 

@@ -32,6 +32,8 @@ module piro_lane_model
   input  logic [7:0][4:0] trim_lvl,
   input  logic [7:0]      trim_sign,
   input  logic [7:0]      trim_sign_b,
+  input  logic [1:0][4:0] slice_lvl,
+  input  logic [1:0]      slice_sign_b,
   output logic            clk,
   output logic [15:0]     data,
   output logic [15:0]     edge_bits,
@@ -66,6 +68,8 @@ module piro_lane_model
   // Case overrides on top of the fitted values
   real offset_shift_mv[SLICERS];
   real noise_override_mv;
+  real trim_step_override_mv;
+  real slice_step_override_mv;
   real jitter_override_ps;
   real ctle_skew_ps[CTLE_CODES];
 
@@ -262,8 +266,19 @@ module piro_lane_model
     return p.trim_value({trim_sign[slicer], magnitude});
   endfunction
 
+  // slice level of a data slicer's DAC, A for d0 and d2, B for d1 and d3
+  function automatic int slice_level(int slicer);
+    logic [5:0] code = {~slice_sign_b[slicer % 2], slice_lvl[slicer % 2]};
+    return int'(signed'(code));
+  endfunction
+
+  // The edge slicers' slice gates sit at the DAC's zero-shift point, so only the data slicers move.
   function automatic real threshold_mv(int slicer);
-    return p.slicer_offset_mv[slicer] + offset_shift_mv[slicer] + p.trim_step_mv * trim_value(slicer);
+    real trim_step = trim_step_override_mv > 0 ? trim_step_override_mv : p.trim_step_mv;
+    real slice_step = slice_step_override_mv > 0 ? slice_step_override_mv : p.slice_step_mv;
+    real value = p.slicer_offset_mv[slicer] + offset_shift_mv[slicer] + trim_step * trim_value(slicer);
+    if (slicer < 4) value += slice_step * (real'(slice_level(slicer)) + 0.5);
+    return value;
   endfunction
 
   function automatic bit lines_complement();
@@ -387,6 +402,8 @@ module piro_lane_model
     foreach (ctle_skew_ps[i]) ctle_skew_ps[i] = 0.0;
     noise_override_mv = -1;
     jitter_override_ps = -1;
+    trim_step_override_mv = -1;
+    slice_step_override_mv = -1;
     cycle = 0;
     codes_read = 0;
     line_faults = 0;
@@ -406,6 +423,7 @@ module piro_lane_model
   export "DPI-C" function model_shift_offset;
   export "DPI-C" function model_set_noise;
   export "DPI-C" function model_set_ctle_skew;
+  export "DPI-C" function model_set_steps;
   export "DPI-C" function model_threshold;
   export "DPI-C" function model_figure;
   export "DPI-C" function model_eye;
@@ -445,6 +463,12 @@ module piro_lane_model
     ctle_skew_ps[code] = ps;
   endfunction
 
+  // trim and slice steps in place of the fitted ones; 0 or less keeps the fitted step
+  function automatic void model_set_steps(real trim_mv, real slice_mv);
+    trim_step_override_mv = trim_mv;
+    slice_step_override_mv = slice_mv;
+  endfunction
+
   function automatic real model_threshold(int slicer);
     return threshold_mv(slicer);
   endfunction
@@ -463,6 +487,10 @@ module piro_lane_model
       "edge_unwrapped": return real'(edge_unwrapped);
       "ppm": return ppm;
       "bit_rate": return bit_rate;
+      "trim_step_mv": return trim_step_override_mv > 0 ? trim_step_override_mv : p.trim_step_mv;
+      "slice_step_mv": return slice_step_override_mv > 0 ? slice_step_override_mv : p.slice_step_mv;
+      "slice_a": return real'(slice_level(0));
+      "slice_b": return real'(slice_level(1));
       default: return 0.0 / 0.0;
     endcase
   endfunction

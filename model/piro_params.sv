@@ -47,6 +47,7 @@ package piro_params;
     real slicer_skew_ps[SLICERS];
     real slicer_offset_mv[SLICERS];
     real trim_step_mv;
+    real slice_step_mv;
     real noise_mv_rms;
     real slicer_noise_mv_rms;
     real jitter_ps_rms;
@@ -242,6 +243,7 @@ package piro_params;
           foreach (slicer_offset_mv[i]) slicer_offset_mv[i] = buffer[i];
         end
         "trim_step_mv": ok = scalar(trim_step_mv);
+        "slice_step_mv": ok = scalar(slice_step_mv);
         "noise_mv_rms": ok = scalar(noise_mv_rms);
         "slicer_noise_mv_rms": ok = scalar(slicer_noise_mv_rms);
         "jitter_ps_rms": ok = scalar(jitter_ps_rms);
@@ -259,7 +261,7 @@ package piro_params;
                          "front_poles_hz", "data_delay_ps", "compression_v", "ctle_square_per_v",
                          "ctle_cube_per_v2", "dcoc_hz_per_ohm fast",
                          "dcoc_hz_per_ohm track", "dcoc_range_ua", "clock_delay_ps", "pi_table_ps",
-                         "slicer_skew_ps", "slicer_offset_mv", "trim_step_mv", "noise_mv_rms",
+                         "slicer_skew_ps", "slicer_offset_mv", "trim_step_mv", "slice_step_mv", "noise_mv_rms",
                          "slicer_noise_mv_rms", "jitter_ps_rms"};
       for (int code = 0; code < CTLE_CODES; code++) keys.push_back($sformatf("ctle %0d", code));
       for (int code = 0; code < VGA_CODES; code++) keys.push_back($sformatf("vga %0d", code));
@@ -270,8 +272,8 @@ package piro_params;
         if (gain[s] <= 0) return fail($sformatf("section %0d has no positive gain", s));
       foreach (compression_v[i])
         if (compression_v[i] <= 0) return fail($sformatf("compression_v at VGA code %0d is not positive", i));
-      if (bit_rate <= 0 || trim_step_mv == 0 || dcoc_high_ua <= dcoc_low_ua)
-        return fail("bit_rate, trim_step_mv or dcoc_range_ua out of range");
+      if (bit_rate <= 0 || trim_step_mv == 0 || slice_step_mv <= 0 || dcoc_high_ua <= dcoc_low_ua)
+        return fail("bit_rate, trim_step_mv, slice_step_mv or dcoc_range_ua out of range");
       if (noise_mv_rms < 0 || slicer_noise_mv_rms < 0 || jitter_ps_rms < 0)
         return fail("a negative rms value");
       return 1;
@@ -334,6 +336,7 @@ package piro_params;
       foreach (slicer_skew_ps[i]) slicer_skew_ps[i] = u * a.slicer_skew_ps[i] + w * b.slicer_skew_ps[i];
       foreach (slicer_offset_mv[i]) slicer_offset_mv[i] = u * a.slicer_offset_mv[i] + w * b.slicer_offset_mv[i];
       trim_step_mv = u * a.trim_step_mv + w * b.trim_step_mv;
+      slice_step_mv = u * a.slice_step_mv + w * b.slice_step_mv;
       noise_mv_rms = u * a.noise_mv_rms + w * b.noise_mv_rms;
       slicer_noise_mv_rms = u * a.slicer_noise_mv_rms + w * b.slicer_noise_mv_rms;
       jitter_ps_rms = u * a.jitter_ps_rms + w * b.jitter_ps_rms;

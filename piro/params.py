@@ -15,14 +15,14 @@ class ParamsError(ValueError):
 
 # key: (number of fields after the key, or None for a counted list) in file order
 SCALARS = ["temp_c", "vdd_v", "bit_rate", "front_gain_ohm", "data_delay_ps", "clock_delay_ps",
-           "trim_step_mv", "noise_mv_rms", "slicer_noise_mv_rms", "jitter_ps_rms"]
+           "trim_step_mv", "slice_step_mv", "noise_mv_rms", "slicer_noise_mv_rms", "jitter_ps_rms"]
 COUNTED = {"front_zeros_hz": None, "front_poles_hz": None, "pi_table_ps": PI_STEPS, "slicer_skew_ps": SLICERS,
            "slicer_offset_mv": SLICERS, "compression_v": VGA_CODES, "ctle_square_per_v": CTLE_CODES,
            "ctle_cube_per_v2": CTLE_CODES}
 ORDER = ["corner", "temp_c", "vdd_v", "bit_rate", "front_gain_ohm", "front_zeros_hz", "front_poles_hz", "ctle", "vga",
          "data_delay_ps", "compression_v", "ctle_square_per_v", "ctle_cube_per_v2", "dcoc_hz_per_ohm", "dcoc_range_ua",
-         "clock_delay_ps", "pi_table_ps", "slicer_skew_ps", "slicer_offset_mv", "trim_step_mv", "noise_mv_rms",
-         "slicer_noise_mv_rms", "jitter_ps_rms"]
+         "clock_delay_ps", "pi_table_ps", "slicer_skew_ps", "slicer_offset_mv", "trim_step_mv", "slice_step_mv",
+         "noise_mv_rms", "slicer_noise_mv_rms", "jitter_ps_rms"]
 
 
 def _number(text, where):
@@ -119,6 +119,8 @@ def parse(text, name="parameters"):
         raise ParamsError(f"{name}: dcoc_range_ua must rise")
     if min(found["compression_v"]) <= 0:
         raise ParamsError(f"{name}: compression_v must be positive at every VGA code")
+    if found["slice_step_mv"] <= 0:
+        raise ParamsError(f"{name}: slice_step_mv must be positive, a larger slice level raising the threshold")
     return found
 
 

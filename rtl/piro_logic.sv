@@ -45,6 +45,8 @@ module piro_logic (
   output logic [7:0][4:0]     trim_lvl,
   output logic [7:0]          trim_sign,
   output logic [7:0]          trim_sign_b,
+  output logic [1:0][4:0]     slice_lvl,
+  output logic [1:0]          slice_sign_b,
   output logic [6:0]          edge_code_o,
   output logic [6:0]          data_code_o
 );
@@ -100,6 +102,7 @@ module piro_logic (
   logic [3:0]      reg_gain;
   logic [7:0][5:0] reg_trim;
   logic [4:0]      reg_probe_step;
+  logic [5:0]      reg_slice;
   logic            reg_train_done;
   logic            reg_train_fail;
   logic            reg_retrain;
@@ -152,6 +155,7 @@ module piro_logic (
     .background_gain  (reg_gain),
     .trim_value       (reg_trim),
     .probe_step       (reg_probe_step),
+    .slice_level      (reg_slice),
     .train_done       (reg_train_done),
     .train_fail       (reg_train_fail),
     .retrain          (reg_retrain),
@@ -179,10 +183,10 @@ module piro_logic (
   );
 
   // control crossing, pclk to clk
-  localparam int CONTROL_WIDTH = 4 + 3 + 3 + 4 + 7 + 5 + 16 + 32 + 32 + 1 + 4 + 48 + 5 + 3 + 5 + 1 + 8;
+  localparam int CONTROL_WIDTH = 4 + 3 + 3 + 4 + 7 + 5 + 16 + 32 + 32 + 1 + 4 + 48 + 5 + 6 + 3 + 5 + 1 + 8;
   localparam logic [CONTROL_WIDTH-1:0] CONTROL_RESET = {
     4'd8, 3'd0, 3'd0, 4'd6, 7'd16, 5'd0, 16'd156, 8'd40, 8'd40, 8'd20, 8'd2, 24'd350, 8'd10,
-    1'b1, 4'd8, 48'd0, 5'd10, 3'd0, 5'd0, 1'b0, 8'd0};
+    1'b1, 4'd8, 48'd0, 5'd4, 6'd0, 3'd0, 5'd0, 1'b0, 8'd0};
 
   logic [CONTROL_WIDTH-1:0] control_in;
   logic [CONTROL_WIDTH-1:0] control;
@@ -193,7 +197,7 @@ module piro_logic (
     reg_ctle, reg_vga, reg_kp, reg_ki, reg_offset,
     reg_probe, reg_freeze, reg_force_track, reg_prbs31, reg_check_run,
     reg_scale, reg_timeout_a, reg_timeout_b, reg_background, reg_gain, reg_trim, reg_probe_step,
-    reg_train_done, reg_train_fail, reg_retrain, reg_flags_clear, reg_check_clear, reg_trim_write};
+    reg_slice, reg_train_done, reg_train_fail, reg_retrain, reg_flags_clear, reg_check_clear, reg_trim_write};
 
   bundle_sync #(.WIDTH(CONTROL_WIDTH), .RESET(CONTROL_RESET)) control_crossing (
     .src_clk  (pclk),
@@ -224,6 +228,7 @@ module piro_logic (
   logic [3:0]      c_gain;
   logic [7:0][5:0] c_trim;
   logic [4:0]      c_probe_step;
+  logic [5:0]      c_slice;
   logic            c_train_done;
   logic            c_train_fail;
   logic            c_retrain;
@@ -235,7 +240,7 @@ module piro_logic (
   assign {c_ctle, c_vga, c_kp, c_ki, c_offset,
           c_probe, c_freeze, c_force_track, c_prbs31, c_check_run,
           c_scale, c_timeout_a, c_timeout_b, c_background, c_gain, c_trim, c_probe_step,
-          control_pulses} = control;
+          c_slice, control_pulses} = control;
 
   // pulses act once, in the cycle the crossing loads them
   assign {c_train_done, c_train_fail, c_retrain, c_flags_clear, c_check_clear, c_trim_write} =
@@ -368,7 +373,6 @@ module piro_logic (
   logic            cal_saturated;
   logic            sequencer_background;
   logic [7:0][5:0] level;
-  logic [7:0][5:0] trim_level;
   logic            train_request;
   logic [7:0][5:0] trim_code;
 
@@ -391,23 +395,25 @@ module piro_logic (
     .saturated (cal_saturated)
   );
 
-  // The probe offset acts in training only, so a probe bit left set after a time-out can't
-  // hold it. The trim registers read back the calibrated codes without it.
-  probe_offset probe_trims (
-    .clk      (clk),
-    .rst_n    (crst_n),
-    .active   (c_probe && train_request),
-    .step     (c_probe_step),
-    .level    (level),
-    .level_out(trim_level)
-  );
-
   for (genvar k = 0; k < 8; k++) begin : trim_lines
-    assign trim_lvl[k]    = trim_level[k][4:0];
-    assign trim_sign[k]   = ~trim_level[k][5];
-    assign trim_sign_b[k] = trim_level[k][5];
+    assign trim_lvl[k]    = level[k][4:0];
+    assign trim_sign[k]   = ~level[k][5];
+    assign trim_sign_b[k] = level[k][5];
     assign trim_code[k]   = {~level[k][5], level[k][4:0] ^ {5{~level[k][5]}}};
   end
+
+  // The probe offset acts in training only, so a probe bit left set after a time-out can't
+  // hold it. The slice codes take the offset; the trims are calibration's alone.
+  probe_offset slice_codes (
+    .clk         (clk),
+    .rst_n       (crst_n),
+    .active      (c_probe && train_request),
+    .hold        (cal),
+    .step        (c_probe_step),
+    .slice       (c_slice),
+    .slice_lvl   (slice_lvl),
+    .slice_sign_b(slice_sign_b)
+  );
 
   // checker
   logic synced;

@@ -31,6 +31,7 @@ module regs (
   output logic [3:0]       background_gain,
   output logic [7:0][5:0]  trim_value,
   output logic [4:0]       probe_step,
+  output logic [5:0]       slice_level,
   output logic             train_done,
   output logic             train_fail,
   output logic             retrain,
@@ -74,6 +75,7 @@ module regs (
   localparam logic [7:0] TIMEOUT_B = 8'h30;
   localparam logic [7:0] CAL_CTRL = 8'h34;
   localparam logic [7:0] PROBE_OFFSET = 8'h38;
+  localparam logic [7:0] SLICE = 8'h3c;
   localparam logic [7:0] TRIM0 = 8'h40;
   localparam logic [7:0] TRIM7 = 8'h5c;
   localparam logic [7:0] RETRAINS = 8'h60;
@@ -110,7 +112,8 @@ module regs (
       background_enable <= 1'b1;
       background_gain   <= 4'd8;
       trim_value        <= '0;
-      probe_step        <= 5'd10;
+      probe_step        <= 5'd4;
+      slice_level       <= 6'd0;
       train_done        <= 1'b0;
       train_fail        <= 1'b0;
       retrain           <= 1'b0;
@@ -166,6 +169,7 @@ module regs (
             background_gain   <= pwdata[7:4];
           end
           PROBE_OFFSET:  probe_step <= pwdata[4:0];
+          SLICE:         slice_level <= pwdata[5:0];
           default: begin
             if (paddr >= TRIM0 && paddr <= TRIM7 && paddr[1:0] == 2'd0) begin
               trim_value[trim_index] <= pwdata[5:0];
@@ -196,6 +200,7 @@ module regs (
       TIMEOUT_B:     read_value = timeout_b;
       CAL_CTRL:      read_value = {24'd0, background_gain, 3'd0, background_enable};
       PROBE_OFFSET:  read_value = {27'd0, probe_step};
+      SLICE:         read_value = {26'd0, slice_level};
       RETRAINS:      read_value = retrains;
       TIMERS:        read_value = bringup_cycles;
       default: begin

@@ -17,6 +17,7 @@
 #define REG_TIMEOUT_B 0x30u
 #define REG_CAL_CTRL 0x34u
 #define REG_PROBE_OFFSET 0x38u
+#define REG_SLICE 0x3Cu
 #define REG_TRIM(slicer) (0x40u + 4u * (uint32_t)(slicer))
 #define REG_RETRAINS 0x60u
 #define REG_TIMERS 0x64u
@@ -80,6 +81,10 @@
 /* PROBE_OFFSET */
 #define PROBE_STEPS(value) ((uint32_t)(value) & 0x1Fu)
 #define PROBE_STEPS_OF(value) ((value) & 0x1Fu)
+
+/* SLICE, a level in two's complement from -32 to 31 */
+#define SLICE_VALUE(level) ((uint32_t)(level) & 0x3Fu)
+#define SLICE_OF(value) ((int)((value) & 0x3Fu) - (int)(((value) & 0x20u) << 1))
 
 /* CHECK_CTRL */
 #define CHECK_CLEAR (1u << 0)

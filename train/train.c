@@ -1,5 +1,7 @@
-/* CTLE and VGA training on the lane by a phase-margin scan */
+/* CTLE, slice level and VGA training on the lane by phase-margin and vertical scans */
 #include "train.h"
+
+#include <stdlib.h>
 
 #include "bus.h"
 #include "regs.h"
@@ -9,9 +11,11 @@
 #define SETTLE_US 1.0
 #define RELOCK_US 0.2
 #define POLL_LIMIT 200
+#define SLICE_SETTLE_US 0.1  /* words decided at the old level drain from the deserializer */
 
 static uint32_t cdr_base;
 static int operating = TRAIN_CENTRE;
+static int slice;
 
 static void set_offset(int offset, int probe)
 {
@@ -29,6 +33,24 @@ static int wait_walk(int offset)
     return 0;
 }
 
+/* 1 if PROBE_BITS bits pass without an error */
+static int count_clean(void)
+{
+    int cleared = 0;
+
+    bus_write(REG_CHECK_CTRL, CHECK_RUN | CHECK_CLEAR);
+    for (int poll = 0; poll < POLL_LIMIT; poll++) {
+        uint32_t bits = bus_read(REG_BITS);
+
+        /* the count reads back through a crossing, so wait to see it restart */
+        if (bits < PROBE_BITS)
+            cleared = 1;
+        else if (cleared)
+            return bus_read(REG_ERRORS) == 0;
+    }
+    return 0;
+}
+
 /* one probe: 1 if PROBE_BITS bits pass without an error at the operating offset + step */
 int train_probe(int step)
 {
@@ -36,25 +58,28 @@ int train_probe(int step)
     int clean = 0;
 
     set_offset(offset, 1);
-    if (wait_walk(offset)) {
-        int cleared = 0;
-        bus_write(REG_CHECK_CTRL, CHECK_RUN | CHECK_CLEAR);
-        for (int poll = 0; poll < POLL_LIMIT; poll++) {
-            uint32_t bits = bus_read(REG_BITS);
-
-            /* the count reads back through a crossing, so wait to see it restart */
-            if (bits < PROBE_BITS)
-                cleared = 1;
-            else if (cleared) {
-                clean = bus_read(REG_ERRORS) == 0;
-                break;
-            }
-        }
-    }
+    if (wait_walk(offset))
+        clean = count_clean();
 
     /* back with the votes still ignored, so the walk back can't drag the edge phase */
     set_offset(operating, 1);
     wait_walk(operating);
+    set_offset(operating, 0);
+    wait_us(RELOCK_US);
+    return clean;
+}
+
+/* One probe at a slice level, at the operating offset. The level is written only while the
+   probe bit holds the CDR's votes off, because a threshold outside the eye garbles them. */
+int train_slice_probe(int level)
+{
+    int clean;
+
+    set_offset(operating, 1);
+    bus_write(REG_SLICE, SLICE_VALUE(level));
+    wait_us(SLICE_SETTLE_US);
+    clean = count_clean();
+    bus_write(REG_SLICE, SLICE_VALUE(slice));
     set_offset(operating, 0);
     wait_us(RELOCK_US);
     return clean;
@@ -75,11 +100,87 @@ int train_margin(int direction)
     return clean;
 }
 
-static void measure(struct train_result *result, int ctle, int vga, FILE *trace)
+/* Last clean slice level in one direction from the present one, by bisection up to the end of
+   the range. A scan that ends there has not found the eye's edge. */
+int train_slice_margin(int direction)
+{
+    int clean = slice;
+    int failing = direction > 0 ? TRAIN_SLICE_HIGHEST + 1 : TRAIN_SLICE_LOWEST - 1;
+
+    while (abs(failing - clean) > 1) {
+        int middle = (clean + failing) / 2;
+        if (train_slice_probe(middle))
+            clean = middle;
+        else
+            failing = middle;
+    }
+    return clean;
+}
+
+/* operating offset of a scored code, the middle of its span */
+static int middle(const struct train_point *point)
+{
+    return TRAIN_CENTRE + (point->late - point->early) / 2;
+}
+
+static int floor_half(int sum)
+{
+    return sum >= 0 ? sum / 2 : -((1 - sum) / 2);
+}
+
+int train_opening(const struct train_vertical *scan)
+{
+    return scan->limit ? -1 : scan->top - scan->bottom;
+}
+
+static void vertical_scan(struct train_result *result, int ctle, int vga, int offset, FILE *trace)
+{
+    struct train_vertical *scan = &result->vertical[result->verticals++];
+
+    bus_write(REG_CODES, CODES_VALUE(ctle, vga));
+    bus_write(REG_PROBE_OFFSET, PROBE_STEPS(0));
+    wait_us(SETTLE_US);
+    operating = offset;
+    set_offset(operating, 0);
+    wait_walk(operating);
+
+    scan->ctle = ctle;
+    scan->vga = vga;
+    scan->offset = offset;
+    scan->top = train_slice_margin(+1);
+    scan->bottom = train_slice_margin(-1);
+    scan->limit = scan->top >= TRAIN_SLICE_HIGHEST || scan->bottom <= TRAIN_SLICE_LOWEST;
+    if (scan->limit)
+        result->scan_limit++;
+
+    if (trace)
+        fprintf(trace, "# vertical ctle %d vga %d offset %d top %d bottom %d opening %d centre %d%s\n", ctle, vga,
+                offset, scan->top, scan->bottom, scan->top - scan->bottom, floor_half(scan->top + scan->bottom),
+                scan->limit ? " limit" : "");
+    if (scan->limit)
+        fprintf(stderr, "note: the vertical scan at CTLE code %d, VGA code %d ended at slice level %d, the end of "
+                "its range\n", ctle, vga, scan->top >= TRAIN_SLICE_HIGHEST ? scan->top : scan->bottom);
+
+    operating = TRAIN_CENTRE;
+    set_offset(operating, 0);
+    wait_walk(operating);
+}
+
+/* the slice level at the centre of a scan, from then on the base of every probe */
+static void set_slice(struct train_result *result, const struct train_vertical *scan, FILE *trace)
+{
+    slice = floor_half(scan->top + scan->bottom);
+    result->slice = slice;
+    bus_write(REG_SLICE, SLICE_VALUE(slice));
+    if (trace)
+        fprintf(trace, "# slice level %d\n", slice);
+}
+
+static void measure(struct train_result *result, int ctle, int vga, int again, FILE *trace)
 {
     struct train_point *point;
 
-    for (int i = 0; i < result->points; i++)
+    for (int i = 0; i < result->points && !again; i++)
         if (result->trace[i].ctle == ctle && result->trace[i].vga == vga)
             return;
     if (ctle < 0 || ctle > 15 || vga < 0 || vga > 7 || result->points >= TRAIN_MAX_CODES)
@@ -110,23 +211,21 @@ int train_score(const struct train_point *point)
     return point->early + point->late;
 }
 
-/* Scores within one bisection step of the best are taken as equal. Among those the larger CTLE
-   code wins, because at equal margin more bandwidth leaves more room against jitter, then the
-   smaller VGA code, because the probe offset already ranks the codes by amplitude, then the
-   higher score, then the earlier code. */
+/* Scores within one bisection step of the best are taken as equal. Among those the higher score
+   ranks first, then the smaller CTLE code, then the smaller VGA code. */
 static int preferred(const struct train_point *point, const struct train_point *winner)
 {
+    if (train_score(point) != train_score(winner))
+        return train_score(point) > train_score(winner);
     if (point->ctle != winner->ctle)
-        return point->ctle > winner->ctle;
-    if (point->vga != winner->vga)
-        return point->vga < winner->vga;
-    return train_score(point) > train_score(winner);
+        return point->ctle < winner->ctle;
+    return point->vga < winner->vga;
 }
 
-static const struct train_point *best(const struct train_result *result)
+/* The tied codes, best first: scores within TRAIN_SCORE_SLACK of the best; returns their count */
+static int tied(const struct train_result *result, const struct train_point **order, int most)
 {
-    const struct train_point *winner = 0;
-    int top = -1;
+    int top = -1, count = 0;
 
     for (int i = 0; i < result->points; i++)
         if (train_score(&result->trace[i]) > top)
@@ -136,32 +235,60 @@ static const struct train_point *best(const struct train_result *result)
 
     for (int i = 0; i < result->points; i++) {
         const struct train_point *point = &result->trace[i];
+        int place;
         if (train_score(point) < 0 || train_score(point) < top - TRAIN_SCORE_SLACK)
             continue;
-        if (!winner || preferred(point, winner))
-            winner = point;
+        for (place = count; place > 0 && preferred(point, order[place - 1]); place--)
+            ;
+        if (place >= most)
+            continue;
+        if (count < most)
+            count++;
+        for (int later = count - 1; later > place; later--)
+            order[later] = order[later - 1];
+        order[place] = point;
     }
-    return winner;
+    return count;
 }
 
-/* The VGA floor: the smallest VGA code at which the eye stays open at the operating offset with
-   the data slicers' thresholds TRAIN_FLOOR_STEPS off zero, found by bisection over the eight
-   codes on the assumption that the eye grows with the code. The width probes at 20 mV rank the
-   codes by amplitude only while the eye is small against them; where the transitions are fast the
-   width hardly grows with the code, every VGA code scores within one step, and the tie rule would
-   keep the smallest code at every corner. The floor sets the amplitude the way an AGC does, and
-   its code is then scored for the span that places the operating offset. */
-static int vga_floor(int ctle, FILE *trace)
+static const struct train_point *best(const struct train_result *result)
+{
+    const struct train_point *order[1];
+    return tied(result, order, 1) ? order[0] : 0;
+}
+
+/* Among the tied codes the larger vertical opening wins, then the higher score, then the smaller
+   CTLE code. A scan that reached the end of the slice range ranks below every other. */
+static int taller(const struct train_vertical *scan, const struct train_point *point,
+                  const struct train_vertical *winner_scan, const struct train_point *winner)
+{
+    if (train_opening(scan) != train_opening(winner_scan))
+        return train_opening(scan) > train_opening(winner_scan);
+    if (train_score(point) != train_score(winner))
+        return train_score(point) > train_score(winner);
+    return point->ctle < winner->ctle;
+}
+
+/* The VGA floor: the smallest VGA code at which the eye stays open at the winner's operating
+   offset with the data slicers TRAIN_FLOOR_STEPS about the slice level, found by bisection over
+   the eight codes on the assumption that the eye grows with the code. The width probes at 20 mV
+   rank the codes by amplitude only while the eye is small against them; where the transitions
+   are fast the width hardly grows with the code, and a vertical rule would take the top gain
+   into compression. The floor sets the amplitude the way an AGC does. */
+static int vga_floor(int ctle, int offset, FILE *trace)
 {
     int low = 0, high = 7;
 
     bus_write(REG_PROBE_OFFSET, PROBE_STEPS(TRAIN_FLOOR_STEPS));
+    operating = offset;
     while (low < high) {
         int code = (low + high) / 2;
         int clean;
 
         bus_write(REG_CODES, CODES_VALUE(ctle, code));
         wait_us(SETTLE_US);
+        set_offset(operating, 0);
+        wait_walk(operating);
         clean = train_probe(0);
         if (trace)
             fprintf(trace, "# floor probe ctle %d vga %d at %d steps: %s\n", ctle, code, TRAIN_FLOOR_STEPS,
@@ -172,6 +299,9 @@ static int vga_floor(int ctle, FILE *trace)
             low = code + 1;
     }
     bus_write(REG_PROBE_OFFSET, PROBE_STEPS(TRAIN_PROBE_STEPS));
+    operating = TRAIN_CENTRE;
+    set_offset(operating, 0);
+    wait_walk(operating);
     return low;
 }
 
@@ -179,7 +309,8 @@ static int vga_floor(int ctle, FILE *trace)
 static void report(const struct train_result *result, FILE *trace)
 {
     if (trace)
-        fprintf(trace, "# trained ctle %d vga %d data offset %d\n", result->ctle, result->vga, result->offset);
+        fprintf(trace, "# trained ctle %d vga %d data offset %d slice level %d\n", result->ctle, result->vga,
+                result->offset, result->slice);
     if (result->at_top & TRAIN_TOP_CTLE) {
         if (trace)
             fprintf(trace, "# CTLE code %d is the top of its range\n", result->ctle);
@@ -190,6 +321,8 @@ static void report(const struct train_result *result, FILE *trace)
             fprintf(trace, "# VGA code %d is the top of its range\n", result->vga);
         fprintf(stderr, "note: training ended at VGA code %d, the top of its range\n", result->vga);
     }
+    if (result->scan_limit && trace)
+        fprintf(trace, "# %d vertical scans reached the end of the slice range\n", result->scan_limit);
 }
 
 void train_begin(void)
@@ -215,16 +348,22 @@ int train_wait_request(int poll_limit)
 
 int train_lane(struct train_result *result, FILE *trace)
 {
-    const struct train_point *winner;
+    const struct train_point *winner, *order[TRAIN_VERTICAL_CODES];
+    const struct train_vertical *winner_scan;
     uint32_t codes = bus_read(REG_CODES);
     int vga = (int)CODES_VGA(codes);
-    int ctle;
+    int ctle, count, offset;
 
     result->points = 0;
+    result->verticals = 0;
     result->offset = -1;
+    result->slice = 0;
     result->at_top = 0;
+    result->scan_limit = 0;
     result->floor = 0;
     train_begin();
+    slice = 0;
+    bus_write(REG_SLICE, SLICE_VALUE(slice));
     bus_write(REG_PROBE_OFFSET, PROBE_STEPS(TRAIN_PROBE_STEPS));
 
     /* every code is scanned from the centre, whatever offset an earlier training left */
@@ -236,22 +375,45 @@ int train_lane(struct train_result *result, FILE *trace)
 
     /* every second CTLE code, then the neighbours of the best */
     for (ctle = 0; ctle < 16; ctle += 2)
-        measure(result, ctle, vga, trace);
+        measure(result, ctle, vga, 0, trace);
     winner = best(result);
     ctle = winner ? winner->ctle : (int)CODES_CTLE(codes);
-    measure(result, ctle - 1, vga, trace);
-    measure(result, ctle + 1, vga, trace);
-    winner = best(result);
-    ctle = winner ? winner->ctle : ctle;
+    measure(result, ctle - 1, vga, 0, trace);
+    measure(result, ctle + 1, vga, 0, trace);
 
-    /* the VGA: the floor, where the eye reaches the height asked for, scored as every code is */
-    result->floor = vga_floor(ctle, trace);
-    measure(result, ctle, result->floor, trace);
+    /* the best tied codes by vertical opening at their own operating offsets */
+    count = tied(result, order, TRAIN_VERTICAL_CODES);
+    if (count == 0) {
+        result->status = TRAIN_NO_SPAN;
+        result->ctle = -1;
+        result->vga = -1;
+        bus_write(REG_CONTROL, CONTROL_TRAIN_FAIL);
+        return TRAIN_NO_SPAN;
+    }
     winner = 0;
-    for (int i = 0; i < result->points; i++)
-        if (result->trace[i].ctle == ctle && result->trace[i].vga == result->floor && train_score(&result->trace[i]) >= 0)
-            winner = &result->trace[i];
-    if (!winner)
+    winner_scan = 0;
+    for (int i = 0; i < count; i++) {
+        const struct train_vertical *scan = &result->vertical[result->verticals];
+        vertical_scan(result, order[i]->ctle, order[i]->vga, middle(order[i]), trace);
+        if (!winner || taller(scan, order[i], winner_scan, winner)) {
+            winner = order[i];
+            winner_scan = scan;
+        }
+    }
+    ctle = winner->ctle;
+    offset = middle(winner);
+    set_slice(result, winner_scan, trace);
+
+    /* the VGA: the floor about the slice level, which then moves with the amplitude */
+    result->floor = vga_floor(ctle, offset, trace);
+    vertical_scan(result, ctle, result->floor, offset, trace);
+    set_slice(result, &result->vertical[result->verticals - 1], trace);
+
+    /* the floor's code scored at the slice level */
+    bus_write(REG_PROBE_OFFSET, PROBE_STEPS(TRAIN_PROBE_STEPS));
+    measure(result, ctle, result->floor, 1, trace);
+    winner = &result->trace[result->points - 1];
+    if (winner->ctle != ctle || winner->vga != result->floor || train_score(winner) < 0)
         winner = best(result);
 
     if (!winner) {
@@ -266,7 +428,7 @@ int train_lane(struct train_result *result, FILE *trace)
     result->status = TRAIN_OK;
     result->ctle = winner->ctle;
     result->vga = winner->vga;
-    result->offset = TRAIN_CENTRE + (winner->late - winner->early) / 2;
+    result->offset = middle(winner);
     result->at_top = (winner->ctle == 15 ? TRAIN_TOP_CTLE : 0) | (winner->vga == 7 ? TRAIN_TOP_VGA : 0);
     bus_write(REG_CODES, CODES_VALUE(winner->ctle, winner->vga));
     operating = result->offset;

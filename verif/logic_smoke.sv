@@ -40,6 +40,8 @@ module logic_smoke;
   wire  [15:0]         eweight, eweight_b;
   wire  [7:0][4:0]     trim_lvl;
   wire  [7:0]          trim_sign, trim_sign_b;
+  wire  [1:0][4:0]     slice_lvl;
+  wire  [1:0]          slice_sign_b;
   wire  [6:0]          edge_code_o, data_code_o;
 
   piro_logic dut (.*);

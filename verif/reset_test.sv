@@ -6,7 +6,7 @@ module reset_test;
   localparam int PATTERNS = 4;
   localparam int CYCLES_AFTER = 400;
   localparam int OUTPUT_BITS = 32 + 1 + 32 + 1 + 1 + 1 + 1 + 5 + 1 + 1 + 1 + 4 + 4 + 3 + 3
-                             + 4 * 4 + 16 * 2 + 4 * 4 + 16 * 2 + 40 + 8 + 8 + 7 + 7;
+                             + 4 * 4 + 16 * 2 + 4 * 4 + 16 * 2 + 40 + 8 + 8 + 10 + 2 + 7 + 7;
 
   logic                rst_n = 1'b0;
   logic                clk = 1'b0;
@@ -38,6 +38,8 @@ module reset_test;
   wire  [15:0]         eweight, eweight_b;
   wire  [7:0][4:0]     trim_lvl;
   wire  [7:0]          trim_sign, trim_sign_b;
+  wire  [1:0][4:0]     slice_lvl;
+  wire  [1:0]          slice_sign_b;
   wire  [6:0]          edge_code_o, data_code_o;
 
   piro_logic dut (.*);
@@ -49,7 +51,7 @@ module reset_test;
     prdata, pready, rx_word, word_clk, word_valid, lock, trained, err_flags, ana_rst, fast, cal,
     ctle, ctle_b, vga, vga_b, dsel_even, dsel_even_b, dsel_odd, dsel_odd_b, dweight, dweight_b,
     esel_even, esel_even_b, esel_odd, esel_odd_b, eweight, eweight_b, trim_lvl, trim_sign,
-    trim_sign_b, edge_code_o, data_code_o};
+    trim_sign_b, slice_lvl, slice_sign_b, edge_code_o, data_code_o};
 
   logic [OUTPUT_BITS-1:0] unknown = '0;
   int seed;

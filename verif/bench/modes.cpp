@@ -34,6 +34,7 @@ void print_codes()
     print("dcoc_fast", (bus_read(REG_STATUS) & STATUS_FAST) ? 1 : 0);
     for (int slicer = 0; slicer < 8; slicer++)
         print("trim" + std::to_string(slicer), bus_read(REG_TRIM(slicer)) & 0x3F);
+    print("slice_level", SLICE_OF(bus_read(REG_SLICE)));
 }
 
 std::string flag_names(uint32_t flags)
@@ -65,6 +66,7 @@ int train_mode()
     print("lock", (status & STATUS_LOCK) ? 1 : 0);
     print("err_flags", STATUS_FLAGS(status));
     print_codes();
+    print("slice_scan_limit", result.scan_limit);
     print("dcoc_limit", harness::bench("limit"));
     print("dcoc_sink_ua", harness::model("sink_ua"));
     print("select_faults", harness::bench("select_faults"));

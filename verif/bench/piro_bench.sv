@@ -21,6 +21,8 @@ module piro_bench (
   logic [15:0] eweight, eweight_b;
   logic [7:0][4:0] trim_lvl;
   logic [7:0] trim_sign, trim_sign_b;
+  logic [1:0][4:0] slice_lvl;
+  logic [1:0] slice_sign_b;
   logic [6:0] edge_code, data_code;
 
   // Outputs
@@ -42,7 +44,7 @@ module piro_bench (
     .ana_rst, .fast, .cal, .ctle, .ctle_b, .vga, .vga_b,
     .dsel_even, .dsel_even_b, .dsel_odd, .dsel_odd_b, .dweight, .dweight_b,
     .esel_even, .esel_even_b, .esel_odd, .esel_odd_b, .eweight, .eweight_b,
-    .trim_lvl, .trim_sign, .trim_sign_b,
+    .trim_lvl, .trim_sign, .trim_sign_b, .slice_lvl, .slice_sign_b,
     .edge_code_o(edge_code), .data_code_o(data_code)
   );
 
@@ -50,7 +52,7 @@ module piro_bench (
     .ck, .ana_rst, .fast, .cal, .ctle, .ctle_b, .vga, .vga_b,
     .dsel_even, .dsel_even_b, .dsel_odd, .dsel_odd_b, .dweight, .dweight_b,
     .esel_even, .esel_even_b, .esel_odd, .esel_odd_b, .eweight, .eweight_b,
-    .trim_lvl, .trim_sign, .trim_sign_b,
+    .trim_lvl, .trim_sign, .trim_sign_b, .slice_lvl, .slice_sign_b,
     .clk, .data, .edge_bits, .limit
   );
 
@@ -179,12 +181,14 @@ module piro_bench (
     window_served <= window_requests;
   end
 
-  // Monitor: the probe offset on the trim lines. A data slicer's line must show its level of the
-  // cycle before, moved by the probe offset while a training probe ran then, and an edge
-  // slicer's line its own level.
+  // Monitor: the probe offset on the slice lines. Each slice code must show the slice level of
+  // the cycle before, moved by the probe offset (A up, B down, clamped) while a training probe
+  // ran then, and 0 while cal was high. Every trim line must show its calibrated level.
 
-  logic [7:0][5:0] trim_line, last_level;
-  logic last_active, offset_primed;
+  logic [7:0][5:0] trim_line;
+  logic [1:0][5:0] slice_line;
+  logic [5:0] last_slice;
+  logic last_active, last_cal, offset_primed;
   logic [4:0] last_step;
   int probe_faults, probe_starts, probe_shown;
   logic probe_seen;
@@ -193,9 +197,14 @@ module piro_bench (
     assign trim_line[k] = {~trim_sign[k], trim_lvl[k]};
   end
 
-  function automatic logic [5:0] probe_level(int slicer, logic [5:0] level, logic [4:0] steps);
-    int moved = slicer % 2 == 0 ? int'(level) + int'(steps) : int'(level) - int'(steps);
-    return moved > 63 ? 6'd63 : moved < 0 ? 6'd0 : 6'(moved);
+  for (genvar k = 0; k < 2; k++) begin : slice_lines
+    assign slice_line[k] = {~slice_sign_b[k], slice_lvl[k]};
+  end
+
+  function automatic logic [5:0] probe_code(int dac, logic [5:0] level, logic [4:0] steps);
+    int base = int'(signed'(level));
+    int moved = dac == 0 ? base + int'(steps) : base - int'(steps);
+    return moved > 31 ? 6'd31 : moved < -32 ? 6'h20 : 6'(moved);
   endfunction
 
   always_ff @(posedge clk) begin
@@ -205,26 +214,28 @@ module piro_bench (
     if (!logic_top.crst_n) begin
       offset_primed <= 0;
       last_active <= 0;
+      last_cal <= 0;
     end else begin
       shown = 0;
       if (offset_primed) begin
-        for (int k = 0; k < 4; k++) begin
-          expected = last_active ? probe_level(k, last_level[k], last_step) : last_level[k];
-          if (trim_line[k] != expected) probe_faults <= probe_faults + 1;
-          if (trim_line[k] != last_level[k]) shown = 1;
+        for (int k = 0; k < 2; k++) begin
+          expected = last_cal ? 6'd0 : last_active ? probe_code(k, last_slice, last_step) : last_slice;
+          if (slice_line[k] != expected) probe_faults <= probe_faults + 1;
+          if (slice_line[k] != last_slice) shown = 1;
         end
       end
-      for (int k = 4; k < 8; k++)
+      for (int k = 0; k < 8; k++)
         if (trim_line[k] != logic_top.level[k]) probe_faults <= probe_faults + 1;
       if (active && !last_active) probe_starts <= probe_starts + 1;
       if (active && !last_active) probe_seen <= 0;
-      else if (shown && !probe_seen) begin
+      else if (shown && active && !probe_seen) begin
         probe_seen <= 1;
         probe_shown <= probe_shown + 1;
       end
       offset_primed <= 1;
       last_active <= active;
-      last_level <= logic_top.level;
+      last_cal <= cal;
+      last_slice <= logic_top.c_slice;
       last_step <= logic_top.c_probe_step;
     end
   end
@@ -311,6 +322,15 @@ module piro_bench (
       "level1": return int'(logic_top.level[1]);
       "level2": return int'(logic_top.level[2]);
       "level3": return int'(logic_top.level[3]);
+      "level4": return int'(logic_top.level[4]);
+      "level5": return int'(logic_top.level[5]);
+      "level6": return int'(logic_top.level[6]);
+      "level7": return int'(logic_top.level[7]);
+      // slice codes and the slice register, offset by 32 so that none reads as unknown
+      "slice_a": return int'(signed'(slice_line[0])) + 32;
+      "slice_b": return int'(signed'(slice_line[1])) + 32;
+      "slice_level": return int'(signed'(logic_top.c_slice)) + 32;
+      "cal": return int'(cal);
       default: return -1;
     endcase
   endfunction
