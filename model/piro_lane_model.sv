@@ -69,6 +69,7 @@ module piro_lane_model
   real offset_shift_mv[SLICERS];
   real noise_override_mv;
   real trim_step_override_mv;
+  real ctle_clip_mv[CTLE_CODES];
   real slice_step_override_mv;
   real jitter_override_ps;
   real ctle_skew_ps[CTLE_CODES];
@@ -335,7 +336,12 @@ module piro_lane_model
   function automatic bit decide(int slicer, real t_ps);
     real noise = noise_override_mv >= 0 ? noise_override_mv : p.noise_mv_rms;
     real v_mv = p.slicer_noise_mv_rms * random_source.normal();
-    if (!cal) v_mv += 1e3 * compressed_v(chain_v(t_ps), vga_code()) + noise * random_source.normal();
+    if (!cal) begin
+      real signal_mv = 1e3 * compressed_v(chain_v(t_ps), vga_code());
+      real clip_mv = ctle_clip_mv[ctle_code()];
+      if (slicer < 4 && clip_mv > 0) signal_mv = signal_mv > clip_mv ? clip_mv : signal_mv < -clip_mv ? -clip_mv : signal_mv;
+      v_mv += signal_mv + noise * random_source.normal();
+    end
     return v_mv > threshold_mv(slicer);
   endfunction
 
@@ -400,6 +406,7 @@ module piro_lane_model
     sink_ua = iph_avg_ua;
     foreach (offset_shift_mv[i]) offset_shift_mv[i] = 0.0;
     foreach (ctle_skew_ps[i]) ctle_skew_ps[i] = 0.0;
+    foreach (ctle_clip_mv[i]) ctle_clip_mv[i] = -1;
     noise_override_mv = -1;
     jitter_override_ps = -1;
     trim_step_override_mv = -1;
@@ -424,6 +431,7 @@ module piro_lane_model
   export "DPI-C" function model_set_noise;
   export "DPI-C" function model_set_ctle_skew;
   export "DPI-C" function model_set_steps;
+  export "DPI-C" function model_set_ctle_clip;
   export "DPI-C" function model_threshold;
   export "DPI-C" function model_figure;
   export "DPI-C" function model_eye;
@@ -461,6 +469,11 @@ module piro_lane_model
 
   function automatic void model_set_ctle_skew(int code, real ps);
     ctle_skew_ps[code] = ps;
+  endfunction
+
+  // the data slicers' input clipped at +-mv at one CTLE code, a shorter eye of the same width; 0 or less for none
+  function automatic void model_set_ctle_clip(int code, real mv);
+    ctle_clip_mv[code] = mv;
   endfunction
 
   // trim and slice steps in place of the fitted ones; 0 or less keeps the fitted step

@@ -59,6 +59,13 @@ module prbs (
     advanced = state;
   end
 
+  // All zeros is the lock-up state of both generators, and a slicer whose threshold lies above
+  // the whole signal gives nothing else. A word predicted from it therefore counts as 32
+  // errors, or the vertical scan would read such a threshold as clean.
+  logic lockup;
+
+  assign lockup = long_pattern ? generator == 31'd0 : generator[6:0] == 7'd0;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       generator      <= '1;
@@ -69,7 +76,7 @@ module prbs (
       if (word_strobe) begin
         history_valid  <= 1'b1;
         generator      <= synced ? advanced : history_next;
-        mismatch       <= expected ^ word;
+        mismatch       <= lockup ? '1 : expected ^ word;
         mismatch_valid <= history_valid;
       end
     end

@@ -54,8 +54,12 @@ void model_defaults()
     model_set_sweep(0.0);
     model_set_current(1e6 * harness::plusarg_real("iph_pp", 100e-6), 1e6 * harness::plusarg_real("iph_avg", 70e-6));
     model_set_noise(-1.0, -1.0);
+    model_set_steps(-1.0, -1.0);
     for (int slicer = 0; slicer < 8; slicer++) model_shift_offset(slicer, 0.0);
-    for (int code = 0; code < 16; code++) model_set_ctle_skew(code, 0.0);
+    for (int code = 0; code < 16; code++) {
+        model_set_ctle_skew(code, 0.0);
+        model_set_ctle_clip(code, -1.0);
+    }
 }
 
 uint32_t status()
@@ -435,9 +439,7 @@ Outcome asymmetric_spans()
     return out;
 }
 
-// probe offset on the trim lines
-
-constexpr double TYPICAL_TRIM_STEP_MV = 2.0;  // the hand-written typical set's
+// probe offset on the slice lines
 
 int line(int slicer)
 {
@@ -446,15 +448,26 @@ int line(int slicer)
 
 int level(int slicer)
 {
-    int value = slicer < 4 ? harness::bench(("level" + std::to_string(slicer)).c_str())
-                           : harness::bench(("trim" + std::to_string(slicer)).c_str());
-    return value;
+    return harness::bench(("level" + std::to_string(slicer)).c_str());
 }
 
-// slicers whose trim lines differ from their calibrated levels
+// slice code of DAC A (0) or B (1) on its lines, and the level in the SLICE register
+int slice_code(int dac)
+{
+    return harness::bench(dac ? "slice_b" : "slice_a") - 32;
+}
+
+int slice_level()
+{
+    return harness::bench("slice_level") - 32;
+}
+
+// slice codes off the slice level, and trim lines off their calibrated levels
 std::string moved_lines()
 {
     std::string moved;
+    for (int dac = 0; dac < 2; dac++)
+        if (slice_code(dac) != slice_level()) moved += (moved.empty() ? "" : " ") + std::string(dac ? "B" : "A");
     for (int slicer = 0; slicer < 8; slicer++)
         if (line(slicer) != level(slicer)) moved += (moved.empty() ? "" : " ") + std::string(slicer < 4 ? "d" : "e")
                                                     + std::to_string(slicer % 4);
@@ -467,7 +480,49 @@ struct ProbeCounts {
     int shown = harness::bench("probe_shown");
 };
 
-// a probe by hand at the training request, then training itself
+void thresholds(double* values)
+{
+    harness::in_model();
+    for (int slicer = 0; slicer < 8; slicer++) values[slicer] = model_threshold(slicer);
+}
+
+// Probes of one bisection of the slice level from start to the end of the range, replayed from
+// where it ended: every passing level lies at or inside that end and every failing one beyond.
+int slice_bisection_probes(int start, int end, int direction)
+{
+    int clean = start, failing = direction > 0 ? TRAIN_SLICE_HIGHEST + 1 : TRAIN_SLICE_LOWEST - 1, probes = 0;
+    while (std::abs(failing - clean) > 1) {
+        int middle = (clean + failing) / 2;
+        probes++;
+        if (direction > 0 ? middle <= end : middle >= end)
+            clean = middle;
+        else
+            failing = middle;
+    }
+    return probes;
+}
+
+int centre(const train_vertical& scan)
+{
+    int sum = scan.top + scan.bottom;
+    return sum >= 0 ? sum / 2 : -((1 - sum) / 2);
+}
+
+// the vertical scans' probes: the tied codes' from level 0, the floor code's from the winner's centre
+int vertical_probes(const train_result& result)
+{
+    int probes = 0, start = 0;
+    for (int i = 0; i < result.verticals; i++) {
+        const train_vertical& scan = result.vertical[i];
+        if (i == result.verticals - 1)
+            for (int j = 0; j < i; j++)
+                if (result.vertical[j].ctle == result.ctle) start = centre(result.vertical[j]);
+        probes += slice_bisection_probes(start, scan.top, +1) + slice_bisection_probes(start, scan.bottom, -1);
+    }
+    return probes;
+}
+
+// a probe by hand at the training request, at slice level 0 and off it, then training itself
 Outcome probe_offset()
 {
     Outcome out;
@@ -476,35 +531,53 @@ Outcome probe_offset()
     if (!out.pass) return out;
 
     int steps = (int)PROBE_STEPS_OF(bus_read(REG_PROBE_OFFSET));
+    double step_mv = harness::model("slice_step_mv");
     double quiet[8], probing[8], after[8];
     uint32_t cdr = bus_read(REG_CDR);
-    harness::in_model();
-    for (int slicer = 0; slicer < 8; slicer++) quiet[slicer] = model_threshold(slicer);
+    thresholds(quiet);
     bus_write(REG_CDR, cdr | CDR_PROBE);
     wait_us(0.5);
-    harness::in_model();
-    for (int slicer = 0; slicer < 8; slicer++) probing[slicer] = model_threshold(slicer);
+    thresholds(probing);
     std::string during = moved_lines();
     bus_write(REG_CDR, cdr & ~CDR_PROBE);
     wait_us(0.5);
-    harness::in_model();
-    for (int slicer = 0; slicer < 8; slicer++) after[slicer] = model_threshold(slicer);
+    thresholds(after);
 
-    out.require(steps == 10, "probe offset resets to " + std::to_string(steps) + " steps");
+    out.require(steps == TRAIN_PROBE_STEPS, "probe offset resets to " + std::to_string(steps) + " steps");
     for (int slicer = 0; slicer < 4; slicer++) {
-        double wanted = (slicer % 2 == 0 ? 1 : -1) * steps * TYPICAL_TRIM_STEP_MV;
+        double wanted = (slicer % 2 == 0 ? 1 : -1) * steps * step_mv;
         double moved = probing[slicer] - quiet[slicer];
-        out.require(std::fabs(moved - wanted) < 0.5 * TYPICAL_TRIM_STEP_MV,
-                    "d" + std::to_string(slicer) + format(" moved %.1f mV", moved));
+        out.require(std::fabs(moved - wanted) < 1e-6, "d" + std::to_string(slicer) + format(" moved %.2f mV", moved));
         out.require(after[slicer] == quiet[slicer], "d" + std::to_string(slicer) + " not restored");
     }
     for (int slicer = 4; slicer < 8; slicer++)
-        out.require(std::fabs(probing[slicer] - quiet[slicer]) <= TYPICAL_TRIM_STEP_MV,
-                    "e" + std::to_string(slicer - 4) + format(" moved %.1f mV", probing[slicer] - quiet[slicer]));
-    out.require(during == "d0 d1 d2 d3", "lines moved during the probe: " + during);
+        out.require(probing[slicer] == quiet[slicer],
+                    "e" + std::to_string(slicer - 4) + format(" moved %.2f mV", probing[slicer] - quiet[slicer]));
+    out.require(during == "A B", "lines moved during the probe: " + during);
+
+    // about a slice level, and clamped at both ends of the range
+    const int levels[] = {-5, 30, -30};
+    for (int base : levels) {
+        bus_write(REG_SLICE, SLICE_VALUE(base));
+        wait_us(0.5);
+        int quiet_a = slice_code(0), quiet_b = slice_code(1);
+        bus_write(REG_CDR, cdr | CDR_PROBE);
+        wait_us(0.5);
+        int a = slice_code(0), b = slice_code(1);
+        bus_write(REG_CDR, cdr & ~CDR_PROBE);
+        wait_us(0.5);
+        out.require(quiet_a == base && quiet_b == base, "slice codes " + std::to_string(quiet_a) + "/"
+                                                            + std::to_string(quiet_b) + " at level " + std::to_string(base));
+        out.require(a == std::min(base + steps, TRAIN_SLICE_HIGHEST) && b == std::max(base - steps, TRAIN_SLICE_LOWEST),
+                    "probe codes " + std::to_string(a) + "/" + std::to_string(b) + " about level " + std::to_string(base));
+        out.require(slice_code(0) == base && slice_code(1) == base, "codes not back at level " + std::to_string(base));
+    }
+    bus_write(REG_SLICE, SLICE_VALUE(0));
+    wait_us(0.5);
     if (!out.pass) return out;
 
-    // training: every probe with the offset, every one restored, no edge line moved
+    // Training: every probe seen, every width and floor probe with the offset, every vertical
+    // probe at the slice level alone, no trim line moved
     ProbeCounts hand;
     train_result result{};
     out.require(train_lane(&result, nullptr) == TRAIN_OK, "training failed");
@@ -513,15 +586,200 @@ Outcome probe_offset()
     int probes = 0;
     for (int i = 0; i < result.points; i++) probes += result.trace[i].early < 0 ? 1 : 1 + 2 * 4;
     probes += TRAIN_FLOOR_PROBES;
+    int vertical = vertical_probes(result);
     int starts = trained.starts - hand.starts;
-    out.require(starts == probes, std::to_string(starts) + " probes seen against " + std::to_string(probes) + " taken");
-    out.require(trained.shown - hand.shown == starts, std::to_string(trained.shown - hand.shown) + " of "
-                                                          + std::to_string(starts) + " probes with the offset");
+    out.require(starts == probes + vertical, std::to_string(starts) + " probes seen against " + std::to_string(probes)
+                                                 + " width and floor and " + std::to_string(vertical) + " vertical taken");
+    out.require(trained.shown - hand.shown == probes, std::to_string(trained.shown - hand.shown) + " of "
+                                                          + std::to_string(probes) + " probes with the offset");
     out.require(trained.faults == before.faults, std::to_string(trained.faults - before.faults)
-                                                     + " cycles with a trim line off its level");
+                                                     + " cycles with a slice or trim line off its value");
     out.require(moved_lines().empty(), "lines off their levels after training: " + moved_lines());
-    out.note(std::to_string(starts) + " probes at " + std::to_string(steps) + format(" steps (%.0f mV)",
-                                                                                   steps * TYPICAL_TRIM_STEP_MV));
+    out.require(slice_level() == result.slice, "slice register " + std::to_string(slice_level()) + " against "
+                                                   + std::to_string(result.slice) + " trained");
+    out.note(std::to_string(probes) + " probes at " + std::to_string(steps) + format(" steps (%.1f mV)", steps * step_mv)
+             + " and " + std::to_string(vertical) + " vertical probes, slice level " + std::to_string(result.slice));
+    return out;
+}
+
+// SLICE resets to 0, reads back in two's complement, moves the data thresholds alone and is held
+// at 0 on the lines while calibration runs
+Outcome slice_register()
+{
+    Outcome out;
+    ProbeCounts before;
+    harness::reset();
+    wait_us(0.2);
+    out.require(SLICE_OF(bus_read(REG_SLICE)) == 0, "SLICE resets to " + std::to_string(SLICE_OF(bus_read(REG_SLICE))));
+    const int values[] = {-32, -1, 31, 9};
+    for (int value : values) {
+        bus_write(REG_SLICE, SLICE_VALUE(value));
+        int read = SLICE_OF(bus_read(REG_SLICE));
+        out.require(read == value, "SLICE reads " + std::to_string(read) + " after " + std::to_string(value));
+    }
+
+    // level 9 written before calibration: 0 on the lines while cal is high
+    bool cal_seen = false;
+    int cal_codes_off = 0;
+    for (int poll = 0; poll < 400 && state() <= STATE_OFFSET_CAL; poll++) {
+        wait_us(0.5);
+        if (harness::bench("cal")) {
+            cal_seen = true;
+            if (slice_code(0) != 0 || slice_code(1) != 0) cal_codes_off++;
+        }
+    }
+    out.require(cal_seen, "calibration not seen");
+    out.require(cal_codes_off == 0, std::to_string(cal_codes_off) + " samples with a slice code off 0 under cal");
+    wait_us(1.0);
+    out.require(slice_code(0) == 9 && slice_code(1) == 9, "slice codes " + std::to_string(slice_code(0)) + "/"
+                                                              + std::to_string(slice_code(1)) + " after calibration");
+
+    // thresholds against level 0: exactly 9 steps on the data slicers, none on the edge slicers
+    double step_mv = harness::model("slice_step_mv");
+    double at_nine[8], at_zero[8];
+    thresholds(at_nine);
+    bus_write(REG_SLICE, SLICE_VALUE(0));
+    wait_us(0.5);
+    thresholds(at_zero);
+    for (int slicer = 0; slicer < 8; slicer++) {
+        double wanted = slicer < 4 ? 9 * step_mv : 0.0;
+        double moved = at_nine[slicer] - at_zero[slicer];
+        out.require(std::fabs(moved - wanted) < 1e-6, std::string(slicer < 4 ? "d" : "e") + std::to_string(slicer % 4)
+                                                          + format(" moved %.2f mV", moved));
+    }
+    ProbeCounts after;
+    out.require(after.faults == before.faults, std::to_string(after.faults - before.faults)
+                                                   + " cycles with a slice or trim line off its value");
+    out.note(format("9 steps moved the data thresholds %.1f mV", 9 * step_mv));
+    return out;
+}
+
+// An eye taller than the slice range, with the slice step made 0.5 mV: every vertical scan
+// reaches an end of the range, raises the flag and never reads as open, so the tied codes rank
+// by score alone.
+Outcome slice_scan_limit()
+{
+    Outcome out;
+    harness::in_model();
+    model_set_steps(-1.0, 0.5);
+    train_result result{};
+    out.require(bring_up(result, ""), "not trained");
+    if (!out.pass) return out;
+
+    out.require(result.verticals >= 2, std::to_string(result.verticals) + " vertical scans");
+    out.require(result.scan_limit == result.verticals, std::to_string(result.scan_limit) + " of "
+                                                           + std::to_string(result.verticals) + " scans flagged");
+    const train_point* best = nullptr;
+    for (int i = 0; i < result.verticals; i++) {
+        const train_vertical& scan = result.vertical[i];
+        out.require(scan.limit && train_opening(&scan) < 0, "scan at CTLE " + std::to_string(scan.ctle) + " reads open, "
+                                                                + std::to_string(scan.top) + "/" + std::to_string(scan.bottom));
+        if (i == result.verticals - 1) continue;
+        for (int j = 0; j < result.points; j++) {
+            const train_point& point = result.trace[j];
+            if (point.ctle != scan.ctle || point.vga != scan.vga) continue;
+            if (!best || train_score(&point) > train_score(best)
+                || (train_score(&point) == train_score(best) && point.ctle < best->ctle))
+                best = &point;
+        }
+    }
+    out.require(best && best->ctle == result.ctle, "trained CTLE " + std::to_string(result.ctle) + " against "
+                                                       + std::to_string(best ? best->ctle : -1) + " by score");
+    out.note(std::to_string(result.scan_limit) + " scans flagged, CTLE " + std::to_string(result.ctle)
+             + ", slice level " + std::to_string(result.slice));
+    return out;
+}
+
+// Training's probe heights in mV with the trim step at trim_mv: half the difference between the
+// raised and the lowered data thresholds, sampled at every read of the bit count in a probe. They
+// must be the probe and floor offsets in slice steps, whatever the trim step.
+Outcome probe_heights(double trim_mv)
+{
+    Outcome out;
+    harness::in_model();
+    model_set_steps(trim_mv, -1.0);
+    out.require(reach_training(), "no training request");
+    if (!out.pass) return out;
+
+    double step_mv = harness::model("slice_step_mv");
+    double quiet[8];
+    thresholds(quiet);
+    auto height = [&quiet]() {
+        double now[8];
+        thresholds(now);
+        return (now[0] - quiet[0] + now[2] - quiet[2] - now[1] + quiet[1] - now[3] + quiet[3]) / 4;
+    };
+    std::vector<double> heights;
+    harness::watch([&heights, &height](bool write, uint32_t address, uint32_t) {
+        if (write || address != REG_BITS) return;
+        double value = height();
+        for (double seen : heights)
+            if (std::fabs(seen - value) < 1e-6) return;
+        heights.push_back(value);
+    });
+    train_result result{};
+    int outcome = train_lane(&result, nullptr);
+    harness::watch(nullptr);
+    out.require(outcome == TRAIN_OK, "training failed");
+
+    std::sort(heights.begin(), heights.end());
+    const double wanted[] = {0.0, TRAIN_PROBE_STEPS * step_mv, TRAIN_FLOOR_STEPS * step_mv};
+    std::string seen;
+    for (double value : heights) seen += format(seen.empty() ? "%.2f" : " %.2f", std::fabs(value) < 0.005 ? 0.0 : value);
+    bool match = heights.size() == 3;
+    for (size_t i = 0; match && i < 3; i++) match = std::fabs(heights[i] - wanted[i]) < 1e-6;
+    out.require(match, "heights " + seen + format(" mV against 0, %.2f", wanted[1]) + format(" and %.2f", wanted[2]));
+    out.note(format("trim step %.1f mV: heights ", trim_mv) + seen + " mV");
+    return out;
+}
+
+Outcome heights_trim_low()
+{
+    return probe_heights(1.6);
+}
+
+Outcome heights_trim_high()
+{
+    return probe_heights(3.2);
+}
+
+// The tied code with the larger vertical opening wins. A first training, with a slice step of
+// 7 mV so that no scan reaches an end of the range, finds the tied code with the best score;
+// a second clips that code's eye at +-50 mV, which keeps its width at the probes' 19 mV, and
+// training must then take the scanned code with the largest opening instead.
+Outcome vertical_choice()
+{
+    Outcome out;
+    harness::in_model();
+    model_set_steps(-1.0, 7.0);
+    train_result first{};
+    out.require(bring_up(first, ""), "not trained");
+    if (!out.pass) return out;
+    int clipped = first.vertical[0].ctle;
+
+    harness::in_model();
+    model_set_ctle_clip(clipped, 50.0);
+    train_result result{};
+    out.require(bring_up(result, ""), "not trained with CTLE " + std::to_string(clipped) + " clipped");
+    if (!out.pass) return out;
+
+    const train_vertical* widest = nullptr;
+    const train_vertical* clipped_scan = nullptr;
+    std::string openings;
+    for (int i = 0; i < result.verticals - 1; i++) {
+        const train_vertical& scan = result.vertical[i];
+        openings += (openings.empty() ? "" : ", ") + std::to_string(scan.ctle) + ": " + std::to_string(train_opening(&scan));
+        if (scan.ctle == clipped) clipped_scan = &scan;
+        if (!widest || train_opening(&scan) > train_opening(widest)) widest = &scan;
+    }
+    out.require(result.scan_limit == 0, std::to_string(result.scan_limit) + " scans reached the end of the range");
+    out.require(result.verticals >= 3, "only " + std::to_string(result.verticals - 1) + " tied codes scanned");
+    out.require(clipped_scan != nullptr, "clipped CTLE " + std::to_string(clipped) + " left the tie");
+    out.require(widest && widest->ctle == result.ctle, "trained CTLE " + std::to_string(result.ctle) + " against openings "
+                                                           + openings);
+    out.require(result.ctle != clipped, "the clipped code won");
+    out.note("CTLE " + std::to_string(clipped) + " clipped; openings " + openings + "; trained CTLE "
+             + std::to_string(result.ctle));
     return out;
 }
 
@@ -566,7 +824,7 @@ Outcome probe_cut_short()
     uint32_t cdr = bus_read(REG_CDR);
     bus_write(REG_CDR, cdr | CDR_PROBE);
     wait_us(0.5);
-    out.require(moved_lines() == "d0 d1 d2 d3", "probe offset not shown before the reset");
+    out.require(moved_lines() == "A B", "probe offset not shown before the reset");
     harness::reset();
     out.require(moved_lines().empty(), "lines off their levels after a reset: " + moved_lines());
     out.require(train_wait_request(1000), "no training request after the reset");
@@ -577,7 +835,7 @@ Outcome probe_cut_short()
     cdr = bus_read(REG_CDR);
     bus_write(REG_CDR, cdr | CDR_PROBE);
     wait_us(0.5);
-    out.require(moved_lines() == "d0 d1 d2 d3", "probe offset not shown before the soft reset");
+    out.require(moved_lines() == "A B", "probe offset not shown before the soft reset");
     bus_write(REG_CONTROL, CONTROL_SOFT_RESET);
     wait_us(1.0);
     out.require(moved_lines().empty(), "lines off their levels after a soft reset: " + moved_lines());
@@ -591,7 +849,7 @@ Outcome probe_cut_short()
     cdr = bus_read(REG_CDR);
     bus_write(REG_CDR, cdr | CDR_PROBE);
     wait_us(0.5);
-    out.require(moved_lines() == "d0 d1 d2 d3", "probe offset not shown before the time-out");
+    out.require(moved_lines() == "A B", "probe offset not shown before the time-out");
     uint32_t now = wait_state(STATE_TRACK, STATE_FAILED, 600);
     out.require(now == STATE_TRACK, "sequencer in state " + std::to_string(now) + " after the time-out");
     out.require(bus_read(REG_CDR) & CDR_PROBE, "probe bit cleared by the time-out");
@@ -600,7 +858,7 @@ Outcome probe_cut_short()
 
     ProbeCounts after;
     out.require(after.faults == before.faults, std::to_string(after.faults - before.faults)
-                                                   + " cycles with a trim line off its level");
+                                                   + " cycles with a slice or trim line off its value");
     out.note(std::to_string(after.starts - before.starts) + " probes cut short");
     return out;
 }
@@ -731,6 +989,11 @@ const Case CASES[] = {
     {"select_walk", select_walk, 1500},
     {"asymmetric_spans", asymmetric_spans, 1500},
     {"probe_offset", probe_offset, 1500},
+    {"slice_register", slice_register, 500},
+    {"slice_scan_limit", slice_scan_limit, 1500},
+    {"heights_trim_low", heights_trim_low, 1500},
+    {"heights_trim_high", heights_trim_high, 1500},
+    {"vertical_choice", vertical_choice, 3000},
     {"probe_cut_short", probe_cut_short, 1500},
     {"vga_floor", vga_floor, 1500},
     {"first_word", first_word, 100},

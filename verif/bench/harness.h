@@ -19,6 +19,7 @@ void model_shift_offset(int slicer, double mv);
 void model_set_noise(double noise_mv, double jitter_ps);
 void model_set_ctle_skew(int code, double ps);
 void model_set_steps(double trim_mv, double slice_mv);
+void model_set_ctle_clip(int code, double mv);
 double model_threshold(int slicer);
 double model_figure(const char* name);
 int model_eye(double start_ps, int ctle, int vga, int data_code, double* eye_mv, double* sampling_ps);
