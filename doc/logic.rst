@@ -46,7 +46,8 @@ Modules
    * - ``offset_cal``
      - Foreground binary search of all eight trims, background re-trim of the edge slicers
    * - ``probe_offset``
-     - Moves the data slicers' trims off their calibrated levels while a training probe runs
+     - Codes of the two slice DACs: the slice level, moved by the probe offset while a training
+       probe runs and held at 0 while ``cal`` is high
    * - ``sequencer``
      - Bring-up states, time-outs, error flags, retrain count and bring-up time
    * - ``prbs``
@@ -143,12 +144,20 @@ Ports
    * - ``trim_lvl``
      - out
      - 8 x 5
-     - per slicer ``t[4:0] ^ {5{t[5]}}``, packed ``[7:0][4:0]``, with the probe offset on the
-       data slicers during a training probe
+     - per slicer ``t[4:0] ^ {5{t[5]}}``, packed ``[7:0][4:0]``, the calibrated trim
    * - ``trim_sign``, ``trim_sign_b``
      - out
      - 8 each
      - per slicer ``t[5]`` and its complement
+   * - ``slice_lvl``
+     - out
+     - 2 x 5
+     - ladder lines ``c[4:0]`` of each slice DAC's code c, packed ``[1:0][4:0]``, index 0 for DAC A
+       (d0 and d2) and 1 for DAC B (d1 and d3)
+   * - ``slice_sign_b``
+     - out
+     - 2
+     - each slice DAC's sign line, ``~c[5]``
    * - ``edge_code_o``, ``data_code_o``
      - out
      - 7 each
@@ -235,13 +244,18 @@ is written and read back as zero.
    * - 0x38
      - PROBE_OFFSET
      - RW
-     - [4:0] probe offset in trim steps (reset 10), added to d0 and d2 and taken from d1 and d3
-       while a probe runs in TRAIN
+     - [4:0] probe offset in slice steps (reset 4), added to slice DAC A's code and taken from
+       DAC B's while a probe runs in TRAIN
+   * - 0x3C
+     - SLICE
+     - RW
+     - [5:0] slice level s in two's complement, -32 to 31 (reset 0), the code of both slice DACs
+       outside probes and calibration
    * - 0x40 to 0x5C
      - TRIM0 to TRIM7
      - RW
      - [5:0] trim code of slicer 0 to 7 in sign-magnitude; a read returns the calibrated code in
-       use, without the probe offset, and a write replaces it until calibration moves it again
+       use, and a write replaces it until calibration moves it again
    * - 0x60
      - RETRAINS
      - RO
@@ -471,29 +485,34 @@ while lock is high, CAL_CTRL[0] is set and neither probe nor freeze is set. A le
 leave 0 to 63 stays put and raises err_flags[0]. The data slicers are trimmed in the
 foreground only.
 
-Probe offset
-~~~~~~~~~~~~
+Slice level and probe offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A margin probe on the centre line measures the eye's width where a large or limiting eye is
-widest, so codes of quite different opening score alike. During training we therefore move
-the data slicers' thresholds off zero while a probe runs: ``probe_offset`` adds
-PROBE_OFFSET[4:0] steps to the levels of d0 and d2 and takes as many from d1 and d3, each
-clamped to 0 to 63. At the reset value of 10 steps and the slicer's step of about 2 mV, a
-one must lie above +20 mV at d0 and d2 and a zero below -20 mV at d1 and d3, so a probe
-passes only where the eye is open by about 40 mV. The training code writes the register
-itself: 10 steps for the probes that score a code, and 18 steps for the three probes that find
-the VGA floor, where the eye must be open by about 72 mV. The edge slicers' lines always carry
-their own levels.
+The DCOC nulls the mean of in_p - in_n, but where one side of the eye limits and the other
+carries a long tail the eye's centre lies off that mean (45 mV below it at ss_cold on the
+transistors). Every data slicer therefore has a second input pair, the slice pair, driven by a
+6-bit slice DAC, and the slice level moves the four data thresholds together. DAC A drives d0
+and d2 and DAC B drives d1 and d3. A DAC code c in two's complement is put on its lines as
+``slice_lvl = c[4:0]`` and ``slice_sign_b = ~c[5]``, and the ladder then gives c + 0.5 steps, in
+the same way as the trim ladder gives its codes. The edge slicers' slice pairs sit at the DAC's
+zero-shift point and never follow a code.
+
+``probe_offset`` forms both codes from SLICE and PROBE_OFFSET. Outside a probe both DACs take the
+slice level s. While a probe runs, A takes s + p and B takes s - p, each clamped to -32 to 31,
+where p is PROBE_OFFSET[4:0]. With the slice DAC's nominal step of 4.7 mV and p = 4, a one must
+lie above s + 18.8 mV at d0 and d2 and a zero below s - 18.8 mV at d1 and d3, so a probe passes
+only where the eye is open by about 38 mV about the slice level. While ``cal`` is high both codes
+are held at 0, so calibration trims each slicer with its slice DAC at the same code every time
+and a slice level s then moves the threshold exactly s steps from the calibrated zero. The trims
+are calibration's alone, and their lines carry the calibrated levels in every cycle.
 
 The offset is applied while ``probe`` is set and the sequencer is in TRAIN (``train_request``
-high). The calibrated levels in ``offset_cal`` are never written, so the lines return to them
-in the cycle after the probe ends, whichever way it ends: the probe bit cleared, train_done or
-train_fail, the training time-out, or a reset. A soft reset also clears the probe bit,
-because the CDR would otherwise come back with its votes ignored and never lock. Outside
-TRAIN a probe runs without the offset, so margins measured in TRACK are the width on the
-centre line. The data slicers' lines are registered after the adder, so they follow their
-levels one ``clk`` cycle late, which the 16-cycle settling of each calibration step covers.
-The trim registers read back the calibrated codes.
+high), so the codes return to the slice level in the cycle after the probe ends, whichever way it
+ends: the probe bit cleared, train_done or train_fail, the training time-out, or a reset. A soft
+reset also clears the probe bit, because the CDR would otherwise come back with its votes ignored
+and never lock. Outside TRAIN a probe runs without the offset, so margins measured in TRACK are
+the width at the slice level. Both codes are registered after the adder and reset to 0, so they
+follow the registers one ``clk`` cycle late.
 
 Sequencer
 ---------
@@ -600,7 +619,11 @@ them, with bit 0 of the register the newest bit. Out of sync it predicts every w
 31 bits received before it, which it keeps in its generator. After four
 clean words in a row it is synced and compares each word with the free-running generator, so
 a line error counts once, not three times. Two words in a row with more than eight errors
-drop the sync. The generator starts from all ones. The checker runs while CHECK_CTRL[1] is set
+drop the sync. The generator starts from all ones. All zeros is the lock-up state of both
+generators, and it is also what the data slicers give when their threshold lies above the whole
+signal, so a word predicted from an all-zero generator counts as 32 errors and never towards the
+sync. Without this a vertical scan read a slice level above the eye as clean (see the note on the
+all-zero lock-up). The checker runs while CHECK_CTRL[1] is set
 and in state CHECK_SYNC, and it counts errors and bits, both saturating at 2^32 - 1, whenever
 it runs, in sync or not. All of its registers load once a word, and a word's errors are
 added two words after it arrives.

@@ -88,11 +88,17 @@ output and :math:`V_c(g)` is ``compression_v`` at the current VGA code :math:`g`
 
 .. math::
 
-   v + n_f + n_s > \theta_k, \qquad \theta_k = o_k + S\,\mathrm{value}(t_k)
+   v + n_f + n_s > \theta_k, \qquad \theta_k = o_k + S\,\mathrm{value}(t_k) + P\,(c_k + 0.5)
 
 where :math:`o_k` is ``slicer_offset_mv``, :math:`S` is ``trim_step_mv``, and
 :math:`\mathrm{value}(t) = \pm(t_{4:0} + 0.5)` with the sign from :math:`t_5`. The trim code is read
-back from the lines as :math:`t_{4:0} = \mathrm{lvl} \oplus t_5`. :math:`n_f` and :math:`n_s` are
+back from the lines as :math:`t_{4:0} = \mathrm{lvl} \oplus t_5`. :math:`P` is ``slice_step_mv``
+and :math:`c_k` the code of the data slicer's slice DAC (A for d0 and d2, B for d1 and d3), read
+back from its lines as the two's complement :math:`\{\lnot\mathrm{sign\_b}, \mathrm{lvl}\}`, so
+the probe offset and the DACs' zero during calibration act as on silicon. The edge slicers have no
+slice term. ``slice_step_mv`` is blended along the sweep as ``trim_step_mv`` is. The committed
+parameter sets under ``tests/cases/`` carry the slice DAC's nominal step of 4.7 mV, since the fit
+does not measure it yet. :math:`n_f` and :math:`n_s` are
 independent Gaussian numbers of rms ``noise_mv_rms`` (front end) and ``slicer_noise_mv_rms`` (the
 slicer's own), drawn fresh for every sample. While ``cal`` is high the slicer inputs sit at vcm,
 so :math:`v` and :math:`n_f` drop out and only the slicer's own noise remains.
@@ -178,7 +184,9 @@ error, never a default.
    * - ``train``
      - Reset, bring-up and training with the C code; ``+trace=FILE`` writes the training trace.
      - ``train_time_us`` (reset release to trained), ``trained``, ``lock``, ``err_flags``,
-       ``ctle_code``, ``vga_code``, ``data_code``, ``edge_code``, ``data_offset``, ``trim0`` to ``trim7``
+       ``ctle_code``, ``vga_code``, ``data_code``, ``edge_code``, ``data_offset``, ``trim0`` to ``trim7``,
+       ``slice_level`` (signed), ``slice_scan_limit`` (vertical scans that reached an end of the
+       slice range)
    * - ``soak``
      - Training, then PRBS31 from the all-ones seed for 1e7 bits while the sweep runs (``+sweep=up``
        or ``down``). A training request during the sweep is answered and counted as a retrain.
@@ -194,7 +202,7 @@ error, never a default.
        128. The run fails when an error flag is raised at that point. The lane's 16 lead-in bits
        and one PRBS7 period are then played at the settled codes without noise or jitter, with the
        DCOC fast and starting at ``iph_avg``.
-     - the codes and trims, ``settled_data_code``, ``settled_edge_code``, ``settled_code_span``
+     - the codes, trims and ``slice_level``, ``settled_data_code``, ``settled_edge_code``, ``settled_code_span``
        (unwrapped), ``err_flags``, ``model_eye_height_mv``, ``model_sampling_ps``, and for each data
        slicer K ``model_dK_lowest_one_mv``, ``model_dK_highest_zero_mv``, ``model_dK_mean_mv`` and
        ``model_dK_threshold_mv``
@@ -221,16 +229,30 @@ Training
 
 The training code (``train/train.c``) is plain C that reads like a register sequence. It runs on
 the host side of the Verilator bench, and ``bus_write``, ``bus_read`` and ``wait_us`` each advance
-the simulation. It waits for ``train_request``, scans CTLE codes 0, 2, ... 14 at the current VGA
-code, then the two neighbours of the best. It then finds the VGA floor at that CTLE code and scores
-the floor as it scored the CTLE codes, 11 codes in all (one measured twice is skipped).
+the simulation. It waits for ``train_request`` and then works in this order:
 
-Every probe is taken with the probe offset of the logic on (see the logic document, section
-Probe offset): d0 and d2 have their thresholds raised by PROBE_OFFSET steps (10 steps, about
-20 mV, by default) and d1 and d3 lowered by as many, so a probe passes only where the eye is
-open by about 40 mV at that phase. A code's span is then the eye's width at that height, which
-ranks the codes by vertical opening as well as by intersymbol interference. On the centre line a
-limiting eye is nearly as wide at every code, and the scores could not tell the codes apart.
+1. CTLE scan. With the slice level at 0, it scores CTLE codes 0, 2, ... 14 at the current VGA
+   code, then the two neighbours of the best.
+2. Vertical scans. The codes whose scores lie within one step of the best are tied, and the best
+   three of them by score get a vertical scan. The one with the larger vertical opening wins.
+3. Slice level. SLICE is set to the winner's vertical centre.
+4. VGA floor. The floor is found at the winning CTLE code with the probes about the slice level.
+5. Slice level again. One more vertical scan at the floor's code moves the slice level to its
+   centre, since the floor changes the amplitude and the centre in mV moves with it.
+6. Data offset. The floor's code is scored at the slice level, and the middle of its span
+   becomes the operating data offset.
+
+Every width probe is taken with the probe offset of the logic on (see the logic document, section
+Slice level and probe offset): slice DAC A is raised by PROBE_OFFSET steps and DAC B lowered by as
+many, so a probe passes only where the eye is open about the slice level by twice the offset at
+that phase. A code's span is then the eye's width at that height, which ranks the codes by
+vertical opening as well as by intersymbol interference. On the centre line a limiting eye is
+nearly as wide at every code, and the scores could not tell the codes apart.
+
+Probe heights are set in mV (20 mV for a width probe, 36 mV for the floor) and converted once
+with the slice DAC's nominal step of 4.7 mV, to 4 and 8 steps (18.8 and 37.6 mV). The logic can't
+measure a voltage, so this holds over the corners only because the slice step tracks by design.
+The trim step no longer enters, since the probe offset moved from the trims to the slice DACs.
 
 At each code the checker is first run at the centre, an offset of 16 steps. If it fails there the
 code scores -1. Otherwise the margin on each side is found by a four-step bisection between 0 and
@@ -239,118 +261,130 @@ checker, waits for 1,024 bits and counts an error or not. It then walks back to 
 the probe bit still set, so the walk can't drag the edge phase, clears the bit and lets the CDR
 relock for 0.2 us. A code scores half its error-free span, (early + late) / 2 steps.
 
-Scores within one step (the bisection's own resolution) of the best count as equal. Among them
-the larger CTLE code wins, because at equal margin more bandwidth leaves more room against jitter,
-then the higher score, then the earlier code.
+A vertical scan runs at the code's operating offset (the middle of its span) with the probe offset
+at 0. It bisects the slice level upwards from the present level to +31 and downwards to -32 for
+the last clean level each way, 1,024 bits a probe. Each level is written only while the probe bit
+holds the CDR's votes off, because a threshold outside the eye garbles them, and the level goes
+back before the bit is cleared. The opening is top - bottom and the centre is (top + bottom) / 2,
+rounded down. A scan whose clean end reaches +31 or -32 has not found the eye's edge. It raises
+the scan-limit flag (``slice_scan_limit`` in the result, ``limit`` in the trace and a ``note:``
+on stderr), and its opening never counts as open, so it ranks below every scan that ended inside
+the range. Among the tied codes the larger opening wins, then the higher score, then the smaller
+CTLE code. The rule that took the larger CTLE code among tied scores is withdrawn, because it
+trained ss_cold to its top code, whose low-frequency level the horizontal score can't see.
 
-The VGA is set by amplitude, as an AGC would set it. The floor is the smallest VGA code at which
-the eye stays open at the centre (offset 16) with the probe offset raised to 18 steps, about 36 mV
-at 2 mV a step, so the eye must be about 72 mV high there. A bisection over the eight codes finds
-it in three probes, on the assumption that the eye grows with the code, and the probe offset goes
-back to 10 steps afterwards. The floor's code is then scored, and it wins unless it fails at its
-centre, when the best of all scored codes wins instead. We first let the width scores choose the
-VGA code too, but at the fast corners the eye's width at 20 mV hardly changes with the VGA code
-(at ff_cold codes 0 to 6 scored within two steps), so the tie rule kept VGA 0 at every corner and
-the eye varied by a factor of 2.35 over the corners. The note on the VGA floor has the runs.
+The VGA is set by amplitude, as an AGC would set it, and never by the vertical rule, which would
+take the top gain into compression. The floor is the smallest VGA code at which the eye stays open
+at the winner's operating offset with the probe offset at 8 steps about the slice level. A
+bisection over the eight codes finds it in three probes, on the assumption that the eye grows with
+the code. The floor's code is then scored at the final slice level, and it wins unless it fails at
+its centre, when the best of all scored codes wins instead. The note on the VGA floor has the runs
+that led to the floor.
 
-Training then writes the winning codes and moves the data
-offset to the middle of the winning span, 16 + (late - early) / 2 steps rounded towards 16, so the
-data slicers sample at the centre of the eye they were scored on even where that centre lies off
-0.5 UI from the crossings. A span that lies 9 steps early and 5 late, for example, gives an
-operating offset of 14. Training then sets ``train_done``. When no code passes at its centre it
-writes ``train_fail`` instead. A winner at CTLE code 15 or VGA code 7 is at the top of its range,
-which may mean the range is too short, so the simulator prints a ``note:`` line and the trace
-says so.
+Training then writes the winning codes and moves the data offset to the middle of the winning
+span, 16 + (late - early) / 2 steps rounded towards 16, so the data slicers sample at the centre
+of the eye they were scored on even where that centre lies off 0.5 UI from the crossings. A span
+that lies 9 steps early and 5 late, for example, gives an operating offset of 14. Training then
+sets ``train_done``. When no code passes at its centre it writes ``train_fail`` instead. A winner
+at CTLE code 15 or VGA code 7 is at the top of its range, which may mean the range is too short,
+so the simulator prints a ``note:`` line and the trace says so.
 
-The trace file holds one line a code (CTLE, VGA, early and late margin, score in steps), a
-comment line for each of the floor's probes (open or closed), then a comment line with the trained
-codes and operating offset, and one line for each code at the top of its range. The training's
-own margins are taken with the probe offset, while a margin measured later in TRACK (the soak's
-``end_early_steps`` and ``end_late_steps``) is taken from the operating offset without it, since
-the logic applies the offset in TRAIN only.
+The trace file holds one line a scored code (CTLE, VGA, early and late margin, score in steps), a
+comment line for each vertical scan (codes, operating offset, top, bottom, opening, centre and
+``limit`` where flagged), one for each slice level set, one for each of the floor's probes (open
+or closed), then the trained codes, operating offset and slice level, and a line for each code at
+the top of its range. The training's own margins are taken with the probe offset, while a margin
+measured later in TRACK (the soak's ``end_early_steps`` and ``end_late_steps``) is taken from the
+operating offset at the slice level without it, since the logic applies the offset in TRAIN only.
 
 The figure below comes from the model, not from the transistors. It shows the traces of
 ``+mode=train +seed=1`` on the fitted sets at tt, ss_hot and ss_cold (``tests/cases/fit_tt.params``,
-``fit_ss_hot.params`` and ``fit_ss_cold.params``, each at its corner's own temperature and supply),
-drawn by ``make training-plot`` with ``piro/train_plot.py``. Each bar spans the error-free offsets
+``fit_ss_hot.params`` and ``fit_ss_cold.params``, each at its corner's own temperature and supply,
+with the slice DAC's nominal step of 4.7 mV), drawn by ``make training-plot`` with
+``piro/train_plot.py`` at 6c22903. Each bar of the first two panels spans the error-free offsets
 found on either side of the centre with the probe offset on, the winner is red and the dot marks
-its operating offset. The VGA panel shows the floor's three probes, open or closed. The scores
-lie close together, from 10.5 to 13.0 steps at tt, 9.5 to 12.5 at ss_hot and 8.5 to 11.0 at
-ss_cold, so the tie rule picks among several CTLE codes:
+its operating offset. The VGA panel shows the floor's three probes, open or closed. The third
+panel shows each vertical scan from its bottom to its top slice level, grey where it reached an
+end of the range, with the slice level dashed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 22 16 50
+   :widths: 12 22 12 54
 
    * - Corner
      - Trained (CTLE / VGA, offset)
-     - Score (steps)
+     - Slice level
      - How the rule chose
    * - tt
-     - 15 / 0, 15
-     - 12.0
-     - CTLE 10 and 13 score 13.0 and 15 scores 12.0, within one step, so 15 is taken and
-       reported at the top of its range. The eye is open at 18 steps at VGA 3, 1 and 0, so the
+     - 13 / 0, 16
+     - -2
+     - CTLE 14, 6 and 13 are the best three tied codes. CTLE 6's eye reaches past both ends of
+       the range, and of the other two, 13 opens 43 steps against 34 for 14, so 13 wins. The
        floor is VGA 0.
    * - ss_hot
-     - 15 / 0, 14
-     - 12.0
-     - CTLE 13 and 14 score 12.5 and 15 scores 12.0, so 15 is taken. The floor is VGA 0, and the
-       span lies early (14 / 10), so the operating offset moves two steps earlier.
+     - 7 / 0, 14
+     - -1
+     - All three scans (CTLE 7, 8 and 9) reach both ends of the range, so none counts as open
+       and the best score, CTLE 7, wins.
    * - ss_cold
-     - 15 / 0, 15
-     - 11.0
-     - CTLE 12 and 15 score 11.0, so 15 is taken. The floor is VGA 0.
+     - 12 / 0, 14
+     - -6
+     - All three scans (CTLE 12, 11 and 13) reach -32, the eye's zeros lying below -150 mV, so
+       the best score, CTLE 12, wins. The slice level is the centre of a scan that ran out of
+       range and lies above the eye's true centre.
 
-Training took 198.7 us from the release of reset at all three corners (``train_time_us``). The
-fitted sets come from the lane bench's runs at 421c68f, as a comment line in each file says, and
-were not refitted with the clock fix (the clock delay moves the instants, not the scores).
+Training took 274.6 us (tt), 279.6 us (ss_hot) and 278.6 us (ss_cold) from the release of reset,
+against 198.7 us before the vertical scans. With the nominal step the slice range of ±150 mV is
+short of the model's eyes at these codes: 9 of the 11 scans reached an end. A code whose eye
+reaches past the range ranks below every code whose scan ended inside it, however tall, so where
+only some scans are flagged the shorter eye can win (the model bench at ss_cold below). The fitted
+sets come from the lane bench's runs at 421c68f, as a comment line in each file says.
 
 .. image:: plots/training_tt.png
-   :alt: Training margins against CTLE and VGA code at tt, ss_hot and ss_cold, from the model
+   :alt: Training margins against CTLE and VGA code, and the vertical scans, at tt, ss_hot and ss_cold, from the model
 
-The model bench with this training (``signoff sim signoff/piro.toml model --corner C``, on the
-model, schematic fits) gave these figures. The tt run is at fc69d5c, and its own-point fit is the
-same as ``fit_tt.params``. The slow corners' runs fitted with the sources of e610711 and trained and
-soaked on a build of the training and logic of e941839 made before that commit.
+The model bench with this training (``signoff sim signoff/piro.toml model --corner C -j 1``, on the
+model, schematic fits, at 6c22903 with a fit that wrote the nominal ``slice_step_mv`` of 4.7 mV)
+gave these figures. At ss_cold the scans of CTLE 12 and 13 reached -32 while that of CTLE 14 ended
+inside the range (top 13, bottom -25), so CTLE 14 won with the shorter eye.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 22 18 26 20
+   :widths: 12 22 12 18 22 14
 
    * - Corner
      - Trained (CTLE / VGA, offset)
+     - Slice level
      - ``train_time_us``
      - ``soak_errors`` in ``soak_bits``
      - ``soak_retrains``
    * - tt
-     - 15 / 0, 17
-     - 251.61
-     - 0 in 10,150,176
-     - 0
-   * - ss_hot
-     - 12 / 2, 16
-     - 266.59
-     - 0 in 10,150,176
-     - 0
+     - TT_CODES
+     - TT_SLICE
+     - TT_TIME
+     - TT_SOAK
+     - TT_RETRAINS
    * - ss_cold
-     - 11 / 0, 14
-     - 248.61
-     - 0 in 10,150,176
+     - 14 / 0, 14
+     - -6
+     - 275.58
+     - 0 in 10,150,144
      - 0
 
-Before the probe offset and the new scoring, the same bench at tt in the sign-off run of 67450c2
-trained CTLE 15 / VGA 0 in 249.6 us with the same soak figures. At tt the soak ended with margins of 14 and 11 steps from the
-operating offset, measured without the probe offset.
+Before the slice level, the same bench trained tt to CTLE 15 / VGA 0 in 251.6 us and ss_cold to
+11 / 0 in 248.6 us with the same soak figures.
 
 Logic bench
 -----------
 
 ``make logic-bench`` builds the simulator if needed, runs every case with the hand-written typical
 parameter set and seed 1, then runs the reset test, and prints ``failures`` and
-``unknown_outputs``. A monitor in the bench compares every trim line with its calibrated level in every ``clk``
-cycle: an edge slicer's line must equal its level, and a data slicer's line its level of the cycle
-before, moved by the probe offset only if a training probe ran then. Every case also fails if an
+``unknown_outputs``. A monitor in the bench checks the slice and trim lines in every ``clk`` cycle:
+every trim line must equal its calibrated level, and each slice DAC's code the slice level of the
+cycle before, moved by the probe offset (A up, B down, clamped) only if a training probe ran then,
+and 0 if ``cal`` was high. The bench can set the trim and slice steps in place of the fitted ones
+(``model_set_steps``) and clip the data slicers' input at one CTLE code (``model_set_ctle_clip``),
+which shortens that code's eye and keeps its width. Every case also fails if an
 interpolator select changed while its weight was not zero: the even select may change only where the weight is all ones before or after the edge,
 and the odd select only where it is all zeros (the walker moves the last unit and the select on
 one clock edge). Changes while ``ana_rst`` is high are not counted, since the divider is held.
@@ -394,18 +428,38 @@ one clock edge). Changes while ``ana_rst`` is high are not counted, since the di
        the data offset (register and walked code) at the middle of its span, and margins measured
        afterwards from that offset within 3 steps of each other
    * - ``probe_offset``
-     - a probe by hand at the training request, then training
-     - d0 and d2 thresholds 20 mV up and d1 and d3 20 mV down during the probe, edge slicers
-       unmoved, all restored after it; every training probe shows the offset and no trim line is
-       ever off its level outside a probe
+     - a probe by hand at the training request at slice level 0, then at levels -5, 30 and -30,
+       then training
+     - probe offset at its reset value of 4 steps; d0 and d2 thresholds exactly 4 slice steps up
+       and d1 and d3 as many down during the probe, edge slicers unmoved, all restored after it;
+       the DAC codes clamped at 31 and -32; every width and floor probe of training shows the
+       offset, every vertical probe runs at the slice level alone (their count replayed from each
+       scan's ends), and no slice or trim line is ever off its value
+   * - ``slice_register``
+     - SLICE written with -32, -1, 31 and 9 before calibration, then back to 0 after it
+     - SLICE resets to 0 and reads back each value; both codes 0 while ``cal`` is high and 9
+       after; the data thresholds move exactly 9 slice steps and the edge thresholds not at all
+   * - ``slice_scan_limit``
+     - slice step made 0.5 mV, so the eye lies beyond the slice range
+     - every vertical scan flagged and none reads as open; the trained CTLE code is the tied code
+       with the best score
+   * - ``heights_trim_low``, ``heights_trim_high``
+     - trim step made 1.6 mV, then 3.2 mV; half the difference of the raised and lowered data
+       thresholds sampled at every bit-count read of training's probes
+     - exactly three heights, 0, 4 and 8 slice steps (0, 18.8 and 37.6 mV), at both trim steps
+   * - ``vertical_choice``
+     - slice step made 7 mV so that no scan reaches the range's end; training once, then again with
+       the best-scored tied code's eye clipped at ±50 mV
+     - no scan flagged, the clipped code still tied and scanned, and the trained code the scanned
+       one with the largest opening, not the clipped one
    * - ``probe_cut_short``
      - a probe at the training request ended by a reset, then by a soft reset, then by the
        training time-out with the probe bit left set
-     - every trim line back at its level each time, the probe bit cleared by the soft reset and
-       training requested again
+     - both slice codes back at the slice level each time, the probe bit cleared by the soft
+       reset and training requested again
    * - ``vga_floor``
      - no noise or jitter; training at 100 uA, then again at 20 uA peak to peak
-     - each training ends on its VGA floor with the probe offset back at 10 steps, and the code at
+     - each training ends on its VGA floor with the probe offset back at 4 steps, and the code at
        20 uA is larger (or 7)
    * - ``first_word``
      - reset
@@ -559,5 +613,5 @@ compared with the transistors'. The review checks (R9) run the lane bench at the
 ends that no locked corner holds. The model's eye stays within 2.7% of the transistors' at three
 of them and is 21.0% high at ff, 105 °C and 1.71 V, past the 20% of ``model_agreement``.
 
-A run takes about 2 CPU seconds in ``train`` and ``lane`` mode, 40 CPU seconds in ``soak`` mode
-and about 22 CPU seconds for the 15 cases. Building the simulator takes about 85 CPU seconds.
+A run takes about 4 CPU seconds in ``train`` and ``lane`` mode, 40 CPU seconds in ``soak`` mode
+and 68 to 75 CPU seconds for the 23 cases. Building the simulator takes about 85 CPU seconds.
