@@ -345,8 +345,10 @@ sets come from the lane bench's runs at 421c68f, as a comment line in each file 
 
 The model bench with this training (``signoff sim signoff/piro.toml model --corner C -j 1``, on the
 model, schematic fits, at 6c22903 with a fit that wrote the nominal ``slice_step_mv`` of 4.7 mV)
-gave these figures. At ss_cold the scans of CTLE 12 and 13 reached -32 while that of CTLE 14 ended
-inside the range (top 13, bottom -25), so CTLE 14 won with the shorter eye.
+gave these figures. At tt the scans of CTLE 9 and 10 reached the range's ends and CTLE 11 won with
+58 steps. At ss_cold the scans of CTLE 12 and 13 reached -32 while that of CTLE 14 ended inside the
+range (top 13, bottom -25), so CTLE 14 won with the shorter eye. The benches took 675 CPU s (tt) and
+550 CPU s (ss_cold), the fits of five and four points included.
 
 .. list-table::
    :header-rows: 1
@@ -359,11 +361,11 @@ inside the range (top 13, bottom -25), so CTLE 14 won with the shorter eye.
      - ``soak_errors`` in ``soak_bits``
      - ``soak_retrains``
    * - tt
-     - TT_CODES
-     - TT_SLICE
-     - TT_TIME
-     - TT_SOAK
-     - TT_RETRAINS
+     - 11 / 0, 14
+     - -2
+     - 275.58
+     - 0 in 10,150,176
+     - 0
    * - ss_cold
      - 14 / 0, 14
      - -6
