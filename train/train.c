@@ -11,7 +11,7 @@
 #define SETTLE_US 1.0
 #define RELOCK_US 0.2
 #define POLL_LIMIT 200
-#define SLICE_SETTLE_US 0.1  /* words decided at the old level drain from the deserializer */
+#define SLICE_SETTLE_US 0.1  /* words decided at the old level drain from the deserializer and the votes */
 
 static uint32_t cdr_base;
 static int operating = TRAIN_CENTRE;
@@ -70,7 +70,9 @@ int train_probe(int step)
 }
 
 /* One probe at a slice level, at the operating offset. The level is written only while the
-   probe bit holds the CDR's votes off, because a threshold outside the eye garbles them. */
+   probe bit holds the CDR's votes off, because a threshold outside the eye garbles them. The
+   bit stays set until the votes of the decisions taken at that level have left the loop's
+   pipeline, or they would kick the phase the next probe starts from. */
 int train_slice_probe(int level)
 {
     int clean;
@@ -80,6 +82,7 @@ int train_slice_probe(int level)
     wait_us(SLICE_SETTLE_US);
     clean = count_clean();
     bus_write(REG_SLICE, SLICE_VALUE(slice));
+    wait_us(SLICE_SETTLE_US);
     set_offset(operating, 0);
     wait_us(RELOCK_US);
     return clean;
