@@ -28,11 +28,11 @@ def test_vertical_scans_and_slice_levels_are_read():
     points, trained, top, floor, verticals = train_plot.read_trace(f"{CASES}/training_trace_slice_ss_cold.txt")
     assert trained == (12, 0, 14, -6)
     assert len(verticals) == 4
-    assert verticals[0] == {"ctle": 12, "vga": 0, "offset": 13, "top": 22, "bottom": -32, "opening": 54, "centre": -5,
+    assert verticals[0] == {"ctle": 12, "vga": 0, "offset": 13, "top": 21, "bottom": -32, "opening": 53, "centre": -6,
                             "limit": True}
     assert [scan["ctle"] for scan in verticals] == [12, 11, 13, 12]
-    assert [scan.get("slice") for scan in verticals] == [None, None, -5, -6]
-    assert points[-1] == {"ctle": 12, "vga": 0, "early": 12, "late": 8, "score": 10.0}
+    assert [scan.get("slice") for scan in verticals] == [None, None, -6, -6]
+    assert points[-1] == {"ctle": 12, "vga": 0, "early": 13, "late": 8, "score": 10.5}
 
 
 SCAN = "# vertical ctle 9 vga 0 offset 15 top {top} bottom {bottom} opening {opening} centre {centre}{limit}\n"
