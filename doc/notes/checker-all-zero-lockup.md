@@ -25,5 +25,5 @@ The checker counts a word predicted from an all-zero generator as 32 errors, and
 never counts towards the sync (rtl/prbs.sv). For PRBS7 the test is on the seven bits the
 polynomial uses. Neither sequence holds a run of zeros that long, so no valid word is affected,
 and `make rtl-check` still gives 0 failures. With the fix the clipped code scanned from -5 to +5
-(opening 10) and training took the code with the largest opening (`vertical_choice` passes at
-seeds 1 to 3).
+(opening 10) and training took the code with the largest opening (at 6c22903 `vertical_choice`
+passed at seeds 1 to 5).

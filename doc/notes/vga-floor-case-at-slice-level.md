@@ -2,10 +2,11 @@
 
 ## What was found
 
-With the slice level in training, the logic bench case `vga_floor` fails at seeds 1, 2 and 3
-(`build/model/piro_sim +params=tests/cases/model_typical.params +mode=cases +seed=S`, logic and
-training code of 6c22903, hand-written typical set): training at 20 uA peak to peak ends at VGA 0,
-as at 100 uA, where the case asks for a larger code.
+With the slice level in training, the logic bench case `vga_floor` fails at seeds 1 and 3 to 8
+and passes at seed 2 (`build/model/piro_sim +params=tests/cases/model_typical.params +mode=cases
++seed=S`, logic and training code of 0ee9715, hand-written typical set): training at 20 uA peak to
+peak ends at VGA 0, as at 100 uA, where the case asks for a larger code. At 6c22903 it passed at
+seeds 5 (VGA 6 at 20 uA) and 7 (VGA 1), so the eye at 20 uA sits at the floor's edge.
 
 ## Cause
 
