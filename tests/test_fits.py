@@ -394,6 +394,18 @@ class TestParams:
         with pytest.raises(params.ParamsError, match="trim_step_mv"):
             params.parse(text)
 
+    def test_slice_step_is_read_and_kept(self, tmp_path):
+        values = params.parse(Path(CASE).read_text().replace("slice_step_mv 4.7", "slice_step_mv 2.35"))
+        assert values["slice_step_mv"] == 2.35
+        assert params.read(params.write(tmp_path / "again.params", values))["slice_step_mv"] == 2.35
+
+    @pytest.mark.parametrize("line, words", [("", "missing slice_step_mv"), ("slice_step_mv -4.7\n", "positive"),
+                                             ("slice_step_mv 0\n", "positive"), ("slice_step_mv many\n", "not a number")])
+    def test_slice_step_missing_or_not_positive_fails(self, line, words):
+        text = "".join(line for line in open(CASE).read().splitlines(True) if not line.startswith("slice_step_mv "))
+        with pytest.raises(params.ParamsError, match=words):
+            params.parse(text + line)
+
     def test_unknown_key_fails(self):
         text = open(CASE).read() + "gain_db 3\n"
         with pytest.raises(params.ParamsError, match="unknown key"):
