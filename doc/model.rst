@@ -344,11 +344,12 @@ sets come from the lane bench's runs at 421c68f, as a comment line in each file 
    :alt: Training margins against CTLE and VGA code, and the vertical scans, at tt, ss_hot and ss_cold, from the model
 
 The model bench with this training (``signoff sim signoff/piro.toml model --corner C -j 1``, on the
-model, schematic fits, at 6c22903 with a fit that wrote the nominal ``slice_step_mv`` of 4.7 mV)
-gave these figures. At tt the scans of CTLE 9 and 10 reached the range's ends and CTLE 11 won with
-58 steps. At ss_cold the scans of CTLE 12 and 13 reached -32 while that of CTLE 14 ended inside the
-range (top 13, bottom -25), so CTLE 14 won with the shorter eye. The benches took 675 CPU s (tt) and
-550 CPU s (ss_cold), the fits of five and four points included.
+model, schematic fits, at 0ee9715 with a fit that wrote the nominal ``slice_step_mv`` of 4.7 mV)
+gave these figures. At tt the scan of CTLE 9 reached both ends of the range, and CTLE 10 won with
+61 steps against 58 for CTLE 11. Its second scan, after the floor, reached the ends by one step. At
+ss_cold the scans of CTLE 12 and 13 reached -32 while that of CTLE 14 ended inside the range (top
+13, bottom -25), so CTLE 14 won with the shorter eye. The benches took 657 CPU s (tt) and 524 CPU s
+(ss_cold), the fits of five and four points included.
 
 .. list-table::
    :header-rows: 1
@@ -361,15 +362,15 @@ range (top 13, bottom -25), so CTLE 14 won with the shorter eye. The benches too
      - ``soak_errors`` in ``soak_bits``
      - ``soak_retrains``
    * - tt
-     - 11 / 0, 14
-     - -2
-     - 275.58
+     - 10 / 0, 15
+     - -1
+     - 281.57
      - 0 in 10,150,176
      - 0
    * - ss_cold
      - 14 / 0, 14
      - -6
-     - 275.58
+     - 279.58
      - 0 in 10,150,144
      - 0
 
