@@ -22,7 +22,7 @@ xdrv ck in vdd_drv 0 clk_rx
 xbuf_slice in clk_slice vdd_slice 0 clk_buf
 vcm vcm 0 {vdd/2}
 vinp in_p 0 {vdd/2+5m}
-xslicer in_p vcm clk_slice 0 vcm q q_b vdd 0 0 0 0 0 vdd 0 slicer
+xslicer in_p vcm clk_slice 0 vcm q q_b vdd 0 0 0 0 0 vcm vcm vdd 0 slicer
 
 * into the 15 fF slicer equivalent used by the clocking benches
 xbuf_equiv in clk_equiv vdd 0 clk_buf

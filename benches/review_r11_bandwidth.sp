@@ -37,14 +37,14 @@ Xr3 r2 out_p vdd vss vss vss vdd vdd vdd vss vga_stage
 Xm3 out_p out_n vcm vdd vss cmfb
 
 * eight slicers, clock held high, where the input pair loads the most
-Xslicer0 out_p out_n clk cal vcm q0 qb0 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd vss slicer
-Xslicer1 out_p out_n clk cal vcm q1 qb1 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd vss slicer
-Xslicer2 out_p out_n clk cal vcm q2 qb2 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd vss slicer
-Xslicer3 out_p out_n clk cal vcm q3 qb3 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd vss slicer
-Xslicer4 out_p out_n clk cal vcm q4 qb4 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd vss slicer
-Xslicer5 out_p out_n clk cal vcm q5 qb5 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd vss slicer
-Xslicer6 out_p out_n clk cal vcm q6 qb6 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd vss slicer
-Xslicer7 out_p out_n clk cal vcm q7 qb7 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd vss slicer
+Xslicer0 out_p out_n clk cal vcm q0 qb0 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vcm vcm vdd vss slicer
+Xslicer1 out_p out_n clk cal vcm q1 qb1 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vcm vcm vdd vss slicer
+Xslicer2 out_p out_n clk cal vcm q2 qb2 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vcm vcm vdd vss slicer
+Xslicer3 out_p out_n clk cal vcm q3 qb3 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vcm vcm vdd vss slicer
+Xslicer4 out_p out_n clk cal vcm q4 qb4 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vcm vcm vdd vss slicer
+Xslicer5 out_p out_n clk cal vcm q5 qb5 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vcm vcm vdd vss slicer
+Xslicer6 out_p out_n clk cal vcm q6 qb6 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vcm vcm vdd vss slicer
+Xslicer7 out_p out_n clk cal vcm q7 qb7 sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vcm vcm vdd vss slicer
 Vclk clk 0 {vdd}
 Vc3 c3 0 0
 Vc2 c2 0 0

@@ -156,14 +156,14 @@ ve3 in_e3_src 0 pwl(0 {vcm_level+amplitude} {t_e3+2.5*period-20p} {vcm_level+amp
 rin_e3 in_e3_src in_e3 50
 
 * slicers, calibration off and trim at zero
-xs_d0 in_d0 vcm ck_d0 0 vcm q_d0 qb_d0 vdd 0 0 0 0 0 vdd 0 slicer
-xs_d1 in_d1 vcm ck_d1 0 vcm q_d1 qb_d1 vdd 0 0 0 0 0 vdd 0 slicer
-xs_d2 in_d2 vcm ck_d2 0 vcm q_d2 qb_d2 vdd 0 0 0 0 0 vdd 0 slicer
-xs_d3 in_d3 vcm ck_d3 0 vcm q_d3 qb_d3 vdd 0 0 0 0 0 vdd 0 slicer
-xs_e0 in_e0 vcm ck_e0 0 vcm q_e0 qb_e0 vdd 0 0 0 0 0 vdd 0 slicer
-xs_e1 in_e1 vcm ck_e1 0 vcm q_e1 qb_e1 vdd 0 0 0 0 0 vdd 0 slicer
-xs_e2 in_e2 vcm ck_e2 0 vcm q_e2 qb_e2 vdd 0 0 0 0 0 vdd 0 slicer
-xs_e3 in_e3 vcm ck_e3 0 vcm q_e3 qb_e3 vdd 0 0 0 0 0 vdd 0 slicer
+xs_d0 in_d0 vcm ck_d0 0 vcm q_d0 qb_d0 vdd 0 0 0 0 0 vcm vcm vdd 0 slicer
+xs_d1 in_d1 vcm ck_d1 0 vcm q_d1 qb_d1 vdd 0 0 0 0 0 vcm vcm vdd 0 slicer
+xs_d2 in_d2 vcm ck_d2 0 vcm q_d2 qb_d2 vdd 0 0 0 0 0 vcm vcm vdd 0 slicer
+xs_d3 in_d3 vcm ck_d3 0 vcm q_d3 qb_d3 vdd 0 0 0 0 0 vcm vcm vdd 0 slicer
+xs_e0 in_e0 vcm ck_e0 0 vcm q_e0 qb_e0 vdd 0 0 0 0 0 vcm vcm vdd 0 slicer
+xs_e1 in_e1 vcm ck_e1 0 vcm q_e1 qb_e1 vdd 0 0 0 0 0 vcm vcm vdd 0 slicer
+xs_e2 in_e2 vcm ck_e2 0 vcm q_e2 qb_e2 vdd 0 0 0 0 0 vcm vcm vdd 0 slicer
+xs_e3 in_e3 vcm ck_e3 0 vcm q_e3 qb_e3 vdd 0 0 0 0 0 vcm vcm vdd 0 slicer
 
 xdes q_d0 q_d1 q_d2 q_d3 q_e0 q_e1 q_e2 q_e3 clk_rt clk_rt_b rst
 + data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 edge15 edge14 edge13 edge12 edge11 edge10 edge9 edge8 edge7 edge6 edge5 edge4 edge3 edge2 edge1 edge0 word_clk vdd_des 0 deserializer

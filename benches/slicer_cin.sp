@@ -18,7 +18,7 @@ Vinn in_n 0 dc {vcmv-0.01}
 Vclk clk 0 {clkv}
 Vcal cal 0 {calv}
 
-Xdut in_p in_n clk cal vcm q q_b vdd 0 0 0 0 0 vdd 0 slicer
+Xdut in_p in_n clk cal vcm q q_b vdd 0 0 0 0 0 vcm vcm vdd 0 slicer
 
 * retimer input as load
 XMln qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

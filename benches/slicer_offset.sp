@@ -45,7 +45,7 @@ Rt2 lvl2_src lvl2 1k
 Rt1 lvl1_src lvl1 1k
 Rt0 lvl0_src lvl0 1k
 
-Xdut in_p in_n clk cal vcm q q_b sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd 0 slicer
+Xdut in_p in_n clk cal vcm q q_b sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vcm vcm vdd 0 slicer
 
 * retimer input as load
 XMln qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

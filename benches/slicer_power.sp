@@ -23,7 +23,7 @@ Rinp inp_src in_p 300
 Rinn inn_src in_n 300
 
 * device under test on its own supply
-Xdut in_p in_n clk 0 vcm q q_b vdd 0 0 0 0 0 vdd_dut 0 slicer
+Xdut in_p in_n clk 0 vcm q q_b vdd 0 0 0 0 0 vcm vcm vdd_dut 0 slicer
 
 * retimer input as load
 XMln qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,5 +1,5 @@
-* slicer: StrongARM latch with SR latch, offset trim and calibration switches
-.subckt slicer in_p in_n clk cal vcm q q_b sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd vss
+* slicer: StrongARM latch with SR latch, offset trim, slice level and calibration switches
+.subckt slicer in_p in_n clk cal vcm q q_b sign_b lvl4 lvl3 lvl2 lvl1 lvl0 slp sln vdd vss
 
 * local inverters
 XMcalbn cal_b cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static control
@@ -131,6 +131,23 @@ XMtrn xn rn5 tail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 a
 XCtp rp5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF, holds the gate against kickback from xp
 XCtn rn5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF, holds the gate against kickback from xn
 
+* slice pair
+* A third pair on the same tail and x nodes takes the slice level as a gate
+* difference from the slice DAC, whose outputs sit at the input common mode. Each
+* gate reaches its device through a copy of the input's series switch and
+* neutraliser, so the slice pair sees the kickback the input pair sees, and the
+* threshold moves by the gate difference times a ratio near one at every corner.
+* The series switches stay on through calibration, so the trim search sees the
+* DAC's zero code and cancels it with the pair's own offset.
+XMsersp slp vdd gsp vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=2 ad=0.203 as=0.406 pd=0.58 ps=2.56 ; copy of XMserpn, gate at the level cal_b holds in operation
+XMsersn sln vdd gsn vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=2 ad=0.203 as=0.406 pd=0.58 ps=2.56 ; matches XMsersp
+XMnusp clk gsp clk vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; copy of XMnup
+XMnusn clk gsn clk vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches XMnusp
+XMslp xp gsp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; equal to the input pair, so the shift is the gate difference; on xp, so a higher sln raises the threshold
+XMsln xn gsn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches XMslp
+XCsp slp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; about 140 fF, holds the DAC side of the switch against kickback, as the chain's output holds in_p
+XCsn sln vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; matches XCsp
+
 * buffers, so dp and dn see the same load in either latch state
 XMbsn s dp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak n, high trip point
 XMbsp s dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; strong p, switches early as dp falls
@@ -152,6 +169,8 @@ cw_dp dp vss 0.5f ; wire, about 10 um
 cw_dn dn vss 0.5f ; wire, about 10 um
 cw_gp gp vss 0.3f ; wire, about 6 um
 cw_gn gn vss 0.3f ; wire, about 6 um
+cw_gsp gsp vss 0.3f ; wire, about 6 um
+cw_gsn gsn vss 0.3f ; wire, about 6 um
 cw_tail tail vss 0.5f ; wire, about 10 um
 cw_s s vss 0.3f ; wire, about 6 um
 cw_r r vss 0.3f ; wire, about 6 um

@@ -38,7 +38,8 @@ def samplers():
     outputs = [f"q_{kind}{index}" for kind in "de" for index in range(4)]
     trims = " ".join(f"sign_b_{kind}{index} " + " ".join(f"lvl_{kind}{index}_{bit}" for bit in reversed(range(5)))
                      for kind in "de" for index in range(4))
-    lines = [f".subckt samplers in_p in_n {' '.join(clocks)} cal vcm {' '.join(outputs)} {trims} vdd vss"]
+    slices = " ".join(" ".join(f"slice_{dac}_{bit}" for bit in reversed(range(5))) + f" slice_sign_b_{dac}" for dac in "ab")
+    lines = [f".subckt samplers in_p in_n {' '.join(clocks)} cal vcm {' '.join(outputs)} {trims} {slices} vdd vss"]
     lines.append(f"bdecide sign vss V = {VDD} * (v(in_p) > v(in_n))")
     lines.append("adecide [sign] [dsign] sa_adc")
     for clock, output in zip(clocks, outputs):

@@ -202,14 +202,16 @@ class FrontEnd:
         self.folder = self.point.folder
 
     def samplers(self):
-        """The samplers level with clocks and cal low and the trained trims, as the lane drives them."""
+        """The samplers level with clocks and cal low, the trained trims and the trained slice level on
+        both DACs, as the lane drives them."""
         trims = []
         for code in self.codes["trims"]:
             trims += ["vdd" if line == "hi" else "0" for line in lane.Lane.trim_lines(code)]
+        slices = ["vdd" if line == "hi" else "0" for line in lane.Lane.slice_lines(self.codes["slice_level"])] * 2
         outputs = [f"q{slicer}" for slicer in range(SLICERS)]
         return [f'.include "{SAMPLERS}"',
                 f"xsamplers out_p out_n {' '.join(['0'] * SLICERS)} 0 vcm {' '.join(outputs)} {' '.join(trims)} "
-                "vdd 0 samplers"]
+                f"{' '.join(slices)} vdd 0 samplers"]
 
     def settings_lines(self):
         fast = self.point.level(self.codes["fast"])

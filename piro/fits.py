@@ -500,7 +500,9 @@ class Point:
 
     # slicer
     def slicer(self):
-        """Thresholds of one slicer at trim values +0.5, -0.5, +31.5 and -31.5 steps, by bisection.
+        """Thresholds of one slicer by bisection: at trim values +0.5, -0.5, +31.5 and -31.5 steps with its
+        slice gates at the slice DAC's zero point, then at trim +0 with the DAC at slice levels -32, -1, 0
+        and +31.
 
         Each trial runs two clock cycles and reads the second decision, since the
         first one after the operating point does not see the latch's steady state.
@@ -508,10 +510,17 @@ class Point:
         trims = {"p0": (1, 0b00000), "m0": (0, 0b11111), "p31": (1, 0b11111), "m31": (0, 0b00000)}
         ranges = {"p0": (-0.032, 0.032), "m0": (-0.032, 0.032), "p31": (0.0, 0.128), "m31": (-0.128, 0.0)}
         control = [".control", "op", "let centre = v(trip)", 'set cm = "$&centre"']
-        for name, (sign_b, level) in trims.items():
+        searches = [(name, sign_b, level, None, ranges[name], SLICER_STEPS) for name, (sign_b, level) in trims.items()]
+        searches += [(name, 1, 0, level, SLICE_RANGE, SLICE_STEPS) for name, level in SLICE_LEVELS.items()]
+        for name, sign_b, level, slice_level, (low, high), steps in searches:
             control.append(f"alter vsign_b dc = {self.level(sign_b)}")
             control += [f"alter vlvl{k} dc = {self.level(level >> k & 1)}" for k in range(5)]
-            control += [f"set lo = {ranges[name][0]:g}", f"set hi = {ranges[name][1]:g}", f"repeat {SLICER_STEPS}",
+            if slice_level is not None:
+                code = slice_level + 32
+                control += ["alter rdacp = 1", "alter rdacn = 1", "alter rzerop = 1g", "alter rzeron = 1g",
+                            f"alter vslice5 dc = {self.level(code >> 5 & 1)}"]
+                control += [f"alter vslice{k} dc = {self.level(code >> k & 1)}" for k in range(5)]
+            control += [f"set lo = {low:g}", f"set hi = {high:g}", f"repeat {steps}",
                         "let mid = ($lo + $hi)/2", 'set middle = "$&mid"',
                         "let high = $cm + mid/2", "let low = $cm - mid/2",
                         "alter vinp dc = high", "alter vinn dc = low",
@@ -531,26 +540,40 @@ class Point:
             "* trim lines as the logic drives them",
             "vsign_b sign_b_src 0 0", "rsign_b sign_b_src sign_b 1k",
             *[line for k in range(5) for line in (f"vlvl{k} lvl{k}_src 0 0", f"rlvl{k} lvl{k}_src lvl{k} 1k")], "",
-            "xdut in_p in_n clk 0 vcm q q_b sign_b lvl4 lvl3 lvl2 lvl1 lvl0 vdd 0 slicer", "",
+            "* slice DAC, its lines in offset binary (s + 32); the slice gates take its zero point for the trims",
+            *[line for k in range(6) for line in (f"vslice{k} slice{k}_src 0 0", f"rslice{k} slice{k}_src slice{k} 1k")],
+            "xdac slice5 slice4 slice3 slice2 slice1 slice0 dac_p dac_n zero vdd 0 slice_dac",
+            "rdacp dac_p slp 1g", "rdacn dac_n sln 1g", "rzerop zero slp 1", "rzeron zero sln 1", "",
+            "xdut in_p in_n clk 0 vcm q q_b sign_b lvl4 lvl3 lvl2 lvl1 lvl0 slp sln vdd 0 slicer", "",
             "* retimer input as load",
             "xloadn qload q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
             "xloadp qload q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26", "",
             *control,
         ]
         found = echoed(self.run("slicer", (), lines), "slicer")
-        missing = [name for name in trims if f"{name}_mv" not in found]
+        missing = [name for name, *_ in searches if f"{name}_mv" not in found]
         if missing:
             raise FitError(f"the slicer deck printed no threshold for {', '.join(missing)}")
-        for name, (low, high) in ranges.items():
+        for name, _, _, slice_level, (low, high), _ in searches:
             if not low * 1e3 + 1 < found[f"{name}_mv"] < high * 1e3 - 1:
-                raise FitError(f"the slicer threshold at trim {name} ({found[name + '_mv']:.2f} mV) reached the end "
+                where = f"trim {name}" if slice_level is None else f"slice level {slice_level:+d}"
+                raise FitError(f"the slicer threshold at {where} ({found[name + '_mv']:.2f} mV) reached the end "
                                "of its search")
         offset = (found["p0_mv"] + found["m0_mv"]) / 2
         step = (found["p31_mv"] - found["m31_mv"]) / 63
-        return offset, step, found
+        thresholds = {f"{name}_mv": found[f"{name}_mv"] for name in trims}
+        slices = {f"{name}_mv": found[f"{name}_mv"] for name in SLICE_LEVELS}
+        slice_step = (slices["p31_mv"] - slices["m32_mv"]) / 63
+        if not slice_step > 0:
+            raise FitError(f"the slice level moves the threshold the wrong way ({slice_step:.3f} mV a step)")
+        return offset, step, thresholds, slice_step, slices
 
 
 SLICER_STEPS = 9
+# slice levels the fit characterises, and their search: +-250 mV to 0.24 mV
+SLICE_LEVELS = {"m32": -32, "m1": -1, "z0": 0, "p31": 31}
+SLICE_RANGE = (-0.25, 0.25)
+SLICE_STEPS = 11
 CLOCK_START, CLOCK_EDGE, CLOCK_OHMS, LINE_EDGE = 0.5e-9, 50e-12, 50.0, 50e-12
 CLOCK_SETTLE = 2
 
@@ -1004,7 +1027,7 @@ def fit_point(settings, folder, temp, vdd, reference=None, strict=True):
     walk = results["clock_walk"]
     table = pi_table(walk, point.period)
     skews = slicer_skews(walk, table, point.ui)
-    offset, step, thresholds = results["slicer"]
+    offset, step, thresholds, slice_step, slice_thresholds = results["slicer"]
     low, high = results["sink_range"]
     if "noise_v" not in echoes:
         raise FitError("the front-end deck printed no output noise")
@@ -1025,6 +1048,7 @@ def fit_point(settings, folder, temp, vdd, reference=None, strict=True):
         "slicer_skew_ps": [value * 1e12 for value in skews],
         "slicer_offset_mv": [offset] * params.SLICERS,
         "trim_step_mv": step,
+        "slice_step_mv": slice_step,
         "noise_mv_rms": echoes["noise_v"] * 1e3,
         "slicer_noise_mv_rms": SLICER_NOISE_MV,
         "jitter_ps_rms": JITTER_PS,
@@ -1056,6 +1080,9 @@ def fit_point(settings, folder, temp, vdd, reference=None, strict=True):
         "slicer offsets: one slicer on the nominal netlist (no mismatch), the same for all eight; "
         f"thresholds at trim values +0.5/-0.5/+31.5/-31.5 steps: "
         + " ".join(f"{thresholds[name + '_mv']:.3f}" for name in ("p0", "m0", "p31", "m31")) + " mV",
+        "slice_step_mv: thresholds at trim +0 and slice levels " + ", ".join(
+            f"{level:+d}: {slice_thresholds[name + '_mv']:.3f}" for name, level in SLICE_LEVELS.items())
+        + " mV, the step from the ends",
         f"noise_mv_rms: .noise of the front end at codes {RESET_CTLE}/{RESET_VGA}, tracking setting, 100 kHz to 2.5 GHz",
         f"slicer_noise_mv_rms and jitter_ps_rms are not simulated: {SLICER_NOISE_REASON}; {JITTER_REASON}",
         f"CPU seconds: {cpu:.0f} (" + ", ".join(f"{name} {seconds:.0f}" for name, seconds in point.seconds.items()) + ")",
@@ -1069,7 +1096,7 @@ def fit_point(settings, folder, temp, vdd, reference=None, strict=True):
         "cascade_worst": worst, "dcoc": {f"{k[0]}_c{k[1]}_v{k[2]}": v for k, v in constants.items()},
         "compression": volts, "ctle_polynomial": polynomials, "ctle_lag_ps": {code: value * 1e12 for code, value in lags.items()}, "walk_ps": list(walk["instants"] * 1e12),
         "phases_ps": list(walk["phases"] * 1e12),
-        "slicer_thresholds_mv": thresholds}, indent=1))
+        "slicer_thresholds_mv": thresholds, "slicer_slice_thresholds_mv": slice_thresholds}, indent=1))
     return path
 
 

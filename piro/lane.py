@@ -86,6 +86,15 @@ def transistor_openings(samples, sent, slicers, thresholds, height_mv):
     return measure.slicer_openings(levels, thresholds, height_mv)
 
 
+def data_thresholds(codes, model):
+    """Each data slicer's threshold (mV): the characterised threshold at its trim, moved by the
+    characterised shift of the slice level that both DACs hold."""
+    shift = measure.slice_shift(codes["slice_level"], model["fit_slicer_slice_thresholds_mv"],
+                                model["fit_slicer_thresholds_mv"])
+    return [measure.trim_threshold(code, model["fit_slicer_thresholds_mv"]) + shift
+            for code in codes["trims"][:model_mode.DATA_SLICERS]]
+
+
 def model_openings(model):
     """The same figures from the simulator's levels and thresholds of the model's data slicers."""
     levels, thresholds = [], []
@@ -181,16 +190,26 @@ class Lane:
         sign, magnitude = code >> 5, code & 31
         return ["0" if sign else "hi"] + ["hi" if bit else "0" for bit in picode.bits(magnitude ^ (31 * sign), 5)]
 
+    @staticmethod
+    def slice_lines(level):
+        """lvl4..lvl0 and sign_b of a slice DAC at slice level s (-32..31): s[4:0] and ~s[5]."""
+        if isinstance(level, bool) or not isinstance(level, int) or not -32 <= level <= 31:
+            raise ValueError(f"slice level {level!r} is outside -32..31")
+        code = level & 63
+        return ["hi" if bit else "0" for bit in picode.bits(code & 31, 5)] + ["0" if code & 32 else "hi"]
+
     def body(self):
-        """The whole lane at the trained codes; the slicers' cal line is low."""
+        """The whole lane at the trained codes; the slicers' cal line is low and both slice DACs hold
+        the trained slice level, as they do once no probe runs."""
         ck = " ".join(f"ck{phase}" for phase in range(8))
         codes = self.codes
         equaliser = " ".join(self.equaliser_codes())
         interpolators = " ".join(self.interpolator_codes(codes["data"], codes["edge"]))
         trims = " ".join(line for trim in codes["trims"] for line in self.trim_lines(trim))
+        slices = " ".join(self.slice_lines(codes["slice_level"]) * 2)
         fast = "hi" if codes["fast"] else "0"
         outputs = " ".join([f"data{bit}" for bit in reversed(range(16))] + [f"edge{bit}" for bit in reversed(range(16))])
-        return [f"xlane vdd 0 pad iref_in {ck} rst {fast} 0 {equaliser} {interpolators} {trims} {outputs} "
+        return [f"xlane vdd 0 pad iref_in {ck} rst {fast} 0 {equaliser} {interpolators} {trims} {slices} {outputs} "
                 "word_clk limit in_p in_n lane"]
 
     def deck(self, name, stop):
@@ -250,11 +269,10 @@ class Lane:
         step(f"model eye {model['model_eye_height_mv']:.1f} mV, sampling {model['model_sampling_ps']:.1f} ps "
              "after the bit's start")
 
-        # the data slicers' thresholds at their trims, from the fit's slicer on transistors
-        self.thresholds = [measure.trim_threshold(code, model["fit_slicer_thresholds_mv"])
-                           for code in self.codes["trims"][:model_mode.DATA_SLICERS]]
+        # the data slicers' thresholds at their trims and the slice level, from the fit's slicer on transistors
+        self.thresholds = data_thresholds(self.codes, model)
         step("data slicer thresholds on transistors at trims "
-             f"{self.codes['trims'][:model_mode.DATA_SLICERS]}: "
+             f"{self.codes['trims'][:model_mode.DATA_SLICERS]} and slice level {self.codes['slice_level']:+d}: "
              + ", ".join(f"{value:.2f}" for value in self.thresholds) + " mV")
 
         # the model's sampling instant places the last compared bit; the capture margin covers its error

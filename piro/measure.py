@@ -173,6 +173,40 @@ def trim_threshold(code, thresholds):
     return float(np.interp(trim_value(code), steps, levels))
 
 
+# the fit's characterised thresholds at trim +0 and the slice levels they were taken at
+CHARACTERISED_SLICES = (("m32_mv", -32), ("m1_mv", -1), ("z0_mv", 0), ("p31_mv", 31))
+
+
+def slice_threshold(level, thresholds):
+    """A slicer's threshold (mV) at trim +0 and slice level s (-32..+31), linear between the thresholds
+    characterised at s = -32, -1, 0 and +31.
+
+    A larger slice level moves the threshold up, so the four thresholds must rise in that order.
+    """
+    if isinstance(level, bool) or not isinstance(level, (int, np.integer)) or not -32 <= level <= 31:
+        raise MeasureError(f"slice level {level!r} is not a whole number from -32 to 31")
+    if not isinstance(thresholds, dict):
+        raise MeasureError(f"no characterised slice thresholds ({thresholds!r})")
+    missing = [name for name, _ in CHARACTERISED_SLICES if name not in thresholds]
+    if missing:
+        raise MeasureError(f"the characterised slice thresholds lack {', '.join(missing)}")
+    try:
+        levels = np.array([float(thresholds[name]) for name, _ in CHARACTERISED_SLICES])
+    except (TypeError, ValueError):
+        raise MeasureError(f"a characterised slice threshold is not a number ({thresholds!r})") from None
+    if not np.all(np.isfinite(levels)) or not np.all(np.diff(levels) > 0):
+        raise MeasureError("the characterised slice thresholds don't rise from slice level -32 to +31 "
+                           f"({', '.join(f'{value:.3f}' for value in levels)} mV)")
+    steps = np.array([value for _, value in CHARACTERISED_SLICES], dtype=float)
+    return float(np.interp(level, steps, levels))
+
+
+def slice_shift(level, slices, trims):
+    """How far (mV) slice level s moves a slicer's threshold from where its trim alone puts it: the
+    threshold at s less the one at trim +0 with the slice gates at the DAC's zero point."""
+    return slice_threshold(level, slices) - trim_threshold(0, trims)
+
+
 def slicer_levels(samples, bits):
     """(lowest one, highest zero, mean) of one slicer's samples."""
     samples = np.asarray(samples, dtype=float)

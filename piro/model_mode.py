@@ -25,9 +25,9 @@ MISFIT_FIGURE = "fit_misfit_excess_pct"
 SLICERS = 8
 DATA_SLICERS = 4
 SLICER_LEVELS = ("lowest_one_mv", "highest_zero_mv", "mean_mv", "threshold_mv")
-# what the simulator's lane mode prints: the settled codes, the trims and the model's eye
+# what the simulator's lane mode prints: the settled codes, the trims, the slice level and the model's eye
 SETTLED = ("ctle_code", "vga_code", "dcoc_fast", "settled_data_code", "settled_edge_code", "settled_code_span",
-           *[f"trim{slicer}" for slicer in range(SLICERS)], "model_eye_height_mv", "model_sampling_ps",
+           *[f"trim{slicer}" for slicer in range(SLICERS)], "slice_level", "model_eye_height_mv", "model_sampling_ps",
            *[f"model_d{slicer}_{name}" for slicer in range(DATA_SLICERS) for name in SLICER_LEVELS],
            "err_flags", "select_faults", "line_faults")
 
@@ -137,6 +137,13 @@ def misfit_line(misfit, where):
     return f"worst misfit of the fit {where}: {misfit['words']}, {misfit['excess_pct']:+.2f} points, {state}"
 
 
+def slice_level(value):
+    """The slice level as the lane mode prints it: a whole number from -32 to 31."""
+    if not float(value).is_integer() or not -32 <= value <= 31:
+        raise ModelError(f"the simulator printed slice_level = {value:g}, not a whole number from -32 to 31")
+    return int(value)
+
+
 def trained_codes(settings, folder, start_ps):
     """Fit the model at the corner's own point, train it from reset with the logic and the training code,
     and let the CDR settle at 0 ppm with the first bit start_ps after ck0's edge.
@@ -164,12 +171,14 @@ def trained_codes(settings, folder, start_ps):
             raise ModelError(f"the model's lane run ended with {name} {found[name]:g}")
     codes = {"ctle": int(found["ctle_code"]), "vga": int(found["vga_code"]), "fast": int(found["dcoc_fast"]),
              "data": int(found["settled_data_code"]), "edge": int(found["settled_edge_code"]),
-             "trims": [int(found[f"trim{slicer}"]) for slicer in range(SLICERS)]}
+             "trims": [int(found[f"trim{slicer}"]) for slicer in range(SLICERS)],
+             "slice_level": slice_level(found["slice_level"])}
     print(f"trained codes: CTLE {codes['ctle']}, VGA {codes['vga']}, DCOC {'fast' if codes['fast'] else 'tracking'}, "
           f"data {codes['data']}, edge {codes['edge']} (settled within {found['settled_code_span']:g} steps), "
-          f"trims {codes['trims']}", flush=True)
+          f"trims {codes['trims']}, slice level {codes['slice_level']:+d}", flush=True)
     found["fit_cpu_seconds"] = cpu
     found["fit_slicer_thresholds_mv"] = record.get("slicer_thresholds_mv")
+    found["fit_slicer_slice_thresholds_mv"] = record.get("slicer_slice_thresholds_mv")
     found[MISFIT_FIGURE] = record["misfit"]["excess_pct"]
     return codes, found
 

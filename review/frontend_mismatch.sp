@@ -7,6 +7,7 @@
 .include ../blocks/dcoc_amp.sp
 .include ../blocks/bias.sp
 .include ../blocks/slicer.sp
+.include ../blocks/slice_dac.sp
 .include ../top/frontend.sp
 .include ../top/samplers.sp
 .option sparse
@@ -37,10 +38,11 @@ xfe pad out_p out_n c3 c2 c1 c0 cb3 cb2 cb1 cb0 v2 v1 v0 vb2 vb1 vb0 fast limit 
 * operating point, which a plain op can miss: a loop that has lost its sign settles at a rail.
 vhold xfe.dcoc_gate 0 dc 0 ac 0
 
-* eight slicers in precharge with cal low and every trim at code 0
+* eight slicers in precharge with cal low, every trim at code 0 and the slice level at 0
 xsamplers out_p out_n 0 0 0 0 0 0 0 0 0 vcm q0 q1 q2 q3 q4 q5 q6 q7
 + vdd 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 0 0 0 0
-+ vdd 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 samplers
++ vdd 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 0 0 0 0
++ 0 0 0 0 0 vdd 0 0 0 0 0 vdd vdd 0 samplers
 
 * code bits
 vc3 c3 0 {vdd*floor(ctle_code/8)}

@@ -28,6 +28,52 @@ def test_trim_lines_of_plus_zero_minus_zero_and_minus_three():
         lane.Lane.trim_lines(64)
 
 
+def test_slice_lines_of_zero_minus_one_plus_five_and_the_ends():
+    # lvl4..lvl0 = s[4:0], then sign_b = ~s[5]
+    assert lane.Lane.slice_lines(0) == ["0", "0", "0", "0", "0", "hi"]
+    assert lane.Lane.slice_lines(-1) == ["hi", "hi", "hi", "hi", "hi", "0"]
+    assert lane.Lane.slice_lines(5) == ["0", "0", "hi", "0", "hi", "hi"]
+    assert lane.Lane.slice_lines(-5) == ["hi", "hi", "0", "hi", "hi", "0"]
+    assert lane.Lane.slice_lines(31) == ["hi"] * 5 + ["hi"]
+    assert lane.Lane.slice_lines(-32) == ["0"] * 5 + ["0"]
+    for level in (32, -33, 2.5, True, None):
+        with pytest.raises(ValueError):
+            lane.Lane.slice_lines(level)
+
+
+def test_the_lane_drives_both_slice_dacs_after_the_trims(tmp_path):
+    codes = {"ctle": 15, "vga": 0, "fast": 0, "data": 45, "edge": 31, "trims": [32] * 8, "slice_level": -9}
+    run = lane.Lane({"dir": str(tmp_path), "vdd": 1.71, "bit_rate": 2.5e9})
+    run.codes = codes
+    words = run.body()[0].split()
+    start = words.index("data15") - 12
+    assert words[start:start + 12] == lane.Lane.slice_lines(-9) * 2 == ["hi", "0", "hi", "hi", "hi", "0"] * 2
+    assert words[start - 6:start] == lane.Lane.trim_lines(32)
+
+
+# the fit's thresholds at the trims with the slice gates at the zero point, and at trim +0 with slice levels
+FIT = {"fit_slicer_thresholds_mv": {"m31_mv": -50.0, "m0_mv": -0.5, "p0_mv": 1.5, "p31_mv": 52.0},
+       "fit_slicer_slice_thresholds_mv": {"m32_mv": -146.5, "m1_mv": -2.5, "z0_mv": 3.5, "p31_mv": 150.5}}
+
+
+def test_data_thresholds_add_the_slice_shift_to_each_trim():
+    codes = {"trims": [0, 32, 31, 63, 0, 0, 0, 0], "slice_level": -1}
+    # slice level -1 sits 4 mV below trim +0's threshold
+    assert lane.data_thresholds(codes, FIT) == pytest.approx([-2.5, -4.5, 48.0, -54.0])
+    codes["slice_level"] = 31
+    assert lane.data_thresholds(codes, FIT)[0] == pytest.approx(150.5)
+    codes["slice_level"] = -32
+    assert lane.data_thresholds(codes, FIT)[1] == pytest.approx(-146.5 - 1.5 - 0.5)
+
+
+def test_data_thresholds_without_the_slice_characterisation_fail():
+    codes = {"trims": [0] * 8, "slice_level": 4}
+    with pytest.raises(measure.MeasureError):
+        lane.data_thresholds(codes, FIT | {"fit_slicer_slice_thresholds_mv": None})
+    with pytest.raises(KeyError):
+        lane.data_thresholds({"trims": [0] * 8}, FIT)
+
+
 def test_interpolator_lines_come_with_their_complements():
     lines = lane.Lane.interpolator_codes(37, 21)
     assert len(lines) == 2 * 2 * 24
@@ -122,6 +168,24 @@ def test_model_openings_from_the_simulators_lane_output():
     assert figures["model_d0_threshold_opening_mv"] == pytest.approx(2 * (65.9457982 + 1.224205))
     assert figures["model_zero_opening_mv"] == pytest.approx(2 * 65.9457982)
     assert figures["model_threshold_opening_pct"] == pytest.approx(100 * 2 * (65.9457982 + 1.224205) / 144.9504381)
+
+
+def test_the_slice_level_is_read_signed():
+    found = model_mode.figures((CASES / "model_lane_output.txt").read_text(), model_mode.SETTLED)
+    assert model_mode.slice_level(found["slice_level"]) == -9
+    assert model_mode.slice_level(31.0) == 31 and model_mode.slice_level(-32.0) == -32
+    for value in (32.0, -33.0, 2.5):
+        with pytest.raises(model_mode.ModelError):
+            model_mode.slice_level(value)
+
+
+def test_model_output_without_the_slice_level_fails():
+    text = (CASES / "model_lane_output.txt").read_text()
+    garbled = "\n".join(line for line in text.splitlines() if not line.startswith("slice_level"))
+    with pytest.raises(model_mode.ModelError, match="slice_level"):
+        model_mode.figures(garbled, model_mode.SETTLED)
+    with pytest.raises(model_mode.ModelError):
+        model_mode.figures(text.replace("slice_level = -9", "slice_level = low"), model_mode.SETTLED)
 
 
 def test_model_output_without_a_slicers_threshold_fails():

@@ -190,6 +190,40 @@ class TestTrimThreshold:
             measure.trim_threshold(0, thresholds)
 
 
+# thresholds at trim +0 and slice levels -32, -1, 0 and +31, as the fit writes them
+SLICES = {"m32_mv": -150.0, "m1_mv": -3.5, "z0_mv": 1.2, "p31_mv": 146.9}
+
+
+class TestSliceThreshold:
+    def test_characterised_levels_give_their_own_thresholds(self):
+        assert measure.slice_threshold(-32, SLICES) == pytest.approx(-150.0)
+        assert measure.slice_threshold(-1, SLICES) == pytest.approx(-3.5)
+        assert measure.slice_threshold(0, SLICES) == pytest.approx(1.2)
+        assert measure.slice_threshold(31, SLICES) == pytest.approx(146.9)
+
+    def test_levels_between_lie_on_the_lines(self):
+        assert measure.slice_threshold(10, SLICES) == pytest.approx(1.2 + 10 / 31 * 145.7)
+        assert measure.slice_threshold(-9, SLICES) == pytest.approx(-3.5 - 8 / 31 * 146.5)
+
+    def test_the_shift_is_taken_from_the_trims_plus_zero(self):
+        # trim +0 with the slice gates at the zero point sits at 0.86 mV
+        assert measure.slice_shift(-10, SLICES, CHARACTERISED) == pytest.approx(-3.5 - 9 / 31 * 146.5 - 0.86)
+        assert measure.slice_shift(10, SLICES, CHARACTERISED) == pytest.approx(1.2 + 10 / 31 * 145.7 - 0.86)
+
+    @pytest.mark.parametrize("level", [-33, 32, 2.5, True, None, "4"])
+    def test_a_level_outside_six_bits_fails(self, level):
+        with pytest.raises(measure.MeasureError):
+            measure.slice_threshold(level, SLICES)
+
+    @pytest.mark.parametrize("thresholds", [
+        None, [], {}, {k: v for k, v in SLICES.items() if k != "m32_mv"}, SLICES | {"z0_mv": "high"},
+        SLICES | {"m1_mv": float("inf")}, SLICES | {"p31_mv": -150.0, "m32_mv": 146.9},
+        SLICES | {"z0_mv": -3.5, "m1_mv": 1.2}])
+    def test_missing_garbled_or_swapped_thresholds_fail(self, thresholds):
+        with pytest.raises(measure.MeasureError):
+            measure.slice_threshold(0, thresholds)
+
+
 class TestOpenings:
     def test_known_levels_and_threshold(self):
         # the eye of the design review's ss_cold, with the threshold 45 mV below zero

@@ -18,7 +18,8 @@
 + lvl_d2_3 lvl_d2_2 lvl_d2_1 lvl_d2_0 sign_b_d3 lvl_d3_4 lvl_d3_3 lvl_d3_2 lvl_d3_1 lvl_d3_0
 + sign_b_e0 lvl_e0_4 lvl_e0_3 lvl_e0_2 lvl_e0_1 lvl_e0_0 sign_b_e1 lvl_e1_4 lvl_e1_3 lvl_e1_2
 + lvl_e1_1 lvl_e1_0 sign_b_e2 lvl_e2_4 lvl_e2_3 lvl_e2_2 lvl_e2_1 lvl_e2_0 sign_b_e3 lvl_e3_4
-+ lvl_e3_3 lvl_e3_2 lvl_e3_1 lvl_e3_0 data15 data14 data13 data12 data11 data10 data9 data8 data7
++ lvl_e3_3 lvl_e3_2 lvl_e3_1 lvl_e3_0 slice_a_4 slice_a_3 slice_a_2 slice_a_1 slice_a_0 slice_sign_b_a
++ slice_b_4 slice_b_3 slice_b_2 slice_b_1 slice_b_0 slice_sign_b_b data15 data14 data13 data12 data11 data10 data9 data8 data7
 + data6 data5 data4 data3 data2 data1 data0 edge15 edge14 edge13 edge12 edge11 edge10 edge9 edge8
 + edge7 edge6 edge5 edge4 edge3 edge2 edge1 edge0 word_clk limit in_p in_n
 
@@ -43,8 +44,9 @@ xsamplers in_p in_n clk_d0 clk_d1 clk_d2 clk_d3 clk_e0 clk_e1 clk_e2 clk_e3 cal 
 + lvl_d1_3 lvl_d1_2 lvl_d1_1 lvl_d1_0 sign_b_d2 lvl_d2_4 lvl_d2_3 lvl_d2_2 lvl_d2_1 lvl_d2_0
 + sign_b_d3 lvl_d3_4 lvl_d3_3 lvl_d3_2 lvl_d3_1 lvl_d3_0 sign_b_e0 lvl_e0_4 lvl_e0_3 lvl_e0_2
 + lvl_e0_1 lvl_e0_0 sign_b_e1 lvl_e1_4 lvl_e1_3 lvl_e1_2 lvl_e1_1 lvl_e1_0 sign_b_e2 lvl_e2_4
-+ lvl_e2_3 lvl_e2_2 lvl_e2_1 lvl_e2_0 sign_b_e3 lvl_e3_4 lvl_e3_3 lvl_e3_2 lvl_e3_1 lvl_e3_0 vdd vss
-+ samplers
++ lvl_e2_3 lvl_e2_2 lvl_e2_1 lvl_e2_0 sign_b_e3 lvl_e3_4 lvl_e3_3 lvl_e3_2 lvl_e3_1 lvl_e3_0 slice_a_4
++ slice_a_3 slice_a_2 slice_a_1 slice_a_0 slice_sign_b_a slice_b_4 slice_b_3 slice_b_2 slice_b_1 slice_b_0
++ slice_sign_b_b vdd vss samplers
 
 xdeserializer q_d0 q_d1 q_d2 q_d3 q_e0 q_e1 q_e2 q_e3 clk_rt clk_rt_b rst
 + data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1
