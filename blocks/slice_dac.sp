@@ -62,7 +62,7 @@ XRdn sln zero vss sky130_fd_pr__res_high_po_0p35 l=4 ; matches XRdp
 * the chain's trip point, where vcm sits, without loading vcm. It sinks the
 * ladders' few uA of common-mode current, since their own common mode lies at
 * 63/128 of vdd.
-XMzn zero zero vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; CMFB's diode n scaled down
-XMzp zero zero vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 2x the n, L as in the CMFB
+XMzn zero zero vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; one finger of the CMFB's diode n, so the trip point lies within 4 mV of vcm; 0.84 um sat 14 mV high
+XMzp zero zero vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one finger of the CMFB's diode p
 XCz zero vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; about 140 fF, keeps the zero point still through the slicers' kickback
 .ends slice_dac

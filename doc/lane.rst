@@ -102,8 +102,14 @@ self-biased common mode). The fit bisects its threshold at trim values +0.5, -0.
 ``slicer_thresholds_mv``. The bench interpolates linearly in trim value between these four points,
 so a trained code of +0 or -0 gets its measured threshold and a code in between follows the
 measured step. A positive code moves the threshold up, so the four thresholds must rise in that
-order. The lane itself has no mismatch, and the data slicers' trims come from calibration on the
-model, so at present every threshold lies within about a step of zero. On the model the threshold
+order. The same fit then bisects the threshold at trim +0 with the slice DAC at slice levels -32,
+-1, 0 and +31 and writes them as ``slicer_slice_thresholds_mv``, with the mean step from the ends as
+the parameter ``slice_step_mv``. The lane drives both slice DACs with the trained slice level, and
+each data slicer's threshold is its threshold at its trim plus the slice shift, which is the
+threshold at the slice level (linear between the four points) less the one at trim +0 (the
+slicer's block document, Slice level). The lane itself has no mismatch, and the data slicers'
+trims come from calibration on the model, so the trims put every threshold within about a step of
+zero and the slice level moves all four data slicers together. On the model the threshold
 is the model's own, :math:`o_k + S\,\mathrm{value}(t_k)` (the lane model's document, Compression,
 thresholds and noise), at the same trims.
 The model's levels come from its eye at the settled codes and instants, as for

@@ -506,12 +506,17 @@ class Point:
 
         Each trial runs two clock cycles and reads the second decision, since the
         first one after the operating point does not see the latch's steady state.
+        Each threshold is the mean of two searches whose first decision sees the
+        input under test 50 mV higher (after a one) and 50 mV lower (after a zero).
+        With the slice pair the latch keeps up to about 2 mV of the last decision
+        at ss_cold, and a first decision at the input under test then put the
+        thresholds at +0 and -0 in the wrong order.
         """
         trims = {"p0": (1, 0b00000), "m0": (0, 0b11111), "p31": (1, 0b11111), "m31": (0, 0b00000)}
         ranges = {"p0": (-0.032, 0.032), "m0": (-0.032, 0.032), "p31": (0.0, 0.128), "m31": (-0.128, 0.0)}
         control = [".control", "op", "let centre = v(trip)", 'set cm = "$&centre"']
         searches = [(name, sign_b, level, None, ranges[name], SLICER_STEPS) for name, (sign_b, level) in trims.items()]
-        searches += [(name, 1, 0, level, SLICE_RANGE, SLICE_STEPS) for name, level in SLICE_LEVELS.items()]
+        searches += [(f"slice_{name}", 1, 0, level, SLICE_RANGE, SLICE_STEPS) for name, level in SLICE_LEVELS.items()]
         for name, sign_b, level, slice_level, (low, high), steps in searches:
             control.append(f"alter vsign_b dc = {self.level(sign_b)}")
             control += [f"alter vlvl{k} dc = {self.level(level >> k & 1)}" for k in range(5)]
@@ -520,13 +525,17 @@ class Point:
                 control += ["alter rdacp = 1", "alter rdacn = 1", "alter rzerop = 1g", "alter rzeron = 1g",
                             f"alter vslice5 dc = {self.level(code >> 5 & 1)}"]
                 control += [f"alter vslice{k} dc = {self.level(code >> k & 1)}" for k in range(5)]
-            control += [f"set lo = {low:g}", f"set hi = {high:g}", f"repeat {steps}",
-                        "let mid = ($lo + $hi)/2", 'set middle = "$&mid"',
-                        "let high = $cm + mid/2", "let low = $cm - mid/2",
-                        "alter vinp dc = high", "alter vinn dc = low",
-                        "tran 10p 2.55n", "meas tran decided find v(q) at=2.54n",
-                        f"if decided > {self.vdd / 2:g}", "set hi = $middle", "else", "set lo = $middle", "end", "end",
-                        "let threshold = ($lo + $hi)/2*1e3", f'echo "slicer_{name}_mv = $&threshold"']
+            for history, first in (("one", SLICER_FIRST_EDGE), ("zero", -SLICER_FIRST_EDGE)):
+                control += [f"alter epre_p gain = {first / 2:g}", f"alter epre_n gain = {-first / 2:g}",
+                            f"set lo = {low:g}", f"set hi = {high:g}", f"repeat {steps}",
+                            "let mid = ($lo + $hi)/2", 'set middle = "$&mid"',
+                            "let high = $cm + mid/2", "let low = $cm - mid/2",
+                            "alter vinp dc = high", "alter vinn dc = low",
+                            "tran 10p 2.55n", "meas tran decided find v(q) at=2.54n",
+                            f"if decided > {self.vdd / 2:g}", "set hi = $middle", "else", "set lo = $middle", "end",
+                            "end", "let found = ($lo + $hi)/2*1e3", f'set after_{history} = "$&found"']
+            control += ["let threshold = ($after_one + $after_zero)/2", "let memory = $after_zero - $after_one",
+                        f'echo "slicer_{name}_mv = $&threshold"', f'echo "slicer_{name}_memory_mv = $&memory"']
         control.append(".endc")
         lines = [
             "* supplies", f"vsup vdd 0 {self.vdd:g}", "",
@@ -536,7 +545,9 @@ class Point:
             "rcm trip vcm 200", "",
             "* clock through 50 ohm, inputs through 300 ohm as from the VGA",
             f"vclk clk_src 0 PULSE(0 {self.vdd:g} 0.2n 40p 40p 0.76n 1.6n)", "rclk clk_src clk 50",
-            "vinp inp_src 0 0.8", "vinn inn_src 0 0.8", "rinp inp_src in_p 300", "rinn inn_src in_n 300", "",
+            "vinp inp_src pre_p 0.8", "vinn inn_src pre_n 0.8", "rinp inp_src in_p 300", "rinn inn_src in_n 300",
+            "* the first decision sees the input under test plus or minus SLICER_FIRST_EDGE",
+            "vstep step 0 PWL(0 1 1.2n 1 1.24n 0)", "epre_p pre_p 0 step 0 0", "epre_n pre_n 0 step 0 0", "",
             "* trim lines as the logic drives them",
             "vsign_b sign_b_src 0 0", "rsign_b sign_b_src sign_b 1k",
             *[line for k in range(5) for line in (f"vlvl{k} lvl{k}_src 0 0", f"rlvl{k} lvl{k}_src lvl{k} 1k")], "",
@@ -562,7 +573,7 @@ class Point:
         offset = (found["p0_mv"] + found["m0_mv"]) / 2
         step = (found["p31_mv"] - found["m31_mv"]) / 63
         thresholds = {f"{name}_mv": found[f"{name}_mv"] for name in trims}
-        slices = {f"{name}_mv": found[f"{name}_mv"] for name in SLICE_LEVELS}
+        slices = {f"{name}_mv": found[f"slice_{name}_mv"] for name in SLICE_LEVELS}
         slice_step = (slices["p31_mv"] - slices["m32_mv"]) / 63
         if not slice_step > 0:
             raise FitError(f"the slice level moves the threshold the wrong way ({slice_step:.3f} mV a step)")
@@ -570,6 +581,7 @@ class Point:
 
 
 SLICER_STEPS = 9
+SLICER_FIRST_EDGE = 0.05
 # slice levels the fit characterises, and their search: +-250 mV to 0.24 mV
 SLICE_LEVELS = {"m32": -32, "m1": -1, "z0": 0, "p31": 31}
 SLICE_RANGE = (-0.25, 0.25)
