@@ -377,6 +377,63 @@ ss_cold the scans of CTLE 12 and 13 reached -32 while that of CTLE 14 ended insi
 Before the slice level, the same bench trained tt to CTLE 15 / VGA 0 in 251.6 us and ss_cold to
 11 / 0 in 248.6 us with the same soak figures.
 
+Once the fit measured the slice step on the slicer (``slicer_slice_thresholds_mv``, the step from
+the thresholds at -32 and +31), the same bench ran at every corner at b2b1a50. The step at each
+corner's own point ranged from 4.83 mV (ss_hot) to 6.00 mV (ff_cold), so the slice range reached
+±155 to ±192 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 20 12 12 16 14
+
+   * - Corner
+     - Slice step
+     - Trained (CTLE / VGA, offset)
+     - Slice level
+     - Scans flagged
+     - ``train_time_us``
+     - CPU s
+   * - tt
+     - 5.50 mV
+     - 7 / 0, 14
+     - 0
+     - 0 of 4
+     - 278.58
+     - 731
+   * - ss_hot
+     - 4.83 mV
+     - 14 / 0, 14
+     - -4
+     - 1 of 4
+     - 279.58
+     - 608
+   * - ss_cold
+     - 5.14 mV
+     - 13 / 0, 14
+     - -7
+     - 2 of 4
+     - 282.57
+     - 659
+   * - ff_cold
+     - 6.00 mV
+     - 7 / 0, 15
+     - +1
+     - 0 of 4
+     - 276.58
+     - 717
+   * - ff_hot
+     - 5.75 mV
+     - 7 / 0, 16
+     - 0
+     - 0 of 4
+     - 276.58
+     - 757
+
+Every soak ended with 0 errors in 10,150,144 or 10,150,176 bits and no retrain. At ss_hot the scan
+of CTLE 12 reached -32 and CTLE 14 won with 48 steps, and at ss_cold CTLE 11 and 12 reached -32 and
+CTLE 13 won with 46 steps. The fast corners now train VGA 0: the floor's 8 steps are 44 to 48 mV
+there, and the eye at VGA 0 opens 20 steps (ff_hot) and 26 steps (ff_cold).
+
 Logic bench
 -----------
 
