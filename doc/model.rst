@@ -431,7 +431,7 @@ corner's own point ranged from 4.83 mV (ss_hot) to 6.00 mV (ff_cold), so the sli
 
 Every soak ended with 0 errors in 10,150,144 or 10,150,176 bits and no retrain. At ss_hot the scan
 of CTLE 12 reached -32 and CTLE 14 won with 48 steps, and at ss_cold CTLE 11 and 12 reached -32 and
-CTLE 13 won with 46 steps. The fast corners now train VGA 0: the floor's 8 steps are 44 to 48 mV
+CTLE 13 won with 46 steps. The fast corners now train VGA 0: the floor's 8 steps are 46 and 48 mV
 there, and the eye at VGA 0 opens 20 steps (ff_hot) and 26 steps (ff_cold).
 
 Logic bench
