@@ -84,7 +84,7 @@ alterparam vcmv = $vcm
 * from -31 up to +31 (every fourth code, the codes next to zero and the ends),
 * then the three memory runs at -31, +0 and +31, whose first edge sees -50 mV
 * instead of +50 mV.
-* Each threshold is a bisection over +-160 mV on the second decision.
+* Each threshold is a bisection over +-240 mV on the second decision.
 set order = ( 63 60 56 52 48 44 40 36 33 32 0 1 4 8 12 16 20 24 28 31 63 0 31 )
 set names = ( m31_mv m28_mv m24_mv m20_mv m16_mv m12_mv m8_mv m4_mv m1_mv m0_mv p0_mv p1_mv p4_mv p8_mv p12_mv p16_mv p20_mv p24_mv p28_mv p31_mv m31_after_zero_mv p0_after_zero_mv p31_after_zero_mv )
 set count = 0
@@ -117,9 +117,9 @@ foreach reg $order
   else
     alterparam vpre = 0.05
   end
-  set lo = -0.16
-  set hi = 0.16
-  repeat 11
+  set lo = -0.24
+  set hi = 0.24
+  repeat 12
     let mid = ($lo + $hi)/2
     set midv = "$&mid"
     alterparam vin = $midv

@@ -54,8 +54,8 @@ Xladn legp5 legp4 legp3 legp2 legp1 legp0 sln legn5 legn4 legn3 legn2 legn1 legn
 * is about 4.7 mV of gate difference at 1.8 V and the code reaches about
 * +-150 mV. The ladder and the divider are one resistor flavour, so the step
 * moves only with vdd.
-XRdp slp zero vss sky130_fd_pr__res_high_po_0p35 l=4 ; about 4.1 kohm with its heads, so sln - slp moves about 0.09 of the ladders' difference
-XRdn sln zero vss sky130_fd_pr__res_high_po_0p35 l=4 ; matches XRdp
+XRdp slp zero vss sky130_fd_pr__res_high_po_0p35 l=10 ; about 10 kohm with its heads, so sln - slp moves about 0.18 of the ladders' difference
+XRdn sln zero vss sky130_fd_pr__res_high_po_0p35 l=10 ; matches XRdp
 
 * zero point
 * A diode-connected low-Vt inverter with the CMFB's n-to-p proportions sits at

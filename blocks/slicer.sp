@@ -126,25 +126,25 @@ XRln5b ln5m legn5 vss sky130_fd_pr__res_high_po_0p35 l=49 ; 50 kohm unit, 2R leg
 * on the same clocked tail and x nodes as the input pair, so it resets with the
 * latch and adds no node of its own that could hold the last decision.
 XRbr rp5 rn5 vss sky130_fd_pr__res_high_po_0p35 l=12 ; about 12 kohm, sets about 2.2 mV a step at tt and 1.6 mV at ss_hot
-XMtrp xp rp5 tail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; quarter of the input pair, keeps the gate swing small and linear
-XMtrn xn rn5 tail vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; matches XMtrp
-XCtp rp5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF, holds the gate against kickback from xp
-XCtn rn5 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF, holds the gate against kickback from xn
+XMtrp xp rp5 tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.4 of the input pair; the slice pair's current lowers the integration gain, and 1.26 um left the trim short of the untrimmed offset at ss_hot
+XMtrn xn rn5 tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XMtrp
+XCtp rp5 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, holds the gate against kickback from xp, scaled with the pair
+XCtn rn5 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, holds the gate against kickback from xn, scaled with the pair
 
 * slice pair
 * A third pair on the same tail and x nodes takes the slice level as a gate
 * difference from the slice DAC, whose outputs sit at the input common mode. Each
-* gate reaches its device through a copy of the input's series switch and
-* neutraliser, so the slice pair sees the kickback the input pair sees, and the
-* threshold moves by the gate difference times a ratio near one at every corner.
-* The series switches stay on through calibration, so the trim search sees the
-* DAC's zero code and cancels it with the pair's own offset.
-XMsersp slp vdd gsp vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=2 ad=0.203 as=0.406 pd=0.58 ps=2.56 ; copy of XMserpn, gate at the level cal_b holds in operation
-XMsersn sln vdd gsn vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=2 ad=0.203 as=0.406 pd=0.58 ps=2.56 ; matches XMsersp
-XMnusp clk gsp clk vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; copy of XMnup
-XMnusn clk gsn clk vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; matches XMnusp
-XMslp xp gsp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; equal to the input pair, so the shift is the gate difference; on xp, so a higher sln raises the threshold
-XMsln xn gsn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches XMslp
+* gate reaches its device through a half-size copy of the input's series switch
+* and neutraliser, so the slice pair sees the kickback the input pair sees, and
+* the threshold moves by the gate difference times a ratio near one half at every
+* corner. The series switches stay on through calibration, so the trim search
+* sees the DAC's zero code and cancels it with the pair's own offset.
+XMsersp slp vdd gsp vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; half of XMserpn, gate at the level cal_b holds in operation
+XMsersn sln vdd gsn vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; matches XMsersp
+XMnusp clk gsp clk vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; half of XMnup
+XMnusn clk gsn clk vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches XMnusp
+XMslp xp gsp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half the input pair; a full-size pair halved the integration gain and left 12.1 mV of residual offset at ss_cold; on xp, so a higher sln raises the threshold
+XMsln xn gsn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; matches XMslp
 XCsp slp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; about 140 fF, holds the DAC side of the switch against kickback, as the chain's output holds in_p
 XCsn sln vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; matches XCsp
 

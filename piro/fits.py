@@ -501,8 +501,8 @@ class Point:
     # slicer
     def slicer(self):
         """Thresholds of one slicer by bisection: at trim values +0.5, -0.5, +31.5 and -31.5 steps with its
-        slice gates at the slice DAC's zero point, then at trim +0 with the DAC at slice levels -32, -1, 0
-        and +31.
+        slice gates at the slice DAC's zero point, then at trim +0 with the DAC at the slice levels of
+        SLICE_LEVELS.
 
         Each trial runs two clock cycles and reads the second decision, since the
         first one after the operating point does not see the latch's steady state.
@@ -513,7 +513,7 @@ class Point:
         thresholds at +0 and -0 in the wrong order.
         """
         trims = {"p0": (1, 0b00000), "m0": (0, 0b11111), "p31": (1, 0b11111), "m31": (0, 0b00000)}
-        ranges = {"p0": (-0.032, 0.032), "m0": (-0.032, 0.032), "p31": (0.0, 0.128), "m31": (-0.128, 0.0)}
+        ranges = {"p0": (-0.032, 0.032), "m0": (-0.032, 0.032), "p31": (0.0, 0.256), "m31": (-0.256, 0.0)}
         control = [".control", "op", "let centre = v(trip)", 'set cm = "$&centre"']
         searches = [(name, sign_b, level, None, ranges[name], SLICER_STEPS) for name, (sign_b, level) in trims.items()]
         searches += [(f"slice_{name}", 1, 0, level, SLICE_RANGE, SLICE_STEPS) for name, level in SLICE_LEVELS.items()]
@@ -580,10 +580,11 @@ class Point:
         return offset, step, thresholds, slice_step, slices
 
 
-SLICER_STEPS = 9
+SLICER_STEPS = 10
 SLICER_FIRST_EDGE = 0.05
-# slice levels the fit characterises, and their search: +-250 mV to 0.24 mV
-SLICE_LEVELS = {"m32": -32, "m1": -1, "z0": 0, "p31": 31}
+# slice levels the fit characterises, and their search: +-250 mV to 0.24 mV. The shift bends at
+# ss_cold (8 mV a step near zero, under 2 mV at the ends), so four levels lie between the ends.
+SLICE_LEVELS = {"m32": -32, "m16": -16, "m8": -8, "m1": -1, "z0": 0, "p8": 8, "p16": 16, "p31": 31}
 SLICE_RANGE = (-0.25, 0.25)
 SLICE_STEPS = 11
 CLOCK_START, CLOCK_EDGE, CLOCK_OHMS, LINE_EDGE = 0.5e-9, 50e-12, 50.0, 50e-12

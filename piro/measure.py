@@ -173,15 +173,17 @@ def trim_threshold(code, thresholds):
     return float(np.interp(trim_value(code), steps, levels))
 
 
-# the fit's characterised thresholds at trim +0 and the slice levels they were taken at
+# the fit's characterised thresholds at trim +0 and the slice levels they were taken at; the
+# levels between the ends are used where the fit gives them
 CHARACTERISED_SLICES = (("m32_mv", -32), ("m1_mv", -1), ("z0_mv", 0), ("p31_mv", 31))
+BETWEEN_SLICES = (("m16_mv", -16), ("m8_mv", -8), ("p8_mv", 8), ("p16_mv", 16))
 
 
 def slice_threshold(level, thresholds):
     """A slicer's threshold (mV) at trim +0 and slice level s (-32..+31), linear between the thresholds
-    characterised at s = -32, -1, 0 and +31.
+    characterised at s = -32, -1, 0 and +31 and at -16, -8, +8 and +16 where they are given.
 
-    A larger slice level moves the threshold up, so the four thresholds must rise in that order.
+    A larger slice level moves the threshold up, so the thresholds must rise with the level.
     """
     if isinstance(level, bool) or not isinstance(level, (int, np.integer)) or not -32 <= level <= 31:
         raise MeasureError(f"slice level {level!r} is not a whole number from -32 to 31")
@@ -190,14 +192,16 @@ def slice_threshold(level, thresholds):
     missing = [name for name, _ in CHARACTERISED_SLICES if name not in thresholds]
     if missing:
         raise MeasureError(f"the characterised slice thresholds lack {', '.join(missing)}")
+    points = sorted(CHARACTERISED_SLICES + tuple(point for point in BETWEEN_SLICES if point[0] in thresholds),
+                    key=lambda point: point[1])
     try:
-        levels = np.array([float(thresholds[name]) for name, _ in CHARACTERISED_SLICES])
+        levels = np.array([float(thresholds[name]) for name, _ in points])
     except (TypeError, ValueError):
         raise MeasureError(f"a characterised slice threshold is not a number ({thresholds!r})") from None
     if not np.all(np.isfinite(levels)) or not np.all(np.diff(levels) > 0):
         raise MeasureError("the characterised slice thresholds don't rise from slice level -32 to +31 "
                            f"({', '.join(f'{value:.3f}' for value in levels)} mV)")
-    steps = np.array([value for _, value in CHARACTERISED_SLICES], dtype=float)
+    steps = np.array([value for _, value in points], dtype=float)
     return float(np.interp(level, steps, levels))
 
 

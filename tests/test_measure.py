@@ -210,6 +210,17 @@ class TestSliceThreshold:
         assert measure.slice_shift(-10, SLICES, CHARACTERISED) == pytest.approx(-3.5 - 9 / 31 * 146.5 - 0.86)
         assert measure.slice_shift(10, SLICES, CHARACTERISED) == pytest.approx(1.2 + 10 / 31 * 145.7 - 0.86)
 
+    def test_levels_between_the_ends_bend_the_line(self):
+        # ss_cold's shape: steep near zero, flat towards the ends
+        bent = SLICES | {"m16_mv": -115.7, "m8_mv": -51.8, "p8_mv": 65.7, "p16_mv": 120.4}
+        assert measure.slice_threshold(-8, bent) == pytest.approx(-51.8)
+        assert measure.slice_threshold(-6, bent) == pytest.approx(-51.8 + 2 / 7 * (51.8 - 3.5))
+        assert measure.slice_threshold(20, bent) == pytest.approx(120.4 + 4 / 15 * (146.9 - 120.4))
+        with pytest.raises(measure.MeasureError):
+            measure.slice_threshold(0, bent | {"m8_mv": -160.0})
+        with pytest.raises(measure.MeasureError):
+            measure.slice_threshold(0, bent | {"p16_mv": "steep"})
+
     @pytest.mark.parametrize("level", [-33, 32, 2.5, True, None, "4"])
     def test_a_level_outside_six_bits_fails(self, level):
         with pytest.raises(measure.MeasureError):

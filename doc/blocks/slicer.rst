@@ -26,16 +26,19 @@ nfet there (see the note on the chain's low-Vt flavour).
 Offset trim
 -----------
 
-The trim is a second, smaller pair (``XMtrp``, ``XMtrn``, 1.26 um low-Vt, a
-quarter of the input pair) with its drains on ``xp`` and ``xn`` and its sources
+The trim is a second, smaller pair (``XMtrp``, ``XMtrn``, 2 um low-Vt, 0.4 of
+the input pair) with its drains on ``xp`` and ``xn`` and its sources
 on the same clocked tail. It acts like a scaled copy of the input, so it
 resets with the latch every cycle and brings no node of its own that could keep
 charge from the last decision. Its gates (``rp5``, ``rn5``) are held static by two
 6-bit R-2R ladders of 50 kohm res_high_po units, one for each side, driven by
 inverters from the trim lines. A bridge resistor of about 12 kohm between the two
 ladder outputs divides their difference down to about +-0.2 V at full code while
-the common mode stays at 63/128 of vdd, near the input common mode. A 35 fF MIM
-capacitor on each gate holds it against kickback from the x nodes.
+the common mode stays at 63/128 of vdd, near the input common mode. A 55 fF MIM
+capacitor on each gate holds it against kickback from the x nodes. The pair was
+1.26 um with 35 fF until the slice pair came in. The slice pair's current lowers
+the integration gain, so every offset grew when referred to the input, and the
+narrower trim ran out of range at ss_hot (the note "Sizing the slice pair").
 
 The code is 6-bit sign-magnitude. ``trim5`` high means a negative code, and a
 positive code moves the threshold up (``q`` needs a larger ``in_p - in_n``). The
