@@ -18,18 +18,18 @@ XMN1 out gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=6 ad=3.48 as=3.
 * active-inductor load
 XMP2 out load_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; 2x the n device
 XMN2 out load_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 ; 5x unit, with the main gm sets the high-frequency gain
-XRG load_gate out vss sky130_fd_pr__res_high_po_0p35 l=1.4 ; about 2.4 kohm, mild peaking above 3 GHz
+XRG load_gate out vss sky130_fd_pr__res_high_po_0p35 l=2.8 ; about 3.7 kohm, peaking from about 2 GHz that wins back the bandwidth of the smaller boost
 
 * low-pass copy of the input
 * The time constant is XRLP against the gates of the tuned gm branch, with no switched capacitor,
-* so the zero falls as the boost rises, by about 3.3x from code 0 to code 15. The corners move the
-* zero against the TIA pole by up to 1.8x at one code, and the sweep lets every corner find codes
+* so the zero falls as the boost rises, by about 3.4x from code 0 to code 15. The corners move the
+* zero against the TIA pole by up to 2x at one code, and the sweep lets every corner find codes
 * on the pole while the top codes stay boosted beyond it at the slow corners.
 XMP3 copy gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; 2x the n device
 XMN3 copy gate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; 8x unit, about 200 ohm of source resistance, small beside XRLP
 XMP4 copy copy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 ; 2x the n device
 XMN4 copy copy vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 ; equal to XMN3, unity-gain copy
-XRLP copy lp vss sky130_fd_pr__res_high_po_5p73 l=38 ; about 2.2 kohm, zero at 0.6 of the TIA pole at code 15 at tt, set in simulation with review_r10_ctle_zero
+XRLP copy lp vss sky130_fd_pr__res_high_po_5p73 l=40 ; about 2.3 kohm, zero at 0.6 of the TIA pole at code 15 at tt, set in simulation with review_r10_ctle_zero
 
 * tuned gm branch
 XMP5 out lp src_p5 vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 nf=3 ad=3.712 as=3.712 pd=27.34 ps=27.34 ; 2x the n device
