@@ -37,8 +37,9 @@ around the circle (a loop dithering evenly over 126, 127, 0 and 1 hands over 127
 mean would give 63). The data code is then formed as the logic forms it, the edge code plus the
 trained data offset modulo 128. ``settled_code_span`` is the spread of those 64 edge codes after
 unwrapping, and the bench prints it beside the codes. The CTLE and VGA codes, the DCOC setting
-(tracking once training is done) and the eight slicer trims are read from the registers, and so
-are the logic's error flags. A flag raised at the handover stops the bench with the flags'
+(tracking once training is done), the eight slicer trims and the slice level are read from the
+registers, and so are the logic's error flags. Both slice DACs get the slice level, as the logic
+holds them once no probe runs. A flag raised at the handover stops the bench with the flags'
 names, because the lane would otherwise be signed off at codes from a logic that reported a
 fault.
 
@@ -204,6 +205,22 @@ transistors, and ss_cold stays at 55% of its eye height against the threshold bu
 eye's centre there lies 45 mV below zero on transistors and 35 mV below on the model. The model
 places its thresholds 0.4 to 0.7 mV lower than the transistors at the same trims, since it uses
 the mean step over the whole code where the fit measured a smaller one about zero.
+
+With the slice level in the slicers and in training (the slicer's block document, Slice level),
+one run of ``signoff sim signoff/piro.toml lane --corner ss_cold -j 1 --at iph_pp=100e-6 --at
+bit_rate=2.5e9`` on the worktree of c73491c's slicer with the training of 1925fd4 (extracted TIA,
+the other blocks' schematics) trained to CTLE 13, VGA 0, data 49, edge 35, trims -1 on the data
+slicers and slice level -6, and carried the period with 0 errors. The eye was 297.2 mV high
+and 0.81 UI wide, with 10.96 pJ a bit, and the model's eye 274.6 mV (7.6% low). The worst data
+slicer (d3) had its lowest one at +97.5 mV and its highest zero at -209.4 mV. Its threshold,
+-32.2 mV from the fit's four slice levels of that run, gave an opening of 259.4 mV, 87.3% of the
+eye height (65.6% against zero, 55.2% before the slice level). That run's fit characterised only
+the slice levels -32, -1, 0 and +31. Bench ``slicer_trim`` at ss_cold puts the threshold at slice
+level -6 about 10 mV below the straight line between -32 and -1 (-37.4 against -27.1 mV at trim
++0), so d3's threshold lay near -42 mV and its opening near 280 mV (94%). The fit now adds the
+levels -16, -8, +8 and +16 for this reason. The eye's centre lay at -56 mV, so training's vertical
+scan on the model stopped about 14 mV short of it. The run took 630 CPU s, the model fit and
+training included.
 
 
 Model eye

@@ -102,8 +102,67 @@ vcm               in         common-mode reference used during calibration
 q, q_b            out        decision, q = 1 when in_p > in_n at the rising edge
 sign_b            in         inverted trim sign (trim5), 0 moves the threshold down
 lvl4 .. lvl0      in         trim magnitude XOR trim5 (trim4 .. trim0 XOR trim5)
+slp, sln          in         slice gates from the slice DAC, about vcm; sln above slp
+                             raises the threshold
 vdd, vss          supply     1.8 V nominal
 ================  =========  ======================================================
+
+Slice level
+-----------
+
+The four data slicers share a threshold offset of their own, the slice level,
+which training sets to the eye's vertical centre (the logic document has the
+register and the vertical scan). It is carried by a third pair on the tail and
+the x nodes, the slice pair (``XMslp``, ``XMsln``, 2.5 um low-Vt, half the input
+pair). Its gates take a static difference from a slice DAC whose outputs sit at
+the input common mode, so the slice pair works at the input pair's operating point
+and the shift is the gate difference times a device ratio. Each gate reaches its
+device through a half-size copy of the input's series switch (gate at vdd) and of
+its neutraliser. The input pair's gates move with the kickback during a decision
+by an amount that depends on the switch, and a slice gate held only by a capacitor
+moved less, so that pair won by 1.4 to 1.7 times at ff_cold and 1.0 to 1.3
+times at ss_cold. With the copies both pairs see the same network. A 140 fF MIM capacitor
+on each of ``slp`` and ``sln`` holds the DAC side of the switch, as the chain's
+output holds ``in_p``. The switches stay on when ``cal`` is high, so calibration
+sees the DAC's code 0 and trims it out with the rest of the offset.
+
+A full-size slice pair tracked better (a gain of 0.98 to 1.07 over the corners),
+but it halved the integration gain and failed the offset row at ss_cold. The note
+"Sizing the slice pair" has the runs. The half-size pair also draws current from
+the x nodes, which is why the trim pair was widened to 2 um.
+
+The slice DAC (``blocks/slice_dac.sp``) is two 6-bit R-2R ladders of the trim's
+50 kohm units (subcircuit ``ladder6``, leg drivers included), a divider to a zero
+point, and the zero point itself:
+
+================  =========  ======================================================
+Port              Direction  Function
+================  =========  ======================================================
+sign_b            in         ~s[5] of the slice level s in two's complement
+lvl4 .. lvl0      in         s[4:0]
+slp, sln          out        gate difference sln - slp of (2s + 1) steps
+zero              out        zero point, the DAC's common mode, no shift
+vdd, vss          supply     1.8 V nominal
+================  =========  ======================================================
+
+The lines carry s + 32 in offset binary. The p ladder's legs take its complement
+and the n ladder's legs the code itself (driven from the p ladder's legs), so
+``sln - slp`` is (2s + 1) vdd/64 before the divider. Codes 0 and -1 sit half a
+step either side of zero, as the trim's +0 and -0 do. Each ladder output falls on
+about 10 kohm to the zero point, which divides the swing to about +-300 mV of gate
+difference at full code. The zero point is a diode-connected low-Vt inverter with
+one finger of the CMFB's devices, so it sits at the chain's trip point, within
+4 mV of ``vcm``, without loading ``vcm`` (a 25 kohm sense node in the lane) with
+the ladders' common-mode current. Ladders and divider are one resistor flavour,
+so the step moves only with vdd and with the slice pair's ratio.
+
+The samplers level holds two DACs. DAC A drives ``slp`` and ``sln`` of d0 and d2,
+DAC B those of d1 and d3, so the logic can move the two groups apart while a probe
+runs. The edge slicers' slice gates sit at their DAC's zero point (e0 and e2 at
+A's, e1 and e3 at B's), which gives them no shift and each DAC the same load
+whatever its code. The lane's ports ``slice_a_4`` .. ``slice_a_0``,
+``slice_sign_b_a`` and the same for ``_b`` carry the lines. Benches without a DAC
+tie ``slp`` and ``sln`` to ``vcm``.
 
 Timing of q
 -----------
@@ -311,17 +370,110 @@ over the code, for the samples whose code is at least 6 in size. That gives
 2.3 mV at tt, 1.7 mV at ss_hot, 1.5 mV at ss_cold, 3.3 mV at ff_cold and 3.1 mV
 at ff_hot, close to the bench.
 
+Figures with the slice pair
+---------------------------
+
+The tables above are the slicer before the slice pair (20bcc63). The figures
+below come from the slicer and slice DAC of c73491c (half-size slice pair, 2 um
+trim pair, 10 um divider), run on the schematic through
+``signoff sim signoff/piro.toml BENCH --corner CORNER -j 1 --out build/signoff/FOLDER``.
+The columns "before" repeat the figures of 20bcc63.
+
+Bench ``slicer_trim`` now also sweeps the slice level at trim +0 with both
+decisions at the input under test (the note "Sizing the slice pair" says why),
+while the trim sweep runs with the slice gates at the DAC's zero point. The gate
+step is ``sln - slp`` per code from an operating point of the DAC alone, at its
+ends. The step figures are the threshold differences over code distance, "mean"
+from -32 to +31 and "middle" from -8 to +8.
+
+=========================================  ========  ========  ========  ========  ========
+Figure                                     tt        ss_hot    ss_cold   ff_cold   ff_hot
+=========================================  ========  ========  ========  ========  ========
+DAC gate step, operating point (mV)        10.03     9.50      9.54      10.56     10.52
+zero point minus vcm (mV)                  1.5       3.0       3.7       -0.1      -0.2
+threshold at slice level -32 (mV)          -173.7    -238.2    -161.2    -212.1    -216.6
+threshold at -16 (mV)                      -80.9     -74.1     -115.7    -99.8     -103.4
+threshold at -8 (mV)                       -36.6     -31.6     -51.8     -46.2     -48.4
+threshold at -1 (mV)                       -0.55     -0.86     -1.33     -0.39     -0.55
+threshold at 0 (mV)                        3.05      1.95      1.48      4.30      4.30
+threshold at +8 (mV)                       44.6      37.9      65.7      56.5      58.5
+threshold at +16 (mV)                      88.8      83.2      120.4     109.6     113.4
+threshold at +31 (mV)                      177.4     238.5     161.5     216.5     220.7
+slice step, mean (mV)                      5.57      7.57      5.12      6.80      6.94
+slice step, middle (mV)                    5.08      4.34      7.34      6.42      6.68
+smallest and largest step (mV)             3.6/5.9   2.8/13.4  1.7/8.0   4.7/7.3   4.8/7.3
+monotonic over the sweep                   yes       yes       yes       yes       yes
+trim step, mean (mV), before               2.47      1.72      1.69      3.18      3.13
+trim step, mean (mV)                       4.32      2.94      2.65      5.79      5.74
+trim range at +31 (mV)                     136.0     92.6      77.7      182.4     180.7
+after a zero minus after a one, +0, (mV)   -0.31     -0.94     -0.94     0         -0.12
+=========================================  ========  ========  ========  ========  ========
+
+The slice level reaches +-161 mV or more at every corner. Around zero the step is
+4.3 mV (ss_hot) to 7.3 mV (ss_cold), a spread of 1.69 against the gate step's
+1.11, and the ends bend in opposite ways at the two slow corners: at ss_cold the
+threshold flattens beyond +-16 (1.7 mV a step at the ends), at ss_hot it
+steepens (13.4 mV a step between -24 and -16). The slice pair's gate runs to
++-150 mV about the common mode there, and at 1.71 V the input path's own switch
+no longer follows as it does near zero. The fit therefore characterises the
+slice level at -32, -16, -8, -1, 0, +8, +16 and +31, and the lane interpolates
+between them. The half-size pair tracks worse than the full-size one did (gain
+0.98 to 1.07), which failed the offset row. The DAC's own step from -1 to 0 is
+0.71 of its others (the ladders' major carry, as in the trim).
+
+The rest of the slicer's figures, with the slice gates on ``vcm``:
+
+=============================================  ===========  ===========  ===========  ===========  ===========
+Figure, this design (before)                   tt           ss_hot       ss_cold      ff_cold      ff_hot
+=============================================  ===========  ===========  ===========  ===========  ===========
+decision, q rising, 1 mV (ps)                  262 (267)    339 (347)    336 (363)    218 (213)    256 (242)
+decision, q falling, 1 mV (ps)                 219 (213)    307 (301)    344 (338)    149 (148)    150 (151)
+decision, q rising, 10 mV (ps)                 219 (217)    289 (289)    288 (297)    168 (164)    184 (179)
+decision, q falling, 10 mV (ps)                169 (166)    230 (228)    220 (226)    123 (121)    136 (134)
+decision, q rising, 100 mV (ps)                180 (178)    239 (239)    253 (258)    138 (136)    154 (151)
+decision, q falling, 100 mV (ps)               129 (127)    177 (176)    180 (184)    96 (93)      113 (110)
+input capacitance, reset phase (fF)            8.15 (8.0)   7.79 (7.7)   7.44 (7.4)   8.15 (8.0)   8.11 (8.0)
+input capacitance, after decision (fF)         11.08 (11.1) 9.78 (9.8)   9.09 (9.1)   11.38 (11.4) 11.21 (11.2)
+input capacitance, cal high (fF)               0.63 (0.63)  0.67 (0.67)  0.66 (0.66)  0.59 (0.59)  0.60 (0.60)
+supply power at 625 MHz (uW)                   149 (138)    134 (124)    127 (118)    169 (158)    185 (169)
+code found with live data (review_r5_cal)      -0 (-0)      -0 (-0)      -0 (-0)      -0 (-0)      -0 (-0)
+threshold at that code (mV)                    -1.32        -0.54        -0.05        -2.00        -1.90
+threshold shift from live data (mV)            0 (0)        0 (0)        0 (0)        0 (0)        0 (0)
+untrimmed threshold, 30 samples (mV)           -57.5, 62.5  -51.5, 57.5  -41.5, 44.5  -68.5, 75.5  -71.5, 78.5
+trim code found, range                         -13, 14      -17, 19      -13, 16      -11, 12      -13, 13
+trimmed threshold, std. dev. (mV)              2.38 (1.69)  2.11 (1.09)  3.47 (1.56)  3.44 (2.65)  2.97 (1.83)
+residual offset, worst of 30 (mV)              4.9 (4.4)    4.4 (2.4)    6.9 (3.4)    7.6 (5.9)    6.4 (4.9)
+=============================================  ===========  ===========  ===========  ===========  ===========
+
+The slicer row (10 mV) holds at every corner, with less margin than before. The
+slice pair's current lowers the integration gain, so the spread of the untrimmed
+threshold grew by about 1.6 (sigma 27.0 mV at tt against 17.0 mV) and the part
+of the offset that calibration can't see grew with it. The wider trim keeps
+every sample within its range (at most 19 of 31 codes). The slice DAC adds about
+124 uA at tt and 192 uA at ff_hot to the supply for each DAC (operating point of
+the DAC alone), about 0.18 pJ a bit for the two at tt. The lane at ss_cold with
+the trained slice level is in the lane's document.
+
 Open items
 ----------
 
-* The trim step is 3.1 to 3.2 mV at the fast corners against 1.7 mV at the slow
-  ones (bench ``slicer_trim``). A step that moves less over corners would bring
-  the worst residual at ff_cold (5.9 mV) closer to the others.
-* At ss_cold the threshold at codes +31 and -31 depends on the last decision by
-  1.9 mV and 2.0 mV. The other codes of the sweep were not measured for this.
+* The slice step around zero runs from 4.3 mV (ss_hot) to 7.3 mV (ss_cold), and
+  its ends bend in opposite ways at the two slow corners. The model takes one
+  mean step a corner (``slice_step_mv``), so at the slow corners its threshold
+  at a slice level beyond about +-8 differs from the transistors'. A full-size
+  slice pair tracked within 7% but failed the offset row. Keeping it would need
+  the integration gain won back first.
+* The trim step is now 4.3 mV at tt and 5.7 to 5.8 mV at the fast corners
+  (2.6 to 2.9 mV at the slow ones), and the worst residual offset is 7.6 mV
+  (ff_cold) against 10 mV.
+* At ss_cold the threshold at trim codes +31 and -31 depends on the last
+  decision by 10.5 mV, since the codes now reach +-78 to +-89 mV and the first
+  edge of the sweep is +-50 mV. At code +0 the memory is -0.94 mV at both slow
+  corners (+0.16 and -0.47 mV before the slice pair).
 * The input capacitance after a decision is 11.1 fF at tt and 11.4 fF at
   ff_cold, above the 10 fF aim. The 5 um pair is needed for the ss_cold decision
   time.
-* The neutralisers load each slicer's clock with up to 4.3 fF more. Only bench
-  ``clk_buf_drive`` at tt was rerun with them (1.4 ps more delay into one
-  slicer). The clocking skew and the lane have not been rerun with this slicer.
+* The neutralisers load each slicer's clock with up to 4.3 fF more, and the
+  slice pair's neutralisers with 0.42 um more. Only bench ``clk_buf_drive`` at tt
+  was rerun with the first ones (1.4 ps more delay into one slicer). The clocking
+  skew has not been rerun with this slicer.
