@@ -208,8 +208,8 @@ the mean step over the whole code where the fit measured a smaller one about zer
 
 With the slice level in the slicers and in training (the slicer's block document, Slice level),
 one run of ``signoff sim signoff/piro.toml lane --corner ss_cold -j 1 --at iph_pp=100e-6 --at
-bit_rate=2.5e9`` on the worktree of c73491c's slicer with the training of 1925fd4 (extracted TIA,
-the other blocks' schematics) trained to CTLE 13, VGA 0, data 49, edge 35, trims -1 on the data
+bit_rate=2.5e9`` with the slicer and slice DAC of c73491c, the fit of 6458444 and the training of
+1925fd4 (extracted TIA, the other blocks' schematics) trained to CTLE 13, VGA 0, data 49, edge 35, trims -1 on the data
 slicers and slice level -6, and carried the period with 0 errors. The eye was 297.2 mV high
 and 0.81 UI wide, with 10.96 pJ a bit, and the model's eye 274.6 mV (7.6% low). The worst data
 slicer (d3) had its lowest one at +97.5 mV and its highest zero at -209.4 mV. Its threshold,
