@@ -215,12 +215,16 @@ and 0.81 UI wide, with 10.96 pJ a bit, and the model's eye 274.6 mV (7.6% low). 
 slicer (d3) had its lowest one at +97.5 mV and its highest zero at -209.4 mV. Its threshold,
 -32.2 mV from the fit's four slice levels of that run, gave an opening of 259.4 mV, 87.3% of the
 eye height (65.6% against zero, 55.2% before the slice level). That run's fit characterised only
-the slice levels -32, -1, 0 and +31. Bench ``slicer_trim`` at ss_cold puts the threshold at slice
-level -6 about 10 mV below the straight line between -32 and -1 (-37.4 against -27.1 mV at trim
-+0), so d3's threshold lay near -42 mV and its opening near 280 mV (94%). The fit now adds the
-levels -16, -8, +8 and +16 for this reason. The eye's centre lay at -56 mV, so training's vertical
-scan on the model stopped about 14 mV short of it. The run took 630 CPU s, the model fit and
-training included.
+the slice levels -32, -1, 0 and +31, so the shift at -6 (-28.7 mV from trim +0) is the straight
+line between -32 and -1. Two other measurements of the shift from 0 to -6 at ss_cold disagree by
+13 mV. Bench ``slicer_trim``, one slicer on its own DAC with the input held through both
+decisions, gives -38.9 mV. The samplers level with both DACs, all eight slicers clocked together
+and a first edge at +50 mV (a deck of the slicer_trim kind, not committed) gives -26.1 mV on each
+of the four data slicers, while edge slicer e0 moves by less than 0.01 mV (0.12 mV at tt). At tt
+the two agree within 1 mV (-29.4 and -28.7 mV). The fit now adds the levels -16, -8, +8 and +16, which the bench shows
+to bend at ss_cold, but which of the two shifts the lane sees at ss_cold is open. The eye's centre
+lay at -56 mV, so training's vertical scan on the model stopped 24 mV short of it. The run took
+630 CPU s, the model fit and training included.
 
 
 Model eye
