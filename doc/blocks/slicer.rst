@@ -466,8 +466,11 @@ Open items
 * At ss_cold the shift from slice level 0 to -6 is -38.9 mV in bench
   ``slicer_trim`` (one slicer, input held through both decisions) and -26.1 mV
   in the samplers level with both DACs, all eight slicers clocked together and a
-  first edge at +50 mV (a deck of the slicer_trim kind, not committed). At tt the
-  two agree within 1 mV. Which one the lane sees at ss_cold is open.
+  first edge at +50 mV (a deck of the slicer_trim kind, not committed). At -16
+  that deck found no threshold above -250 mV at ss_cold, against -115.7 mV in
+  the bench, so its first edge's step, which the input switch follows slowly at
+  ss_cold, is a likely part of the difference. At tt the two agree within 1 mV
+  at -6 and 2.3 mV at -16. Which shift the lane sees at ss_cold is open.
 * The trim step is now 4.3 mV at tt and 5.7 to 5.8 mV at the fast corners
   (2.6 to 2.9 mV at the slow ones), and the worst residual offset is 7.6 mV
   (ff_cold) against 10 mV.
