@@ -146,7 +146,17 @@ MISMATCH_DIR=build/frontend_mismatch_c15` (20 fixed seeds, 70 uA average), again
 | Flag's low edge above 20 uA / high edge below 200 uA | 4 / 0 of 20 | 9 / 4 of 19 |
 | Bandwidth | 2.22 to 2.63 GHz | 2.35 to 3.77 GHz |
 
-MISMATCH_C8
+At the code that training chose at ss_cold, `make frontend-mismatch
+MISMATCH_POINTS=ss_cold:8:0 MISMATCH_DIR=build/frontend_mismatch_c8` left no sample out of the
+DCOC's range, none below 63 dBohm (76.3 to 77.9 dBohm), and in every sample the flag's edges
+lie outside 20 to 200 uA (low edge 7.0 to 18.3 uA, high edge 213.0 to 225.4 uA). The CTLE's DC gain spans
+-11.8 to -9.2 dB (-10.6 dB nominal) and the TIA output -46.4 to +53.0 mV from its reference
+(sigma 29.3 mV). The bandwidth spans 1.57 to 1.85 GHz, and two of the 20 samples (1.565 GHz and
+1.597 GHz) fall below the 1.6 GHz of the bandwidth row, which is judged at the nominal point
+(1.74 GHz). The two points took 948 CPU s (CTLE 15) and 1,121 CPU s (CTLE 8), nominal runs
+included. They must run one after the other, because the target writes every point of a corner
+into the same run folder: a first try that started both at once stopped the second with "another
+run is using build/signoff/frontend_mismatch_ss_cold_samples".
 
 Linearity, `make equalizer-linearity CORNER=C` (the gain change at 100 uA peak to peak against
 the small-signal gain, then the 1 dB compression input). The CTLE's input and the VGA's worst
@@ -174,7 +184,7 @@ document.
 
 CPU seconds (user and system) of each run: afe 121 to 146 s a corner, noise 121 to 126 s,
 review_r10_ctle_zero 42 s for all five corners, frontend_codes 109 s, ctle_ac 50 s,
-equalizer_linearity 32 to 59 s a corner, the mismatch target at CTLE 15 948 s, each beside
+equalizer_linearity 32 to 59 s a corner, the mismatch target 948 s at CTLE 15 and 1,121 s at CTLE 8, each beside
 other work on the machine. The attempts took 6 to 11 s a corner on the R10 deck and about
 20 s a corner on frontend_codes, and 120 to 130 s for each afe run.
 
