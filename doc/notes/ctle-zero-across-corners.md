@@ -20,11 +20,13 @@ resistance and 160 ohm against that MIM. Every part of it moves the same way ove
 corners: the copy inverter, the resistor and the MIM are all slower or larger at ss and faster
 or smaller at ff, and B rises at ss because the copy stage's gain is closer to one there. The
 TIA pole, on the other hand, hardly moves with the process (297 MHz at ss_cold, 287 MHz at
-ff_cold). A zero that is flat over the codes can therefore sit on the pole at tt only.
+ff_cold). A zero that is flat over the codes can therefore sit on the pole at one corner only.
+The copy stage's gain is 0.900 at ss_cold and 0.805 at ff_hot (the note on the equaliser's
+linear range), and near cancellation that alone moves B at code 15 by about 1.7 times.
 
-At code 15 the gm branch cancels 93% of the main path at DC, so a few percent of mismatch in
-that ratio moves the DC gain by a factor of two (W3), and every offset of the chain reaches the
-TIA output divided by that small gain.
+At code 15 the gm branch cancelled most of the main path at DC (the DC gain sat 16.4 dB below
+code 0's at ss_cold), so a few percent of mismatch in that ratio moved the DC gain by a factor
+of two (W3), and every offset of the chain reaches the TIA output divided by that small gain.
 
 ## Fix
 
@@ -181,6 +183,17 @@ at CTLE 0, are those of before.
 ss_cold, and `frontend_codes` at VGA code 0 gives 1.66 GHz at ff_hot and 3.12 GHz at ff_cold at
 CTLE 15, against 0.46 GHz and 0.54 GHz before. The block figures are in the equalizer
 document.
+
+The two planted faults that the front-end rows catch were checked outside `signoff`, on copies
+in a scratch folder. With the divider's MIM slip (tests/faults/ctle_divider_cap.patch) the
+frontend_codes deck at ss_hot reaches 0.36 to 1.07 GHz over the CTLE codes at VGA code 0, so the
+bandwidth row fails at whatever code training takes. With the common-mode hold's diode fault
+(tests/faults/cmfb_diode_width.patch), the afe command (`python3 -m piro.fit afe`) run on the
+ss_hot header and netlist of the afe bench above, with the diode widths patched, trained to
+CTLE 12 / VGA 3 and gave 58.6 dBohm against the row's 63 dBohm (and a fit misfit 8.5 points past
+its bound), so that fault still fails its row.
+
+MODEL_LANE
 
 CPU seconds (user and system) of each run: afe 121 to 146 s a corner, noise 121 to 126 s,
 review_r10_ctle_zero 42 s for all five corners, frontend_codes 109 s, ctle_ac 50 s,
