@@ -20,11 +20,13 @@ resistance and 160 ohm against that MIM. Every part of it moves the same way ove
 corners: the copy inverter, the resistor and the MIM are all slower or larger at ss and faster
 or smaller at ff, and B rises at ss because the copy stage's gain is closer to one there. The
 TIA pole, on the other hand, hardly moves with the process (297 MHz at ss_cold, 287 MHz at
-ff_cold). A zero that is flat over the codes can therefore sit on the pole at tt only.
+ff_cold). A zero that is flat over the codes can therefore sit on the pole at one corner only.
+The copy stage's gain is 0.900 at ss_cold and 0.805 at ff_hot (the note on the equaliser's
+linear range), and near cancellation that alone moves B at code 15 by about 1.7 times.
 
-At code 15 the gm branch cancels 93% of the main path at DC, so a few percent of mismatch in
-that ratio moves the DC gain by a factor of two (W3), and every offset of the chain reaches the
-TIA output divided by that small gain.
+At code 15 the gm branch cancelled most of the main path at DC (the DC gain sat 16.4 dB below
+code 0's at ss_cold), so a few percent of mismatch in that ratio moved the DC gain by a factor
+of two (W3), and every offset of the chain reaches the TIA output divided by that small gain.
 
 ## Fix
 
@@ -146,7 +148,17 @@ MISMATCH_DIR=build/frontend_mismatch_c15` (20 fixed seeds, 70 uA average), again
 | Flag's low edge above 20 uA / high edge below 200 uA | 4 / 0 of 20 | 9 / 4 of 19 |
 | Bandwidth | 2.22 to 2.63 GHz | 2.35 to 3.77 GHz |
 
-MISMATCH_C8
+At the code that training chose at ss_cold, `make frontend-mismatch
+MISMATCH_POINTS=ss_cold:8:0 MISMATCH_DIR=build/frontend_mismatch_c8` left no sample out of the
+DCOC's range, none below 63 dBohm (76.3 to 77.9 dBohm), and in every sample the flag's edges
+lie outside 20 to 200 uA (low edge 7.0 to 18.3 uA, high edge 213.0 to 225.4 uA). The CTLE's DC gain spans
+-11.8 to -9.2 dB (-10.6 dB nominal) and the TIA output -46.4 to +53.0 mV from its reference
+(sigma 29.3 mV). The bandwidth spans 1.57 to 1.85 GHz, and two of the 20 samples (1.565 GHz and
+1.597 GHz) fall below the 1.6 GHz of the bandwidth row, which is judged at the nominal point
+(1.74 GHz). The two points took 948 CPU s (CTLE 15) and 1,121 CPU s (CTLE 8), nominal runs
+included. They must run one after the other, because the target writes every point of a corner
+into the same run folder: a first try that started both at once stopped the second with "another
+run is using build/signoff/frontend_mismatch_ss_cold_samples".
 
 Linearity, `make equalizer-linearity CORNER=C` (the gain change at 100 uA peak to peak against
 the small-signal gain, then the 1 dB compression input). The CTLE's input and the VGA's worst
@@ -172,9 +184,20 @@ ss_cold, and `frontend_codes` at VGA code 0 gives 1.66 GHz at ff_hot and 3.12 GH
 CTLE 15, against 0.46 GHz and 0.54 GHz before. The block figures are in the equalizer
 document.
 
+The two planted faults that the front-end rows catch were checked outside `signoff`, on copies
+in a scratch folder. With the divider's MIM slip (tests/faults/ctle_divider_cap.patch) the
+frontend_codes deck at ss_hot reaches 0.36 to 1.07 GHz over the CTLE codes at VGA code 0, so the
+bandwidth row fails at whatever code training takes. With the common-mode hold's diode fault
+(tests/faults/cmfb_diode_width.patch), the afe command (`python3 -m piro.fit afe`) run on the
+ss_hot header and netlist of the afe bench above, with the diode widths patched, trained to
+CTLE 12 / VGA 3 and gave 58.6 dBohm against the row's 63 dBohm (and a fit misfit 8.5 points past
+its bound), so that fault still fails its row.
+
+MODEL_LANE
+
 CPU seconds (user and system) of each run: afe 121 to 146 s a corner, noise 121 to 126 s,
 review_r10_ctle_zero 42 s for all five corners, frontend_codes 109 s, ctle_ac 50 s,
-equalizer_linearity 32 to 59 s a corner, the mismatch target at CTLE 15 948 s, each beside
+equalizer_linearity 32 to 59 s a corner, the mismatch target 948 s at CTLE 15 and 1,121 s at CTLE 8, each beside
 other work on the machine. The attempts took 6 to 11 s a corner on the R10 deck and about
 20 s a corner on frontend_codes, and 120 to 130 s for each afe run.
 
