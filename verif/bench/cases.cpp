@@ -745,42 +745,77 @@ Outcome heights_trim_high()
     return probe_heights(3.2);
 }
 
-// The tied code with the larger vertical opening wins. A first training, with a slice step of
-// 7 mV so that no scan reaches an end of the range, finds the tied code with the best score;
-// a second clips that code's eye at +-50 mV, which keeps its width at the probes' 19 mV, and
-// training must then take the scanned code with the largest opening instead.
+int distinct_openings(const train_result& result)
+{
+    std::vector<int> seen;
+    for (int i = 0; i < result.verticals - 1; i++) {
+        int opening = train_opening(&result.vertical[i]);
+        if (std::find(seen.begin(), seen.end(), opening) == seen.end()) seen.push_back(opening);
+    }
+    return (int)seen.size();
+}
+
+// The tied code with the larger vertical opening wins. A first training on a quiet lane, with a
+// slice step of 7 mV so that no scan reaches an end of the range, scans its tied codes. A second
+// clips the eyes of the two best-scored of them at 0.6 of their smaller half opening, which
+// shortens each eye and keeps most of its width at the probes' 19 mV, so the codes that the
+// second training scans differ in opening. Training must take the scanned code with the largest
+// opening (then the higher score, then the smaller code), and a clipped code must not win. The
+// scores tie within a step, so which codes the second training scans is not fixed, and the note
+// says whether a clipped code was among them.
 Outcome vertical_choice()
 {
+    const double step_mv = 7.0;
     Outcome out;
     harness::in_model();
-    model_set_steps(-1.0, 7.0);
+    model_set_noise(0.0, 0.0);
+    model_set_steps(-1.0, step_mv);
     train_result first{};
     out.require(bring_up(first, ""), "not trained");
+    out.require(first.verticals >= 3, "only " + std::to_string(first.verticals - 1) + " tied codes scanned first");
     if (!out.pass) return out;
-    int clipped = first.vertical[0].ctle;
-
+    std::vector<int> clipped;
     harness::in_model();
-    model_set_ctle_clip(clipped, 50.0);
+    for (int i = 0; i < 2; i++) {
+        const train_vertical& scan = first.vertical[i];
+        double clip_mv = 0.6 * step_mv * std::min(scan.top, -scan.bottom);
+        model_set_ctle_clip(scan.ctle, clip_mv);
+        clipped.push_back(scan.ctle);
+    }
+
     train_result result{};
-    out.require(bring_up(result, ""), "not trained with CTLE " + std::to_string(clipped) + " clipped");
+    out.require(bring_up(result, ""), "not trained with two codes clipped");
     if (!out.pass) return out;
 
     const train_vertical* widest = nullptr;
-    const train_vertical* clipped_scan = nullptr;
+    const train_point* widest_point = nullptr;
+    int contested = 0;
     std::string openings;
     for (int i = 0; i < result.verticals - 1; i++) {
         const train_vertical& scan = result.vertical[i];
-        openings += (openings.empty() ? "" : ", ") + std::to_string(scan.ctle) + ": " + std::to_string(train_opening(&scan));
-        if (scan.ctle == clipped) clipped_scan = &scan;
-        if (!widest || train_opening(&scan) > train_opening(widest)) widest = &scan;
+        const train_point* point = nullptr;
+        for (int j = 0; j < result.points; j++)
+            if (result.trace[j].ctle == scan.ctle && result.trace[j].vga == scan.vga) point = &result.trace[j];
+        bool is_clipped = std::find(clipped.begin(), clipped.end(), scan.ctle) != clipped.end();
+        contested += is_clipped;
+        openings += (openings.empty() ? "" : ", ") + std::to_string(scan.ctle) + (is_clipped ? " (clipped): " : ": ")
+                    + std::to_string(train_opening(&scan));
+        if (!widest || train_opening(&scan) > train_opening(widest)
+            || (train_opening(&scan) == train_opening(widest)
+                && (train_score(point) > train_score(widest_point)
+                    || (train_score(point) == train_score(widest_point) && scan.ctle < widest->ctle)))) {
+            widest = &scan;
+            widest_point = point;
+        }
     }
     out.require(result.scan_limit == 0, std::to_string(result.scan_limit) + " scans reached the end of the range");
     out.require(result.verticals >= 3, "only " + std::to_string(result.verticals - 1) + " tied codes scanned");
-    out.require(clipped_scan != nullptr, "clipped CTLE " + std::to_string(clipped) + " left the tie");
+    out.require(widest_point && (distinct_openings(result) > 1), "the scanned codes' openings don't differ (" + openings + ")");
     out.require(widest && widest->ctle == result.ctle, "trained CTLE " + std::to_string(result.ctle) + " against openings "
                                                            + openings);
-    out.require(result.ctle != clipped, "the clipped code won");
-    out.note("CTLE " + std::to_string(clipped) + " clipped; openings " + openings + "; trained CTLE "
+    out.require(std::find(clipped.begin(), clipped.end(), result.ctle) == clipped.end(), "a clipped code won");
+    out.note("CTLE " + std::to_string(clipped[0]) + " and " + std::to_string(clipped[1]) + " clipped, "
+             + std::to_string(contested) + " scanned again; openings " + openings + "; trained CTLE "
              + std::to_string(result.ctle));
     return out;
 }
