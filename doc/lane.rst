@@ -226,6 +226,13 @@ to bend at ss_cold, but which of the two shifts the lane sees at ss_cold is open
 lay at -56 mV, so training's vertical scan on the model stopped 24 mV short of it. The run took
 630 CPU s, the model fit and training included.
 
+The same command at tt, with the slicer, DAC and fit of c73491c (eight slice levels), trained to
+CTLE 7, VGA 0, data 91, edge 76, trims -1 on the data slicers and slice level 0, and carried the
+period with 0 errors: an eye of 329.1 mV and 0.94 UI, 21.69 pJ a bit, the model's eye 1.7% off.
+The worst data slicer (d3, +167.6 / -161.4 mV, threshold -4.05 mV) opened 314.8 mV, 95.7% of the
+eye height (98.1% against zero). The run took 733 CPU s. The other three corners were not run
+with the slice level.
+
 
 Model eye
 ---------

@@ -441,7 +441,7 @@ threshold at that code (mV)                    -1.32        -0.54        -0.05  
 threshold shift from live data (mV)            0 (0)        0 (0)        0 (0)        0 (0)        0 (0)
 untrimmed threshold, 30 samples (mV)           -57.5, 62.5  -51.5, 57.5  -41.5, 44.5  -68.5, 75.5  -71.5, 78.5
 trim code found, range                         -13, 14      -17, 19      -13, 16      -11, 12      -13, 13
-trimmed threshold, std. dev. (mV)              2.38 (1.69)  2.11 (1.09)  3.47 (1.56)  3.44 (2.65)  2.97 (1.83)
+trimmed threshold, std. dev. (mV)              2.38 (1.69)  2.11 (1.09)  3.45 (1.56)  3.44 (2.65)  2.97 (1.83)
 residual offset, worst of 30 (mV)              4.9 (4.4)    4.4 (2.4)    6.9 (3.4)    7.6 (5.9)    6.4 (4.9)
 =============================================  ===========  ===========  ===========  ===========  ===========
 
