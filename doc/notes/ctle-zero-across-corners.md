@@ -81,7 +81,8 @@ is smooth, and code 0 to code 15 span 3.6 times.
 
 The afe bench then showed the failure that decided the rest. On D38, `signoff sim
 signoff/piro.toml afe --corner ss_hot` trained to CTLE 13 / VGA 0, not 15, and gave 1.52 GHz
-against the bandwidth row's 1.6 GHz. Training at ss_hot settles where the zero sits near 0.7 of
+against the bandwidth row's 1.6 GHz (ss_cold trained to CTLE 14 / VGA 0 with 73.2 dBohm and
+2.10 GHz in the same run of b0bee0f). Training at ss_hot settles where the zero sits near 0.7 of
 the pole, and the bandwidth there follows the boost at that code. With the resistor at 1.5 kohm
 (E1) it trained to 14 and gave 1.71 GHz, and the zero's sweep no longer reached the pole at
 the fast corners. A main inverter of 14 units with the gm branch scaled to match (E2) gave
@@ -193,13 +194,23 @@ ss_hot header and netlist of the afe bench above, with the diode widths patched,
 CTLE 12 / VGA 3 and gave 58.6 dBohm against the row's 63 dBohm (and a fit misfit 8.5 points past
 its bound), so that fault still fails its row.
 
-MODEL_LANE
+With today's training, the model bench (`signoff sim signoff/piro.toml model --corner C -j 1`
+at f3444d3) trained to CTLE 8 / VGA 0 at ss_cold in 198.7 us and to CTLE 15 / VGA 0 at ff_hot
+in 183.7 us, and the soak carried 10,150,176 and 10,150,144 bits with 0 errors and 0 retrains (model
+noise 3.02 and 1.35 mV rms, fit misfit -2.02 and -1.44 points, 8.4 and 9.1 CPU minutes). The
+lane bench at ff_hot (`signoff sim signoff/piro.toml lane --corner ff_hot --at iph_pp=100e-6
+--at bit_rate=2.5e9 -j 1`, extracted TIA, other blocks schematic, 667 CPU s) trained to 15 / 0
+and carried the 127 bits with 0 errors, an eye of 130.4 mV and 0.94 UI, 35.4 pJ/bit, and a model
+eye of 144.3 mV (10.7% high). The worst data slicer (d3) opens 121.8 mV against its threshold,
+and the transistors sample 23.7 ps ahead of their eye centre (26.2 ps on the model). In CI's run
+of 9af7761 the same corner trained to 11 / 2 with 119.2 mV, 0.76 UI and a model eye 15.5% high.
+The lane was not run at the other corners.
 
 CPU seconds (user and system) of each run: afe 121 to 146 s a corner, noise 121 to 126 s,
 review_r10_ctle_zero 42 s for all five corners, frontend_codes 109 s, ctle_ac 50 s,
 equalizer_linearity 32 to 59 s a corner, the mismatch target 948 s at CTLE 15 and 1,121 s at CTLE 8, each beside
-other work on the machine. The attempts took 6 to 11 s a corner on the R10 deck and about
-20 s a corner on frontend_codes, and 120 to 130 s for each afe run.
+other work on the machine. The attempts took 1,268 CPU s in 125 ngspice runs (6 to 11 s a corner on the R10 deck, about
+20 s a corner on frontend_codes), and 116 to 131 s for each afe run.
 
 ## What is left
 
@@ -213,8 +224,8 @@ other work on the machine. The attempts took 6 to 11 s a corner on the R10 deck 
   new training rule that picks, among CTLE codes tied on eye width, the one with the largest
   vertical opening was not on this branch, and it may settle at other codes.
 - Training now takes CTLE 8 at ss_cold, where the front end has about 11 dB more gain than at
-  the old CTLE 15, so the slicers see a larger eye there. The lane was not run at the slow
-  corners, and the eye's spread over the corners was not measured.
+  the old CTLE 15, so the slicers see a larger eye there. The lane was run at ff_hot only, so
+  neither the slow corners' eyes nor the eye's spread over the corners was measured.
 - The CTLE's own bandwidth is 3.6 to 3.9 GHz at ss_hot and 3.9 to 4.2 GHz at ss_cold, under the
   4 GHz per stage of finding R11.
 - At VGA code 4, the registers' reset code, the front end no longer reaches 1.6 GHz at ss_hot
