@@ -73,7 +73,8 @@ the corners at code 0 from 1.9 to 1.7 times, but the resistor and the MIM move t
 process corner (14% and 11% in the kit), so the spread did not close. The gm branch's gates then
 set the top codes, and the zero fell to a third of the pole there. The B attempts show the
 trade that remains. Lowering the top code's zero at the fast corners lowers it at ss_hot as well,
-because the zero at one code still moves by 1.8 to 2.5 times between ss_cold and ff_hot, and
+because the zero over the pole at one code still moves by 2.1 to 2.4 times between ss_cold and
+ff_hot (B8), and
 the front end's bandwidth at the top code at ss_hot falls with it. In C1 the switches were
 shrunk to suit the small MIM steps, and their junctions had been a good part of the low-pass
 node's capacitance at the top codes, so the zero rose. Without the switched MIM (D38) the sweep
