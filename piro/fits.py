@@ -585,8 +585,8 @@ SLICER_FIRST_EDGE = 0.05
 # slice levels the fit characterises, and their search: +-250 mV to 0.24 mV. The shift bends at
 # ss_cold (8 mV a step near zero, under 2 mV at the ends), so four levels lie between the ends.
 SLICE_LEVELS = {"m32": -32, "m16": -16, "m8": -8, "m1": -1, "z0": 0, "p8": 8, "p16": 16, "p31": 31}
-SLICE_RANGE = (-0.25, 0.25)
-SLICE_STEPS = 11
+SLICE_RANGE = (-0.4, 0.4)
+SLICE_STEPS = 12
 CLOCK_START, CLOCK_EDGE, CLOCK_OHMS, LINE_EDGE = 0.5e-9, 50e-12, 50.0, 50e-12
 CLOCK_SETTLE = 2
 

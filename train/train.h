@@ -19,7 +19,7 @@ extern "C" {
 
 /* Probe heights are set in mV and converted once with the slice DAC's nominal step, since the
    logic can't measure a voltage and the slice step tracks over the corners by design (X4). */
-#define TRAIN_SLICE_STEP_MV 4.7
+#define TRAIN_SLICE_STEP_MV 5.6
 #define TRAIN_PROBE_MV 20.0  /* half height of a width probe (U2) */
 #define TRAIN_FLOOR_MV 45.0  /* half height asked of the eye at the VGA floor, 18 trim steps at tt before the slice DAC */
 #define TRAIN_STEPS(mv) ((int)((mv) / TRAIN_SLICE_STEP_MV + 0.5))
