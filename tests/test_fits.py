@@ -395,7 +395,7 @@ class TestParams:
             params.parse(text)
 
     def test_slice_step_is_read_and_kept(self, tmp_path):
-        values = params.parse(Path(CASE).read_text().replace("slice_step_mv 4.7", "slice_step_mv 2.35"))
+        values = params.parse(Path(CASE).read_text().replace("slice_step_mv 5.6", "slice_step_mv 2.35"))
         assert values["slice_step_mv"] == 2.35
         assert params.read(params.write(tmp_path / "again.params", values))["slice_step_mv"] == 2.35
 
