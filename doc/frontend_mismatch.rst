@@ -340,48 +340,6 @@ in ``signoff/pending``).
 The cause and the proposed fixes are in the note on the DCOC's range under mismatch. None is
 built, and the blocks are unchanged.
 
-Rerun with the sweeping CTLE zero
---------------------------------
-
-Revision f3444d3 changed the CTLE's code map (the note on the CTLE zero across the corners). Its
-top code keeps a DC gain of -16.5 dB at ss_cold instead of -22.8 dB, and training at ss_cold now
-settles at CTLE 8 / VGA 0. ``make frontend-mismatch MISMATCH_POINTS=ss_cold:N:0
-MISMATCH_DIR=build/frontend_mismatch_cN`` was run at both codes, one after the other, with the
-same seeds, extracted TIA and schematic blocks. tt and ff_hot were not rerun.
-
-.. list-table:: ss_cold at f3444d3, 20 samples
-   :header-rows: 1
-
-   * - Figure
-     - CTLE 15 / VGA 0
-     - CTLE 8 / VGA 0
-   * - samples out of the DCOC's range
-     - 0
-     - 0
-   * - samples below 63 dBohm at 100 MHz
-     - 0 (70.6 to 74.4 dBohm)
-     - 0 (76.3 to 77.9 dBohm)
-   * - CTLE DC gain, signal half (dB)
-     - -16.5 nominal, -20.9 to -13.9, sigma 1.7
-     - -10.6 nominal, -11.8 to -9.2, sigma 0.7
-   * - TIA output minus reference (mV)
-     - -116.9 to +93.9, sigma 63.5
-     - -46.4 to +53.0, sigma 29.3
-   * - sink current (uA)
-     - 56.5 to 81.2
-     - 64.4 to 76.2
-   * - flag's low edge above 20 uA, high edge below 200 uA
-     - 4 and 0 samples
-     - 0 and 0 samples
-   * - -3 dB bandwidth (GHz)
-     - 2.43 nominal, 2.22 to 2.63
-     - 1.74 nominal, 1.57 to 1.85
-
-No sample lost the sign of the DC gain at either code. The TIA output's offset from the dummy
-fell from a sigma of 268 mV to 64 mV at CTLE 15, as the DC gain doubled and the share of the
-chain's offsets that the sink must carry fell with it. At CTLE 8 two samples (1.565 GHz and
-1.597 GHz) fall below the bandwidth row's 1.6 GHz, which is judged at the nominal point.
-
 What the runs leave out
 -----------------------
 

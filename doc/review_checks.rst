@@ -99,13 +99,12 @@ the model are checked when those parts are built (see the design review table).
        CTLE code 0 and VGA code 0.
    * - R10
      - ``review_r10_ctle_zero``
-     - all five
-     - With the extracted TIA and the CTLE of revision f3444d3, the TIA input pole with
-       photodiode, bond wire and pad fits to 242 MHz (ff_hot) to 297 MHz (ss_cold). The CTLE
-       zero now falls with the code and sweeps across the pole at every corner: within 20% at
-       codes 8 to 12 at tt, 7 to 11 at ss_hot, 4 to 9 at ss_cold, 11 to 14 at ff_cold and 13 to
-       15 at ff_hot. At ff_hot the sweep stops at 0.94 of the pole (code 15), short of 0.8 (see
-       the note on the CTLE zero across the corners).
+     - tt, ss_cold
+     - With the TIA sized for noise (schematic, revision b69e92f), the TIA input pole with
+       photodiode, bond wire and pad fits to 306 MHz (tt) and 321 MHz (ss_cold). The CTLE zero
+       over that pole runs from 1.18 (code 0) to 0.86 (code 15) at tt, within 20% at every code,
+       and from 0.92 to 0.53 at ss_cold, within 20% for codes 0 to 3 only. The pole rises about
+       5% towards the cold corner while the zero falls, so the zero was centred at tt.
    * - R11
      - ``review_r11_bandwidth``
      - ss_cold

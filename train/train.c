@@ -131,12 +131,9 @@ static int floor_half(int sum)
     return sum >= 0 ? sum / 2 : -((1 - sum) / 2);
 }
 
-/* A scan that reached an end of the range has not found that edge, so its opening is only a
-   lower bound. It still ranks by that bound: an eye taller than the range is a tall eye, and
-   ranking it last would hand the choice to the shorter ones. */
 int train_opening(const struct train_vertical *scan)
 {
-    return scan->top - scan->bottom;
+    return scan->limit ? -1 : scan->top - scan->bottom;
 }
 
 static void vertical_scan(struct train_result *result, int ctle, int vga, int offset, FILE *trace)
@@ -264,7 +261,7 @@ static const struct train_point *best(const struct train_result *result)
 }
 
 /* Among the tied codes the larger vertical opening wins, then the higher score, then the smaller
-   CTLE code. Scans that reached both ends of the range tie, and the score decides. */
+   CTLE code. A scan that reached the end of the slice range ranks below every other. */
 static int taller(const struct train_vertical *scan, const struct train_point *point,
                   const struct train_vertical *winner_scan, const struct train_point *winner)
 {

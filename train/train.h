@@ -40,7 +40,7 @@ struct train_vertical {
     int offset;
     int top;
     int bottom;
-    int limit;   /* the scan ended at an end of the slice range, so its opening is a lower bound */
+    int limit;   /* the scan ended at the end of the slice range, so its opening is unknown */
 };
 
 struct train_result {
@@ -70,7 +70,7 @@ int train_lane(struct train_result *result, FILE *trace);
 /* half the error-free span in half steps, -1 where the operating offset fails */
 int train_score(const struct train_point *point);
 
-/* top minus bottom in slice steps, a lower bound for a scan that reached an end of the range */
+/* top minus bottom in slice steps, -1 for a scan that reached the end of the range */
 int train_opening(const struct train_vertical *scan);
 
 /* the margin scan's own steps, for the bench: train_begin takes the loop gains and the operating

@@ -8,13 +8,11 @@ Every amplifier inverter of the chain is the same low-Vt pair: sky130_fd_pr__nfe
 CTLE
 ----
 
-One ``ctle`` instance is one half. Both inverters of the CTLE take their gate from a divider tap, not from the TIA output itself. The main inverter (12 units) drives the output. A copy inverter (8 units, with an equal diode-connected inverter as its load) repeats the tap at unity gain and drives a 2.3 kohm res_high_po into the node ``lp``, which is loaded only by the gates of the tuned gm branch. The gm branch inverts ``lp`` back onto the output, so it subtracts a low-pass copy of the input from the main path. At DC the two nearly cancel, and above the low-pass pole only the main inverter is left, which gives a zero B times below the low-pass pole, with B = gm_main / (gm_main - gm_lowpass).
+One ``ctle`` instance is one half. Both inverters of the CTLE take their gate from a divider tap, not from the TIA output itself. The main inverter (12 units) drives the output. A copy inverter (8 units, with an equal diode-connected inverter as its load) repeats the tap at unity gain and drives a 100 ohm res_high_po into the node ``lp``. That node is loaded by the gates of the tuned gm branch and by four MIM steps. The gm branch inverts ``lp`` back onto the output, so it subtracts a low-pass copy of the input from the main path. At DC the two nearly cancel, and above the low-pass pole only the main inverter is left, which gives a zero B times below the low-pass pole, with B = gm_main / (gm_main - gm_lowpass).
 
-The code sets B. Each code bit enables a binary step of the gm branch (0.42 unit for bit 0, the narrowest low-Vt device) on top of a base of 6.4 units. The base and every step sit behind source switches of the same proportions, always on for the base, so the gm ratio holds over the corners. The low-pass time constant hardly changes with the code, so the zero falls as the boost rises, from about 560 MHz at code 0 to 160 MHz at code 15 at tt. That sweep is deliberate. The corners move the CTLE's zero against the TIA pole by up to two times at one code (the copy inverter, the resistor and the gates are all slower at ss, while the TIA pole hardly moves with the process), so a zero that stayed put over the codes could sit on the pole at one corner only. With the sweep every corner has codes on the pole, and training chooses among them (see the note on the CTLE zero across the corners). The output load is an active inductor of 5 units whose gate is fed through 3.7 kohm, which peaks from about 2 GHz and gives back the bandwidth that the smaller boost costs.
+The code sets B. Each code bit enables a binary step of the gm branch (0.51 unit for bit 0) and at the same time disconnects a MIM step, so the low-pass pole rises with the boost and the zero stays near the TIA input pole, about 280 MHz at tt. The MIM steps are 60 fF, 129 fF, 305 fF and 645 fF for bits 0 to 3. They are not binary, because the zero is B times the time constant and B grows faster than linearly with the code, so each size was set in simulation against review_r10_ctle_zero at tt and ss_cold. The base of the gm branch (6.4 units) and every step sit behind source switches of the same proportions, always on for the base, so the gm ratio holds over the corners. The low-pass time constant is the copy inverter's source resistance (about 200 ohm at tt) and a 160 ohm resistor, against the gates and the MIM, so the zero follows the inverter speed as well as the resistor and capacitor corners. The output load is an active inductor of 5 units whose gate is fed through 2.4 kohm, which adds a little peaking above 3 GHz.
 
-The top code's boost is held to about 19 dB at ss_cold, so its DC gain stays at -16.5 dB there, 2.1 times the -22.7 dB of the old code map. The smaller the DC gain, the more a mismatch of the gm ratio moves it, and every offset of the chain reaches the TIA output divided by it (see the document on the front end under mismatch).
-
-For example, at code 10 and tt the CTLE, divider included, has -12.0 dB at DC, the zero at 278 MHz and a peak of +1.6 dB, so the boost from DC to the peak is 13.7 dB.
+For example, at code 10 and tt the CTLE, divider included, has -13.8 dB at DC, the zero at 251 MHz and a peak of +0.4 dB, so the boost from DC to the peak is 14.1 dB and the fitted zero-to-pole ratio is 14.3 dB.
 
 A feedback form, in which a low-passed copy of the output drives the tuned branch back onto the output, would fix the zero by the RC alone. By hand calculation the branch then needs B - 1 times the output conductance, and its drain capacitance by itself keeps the output pole below 5 GHz at B = 10 at ss_cold, so we did not use it.
 
@@ -115,9 +113,9 @@ The first lane started at CTLE code 10 and VGA code 4, chosen for the first TIA.
 Results
 -------
 
-All figures come from the schematic, with the TIA sized for noise. The CTLE's figures are from revision f3444d3, which let the zero sweep over the codes, and the VGA's from revision 2e22e9b, which put the divider in and cut the VGA's load steps. The cmfb_hold table is older and was not rerun. Each bench was run with ``signoff sim signoff/piro.toml BENCH --corner C``, where BENCH is the name in the table heading.
+All figures come from the schematic, with the TIA sized for noise and the MIM steps above. The CTLE's and the VGA's figures are from revision 2e22e9b, which put the divider in and cut the VGA's load steps, and the ctle_ac bench was also run at ss_hot and ff_hot for the divider. The cmfb_hold table is older and was not rerun. Each bench was run at tt and at ss_cold with ``signoff sim signoff/piro.toml BENCH --corner tt`` and ``--corner ss_cold``, where BENCH is the name in the table heading.
 
-The CTLE is driven from a source at the trip point behind 200 ohm and loaded by one VGA stage, which is in turn loaded by another. Zero and pole come from a least-squares fit of one real zero over one real pole between 100 MHz and 1.5 GHz, and the bandwidth is where the gain falls 3 dB below its peak. The low-pass pole now lies inside the fit band at every code.
+The CTLE is driven from a source at the trip point behind 200 ohm and loaded by one VGA stage, which is in turn loaded by another. Zero and pole come from a least-squares fit of one real zero over one real pole between 100 MHz and 1.5 GHz, and the bandwidth is where the gain falls 3 dB below its peak. At code 15 at tt the low-pass pole lies beyond the fit band, the fit finds none and the bench prints none.
 
 .. list-table:: ctle_ac (gain at 100 MHz, boost from DC to the peak, fitted zero, -3 dB bandwidth)
    :header-rows: 1
@@ -132,97 +130,97 @@ The CTLE is driven from a source at the trip point behind 200 ohm and loaded by 
      - ss_cold zero (MHz)
      - ss_cold BW (GHz)
    * - 0
-     - -6.7
-     - 9.1
-     - 564
-     - 4.7
-     - -6.0
-     - 9.6
-     - 444
-     - 3.9
+     - -6.3
+     - 8.1
+     - 334
+     - 5.37
+     - -5.3
+     - 8.4
+     - 259
+     - 4.45
    * - 2
-     - -7.5
-     - 9.8
-     - 504
-     - 4.8
-     - -6.8
-     - 10.3
-     - 401
-     - 3.9
+     - -7.2
+     - 9.0
+     - 306
+     - 5.42
+     - -6.2
+     - 9.3
+     - 236
+     - 4.50
    * - 4
-     - -8.4
+     - -8.5
+     - 10.1
+     - 284
+     - 5.50
+     - -7.5
      - 10.6
-     - 440
-     - 4.8
-     - -7.8
-     - 11.3
-     - 349
-     - 4.0
+     - 210
+     - 4.54
    * - 6
-     - -9.3
-     - 11.5
-     - 385
-     - 4.9
+     - -9.7
+     - 11.2
+     - 264
+     - 5.56
      - -8.7
-     - 12.2
-     - 308
-     - 4.0
+     - 11.8
+     - 193
+     - 4.60
    * - 8
-     - -10.4
-     - 12.5
-     - 328
-     - 4.9
-     - -10.0
-     - 13.6
-     - 256
-     - 4.0
-   * - 10
-     - -11.5
+     - -11.4
+     - 12.6
+     - 262
+     - 5.67
+     - -10.7
      - 13.7
-     - 278
-     - 5.0
-     - -11.0
-     - 14.7
-     - 218
-     - 4.1
-   * - 12
-     - -12.8
-     - 15.1
-     - 227
-     - 5.0
+     - 177
+     - 4.65
+   * - 10
+     - -13.1
+     - 14.1
+     - 251
+     - 5.78
      - -12.5
-     - 16.5
-     - 173
-     - 4.1
+     - 15.4
+     - 165
+     - 4.74
+   * - 12
+     - -15.6
+     - 16.2
+     - 258
+     - 6.04
+     - -15.7
+     - 18.2
+     - 153
+     - 4.91
    * - 13
-     - -13.4
-     - 15.9
-     - 206
-     - 5.0
-     - -13.0
-     - 17.2
-     - 158
-     - 4.1
+     - -17.0
+     - 17.3
+     - 257
+     - 6.20
+     - -17.1
+     - 19.3
+     - 152
+     - 5.04
    * - 14
-     - -14.1
-     - 16.7
-     - 184
-     - 5.1
-     - -13.7
-     - 18.3
-     - 139
-     - 4.2
+     - -18.6
+     - 18.5
+     - 263
+     - 6.50
+     - -19.2
+     - 21.2
+     - 147
+     - 5.26
    * - 15
-     - -14.7
-     - 17.6
-     - 163
-     - 5.1
-     - -14.2
-     - 19.1
-     - 125
-     - 4.2
+     - -20.4
+     - 19.9
+     - 268
+     - 6.97
+     - -21.3
+     - 22.8
+     - 148
+     - 5.63
 
-The fitted zero-to-pole ratio runs from 11.7 dB at code 0 to 18.6 dB at code 15 at tt (12.2 dB to 20.6 dB at ss_cold), and the DC gain at code 15 is -16.2 dB at tt and -16.5 dB at ss_cold. The CTLE's own bandwidth is lower than with the old load (5.09 GHz against 6.97 GHz at code 15 at tt, 4.17 GHz against 5.63 GHz at ss_cold), because the 3.7 kohm gate resistor raises the load's impedance from about 1 GHz. At ss_hot it runs from 3.63 GHz to 3.88 GHz over the codes, under the 4 GHz that review finding R11 budgets for a stage there, but the front end meets its bandwidth row at the trained codes (see the front-end document). The output stays between 0.851 V and 0.858 V over the codes at tt and between 0.822 V and 0.831 V at ss_cold. One half, divider included, draws 5.02 mW at code 0 to 5.68 mW at code 15 at tt, so the pair takes 10.9 mW at code 10. Each half loads the TIA with 59 fF at 1 GHz over the codes at tt (61 fF at ss_cold).
+The fitted zero-to-pole ratio runs from 7.3 dB at code 0 to 24.3 dB at code 14 at tt (8.2 dB to 32.0 dB at code 15 at ss_cold). The output stays between 0.851 V and 0.857 V over the codes at tt and between 0.822 V and 0.830 V at ss_cold. One half, divider included, draws 5.02 mW at code 0 to 5.83 mW at code 15 at tt, so the pair takes 11.1 mW at code 10. Each half loads the TIA with 58 fF to 59 fF at 1 GHz over the codes at tt (60 fF to 61 fF at ss_cold).
 
 The same bench prints the divider's tap over its input with the real gates behind it. The tap's ratio at 1 MHz and its change at 2.5 GHz hardly move with the code, and code 15 is shown.
 
@@ -235,26 +233,22 @@ The same bench prints the divider's tap over its input with the real gates behin
      - Highest point up to 2.5 GHz (dB)
    * - tt
      - 0.439
-     - +0.64
-     - +0.69
+     - +0.78
+     - +0.82
    * - ss_hot
      - 0.445
-     - +1.22
-     - +1.22
+     - +1.29
+     - +1.31
    * - ss_cold
      - 0.447
-     - +1.32
-     - +1.32
-   * - ff_cold
-     - 0.434
-     - +0.09
-     - +0.20
+     - +1.42
+     - +1.44
    * - ff_hot
      - 0.439
-     - -0.00
-     - +0.12
+     - +0.13
+     - +0.18
 
-The tap falls below its 1 MHz ratio between 100 MHz and 2.5 GHz at ff_hot only, and by 0.004 dB. The 3.7 kohm gate resistor raises the main inverter's Miller part a little, so the slow corners rise less at 2.5 GHz than before (+0.78 dB at tt with the old load).
+At no corner does the tap fall below its 1 MHz ratio between 100 MHz and 2.5 GHz.
 
 The VGA stage is driven by a stage at code 4 and loaded by a third. The bandwidth is taken 3 dB below the gain at 100 MHz.
 
@@ -400,119 +394,72 @@ Code 0 peaks by 1.7 dB over the chain at tt (0.2 dB at ss_cold). The outputs sit
 Review checks
 -------------
 
-review_r10_ctle_zero drives the CTLE pair from the extracted TIA with the bench photodiode (c_pd), bond wire (l_bond) and rx_pad, with the DCOC loop closed in its fast setting, and loads it with a VGA stage pair. The TIA pole is one real pole fitted to the transimpedance over the same band as the zero, and the zero includes the divider. At f3444d3 the fitted TIA pole is 277 MHz at tt, 246 MHz at ss_hot, 297 MHz at ss_cold, 287 MHz at ff_cold and 242 MHz at ff_hot, with 13.3 dB, 14.3 dB, 12.7 dB, 13.0 dB and 14.4 dB of loss at 1.25 GHz (``signoff sim signoff/piro.toml review_r10_ctle_zero --corner C``).
+review_r10_ctle_zero drives the CTLE pair from the extracted TIA with the bench photodiode (c_pd), bond wire (l_bond) and rx_pad, with the DCOC loop closed in its fast setting, and loads it with a VGA stage pair. The TIA pole is one real pole fitted to the transimpedance over the same band as the zero, and the zero includes the divider. At 2e22e9b the fitted TIA pole is 277 MHz at tt, 246 MHz at ss_hot, 297 MHz at ss_cold and 242 MHz at ff_hot, with 13.3 dB, 14.3 dB, 12.8 dB and 14.4 dB of loss at 1.25 GHz. The pole sits lower than before the divider (306 MHz at tt), because each CTLE half now loads the TIA with about 58 fF instead of 117 fF and the TIA's loop peaks less.
 
-.. list-table:: review_r10_ctle_zero (CTLE zero over the fitted TIA pole, f3444d3)
+.. list-table:: review_r10_ctle_zero (CTLE zero over the fitted TIA pole)
    :header-rows: 1
 
    * - Code
      - tt
      - ss_hot
      - ss_cold
-     - ff_cold
      - ff_hot
    * - 0
-     - 2.03
-     - 1.74
-     - 1.50
-     - 2.68
-     - 2.99
-   * - 1
-     - 1.93
-     - 1.66
-     - 1.44
-     - 2.52
-     - 2.82
-   * - 2
-     - 1.82
-     - 1.57
-     - 1.36
-     - 2.36
-     - 2.65
+     - 1.20
+     - 1.10
+     - 0.88
+     - 1.67
    * - 3
-     - 1.71
-     - 1.50
-     - 1.29
-     - 2.21
-     - 2.48
-   * - 4
-     - 1.59
-     - 1.38
-     - 1.18
-     - 2.06
-     - 2.33
-   * - 5
-     - 1.49
-     - 1.31
-     - 1.12
-     - 1.92
-     - 2.17
-   * - 6
-     - 1.39
-     - 1.22
-     - 1.04
-     - 1.79
-     - 2.03
-   * - 7
-     - 1.30
-     - 1.15
-     - 0.98
-     - 1.66
-     - 1.89
-   * - 8
-     - 1.18
-     - 1.04
-     - 0.86
-     - 1.53
-     - 1.75
-   * - 9
-     - 1.09
-     - 0.97
-     - 0.81
-     - 1.41
-     - 1.62
-   * - 10
-     - 1.00
-     - 0.89
-     - 0.74
-     - 1.29
-     - 1.50
-   * - 11
-     - 0.92
-     - 0.83
-     - 0.69
-     - 1.18
-     - 1.38
-   * - 12
-     - 0.82
-     - 0.73
-     - 0.58
-     - 1.07
-     - 1.26
-   * - 13
-     - 0.74
-     - 0.67
-     - 0.53
-     - 0.97
-     - 1.15
-   * - 14
-     - 0.66
-     - 0.60
-     - 0.47
-     - 0.87
-     - 1.05
-   * - 15
-     - 0.59
-     - 0.54
-     - 0.42
+     - 1.06
+     - 0.96
      - 0.77
+     - 1.50
+   * - 4
+     - 1.02
+     - 0.90
+     - 0.71
+     - 1.51
+   * - 7
+     - 0.92
+     - 0.79
+     - 0.63
+     - 1.41
+   * - 8
+     - 0.95
+     - 0.77
+     - 0.60
+     - 1.54
+   * - 10
+     - 0.91
+     - 0.73
+     - 0.56
+     - 1.53
+   * - 11
+     - 0.88
+     - 0.71
+     - 0.55
+     - 1.52
+   * - 13
+     - 0.92
+     - 0.72
+     - 0.51
+     - 1.74
+   * - 14
      - 0.94
+     - 0.72
+     - 0.50
+     - 1.86
+   * - 15
+     - 0.95
+     - 0.75
+     - 0.50
+     - 1.96
 
-The zero sweeps across the pole at every corner. It lies within 20% of the pole at codes 8 to 12 at tt, 7 to 11 at ss_hot, 4 to 9 at ss_cold, 11 to 14 at ff_cold and 13 to 15 at ff_hot, and the sweep reaches from 1.20 or more down to 0.80 or less at every corner but ff_hot, where its lowest point is 0.94 at code 15. The corners still move the ratio at one code by 2.0 to 2.2 times between ss_cold and ff_hot, while the TIA pole stays between 242 MHz and 297 MHz, so the codes on the pole move with the corner: the slow corners find them in the middle of the range and the fast ones at the top. Training at the slow corners chose CTLE 13 at ss_hot and 8 at ss_cold (afe bench at f3444d3), where the zero sits at 0.67 and 0.86 of the pole. At the fast corners the front end at the top codes now reaches 1.66 GHz (ff_hot) and 3.12 GHz (ff_cold) at VGA code 0, against 0.46 GHz and 0.54 GHz before (``frontend_codes --corner C`` at f3444d3 and 2e22e9b).
+The goal of 20% holds at codes 1 to 15 at tt (0.88 to 1.20, with code 0 just over at 1.20), at codes 0 to 6 at ss_hot (0.71 to 1.10) and at codes 0 and 1 at ss_cold (0.50 to 0.88), and at no code at ff_hot (1.41 to 1.96). The TIA pole stays between 242 MHz and 297 MHz over these corners, while the zero follows the copy inverter's speed, the resistor and MIM corners and the gm ratio B, so it runs from 148 MHz (ss_cold, code 15) to 465 MHz (ff_hot, code 15). We kept tt centred. Below the pole the zero adds peaking but no loss of bandwidth (5.5 dB of peaking at ss_cold at the trained codes, afe bench). Above it, at ff_hot, the front end keeps only 0.42 GHz to 0.68 GHz over the CTLE codes at VGA code 0 (``frontend_codes --corner ff_hot`` at 2e22e9b), which the lane at ff_hot still carries (see the note on the equaliser's linear range).
 
-review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA stage pairs at code 4 into eight real slicers with their clock held high. The front-end figures follow the extracted TIA in the same runs, at f3444d3. The VGA stages hardly move with the CTLE code, at 7.4 GHz, 6.3 GHz and 5.0 GHz at tt, 5.1 to 5.3 GHz, 4.3 to 4.4 GHz and 4.0 to 4.5 GHz at ss_cold and 4.8 to 4.9 GHz, 4.1 GHz and 3.5 to 3.7 GHz at ss_hot for stages 1, 2 and 3 (the last into the slicers).
+review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA stage pairs at code 4 into eight real slicers with their clock held high. The front-end figures follow the extracted TIA in the same runs, at 2e22e9b. The VGA stages hardly move with the CTLE code, at 7.4 GHz, 6.3 GHz and 5.0 GHz at tt and 5.2 to 5.3 GHz, 4.3 to 4.4 GHz and 4.0 to 4.5 GHz at ss_cold for stages 1, 2 and 3 (the last into the slicers). They are slower than before the divider because the load steps at code 4 are smaller, so each stage has more gain.
 
-.. list-table:: review_r11_bandwidth (CTLE bandwidth into its real load, and the whole front end at VGA code 4, f3444d3)
+.. list-table:: review_r11_bandwidth (CTLE bandwidth into its real load, and the whole front end)
    :header-rows: 1
 
    * - CTLE code
@@ -524,125 +471,88 @@ review_r11_bandwidth runs the TIA, the CTLE pair at every code and the three VGA
      - ss_cold front end (dBohm)
      - ss_cold front-end BW (GHz)
      - ss_cold peaking (dB)
-     - ss_hot CTLE BW (GHz)
-     - ss_hot front end (dBohm)
-     - ss_hot front-end BW (GHz)
-     - ss_hot peaking (dB)
    * - 0
-     - 4.78
-     - 84.3
-     - 0.47
-     - 0.9
-     - 3.93
-     - 88.1
-     - 0.74
-     - 1.1
-     - 3.65
-     - 87.5
-     - 0.54
-     - 0.9
-   * - 4
-     - 4.89
-     - 82.6
-     - 0.66
-     - 0.8
-     - 4.01
-     - 86.4
-     - 1.01
-     - 0.8
-     - 3.73
-     - 85.9
-     - 0.75
-     - 0.6
-   * - 7
-     - 4.95
-     - 81.2
-     - 0.96
-     - 0.6
-     - 4.07
-     - 85.3
-     - 1.21
-     - 0.5
-     - 3.78
+     - 5.42
      - 84.7
-     - 0.94
+     - 0.62
+     - 0.6
+     - 4.48
+     - 88.9
+     - 0.75
+     - 0.8
+   * - 4
+     - 5.54
+     - 82.5
+     - 0.81
+     - 0.3
+     - 4.57
+     - 86.7
+     - 0.96
+     - 1.5
+   * - 7
+     - 5.63
+     - 80.7
+     - 1.02
      - 0.4
+     - 4.66
+     - 85.1
+     - 1.14
+     - 2.2
    * - 8
-     - 4.99
-     - 80.6
-     - 1.12
-     - 0.5
-     - 4.08
-     - 84.3
-     - 1.35
-     - 1.1
-     - 3.80
-     - 84.0
-     - 1.05
+     - 5.71
+     - 79.6
+     - 1.13
      - 0.3
+     - 4.68
+     - 83.5
+     - 1.29
+     - 2.6
    * - 10
-     - 5.03
-     - 79.5
+     - 5.82
+     - 77.9
      - 1.39
-     - 0.3
-     - 4.12
-     - 83.3
-     - 1.50
-     - 2.0
-     - 3.83
-     - 83.1
-     - 1.20
-     - 1.0
-   * - 12
-     - 5.08
-     - 78.2
-     - 1.69
-     - 1.2
-     - 4.15
-     - 81.9
-     - 1.70
-     - 3.3
-     - 3.86
+     - 0.6
+     - 4.77
      - 81.8
-     - 1.37
-     - 2.0
+     - 1.50
+     - 3.2
+   * - 12
+     - 6.07
+     - 75.4
+     - 1.78
+     - 0.5
+     - 4.93
+     - 78.6
+     - 1.87
+     - 4.0
    * - 13
-     - 5.10
-     - 77.6
-     - 1.82
-     - 1.7
-     - 4.17
-     - 81.5
-     - 1.77
-     - 3.7
-     - 3.88
-     - 81.4
-     - 1.43
-     - 2.4
+     - 6.22
+     - 74.0
+     - 2.01
+     - 0.6
+     - 5.05
+     - 77.3
+     - 2.03
+     - 4.2
    * - 15
-     - 5.14
-     - 76.3
-     - 2.09
-     - 2.9
-     - 4.20
-     - 80.3
-     - 1.92
-     - 4.9
-     - 3.91
-     - 80.3
-     - 1.57
-     - 3.4
+     - 6.94
+     - 70.6
+     - 2.57
+     - 0.6
+     - 5.62
+     - 73.1
+     - 2.50
+     - 4.8
 
-With the VGA at code 4 the front end passes 1.6 GHz from CTLE code 12 up at tt and at ss_cold, and at no code at ss_hot (1.57 GHz at code 15). Before the zero was made to sweep (2e22e9b) it passed from code 12 up at tt and from code 11 up at ss_cold. Training takes VGA code 0 at every corner, where the bandwidth rows are met (see the note on the CTLE zero across the corners).
+With the VGA at code 4 the front end passes 1.6 GHz from CTLE code 12 up at tt and from code 11 up at ss_cold. The ss_hot figures of this bench date from before the divider and were not rerun.
 
 Open points
 -----------
 
-- At ff_hot the zero comes within 20% of the TIA pole at codes 13 to 15 only, and its lowest point is 0.94 of the pole, so the sweep doesn't reach down to 0.8 there. Lowering it further lowers the codes on the pole at ss_hot too, where training then takes a code with less boost and the bandwidth row loses its margin (note on the CTLE zero across the corners).
-- Training now settles at a middle code at ss_cold (CTLE 8 in the afe bench), where the front end has 76.9 dBohm, about 11 dB more than at the old trained CTLE 15, so the VGA sees a larger swing there. The lane was not run at the slow corners on this CTLE.
-- The CTLE's own bandwidth is 3.63 GHz to 3.88 GHz at ss_hot and 3.90 GHz to 4.17 GHz at ss_cold, under the 4 GHz that R11 budgets for each stage at the slow corners.
+- The CTLE zero falls toward ss_cold and rises toward ff_hot while the TIA pole hardly moves, so R10 is met only at codes 0 and 1 at ss_cold and at no code at ff_hot. The top codes also boost more at cold (22.8 dB against 19.9 dB from DC to the peak at code 15, ctle_ac).
+- The front end peaks by 5.5 dB at ss_cold at the trained CTLE 15 / VGA 0 (afe bench at 2e22e9b).
+- The boost from DC to the peak tops out at 19.9 dB at tt (22.8 dB at ss_cold), and 24 dB is reached only as a fitted zero-to-pole ratio.
 - The VGA stage at code 7 keeps 3.9 GHz at ss_cold, just under the 4 GHz.
-- At VGA code 4 (the registers' reset code) the front end doesn't reach 1.6 GHz at ss_hot at any CTLE code (review_r11_bandwidth at f3444d3).
 - The CMFB keeps the common-mode gain near unity rather than well below it, and it costs about 0.3 dB of differential gain for each stage pair.
 - With the divider the CTLE's own devices carry 61% to 69% of the front end's noise power at the trained codes (noise bench at 105 C), since the divider no longer shrinks their noise against the signal.
-- The CTLE pair draws 10.9 mW at code 10 at tt, and 19.7 mW at ff_hot at code 15 (ctle_ac at f3444d3, schematic).
+- The CTLE pair draws 11.1 mW at code 10 at tt, and 20.2 mW at ff_hot at code 15 (ctle_ac, schematic).

@@ -552,9 +552,10 @@ Open items
 - The registers reset to CTLE code 8, which gives 1.41 GHz at tt and 1.16 GHz at
   ss_hot with the TIA sized for noise. Code 12 is the lowest that keeps 1.6 GHz at both
   slow corners with VGA code 0.
-- The CTLE zero now sweeps across the TIA pole over the codes and comes within 20% of it
-  at three or more adjacent codes at every corner, but at ff_hot its lowest point is 0.94
-  of the pole, not 0.8 (review_r10_ctle_zero at f3444d3, see the equalizer document).
+- The CTLE zero is within 20% of the TIA pole at codes 1 to 15 at tt, at codes 0 and 1
+  at ss_cold and at no code at ff_hot, where it sits 1.41 to 1.96 times above the pole
+  (review_r10_ctle_zero at 2e22e9b). The response peaks by 5.5 dB at ss_cold at the
+  trained CTLE 15 / VGA 0 (afe bench).
 - The TIA and dummy draw 12.2 mW at tt, about twice the 6 mW of the power budget.
 - The fast DCOC corner is 0.4 MHz to 0.5 MHz at CTLE code 8 and VGA code 0, under the
   1 MHz of the plan. It reaches 6 MHz at the highest-gain codes, which is why the fast tail

@@ -655,8 +655,8 @@ Outcome slice_register()
 }
 
 // An eye taller than the slice range, with the slice step made 0.5 mV: every vertical scan
-// reaches both ends of the range and raises the flag, its opening reads no further than the
-// range, and the tied codes rank by score alone.
+// reaches an end of the range, raises the flag and never reads as open, so the tied codes rank
+// by score alone.
 Outcome slice_scan_limit()
 {
     Outcome out;
@@ -672,10 +672,8 @@ Outcome slice_scan_limit()
     const train_point* best = nullptr;
     for (int i = 0; i < result.verticals; i++) {
         const train_vertical& scan = result.vertical[i];
-        out.require(scan.limit && scan.top == TRAIN_SLICE_HIGHEST && scan.bottom == TRAIN_SLICE_LOWEST
-                        && train_opening(&scan) == TRAIN_SLICE_HIGHEST - TRAIN_SLICE_LOWEST,
-                    "scan at CTLE " + std::to_string(scan.ctle) + " reads past the range, " + std::to_string(scan.top)
-                        + "/" + std::to_string(scan.bottom) + (scan.limit ? " flagged" : " not flagged"));
+        out.require(scan.limit && train_opening(&scan) < 0, "scan at CTLE " + std::to_string(scan.ctle) + " reads open, "
+                                                                + std::to_string(scan.top) + "/" + std::to_string(scan.bottom));
         if (i == result.verticals - 1) continue;
         for (int j = 0; j < result.points; j++) {
             const train_point& point = result.trace[j];

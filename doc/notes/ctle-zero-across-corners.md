@@ -28,7 +28,7 @@ At code 15 the gm branch cancelled most of the main path at DC (the DC gain sat 
 code 0's at ss_cold), so a few percent of mismatch in that ratio moved the DC gain by a factor
 of two (W3), and every offset of the chain reaches the TIA output divided by that small gain.
 
-## Fix
+## Fix tried (f3444d3), then taken out
 
 We now let the zero sweep across the pole. The switched MIM steps and their switches are gone,
 and the low-pass time constant is a 2.3 kohm res_high_po (XRLP) against the gates of the tuned
@@ -212,6 +212,24 @@ review_r10_ctle_zero 42 s for all five corners, frontend_codes 109 s, ctle_ac 50
 equalizer_linearity 32 to 59 s a corner, the mismatch target 948 s at CTLE 15 and 1,121 s at CTLE 8, each beside
 other work on the machine. The attempts took 1,268 CPU s in 125 ngspice runs (6 to 11 s a corner on the R10 deck, about
 20 s a corner on frontend_codes), and 116 to 131 s for each afe run.
+
+## Why it was taken out again
+
+The sweeping zero was built and measured at f3444d3 with the training of the time, which took
+the larger CTLE code among tied scores. With the vertical rule of the threshold work (the tied
+code with the larger vertical opening wins), the model trained this CTLE to code 4 at ss_cold
+and code 9 at ss_hot, where the low codes keep most of the DC gain and the eye reaches 618 mV at
+ss_cold. The afe bench then missed the bandwidth row at both slow corners: 1.28 GHz at ss_cold
+(CTLE 4 / VGA 0, 79.0 dBohm) and 1.42 GHz at ss_hot (CTLE 9 / VGA 0, 76.4 dBohm), against 1.6 GHz
+(`signoff sim signoff/piro.toml afe --corner C -j 1` on the merged tree, extracted TIA). The
+whole lane carried its 127 bits with no error at all five corners on the same tree, and its
+eyes ran from 130.5 mV (ff_hot) to 617.8 mV (ss_cold).
+
+Training on the model fitted at each corner's own point showed the same codes whether a scan
+that reached the end of the slice range ranked last or by the part of the eye it found, because
+at ss_cold every tied code's scan reached both ends. The CTLE of 2c6ca5b stays in the lane, so
+W3 and R10 stand as before. A sweeping zero needs low codes whose bandwidth holds the row at the
+slow corners, or a training rule that sees bandwidth, before it can come back.
 
 ## What is left
 
