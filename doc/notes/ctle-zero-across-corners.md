@@ -225,9 +225,10 @@ ss_cold. The afe bench then missed the bandwidth row at both slow corners: 1.28 
 whole lane carried its 127 bits with no error at all five corners on the same tree, and its
 eyes ran from 130.5 mV (ff_hot) to 617.8 mV (ss_cold).
 
-Training on the model fitted at each corner's own point showed the same codes whether a scan
-that reached the end of the slice range ranked last or by the part of the eye it found, because
-at ss_cold every tied code's scan reached both ends. The CTLE of 2c6ca5b stays in the lane, so
+Training on the model fitted at each corner's own point gave the same codes at the slow corners
+whether a scan that reached an end of the slice range ranked last or by the part of the eye it
+found, because there every scan reached an end of the range (the simulator's train mode on the
+lane bench's fits of the merged tree). The CTLE of 2c6ca5b stays in the lane, so
 W3 and R10 stand as before. A sweeping zero needs low codes whose bandwidth holds the row at the
 slow corners, or a training rule that sees bandwidth, before it can come back.
 
