@@ -234,7 +234,8 @@ the simulation. It waits for ``train_request`` and then works in this order:
 1. CTLE scan. With the slice level at 0, it scores CTLE codes 0, 2, ... 14 at the current VGA
    code, then the two neighbours of the best.
 2. Vertical scans. The codes whose scores lie within one step of the best are tied, and the best
-   three of them by score get a vertical scan. The one with the larger vertical opening wins.
+   three of them by score (the larger CTLE code first among equal scores) get a vertical scan. The
+   one with the larger vertical opening wins.
 3. Slice level. SLICE is set to the winner's vertical centre.
 4. VGA floor. The floor is found at the winning CTLE code with the probes about the slice level.
 5. Slice level again. One more vertical scan at the floor's code moves the slice level to its
@@ -249,8 +250,9 @@ that phase. A code's span is then the eye's width at that height, which ranks th
 vertical opening as well as by intersymbol interference. On the centre line a limiting eye is
 nearly as wide at every code, and the scores could not tell the codes apart.
 
-Probe heights are set in mV (20 mV for a width probe, 36 mV for the floor) and converted once
-with the slice DAC's nominal step of 4.7 mV, to 4 and 8 steps (18.8 and 37.6 mV). The logic can't
+Probe heights are set in mV (20 mV for a width probe, 45 mV for the floor, the floor's height at
+tt when it was counted in trim steps) and converted once with the slice DAC's step at tt, 5.6 mV
+(the fit gives 5.59 mV), to 4 and 8 steps (22.4 and 44.8 mV). The logic can't
 measure a voltage, so this holds over the corners only because the slice step tracks by design.
 The trim step no longer enters, since the probe offset moved from the trims to the slice DACs.
 
@@ -269,9 +271,13 @@ back before the bit is cleared. The opening is top - bottom and the centre is (t
 rounded down. A scan whose clean end reaches +31 or -32 has not found the eye's edge. It raises
 the scan-limit flag (``slice_scan_limit`` in the result, ``limit`` in the trace and a ``note:``
 on stderr), and its opening never counts as open, so it ranks below every scan that ended inside
-the range. Among the tied codes the larger opening wins, then the higher score, then the smaller
-CTLE code. The rule that took the larger CTLE code among tied scores is withdrawn, because it
-trained ss_cold to its top code, whose low-frequency level the horizontal score can't see.
+the range, because only a scan that found both edges gives the eye's centre. Among the tied codes
+the larger opening wins, then the higher score, then the larger CTLE code. The rule that took the
+larger CTLE code among tied scores outright is withdrawn, because it trained ss_cold to its top
+code, whose low-frequency level the horizontal score can't see. The larger code still comes first
+among equal scores when the three codes to scan are picked, since at the slow corners the front
+end's bandwidth falls with the code: with the smaller code first, ss_hot trained to CTLE 10 and the
+afe bench gave 1.46 GHz against the bandwidth row's 1.6 GHz.
 
 The VGA is set by amplitude, as an AGC would set it, and never by the vertical rule, which would
 take the top gain into compression. The floor is the smallest VGA code at which the eye stays open

@@ -215,13 +215,14 @@ int train_score(const struct train_point *point)
 }
 
 /* Scores within one bisection step of the best are taken as equal. Among those the higher score
-   ranks first, then the smaller CTLE code, then the smaller VGA code. */
+   ranks first, then the larger CTLE code, because at the slow corners the front end's bandwidth
+   falls with the code, then the smaller VGA code. The vertical scan takes the best three. */
 static int preferred(const struct train_point *point, const struct train_point *winner)
 {
     if (train_score(point) != train_score(winner))
         return train_score(point) > train_score(winner);
     if (point->ctle != winner->ctle)
-        return point->ctle < winner->ctle;
+        return point->ctle > winner->ctle;
     return point->vga < winner->vga;
 }
 
@@ -260,7 +261,7 @@ static const struct train_point *best(const struct train_result *result)
     return tied(result, order, 1) ? order[0] : 0;
 }
 
-/* Among the tied codes the larger vertical opening wins, then the higher score, then the smaller
+/* Among the tied codes the larger vertical opening wins, then the higher score, then the larger
    CTLE code. A scan that reached the end of the slice range ranks below every other. */
 static int taller(const struct train_vertical *scan, const struct train_point *point,
                   const struct train_vertical *winner_scan, const struct train_point *winner)
@@ -269,7 +270,7 @@ static int taller(const struct train_vertical *scan, const struct train_point *p
         return train_opening(scan) > train_opening(winner_scan);
     if (train_score(point) != train_score(winner))
         return train_score(point) > train_score(winner);
-    return point->ctle < winner->ctle;
+    return point->ctle > winner->ctle;
 }
 
 /* The VGA floor: the smallest VGA code at which the eye stays open at the winner's operating

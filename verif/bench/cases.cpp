@@ -679,7 +679,7 @@ Outcome slice_scan_limit()
             const train_point& point = result.trace[j];
             if (point.ctle != scan.ctle || point.vga != scan.vga) continue;
             if (!best || train_score(&point) > train_score(best)
-                || (train_score(&point) == train_score(best) && point.ctle < best->ctle))
+                || (train_score(&point) == train_score(best) && point.ctle > best->ctle))
                 best = &point;
         }
     }
@@ -758,7 +758,7 @@ int distinct_openings(const train_result& result)
 // clips the eyes of the two best-scored of them at 0.6 of their smaller half opening, which
 // shortens each eye and keeps most of its width at the probes' 19 mV, so the codes that the
 // second training scans differ in opening. Training must take the scanned code with the largest
-// opening (then the higher score, then the smaller code), and a clipped code must not win. The
+// opening (then the higher score, then the larger code), and a clipped code must not win. The
 // scores tie within a step, so which codes the second training scans is not fixed, and the note
 // says whether a clipped code was among them.
 Outcome vertical_choice()
@@ -801,7 +801,7 @@ Outcome vertical_choice()
         if (!widest || train_opening(&scan) > train_opening(widest)
             || (train_opening(&scan) == train_opening(widest)
                 && (train_score(point) > train_score(widest_point)
-                    || (train_score(point) == train_score(widest_point) && scan.ctle < widest->ctle)))) {
+                    || (train_score(point) == train_score(widest_point) && scan.ctle > widest->ctle)))) {
             widest = &scan;
             widest_point = point;
         }
