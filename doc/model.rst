@@ -306,8 +306,8 @@ operating offset at the slice level without it, since the logic applies the offs
 The figure below comes from the model, not from the transistors. It shows the traces of
 ``+mode=train +seed=1`` on the fitted sets at tt, ss_hot and ss_cold (``tests/cases/fit_tt.params``,
 ``fit_ss_hot.params`` and ``fit_ss_cold.params``, each at its corner's own temperature and supply,
-with the slice DAC's nominal step of 4.7 mV), drawn by ``make training-plot`` with
-``piro/train_plot.py`` at 0ee9715. Each bar of the first two panels spans the error-free offsets
+with a hand-written slice step of 5.6 mV), drawn by ``make training-plot`` with
+``piro/train_plot.py``. Each bar of the first two panels spans the error-free offsets
 found on either side of the centre with the probe offset on, the winner is red and the dot marks
 its operating offset. The VGA panel shows the floor's three probes, open or closed. The third
 panel shows each vertical scan from its bottom to its top slice level, grey where it reached an
@@ -324,27 +324,26 @@ end of the range, with the slice level dashed.
    * - tt
      - 13 / 0, 14
      - -1
-     - CTLE 14, 6 and 13 are the best three tied codes. CTLE 6's eye reaches past both ends of
-       the range, and of the other two, 13 opens 43 steps against 35 for 14, so 13 wins. The
-       floor is VGA 0.
+     - CTLE 13, 15 and 14 are the best three tied codes. Every scan ends inside the range, and
+       13 opens 36 steps against 30 for 14 and 23 for 15, so 13 wins. The floor is VGA 0.
    * - ss_hot
-     - 7 / 0, 15
-     - -1
-     - All three scans (CTLE 7, 8 and 9) reach both ends of the range, so none counts as open
-       and the best score, CTLE 7, wins.
+     - 14 / 0, 15
+     - -4
+     - CTLE 15, 14 and 8 are scanned. CTLE 8's eye reaches past both ends of the range, so it
+       ranks last, and 14 opens 41 steps against 34 for 15.
    * - ss_cold
-     - 12 / 0, 14
+     - 13 / 0, 14
      - -6
-     - All three scans (CTLE 12, 11 and 13) reach -32, the eye's zeros lying below -150 mV, so
-       the best score, CTLE 12, wins. The slice level is the centre of a scan that ran out of
-       range and lies above the eye's true centre.
+     - CTLE 13, 14 and 12 are scanned. CTLE 12's zeros lie below -32, so it ranks last, and 13
+       opens 43 steps against 32 for 14. The scan at the floor's code moves the slice level from
+       -7 to -6.
 
-Training took 277.6 us (tt), 283.6 us (ss_hot) and 283.6 us (ss_cold) from the release of reset,
-against 198.7 us before the vertical scans. With the nominal step the slice range of ±150 mV is
-short of the model's eyes at these codes: 9 of the 12 scans reached an end. A code whose eye
-reaches past the range ranks below every code whose scan ended inside it, however tall, so where
-only some scans are flagged the shorter eye can win (the model bench at ss_cold below). The fitted
-sets come from the lane bench's runs at 421c68f, as a comment line in each file says.
+Training took 277.6 us (tt), 279.6 us (ss_hot) and 279.6 us (ss_cold) from the release of reset,
+against 198.7 us before the vertical scans. Two of the twelve scans reached an end of the range.
+A code whose eye reaches past the range ranks below every code whose scan ended inside it,
+however tall, so a taller eye whose centre is unknown loses to a shorter one whose centre is
+known. The fitted sets come from the lane bench's runs at 421c68f, as a comment line in each
+file says.
 
 .. image:: plots/training_tt.png
    :alt: Training margins against CTLE and VGA code, and the vertical scans, at tt, ss_hot and ss_cold, from the model
