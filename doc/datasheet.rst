@@ -199,8 +199,14 @@ A written field reaches the recovered clock domain within about 110 ns, so softw
    * - 0x38
      - PROBE_OFFSET
      - RW
-     - [4:0] trim steps added to d0 and d2 and taken from d1 and d3 while a training probe runs
-       (reset 10, about 20 mV; training writes 10 to score a code and 18 to find the VGA floor)
+     - [4:0] slice steps added to slice DAC A (d0, d2) and taken from DAC B (d1, d3) while a
+       training probe runs (reset 4; training writes 4, about 22 mV, to score a code and 8, about
+       45 mV, to find the VGA floor)
+   * - 0x3C
+     - SLICE
+     - RW
+     - [5:0] slice level, two's complement, -32 to +31: the code of both slice DACs outside probes
+       (reset 0, held at 0 while cal is high)
    * - 0x40 to 0x5C
      - TRIM0 to TRIM7
      - RW
@@ -223,15 +229,21 @@ After reset the sequencer waits for the bias, settles the DCOC loop in its fast 
 calibrates the eight slicers with their inputs shorted, acquires the CDR, synchronises the
 checker on the data and asks for training. The C training code first scans the CTLE codes at
 the VGA code it finds (every second code, then the two neighbours of the best). For each code the
-logic moves two data slicers' thresholds up and two down by the probe offset (10 trim steps,
-about 20 mV), and training moves the data phase away from the edge phase in both directions,
-by bisection, until the checker sees errors. A code's score is half its error-free span. Scores
-within one step of the best are taken as equal, and among them the larger CTLE code wins. The
-VGA code is then the floor, the smallest code at which the eye stays open at its centre with the
-data slicers moved 18 trim steps off zero, found by bisection over the eight codes. The winning
-pair is measured once more, and the middle of its span becomes the operating data offset. The
-sequencer then switches the DCOC loop to its tracking setting and the background trim of the
-edge slicers takes over. Each step has a time-out that sets an error flag.
+logic moves the two slice DACs apart by the probe offset, two data slicers' thresholds up and two
+down by about 22 mV, and training moves the data phase away from the edge phase in both
+directions, by bisection, until the checker sees errors. A code's score is half its error-free
+span. Scores within one step of the best are taken as equal, and the best three of them (the
+larger CTLE code first among equal scores) get a vertical scan: at the code's operating phase the
+slice level is bisected up to +31 and down to -32 for the last clean level each way. The code
+with the larger vertical opening wins, and a scan that reached an end of the range ranks last,
+since it has not found the eye's centre. The slice level is set to the winner's vertical centre,
+which puts the four data slicers' threshold in the middle of the eye rather than at the mean of
+the waveform that the DCOC nulls. The VGA code is then the floor, the smallest code at which the
+eye stays open with the slice DACs 8 steps (about 45 mV) either side of the slice level, found by
+bisection over the eight codes. One more vertical scan at the floor's code re-centres the slice
+level, the winning pair is measured once more, and the middle of its span becomes the operating
+data offset. The sequencer then switches the DCOC loop to its tracking setting and the background
+trim of the edge slicers takes over. Each step has a time-out that sets an error flag.
 
 Performance
 -----------

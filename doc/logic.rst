@@ -499,9 +499,9 @@ zero-shift point and never follow a code.
 
 ``probe_offset`` forms both codes from SLICE and PROBE_OFFSET. Outside a probe both DACs take the
 slice level s. While a probe runs, A takes s + p and B takes s - p, each clamped to -32 to 31,
-where p is PROBE_OFFSET[4:0]. With the slice DAC's nominal step of 4.7 mV and p = 4, a one must
-lie above s + 18.8 mV at d0 and d2 and a zero below s - 18.8 mV at d1 and d3, so a probe passes
-only where the eye is open by about 38 mV about the slice level. While ``cal`` is high both codes
+where p is PROBE_OFFSET[4:0]. With the slice DAC's step at tt of 5.6 mV and p = 4, a one must
+lie above s + 22.4 mV at d0 and d2 and a zero below s - 22.4 mV at d1 and d3, so a probe passes
+only where the eye is open by about 45 mV about the slice level. While ``cal`` is high both codes
 are held at 0, so calibration trims each slicer with its slice DAC at the same code every time
 and a slice level s then moves the threshold exactly s steps from the calibrated zero. The trims
 are calibration's alone, and their lines carry the calibrated levels in every cycle.

@@ -96,9 +96,10 @@ back from the lines as :math:`t_{4:0} = \mathrm{lvl} \oplus t_5`. :math:`P` is `
 and :math:`c_k` the code of the data slicer's slice DAC (A for d0 and d2, B for d1 and d3), read
 back from its lines as the two's complement :math:`\{\lnot\mathrm{sign\_b}, \mathrm{lvl}\}`, so
 the probe offset and the DACs' zero during calibration act as on silicon. The edge slicers have no
-slice term. ``slice_step_mv`` is blended along the sweep as ``trim_step_mv`` is. The committed
-parameter sets under ``tests/cases/`` carry the slice DAC's nominal step of 4.7 mV, since the fit
-does not measure it yet. :math:`n_f` and :math:`n_s` are
+slice term. ``slice_step_mv`` is blended along the sweep as ``trim_step_mv`` is. The fit measures it as the
+mean step between slice levels -32 and +31 (the slicer's block document, Slice level), and the
+hand-written parameter sets under ``tests/cases/`` carry the fit's step at tt, 5.6 mV. The model
+takes the DAC as linear, which it is not at the slow corners (the open item ``slice-step``). :math:`n_f` and :math:`n_s` are
 independent Gaussian numbers of rms ``noise_mv_rms`` (front end) and ``slicer_noise_mv_rms`` (the
 slicer's own), drawn fresh for every sample. While ``cal`` is high the slicer inputs sit at vcm,
 so :math:`v` and :math:`n_f` drop out and only the slicer's own noise remains.
@@ -511,7 +512,7 @@ one clock edge). Changes while ``ana_rst`` is high are not counted, since the di
    * - ``heights_trim_low``, ``heights_trim_high``
      - trim step made 1.6 mV, then 3.2 mV; half the difference of the raised and lowered data
        thresholds sampled at every bit-count read of training's probes
-     - exactly three heights, 0, 4 and 8 slice steps (0, 18.8 and 37.6 mV), at both trim steps
+     - exactly three heights, 0, 4 and 8 slice steps (0, 22.4 and 44.8 mV), at both trim steps
    * - ``vertical_choice``
      - slice step made 7 mV so that no scan reaches the range's end; training once, then again with
        the best-scored tied code's eye clipped at ±50 mV
