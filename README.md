@@ -28,13 +28,17 @@ that made each figure and says where a figure comes from the schematic alone. Th
 (`doc/datasheet.rst`) gives every figure of the specification per corner.
 
 The lane runs at the codes that the real logic and the C training code find on the model fitted
-at the same corner. Training probes each CTLE code with the four data slicers moved about 20 mV
-off zero, two up and two down, scores it by half its error-free span and takes the largest CTLE
-code within a step of the best. The VGA code is the floor: the smallest code at which the eye
-stays open at its centre with the slicers moved 18 steps, about 36 mV, off zero. The middle of
-the winning span becomes the data offset. Training ends with 20 us at exactly four times the
+at the same corner. Training probes each CTLE code with slice DAC A 4 steps (about 22 mV) above
+the slice level and DAC B as far below, so two data slicers sit up and two down, and scores it
+by half its error-free span. The best three codes within a step of the best score get a vertical scan, a
+bisection of the slice level at their operating phase, and the code with the larger vertical
+opening wins; a scan that reaches an end of the slice range ranks last. The slice level, a
+common threshold offset on the four data slicers, is set to the winner's vertical centre. The
+VGA code is the floor: the smallest code at which the eye stays open with the slice DACs 8 steps
+(about 45 mV) either side of the slice level, after which one more vertical scan re-centres the
+slice level. The middle of the winning span becomes the data offset. Training ends with 20 us at exactly four times the
 clock rate from the lane bench's own data phase, and the transistor lane takes the CTLE and VGA
-codes, the DCOC setting, the trims and the edge code averaged around the circle over the last 64
+codes, the DCOC setting, the trims, the slice level and the edge code averaged around the circle over the last 64
 words. The lane figures come from one PRBS7 period, 127 bits compared at each corner. A run of
 127 bits shows that the lane works; it proves no low error rate. Each row is the lane bench in
 the run of `.ci/run` on a clean clone of 9af7761 (`signoff sim signoff/piro.toml lane --corner C
