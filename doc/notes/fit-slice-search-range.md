@@ -19,5 +19,5 @@ point but not this drift point.
 
 The window is now +-400 mV with one more bisection step, which keeps the resolution under 0.2 mV
 (c56b606). The model bench at ss_cold then fitted all four drift points and met every row
-(`signoff sim signoff/piro.toml model --corner ss_cold -j 1` at 2ccfe29: train_time 279.6 us,
+(`signoff sim signoff/piro.toml model --corner ss_cold -j 1` at 50992f6: train_time 279.6 us,
 0 errors in 10,150,144 soak bits). The bend itself is the open item `slice-step`.

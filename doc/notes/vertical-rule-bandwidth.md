@@ -3,7 +3,7 @@
 ## What failed
 
 With the vertical rule in training (among tied CTLE codes the larger vertical opening wins), the
-afe bench at 2ccfe29's parent trees missed the bandwidth row at the slow corners twice.
+afe bench missed the bandwidth row at the slow corners twice before 50992f6.
 
 - With the sweeping-zero CTLE of f3444d3 merged in, training took CTLE 4 at ss_cold and CTLE 9 at
   ss_hot, and `signoff sim signoff/piro.toml afe --corner C -j 1` gave 1.28 GHz and 1.42 GHz
