@@ -24,8 +24,10 @@ codes, and the tallest of them sat below the row.
 We also tried ranking a scan that reached an end of the slice range by the part of the eye it
 found, a lower bound, instead of last. On the fits of the merged tree it changed nothing at the
 slow corners, where every scan reached an end with the sweeping-zero CTLE, and on the CTLE of
-2c6ca5b it moved ss_hot from CTLE 14 to 12 and ss_cold from 13 to 11 (the simulator's train mode
-on the lane bench's fits), so it would have lowered the bandwidth further. It was dropped, since
+2c6ca5b it moved ss_hot from CTLE 14 to 12 and ss_cold from 13 to 11, so it would have lowered
+the bandwidth further (the simulator's train mode at each corner's own point, on the lane bench's
+fits of the merged tree for the sweeping zero and on the model bench's fits at b2b1a50 for the
+CTLE of 2c6ca5b, both with the smaller code first). It was dropped, since
 only a scan that found both edges gives the eye's centre for the slice level.
 
 ## Fix
