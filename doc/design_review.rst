@@ -268,6 +268,10 @@ does not exist, and the finding is listed in ``signoff/pending``.
        the probe offset at 18 steps (note on the VGA floor).
      - The ``bandwidth`` row at both slow corners. The simulator prints a note when the CTLE trains to
        code 15. Logic bench case ``vga_floor`` (a fifth of the photocurrent trains a larger VGA code).
+       The rule that took the larger CTLE code was withdrawn by W1. The larger code now only comes
+       first among equal scores when training picks the three codes for the vertical scan, which
+       keeps the slow corners above the bandwidth row (note on the vertical rule and the
+       bandwidth row).
    * - V2
      - high
      - The lanes stay at 40 to 55 CPU minutes each, and a 1.25 Gb/s lane would add a job of over 40
@@ -332,9 +336,13 @@ does not exist, and the finding is listed in ``signoff/pending``.
        tall.
      - The probe offset and the floor are set in mV, from a step that tracks by design or that
        calibration measures against a known voltage.
-     - ``slicer_trim`` at the five corners (20bcc63, schematic) gives a mean step of 1.69 mV
-       (ss_cold) to 3.18 mV (ff_cold), so the step does not track. Not built yet, item
-       ``trim-step``.
+     - The probe offset and the floor moved off the trims onto the slice DACs and are set in mV
+       through the slice step at tt (5.6 mV), so the trim step no longer enters: logic bench cases
+       ``heights_trim_low`` and ``heights_trim_high`` give the same heights (0, 22.4 and 44.8 mV)
+       at trim steps of 1.6 and 3.2 mV. ``slicer_trim`` at the five corners (c73491c, schematic)
+       gives a slice step about zero of 4.34 mV (ss_hot) to 7.34 mV (ss_cold), a spread of 1.69
+       against the trim's 1.88, so the heights land at 0.78 to 1.31 of their value in mV. Item
+       ``slice-step``.
    * - W5
      - high
      - The planted fault of the common-mode hold stopped the afe bench at ss_hot in the fit, and a
@@ -393,7 +401,11 @@ does not exist, and the finding is listed in ``signoff/pending``.
        vertical scan or slice level through the trims clamps silently.
      - The slice level and the vertical scan get a threshold range of their own, or the scan passes
        and fails at fixed heights inside the trims' range, and a scan at its limit raises a flag.
-     - Not built yet, item ``threshold-centring``.
+     - Built. Two 6-bit slice DACs drive a slice pair in each data slicer, and ``slicer_trim``
+       shows a range of +-161 mV or more at every corner (c73491c, schematic). A vertical scan
+       whose clean end reaches +31 or -32 raises ``slice_scan_limit`` and ranks below every scan
+       that found both edges (logic bench case ``slice_scan_limit``, with the eye made taller
+       than the range).
    * - X2
      - high
      - A vertical rule applied to the VGA would take the top gain, and a vertical scan of every tied
@@ -407,11 +419,18 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - Each data slicer's opening is taken against its own threshold at its trim and slice level,
        with the zero-referred figure kept.
      - Built in the lane bench on transistors (the fit's characterised thresholds at the trained
-       trim) and on the model (the model's own thresholds), ``doc/lane.rst``, Slicer openings.
+       trim, plus the shift at the slice level from the fit's eight characterised slice levels)
+       and on the model (the model's own thresholds), ``doc/lane.rst``, Slicer openings. At ss_cold
+       the shift at a slice level from a single slicer and from the samplers level differ by up to
+       13 mV (item ``slice-shift-ss-cold``).
    * - X4
      - medium
      - Calibration never sees a known voltage, so nothing in the logic can set a probe in mV.
      - The trim and slice-level steps track over the corners by design, or calibration measures the
        step against a known voltage.
-     - ``slicer_trim`` at five corners shows 1.69 to 3.18 mV (20bcc63). Not built yet, item
-       ``trim-step``.
+     - The slice pair's gates sit at the input common mode, so the step was meant to track by design.
+       A pair of the input pair's size tracked within 7% but halved the latch's integration gain
+       and left 12.1 mV of residual offset at ss_cold, so the pair is half size, and its step about
+       zero runs from 4.34 to 7.34 mV over the corners and bends beyond +-8 levels at the slow
+       corners (``slicer_trim`` at c73491c, note on sizing the slice pair). No calibration against a
+       known voltage is built. Item ``slice-step``.
