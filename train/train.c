@@ -350,6 +350,20 @@ int train_wait_request(int poll_limit)
     return 0;
 }
 
+/* every second CTLE code at one VGA code, then the neighbours of the best */
+static void scan_ctle(struct train_result *result, int vga, int fallback, FILE *trace)
+{
+    const struct train_point *winner;
+    int ctle;
+
+    for (ctle = 0; ctle < 16; ctle += 2)
+        measure(result, ctle, vga, 0, trace);
+    winner = best(result);
+    ctle = winner ? winner->ctle : fallback;
+    measure(result, ctle - 1, vga, 0, trace);
+    measure(result, ctle + 1, vga, 0, trace);
+}
+
 int train_lane(struct train_result *result, FILE *trace)
 {
     const struct train_point *winner, *order[TRAIN_VERTICAL_CODES];
@@ -377,16 +391,21 @@ int train_lane(struct train_result *result, FILE *trace)
     if (trace)
         fprintf(trace, "# ctle vga early late score\n");
 
-    /* every second CTLE code, then the neighbours of the best */
-    for (ctle = 0; ctle < 16; ctle += 2)
-        measure(result, ctle, vga, 0, trace);
-    winner = best(result);
-    ctle = winner ? winner->ctle : (int)CODES_CTLE(codes);
-    measure(result, ctle - 1, vga, 0, trace);
-    measure(result, ctle + 1, vga, 0, trace);
+    scan_ctle(result, vga, (int)CODES_CTLE(codes), trace);
+    count = tied(result, order, TRAIN_VERTICAL_CODES);
+
+    /* No code opens at this VGA code when the input is weak, so the amplitude is raised to the
+       floor at the register's CTLE code first and the codes are scanned again there. */
+    if (count == 0) {
+        vga = vga_floor((int)CODES_CTLE(codes), TRAIN_CENTRE, trace);
+        if (trace)
+            fprintf(trace, "# no CTLE code open at the first VGA code, scanned again at VGA %d\n", vga);
+        result->points = 0;
+        scan_ctle(result, vga, (int)CODES_CTLE(codes), trace);
+        count = tied(result, order, TRAIN_VERTICAL_CODES);
+    }
 
     /* the best tied codes by vertical opening at their own operating offsets */
-    count = tied(result, order, TRAIN_VERTICAL_CODES);
     if (count == 0) {
         result->status = TRAIN_NO_SPAN;
         result->ctle = -1;
