@@ -125,13 +125,16 @@ Outcome offset_beyond_trim()
     return out;
 }
 
+// Front-end noise of 400 mV rms closes the eye at every code. Training raises the VGA code when
+// no CTLE code opens at the first one, and at VGA 7 the 100 mV this case once used left spans
+// of up to 15 steps (the note on training with a weak input).
 Outcome no_span()
 {
     Outcome out;
     out.require(reach_training(), "no training request");
     if (!out.pass) return out;
     harness::in_model();
-    model_set_noise(100.0, -1.0);
+    model_set_noise(400.0, -1.0);
     train_result result{};
     int outcome = train_lane(&result, nullptr);
     uint32_t now = wait_state(STATE_TRACK, STATE_FAILED, 100);
