@@ -250,13 +250,15 @@ Performance
 
 The lane figures come from one PRBS7 period, 127 bits compared at each corner, from
 ``signoff sim signoff/piro.toml lane --corner C --at iph_pp=100e-6 --at bit_rate=2.5e9`` at
-revision 9af7761, in the run of ``.ci/run`` on a clean clone of it, with the extracted TIA and
+revision 7e03a28, in the run of ``.ci/run`` on a clean clone of it, with the extracted TIA and
 the other blocks' schematics. 127 bits show that the lane carries data; they prove no low error
 rate. The model's eye is the same bits at the same codes on the model without noise. The
 openings of each data slicer are taken at its own instants against its threshold at its
-trained trim (on transistors the slicer's characterised threshold, on the model the model's own),
-and against zero; the table gives the worst slicer. Nothing moves the threshold yet, so at
-ss_cold the opening is 55.2% of the eye height, against the 80% of the threshold budget.
+trained trim and slice level (on transistors the slicer's characterised threshold, on the model
+the model's own), and against zero; the table gives the worst slicer. Training sets the slice
+level to the eye's vertical centre, so the opening against the threshold is 89.7% to 99.3% of the
+eye height at every corner, against the 80% of the threshold budget (55.2% at ss_cold before the
+slice level).
 
 Off the locked corners, at ss with 1.89 V and ff with 1.71 V, each at -40 °C and 105 °C, the
 lane carried the period with 0 errors and eyes of 93.5 mV to 187.6 mV (``make review-r9-eye`` at
@@ -274,12 +276,12 @@ points and 21.0% high at ff, 105 °C, 1.71 V (the review checks, R9).
      - ff_cold
      - ff_hot
      - Source
-   * - Trained CTLE / VGA code
-     - 15 / 0
-     - 15 / 0
-     - 15 / 0
-     - 11 / 1
-     - 11 / 2
+   * - Trained CTLE / VGA code, slice level
+     - 11 / 0, -1
+     - 13 / 0, -3
+     - 13 / 0, -7
+     - 11 / 1, 0
+     - 6 / 1, 0
      - model, logic and C training
    * - Bit errors of 127 (0)
      - 0
@@ -289,70 +291,70 @@ points and 21.0% high at ff, 105 °C, 1.71 V (the review checks, R9).
      - 0
      - lane
    * - Eye height at the slicer inputs (80 mV at the slow corners)
-     - 140.3 mV
-     - 206.2 mV
-     - 200.2 mV
-     - 150.7 mV
-     - 119.2 mV
+     - 277.0 mV
+     - 297.6 mV
+     - 296.5 mV
+     - 150.9 mV
+     - 118.1 mV
      - lane
    * - Eye width (0.5 UI at the slow corners)
      - 0.98 UI
-     - 0.935 UI
-     - 0.90 UI
+     - 0.91 UI
+     - 0.81 UI
      - 0.94 UI
-     - 0.76 UI
+     - 0.65 UI
      - lane
    * - Energy per bit, clock buffers and interpolators included (45 pJ at tt)
-     - 21.6 pJ
-     - 15.0 pJ
-     - 10.6 pJ
-     - 32.6 pJ
-     - 34.9 pJ
+     - 21.8 pJ
+     - 15.2 pJ
+     - 11.0 pJ
+     - 32.9 pJ
+     - 35.3 pJ
      - lane
    * - Model eye height, error against the lane (20%)
-     - 145.0 mV, 3.4%
-     - 210.0 mV, 1.8%
-     - 170.0 mV, 15.1%
-     - 156.6 mV, 3.9%
-     - 137.7 mV, 15.5%
+     - 283.7 mV, 2.4%
+     - 304.6 mV, 2.3%
+     - 274.5 mV, 7.4%
+     - 156.6 mV, 3.8%
+     - 140.3 mV, 18.8%
      - model against lane
    * - Sampling instant minus the eye centre, lane / model
-     - -39.8 / -40.7 ps
-     - -26.6 / -25.3 ps
-     - -10.4 / -12.0 ps
-     - +5.5 / +3.3 ps
-     - -7.9 / -9.8 ps
+     - -21.4 / -22.6 ps
+     - -31.8 / -31.9 ps
+     - +7.7 / +5.5 ps
+     - +6.1 / +3.2 ps
+     - -19.9 / -22.7 ps
      - lane and model
    * - Worst data slicer's opening against its own threshold, share of the eye height
-     - 130.4 mV, 93.0%
-     - 178.4 mV, 86.5%
-     - 110.5 mV, 55.2%
-     - 150.6 mV, 99.9%
-     - 101.8 mV, 85.4%
+     - 263.8 mV, 95.2%
+     - 293.6 mV, 98.6%
+     - 294.4 mV, 99.3%
+     - 141.9 mV, 94.0%
+     - 105.9 mV, 89.7%
      - lane
-   * - Its lowest one / highest zero / threshold at its trim
-     - +64.4 / -76.1 / -0.81 mV
-     - +88.9 / -118.0 / -0.31 mV
-     - +55.1 / -145.2 / -0.19 mV
-     - +74.1 / -76.6 / -1.19 mV
-     - +49.8 / -69.3 / -1.06 mV
+   * - Its lowest one / highest zero / threshold at its trim and slice level
+     - +140.3 / -139.5 / -7.63 mV
+     - +132.5 / -168.9 / -14.28 mV
+     - +97.5 / -209.0 / -49.77 mV
+     - +74.3 / -76.6 / -5.69 mV
+     - +47.8 / -70.2 / -5.12 mV
      - lane
    * - The same opening against zero
-     - 128.8 mV, 91.8%
-     - 177.8 mV, 86.2%
-     - 110.2 mV, 55.0%
-     - 148.2 mV, 98.3%
-     - 99.6 mV, 83.6%
+     - 274.9 mV, 99.3%
+     - 265.0 mV, 89.0%
+     - 194.9 mV, 65.7%
+     - 148.6 mV, 98.5%
+     - 95.7 mV, 81.1%
      - lane
    * - Model, opening against its own threshold
-     - 92.7%
-     - 79.9%
-     - 60.2%
+     - 98.4%
      - 96.7%
-     - 96.9%
+     - 90.7%
+     - 92.1%
+     - 92.3%
      - model
 
-.. list-table:: Stretch points at tt, same bench with one setting changed, in the run of ``.ci/run`` on a clean clone of 9af7761
+.. list-table:: Stretch points at tt, same bench with one setting changed, in the run of ``.ci/run`` on a clean clone of 7e03a28
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -360,14 +362,14 @@ points and 21.0% high at ff, 105 °C, 1.71 V (the review checks, R9).
      - Bit errors
      - Eye height
      - Model eye (error)
-   * - 50 uA peak to peak (error-free), CTLE 14 / VGA 1
+   * - 50 uA peak to peak (error-free), CTLE 9 / VGA 0
      - 0 of 127
-     - 107.2 mV
-     - 108.4 mV (1.2%)
-   * - 3.2 Gb/s (error-free), CTLE 15 / VGA 0
+     - 154.3 mV
+     - 2.3% off; opening against the threshold 94.6%
+   * - 3.2 Gb/s (error-free), CTLE 13 / VGA 0
      - 0 of 127
-     - 140.4 mV
-     - 145.4 mV (3.6%)
+     - 209.3 mV
+     - 2.7% off; opening against the threshold 98.3%
 
 .. list-table:: Front end at the trained codes, DCOC loop closed, eight slicers as load
    :header-rows: 1
@@ -378,15 +380,15 @@ points and 21.0% high at ff, 105 °C, 1.71 V (the review checks, R9).
      - Corner
      - Source
    * - Midband transimpedance through the VGA (63 dBohm)
-     - 67.1 dBohm, 65.6 dBohm
-     - ss_hot (CTLE 15 / VGA 0), ss_cold (CTLE 15 / VGA 0)
-     - the afe bench in the run of ``.ci/run`` on a clean clone of 9af7761, extracted TIA
+     - 70.6 dBohm, 69.8 dBohm
+     - ss_hot (CTLE 13 / VGA 0), ss_cold (CTLE 13 / VGA 0)
+     - the afe bench in the run of ``.ci/run`` on a clean clone of 7e03a28, extracted TIA
    * - -3 dB bandwidth through the VGA (1.6 GHz)
-     - 2.59 GHz, 3.30 GHz
+     - 2.08 GHz, 2.66 GHz
      - ss_hot, ss_cold
      - same runs
    * - Input-referred noise to 2.5 GHz at 105 °C (1.5 uA rms)
-     - 1.116 uA (ss, CTLE 15 / VGA 0), 1.099 uA (tt, 15 / 0), 0.551 uA (ff, 11 / 2)
+     - 0.763 uA (ss, CTLE 13 / VGA 0), 0.772 uA (tt, 13 / 0), 0.384 uA (ff, 6 / 1)
      - each corner's process and supply at 105 °C
      - the noise bench in the same run, extracted TIA
    * - TIA channel loss at 1.25 GHz against 100 MHz (-13 dB to -11 dB)
@@ -394,10 +396,10 @@ points and 21.0% high at ff, 105 °C, 1.71 V (the review checks, R9).
      - tt
      - ``signoff run signoff/tia.toml`` in the same run, extracted TIA
    * - Slicer residual offset after trim, worst of 30 mismatch samples (10 mV)
-     - 4.4 mV (tt), 2.4 mV (ss_hot), 3.4 mV (ss_cold), 5.9 mV (ff_cold), 4.9 mV (ff_hot)
+     - 4.9 mV (tt), 4.4 mV (ss_hot), 6.9 mV (ss_cold), 7.6 mV (ff_cold), 6.4 mV (ff_hot)
      - every corner
-     - the slicer bench in the same run (and ``signoff sim signoff/piro.toml slicer --samples 30
-       --corner C`` at 20bcc63), schematic, with the benches' common mode from block ``cmfb``
+     - the slicer bench in the same run, schematic, with the slice pair, the 2 um trim pair and
+       the benches' common mode from block ``cmfb``
 
 At 105 °C the ss_hot and ss_cold corners become the same point, and so do ff_cold and ff_hot,
 so the noise row has three distinct values.
@@ -411,7 +413,7 @@ temperature sweeps -40 °C to 105 °C and the supply 1.71 V to 1.89 V. Its rates
 with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.12 mV to 2.52 mV rms front-end noise
 at the slicer inputs. About 1e7 bits say nothing about error rates below about 1e-7. Each column
 comes from the model bench in the whole sign-off run (``signoff run signoff/piro.toml``) of
-``.ci/run`` on a clean clone of revision 9af7761.
+``.ci/run`` on a clean clone of revision 7e03a28.
 
 .. list-table::
    :header-rows: 1
@@ -424,14 +426,14 @@ comes from the model bench in the whole sign-off run (``signoff run signoff/piro
      - ff_cold
      - ff_hot
    * - Reset to locked and trained (400 us)
-     - 198.7 us
-     - 198.7 us
-     - 197.7 us
-     - 200.7 us
-     - 196.7 us
+     - 276.6 us
+     - 277.6 us
+     - 279.6 us
+     - 245.6 us
+     - 259.6 us
    * - Soak errors (0) over bits (1e7)
-     - 0 / 10,150,144
      - 0 / 10,150,176
+     - 0 / 10,150,144
      - 0 / 10,150,144
      - 0 / 10,150,144
      - 0 / 10,150,144
@@ -447,7 +449,8 @@ Budget
 
 The budget (``python3 -m budget``, described in the budget document) sums the noise and jitter
 terms from the bench figures, which ``make budget-figures`` writes from the whole sign-off run
-of ``.ci/run`` on a clean clone of revision 9af7761. At 1e-12 (Q = 7.03) it leaves 131 mV of
+of ``.ci/run`` on a clean clone of revision 9af7761, before the slice level and the vertical rule
+changed the trained codes; they have not been written again from a later run. At 1e-12 (Q = 7.03) it leaves 131 mV of
 eye height and 0.064 UI of eye width beyond the specification's 0.5 UI at ss_hot, and 125 mV
 and 0.042 UI at ss_cold. The CDR's jitter transfer at Kp = 1 and Ki = 2^-6, with a loop latency
 of three words, has a bandwidth of 7.7 MHz and peaks by 8.3 dB near 4.6 MHz, and the jitter tolerance that
@@ -459,14 +462,14 @@ Logic
 -----
 
 The logic bench closes the CDR, calibration and training loops around the model and reports
-0 failed checks of 18 cases at seed 1, and the reset test in Icarus finds no unknown output
-(the logic bench in the run of ``.ci/run`` on a clean clone of 9af7761). Synthesis to
-sky130_fd_sc_hd gives 9,499 cells (``make rtl`` at 9f64b58, the same logic). The stock OpenROAD
+0 failed checks of 23 cases at seed 1, and the reset test in Icarus finds no unknown output
+(the logic bench in the run of ``.ci/run`` on a clean clone of 7e03a28). Synthesis to
+sky130_fd_sc_hd gives 9,470 cells (``make rtl`` at 0ee9715, the same logic). The stock OpenROAD
 flow, with its repair after global routing and antenna repair after detailed routing, routes it
 with no violation and no antenna net and times it at the slow and fast library corners with a 5%
-derate (the flow bench in the same CI run, OpenRCX wires): setup slack is +0.11 ns (slow) and +2.05 ns
-(fast), and hold slack +0.30 ns (slow) and +0.13 ns (fast), so the logic runs at 156.25 MHz at
-both library corners. Its deserializer inputs are
+derate (the flow bench in the same CI run, OpenRCX wires): setup slack is +0.003 ns (slow) and
++2.01 ns (fast), and hold slack +0.23 ns (slow) and +0.10 ns (fast), so the logic runs at
+156.25 MHz at both library corners, with almost no setup margin left at the slow one. Its deserializer inputs are
 constrained from 3.047 ns to 3.138 ns after the clock edge, measured in ngspice at the four
 extreme corners with the clock path.
 
@@ -500,7 +503,8 @@ Plots
 
 .. figure:: plots/training_tt.png
 
-   Training at tt, ss_hot and ss_cold on the model fitted at each corner, with the probe offset.
+   Training at tt, ss_hot and ss_cold on the committed fitted sets, with the probe offset, the
+   vertical scans of the tied codes and the slice level, from the model.
 
 .. figure:: plots/tia_layout.png
 
@@ -511,11 +515,9 @@ Rows not met
 
 Every row of the specification is met. A misfit of the model's fits past its bound no longer
 stops a bench: the fit goes on, and the bench's ``fit_misfit_excess_pct`` fails a goal (see the
-document on the model's fits). The planted fault of the common-mode hold, which used to stop the
-model's fit at ss_hot before the afe bench could judge its row, now reaches the transimpedance
-row at both slow corners and fails it (59.4 dBohm at ss_hot and 60.6 dBohm at ss_cold against 63
-on a patched copy of 4de565a, and in CI's run of 9af7761 at ss_hot). The goals of the design
-review that are not met yet are listed in the project's open items, among them the data
-slicers' opening against their own thresholds at ss_cold (55.2% of the eye height against the
-threshold budget's 80%), the front end under mismatch at ss_cold, and the model's eye at ff,
-105 °C, 1.71 V.
+document on the model's fits). The planted fault of the common-mode hold now makes training
+raise the VGA to code 7, and it fails the transimpedance row at ss_cold (60.3 dBohm against 63
+on a patched copy of the tree before CI's run of 7e03a28). The goals of the design review that
+are not met yet are listed in the project's open items, among them the front end under mismatch
+at ss_cold, the CTLE zero on the TIA pole at the trained codes, the slice step's tracking over
+the corners, the eye's spread over the corners and the model's eye at ff, 105 °C, 1.71 V.

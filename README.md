@@ -41,53 +41,51 @@ clock rate from the lane bench's own data phase, and the transistor lane takes t
 codes, the DCOC setting, the trims, the slice level and the edge code averaged around the circle over the last 64
 words. The lane figures come from one PRBS7 period, 127 bits compared at each corner. A run of
 127 bits shows that the lane works; it proves no low error rate. Each row is the lane bench in
-the run of `.ci/run` on a clean clone of 9af7761 (`signoff sim signoff/piro.toml lane --corner C
+the run of `.ci/run` on a clean clone of 7e03a28 (`signoff sim signoff/piro.toml lane --corner C
 --at iph_pp=100e-6 --at bit_rate=2.5e9` gives the same), with the extracted TIA and the other
 blocks' schematics, on the KLU solver. The model's eye is the same bits at the same codes and
 instants on the model, without noise.
 
-| Corner | Trained CTLE / VGA / data / edge | Bit errors | Bits | Eye height | Eye width | Energy | Model eye (error) | Sampling minus centre, transistors / model |
+| Corner | Trained CTLE / VGA / slice level / data / edge | Bit errors | Bits | Eye height | Eye width | Energy | Model eye (error) | Sampling minus centre, transistors / model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 / 0 / 20 / 6 | 0 | 127 | 140.3 mV | 0.98 UI | 21.6 pJ/bit | 145.0 mV (3.4%) | -39.8 / -40.7 ps |
-| ss_hot | 15 / 0 / 6 / 120 | 0 | 127 | 206.2 mV | 0.935 UI | 15.0 pJ/bit | 210.0 mV (1.8%) | -26.6 / -25.3 ps |
-| ss_cold | 15 / 0 / 45 / 31 | 0 | 127 | 200.2 mV | 0.90 UI | 10.6 pJ/bit | 170.0 mV (15.1%) | -10.4 / -12.0 ps |
-| ff_cold | 11 / 1 / 5 / 117 | 0 | 127 | 150.7 mV | 0.94 UI | 32.6 pJ/bit | 156.6 mV (3.9%) | +5.5 / +3.3 ps |
-| ff_hot | 11 / 2 / 36 / 20 | 0 | 127 | 119.2 mV | 0.76 UI | 34.9 pJ/bit | 137.7 mV (15.5%) | -7.9 / -9.8 ps |
+| tt | 11 / 0 / -1 / 56 / 41 | 0 | 127 | 277.0 mV | 0.98 UI | 21.8 pJ/bit | 283.7 mV (2.4%) | -21.4 / -22.6 ps |
+| ss_hot | 13 / 0 / -3 / 40 / 26 | 0 | 127 | 297.6 mV | 0.91 UI | 15.2 pJ/bit | 304.6 mV (2.3%) | -31.8 / -31.9 ps |
+| ss_cold | 13 / 0 / -7 / 18 / 3 | 0 | 127 | 296.5 mV | 0.81 UI | 11.0 pJ/bit | 274.5 mV (7.4%) | +7.7 / +5.5 ps |
+| ff_cold | 11 / 1 / 0 / 37 / 21 | 0 | 127 | 150.9 mV | 0.94 UI | 32.9 pJ/bit | 156.6 mV (3.8%) | +6.1 / +3.2 ps |
+| ff_hot | 6 / 1 / 0 / 37 / 21 | 0 | 127 | 118.1 mV | 0.65 UI | 35.3 pJ/bit | 140.3 mV (18.8%) | -19.9 / -22.7 ps |
 
 Every lane run also prints, for each data slicer at its own instants, the lowest one, the highest
-zero, the mean and its threshold at its trained trim (the slicer's characterised threshold on
-transistors, the model's own on the model), and the opening against that threshold and against
-zero (`doc/lane.rst`, Slicer openings). The table gives the worst data slicer of the same runs.
-Every data slicer trained to trim -0, within 1.2 mV of zero, so nothing moves the threshold yet,
-and at ss_cold the eye's vertical centre lies 45 mV below it. The threshold-referred opening is
-55.2% of the eye height there, against the 80% that the threshold budget asks for; this is
-listed in `signoff/pending`.
+zero, the mean and its threshold at its trained trim and slice level (the slicer's characterised
+threshold on transistors, the model's own on the model), and the opening against that threshold
+and against zero (`doc/lane.rst`, Slicer openings). The table gives the worst data slicer of the
+same runs. The threshold budget asks for an opening of 80% of the eye height against the
+slicer's own threshold, and a goal in `signoff/parts/lane.toml` holds it at every corner. At
+ss_cold the eye's centre lies 56 mV below zero, and the slice level of -7 puts the threshold at
+-49.8 mV, which lifts the opening from 65.7% against zero to 99.3%. The threshold there comes
+from the fit's single slicer; the samplers level showed a smaller shift at ss_cold, and with it
+the opening would still be about 86% (listed in `signoff/pending`).
 
-| Corner | Worst slicer | Lowest one / highest zero | Threshold | Opening against the threshold | Against zero | Model, against its threshold |
-|---|---|---|---|---|---|---|
-| tt | d3 | +64.4 / -76.1 mV | -0.81 mV | 130.4 mV (93.0%) | 128.8 mV (91.8%) | 92.7% |
-| ss_hot | d3 | +88.9 / -118.0 mV | -0.31 mV | 178.4 mV (86.5%) | 177.8 mV (86.2%) | 79.9% |
-| ss_cold | d2 | +55.1 / -145.2 mV | -0.19 mV | 110.5 mV (55.2%) | 110.2 mV (55.0%) | 60.2% |
-| ff_cold | d3 | +74.1 / -76.6 mV | -1.19 mV | 150.6 mV (99.9%) | 148.2 mV (98.3%) | 96.7% |
-| ff_hot | d2 | +49.8 / -69.3 mV | -1.06 mV | 101.8 mV (85.4%) | 99.6 mV (83.6%) | 96.9% |
+| Corner | Worst slicer | Lowest one / highest zero | Mean | Threshold | Opening against the threshold | Against zero | Model, against its threshold |
+|---|---|---|---|---|---|---|---|
+| tt | d0 | +140.3 / -139.5 mV | -55.7 mV | -7.63 mV | 263.8 mV (95.2%) | 274.9 mV (99.3%) | 98.4% |
+| ss_hot | d3 | +132.5 / -168.9 mV | +51.9 mV | -14.28 mV | 293.6 mV (98.6%) | 265.0 mV (89.0%) | 96.7% |
+| ss_cold | d0 | +97.5 / -209.0 mV | +82.3 mV | -49.77 mV | 294.4 mV (99.3%) | 194.9 mV (65.7%) | 90.7% |
+| ff_cold | d2 | +74.3 / -76.6 mV | +3.0 mV | -5.69 mV | 141.9 mV (94.0%) | 148.6 mV (98.5%) | 92.1% |
+| ff_hot | d2 | +47.8 / -70.2 mV | -2.2 mV | -5.12 mV | 105.9 mV (89.7%) | 95.7 mV (81.1%) | 92.3% |
 
 The stretch points at tt come from the same run: at 50 uA peak to peak the lane trained to
-14 / 1 / 22 / 7 and carried the period with 0 errors, a 107.2 mV eye of 0.98 UI and a model
-eye 1.2% high, and at 3.2 Gb/s it trained to 15 / 0 / 31 / 16 with 0 errors, 140.4 mV,
-0.98 UI and a model eye 3.6% high. The CTLE starts with a compensated divider that keeps it in
-its linear range at 100 uA (see the note on the equaliser's linear range), so both slow corners
-train to CTLE 15 and the bandwidth row is met. The VGA floor lifts the fast corners to VGA 1 and
-2, so the eye spans 119.2 mV (ff_hot) to 206.2 mV (ss_hot), a ratio of 1.73 against the factor
-of two that the design review asks for (see the note on the VGA floor). The model's instant
-lies within 2.2 ps of the transistors' at every corner, and the transistors sample within 40 ps
-of their own eye centre. The edge slicers' trims settled 0 to 4 steps from zero, and the DCOC
-loop was in its tracking setting at every corner. Run one after the other on a busy machine at
-3f03090, the five lane benches took 494 to 768 CPU s each, model fit included (note on the
-lane's simulation time). Off the locked corners, at ss with 1.89 V and ff with 1.71 V, each at
--40 and 105 C, the lane carried the period with 0 errors and eyes of 93.5 to 187.6 mV; the
-model's eye was within 2.7% of the transistors' at three of these points and 21.0% high at ff,
-105 C, 1.71 V, where the TIA's pole drops in a run of zeros (`make review-r9-eye` at db7fb46,
-review checks, R9; listed in `signoff/pending`).
+CTLE 9 / VGA 0 and carried the period with 0 errors, a 154.3 mV eye of 0.97 UI, a model eye 2.3%
+off and an opening of 94.6% against the threshold, and at 3.2 Gb/s it trained to CTLE 13 / VGA 0
+with 0 errors, 209.3 mV, 0.98 UI, a model eye 2.7% off and 98.3%. With the vertical rule the
+slow corners train to CTLE 13 rather than 15, where the ones no longer sink in a run, so the
+eyes there are half as tall again as before, and the afe bench's bandwidth is 2.08 GHz (ss_hot)
+and 2.66 GHz (ss_cold) against 1.6 GHz. The eye now spans 118.1 mV (ff_hot) to 297.6 mV
+(ss_hot), a ratio of 2.52 against the factor of two that the design review asks for, since the
+slow corners already sit at VGA 0 (listed in `signoff/pending`). The model's eye is 18.8% high
+at ff_hot, the closest to the 20% of model_agreement, for the reason found at the process ends
+(the TIA's pole drops in a run of zeros at fast hot silicon, `make review-r9-eye` at db7fb46,
+review checks, R9, listed in `signoff/pending`). The DCOC loop was in its tracking setting at
+every corner.
 
 The real-number model is fitted at each corner from ngspice runs of the blocks, and the real logic
 with the C training code brings the lane up on it. The soak sends PRBS31 at +100 ppm while
@@ -95,33 +93,34 @@ temperature sweeps -40 to 105 C and supply 1.71 to 1.89 V. Its figures are estim
 model, with 2.65 ps rms clock jitter, 1 mV rms slicer noise and 1.12 to 2.52 mV rms front-end
 noise at the slicers, and about 1e7 bits can say nothing about error rates below about 1e-7.
 Each row comes from the model bench in the whole sign-off run of `.ci/run` on a clean clone of
-revision 9af7761 (`signoff run signoff/piro.toml`). The bench brings the lane up at the
+revision 7e03a28 (`signoff run signoff/piro.toml`). The bench brings the lane up at the
 corner's own point before it fits the four drift points and runs the soak.
 
 | Corner | Reset to trained | Soak errors | Soak bits | Retrains | Bench CPU |
 |---|---|---|---|---|---|
-| tt | 198.7 us | 0 | 10,150,144 | 0 | 10.1 min |
-| ss_hot | 198.7 us | 0 | 10,150,176 | 0 | 8.5 min |
-| ss_cold | 197.7 us | 0 | 10,150,144 | 0 | 8.4 min |
-| ff_cold | 200.7 us | 0 | 10,150,144 | 0 | 8.9 min |
-| ff_hot | 196.7 us | 0 | 10,150,144 | 0 | 8.9 min |
+| tt | 276.6 us | 0 | 10,150,176 | 0 | 17.6 min |
+| ss_hot | 277.6 us | 0 | 10,150,144 | 0 | 14.6 min |
+| ss_cold | 279.6 us | 0 | 10,150,144 | 0 | 14.6 min |
+| ff_cold | 245.6 us | 0 | 10,150,144 | 0 | 14.7 min |
+| ff_hot | 259.6 us | 0 | 10,150,144 | 0 | 14.9 min |
 
 The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Logic bench, cases around the model | 0 failures of 18 at seed 1 (1 each at seeds 4, 5 and 8 of seeds 1 to 8, see `signoff/pending`) | 0 | the logic bench in CI's run of 9af7761, model |
+| Logic bench, cases around the model | 0 failures of 23 at seed 1 (one to three each at seeds 2, 3, 4, 5 and 8 of seeds 1 to 8, see `signoff/pending`) | 0 | the logic bench in CI's run of 7e03a28, model |
 | Outputs unknown after reset (Icarus) | 0 | 0 | same run |
-| Logic synthesised to sky130_fd_sc_hd | 9,499 cells, 98,800 um2 | | `make rtl` at 9f64b58 (the logic of 432c571) |
-| Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.11 ns (slow) and +2.05 ns (fast), hold +0.30 ns (slow) and +0.13 ns (fast), 16,049 cells | 0 violations, 5%, 0 ns | the flow bench in CI's run of 9af7761 (the same figures as CI's runs of 9573189 and 90e43a3), routed with OpenRCX wires |
-| Slicer residual offset after trim, worst of 30 mismatch samples | 5.9 mV (ff_cold), 4.9 mV (ff_hot), 4.4 mV (tt), 3.4 mV (ss_cold), 2.4 mV (ss_hot) | 10 mV | the slicer bench in CI's run of 9af7761 (and `signoff sim signoff/piro.toml slicer --samples 30 --corner C` at 20bcc63), schematic, with the benches' common mode from the chain's own CMFB block |
-| Midband transimpedance, trained codes | 67.1 dBohm (ss_hot, CTLE 15 / VGA 0), 65.6 dBohm (ss_cold, 15 / 0) | 63 dBohm | afe bench in CI's run of 9af7761, extracted TIA |
-| Bandwidth, trained codes | 2.59 GHz (ss_hot), 3.30 GHz (ss_cold) | 1.6 GHz | same run |
-| Input-referred noise to 2.5 GHz at 105 C, trained codes | 1.116 uA (ss, CTLE 15 / VGA 0), 1.099 uA (tt, 15 / 0), 0.551 uA (ff, 11 / 2) | 1.5 uA | noise bench in the same run, extracted TIA |
+| Logic synthesised to sky130_fd_sc_hd | 9,470 cells, 99,100 um2 | | `make rtl` at 0ee9715 (the logic with the SLICE register and the slice codes) |
+| Logic routed by the stock OpenROAD flow | 0 violations, 0 antenna nets, 5% derate, setup +0.003 ns (slow) and +2.01 ns (fast), hold +0.23 ns (slow) and +0.10 ns (fast), 15,923 cells | 0 violations, 5%, 0 ns | the flow bench in CI's run of 7e03a28, routed with OpenRCX wires; the slow corner's setup slack is thin (+0.11 ns before the slice codes) |
+| Slicer residual offset after trim, worst of 30 mismatch samples | 7.6 mV (ff_cold), 6.9 mV (ss_cold), 6.4 mV (ff_hot), 4.9 mV (tt), 4.4 mV (ss_hot) | 10 mV | the slicer bench in CI's run of 7e03a28, schematic, with the slice pair and the 2 um trim pair, and the benches' common mode from the chain's own CMFB block |
+| Midband transimpedance, trained codes | 70.6 dBohm (ss_hot, CTLE 13 / VGA 0), 69.8 dBohm (ss_cold, 13 / 0) | 63 dBohm | afe bench in CI's run of 7e03a28, extracted TIA |
+| Bandwidth, trained codes | 2.08 GHz (ss_hot), 2.66 GHz (ss_cold) | 1.6 GHz | same run |
+| Input-referred noise to 2.5 GHz at 105 C, trained codes | 0.763 uA (ss, CTLE 13 / VGA 0), 0.772 uA (tt, 13 / 0), 0.384 uA (ff, 6 / 1) | 1.5 uA | noise bench in the same run, extracted TIA |
 | TIA channel loss at 1.25 GHz against 100 MHz | -12.80 dB (tt, extracted TIA, the CTLE's divider as load) | -13 to -11 dB | `signoff run signoff/tia.toml` in CI's run of 9af7761 |
 | TIA layout | DRC clean (KLayout deck and Magic), LVS matched, 1,140 um2 | | same run |
 | Average photocurrent covered by the DCOC | limit flag's trips at 7.93 to 11.21 uA and 236.3 to 287.9 uA over the five corners; model trained at 20 and 200 uA at every corner | 20 to 200 uA | `make dcoc-range` at 9401015, model fitted on the extracted TIA (`doc/dcoc_range.rst`) |
-| Front end under mismatch, trained codes, 20 samples a corner | DC gain keeps its sign in every sample; 3 of 20 at ss_cold leave the DCOC's range at 70 uA and 7 of 20 there fall below 63 dBohm (listed in `signoff/pending`) | | `make frontend-mismatch` at 6212427, extracted TIA (`doc/frontend_mismatch.rst`) |
+| Front end under mismatch, 20 samples a corner | DC gain keeps its sign in every sample; at CTLE 15 / VGA 0, 3 of 20 at ss_cold leave the DCOC's range at 70 uA and 7 of 20 there fall below 63 dBohm; not rerun at the codes trained now (CTLE 13 at ss_cold), listed in `signoff/pending` | | `make frontend-mismatch` at 6212427, extracted TIA (`doc/frontend_mismatch.rst`) |
+| Slice level: threshold shift of the data slicers | +-161 mV or more at every corner, 4.34 to 7.34 mV a step about zero (listed in `signoff/pending`) | about +-150 mV | `signoff sim signoff/piro.toml slicer_trim --corner C` at c73491c, schematic (`doc/blocks/slicer.rst`, Slice level) |
 | Front end power, CTLE 8 / VGA 0 | 43.6 mW (tt), of which TIA and dummy 12.2 mW against the budget's 6 mW | | `frontend_ac` and `tia_ac` at tt, schematic, with the TIA sized for noise |
 | Eye margin left at 1e-12 (budget) and CDR jitter transfer | see `doc/budget.rst`: 7.7 MHz bandwidth and 8.3 dB peaking at Kp = 1, Ki = 2^-6 and three words of loop latency | | `make budget`, from the figures files in `budget/`, written from CI's run of 9af7761 by `make budget-figures` |
 
