@@ -303,8 +303,14 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - Among scores within a step of the best, the code with the larger vertical opening at the
        operating phase wins; V1's rule is withdrawn, and the CTLE's codes keep the zero on the TIA
        pole at each corner.
-     - Not built yet. The threshold-referred opening of W2 now shows the cost at every corner, and
-       ``review_r10_ctle_zero`` the zero. Item ``threshold-centring``.
+     - Built in training (``train/train.c``) and the logic bench (case ``vertical_choice``). In CI's
+       run of 7e03a28 the lane trained to CTLE 11 (tt), 13 (ss_hot and ss_cold), 11 / VGA 1
+       (ff_cold) and 6 / VGA 1 (ff_hot), no corner at its top code, with the bandwidth row at
+       2.08 GHz (ss_hot) and 2.66 GHz (ss_cold). The CTLE's codes keep the zero on the TIA pole at
+       the trained code at tt only (``review_r10_ctle_zero``). A CTLE whose zero sweeps across the
+       pole with the code (f3444d3) put codes on the pole at every corner, but with the vertical
+       rule it trained the slow corners to CTLE 4 and 9 and missed the bandwidth row, so it was
+       taken out (note on the CTLE zero across the corners). Item ``review-r10``.
    * - W2
      - high
      - The DCOC nulls the mean of in_p - in_n while the levels of ones and zeros are not symmetric, so
@@ -314,9 +320,13 @@ does not exist, and the finding is listed in ``signoff/pending``.
        trained trim, and the opening against that threshold and against zero. The threshold is then
        centred in the eye.
      - The lane bench prints the figures on transistors and on the model (``doc/lane.rst``, Slicer
-       openings). In CI's run of 9af7761 the worst slicer opens 55.2% of the eye height at ss_cold
-       and 85.4 to 99.9% elsewhere. Centring is not built yet, items ``threshold-opening`` and
-       ``threshold-centring``.
+       openings), and a goal holds the worst slicer's opening against its own threshold at 80% of
+       the eye height at every corner (``threshold_opening``). Training sets a slice level, a
+       common threshold offset on the four data slicers, to the eye's vertical centre. In CI's run
+       of 7e03a28 the worst slicer opens 95.2% (tt), 98.6% (ss_hot), 99.3% (ss_cold, slice level -7,
+       65.7% against zero), 94.0% (ff_cold) and 89.7% (ff_hot), and 94.6% and 98.3% at the
+       stretch points; it was 55.2% at ss_cold before. Item ``slice-shift-ss-cold`` gives the
+       uncertainty of the threshold at ss_cold.
    * - W3
      - medium
      - At the top CTLE codes the low-pass branch cancels most of the main path at DC, so mismatch
@@ -412,7 +422,10 @@ does not exist, and the finding is listed in ``signoff/pending``.
        code would take training past 350 us.
      - The vertical rule acts only among the best three tied CTLE codes at one VGA code, and the floor
        alone chooses the VGA code.
-     - Not built yet, item ``threshold-centring``.
+     - Built. Training scans the best three tied CTLE codes at the VGA code of the CTLE scan and
+       never applies the vertical rule to the VGA, which the floor alone chooses. The scans add
+       about 80 us: reset to trained took 245.6 to 279.6 us over the corners in CI's run of
+       7e03a28, against 400 us and the training time-out of 350 us.
    * - X3
      - high
      - The opening of W2 measured against zero can't see a slice level that moves the thresholds.
