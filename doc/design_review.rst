@@ -337,8 +337,12 @@ does not exist, and the finding is listed in ``signoff/pending``.
        extracted TIA. No sample lost the sign of the DC gain, but at ss_cold 3 of 20 left the DCOC's
        range at 70 uA (5 of 20 with the limit comparator before W8's fix) and 7 of 20 fell below
        63 dBohm, because the chain's offsets reach the TIA
-       output divided by the CTLE's DC gain at code 15. Items ``frontend-mismatch-range`` and
-       ``frontend-mismatch-gain``, with the fixes in the note on the DCOC's range under mismatch.
+       output divided by the CTLE's DC gain at code 15. A CTLE whose top code keeps 2.1 times the DC
+       gain (f3444d3) left 0 of 20 samples out of range or below 63 dBohm at ss_cold, but missed
+       the bandwidth row with the vertical rule and was taken out (note on the CTLE zero across
+       the corners). The run was not repeated at the codes trained now (CTLE 13 at ss_cold). Items
+       ``frontend-mismatch-range`` and ``frontend-mismatch-gain``, with the fixes in the note on
+       the DCOC's range under mismatch.
    * - W4
      - medium
      - The probe offset and the VGA floor are counted in trim steps, and the step runs from about
@@ -361,10 +365,11 @@ does not exist, and the finding is listed in ``signoff/pending``.
        ``fit_misfit_excess_pct``, which a goal holds at or below zero. The make targets that keep a
        fitted figure outside sign-off run the fits strict (``PIRO_STRICT_FITS=1``) and stop.
      - The faults check of ``signoff/piro.toml`` and the goals on the ``*_fit_misfit`` rows. In CI's
-       run of 9af7761 the fault fails transimpedance at ss_hot with 59.4 dBohm, every goal is met
-       (worst misfit 1.4 points inside its bound), and both configurations end in SIGNOFF PASS.
-       ``signoff run --release`` on both configurations on a clean clone of 9af7761 also ended in
-       SIGNOFF PASS.
+       run of 9af7761 the fault failed transimpedance at ss_hot with 59.4 dBohm. With the vertical
+       scans, training first gave up on that fault with no open code at VGA 0 and the bench printed
+       nothing (CI's run of 456c628, SIGNOFF FAIL); training now raises the VGA before it gives up
+       (note on training with a weak input), and in CI's run of 7e03a28 the fault fails
+       transimpedance at ss_cold with 60.3 dBohm.
    * - W6
      - medium
      - The budget's figures cited runs of 7b6a89e, the datasheet described a replaced score, the model
