@@ -349,48 +349,15 @@ file says.
 .. image:: plots/training_tt.png
    :alt: Training margins against CTLE and VGA code, and the vertical scans, at tt, ss_hot and ss_cold, from the model
 
-The model bench with this training (``signoff sim signoff/piro.toml model --corner C -j 1``, on the
-model, schematic fits, at 0ee9715 with a fit that wrote the nominal ``slice_step_mv`` of 4.7 mV)
-gave these figures. At tt the scan of CTLE 9 reached both ends of the range, and CTLE 10 won with
-61 steps against 58 for CTLE 11. Its second scan, after the floor, reached the ends by one step. At
-ss_cold the scans of CTLE 12 and 13 reached -32 while that of CTLE 14 ended inside the range (top
-13, bottom -25), so CTLE 14 won with the shorter eye. The benches took 657 CPU s (tt) and 524 CPU s
-(ss_cold), the fits of five and four points included.
+The model bench in CI's run of 7e03a28 (schematic and extracted-TIA fits at each corner's own
+point) gave these figures. The fitted slice step, the mean from level -32 to +31, runs from
+5.38 mV (ss_cold) to 7.74 mV (ss_hot), so the slice range reaches about +-170 to +-245 mV on the
+model; training converts its heights with 5.6 mV whatever the corner. One scan reached an end of
+the range, at ss_cold.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 22 12 18 22 14
-
-   * - Corner
-     - Trained (CTLE / VGA, offset)
-     - Slice level
-     - ``train_time_us``
-     - ``soak_errors`` in ``soak_bits``
-     - ``soak_retrains``
-   * - tt
-     - 10 / 0, 15
-     - -1
-     - 281.57
-     - 0 in 10,150,176
-     - 0
-   * - ss_cold
-     - 14 / 0, 14
-     - -6
-     - 279.58
-     - 0 in 10,150,144
-     - 0
-
-Before the slice level, the same bench trained tt to CTLE 15 / VGA 0 in 251.6 us and ss_cold to
-11 / 0 in 248.6 us with the same soak figures.
-
-Once the fit measured the slice step on the slicer (``slicer_slice_thresholds_mv``, the step from
-the thresholds at -32 and +31), the same bench ran at every corner at b2b1a50. The step at each
-corner's own point ranged from 4.83 mV (ss_hot) to 6.00 mV (ff_cold), so the slice range reached
-±155 to ±192 mV.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 14 20 12 12 16 14
+   :widths: 12 12 22 12 12 16 14
 
    * - Corner
      - Slice step
@@ -398,47 +365,47 @@ corner's own point ranged from 4.83 mV (ss_hot) to 6.00 mV (ff_cold), so the sli
      - Slice level
      - Scans flagged
      - ``train_time_us``
-     - CPU s
+     - Bench CPU
    * - tt
-     - 5.50 mV
-     - 7 / 0, 14
-     - 0
+     - 5.59 mV
+     - 11 / 0, 15
+     - -1
      - 0 of 4
-     - 278.58
-     - 731
+     - 276.58
+     - 17.6 min
    * - ss_hot
-     - 4.83 mV
-     - 14 / 0, 14
-     - -4
+     - 7.74 mV
+     - 13 / 0, 14
+     - -3
+     - 0 of 4
+     - 277.58
+     - 14.6 min
+   * - ss_cold
+     - 5.38 mV
+     - 13 / 0, 15
+     - -7
      - 1 of 4
      - 279.58
-     - 608
-   * - ss_cold
-     - 5.14 mV
-     - 13 / 0, 14
-     - -7
-     - 2 of 4
-     - 282.57
-     - 659
+     - 14.6 min
    * - ff_cold
-     - 6.00 mV
-     - 7 / 0, 15
-     - +1
-     - 0 of 4
-     - 276.58
-     - 717
-   * - ff_hot
-     - 5.75 mV
-     - 7 / 0, 16
+     - 7.05 mV
+     - 11 / 1, 16
      - 0
      - 0 of 4
-     - 276.58
-     - 757
+     - 245.63
+     - 14.7 min
+   * - ff_hot
+     - 6.99 mV
+     - 6 / 1, 16
+     - 0
+     - 0 of 4
+     - 259.61
+     - 14.9 min
 
-Every soak ended with 0 errors in 10,150,144 or 10,150,176 bits and no retrain. At ss_hot the scan
-of CTLE 12 reached -32 and CTLE 14 won with 48 steps, and at ss_cold CTLE 11 and 12 reached -32 and
-CTLE 13 won with 46 steps. The fast corners now train VGA 0: the floor's 8 steps are 46 and 48 mV
-there, and the eye at VGA 0 opens 20 steps (ff_hot) and 26 steps (ff_cold).
+Every soak ended with 0 errors in 10,150,144 or 10,150,176 bits and no retrain. Before the slice
+level the same bench trained tt, ss_hot and ss_cold to CTLE 15 / VGA 0 in about 199 us (CI's run
+of 9af7761); the vertical scans and the re-centring add about 80 us, and the bench's CPU grew
+from 8.4 to 10.1 minutes to 14.6 to 17.6 minutes, most of it in the fit's eight slice levels.
 
 Logic bench
 -----------
