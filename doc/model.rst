@@ -405,7 +405,7 @@ the range, at ss_cold.
 Every soak ended with 0 errors in 10,150,144 or 10,150,176 bits and no retrain. Before the slice
 level the same bench trained tt, ss_hot and ss_cold to CTLE 15 / VGA 0 in about 199 us (CI's run
 of 9af7761); the vertical scans and the re-centring add about 80 us, and the bench's CPU grew
-from 8.4 to 10.1 minutes to 14.6 to 17.6 minutes, most of it in the fit's eight slice levels.
+from 8.4 to 10.1 minutes to 14.6 to 17.6 minutes (the CPU was not split by part).
 
 Logic bench
 -----------
