@@ -139,14 +139,77 @@ The model's levels come from its eye at the settled codes and instants, as for
        eye is shut.
 
 The model's figures carry the prefix ``model_`` and take their percentages of
-``model_eye_height_mv``. No row judges these figures yet, and the threshold budget of at least
-80% of the eye height is measured here, not enforced. The bench fails on them only when their
+``model_eye_height_mv``. A goal holds the transistors' ``threshold_opening_pct`` at 80% of the eye
+height at every corner (``signoff/parts/lane.toml``), with stretch rows of the same figure at the
+50 uA and 3.2 Gb/s points that gate nothing. The bench fails on them only when their
 input is missing or garbled: a fit json without the four thresholds, thresholds that don't rise,
 a trim code outside 0 to 63, a data slicer that saw no ones or no zeros, or a simulator run that
 printed no levels or threshold for a data slicer. A missing figure of the model stops the bench
 before the transistor lane starts.
 
-The table gives the figures of one run of the lane bench a corner at 3f03090
+With the slice level in training, CI's run of 7e03a28 gave these figures for the worst data slicer
+(extracted TIA, the other blocks' schematics):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 18 12 18 15 15
+
+   * - Corner
+     - Eye height
+     - Slice level
+     - Lowest one / highest zero
+     - Threshold
+     - Threshold-referred opening
+     - Zero-referred opening
+     - Model, threshold
+   * - tt
+     - 277.0 mV
+     - -1
+     - +140.3 / -139.5 mV
+     - -7.63 mV
+     - 263.8 mV (95.2%)
+     - 274.9 mV (99.3%)
+     - 98.4%
+   * - ss_hot
+     - 297.6 mV
+     - -3
+     - +132.5 / -168.9 mV
+     - -14.28 mV
+     - 293.6 mV (98.6%)
+     - 265.0 mV (89.0%)
+     - 96.7%
+   * - ss_cold
+     - 296.5 mV
+     - -7
+     - +97.5 / -209.0 mV
+     - -49.77 mV
+     - 294.4 mV (99.3%)
+     - 194.9 mV (65.7%)
+     - 90.7%
+   * - ff_cold
+     - 150.9 mV
+     - 0
+     - +74.3 / -76.6 mV
+     - -5.69 mV
+     - 141.9 mV (94.0%)
+     - 148.6 mV (98.5%)
+     - 92.1%
+   * - ff_hot
+     - 118.1 mV
+     - 0
+     - +47.8 / -70.2 mV
+     - -5.12 mV
+     - 105.9 mV (89.7%)
+     - 95.7 mV (81.1%)
+     - 92.3%
+
+Every data slicer calibrated to trim -1 at every corner (the 2 um trim pair's step is larger
+than before), and the slice level moves the four thresholds together. At ss_cold the eye's
+centre lies 56 mV below zero and the slice level puts the threshold 50 mV below it. The
+shift there comes from the fit's single slicer, and the samplers level gave a smaller one (item
+``slice-shift-ss-cold``); with it the opening would be about 86%.
+
+Before the slice level, the table gave the figures of one run of the lane bench a corner at 3f03090
 (``signoff sim signoff/piro.toml lane --corner C --at iph_pp=100e-6 --at bit_rate=2.5e9``), with
 the extracted TIA and the other blocks' schematics. The codes, eye heights and model errors are
 those of CI's run of 9573189. The lowest one and the highest zero are over all four data
