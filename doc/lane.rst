@@ -207,7 +207,7 @@ Every data slicer calibrated to trim -1 at every corner (the 2 um trim pair's st
 than before), and the slice level moves the four thresholds together. At ss_cold the eye's
 centre lies 56 mV below zero and the slice level puts the threshold 50 mV below it. The
 shift there comes from the fit's single slicer, and the samplers level gave a smaller one (item
-``slice-shift-ss-cold``); with it the opening would be about 86%.
+``slice-shift-ss-cold``); scaled to it, the threshold would lie about 35 mV below zero and the opening would be about 89%.
 
 Before the slice level, the table gave the figures of one run of the lane bench a corner at 3f03090
 (``signoff sim signoff/piro.toml lane --corner C --at iph_pp=100e-6 --at bit_rate=2.5e9``), with

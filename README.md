@@ -63,7 +63,7 @@ slicer's own threshold, and a goal in `signoff/parts/lane.toml` holds it at ever
 ss_cold the eye's centre lies 56 mV below zero, and the slice level of -7 puts the threshold at
 -49.8 mV, which lifts the opening from 65.7% against zero to 99.3%. The threshold there comes
 from the fit's single slicer; the samplers level showed a smaller shift at ss_cold, and with it
-the opening would still be about 86% (listed in `signoff/pending`).
+the opening would still be about 89% (listed in `signoff/pending`).
 
 | Corner | Worst slicer | Lowest one / highest zero | Mean | Threshold | Opening against the threshold | Against zero | Model, against its threshold |
 |---|---|---|---|---|---|---|---|
