@@ -378,8 +378,10 @@ does not exist, and the finding is listed in ``signoff/pending``.
      - The budget's figures files are written by ``python3 -m budget.generate`` from the folder of a
        whole sign-off run, the documents follow the design, and the slicer benches take their common
        mode from the chain's own ``cmfb`` block.
-     - ``make budget-figures`` on the run that the README cites (CI's run of 9af7761), then ``make
-       budget``; the ``slicer_offset`` row (2.4 to 5.9 mV in the same run).
+     - ``make budget-figures`` on CI's run of 9af7761, then ``make budget``; the ``slicer_offset``
+       row (2.4 to 5.9 mV in the same run). The README now cites CI's run of 7e03a28, after the
+       slice level changed the trained codes, and the figures files were not written again from
+       it (item ``budget-figures``).
    * - W7
      - high
      - At three words of latency the CDR's jitter transfer peaks by 8.3 dB and its tolerance falls to

@@ -122,7 +122,7 @@ The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`
 | Front end under mismatch, 20 samples a corner | DC gain keeps its sign in every sample; at CTLE 15 / VGA 0, 3 of 20 at ss_cold leave the DCOC's range at 70 uA and 7 of 20 there fall below 63 dBohm; not rerun at the codes trained now (CTLE 13 at ss_cold), listed in `signoff/pending` | | `make frontend-mismatch` at 6212427, extracted TIA (`doc/frontend_mismatch.rst`) |
 | Slice level: threshold shift of the data slicers | +-161 mV or more at every corner, 4.34 to 7.34 mV a step about zero (listed in `signoff/pending`) | about +-150 mV | `signoff sim signoff/piro.toml slicer_trim --corner C` at c73491c, schematic (`doc/blocks/slicer.rst`, Slice level) |
 | Front end power, CTLE 8 / VGA 0 | 43.6 mW (tt), of which TIA and dummy 12.2 mW against the budget's 6 mW | | `frontend_ac` and `tia_ac` at tt, schematic, with the TIA sized for noise |
-| Eye margin left at 1e-12 (budget) and CDR jitter transfer | see `doc/budget.rst`: 7.7 MHz bandwidth and 8.3 dB peaking at Kp = 1, Ki = 2^-6 and three words of loop latency | | `make budget`, from the figures files in `budget/`, written from CI's run of 9af7761 by `make budget-figures` |
+| Eye margin left at 1e-12 (budget) and CDR jitter transfer | see `doc/budget.rst`: 7.7 MHz bandwidth and 8.3 dB peaking at Kp = 1, Ki = 2^-6 and three words of loop latency | | `make budget`, from the figures files in `budget/`, written from CI's run of 9af7761 by `make budget-figures`, before the slice level changed the trained codes (not written again, listed in `signoff/pending`) |
 
 At 105 C the two slow corners are the same point, and so are the two fast ones, so the noise
 row has three distinct values. Rows that are not met are listed in `signoff/pending`, with their
