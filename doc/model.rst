@@ -372,40 +372,40 @@ the range, at ss_cold.
      - -1
      - 0 of 4
      - 276.58
-     - 17.6 min
+     - 17.8 min
    * - ss_hot
      - 7.74 mV
      - 13 / 0, 14
      - -3
      - 0 of 4
      - 277.58
-     - 14.6 min
+     - 14.8 min
    * - ss_cold
      - 5.38 mV
      - 13 / 0, 15
      - -7
      - 1 of 4
      - 279.58
-     - 14.6 min
+     - 14.7 min
    * - ff_cold
      - 7.05 mV
      - 11 / 1, 16
      - 0
      - 0 of 4
      - 245.63
-     - 14.7 min
+     - 15.4 min
    * - ff_hot
      - 6.99 mV
      - 6 / 1, 16
      - 0
      - 0 of 4
      - 259.61
-     - 14.9 min
+     - 15.5 min
 
 Every soak ended with 0 errors in 10,150,144 or 10,150,176 bits and no retrain. Before the slice
 level the same bench trained tt, ss_hot and ss_cold to CTLE 15 / VGA 0 in about 199 us (CI's run
 of 9af7761); the vertical scans and the re-centring add about 80 us, and the bench's CPU grew
-from 8.4 to 10.1 minutes to 14.6 to 17.6 minutes (the CPU was not split by part).
+from 8.4 to 10.1 minutes to 14.7 to 17.8 minutes (the CPU was not split by part).
 
 Logic bench
 -----------

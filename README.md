@@ -98,11 +98,11 @@ corner's own point before it fits the four drift points and runs the soak.
 
 | Corner | Reset to trained | Soak errors | Soak bits | Retrains | Bench CPU |
 |---|---|---|---|---|---|
-| tt | 276.6 us | 0 | 10,150,176 | 0 | 17.6 min |
-| ss_hot | 277.6 us | 0 | 10,150,144 | 0 | 14.6 min |
-| ss_cold | 279.6 us | 0 | 10,150,144 | 0 | 14.6 min |
-| ff_cold | 245.6 us | 0 | 10,150,144 | 0 | 14.7 min |
-| ff_hot | 259.6 us | 0 | 10,150,144 | 0 | 14.9 min |
+| tt | 276.6 us | 0 | 10,150,176 | 0 | 17.8 min |
+| ss_hot | 277.6 us | 0 | 10,150,144 | 0 | 14.8 min |
+| ss_cold | 279.6 us | 0 | 10,150,144 | 0 | 14.7 min |
+| ff_cold | 245.6 us | 0 | 10,150,144 | 0 | 15.4 min |
+| ff_hot | 259.6 us | 0 | 10,150,144 | 0 | 15.5 min |
 
 The training traces at tt, ss_hot and ss_cold are in `doc/plots/training_tt.png`.
 
