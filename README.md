@@ -128,19 +128,19 @@ At 105 C the two slow corners are the same point, and so are the two fast ones, 
 row has three distinct values. Rows that are not met are listed in `signoff/pending`, with their
 reasons and their recorded attempts.
 
-CI's wall time is printed at the end of its log. The run of `.ci/run` on a clean clone of 9af7761,
+CI's wall time is printed at the end of its log. The run of `.ci/run` on a clean clone of 7e03a28,
 with a read-only copy of the shared material beside it, an empty HOME and nothing else running
-on the machine, took 1,816 s on 8 cores: the spec group of `signoff/piro.toml` 1,542 s (its flow
-bench 909 s of wall time and 3,402 CPU s), its four faults 221 s. Both configurations ended in
-SIGNOFF PASS. In `signoff/piro.toml` all 23 rows and the four goals on the fits' misfits were
-met, and every planted fault was caught: the logic's walk direction by the logic bench (13
-failures), the common-mode hold by transimpedance (59.4 dBohm at ss_hot), the MIM slip in the
-CTLE's divider by bandwidth (1.23 GHz at ss_hot) and the DCOC's swapped sense by train_time (no
-bring-up). A fit whose misfit passes its bound is now a failed figure of its bench
-(`fit_misfit_excess_pct`, held at or below zero by a goal) rather than a stopped bench, which is
-why the common-mode hold's fault now reaches its row. `make test` passed 312 tests.
-`signoff run --release` on both configurations, on clean clones of 9af7761 after CI had finished,
-also gave SIGNOFF PASS (1,973 s for `signoff/piro.toml`).
+on the machine, took 2,586 s on 8 cores: the spec group of `signoff/piro.toml` 2,088 s (its flow
+bench 3,594 CPU s), its four faults 437 s. Both configurations ended in SIGNOFF PASS. In
+`signoff/piro.toml` all 23 rows and the five goals (the four fits' misfits and the worst data
+slicer's opening against its own threshold) were met, and every planted fault was caught: the
+logic's walk direction by the logic bench (16 failures), the common-mode hold by transimpedance
+(60.3 dBohm at ss_cold), the MIM slip in the CTLE's divider by bandwidth (0.93 GHz at ss_hot)
+and the DCOC's swapped sense by train_time (no bring-up). `make test` passed 349 tests. The run
+before it, of 456c628, ended in SIGNOFF FAIL on the common-mode hold's fault, whose bench
+printed no figure because training gave up with no CTLE code open at VGA 0; training now raises
+the VGA code first (note on training with a weak input). `signoff run --release` was not run on
+this revision; on 9af7761 it gave SIGNOFF PASS on both configurations.
 
 ![Channel loss](doc/plots/channel_loss.png) ![Eye at ss_hot](doc/plots/eye_ss_hot.png) ![Eye at ss_cold](doc/plots/eye_ss_cold.png) ![Margin scan](doc/plots/margin_scan.png) ![Training at tt](doc/plots/training_tt.png) ![Jitter transfer](doc/plots/jitter_transfer.png) ![TIA layout](doc/plots/tia_layout.png)
 
