@@ -151,26 +151,32 @@ def trim_value(code):
     return -magnitude if code & 32 else magnitude
 
 
+def characterised(value, points, thresholds, what, span):
+    """Linear interpolation at value between characterised thresholds (mV), points being (name,
+    position) pairs; the thresholds must rise with the position."""
+    if not isinstance(thresholds, dict):
+        raise MeasureError(f"no characterised {what} thresholds ({thresholds!r})")
+    missing = [name for name, _ in points if name not in thresholds]
+    if missing:
+        raise MeasureError(f"the characterised {what} thresholds lack {', '.join(missing)}")
+    try:
+        levels = np.array([float(thresholds[name]) for name, _ in points])
+    except (TypeError, ValueError):
+        raise MeasureError(f"a characterised {what} threshold is not a number ({thresholds!r})") from None
+    if not np.all(np.isfinite(levels)) or not np.all(np.diff(levels) > 0):
+        raise MeasureError(f"the characterised {what} thresholds don't rise from {span} "
+                           f"({', '.join(f'{level:.3f}' for level in levels)} mV)")
+    return float(np.interp(value, np.array([position for _, position in points], dtype=float), levels))
+
+
 def trim_threshold(code, thresholds):
     """A slicer's threshold (mV) at a trim code, linear between the thresholds characterised at
     -31.5, -0.5, +0.5 and +31.5 steps.
 
     A positive code moves the threshold up, so the four thresholds must rise in that order.
     """
-    if not isinstance(thresholds, dict):
-        raise MeasureError(f"no characterised slicer thresholds ({thresholds!r})")
-    missing = [name for name, _ in CHARACTERISED_TRIMS if name not in thresholds]
-    if missing:
-        raise MeasureError(f"the characterised slicer thresholds lack {', '.join(missing)}")
-    try:
-        levels = np.array([float(thresholds[name]) for name, _ in CHARACTERISED_TRIMS])
-    except (TypeError, ValueError):
-        raise MeasureError(f"a characterised slicer threshold is not a number ({thresholds!r})") from None
-    if not np.all(np.isfinite(levels)) or not np.all(np.diff(levels) > 0):
-        raise MeasureError("the characterised slicer thresholds don't rise from trim -31.5 to +31.5 steps "
-                           f"({', '.join(f'{value:.3f}' for value in levels)} mV)")
-    steps = np.array([value for _, value in CHARACTERISED_TRIMS])
-    return float(np.interp(trim_value(code), steps, levels))
+    value = trim_value(code)
+    return characterised(value, CHARACTERISED_TRIMS, thresholds, "slicer", "trim -31.5 to +31.5 steps")
 
 
 # the fit's characterised thresholds at trim +0 and the slice levels they were taken at; the
@@ -187,22 +193,10 @@ def slice_threshold(level, thresholds):
     """
     if isinstance(level, bool) or not isinstance(level, (int, np.integer)) or not -32 <= level <= 31:
         raise MeasureError(f"slice level {level!r} is not a whole number from -32 to 31")
-    if not isinstance(thresholds, dict):
-        raise MeasureError(f"no characterised slice thresholds ({thresholds!r})")
-    missing = [name for name, _ in CHARACTERISED_SLICES if name not in thresholds]
-    if missing:
-        raise MeasureError(f"the characterised slice thresholds lack {', '.join(missing)}")
-    points = sorted(CHARACTERISED_SLICES + tuple(point for point in BETWEEN_SLICES if point[0] in thresholds),
+    given = thresholds if isinstance(thresholds, dict) else {}
+    points = sorted(CHARACTERISED_SLICES + tuple(point for point in BETWEEN_SLICES if point[0] in given),
                     key=lambda point: point[1])
-    try:
-        levels = np.array([float(thresholds[name]) for name, _ in points])
-    except (TypeError, ValueError):
-        raise MeasureError(f"a characterised slice threshold is not a number ({thresholds!r})") from None
-    if not np.all(np.isfinite(levels)) or not np.all(np.diff(levels) > 0):
-        raise MeasureError("the characterised slice thresholds don't rise from slice level -32 to +31 "
-                           f"({', '.join(f'{value:.3f}' for value in levels)} mV)")
-    steps = np.array([value for _, value in points], dtype=float)
-    return float(np.interp(level, steps, levels))
+    return characterised(level, points, thresholds, "slice", "slice level -32 to +31")
 
 
 def slice_shift(level, slices, trims):
