@@ -258,7 +258,11 @@ trained trim and slice level (on transistors the slicer's characterised threshol
 the model's own), and against zero; the table gives the worst slicer. Training sets the slice
 level to the eye's vertical centre, so the opening against the threshold is 89.7% to 99.3% of the
 eye height at every corner, against the 80% of the threshold budget (55.2% at ss_cold before the
-slice level).
+slice level). The trained codes, the data and edge sampling codes among them, belong to the lane
+bench's clock-to-data alignment, in which the first bit starts 125 ps before ck0's first 50%
+source edge at 2.5 Gb/s (lane document, Stimulus). With the clocks started at 0 ns instead, the
+same codes fail, with bit errors at the slow corners and ff_hot. On a chip the CDR finds the
+codes for the alignment it meets.
 
 Off the locked corners, at ss with 1.89 V and ff with 1.71 V, each at -40 °C and 105 °C, the
 lane carried the period with 0 errors and eyes of 93.5 mV to 187.6 mV (``make review-r9-eye`` at

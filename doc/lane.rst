@@ -15,9 +15,11 @@ The photodiode is a current source with ``c_pd`` across it, its cathode on the s
 anode on the bond wire (``l_bond`` with 0.5 ohm in series) into ``rx_pad``. The current holds
 ``iph_avg`` at t = 0, so the operating point and the DCOC capacitor start at the average. One
 bit later it sends 16 lead-in bits (the end of the PRBS7 period), one whole period of 127 bits
-and 8 more bits, swinging ``iph_pp`` around ``iph_avg`` with 40 ps edges. Eight clock phases at
-a quarter of ``bit_rate`` come from pulse sources with 50 ps edges behind 50 ohm each, phase k
-delayed by k/8 of the clock period. The 20 uA reference current is drawn from the lane's own
+and 8 more bits, swinging ``iph_pp`` around ``iph_avg`` with 40 ps edges centred on the bit
+boundaries. Eight clock phases at a quarter of ``bit_rate`` come from pulse sources with 50 ps
+edges behind 50 ohm each, phase k delayed by 0.5 ns plus k/8 of the clock period, so ck0's first
+50% source edge is at 525 ps. The first bit therefore starts 125 ps before that edge at 2.5 Gb/s
+(212.5 ps at 3.2 Gb/s). The 20 uA reference current is drawn from the lane's own
 supply, and every block hangs on the one source ``vdd_ip``, so the energy per bit counts all of
 the IP. The reset of the divider is released at 2.3 ns.
 
