@@ -14,9 +14,11 @@ gate is driven by the DCOC amplifier, which low-passes both VGA outputs and inte
 their difference on 11.4 pF. The gate rises with ``out_p - out_n``. More sink current
 raises the signal half, so ``out_p - out_n`` falls again, which is negative feedback.
 Because the loop senses the end of the chain, it also removes the offsets of the CTLE
-and the VGA. The loop has two settings, fast (about 0.5 MHz at CTLE code 8 and VGA
-code 0) for bring-up and tracking (at most 22 kHz at any code and 120 uA), and a flag
-for the ends of the sink's range.
+and the VGA. The loop has a fast setting for bring-up, a tracking setting (at most
+22 kHz at any code and 120 uA) and a flag for the ends of the sink's range. The fast
+setting's high-pass corner falls as the CTLE code rises and as the average photocurrent
+falls. It is a few hundred kHz at the reset codes (CTLE 8, VGA 0) with 70 uA average and
+far lower at CTLE code 15 with 20 uA.
 
 Every amplifier inverter of the chain uses the same low-Vt unit (nfet_01v8_lvt at
 0.15 um, pfet_01v8_lvt at 0.35 um, Wp/Wn = 2, 2 um n fingers and 4 um p fingers), and
@@ -557,9 +559,10 @@ Open items
   (review_r10_ctle_zero at 2e22e9b). The response peaks by 5.5 dB at ss_cold at the
   trained CTLE 15 / VGA 0 (afe bench).
 - The TIA and dummy draw 12.2 mW at tt, about twice the 6 mW of the power budget.
-- The fast DCOC corner is 0.4 MHz to 0.5 MHz at CTLE code 8 and VGA code 0, under the
-  1 MHz of the plan. It reaches 6 MHz at the highest-gain codes, which is why the fast tail
-  was not raised further (the sense low-pass sits near 15 MHz).
+- The fast DCOC corner is under the 1 MHz of the plan, a few hundred kHz at CTLE code 8 and
+  VGA code 0 with 70 uA average and far lower at CTLE code 15 with 20 uA. At the highest-gain
+  codes it reached 6 MHz in the R8 runs made before the CTLE's divider, which is why the fast
+  tail was not raised further (the sense low-pass sits near 15 MHz).
 - The DCOC amplifier's own offset (up to 2 mV systematic and a 2.4 mV sigma from
   mismatch) reaches the slicers unchanged, because slicer calibration ties the latch
   inputs to ``vcm``. Only the edge slicers' background trim can absorb it.
