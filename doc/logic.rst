@@ -583,8 +583,8 @@ can last up to three cycles longer than its time-out. The DCOC settle time must 
 loop's settling at the codes the registers hold in DCOC_SETTLE. The loop's fast corner falls as
 the CTLE code rises and as the average photocurrent falls, from a few hundred kHz at the reset
 codes (CTLE 8, VGA 0) with 70 uA to far lower at CTLE code 15 with 20 uA, where the 20 us
-default covers only a few time constants. It should not be shortened without a run of the
-front end at the codes and photocurrent in use. DCOC_TRACK waits only the bias time, because
+default covers only a few time constants. DCOC_SETTLE should not be shortened without a run of
+the front end at the codes and photocurrent in use. DCOC_TRACK waits only the bias time, because
 the integrating capacitor keeps its charge when the loop switches to its tracking setting.
 ``fast`` is high in states 2 to 6 unless force_track is set, so a retrain also trains with
 the fast setting.

@@ -559,8 +559,7 @@ Open items
   (review_r10_ctle_zero at 2e22e9b). The response peaks by 5.5 dB at ss_cold at the
   trained CTLE 15 / VGA 0 (afe bench).
 - The TIA and dummy draw 12.2 mW at tt, about twice the 6 mW of the power budget.
-- The fast DCOC corner is under the 1 MHz of the plan, a few hundred kHz at CTLE code 8 and
-  VGA code 0 with 70 uA average and far lower at CTLE code 15 with 20 uA. At the highest-gain
+- At the reset codes the fast DCOC corner is under the 1 MHz of the plan. At the highest-gain
   codes it reached 6 MHz in the R8 runs made before the CTLE's divider, which is why the fast
   tail was not raised further (the sense low-pass sits near 15 MHz).
 - The DCOC amplifier's own offset (up to 2 mV systematic and a 2.4 mV sigma from

@@ -40,10 +40,11 @@ slice level. The middle of the winning span becomes the data offset. Training en
 clock rate from the lane bench's own data phase, and the transistor lane takes the CTLE and VGA
 codes, the DCOC setting, the trims, the slice level and the edge code averaged around the circle over the last 64
 words. The trained data and edge codes in the table below belong to the lane bench's
-clock-to-data alignment, in which the first bit starts 125 ps before ck0's first 50% source edge at 2.5 Gb/s (lane document,
-Stimulus). With the clocks started at 0 ns instead, the same codes fail, with bit errors at the
-slow corners and ff_hot. On a chip the CDR finds the codes for the alignment it meets. The lane
-figures come from one PRBS7 period, 127 bits compared at each corner. A run of
+clock-to-data alignment, in which the first bit starts 125 ps before ck0's first 50% source
+edge at 2.5 Gb/s (lane document, Stimulus). With the clocks started at 0 ns instead, the same
+codes fail, with bit errors at the slow corners and ff_hot. On a chip the CDR finds the codes
+for the alignment it meets. The lane figures come from one PRBS7 period, 127 bits compared at
+each corner. A run of
 127 bits shows that the lane works; it proves no low error rate. Each row is the lane bench in
 the run of `.ci/run` on a clean clone of 7e03a28 (`signoff sim signoff/piro.toml lane --corner C
 --at iph_pp=100e-6 --at bit_rate=2.5e9` gives the same), with the extracted TIA and the other
